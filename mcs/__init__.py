@@ -1,0 +1,1 @@
+"""multicorner-sizer: TSPC standard cells for IHP SG13G2."""
