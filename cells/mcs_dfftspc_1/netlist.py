@@ -13,14 +13,14 @@ PORTS = ["CLK", "D", "Q", "VDD", "VSS"]
 PORT_DIRS = {"CLK": "I", "D": "I", "Q": "O", "VDD": "B", "VSS": "B"}
 
 PARAMS = {      # width (um) of each device group; L is 0.13 um
-    "wp1": 0.56,   # stage 1 p stack (D, CLK)
-    "wn1": 0.36,   # stage 1 n (D)
-    "wp2": 0.42,   # stage 2 precharge p (CLK)
-    "wn2": 0.40,   # stage 2 evaluate n stack (X, CLK)
-    "wp3": 0.56,   # stage 3 p (Y)
-    "wn3": 0.40,   # stage 3 n stack (CLK, Y)
-    "wpo": 0.58,   # output inverter p
-    "wno": 0.40,   # output inverter n
+    "wp1": 0.48,   # stage 1 p stack (D, CLK)
+    "wn1": 0.30,   # stage 1 n (D)
+    "wp2": 0.40,   # stage 2 precharge p (CLK)
+    "wn2": 0.34,   # stage 2 evaluate n stack (X, CLK)
+    "wp3": 0.48,   # stage 3 p (Y)
+    "wn3": 0.34,   # stage 3 n stack (CLK, Y)
+    "wpo": 0.48,   # output inverter p
+    "wno": 0.34,   # output inverter n
 }
 
 # name, type, drain, gate, source, width parameter (bulk: VDD for p, VSS for n)

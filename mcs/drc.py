@@ -1,0 +1,70 @@
+"""DRC through the kit's KLayout deck (main plus maximal rules, no density)."""
+import os
+import shutil
+import subprocess
+from collections import Counter
+from dataclasses import dataclass
+from pathlib import Path
+
+import klayout.rdb as rdb
+
+from .errors import ToolError
+
+
+def kit_root() -> Path:
+    return Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+
+
+def kit_env() -> dict:
+    # The kit's scripts and .spiceinit resolve $PDK_ROOT/$PDK; the shell default is sky130A.
+    return {**os.environ, "PDK": "ihp-sg13g2", "PDK_ROOT": str(kit_root().parent)}
+
+
+def kit_python() -> str:
+    exe = os.environ.get("PYTHON_EXE")
+    if not exe:
+        raise ToolError("PYTHON_EXE is not set: the kit's run_drc.py/run_lvs.py need its klayout module")
+    return exe
+
+
+def fresh_dir(path) -> Path:
+    """Empty run dir, so that no report of an earlier run is ever read."""
+    path = Path(path).resolve()
+    shutil.rmtree(path, ignore_errors=True)
+    path.mkdir(parents=True)
+    return path
+
+
+@dataclass
+class DrcResult:
+    count: int
+    by_rule: dict
+    report_path: Path
+
+    @property
+    def clean(self):
+        return self.count == 0
+
+
+def run_drc(gds, topcell, run_dir) -> DrcResult:
+    run_dir = fresh_dir(run_dir)
+    deck = kit_root() / "libs.tech/klayout/tech/drc/run_drc.py"
+    cmd = [kit_python(), str(deck), f"--path={Path(gds).resolve()}", f"--topcell={topcell}",
+           f"--run_dir={run_dir}", "--no_density"]
+    log = run_dir / "run_drc.out"
+    with open(log, "w") as f:
+        rc = subprocess.run(cmd, stdout=f, stderr=subprocess.STDOUT, env=kit_env()).returncode
+    reports = sorted(run_dir.glob("*.lyrdb"))
+    if not reports:
+        raise ToolError(f"DRC of {gds} ({topcell}) produced no .lyrdb in {run_dir}; see {log}")
+    by_rule = Counter()
+    for path in reports:
+        db = rdb.ReportDatabase("")
+        db.load(str(path))
+        for item in db.each_item():
+            by_rule[db.category_by_id(item.category_id()).name()] += 1
+    count = sum(by_rule.values())
+    # run_drc.py exits 1 on violations and also when a deck crashes: the two must agree.
+    if rc not in (0, 1) or (rc == 1) != (count > 0):
+        raise ToolError(f"DRC of {gds} ({topcell}): exit code {rc} with {count} violations; see {log}")
+    return DrcResult(count, dict(by_rule), reports[0] if len(reports) == 1 else run_dir)

@@ -1,0 +1,233 @@
+"""Stick + netlist sizes -> GDS with klayout.db on the kit's layers.
+
+Geometry (docs/stick-format.md): n devices grow up from N_Y0, p devices down
+from P_Y1; slots and gates alternate every HALF_PITCH; Metal1 tracks are the
+stick's; rails, ties, NWell and pSD follow the kit's row template."""
+import math
+import os
+from pathlib import Path
+
+import klayout.db as db
+
+from . import rules as r
+from .errors import InputError
+
+DBU = 0.001
+
+
+def _snap(v):
+    return round(round(v / r.GRID) * r.GRID, 4)
+
+
+class Drawer:
+    def __init__(self, name):
+        self.ly = db.Layout()
+        self.ly.dbu = DBU
+        self.top = self.ly.create_cell(name)
+        self.li = {}
+
+    def layer(self, ld):
+        if ld not in self.li:
+            self.li[ld] = self.ly.layer(*ld)
+        return self.li[ld]
+
+    def box(self, ld, x0, y0, x1, y1):
+        b = db.DBox(_snap(min(x0, x1)), _snap(min(y0, y1)), _snap(max(x0, x1)), _snap(max(y0, y1)))
+        self.top.shapes(self.layer(ld)).insert(b)
+        return b
+
+    def cont(self, cx, cy):
+        h = r.R["Cnt_a"] / 2
+        return self.box(r.Cont, cx - h, cy - h, cx + h, cy + h)
+
+    def label(self, text, x, y):
+        t = db.DText(text, db.DTrans(db.DVector(_snap(x), _snap(y))))
+        t.size = 0.2
+        self.top.shapes(self.layer(r.Metal1_text)).insert(t)
+
+    def merge(self):
+        """One polygon per connected shape per drawing layer (text kept)."""
+        for ld, li in self.li.items():
+            if ld == r.Metal1_text:
+                continue
+            reg = db.Region(self.top.shapes(li)).merged()
+            self.top.shapes(li).clear()
+            self.top.shapes(li).insert(reg)
+
+
+def row_template(d, width, ties):
+    """Rails, ties, NWell and pSD as the kit's cells draw them."""
+    H = r.ROW_H
+    for y in (0.0, H):
+        d.box(r.Metal1, 0, y - r.RAIL_HW, width, y + r.RAIL_HW)
+        d.box(r.Metal1_pin, 0, y - r.RAIL_HW, width, y + r.RAIL_HW)
+        d.box(r.Activ, 0, y - r.TIE_HW, width, y + r.TIE_HW)
+        if ties:
+            for k in range(int(round(width / r.TIE_PITCH))):
+                d.cont(r.TIE_PITCH / 2 + k * r.TIE_PITCH, y)
+    d.label("VSS", width / 2, 0)
+    d.label("VDD", width / 2, H)
+    d.box(r.NWell, -r.NWELL_OVER, r.NWELL_Y0, width + r.NWELL_OVER, r.NWELL_Y1)
+    d.box(r.pSD, -r.PSD_OVER, -r.PSD_TIE_HW, width + r.PSD_OVER, r.PSD_TIE_HW)
+    d.box(r.pSD, -r.PSD_OVER, r.PSD_Y0, width + r.PSD_OVER, r.PSD_Y1)
+    d.box(r.prBoundary, 0, 0, width, H)
+
+
+def _contacts(y0, y1):
+    """Contact centres in a diffusion slot spanning y0..y1."""
+    n = max(1, math.floor((y1 - y0 - 2 * r.R["Cnt_c"] + r.R["Cnt_b"]) / r.CNT_PITCH))
+    mid = (y0 + y1) / 2
+    return [mid + (k - (n - 1) / 2) * r.CNT_PITCH for k in range(n)]
+
+
+def build(st, net, gds_path):
+    """Draw the stick at the netlist's sizes and write gds_path atomically."""
+    devs = {dv.name: dv for dv in net.devices}
+    content = 2 * r.EDGE_X + (max(st.ncols, 1) - 1) * r.HALF_PITCH if st.ncols else 0
+    sites = max(st.sites, math.ceil(round(content / r.SITE_W, 6)), 1)
+    if st.sites and math.ceil(round(content / r.SITE_W, 6)) > st.sites:
+        raise InputError(st.path, 0, f"columns need {content:.3f} um, more than {st.sites} sites")
+    width = sites * r.SITE_W
+    x0 = _snap((width - content) / 2 + r.EDGE_X)
+
+    def X(col):
+        return x0 + col * r.HALF_PITCH
+
+    d = Drawer(st.cell)
+    row_template(d, width, st.ties)
+
+    # diffusion extent per gate: n grows up from N_Y0, p down from P_Y1
+    def span(row, w):
+        return (r.N_Y0, r.N_Y0 + w) if row == "n" else (r.P_Y1 - w, r.P_Y1)
+
+    gate_at = {(g.col, g.row): devs[g.device] for g in st.gates}
+    hg = r.R["Gat_a"] / 2
+    for g in st.gates:
+        dv = devs[g.device]
+        lo, hi = span(g.row, dv.w)
+        if g.row == "n" and hi > r.N_YMAX + 1e-9 or g.row == "p" and lo < r.P_YMIN - 1e-9:
+            raise InputError(st.path, g.line, f"{g.device}: width {dv.w} um does not fit its row")
+        if abs(dv.l - r.R["Gat_a"]) > 1e-9:
+            raise InputError(st.path, g.line, f"{g.device}: only L = {r.R['Gat_a']} um is drawn")
+        # Each side reaches the next gate, or past the end contact; beside a
+        # narrower neighbour it stops Gat.d short of that gate's poly, so no
+        # endcap runs along diffusion.
+        xc = X(g.col)
+        reach = []
+        for sgn in (-1, 1):
+            nb = gate_at.get((g.col + 2 * sgn, g.row))
+            if nb is None:
+                reach.append(r.HALF_PITCH + r.SLOT_HW)
+            elif nb.w < dv.w - 1e-9:
+                reach.append(2 * r.HALF_PITCH - hg - r.R["Gat_d"])
+            else:
+                reach.append(2 * r.HALF_PITCH - hg)
+        d.box(r.Activ, xc - reach[0], lo, xc + reach[1], hi)
+
+    # contacts sit where both neighbouring gates' diffusion is; supply slots
+    # pack them against the rail side, so the channel stays free for tracks
+    slot_span = {}
+    for s in st.slots:
+        ws = [gate_at[(c, s.row)].w for c in (s.col - 1, s.col + 1) if (c, s.row) in gate_at]
+        lo, hi = span(s.row, min(ws))
+        slot_span[(s.col, s.row)] = (lo, hi)
+        if not s.contacted:
+            continue
+        ys = _contacts(lo, hi)
+        if s.net in ("VDD", "VSS"):
+            shift = (hi - r.R["Cnt_c"] - r.R["Cnt_a"] / 2 - ys[-1]) if s.row == "p" else \
+                (lo + r.R["Cnt_c"] + r.R["Cnt_a"] / 2 - ys[0])
+            ys = [y + shift for y in ys]
+        for y in ys:
+            d.cont(X(s.col), y)
+        c = r.R["Cnt_a"] / 2
+        if s.net in ("VDD", "VSS"):
+            # M1.c1 side enclosure and a flush channel-side end (one side
+            # below 0.05 is allowed): the strap stops early for the tracks
+            m0, m1 = (ys[0] - c, r.ROW_H) if s.net == "VDD" else (0.0, ys[-1] + c)
+            hw = c + r.R["M1_c1"]
+        else:
+            m0, m1, hw = ys[0] - c - r.R["M1_c1"], ys[-1] + c + r.R["M1_c1"], r.M1_HW
+        d.box(r.Metal1, X(s.col) - hw, m0, X(s.col) + hw, m1)
+
+    track_y = {k: v[0] for k, v in st.tracks.items()}
+    n_top = max((r.N_Y0 + devs[g.device].w for g in st.gates if g.row == "n"), default=r.N_Y0)
+    p_bot = min((r.P_Y1 - devs[g.device].w for g in st.gates if g.row == "p"), default=r.P_Y1)
+
+    # poly: each gate from endcap to endcap, joined to its contacts
+    pads_by_col = {}
+    for pad in st.pads:
+        pads_by_col.setdefault(pad.col, []).append(pad)
+        y = track_y[pad.track]
+        c = r.R["Cnt_a"] / 2
+        if y - c - r.R["Cnt_e"] < n_top - 1e-9 or y + c + r.R["Cnt_e"] > p_bot + 1e-9:
+            raise InputError(st.path, pad.line,
+                             f"gate contact at track {pad.track} (y {y}) is closer than Cnt.e "
+                             f"{r.R['Cnt_e']} to the diffusion (n top {n_top:.3f}, p bottom {p_bot:.3f}): "
+                             "the widths do not fit this stick")
+        cx = X(pad.col) + pad.dx
+        d.cont(cx, y)
+        d.box(r.GatPoly, cx - r.PAD_HW, y - r.PAD_HW, cx + r.PAD_HW, y + r.PAD_HW)
+        d.box(r.Metal1, cx - r.M1_HW, y - c - r.R["M1_c1"], cx + r.M1_HW, y + c + r.R["M1_c1"])
+    cols = {}
+    for g in st.gates:
+        cols.setdefault(g.col, []).append(g)
+    for col, gs in cols.items():
+        xc = X(col)
+        shared = len({g.net for g in gs}) == 1
+        pieces = []
+        for g in gs:
+            lo, hi = span(g.row, devs[g.device].w)
+            lo, hi = lo - r.R["Gat_c"], hi + r.R["Gat_c"]
+            for pad in pads_by_col.get(col, []):
+                if pad.side in ("", g.row):
+                    y = track_y[pad.track]
+                    lo, hi = min(lo, y), max(hi, y)
+            pieces.append([lo, hi])
+        if shared:
+            pieces = [[min(p[0] for p in pieces), max(p[1] for p in pieces)]]
+        elif pieces[0][1] + r.R["Gat_b"] > pieces[1][0] - 1e-9 and pieces[1][1] + r.R["Gat_b"] > pieces[0][0] - 1e-9:
+            raise InputError(st.path, gs[0].line, f"column {col}: split poly pieces closer than Gat.b")
+        for lo, hi in pieces:
+            d.box(r.GatPoly, xc - hg, lo, xc + hg, hi)
+
+    # straps from a slot's contacts to its track
+    for sp in st.straps:
+        lo, hi = slot_span[(sp.col, sp.row)]
+        y = track_y[sp.track]
+        d.box(r.Metal1, X(sp.col) - r.M1_HW, min(lo + r.R["Cnt_c"], y - r.M1_HW),
+              X(sp.col) + r.M1_HW, max(hi - r.R["Cnt_c"], y + r.M1_HW))
+
+    # wires: from the first to the last column, onto offset gate contacts
+    def end_x(net_, track, col):
+        for pad in pads_by_col.get(col, []):
+            if pad.track == track and pad.net == net_:
+                return X(col) + pad.dx
+        return X(col)
+
+    for w in st.wires:
+        y = track_y[w.track]
+        a, b = end_x(w.net, w.track, w.c0), end_x(w.net, w.track, w.c1)
+        d.box(r.Metal1, a - r.M1_HW, y - r.M1_HW, b + r.M1_HW, y + r.M1_HW)
+
+    d.merge()
+    m1 = db.Region(d.top.shapes(d.layer(r.Metal1)))
+    for pin in st.pins:
+        if pin.kind == "track":
+            y = track_y[pin.track]
+            a, b = end_x(pin.net, pin.track, pin.c0), end_x(pin.net, pin.track, pin.c1)
+            box = db.DBox(a - r.M1_HW, y - r.M1_HW, b + r.M1_HW, y + r.M1_HW)
+        else:
+            # the whole vertical Metal1 of the column
+            probe = db.Region(db.DBox(X(pin.c0) - 0.01, 0.5, X(pin.c0) + 0.01, r.ROW_H - 0.5).to_itype(DBU))
+            hit = m1.interacting(probe).bbox()
+            box = db.DBox(X(pin.c0) - r.M1_HW, hit.bottom * DBU, X(pin.c0) + r.M1_HW, hit.top * DBU)
+        d.box(r.Metal1_pin, box.left, box.bottom, box.right, box.top)
+        d.label(pin.net, box.center().x, box.center().y)
+
+    gds_path = Path(gds_path)
+    gds_path.parent.mkdir(parents=True, exist_ok=True)
+    tmp = gds_path.with_name(gds_path.stem + ".tmp.gds")
+    d.ly.write(str(tmp))
+    os.replace(tmp, gds_path)   # a failed build never leaves half a GDS
+    return {"width": width, "height": r.ROW_H, "area": round(width * r.ROW_H, 4), "sites": sites}

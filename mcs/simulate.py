@@ -1,0 +1,307 @@
+"""Transient bench for clocked cells with ngspice and the IHP SG13G2 models.
+
+One bench serves every clocked cell: port roles come from `pins`, constant
+inputs from `ties`, port order from the netlist (or `ports`).  Timing follows
+mcs.golden: cycle i is one period, CLK low in its first half and rising
+mid-cycle; D takes bits[i] at the start of cycle i (on the falling clock edge,
+half a period away from the capturing edge); q[i] is Q sampled just before
+the next rising edge.
+
+    python -m mcs.simulate CELL [--period 1e-9] [--tt] [--kit sg13g2_dfrbp_1]
+"""
+
+import argparse
+import os
+import re
+import shutil
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from mcs.errors import ToolError
+from mcs.golden import expected_q
+
+ROOT = Path(__file__).resolve().parents[1]
+PDK = "ihp-sg13g2"
+
+# Starting from 0, consecutive pairs give 0->0, 0->1, 1->1 and 1->0 at least
+# twice each (0-1, 1-1, 1-0, 0-0, 0-1, 1-0, 0-1, 1-1, 1-0), including an
+# isolated one-cycle 1 (0,1,0) and 0 (1,0,1); the first cycle loads a known
+# state whatever the flop powered up with.
+SEQ10 = [0, 1, 1, 0, 0, 1, 0, 1, 1, 0]
+
+PINS_DFF = {"clk": "CLK", "d": "D", "q": "Q", "vdd": "VDD", "vss": "VSS"}
+LOGIC_MARGIN = 0.25  # Q within 25 % of VDD of mid-rail at a sample is no logic level
+
+
+class SimulationError(ToolError):
+    """ngspice failed, did not converge, or left no usable output."""
+
+
+@dataclass(frozen=True)
+class Condition:
+    corner: str   # section of cornerMOSlv.lib
+    vdd: float    # V
+    temp: float   # deg C
+
+    @property
+    def name(self):
+        return f"{self.corner}_{self.vdd:g}V_{self.temp:g}C"
+
+
+SIX_CONDITIONS = [Condition("mos_tt", v, 25) for v in (1.2, 1.32, 1.08)] + \
+                 [Condition("mos_ss", v, 125) for v in (1.08, 1.188, 0.972)]
+
+
+@dataclass
+class SeqResult:
+    cond: Condition
+    period: float
+    q: list                  # sampled Q per cycle; None where not a logic level
+    e_vdd: float             # J per cycle from the supply
+    e_clk: float             # J per cycle a CMOS clock driver on VDD would supply
+    e_d: float               # J per cycle likewise for the data input
+    rise: list = field(default_factory=list)   # CLK->Q delays (s) of 0->1 cycles
+    fall: list = field(default_factory=list)   # CLK->Q delays (s) of 1->0 cycles
+    deck: Path = None
+
+    @property
+    def e_total(self):
+        return self.e_vdd + self.e_clk + self.e_d
+
+    @property
+    def t_rise(self):
+        return float(np.mean(self.rise)) if self.rise else None
+
+    @property
+    def t_fall(self):
+        return float(np.mean(self.fall)) if self.fall else None
+
+
+@dataclass
+class Check:
+    ok: bool
+    mismatches: list   # (cycle, expected, got)
+    first: int         # first compared cycle
+
+
+def pdk_paths():
+    """Kit files the bench needs; ToolError naming the first one missing."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise ToolError("PDK_ROOT is not set")
+    kit = Path(root) / PDK
+    paths = {"kit": kit,
+             "spiceinit": kit / "libs.tech/ngspice/.spiceinit",
+             "corners": kit / "libs.tech/ngspice/models/cornerMOSlv.lib",
+             "osdi": kit / "libs.tech/ngspice/osdi/psp103.osdi",
+             "stdcells": kit / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"}
+    for p in paths.values():
+        if not p.exists():
+            raise ToolError(f"{p}: missing from the {PDK} kit")
+    if not shutil.which("ngspice"):
+        raise ToolError("ngspice not found on PATH")
+    return paths
+
+
+def subckt_ports(netlist, subckt):
+    """Port order of `subckt` as written in `netlist` (continuation lines joined)."""
+    text = re.sub(r"\n\+", " ", Path(netlist).read_text())
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1].lower() == subckt.lower():
+            return [w for w in words[2:] if "=" not in w]
+    raise ToolError(f"{netlist}: no .subckt {subckt}")
+
+
+def _nodes(ports, pins, ties):
+    """Bench node for each port: role nodes, tie rails, else a private node."""
+    role = {v.upper(): ("0" if k == "vss" else k) for k, v in pins.items()}
+    role.update({p.upper(): ("vdd" if v else "0") for p, v in ties.items()})
+    missing = sorted(set(role) - {p.upper() for p in ports})
+    if missing:
+        raise ToolError(f"ports {ports} lack {missing}")
+    return [role.get(p.upper(), f"nc_{p}") for p in ports]
+
+
+def _pwl(bits, period, edge, vdd):
+    pts = [(0.0, bits[0])]
+    for k in range(1, len(bits)):
+        if bits[k] != bits[k - 1]:
+            pts += [(k * period, bits[k - 1]), (k * period + edge, bits[k])]
+    return " ".join(f"{t:.6e} {b * vdd:g}" for t, b in pts)
+
+
+def write_deck(path, netlist, subckt, ports, cond, bits, period, pins, ties, load_ff, edge):
+    n = len(bits)
+    tstop = (n + 0.5) * period
+    path.write_text(f"""* {subckt} sequence bench, {cond.name}, period {period:g} s
+.include {Path(netlist).resolve()}
+.lib cornerMOSlv.lib {cond.corner}
+.temp {cond.temp}
+Vvdd vdd 0 {cond.vdd}
+Vclk clk 0 PULSE(0 {cond.vdd} {period / 2:.6e} {edge:.6e} {edge:.6e} {period / 2 - edge:.6e} {period:.6e})
+Vd d 0 PWL({_pwl(bits, period, edge, cond.vdd)})
+Cload q 0 {load_ff}f
+Xdut {" ".join(_nodes(ports, pins, ties))} {subckt}
+.tran {edge / 10:.6e} {tstop:.6e} 0 {period / 200:.6e}
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata out.txt v(clk) v(d) v(q) i(vvdd) i(vclk) i(vd)
+.endc
+.end
+""")
+    return tstop
+
+
+def _crossing(t, v, level, t0, t1):
+    """First time in [t0, t1] where v crosses level, linearly interpolated."""
+    i = np.flatnonzero((t >= t0) & (t <= t1))
+    s = np.sign(v[i] - level)
+    j = np.flatnonzero(s[:-1] * s[1:] <= 0)
+    if not len(j):
+        return None
+    a, b = i[j[0]], i[j[0]] + 1
+    return t[a] + (level - v[a]) * (t[b] - t[a]) / (v[b] - v[a]) if v[b] != v[a] else t[a]
+
+
+def run_sequence(netlist, subckt, ports, cond, bits, period, workdir, *, pins=PINS_DFF,
+                 ties=None, load_ff=5.0, edge_ps=50.0, timeout=600):
+    """Simulate `bits` through the cell; SimulationError unless ngspice ran cleanly."""
+    kit = pdk_paths()
+    netlist = Path(netlist)
+    if not netlist.exists():
+        raise ToolError(f"{netlist}: netlist not found")
+    ports = ports or subckt_ports(netlist, subckt)
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    shutil.copy(kit["spiceinit"], workdir / ".spiceinit")
+    out = workdir / "out.txt"
+    out.unlink(missing_ok=True)   # a stale file must not pass for this run's output
+    deck = workdir / "bench.cir"
+    edge = edge_ps * 1e-12
+    tstop = write_deck(deck, netlist, subckt, ports, cond, bits, period, pins, ties or {}, load_ff, edge)
+
+    env = dict(os.environ, PDK=PDK)
+    try:
+        run = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, env=env,
+                             capture_output=True, text=True, timeout=timeout)
+    except subprocess.TimeoutExpired:
+        raise SimulationError(f"{deck}: ngspice timed out after {timeout} s") from None
+    log = run.stdout + run.stderr
+    (workdir / "ngspice.log").write_text(log)
+    bad = [ln for ln in log.splitlines()
+           if re.match(r"\s*error", ln, re.I) or "timestep too small" in ln.lower()]
+    if run.returncode or bad or not out.exists():
+        raise SimulationError(f"{deck}: ngspice rc={run.returncode}: " +
+                              "; ".join(bad[:5] or log.splitlines()[-5:]))
+    try:
+        t, vclk, vd, vq, ivdd, iclk, idd = np.loadtxt(out, skiprows=1, unpack=True)
+    except ValueError as e:
+        raise SimulationError(f"{deck}: unreadable {out.name}: {e}") from None
+    if not np.all(np.isfinite([vq, ivdd])) or t[-1] < tstop * (1 - 1e-6):
+        raise SimulationError(f"{deck}: output incomplete (ends at {t[-1]:.4g} s of {tstop:.4g} s)")
+
+    vdd, n = cond.vdd, len(bits)
+    q = []
+    for k in range(n):     # just before the rising edge of cycle k+1
+        v = float(np.interp((k + 1.5) * period - edge, t, vq))
+        q.append(1 if v > (0.5 + LOGIC_MARGIN) * vdd else 0 if v < (0.5 - LOGIC_MARGIN) * vdd else None)
+
+    rise, fall = [], []
+    for k in range(1, n):
+        if None in (q[k], q[k - 1]) or q[k] == q[k - 1]:
+            continue
+        tc = (k + 0.5) * period + edge / 2          # CLK at 50 %
+        tq = _crossing(t, vq, vdd / 2, tc - edge / 2, (k + 1.5) * period - edge)
+        if tq is not None:
+            (rise if q[k] else fall).append(tq - tc)
+
+    # Energy over cycles 1..n-1 (cycle 0 starts from the DC operating point).
+    def per_cycle(power, mask=True):
+        seg = np.where(mask, (power[1:] + power[:-1]) / 2 * np.diff(t), 0.0)
+        e0, e1 = np.interp([period, n * period], t, np.concatenate([[0], np.cumsum(seg)]))
+        return float(e1 - e0) / (n - 1)
+
+    # An ideal input source gets its charge back on falling edges, and between
+    # edges its current is solver noise: count the charge it delivers while
+    # rising, times VDD, which is what a CMOS driver would draw from its supply.
+    return SeqResult(cond, period, q,
+                     e_vdd=per_cycle(-ivdd * vdd),
+                     e_clk=per_cycle(-iclk * vdd, np.diff(vclk) > 1e-6 * vdd),
+                     e_d=per_cycle(-idd * vdd, np.diff(vd) > 1e-6 * vdd),
+                     rise=rise, fall=fall, deck=deck)
+
+
+def run_conditions(netlist, subckt, ports, conditions, bits, period, workdir, jobs=None, **kw):
+    """run_sequence at each condition in parallel, each in workdir/<condition>."""
+    with ThreadPoolExecutor(jobs or os.cpu_count()) as pool:
+        futs = [pool.submit(run_sequence, netlist, subckt, ports, c, bits, period,
+                            Path(workdir) / c.name, **kw) for c in conditions]
+        return [f.result() for f in futs]
+
+
+def check_sequence(q, golden):
+    """Compare sampled Q with the golden model from its first defined cycle."""
+    first = next((i for i, g in enumerate(golden) if g is not None), len(golden))
+    bad = [(i, g, s) for i, (g, s) in enumerate(zip(golden, q)) if i >= first and g is not None and g != s]
+    return Check(ok=first < len(golden) and len(q) == len(golden) and not bad, mismatches=bad, first=first)
+
+
+def kit_flop(cellname):
+    """(netlist, ports, ties) of a kit flop (sg13g2_dfrbp_1, ...), RESET_B tied high."""
+    netlist = pdk_paths()["stdcells"]
+    ports = subckt_ports(netlist, cellname)
+    return netlist, ports, {"RESET_B": 1} if "RESET_B" in ports else {}
+
+
+def measure_kit_flop(cellname, cond, period, workdir, bits=SEQ10, **kw):
+    """The same bench on a kit flop, for comparison."""
+    netlist, ports, ties = kit_flop(cellname)
+    return run_sequence(netlist, cellname, ports, cond, bits, period, workdir, ties=ties, **kw)
+
+
+def check_cell(cell, conditions, period, bits=SEQ10, netlist=None, jobs=None, tag="pre", **kw):
+    """Simulate a cell of cells/<cell>/ at each condition against its model.v."""
+    netlist = netlist or ROOT / "build" / cell / f"{cell}.spice"
+    golden = expected_q(ROOT / "cells" / cell / "model.v", cell, bits)
+    res = run_conditions(netlist, cell, None, conditions, bits, period,
+                         ROOT / "build" / cell / "sim" / f"{tag}_{period:g}", jobs, **kw)
+    return [(r, check_sequence(r.q, golden)) for r in res]
+
+
+def _row(label, r, chk=None):
+    ps = lambda x: f"{x * 1e12:6.1f}" if x is not None else "   n/a"
+    verdict = "" if chk is None else ("PASS" if chk.ok else f"FAIL {chk.mismatches}")
+    return (f"{label:32s} rise {ps(r.t_rise)} ps  fall {ps(r.t_fall)} ps  E/cycle vdd {r.e_vdd * 1e15:6.2f} "
+            f"clk {r.e_clk * 1e15:5.2f} d {r.e_d * 1e15:5.2f} total {r.e_total * 1e15:6.2f} fJ  {verdict}")
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("cell")
+    ap.add_argument("--netlist", help="default build/<cell>/<cell>.spice")
+    ap.add_argument("--period", type=float, default=1e-9)
+    ap.add_argument("--tt", action="store_true", help="only mos_tt 1.2 V 25 C")
+    ap.add_argument("--kit", help="also run this kit flop, e.g. sg13g2_dfrbp_1")
+    ap.add_argument("--jobs", type=int)
+    a = ap.parse_args(argv)
+    conds = SIX_CONDITIONS[:1] if a.tt else SIX_CONDITIONS
+    results = check_cell(a.cell, conds, a.period, netlist=a.netlist, jobs=a.jobs)
+    for r, chk in results:
+        print(_row(f"{a.cell} {r.cond.name}", r, chk))
+    if a.kit:
+        netlist, ports, ties = kit_flop(a.kit)
+        wd = ROOT / "build" / a.cell / "sim" / f"{a.kit}_{a.period:g}"
+        for r in run_conditions(netlist, a.kit, ports, conds, SEQ10, a.period, wd, a.jobs, ties=ties):
+            print(_row(f"{a.kit} {r.cond.name}", r, check_sequence(r.q, SEQ10)))
+    return 0 if all(chk.ok for _, chk in results) else 1
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())
