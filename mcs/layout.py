@@ -55,7 +55,7 @@ class Drawer:
             self.top.shapes(li).insert(reg)
 
 
-def row_template(d, width, ties):
+def row_template(d, width, ties, n_devices=True):
     """Rails, ties, NWell and pSD as the kit's cells draw them."""
     H = r.ROW_H
     for y in (0.0, H):
@@ -68,7 +68,10 @@ def row_template(d, width, ties):
     d.label("VSS", width / 2, 0)
     d.label("VDD", width / 2, H)
     d.box(r.NWell, -r.NWELL_OVER, r.NWELL_Y0, width + r.NWELL_OVER, r.NWELL_Y1)
-    d.box(r.pSD, -r.PSD_OVER, -r.PSD_TIE_HW, width + r.PSD_OVER, r.PSD_TIE_HW)
+    # a narrow cell without n devices grows its tie pSD to meet pSD.k alone
+    hw = r.PSD_TIE_HW if n_devices else max(
+        r.PSD_TIE_HW, _snap(r.R["pSD_k"] / (2 * (width + 2 * r.PSD_OVER)) + r.GRID))
+    d.box(r.pSD, -r.PSD_OVER, -hw, width + r.PSD_OVER, hw)
     d.box(r.pSD, -r.PSD_OVER, r.PSD_Y0, width + r.PSD_OVER, r.PSD_Y1)
     d.box(r.prBoundary, 0, 0, width, H)
 
@@ -94,7 +97,7 @@ def build(st, net, gds_path):
         return x0 + col * r.HALF_PITCH
 
     d = Drawer(st.cell)
-    row_template(d, width, st.ties)
+    row_template(d, width, st.ties, any(g.row == "n" for g in st.gates))
 
     # diffusion extent per gate: n grows up from N_Y0, p down from P_Y1
     def span(row, w):

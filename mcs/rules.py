@@ -8,7 +8,7 @@ from pathlib import Path
 DECK_JSON = "libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json"
 NAMES = ["Gat_a", "Gat_b", "Gat_c", "Gat_d", "Act_a", "Act_b", "Act_c",
          "Cnt_a", "Cnt_b", "Cnt_c", "Cnt_d", "Cnt_e", "Cnt_f", "M1_a", "M1_b",
-         "M1_c1", "NW_c", "NW_d", "pSD_c", "pSD_i", "pSD_j"]
+         "M1_c1", "NW_c", "NW_d", "pSD_c", "pSD_i", "pSD_j", "pSD_k"]
 
 
 def _load():
