@@ -25,7 +25,50 @@ class LvsResult:
     lvsdb_path: Path
 
 
+def _cdl_ports_devices(cdl, topcell):
+    ports, devices, inside = [], 0, False
+    for line in Path(cdl).read_text().splitlines():
+        tok = line.split()
+        if tok and tok[0].upper() == ".SUBCKT" and tok[1] == topcell:
+            ports, inside = tok[2:], True
+        elif inside and tok and tok[0].upper() == ".ENDS":
+            break
+        elif inside and tok and tok[0][0] in "MmXx":
+            devices += 1
+    return ports, devices
+
+
+def supply_only_lvs(gds, netlist_cdl, topcell, run_dir) -> LvsResult:
+    """A cell without devices (tap, fill): the kit's deck extracts an empty
+    circuit and refuses it, so compare nets directly: the layout's connected
+    tie diffusion, contacts and Metal1 must form exactly the schematic's
+    ports, each labelled once, none shorted to another."""
+    ports, _ = _cdl_ports_devices(netlist_cdl, topcell)
+    ly = db.Layout()
+    ly.read(str(gds))
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(ly, ly.cell(topcell), []))
+    activ = l2n.make_layer(ly.layer(1, 0), "Activ")
+    cont = l2n.make_layer(ly.layer(6, 0), "Cont")
+    m1 = l2n.make_layer(ly.layer(8, 0), "Metal1")
+    lbl = l2n.make_text_layer(ly.layer(8, 25), "Metal1_text")
+    for a, b in ((activ, cont), (cont, m1)):
+        l2n.connect(a, b)
+    l2n.connect(m1)
+    l2n.connect(activ)
+    l2n.connect(m1, lbl)
+    l2n.extract_netlist()
+    circ = l2n.netlist().circuit_by_name(topcell)
+    names = sorted(n.name or "" for n in circ.each_net()) if circ else []
+    ok = sorted(ports) == names
+    summary = f"{topcell}: layout nets {names} vs schematic ports {sorted(ports)}: {'Match' if ok else 'Mismatch'}"
+    run_dir = fresh_dir(run_dir)
+    (run_dir / "supply_lvs.txt").write_text(summary + "\n")
+    return LvsResult(ok, summary, run_dir / "supply_lvs.txt")
+
+
 def run_lvs(gds, netlist_cdl, topcell, run_dir) -> LvsResult:
+    if _cdl_ports_devices(netlist_cdl, topcell)[1] == 0:
+        return supply_only_lvs(gds, netlist_cdl, topcell, run_dir)
     run_dir = fresh_dir(run_dir)
     deck = kit_root() / "libs.tech/klayout/tech/lvs/run_lvs.py"
     cmd = [kit_python(), str(deck), f"--layout={Path(gds).resolve()}",

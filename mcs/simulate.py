@@ -159,6 +159,57 @@ wrdata out.txt v(clk) v(d) v(q) i(vvdd) i(vclk) i(vd)
     return tstop
 
 
+def run_ngspice(deck, tstop, timeout=600):
+    """Run `deck` (its .control writes out.txt with wrdata) in its folder;
+    the columns of out.txt (time first).  SimulationError on any ngspice
+    error, non-convergence or output that stops before tstop."""
+    deck = Path(deck)
+    out = deck.parent / "out.txt"
+    out.unlink(missing_ok=True)   # a stale file must not pass for this run's output
+    shutil.copy(pdk_paths()["spiceinit"], deck.parent / ".spiceinit")
+    env = dict(os.environ, PDK=PDK)
+    try:
+        run = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, env=env,
+                             capture_output=True, text=True, timeout=timeout)
+    except subprocess.TimeoutExpired:
+        raise SimulationError(f"{deck}: ngspice timed out after {timeout} s") from None
+    log = run.stdout + run.stderr
+    (deck.parent / "ngspice.log").write_text(log)
+    bad = [ln for ln in log.splitlines()
+           if re.match(r"\s*error", ln, re.I) or "timestep too small" in ln.lower()]
+    if run.returncode or bad or not out.exists():
+        raise SimulationError(f"{deck}: ngspice rc={run.returncode}: " +
+                              "; ".join(bad[:5] or log.splitlines()[-5:]))
+    try:
+        cols = np.loadtxt(out, skiprows=1, unpack=True)
+    except ValueError as e:
+        raise SimulationError(f"{deck}: unreadable {out.name}: {e}") from None
+    if cols[0][-1] < tstop * (1 - 1e-6):
+        raise SimulationError(f"{deck}: output incomplete (ends at {cols[0][-1]:.4g} s of {tstop:.4g} s)")
+    return cols
+
+
+def multi_deck(path, title, includes, cond, body, tstep, tstop, tmax, vectors):
+    """A deck of many independent instances (`body`: SPICE lines) at `cond`,
+    writing `vectors` to out.txt: one ngspice run measures a whole batch."""
+    inc = "\n".join(f".include {Path(p).resolve()}" for p in includes)
+    path.write_text(f"""* {title}, {cond.name}
+{inc}
+.lib cornerMOSlv.lib {cond.corner}
+.temp {cond.temp}
+{body}
+.tran {tstep:.6e} {tstop:.6e} 0 {tmax:.6e}
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata out.txt {" ".join(vectors)}
+.endc
+.end
+""")
+    return path
+
+
 def _crossing(t, v, level, t0, t1):
     """First time in [t0, t1] where v crosses level, linearly interpolated."""
     i = np.flatnonzero((t >= t0) & (t <= t1))
@@ -173,39 +224,20 @@ def _crossing(t, v, level, t0, t1):
 def run_sequence(netlist, subckt, ports, cond, bits, period, workdir, *, pins=PINS_DFF,
                  ties=None, load_ff=5.0, edge_ps=50.0, timeout=600):
     """Simulate `bits` through the cell; SimulationError unless ngspice ran cleanly."""
-    kit = pdk_paths()
+    pdk_paths()
     netlist = Path(netlist)
     if not netlist.exists():
         raise ToolError(f"{netlist}: netlist not found")
     ports = ports or subckt_ports(netlist, subckt)
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
-    shutil.copy(kit["spiceinit"], workdir / ".spiceinit")
-    out = workdir / "out.txt"
-    out.unlink(missing_ok=True)   # a stale file must not pass for this run's output
     deck = workdir / "bench.cir"
     edge = edge_ps * 1e-12
     tstop = write_deck(deck, netlist, subckt, ports, cond, bits, period, pins, ties or {}, load_ff, edge)
 
-    env = dict(os.environ, PDK=PDK)
-    try:
-        run = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, env=env,
-                             capture_output=True, text=True, timeout=timeout)
-    except subprocess.TimeoutExpired:
-        raise SimulationError(f"{deck}: ngspice timed out after {timeout} s") from None
-    log = run.stdout + run.stderr
-    (workdir / "ngspice.log").write_text(log)
-    bad = [ln for ln in log.splitlines()
-           if re.match(r"\s*error", ln, re.I) or "timestep too small" in ln.lower()]
-    if run.returncode or bad or not out.exists():
-        raise SimulationError(f"{deck}: ngspice rc={run.returncode}: " +
-                              "; ".join(bad[:5] or log.splitlines()[-5:]))
-    try:
-        t, vclk, vd, vq, ivdd, iclk, idd = np.loadtxt(out, skiprows=1, unpack=True)
-    except ValueError as e:
-        raise SimulationError(f"{deck}: unreadable {out.name}: {e}") from None
-    if not np.all(np.isfinite([vq, ivdd])) or t[-1] < tstop * (1 - 1e-6):
-        raise SimulationError(f"{deck}: output incomplete (ends at {t[-1]:.4g} s of {tstop:.4g} s)")
+    t, vclk, vd, vq, ivdd, iclk, idd = run_ngspice(deck, tstop, timeout)
+    if not np.all(np.isfinite([vq, ivdd])):
+        raise SimulationError(f"{deck}: output is not finite")
 
     vdd, n = cond.vdd, len(bits)
     q = []

@@ -1,0 +1,58 @@
+# multicorner-sizer: build, sign off and report every cell.
+#   make          set up, build every cell, verify each, write the report
+#   make test     the test suite (builds what it needs first)
+#   make verify CELL=mcs_dfftspc_1
+SHELL := /bin/bash
+export PDK := ihp-sg13g2
+export PDK_ROOT ?= /opt/pdk
+export PYTHON_EXE ?= /opt/eda/bin/python3
+export TMPDIR ?= /tmp
+PY := .venv/bin/python
+KIT := $(PDK_ROOT)/ihp-sg13g2
+JOBS ?= $(shell nproc)
+
+CELLS := $(notdir $(wildcard cells/*))
+LIBSRC := $(wildcard mcs/*.py)
+GDS := $(foreach c,$(CELLS),build/$(c)/$(c).gds)
+VERIFIED := $(foreach c,$(CELLS),build/$(c)/verify.json)
+
+.PHONY: all setup kit cells verify verify-all report test bench clean
+all: report
+
+kit:
+	@test -f "$(KIT)/libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json" || \
+	  { echo "error: IHP kit not found at $(KIT) (set PDK_ROOT to the folder holding ihp-sg13g2)" >&2; exit 2; }
+	@test -x "$(PYTHON_EXE)" || { echo "error: PYTHON_EXE=$(PYTHON_EXE) not found (the kit's run_drc.py needs it)" >&2; exit 2; }
+
+setup: .venv/.stamp
+.venv/.stamp: requirements.txt | kit
+	python3.11 -m venv .venv || python3 -m venv .venv
+	$(PY) -m pip install -q -r requirements.txt
+	touch $@
+
+.SECONDEXPANSION:
+# netlist, CDL, geometry and GDS of one cell from its sources
+build/%.gds build/%.spice build/%.cdl build/%.json: .venv/.stamp cells/$$(*D)/netlist.py cells/$$(*D)/$$(*F).stick $(LIBSRC)
+	$(PY) -m mcs.build $(*D)
+
+# sign-off; the abutment array also needs the tap, fill and host cells
+build/%/verify.json: build/$$*/$$*.gds $$(wildcard cells/$$*/model.v) $(LIBSRC) | $(GDS)
+	$(PY) -m mcs.verify $* --jobs $(JOBS)
+
+cells: $(GDS)
+verify-all: $(VERIFIED)
+verify: build/$(CELL)/verify.json
+	@$(PY) -c "import json,sys; from mcs.verify import summary; print(summary(json.load(open('$<'))))"
+
+report: reports/cells.md
+reports/cells.md: $(VERIFIED) mcs/report.py
+	$(PY) -m mcs.report
+
+test: .venv/.stamp cells
+	$(PY) -m pytest -q -n $(JOBS) tests
+
+bench: .venv/.stamp cells
+	$(PY) -m mcs.bench
+
+clean:
+	rm -rf build tests/.out

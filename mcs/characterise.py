@@ -1,0 +1,394 @@
+"""NLDM characterisation of edge-triggered flops with ngspice (mcs.simulate's
+deck writer and runner).  Every ngspice run is a batch of independent copies
+of the cell (one per load, or per data offset / pulse width of a sweep), and
+the runs of a corner go in parallel.
+
+Measurements follow the kit's Liberty conventions: delays 50 %-50 %,
+transitions 20 %-80 % (an input slew s is a linear ramp of s/0.6 rail to
+rail), energies in pJ per event, setup/hold/pulse width as the smallest value
+at which the flop still captures and CLK->Q grows by at most PUSHOUT.
+
+    python -m mcs.characterise CELL [--corner typ] [--kit sg13g2_dfrbpq_1]
+"""
+import argparse
+import hashlib
+import json
+import os
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from . import simulate
+from .simulate import Condition, SimulationError, multi_deck, run_ngspice, subckt_ports
+
+ROOT = simulate.ROOT
+# The kit's table indices (sg13g2_stdcell, TIMING_DELAY_7x7ds1 and CONSTRAINT_4x4), ns and pF.
+SLEWS = [0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074]
+LOADS = [0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3]
+CSLEWS = [0.0186, 0.51636, 1.263, 2.5074]
+CORNERS = {"typ": (Condition("mos_tt", 1.20, 25), "typ_1p20V_25C"),
+           "slow": (Condition("mos_ss", 1.08, 125), "slow_1p08V_125C"),
+           "fast": (Condition("mos_ff", 1.32, -40), "fast_1p32V_m40C")}
+PUSHOUT = 0.10          # constraint criterion: CLK->Q at most 10 % above its relaxed value
+SWEEP = 16              # copies per sweep family and pass (coarse, then fine)
+CONSTRAINT_LOAD = 0.005  # pF on Q while measuring constraints
+D_EDGE = 0.05           # ns, data ramp in the delay runs
+FULL = 1 / 0.6          # rail-to-rail ramp per 20-80 % slew
+VERSION = 1             # bump when a measurement changes meaning
+
+
+@dataclass(frozen=True)
+class Flop:
+    """What the characteriser needs of a positive-edge flop."""
+    cell: str
+    netlist: Path
+    ports: tuple
+    clk: str = "CLK"
+    d: str = "D"
+    q: str = "Q"
+    ties: tuple = ()     # ((port, 0|1), ...) e.g. RESET_B high
+
+    def inst(self, name, nodes):
+        """An instance line; `nodes` maps our roles to nets, ties and rails fill the rest."""
+        m = {self.clk: nodes["clk"], self.d: nodes["d"], self.q: nodes["q"],
+             "VDD": nodes.get("vdd", "vdd"), "VSS": "0"}
+        m.update({p: ("vdd" if v else "0") for p, v in self.ties})
+        return f"X{name} {' '.join(m.get(p, f'nc_{name}_{p}') for p in self.ports)} {self.cell}"
+
+
+def our_flop(cell):
+    pex = ROOT / "build" / cell / "verify" / "pex" / f"{cell}_pex.spice"
+    if not pex.exists():
+        raise FileNotFoundError(f"{pex}: run `python -m mcs.verify {cell}` first")
+    return Flop(cell, pex, tuple(subckt_ports(pex, cell)))
+
+
+def kit_flop(cell):
+    netlist, ports, ties = simulate.kit_flop(cell)
+    return Flop(cell, Path(netlist), tuple(ports), ties=tuple(sorted(ties.items())))
+
+
+def fingerprint(flop):
+    """Changes when the netlist, the characteriser or its settings change."""
+    h = hashlib.sha256(Path(flop.netlist).read_bytes())
+    h.update(Path(__file__).read_bytes())
+    h.update(json.dumps([flop.ports, flop.ties]).encode())
+    return h.hexdigest()[:16]
+
+
+# ---------------------------------------------------------------- waveforms
+def pwl(points):
+    """PWL text from (t ns, v V) points."""
+    return "PWL(" + " ".join(f"{t * 1e-9:.6e} {v:.6g}" for t, v in points) + ")"
+
+
+def ramps(v0, edges, vdd):
+    """Points of a signal starting at v0 (0/1) with (t50 ns, ramp ns) edges."""
+    pts, level = [(0.0, v0 * vdd)], v0
+    for t50, r in edges:
+        pts += [(t50 - r / 2, level * vdd), (t50 + r / 2, (1 - level) * vdd)]
+        level = 1 - level
+    return pts
+
+
+def pulse(t_a, width, r, high, vdd):
+    """A clock pulse (high or low) of 50 %-50 % width after a first edge at
+    t_a; clipped to a triangle when narrower than its ramps."""
+    lo, hi = (0, vdd) if high else (vdd, 0)
+    t_b = t_a + width
+    if width >= r:
+        return [(0, lo), (t_a - r / 2, lo), (t_a + r / 2, hi), (t_b - r / 2, hi), (t_b + r / 2, lo)]
+    peak = lo + (hi - lo) * (width + r) / (2 * r)
+    return [(0, lo), (t_a - r / 2, lo), ((t_a + t_b) / 2, peak), (t_b + r / 2, lo)]
+
+
+def cross(t, v, level, t0, rising=None):
+    """First crossing of level after t0 (ns), linear interpolation; None if none."""
+    i = np.flatnonzero(t >= t0)
+    d = v[i] - level
+    s = (d[:-1] < 0) & (d[1:] >= 0) if rising else (d[:-1] > 0) & (d[1:] <= 0) if rising is False \
+        else np.sign(d[:-1]) * np.sign(d[1:]) <= 0
+    j = np.flatnonzero(s)
+    if not len(j):
+        return None
+    a = i[j[0]]
+    return t[a] + (level - v[a]) * (t[a + 1] - t[a]) / (v[a + 1] - v[a])
+
+
+def energy(t, p, t0, t1):
+    """Integral of p over [t0, t1] (t in ns, p in W) in pJ."""
+    m = (t >= t0) & (t <= t1)
+    return float(np.trapezoid(p[m], t[m]) * 1e3)
+
+
+def run(flop, cond, body, tstop, vectors, work, tmax=0.02):
+    """One batch: returns (t ns, {vector: array})."""
+    work.mkdir(parents=True, exist_ok=True)
+    deck = multi_deck(work / "bench.cir", flop.cell, [flop.netlist], cond, body,
+                      tmax * 1e-10, tstop * 1e-9, tmax * 1e-9, vectors)
+    cols = run_ngspice(deck, tstop * 1e-9)
+    if not np.all(np.isfinite(cols)):
+        raise SimulationError(f"{deck}: output is not finite")
+    return cols[0] * 1e9, dict(zip(vectors, cols[1:]))
+
+
+# ---------------------------------------------------------------- delay, power, caps, leakage
+def delay_batch(flop, cond, slew, work):
+    """Seven loads at one clock slew.  Edges: 0 loads 0, 1 raises Q (D=1),
+    2 lowers Q (D=0), 3 keeps Q=0 (passive clock power)."""
+    v, r = cond.vdd, slew * FULL
+    h = r + (12.0 if cond.corner != "mos_ss" else 20.0)   # half period, ns: 0.3 pF settles
+    clk = ramps(0, [(h * m + r / 2, r) for m in range(1, 8)], v)
+    d_up, d_dn = 2.5 * h, 4.5 * h
+    lines = [f"Vclk clk 0 {pwl(clk)}", f"Vd d 0 {pwl(ramps(0, [(d_up, D_EDGE), (d_dn, D_EDGE)], v))}"]
+    for j, c in enumerate(LOADS):
+        lines += [f"Vdd{j} vdd{j} 0 {v}", f"Cl{j} q{j} 0 {c}p",
+                  flop.inst(f"d{j}", {"clk": "clk", "d": "d", "q": f"q{j}", "vdd": f"vdd{j}"})]
+    vec = ["v(clk)", "i(vclk)", "i(vd)"] + [f"v(q{j})" for j in range(7)] + [f"i(vdd{j})" for j in range(7)]
+    tstop = 8 * h
+    t, w = run(flop, cond, "\n".join(lines), tstop, vec, work)
+    e1, e2, e3 = (h * (2 * k + 1) + r / 2 for k in (1, 2, 3))   # clock 50 % points
+    res = {k: [] for k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition",
+                           "rise_power", "fall_power")}
+    for j, c in enumerate(LOADS):
+        q, p = w[f"v(q{j})"], -w[f"i(vdd{j})"] * v
+        for key, e, up in (("rise", e1, True), ("fall", e2, False)):
+            t50 = cross(t, q, v / 2, e - r / 2, up)
+            t20, t80 = cross(t, q, 0.2 * v, e - r / 2, up), cross(t, q, 0.8 * v, e - r / 2, up)
+            if None in (t50, t20, t80) or t50 > e + h:
+                raise SimulationError(f"{work}: no Q {key} after clock edge at {e:.3f} ns, load {c} pF")
+            res[f"cell_{key}"].append(t50 - e)
+            res[f"{key}_transition"].append(abs(t80 - t20))
+        q_end = [float(np.interp(x, t, q)) for x in (e1 - 0.5, e2 + h - 0.5, tstop - 0.1)]
+        if not (q_end[0] < 0.1 * v and q_end[1] < 0.1 * v and q_end[2] < 0.1 * v):
+            raise SimulationError(f"{work}: Q not held low where expected ({q_end})")
+        # event energies; leakage (pW, nanowatts at most) is left in: < 0.1 % of them
+        res["rise_power"].append(energy(t, p, e1 - r / 2, 4 * h - 0.2) - c * v * v)
+        res["fall_power"].append(energy(t, p, e2 - r / 2, 6 * h - 0.2))
+        if j == 0:
+            clk_rise = energy(t, p, e3 - r / 2, tstop - 0.1)
+            clk_fall = energy(t, p, 6 * h, e3 - r / 2 - 0.2)
+    # input capacitance: charge from the source on its rising ramp, per copy
+    iclk, idd = -w["i(vclk)"], -w["i(vd)"]
+    c_clk = float(np.trapezoid(iclk[(t >= e1 - r) & (t <= e1 + r)], t[(t >= e1 - r) & (t <= e1 + r)])) * 1e3 / v / 7
+    md = (t >= d_up - D_EDGE) & (t <= d_up + D_EDGE)
+    c_d = float(np.trapezoid(idd[md], t[md])) * 1e3 / v / 7
+    return res, {"clk_rise_power": clk_rise, "clk_fall_power": clk_fall, "cap_clk": c_clk, "cap_d": c_d}
+
+
+def leakage_batch(flop, cond, work):
+    """Supply power (pW) per state (CLK, D, Q), averaged over 10 ns after
+    20 ns of rest: Q loaded by a clock pulse, then CLK and D set."""
+    v, lines, names = cond.vdd, [], []
+    for c in (0, 1):
+        for d in (0, 1):
+            for q in (0, 1):
+                n = f"{c}{d}{q}"
+                clk = ramps(0, [(1, D_EDGE), (2, D_EDGE)] + ([(3, D_EDGE)] if c else []), v)
+                dd = ramps(q, [(4, D_EDGE)] if d != q else [], v)
+                lines += [f"Vdd{n} vdd{n} 0 {v}", f"Vc{n} c{n} 0 {pwl(clk)}", f"Vd{n} d{n} 0 {pwl(dd)}",
+                          flop.inst(n, {"clk": f"c{n}", "d": f"d{n}", "q": f"q{n}", "vdd": f"vdd{n}"})]
+                names.append(n)
+    lines.append(".options method=gear")   # trapezoidal rings in a quiet supply current
+    t, w = run(flop, cond, "\n".join(lines), 30.0, [f"i(vdd{n})" for n in names], work, tmax=0.1)
+    when = lambda n: "&".join(("" if b == "1" else "!") + p for b, p in zip(n, ("CLK", "D", "Q")))
+    return {when(n): energy(t, -w[f"i(vdd{n})"] * v, 20, 30) / 10 * 1e12 for n in names}
+
+
+# ---------------------------------------------------------------- setup, hold, pulse width
+FAMILIES = ("setup_rise", "setup_fall", "hold_rise", "hold_fall")
+
+
+def constraint_batch(flop, cond, sd, sc, grids, work):
+    """One copy per (family, offset).  Clock edge 0 loads the old value, edge 1
+    (50 % at e1) is measured; tau is D-before-CLK for setup, D-after-CLK for
+    hold, both 50 %-50 %.  Returns {family: [(tau, delay or None), ...]}."""
+    v, rc, rd = cond.vdd, sc * FULL, sd * FULL
+    span = max(max(abs(x) for x in g) for g in grids.values())
+    h = rc + rd + span + 1.5
+    e0, e1 = h + rc / 2, 3 * h + rc / 2
+    clk = ramps(0, [(h + rc / 2, rc), (2 * h + rc / 2, rc), (3 * h + rc / 2, rc), (4 * h + rc / 2, rc)], v)
+    pre = 2.5 * h + rc / 2     # mid low phase before edge 1
+    lines, probes = [f"Vclk clk 0 {pwl(clk)}", f"Vdd vdd 0 {v}"], []
+    for fam, taus in grids.items():
+        up = fam.endswith("rise")       # the constrained D transition
+        for i, tau in enumerate(taus):
+            n = f"{fam[0]}{fam[-4]}{i}"
+            if fam.startswith("setup"):       # old value !up, D goes to up at e1 - tau
+                d = ramps(0 if up else 1, [(e1 - tau, rd)], v)
+            else:                               # captured value !up set before; D goes to up at e1 + tau
+                d = ramps(1 if up else 0, [(pre, rd), (e1 + tau, rd)], v)
+            lines += [f"Vd{n} d{n} 0 {pwl(d)}", f"Cl{n} q{n} 0 {CONSTRAINT_LOAD}p",
+                      flop.inst(n, {"clk": "clk", "d": f"d{n}", "q": f"q{n}"})]
+            probes.append((fam, tau, f"v(q{n})"))
+    tstop = 5 * h - 0.2     # before the third rising edge's effect on Q
+    t, w = run(flop, cond, "\n".join(lines), tstop, [p for _, _, p in probes], work)
+    out = {f: [] for f in grids}
+    for fam, tau, p in probes:
+        q = w[p]
+        final = 1 if fam in ("setup_rise", "hold_fall") else 0   # expected after edge 1
+        ok_before = (float(np.interp(e1 - rc / 2, t, q)) > v / 2) != bool(final)
+        tq = cross(t, q, v / 2, e1 - rc / 2, bool(final))
+        ok_after = float(np.interp(tstop, t, q)) > v / 2 if final else float(np.interp(tstop, t, q)) < v / 2
+        out[fam].append((tau, tq - e1 if ok_before and ok_after and tq is not None else None))
+    return out
+
+
+def pulse_batch(flop, cond, sc, grids, work):
+    """Narrow clock pulses: 'high' (edge 1 followed by a high pulse of width w,
+    then low) must load D=1; 'low' (a low pulse of width w before the
+    capturing edge) must load D=1 written during that pulse."""
+    v, rc = cond.vdd, sc * FULL
+    span = max(max(g) for g in grids.values())
+    h = 2 * rc + span + 4.0
+    lines, probes = [f"Vdd vdd 0 {v}"], []
+    for kind, ws in grids.items():
+        for i, wdt in enumerate(ws):
+            n = f"{kind[0]}{i}"
+            if kind == "high":   # edge0 loads 0; D=1 from 2.5h; pulse at 3h
+                clk = pulse(h, h, rc, True, v) + pulse(3 * h, wdt, rc, True, v)[1:]
+                d = ramps(0, [(2.5 * h, D_EDGE)], v)
+                e1 = 3 * h
+            else:               # high from h to 3h; D=1 from 2h; low pulse width w from 3h, rising edge after
+                clk = pulse(h, 2 * h, rc, True, v)[:3] + pulse(3 * h, wdt, rc, False, v)[1:] + [(5 * h, v)]
+                d = ramps(0, [(2 * h, D_EDGE)], v)
+                e1 = 3 * h + wdt
+            lines += [f"Vc{n} c{n} 0 {pwl(clk)}", f"Vd{n} d{n} 0 {pwl(d)}", f"Cl{n} q{n} 0 {CONSTRAINT_LOAD}p",
+                      flop.inst(n, {"clk": f"c{n}", "d": f"d{n}", "q": f"q{n}"})]
+            probes.append((kind, wdt, e1, f"v(q{n})"))
+    tstop = 4.5 * h
+    t, w = run(flop, cond, "\n".join(lines), tstop, [p for *_, p in probes], work)
+    out = {k: [] for k in grids}
+    for kind, wdt, e1, p in probes:
+        q = w[p]
+        tq = cross(t, q, v / 2, e1 - rc / 2, True)
+        ok = float(np.interp(e1 - rc / 2 - 0.05, t, q)) < v / 2 and float(np.interp(tstop, t, q)) > v / 2
+        out[kind].append((wdt, tq - e1 if ok and tq is not None else None))
+    return out
+
+
+def boundary(points, ref):
+    """Smallest swept value from which every larger one passes (captured and
+    delay <= ref * (1 + PUSHOUT)); (lo, hi) bracket, None at the grid's ends."""
+    ok = [d is not None and d <= ref * (1 + PUSHOUT) for _, d in points]
+    if all(ok) or not ok[-1]:
+        return None
+    k = max(i for i, o in enumerate(ok) if not o)
+    return points[k][0], points[k + 1][0]
+
+
+def sweep(batch, families, lo, hi, work, floor=None):
+    """Coarse then fine sweep of every family in one batch per pass (widened
+    when the boundary lies off the grid); the bracket midpoint per family."""
+    grids = {f: list(np.linspace(lo, hi, SWEEP)) for f in families}
+    for attempt in range(4):
+        res = batch(grids, work / f"coarse{attempt}")
+        ref = {f: res[f][-1][1] for f in families}
+        if any(r is None for r in ref.values()):
+            raise SimulationError(f"{work}: no capture even at the most relaxed point")
+        br = {f: boundary(res[f], ref[f]) for f in families}
+        if all(br.values()):
+            break
+        lo, hi = lo - (hi - lo), hi + (hi - lo) * 0.5
+        lo = lo if floor is None else max(lo, floor)
+        grids = {f: list(np.linspace(lo, hi, SWEEP)) for f in families}
+    else:
+        raise SimulationError(f"{work}: no pass/fail boundary in [{lo:.3f}, {hi:.3f}] ns")
+    fine = {f: list(np.linspace(a, b, SWEEP)) + [grids[f][-1]] for f, (a, b) in br.items()}
+    res = batch(fine, work / "fine")
+    out = {}
+    for f in families:
+        b = boundary(res[f], ref[f])
+        if b is None:   # noise at the edge of the bracket: keep the coarse one
+            b = br[f]
+        out[f] = (b[0] + b[1]) / 2
+    return out
+
+
+# ---------------------------------------------------------------- a corner
+def characterise(flop, corner, work, jobs=None, subset=None):
+    """All tables of one corner.  `subset` limits the batches to those named
+    (e.g. {"delay0", "cons0_0"}) for quick reruns; returns a dict of lists."""
+    cond = CORNERS[corner][0]
+    work = Path(work) / corner
+    tasks = {f"delay{i}": (lambda s=s, i=i: delay_batch(flop, cond, s, work / f"delay{i}"))
+             for i, s in enumerate(SLEWS)}
+    base = 1.0 if cond.corner != "mos_ss" else 2.0
+    for i, sd in enumerate(CSLEWS):
+        for j, sc in enumerate(CSLEWS):
+            span = base * (0.3 + 0.6 * (sd + sc))
+            tasks[f"cons{i}_{j}"] = (lambda sd=sd, sc=sc, i=i, j=j, span=span: sweep(
+                lambda g, wd: constraint_batch(flop, cond, sd, sc, g, wd), FAMILIES, -span, span,
+                work / f"cons{i}_{j}"))
+    for j, sc in enumerate(CSLEWS):
+        tasks[f"mpw{j}"] = (lambda sc=sc, j=j: sweep(
+            lambda g, wd: pulse_batch(flop, cond, sc, g, wd), ("high", "low"), 0.02,
+            base * (0.2 + 1.5 * sc * FULL), work / f"mpw{j}", floor=0.005))
+    tasks["leakage"] = lambda: leakage_batch(flop, cond, work / "leakage")
+    names = [n for n in tasks if subset is None or n in subset]
+    with ThreadPoolExecutor(jobs or os.cpu_count()) as pool:
+        done = dict(zip(names, pool.map(lambda n: tasks[n](), names)))
+    return assemble(flop, corner, done)
+
+
+def assemble(flop, corner, done):
+    cond, suffix = CORNERS[corner]
+    r = lambda x: float(f"{x:.5g}")
+    data = {"cell": flop.cell, "corner": corner, "condition": cond.name, "fingerprint": fingerprint(flop),
+            "version": VERSION, "slews": SLEWS, "loads": LOADS, "cslews": CSLEWS, "tables": {}}
+    tab = data["tables"]
+    for i in range(len(SLEWS)):
+        if f"delay{i}" not in done:
+            continue
+        res, extra = done[f"delay{i}"]
+        for k, row in res.items():
+            tab.setdefault(k, {})[str(i)] = [r(x) for x in row]
+        tab.setdefault("clk_rise_power", {})[str(i)] = r(extra["clk_rise_power"])
+        tab.setdefault("clk_fall_power", {})[str(i)] = r(extra["clk_fall_power"])
+        if i == 0:
+            data["cap"] = {"CLK": r(extra["cap_clk"]), "D": r(extra["cap_d"])}
+    if "leakage" in done:
+        data["leakage"] = {k: r(x) for k, x in sorted(done["leakage"].items())}
+    for name, val in done.items():
+        if name.startswith("cons"):
+            for f, x in val.items():
+                tab.setdefault(f, {})[name[4:]] = r(x)
+        elif name.startswith("mpw"):
+            for f, x in val.items():
+                tab.setdefault(f"mpw_{f}", {})[name[3:]] = r(x)
+    data["tables"] = {k: dict(sorted(v.items())) for k, v in sorted(tab.items())}
+    return data
+
+
+def table(data, key):
+    """A characterised table as a numpy array (7x7, 4x4 or 4/7 vector)."""
+    t = data["tables"][key]
+    if all("_" in k for k in t):
+        n = len(data["cslews"])
+        return np.array([[t[f"{i}_{j}"] for j in range(n)] for i in range(n)])
+    return np.array([t[str(i)] for i in range(len(t))])
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("cell")
+    ap.add_argument("--corner", default="typ", choices=CORNERS)
+    ap.add_argument("--kit", action="store_true", help="cell is a kit flop (RESET_B tied high)")
+    ap.add_argument("--jobs", type=int)
+    ap.add_argument("--out")
+    a = ap.parse_args(argv)
+    flop = kit_flop(a.cell) if a.kit else our_flop(a.cell)
+    t0 = time.time()
+    data = characterise(flop, a.corner, ROOT / "build" / "char" / a.cell, a.jobs)
+    data["wall_s"] = round(time.time() - t0, 1)
+    text = json.dumps(data, indent=1)
+    if a.out:
+        Path(a.out).write_text(text)
+    print(text)
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

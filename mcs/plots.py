@@ -1,0 +1,141 @@
+"""Plots and the sizing report from a sweep result (build/<cell>/sweep/result.json):
+worst-case energy per cycle against frequency (the reference paper's Fig. 5),
+optimum supply against frequency (its Fig. 6), the kit's flop at 1.2 V beside.
+
+    python -m mcs.plots CELL      # rewrite plots and reports/sizing_<cell>.md
+"""
+import json
+import sys
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+from .build import write_atomic  # noqa: E402
+from .netlist import ROOT  # noqa: E402
+from .sweep import KIT_REF, result_path  # noqa: E402
+
+REPORTS = ROOT / "reports"
+
+
+def _fj(x):
+    return f"{x * 1e15:.3f}"
+
+
+def _ps(x):
+    return "n/a" if x is None else f"{x * 1e12:.1f}"
+
+
+def point_line(p):
+    head = f"{p['freq'] / 1e6:8g} MHz {p['sizes']:5s}"
+    if not p["ok"]:
+        return f"{head} INFEASIBLE: first failure {p['failed_at']}: {p['error']}"
+    return (f"{head} VDD {p['vdd']:.3f} V  worst E {_fj(p['energy_j'])} fJ/cycle at {p['energy_at']}  "
+            f"CLK->Q worst {_ps(p['delay_s'])} ps at {p['delay_at']}")
+
+
+def plot(cell, res, out_dir):
+    """Two PNGs; returns their paths."""
+    out_dir.mkdir(parents=True, exist_ok=True)
+    best = res["best"]
+    kit = [k for k in res["kit"] if k["ok"]]
+    f5 = out_dir / f"{cell}_energy_vs_freq.png"
+    fig, ax = plt.subplots(figsize=(6, 4.2))
+    for name in res["candidates"]:
+        pts = [p for p in res["points"] if p["sizes"] == name and p["ok"]]
+        ax.plot([p["freq"] for p in pts], [p["energy_j"] * 1e15 for p in pts], ":", marker=".", label=f"{cell} {name} sizes")
+    ax.plot([p["freq"] for p in best], [p["energy_j"] * 1e15 for p in best], "-o", lw=2, label=f"{cell} optimum")
+    ax.plot([k["freq"] for k in kit], [k["energy_j"] * 1e15 for k in kit], "-s", label=f"{KIT_REF} at 1.2 V")
+    ax.set(xscale="log", yscale="log", xlabel="clock frequency (Hz)", ylabel="worst-case energy per cycle (fJ)",
+           title="Worst case over VDD ±10 %, 5 corners, -40/25/125 °C (post-layout)")
+    ax.title.set_fontsize(9)
+    ax.grid(True, which="both", alpha=0.3)
+    ax.legend(fontsize=8)
+    fig.tight_layout()
+    fig.savefig(f5, dpi=120)
+    plt.close(fig)
+    f6 = out_dir / f"{cell}_vdd_vs_freq.png"
+    fig, ax = plt.subplots(figsize=(6, 4.2))
+    ax.plot([p["freq"] for p in best], [p["vdd"] for p in best], "-o", label=f"{cell} optimum nominal VDD")
+    ax.plot([k["freq"] for k in kit], [1.2] * len(kit), "--s", label=f"{KIT_REF} (fixed 1.2 V)")
+    ax.set(xscale="log", xlabel="clock frequency (Hz)", ylabel="nominal VDD (V)", ylim=(0.4, 1.3))
+    ax.grid(True, which="both", alpha=0.3)
+    ax.legend(fontsize=8)
+    fig.tight_layout()
+    fig.savefig(f6, dpi=120)
+    plt.close(fig)
+    return f5, f6
+
+
+def _table(rows, cols):
+    out = ["| " + " | ".join(c for c, _ in cols) + " |", "|" + "---|" * len(cols)]
+    out += ["| " + " | ".join(fn(r) for _, fn in cols) + " |" for r in rows]
+    return "\n".join(out)
+
+
+def report(cell, res):
+    """Write the plots and reports/sizing_<cell>.md; returns the report path."""
+    figs = plot(cell, res, REPORTS / "figures")
+    bench_path = result_path(cell).with_name("bench.json")
+    bench = json.loads(bench_path.read_text()) if bench_path.exists() else None
+    mhz = lambda r: f"{r['freq'] / 1e6:g}"
+    ok_cols = [("MHz", mhz), ("sizes", lambda r: r["sizes"]), ("VDD (V)", lambda r: f"{r['vdd']:.3f}"),
+               ("worst E (fJ/cycle)", lambda r: _fj(r["energy_j"])), ("at", lambda r: r["energy_at"]),
+               ("worst CLK->Q (ps)", lambda r: _ps(r["delay_s"])), ("at", lambda r: r["delay_at"]),
+               ("tt CLK->Q (ps)", lambda r: _ps(r["delay_tt_s"])), ("area (um2)", lambda r: f"{r['area']:.2f}")]
+    fixed = lambda r: _fj(r["energy_j"]) if r["ok"] else f"FAIL {r['failed_at']}"
+    cmp_rows = []
+    for f in res["freqs"]:
+        b = next((p for p in res["best"] if p["freq"] == f), None)
+        h = next(p for p in res["hand_1v2"] if p["freq"] == f)
+        k = next(p for p in res["kit"] if p["freq"] == f)
+        cmp_rows.append({"freq": f, "hand": fixed(h), "loop": f"{_fj(b['energy_j'])} @ {b['vdd']:.3f} V ({b['sizes']})"
+                         if b else "infeasible", "kit": fixed(k)})
+    st = res["stats"]
+    lines = [f"# Sizing report: {cell}", "",
+             f"Made by `{res.get('command', 'python -m mcs.sweep ' + cell)} --report` (sweep) and "
+             f"`python -m mcs.sweep {cell} --bench` (benchmark); tables and figures are copied from "
+             f"build/{cell}/sweep/result.json by `python -m mcs.plots {cell}`.", "",
+             "Method: the reference paper's. Each point is simulated post-layout (the stick drawn at the "
+             "candidate's sizes, Magic extraction) with the 10-bit sequence at 45 conditions: VDD x 0.9/1.0/1.1, "
+             "mos_tt/ss/ff/sf/fs, -40/25/125 C. Energy = worst case over them of energy per cycle from VDD "
+             "plus the clock and data drivers. VDD is bisected on a "
+             f"{res['grid']['step'] * 1000:g} mV grid from {res['grid']['vtop']} V down to "
+             f"{res['grid']['vfloor']} V, probing the {res['grid']['screen']} likeliest-failing conditions, "
+             "then confirmed at all 45. Bench: " + json.dumps(res["bench"]) + f". Tools: {json.dumps(res['tools'])}.",
+             "",
+             "The size space is small: the stick's channel tracks hold each width only within "
+             + ", ".join(f"{k} {lo}-{hi}" for k, (lo, hi) in res["bounds"].items())
+             + " um (found by the generator's own check). The candidates are the hand sizes and every width at "
+             "its minimum / maximum; the main variable, as in the paper, is VDD.", "",
+             "## Optimum per frequency", "", _table(res["best"], ok_cols), "",
+             "## Hand-sized point (hand sizes at 1.2 V) against the loop's point, and the kit flop at 1.2 V", "",
+             _table(cmp_rows, [("MHz", mhz), ("hand @ 1.2 V worst E (fJ)", lambda r: r["hand"]),
+                               ("loop worst E (fJ)", lambda r: r["loop"]),
+                               (f"{KIT_REF} @ 1.2 V worst E (fJ)", lambda r: r["kit"])]), "",
+             "## Every candidate", "", "```", *[point_line(p) for p in res["points"]], "```", "",
+             f"![energy]({figs[0].relative_to(REPORTS)})", f"![vdd]({figs[1].relative_to(REPORTS)})", "",
+             "## Cost", "",
+             f"Full sweep: {st['wall_s']} s wall on {st['jobs']} jobs, {st['sims_run']} simulations run "
+             f"({st['cache_hits']} from the cache), {st['sim_s']} s of simulation time summed over jobs, "
+             f"{st['layout_s']} s drawing and extracting layouts."]
+    if bench:
+        sp = bench["sims_per_s"]
+        lines += ["", f"Benchmark ({bench['n']} uncached 1 GHz runs of the hand-sized extracted flop): "
+                  + ", ".join(f"{v} sims/s on {k} job(s)" for k, v in sp.items())
+                  + f"; parallel efficiency {bench['efficiency']:.0%}."]
+    path = REPORTS / f"sizing_{cell}.md"
+    write_atomic(path, "\n".join(lines) + "\n")
+    return path
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    cell = argv[0]
+    print(report(cell, json.loads(result_path(cell).read_text())))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,104 @@
+"""The cell report (reports/cells.md) from each cell's build/<cell>/verify.json,
+with the kit's flops measured on the same bench from the kit's SPICE netlist.
+
+    python -m mcs.report        (make report)
+"""
+import json
+import sys
+
+from . import simulate
+from .build import out_dir, write_atomic
+from .netlist import CELLS, ROOT
+from .verify import PERIODS
+
+TYP = simulate.Condition("mos_tt", 1.2, 25)
+SLOW = simulate.Condition("mos_ss", 1.08, 125)
+KIT_FLOPS = ["sg13g2_dfrbpq_1", "sg13g2_dfrbp_1"]
+FAST = PERIODS[0]
+
+
+def _f(x, nd=1):
+    return "-" if x is None else f"{x:.{nd}f}"
+
+
+def kit_area(name):
+    """Cell area from the kit's LEF SIZE line."""
+    lef = simulate.pdk_paths()["stdcells"].parents[1] / "lef" / "sg13g2_stdcell.lef"
+    lines = lef.read_text().splitlines()
+    i = lines.index(f"MACRO {name}")
+    size = next(l for l in lines[i:] if l.strip().startswith("SIZE")).split()
+    return float(size[1]) * float(size[3])
+
+
+def kit_rows():
+    rows = []
+    for name in KIT_FLOPS:
+        for cond in (TYP, SLOW):
+            r = simulate.measure_kit_flop(name, cond, FAST, ROOT / "build" / "kit" / name / cond.name)
+            rows.append((name, cond, r))
+    return rows
+
+
+def cell_rows():
+    out = []
+    for d in sorted(p for p in CELLS.iterdir() if p.is_dir()):
+        f = out_dir(d.name) / "verify.json"
+        if not f.exists():
+            raise SystemExit(f"error: {f} missing: run `make verify CELL={d.name}` first")
+        out.append(json.loads(f.read_text()))
+    return out
+
+
+def render(cells, kit):
+    L = ["# Cell report", "",
+         "Made by `python -m mcs.report` (`make report`) from each cell's `python -m mcs.verify CELL`.", "",
+         "- DRC: the kit's `run_drc.py --no_density` (main and maximal decks).",
+         "- Array DRC: two abutted rows, the second mirrored, the cell between taps and every fill width",
+         "  and directly beside the kit's sg13g2_inv_1 and sg13g2_dfrbpq_1 (tap and fill sit beside mcs_dfftspc_1).",
+         "- LVS: the kit's KLayout deck against the Hdl21 netlist; cells without devices by a net comparison",
+         "  (the deck extracts nothing from them).",
+         "- Post-layout: Magic-extracted netlist, 10-bit D sequence, Q compared each cycle with the cell's",
+         "  Verilog model in Icarus, at 1 GHz and 10 MHz, mos_tt 25 C and mos_ss 125 C at VDD and +-10 %.", "",
+         "| cell | area um2 | DRC | array DRC | LVS | post-layout runs passed | verify wall s |",
+         "|---|---|---|---|---|---|---|"]
+    for c in cells:
+        sims = c.get("sim", [])
+        passed = f"{sum(r['pass'] for r in sims)}/{len(sims)}" if sims else "no devices"
+        L.append(f"| {c['cell']} | {c['geometry']['area']:.2f} | {c['drc']['count']} | {c['drc_array']['count']} "
+                 f"| {'match' if c['lvs']['match'] else 'MISMATCH'} | {passed} | {c['wall_s']} |")
+    L += ["", "## Post-layout sequence per condition (50 ps clock edges, 5 fF on Q)", "",
+          "| cell | condition | 1 GHz | 10 MHz | CLK->Q rise / fall ps (1 GHz) | energy/cycle fJ, VDD + CLK + D (1 GHz) |",
+          "|---|---|---|---|---|---|"]
+    for c in cells:
+        sims = c.get("sim", [])
+        for r in (r for r in sims if r["period"] == FAST):
+            slow = next((s for s in sims if s["period"] != FAST and s["condition"] == r["condition"]), None)
+            L.append(f"| {c['cell']} | {r['condition']} | {'pass' if r['pass'] else 'FAIL'} | "
+                     f"{'-' if slow is None else 'pass' if slow['pass'] else 'FAIL'} | "
+                     f"{_f(r.get('t_rise_ps'))} / {_f(r.get('t_fall_ps'))} | {_f(r.get('e_total_fj'), 2)} |")
+    L += ["", "## Beside the kit's flops (same bench, 1 GHz; kit flops from the kit's SPICE netlist, RESET_B high)", "",
+          "| cell | area um2 | condition | CLK->Q rise / fall ps | E from VDD fJ | E total fJ |",
+          "|---|---|---|---|---|---|"]
+    for c in cells:
+        for r in c.get("sim", []):
+            if r["period"] == FAST and r["condition"] in (TYP.name, SLOW.name):
+                L.append(f"| {c['cell']} (extracted layout) | {c['geometry']['area']:.2f} | {r['condition']} | "
+                         f"{_f(r['t_rise_ps'])} / {_f(r['t_fall_ps'])} | {_f(r['e_vdd_fj'], 2)} | {_f(r['e_total_fj'], 2)} |")
+    for name, cond, r in kit:
+        L.append(f"| {name} (kit schematic) | {kit_area(name):.2f} | {cond.name} | {_f(r.t_rise * 1e12)} / "
+                 f"{_f(r.t_fall * 1e12)} | {r.e_vdd * 1e15:.2f} | {r.e_total * 1e15:.2f} |")
+    L += ["", "The kit's flops are simulated from their schematic netlist, without layout parasitics, and ours",
+          "after extraction, so the comparison leans toward the kit. Energy counts the supply and the charge",
+          "the clock and data sources deliver on their rising edges (mcs/simulate.py).", ""]
+    return "\n".join(L)
+
+
+def main():
+    text = render(cell_rows(), kit_rows())
+    write_atomic(ROOT / "reports" / "cells.md", text)
+    print(text)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

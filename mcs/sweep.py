@@ -1,0 +1,437 @@
+"""The sizing loop (issue 3): at each clock frequency, the lowest supply and the
+device widths with the smallest worst-case energy per cycle at which the
+10-bit sequence passes at all 45 worst-case conditions, on the extracted layout.
+
+    python -m mcs.sweep CELL [--freqs 1e7 1e8 1e9] [--target 1e9] [--jobs N]
+                             [--no-record] [--report]
+    python -m mcs.sweep CELL --bench      # simulations/s on 1 and N cores
+
+Method (after the reference paper): VDD walks a 25 mV grid down from 1.2 V
+and is bisected, assuming that a supply that passes also passes above it.
+Conditions are VDD x {0.9, 1.0, 1.1}, mos_tt/ss/ff/sf/fs, -40/25/125 C.  The
+bisection probes only the SCREEN conditions likeliest to fail (learned: any
+condition that failed moves to the front); the lowest supply passing the
+screen is then simulated at all 45 conditions, and if one fails it joins the
+screen and the bisection resumes below.  Every simulation is of the layout
+drawn at the candidate sizes and extracted by Magic; each result is cached in
+build/cache/ under a hash of the netlist text, the condition, the bits, the
+bench settings and the bench's own source, so an interrupted sweep resumes.
+"""
+import argparse
+import hashlib
+import json
+import os
+import shutil
+import subprocess
+import sys
+import threading
+import time
+from collections import Counter
+from concurrent.futures import FIRST_COMPLETED, ThreadPoolExecutor, wait
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from . import simulate
+from .build import build, write_atomic
+from .errors import InputError
+from .extract import extract
+from .netlist import ROOT, cell_dir, load
+from .rules import R
+from .simulate import SEQ10, Condition, SimulationError
+
+CACHE = ROOT / "build" / "cache"
+VTOP, VFLOOR, VSTEP = 1.2, 0.5, 0.025          # V: supply grid, walked downward
+CORNERS = ("mos_ss", "mos_sf", "mos_fs", "mos_tt", "mos_ff")
+SPREADS = (0.9, 1.0, 1.1)
+TEMPS = (125, -40, 25)
+FREQS = (1e7, 3.16e7, 1e8, 3.16e8, 1e9, 2e9)   # half-decades up to the flop's limit
+TARGET = 1e9
+SCREEN = 6            # conditions the bisection probes
+BENCH = {"load_ff": 5.0, "edge_ps": 50.0}       # run_sequence settings, part of the cache key
+W_GRID = 0.005        # um, the kit's manufacturing grid
+W_MIN = R["Cnt_a"] + 2 * R["Cnt_c"]             # um, narrowest contacted diffusion
+KIT_REF = "sg13g2_dfrbpq_1"
+
+
+@dataclass(frozen=True)
+class Margin:
+    """A worst-case condition relative to the nominal supply."""
+    corner: str
+    spread: float
+    temp: float
+
+    def at(self, vdd):
+        return Condition(self.corner, round(vdd * self.spread, 4), self.temp)
+
+    @property
+    def name(self):
+        return f"{self.corner}:{self.spread:g}:{self.temp:g}"
+
+    @classmethod
+    def parse(cls, text):
+        c, s, t = text.split(":")
+        return cls(c, float(s), float(t))
+
+
+def _base_order():
+    """All 45 margins, likeliest to fail first: slow at low supply (hot, then
+    cold for temperature inversion), then fast and hot at high supply (the
+    dynamic nodes leak away at low frequency), then the rest."""
+    head = [Margin("mos_ss", 0.9, 125), Margin("mos_ss", 0.9, -40), Margin("mos_ff", 1.1, 125),
+            Margin("mos_sf", 0.9, -40), Margin("mos_fs", 0.9, -40), Margin("mos_ff", 0.9, 125)]
+    rest = [Margin(c, s, t) for s in SPREADS for c in CORNERS for t in TEMPS]
+    return head + [m for m in rest if m not in head]
+
+
+MARGINS = _base_order()
+NOMINAL = Margin("mos_tt", 1.0, 25)
+
+
+def vdd_grid():
+    n = int(round((VTOP - VFLOOR) / VSTEP)) + 1
+    return [round(VTOP - k * VSTEP, 4) for k in range(n)]
+
+
+def _sha(*parts):
+    return hashlib.sha256(json.dumps(parts, sort_keys=True, default=str).encode()).hexdigest()
+
+
+BENCH_SRC = _sha(Path(simulate.__file__).read_text())
+
+
+# ---------------------------------------------------------------- progress
+
+class Progress:
+    """Counts simulations and prints one overwritten stderr line."""
+
+    def __init__(self, quiet=False):
+        self.lock = threading.Lock()
+        self.runs = self.hits = 0
+        self.sim_s = self.layout_s = 0.0
+        self.t0 = time.time()
+        self.label = ""
+        self.quiet = quiet or not sys.stderr.isatty() and not os.environ.get("MCS_PROGRESS")
+
+    def add(self, hit, secs=0.0):
+        with self.lock:
+            self.hits += hit
+            self.runs += not hit
+            self.sim_s += secs
+        self.show()
+
+    def show(self):
+        if self.quiet:
+            return
+        dt = time.time() - self.t0
+        sys.stderr.write(f"\r{self.label:46s} sims {self.runs} (+{self.hits} cached) "
+                         f"{self.runs / max(dt, 1e-9):.2f}/s {dt:5.0f} s ")
+        sys.stderr.flush()
+
+
+# ---------------------------------------------------------------- simulation with cache
+
+def simulate_cached(netlist, cell, ports, m_cond, period, golden, progress, use_cache=True, ties=None):
+    """One bench run as a dict {ok, error, q, e_*, delay}; a simulation that
+    fails or does not converge is a failure (ok False) and is cached as one."""
+    key = _sha(Path(netlist).read_text(), cell, ports, m_cond.corner, m_cond.vdd, m_cond.temp,
+               period, SEQ10, BENCH, ties, BENCH_SRC)
+    path = CACHE / "sim" / key[:2] / f"{key}.json"
+    if use_cache and path.exists():
+        progress.add(True)
+        return json.loads(path.read_text())
+    work = CACHE / "run" / key
+    t0 = time.time()
+    try:
+        r = simulate.run_sequence(netlist, cell, ports, m_cond, SEQ10, period, work, ties=ties, **BENCH)
+        chk = simulate.check_sequence(r.q, golden)
+        delays = [d for d in (r.t_rise, r.t_fall) if d is not None]
+        res = {"ok": chk.ok, "error": None if chk.ok else f"sequence mismatch {chk.mismatches}",
+               "q": r.q, "e_vdd": r.e_vdd, "e_clk": r.e_clk, "e_d": r.e_d, "e_total": r.e_total,
+               "delay": max(delays) if delays else None}
+    except SimulationError as e:
+        res = {"ok": False, "error": f"simulation failed: {str(e)[-300:]}", "e_total": None, "delay": None}
+    progress.add(False, time.time() - t0)
+    write_atomic(path, json.dumps(res))
+    shutil.rmtree(work, ignore_errors=True)
+    return res
+
+
+class Evaluator:
+    """Runs margins of one netlist in parallel, stopping at the first failure."""
+
+    def __init__(self, jobs, progress, use_cache=True):
+        self.pool = ThreadPoolExecutor(jobs)
+        self.jobs = jobs
+        self.progress = progress
+        self.use_cache = use_cache
+        self.fails = Counter()     # margin -> failures seen: the learned order
+
+    def order(self):
+        return sorted(MARGINS, key=lambda m: -self.fails[m])   # stable: base order breaks ties
+
+    def run(self, dut, vdd, period, margins, stop_first=True):
+        """{margin: result} for the margins run; (results, first failing margin or None)."""
+        pending = list(margins)
+        running, done, failed = {}, {}, None
+        while pending or running:
+            while pending and len(running) < self.jobs and not (failed and stop_first):
+                m = pending.pop(0)
+                running[self.pool.submit(simulate_cached, dut.netlist, dut.cell, dut.ports, m.at(vdd),
+                                         period, dut.golden, self.progress, self.use_cache, dut.ties)] = m
+            if not running:
+                break
+            fin, _ = wait(running, return_when=FIRST_COMPLETED)
+            for f in fin:
+                m = running.pop(f)
+                done[m] = f.result()
+                if not done[m]["ok"]:
+                    self.fails[m] += 1
+                    failed = failed or m
+        return done, failed
+
+
+@dataclass
+class Dut:
+    cell: str
+    netlist: Path
+    ports: list
+    golden: list
+    ties: dict = None
+    area: float = None
+    params: dict = None
+
+
+def summarize(results, vdd):
+    """Worst-case energy and delay of a fully passing point."""
+    m_e = max(results, key=lambda m: results[m]["e_total"])
+    m_d = max(results, key=lambda m: results[m]["delay"] or 0)
+    return {"vdd": vdd, "energy_j": results[m_e]["e_total"], "energy_at": m_e.name,
+            "delay_s": results[m_d]["delay"], "delay_at": m_d.name,
+            "delay_tt_s": results.get(NOMINAL, {}).get("delay")}
+
+
+def best_vdd(ev, dut, period, log=None):
+    """Lowest grid supply at which all margins pass, or the failure at the top."""
+    grid = vdd_grid()
+    fail_idx = len(grid)
+    while True:
+        screen = lambda i: ev.run(dut, grid[i], period, ev.order()[:SCREEN])
+        res, bad = screen(0)
+        if bad:
+            return {"ok": False, "vdd": grid[0], "failed_at": bad.at(grid[0]).name,
+                    "error": res[bad]["error"]}
+        a, b = 0, fail_idx
+        while b - a > 1:
+            mid = (a + b) // 2
+            if ev.run(dut, grid[mid], period, ev.order()[:SCREEN])[1]:
+                b = mid
+            else:
+                a = mid
+        full, bad = ev.run(dut, grid[a], period, ev.order())
+        if not bad:
+            return {"ok": True, **summarize(full, grid[a])}
+        if log:
+            log(f"full set failed at {bad.at(grid[a]).name}: resuming bisection below")
+        fail_idx = a
+
+
+# ---------------------------------------------------------------- layout at a size
+
+def _layout_text(stick_path):
+    """The stick without its loop record, which does not change the layout."""
+    return [ln for ln in Path(stick_path).read_text().splitlines() if ln.split()[:1] != ["record"]]
+
+
+def feasible(cell, params):
+    """Does the stick hold these widths?  Asks the generator itself."""
+    out = CACHE / "feasible" / _sha(cell, params)
+    try:
+        build(cell, params, out)
+        return True
+    except InputError:
+        return False
+    finally:
+        shutil.rmtree(out, ignore_errors=True)
+
+
+def width_bounds(cell):
+    """(min, max) of each width the generator accepts with the others at their
+    default, found by bisection on the manufacturing grid; cached per stick and
+    netlist source.  The generator does not refuse widths below a contacted
+    diffusion (Cnt.a + 2 Cnt.c), so the minimum starts there."""
+    src = [(cell_dir(cell) / "netlist.py").read_text(), _layout_text(cell_dir(cell) / f"{cell}.stick")]
+    path = CACHE / "bounds" / f"{_sha(cell, src, W_MIN, W_GRID)}.json"
+    if path.exists():
+        return {k: tuple(v) for k, v in json.loads(path.read_text()).items()}
+    base = load(cell).params
+    bounds = {}
+    for k, v in base.items():
+        def ok(w):
+            return feasible(cell, {**base, k: w * W_GRID})
+        hand = int(round(v / W_GRID))
+        lo, hi = int(round(W_MIN / W_GRID)) - 1, hand   # lo: below the rules, hi: accepted
+        while hi - lo > 1:
+            mid = (lo + hi) // 2
+            lo, hi = (lo, mid) if ok(mid) else (mid, hi)
+        wmin = hi
+        lo, hi = hand, int(2.0 / W_GRID)           # assumes a 2 um device never fits a TSPC row
+        while hi - lo > 1:
+            mid = (lo + hi) // 2
+            lo, hi = (mid, hi) if ok(mid) else (lo, mid)
+        bounds[k] = (round(wmin * W_GRID, 3), round(lo * W_GRID, 3))
+    write_atomic(path, json.dumps(bounds))
+    return bounds
+
+
+def candidates(cell):
+    """Named size sets: the hand sizes, every width at its minimum, every width
+    at its maximum.  A set the stick cannot hold as a whole is dropped."""
+    hand = load(cell).params
+    b = width_bounds(cell)
+    sets = {"hand": hand, "min": {k: b[k][0] for k in hand}, "max": {k: b[k][1] for k in hand}}
+    return {n: p for n, p in sets.items() if n == "hand" or feasible(cell, p)}
+
+
+def layout_dut(cell, params, progress=None, use_cache=True, stick_path=None):
+    """Draw the cell at params from its stick (or stick_path), extract it;
+    cached by stick, netlist and sizes."""
+    stick_path = Path(stick_path or cell_dir(cell) / f"{cell}.stick")
+    src = [(cell_dir(cell) / "netlist.py").read_text(), _layout_text(stick_path)]
+    d = CACHE / "layout" / _sha(cell, params, src)
+    done = d / "done.json"
+    if not (use_cache and done.exists()):
+        t0 = time.time()
+        geo = build(cell, params, d / "gds", stick_path)
+        pex = extract(d / "gds" / f"{cell}.gds", cell, d / "pex")
+        write_atomic(done, json.dumps({"area": geo["area"], "pex": str(pex.relative_to(d))}))
+        if progress:
+            progress.layout_s += time.time() - t0
+    info = json.loads(done.read_text())
+    golden = simulate.expected_q(cell_dir(cell) / "model.v", cell, SEQ10)
+    return Dut(cell, d / info["pex"], None, golden, area=info["area"], params=dict(params))
+
+
+def kit_dut(name):
+    netlist, ports, ties = simulate.kit_flop(name)
+    return Dut(name, netlist, ports, SEQ10, ties)
+
+
+# ---------------------------------------------------------------- tool versions
+
+def tool_versions():
+    ng = subprocess.run(["ngspice", "-v"], capture_output=True, text=True).stdout
+    mg = subprocess.run(["magic", "-dnull", "-noconsole", "--version"], capture_output=True, text=True,
+                        stdin=subprocess.DEVNULL).stdout
+    kit = simulate.pdk_paths()["kit"] / "libs.tech/ngspice/models"
+    lib_hash = _sha(*[(kit / f).read_text() for f in ("cornerMOSlv.lib", "sg13g2_moslv_mod.lib")])[:12]
+    ngv = next((w for w in ng.split() if w.startswith("ngspice-")), "ngspice-?")
+    return {"ngspice": ngv.split("-", 1)[1], "magic": mg.strip().split()[0] if mg.strip() else "?",
+            "kit_models": lib_hash}
+
+
+# ---------------------------------------------------------------- the loop
+
+def sweep(cell, freqs=FREQS, jobs=None, use_cache=True, log=print, progress=None):
+    jobs = jobs or os.cpu_count()
+    progress = progress or Progress()
+    ev = Evaluator(jobs, progress, use_cache)
+    t0 = time.time()
+    bounds = width_bounds(cell)
+    cands = candidates(cell)
+    duts = {n: layout_dut(cell, p, progress, use_cache) for n, p in cands.items()}
+    points = []
+    for f in sorted(freqs, reverse=True):
+        for name, dut in duts.items():
+            progress.label = f"{cell} {f / 1e6:g} MHz {name}"
+            r = best_vdd(ev, dut, 1 / f, lambda s: log(f"\n{progress.label}: {s}"))
+            points.append({"freq": f, "sizes": name, "params": dut.params, "area": dut.area, **r})
+    kit = []
+    for f in sorted(freqs, reverse=True):
+        progress.label = f"{KIT_REF} {f / 1e6:g} MHz 1.2 V"
+        res, bad = ev.run(kit_dut(KIT_REF), VTOP, 1 / f, ev.order())
+        kit.append({"freq": f, "ok": not bad, **(summarize(res, VTOP) if not bad else
+                                                {"failed_at": bad.at(VTOP).name, "error": res[bad]["error"]})})
+    hand = []   # the hand-sized point as designed: hand sizes at 1.2 V
+    for f in sorted(freqs, reverse=True):
+        progress.label = f"{cell} {f / 1e6:g} MHz hand 1.2 V"
+        res, bad = ev.run(duts["hand"], VTOP, 1 / f, ev.order())
+        hand.append({"freq": f, "ok": not bad, **(summarize(res, VTOP) if not bad else
+                                                 {"failed_at": bad.at(VTOP).name, "error": res[bad]["error"]})})
+    if not progress.quiet:
+        sys.stderr.write("\n")
+    ev.pool.shutdown()
+    best = {}
+    for p in points:
+        if p["ok"] and (p["freq"] not in best or p["energy_j"] < best[p["freq"]]["energy_j"]):
+            best[p["freq"]] = p
+    return {"cell": cell, "freqs": sorted(freqs), "bounds": bounds, "candidates": cands,
+            "points": points, "best": [best[f] for f in sorted(best)], "kit": kit, "hand_1v2": hand,
+            "infeasible": [p for p in points if not p["ok"]],
+            "stats": {"wall_s": round(time.time() - t0, 1), "jobs": jobs, "sims_run": progress.runs,
+                      "cache_hits": progress.hits, "sim_s": round(progress.sim_s, 1),
+                      "layout_s": round(progress.layout_s, 1)},
+            "grid": {"vtop": VTOP, "vfloor": VFLOOR, "step": VSTEP, "screen": SCREEN},
+            "bench": BENCH, "tools": tool_versions()}
+
+
+def benchmark(cell, jobs, n=24):
+    """Uncached simulations/s on one core and on `jobs` cores (same n runs)."""
+    dut = layout_dut(cell, load(cell).params)
+    margins = MARGINS[:n]   # 24 distinct conditions at 1 GHz, so nothing comes from the cache
+    out = {}
+    for j in sorted({1, jobs}):
+        ev = Evaluator(j, Progress(quiet=True), use_cache=False)
+        t0 = time.time()
+        ev.run(dut, VTOP, 1e-9, margins, stop_first=False)
+        out[j] = round(n / (time.time() - t0), 3)
+        ev.pool.shutdown()
+    return {"n": n, "sims_per_s": out, "efficiency": round(out[jobs] / (jobs * out[1]), 3)}
+
+
+def result_path(cell):
+    return ROOT / "build" / cell / "sweep" / "result.json"
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("cell")
+    ap.add_argument("--freqs", type=float, nargs="+", default=list(FREQS))
+    ap.add_argument("--target", type=float, default=TARGET, help="frequency the record is sized for (Hz)")
+    ap.add_argument("--jobs", type=int, default=os.cpu_count())
+    ap.add_argument("--no-cache", action="store_true")
+    ap.add_argument("--no-record", action="store_true", help="do not write the loop record into the stick")
+    ap.add_argument("--report", action="store_true", help="write reports/sizing_<cell>.md and plots")
+    ap.add_argument("--bench", action="store_true", help="measure simulations/s and exit")
+    a = ap.parse_args(argv)
+    os.environ["PDK"] = simulate.PDK
+    from . import plots, record     # plotting and record need only the result
+    if a.bench:
+        b = benchmark(a.cell, a.jobs)
+        write_atomic(ROOT / "build" / a.cell / "sweep" / "bench.json", json.dumps(b, indent=1))
+        print(json.dumps(b))
+        return 0
+    argv_text = "python -m mcs.sweep " + " ".join(argv if argv is not None else sys.argv[1:])
+    res = sweep(a.cell, a.freqs, a.jobs, not a.no_cache)
+    res["command"] = argv_text
+    write_atomic(result_path(a.cell), json.dumps(res, indent=1, default=str))
+    for p in res["points"]:
+        print(plots.point_line(p))
+    tgt = next((p for p in res["best"] if abs(p["freq"] - a.target) < 1e-6 * a.target), None)
+    if tgt is None:
+        fail = [p for p in res["points"] if abs(p["freq"] - a.target) < 1e-6 * a.target]
+        print(f"{a.cell}: INFEASIBLE at {a.target:g} Hz: " +
+              "; ".join(f"{p['sizes']}: first failure {p['failed_at']} ({p['error']})" for p in fail))
+        return 1
+    if not a.no_record:
+        record.write(a.cell, record.from_point(tgt, res["tools"]))
+        print(f"{a.cell}: record written for {a.target:g} Hz: VDD {tgt['vdd']} V, "
+              f"{tgt['energy_j'] * 1e15:.3f} fJ/cycle worst case, sizes {tgt['sizes']}")
+    if a.report:
+        print(plots.report(a.cell, res))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
