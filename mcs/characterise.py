@@ -33,7 +33,7 @@ CORNERS = {"typ": (Condition("mos_tt", 1.20, 25), "typ_1p20V_25C"),
            "slow": (Condition("mos_ss", 1.08, 125), "slow_1p08V_125C"),
            "fast": (Condition("mos_ff", 1.32, -40), "fast_1p32V_m40C")}
 PUSHOUT = 0.10          # constraint criterion: CLK->Q at most 10 % above its relaxed value
-SWEEP = 16              # copies per sweep family and pass (coarse, then fine)
+SWEEP = 8               # copies per sweep family and pass (coarse, then fine)
 CONSTRAINT_LOAD = 0.005  # pF on Q while measuring constraints
 D_EDGE = 0.05           # ns, data ramp in the delay runs
 FULL = 1 / 0.6          # rail-to-rail ramp per 20-80 % slew
@@ -72,10 +72,11 @@ def kit_flop(cell):
 
 
 def fingerprint(flop):
-    """Changes when the netlist, the characteriser or its settings change."""
+    """Changes when the netlist or the characteriser's settings change (bump
+    VERSION when a measurement changes meaning)."""
     h = hashlib.sha256(Path(flop.netlist).read_bytes())
-    h.update(Path(__file__).read_bytes())
-    h.update(json.dumps([flop.ports, flop.ties]).encode())
+    h.update(json.dumps([flop.ports, flop.ties, VERSION, SLEWS, LOADS, CSLEWS, PUSHOUT, SWEEP,
+                         CONSTRAINT_LOAD, D_EDGE]).encode())
     return h.hexdigest()[:16]
 
 
@@ -180,8 +181,9 @@ def delay_batch(flop, cond, slew, work):
 
 
 def leakage_batch(flop, cond, work):
-    """Supply power (pW) per state (CLK, D, Q), averaged over 10 ns after
-    20 ns of rest: Q loaded by a clock pulse, then CLK and D set."""
+    """Supply power (pW) per state (CLK, D, Q), averaged over 100 ns after
+    200 ns of rest (dynamic nodes relax for tens of ns): Q loaded by a clock
+    pulse, then CLK and D set."""
     v, lines, names = cond.vdd, [], []
     for c in (0, 1):
         for d in (0, 1):
@@ -192,10 +194,13 @@ def leakage_batch(flop, cond, work):
                 lines += [f"Vdd{n} vdd{n} 0 {v}", f"Vc{n} c{n} 0 {pwl(clk)}", f"Vd{n} d{n} 0 {pwl(dd)}",
                           flop.inst(n, {"clk": f"c{n}", "d": f"d{n}", "q": f"q{n}", "vdd": f"vdd{n}"})]
                 names.append(n)
-    lines.append(".options method=gear")   # trapezoidal rings in a quiet supply current
-    t, w = run(flop, cond, "\n".join(lines), 30.0, [f"i(vdd{n})" for n in names], work, tmax=0.1)
+    lines.append(".options method=gear abstol=1e-16 reltol=1e-5")   # leakage is pA: below the default abstol
+    vec = [f"{k}({s}{n})" for n in names for k, s in (("i", "vdd"), ("i", "vc"), ("i", "vd"), ("v", "c"), ("v", "d"))]
+    t, w = run(flop, cond, "\n".join(lines), 300.0, vec, work, tmax=1.0)
     when = lambda n: "&".join(("" if b == "1" else "!") + p for b, p in zip(n, ("CLK", "D", "Q")))
-    return {when(n): energy(t, -w[f"i(vdd{n})"] * v, 20, 30) / 10 * 1e12 for n in names}
+    # gate leakage flows from the inputs into the supply: count every source
+    power = lambda n: -(w[f"i(vdd{n})"] * v + w[f"i(vc{n})"] * w[f"v(c{n})"] + w[f"i(vd{n})"] * w[f"v(d{n})"])
+    return {when(n): energy(t, power(n), 200, 300) / 100 * 1e9 for n in names}
 
 
 # ---------------------------------------------------------------- setup, hold, pulse width

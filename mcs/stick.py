@@ -229,7 +229,9 @@ def check(st, net):
         g.net = d.g
     missing = sorted(set(devs) - set(seen))
     if missing:
-        raise st.err(0, f"netlist devices not drawn: {', '.join(missing)}")
+        row = devs[missing[0]].type
+        line = next((s.line for s in st.slots if s.row == row), 0)
+        raise st.err(line, f"netlist devices not drawn in the {row} row: {', '.join(missing)}")
     for s in st.slots:
         if s.net in SUPPLY.values() and s.net != SUPPLY[s.row]:
             raise st.err(s.line, f"column {s.col}: {s.net} in the {s.row} row (rails: VDD over p, VSS under n)")

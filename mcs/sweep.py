@@ -51,7 +51,7 @@ TARGET = 1e9
 SCREEN = 6            # conditions the bisection probes
 BENCH = {"load_ff": 5.0, "edge_ps": 50.0}       # run_sequence settings, part of the cache key
 W_GRID = 0.005        # um, the kit's manufacturing grid
-W_MIN = R["Cnt_a"] + 2 * R["Cnt_c"]             # um, narrowest contacted diffusion
+W_MIN = round(R["Cnt_a"] + 2 * R["Cnt_c"], 3)            # um, narrowest contacted diffusion
 KIT_REF = "sg13g2_dfrbpq_1"
 
 

@@ -1,0 +1,152 @@
+"""Datasheet per cell (Markdown + PNG) from the characterisation data, the
+layout and the stick's loop record; flops side by side with the kit's
+sg13g2_dfrbpq_1 measured by the same characteriser and bench."""
+import json
+from pathlib import Path
+
+import klayout.db as db
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+from . import characterise, simulate, stick  # noqa: E402
+from .characterise import CORNERS, CSLEWS, LOADS, SLEWS, table  # noqa: E402
+from .netlist import cell_dir, load  # noqa: E402
+
+ROOT = simulate.ROOT
+KIT = "sg13g2_dfrbpq_1"
+LAYERS = [((31, 0), "NWell", "#ffe9a8"), ((14, 0), "pSD", "#f4c7ff"), ((1, 0), "Activ", "#5cb85c"),
+          ((5, 0), "GatPoly", "#d9534f"), ((8, 0), "Metal1", "#337ab7"), ((6, 0), "Cont", "#222222")]
+TT = simulate.Condition("mos_tt", 1.2, 25)
+ENERGY_PERIOD = 1e-9
+
+
+def layout_png(cell, gds, out):
+    ly = db.Layout()
+    ly.read(str(gds))
+    top = ly.cell(cell)
+    fig, ax = plt.subplots(figsize=(max(3.0, top.bbox().width() * ly.dbu * 1.1), 4.5), dpi=100)
+    for (l, d), name, color in LAYERS:
+        reg = db.Region(top.begin_shapes_rec(ly.layer(l, d))).merged()
+        for i, poly in enumerate(reg.each()):
+            pts = [(p.x * ly.dbu, p.y * ly.dbu) for p in poly.each_point_hull()]
+            ax.fill(*zip(*pts), color=color, alpha=0.55 if name != "Cont" else 0.9, lw=0.4,
+                    ec="k", label=name if i == 0 else None)
+    for s in top.shapes(ly.layer(8, 25)).each():
+        if s.is_text():
+            ax.text(s.text.x * ly.dbu, s.text.y * ly.dbu, s.text.string, fontsize=8, ha="center", weight="bold")
+    ax.set_aspect("equal")
+    ax.set_xlabel("um")
+    ax.legend(fontsize=6, loc="upper right", bbox_to_anchor=(1.0, -0.08), ncol=3)
+    ax.set_title(cell, fontsize=9)
+    fig.tight_layout()
+    fig.savefig(out, metadata={"Software": None})   # no timestamp: deterministic bytes
+    plt.close(fig)
+
+
+def _ps(x):
+    return f"{x * 1e3:.1f}"
+
+
+def _record(cell):
+    st = stick.parse(cell_dir(cell) / f"{cell}.stick")
+    rec = getattr(st, "record", None)
+    if not rec:
+        return "None yet (the stick file carries no loop record).\n"
+    return "```\n" + json.dumps(rec, indent=1, sort_keys=True) + "\n```\n"
+
+
+def bench_energy(netlist, cell, ports, ties, work):
+    """Energy per cycle and CLK->Q of the mcs.simulate 10-bit bench at tt, 1 GHz."""
+    r = simulate.run_sequence(netlist, cell, ports, TT, simulate.SEQ10, ENERGY_PERIOD, work, ties=ties)
+    return r
+
+
+def flop_sheet(cell, info, chars, fmin, kit, area, kit_area, img):
+    net = load(cell)
+    s = [f"# {cell}\n", f"{info['function']}.\n", f"![layout]({img.name})\n",
+         f"Area {area:.3f} um2 ({area / 3.78:.2f} um wide, 3.78 um CoreSite rows).\n",
+         "## Function\n", "| CLK | D | Q next |\n|---|---|---|\n| rising | 0 | 0 |\n| rising | 1 | 1 |\n"
+         "| 0, 1, falling | x | Q |\n",
+         "## Pins\n", "| pin | direction | capacitance (typ) pF |\n|---|---|---|\n"]
+    for p in net.ports:
+        cap = chars["typ"]["cap"].get(p)
+        s.append(f"| {p} | {net.port_dirs[p]} | {'' if cap is None else f'{cap:.5g}'} |\n")
+    s += ["\n## Loop record\n", _record(cell)]
+    s.append("\n## Timing and energy (extracted netlist, `python -m mcs.views`)\n")
+    s.append("CLK->Q at CLK slew 0.0186 ns, ps (rise / fall):\n\n| corner | " +
+             " | ".join(f"{c * 1e3:g} fF" for c in LOADS) + " |\n|---|" + "---|" * len(LOADS) + "\n")
+    for k, d in chars.items():
+        r, f = table(d, "cell_rise"), table(d, "cell_fall")
+        s.append(f"| {k} | " + " | ".join(f"{_ps(a)} / {_ps(b)}" for a, b in zip(r[0], f[0])) + " |\n")
+    s.append("\nConstraints at D and CLK slew 0.0186 ns, ps; energy per CLK->Q event at 1 fF, fJ; leakage mean, pW:\n\n"
+             "| corner | setup r/f | hold r/f | min pulse high/low | E rise/fall | leakage |\n|---|---|---|---|---|---|\n")
+    for k, d in chars.items():
+        t = lambda key: table(d, key)
+        s.append(f"| {k} | {_ps(t('setup_rise')[0][0])} / {_ps(t('setup_fall')[0][0])} | "
+                 f"{_ps(t('hold_rise')[0][0])} / {_ps(t('hold_fall')[0][0])} | "
+                 f"{_ps(t('mpw_high')[0])} / {_ps(t('mpw_low')[0])} | "
+                 f"{t('rise_power')[0][0] * 1e3:.2f} / {t('fall_power')[0][0] * 1e3:.2f} | "
+                 f"{sum(d['leakage'].values()) / len(d['leakage']):.1f} |\n")
+    s.append("\n## Lowest clock at 125 C\n")
+    s.append("Dynamic nodes must be refreshed: below this clock the 10-bit sequence bench fails on the extracted "
+             f"netlist ({fmin['method']}). STA does not check it.\n\n| condition | lowest clock MHz |\n|---|---|\n")
+    for c, m in fmin["mhz"].items():
+        s.append(f"| {c} | {'none found (passes at 10 kHz)' if m is None else f'{m:g}'} |\n")
+    if kit:
+        d, kd = chars["typ"], kit["char"]
+        row = lambda name, a, b, unit: f"| {name} | {a} | {b} | {unit} |\n"
+        s.append(f"\n## Side by side with {KIT} (typ, same characteriser and bench)\n\n"
+                 f"| quantity | {cell} | {KIT} | unit |\n|---|---|---|---|\n")
+        s.append(row("area", f"{area:.3f}", f"{kit_area:.3f}", "um2"))
+        for key, name in (("cell_rise", "CLK->Q rise (0.0186 ns, 1 fF)"), ("cell_fall", "CLK->Q fall (0.0186 ns, 1 fF)")):
+            s.append(row(name, _ps(table(d, key)[0][0]), _ps(table(kd, key)[0][0]), "ps"))
+        for key in ("setup_rise", "setup_fall", "hold_rise", "hold_fall"):
+            s.append(row(key.replace("_", " ") + " (0.0186 ns)", _ps(table(d, key)[0][0]), _ps(table(kd, key)[0][0]), "ps"))
+        s.append(row("energy per cycle (SEQ10 bench, 1 GHz, 5 fF)", f"{kit['ours_e'] * 1e15:.2f}",
+                     f"{kit['kit_e'] * 1e15:.2f}", "fJ"))
+        s.append(row("leakage (mean over states)", f"{sum(d['leakage'].values()) / len(d['leakage']):.1f}",
+                     f"{sum(kd['leakage'].values()) / len(kd['leakage']):.1f}", "pW"))
+    return "".join(s)
+
+
+def physical_sheet(cell, info, area, img):
+    return (f"# {cell}\n\n{info['function'].capitalize()}: no logic, pins VDD and VSS (Metal1 rails).\n\n"
+            f"![layout]({img.name})\n\nArea {area:.3f} um2.\n\n## Loop record\n{_record(cell)}")
+
+
+def kit_area():
+    """Area of the kit flop from the kit's typ Liberty."""
+    import re
+    lib = simulate.pdk_paths()["kit"] / "libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
+    text = lib.read_text()
+    return float(re.search(r"area : ([\d.]+)", text[text.index(f"cell ({KIT})"):]).group(1))
+
+
+def write_all(cells, chars, fmins, out):
+    from .views import LIB, area, build_file
+    out.mkdir(parents=True, exist_ok=True)
+    paths = []
+    kit = None
+    kit_path = LIB / "char" / f"{KIT}_typ.json"
+    if kit_path.exists():
+        netlist, ports, ties = simulate.kit_flop(KIT)
+        kit = {"char": json.loads(kit_path.read_text()),
+               "kit_e": bench_energy(netlist, KIT, ports, ties, ROOT / "build" / "datasheet" / KIT).e_total}
+    for cell, info in cells.items():
+        img = out / f"{cell}.png"
+        layout_png(cell, build_file(cell, "gds"), img)
+        if info["kind"] == "dff":
+            k = None
+            if kit:
+                ours = bench_energy(characterise.our_flop(cell).netlist, cell, None, None,
+                                    ROOT / "build" / "datasheet" / cell).e_total
+                k = dict(kit, ours_e=ours)
+            text = flop_sheet(cell, info, chars[cell], fmins[cell], k, area(cell), kit_area(), img)
+        else:
+            text = physical_sheet(cell, info, area(cell), img)
+        md = out / f"{cell}.md"
+        md.write_text(text)
+        paths += [md, img]
+    return paths

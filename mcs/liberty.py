@@ -1,0 +1,184 @@
+"""Liberty text from characterisation data (mcs.characterise's dicts), with
+the kit's units, thresholds and table templates.  Pure formatting: the same
+data always gives the same bytes."""
+from pathlib import Path
+
+from .characterise import CORNERS, CSLEWS, LOADS, SLEWS, table
+
+LIBNAME = "mcs_sg13g2_stdcell"
+FOOTPRINT_PREFIX = "mcs_"   # never equal to a kit footprint: MATCH_CELL_FOOTPRINT must not swap kit cells in
+
+
+def _idx(xs):
+    return ", ".join(f"{x:g}" for x in xs)
+
+
+def _vals(rows):
+    return ", \\\n".join('"' + ", ".join(f"{x:.5g}" for x in r) + '"' for r in rows)
+
+
+def _table(kind, template, data, key, indent, transpose=False):
+    a = table(data, key)
+    rows = a.reshape(1, -1) if a.ndim == 1 else (a.T if transpose else a)
+    pad = " " * indent
+    return f"{pad}{kind} ({template}) {{\n{pad}  values ( \\\n{_vals(rows)} \\\n{pad}  );\n{pad}}}\n"
+
+
+def header(corner):
+    cond, suffix = CORNERS[corner]
+    name = f"{LIBNAME}_{suffix}"
+    return name, f"""library ({name}) {{
+  comment : "mcs TSPC cells for IHP SG13G2, characterised with ngspice ({cond.corner}) on Magic-extracted netlists by mcs.characterise";
+  delay_model : table_lookup;
+  capacitive_load_unit (1,pf);
+  current_unit : "1uA";
+  leakage_power_unit : "1pW";
+  pulling_resistance_unit : "1kohm";
+  time_unit : "1ns";
+  voltage_unit : "1V";
+  default_cell_leakage_power : 0;
+  default_fanout_load : 1;
+  default_inout_pin_cap : 0.006;
+  default_input_pin_cap : 0.006;
+  default_leakage_power_density : 0;
+  default_max_capacitance : 0.3;
+  default_max_fanout : 8;
+  default_max_transition : 2.5074;
+  default_output_pin_cap : 0;
+  in_place_swap_mode : match_footprint;
+  input_threshold_pct_fall : 50;
+  input_threshold_pct_rise : 50;
+  nom_process : 1;
+  nom_temperature : {cond.temp:g};
+  nom_voltage : {cond.vdd:g};
+  output_threshold_pct_fall : 50;
+  output_threshold_pct_rise : 50;
+  slew_derate_from_library : 1;
+  slew_lower_threshold_pct_fall : 20;
+  slew_lower_threshold_pct_rise : 20;
+  slew_upper_threshold_pct_fall : 80;
+  slew_upper_threshold_pct_rise : 80;
+  operating_conditions ({name}) {{
+    process : 1;
+    temperature : {cond.temp:g};
+    voltage : {cond.vdd:g};
+  }}
+  default_operating_conditions : {name};
+  lu_table_template (CONSTRAINT_4x4) {{
+    variable_1 : constrained_pin_transition;
+    variable_2 : related_pin_transition;
+    index_1 ("{_idx(CSLEWS)}");
+    index_2 ("{_idx(CSLEWS)}");
+  }}
+  lu_table_template (mpw_CONSTRAINT_4) {{
+    variable_1 : related_pin_transition;
+    index_1 ("{_idx(CSLEWS)}");
+  }}
+  lu_table_template (TIMING_DELAY_7x7) {{
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("{_idx(SLEWS)}");
+    index_2 ("{_idx(LOADS)}");
+  }}
+  power_lut_template (POWER_7x7) {{
+    variable_1 : input_transition_time;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("{_idx(SLEWS)}");
+    index_2 ("{_idx(LOADS)}");
+  }}
+  power_lut_template (passive_POWER_7) {{
+    variable_1 : input_transition_time;
+    index_1 ("{_idx(SLEWS)}");
+  }}
+"""
+
+
+def physical_cell(cell, area, footprint, comment):
+    """Tap and fill: area only, never picked by synthesis."""
+    return f"""  cell ({cell}) {{
+    /* {comment} */
+    area : {area:.4f};
+    cell_footprint : "{FOOTPRINT_PREFIX}{footprint}";
+    cell_leakage_power : 0;
+    dont_touch : true;
+    dont_use : true;
+{"    is_filler_cell : true;" if footprint == "fill" else "    is_tap_cell : true;"}
+  }}
+"""
+
+
+def flop_cell(cell, area, data, footprint, fmin=None):
+    """A positive-edge D flop without reset: ff group, CLK->Q tables, setup,
+    hold and pulse-width constraints, pin caps, internal power, leakage."""
+    leak = data["leakage"]
+    fmin_txt = ""
+    if fmin:
+        fmin_txt = (f"    /* dynamic cell: clock at least {fmin['mhz']:.4g} MHz at {fmin['condition']} "
+                    f"(dynamic nodes hold) */\n")
+    s = f"  cell ({cell}) {{\n{fmin_txt}    area : {area:.4f};\n    cell_footprint : \"{FOOTPRINT_PREFIX}{footprint}\";\n"
+    s += f"    cell_leakage_power : {sum(leak.values()) / len(leak):.5g};\n"
+    for when, v in leak.items():
+        s += f"    leakage_power () {{\n      value : {v:.5g};\n      when : \"{when}\";\n    }}\n"
+    s += "    ff (IQ,IQN) {\n      clocked_on : \"CLK\";\n      next_state : \"D\";\n    }\n"
+    # output pin
+    s += ("    pin (Q) {\n      direction : \"output\";\n      function : \"IQ\";\n"
+          "      min_capacitance : 0.001;\n      max_capacitance : 0.3;\n"
+          "      timing () {\n        related_pin : \"CLK\";\n        timing_sense : non_unate;\n"
+          "        timing_type : rising_edge;\n")
+    for key in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+        s += _table(key, "TIMING_DELAY_7x7", data, key, 8)
+    s += "      }\n      internal_power () {\n        related_pin : \"CLK\";\n"
+    s += _table("rise_power", "POWER_7x7", data, "rise_power", 8)
+    s += _table("fall_power", "POWER_7x7", data, "fall_power", 8)
+    s += "      }\n    }\n"
+    # clock pin
+    cap = data["cap"]
+    s += (f"    pin (CLK) {{\n      clock : true;\n      direction : \"input\";\n      max_transition : 2.5074;\n"
+          f"      capacitance : {cap['CLK']:.5g};\n"
+          "      timing () {\n        related_pin : \"CLK\";\n        timing_type : min_pulse_width;\n")
+    s += _table("rise_constraint", "mpw_CONSTRAINT_4", data, "mpw_high", 8)
+    s += _table("fall_constraint", "mpw_CONSTRAINT_4", data, "mpw_low", 8)
+    s += "      }\n      internal_power () {\n"   # clock edges that leave Q unchanged
+    s += _table("rise_power", "passive_POWER_7", data, "clk_rise_power", 8)
+    s += _table("fall_power", "passive_POWER_7", data, "clk_fall_power", 8)
+    s += "      }\n    }\n"
+    # data pin
+    s += (f"    pin (D) {{\n      direction : \"input\";\n      nextstate_type : \"data\";\n      max_transition : 2.5074;\n"
+          f"      capacitance : {cap['D']:.5g};\n")
+    for kind in ("hold", "setup"):
+        s += (f"      timing () {{\n        related_pin : \"CLK\";\n        timing_type : {kind}_rising;\n")
+        s += _table("rise_constraint", "CONSTRAINT_4x4", data, f"{kind}_rise", 8)
+        s += _table("fall_constraint", "CONSTRAINT_4x4", data, f"{kind}_fall", 8)
+        s += "      }\n"
+    s += "    }\n  }\n"
+    return s
+
+
+def library(corner, cells):
+    """cells: list of cell texts (flop_cell / physical_cell), in name order."""
+    name, head = header(corner)
+    return name, head + "".join(cells) + "}\n"
+
+
+def read_tables(path, cell):
+    """{(pin, related_pin, timing_type, table): array} of one cell of a Liberty
+    file (the subset this library writes: timing groups with values)."""
+    import re
+
+    import numpy as np
+    text = Path(path).read_text()
+    start = text.index(f"cell ({cell})")
+    body = text[start:text.find("\n  cell (", start + 1)]
+    out = {}
+    for pm in re.finditer(r"pin \((\w+)\) \{", body):
+        pin_body = body[pm.end():]
+        nxt = re.search(r"\n    pin \(", pin_body)
+        pin_body = pin_body[:nxt.start()] if nxt else pin_body
+        for tm in re.finditer(r"timing \(\) \{(.*?)\n      \}", pin_body, re.S):
+            g = tm.group(1)
+            rel = re.search(r'related_pin : "(\w+)"', g).group(1)
+            typ = re.search(r"timing_type : (\w+)", g).group(1)
+            for km in re.finditer(r"(\w+) \(\w+\) \{\s*(?:index_1[^;]*;\s*)?(?:index_2[^;]*;\s*)?values \(([^;]*)\);", g):
+                rows = [[float(x) for x in r.split(",")] for r in re.findall(r'"([^"]*)"', km.group(2))]
+                out[(pm.group(1), rel, typ, km.group(1))] = np.array(rows)
+    return out

@@ -1,0 +1,232 @@
+"""Library views into lib/: CDL, Verilog, LEF, Liberty per corner and a
+datasheet per cell, all from build/ outputs and cells/ sources.  Characterisation
+results are kept in lib/char/<cell>_<corner>.json with the fingerprint of the
+extracted netlist and characteriser; a stale or missing one is re-run.
+
+    python -m mcs.views [--recharacterise] [--no-datasheets] [--jobs N]
+
+A new cell is added by a row in CELLS (kind and footprint); kinds are
+"dff" (positive-edge D flop), "tap" and "fill".
+"""
+import argparse
+import json
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+from . import characterise, lef, liberty, simulate
+from .netlist import cell_dir, load
+
+ROOT = simulate.ROOT
+LIB = ROOT / "lib"
+NAME = liberty.LIBNAME
+CELLS = {
+    "mcs_dfftspc_1": {"kind": "dff", "footprint": "dfftspc", "dynamic": True,
+                      "function": "Q <= D on the rising edge of CLK (true single-phase clock, dynamic)"},
+    "mcs_tap": {"kind": "tap", "footprint": "tap", "function": "well and substrate tie"},
+    "mcs_fill_1": {"kind": "fill", "footprint": "fill", "function": "filler"},
+    "mcs_fill_2": {"kind": "fill", "footprint": "fill", "function": "filler"},
+    "mcs_fill_4": {"kind": "fill", "footprint": "fill", "function": "filler"},
+}
+CORNERS_SUFFIX = {k: v[1] for k, v in characterise.CORNERS.items()}
+FMIN_CONDITIONS = [simulate.Condition("mos_ss", 1.08, 125), simulate.Condition("mos_ff", 1.32, 125)]
+
+
+def build_file(cell, ext):
+    p = ROOT / "build" / cell / f"{cell}.{ext}"
+    if not p.exists():
+        raise FileNotFoundError(f"{p}: run `python -m mcs.build {cell}`")
+    return p
+
+
+def pex(cell):
+    return ROOT / "build" / cell / "verify" / "pex" / f"{cell}_pex.spice"
+
+
+def area(cell):
+    return json.loads(build_file(cell, "json").read_text())["area"]
+
+
+def char_data(cell, corner, force=False, jobs=None):
+    """Cached characterisation of one corner; re-run when the fingerprint moved."""
+    path = LIB / "char" / f"{cell}_{corner}.json"
+    flop = characterise.our_flop(cell)
+    if path.exists() and not force:
+        data = json.loads(path.read_text())
+        if data["fingerprint"] == characterise.fingerprint(flop):
+            return data
+    t0 = time.time()
+    data = characterise.characterise(flop, corner, ROOT / "build" / "char" / cell, jobs)
+    print(f"{cell} {corner}: characterised in {time.time() - t0:.0f} s", file=sys.stderr)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(data, indent=1) + "\n")
+    return data
+
+
+def min_clock(cell, cond, lo=1e-9, hi=1e-4, steps=8):
+    """Lowest clock (MHz) at which the 10-bit sequence still passes on the
+    extracted netlist: bisection of the period on a log scale with the
+    mcs.simulate bench.  None if even `hi` passes (static enough)."""
+    golden = simulate.expected_q(cell_dir(cell) / "model.v", cell, simulate.SEQ10)
+    work = ROOT / "build" / cell / "fmin" / cond.name
+
+    def ok(period):
+        try:
+            r = simulate.run_sequence(pex(cell), cell, None, cond, simulate.SEQ10, period, work / f"{period:.3e}")
+        except simulate.SimulationError:
+            return False
+        return simulate.check_sequence(r.q, golden).ok
+
+    if ok(hi):
+        return None
+    if not ok(lo):
+        raise simulate.SimulationError(f"{cell} fails at {cond.name} even at {lo:g} s")
+    for _ in range(steps):
+        mid = (lo * hi) ** 0.5
+        lo, hi = (mid, hi) if ok(mid) else (lo, mid)
+    return 1e-6 / lo    # the longest period that passed
+
+
+def fmin_data(cell, force=False):
+    path = LIB / "char" / f"{cell}_fmin.json"
+    fp = characterise.fingerprint(characterise.our_flop(cell))
+    if path.exists() and not force:
+        d = json.loads(path.read_text())
+        if d["fingerprint"] == fp:
+            return d
+    from concurrent.futures import ThreadPoolExecutor
+    with ThreadPoolExecutor(len(FMIN_CONDITIONS)) as pool:
+        mhz = list(pool.map(lambda c: min_clock(cell, c), FMIN_CONDITIONS))
+    d = {"fingerprint": fp, "method": "bisection of the period, 8 steps on a log scale, SEQ10 bench",
+         "mhz": {c.name: (None if m is None else float(f"{m:.3g}")) for c, m in zip(FMIN_CONDITIONS, mhz)}}
+    path.write_text(json.dumps(d, indent=1) + "\n")
+    return d
+
+
+def verilog_model(cell):
+    model = cell_dir(cell) / "model.v"
+    if model.exists():
+        return model.read_text()
+    return (f"// {cell}: {CELLS[cell]['function']}, no logic\n`celldefine\nmodule {cell} (\n`ifdef USE_POWER_PINS\n"
+            f"    VDD, VSS\n`endif\n);\n`ifdef USE_POWER_PINS\n    inout VDD, VSS;\n`endif\nendmodule\n`endcelldefine\n")
+
+
+def lef_text():
+    macros = []
+    for cell, info in CELLS.items():
+        klass = {"dff": "CORE", "tap": "CORE WELLTAP", "fill": "CORE SPACER"}[info["kind"]]
+        net = load(cell)
+        macros.append(lef.macro(cell, build_file(cell, "gds"), net.port_dirs, klass,
+                                pex(cell) if info["kind"] == "dff" else None))
+    return lef.library(macros)
+
+
+def liberty_text(corner, chars, fmins):
+    cells = []
+    for cell, info in sorted(CELLS.items()):
+        if info["kind"] == "dff":
+            fmin = None
+            if info.get("dynamic"):
+                c = FMIN_CONDITIONS[0]
+                fmin = {"mhz": fmins[cell]["mhz"][c.name], "condition": c.name}
+            cells.append(liberty.flop_cell(cell, area(cell), chars[cell][corner], info["footprint"], fmin))
+        else:
+            cells.append(liberty.physical_cell(cell, area(cell), info["footprint"], info["function"]))
+    return liberty.library(corner, cells)
+
+
+def write(path, text):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+    return path
+
+
+def generate(force=False, datasheets=True, jobs=None):
+    """Every view; returns the written paths."""
+    out = []
+    flops = [c for c, i in CELLS.items() if i["kind"] == "dff"]
+    chars = {c: {k: char_data(c, k, force, jobs) for k in characterise.CORNERS} for c in flops}
+    fmins = {c: fmin_data(c, force) for c in flops if CELLS[c].get("dynamic")}
+    out.append(write(LIB / f"{NAME}.cdl", "".join(build_file(c, "cdl").read_text() + "\n" for c in CELLS)))
+    out.append(write(LIB / f"{NAME}.v", f"// {NAME}: behavioural models with specify blocks\n\n" +
+                     "\n".join(verilog_model(c) for c in CELLS)))
+    out.append(write(LIB / f"{NAME}.lef", lef_text()))
+    for corner in characterise.CORNERS:
+        name, text = liberty_text(corner, chars, fmins)
+        out.append(write(LIB / f"{name}.lib", text))
+    if datasheets:
+        from . import datasheet
+        out += datasheet.write_all(CELLS, chars, fmins, LIB / "datasheets")
+    return out
+
+
+KIT_ARCS = [(("Q", "CLK", "rising_edge", k), k) for k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")] + \
+    [(("D", "CLK", f"{t}_rising", f"{e}_constraint"), f"{t}_{e}") for t in ("setup", "hold") for e in ("rise", "fall")] + \
+    [(("CLK", "CLK", "min_pulse_width", "rise_constraint"), "mpw_high"),
+     (("CLK", "CLK", "min_pulse_width", "fall_constraint"), "mpw_low")]
+
+
+def kit_report(kit="sg13g2_dfrbpq_1", corner="typ", force=False, jobs=None):
+    """Our characteriser on a kit flop (its SPICE netlist, RESET_B high) against
+    the kit's Liberty, per arc and table point: reports/kit_flop_characterisation.md."""
+    path = LIB / "char" / f"{kit}_{corner}.json"
+    flop = characterise.kit_flop(kit)
+    t0 = time.time()
+    if path.exists() and not force and json.loads(path.read_text())["fingerprint"] == characterise.fingerprint(flop):
+        data, wall = json.loads(path.read_text()), None
+    else:
+        data = characterise.characterise(flop, corner, ROOT / "build" / "char" / kit, jobs)
+        wall = time.time() - t0
+        path.write_text(json.dumps(data, indent=1) + "\n")
+    kitlib = simulate.pdk_paths()["kit"] / f"libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_{CORNERS_SUFFIX[corner]}.lib"
+    ref = liberty.read_tables(kitlib, kit)
+    lines = [f"# Characteriser check on the kit's {kit} ({corner})\n\n",
+             f"Command: `python -m mcs.views --kit-report` (characterisation data: lib/char/{path.name}; "
+             f"reference: {kitlib.name}). Our characteriser (mcs.characterise) on the kit's SPICE netlist "
+             f"with RESET_B tied high, compared with the kit's own Liberty tables point by point. "
+             f"Difference = ours / kit - 1 (constraints: ours - kit in ps, since they cross zero).\n\n"]
+    if wall:
+        lines.append(f"Characterisation wall time for this run: {wall:.0f} s.\n\n")
+    lines.append("| arc | points | max abs diff | mean diff | within 10 % |\n|---|---|---|---|---|\n")
+    detail = []
+    for key, ours_key in KIT_ARCS:
+        a, b = characterise.table(data, ours_key), ref[key].reshape(characterise.table(data, ours_key).shape)
+        name = f"{key[1]}->{key[0]} {key[3]}" if key[2] == "rising_edge" else f"{key[2]} {key[3]}"
+        if key[2] == "rising_edge":
+            d = a / b - 1
+            lines.append(f"| {name} | {d.size} | {abs(d).max() * 100:.1f} % | {d.mean() * 100:+.1f} % | "
+                         f"{(abs(d) <= 0.10).sum()}/{d.size} |\n")
+        else:
+            d = (a - b) * 1e3
+            rel = np.abs(a - b) / np.maximum(np.abs(b), 1e-12)
+            lines.append(f"| {name} | {d.size} | {abs(d).max():.1f} ps | {d.mean():+.1f} ps | "
+                         f"{(rel <= 0.10).sum()}/{d.size} |\n")
+        detail.append(f"\n### {name}\n\nours / kit, ns, rows = first index, columns = second index\n\n```\n" +
+                      "\n".join("  ".join(f"{x:8.4f}/{y:8.4f}" for x, y in zip(ra, rb))
+                                for ra, rb in zip(np.atleast_2d(a), np.atleast_2d(b))) + "\n```\n")
+    out = ROOT / "reports" / "kit_flop_characterisation.md"
+    write(out, "".join(lines + detail))
+    return out
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--recharacterise", action="store_true")
+    ap.add_argument("--no-datasheets", action="store_true")
+    ap.add_argument("--jobs", type=int)
+    ap.add_argument("--kit-report", action="store_true", help="only the kit-flop check of the characteriser")
+    a = ap.parse_args(argv)
+    t0 = time.time()
+    if a.kit_report:
+        print(kit_report(force=a.recharacterise, jobs=a.jobs).relative_to(ROOT))
+        return 0
+    for p in generate(a.recharacterise, not a.no_datasheets, a.jobs):
+        print(p.relative_to(ROOT))
+    print(f"views written in {time.time() - t0:.0f} s", file=sys.stderr)
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())
