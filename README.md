@@ -1,0 +1,83 @@
+# multicorner-sizer: TSPC standard cells for IHP SG13G2
+
+True-single-phase-clock cells (flip-flops, later dividers and prescalers) that
+sit in the kit's 3.78 um rows on the 0.48 um CoreSite, rails and pins on
+Metal1, wells tied as the kit's cells tie them. Each cell is a netlist
+(Hdl21) plus a stick diagram; the layout is generated from both, signed off
+with the kit's own DRC and LVS decks, extracted with Magic and simulated with
+ngspice at the kit's corners against the cell's Verilog model.
+
+```
+make          # set up, build every cell, sign each off, write reports/cells.md
+make test     # the test suite (sets up and builds what it needs first)
+```
+
+Both need only the machine's tools: the IHP kit at `$PDK_ROOT/ihp-sg13g2`
+(default `/opt/pdk`), the kit's Python with klayout at `$PYTHON_EXE` (default
+`/opt/eda/bin/python3`), KLayout, Magic, ngspice, Icarus Verilog and a Python
+3.11. The first command creates `.venv` (Python 3.11: hdl21, ihp-hdl21,
+klayout, numpy, matplotlib, pytest) and exports `PDK=ihp-sg13g2` for the
+tools. A missing kit stops with `error: IHP kit not found: <path>`.
+
+Library prefix: `mcs_` (the kit's is `sg13g2_`).
+
+## Cells
+
+| cell | what |
+|---|---|
+| `mcs_dfftspc_1` | positive-edge TSPC D flip-flop, drive 1, static output inverter |
+| `mcs_tap` | well and substrate tie, 2 sites |
+| `mcs_fill_1`, `_2`, `_4` | fillers (tied, as the kit's fillers are) |
+
+Results: [reports/cells.md](reports/cells.md) (area, DRC, LVS, post-layout
+pass per condition, CLK->Q and energy beside the kit's `sg13g2_dfrbpq_1` and
+`sg13g2_dfrbp_1`). Benchmarks: [reports/benchmarks.md](reports/benchmarks.md).
+
+## Layout of the repository
+
+```
+cells/<cell>/netlist.py     topology and size parameters (um); one per cell
+cells/<cell>/<cell>.stick   stick diagram (docs/stick-format.md)
+cells/<cell>/model.v        Verilog model with specify block (clocked cells)
+mcs/netlist.py              Hdl21 module per cell, SPICE/CDL; plain writer as fallback
+mcs/stick.py                stick parser and netlist/connectivity check
+mcs/layout.py               klayout.db generator;  mcs/rules.py  rule values (deck names)
+mcs/build.py                one cell: stick + netlist -> build/<cell>/{gds,spice,cdl,json}
+mcs/drc.py mcs/lvs.py       the kit's run_drc.py / run_lvs.py, results read back
+mcs/extract.py              Magic extraction;  mcs/array.py  abutment test array
+mcs/simulate.py             the one ngspice bench;  mcs/golden.py  Icarus on model.v
+mcs/verify.py               sign-off of one cell -> build/<cell>/verify.json
+mcs/report.py               reports/cells.md;  mcs/bench.py  reports/benchmarks.md
+tests/cases/                test inputs the project wrote (bad stick files)
+```
+
+Everything under `build/` (GDS, extracted netlists, simulation decks, run
+folders) is rebuilt and never committed.
+
+## Commands
+
+```
+make verify CELL=mcs_dfftspc_1       # build and sign off one cell
+python -m mcs.build CELL --params wn1=0.32 --out DIR   # draw at other sizes
+python -m mcs.simulate CELL --kit sg13g2_dfrbp_1       # pre-layout bench
+make bench                           # reports/benchmarks.md
+```
+
+`make -j` rebuilds only what changed: a cell's GDS depends on its netlist,
+stick and the package; its sign-off on its GDS and model.
+
+## What sign-off means here
+
+- DRC: the kit's `run_drc.py --no_density`, main and maximal decks, zero
+  errors, alone and in a two-row mirrored abutment array beside taps, every
+  fill and the kit's `sg13g2_inv_1` and `sg13g2_dfrbpq_1` (copied from the
+  kit's GDS at run time).
+- LVS: the kit's KLayout deck against the CDL written from the Hdl21 netlist
+  (not from the layout); `run_lvs.py` exits 0 on mismatch, so the lvsdb and
+  its log are read. The deck extracts nothing from a cell without devices,
+  so tap and fill are compared net by net (VDD and VSS, labelled, not shorted).
+- Post-layout: Magic extraction with coupling capacitance, then the 10-bit
+  sequence `0110010110` (every transition 0->0, 0->1, 1->1, 1->0 at least
+  twice) at mos_tt 25 C and mos_ss 125 C with VDD nominal and +-10 %, at
+  1 GHz and 10 MHz, Q compared each cycle with the Verilog model run in
+  Icarus. Non-convergence is a failure.
