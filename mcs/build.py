@@ -29,11 +29,13 @@ def write_atomic(path, text):
 
 
 def build(cell, params=None, out=None, stick_path=None, writer="auto"):
-    """Check the stick against the netlist, then write .spice, .cdl, .gds and
-    .json (geometry) into out.  Returns the geometry dict."""
+    """Check the stick against the netlist at the recorded sizes (overridden by
+    params), then write .spice, .cdl, .gds and .json (geometry) into out."""
     out = Path(out or out_dir(cell))
-    net = netlist.load(cell, params)
     st = stick.parse(stick_path or netlist.cell_dir(cell) / f"{cell}.stick")
+    # the loop record's sizes where the cell has been sized, then any overrides
+    sizes = {k[5:]: v for k, v in st.record.items() if k.startswith("size.")}
+    net = netlist.load(cell, {**sizes, **(params or {})})
     if st.cell != cell:
         raise InputError(st.path, 0, f"stick is for {st.cell!r}, not {cell!r}")
     stick.check(st, net)

@@ -110,6 +110,8 @@ def build(st, net, gds_path):
         lo, hi = span(g.row, dv.w)
         if g.row == "n" and hi > r.N_YMAX + 1e-9 or g.row == "p" and lo < r.P_YMIN - 1e-9:
             raise InputError(st.path, g.line, f"{g.device}: width {dv.w} um does not fit its row")
+        if dv.w < r.R["Cnt_a"] + 2 * r.R["Cnt_c"] - 1e-9:
+            raise InputError(st.path, g.line, f"{g.device}: width {dv.w} um is narrower than a contacted diffusion")
         if abs(dv.l - r.R["Gat_a"]) > 1e-9:
             raise InputError(st.path, g.line, f"{g.device}: only L = {r.R['Gat_a']} um is drawn")
         # Each side reaches the next gate, or past the end contact; beside a

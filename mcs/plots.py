@@ -2,18 +2,21 @@
 worst-case energy per cycle against frequency (the reference paper's Fig. 5),
 optimum supply against frequency (its Fig. 6), the kit's flop at 1.2 V beside.
 
-    python -m mcs.plots CELL      # rewrite plots and reports/sizing_<cell>.md
+    python -m mcs.plots CELL [RESULT_JSON]   # rewrite plots and reports/sizing_<cell>.md
 """
 import json
 import sys
+from pathlib import Path
 
 import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
+from . import stick  # noqa: E402
 from .build import write_atomic  # noqa: E402
 from .netlist import ROOT  # noqa: E402
+from .record import stick_path  # noqa: E402
 from .sweep import KIT_REF, result_path  # noqa: E402
 
 REPORTS = ROOT / "reports"
@@ -94,9 +97,9 @@ def report(cell, res):
                          if b else "infeasible", "kit": fixed(k)})
     st = res["stats"]
     lines = [f"# Sizing report: {cell}", "",
-             f"Made by `{res.get('command', 'python -m mcs.sweep ' + cell)} --report` (sweep) and "
+             f"Made by `{res['command']}` (sweep) and "
              f"`python -m mcs.sweep {cell} --bench` (benchmark); tables and figures are copied from "
-             f"build/{cell}/sweep/result.json by `python -m mcs.plots {cell}`.", "",
+             f"build/{cell}/sweep/result.json by `python -m mcs.plots {cell} [RESULT_JSON]`.", "",
              "Method: the reference paper's. Each point is simulated post-layout (the stick drawn at the "
              "candidate's sizes, Magic extraction) with the 10-bit sequence at 45 conditions: VDD x 0.9/1.0/1.1, "
              "mos_tt/ss/ff/sf/fs, -40/25/125 C. Energy = worst case over them of energy per cycle from VDD "
@@ -125,6 +128,9 @@ def report(cell, res):
         lines += ["", f"Benchmark ({bench['n']} uncached 1 GHz runs of the hand-sized extracted flop): "
                   + ", ".join(f"{v} sims/s on {k} job(s)" for k, v in sp.items())
                   + f"; parallel efficiency {bench['efficiency']:.0%}."]
+    rec = stick.parse(stick_path(cell)).record
+    lines += ["", "## Loop record in the stick file (check: `python -m mcs.record check " + cell + "`)", "", "```",
+              *[f"{k} {v}" for k, v in rec.items()], "```"]
     path = REPORTS / f"sizing_{cell}.md"
     write_atomic(path, "\n".join(lines) + "\n")
     return path
@@ -133,7 +139,8 @@ def report(cell, res):
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     cell = argv[0]
-    print(report(cell, json.loads(result_path(cell).read_text())))
+    src = Path(argv[1]) if len(argv) > 1 else result_path(cell)
+    print(report(cell, json.loads(src.read_text())))
     return 0
 
 

@@ -1,0 +1,108 @@
+"""Sizing loop: conditions, size bounds from the generator, cache, infeasible
+points, the loop record and regenerate-and-compare.  Real builds, Magic and
+ngspice; the record checks re-run 3 simulations each (~5 s)."""
+import shutil
+
+import pytest
+
+from mcs import record, stick, sweep
+from mcs.build import build
+from mcs.errors import InputError
+from mcs.netlist import load
+
+CELL = "mcs_dfftspc_1"
+
+
+@pytest.fixture(autouse=True)
+def _pdk(monkeypatch):
+    monkeypatch.setenv("PDK", "ihp-sg13g2")
+
+
+@pytest.fixture
+def cache(tmp_path, monkeypatch):
+    monkeypatch.setattr(sweep, "CACHE", tmp_path / "cache")
+    return tmp_path / "cache"
+
+
+@pytest.fixture(scope="module")
+def stick_copy(tmp_path_factory):
+    """A copy of the committed stick file, loop record included."""
+    dst = tmp_path_factory.mktemp("stick") / f"{CELL}.stick"
+    shutil.copy(record.stick_path(CELL), dst)
+    return dst
+
+
+def test_margins_are_the_45_worst_case_conditions():
+    assert len(set(sweep.MARGINS)) == len(sweep.MARGINS) == 45
+    assert {m.corner for m in sweep.MARGINS} == {"mos_tt", "mos_ss", "mos_ff", "mos_sf", "mos_fs"}
+    assert {m.spread for m in sweep.MARGINS} == {0.9, 1.0, 1.1}
+    assert {m.temp for m in sweep.MARGINS} == {-40, 25, 125}
+    assert sweep.MARGINS[0] == sweep.Margin("mos_ss", 0.9, 125)
+    m = sweep.Margin.parse("mos_ff:1.1:-40")
+    assert m.at(0.9).vdd == pytest.approx(0.99) and m.at(0.9).temp == -40
+
+
+def test_vdd_grid_walks_down_from_1v2_in_25mv():
+    g = sweep.vdd_grid()
+    assert g[0] == 1.2 and g[1] == 1.175 and g[-1] == 0.5
+
+
+def test_width_bounds_are_the_generators(cache):
+    """Each maximum is drawn; one grid step more is refused by the generator."""
+    bounds = sweep.width_bounds(CELL)
+    base = load(CELL).params
+    for k in ("wn1", "wp2"):
+        lo, hi = bounds[k]
+        assert lo >= sweep.W_MIN and lo <= base[k] <= hi
+        build(CELL, {**base, k: hi}, cache / "ok")
+        with pytest.raises(InputError):
+            build(CELL, {**base, k: hi + sweep.W_GRID}, cache / "bad")
+
+
+def test_cache_resumes_without_rerunning(cache):
+    dut = sweep.layout_dut(CELL, load(CELL).params)
+    prog = sweep.Progress(quiet=True)
+    ev = sweep.Evaluator(1, prog)
+    first, bad = ev.run(dut, 1.2, 1e-9, [sweep.NOMINAL])
+    assert bad is None and prog.runs == 1
+    again, _ = ev.run(dut, 1.2, 1e-9, [sweep.NOMINAL])
+    assert prog.runs == 1 and prog.hits == 1 and again == first
+    assert not list((cache / "run").iterdir())     # run folders are removed once cached
+
+
+def test_infeasible_frequency_names_the_first_failure(cache):
+    dut = sweep.layout_dut(CELL, load(CELL).params)
+    r = sweep.best_vdd(sweep.Evaluator(2, sweep.Progress(quiet=True)), dut, 1 / 20e9)
+    assert not r["ok"] and r["vdd"] == 1.2
+    assert r["failed_at"].startswith("mos_") and r["error"]
+
+
+def test_record_write_rewrites_only_record_lines(tmp_path):
+    path = tmp_path / f"{CELL}.stick"
+    shutil.copy(record.stick_path(CELL), path)
+    layout = [ln for ln in path.read_text().splitlines() if ln.split()[:1] != ["record"] and ln != record.HEADER]
+    record.write(CELL, {"vdd": "0.9", "energy_fj": "12.5"}, path)
+    record.write(CELL, {"vdd": "0.875", "energy_fj": "11"}, path)
+    st = stick.parse(path)
+    assert st.record == {"vdd": "0.875", "energy_fj": "11"}
+    text = path.read_text().splitlines()
+    assert [ln for ln in text if ln.split()[:1] != ["record"] and ln != record.HEADER] == layout
+    assert text.count(record.HEADER) == 1
+    assert [p.name for p in tmp_path.iterdir()] == [path.name]   # no temporary left behind
+
+
+def test_committed_record_reproduces(stick_copy):
+    rec = record.read(CELL, stick_copy)
+    assert {"target_hz", "vdd", "energy_fj", "delay_ps", "area_um2", "tool.ngspice", "tool.magic"} <= set(rec)
+    assert record.check(CELL, stick_copy, log=lambda s: None) == []
+
+
+@pytest.mark.parametrize("key, edit", [("energy_fj", lambda v: f"{float(v) * 0.9:g}"),
+                                       ("vdd", lambda v: f"{float(v) + 0.025:g}")])
+def test_hand_edited_record_fails(stick_copy, tmp_path, key, edit):
+    path = tmp_path / stick_copy.name
+    shutil.copy(stick_copy, path)
+    rec = record.read(CELL, path)
+    record.write(CELL, {**rec, key: edit(rec[key])}, path)
+    bad = record.check(CELL, path, log=lambda s: None)
+    assert any(b.startswith(("energy_fj", "delay_ps")) for b in bad), bad
