@@ -215,6 +215,17 @@ def build(st, net, gds_path):
         a, b = end_x(w.net, w.track, w.c0), end_x(w.net, w.track, w.c1)
         d.box(r.Metal1, a - r.M1_HW, y - r.M1_HW, b + r.M1_HW, y + r.M1_HW)
 
+    # Metal2 jumpers: Via1 on a Metal1 landing at each end, M2.d met by length
+    for v in st.vias:
+        ys = sorted(track_y[t] for t in (v.t0, v.t1))
+        x = X(v.col)
+        for y in ys:
+            d.box(r.Via1, x - r.V1_HW, y - r.V1_HW, x + r.V1_HW, y + r.V1_HW)
+            d.box(r.Metal1, x - r.V1_LAND[0], y - r.V1_LAND[1], x + r.V1_LAND[0], y + r.V1_LAND[1])
+        lo, hi = ys[0] - r.M2_END, ys[1] + r.M2_END
+        grow = max(0.0, r.R["Mn_d"] / r.R["Mn_a"] - (hi - lo)) / 2
+        d.box(r.Metal2, x - r.M2_HW, lo - grow, x + r.M2_HW, hi + grow)
+
     d.merge()
     m1 = db.Region(d.top.shapes(d.layer(r.Metal1)))
     for pin in st.pins:

@@ -8,7 +8,8 @@ from pathlib import Path
 DECK_JSON = "libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json"
 NAMES = ["Gat_a", "Gat_b", "Gat_c", "Gat_d", "Act_a", "Act_b", "Act_c",
          "Cnt_a", "Cnt_b", "Cnt_c", "Cnt_d", "Cnt_e", "Cnt_f", "M1_a", "M1_b",
-         "M1_c1", "NW_c", "NW_d", "pSD_c", "pSD_i", "pSD_j", "pSD_k"]
+         "M1_c1", "NW_c", "NW_d", "pSD_c", "pSD_i", "pSD_j", "pSD_k",
+         "V1_a", "V1_b", "V1_c", "V1_c1", "Mn_a", "Mn_b", "Mn_c", "Mn_d"]
 
 
 def _load():
@@ -39,6 +40,7 @@ GRID = 0.005
 # Layers (GDS layer, datatype), kit names.
 Activ, GatPoly, Cont, Metal1 = (1, 0), (5, 0), (6, 0), (8, 0)
 Metal1_pin, Metal1_text = (8, 2), (8, 25)
+Via1, Metal2 = (19, 0), (10, 0)
 pSD, NWell, prBoundary = (14, 0), (31, 0), (189, 4)
 
 # Row template of the kit's cells: CoreSite 0.48 x 3.78, rails centred on
@@ -66,3 +68,11 @@ CNT_PITCH = R["Cnt_a"] + R["Cnt_b"]
 PAD_HW = R["Cnt_a"] / 2 + R["Cnt_d"]               # poly pad around a gate contact
 M1_HW = R["M1_a"] / 2
 EDGE_X = R["Act_b"] / 2 + SLOT_HW                  # first slot centre from the cell edge
+
+# Via1 jumpers: the Metal1 landing has V1.c1 endcaps along the track and
+# V1.c at the sides; Metal2 runs vertically with M2.c1 endcaps.
+V1_HW = R["V1_a"] / 2
+V1_LAND = (V1_HW + R["V1_c1"], V1_HW + R["V1_c"])     # half width, half height on Metal1
+M2_HW = R["Mn_a"] / 2
+M2_c1 = 0.05          # M2.c1, written as a literal in sg13g2_maximal.drc (no json key)
+M2_END = V1_HW + M2_c1

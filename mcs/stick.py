@@ -56,6 +56,15 @@ class Wire:
 
 
 @dataclass
+class Via:
+    net: str
+    col: int
+    t0: str
+    t1: str
+    line: int
+
+
+@dataclass
 class Pin:
     net: str
     kind: str          # "track" or "column"
@@ -78,6 +87,7 @@ class Stick:
     straps: list = field(default_factory=list)
     wires: list = field(default_factory=list)
     pins: list = field(default_factory=list)
+    vias: list = field(default_factory=list)
     ncols: int = 0
     record: dict = field(default_factory=dict)     # loop record, key -> value
     record_lines: dict = field(default_factory=dict)
@@ -187,6 +197,10 @@ def parse(path):
                 raise st.err(ln, "wire needs: net track from-column to-column")
             c0, c1 = sorted(_int(st, t, ln, "wire column") for t in rest[2:])
             st.wires.append(Wire(rest[0], rest[1], c0, c1, ln))
+        elif head == "via":
+            if len(rest) != 4:
+                raise st.err(ln, "via needs: net column track track")
+            st.vias.append(Via(rest[0], _int(st, rest[1], ln, "via column"), rest[2], rest[3], ln))
         elif head == "pin":
             if len(rest) == 4 and rest[1] != "column":
                 c0, c1 = sorted(_int(st, t, ln, "pin column") for t in rest[2:])
@@ -204,6 +218,12 @@ def parse(path):
     for obj in st.pads + st.straps + st.wires + st.pins:
         if obj.track and obj.track not in st.tracks:
             raise st.err(obj.line, f"unknown track {obj.track!r}")
+    for v in st.vias:
+        for t in (v.t0, v.t1):
+            if t not in st.tracks:
+                raise st.err(v.line, f"unknown track {t!r}")
+        if v.t0 == v.t1:
+            raise st.err(v.line, "a via jumper joins two different tracks")
     return st
 
 
@@ -309,17 +329,39 @@ def _connectivity(st, net, cols):
         if not hit:
             raise st.err(pad.line, f"gate contact on column {pad.col} track {pad.track} touches no wire or pin")
     for sp in st.straps:
-        hit = wire_at(sp.col, sp.track)
+        # the strap runs from its row to its track: it joins (or shorts) every
+        # wire on the tracks it passes, not only the one it ends on
+        y_end = st.tracks[sp.track][0]
+        passed = [t for t, (y, _) in st.tracks.items() if (y >= y_end if sp.row == "p" else y <= y_end)]
+        hit = [w for t in passed for w in wire_at(sp.col, t)]
         for w in hit:
             if w.net != sp.net:
-                raise st.err(sp.line, f"strap of {sp.net} at column {sp.col} ends on wire {w.net} (line {w.line})")
+                verb = "ends on" if w.track == sp.track else "crosses"
+                raise st.err(sp.line, f"strap of {sp.net} at column {sp.col} {verb} wire {w.net} (line {w.line})")
             union(("slot", sp.col, sp.row), ("wire", w.line))
-        if not hit:
+        if not wire_at(sp.col, sp.track):
             # a strap may end on the other row's strap of the same column
             other = [o for o in st.straps if o.col == sp.col and o is not sp and o.net == sp.net]
             if not other:
                 raise st.err(sp.line, f"strap at column {sp.col} track {sp.track} reaches no wire")
             union(("slot", sp.col, sp.row), ("slot", other[0].col, other[0].row))
+    for v in st.vias:
+        # a Metal2 jumper: its two Via1 land on same-net Metal1 wires
+        ends = []
+        for t in (v.t0, v.t1):
+            hit = wire_at(v.col, t)
+            if not hit:
+                raise st.err(v.line, f"via of {v.net} at column {v.col} track {t} lands on no wire")
+            for w in hit:
+                if w.net != v.net:
+                    raise st.err(v.line, f"via of {v.net} at column {v.col} lands on wire {w.net} (line {w.line})")
+            ends.append(("wire", hit[0].line))
+        node(("via", v.line), v.net, v.line)
+        for e in ends:
+            union(("via", v.line), e)
+        for u in st.vias:
+            if u is not v and abs(u.col - v.col) < 2 and _overlap(st, u, v):
+                raise st.err(v.line, f"Metal2 of via {v.net} too close to via {u.net} (line {u.line})")
     for w in st.wires:
         for v in st.wires:
             if v is not w and v.track == w.track and v.c0 <= w.c1 and w.c0 <= v.c1 and v.net != w.net:
@@ -347,3 +389,10 @@ def _connectivity(st, net, cols):
             raise st.err(pin.line, f"pin {pin.net} is not a port of {net.name}")
         if pin.net not in pieces:
             raise st.err(pin.line, f"pin {pin.net} has nothing of its net to sit on")
+
+
+def _overlap(st, u, v):
+    """Do two Metal2 jumpers share any height?"""
+    a = sorted(st.tracks[t][0] for t in (u.t0, u.t1))
+    b = sorted(st.tracks[t][0] for t in (v.t0, v.t1))
+    return a[0] <= b[1] and b[0] <= a[1]

@@ -45,6 +45,7 @@ Rule values come from the kit's deck file, once, in `mcs/rules.py`.
 | `wire NET TRACK C0 C1` | Metal1 on TRACK from column C0 to C1 |
 | `pin NET TRACK C0 C1` | a wire that is also the net's pin (Metal1.pin + label) |
 | `pin NET column C` | the whole vertical Metal1 of column C is the pin |
+| `via NET COL TA TB` | a Metal2 jumper on column COL between tracks TA and TB: Via1 on a Metal1 landing (0.29 x 0.21) on each track's NET wire; Metal2 0.20 wide, lengthened to M2.d |
 | `record KEY VALUE` | the sizing loop's record (issue 3); not used for drawing |
 
 Row tokens: at an even column a net name is a contacted slot, `(net)` an
@@ -90,10 +91,14 @@ wire Y   T4 8 13       # Y from MN2's drain (strap 8 n T4) to the same gate
 pin D T1 2 4           # the D contact's wire is its pin
 ```
 
-Single-layer routing must be planar: a strap from the p row crosses every
+Metal1 routing must be planar: a strap from the p row crosses every
 track above the track it ends on, a strap from the n row every track below.
 Where two nets must cross, one of them goes through its own gate poly (two
-contacts on one gate column), as Y and QB do here. Contacts next to a strap
+contacts on one gate column), as Y and QB do here, or through a `via`
+jumper on Metal2 (vertical, as the kit's LEF routes Metal2). Jumpers are
+checked like wires: each end must land on a wire of its net, and two
+jumpers closer than two columns may not share height (M2.b). Keep them few:
+Metal2 inside a cell is an obstruction to the router above it. Contacts next to a strap
 that passes them are moved sideways by up to 0.10 um; the kit's DRC is the
 final judge (`make verify CELL=...`).
 
