@@ -1,60 +1,150 @@
-"""Golden reference: the cell's Verilog model run in Icarus on a bit sequence.
+"""Golden reference: the cell's Verilog model run in Icarus on a bench.
 
-Timing convention, shared with mcs.simulate: cycle i lasts one period, CLK is
-low in its first half and rises mid-cycle; D takes bits[i] at the start of
-cycle i (the previous falling edge).  q[i] is Q sampled just before the next
-rising edge, i.e. the state the flop holds after the edge of cycle i.
+Timing convention, shared with mcs.simulate (docs/bench.md): cycle i lasts one
+period, CLK is low in its first half and rises mid-cycle.  Inputs take bit i
+at the start of cycle i (launch "fall", the previous falling edge) or at its
+rising edge (launch "rise").  Outputs are sampled for cycle i just before the
+rising edge of cycle i ("rise"), just before the falling edge ending it
+("fall") or just before the next rising edge ("next_rise", a flop's state
+after the edge of cycle i).
 """
 
+import itertools
 import shutil
 import subprocess
 import tempfile
+from dataclasses import dataclass, field
 from pathlib import Path
 
-from mcs.errors import ToolError
+from mcs.errors import InputError, ToolError
 
 BUILD = Path(__file__).resolve().parents[1] / "build"
 HALF_PS = 5000  # half period; far longer than the model's placeholder delays
+SAMPLE_BEFORE_PS = 100
+
+# Starting from 0, consecutive pairs give 0->0, 0->1, 1->1 and 1->0 at least
+# twice each (0-1, 1-1, 1-0, 0-0, 0-1, 1-0, 0-1, 1-1, 1-0), including an
+# isolated one-cycle 1 (0,1,0) and 0 (1,0,1); the first cycle loads a known
+# state whatever the flop powered up with.
+SEQ10 = [0, 1, 1, 0, 0, 1, 0, 1, 1, 0]
+
+SAMPLES = {"rise": 1, "fall": 2, "next_rise": 3}   # sample point, in half periods after cycle start
+LAUNCHES = {"fall": 0, "rise": 1}                  # input change, in half periods after cycle start
 
 
-def _testbench(cell, bits, pins, ties):
-    conns = [f".{pins['clk']}(clk)", f".{pins['d']}(d)", f".{pins['q']}(q)"]
-    conns += [f".{p}(1'b{v})" for p, v in ties.items()]
-    show = '$display("%b", q); '
-    steps = "\n".join(f"    d = 1'b{b}; #{HALF_PS - 100} {show if i else ''}"
-                      f"#100 clk = 1; #{HALF_PS} clk = 0;" for i, b in enumerate(bits))
+@dataclass(frozen=True)
+class Bench:
+    """What a clocked cell's sequence bench drives and samples (docs/bench.md)."""
+    clock: str = "CLK"   # None: a cell without clock (a buffer); inputs still change on its edges
+    inputs: dict = field(default_factory=lambda: {"D": SEQ10})   # port -> bits per cycle
+    ties: dict = field(default_factory=dict)                     # port -> 0/1
+    outputs: tuple = ("Q",)
+    sample: str = "next_rise"
+    launch: str = "fall"
+    init: dict = field(default_factory=dict)   # model reg -> start values tried
+
+    @property
+    def cycles(self):
+        return len(next(iter(self.inputs.values())))
+
+    def starts(self):
+        """Each start state the golden model is run from ({} when none is forced)."""
+        regs = list(self.init)
+        return [dict(zip(regs, vals)) for vals in itertools.product(*(self.init[r] for r in regs))]
+
+
+def make_bench(spec=None, where="BENCH"):
+    """A Bench from a cell's BENCH dict (None: the flop's); InputError naming `where`."""
+    spec = dict(spec or {})
+    unknown = set(spec) - set(Bench.__dataclass_fields__)
+    if unknown:
+        raise InputError(where, 0, f"unknown BENCH keys {sorted(unknown)}")
+    if "inputs" in spec:
+        spec["inputs"] = {p: SEQ10 if b == "SEQ10" else [int(x) for x in b] for p, b in spec["inputs"].items()}
+    if "outputs" in spec:
+        spec["outputs"] = tuple(spec["outputs"])
+    b = Bench(**spec)
+    if b.sample not in SAMPLES or b.launch not in LAUNCHES:
+        raise InputError(where, 0, f"sample must be one of {list(SAMPLES)}, launch one of {list(LAUNCHES)}")
+    lengths = {len(v) for v in b.inputs.values()}
+    if len(lengths) != 1 or not b.outputs or any(x not in (0, 1) for v in b.inputs.values() for x in v):
+        raise InputError(where, 0, "inputs must be 0/1 sequences of one length, outputs not empty")
+    return b
+
+
+def _testbench(cell, bench, start):
+    ins = list(bench.inputs)
+    reg = {p: f"in_{i}" for i, p in enumerate(ins)}
+    conns = [f".{bench.clock}(clk)"] * bool(bench.clock) + [f".{p}({reg[p]})" for p in ins]
+    conns += [f".{p}(out_{i})" for i, p in enumerate(bench.outputs)]
+    conns += [f".{p}(1'b{v})" for p, v in bench.ties.items()]
+    fmt = " ".join(["%b"] * len(bench.outputs))
+    outs = ", ".join(f"out_{i}" for i in range(len(bench.outputs)))
+    events = []          # (time ps, order, statement); order keeps clock before inputs before samples
+    launch, sample = LAUNCHES[bench.launch], SAMPLES[bench.sample]
+    for i in range(bench.cycles + 1):     # the clock runs on to the last "next_rise" sample
+        t = 2 * HALF_PS * i
+        if i:
+            events.append((t, 0, "clk = 0;"))
+        events.append((t + HALF_PS, 0, "clk = 1;"))
+        if i == bench.cycles:
+            break
+        sets = " ".join(f"{reg[p]} = 1'b{bench.inputs[p][i]};" for p in ins)
+        events.append((t + launch * HALF_PS + 1, 1, sets))          # 1 ps after the edge: no race
+        events.append((t + sample * HALF_PS - SAMPLE_BEFORE_PS, 2, f'$display("{fmt}", {outs});'))
+    events.sort()
+    now, lines = 0, []
+    for t, _, stmt in events:
+        lines.append(f"    #{t - now} {stmt}")
+        now = t
+    first = " ".join(f"{reg[p]} = 1'b{bench.inputs[p][0]};" for p in ins)
+    force = " ".join(f"dut.{r} = 1'b{v};" for r, v in start.items())
     return f"""`timescale 1ps/1ps
 module tb;
-  reg clk = 0, d = 0;
-  wire q;
+  reg clk = 0;
+  reg {", ".join(reg.values())};
+  wire {outs};
   {cell} dut({", ".join(conns)});
   initial begin
-{steps}
-    #{HALF_PS - 100} $display("%b", q);
+    {first} {force}
+{chr(10).join(lines)}
     $finish;
   end
 endmodule
 """
 
 
-def expected_q(model_v, cell, bits, pins=None, ties=None):
-    """Q after each cycle of `bits` per the Verilog model; None where Q is X/Z."""
-    pins = pins or {"clk": "CLK", "d": "D", "q": "Q"}
-    model_v = Path(model_v).resolve()
+def _run(model_v, cell, bench, start):
     if not shutil.which("iverilog") or not shutil.which("vvp"):
         raise ToolError(f"{model_v}: iverilog/vvp not found on PATH")
     BUILD.joinpath(cell).mkdir(parents=True, exist_ok=True)
     work = Path(tempfile.mkdtemp(prefix="golden_", dir=BUILD / cell))
     tb = work / "tb.v"
-    tb.write_text(_testbench(cell, bits, pins, ties or {}))
+    tb.write_text(_testbench(cell, bench, start))
     comp = subprocess.run(["iverilog", "-gspecify", "-o", str(work / "tb.vvp"), str(model_v), str(tb)],
                           capture_output=True, text=True)
     if comp.returncode:
         raise ToolError(f"{model_v}: iverilog failed:\n{comp.stderr.strip()}")
     run = subprocess.run(["vvp", "-n", str(work / "tb.vvp")], capture_output=True, text=True, cwd=work)
-    lines = [s for s in run.stdout.split() if s in ("0", "1", "x", "z")]
-    if run.returncode or len(lines) != len(bits):
-        raise ToolError(f"{model_v}: vvp run in {work} failed or gave {len(lines)} samples "
-                        f"for {len(bits)} cycles:\n{run.stdout}{run.stderr}")
+    rows = [ln.split() for ln in run.stdout.splitlines()
+            if ln.split() and all(s in ("0", "1", "x", "z") for s in ln.split())]
+    if run.returncode or len(rows) != bench.cycles or any(len(r) != len(bench.outputs) for r in rows):
+        raise ToolError(f"{model_v}: vvp run in {work} failed or gave {len(rows)} samples "
+                        f"for {bench.cycles} cycles:\n{run.stdout}{run.stderr}")
     shutil.rmtree(work)
-    return [int(s) if s in "01" else None for s in lines]
+    return {p: [int(r[j]) if r[j] in "01" else None for r in rows] for j, p in enumerate(bench.outputs)}
+
+
+def expected(model_v, cell, bench):
+    """Per start state (Bench.starts), each output's sample per cycle per the
+    Verilog model; None where it is X/Z."""
+    model_v = Path(model_v).resolve()
+    return [_run(model_v, cell, bench, s) for s in bench.starts()]
+
+
+def expected_q(model_v, cell, bits, pins=None, ties=None):
+    """Q after each cycle of `bits` per a flop's Verilog model; None where Q is X/Z."""
+    pins = pins or {"clk": "CLK", "d": "D", "q": "Q"}
+    bench = Bench(clock=pins["clk"], inputs={pins["d"]: list(bits)}, ties=dict(ties or {}),
+                  outputs=(pins["q"],))
+    return expected(model_v, cell, bench)[0][pins["q"]]

@@ -35,6 +35,7 @@ class CellNetlist:
     devices: list
     params: dict
     source: Path
+    bench: dict = None   # the cell's BENCH (docs/bench.md); None: the flop's bench
 
     def device(self, name):
         return next(d for d in self.devices if d.name == name)
@@ -65,7 +66,8 @@ def load(cell, params=None):
         l = p[lp] if lp else L_MIN
         devs.append(Device(name, typ, d, g, s, "VDD" if typ == "p" else "VSS",
                            round(w, 3), round(l, 3)))
-    return CellNetlist(cell, list(mod.PORTS), dict(mod.PORT_DIRS), devs, p, path)
+    return CellNetlist(cell, list(mod.PORTS), dict(mod.PORT_DIRS), devs, p, path,
+                       getattr(mod, "BENCH", None))
 
 
 def hdl21_available():

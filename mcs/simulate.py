@@ -1,11 +1,12 @@
 """Transient bench for clocked cells with ngspice and the IHP SG13G2 models.
 
-One bench serves every clocked cell: port roles come from `pins`, constant
-inputs from `ties`, port order from the netlist (or `ports`).  Timing follows
-mcs.golden: cycle i is one period, CLK low in its first half and rising
-mid-cycle; D takes bits[i] at the start of cycle i (on the falling clock edge,
-half a period away from the capturing edge); q[i] is Q sampled just before
-the next rising edge.
+One bench serves every clocked cell: `run_bench` drives the clock and any
+number of inputs and samples any number of outputs as the cell's BENCH says
+(docs/bench.md; mcs.golden.Bench); port order comes from the netlist (or
+`ports`).  Timing follows mcs.golden: cycle i is one period, CLK low in its
+first half and rising mid-cycle.  `run_sequence` is the flop's case: D takes
+bits[i] at the start of cycle i (on the falling clock edge, half a period away
+from the capturing edge); q[i] is Q sampled just before the next rising edge.
 
     python -m mcs.simulate CELL [--period 1e-9] [--tt] [--kit sg13g2_dfrbp_1]
 """
@@ -22,16 +23,10 @@ from pathlib import Path
 import numpy as np
 
 from mcs.errors import ToolError
-from mcs.golden import expected_q
+from mcs.golden import LAUNCHES, SAMPLES, SEQ10, Bench, expected, expected_q, make_bench  # noqa: F401
 
 ROOT = Path(__file__).resolve().parents[1]
 PDK = "ihp-sg13g2"
-
-# Starting from 0, consecutive pairs give 0->0, 0->1, 1->1 and 1->0 at least
-# twice each (0-1, 1-1, 1-0, 0-0, 0-1, 1-0, 0-1, 1-1, 1-0), including an
-# isolated one-cycle 1 (0,1,0) and 0 (1,0,1); the first cycle loads a known
-# state whatever the flop powered up with.
-SEQ10 = [0, 1, 1, 0, 0, 1, 0, 1, 1, 0]
 
 PINS_DFF = {"clk": "CLK", "d": "D", "q": "Q", "vdd": "VDD", "vss": "VSS"}
 LOGIC_MARGIN = 0.25  # Q within 25 % of VDD of mid-rail at a sample is no logic level
@@ -60,13 +55,15 @@ SIX_CONDITIONS = [Condition("mos_tt", v, 25) for v in (1.2, 1.32, 1.08)] + \
 class SeqResult:
     cond: Condition
     period: float
-    q: list                  # sampled Q per cycle; None where not a logic level
+    q: list                  # first output's samples per cycle; None where not a logic level
     e_vdd: float             # J per cycle from the supply
     e_clk: float             # J per cycle a CMOS clock driver on VDD would supply
-    e_d: float               # J per cycle likewise for the data input
-    rise: list = field(default_factory=list)   # CLK->Q delays (s) of 0->1 cycles
-    fall: list = field(default_factory=list)   # CLK->Q delays (s) of 1->0 cycles
+    e_d: float               # J per cycle likewise for all data inputs together
+    rise: list = field(default_factory=list)   # clock edge -> output rising delays (s), all outputs
+    fall: list = field(default_factory=list)   # clock edge -> output falling delays (s)
     deck: Path = None
+    outs: dict = field(default_factory=dict)   # output port -> samples per cycle
+    e_in: dict = field(default_factory=dict)   # input port -> J per cycle
 
     @property
     def e_total(self):
@@ -117,42 +114,57 @@ def subckt_ports(netlist, subckt):
     raise ToolError(f"{netlist}: no .subckt {subckt}")
 
 
-def _nodes(ports, pins, ties):
-    """Bench node for each port: role nodes, tie rails, else a private node."""
-    role = {v.upper(): ("0" if k == "vss" else k) for k, v in pins.items()}
-    role.update({p.upper(): ("vdd" if v else "0") for p, v in ties.items()})
+def _node(port):
+    return re.sub(r"\W", "_", port.lower())
+
+
+def _nodes(ports, bench):
+    """Bench node for each port: clock, inputs, outputs, supplies, tie rails,
+    else a private node."""
+    role = {"VDD": "vdd", "VSS": "0"}
+    if bench.clock:
+        role[bench.clock.upper()] = "clk"
+    role.update({p.upper(): f"in_{_node(p)}" for p in bench.inputs})
+    role.update({p.upper(): f"out_{_node(p)}" for p in bench.outputs})
+    role.update({p.upper(): ("vdd" if v else "0") for p, v in bench.ties.items()})
     missing = sorted(set(role) - {p.upper() for p in ports})
     if missing:
         raise ToolError(f"ports {ports} lack {missing}")
     return [role.get(p.upper(), f"nc_{p}") for p in ports]
 
 
-def _pwl(bits, period, edge, vdd):
+def _pwl(bits, period, t0, edge, vdd):
     pts = [(0.0, bits[0])]
     for k in range(1, len(bits)):
         if bits[k] != bits[k - 1]:
-            pts += [(k * period, bits[k - 1]), (k * period + edge, bits[k])]
+            pts += [(t0 + k * period, bits[k - 1]), (t0 + k * period + edge, bits[k])]
     return " ".join(f"{t:.6e} {b * vdd:g}" for t, b in pts)
 
 
-def write_deck(path, netlist, subckt, ports, cond, bits, period, pins, ties, load_ff, edge):
-    n = len(bits)
-    tstop = (n + 0.5) * period
+def write_deck(path, netlist, subckt, ports, cond, bench, period, load_ff, edge):
+    tstop = (bench.cycles + 0.5) * period
+    t0 = LAUNCHES[bench.launch] * period / 2
+    srcs = "\n".join(f"Vin_{_node(p)} in_{_node(p)} 0 PWL({_pwl(b, period, t0, edge, cond.vdd)})"
+                      for p, b in bench.inputs.items())
+    loads = "\n".join(f"Cout_{_node(p)} out_{_node(p)} 0 {load_ff}f" for p in bench.outputs)
+    vecs = ["v(clk)"] + [f"v(in_{_node(p)})" for p in bench.inputs] + \
+           [f"v(out_{_node(p)})" for p in bench.outputs] + \
+           ["i(vvdd)", "i(vclk)"] + [f"i(vin_{_node(p)})" for p in bench.inputs]
     path.write_text(f"""* {subckt} sequence bench, {cond.name}, period {period:g} s
 .include {Path(netlist).resolve()}
 .lib cornerMOSlv.lib {cond.corner}
 .temp {cond.temp}
 Vvdd vdd 0 {cond.vdd}
 Vclk clk 0 PULSE(0 {cond.vdd} {period / 2:.6e} {edge:.6e} {edge:.6e} {period / 2 - edge:.6e} {period:.6e})
-Vd d 0 PWL({_pwl(bits, period, edge, cond.vdd)})
-Cload q 0 {load_ff}f
-Xdut {" ".join(_nodes(ports, pins, ties))} {subckt}
+{srcs}
+{loads}
+Xdut {" ".join(_nodes(ports, bench))} {subckt}
 .tran {edge / 10:.6e} {tstop:.6e} 0 {period / 200:.6e}
 .control
 set wr_singlescale
 set wr_vecnames
 run
-wrdata out.txt v(clk) v(d) v(q) i(vvdd) i(vclk) i(vd)
+wrdata out.txt {" ".join(vecs)}
 .endc
 .end
 """)
@@ -210,20 +222,21 @@ wrdata out.txt {" ".join(vectors)}
     return path
 
 
-def _crossing(t, v, level, t0, t1):
-    """First time in [t0, t1] where v crosses level, linearly interpolated."""
-    i = np.flatnonzero((t >= t0) & (t <= t1))
+def _crossings(t, v, level, t0, t1):
+    """Every time in (t0, t1] where v crosses level, linearly interpolated, with
+    its direction (+1 rising)."""
+    i = np.flatnonzero((t > t0) & (t <= t1))
     s = np.sign(v[i] - level)
-    j = np.flatnonzero(s[:-1] * s[1:] <= 0)
-    if not len(j):
-        return None
-    a, b = i[j[0]], i[j[0]] + 1
-    return t[a] + (level - v[a]) * (t[b] - t[a]) / (v[b] - v[a]) if v[b] != v[a] else t[a]
+    out = []
+    for j in np.flatnonzero(s[:-1] * s[1:] < 0):
+        a, b = i[j], i[j] + 1
+        out.append((t[a] + (level - v[a]) * (t[b] - t[a]) / (v[b] - v[a]), int(s[j + 1])))
+    return out
 
 
-def run_sequence(netlist, subckt, ports, cond, bits, period, workdir, *, pins=PINS_DFF,
-                 ties=None, load_ff=5.0, edge_ps=50.0, timeout=600):
-    """Simulate `bits` through the cell; SimulationError unless ngspice ran cleanly."""
+def run_bench(netlist, subckt, ports, cond, bench, period, workdir, *,
+              load_ff=5.0, edge_ps=50.0, timeout=600):
+    """Run `bench` (a golden.Bench) on the cell; SimulationError unless ngspice ran cleanly."""
     pdk_paths()
     netlist = Path(netlist)
     if not netlist.exists():
@@ -233,26 +246,32 @@ def run_sequence(netlist, subckt, ports, cond, bits, period, workdir, *, pins=PI
     workdir.mkdir(parents=True, exist_ok=True)
     deck = workdir / "bench.cir"
     edge = edge_ps * 1e-12
-    tstop = write_deck(deck, netlist, subckt, ports, cond, bits, period, pins, ties or {}, load_ff, edge)
+    tstop = write_deck(deck, netlist, subckt, ports, cond, bench, period, load_ff, edge)
 
-    t, vclk, vd, vq, ivdd, iclk, idd = run_ngspice(deck, tstop, timeout)
-    if not np.all(np.isfinite([vq, ivdd])):
+    cols = run_ngspice(deck, tstop, timeout)
+    ni, no = len(bench.inputs), len(bench.outputs)
+    t, vclk = cols[0], cols[1]
+    vin = dict(zip(bench.inputs, cols[2:2 + ni]))
+    vout = dict(zip(bench.outputs, cols[2 + ni:2 + ni + no]))
+    ivdd, iclk = cols[2 + ni + no], cols[3 + ni + no]
+    iin = dict(zip(bench.inputs, cols[4 + ni + no:]))
+    if not np.all(np.isfinite([*vout.values(), ivdd])):
         raise SimulationError(f"{deck}: output is not finite")
 
-    vdd, n = cond.vdd, len(bits)
-    q = []
-    for k in range(n):     # just before the rising edge of cycle k+1
-        v = float(np.interp((k + 1.5) * period - edge, t, vq))
-        q.append(1 if v > (0.5 + LOGIC_MARGIN) * vdd else 0 if v < (0.5 - LOGIC_MARGIN) * vdd else None)
-
-    rise, fall = [], []
-    for k in range(1, n):
-        if None in (q[k], q[k - 1]) or q[k] == q[k - 1]:
-            continue
-        tc = (k + 0.5) * period + edge / 2          # CLK at 50 %
-        tq = _crossing(t, vq, vdd / 2, tc - edge / 2, (k + 1.5) * period - edge)
-        if tq is not None:
-            (rise if q[k] else fall).append(tq - tc)
+    vdd, n = cond.vdd, bench.cycles
+    ts = [(k + SAMPLES[bench.sample] / 2) * period - edge for k in range(n)]   # sample times
+    edges = np.arange(1, 2 * n + 3) * period / 2 + edge / 2                    # CLK at 50 %
+    outs, rise, fall = {}, [], []
+    for p, v in vout.items():
+        vs = np.interp(ts, t, v)
+        outs[p] = [1 if x > (0.5 + LOGIC_MARGIN) * vdd else 0 if x < (0.5 - LOGIC_MARGIN) * vdd else None
+                   for x in vs]
+        # Every output transition between consecutive samples after the first,
+        # timed from the last clock edge before it.
+        for tq, up in _crossings(t, v, vdd / 2, ts[0], ts[-1]):
+            tc = edges[edges <= tq]
+            if len(tc):
+                (rise if up > 0 else fall).append(tq - tc[-1])
 
     # Energy over cycles 1..n-1 (cycle 0 starts from the DC operating point).
     def per_cycle(power, mask=True):
@@ -263,17 +282,28 @@ def run_sequence(netlist, subckt, ports, cond, bits, period, workdir, *, pins=PI
     # An ideal input source gets its charge back on falling edges, and between
     # edges its current is solver noise: count the charge it delivers while
     # rising, times VDD, which is what a CMOS driver would draw from its supply.
-    return SeqResult(cond, period, q,
+    e_in = {p: per_cycle(-iin[p] * vdd, np.diff(vin[p]) > 1e-6 * vdd) for p in bench.inputs}
+    return SeqResult(cond, period, outs[bench.outputs[0]],
                      e_vdd=per_cycle(-ivdd * vdd),
                      e_clk=per_cycle(-iclk * vdd, np.diff(vclk) > 1e-6 * vdd),
-                     e_d=per_cycle(-idd * vdd, np.diff(vd) > 1e-6 * vdd),
-                     rise=rise, fall=fall, deck=deck)
+                     e_d=sum(e_in.values()), rise=rise, fall=fall, deck=deck, outs=outs, e_in=e_in)
+
+
+def run_sequence(netlist, subckt, ports, cond, bits, period, workdir, *, pins=PINS_DFF,
+                 ties=None, load_ff=5.0, edge_ps=50.0, timeout=600):
+    """The flop's bench: `bits` into pins['d'], Q sampled before the next rising edge."""
+    bench = Bench(clock=pins["clk"], inputs={pins["d"]: list(bits)}, ties=dict(ties or {}),
+                  outputs=(pins["q"],))
+    return run_bench(netlist, subckt, ports, cond, bench, period, workdir,
+                     load_ff=load_ff, edge_ps=edge_ps, timeout=timeout)
 
 
 def run_conditions(netlist, subckt, ports, conditions, bits, period, workdir, jobs=None, **kw):
-    """run_sequence at each condition in parallel, each in workdir/<condition>."""
+    """run_sequence (run_bench if `bits` is a Bench) at each condition in
+    parallel, each in workdir/<condition>."""
+    run = run_bench if isinstance(bits, Bench) else run_sequence
     with ThreadPoolExecutor(jobs or os.cpu_count()) as pool:
-        futs = [pool.submit(run_sequence, netlist, subckt, ports, c, bits, period,
+        futs = [pool.submit(run, netlist, subckt, ports, c, bits, period,
                             Path(workdir) / c.name, **kw) for c in conditions]
         return [f.result() for f in futs]
 
@@ -283,6 +313,28 @@ def check_sequence(q, golden):
     first = next((i for i, g in enumerate(golden) if g is not None), len(golden))
     bad = [(i, g, s) for i, (g, s) in enumerate(zip(golden, q)) if i >= first and g is not None and g != s]
     return Check(ok=first < len(golden) and len(q) == len(golden) and not bad, mismatches=bad, first=first)
+
+
+def check_bench(result, goldens):
+    """Every output of `result` against the golden model run from each start
+    state (golden.expected); passes if one start state matches on all outputs.
+    Mismatches of the closest start: (cycle, expected, got), with the port
+    first when the cell has several outputs."""
+    checks = []
+    for g in goldens:
+        per = {p: check_sequence(result.outs[p], g[p]) for p in g}
+        multi = len(per) > 1
+        bad = [((p,) if multi else ()) + m for p, c in per.items() for m in c.mismatches]
+        checks.append(Check(ok=all(c.ok for c in per.values()), mismatches=bad,
+                            first=max(c.first for c in per.values())))
+    return next((c for c in checks if c.ok), min(checks, key=lambda c: len(c.mismatches)))
+
+
+def cell_bench(cell):
+    """The Bench of cells/<cell>/ from its netlist's BENCH (the flop's if none)."""
+    from mcs import netlist as nl
+    net = nl.load(cell)
+    return make_bench(net.bench, net.source)
 
 
 def kit_flop(cellname):
@@ -298,13 +350,15 @@ def measure_kit_flop(cellname, cond, period, workdir, bits=SEQ10, **kw):
     return run_sequence(netlist, cellname, ports, cond, bits, period, workdir, ties=ties, **kw)
 
 
-def check_cell(cell, conditions, period, bits=SEQ10, netlist=None, jobs=None, tag="pre", **kw):
-    """Simulate a cell of cells/<cell>/ at each condition against its model.v."""
+def check_cell(cell, conditions, period, bench=None, netlist=None, jobs=None, tag="pre", **kw):
+    """Simulate a cell of cells/<cell>/ at each condition on its BENCH (or
+    `bench`) against its model.v."""
     netlist = netlist or ROOT / "build" / cell / f"{cell}.spice"
-    golden = expected_q(ROOT / "cells" / cell / "model.v", cell, bits)
-    res = run_conditions(netlist, cell, None, conditions, bits, period,
+    bench = bench or cell_bench(cell)
+    goldens = expected(ROOT / "cells" / cell / "model.v", cell, bench)
+    res = run_conditions(netlist, cell, None, conditions, bench, period,
                          ROOT / "build" / cell / "sim" / f"{tag}_{period:g}", jobs, **kw)
-    return [(r, check_sequence(r.q, golden)) for r in res]
+    return [(r, check_bench(r, goldens)) for r in res]
 
 
 def _row(label, r, chk=None):

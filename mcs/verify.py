@@ -46,21 +46,22 @@ def check_array(cell, work):
 def simulate_cell(cell, pex, work, jobs=None):
     """Every condition and period on the extracted netlist; a failed or
     non-converging simulation is a failure."""
-    model = cell_dir(cell) / "model.v"
-    golden = simulate.expected_q(model, cell, simulate.SEQ10)
+    bench = simulate.cell_bench(cell)
+    goldens = simulate.expected(cell_dir(cell) / "model.v", cell, bench)
     rows = []
     for period in PERIODS:
         try:
-            res = simulate.run_conditions(pex, cell, None, simulate.SIX_CONDITIONS, simulate.SEQ10,
+            res = simulate.run_conditions(pex, cell, None, simulate.SIX_CONDITIONS, bench,
                                           period, work / f"sim_{period:g}", jobs)
         except simulate.SimulationError as e:
             rows.append({"period": period, "condition": "any", "pass": False, "error": str(e)})
             continue
         for r in res:
-            chk = simulate.check_sequence(r.q, golden)
+            chk = simulate.check_bench(r, goldens)
             rows.append({"period": period, "condition": r.cond.name, "pass": chk.ok,
                          "mismatches": chk.mismatches, "t_rise_ps": _ps(r.t_rise), "t_fall_ps": _ps(r.t_fall),
-                         "e_vdd_fj": r.e_vdd * 1e15, "e_clk_fj": r.e_clk * 1e15, "e_total_fj": r.e_total * 1e15})
+                         "e_vdd_fj": r.e_vdd * 1e15, "e_clk_fj": r.e_clk * 1e15, "e_total_fj": r.e_total * 1e15,
+                         "e_in_fj": {p: e * 1e15 for p, e in r.e_in.items()}})
     return rows
 
 

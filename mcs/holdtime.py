@@ -1,0 +1,114 @@
+"""Lowest working clock of a dynamic cell: the cell's sign-off bench of
+mcs.simulate at ever longer periods, bisected on a log scale.  Writes
+reports/low_clock.md for the flops without and with keepers.
+
+    python -m mcs.holdtime [CELL ...]
+
+Two numerical guards for millisecond periods, where the bench's maximum step
+is period / 200 (both seen to flip a keeper flop at 10 ms, ff 125 C, a failure
+of the solver, not the cell):
+- edges are 50 ps or period * 2e-6, whichever is longer: ngspice merges
+  breakpoints closer than 5e-5 of the maximum step, so a 50 ps edge became a
+  step discontinuity;
+- the netlist is wrapped with `.options method=gear`: trapezoidal integration
+  stepped across a clock edge in one go and landed in the other stable state.
+"""
+import argparse
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from . import netlist, simulate
+from .netlist import cell_dir
+
+ROOT = simulate.ROOT
+CONDITIONS = [simulate.Condition("mos_ff", 1.32, 125), simulate.Condition("mos_ss", 1.08, 125)]
+FLOPS = ["mcs_dfftspc_1", "mcs_dfftspck_1"]   # without and with keepers, those present in cells/
+LO, HI, STEPS = 1e-9, 1e-2, 10     # periods (s); 10 halvings of 7 decades: 2 % resolution
+
+
+def cell_netlist(cell):
+    """(netlist, kind): the extracted netlist if the cell has been signed off,
+    else the schematic written from cells/<cell>/netlist.py (no parasitics)."""
+    pex = ROOT / "build" / cell / "verify" / "pex" / f"{cell}_pex.spice"
+    if pex.exists():
+        return pex, "extracted"
+    path = ROOT / "build" / cell / "holdtime" / f"{cell}_schematic.spice"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(netlist.spice(netlist.load(cell)))
+    return path, "schematic"
+
+
+def passes(cell, cond, period, net):
+    """True if the cell's bench at `period` matches the model (a simulation
+    that fails counts as not passing)."""
+    bench = simulate.cell_bench(cell)
+    goldens = simulate.expected(cell_dir(cell) / "model.v", cell, bench)
+    work = ROOT / "build" / cell / "holdtime" / cond.name / f"{period:.3e}"
+    work.mkdir(parents=True, exist_ok=True)
+    gear = work / "gear.spice"
+    net = Path(net).resolve()
+    gear.write_text(f".options method=gear\n.include {net}\n")
+    try:
+        r = simulate.run_bench(gear, cell, simulate.subckt_ports(net, cell), cond, bench, period, work,
+                               edge_ps=max(50.0, period * 2e-6 * 1e12))
+    except simulate.SimulationError:
+        return False
+    return simulate.check_bench(r, goldens).ok
+
+
+def lowest_clock(cell, cond, net, lo=LO, hi=HI, steps=STEPS):
+    """(f_min in Hz, bracket (lo, hi) of periods): the longest passing period
+    found by bisection on log(period); f_min None if `hi` itself passes.
+    Assumes one pass/fail boundary, which holds for leakage-limited nodes."""
+    if passes(cell, cond, hi, net):
+        return None, (hi, hi)
+    if not passes(cell, cond, lo, net):
+        raise simulate.SimulationError(f"{cell} fails at {cond.name} even at period {lo:g} s")
+    for _ in range(steps):
+        mid = (lo * hi) ** 0.5
+        lo, hi = (mid, hi) if passes(cell, cond, mid, net) else (lo, mid)
+    return 1 / lo, (lo, hi)
+
+
+def _hz(f):
+    for unit, k in (("MHz", 1e6), ("kHz", 1e3), ("Hz", 1)):
+        if f >= k:
+            return f"{f / k:.3g} {unit}"
+    return f"{f:.3g} Hz"
+
+
+def report(cells):
+    nets = {c: cell_netlist(c) for c in cells}
+    jobs = [(c, k) for c in cells for k in CONDITIONS]
+    with ThreadPoolExecutor(len(jobs)) as pool:
+        res = list(pool.map(lambda j: lowest_clock(*j, nets[j[0]][0]), jobs))
+    lines = ["# Lowest working clock at 125 C", "",
+             "Made by `python -m mcs.holdtime`. The extracted netlist (Magic, with coupling",
+             "capacitance) where the cell is signed off, else the schematic (column",
+             "`netlist`); the cell's sign-off bench (10-bit sequence, 5 fF load) at ever",
+             f"longer periods, bisected {STEPS} times on a log scale between {LO:g} s and",
+             f"{HI:g} s; the lowest clock is 1 / the longest period that passed. Runs",
+             "integrate with Gear's method (see mcs/holdtime.py).", "",
+             "| cell | netlist | condition | lowest clock | period bracket |", "|---|---|---|---|---|"]
+    for (cell, cond), (f, (lo, hi)) in zip(jobs, res):
+        if f is None:
+            lines.append(f"| {cell} | {nets[cell][1]} | {cond.name} | {_hz(1 / HI)} or lower | passes at {HI:g} s |")
+        else:
+            lines.append(f"| {cell} | {nets[cell][1]} | {cond.name} | {_hz(f)} | {lo:.3g} s passes, {hi:.3g} s fails |")
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("cells", nargs="*", default=[c for c in FLOPS if cell_dir(c).exists()])
+    a = ap.parse_args(argv)
+    text = report(a.cells)
+    out = ROOT / "reports" / "low_clock.md"
+    out.write_text(text)
+    print(text)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,97 @@
+"""The general bench (docs/bench.md): spec, golden model from several start
+states, several inputs and outputs on real ngspice runs."""
+import itertools
+from dataclasses import replace
+from pathlib import Path
+
+import pytest
+
+from mcs import netlist as nl
+from mcs.errors import InputError
+from mcs.golden import SEQ10, Bench, expected, make_bench
+from mcs.simulate import (Condition, SeqResult, cell_bench, check_bench, run_bench,
+                          run_sequence)
+
+CELLS = Path(__file__).resolve().parents[1] / "cells"
+FLOP = "mcs_dfftspc_1"
+NAND = "mcs_nc2_nand2_1"
+TT = Condition("mos_tt", 1.2, 25)
+BENCHED = [FLOP] + sorted(c.name for c in CELLS.iterdir() if (c / "model.v").exists()
+                          and nl.load(c.name).bench is not None)
+
+
+def test_default_bench_is_the_flops():
+    assert make_bench(None) == Bench() == replace(Bench(), inputs={"D": SEQ10})
+    assert cell_bench(FLOP) == Bench()
+
+
+@pytest.mark.parametrize("spec", [{"sample": "middle"}, {"launch": "low"}, {"colour": 1},
+                                  {"inputs": {"A": [0, 1], "B": [0]}}, {"inputs": {"A": [0, 2]}},
+                                  {"outputs": []}])
+def test_bad_spec_named(spec):
+    with pytest.raises(InputError, match="here.py"):
+        make_bench(spec, "here.py")
+
+
+@pytest.mark.parametrize("cell", BENCHED)
+def test_every_clocked_cell_bench_exercises_its_inputs(cell):
+    """Each input takes both values in both states of every other input, and
+    the model's outputs change (a stuck output would pass nothing)."""
+    b = cell_bench(cell)
+    rows = set(zip(*b.inputs.values()))
+    assert rows == set(itertools.product((0, 1), repeat=len(b.inputs))), rows
+    for g in expected(CELLS / cell / "model.v", cell, b):
+        for p, q in g.items():
+            assert {0, 1} <= set(q), (p, q)
+
+
+def test_golden_from_each_start_state():
+    """A flop sampled before its first edge shows its start state: the two
+    forced start states give two golden runs that differ only there."""
+    b = Bench(sample="rise", init={"q_r": [0, 1]})
+    g0, g1 = expected(CELLS / FLOP / "model.v", FLOP, b)
+    assert g0["Q"][0] == 0 and g1["Q"][0] == 1 and g0["Q"][1:] == g1["Q"][1:] == SEQ10[:-1]
+    fake = SeqResult(TT, 1e-9, None, 0, 0, 0, outs={"Q": [1] + SEQ10[:-1]})
+    assert check_bench(fake, [g0, g1]).ok
+    fake.outs["Q"] = [1, 1] + SEQ10[1:-1]
+    chk = check_bench(fake, [g0, g1])
+    assert not chk.ok and chk.mismatches == [(1, 0, 1)]
+
+
+def test_several_outputs_report_the_port():
+    g = [{"Q": [0, 1], "QB": [1, 0]}]
+    r = SeqResult(TT, 1e-9, None, 0, 0, 0, outs={"Q": [0, 1], "QB": [1, 1]})
+    chk = check_bench(r, g)
+    assert not chk.ok and chk.mismatches == [("QB", 1, 0, 1)]
+
+
+@pytest.fixture(scope="module")
+def nand(tmp_path_factory):
+    path = tmp_path_factory.mktemp("net") / f"{NAND}.spice"
+    path.write_text(nl.spice(nl.load(NAND)))
+    return path
+
+
+def test_two_input_stage_prelayout(nand, tmp_path):
+    b = cell_bench(NAND)
+    r = run_bench(nand, NAND, None, TT, b, 1e-9, tmp_path)
+    assert check_bench(r, expected(CELLS / NAND / "model.v", NAND, b)).ok, r.outs
+    assert set(r.e_in) == {"A", "B"} and all(e > 0 for e in r.e_in.values())
+    assert r.e_d == pytest.approx(sum(r.e_in.values()))
+    assert r.rise and r.fall and all(10e-12 < t < 400e-12 for t in r.rise + r.fall)
+
+
+def test_two_input_stage_with_an_input_stuck_fails(nand, tmp_path):
+    """The sequence sees each input: A held high instead of driven must fail."""
+    b = cell_bench(NAND)
+    stuck = replace(b, inputs={"B": b.inputs["B"]}, ties={"A": 1})
+    r = run_bench(nand, NAND, None, TT, stuck, 1e-9, tmp_path)
+    assert not check_bench(r, expected(CELLS / NAND / "model.v", NAND, b)).ok
+
+
+def test_run_sequence_is_the_default_bench(tmp_path):
+    path = tmp_path / f"{FLOP}.spice"
+    path.write_text(nl.spice(nl.load(FLOP)))
+    a = run_sequence(path, FLOP, None, TT, SEQ10, 1e-9, tmp_path / "a")
+    b = run_bench(path, FLOP, None, TT, Bench(), 1e-9, tmp_path / "b")
+    assert a.q == b.q == SEQ10 and a.e_total == pytest.approx(b.e_total, rel=1e-6)
