@@ -45,7 +45,8 @@ class Bench:
 
     @property
     def cycles(self):
-        return len(next(iter(self.inputs.values())))
+        # a cell without data inputs (a divider) runs the length of SEQ10
+        return len(next(iter(self.inputs.values()), SEQ10))
 
     def starts(self):
         """Each start state the golden model is run from ({} when none is forced)."""
@@ -67,7 +68,7 @@ def make_bench(spec=None, where="BENCH"):
     if b.sample not in SAMPLES or b.launch not in LAUNCHES:
         raise InputError(where, 0, f"sample must be one of {list(SAMPLES)}, launch one of {list(LAUNCHES)}")
     lengths = {len(v) for v in b.inputs.values()}
-    if len(lengths) != 1 or not b.outputs or any(x not in (0, 1) for v in b.inputs.values() for x in v):
+    if len(lengths) > 1 or not b.outputs or any(x not in (0, 1) for v in b.inputs.values() for x in v):
         raise InputError(where, 0, "inputs must be 0/1 sequences of one length, outputs not empty")
     return b
 
@@ -102,7 +103,7 @@ def _testbench(cell, bench, start):
     return f"""`timescale 1ps/1ps
 module tb;
   reg clk = 0;
-  reg {", ".join(reg.values())};
+  {f"reg {', '.join(reg.values())};" if reg else ""}
   wire {outs};
   {cell} dut({", ".join(conns)});
   initial begin

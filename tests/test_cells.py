@@ -1,8 +1,9 @@
-"""Sign-off of every cell, and damage tests on copies that must fail it."""
+"""Sign-off of every cell, and damage tests on copies that must fail it
+(the flops' D/CLK swap is in test_flops.py)."""
 import klayout.db as db
 import pytest
 
-from mcs import build, extract, lvs, simulate, verify
+from mcs import build, lvs, simulate, verify
 from mcs.netlist import CELLS, cell_dir
 
 CELL_NAMES = sorted(p.name for p in CELLS.iterdir() if p.is_dir())
@@ -61,13 +62,3 @@ def test_precharged_node_contact_removed_fails_lvs(flop_copy, tmp_path):
     broken = lvs.run_lvs(bad, flop_copy / f"{FLOP}.cdl", FLOP, tmp_path / "lvs_bad")
     assert good.match and not broken.match
 
-
-def test_d_and_clk_swapped_fails_the_sequence(flop_copy, tmp_path):
-    pex = extract.extract(flop_copy / f"{FLOP}.gds", FLOP, tmp_path / "pex")
-    golden = simulate.expected_q(cell_dir(FLOP) / "model.v", FLOP, simulate.SEQ10)
-    cond = simulate.SIX_CONDITIONS[0]
-    ok = simulate.run_sequence(pex, FLOP, None, cond, simulate.SEQ10, 1e-9, tmp_path / "ok")
-    swapped = dict(simulate.PINS_DFF, clk="D", d="CLK")
-    bad = simulate.run_sequence(pex, FLOP, None, cond, simulate.SEQ10, 1e-9, tmp_path / "bad", pins=swapped)
-    assert simulate.check_sequence(ok.q, golden).ok
-    assert not simulate.check_sequence(bad.q, golden).ok

@@ -26,6 +26,8 @@ Library prefix: `mcs_` (the kit's is `sg13g2_`).
 | cell | what |
 |---|---|
 | `mcs_dfftspc_1` | positive-edge TSPC D flip-flop, drive 1, static output inverter |
+| `mcs_dfftspck_1` | the same with keepers on Y and QB: holds at a stopped clock ([reports/low_clock.md](reports/low_clock.md)) |
+| `mcs_dfrtspc_1` | TSPC D flip-flop, drive 1, asynchronous active-low reset `RESET_B` |
 | `mcs_tap` | well and substrate tie, 2 sites |
 | `mcs_fill_1`, `_2`, `_4` | fillers (tied, as the kit's fillers are) |
 
