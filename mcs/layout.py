@@ -227,6 +227,8 @@ def build(st, net, gds_path):
         d.box(r.Metal2, x - r.M2_HW, lo - grow, x + r.M2_HW, hi + grow)
 
     d.merge()
+    landings = {pin.net: _landing(d, pin, end_x, track_y) for pin in st.pins if pin.kind == "track"}
+    d.merge()
     m1 = db.Region(d.top.shapes(d.layer(r.Metal1)))
     for pin in st.pins:
         if pin.kind == "track":
@@ -238,7 +240,11 @@ def build(st, net, gds_path):
             probe = db.Region(db.DBox(X(pin.c0) - 0.01, 0.5, X(pin.c0) + 0.01, r.ROW_H - 0.5).to_itype(DBU))
             hit = m1.interacting(probe).bbox()
             box = db.DBox(X(pin.c0) - r.M1_HW, hit.bottom * DBU, X(pin.c0) + r.M1_HW, hit.top * DBU)
-        d.box(r.Metal1_pin, box.left, box.bottom, box.right, box.top)
+        # The pin is the net's whole Metal1 shape, contact pads included: a
+        # pad left out would reach the LEF as an obstruction touching the pin
+        # and leave the router no legal via on it.
+        shape = m1.interacting(db.Region(box.to_itype(DBU)))
+        d.top.shapes(d.layer(r.Metal1_pin)).insert(shape)
         d.label(pin.net, box.center().x, box.center().y)
 
     gds_path = Path(gds_path)
@@ -246,4 +252,31 @@ def build(st, net, gds_path):
     tmp = gds_path.with_name(gds_path.stem + ".tmp.gds")
     d.ly.write(str(tmp))
     os.replace(tmp, gds_path)   # a failed build never leaves half a GDS
-    return {"width": width, "height": r.ROW_H, "area": round(width * r.ROW_H, 4), "sites": sites}
+    return {"width": width, "height": r.ROW_H, "area": round(width * r.ROW_H, 4), "sites": sites,
+            "via_landing": landings}
+
+
+def _landing(d, pin, end_x, track_y):
+    """Widen a track pin to hold one Via1 with the tech LEF's Metal1
+    enclosure, so the router can land wholly on pin metal.  Tried at the
+    landing column, then outwards along the pin, each way round; kept only
+    where it leaves M1.b to other nets' metal and makes no notch.  Returns
+    the column used, or None where no place fits (the pin is left as drawn)."""
+    m1 = db.Region(d.top.shapes(d.layer(r.Metal1)))
+    y = track_y[pin.track]
+    probe = db.Region(db.DBox(end_x(pin.net, pin.track, pin.land) - 0.01, y - 0.01,
+                              end_x(pin.net, pin.track, pin.land) + 0.01, y + 0.01).to_itype(DBU))
+    own = m1.interacting(probe)
+    other = m1 - own
+    space = round(r.R["M1_b"] / DBU)
+    cols = sorted(range(pin.c0, pin.c1 + 1), key=lambda c: (abs(c - pin.land), c))
+    for col in cols:
+        x = end_x(pin.net, pin.track, col)
+        for hx, hy in (r.V1_LAND, r.V1_LAND[::-1]):
+            land = db.Region(db.DBox(_snap(x - hx), _snap(y - hy), _snap(x + hx), _snap(y + hy)).to_itype(DBU))
+            grown = (own + land).merged()
+            if (land.sized(space - 1) & other).is_empty() and grown.notch_check(space).is_empty() \
+                    and len(grown) == len(own):
+                d.top.shapes(d.layer(r.Metal1)).insert(land)
+                return col
+    return None

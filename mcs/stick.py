@@ -72,6 +72,7 @@ class Pin:
     c0: int
     c1: int
     line: int
+    land: int = None   # column of the router's Via1 landing on a track pin
 
 
 @dataclass
@@ -202,15 +203,22 @@ def parse(path):
                 raise st.err(ln, "via needs: net column track track")
             st.vias.append(Via(rest[0], _int(st, rest[1], ln, "via column"), rest[2], rest[3], ln))
         elif head == "pin":
+            land = None
+            if len(rest) == 6 and rest[4] == "land":
+                land, rest = _int(st, rest[5], ln, "landing column"), rest[:4]
             if len(rest) == 4 and rest[1] != "column":
                 c0, c1 = sorted(_int(st, t, ln, "pin column") for t in rest[2:])
-                st.pins.append(Pin(rest[0], "track", rest[1], c0, c1, ln))
+                if land is None:
+                    land = (c0 + c1) // 2
+                if not c0 <= land <= c1:
+                    raise st.err(ln, f"landing column {land} outside the pin's columns {c0}..{c1}")
+                st.pins.append(Pin(rest[0], "track", rest[1], c0, c1, ln, land))
                 st.wires.append(Wire(rest[0], rest[1], c0, c1, ln))  # a track pin is its own wire
             elif len(rest) == 3 and rest[1] == "column":
                 c = _int(st, rest[2], ln, "pin column")
                 st.pins.append(Pin(rest[0], "column", "", c, c, ln))
             else:
-                raise st.err(ln, "pin needs: net track from-column to-column, or net column c")
+                raise st.err(ln, "pin needs: net track from-column to-column [land column], or net column c")
         else:
             raise st.err(ln, f"unknown statement {head!r}")
     if not st.cell:

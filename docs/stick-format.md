@@ -43,7 +43,7 @@ Rule values come from the kit's deck file, once, in `mcs/rules.py`.
 | `gate COL TRACK [DX] [p\|n]` | a poly contact on gate column COL at TRACK, moved DX um sideways; `p`/`n` picks the poly piece of a split column |
 | `strap COL p\|n TRACK` | Metal1 from the contacts of slot COL in that row to TRACK |
 | `wire NET TRACK C0 C1` | Metal1 on TRACK from column C0 to C1 |
-| `pin NET TRACK C0 C1` | a wire that is also the net's pin (Metal1.pin + label) |
+| `pin NET TRACK C0 C1 [land C]` | a wire that is also the net's pin; the pin is the net's whole Metal1 shape. The generator widens it at one place to hold a Via1 (the tech LEF's 0.29 x 0.21 enclosure) for the router: at column C (default the middle), else the nearest column along the pin where it keeps M1.b to other metal and makes no notch (`via_landing` in build/<cell>/<cell>.json) |
 | `pin NET column C` | the whole vertical Metal1 of column C is the pin |
 | `via NET COL TA TB` | a Metal2 jumper on column COL between tracks TA and TB: Via1 on a Metal1 landing (0.29 x 0.21) on each track's NET wire; Metal2 0.20 wide, lengthened to M2.d |
 | `record KEY VALUE` | the sizing loop's record (issue 3); not used for drawing |
