@@ -243,7 +243,8 @@ def build(st, net, gds_path):
         # The pin is the net's whole Metal1 shape, contact pads included: a
         # pad left out would reach the LEF as an obstruction touching the pin
         # and leave the router no legal via on it.
-        shape = m1.interacting(db.Region(box.to_itype(DBU)))
+        # (as rectangles: Magic makes no port of a label on a polygon pin)
+        shape = m1.interacting(db.Region(box.to_itype(DBU))).decompose_trapezoids_to_region()
         d.top.shapes(d.layer(r.Metal1_pin)).insert(shape)
         d.label(pin.net, box.center().x, box.center().y)
 

@@ -1,13 +1,17 @@
 """Flip-flops on their extracted netlists: the bench must catch D and CLK
-swapped, and the reset flop must reset with the clock held either way and
-clock correctly after release."""
+swapped, the divide-by-2's bench a feedback from the wrong node, and the reset
+flop must reset with the clock held either way and clock correctly after
+release."""
+import shutil
+
 import pytest
 
 from mcs import build, extract, golden, netlist, simulate
 from mcs.netlist import CELLS, cell_dir
 
 FLOPS = sorted(p.name for p in CELLS.iterdir() if {"D", "CLK"} <= set(netlist.load(p.name).ports))
-RESET_FLOP = "mcs_dfrtspc_1"
+RESET_FLOPS = [c for c in FLOPS if "RESET_B" in netlist.load(c).ports]
+DIV2 = "mcs_div2tspc_1"
 # the sign-off conditions plus the other corners: the reset must work at all of them
 ALL_CORNERS = simulate.SIX_CONDITIONS + [simulate.Condition("mos_ff", 1.32, -40), simulate.Condition("mos_ff", 1.32, 125),
                                          simulate.Condition("mos_sf", 1.2, 25), simulate.Condition("mos_fs", 1.2, 25)]
@@ -41,6 +45,27 @@ def test_d_and_clk_swapped_fails_the_sequence(cell, pex, tmp_path):
     assert not simulate.check_bench(bad, goldens).ok
 
 
+def test_div2_fed_back_from_q_fails_the_sequence(pex, tmp_path, monkeypatch):
+    """Its layout toggles; the same flop with its first stage gated by Q
+    instead of QB holds its state, which neither start state's golden allows."""
+    bench = simulate.cell_bench(DIV2)
+    goldens = simulate.expected(cell_dir(DIV2) / "model.v", DIV2, bench)
+    cond = simulate.SIX_CONDITIONS[0]
+    good = pex(DIV2)
+    assert simulate.check_bench(simulate.run_bench(good, DIV2, None, cond, bench, 1e-9, tmp_path / "ok"), goldens).ok
+    copy = tmp_path / "cells" / DIV2
+    shutil.copytree(cell_dir(DIV2), copy)
+    src = (copy / "netlist.py").read_text()
+    bad_src = src.replace('"a",  "QB",  "VDD"', '"a",  "Q",   "VDD"').replace('"X",  "QB",  "VSS"', '"X",  "Q",   "VSS"')
+    (copy / "netlist.py").write_text(bad_src)
+    monkeypatch.setattr(netlist, "CELLS", copy.parent)
+    net = netlist.load(DIV2)
+    assert net.device("MP1").g == net.device("MN1").g == "Q"
+    bad = tmp_path / f"{DIV2}.spice"
+    bad.write_text(netlist.spice(net))
+    assert not simulate.check_bench(simulate.run_bench(bad, DIV2, None, cond, bench, 1e-9, tmp_path / "bad"), goldens).ok
+
+
 def reset_bench(clk, reset_b, d):
     """CLK, RESET_B and D as plain inputs, one bit per period, Q sampled at the
     end of each period: the clock can be held while the reset comes and goes.
@@ -59,11 +84,12 @@ RESET_CASES = {   # name -> (bench, Q the model gives from period 1 on)
 }
 
 
+@pytest.mark.parametrize("cell", RESET_FLOPS)
 @pytest.mark.parametrize("case", RESET_CASES)
-def test_reset_with_clock_held_then_clocks_after_release(case, pex, tmp_path):
+def test_reset_with_clock_held_then_clocks_after_release(cell, case, pex, tmp_path):
     bench, q = RESET_CASES[case]
-    goldens = simulate.expected(cell_dir(RESET_FLOP) / "model.v", RESET_FLOP, bench)
+    goldens = simulate.expected(cell_dir(cell) / "model.v", cell, bench)
     assert goldens[0]["Q"][1:] == q     # the model itself resets and clocks as meant
-    res = simulate.run_conditions(pex(RESET_FLOP), RESET_FLOP, None, ALL_CORNERS, bench, 1e-9, tmp_path, jobs=2)
+    res = simulate.run_conditions(pex(cell), cell, None, ALL_CORNERS, bench, 1e-9, tmp_path, jobs=2)
     checks = {r.cond.name: simulate.check_bench(r, goldens) for r in res}
     assert not {name: c.mismatches for name, c in checks.items() if not c.ok}

@@ -28,6 +28,10 @@ Library prefix: `mcs_` (the kit's is `sg13g2_`).
 | `mcs_dfftspc_1` | positive-edge TSPC D flip-flop, drive 1, static output inverter |
 | `mcs_dfftspck_1` | the same with keepers on Y and QB: holds at a stopped clock ([reports/low_clock.md](reports/low_clock.md)) |
 | `mcs_dfrtspc_1` | TSPC D flip-flop, drive 1, asynchronous active-low reset `RESET_B` |
+| `mcs_dfftspc_2`, `mcs_dfrtspc_2` | the same flops at drive 2: output inverter in two fingers |
+| `mcs_div2tspc_1` | TSPC divide-by-2: the D flop with its first stage fed from its own QB |
+| `mcs_div23_1` | divide-by-2/3 cell of a programmable divider chain (active-low MODIN_B/MODOUT_B, program bit P; n cells divide by 2^n..2^(n+1)-1, `python -m mcs.chain`) |
+| `mcs_div45_1` | dual-modulus divide-by-4/5 prescaler, modulus control MC (0: /4, 1: /5) |
 | `mcs_tap` | well and substrate tie, 2 sites |
 | `mcs_fill_1`, `_2`, `_4` | fillers (tied, as the kit's fillers are) |
 
