@@ -261,10 +261,12 @@ def run_bench(netlist, subckt, ports, cond, bench, period, workdir, *,
     vdd, n = cond.vdd, bench.cycles
     ts = [(k + SAMPLES[bench.sample] / 2) * period - edge for k in range(n)]   # sample times
     # Delays run from the last clock edge before the output change; a flop
-    # (sampled at next_rise) only switches on rising edges, so it is timed from
-    # those alone: its delay may be longer than half a period.  A cell without
-    # a clock is timed from its input changes (the launch edges).
-    if bench.clock and bench.sample == "next_rise":
+    # (launched on falling edges, sampled at next_rise) only switches on rising
+    # edges, so it is timed from those alone: its delay may be longer than half
+    # a period.  Stages switch on both edges (a PC stage, launched on rising
+    # edges, evaluates on the falling one and predischarges on the rising).
+    # A cell without a clock is timed from its input changes (the launch edges).
+    if bench.clock and bench.sample == "next_rise" and bench.launch == "fall":
         edges = (np.arange(n + 2) + 0.5) * period + edge / 2
     elif bench.clock:
         edges = np.arange(1, 2 * n + 3) * period / 2 + edge / 2

@@ -38,8 +38,9 @@ def test_every_clocked_cell_bench_exercises_its_inputs(cell):
     """Each input takes both values in both states of every other input, and
     the model's outputs change (a stuck output would pass nothing)."""
     b = cell_bench(cell)
-    rows = set(zip(*b.inputs.values()))
-    assert rows == set(itertools.product((0, 1), repeat=len(b.inputs))), rows
+    if b.inputs:     # a divider has none: its clock is its input
+        rows = set(zip(*b.inputs.values()))
+        assert rows == set(itertools.product((0, 1), repeat=len(b.inputs))), rows
     for g in expected(CELLS / cell / "model.v", cell, b):
         for p, q in g.items():
             assert {0, 1} <= set(q), (p, q)
@@ -95,3 +96,13 @@ def test_run_sequence_is_the_default_bench(tmp_path):
     a = run_sequence(path, FLOP, None, TT, SEQ10, 1e-9, tmp_path / "a")
     b = run_bench(path, FLOP, None, TT, Bench(), 1e-9, tmp_path / "b")
     assert a.q == b.q == SEQ10 and a.e_total == pytest.approx(b.e_total, rel=1e-6)
+
+
+def test_stage_delays_count_both_clock_edges(tmp_path):
+    """A PC stage (launched on rising edges, sampled at next_rise) rises after
+    the falling edge it evaluates on: timed from that edge, not as a flop."""
+    cell = "mcs_pc_inv_1"
+    path = tmp_path / f"{cell}.spice"
+    path.write_text(nl.spice(nl.load(cell)))
+    r = run_bench(path, cell, None, TT, cell_bench(cell), 1e-9, tmp_path / "sim")
+    assert r.rise and r.fall and max(r.rise + r.fall) < 250e-12, (r.rise, r.fall)

@@ -1,0 +1,28 @@
+"""mcs_pc2_inv_1: TSPC PC2 stage, inv form (Y = !A when it acts), drive 1.
+
+P-C2MOS latch (Yuan-Svensson p-latch): transparent while CLK is low (Y = f);
+while CLK is high only its n network can act (Y falls if f = 0, else holds),
+so it holds when its input is predischarged low (driven by a PC stage).
+Stage types and their clock phases: docs/stages.md.  dont_use for free
+synthesis: the stages are meant to be chained in a pipeline.
+"""
+
+PORTS = ["CLK", "A", "Y", "VDD", "VSS"]
+PORT_DIRS = {"CLK": "I", "A": "I", "Y": "O", "VDD": "B", "VSS": "B"}
+
+PARAMS = {      # width (um); L is 0.13 um
+    "wp": 0.80,    # every p device
+    "wn": 0.42,    # every n device
+}
+
+# name, type, drain, gate, source, width parameter (bulk: VDD for p, VSS for n)
+DEVICES = [
+    ("MP1", "p", "m", "A", "VDD", "wp"),
+    ("MP2", "p", "Y", "CLK", "m", "wp"),
+    ("MN1", "n", "Y", "A", "VSS", "wn"),
+]
+
+# docs/bench.md: inputs change on the edge before the phase in which the stage
+# acts and Y is sampled at the end of that phase.
+BENCH = {"clock": "CLK", "inputs": {"A": "SEQ10"},
+         "outputs": ["Y"], "launch": "rise", "sample": "next_rise"}

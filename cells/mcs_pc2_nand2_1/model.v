@@ -1,0 +1,31 @@
+// mcs_pc2_nand2_1: TSPC PC2 stage, nand2 form, f = !(A & B) (docs/stages.md).
+// Switch-level behaviour of the stage in each clock phase, so that a chain
+// of stages simulates as the transistors do at the sampling points.
+`timescale 1ps/1ps
+`celldefine
+module mcs_pc2_nand2_1 (CLK, A, B, Y
+`ifdef USE_POWER_PINS
+    , VDD, VSS
+`endif
+);
+    input CLK, A, B;
+    output Y;
+`ifdef USE_POWER_PINS
+    inout VDD, VSS;
+`endif
+    reg y;
+    wire f = !(A & B);
+
+    always @(*)
+        if (!CLK) y = f;  // transparent
+        else if (!f) y = 1'b0;  // only the n network acts while CLK is high
+    buf (Y, y);
+
+    // Placeholder values in ps; the Liberty file carries the characterised timing.
+    specify
+        (CLK => Y) = (50, 50);
+        (A => Y) = (50, 50);
+        (B => Y) = (50, 50);
+    endspecify
+endmodule
+`endcelldefine

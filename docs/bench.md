@@ -52,9 +52,12 @@ defined (non-X) cycle (`simulate.check_bench`).  Mismatches are reported as
 ## Measurements (verify.json rows)
 
 - `t_rise_ps`, `t_fall_ps`: mean delay from the last clock edge (50 %) to
-  every output crossing of VDD/2 after the first sample, all outputs pooled;
-  for a cell without clock the clock edges coincide with the input edges, so
-  these are input-to-output delays.
+  every output crossing of VDD/2 after the first sample, all outputs pooled.
+  A flop's bench (launch `fall`, sample `next_rise`) counts rising edges only,
+  since a flop switches on them alone (a slow one may cross after the falling
+  edge); every other clocked bench counts both edges (a stage precharges on
+  one and evaluates on the other). A cell without clock is timed from its
+  input changes, so these are input-to-output delays.
 - `e_vdd_fj`: energy per cycle from VDD over cycles 1..n-1; `e_clk_fj`,
   and per input `e_in_fj`: the charge each ideal source delivers while rising,
   times VDD (what a CMOS driver would draw); `e_total_fj` is their sum.
