@@ -36,7 +36,8 @@ build/%.gds build/%.spice build/%.cdl build/%.json: .venv/.stamp cells/$$(*D)/ne
 	$(PY) -m mcs.build $(*D)
 
 # sign-off; the abutment array also needs the tap, fill and host cells
-build/%/verify.json: build/$$*/$$*.gds $$(wildcard cells/$$*/model.v) $(LIBSRC) | $(GDS)
+ARRAY_GDS := $(foreach c,mcs_tap mcs_fill_1 mcs_fill_2 mcs_fill_4 mcs_dfftspc_1,build/$(c)/$(c).gds)
+build/%/verify.json: build/$$*/$$*.gds $$(wildcard cells/$$*/model.v) $(LIBSRC) | $(ARRAY_GDS)
 	$(PY) -m mcs.verify $* --jobs $(JOBS)
 
 cells: $(GDS)
