@@ -1,0 +1,22 @@
+// mcs_clkbuf_2: clock buffer, X = A (two inverters), drive 2.
+`timescale 1ps/1ps
+`celldefine
+module mcs_clkbuf_2 (A, X
+`ifdef USE_POWER_PINS
+    , VDD, VSS
+`endif
+);
+    input A;
+    output X;
+`ifdef USE_POWER_PINS
+    inout VDD, VSS;
+`endif
+    buf (X, A);
+
+    // Placeholder values in ps (integers, for Yosys); the Liberty file
+    // carries the characterised timing.
+    specify
+        (A => X) = (50, 50);
+    endspecify
+endmodule
+`endcelldefine
