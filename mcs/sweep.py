@@ -37,6 +37,7 @@ from . import simulate
 from .build import build, write_atomic
 from .errors import InputError
 from .extract import extract
+from .golden import Bench, expected
 from .netlist import ROOT, cell_dir, load
 from .rules import R
 from .simulate import SEQ10, Condition, SimulationError
@@ -132,11 +133,12 @@ class Progress:
 
 # ---------------------------------------------------------------- simulation with cache
 
-def simulate_cached(netlist, cell, ports, m_cond, period, golden, progress, use_cache=True, ties=None):
-    """One bench run as a dict {ok, error, q, e_*, delay}; a simulation that
-    fails or does not converge is a failure (ok False) and is cached as one."""
+def simulate_cached(netlist, cell, ports, m_cond, period, bench, golden, progress, use_cache=True):
+    """One run of the cell's bench as a dict {ok, error, outs, e_*, delay}; a
+    simulation that fails or does not converge is a failure (ok False) and is
+    cached as one."""
     key = _sha(Path(netlist).read_text(), cell, ports, m_cond.corner, m_cond.vdd, m_cond.temp,
-               period, SEQ10, BENCH, ties, BENCH_SRC)
+               period, repr(bench), BENCH, BENCH_SRC)
     path = CACHE / "sim" / key[:2] / f"{key}.json"
     if use_cache and path.exists():
         progress.add(True)
@@ -144,11 +146,11 @@ def simulate_cached(netlist, cell, ports, m_cond, period, golden, progress, use_
     work = CACHE / "run" / key
     t0 = time.time()
     try:
-        r = simulate.run_sequence(netlist, cell, ports, m_cond, SEQ10, period, work, ties=ties, **BENCH)
-        chk = simulate.check_sequence(r.q, golden)
+        r = simulate.run_bench(netlist, cell, ports, m_cond, bench, period, work, **BENCH)
+        chk = simulate.check_bench(r, golden)
         delays = [d for d in (r.t_rise, r.t_fall) if d is not None]
         res = {"ok": chk.ok, "error": None if chk.ok else f"sequence mismatch {chk.mismatches}",
-               "q": r.q, "e_vdd": r.e_vdd, "e_clk": r.e_clk, "e_d": r.e_d, "e_total": r.e_total,
+               "outs": r.outs, "e_vdd": r.e_vdd, "e_clk": r.e_clk, "e_d": r.e_d, "e_total": r.e_total,
                "delay": max(delays) if delays else None}
     except SimulationError as e:
         res = {"ok": False, "error": f"simulation failed: {str(e)[-300:]}", "e_total": None, "delay": None}
@@ -179,7 +181,7 @@ class Evaluator:
             while pending and len(running) < self.jobs and not (failed and stop_first):
                 m = pending.pop(0)
                 running[self.pool.submit(simulate_cached, dut.netlist, dut.cell, dut.ports, m.at(vdd),
-                                         period, dut.golden, self.progress, self.use_cache, dut.ties)] = m
+                                         period, dut.bench, dut.golden, self.progress, self.use_cache)] = m
             if not running:
                 break
             fin, _ = wait(running, return_when=FIRST_COMPLETED)
@@ -197,8 +199,8 @@ class Dut:
     cell: str
     netlist: Path
     ports: list
-    golden: list
-    ties: dict = None
+    bench: object        # golden.Bench
+    golden: list         # golden.expected: outputs per start state
     area: float = None
     params: dict = None
 
@@ -309,13 +311,16 @@ def layout_dut(cell, params, progress=None, use_cache=True, stick_path=None):
         if progress:
             progress.layout_s += time.time() - t0
     info = json.loads(done.read_text())
-    golden = simulate.expected_q(cell_dir(cell) / "model.v", cell, SEQ10)
-    return Dut(cell, d / info["pex"], None, golden, area=info["area"], params=dict(params))
+    bench = simulate.cell_bench(cell)
+    golden = expected(cell_dir(cell) / "model.v", cell, bench)
+    return Dut(cell, d / info["pex"], None, bench, golden, area=info["area"], params=dict(params))
 
 
 def kit_dut(name):
+    """A kit flop on the flop bench, RESET_B high: Q follows D one edge later."""
     netlist, ports, ties = simulate.kit_flop(name)
-    return Dut(name, netlist, ports, SEQ10, ties)
+    bench = Bench(ties=ties)
+    return Dut(name, netlist, ports, bench, [{"Q": list(SEQ10)}])
 
 
 # ---------------------------------------------------------------- tool versions
