@@ -32,6 +32,8 @@ Library prefix: `mcs_` (the kit's is `sg13g2_`).
 | `mcs_div2tspc_1` | TSPC divide-by-2: the D flop with its first stage fed from its own QB |
 | `mcs_div23_1` | divide-by-2/3 cell of a programmable divider chain (active-low MODIN_B/MODOUT_B, program bit P; n cells divide by 2^n..2^(n+1)-1, `python -m mcs.chain`) |
 | `mcs_div45_1` | dual-modulus divide-by-4/5 prescaler, modulus control MC (0: /4, 1: /5) |
+| `mcs_nc_*`, `mcs_nc2_*`, `mcs_pc_*`, `mcs_pc2_*` (`inv_1`, `nand2_1`, `nor2_1`) | the four TSPC stage types of the reference's pipeline, as inverting latch, NAND2 and NOR2 ([docs/stages.md](docs/stages.md)); for hand-built pipelines, not free synthesis |
+| `mcs_clkbuf_1`, `mcs_clkbuf_2` | clock buffers for rows of our flops (20 fF and 35 fF design loads) |
 | `mcs_tap` | well and substrate tie, 2 sites |
 | `mcs_fill_1`, `_2`, `_4` | fillers (tied, as the kit's fillers are) |
 
@@ -54,6 +56,8 @@ mcs/extract.py              Magic extraction;  mcs/array.py  abutment test array
 mcs/simulate.py             the one ngspice bench;  mcs/golden.py  Icarus on model.v
 mcs/verify.py               sign-off of one cell -> build/<cell>/verify.json
 mcs/report.py               reports/cells.md;  mcs/bench.py  reports/benchmarks.md
+mcs/sweep.py mcs/record.py  the sizing loop and its record in the stick;  mcs/plots.py  its figures
+mcs/holdtime.py             lowest working clock at 125 C;  mcs/chain.py  prescaler chains
 tests/cases/                test inputs the project wrote (bad stick files)
 ```
 
@@ -67,7 +71,26 @@ make verify CELL=mcs_dfftspc_1       # build and sign off one cell
 python -m mcs.build CELL --params wn1=0.32 --out DIR   # draw at other sizes
 python -m mcs.simulate CELL --kit sg13g2_dfrbp_1       # pre-layout bench
 make bench                           # reports/benchmarks.md
+python -m mcs.sweep CELL --report    # size a cell (reference paper's method), write its record
+python -m mcs.record check CELL      # re-evaluate the recorded point; fails if it does not reproduce
+python -m mcs.holdtime               # reports/low_clock.md
 ```
+
+## The sizing loop
+
+As the reference paper sized TSPC: supply and device widths are the
+variables; at each clock rate the loop keeps the smallest worst-case energy
+per cycle (supply, clock and data sources) for which the cell's sequence
+still passes at 45 conditions: VDD +-10 %, mos_tt/ss/ff/sf/fs, -40/25/125 C.
+Every kept point is drawn from the stick at its sizes, extracted and
+simulated; the supply is bisected on a 25 mV grid from 1.2 V, probing the
+likeliest failing conditions first; results are cached by netlist and
+condition so an interrupted sweep resumes. The result is written into the
+stick as `record` lines, and the cell is built at the recorded sizes.
+`mcs.record check` re-simulates the recorded point (its worst-energy, worst-delay
+and nominal conditions) and fails beyond 1 %: runs repeat bit for bit on
+one machine, 1 % covers another machine's rounding, and one 25 mV supply
+step moves the energy by about 5 %. See [reports/sizing_mcs_dfftspc_1.md](reports/sizing_mcs_dfftspc_1.md).
 
 `make -j` rebuilds only what changed: a cell's GDS depends on its netlist,
 stick and the package; its sign-off on its GDS and model.
