@@ -130,7 +130,7 @@ def run(flop, cond, body, tstop, vectors, work, tmax=0.02):
     work.mkdir(parents=True, exist_ok=True)
     deck = multi_deck(work / "bench.cir", flop.cell, [flop.netlist], cond, body,
                       tmax * 1e-10, tstop * 1e-9, tmax * 1e-9, vectors)
-    cols = run_ngspice(deck, tstop * 1e-9)
+    cols = run_ngspice(deck, tstop * 1e-9, timeout=3600)   # batches are long on a loaded machine
     if not np.all(np.isfinite(cols)):
         raise SimulationError(f"{deck}: output is not finite")
     return cols[0] * 1e9, dict(zip(vectors, cols[1:]))

@@ -2,7 +2,6 @@
 layout and the stick's loop record; flops side by side with the kit's
 sg13g2_dfrbpq_1 measured by the same characteriser and bench."""
 import json
-from pathlib import Path
 
 import klayout.db as db
 import matplotlib
@@ -11,7 +10,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 from . import characterise, simulate, stick  # noqa: E402
-from .characterise import CORNERS, CSLEWS, LOADS, SLEWS, table  # noqa: E402
+from .characterise import LOADS, table  # noqa: E402
 from .netlist import cell_dir, load  # noqa: E402
 
 ROOT = simulate.ROOT
@@ -54,7 +53,8 @@ def _record(cell):
     rec = getattr(st, "record", None)
     if not rec:
         return "None yet (the stick file carries no loop record).\n"
-    return "```\n" + json.dumps(rec, indent=1, sort_keys=True) + "\n```\n"
+    return ("Written by the sizing loop (`python -m mcs.sweep`) into the stick file:\n\n| key | value |\n|---|---|\n"
+            + "".join(f"| {k} | {v} |\n" for k, v in sorted(rec.items())))
 
 
 def bench_energy(netlist, cell, ports, ties, work):

@@ -13,8 +13,13 @@ def _idx(xs):
     return ", ".join(f"{x:g}" for x in xs)
 
 
+def _num(x):
+    """5 significant digits; below 1e-6 (a fs, an aJ) is numerical noise: 0."""
+    return f"{round(x, 6) + 0.0:.5g}"
+
+
 def _vals(rows):
-    return ", \\\n".join('"' + ", ".join(f"{x:.5g}" for x in r) + '"' for r in rows)
+    return ", \\\n".join('"' + ", ".join(_num(x) for x in r) + '"' for r in rows)
 
 
 def _table(kind, template, data, key, indent, transpose=False):
