@@ -1,0 +1,422 @@
+"""A block from RTL to signed-off layout with OpenROAD-flow-scripts on
+ihp-sg13g2, with the kit's library alone (--lib kit) or with ours added
+(--lib ours), then checked and measured on the final result:
+
+    python -m mcs.flow BLOCK --lib kit|ours [--corner typ|slow ...]   (default: both corners)
+    python -m mcs.flow report          # reports/blocks.md from the runs' results
+
+Steps, each failing the command on failure: ORFS (`make -f $FLOW_HOME/Makefile`)
+in build/flow/<block>_<lib>/; the kit's run_drc.py --no_density on the merged
+GDS (zero errors); the kit's KLayout LVS against `write_cdl -include_fillers`
+with the kit's and our CDL as masters; Icarus on the routed netlist with the
+kit's and our Verilog models (the block must count/divide correctly; its VCD
+gives the activity); OpenROAD's STA on the routed database with the flow's
+extracted parasitics (SPEF) per corner: cell area, worst slack -> fmax,
+power at the stated clock with the VCD's activity.  Results in result.json.
+"""
+import argparse
+import json
+import os
+import re
+import shutil
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import klayout.db as kdb
+
+from . import drc, lvs
+from .errors import ToolError
+
+ROOT = Path(__file__).resolve().parent.parent
+FLOW = ROOT / "flow"
+LIB = ROOT / "lib"
+LIBNAME = "mcs_sg13g2_stdcell"
+CORNER_SUFFIX = {"typ": "typ_1p20V_25C", "slow": "slow_1p08V_125C", "fast": "fast_1p32V_m40C"}
+PERIOD_NS = 2.0  # the stated clock for every block: 500 MHz
+
+# Per block: RTL per library, whether flops are mapped onto ours (DFF_LIB_FILE),
+# flow settings beyond the common ones.  Same die and settings for kit and ours.
+BLOCKS = {
+    "ripple8": {"rtl": {"kit": "ripple8/ripple8.v", "ours": "ripple8/ripple8.v"}, "map_flops": True,
+                "sta": "ripple8/sta.sdc"},
+    # with our 2/3 cell in lib/, ours is the classic chain of it instead
+    "pdiv": {"rtl": {"kit": "pdiv/pdiv.v", "ours": "pdiv/pdiv.v"}, "map_flops": True,
+             "if_cell": {"mcs_div23_1": {"rtl": "pdiv/pdiv_div23.v", "define": "DIV23",
+                                         "sta": "pdiv/sta_div23.sdc", "map_flops": False}}},
+    # Our cells only, RTL generated from our LEF (everycell_rtl); taps and
+    # fillers are placed by the flow.  Short settings
+    # keep it inside CI's budget; it is still placed, routed and signed off.
+    "everycell": {"rtl": {"ours": None}, "map_flops": False, "ours_physical": True,
+                  "extra": {"SKIP_CTS_REPAIR_TIMING": 1, "SKIP_LAST_GASP": 1}},
+}
+# The platform's power ring needs a core of about 100 um.  The blocks are a few
+# dozen cells: timing- and routability-driven global placement only add a
+# minute of Nesterov iterations to such a sparse core.
+COMMON = {"DIE_AREA": "0 0 140 140", "CORE_AREA": "20 20 120 120", "PLACE_DENSITY": 0.65,
+          "GPL_TIMING_DRIVEN": 0, "GPL_ROUTABILITY_DRIVEN": 0}
+
+
+def kit_ref():
+    return drc.kit_root() / "libs.ref/sg13g2_stdcell"
+
+
+def flow_home():
+    home = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
+    if not (home / "Makefile").exists():
+        raise ToolError(f"OpenROAD-flow-scripts not found at FLOW_HOME={home}")
+    return home
+
+
+def our_views():
+    """Our library's views in lib/ (written by mcs.views) and the cells' GDS."""
+    views = {"lef": LIB / f"{LIBNAME}.lef", "cdl": LIB / f"{LIBNAME}.cdl", "v": LIB / f"{LIBNAME}.v"}
+    views.update({c: LIB / f"{LIBNAME}_{s}.lib" for c, s in CORNER_SUFFIX.items()})
+    # typ is needed by every run; slow and fast only where a corner asks for them
+    missing = [str(p.relative_to(ROOT)) for k, p in views.items() if k not in ("slow", "fast") and not p.exists()]
+    views["gds"] = sorted(ROOT.glob("build/mcs_*/mcs_*.gds"))
+    views["gds"] = [p for p in views["gds"] if p.stem == p.parent.name]
+    if not views["gds"]:
+        missing.append("build/mcs_*/mcs_*.gds (make cells)")
+    return views, missing
+
+
+def lef_macros(lef):
+    return re.findall(r"^MACRO (\S+)", Path(lef).read_text(), re.M)
+
+
+def lef_logic_pins(lef):
+    """{macro: [(pin, direction)]} of the macros with signal pins (not tap/fill)."""
+    out = {}
+    for name, body in re.findall(r"^MACRO (\S+)\n(.*?)^END \1", Path(lef).read_text(), re.M | re.S):
+        pins = re.findall(r"^  PIN (\S+)\n\s+DIRECTION (\S+) ;\n\s+USE SIGNAL", body, re.M)
+        if pins:
+            out[name] = pins
+    return out
+
+
+def everycell_rtl(lef, module):
+    """One instance of every logic cell of our library, so that the block keeps
+    up with the library without hand edits: a chain in LEF order, CLK pins on
+    clk, each cell's first input from the previous cell's first output, other
+    inputs from d; extra outputs go to port x (XOR) so none is left floating."""
+    lines, prev, extra, n = [], "d", [], 0
+    for cell, pins in lef_logic_pins(lef).items():
+        conns, first_out = [], None
+        first_in = True
+        for pin, direction in pins:
+            if direction == "INPUT":
+                net = "clk" if pin == "CLK" else (prev if first_in else "d")
+                first_in = first_in and pin == "CLK"
+            else:
+                n += 1
+                net = f"n{n}"
+                if first_out is None:
+                    first_out = net
+                else:
+                    extra.append(net)
+            conns.append(f".{pin}({net})")
+        lines.append(f"    {cell} u{len(lines)} ({', '.join(conns)});")
+        prev = first_out
+    wires = ", ".join(f"n{i}" for i in range(1, n + 1))
+    x = " ^ ".join(extra) or "1'b0"
+    return (f"// Generated by mcs.flow from {Path(lef).name}: every logic cell of our library once.\n"
+            f"module {module} (input clk, input d, output q, output x);\n    wire {wires};\n"
+            + "\n".join(lines) + f"\n    assign q = {prev};\n    assign x = {x};\nendmodule\n")
+
+
+def variant(block, lib):
+    """The block's settings for this library: with --lib ours, a cell of ours
+    named in if_cell that is in our LEF switches to its own RTL."""
+    spec = {**BLOCKS[block], "rtl": BLOCKS[block]["rtl"][lib]}
+    lef = our_views()[0]["lef"]
+    if lib == "ours" and lef.exists():
+        cells = set(lef_macros(lef))
+        for cell, alt in spec.get("if_cell", {}).items():
+            if cell in cells:
+                spec.update(alt)
+    return spec
+
+
+def run_dir(block, lib):
+    return ROOT / "build" / "flow" / f"{block}_{lib}"
+
+
+def config_text(block, lib, work):
+    spec = variant(block, lib)
+    fh = flow_home()
+    vars_ = {"DESIGN_NAME": block, "DESIGN_NICKNAME": block, "PLATFORM": "ihp-sg13g2", "FLOW_VARIANT": lib,
+             "VERILOG_FILES": FLOW / spec["rtl"] if spec["rtl"] else work / f"{block}.v",
+             "SDC_FILE": work / "constraint.sdc",
+             # a few dozen cells gain nothing from threads, and OpenMP threads
+             # spinning on a busy machine made global placement 40x slower
+             "NUM_CORES": 2,
+             # fillers only: the kit's decaps break M1.b in its own DRC deck
+             "FILL_CELLS": "sg13g2_fill_1 sg13g2_fill_2", **COMMON, **spec.get("extra", {})}
+    if lib == "ours":
+        v, missing = our_views()
+        if missing:
+            raise ToolError(f"our library views are missing: {', '.join(missing)} (python -m mcs.views)")
+        vars_.update({"ADDITIONAL_LEFS": v["lef"], "ADDITIONAL_TYP_LIBS": v["typ"],
+                      "ADDITIONAL_GDS": " ".join(map(str, v["gds"]))})
+        vars_.update({f"ADDITIONAL_{c.upper()}_LIBS": v[c] for c in ("slow", "fast") if v[c].exists()})
+        if spec["map_flops"]:
+            vars_["DFF_LIB_FILE"] = v["typ"]
+        if spec["rtl"] is None:
+            for module in (block, f"{block}_ref"):
+                (work / f"{module}.v").write_text(everycell_rtl(v["lef"], module))
+        if spec.get("ours_physical"):
+            macros = lef_macros(v["lef"])
+            vars_["FILL_CELLS"] = " ".join(m for m in macros if m.startswith("mcs_fill"))
+            vars_["TAPCELL_TCL"] = FLOW / "tapcell.tcl"
+    elif lib != "kit":
+        raise ToolError(f"--lib must be kit or ours, not {lib}")
+    return "".join(f"export {k} = {v}\n" for k, v in vars_.items())
+
+
+def sh(cmd, log, cwd=None, env=None, timeout=None):
+    with open(log, "w") as f:
+        rc = subprocess.run(cmd, cwd=cwd, stdout=f, stderr=subprocess.STDOUT, env=env, timeout=timeout).returncode
+    return rc
+
+
+def orfs(block, lib, work):
+    env = {**drc.kit_env(), "TMPDIR": "/tmp", "FLOW_HOME": str(flow_home()), "OMP_WAIT_POLICY": "passive"}
+    sdc = (FLOW / block / "constraint.sdc").read_text()
+    (work / "constraint.sdc").write_text(f"set clk_period {PERIOD_NS}\n{sdc}")
+    (work / "config.mk").write_text(config_text(block, lib, work))
+    rc = sh(["make", "-f", str(flow_home() / "Makefile"), f"DESIGN_CONFIG={work / 'config.mk'}"],
+            work / "make.log", cwd=work, env=env)
+    res = work / "results/ihp-sg13g2" / block / lib
+    if rc != 0 or not (res / "6_final.gds").exists():
+        first = re.search(r"^.*ERROR.*$", (work / "make.log").read_text()
+                          + "".join(p.read_text() for p in sorted(work.glob("logs/**/*.log"))), re.M)
+        raise ToolError(f"ORFS failed for {block} --lib {lib} (exit {rc}): {first[0].strip() if first else '?'}; "
+                        f"see {work / 'make.log'}")
+    return res
+
+
+def openroad(script, log, cwd):
+    rc = sh(["openroad", "-no_init", "-no_splash", "-exit", str(script)], log, cwd=cwd,
+            env={**drc.kit_env(), "TMPDIR": "/tmp"})
+    if rc != 0:
+        raise ToolError(f"openroad {script} failed (exit {rc}); see {log}")
+    return Path(log).read_text()
+
+
+def block_lvs(gds, cdl, top, rdir):
+    """The kit's run_lvs.py in deep (hierarchical) mode: in its default flat
+    mode the cells' pin labels rise to the top and its strict port check fails
+    a matching block.  Verdict read as mcs.lvs reads it: every circuit pair
+    Match in the .lvsdb and the deck's own log says so."""
+    rdir = drc.fresh_dir(rdir)
+    cmd = [drc.kit_python(), str(drc.kit_root() / "libs.tech/klayout/tech/lvs/run_lvs.py"), f"--layout={gds}",
+           f"--netlist={cdl}", f"--topcell={top}", f"--run_dir={rdir}", "--run_mode=deep"]
+    log = rdir / "run_lvs.out"
+    rc = sh(cmd, log, env=drc.kit_env())
+    dbs = list(rdir.glob("*.lvsdb"))
+    if rc != 0 or len(dbs) != 1:
+        raise ToolError(f"LVS of {gds}: exit code {rc}, {len(dbs)} .lvsdb in {rdir}; see {log}")
+    x = kdb.LayoutVsSchematic()
+    x.read(str(dbs[0]))
+    pairs = [(p.first().name if p.first() else "-", p.second().name if p.second() else "-", p.status())
+             for p in x.xref().each_circuit_pair()]
+    ok = bool(pairs) and all(s == kdb.NetlistCrossReference.Match for *_, s in pairs) and lvs.PASS in log.read_text()
+    return lvs.LvsResult(ok, "; ".join(f"{a} <-> {b}: {s}" for a, b, s in pairs
+                                       if s != kdb.NetlistCrossReference.Match or a == top) or "no circuits", dbs[0])
+
+
+def signoff(block, lib, work, res):
+    gds = res / "6_final.gds"
+    t0 = time.time()
+    d = drc.run_drc(gds, block, work / "drc")
+    out = {"drc_errors": d.count, "drc_by_rule": d.by_rule, "drc_s": round(time.time() - t0)}
+    cdl_masters = [kit_ref() / "cdl/sg13g2_stdcell.cdl"] + ([our_views()[0]["cdl"]] if lib == "ours" else [])
+    cdl = work / f"{block}.cdl"
+    tcl = work / "write_cdl.tcl"
+    tcl.write_text(f"read_db {res / '6_final.odb'}\n"
+                   f"write_cdl -include_fillers -masters {{{' '.join(map(str, cdl_masters))}}} {cdl}\n")
+    openroad(tcl, work / "write_cdl.log", work)
+    # write_cdl only names the masters; the deck wants one netlist holding them
+    full = work / f"{block}_lvs.cdl"
+    full.write_text("".join(p.read_text() + "\n" for p in [*cdl_masters, cdl]))
+    t0 = time.time()
+    v = block_lvs(gds, full, block, work / "lvs")
+    out.update({"lvs_match": v.match, "lvs_summary": v.summary, "lvs_s": round(time.time() - t0)})
+    if not d.clean or not v.match:
+        raise ToolError(f"{block} --lib {lib}: DRC {d.count} errors ({d.by_rule}), LVS "
+                        f"{'match' if v.match else 'MISMATCH'}; see {work / 'drc'} and {work / 'lvs'}")
+    return out
+
+
+def simulate(block, lib, work, res):
+    """Icarus on the routed netlist (zero delay: functional check and activity)."""
+    models = [kit_ref() / "verilog/sg13g2_udp.v", kit_ref() / "verilog/sg13g2_stdcell.v"]
+    if lib == "ours":
+        models.append(our_views()[0]["v"])
+    spec = variant(block, lib)
+    models += [work / f"{block}_ref.v"] if spec["rtl"] is None else []
+    vcd = work / f"{block}.vcd"
+    exe = work / "sim.vvp"
+    defines = [f"-D{spec['define']}"] if "define" in spec else []
+    cmd = ["iverilog", "-g2012", *defines, f"-DPERIOD_PS={int(PERIOD_NS * 1000)}", f'-DVCD="{vcd}"', "-o", str(exe),
+           str(FLOW / block / "tb.v"), str(res / "6_final.v"), *map(str, models)]
+    if sh(cmd, work / "iverilog.log") != 0:
+        raise ToolError(f"iverilog failed; see {work / 'iverilog.log'}")
+    sh(["vvp", "-n", str(exe)], work / "sim.log", cwd=work, timeout=600)
+    log = (work / "sim.log").read_text()
+    verdict = [l for l in log.splitlines() if l.startswith(("PASS", "FAIL"))]
+    if not verdict or not verdict[-1].startswith("PASS"):
+        raise ToolError(f"{block} --lib {lib}: gate-level simulation failed; see {work / 'sim.log'}")
+    return {"sim": verdict[-1], "vcd": vcd}
+
+
+def sta(block, lib, work, res, corner, vcd):
+    libs = [kit_ref() / f"lib/sg13g2_stdcell_{CORNER_SUFFIX[corner]}.lib"]
+    if lib == "ours":
+        libs.append(our_views()[0][corner])
+        if not libs[-1].exists():
+            raise ToolError(f"our {corner} Liberty is missing: {libs[-1]} (python -m mcs.views)")
+    tcl = work / f"sta_{corner}.tcl"
+    tcl.write_text("".join(f"read_liberty {l}\n" for l in libs) + f"""read_db {res / '6_final.odb'}
+read_spef {res / '6_final.spef'}
+set clk_period {PERIOD_NS}
+source {FLOW / block / 'constraint.sdc'}
+{f"source {FLOW / variant(block, lib)['sta']}" if "sta" in variant(block, lib) else ""}
+set_propagated_clock [all_clocks]
+# cell area without physical-only cells (fill, tap), which only fill the rows
+set logic 0.0
+set phys 0.0
+foreach inst [[ord::get_db_block] getInsts] {{
+    set m [$inst getMaster]
+    set a [expr {{[$m getWidth] * [$m getHeight] / 1e6}}]
+    if {{[$m isFiller] || [$m getType] == "CORE_WELLTAP" || [$m getType] == "CORE_SPACER"}} {{
+        set phys [expr {{$phys + $a}}]
+    }} else {{ set logic [expr {{$logic + $a}}] }}
+}}
+puts "RESULT cell_area $logic"
+puts "RESULT physical_area $phys"
+puts "RESULT worst_slack [sta::worst_slack_cmd max]"
+report_checks -path_delay max -format full_clock_expanded -digits 4
+report_check_types -min_pulse_width -digits 4
+read_vcd -scope tb/dut {vcd}
+report_power -digits 6
+puts "RESULT total_power [lindex [sta::design_power [sta::cmd_scene]] 3]"
+""")
+    log = openroad(tcl, work / f"sta_{corner}.log", work)
+    r = {k: float(v) for k, v in re.findall(r"^RESULT (\S+) (\S+)$", log, re.M)}
+    slack_ns = r["worst_slack"] * 1e9
+    # the clock may also be limited by a pulse-width check: at 50 % duty a
+    # slack s on a half period allows a period 2 s shorter
+    mpw = [float(x) for x in re.findall(r"\((?:low|high)\)\s+\S+\s+\S+\s+(\S+) \((?:MET|VIOLATED)\)", log)]
+    min_period = max([PERIOD_NS - slack_ns] + [PERIOD_NS - 2 * w for w in mpw])
+    return {"cell_area_um2": round(r["cell_area"], 2), "physical_area_um2": round(r["physical_area"], 2),
+            "worst_slack_ns": round(slack_ns, 4), "worst_pulse_width_slack_ns": min(mpw, default=None),
+            "fmax_mhz": round(1e3 / min_period, 1),
+            "power_uw": round(r["total_power"] * 1e6, 3)}
+
+
+def run(block, lib, corners):
+    if lib not in BLOCKS[block]["rtl"]:
+        raise ToolError(f"{block} has no --lib {lib} version (it is {'/'.join(BLOCKS[block]['rtl'])} only)")
+    work = run_dir(block, lib)
+    shutil.rmtree(work, ignore_errors=True)
+    work.mkdir(parents=True)
+    t0 = time.time()
+    res = orfs(block, lib, work)
+    result = {"block": block, "lib": lib, "command": f"python -m mcs.flow {block} --lib {lib} "
+              + " ".join(f"--corner {c}" for c in corners), "flow_s": round(time.time() - t0),
+              "period_ns": PERIOD_NS, "masters": sorted(masters(res / "6_final.def"))}
+    result.update(signoff(block, lib, work, res))
+    sim = simulate(block, lib, work, res)
+    result["sim"] = sim["sim"]
+    result["corners"] = {c: sta(block, lib, work, res, c, sim["vcd"]) for c in corners}
+    result["total_s"] = round(time.time() - t0)
+    (work / "result.json").write_text(json.dumps(result, indent=1) + "\n")
+    return result
+
+
+def masters(def_file):
+    """Masters of the components in the final DEF."""
+    text = Path(def_file).read_text()
+    comps = text[text.index("COMPONENTS"):text.index("END COMPONENTS")]
+    return set(re.findall(r"^\s*- \S+ (\S+)", comps, re.M))
+
+
+def write_report():
+    """reports/blocks.md: every finished run side by side, kit against ours,
+    with the commands; each block's flow/<block>/notes.md says why we win or lose."""
+    results, failed = {}, {}
+    for f in sorted((ROOT / "build/flow").glob("*/result.json")):
+        r = json.loads(f.read_text())
+        results[(r["block"], r["lib"])] = r
+    for f in sorted((ROOT / "build/flow").glob("*/failed.json")):
+        r = json.loads(f.read_text())
+        failed[(r["block"], r["lib"])] = r
+    lines = ["# Blocks: the kit's library alone against the kit's plus ours", "",
+             "Written by `python -m mcs.flow report` from build/flow/*/result.json; each run was made by the",
+             "command in its row (ORFS on ihp-sg13g2, then the kit's DRC and LVS, Icarus on the routed",
+             "netlist, OpenROAD's STA with the flow's extracted SPEF). Cell area excludes fill and tap cells.",
+             f"fmax = 1/(period - worst setup slack) at a {PERIOD_NS} ns clock, or the pulse-width limit if",
+             "lower (ripple8: one generated clock per stage); power at that clock with the activity of the",
+             "gate-level simulation's VCD (zero-delay, so no glitch power). Wall times were measured on a",
+             "machine shared with other jobs (load average 20-58 on 8 cores); flows ran with NUM_CORES=2.", ""]
+    for block in BLOCKS:
+        runs = [results[(block, l)] for l in BLOCKS[block]["rtl"] if (block, l) in results]
+        missing = [l for l in BLOCKS[block]["rtl"] if (block, l) not in results]
+        lines += [f"## {block}", ""]
+        for l in missing:
+            if (block, l) in failed:
+                f = failed[(block, l)]
+                lines += [f"--lib {l} FAILED: `{f['command']}`: {f['error'].replace(str(ROOT) + '/', '')}", ""]
+            elif l == "ours" and our_views()[1]:
+                lines += [f"Not run with --lib ours: our library views are missing ({', '.join(our_views()[1])}).", ""]
+            else:
+                lines += [f"Not run with --lib {l} yet.", ""]
+        if not runs:
+            continue
+        lines += ["| lib | corner | cell area um2 | worst slack ns | fmax MHz | power uW | "
+                  "DRC | LVS | gate-level sim | flow / total s |", "|---|---|---|---|---|---|---|---|---|---|"]
+        for r in runs:
+            for c, m in r["corners"].items():
+                lines.append(f"| {r['lib']} | {c} | {m['cell_area_um2']} | {m['worst_slack_ns']} | {m['fmax_mhz']} | "
+                             f"{m['power_uw']} | {r['drc_errors']} errors | {'match' if r['lvs_match'] else 'MISMATCH'} | "
+                             f"{r['sim']} | {r['flow_s']} / {r['total_s']} |")
+        lines += [""] + [f"- {r['lib']}: `{r['command']}`; masters: {', '.join(r['masters'])}" for r in runs]
+        notes = FLOW / block / "notes.md"
+        lines += ([""] + notes.read_text().splitlines() if notes.exists() else []) + [""]
+    out = ROOT / "reports/blocks.md"
+    out.parent.mkdir(exist_ok=True)
+    out.write_text("\n".join(lines))
+    return out
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap.add_argument("block", choices=[*BLOCKS, "report"])
+    ap.add_argument("--lib", choices=["kit", "ours"])
+    ap.add_argument("--corner", action="append", choices=["typ", "slow"])
+    a = ap.parse_args(argv)
+    if a.block == "report":
+        print(write_report())
+        return 0
+    if not a.lib:
+        ap.error("--lib is required")
+    corners = a.corner or ["typ", "slow"]
+    try:
+        r = run(a.block, a.lib, corners)
+    except ToolError as e:
+        # kept for the report: a run we lose by failing is still a result
+        fail = {"block": a.block, "lib": a.lib, "error": str(e),
+                "command": f"python -m mcs.flow {a.block} --lib {a.lib} " + " ".join(f"--corner {c}" for c in corners)}
+        run_dir(a.block, a.lib).mkdir(parents=True, exist_ok=True)
+        (run_dir(a.block, a.lib) / "failed.json").write_text(json.dumps(fail, indent=1) + "\n")
+        print(f"error: {e}", file=sys.stderr)
+        return 1
+    print(json.dumps(r, indent=1))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
