@@ -8,7 +8,7 @@ import pytest
 from mcs import record, stick, sweep
 from mcs.build import build
 from mcs.errors import InputError
-from mcs.netlist import load
+from mcs.netlist import CELLS, load
 
 CELL = "mcs_dfftspc_1"
 
@@ -89,6 +89,14 @@ def test_record_write_rewrites_only_record_lines(tmp_path):
     assert [ln for ln in text if ln.split()[:1] != ["record"] and ln != record.HEADER] == layout
     assert text.count(record.HEADER) == 1
     assert [p.name for p in tmp_path.iterdir()] == [path.name]   # no temporary left behind
+
+
+SIZED = sorted(p.parent.name for p in CELLS.glob("*/*.stick") if stick.parse(p).record)
+
+
+@pytest.mark.parametrize("cell", SIZED)
+def test_every_committed_record_reproduces(cell):
+    assert record.check(cell, log=lambda s: None) == []
 
 
 def test_committed_record_reproduces(stick_copy):
