@@ -2,6 +2,7 @@
 #   make          set up, build every cell, verify each, write the report
 #   make test     the test suite (builds what it needs first)
 #   make verify CELL=mcs_dfftspc_1
+#   make views    lib/: the library views and a datasheet per cell
 SHELL := /bin/bash
 export PDK := ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
@@ -16,8 +17,8 @@ LIBSRC := $(wildcard mcs/*.py)
 GDS := $(foreach c,$(CELLS),build/$(c)/$(c).gds)
 VERIFIED := $(foreach c,$(CELLS),build/$(c)/verify.json)
 
-.PHONY: all setup kit cells verify verify-all report test bench clean
-all: report
+.PHONY: all setup kit cells verify verify-all report test bench clean views
+all: report views
 
 kit:
 	@test -f "$(KIT)/libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json" || \
@@ -48,6 +49,10 @@ verify: build/$(CELL)/verify.json
 report: reports/cells.md
 reports/cells.md: $(VERIFIED) mcs/report.py
 	$(PY) -m mcs.report
+
+# lib/: CDL, Verilog, LEF, three Liberty files (characterisation cached in lib/char by netlist hash), datasheets
+views: $(VERIFIED)
+	$(PY) -m mcs.views --jobs $(JOBS)
 
 test: .venv/.stamp cells
 	$(PY) -m pytest -q -n $(JOBS) tests

@@ -40,6 +40,55 @@ module mcs_dfftspc_1 (CLK, D, Q
 endmodule
 `endcelldefine
 
+// mcs_dfrtspc_1: positive-edge D flip-flop (TSPC), drive 1, asynchronous
+// active-low reset.  Q is X until the first rising clock edge or reset; a
+// timing-check violation sets Q to X.
+`timescale 1ps/1ps
+`celldefine
+module mcs_dfrtspc_1 (CLK, D, RESET_B, Q
+`ifdef USE_POWER_PINS
+    , VDD, VSS
+`endif
+);
+    input CLK, D, RESET_B;
+    output Q;
+`ifdef USE_POWER_PINS
+    inout VDD, VSS;
+`endif
+    reg q_r;
+    reg notifier;
+
+    always @(posedge CLK or negedge RESET_B)
+        if (!RESET_B) q_r <= 1'b0;
+        else q_r <= D;
+`ifndef YOSYS  // a second driver of q_r; synthesis needs only the flop
+    always @(notifier) q_r <= 1'bx;
+`endif
+    buf (Q, q_r);
+
+    // Placeholder values in ps (integers: Yosys turns real specify values into
+    // strings); the Liberty file carries the characterised timing.
+    specify
+        (posedge CLK => (Q +: D)) = (100, 100);
+        (negedge RESET_B => (Q : 1'b0)) = (100, 100);
+`ifdef YOSYS  // Yosys's specify parser takes no notifier argument and no $width
+        $setup(D, posedge CLK &&& RESET_B, 50);
+        $hold(posedge CLK, D &&& RESET_B, 50);
+        $recovery(posedge RESET_B, posedge CLK, 50);
+        $removal(posedge RESET_B, posedge CLK, 50);
+`else
+        $setup(D, posedge CLK &&& RESET_B, 50, notifier);
+        $hold(posedge CLK, D &&& RESET_B, 50, notifier);
+        $recovery(posedge RESET_B, posedge CLK, 50, notifier);
+        $removal(posedge RESET_B, posedge CLK, 50, notifier);
+        $width(posedge CLK, 200, 0, notifier);
+        $width(negedge CLK, 200, 0, notifier);
+        $width(negedge RESET_B, 200, 0, notifier);
+`endif
+    endspecify
+endmodule
+`endcelldefine
+
 // mcs_tap: well and substrate tie, no logic
 `celldefine
 module mcs_tap (
@@ -89,5 +138,669 @@ module mcs_fill_4 (
 `ifdef USE_POWER_PINS
     inout VDD, VSS;
 `endif
+endmodule
+`endcelldefine
+
+// mcs_dfftspck_1: positive-edge D flip-flop (TSPC) with keepers, drive 1, no reset.
+// Q is X until the first rising clock edge; a timing-check violation sets Q to X.
+`timescale 1ps/1ps
+`celldefine
+module mcs_dfftspck_1 (CLK, D, Q
+`ifdef USE_POWER_PINS
+    , VDD, VSS
+`endif
+);
+    input CLK, D;
+    output Q;
+`ifdef USE_POWER_PINS
+    inout VDD, VSS;
+`endif
+    reg q_r;
+    reg notifier;
+
+    always @(posedge CLK) q_r <= D;
+`ifndef YOSYS  // a second driver of q_r; synthesis needs only the flop
+    always @(notifier) q_r <= 1'bx;
+`endif
+    buf (Q, q_r);
+
+    // Placeholder values in ps (integers: Yosys turns real specify values into
+    // strings); the Liberty file carries the characterised timing.
+    specify
+        (posedge CLK => (Q +: D)) = (100, 100);
+`ifdef YOSYS  // Yosys's specify parser takes no notifier argument and no $width
+        $setup(D, posedge CLK, 50);
+        $hold(posedge CLK, D, 50);
+`else
+        $setup(D, posedge CLK, 50, notifier);
+        $hold(posedge CLK, D, 50, notifier);
+        $width(posedge CLK, 200, 0, notifier);
+        $width(negedge CLK, 200, 0, notifier);
+`endif
+    endspecify
+endmodule
+`endcelldefine
+
+// mcs_dfftspc_2: positive-edge D flip-flop (TSPC), drive 2, no reset.
+// Q is X until the first rising clock edge; a timing-check violation sets Q to X.
+`timescale 1ps/1ps
+`celldefine
+module mcs_dfftspc_2 (CLK, D, Q
+`ifdef USE_POWER_PINS
+    , VDD, VSS
+`endif
+);
+    input CLK, D;
+    output Q;
+`ifdef USE_POWER_PINS
+    inout VDD, VSS;
+`endif
+    reg q_r;
+    reg notifier;
+
+    always @(posedge CLK) q_r <= D;
+`ifndef YOSYS  // a second driver of q_r; synthesis needs only the flop
+    always @(notifier) q_r <= 1'bx;
+`endif
+    buf (Q, q_r);
+
+    // Placeholder values in ps (integers: Yosys turns real specify values into
+    // strings); the Liberty file carries the characterised timing.
+    specify
+        (posedge CLK => (Q +: D)) = (100, 100);
+`ifdef YOSYS  // Yosys's specify parser takes no notifier argument and no $width
+        $setup(D, posedge CLK, 50);
+        $hold(posedge CLK, D, 50);
+`else
+        $setup(D, posedge CLK, 50, notifier);
+        $hold(posedge CLK, D, 50, notifier);
+        $width(posedge CLK, 200, 0, notifier);
+        $width(negedge CLK, 200, 0, notifier);
+`endif
+    endspecify
+endmodule
+`endcelldefine
+
+// mcs_dfrtspc_2: positive-edge D flip-flop (TSPC), drive 2, asynchronous
+// active-low reset.  Q is X until the first rising clock edge or reset; a
+// timing-check violation sets Q to X.
+`timescale 1ps/1ps
+`celldefine
+module mcs_dfrtspc_2 (CLK, D, RESET_B, Q
+`ifdef USE_POWER_PINS
+    , VDD, VSS
+`endif
+);
+    input CLK, D, RESET_B;
+    output Q;
+`ifdef USE_POWER_PINS
+    inout VDD, VSS;
+`endif
+    reg q_r;
+    reg notifier;
+
+    always @(posedge CLK or negedge RESET_B)
+        if (!RESET_B) q_r <= 1'b0;
+        else q_r <= D;
+`ifndef YOSYS  // a second driver of q_r; synthesis needs only the flop
+    always @(notifier) q_r <= 1'bx;
+`endif
+    buf (Q, q_r);
+
+    // Placeholder values in ps (integers: Yosys turns real specify values into
+    // strings); the Liberty file carries the characterised timing.
+    specify
+        (posedge CLK => (Q +: D)) = (100, 100);
+        (negedge RESET_B => (Q : 1'b0)) = (100, 100);
+`ifdef YOSYS  // Yosys's specify parser takes no notifier argument and no $width
+        $setup(D, posedge CLK &&& RESET_B, 50);
+        $hold(posedge CLK, D &&& RESET_B, 50);
+        $recovery(posedge RESET_B, posedge CLK, 50);
+        $removal(posedge RESET_B, posedge CLK, 50);
+`else
+        $setup(D, posedge CLK &&& RESET_B, 50, notifier);
+        $hold(posedge CLK, D &&& RESET_B, 50, notifier);
+        $recovery(posedge RESET_B, posedge CLK, 50, notifier);
+        $removal(posedge RESET_B, posedge CLK, 50, notifier);
+        $width(posedge CLK, 200, 0, notifier);
+        $width(negedge CLK, 200, 0, notifier);
+        $width(negedge RESET_B, 200, 0, notifier);
+`endif
+    endspecify
+endmodule
+`endcelldefine
+
+// mcs_div2tspc_1: TSPC divide-by-2, drive 1: Q toggles on each rising CLK edge.
+// No reset: Q is X until forced (a bench forces q_r); a timing-check violation sets Q to X.
+`timescale 1ps/1ps
+`celldefine
+module mcs_div2tspc_1 (CLK, Q
+`ifdef USE_POWER_PINS
+    , VDD, VSS
+`endif
+);
+    input CLK;
+    output Q;
+`ifdef USE_POWER_PINS
+    inout VDD, VSS;
+`endif
+    reg q_r;
+    reg notifier;
+
+    always @(posedge CLK) q_r <= !q_r;
+`ifndef YOSYS  // a second driver of q_r; synthesis needs only the flop
+    always @(notifier) q_r <= 1'bx;
+`endif
+    buf (Q, q_r);
+
+    // Placeholder values in ps (integers: Yosys turns real specify values into
+    // strings); the Liberty file carries the characterised timing.
+    specify
+        (posedge CLK => (Q +: !Q)) = (100, 100);
+`ifndef YOSYS  // Yosys's specify parser takes no $width
+        $width(posedge CLK, 200, 0, notifier);
+        $width(negedge CLK, 200, 0, notifier);
+`endif
+    endspecify
+endmodule
+`endcelldefine
+
+// mcs_div23_1: dual-modulus divide-by-2/3 cell of a Vaucher-style chain
+// (netlist.py).  Active-low modulus signals.  No reset: outputs are X until a
+// start state is forced (the bench tries every one).
+`timescale 1ps/1ps
+`celldefine
+module mcs_div23_1 (CLK, P, MODIN_B, FOUT, MODOUT_B
+`ifdef USE_POWER_PINS
+    , VDD, VSS
+`endif
+);
+    input CLK, P, MODIN_B;
+    output FOUT, MODOUT_B;
+`ifdef USE_POWER_PINS
+    inout VDD, VSS;
+`endif
+    reg fout_r, modout_b_r;
+
+    // FOUT' = fo | (m & P) with fo = !FOUT, m = !MODOUT_B; MODOUT_B' = MODIN_B | FOUT
+    always @(posedge CLK) begin
+        fout_r <= ~fout_r | (~modout_b_r & P);
+        modout_b_r <= MODIN_B | fout_r;
+    end
+    buf (FOUT, fout_r);
+    buf (MODOUT_B, modout_b_r);
+
+    // Placeholder values in ps (integers, for Yosys); Liberty carries timing.
+    specify
+        (posedge CLK => (FOUT +: 1'b0)) = (100, 100);
+        (posedge CLK => (MODOUT_B +: 1'b0)) = (100, 100);
+`ifndef YOSYS
+        $setup(P, posedge CLK, 50);
+        $setup(MODIN_B, posedge CLK, 50);
+        $hold(posedge CLK, P, 50);
+        $hold(posedge CLK, MODIN_B, 50);
+`endif
+    endspecify
+endmodule
+`endcelldefine
+
+// mcs_div45_1: dual-modulus divide-by-4/5 prescaler (netlist.py): MC = 0
+// divides CLK by 4, MC = 1 by 5; FOUT is the second flop's state.  No reset:
+// the output is X until a start state is forced (the bench tries every one).
+`timescale 1ps/1ps
+`celldefine
+module mcs_div45_1 (CLK, MC, FOUT
+`ifdef USE_POWER_PINS
+    , VDD, VSS
+`endif
+);
+    input CLK, MC;
+    output FOUT;
+`ifdef USE_POWER_PINS
+    inout VDD, VSS;
+`endif
+    reg q1_r, q2_r, q3_r;
+
+    always @(posedge CLK) begin
+        q1_r <= ~(q2_r | q3_r);
+        q2_r <= q1_r;
+        q3_r <= q2_r & MC;
+    end
+    buf (FOUT, q2_r);
+
+    // Placeholder values in ps (integers, for Yosys); Liberty carries timing.
+    specify
+        (posedge CLK => (FOUT +: 1'b0)) = (100, 100);
+`ifndef YOSYS
+        $setup(MC, posedge CLK, 50);
+        $hold(posedge CLK, MC, 50);
+`endif
+    endspecify
+endmodule
+`endcelldefine
+
+// mcs_clkbuf_1: clock buffer, X = A (two inverters), drive 1.
+`timescale 1ps/1ps
+`celldefine
+module mcs_clkbuf_1 (A, X
+`ifdef USE_POWER_PINS
+    , VDD, VSS
+`endif
+);
+    input A;
+    output X;
+`ifdef USE_POWER_PINS
+    inout VDD, VSS;
+`endif
+    buf (X, A);
+
+    // Placeholder values in ps (integers, for Yosys); the Liberty file
+    // carries the characterised timing.
+    specify
+        (A => X) = (50, 50);
+    endspecify
+endmodule
+`endcelldefine
+
+// mcs_clkbuf_2: clock buffer, X = A (two inverters), drive 2.
+`timescale 1ps/1ps
+`celldefine
+module mcs_clkbuf_2 (A, X
+`ifdef USE_POWER_PINS
+    , VDD, VSS
+`endif
+);
+    input A;
+    output X;
+`ifdef USE_POWER_PINS
+    inout VDD, VSS;
+`endif
+    buf (X, A);
+
+    // Placeholder values in ps (integers, for Yosys); the Liberty file
+    // carries the characterised timing.
+    specify
+        (A => X) = (50, 50);
+    endspecify
+endmodule
+`endcelldefine
+
+// mcs_nc_inv_1: TSPC NC stage, inv form, f = !A (docs/stages.md).
+// Switch-level behaviour of the stage in each clock phase, so that a chain
+// of stages simulates as the transistors do at the sampling points.
+`timescale 1ps/1ps
+`celldefine
+module mcs_nc_inv_1 (CLK, A, Y
+`ifdef USE_POWER_PINS
+    , VDD, VSS
+`endif
+);
+    input CLK, A;
+    output Y;
+`ifdef USE_POWER_PINS
+    inout VDD, VSS;
+`endif
+    reg y;
+    wire f = !A;
+
+    always @(*)
+        if (!CLK) y = 1'b1;  // precharge
+        else if (!f) y = 1'b0;  // evaluate; holds when the network is off
+    buf (Y, y);
+
+    // Placeholder values in ps; the Liberty file carries the characterised timing.
+    specify
+        (CLK => Y) = (50, 50);
+        (A => Y) = (50, 50);
+    endspecify
+endmodule
+`endcelldefine
+
+// mcs_nc_nand2_1: TSPC NC stage, nand2 form, f = !(A & B) (docs/stages.md).
+// Switch-level behaviour of the stage in each clock phase, so that a chain
+// of stages simulates as the transistors do at the sampling points.
+`timescale 1ps/1ps
+`celldefine
+module mcs_nc_nand2_1 (CLK, A, B, Y
+`ifdef USE_POWER_PINS
+    , VDD, VSS
+`endif
+);
+    input CLK, A, B;
+    output Y;
+`ifdef USE_POWER_PINS
+    inout VDD, VSS;
+`endif
+    reg y;
+    wire f = !(A & B);
+
+    always @(*)
+        if (!CLK) y = 1'b1;  // precharge
+        else if (!f) y = 1'b0;  // evaluate; holds when the network is off
+    buf (Y, y);
+
+    // Placeholder values in ps; the Liberty file carries the characterised timing.
+    specify
+        (CLK => Y) = (50, 50);
+        (A => Y) = (50, 50);
+        (B => Y) = (50, 50);
+    endspecify
+endmodule
+`endcelldefine
+
+// mcs_nc_nor2_1: TSPC NC stage, nor2 form, f = !(A | B) (docs/stages.md).
+// Switch-level behaviour of the stage in each clock phase, so that a chain
+// of stages simulates as the transistors do at the sampling points.
+`timescale 1ps/1ps
+`celldefine
+module mcs_nc_nor2_1 (CLK, A, B, Y
+`ifdef USE_POWER_PINS
+    , VDD, VSS
+`endif
+);
+    input CLK, A, B;
+    output Y;
+`ifdef USE_POWER_PINS
+    inout VDD, VSS;
+`endif
+    reg y;
+    wire f = !(A | B);
+
+    always @(*)
+        if (!CLK) y = 1'b1;  // precharge
+        else if (!f) y = 1'b0;  // evaluate; holds when the network is off
+    buf (Y, y);
+
+    // Placeholder values in ps; the Liberty file carries the characterised timing.
+    specify
+        (CLK => Y) = (50, 50);
+        (A => Y) = (50, 50);
+        (B => Y) = (50, 50);
+    endspecify
+endmodule
+`endcelldefine
+
+// mcs_nc2_inv_1: TSPC NC2 stage, inv form, f = !A (docs/stages.md).
+// Switch-level behaviour of the stage in each clock phase, so that a chain
+// of stages simulates as the transistors do at the sampling points.
+`timescale 1ps/1ps
+`celldefine
+module mcs_nc2_inv_1 (CLK, A, Y
+`ifdef USE_POWER_PINS
+    , VDD, VSS
+`endif
+);
+    input CLK, A;
+    output Y;
+`ifdef USE_POWER_PINS
+    inout VDD, VSS;
+`endif
+    reg y;
+    wire f = !A;
+
+    always @(*)
+        if (CLK) y = f;  // transparent
+        else if (f) y = 1'b1;  // only the p network acts while CLK is low
+    buf (Y, y);
+
+    // Placeholder values in ps; the Liberty file carries the characterised timing.
+    specify
+        (CLK => Y) = (50, 50);
+        (A => Y) = (50, 50);
+    endspecify
+endmodule
+`endcelldefine
+
+// mcs_nc2_nand2_1: TSPC NC2 stage, nand2 form, f = !(A & B) (docs/stages.md).
+// Switch-level behaviour of the stage in each clock phase, so that a chain
+// of stages simulates as the transistors do at the sampling points.
+`timescale 1ps/1ps
+`celldefine
+module mcs_nc2_nand2_1 (CLK, A, B, Y
+`ifdef USE_POWER_PINS
+    , VDD, VSS
+`endif
+);
+    input CLK, A, B;
+    output Y;
+`ifdef USE_POWER_PINS
+    inout VDD, VSS;
+`endif
+    reg y;
+    wire f = !(A & B);
+
+    always @(*)
+        if (CLK) y = f;  // transparent
+        else if (f) y = 1'b1;  // only the p network acts while CLK is low
+    buf (Y, y);
+
+    // Placeholder values in ps; the Liberty file carries the characterised timing.
+    specify
+        (CLK => Y) = (50, 50);
+        (A => Y) = (50, 50);
+        (B => Y) = (50, 50);
+    endspecify
+endmodule
+`endcelldefine
+
+// mcs_nc2_nor2_1: TSPC NC2 stage, nor2 form, f = !(A | B) (docs/stages.md).
+// Switch-level behaviour of the stage in each clock phase, so that a chain
+// of stages simulates as the transistors do at the sampling points.
+`timescale 1ps/1ps
+`celldefine
+module mcs_nc2_nor2_1 (CLK, A, B, Y
+`ifdef USE_POWER_PINS
+    , VDD, VSS
+`endif
+);
+    input CLK, A, B;
+    output Y;
+`ifdef USE_POWER_PINS
+    inout VDD, VSS;
+`endif
+    reg y;
+    wire f = !(A | B);
+
+    always @(*)
+        if (CLK) y = f;  // transparent
+        else if (f) y = 1'b1;  // only the p network acts while CLK is low
+    buf (Y, y);
+
+    // Placeholder values in ps; the Liberty file carries the characterised timing.
+    specify
+        (CLK => Y) = (50, 50);
+        (A => Y) = (50, 50);
+        (B => Y) = (50, 50);
+    endspecify
+endmodule
+`endcelldefine
+
+// mcs_pc_inv_1: TSPC PC stage, inv form, f = !A (docs/stages.md).
+// Switch-level behaviour of the stage in each clock phase, so that a chain
+// of stages simulates as the transistors do at the sampling points.
+`timescale 1ps/1ps
+`celldefine
+module mcs_pc_inv_1 (CLK, A, Y
+`ifdef USE_POWER_PINS
+    , VDD, VSS
+`endif
+);
+    input CLK, A;
+    output Y;
+`ifdef USE_POWER_PINS
+    inout VDD, VSS;
+`endif
+    reg y;
+    wire f = !A;
+
+    always @(*)
+        if (CLK) y = 1'b0;  // predischarge
+        else if (f) y = 1'b1;  // evaluate; holds when the network is off
+    buf (Y, y);
+
+    // Placeholder values in ps; the Liberty file carries the characterised timing.
+    specify
+        (CLK => Y) = (50, 50);
+        (A => Y) = (50, 50);
+    endspecify
+endmodule
+`endcelldefine
+
+// mcs_pc_nand2_1: TSPC PC stage, nand2 form, f = !(A & B) (docs/stages.md).
+// Switch-level behaviour of the stage in each clock phase, so that a chain
+// of stages simulates as the transistors do at the sampling points.
+`timescale 1ps/1ps
+`celldefine
+module mcs_pc_nand2_1 (CLK, A, B, Y
+`ifdef USE_POWER_PINS
+    , VDD, VSS
+`endif
+);
+    input CLK, A, B;
+    output Y;
+`ifdef USE_POWER_PINS
+    inout VDD, VSS;
+`endif
+    reg y;
+    wire f = !(A & B);
+
+    always @(*)
+        if (CLK) y = 1'b0;  // predischarge
+        else if (f) y = 1'b1;  // evaluate; holds when the network is off
+    buf (Y, y);
+
+    // Placeholder values in ps; the Liberty file carries the characterised timing.
+    specify
+        (CLK => Y) = (50, 50);
+        (A => Y) = (50, 50);
+        (B => Y) = (50, 50);
+    endspecify
+endmodule
+`endcelldefine
+
+// mcs_pc_nor2_1: TSPC PC stage, nor2 form, f = !(A | B) (docs/stages.md).
+// Switch-level behaviour of the stage in each clock phase, so that a chain
+// of stages simulates as the transistors do at the sampling points.
+`timescale 1ps/1ps
+`celldefine
+module mcs_pc_nor2_1 (CLK, A, B, Y
+`ifdef USE_POWER_PINS
+    , VDD, VSS
+`endif
+);
+    input CLK, A, B;
+    output Y;
+`ifdef USE_POWER_PINS
+    inout VDD, VSS;
+`endif
+    reg y;
+    wire f = !(A | B);
+
+    always @(*)
+        if (CLK) y = 1'b0;  // predischarge
+        else if (f) y = 1'b1;  // evaluate; holds when the network is off
+    buf (Y, y);
+
+    // Placeholder values in ps; the Liberty file carries the characterised timing.
+    specify
+        (CLK => Y) = (50, 50);
+        (A => Y) = (50, 50);
+        (B => Y) = (50, 50);
+    endspecify
+endmodule
+`endcelldefine
+
+// mcs_pc2_inv_1: TSPC PC2 stage, inv form, f = !A (docs/stages.md).
+// Switch-level behaviour of the stage in each clock phase, so that a chain
+// of stages simulates as the transistors do at the sampling points.
+`timescale 1ps/1ps
+`celldefine
+module mcs_pc2_inv_1 (CLK, A, Y
+`ifdef USE_POWER_PINS
+    , VDD, VSS
+`endif
+);
+    input CLK, A;
+    output Y;
+`ifdef USE_POWER_PINS
+    inout VDD, VSS;
+`endif
+    reg y;
+    wire f = !A;
+
+    always @(*)
+        if (!CLK) y = f;  // transparent
+        else if (!f) y = 1'b0;  // only the n network acts while CLK is high
+    buf (Y, y);
+
+    // Placeholder values in ps; the Liberty file carries the characterised timing.
+    specify
+        (CLK => Y) = (50, 50);
+        (A => Y) = (50, 50);
+    endspecify
+endmodule
+`endcelldefine
+
+// mcs_pc2_nand2_1: TSPC PC2 stage, nand2 form, f = !(A & B) (docs/stages.md).
+// Switch-level behaviour of the stage in each clock phase, so that a chain
+// of stages simulates as the transistors do at the sampling points.
+`timescale 1ps/1ps
+`celldefine
+module mcs_pc2_nand2_1 (CLK, A, B, Y
+`ifdef USE_POWER_PINS
+    , VDD, VSS
+`endif
+);
+    input CLK, A, B;
+    output Y;
+`ifdef USE_POWER_PINS
+    inout VDD, VSS;
+`endif
+    reg y;
+    wire f = !(A & B);
+
+    always @(*)
+        if (!CLK) y = f;  // transparent
+        else if (!f) y = 1'b0;  // only the n network acts while CLK is high
+    buf (Y, y);
+
+    // Placeholder values in ps; the Liberty file carries the characterised timing.
+    specify
+        (CLK => Y) = (50, 50);
+        (A => Y) = (50, 50);
+        (B => Y) = (50, 50);
+    endspecify
+endmodule
+`endcelldefine
+
+// mcs_pc2_nor2_1: TSPC PC2 stage, nor2 form, f = !(A | B) (docs/stages.md).
+// Switch-level behaviour of the stage in each clock phase, so that a chain
+// of stages simulates as the transistors do at the sampling points.
+`timescale 1ps/1ps
+`celldefine
+module mcs_pc2_nor2_1 (CLK, A, B, Y
+`ifdef USE_POWER_PINS
+    , VDD, VSS
+`endif
+);
+    input CLK, A, B;
+    output Y;
+`ifdef USE_POWER_PINS
+    inout VDD, VSS;
+`endif
+    reg y;
+    wire f = !(A | B);
+
+    always @(*)
+        if (!CLK) y = f;  // transparent
+        else if (!f) y = 1'b0;  // only the n network acts while CLK is high
+    buf (Y, y);
+
+    // Placeholder values in ps; the Liberty file carries the characterised timing.
+    specify
+        (CLK => Y) = (50, 50);
+        (A => Y) = (50, 50);
+        (B => Y) = (50, 50);
+    endspecify
 endmodule
 `endcelldefine

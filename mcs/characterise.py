@@ -14,6 +14,8 @@ import argparse
 import hashlib
 import json
 import os
+import shutil
+import subprocess
 import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
@@ -22,6 +24,7 @@ from pathlib import Path
 import numpy as np
 
 from . import simulate
+from .extract import cell_pex
 from .simulate import Condition, SimulationError, multi_deck, run_ngspice, subckt_ports
 
 ROOT = simulate.ROOT
@@ -29,6 +32,15 @@ ROOT = simulate.ROOT
 SLEWS = [0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074]
 LOADS = [0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3]
 CSLEWS = [0.0186, 0.51636, 1.263, 2.5074]
+# CLK slews of our TSPC flops.  A slow clock ramp leaves both TSPC stages
+# partly open at once: at mos_ff 1.32 V -40 C CLK->Q rise (1 fF) falls from
+# 76 ps at a 1.263 ns CLK slew to 23 ps at 1.6 ns and turns negative at 2 ns
+# (Q moves before CLK reaches 50 %; reports/clock_slew_limit.md), and an
+# earlier characterisation found no capture at 2.5074 ns.  The CLK index
+# stops at the kit's 1.263 ns point at every corner; Liberty max_transition
+# on CLK is its last value.
+CLK_SLEWS = [0.0186, 0.0966, 0.174, 0.3294, 0.6408, 0.9519, 1.263]
+CLK_CSLEWS = [0.0186, 0.4334, 0.8482, 1.263]
 CORNERS = {"typ": (Condition("mos_tt", 1.20, 25), "typ_1p20V_25C"),
            "slow": (Condition("mos_ss", 1.08, 125), "slow_1p08V_125C"),
            "fast": (Condition("mos_ff", 1.32, -40), "fast_1p32V_m40C")}
@@ -37,7 +49,7 @@ SWEEP = 8               # copies per sweep family and pass (coarse, then fine)
 CONSTRAINT_LOAD = 0.005  # pF on Q while measuring constraints
 D_EDGE = 0.05           # ns, data ramp in the delay runs
 FULL = 1 / 0.6          # rail-to-rail ramp per 20-80 % slew
-VERSION = 1             # bump when a measurement changes meaning
+VERSION = 2             # bump when a measurement changes meaning
 
 
 @dataclass(frozen=True)
@@ -50,33 +62,40 @@ class Flop:
     d: str = "D"
     q: str = "Q"
     ties: tuple = ()     # ((port, 0|1), ...) e.g. RESET_B high
+    reset: str = None    # active-low asynchronous clear (characterised), else None
+    clk_slews: tuple = tuple(CLK_SLEWS)     # delay-table CLK index
+    clk_cslews: tuple = tuple(CLK_CSLEWS)   # constraint-table CLK index
 
     def inst(self, name, nodes):
-        """An instance line; `nodes` maps our roles to nets, ties and rails fill the rest."""
+        """An instance line; `nodes` maps our roles to nets, ties and rails fill the rest
+        (the reset, when not driven, is held inactive at VDD)."""
         m = {self.clk: nodes["clk"], self.d: nodes["d"], self.q: nodes["q"],
              "VDD": nodes.get("vdd", "vdd"), "VSS": "0"}
         m.update({p: ("vdd" if v else "0") for p, v in self.ties})
+        if self.reset:
+            m[self.reset] = nodes.get("rst", nodes.get("vdd", "vdd"))
         return f"X{name} {' '.join(m.get(p, f'nc_{name}_{p}') for p in self.ports)} {self.cell}"
 
 
 def our_flop(cell):
-    pex = ROOT / "build" / cell / "verify" / "pex" / f"{cell}_pex.spice"
-    if not pex.exists():
-        raise FileNotFoundError(f"{pex}: run `python -m mcs.verify {cell}` first")
-    return Flop(cell, pex, tuple(subckt_ports(pex, cell)))
+    pex = cell_pex(cell, ROOT)
+    ports = tuple(subckt_ports(pex, cell))
+    return Flop(cell, pex, ports, reset="RESET_B" if "RESET_B" in ports else None)
 
 
 def kit_flop(cell):
+    """A kit flop on the kit's own indices (its Liberty is the reference)."""
     netlist, ports, ties = simulate.kit_flop(cell)
-    return Flop(cell, Path(netlist), tuple(ports), ties=tuple(sorted(ties.items())))
+    return Flop(cell, Path(netlist), tuple(ports), ties=tuple(sorted(ties.items())),
+                clk_slews=tuple(SLEWS), clk_cslews=tuple(CSLEWS))
 
 
 def fingerprint(flop):
     """Changes when the netlist or the characteriser's settings change (bump
     VERSION when a measurement changes meaning)."""
     h = hashlib.sha256(Path(flop.netlist).read_bytes())
-    h.update(json.dumps([flop.ports, flop.ties, VERSION, SLEWS, LOADS, CSLEWS, PUSHOUT, SWEEP,
-                         CONSTRAINT_LOAD, D_EDGE]).encode())
+    h.update(json.dumps([flop.ports, flop.ties, flop.reset, VERSION, list(flop.clk_slews), LOADS, CSLEWS,
+                         list(flop.clk_cslews), PUSHOUT, SWEEP, CONSTRAINT_LOAD, D_EDGE]).encode())
     return h.hexdigest()[:16]
 
 
@@ -181,26 +200,43 @@ def delay_batch(flop, cond, slew, work):
 
 
 def leakage_batch(flop, cond, work):
-    """Supply power (pW) per state (CLK, D, Q), averaged over 100 ns after
-    200 ns of rest (dynamic nodes relax for tens of ns): Q loaded by a clock
-    pulse, then CLK and D set."""
-    v, lines, names = cond.vdd, [], []
-    for c in (0, 1):
-        for d in (0, 1):
-            for q in (0, 1):
-                n = f"{c}{d}{q}"
-                clk = ramps(0, [(1, D_EDGE), (2, D_EDGE)] + ([(3, D_EDGE)] if c else []), v)
-                dd = ramps(q, [(4, D_EDGE)] if d != q else [], v)
-                lines += [f"Vdd{n} vdd{n} 0 {v}", f"Vc{n} c{n} 0 {pwl(clk)}", f"Vd{n} d{n} 0 {pwl(dd)}",
-                          flop.inst(n, {"clk": f"c{n}", "d": f"d{n}", "q": f"q{n}", "vdd": f"vdd{n}"})]
-                names.append(n)
-    lines.append(".options method=gear abstol=1e-16 reltol=1e-5")   # leakage is pA: below the default abstol
-    vec = [f"{k}({s}{n})" for n in names for k, s in (("i", "vdd"), ("i", "vc"), ("i", "vd"), ("v", "c"), ("v", "d"))]
-    t, w = run(flop, cond, "\n".join(lines), 300.0, vec, work, tmax=1.0)
-    when = lambda n: "&".join(("" if b == "1" else "!") + p for b, p in zip(n, ("CLK", "D", "Q")))
-    # gate leakage flows from the inputs into the supply: count every source
-    power = lambda n: -(w[f"i(vdd{n})"] * v + w[f"i(vc{n})"] * w[f"v(c{n})"] + w[f"i(vd{n})"] * w[f"v(d{n})"])
-    return {when(n): energy(t, power(n), 200, 300) / 100 * 1e9 for n in names}
+    """Static power (pW) from VDD only, per input state with every input held
+    at a rail: one DC operating point of one copy per state, each on its own
+    supply.  Input-source currents (gate leakage) are not counted.  The
+    dynamic nodes settle to their DC (leaked-out) values, the state a stopped
+    clock ends in; `when` names the inputs only."""
+    v = cond.vdd
+    pins = [flop.clk, flop.d] + ([flop.reset] if flop.reset else [])
+    states = [tuple((k >> i) & 1 for i in reversed(range(len(pins)))) for k in range(2 ** len(pins))]
+    lines, vec = [], []
+    for n, st in enumerate(states):
+        lvl = {p: ("vdd%d" % n if b else "0") for p, b in zip(pins, st)}
+        nodes = {"clk": lvl[flop.clk], "d": lvl[flop.d], "q": f"q{n}", "vdd": f"vdd{n}"}
+        if flop.reset:
+            nodes["rst"] = lvl[flop.reset]
+        lines += [f"Vdd{n} vdd{n} 0 {v}", flop.inst(f"l{n}", nodes)]
+        vec.append(f"i(vdd{n})")
+    work.mkdir(parents=True, exist_ok=True)
+    inc = f".include {Path(flop.netlist).resolve()}"
+    deck = work / "leak.cir"
+    deck.write_text(f"* {flop.cell} leakage, {cond.name}\n{inc}\n.lib cornerMOSlv.lib {cond.corner}\n"
+                    f".temp {cond.temp}\n" + "\n".join(lines) + "\n.options abstol=1e-16 gmin=1e-15\n"
+                    f".control\nset wr_singlescale\nop\nwrdata out.txt {' '.join(vec)}\n.endc\n.end\n")
+    out = work / "out.txt"
+    out.unlink(missing_ok=True)
+    shutil.copy(simulate.pdk_paths()["spiceinit"], work / ".spiceinit")
+    r = subprocess.run(["ngspice", "-b", deck.name], cwd=work, capture_output=True, text=True,
+                       env=dict(os.environ, PDK=simulate.PDK), timeout=600)
+    (work / "ngspice.log").write_text(r.stdout + r.stderr)
+    if r.returncode or not out.exists() or any(ln.strip().lower().startswith("error")
+                                                for ln in (r.stdout + r.stderr).splitlines()):
+        raise SimulationError(f"{deck}: ngspice operating point failed, see {work / 'ngspice.log'}")
+    cur = np.loadtxt(out, ndmin=2)[0][1:]     # scale column first
+    when = lambda st: "&".join(("" if b else "!") + p for b, p in zip(st, pins))
+    res = {when(st): -float(i) * v * 1e12 for st, i in zip(states, cur)}
+    if any(x <= 0 for x in res.values()):
+        raise SimulationError(f"{deck}: supply leakage not positive: {res}")
+    return res
 
 
 # ---------------------------------------------------------------- setup, hold, pulse width
@@ -295,6 +331,10 @@ def sweep(batch, families, lo, hi, work, floor=None):
         if any(r is None for r in ref.values()):
             raise SimulationError(f"{work}: no capture even at the most relaxed point")
         br = {f: boundary(res[f], ref[f]) for f in families}
+        for f in families:   # passes everywhere down to the floor: the floor is the (tested) bound
+            if br[f] is None and floor is not None and grids[f][0] <= floor and \
+                    all(d is not None and d <= ref[f] * (1 + PUSHOUT) for _, d in res[f]):
+                br[f] = (floor, floor)
         if all(br.values()):
             break
         lo, hi = lo - (hi - lo), hi + (hi - lo) * 0.5
@@ -313,39 +353,203 @@ def sweep(batch, families, lo, hi, work, floor=None):
     return out
 
 
+# ---------------------------------------------------------------- asynchronous clear
+def clear_batch(flop, cond, slew, work):
+    """RESET_B falling (slew) -> Q falling, seven loads: CLK loads D=1, then
+    RESET_B falls with CLK low.  Returns cell_fall, fall_transition lists."""
+    v, r = cond.vdd, slew * FULL
+    h = r + (12.0 if cond.corner != "mos_ss" else 20.0)
+    clk = ramps(0, [(h, D_EDGE), (2 * h, D_EDGE)], v)
+    e = 3 * h
+    lines = [f"Vclk clk 0 {pwl(clk)}", f"Vd d 0 {v}", f"Vr rst 0 {pwl(ramps(1, [(e, r)], v))}", f"Vdd vdd 0 {v}"]
+    for j, c in enumerate(LOADS):
+        lines += [f"Cl{j} q{j} 0 {c}p", flop.inst(f"r{j}", {"clk": "clk", "d": "d", "q": f"q{j}", "rst": "rst"})]
+    t, w = run(flop, cond, "\n".join(lines), 4 * h, [f"v(q{j})" for j in range(7)] + ["i(vr)"], work)
+    m = (t >= e - r) & (t <= e + r)
+    res = {"clear_fall": [], "clear_fall_transition": [],   # input cap: charge the source takes back, per copy
+           "cap": abs(float(np.trapezoid(w["i(vr)"][m], t[m]))) * 1e3 / v / 7}
+    for j, c in enumerate(LOADS):
+        q = w[f"v(q{j})"]
+        if float(np.interp(e - r / 2, t, q)) < 0.9 * v:
+            raise SimulationError(f"{work}: Q not high before the reset, load {c} pF")
+        t50, t80, t20 = (cross(t, q, x * v, e - r / 2, False) for x in (0.5, 0.8, 0.2))
+        if None in (t50, t20, t80) or float(np.interp(4 * h, t, q)) > 0.1 * v:
+            raise SimulationError(f"{work}: reset does not clear Q, load {c} pF")
+        res["clear_fall"].append(t50 - e)
+        res["clear_fall_transition"].append(t20 - t80)
+    return res
+
+
+def recovery_batch(flop, cond, sr, sc, grids, work):
+    """RESET_B released (slew sr) tau before (recovery) or after (removal) the
+    clock edge at e1 (slew sc), D=1.  Recovery passes when the edge loads the
+    1 in time (CLK->Q within PUSHOUT), removal when Q stays 0 (pseudo-delay 0)."""
+    v, rc, rr = cond.vdd, sc * FULL, sr * FULL
+    span = max(max(abs(x) for x in g) for g in grids.values())
+    h = rc + rr + span + 1.5
+    e1 = 3 * h + rc / 2
+    clk = ramps(0, [(h + rc / 2, rc), (2 * h + rc / 2, rc), (e1, rc), (4 * h + rc / 2, rc)], v)
+    lines, probes = [f"Vclk clk 0 {pwl(clk)}", f"Vdd vdd 0 {v}", f"Vd d 0 {v}"], []
+    for fam, taus in grids.items():
+        for i, tau in enumerate(taus):
+            n = f"{fam[:3]}{i}"
+            t_rel = e1 - tau if fam == "recovery_rise" else e1 + tau
+            lines += [f"Vr{n} r{n} 0 {pwl(ramps(0, [(t_rel, rr)], v))}", f"Cl{n} q{n} 0 {CONSTRAINT_LOAD}p",
+                      flop.inst(n, {"clk": "clk", "d": "d", "q": f"q{n}", "rst": f"r{n}"})]
+            probes.append((fam, tau, f"v(q{n})"))
+    tstop = 5 * h - 0.2
+    t, w = run(flop, cond, "\n".join(lines), tstop, [p for *_, p in probes], work)
+    out = {f: [] for f in grids}
+    for fam, tau, p in probes:
+        q = w[p]
+        low_before = float(np.interp(e1 - rc / 2, t, q)) < v / 2
+        end_high = float(np.interp(tstop, t, q)) > v / 2
+        if fam == "recovery_rise":
+            tq = cross(t, q, v / 2, e1 - rc / 2, True)
+            out[fam].append((tau, tq - e1 if low_before and end_high and tq is not None else None))
+        else:
+            out[fam].append((tau, 0.0 if low_before and not end_high and q.max() < v / 2 else None))
+    return out
+
+
+def reset_pulse_batch(flop, cond, sr, grids, work):
+    """A low pulse of width w on RESET_B (slew sr) with CLK low and Q=1 must
+    clear Q for good (pseudo-delay 0 when it does)."""
+    v, rr = cond.vdd, sr * FULL
+    span = max(grids["reset_low"])
+    h = 2 * rr + span + 4.0
+    lines, probes = [f"Vdd vdd 0 {v}", f"Vd d 0 {v}",
+                     f"Vclk clk 0 {pwl(ramps(0, [(h / 2, D_EDGE), (h, D_EDGE)], v))}"], []
+    for i, wdt in enumerate(grids["reset_low"]):
+        n = f"p{i}"
+        lines += [f"Vr{n} r{n} 0 {pwl(pulse(2 * h, wdt, rr, False, v) + [(4 * h, v)])}",
+                  f"Cl{n} q{n} 0 {CONSTRAINT_LOAD}p", flop.inst(n, {"clk": "clk", "d": "d", "q": f"q{n}", "rst": f"r{n}"})]
+        probes.append((wdt, f"v(q{n})"))
+    tstop = 4 * h
+    t, w = run(flop, cond, "\n".join(lines), tstop, [p for _, p in probes], work)
+    out = {"reset_low": []}
+    for wdt, p in probes:
+        q = w[p]
+        ok = float(np.interp(2 * h - rr, t, q)) > v / 2 and float(np.interp(tstop, t, q)) < 0.1 * v
+        out["reset_low"].append((wdt, 0.0 if ok else None))
+    return out
+
+
 # ---------------------------------------------------------------- a corner
+def tasks(flop, corner, work):
+    """{name: callable} of every independent batch of one corner."""
+    cond = CORNERS[corner][0]
+    work = Path(work) / corner
+    out = {}
+    base = 1.0 if cond.corner != "mos_ss" else 2.0
+    for i, sd in enumerate(CSLEWS):
+        for j, sc in enumerate(flop.clk_cslews):
+            span = base * (0.3 + 0.6 * (sd + sc))
+            out[f"cons{i}_{j}"] = (lambda sd=sd, sc=sc, i=i, j=j, span=span: sweep(
+                lambda g, wd: constraint_batch(flop, cond, sd, sc, g, wd), FAMILIES, -span, span,
+                work / f"cons{i}_{j}"))
+            if flop.reset:
+                out[f"rec{i}_{j}"] = (lambda sd=sd, sc=sc, i=i, j=j, span=span: sweep(
+                    lambda g, wd: recovery_batch(flop, cond, sd, sc, g, wd), ("recovery_rise", "removal_rise"),
+                    -span, span, work / f"rec{i}_{j}"))
+    for i, s in enumerate(flop.clk_slews):
+        out[f"delay{i}"] = (lambda s=s, i=i: delay_batch(flop, cond, s, work / f"delay{i}"))
+    for j, sc in enumerate(flop.clk_cslews):
+        out[f"mpw{j}"] = (lambda sc=sc, j=j: sweep(
+            lambda g, wd: pulse_batch(flop, cond, sc, g, wd), ("high", "low"), 0.02,
+            base * (0.2 + 1.5 * sc * FULL), work / f"mpw{j}", floor=0.005))
+    if flop.reset:
+        for i, s in enumerate(SLEWS):
+            out[f"clear{i}"] = (lambda s=s, i=i: clear_batch(flop, cond, s, work / f"clear{i}"))
+        for j, sr in enumerate(CSLEWS):
+            out[f"rpw{j}"] = (lambda sr=sr, j=j: sweep(
+                lambda g, wd: reset_pulse_batch(flop, cond, sr, g, wd), ("reset_low",), 0.02,
+                base * (0.2 + 1.5 * sr * FULL), work / f"rpw{j}", floor=0.005))
+    out["leakage"] = lambda: leakage_batch(flop, cond, work / "leakage")
+    return out
+
+
+def cached(fn, path, fp):
+    """fn() with its result kept in `path` (JSON) under the fingerprint `fp`:
+    an interrupted or parallel run picks up what another already finished."""
+    hit = cached_result(path, fp)
+    if hit is not None:
+        return hit
+    res = fn()
+    path.parent.mkdir(parents=True, exist_ok=True)
+    tmp = path.with_suffix(f".{os.getpid()}.tmp")
+    tmp.write_text(json.dumps({"fingerprint": fp, "result": res}))
+    tmp.replace(path)
+    return json.loads(path.read_text())["result"]   # the same (JSON) form whether cached or not
+
+
+def cached_result(path, fp):
+    """The cached result at `path` if it carries fingerprint `fp`, else None."""
+    try:
+        d = json.loads(Path(path).read_text())
+        return d["result"] if d["fingerprint"] == fp else None
+    except (OSError, ValueError, KeyError):
+        return None
+
+
+def assemble_cached(jobs_list, work):
+    """{(cell, corner): data} of those (flop, corner) whose every batch is
+    already cached with the current fingerprint (nothing is simulated)."""
+    out = {}
+    for flop, corner in jobs_list:
+        fp, done = fingerprint(flop), {}
+        for name in tasks(flop, corner, Path(work) / flop.cell):
+            r = cached_result(Path(work) / flop.cell / corner / name / "result.json", fp)
+            if r is None:
+                break
+            done[name] = r
+        else:
+            out[(flop.cell, corner)] = assemble(flop, corner, done)
+    return out
+
+
+def characterise_many(jobs_list, work, jobs=None, subset=None, reverse=False):
+    """Several (flop, corner) characterisations in one pool of `jobs` threads
+    (each runs one ngspice at a time): corners and cells run in parallel.
+    Every batch result is cached under work/<cell>/<corner>/<batch>/result.json
+    by the fingerprint; `reverse` walks the batches from the other end, so
+    a second process shares the work."""
+    flat = []
+    for flop, corner in jobs_list:
+        fp = fingerprint(flop)
+        for name, fn in tasks(flop, corner, Path(work) / flop.cell).items():
+            if subset is None or name in subset:
+                path = Path(work) / flop.cell / corner / name / "result.json"
+                flat.append(((flop.cell, corner), name, lambda fn=fn, path=path, fp=fp: cached(fn, path, fp)))
+    # in the order given (cell, corner), long sweeps first within each
+    rank = {(f.cell, c): k for k, (f, c) in enumerate(jobs_list)}
+    flat.sort(key=lambda x: (rank[x[0]], 0 if x[1].startswith(("cons", "rec", "mpw", "rpw")) else 1))
+    order = flat[::-1] if reverse else flat
+    with ThreadPoolExecutor(jobs or os.cpu_count()) as pool:
+        res = dict(zip([id(x) for x in order], pool.map(lambda x: x[2](), order)))
+        res = [res[id(x)] for x in flat]
+    done = {}
+    for (key, name, _), r in zip(flat, res):
+        done.setdefault(key, {})[name] = r
+    return {(f.cell, c): assemble(f, c, done.get((f.cell, c), {})) for f, c in jobs_list}
+
+
 def characterise(flop, corner, work, jobs=None, subset=None):
     """All tables of one corner.  `subset` limits the batches to those named
     (e.g. {"delay0", "cons0_0"}) for quick reruns; returns a dict of lists."""
-    cond = CORNERS[corner][0]
-    work = Path(work) / corner
-    tasks = {f"delay{i}": (lambda s=s, i=i: delay_batch(flop, cond, s, work / f"delay{i}"))
-             for i, s in enumerate(SLEWS)}
-    base = 1.0 if cond.corner != "mos_ss" else 2.0
-    for i, sd in enumerate(CSLEWS):
-        for j, sc in enumerate(CSLEWS):
-            span = base * (0.3 + 0.6 * (sd + sc))
-            tasks[f"cons{i}_{j}"] = (lambda sd=sd, sc=sc, i=i, j=j, span=span: sweep(
-                lambda g, wd: constraint_batch(flop, cond, sd, sc, g, wd), FAMILIES, -span, span,
-                work / f"cons{i}_{j}"))
-    for j, sc in enumerate(CSLEWS):
-        tasks[f"mpw{j}"] = (lambda sc=sc, j=j: sweep(
-            lambda g, wd: pulse_batch(flop, cond, sc, g, wd), ("high", "low"), 0.02,
-            base * (0.2 + 1.5 * sc * FULL), work / f"mpw{j}", floor=0.005))
-    tasks["leakage"] = lambda: leakage_batch(flop, cond, work / "leakage")
-    names = [n for n in tasks if subset is None or n in subset]
-    with ThreadPoolExecutor(jobs or os.cpu_count()) as pool:
-        done = dict(zip(names, pool.map(lambda n: tasks[n](), names)))
-    return assemble(flop, corner, done)
+    return characterise_many([(flop, corner)], work, jobs, subset)[(flop.cell, corner)]
 
 
 def assemble(flop, corner, done):
     cond, suffix = CORNERS[corner]
     r = lambda x: float(f"{x:.5g}")
     data = {"cell": flop.cell, "corner": corner, "condition": cond.name, "fingerprint": fingerprint(flop),
-            "version": VERSION, "slews": SLEWS, "loads": LOADS, "cslews": CSLEWS, "tables": {}}
+            "version": VERSION, "slews": list(flop.clk_slews), "loads": LOADS, "cslews": CSLEWS,
+            "clk_cslews": list(flop.clk_cslews), "tables": {}}
+    if flop.reset:
+        data["reset"] = flop.reset
     tab = data["tables"]
-    for i in range(len(SLEWS)):
+    for i in range(len(flop.clk_slews)):
         if f"delay{i}" not in done:
             continue
         res, extra = done[f"delay{i}"]
@@ -354,16 +558,27 @@ def assemble(flop, corner, done):
         tab.setdefault("clk_rise_power", {})[str(i)] = r(extra["clk_rise_power"])
         tab.setdefault("clk_fall_power", {})[str(i)] = r(extra["clk_fall_power"])
         if i == 0:
-            data["cap"] = {"CLK": r(extra["cap_clk"]), "D": r(extra["cap_d"])}
+            data.setdefault("cap", {}).update({"CLK": r(extra["cap_clk"]), "D": r(extra["cap_d"])})
     if "leakage" in done:
         data["leakage"] = {k: r(x) for k, x in sorted(done["leakage"].items())}
     for name, val in done.items():
         if name.startswith("cons"):
             for f, x in val.items():
                 tab.setdefault(f, {})[name[4:]] = r(x)
+        elif name.startswith("rec"):
+            for f, x in val.items():
+                tab.setdefault(f, {})[name[3:]] = r(x)
         elif name.startswith("mpw"):
             for f, x in val.items():
                 tab.setdefault(f"mpw_{f}", {})[name[3:]] = r(x)
+        elif name.startswith("rpw"):
+            tab.setdefault("mpw_reset_low", {})[name[3:]] = r(val["reset_low"])
+        elif name.startswith("clear"):
+            i = name[5:]
+            for k in ("clear_fall", "clear_fall_transition"):
+                tab.setdefault(k, {})[i] = [r(x) for x in val[k]]
+            if i == "0":
+                data.setdefault("cap", {})[flop.reset] = r(val["cap"])
     data["tables"] = {k: dict(sorted(v.items())) for k, v in sorted(tab.items())}
     return data
 
@@ -377,6 +592,25 @@ def table(data, key):
     return np.array([t[str(i)] for i in range(len(t))])
 
 
+def probe_clk_slews(flop, corner, slews, jobs=None):
+    """The delay batch (7 loads) at each CLK slew; prints whether the flop
+    captured and CLK->Q at 1 fF."""
+    cond = CORNERS[corner][0]
+    work = ROOT / "build" / "char" / "probe" / flop.cell / corner
+
+    def one(s):
+        try:
+            res, _ = delay_batch(flop, cond, s, work / f"{s:g}")
+            return f"| {s:g} | yes | {res['cell_rise'][0] * 1e3:.1f} | {res['cell_fall'][0] * 1e3:.1f} |"
+        except SimulationError as e:
+            return f"| {s:g} | NO: {str(e).split(': ', 1)[-1][:80]} | | |"
+    with ThreadPoolExecutor(jobs or os.cpu_count()) as pool:
+        rows = list(pool.map(one, slews))
+    print(f"{flop.cell} at {cond.name}\n\n| CLK slew ns | captures at all 7 loads | CLK->Q rise ps (1 fF) | "
+          f"CLK->Q fall ps (1 fF) |\n|---|---|---|---|\n" + "\n".join(rows))
+    return 0
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("cell")
@@ -384,8 +618,12 @@ def main(argv=None):
     ap.add_argument("--kit", action="store_true", help="cell is a kit flop (RESET_B tied high)")
     ap.add_argument("--jobs", type=int)
     ap.add_argument("--out")
+    ap.add_argument("--probe-clk-slews", type=float, nargs="+", metavar="NS",
+                    help="only the delay batch at these CLK slews: does the flop capture? (Markdown table)")
     a = ap.parse_args(argv)
     flop = kit_flop(a.cell) if a.kit else our_flop(a.cell)
+    if a.probe_clk_slews:
+        return probe_clk_slews(flop, a.corner, a.probe_clk_slews, a.jobs)
     t0 = time.time()
     data = characterise(flop, a.corner, ROOT / "build" / "char" / a.cell, a.jobs)
     data["wall_s"] = round(time.time() - t0, 1)

@@ -63,12 +63,61 @@ def bench_energy(netlist, cell, ports, ties, work):
     return r
 
 
+def post_layout(cell):
+    """Sign-off results (build/<cell>/verify.json, `python -m mcs.verify`): a Markdown section."""
+    path = ROOT / "build" / cell / "verify.json"
+    if not path.exists():
+        return "\n## Sign-off\n\nNot signed off yet (no build/<cell>/verify.json).\n"
+    v = json.loads(path.read_text())
+    s = [f"\n## Sign-off (`python -m mcs.verify {cell}`)\n\nDRC {v['drc']['count']}, abutment-array DRC "
+         f"{v['drc_array']['count']}, LVS {'match' if v['lvs']['match'] else 'MISMATCH'}; overall "
+         f"{'PASS' if v['pass'] else 'FAIL'}.\n"]
+    if v.get("sim"):
+        s.append("\nExtracted netlist on the sign-off bench (5 fF, 50 ps edges): delays from the clock "
+                 "(or input) edge, energy per cycle incl. a CMOS clock and input driver.\n\n"
+                 "| period | condition | pass | rise ps | fall ps | energy fJ |\n|---|---|---|---|---|---|\n")
+        for r in v["sim"]:
+            f = lambda x: "" if x is None else f"{x:.1f}"
+            s.append(f"| {r['period'] * 1e9:g} ns | {r['condition']} | {'yes' if r['pass'] else 'NO'} | "
+                     f"{f(r.get('t_rise_ps'))} | {f(r.get('t_fall_ps'))} | {f(r.get('e_total_fj'))} |\n")
+    return "".join(s)
+
+
+def low_clock_rows(cell):
+    """This cell's rows of reports/low_clock.md (`python -m mcs.holdtime`), if any."""
+    path = ROOT / "reports" / "low_clock.md"
+    if not path.exists():
+        return []
+    return [ln for ln in path.read_text().splitlines() if ln.startswith(f"| {cell} |")]
+
+
+def logic_sheet(cell, info, area, img):
+    net = load(cell)
+    s = [f"# {cell}\n\n{info['function'][0].upper() + info['function'][1:]}.\n\n![layout]({img.name})\n\n",
+         f"Area {area:.3f} um2 ({area / 3.78:.2f} um wide).  Views: LEF, CDL, Verilog; not yet in the "
+         f"Liberty files (not characterised).\n\n## Pins\n\n| pin | direction |\n|---|---|\n"]
+    s += [f"| {p} | {net.port_dirs[p]} |\n" for p in net.ports]
+    s += ["\n## Loop record\n", _record(cell), post_layout(cell)]
+    rows = low_clock_rows(cell)
+    if rows:
+        s.append("\n## Lowest clock at 125 C (reports/low_clock.md)\n\n| cell | netlist | condition | lowest clock "
+                 "| period bracket |\n|---|---|---|---|---|\n" + "\n".join(rows) + "\n")
+    return "".join(s)
+
+
 def flop_sheet(cell, info, chars, fmin, kit, area, kit_area, img):
     net = load(cell)
+    rst = chars["typ"].get("reset")
+    func = ("| RESET_B | CLK | D | Q next |\n|---|---|---|---|\n| 0 | x | x | 0 |\n| 1 | rising | 0 | 0 |\n"
+            "| 1 | rising | 1 | 1 |\n| 1 | 0, 1, falling | x | Q |\n") if rst else \
+        "| CLK | D | Q next |\n|---|---|---|\n| rising | 0 | 0 |\n| rising | 1 | 1 |\n| 0, 1, falling | x | Q |\n"
     s = [f"# {cell}\n", f"{info['function']}.\n", f"![layout]({img.name})\n",
          f"Area {area:.3f} um2 ({area / 3.78:.2f} um wide, 3.78 um CoreSite rows).\n",
-         "## Function\n", "| CLK | D | Q next |\n|---|---|---|\n| rising | 0 | 0 |\n| rising | 1 | 1 |\n"
-         "| 0, 1, falling | x | Q |\n",
+         "## Function\n", func,
+         f"\nCLK slew limit: {chars['typ']['slews'][-1]:g} ns (20-80 %), the Liberty max_transition of CLK at every "
+         "corner. A slower clock ramp leaves both TSPC stages conducting at once; at mos_ff 1.32 V -40 C CLK->Q "
+         "turns negative (Q moves before CLK reaches 50 %) above about 1.6 ns "
+         "([reports/clock_slew_limit.md](../../reports/clock_slew_limit.md)).\n",
          "## Pins\n", "| pin | direction | capacitance (typ) pF |\n|---|---|---|\n"]
     for p in net.ports:
         cap = chars["typ"]["cap"].get(p)
@@ -89,11 +138,24 @@ def flop_sheet(cell, info, chars, fmin, kit, area, kit_area, img):
                  f"{_ps(t('mpw_high')[0])} / {_ps(t('mpw_low')[0])} | "
                  f"{t('rise_power')[0][0] * 1e3:.2f} / {t('fall_power')[0][0] * 1e3:.2f} | "
                  f"{sum(d['leakage'].values()) / len(d['leakage']):.1f} |\n")
+    if rst:
+        s.append(f"\n{rst} arcs at {rst} and CLK slew 0.0186 ns, ps: clear ({rst} falling -> Q falling, 1 fF), "
+                 "recovery and removal (release against the rising CLK), minimum low pulse:\n\n"
+                 "| corner | clear | recovery | removal | min low pulse |\n|---|---|---|---|---|\n")
+        for k, d in chars.items():
+            t = lambda key: table(d, key)
+            s.append(f"| {k} | {_ps(t('clear_fall')[0][0])} | {_ps(t('recovery_rise')[0][0])} | "
+                     f"{_ps(t('removal_rise')[0][0])} | {_ps(t('mpw_reset_low')[0])} |\n")
+    s.append(post_layout(cell))
     s.append("\n## Lowest clock at 125 C\n")
     s.append("Dynamic nodes must be refreshed: below this clock the 10-bit sequence bench fails on the extracted "
              f"netlist ({fmin['method']}). STA does not check it.\n\n| condition | lowest clock MHz |\n|---|---|\n")
     for c, m in fmin["mhz"].items():
         s.append(f"| {c} | {'none found (passes at 10 kHz)' if m is None else f'{m:g}'} |\n")
+    rows = low_clock_rows(cell)
+    if rows:
+        s.append("\nFrom reports/low_clock.md (`python -m mcs.holdtime`, its own bisection):\n\n| cell | netlist | "
+                 "condition | lowest clock | period bracket |\n|---|---|---|---|---|\n" + "\n".join(rows) + "\n")
     if kit:
         d, kd = chars["typ"], kit["char"]
         row = lambda name, a, b, unit: f"| {name} | {a} | {b} | {unit} |\n"
@@ -108,6 +170,9 @@ def flop_sheet(cell, info, chars, fmin, kit, area, kit_area, img):
                      f"{kit['kit_e'] * 1e15:.2f}", "fJ"))
         s.append(row("leakage (mean over states)", f"{sum(d['leakage'].values()) / len(d['leakage']):.1f}",
                      f"{sum(kd['leakage'].values()) / len(kd['leakage']):.1f}", "pW"))
+    else:
+        s.append(f"\n## Side by side with {KIT}\n\nNot shown: lib/char/{KIT}_typ.json is missing or was made by "
+                 "another characteriser version (`python -m mcs.views --kit-report` renews it).\n")
     return "".join(s)
 
 
@@ -130,20 +195,28 @@ def write_all(cells, chars, fmins, out):
     paths = []
     kit = None
     kit_path = LIB / "char" / f"{KIT}_typ.json"
-    if kit_path.exists():
+    fresh = kit_path.exists() and json.loads(kit_path.read_text())["fingerprint"] == \
+        characterise.fingerprint(characterise.kit_flop(KIT))   # stale data is not shown
+    if fresh:
         netlist, ports, ties = simulate.kit_flop(KIT)
         kit = {"char": json.loads(kit_path.read_text()),
                "kit_e": bench_energy(netlist, KIT, ports, ties, ROOT / "build" / "datasheet" / KIT).e_total}
     for cell, info in cells.items():
         img = out / f"{cell}.png"
         layout_png(cell, build_file(cell, "gds"), img)
-        if info["kind"] == "dff":
+        if info["kind"] == "dff" and "typ" not in chars.get(cell, {}):   # not characterised yet: no numbers
+            text = logic_sheet(cell, info, area(cell), img).replace(
+                "not yet in the Liberty files (not characterised)", "not characterised at typ yet")
+        elif info["kind"] == "dff":
             k = None
             if kit:
-                ours = bench_energy(characterise.our_flop(cell).netlist, cell, None, None,
+                f = characterise.our_flop(cell)
+                ours = bench_energy(f.netlist, cell, None, {f.reset: 1} if f.reset else None,
                                     ROOT / "build" / "datasheet" / cell).e_total
                 k = dict(kit, ours_e=ours)
             text = flop_sheet(cell, info, chars[cell], fmins[cell], k, area(cell), kit_area(), img)
+        elif info["kind"] == "logic":
+            text = logic_sheet(cell, info, area(cell), img)
         else:
             text = physical_sheet(cell, info, area(cell), img)
         md = out / f"{cell}.md"

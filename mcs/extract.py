@@ -32,6 +32,37 @@ def extract(gds, topcell, out_dir) -> Path:
     if rc != 0 or not out.exists():
         raise ToolError(f"Magic extraction of {gds} ({topcell}) failed (exit {rc}, {out} missing?); see {log}")
     subckt_ports(out, topcell)  # raises if the top cell did not come out
+    _canonical(out)
+    return out
+
+
+def _canonical(path):
+    """Magic writes the coupling capacitors in a different order each run:
+    sort the device cards (renumbered) so one layout gives one netlist text,
+    and results keyed by its hash stay valid."""
+    lines = Path(path).read_text().splitlines()
+    slots = [i for i, ln in enumerate(lines) if ln[:1] in "CX" and " " in ln]
+    cards = sorted((lines[i][0], lines[i].split(" ", 1)[1]) for i in slots)
+    count = {}
+    for i, (kind, rest) in zip(slots, cards):
+        lines[i] = f"{kind}{count.setdefault(kind, 0)} {rest}"
+        count[kind] += 1
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def cell_pex(cell, root):
+    """build/<cell>/pex/<cell>_pex.spice, extracted again whenever the built
+    GDS is newer; written by rename, so parallel callers never read half."""
+    import os
+    import shutil
+    gds = Path(root) / "build" / cell / f"{cell}.gds"
+    out = Path(root) / "build" / cell / "pex" / f"{cell}_pex.spice"
+    if not out.exists() or out.stat().st_mtime < gds.stat().st_mtime:
+        tmp = out.parent.with_name(f"pex.{os.getpid()}")
+        fresh = extract(gds, cell, tmp)
+        out.parent.mkdir(parents=True, exist_ok=True)
+        os.replace(fresh, out)
+        shutil.rmtree(tmp, ignore_errors=True)
     return out
 
 

@@ -32,7 +32,10 @@ def read(gds, cell):
             labels[s.text.string] = db.Point(s.text.x, s.text.y)
     pins = {}
     for poly in _region(top, ly, M1PIN).merged().each():
-        names = [n for n, p in labels.items() if poly.inside(p) or poly.bbox().contains(p)]
+        names = [n for n, p in labels.items() if poly.inside(p)]
+        if not names:   # a label on the shape's edge (not its bounding box: pins may be L-shaped)
+            names = [n for n, p in labels.items()
+                     if db.Region(poly).interacting(db.Region(db.Box(p, p).enlarged(1))).count()]
         if len(names) != 1:
             raise ValueError(f"{gds}: Metal1.pin shape {poly} carries labels {names}, expected one")
         pins.setdefault(names[0], db.Region()).insert(poly)

@@ -3,7 +3,7 @@ the kit's units, thresholds and table templates.  Pure formatting: the same
 data always gives the same bytes."""
 from pathlib import Path
 
-from .characterise import CORNERS, CSLEWS, LOADS, SLEWS, table
+from .characterise import CLK_CSLEWS, CLK_SLEWS, CORNERS, CSLEWS, LOADS, SLEWS, table
 
 LIBNAME = "mcs_sg13g2_stdcell"
 FOOTPRINT_PREFIX = "mcs_"   # never equal to a kit footprint: MATCH_CELL_FOOTPRINT must not swap kit cells in
@@ -69,17 +69,30 @@ def header(corner):
     voltage : {cond.vdd:g};
   }}
   default_operating_conditions : {name};
+  /* CLK tables stop at a {CLK_SLEWS[-1]:g} ns CLK slew (max_transition of every CLK pin): with a slower
+     clock ramp both TSPC stages conduct at once and, at mos_ff 1.32 V -40 C, CLK->Q turns negative
+     (Q moves before CLK reaches 50 %) */
   lu_table_template (CONSTRAINT_4x4) {{
     variable_1 : constrained_pin_transition;
     variable_2 : related_pin_transition;
     index_1 ("{_idx(CSLEWS)}");
-    index_2 ("{_idx(CSLEWS)}");
+    index_2 ("{_idx(CLK_CSLEWS)}");
   }}
   lu_table_template (mpw_CONSTRAINT_4) {{
+    variable_1 : related_pin_transition;
+    index_1 ("{_idx(CLK_CSLEWS)}");
+  }}
+  lu_table_template (mpw_reset_CONSTRAINT_4) {{
     variable_1 : related_pin_transition;
     index_1 ("{_idx(CSLEWS)}");
   }}
   lu_table_template (TIMING_DELAY_7x7) {{
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("{_idx(CLK_SLEWS)}");
+    index_2 ("{_idx(LOADS)}");
+  }}
+  lu_table_template (reset_DELAY_7x7) {{
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("{_idx(SLEWS)}");
@@ -88,12 +101,12 @@ def header(corner):
   power_lut_template (POWER_7x7) {{
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
-    index_1 ("{_idx(SLEWS)}");
+    index_1 ("{_idx(CLK_SLEWS)}");
     index_2 ("{_idx(LOADS)}");
   }}
   power_lut_template (passive_POWER_7) {{
     variable_1 : input_transition_time;
-    index_1 ("{_idx(SLEWS)}");
+    index_1 ("{_idx(CLK_SLEWS)}");
   }}
 """
 
@@ -124,7 +137,9 @@ def flop_cell(cell, area, data, footprint, fmin=None):
     s += f"    cell_leakage_power : {sum(leak.values()) / len(leak):.5g};\n"
     for when, v in leak.items():
         s += f"    leakage_power () {{\n      value : {v:.5g};\n      when : \"{when}\";\n    }}\n"
-    s += "    ff (IQ,IQN) {\n      clocked_on : \"CLK\";\n      next_state : \"D\";\n    }\n"
+    rst = data.get("reset")
+    clear = f"      clear : \"!{rst}\";\n" if rst else ""
+    s += "    ff (IQ,IQN) {\n" + clear + "      clocked_on : \"CLK\";\n      next_state : \"D\";\n    }\n"
     # output pin
     s += ("    pin (Q) {\n      direction : \"output\";\n      function : \"IQ\";\n"
           "      min_capacitance : 0.001;\n      max_capacitance : 0.3;\n"
@@ -135,10 +150,17 @@ def flop_cell(cell, area, data, footprint, fmin=None):
     s += "      }\n      internal_power () {\n        related_pin : \"CLK\";\n"
     s += _table("rise_power", "POWER_7x7", data, "rise_power", 8)
     s += _table("fall_power", "POWER_7x7", data, "fall_power", 8)
-    s += "      }\n    }\n"
+    s += "      }\n"
+    if rst:
+        s += (f"      timing () {{\n        related_pin : \"{rst}\";\n        timing_sense : positive_unate;\n"
+              "        timing_type : clear;\n")
+        s += _table("cell_fall", "reset_DELAY_7x7", data, "clear_fall", 8)
+        s += _table("fall_transition", "reset_DELAY_7x7", data, "clear_fall_transition", 8)
+        s += "      }\n"
+    s += "    }\n"
     # clock pin
     cap = data["cap"]
-    s += (f"    pin (CLK) {{\n      clock : true;\n      direction : \"input\";\n      max_transition : 2.5074;\n"
+    s += (f"    pin (CLK) {{\n      clock : true;\n      direction : \"input\";\n      max_transition : {CLK_SLEWS[-1]:g};\n"
           f"      capacitance : {cap['CLK']:.5g};\n"
           "      timing () {\n        related_pin : \"CLK\";\n        timing_type : min_pulse_width;\n")
     s += _table("rise_constraint", "mpw_CONSTRAINT_4", data, "mpw_high", 8)
@@ -155,7 +177,18 @@ def flop_cell(cell, area, data, footprint, fmin=None):
         s += _table("rise_constraint", "CONSTRAINT_4x4", data, f"{kind}_rise", 8)
         s += _table("fall_constraint", "CONSTRAINT_4x4", data, f"{kind}_fall", 8)
         s += "      }\n"
-    s += "    }\n  }\n"
+    s += "    }\n"
+    if rst:
+        s += (f"    pin ({rst}) {{\n      direction : \"input\";\n      max_transition : 2.5074;\n"
+              f"      capacitance : {cap[rst]:.5g};\n")
+        for kind in ("recovery", "removal"):
+            s += (f"      timing () {{\n        related_pin : \"CLK\";\n        timing_type : {kind}_rising;\n")
+            s += _table("rise_constraint", "CONSTRAINT_4x4", data, f"{kind}_rise", 8)
+            s += "      }\n"
+        s += (f"      timing () {{\n        related_pin : \"{rst}\";\n        timing_type : min_pulse_width;\n")
+        s += _table("fall_constraint", "mpw_reset_CONSTRAINT_4", data, "mpw_reset_low", 8)
+        s += "      }\n    }\n"
+    s += "  }\n"
     return s
 
 

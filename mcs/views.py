@@ -16,6 +16,7 @@ import time
 import numpy as np
 
 from . import characterise, lef, liberty, simulate
+from .extract import cell_pex
 from .netlist import cell_dir, load
 
 ROOT = simulate.ROOT
@@ -24,11 +25,23 @@ NAME = liberty.LIBNAME
 CELLS = {
     "mcs_dfftspc_1": {"kind": "dff", "footprint": "dfftspc", "dynamic": True,
                       "function": "Q <= D on the rising edge of CLK (true single-phase clock, dynamic)"},
+    "mcs_dfrtspc_1": {"kind": "dff", "footprint": "dfrtspc", "dynamic": True,
+                      "function": "Q <= D on the rising edge of CLK, Q = 0 while RESET_B is low "
+                                  "(true single-phase clock, dynamic)"},
     "mcs_tap": {"kind": "tap", "footprint": "tap", "function": "well and substrate tie"},
     "mcs_fill_1": {"kind": "fill", "footprint": "fill", "function": "filler"},
     "mcs_fill_2": {"kind": "fill", "footprint": "fill", "function": "filler"},
     "mcs_fill_4": {"kind": "fill", "footprint": "fill", "function": "filler"},
 }
+# cells in LEF, CDL and Verilog only (not yet characterised for Liberty)
+for _c, _f in [("mcs_dfftspck_1", "D flop with keepers on Y and QB"), ("mcs_dfftspc_2", "D flop, drive 2"),
+               ("mcs_dfrtspc_2", "D flop with active-low reset, drive 2"), ("mcs_div2tspc_1", "TSPC divide-by-2"),
+               ("mcs_div23_1", "divide-by-2/3 cell of a programmable divider chain"),
+               ("mcs_div45_1", "dual-modulus divide-by-4/5 prescaler"),
+               ("mcs_clkbuf_1", "clock buffer, drive 1"), ("mcs_clkbuf_2", "clock buffer, drive 2")] + \
+        [(f"mcs_{t}_{g}_1", f"TSPC {t} stage, {g} (hand-built pipelines only)")
+         for t in ("nc", "nc2", "pc", "pc2") for g in ("inv", "nand2", "nor2")]:
+    CELLS[_c] = {"kind": "logic", "footprint": _c[4:], "function": _f}
 CORNERS_SUFFIX = {k: v[1] for k, v in characterise.CORNERS.items()}
 FMIN_CONDITIONS = [simulate.Condition("mos_ss", 1.08, 125), simulate.Condition("mos_ff", 1.32, 125)]
 
@@ -41,42 +54,63 @@ def build_file(cell, ext):
 
 
 def pex(cell):
-    return ROOT / "build" / cell / "verify" / "pex" / f"{cell}_pex.spice"
+    return cell_pex(cell, ROOT)
 
 
 def area(cell):
     return json.loads(build_file(cell, "json").read_text())["area"]
 
 
-def char_data(cell, corner, force=False, jobs=None):
-    """Cached characterisation of one corner; re-run when the fingerprint moved."""
-    path = LIB / "char" / f"{cell}_{corner}.json"
-    flop = characterise.our_flop(cell)
-    if path.exists() and not force:
-        data = json.loads(path.read_text())
-        if data["fingerprint"] == characterise.fingerprint(flop):
-            return data
-    t0 = time.time()
-    data = characterise.characterise(flop, corner, ROOT / "build" / "char" / cell, jobs)
-    print(f"{cell} {corner}: characterised in {time.time() - t0:.0f} s", file=sys.stderr)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(json.dumps(data, indent=1) + "\n")
-    return data
+def char_all(cells, force=False, jobs=None, simulate_missing=True):
+    """{cell: {corner: data}}: cached where the fingerprint matches, the rest
+    characterised in one pool (all cells and corners in parallel).  With
+    simulate_missing False, only what the batch caches already complete is
+    used and a missing corner is left out (never filled in)."""
+    out, todo = {}, []
+    for cell in cells:
+        flop = characterise.our_flop(cell)
+        for corner in characterise.CORNERS:
+            path = LIB / "char" / f"{cell}_{corner}.json"
+            if path.exists() and not force:
+                data = json.loads(path.read_text())
+                if data["fingerprint"] == characterise.fingerprint(flop):
+                    out.setdefault(cell, {})[corner] = data
+                    continue
+            todo.append((flop, corner))
+    if todo and not simulate_missing:
+        for (cell, corner), data in characterise.assemble_cached(todo, ROOT / "build" / "char").items():
+            path = LIB / "char" / f"{cell}_{corner}.json"
+            path.parent.mkdir(parents=True, exist_ok=True)
+            path.write_text(json.dumps(data, indent=1) + "\n")
+            out.setdefault(cell, {})[corner] = data
+        todo = []
+    if todo:
+        t0 = time.time()
+        res = characterise.characterise_many(todo, ROOT / "build" / "char", jobs)
+        wall = time.time() - t0
+        print(f"characterised {[(f.cell, c) for f, c in todo]} in {wall:.0f} s", file=sys.stderr)
+        for (cell, corner), data in res.items():
+            path = LIB / "char" / f"{cell}_{corner}.json"
+            path.parent.mkdir(parents=True, exist_ok=True)
+            path.write_text(json.dumps(data, indent=1) + "\n")
+            out.setdefault(cell, {})[corner] = data
+    return {c: {k: out[c][k] for k in characterise.CORNERS if k in out.get(c, {})} for c in cells}
 
 
 def min_clock(cell, cond, lo=1e-9, hi=1e-4, steps=8):
     """Lowest clock (MHz) at which the 10-bit sequence still passes on the
     extracted netlist: bisection of the period on a log scale with the
     mcs.simulate bench.  None if even `hi` passes (static enough)."""
-    golden = simulate.expected_q(cell_dir(cell) / "model.v", cell, simulate.SEQ10)
+    bench = simulate.cell_bench(cell)    # the sign-off bench (ties, e.g. RESET_B high)
+    goldens = simulate.expected(cell_dir(cell) / "model.v", cell, bench)
     work = ROOT / "build" / cell / "fmin" / cond.name
 
     def ok(period):
         try:
-            r = simulate.run_sequence(pex(cell), cell, None, cond, simulate.SEQ10, period, work / f"{period:.3e}")
+            r = simulate.run_bench(pex(cell), cell, None, cond, bench, period, work / f"{period:.3e}")
         except simulate.SimulationError:
             return False
-        return simulate.check_sequence(r.q, golden).ok
+        return simulate.check_bench(r, goldens).ok
 
     if ok(hi):
         return None
@@ -88,17 +122,19 @@ def min_clock(cell, cond, lo=1e-9, hi=1e-4, steps=8):
     return 1e-6 / lo    # the longest period that passed
 
 
-def fmin_data(cell, force=False):
+def fmin_data(cell, force=False, jobs=None):
     path = LIB / "char" / f"{cell}_fmin.json"
-    fp = characterise.fingerprint(characterise.our_flop(cell))
+    import hashlib
+    fp = hashlib.sha256(pex(cell).read_bytes() + b"fmin-v2 sign-off bench").hexdigest()[:16]
     if path.exists() and not force:
         d = json.loads(path.read_text())
         if d["fingerprint"] == fp:
             return d
     from concurrent.futures import ThreadPoolExecutor
-    with ThreadPoolExecutor(len(FMIN_CONDITIONS)) as pool:
+    with ThreadPoolExecutor(jobs or len(FMIN_CONDITIONS)) as pool:
         mhz = list(pool.map(lambda c: min_clock(cell, c), FMIN_CONDITIONS))
-    d = {"fingerprint": fp, "method": "bisection of the period, 8 steps on a log scale, SEQ10 bench",
+    d = {"fingerprint": fp, "method": "bisection of the period, 8 steps on a log scale between 1 ns and 100 us, "
+                                      "the cell's sign-off bench (10-bit sequence, 5 fF)",
          "mhz": {c.name: (None if m is None else float(f"{m:.3g}")) for c, m in zip(FMIN_CONDITIONS, mhz)}}
     path.write_text(json.dumps(d, indent=1) + "\n")
     return d
@@ -115,16 +151,21 @@ def verilog_model(cell):
 def lef_text():
     macros = []
     for cell, info in CELLS.items():
-        klass = {"dff": "CORE", "tap": "CORE WELLTAP", "fill": "CORE SPACER"}[info["kind"]]
+        klass = {"tap": "CORE WELLTAP", "fill": "CORE SPACER"}.get(info["kind"], "CORE")
         net = load(cell)
         macros.append(lef.macro(cell, build_file(cell, "gds"), net.port_dirs, klass,
-                                pex(cell) if info["kind"] == "dff" else None))
+                                pex(cell) if pex(cell).exists() else None))
     return lef.library(macros)
 
 
 def liberty_text(corner, chars, fmins):
     cells = []
     for cell, info in sorted(CELLS.items()):
+        if info["kind"] == "logic":
+            continue
+        if info["kind"] == "dff" and corner not in chars.get(cell, {}):
+            cells.append(f"  /* {cell}: not characterised at this corner yet, left out */\n")
+            continue
         if info["kind"] == "dff":
             fmin = None
             if info.get("dynamic"):
@@ -142,12 +183,12 @@ def write(path, text):
     return path
 
 
-def generate(force=False, datasheets=True, jobs=None):
+def generate(force=False, datasheets=True, jobs=None, simulate_missing=True):
     """Every view; returns the written paths."""
     out = []
     flops = [c for c, i in CELLS.items() if i["kind"] == "dff"]
-    chars = {c: {k: char_data(c, k, force, jobs) for k in characterise.CORNERS} for c in flops}
-    fmins = {c: fmin_data(c, force) for c in flops if CELLS[c].get("dynamic")}
+    chars = char_all(flops, force, jobs, simulate_missing)
+    fmins = {c: fmin_data(c, force, jobs) for c in flops if CELLS[c].get("dynamic")}
     out.append(write(LIB / f"{NAME}.cdl", "".join(build_file(c, "cdl").read_text() + "\n" for c in CELLS)))
     out.append(write(LIB / f"{NAME}.v", f"// {NAME}: behavioural models with specify blocks\n\n" +
                      "\n".join(verilog_model(c) for c in CELLS)))
@@ -215,13 +256,15 @@ def main(argv=None):
     ap.add_argument("--recharacterise", action="store_true")
     ap.add_argument("--no-datasheets", action="store_true")
     ap.add_argument("--jobs", type=int)
+    ap.add_argument("--cached-only", action="store_true",
+                    help="simulate nothing: leave out flop corners whose batches are not all cached")
     ap.add_argument("--kit-report", action="store_true", help="only the kit-flop check of the characteriser")
     a = ap.parse_args(argv)
     t0 = time.time()
     if a.kit_report:
         print(kit_report(force=a.recharacterise, jobs=a.jobs).relative_to(ROOT))
         return 0
-    for p in generate(a.recharacterise, not a.no_datasheets, a.jobs):
+    for p in generate(a.recharacterise, not a.no_datasheets, a.jobs, not a.cached_only):
         print(p.relative_to(ROOT))
     print(f"views written in {time.time() - t0:.0f} s", file=sys.stderr)
     return 0

@@ -1,0 +1,172 @@
+"""Library views: LEF pins on their metal, Liberty read by OpenSTA and mapped
+by Yosys, regeneration equals the committed files, one arc re-measured by an
+independent bench (mcs.simulate's sequence bench, not the characteriser)."""
+import json
+import os
+import re
+import subprocess
+
+import numpy as np
+import pytest
+
+from mcs import characterise, lef, simulate, views
+from mcs.characterise import CORNERS, LOADS
+
+LIB = views.LIB
+FLOP = "mcs_dfftspc_1"
+FLOPS = [c for c, i in views.CELLS.items() if i["kind"] == "dff"]
+LIBERTY_CELLS = [c for c, i in views.CELLS.items() if i["kind"] != "logic"]
+LIBS = {k: LIB / f"{views.NAME}_{CORNERS[k][1]}.lib" for k in CORNERS}
+
+
+@pytest.fixture(autouse=True)
+def _pdk(monkeypatch):
+    monkeypatch.setenv("PDK", "ihp-sg13g2")
+
+
+def _chars():
+    """The committed characterisation data (a corner not characterised yet is absent)."""
+    return {f: {k: json.loads((LIB / "char" / f"{f}_{k}.json").read_text()) for k in CORNERS
+                if (LIB / "char" / f"{f}_{k}.json").exists()} for f in FLOPS}
+
+
+def _fmins():
+    return {f: json.loads((LIB / "char" / f"{f}_fmin.json").read_text()) for f in FLOPS}
+
+
+@pytest.mark.parametrize("cell", list(views.CELLS))
+def test_lef_pins_lie_on_their_metal(cell):
+    geo = lef.read(views.build_file(cell, "gds"), cell)
+    assert lef.check_pins(geo) == []
+    assert set(geo["pins"]) == set(views.load(cell).ports)
+
+
+def test_lef_pin_check_catches_a_pin_off_its_metal():
+    geo = lef.read(views.build_file(FLOP, "gds"), FLOP)
+    geo["pins"]["D"] = geo["pins"]["D"].moved(0, 600)   # 0.6 um up, off the D wire
+    assert any(p.startswith("D:") for p in lef.check_pins(geo))
+
+
+def test_lef_and_liberty_regenerate_to_committed_files():
+    assert views.lef_text() == (LIB / f"{views.NAME}.lef").read_text()
+    for corner, path in LIBS.items():
+        assert views.liberty_text(corner, _chars(), _fmins())[1] == path.read_text(), corner
+
+
+@pytest.mark.parametrize("flop", FLOPS)
+def test_committed_data_matches_current_netlist(flop):
+    fp = characterise.fingerprint(characterise.our_flop(flop))
+    for corner in CORNERS:
+        assert corner in _chars()[flop], f"{flop} {corner}: not characterised, run python -m mcs.views"
+        assert _chars()[flop][corner]["fingerprint"] == fp, f"{corner}: rerun python -m mcs.views"
+
+
+def test_clock_slew_index_stays_where_the_flop_works():
+    """Every Liberty limits CLK to the characterised (working) range."""
+    for path in LIBS.values():
+        text = path.read_text()
+        for flop in FLOPS:
+            body = text[text.index(f"cell ({flop})"):]
+            clk = body[body.index("pin (CLK)"):]
+            assert re.search(r"max_transition : ([\d.]+);", clk).group(1) == f"{characterise.CLK_SLEWS[-1]:g}"
+
+
+def test_leakage_is_positive_supply_power():
+    for flop in FLOPS:
+        for corner, d in _chars()[flop].items():
+            assert d["leakage"] and all(v > 0 for v in d["leakage"].values()), (flop, corner)
+
+
+def test_delay_batch_resimulates_to_committed_values(tmp_path):
+    """A deterministic subset (the fastest clock slew, 7 loads, typ) re-run."""
+    flop = characterise.our_flop(FLOP)
+    new = characterise.characterise(flop, "typ", tmp_path, subset={"delay0"})
+    old = _chars()[FLOP]["typ"]["tables"]
+    for key in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+        assert new["tables"][key]["0"] == old[key]["0"], key
+
+
+def _liberty_arc(text, cell, kind):
+    """Values of the first `kind` table (cell_rise ...) of `cell` in Liberty text."""
+    body = text[text.index(f"cell ({cell})"):]
+    m = re.search(kind + r" \([^)]*\) \{\s*values \(([^;]*)\);", body)
+    return np.array([[float(x) for x in row.split(",")] for row in re.findall(r'"([^"]*)"', m.group(1))])
+
+
+def _independent_arc(flop, tmp_path):
+    """CLK->Q rise and fall at CLK slew index 1 (0.0966 ns) and load LOADS[1]
+    from the 10-bit sequence bench of mcs.simulate (PULSE clock, own measurement)."""
+    edge_ps = characterise.CLK_SLEWS[1] / 0.6 * 1e3
+    ties = {"RESET_B": 1} if characterise.our_flop(flop).reset else None
+    r = simulate.run_sequence(views.pex(flop), flop, None, CORNERS["typ"][0], simulate.SEQ10, 4e-9, tmp_path,
+                              load_ff=LOADS[1] * 1e3, edge_ps=edge_ps, ties=ties)
+    return r.t_rise * 1e9, r.t_fall * 1e9
+
+
+def _arc_agrees(text, measured, flop=FLOP):
+    return all(abs(_liberty_arc(text, flop, k)[1][1] / m - 1) < 0.10
+               for k, m in zip(("cell_rise", "cell_fall"), measured))
+
+
+@pytest.mark.parametrize("flop", [f for f in FLOPS if f != FLOP])   # FLOP: in the next test
+def test_independent_bench_agrees(flop, tmp_path):
+    measured = _independent_arc(flop, tmp_path)
+    assert _arc_agrees(LIBS["typ"].read_text(), measured, flop), measured
+
+
+def test_independent_bench_agrees_and_halved_delay_fails(tmp_path):
+    text = LIBS["typ"].read_text()
+    measured = _independent_arc(FLOP, tmp_path)
+    assert _arc_agrees(text, measured), measured
+    # halve one delay: both the one-arc check and the regeneration check must fail
+    rows = _liberty_arc(text, FLOP, "cell_rise")
+    old = f"{rows[1][1]:.5g}"
+    bad = text.replace(f"{old},", f"{float(old) / 2:.5g},", 1)
+    assert bad != text
+    assert not _arc_agrees(bad, measured)
+    assert bad != views.liberty_text("typ", _chars(), _fmins())[1]
+
+
+@pytest.mark.parametrize("corner", list(CORNERS))
+def test_opensta_reads_liberty_cleanly(corner, tmp_path):
+    tcl = tmp_path / "read.tcl"
+    tcl.write_text(f"read_liberty {LIBS[corner]}\nputs \"cells [llength [get_lib_cells */*]]\"\n")
+    r = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(tcl)], capture_output=True, text=True,
+                       timeout=120)
+    out = r.stdout + r.stderr
+    assert r.returncode == 0 and f"cells {len(LIBERTY_CELLS)}" in out, out
+    assert not re.search(r"warning|error", out, re.I), out
+
+
+def test_yosys_maps_flops_onto_ours(tmp_path):
+    design = tmp_path / "shift.v"
+    design.write_text("module shift(input clk, input d, input rst_n, output q, output c);\n  reg [3:0] r;\n"
+                      "  reg [2:0] n;\n  always @(posedge clk) r <= {r[2:0], d};\n  assign q = r[3];\n"
+                      "  always @(posedge clk or negedge rst_n) if (!rst_n) n <= 0; else n <= {n[1:0], r[3]};\n"
+                      "  assign c = n[2];\nendmodule\n")
+    r = subprocess.run(["yosys", "-p", f"read_verilog {design}; synth -top shift; "
+                        f"dfflibmap -liberty {LIBS['typ']}; stat"], capture_output=True, text=True,
+                       env=dict(os.environ, TMPDIR="/tmp"))
+    assert r.returncode == 0, r.stderr
+    final = r.stdout[r.stdout.rindex("Printing statistics"):]
+    assert re.search(rf"^\s*4\s+{FLOP}\s*$", final, re.M), final   # the four plain flops are ours
+    assert re.search(r"^\s*3\s+mcs_dfrtspc_1\s*$", final, re.M), final   # the reset flops too
+    assert "$_DFF" not in final
+
+
+def test_library_verilog_reads_in_icarus_and_yosys(tmp_path):
+    v = LIB / f"{views.NAME}.v"
+    assert subprocess.run(["iverilog", "-o", str(tmp_path / "a.out"), str(v)]).returncode == 0
+    r = subprocess.run(["yosys", "-q", "-p", f"read_verilog -lib -specify {v}"], capture_output=True, text=True)
+    assert r.returncode == 0, r.stderr
+
+
+def test_openroad_reads_lef_with_kit_tech(tmp_path):
+    tech = simulate.pdk_paths()["kit"] / "libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef"
+    tcl = tmp_path / "lef.tcl"
+    tcl.write_text(f"read_lef {tech}\nread_lef {LIB / f'{views.NAME}.lef'}\nexit\n")
+    r = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", str(tcl)], capture_output=True, text=True,
+                       timeout=120)
+    out = r.stdout + r.stderr
+    assert r.returncode == 0 and f"created {len(views.CELLS)} library cells" in out, out
+    assert not re.search(r"\[(WARNING|ERROR)", out), out

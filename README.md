@@ -95,6 +95,26 @@ step moves the energy by about 5 %. See [reports/sizing_mcs_dfftspc_1.md](report
 `make -j` rebuilds only what changed: a cell's GDS depends on its netlist,
 stick and the package; its sign-off on its GDS and model.
 
+## Library views
+
+`make views` (`python -m mcs.views [--jobs N] [--recharacterise] [--no-datasheets]`)
+writes lib/: `mcs_sg13g2_stdcell.{cdl,v,lef}` for every cell, Liberty files
+`mcs_sg13g2_stdcell_{typ_1p20V_25C,slow_1p08V_125C,fast_1p32V_m40C}.lib`
+(the flops `mcs_dfftspc_1` and `mcs_dfrtspc_1` with `ff` groups, so Yosys's
+`dfflibmap -liberty` maps onto them; tap and fill as physical cells) and
+`lib/datasheets/<cell>.md` with a layout picture. The flops are characterised
+by `mcs.characterise` with ngspice on the extracted netlists: many copies per
+ngspice run, every batch of every cell and corner in one pool, each batch
+cached in build/char by a hash of netlist and settings, results in
+`lib/char/<cell>_<corner>.json` under the same hash (a stale one is re-run).
+The CLK tables stop at a 1.263 ns CLK slew (max_transition on CLK): with a
+slower clock ramp both TSPC stages conduct at once, and at mos_ff -40 C
+CLK->Q turns negative ([reports/clock_slew_limit.md](reports/clock_slew_limit.md)). Leakage is the DC supply current per input state (the
+state a stopped clock ends in). The other cells are in LEF, CDL and Verilog,
+not yet in Liberty. `python -m mcs.views --kit-report` checks the
+characteriser on the kit's `sg13g2_dfrbpq_1`
+([reports/kit_flop_characterisation.md](reports/kit_flop_characterisation.md)).
+
 ## What sign-off means here
 
 - DRC: the kit's `run_drc.py --no_density`, main and maximal decks, zero

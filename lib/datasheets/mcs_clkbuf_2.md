@@ -1,0 +1,40 @@
+# mcs_clkbuf_2
+
+Clock buffer, drive 2.
+
+![layout](mcs_clkbuf_2.png)
+
+Area 14.515 um2 (3.84 um wide).  Views: LEF, CDL, Verilog; not yet in the Liberty files (not characterised).
+
+## Pins
+
+| pin | direction |
+|---|---|
+| A | I |
+| X | O |
+| VDD | B |
+| VSS | B |
+
+## Loop record
+None yet (the stick file carries no loop record).
+
+## Sign-off (`python -m mcs.verify mcs_clkbuf_2`)
+
+DRC 0, abutment-array DRC 0, LVS match; overall PASS.
+
+Extracted netlist on the sign-off bench (5 fF, 50 ps edges): delays from the clock (or input) edge, energy per cycle incl. a CMOS clock and input driver.
+
+| period | condition | pass | rise ps | fall ps | energy fJ |
+|---|---|---|---|---|---|
+| 1 ns | mos_tt_1.2V_25C | yes | 99.6 | 122.6 | 15.6 |
+| 1 ns | mos_tt_1.32V_25C | yes | 84.7 | 103.0 | 19.2 |
+| 1 ns | mos_tt_1.08V_25C | yes | 123.2 | 152.6 | 12.5 |
+| 1 ns | mos_ss_1.08V_125C | yes | 154.9 | 185.1 | 12.3 |
+| 1 ns | mos_ss_1.188V_125C | yes | 128.5 | 151.9 | 15.1 |
+| 1 ns | mos_ss_0.972V_125C | yes | 197.6 | 237.3 | 9.9 |
+| 100 ns | mos_tt_1.2V_25C | yes | 101.0 | 122.3 | 15.6 |
+| 100 ns | mos_tt_1.32V_25C | yes | 85.6 | 103.3 | 19.1 |
+| 100 ns | mos_tt_1.08V_25C | yes | 124.7 | 155.2 | 12.4 |
+| 100 ns | mos_ss_1.08V_125C | yes | 159.5 | 186.2 | 12.3 |
+| 100 ns | mos_ss_1.188V_125C | yes | 129.3 | 154.5 | 15.1 |
+| 100 ns | mos_ss_0.972V_125C | yes | 198.9 | 235.4 | 10.0 |

@@ -1,0 +1,106 @@
+# mcs_dfrtspc_1
+Q <= D on the rising edge of CLK, Q = 0 while RESET_B is low (true single-phase clock, dynamic).
+![layout](mcs_dfrtspc_1.png)
+Area 21.773 um2 (5.76 um wide, 3.78 um CoreSite rows).
+## Function
+| RESET_B | CLK | D | Q next |
+|---|---|---|---|
+| 0 | x | x | 0 |
+| 1 | rising | 0 | 0 |
+| 1 | rising | 1 | 1 |
+| 1 | 0, 1, falling | x | Q |
+
+CLK slew limit: 1.263 ns (20-80 %), the Liberty max_transition of CLK at every corner. A slower clock ramp leaves both TSPC stages conducting at once; at mos_ff 1.32 V -40 C CLK->Q turns negative (Q moves before CLK reaches 50 %) above about 1.6 ns ([reports/clock_slew_limit.md](../../reports/clock_slew_limit.md)).
+## Pins
+| pin | direction | capacitance (typ) pF |
+|---|---|---|
+| CLK | I | 0.0031206 |
+| D | I | 0.0017473 |
+| RESET_B | I | 0.0036587 |
+| Q | O |  |
+| VDD | B |  |
+| VSS | B |  |
+
+## Loop record
+Written by the sizing loop (`python -m mcs.sweep`) into the stick file:
+
+| key | value |
+|---|---|
+| area_um2 | 21.7728 |
+| bench | seq10 load=5fF edge=50ps |
+| delay_at | mos_ss:0.9:-40 |
+| delay_ps | 652.62 |
+| energy_at | mos_ff:1.1:125 |
+| energy_fj | 12.9628 |
+| size.wn1 | 0.3 |
+| size.wn2 | 0.3 |
+| size.wn3 | 0.3 |
+| size.wno | 0.3 |
+| size.wp1 | 0.3 |
+| size.wp2 | 0.3 |
+| size.wp3 | 0.3 |
+| size.wpo | 0.3 |
+| size.wpr | 0.3 |
+| target_hz | 1e+09 |
+| tool.kit_models | 94b3b68089a6 |
+| tool.magic | 8.3.629 |
+| tool.ngspice | 45 |
+| vdd | 1 |
+
+## Timing and energy (extracted netlist, `python -m mcs.views`)
+CLK->Q at CLK slew 0.0186 ns, ps (rise / fall):
+
+| corner | 1 fF | 23.4 fF | 39 fF | 64.8 fF | 108 fF | 180 fF | 300 fF |
+|---|---|---|---|---|---|---|---|
+| typ | 124.4 / 174.9 | 360.3 / 308.7 | 516.8 / 394.8 | 775.0 / 536.9 | 1207.0 / 774.4 | 1926.6 / 1170.0 | 3125.7 / 1829.1 |
+| slow | 205.0 / 288.0 | 587.1 / 513.6 | 840.5 / 660.7 | 1258.5 / 903.3 | 1958.0 / 1308.8 | 3123.2 / 1984.2 | 5065.1 / 3109.5 |
+| fast | 82.4 / 115.2 | 230.6 / 203.3 | 327.6 / 259.7 | 487.6 / 352.8 | 755.1 / 508.5 | 1200.9 / 767.8 | 1943.8 / 1199.8 |
+
+Constraints at D and CLK slew 0.0186 ns, ps; energy per CLK->Q event at 1 fF, fJ; leakage mean, pW:
+
+| corner | setup r/f | hold r/f | min pulse high/low | E rise/fall | leakage |
+|---|---|---|---|---|---|
+| typ | 13.2 / 118.4 | 52.6 / -65.8 | 105.5 / 82.4 | 1.25 / 4.73 | 599.7 |
+| slow | 26.3 / 184.2 | 105.2 / -105.2 | 169.6 / 131.0 | 1.02 / 3.84 | 335.8 |
+| fast | 0.0 / 78.9 | 39.5 / -39.5 | 73.2 / 54.7 | 1.44 / 5.66 | 33331.3 |
+
+RESET_B arcs at RESET_B and CLK slew 0.0186 ns, ps: clear (RESET_B falling -> Q falling, 1 fF), recovery and removal (release against the rising CLK), minimum low pulse:
+
+| corner | clear | recovery | removal | min low pulse |
+|---|---|---|---|---|
+| typ | 78.9 | 13.2 | 13.2 | 54.7 |
+| slow | 126.1 | 26.3 | 26.3 | 82.7 |
+| fast | 51.9 | 0.0 | 13.2 | 40.8 |
+
+## Sign-off (`python -m mcs.verify mcs_dfrtspc_1`)
+
+DRC 0, abutment-array DRC 0, LVS match; overall PASS.
+
+Extracted netlist on the sign-off bench (5 fF, 50 ps edges): delays from the clock (or input) edge, energy per cycle incl. a CMOS clock and input driver.
+
+| period | condition | pass | rise ps | fall ps | energy fJ |
+|---|---|---|---|---|---|
+| 1 ns | mos_tt_1.2V_25C | yes | 178.2 | 209.4 | 15.1 |
+| 1 ns | mos_tt_1.32V_25C | yes | 147.0 | 174.2 | 18.4 |
+| 1 ns | mos_tt_1.08V_25C | yes | 227.7 | 264.5 | 12.2 |
+| 1 ns | mos_ss_1.08V_125C | yes | 292.3 | 340.1 | 12.0 |
+| 1 ns | mos_ss_1.188V_125C | yes | 233.9 | 276.2 | 14.6 |
+| 1 ns | mos_ss_0.972V_125C | yes | 387.2 | 442.8 | 9.6 |
+| 100 ns | mos_tt_1.2V_25C | yes | 174.2 | 222.5 | 15.0 |
+| 100 ns | mos_tt_1.32V_25C | yes | 142.5 | 179.0 | 18.2 |
+| 100 ns | mos_tt_1.08V_25C | yes | 220.3 | 278.8 | 12.0 |
+| 100 ns | mos_ss_1.08V_125C | yes | 284.3 | 363.0 | 12.0 |
+| 100 ns | mos_ss_1.188V_125C | yes | 223.9 | 290.0 | 14.6 |
+| 100 ns | mos_ss_0.972V_125C | yes | 395.7 | 480.6 | 9.7 |
+
+## Lowest clock at 125 C
+Dynamic nodes must be refreshed: below this clock the 10-bit sequence bench fails on the extracted netlist (bisection of the period, 8 steps on a log scale between 1 ns and 100 us, the cell's sign-off bench (10-bit sequence, 5 fF)). STA does not check it.
+
+| condition | lowest clock MHz |
+|---|---|
+| mos_ss_1.08V_125C | 0.0441 |
+| mos_ff_1.32V_125C | 2.02 |
+
+## Side by side with sg13g2_dfrbpq_1
+
+Not shown: lib/char/sg13g2_dfrbpq_1_typ.json is missing or was made by another characteriser version (`python -m mcs.views --kit-report` renews it).

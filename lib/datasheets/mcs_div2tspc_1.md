@@ -1,0 +1,62 @@
+# mcs_div2tspc_1
+
+TSPC divide-by-2.
+
+![layout](mcs_div2tspc_1.png)
+
+Area 18.144 um2 (4.80 um wide).  Views: LEF, CDL, Verilog; not yet in the Liberty files (not characterised).
+
+## Pins
+
+| pin | direction |
+|---|---|
+| CLK | I |
+| Q | O |
+| VDD | B |
+| VSS | B |
+
+## Loop record
+Written by the sizing loop (`python -m mcs.sweep`) into the stick file:
+
+| key | value |
+|---|---|
+| area_um2 | 18.144 |
+| bench | seq10 load=5fF edge=50ps |
+| delay_at | mos_ss:0.9:-40 |
+| delay_ps | 747.842 |
+| energy_at | mos_fs:1.1:-40 |
+| energy_fj | 15.6003 |
+| size.wn1 | 0.3 |
+| size.wn2 | 0.3 |
+| size.wn3 | 0.3 |
+| size.wno | 0.3 |
+| size.wp1 | 0.3 |
+| size.wp2 | 0.3 |
+| size.wp3 | 0.3 |
+| size.wpo | 0.3 |
+| target_hz | 1e+09 |
+| tool.kit_models | 94b3b68089a6 |
+| tool.magic | 8.3.629 |
+| tool.ngspice | 45 |
+| vdd | 1 |
+
+## Sign-off (`python -m mcs.verify mcs_div2tspc_1`)
+
+DRC 0, abutment-array DRC 0, LVS match; overall PASS.
+
+Extracted netlist on the sign-off bench (5 fF, 50 ps edges): delays from the clock (or input) edge, energy per cycle incl. a CMOS clock and input driver.
+
+| period | condition | pass | rise ps | fall ps | energy fJ |
+|---|---|---|---|---|---|
+| 1 ns | mos_tt_1.2V_25C | yes | 186.9 | 228.4 | 18.2 |
+| 1 ns | mos_tt_1.32V_25C | yes | 155.8 | 189.8 | 22.1 |
+| 1 ns | mos_tt_1.08V_25C | yes | 236.2 | 288.3 | 14.7 |
+| 1 ns | mos_ss_1.08V_125C | yes | 302.7 | 369.5 | 14.5 |
+| 1 ns | mos_ss_1.188V_125C | yes | 245.3 | 300.3 | 17.6 |
+| 1 ns | mos_ss_0.972V_125C | yes | 387.8 | 479.1 | 11.6 |
+| 100 ns | mos_tt_1.2V_25C | yes | 194.4 | 237.5 | 18.1 |
+| 100 ns | mos_tt_1.32V_25C | yes | 161.1 | 191.2 | 22.0 |
+| 100 ns | mos_tt_1.08V_25C | yes | 238.9 | 298.6 | 14.5 |
+| 100 ns | mos_ss_1.08V_125C | yes | 317.4 | 387.4 | 14.5 |
+| 100 ns | mos_ss_1.188V_125C | yes | 249.8 | 309.0 | 17.5 |
+| 100 ns | mos_ss_0.972V_125C | yes | 404.4 | 504.5 | 11.5 |

@@ -1,0 +1,41 @@
+# mcs_nc_inv_1
+
+TSPC nc stage, inv (hand-built pipelines only).
+
+![layout](mcs_nc_inv_1.png)
+
+Area 7.258 um2 (1.92 um wide).  Views: LEF, CDL, Verilog; not yet in the Liberty files (not characterised).
+
+## Pins
+
+| pin | direction |
+|---|---|
+| CLK | I |
+| A | I |
+| Y | O |
+| VDD | B |
+| VSS | B |
+
+## Loop record
+None yet (the stick file carries no loop record).
+
+## Sign-off (`python -m mcs.verify mcs_nc_inv_1`)
+
+DRC 0, abutment-array DRC 0, LVS match; overall PASS.
+
+Extracted netlist on the sign-off bench (5 fF, 50 ps edges): delays from the clock (or input) edge, energy per cycle incl. a CMOS clock and input driver.
+
+| period | condition | pass | rise ps | fall ps | energy fJ |
+|---|---|---|---|---|---|
+| 1 ns | mos_tt_1.2V_25C | yes | 57.3 | 56.7 | 10.3 |
+| 1 ns | mos_tt_1.32V_25C | yes | 49.9 | 48.1 | 12.6 |
+| 1 ns | mos_tt_1.08V_25C | yes | 68.4 | 69.9 | 8.3 |
+| 1 ns | mos_ss_1.08V_125C | yes | 83.2 | 86.5 | 8.2 |
+| 1 ns | mos_ss_1.188V_125C | yes | 70.6 | 71.8 | 10.0 |
+| 1 ns | mos_ss_0.972V_125C | yes | 102.6 | 109.8 | 6.6 |
+| 100 ns | mos_tt_1.2V_25C | yes | 56.7 | 56.8 | 10.4 |
+| 100 ns | mos_tt_1.32V_25C | yes | 49.1 | 47.7 | 12.6 |
+| 100 ns | mos_tt_1.08V_25C | yes | 68.0 | 69.7 | 8.3 |
+| 100 ns | mos_ss_1.08V_125C | yes | 82.1 | 81.8 | 8.2 |
+| 100 ns | mos_ss_1.188V_125C | yes | 70.3 | 71.7 | 10.1 |
+| 100 ns | mos_ss_0.972V_125C | yes | 103.5 | 105.9 | 6.6 |

@@ -1,0 +1,41 @@
+# mcs_pc_inv_1
+
+TSPC pc stage, inv (hand-built pipelines only).
+
+![layout](mcs_pc_inv_1.png)
+
+Area 7.258 um2 (1.92 um wide).  Views: LEF, CDL, Verilog; not yet in the Liberty files (not characterised).
+
+## Pins
+
+| pin | direction |
+|---|---|
+| CLK | I |
+| A | I |
+| Y | O |
+| VDD | B |
+| VSS | B |
+
+## Loop record
+None yet (the stick file carries no loop record).
+
+## Sign-off (`python -m mcs.verify mcs_pc_inv_1`)
+
+DRC 0, abutment-array DRC 0, LVS match; overall PASS.
+
+Extracted netlist on the sign-off bench (5 fF, 50 ps edges): delays from the clock (or input) edge, energy per cycle incl. a CMOS clock and input driver.
+
+| period | condition | pass | rise ps | fall ps | energy fJ |
+|---|---|---|---|---|---|
+| 1 ns | mos_tt_1.2V_25C | yes | 79.1 | 48.9 | 9.0 |
+| 1 ns | mos_tt_1.32V_25C | yes | 67.5 | 42.8 | 11.1 |
+| 1 ns | mos_tt_1.08V_25C | yes | 96.1 | 58.2 | 7.2 |
+| 1 ns | mos_ss_1.08V_125C | yes | 118.3 | 73.4 | 7.1 |
+| 1 ns | mos_ss_1.188V_125C | yes | 99.1 | 62.8 | 8.7 |
+| 1 ns | mos_ss_0.972V_125C | yes | 147.6 | 90.2 | 5.7 |
+| 100 ns | mos_tt_1.2V_25C | yes | 79.8 | 47.9 | 9.1 |
+| 100 ns | mos_tt_1.32V_25C | yes | 69.2 | 42.1 | 11.1 |
+| 100 ns | mos_tt_1.08V_25C | yes | 98.9 | 57.6 | 7.3 |
+| 100 ns | mos_ss_1.08V_125C | yes | 120.9 | 72.7 | 7.3 |
+| 100 ns | mos_ss_1.188V_125C | yes | 102.6 | 62.4 | 8.9 |
+| 100 ns | mos_ss_0.972V_125C | yes | 151.9 | 90.1 | 5.8 |
