@@ -58,7 +58,9 @@ def render(cells, kit):
          "- LVS: the kit's KLayout deck against the Hdl21 netlist; cells without devices by a net comparison",
          "  (the deck extracts nothing from them).",
          "- Post-layout: Magic-extracted netlist, 10-bit D sequence, Q compared each cycle with the cell's",
-         "  Verilog model in Icarus, at 1 GHz and 10 MHz, mos_tt 25 C and mos_ss 125 C at VDD and +-10 %.", "",
+         "  Verilog model in Icarus, at 1 GHz and 10 MHz, mos_tt 25 C and mos_ss 125 C at VDD and +-10 %.",
+         "- verify wall s: as each run measured it, on a shared 8-core machine often under heavy load",
+         "  (an unloaded run of mcs_dfftspc_1 took 36 s); a timing of the machine, not of the cell.", "",
          "| cell | area um2 | DRC | array DRC | LVS | post-layout runs passed | verify wall s |",
          "|---|---|---|---|---|---|---|"]
     for c in cells:
