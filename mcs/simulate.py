@@ -313,7 +313,7 @@ def run_conditions(netlist, subckt, ports, conditions, bits, period, workdir, jo
     """run_sequence (run_bench if `bits` is a Bench) at each condition in
     parallel, each in workdir/<condition>."""
     run = run_bench if isinstance(bits, Bench) else run_sequence
-    with ThreadPoolExecutor(jobs or os.cpu_count()) as pool:
+    with ThreadPoolExecutor(jobs or len(os.sched_getaffinity(0))) as pool:  # the cores this run may use
         futs = [pool.submit(run, netlist, subckt, ports, c, bits, period,
                             Path(workdir) / c.name, **kw) for c in conditions]
         return [f.result() for f in futs]
