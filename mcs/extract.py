@@ -67,7 +67,8 @@ def cell_pex(cell, root):
 
 
 def subckt_ports(path, name) -> list:
-    """Port order of .subckt `name` (Magic's order, not the CDL's)."""
+    """Port order of .subckt `name` as the netlist writes it (Magic's order is
+    not the CDL's); SPICE names are case-insensitive."""
     lines, cur = [], None
     for raw in Path(path).read_text().splitlines():
         if cur is not None and raw.startswith("+"):
@@ -75,7 +76,7 @@ def subckt_ports(path, name) -> list:
             continue
         cur = None
         words = raw.split()
-        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == name:
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1].lower() == name.lower():
             cur = words[2:]
             lines.append(cur)
     if len(lines) != 1:

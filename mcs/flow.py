@@ -24,7 +24,6 @@ import sys
 import time
 from pathlib import Path
 
-import klayout.db as kdb
 
 from . import drc, lvs
 from .errors import ToolError
@@ -205,28 +204,6 @@ def openroad(script, log, cwd):
     return Path(log).read_text()
 
 
-def block_lvs(gds, cdl, top, rdir):
-    """The kit's run_lvs.py in deep (hierarchical) mode: in its default flat
-    mode the cells' pin labels rise to the top and its strict port check fails
-    a matching block.  Verdict read as mcs.lvs reads it: every circuit pair
-    Match in the .lvsdb and the deck's own log says so."""
-    rdir = drc.fresh_dir(rdir)
-    cmd = [drc.kit_python(), str(drc.kit_root() / "libs.tech/klayout/tech/lvs/run_lvs.py"), f"--layout={gds}",
-           f"--netlist={cdl}", f"--topcell={top}", f"--run_dir={rdir}", "--run_mode=deep"]
-    log = rdir / "run_lvs.out"
-    rc = sh(cmd, log, env=drc.kit_env())
-    dbs = list(rdir.glob("*.lvsdb"))
-    if rc != 0 or len(dbs) != 1:
-        raise ToolError(f"LVS of {gds}: exit code {rc}, {len(dbs)} .lvsdb in {rdir}; see {log}")
-    x = kdb.LayoutVsSchematic()
-    x.read(str(dbs[0]))
-    pairs = [(p.first().name if p.first() else "-", p.second().name if p.second() else "-", p.status())
-             for p in x.xref().each_circuit_pair()]
-    ok = bool(pairs) and all(s == kdb.NetlistCrossReference.Match for *_, s in pairs) and lvs.PASS in log.read_text()
-    return lvs.LvsResult(ok, "; ".join(f"{a} <-> {b}: {s}" for a, b, s in pairs
-                                       if s != kdb.NetlistCrossReference.Match or a == top) or "no circuits", dbs[0])
-
-
 def signoff(block, lib, work, res):
     gds = res / "6_final.gds"
     t0 = time.time()
@@ -242,7 +219,7 @@ def signoff(block, lib, work, res):
     full = work / f"{block}_lvs.cdl"
     full.write_text("".join(p.read_text() + "\n" for p in [*cdl_masters, cdl]))
     t0 = time.time()
-    v = block_lvs(gds, full, block, work / "lvs")
+    v = lvs.run_lvs(gds, full, block, work / "lvs", run_mode="deep")
     out.update({"lvs_match": v.match, "lvs_summary": v.summary, "lvs_s": round(time.time() - t0)})
     if not d.clean or not v.match:
         raise ToolError(f"{block} --lib {lib}: DRC {d.count} errors ({d.by_rule}), LVS "

@@ -66,13 +66,15 @@ def supply_only_lvs(gds, netlist_cdl, topcell, run_dir) -> LvsResult:
     return LvsResult(ok, summary, run_dir / "supply_lvs.txt")
 
 
-def run_lvs(gds, netlist_cdl, topcell, run_dir) -> LvsResult:
+def run_lvs(gds, netlist_cdl, topcell, run_dir, run_mode=None) -> LvsResult:
+    """run_mode "deep" for routed blocks: in the deck's default flat mode the
+    cells' pin labels rise to the top and its port check fails a match."""
     if _cdl_ports_devices(netlist_cdl, topcell)[1] == 0:
         return supply_only_lvs(gds, netlist_cdl, topcell, run_dir)
     run_dir = fresh_dir(run_dir)
     deck = kit_root() / "libs.tech/klayout/tech/lvs/run_lvs.py"
     cmd = [kit_python(), str(deck), f"--layout={Path(gds).resolve()}",
-           f"--netlist={Path(netlist_cdl).resolve()}", f"--topcell={topcell}", f"--run_dir={run_dir}"]
+           f"--netlist={Path(netlist_cdl).resolve()}", f"--topcell={topcell}", f"--run_dir={run_dir}"] + ([f"--run_mode={run_mode}"] if run_mode else [])
     log = run_dir / "run_lvs.out"
     with open(log, "w") as f:
         rc = subprocess.run(cmd, stdout=f, stderr=subprocess.STDOUT, env=kit_env()).returncode

@@ -23,6 +23,7 @@ from pathlib import Path
 import numpy as np
 
 from mcs.errors import ToolError
+from mcs.extract import subckt_ports  # noqa: F401 (the one port reader; callers use it from here too)
 from mcs.golden import LAUNCHES, SAMPLES, SEQ10, Bench, expected, expected_q, make_bench  # noqa: F401
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -102,16 +103,6 @@ def pdk_paths():
     if not shutil.which("ngspice"):
         raise ToolError("ngspice not found on PATH")
     return paths
-
-
-def subckt_ports(netlist, subckt):
-    """Port order of `subckt` as written in `netlist` (continuation lines joined)."""
-    text = re.sub(r"\n\+", " ", Path(netlist).read_text())
-    for line in text.splitlines():
-        words = line.split()
-        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1].lower() == subckt.lower():
-            return [w for w in words[2:] if "=" not in w]
-    raise ToolError(f"{netlist}: no .subckt {subckt}")
 
 
 def _node(port):
