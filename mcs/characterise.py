@@ -24,7 +24,7 @@ from pathlib import Path
 import numpy as np
 
 from . import simulate
-from .extract import cell_pex
+from .extract import cell_pex, layout_digest
 from .simulate import Condition, SimulationError, multi_deck, run_ngspice, subckt_ports
 
 ROOT = simulate.ROOT
@@ -65,6 +65,7 @@ class Flop:
     reset: str = None    # active-low asynchronous clear (characterised), else None
     clk_slews: tuple = tuple(CLK_SLEWS)     # delay-table CLK index
     clk_cslews: tuple = tuple(CLK_CSLEWS)   # constraint-table CLK index
+    gds: Path = None     # our cells: the layout the netlist was extracted from (keys the cache)
 
     def inst(self, name, nodes):
         """An instance line; `nodes` maps our roles to nets, ties and rails fill the rest
@@ -80,7 +81,8 @@ class Flop:
 def our_flop(cell):
     pex = cell_pex(cell, ROOT)
     ports = tuple(subckt_ports(pex, cell))
-    return Flop(cell, pex, ports, reset="RESET_B" if "RESET_B" in ports else None)
+    return Flop(cell, pex, ports, reset="RESET_B" if "RESET_B" in ports else None,
+                gds=ROOT / "build" / cell / f"{cell}.gds")
 
 
 def kit_flop(cell):
@@ -93,7 +95,7 @@ def kit_flop(cell):
 def fingerprint(flop):
     """Changes when the netlist or the characteriser's settings change (bump
     VERSION when a measurement changes meaning)."""
-    h = hashlib.sha256(Path(flop.netlist).read_bytes())
+    h = hashlib.sha256(layout_digest(flop.gds, flop.cell).encode() if flop.gds else Path(flop.netlist).read_bytes())
     h.update(json.dumps([flop.ports, flop.ties, flop.reset, VERSION, list(flop.clk_slews), LOADS, CSLEWS,
                          list(flop.clk_cslews), PUSHOUT, SWEEP, CONSTRAINT_LOAD, D_EDGE]).encode())
     return h.hexdigest()[:16]

@@ -82,3 +82,28 @@ def subckt_ports(path, name) -> list:
     if len(lines) != 1:
         raise ToolError(f"{path}: {len(lines)} .subckt lines for {name}, expected one")
     return [w for w in lines[0] if "=" not in w]
+
+
+def layout_digest(gds, cell) -> str:
+    """Hash of the cell's merged shapes and labels per layer (integer database
+    units, no GDS timestamps).  Results derived from an extraction are keyed by
+    this, not by the extracted text: Magic's capacitances differ in the last
+    digits between hosts (seen on CI), while the layout they came from does not."""
+    import hashlib
+
+    import klayout.db as db
+    ly = db.Layout()
+    ly.read(str(gds))
+    top = ly.cell(cell)
+    if top is None:
+        raise ToolError(f"{gds}: no cell {cell}")
+    h = hashlib.sha256()
+    for li in sorted(ly.layer_indexes(), key=lambda i: (ly.get_info(i).layer, ly.get_info(i).datatype)):
+        info = ly.get_info(li)
+        shapes = db.Region(top.begin_shapes_rec(li))
+        shapes.merge()
+        texts = db.Texts(top.begin_shapes_rec(li))
+        h.update(f"{info.layer}/{info.datatype}\n".encode())
+        h.update("\n".join(sorted(str(p) for p in shapes.each())).encode())
+        h.update("\n".join(sorted(str(t) for t in texts.each())).encode())
+    return h.hexdigest()

@@ -16,7 +16,7 @@ import time
 import numpy as np
 
 from . import characterise, lef, liberty, simulate
-from .extract import cell_pex
+from .extract import cell_pex, layout_digest
 from .netlist import cell_dir, load
 
 ROOT = simulate.ROOT
@@ -125,7 +125,7 @@ def min_clock(cell, cond, lo=1e-9, hi=1e-4, steps=8):
 def fmin_data(cell, force=False, jobs=None):
     path = LIB / "char" / f"{cell}_fmin.json"
     import hashlib
-    fp = hashlib.sha256(pex(cell).read_bytes() + b"fmin-v2 sign-off bench").hexdigest()[:16]
+    fp = hashlib.sha256(layout_digest(build_file(cell, "gds"), cell).encode() + b"fmin-v2 sign-off bench").hexdigest()[:16]
     if path.exists() and not force:
         d = json.loads(path.read_text())
         if d["fingerprint"] == fp:
