@@ -87,8 +87,8 @@ def subckt_ports(path, name) -> list:
 def layout_digest(gds, cell) -> str:
     """Hash of the cell's merged shapes and labels per layer (integer database
     units, no GDS timestamps).  Results derived from an extraction are keyed by
-    this, not by the extracted text: Magic's capacitances differ in the last
-    digits between hosts (seen on CI), while the layout they came from does not."""
+    this, not by the extracted text: on CI the same GDS once extracted to a
+    different text (not reproduced here), while the layout's shapes cannot differ."""
     import hashlib
 
     import klayout.db as db
