@@ -176,6 +176,42 @@ def flop_sheet(cell, info, chars, fmin, kit, area, kit_area, img):
     return "".join(s)
 
 
+def bench_sheet(cell, info, chars, fmin, area, img):
+    """A cell measured on its sequence bench (mcs.arcs): the logic sheet and its Liberty numbers."""
+    text = logic_sheet(cell, info, area, img).replace(
+        "not yet in the Liberty files (not characterised)",
+        "Liberty (three corners, measured by `python -m mcs.arcs` on the cell's own 10-bit bench)")
+    if "typ" not in chars:
+        return text.replace("Liberty (three", "Liberty not yet characterised (three")
+    d = chars["typ"]
+    mid_s, mid_l = 2, 1     # table point shown: slew index 2, load index 1
+    s = [f"\n## Liberty numbers at slew {d['slews'][mid_s]:g} ns, load {d['loads'][mid_l] * 1e3:g} fF\n\n"
+         "Delays are the slowest transition of each kind in the 10-bit sequence, from the "
+         f"{'rising clock edge' if d['clock'] else 'input change'}.\n\n"
+         "| corner | arc | delay ps | transition ps |\n|---|---|---|---|\n"]
+    for corner, dc in chars.items():
+        for out in dc["outputs"]:
+            for e in ("rise", "fall"):
+                s.append(f"| {corner} | {dc['clock'] or dc['inputs'][0]} -> {out} {e} | "
+                         f"{_ps(dc['tables'][f'{out}:cell_{e}'][mid_s][mid_l])} | "
+                         f"{_ps(dc['tables'][f'{out}:{e}_transition'][mid_s][mid_l])} |\n")
+    if d["constraints"]:
+        s.append("\nSetup and hold: the smallest separation from the rising clock edge at which the "
+                 f"sequence still passes (clock slew {d['clk_cslews'][0]:g} ns).\n\n| corner | check | ps |\n|---|---|---|\n")
+        for corner, dc in chars.items():
+            s += [f"| {corner} | {k.replace(':', ' ')} | {_ps(v[0])} |\n" for k, v in dc["constraints"].items()]
+    s.append("\n| corner | pin caps fF | leakage pW (inputs low / high) | internal energy fJ/cycle |\n|---|---|---|---|\n")
+    for corner, dc in chars.items():
+        caps = ", ".join(f"{p} {c * 1e3:.2f}" for p, c in sorted(dc["cap"].items()))
+        s.append(f"| {corner} | {caps} | {dc['leakage']['low']:.1f} / {dc['leakage']['high']:.1f} | "
+                 f"{dc['internal_energy'][mid_s][mid_l] * 1e3:.2f} |\n")
+    if fmin:
+        s.append("\n## Lowest working clock at 125 C (not checked by STA)\n\n"
+                 + "".join(f"- {c}: {'holds at a 100 us period (longest tried)' if m is None else f'{m:g} MHz'}\n"
+                           for c, m in fmin["mhz"].items()))
+    return text + "".join(s)
+
+
 def physical_sheet(cell, info, area, img):
     return (f"# {cell}\n\n{info['function'].capitalize()}: no logic, pins VDD and VSS (Metal1 rails).\n\n"
             f"![layout]({img.name})\n\nArea {area:.3f} um2.\n\n## Loop record\n{_record(cell)}")
@@ -215,8 +251,8 @@ def write_all(cells, chars, fmins, out):
                                     ROOT / "build" / "datasheet" / cell).e_total
                 k = dict(kit, ours_e=ours)
             text = flop_sheet(cell, info, chars[cell], fmins[cell], k, area(cell), kit_area(), img)
-        elif info["kind"] == "logic":
-            text = logic_sheet(cell, info, area(cell), img)
+        elif info["kind"] == "bench":
+            text = bench_sheet(cell, info, chars.get(cell, {}), fmins.get(cell), area(cell), img)
         else:
             text = physical_sheet(cell, info, area(cell), img)
         md = out / f"{cell}.md"

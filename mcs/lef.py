@@ -1,6 +1,6 @@
 """LEF abstracts from the generated GDS: size from prBoundary, pins from
 Metal1.pin shapes named by their Metal1.text label, OBS for the remaining
-Metal1, antenna areas from the netlists.  `check_pins` proves that every pin
+Metal1 and the cells' Via1/Metal2 jumpers, antenna areas from the netlists.  `check_pins` proves that every pin
 shape lies on the Metal1 island that carries its label."""
 import re
 from pathlib import Path
@@ -8,6 +8,8 @@ from pathlib import Path
 import klayout.db as db
 
 M1, M1PIN, M1TEXT, BOUNDARY = (8, 0), (8, 2), (8, 25), (189, 4)
+# the cells' own Metal2 jumpers: the router must see them as obstructions
+JUMPER_LAYERS = (("Via1", (19, 0)), ("Metal2", (10, 0)))
 SITE = "CoreSite"
 HEADER = """VERSION 5.7 ;
 BUSBITCHARS "[]" ;
@@ -40,7 +42,8 @@ def read(gds, cell):
             raise ValueError(f"{gds}: Metal1.pin shape {poly} carries labels {names}, expected one")
         pins.setdefault(names[0], db.Region()).insert(poly)
     return {"dbu": ly.dbu, "box": _region(top, ly, BOUNDARY).bbox(), "pins": pins, "labels": labels,
-            "m1": _region(top, ly, M1).merged()}
+            "m1": _region(top, ly, M1).merged(),
+            "jumpers": {name: _region(top, ly, layer).merged() for name, layer in JUMPER_LAYERS}}
 
 
 def check_pins(geo):
@@ -130,9 +133,13 @@ def macro(cell, gds, port_dirs, klass="CORE", pex=None):
     pins = db.Region()
     for r in geo["pins"].values():
         pins += r
-    obs = _rects(geo["m1"] - pins)   # all Metal1 outside the pin shapes
-    if obs:
-        out += ["  OBS", "    LAYER Metal1 ;"] + [f"      RECT {n(a)} {n(b)} {n(c)} {n(e)} ;" for a, b, c, e in obs]
+    obs = [("Metal1", _rects(geo["m1"] - pins))]   # all Metal1 outside the pin shapes
+    obs += [(name, _rects(reg)) for name, reg in geo["jumpers"].items()]
+    if any(rects for _, rects in obs):
+        out.append("  OBS")
+        for name, rects in obs:
+            if rects:
+                out += [f"    LAYER {name} ;"] + [f"      RECT {n(a)} {n(b)} {n(c)} {n(e)} ;" for a, b, c, e in rects]
         out.append("  END")
     out.append(f"END {cell}")
     return "\n".join(out) + "\n"

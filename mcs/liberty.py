@@ -3,6 +3,7 @@ the kit's units, thresholds and table templates.  Pure formatting: the same
 data always gives the same bytes."""
 from pathlib import Path
 
+from .arcs import CSLEWS_USED
 from .characterise import CLK_CSLEWS, CLK_SLEWS, CORNERS, CSLEWS, LOADS, SLEWS, table
 
 LIBNAME = "mcs_sg13g2_stdcell"
@@ -82,6 +83,10 @@ def header(corner):
     variable_1 : related_pin_transition;
     index_1 ("{_idx(CLK_CSLEWS)}");
   }}
+  lu_table_template (CONSTRAINT_2) {{
+    variable_1 : related_pin_transition;
+    index_1 ("{_idx(CSLEWS_USED)}");
+  }}
   lu_table_template (mpw_reset_CONSTRAINT_4) {{
     variable_1 : related_pin_transition;
     index_1 ("{_idx(CSLEWS)}");
@@ -94,6 +99,18 @@ def header(corner):
   }}
   lu_table_template (reset_DELAY_7x7) {{
     variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("{_idx(SLEWS)}");
+    index_2 ("{_idx(LOADS)}");
+  }}
+  lu_table_template (DELAY_7x7) {{
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("{_idx(SLEWS)}");
+    index_2 ("{_idx(LOADS)}");
+  }}
+  power_lut_template (in_POWER_7x7) {{
+    variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
     index_1 ("{_idx(SLEWS)}");
     index_2 ("{_idx(LOADS)}");
@@ -129,11 +146,7 @@ def flop_cell(cell, area, data, footprint, fmin=None):
     """A positive-edge D flop without reset: ff group, CLK->Q tables, setup,
     hold and pulse-width constraints, pin caps, internal power, leakage."""
     leak = data["leakage"]
-    fmin_txt = ""
-    if fmin:
-        fmin_txt = (f"    /* dynamic cell: clock at least {fmin['mhz']:.4g} MHz at {fmin['condition']} "
-                    f"(dynamic nodes hold) */\n")
-    s = f"  cell ({cell}) {{\n{fmin_txt}    area : {area:.4f};\n    cell_footprint : \"{FOOTPRINT_PREFIX}{footprint}\";\n"
+    s = f"  cell ({cell}) {{\n{_fmin_comment(fmin)}    area : {area:.4f};\n    cell_footprint : \"{FOOTPRINT_PREFIX}{footprint}\";\n"
     s += f"    cell_leakage_power : {sum(leak.values()) / len(leak):.5g};\n"
     for when, v in leak.items():
         s += f"    leakage_power () {{\n      value : {v:.5g};\n      when : \"{when}\";\n    }}\n"
@@ -188,6 +201,92 @@ def flop_cell(cell, area, data, footprint, fmin=None):
         s += (f"      timing () {{\n        related_pin : \"{rst}\";\n        timing_type : min_pulse_width;\n")
         s += _table("fall_constraint", "mpw_reset_CONSTRAINT_4", data, "mpw_reset_low", 8)
         s += "      }\n    }\n"
+    s += "  }\n"
+    return s
+
+
+def _fmin_comment(fmin):
+    if not fmin:
+        return ""
+    if fmin["mhz"] is None:
+        return f"    /* holds its state at a 100 us clock period at {fmin['condition']} (the longest tried) */\n"
+    return (f"    /* dynamic cell: clock at least {fmin['mhz']:.4g} MHz at {fmin['condition']} "
+            f"(dynamic nodes hold) */\n")
+
+
+def _block(kind, template, rows, indent):
+    pad = " " * indent
+    return f"{pad}{kind} ({template}) {{\n{pad}  values ( \\\n{_vals(rows)} \\\n{pad}  );\n{pad}}}\n"
+
+
+# what Liberty says of each cell measured by mcs.arcs: the ff group (if it is
+# one register), each output's function (None: a state machine of several
+# registers, timing only), the clock arcs' timing_type.  A TSPC stage's output
+# moves on both clock edges (precharge and evaluate): its CLK arcs are
+# combinational, its data inputs are not timed, and synthesis must not use it.
+BENCH_CELLS = {
+    "div2": {"ff": ("CLK", "IQN"), "functions": {"Q": "IQ"}, "clock_arc": "rising_edge"},
+    "buffer": {"ff": None, "functions": {"X": "A"}},
+    "prescaler": {"ff": None, "functions": {}, "clock_arc": "rising_edge"},
+    "stage": {"ff": None, "functions": {}, "clock_arc": "combinational", "dont_use": True},
+}
+
+
+def bench_cell(cell, area, data, footprint, form, fmin=None):
+    """A cell characterised on its sequence bench (mcs.arcs): delay and
+    transition tables per output, setup/hold per data input, caps, energy."""
+    spec, clk = BENCH_CELLS[form], data["clock"]
+    leak = data["leakage"]
+    s = f"  cell ({cell}) {{\n{_fmin_comment(fmin)}    area : {area:.4f};\n"
+    s += f"    cell_footprint : \"{FOOTPRINT_PREFIX}{footprint}\";\n"
+    s += f"    cell_leakage_power : {sum(leak.values()) / len(leak):.5g};\n"
+    if spec.get("dont_use"):
+        s += "    dont_touch : true;\n    dont_use : true;\n"
+    ins = ([clk] if clk else []) + data["inputs"]
+    for name, v in leak.items():
+        when = "&".join(("" if name == "high" else "!") + p for p in ins)
+        s += f"    leakage_power () {{\n      value : {v:.5g};\n      when : \"{when}\";\n    }}\n"
+    if spec["ff"]:
+        s += f"    ff (IQ,IQN) {{\n      clocked_on : \"{spec['ff'][0]}\";\n      next_state : \"{spec['ff'][1]}\";\n    }}\n"
+    delay_t, power_t = ("TIMING_DELAY_7x7", "POWER_7x7") if clk else ("DELAY_7x7", "in_POWER_7x7")
+    events = data["events_per_cycle"]
+    for out in sorted(data["outputs"]):
+        s += "    pin (" + out + ") {\n      direction : \"output\";\n"
+        if out in spec["functions"]:
+            s += f"      function : \"{spec['functions'][out]}\";\n"
+        s += "      min_capacitance : 0.001;\n      max_capacitance : 0.3;\n"
+        rel = [clk] if clk else data["inputs"]
+        for r in rel:
+            sense = "non_unate" if clk else "positive_unate"
+            s += f"      timing () {{\n        related_pin : \"{r}\";\n        timing_sense : {sense};\n"
+            s += f"        timing_type : {spec['clock_arc'] if clk else 'combinational'};\n"
+            for key in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+                s += _block(key, delay_t, data["tables"][f"{out}:{key}"], 8)
+            s += "      }\n"
+        if not clk:   # the buffer: energy per output transition
+            e = [[x / events for x in row] for row in data["internal_energy"]]
+            s += f"      internal_power () {{\n        related_pin : \"{rel[0]}\";\n"
+            s += _block("rise_power", power_t, e, 8) + _block("fall_power", power_t, e, 8) + "      }\n"
+        s += "    }\n"
+    cap = data["cap"]
+    if clk:   # energy per clock cycle (load column 0: the loads' C V^2 is left out), on the rising edge
+        s += (f"    pin ({clk}) {{\n      clock : true;\n      direction : \"input\";\n"
+              f"      max_transition : {CLK_SLEWS[-1]:g};\n      capacitance : {cap[clk]:.5g};\n"
+              "      internal_power () {\n")
+        s += _block("rise_power", "passive_POWER_7", [[row[0] for row in data["internal_energy"]]], 8)
+        s += _block("fall_power", "passive_POWER_7", [[0.0] * len(data["internal_energy"])], 8)
+        s += "      }\n    }\n"
+    for p in sorted(data["inputs"]):
+        s += (f"    pin ({p}) {{\n      direction : \"input\";\n      max_transition : {SLEWS[-1]:g};\n"
+              f"      capacitance : {cap.get(p, 0.0):.5g};\n")
+        for kind in ("hold", "setup"):
+            key = f"{kind}:{p}"
+            if key in data["constraints"]:
+                row = [data["constraints"][key]]
+                s += (f"      timing () {{\n        related_pin : \"{clk}\";\n        timing_type : {kind}_rising;\n")
+                s += _block("rise_constraint", "CONSTRAINT_2", row, 8) + _block("fall_constraint", "CONSTRAINT_2", row, 8)
+                s += "      }\n"
+        s += "    }\n"
     s += "  }\n"
     return s
 

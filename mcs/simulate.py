@@ -65,6 +65,9 @@ class SeqResult:
     deck: Path = None
     outs: dict = field(default_factory=dict)   # output port -> samples per cycle
     e_in: dict = field(default_factory=dict)   # input port -> J per cycle
+    # output port -> [(delay s, 20-80 % transition s, +1 rising / -1 falling)]
+    arcs: dict = field(default_factory=dict)
+    c_in: dict = field(default_factory=dict)   # input port (and the clock) -> F, charge per rising ramp / VDD
 
     @property
     def e_total(self):
@@ -132,10 +135,13 @@ def _pwl(bits, period, t0, edge, vdd):
     return " ".join(f"{t:.6e} {b * vdd:g}" for t, b in pts)
 
 
-def write_deck(path, netlist, subckt, ports, cond, bench, period, load_ff, edge):
+def write_deck(path, netlist, subckt, ports, cond, bench, period, load_ff, edge, shift=None):
+    """`shift` {input: s} moves that input's changes from the launch edge
+    (the constraint searches of mcs.arcs)."""
     tstop = (bench.cycles + 0.5) * period
     t0 = LAUNCHES[bench.launch] * period / 2
-    srcs = "\n".join(f"Vin_{_node(p)} in_{_node(p)} 0 PWL({_pwl(b, period, t0, edge, cond.vdd)})"
+    shift = shift or {}
+    srcs = "\n".join(f"Vin_{_node(p)} in_{_node(p)} 0 PWL({_pwl(b, period, t0 + shift.get(p, 0.0), edge, cond.vdd)})"
                       for p, b in bench.inputs.items())
     loads = "\n".join(f"Cout_{_node(p)} out_{_node(p)} 0 {load_ff}f" for p in bench.outputs)
     vecs = ["v(clk)"] + [f"v(in_{_node(p)})" for p in bench.inputs] + \
@@ -226,7 +232,7 @@ def _crossings(t, v, level, t0, t1):
 
 
 def run_bench(netlist, subckt, ports, cond, bench, period, workdir, *,
-              load_ff=5.0, edge_ps=50.0, timeout=600):
+              load_ff=5.0, edge_ps=50.0, timeout=600, shift=None):
     """Run `bench` (a golden.Bench) on the cell; SimulationError unless ngspice ran cleanly."""
     pdk_paths()
     netlist = Path(netlist)
@@ -237,7 +243,7 @@ def run_bench(netlist, subckt, ports, cond, bench, period, workdir, *,
     workdir.mkdir(parents=True, exist_ok=True)
     deck = workdir / "bench.cir"
     edge = edge_ps * 1e-12
-    tstop = write_deck(deck, netlist, subckt, ports, cond, bench, period, load_ff, edge)
+    tstop = write_deck(deck, netlist, subckt, ports, cond, bench, period, load_ff, edge, shift)
 
     cols = run_ngspice(deck, tstop, timeout)
     ni, no = len(bench.inputs), len(bench.outputs)
@@ -263,17 +269,24 @@ def run_bench(netlist, subckt, ports, cond, bench, period, workdir, *,
         edges = np.arange(1, 2 * n + 3) * period / 2 + edge / 2
     else:
         edges = (np.arange(n + 1) + LAUNCHES[bench.launch] / 2) * period + edge / 2
-    outs, rise, fall = {}, [], []
+    outs, rise, fall, arcs = {}, [], [], {}
     for p, v in vout.items():
         vs = np.interp(ts, t, v)
         outs[p] = [1 if x > (0.5 + LOGIC_MARGIN) * vdd else 0 if x < (0.5 - LOGIC_MARGIN) * vdd else None
                    for x in vs]
         # Every output transition between consecutive samples after the first,
-        # timed from the last clock edge before it.
+        # timed from the last clock edge before it; its 20-80 % time from the
+        # nearest 20 % and 80 % crossings of the same direction around it.
+        c20, c80 = (_crossings(t, v, x * vdd, ts[0] - period, ts[-1] + period) for x in (0.2, 0.8))
+        arcs[p] = []
         for tq, up in _crossings(t, v, vdd / 2, ts[0], ts[-1]):
             tc = edges[edges <= tq]
             if len(tc):
                 (rise if up > 0 else fall).append(tq - tc[-1])
+                lo = [x for x, u in (c20 if up > 0 else c80) if u == up and x <= tq]
+                hi = [x for x, u in (c80 if up > 0 else c20) if u == up and x >= tq]
+                tr = hi[0] - lo[-1] if lo and hi else None
+                arcs[p].append((tq - tc[-1], tr, up))
 
     # Energy over cycles 1..n-1 (cycle 0 starts from the DC operating point).
     def per_cycle(power, mask=True):
@@ -285,10 +298,15 @@ def run_bench(netlist, subckt, ports, cond, bench, period, workdir, *,
     # edges its current is solver noise: count the charge it delivers while
     # rising, times VDD, which is what a CMOS driver would draw from its supply.
     e_in = {p: per_cycle(-iin[p] * vdd, np.diff(vin[p]) > 1e-6 * vdd) for p in bench.inputs}
+    rises = {p: sum(1 for a, b in zip(bits, bits[1:]) if b > a) for p, bits in bench.inputs.items()}
+    c_in = {p: e * (n - 1) / rises[p] / vdd ** 2 for p, e in e_in.items() if rises[p]}
+    e_clk = per_cycle(-iclk * vdd, np.diff(vclk) > 1e-6 * vdd)
+    if bench.clock:
+        c_in[bench.clock] = e_clk / vdd ** 2
     return SeqResult(cond, period, outs[bench.outputs[0]],
-                     e_vdd=per_cycle(-ivdd * vdd),
-                     e_clk=per_cycle(-iclk * vdd, np.diff(vclk) > 1e-6 * vdd),
-                     e_d=sum(e_in.values()), rise=rise, fall=fall, deck=deck, outs=outs, e_in=e_in)
+                     e_vdd=per_cycle(-ivdd * vdd), e_clk=e_clk,
+                     e_d=sum(e_in.values()), rise=rise, fall=fall, deck=deck, outs=outs, e_in=e_in,
+                     arcs=arcs, c_in=c_in)
 
 
 def run_sequence(netlist, subckt, ports, cond, bits, period, workdir, *, pins=PINS_DFF,

@@ -15,7 +15,7 @@ import time
 
 import numpy as np
 
-from . import characterise, lef, liberty, simulate
+from . import arcs, characterise, lef, liberty, simulate
 from .extract import cell_pex, layout_digest
 from .netlist import cell_dir, load
 
@@ -28,20 +28,34 @@ CELLS = {
     "mcs_dfrtspc_1": {"kind": "dff", "footprint": "dfrtspc", "dynamic": True,
                       "function": "Q <= D on the rising edge of CLK, Q = 0 while RESET_B is low "
                                   "(true single-phase clock, dynamic)"},
+    "mcs_dfftspc_2": {"kind": "dff", "footprint": "dfftspc", "dynamic": True,
+                      "function": "Q <= D on the rising edge of CLK, drive 2 (true single-phase clock, dynamic)"},
+    "mcs_dfrtspc_2": {"kind": "dff", "footprint": "dfrtspc", "dynamic": True,
+                      "function": "Q <= D on the rising edge of CLK, Q = 0 while RESET_B is low, drive 2 "
+                                  "(true single-phase clock, dynamic)"},
+    "mcs_dfftspck_1": {"kind": "dff", "footprint": "dfftspck", "dynamic": True,
+                       "function": "Q <= D on the rising edge of CLK (true single-phase clock, keepers "
+                                   "on the dynamic nodes)"},
     "mcs_tap": {"kind": "tap", "footprint": "tap", "function": "well and substrate tie"},
     "mcs_fill_1": {"kind": "fill", "footprint": "fill", "function": "filler"},
     "mcs_fill_2": {"kind": "fill", "footprint": "fill", "function": "filler"},
     "mcs_fill_4": {"kind": "fill", "footprint": "fill", "function": "filler"},
 }
-# cells in LEF, CDL and Verilog only (not yet characterised for Liberty)
-for _c, _f in [("mcs_dfftspck_1", "D flop with keepers on Y and QB"), ("mcs_dfftspc_2", "D flop, drive 2"),
-               ("mcs_dfrtspc_2", "D flop with active-low reset, drive 2"), ("mcs_div2tspc_1", "TSPC divide-by-2"),
-               ("mcs_div23_1", "divide-by-2/3 cell of a programmable divider chain"),
-               ("mcs_div45_1", "dual-modulus divide-by-4/5 prescaler"),
-               ("mcs_clkbuf_1", "clock buffer, drive 1"), ("mcs_clkbuf_2", "clock buffer, drive 2")] + \
-        [(f"mcs_{t}_{g}_1", f"TSPC {t} stage, {g} (hand-built pipelines only)")
-         for t in ("nc", "nc2", "pc", "pc2") for g in ("inv", "nand2", "nor2")]:
-    CELLS[_c] = {"kind": "logic", "footprint": _c[4:], "function": _f}
+# cells measured on their own sequence bench (mcs.arcs), Liberty form in liberty.BENCH_CELLS
+CELLS.update({
+    "mcs_div2tspc_1": {"kind": "bench", "form": "div2", "footprint": "div2tspc", "dynamic": True,
+                       "function": "TSPC divide-by-2: Q toggles on each rising edge of CLK"},
+    "mcs_div23_1": {"kind": "bench", "form": "prescaler", "footprint": "div23", "dynamic": True,
+                    "function": "divide-by-2/3 cell of a programmable divider chain"},
+    "mcs_div45_1": {"kind": "bench", "form": "prescaler", "footprint": "div45", "dynamic": True,
+                    "function": "dual-modulus divide-by-4/5 prescaler"},
+    "mcs_clkbuf_1": {"kind": "bench", "form": "buffer", "footprint": "clkbuf_1", "function": "clock buffer, drive 1"},
+    "mcs_clkbuf_2": {"kind": "bench", "form": "buffer", "footprint": "clkbuf_2", "function": "clock buffer, drive 2"},
+})
+for _t in ("nc", "nc2", "pc", "pc2"):
+    for _g in ("inv", "nand2", "nor2"):
+        CELLS[f"mcs_{_t}_{_g}_1"] = {"kind": "bench", "form": "stage", "footprint": f"{_t}_{_g}_1", "dynamic": True,
+                                     "function": f"TSPC {_t.upper()} stage, {_g} (hand-built pipelines only)"}
 CORNERS_SUFFIX = {k: v[1] for k, v in characterise.CORNERS.items()}
 FMIN_CONDITIONS = [simulate.Condition("mos_ss", 1.08, 125), simulate.Condition("mos_ff", 1.32, 125)]
 
@@ -93,6 +107,33 @@ def char_all(cells, force=False, jobs=None, simulate_missing=True):
             path = LIB / "char" / f"{cell}_{corner}.json"
             path.parent.mkdir(parents=True, exist_ok=True)
             path.write_text(json.dumps(data, indent=1) + "\n")
+            out.setdefault(cell, {})[corner] = data
+    return {c: {k: out[c][k] for k in characterise.CORNERS if k in out.get(c, {})} for c in cells}
+
+
+def bench_cell(cell):
+    """The mcs.arcs view of a bench-measured cell (stages: no setup/hold search)."""
+    return arcs.Cell(cell, CELLS[cell]["form"] != "stage")
+
+
+def arcs_all(cells, force=False, jobs=None, simulate_missing=True):
+    """{cell: {corner: data}} of the bench-measured cells (mcs.arcs), as char_all."""
+    out, todo = {}, []
+    for cell in cells:
+        fp = bench_cell(cell).fingerprint()
+        for corner in characterise.CORNERS:
+            path = LIB / "char" / f"{cell}_{corner}.json"
+            if path.exists() and not force and json.loads(path.read_text())["fingerprint"] == fp:
+                out.setdefault(cell, {})[corner] = json.loads(path.read_text())
+            elif cell not in todo:
+                todo.append(cell)
+    if todo and simulate_missing:
+        t0 = time.time()
+        res = arcs.characterise(todo, list(characterise.CORNERS), jobs,
+                                [c for c in todo if CELLS[c]["form"] == "stage"])
+        print(f"characterised {todo} on their benches in {time.time() - t0:.0f} s", file=sys.stderr)
+        for (cell, corner), data in res.items():
+            write(LIB / "char" / f"{cell}_{corner}.json", json.dumps(data, indent=1) + "\n")
             out.setdefault(cell, {})[corner] = data
     return {c: {k: out[c][k] for k in characterise.CORNERS if k in out.get(c, {})} for c in cells}
 
@@ -161,9 +202,7 @@ def lef_text():
 def liberty_text(corner, chars, fmins):
     cells = []
     for cell, info in sorted(CELLS.items()):
-        if info["kind"] == "logic":
-            continue
-        if info["kind"] == "dff" and corner not in chars.get(cell, {}):
+        if info["kind"] in ("dff", "bench") and corner not in chars.get(cell, {}):
             cells.append(f"  /* {cell}: not characterised at this corner yet, left out */\n")
             continue
         if info["kind"] == "dff":
@@ -172,6 +211,13 @@ def liberty_text(corner, chars, fmins):
                 c = FMIN_CONDITIONS[0]
                 fmin = {"mhz": fmins[cell]["mhz"][c.name], "condition": c.name}
             cells.append(liberty.flop_cell(cell, area(cell), chars[cell][corner], info["footprint"], fmin))
+        elif info["kind"] == "bench":
+            fmin = None
+            if info.get("dynamic"):
+                c = FMIN_CONDITIONS[0]
+                fmin = {"mhz": fmins[cell]["mhz"][c.name], "condition": c.name}
+            cells.append(liberty.bench_cell(cell, area(cell), chars[cell][corner], info["footprint"],
+                                            info["form"], fmin))
         else:
             cells.append(liberty.physical_cell(cell, area(cell), info["footprint"], info["function"]))
     return liberty.library(corner, cells)
@@ -188,7 +234,8 @@ def generate(force=False, datasheets=True, jobs=None, simulate_missing=True):
     out = []
     flops = [c for c, i in CELLS.items() if i["kind"] == "dff"]
     chars = char_all(flops, force, jobs, simulate_missing)
-    fmins = {c: fmin_data(c, force, jobs) for c in flops if CELLS[c].get("dynamic")}
+    chars.update(arcs_all([c for c, i in CELLS.items() if i["kind"] == "bench"], force, jobs, simulate_missing))
+    fmins = {c: fmin_data(c, force, jobs) for c, i in CELLS.items() if i.get("dynamic")}
     out.append(write(LIB / f"{NAME}.cdl", "".join(build_file(c, "cdl").read_text() + "\n" for c in CELLS)))
     out.append(write(LIB / f"{NAME}.v", f"// {NAME}: behavioural models with specify blocks\n\n" +
                      "\n".join(verilog_model(c) for c in CELLS)))

@@ -6,6 +6,7 @@ import os
 import re
 import subprocess
 
+import klayout.db as db
 import numpy as np
 import pytest
 
@@ -15,7 +16,8 @@ from mcs.characterise import CORNERS, LOADS
 LIB = views.LIB
 FLOP = "mcs_dfftspc_1"
 FLOPS = [c for c, i in views.CELLS.items() if i["kind"] == "dff"]
-LIBERTY_CELLS = [c for c, i in views.CELLS.items() if i["kind"] != "logic"]
+BENCH_CELLS = [c for c, i in views.CELLS.items() if i["kind"] == "bench"]
+LIBERTY_CELLS = list(views.CELLS)
 LIBS = {k: LIB / f"{views.NAME}_{CORNERS[k][1]}.lib" for k in CORNERS}
 
 
@@ -27,11 +29,12 @@ def _pdk(monkeypatch):
 def _chars():
     """The committed characterisation data (a corner not characterised yet is absent)."""
     return {f: {k: json.loads((LIB / "char" / f"{f}_{k}.json").read_text()) for k in CORNERS
-                if (LIB / "char" / f"{f}_{k}.json").exists()} for f in FLOPS}
+                if (LIB / "char" / f"{f}_{k}.json").exists()} for f in FLOPS + BENCH_CELLS}
 
 
 def _fmins():
-    return {f: json.loads((LIB / "char" / f"{f}_fmin.json").read_text()) for f in FLOPS}
+    return {f: json.loads((LIB / "char" / f"{f}_fmin.json").read_text())
+            for f, i in views.CELLS.items() if i.get("dynamic")}
 
 
 @pytest.mark.parametrize("cell", list(views.CELLS))
@@ -39,6 +42,20 @@ def test_lef_pins_lie_on_their_metal(cell):
     geo = lef.read(views.build_file(cell, "gds"), cell)
     assert lef.check_pins(geo) == []
     assert set(geo["pins"]) == set(views.load(cell).ports)
+
+
+def test_lef_obstructs_the_cells_metal2_jumpers():
+    """The router must not cross a cell's own Via1/Metal2 jumpers (it did,
+    before the LEF carried them: M2.b and V1.b errors in a routed block)."""
+    text = (LIB / f"{views.NAME}.lef").read_text()
+    for cell in ("mcs_dfrtspc_1", "mcs_div23_1"):
+        macro = text.split(f"MACRO {cell}\n")[1].split(f"END {cell}\n")[0]
+        obs = macro.split("  OBS\n")[1]
+        for name in ("Via1", "Metal2"):
+            rects = re.findall(r"RECT ([-\d.]+) ([-\d.]+) ([-\d.]+) ([-\d.]+)", obs.split(f"LAYER {name} ;")[1].split("LAYER")[0])
+            drawn = lef.read(views.build_file(cell, "gds"), cell)["jumpers"][name]
+            got = db.Region([db.Box(*(round(float(v) * 1000) for v in r)) for r in rects])
+            assert not drawn.is_empty() and (drawn ^ got.merged()).is_empty(), (cell, name)
 
 
 def test_lef_pin_check_catches_a_pin_off_its_metal():
@@ -170,3 +187,70 @@ def test_openroad_reads_lef_with_kit_tech(tmp_path):
     out = r.stdout + r.stderr
     assert r.returncode == 0 and f"created {len(views.CELLS)} library cells" in out, out
     assert not re.search(r"\[(WARNING|ERROR)", out), out
+
+
+@pytest.mark.parametrize("cell", BENCH_CELLS)
+def test_bench_cell_data_matches_current_layout(cell):
+    fp = views.bench_cell(cell).fingerprint()
+    for corner in CORNERS:
+        assert corner in _chars()[cell], f"{cell} {corner}: not characterised, run python -m mcs.views"
+        assert _chars()[cell][corner]["fingerprint"] == fp, f"{corner}: rerun python -m mcs.views"
+        assert all(v > 0 for v in _chars()[cell][corner]["leakage"].values())
+
+
+# One arc per bench cell, re-measured by ngspice's own .meas on a plain deck
+# (a free-running clock or input pulse, not mcs.simulate's bench): the
+# related pin, the output, the static pins' levels, and the cycle whose edge is
+# timed (after the cell has settled into its steady division).
+INDEPENDENT = {"mcs_div2tspc_1": ("CLK", "Q", {}),
+               "mcs_div23_1": ("CLK", "FOUT", {"P": 0, "MODIN_B": 1}),   # divides by 2: FOUT toggles
+               "mcs_div45_1": ("CLK", "FOUT", {"MC": 0}),
+               "mcs_clkbuf_1": ("A", "X", {}), "mcs_clkbuf_2": ("A", "X", {})}
+
+
+def _meas_arc(cell, tmp_path, slew_i=1, load_i=1):
+    """(rise, fall) delay in ns at table point (slew_i, load_i), typ."""
+    rel, out, statics = INDEPENDENT[cell]
+    cond = CORNERS["typ"][0]
+    d = _chars()[cell]["typ"]
+    slew, load, v, per = d["slews"][slew_i], d["loads"][load_i], cond.vdd, 8e-9
+    ramp = slew / 0.6 * 1e-9
+    nodes = {"VDD": "vdd", "VSS": "0", rel: "rel", out: "out"}
+    nodes.update({p: ("vdd" if b else "0") for p, b in statics.items()})
+    ports = simulate.subckt_ports(views.pex(cell), cell)
+    inst = " ".join(nodes.get(p, f"nc_{p}") for p in ports)
+    deck = tmp_path / "arc.cir"
+    deck.write_text(f"* independent arc {cell}\n.include {views.pex(cell)}\n.lib cornerMOSlv.lib {cond.corner}\n"
+                    f".temp {cond.temp}\nVdd vdd 0 {v}\nVrel rel 0 PULSE(0 {v} {per / 2} {ramp} {ramp} "
+                    f"{per / 2 - ramp} {per})\nCl out 0 {load}p\nX1 {inst} {cell}\n"
+                    f".tran 2p {24 * per} 0 20p\n"
+                    f".meas tran trise TRIG v(rel) VAL={v / 2} RISE=20 TARG v(out) VAL={v / 2} RISE=1 TD={20 * per - per / 2}\n"
+                    f".meas tran tfall TRIG v(rel) VAL={v / 2} RISE=20 TARG v(out) VAL={v / 2} FALL=1 TD={20 * per - per / 2}\n"
+                    if rel == "CLK" else
+                    f"* independent arc {cell}\n.include {views.pex(cell)}\n.lib cornerMOSlv.lib {cond.corner}\n"
+                    f".temp {cond.temp}\nVdd vdd 0 {v}\nVrel rel 0 PULSE(0 {v} {per / 2} {ramp} {ramp} "
+                    f"{per / 2 - ramp} {per})\nCl out 0 {load}p\nX1 {inst} {cell}\n.tran 2p {4 * per} 0 20p\n"
+                    f".meas tran trise TRIG v(rel) VAL={v / 2} RISE=2 TARG v(out) VAL={v / 2} RISE=2\n"
+                    f".meas tran tfall TRIG v(rel) VAL={v / 2} FALL=2 TARG v(out) VAL={v / 2} FALL=2\n")
+    deck.write_text(deck.read_text() + ".end\n")
+    import shutil
+    shutil.copy(simulate.pdk_paths()["spiceinit"], tmp_path / ".spiceinit")
+    r = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True,
+                       env=dict(os.environ, PDK=simulate.PDK), timeout=600)
+    got = dict(re.findall(r"^(trise|tfall)\s*=\s*([-\d.e+]+)", r.stdout, re.M))
+    assert set(got) == {"trise", "tfall"}, r.stdout[-2000:] + r.stderr[-2000:]
+    if rel == "CLK":   # the output edge follows the 20th rising clock edge, or a later one: keep the part past it
+        return tuple((float(got[k]) % per) * 1e9 for k in ("trise", "tfall"))
+    return tuple(float(got[k]) * 1e9 for k in ("trise", "tfall"))
+
+
+@pytest.mark.parametrize("cell", list(INDEPENDENT))
+def test_bench_cell_arc_agrees_with_independent_deck(cell, tmp_path):
+    rise, fall = _meas_arc(cell, tmp_path)
+    text = LIBS["typ"].read_text()
+    body = text[text.index(f"cell ({cell})"):]
+    body = body[body.index(f"pin ({INDEPENDENT[cell][1]})"):]
+    for kind, m in (("cell_rise", rise), ("cell_fall", fall)):
+        table = re.search(kind + r" \([^)]*\) \{\s*values \(([^;]*)\);", body).group(1)
+        val = float(re.findall(r'"([^"]*)"', table)[1].split(",")[1])
+        assert abs(val / m - 1) < 0.10, (kind, val, m)

@@ -1,0 +1,248 @@
+"""Liberty data for the cells that are not D flops (divide-by-2, the 2/3 and
+4/5 prescalers, the clock buffers), measured on each cell's own sign-off
+bench (mcs.simulate.run_bench, the 10-bit sequence of its netlist's BENCH)
+on the extracted netlist, so one bench generator serves every cell.
+
+- Delay and transition tables, per output and direction: the bench at each
+  (input slew, load) of the 7x7 grid; the value is the slowest transition of
+  that kind in the sequence (clock edge -> output for clocked cells, input
+  change -> output for the buffer).  The sequence must pass at every point:
+  a point where it does not is an error, never a table entry.
+- Setup and hold per data input, per clock slew: the smallest separation
+  between the input's changes (every change of it in the sequence moved
+  together) and the capturing clock edge at which the sequence still passes,
+  by bisection.  One value serves rising and falling data.  (Not for the
+  TSPC stages, whose data inputs pass through while they evaluate.)
+- Pin capacitance from the charge a rising input ramp draws; internal
+  energy per clock cycle (supply energy less the loads' C V^2); leakage from
+  an operating point with every input low and with every input high.
+
+    python -m mcs.arcs CELL [--corner typ]
+"""
+import argparse
+import hashlib
+import json
+import os
+import shutil
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from . import simulate
+from .characterise import CLK_CSLEWS, CLK_SLEWS, CORNERS, FULL, LOADS, SLEWS, cached
+from .extract import cell_pex, layout_digest
+from .netlist import cell_dir
+from .simulate import SimulationError, check_bench, expected, run_bench
+
+ROOT = simulate.ROOT
+VERSION = 1
+BISECT = 9           # halvings of the constraint search window (<= 9 ps)
+# setup/hold at the fastest and slowest characterised clock slews only: each
+# point is a 11-run search, and CPU is the limit of a characterisation run
+CSLEW_IDX = (0, len(CLK_CSLEWS) - 1)
+CSLEWS_USED = [CLK_CSLEWS[j] for j in CSLEW_IDX]
+
+
+def period_ns(cond):
+    """Bench clock period: the slowest ramp (2.1 ns) and 0.3 pF settle in
+    each half at every corner; 40 ns (25 MHz) is well above the 125 C hold limit."""
+    return 40.0 if cond.corner == "mos_ss" else 24.0
+
+
+class Cell:
+    """A cell, its extracted netlist, bench and golden samples."""
+
+    def __init__(self, name, constraints=True):
+        self.name = name
+        self.constraints = constraints   # measure setup/hold of the data inputs
+        self.pex = cell_pex(name, ROOT)
+        self.gds = ROOT / "build" / name / f"{name}.gds"
+        self.bench = simulate.cell_bench(name)
+        self.ports = simulate.subckt_ports(self.pex, name)
+        self.goldens = expected(cell_dir(name) / "model.v", name, self.bench)
+        self.slews = CLK_SLEWS if self.bench.clock else SLEWS
+
+    def fingerprint(self):
+        h = hashlib.sha256(layout_digest(self.gds, self.name).encode())
+        h.update(json.dumps([repr(self.bench), self.slews, LOADS, CLK_CSLEWS, VERSION, BISECT]).encode())
+        if not self.constraints:
+            h.update(b"no constraints")
+        return h.hexdigest()[:16]
+
+    def run(self, cond, slew, load, work, bench=None, shift=None, period=None):
+        return run_bench(self.pex, self.name, self.ports, cond, bench or self.bench,
+                         (period or period_ns(cond)) * 1e-9, work, load_ff=load * 1e3,
+                         edge_ps=slew * FULL * 1e3, shift=shift)
+
+
+def delay_point(cell, cond, slew, load, work):
+    """The bench at one table point: slowest delay and transition per output
+    and direction (ns), supply energy per cycle net of the loads (pJ), caps (pF)."""
+    r = cell.run(cond, slew, load, work)
+    chk = check_bench(r, cell.goldens)
+    if not chk.ok:
+        raise SimulationError(f"{r.deck}: sequence fails at slew {slew} ns, load {load} pF: {chk.mismatches[:3]}")
+    out, e_load = {}, 0.0
+    n = cell.bench.cycles
+    for port, arcs in r.arcs.items():
+        for up, key in ((1, "rise"), (-1, "fall")):
+            got = [(d, t) for d, t, u in arcs if u == up]
+            if not got or any(t is None for _, t in got):
+                raise SimulationError(f"{r.deck}: {port} has no complete {key} transition")
+            out[f"{port}:cell_{key}"] = max(d for d, _ in got) * 1e9
+            out[f"{port}:{key}_transition"] = max(t for _, t in got) * 1e9
+        # the rises after the first sample lie in the energy window (cycles 1..n-1)
+        e_load += sum(1 for _, _, u in arcs if u > 0) * load * 1e-12 * cond.vdd ** 2
+    out["internal_energy"] = (r.e_vdd - e_load / (n - 1)) * 1e12
+    out["events"] = sum(len(a) for a in r.arcs.values()) / (n - 1)   # output transitions per cycle
+    out["cap"] = {p: c * 1e12 for p, c in r.c_in.items()}
+    return out
+
+
+def constraint(cell, cond, port, kind, slew, work):
+    """Setup (input before the edge) or hold (after) of `port` in ns: the
+    smallest separation at which the sequence passes, by bisection."""
+    import dataclasses
+    p = 10.0 + 2 * slew * FULL        # short period: a finer bisection for the same steps
+    # setup: launched for the next rising edge, moved towards it; hold: launched
+    # at the rising edge itself (the golden model's "rise"), moved after it
+    bench = dataclasses.replace(cell.bench, launch="fall" if kind == "setup" else "rise")
+    goldens = expected(cell_dir(cell.name) / "model.v", cell.name, bench)
+    shift = (lambda tau: p / 2 - tau) if kind == "setup" else (lambda tau: tau)
+    # the other inputs change where they are safe: at the falling edge (setup
+    # bench), a quarter period after the rising edge (hold bench)
+    others = {q: 0.0 if kind == "setup" else p / 4 * 1e-9 for q in cell.bench.inputs if q != port}
+
+    def ok(tau, k):
+        try:
+            r = cell.run(cond, slew, LOADS[0], work / f"{k}", bench=bench,
+                         shift={**others, port: shift(tau) * 1e-9}, period=p)
+        except SimulationError:
+            return False
+        return check_bench(r, goldens).ok
+
+    lo, hi = -1.0, 1.5 + slew * FULL
+    if not ok(hi, "hi"):
+        raise SimulationError(f"{work}: {cell.name} {port} {kind}: fails even {hi:.3f} ns from the edge")
+    if ok(lo, "lo"):
+        raise SimulationError(f"{work}: {cell.name} {port} {kind}: passes even at {lo:.3f} ns: no boundary")
+    for k in range(BISECT):
+        mid = (lo + hi) / 2
+        lo, hi = (lo, mid) if ok(mid, k) else (mid, hi)
+    return hi
+
+
+def leakage(cell, cond, work):
+    """pW from VDD with every input (and the clock) low, and every one high."""
+    work.mkdir(parents=True, exist_ok=True)
+    ins = ([cell.bench.clock] if cell.bench.clock else []) + list(cell.bench.inputs)
+    lines, vec = [], []
+    for k, lvl in enumerate((0, 1)):
+        nodes = []
+        for p in cell.ports:
+            if p == "VDD":
+                nodes.append(f"vdd{k}")
+            elif p == "VSS":
+                nodes.append("0")
+            elif p in ins:
+                nodes.append(f"vdd{k}" if lvl else "0")
+            elif p in cell.bench.ties:
+                nodes.append(f"vdd{k}" if cell.bench.ties[p] else "0")
+            else:
+                nodes.append(f"n{k}_{p}")
+        lines += [f"Vdd{k} vdd{k} 0 {cond.vdd}", f"X{k} {' '.join(nodes)} {cell.name}"]
+        vec.append(f"i(vdd{k})")
+    deck = work / "leak.cir"
+    deck.write_text(f"* {cell.name} leakage, {cond.name}\n.include {Path(cell.pex).resolve()}\n"
+                    f".lib cornerMOSlv.lib {cond.corner}\n.temp {cond.temp}\n" + "\n".join(lines) +
+                    "\n.options abstol=1e-16 gmin=1e-15\n.control\nset wr_singlescale\nop\n"
+                    f"wrdata out.txt {' '.join(vec)}\n.endc\n.end\n")
+    out = work / "out.txt"
+    out.unlink(missing_ok=True)
+    shutil.copy(simulate.pdk_paths()["spiceinit"], work / ".spiceinit")
+    r = subprocess.run(["ngspice", "-b", deck.name], cwd=work, capture_output=True, text=True,
+                       env=dict(os.environ, PDK=simulate.PDK), timeout=600)
+    (work / "ngspice.log").write_text(r.stdout + r.stderr)
+    if r.returncode or not out.exists():
+        raise SimulationError(f"{deck}: ngspice operating point failed, see {work / 'ngspice.log'}")
+    cur = np.loadtxt(out, ndmin=2)[0][1:]
+    res = {"low": -float(cur[0]) * cond.vdd * 1e12, "high": -float(cur[1]) * cond.vdd * 1e12}
+    if any(x <= 0 for x in res.values()):
+        raise SimulationError(f"{deck}: supply leakage not positive: {res}")
+    return res
+
+
+def tasks(cell, corner, work):
+    cond = CORNERS[corner][0]
+    work = Path(work) / corner
+    out = {}
+    for i, s in enumerate(cell.slews):
+        for j, c in enumerate(LOADS):
+            out[f"delay{i}_{j}"] = lambda s=s, c=c, i=i, j=j: delay_point(cell, cond, s, c, work / f"delay{i}_{j}")
+    if cell.bench.clock and cell.constraints:
+        for port in cell.bench.inputs:
+            for kind in ("setup", "hold"):
+                for j in CSLEW_IDX:
+                    out[f"{kind}:{port}:{j}"] = lambda port=port, kind=kind, j=j: constraint(
+                        cell, cond, port, kind, CLK_CSLEWS[j], work / f"{kind}_{port}_{j}")
+    out["leakage"] = lambda: leakage(cell, cond, work / "leakage")
+    return out
+
+
+def characterise(cells, corners, jobs=None, unconstrained=()):
+    """{(cell, corner): data}; every point cached under build/arcs by the
+    cell's fingerprint, all cells and corners in one pool.  Cells in
+    `unconstrained` get no setup/hold search."""
+    flat = []
+    for name in cells:
+        cell = Cell(name, name not in unconstrained)
+        fp = cell.fingerprint()
+        for corner in corners:
+            for key, fn in tasks(cell, corner, ROOT / "build" / "arcs" / name).items():
+                path = ROOT / "build" / "arcs" / name / corner / key.replace(":", "_") / "result.json"
+                flat.append((cell, corner, key, fp, lambda fn=fn, path=path, fp=fp: cached(fn, path, fp)))
+    flat.sort(key=lambda x: 0 if x[2].startswith(("setup", "hold")) else 1)   # long searches first
+    with ThreadPoolExecutor(jobs or os.cpu_count()) as pool:
+        results = list(pool.map(lambda x: x[4](), flat))
+    done = {}
+    for (cell, corner, key, fp, _), r in zip(flat, results):
+        done.setdefault((cell.name, corner), {"cell": cell, "fp": fp, "r": {}})["r"][key] = r
+    return {k: assemble(v["cell"], k[1], v["fp"], v["r"]) for k, v in done.items()}
+
+
+def assemble(cell, corner, fp, r):
+    rnd = lambda x: float(f"{x:.5g}")
+    nsl, nld = len(cell.slews), len(LOADS)
+    data = {"cell": cell.name, "corner": corner, "condition": CORNERS[corner][0].name, "fingerprint": fp,
+            "version": VERSION, "clock": cell.bench.clock, "inputs": list(cell.bench.inputs),
+            "outputs": list(cell.bench.outputs), "slews": list(cell.slews), "loads": LOADS,
+            "clk_cslews": CSLEWS_USED, "tables": {}, "constraints": {}}
+    keys = [k for k in r["delay0_0"] if ":" in k]
+    for k in keys:
+        data["tables"][k] = [[rnd(r[f"delay{i}_{j}"][k]) for j in range(nld)] for i in range(nsl)]
+    data["internal_energy"] = [[rnd(r[f"delay{i}_{j}"]["internal_energy"]) for j in range(nld)] for i in range(nsl)]
+    data["events_per_cycle"] = rnd(r["delay0_0"]["events"])
+    caps = [r[f"delay{i}_0"]["cap"] for i in range(nsl)]
+    data["cap"] = {p: rnd(max(c[p] for c in caps)) for p in caps[0]}
+    for key, v in r.items():
+        if key.startswith(("setup", "hold")):
+            kind, port, j = key.split(":")
+            data["constraints"].setdefault(f"{kind}:{port}", [None] * len(CSLEW_IDX))[CSLEW_IDX.index(int(j))] = rnd(v)
+    data["leakage"] = {k: rnd(v) for k, v in r["leakage"].items()}
+    data["constraints"] = dict(sorted(data["constraints"].items()))
+    return data
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("cell")
+    ap.add_argument("--corner", default="typ", choices=CORNERS)
+    ap.add_argument("--jobs", type=int)
+    a = ap.parse_args(argv)
+    print(json.dumps(characterise([a.cell], [a.corner], a.jobs)[(a.cell, a.corner)], indent=1))
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

@@ -100,8 +100,9 @@ stick and the package; its sign-off on its GDS and model.
 `make views` (`python -m mcs.views [--jobs N] [--recharacterise] [--no-datasheets]`)
 writes lib/: `mcs_sg13g2_stdcell.{cdl,v,lef}` for every cell, Liberty files
 `mcs_sg13g2_stdcell_{typ_1p20V_25C,slow_1p08V_125C,fast_1p32V_m40C}.lib`
-(the flops `mcs_dfftspc_1` and `mcs_dfrtspc_1` with `ff` groups, so Yosys's
-`dfflibmap -liberty` maps onto them; tap and fill as physical cells) and
+(the five D flops with `ff` groups, so Yosys's `dfflibmap -liberty` maps onto
+them; the divider, prescalers and clock buffers from their own benches; tap
+and fill as physical cells) and
 `lib/datasheets/<cell>.md` with a layout picture. The flops are characterised
 by `mcs.characterise` with ngspice on the extracted netlists: many copies per
 ngspice run, every batch of every cell and corner in one pool, each batch
@@ -110,8 +111,18 @@ cached in build/char by a hash of netlist and settings, results in
 The CLK tables stop at a 1.263 ns CLK slew (max_transition on CLK): with a
 slower clock ramp both TSPC stages conduct at once, and at mos_ff -40 C
 CLK->Q turns negative ([reports/clock_slew_limit.md](reports/clock_slew_limit.md)). Leakage is the DC supply current per input state (the
-state a stopped clock ends in). The other cells are in LEF, CDL and Verilog,
-not yet in Liberty. `python -m mcs.views --kit-report` checks the
+state a stopped clock ends in). The divide-by-2, the 2/3 and 4/5 prescalers
+and the clock buffers are measured by `mcs.arcs` on each cell's own 10-bit
+sign-off bench (one bench generator for every cell): 7x7 delay and
+transition tables per output (the slowest transition of each kind in the
+sequence; the sequence must pass at every table point), setup and hold per
+data input as the smallest separation from the clock edge at which the
+sequence still passes (bisection to 9 ps), pin caps, energy per cycle and
+leakage. The divide-by-2 is an `ff` with `next_state : "IQN"`; the
+prescalers, several registers each, carry timing only. The twelve TSPC
+stages are in LEF, CDL and Verilog, not yet in Liberty. The LEF obstructs
+Metal1 outside the pins and the cells' own Via1/Metal2 jumpers (without
+them a router crossed the jumpers: M2.b errors in a routed block). `python -m mcs.views --kit-report` checks the
 characteriser on the kit's `sg13g2_dfrbpq_1`
 ([reports/kit_flop_characterisation.md](reports/kit_flop_characterisation.md)).
 
