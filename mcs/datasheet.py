@@ -184,7 +184,7 @@ def bench_sheet(cell, info, chars, fmin, area, img):
     if "typ" not in chars:
         return text.replace("Liberty (three", "Liberty not yet characterised (three")
     d = chars["typ"]
-    mid_s, mid_l = 2, 1     # table point shown: slew index 2, load index 1
+    mid_s, mid_l = 1, 1     # table point shown: the second slew and load
     s = [f"\n## Liberty numbers at slew {d['slews'][mid_s]:g} ns, load {d['loads'][mid_l] * 1e3:g} fF\n\n"
          "Delays are the slowest transition of each kind in the 10-bit sequence, from the "
          f"{'rising clock edge' if d['clock'] else 'input change'}.\n\n"

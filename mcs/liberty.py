@@ -3,7 +3,7 @@ the kit's units, thresholds and table templates.  Pure formatting: the same
 data always gives the same bytes."""
 from pathlib import Path
 
-from .arcs import CSLEWS_USED
+from .arcs import CSLEWS_USED, GRID, LOADS_USED
 from .characterise import CLK_CSLEWS, CLK_SLEWS, CORNERS, CSLEWS, LOADS, SLEWS, table
 
 LIBNAME = "mcs_sg13g2_stdcell"
@@ -103,17 +103,27 @@ def header(corner):
     index_1 ("{_idx(SLEWS)}");
     index_2 ("{_idx(LOADS)}");
   }}
-  lu_table_template (DELAY_7x7) {{
+  lu_table_template (clk_DELAY_4x4) {{
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
-    index_1 ("{_idx(SLEWS)}");
-    index_2 ("{_idx(LOADS)}");
+    index_1 ("{_idx([CLK_SLEWS[i] for i in GRID])}");
+    index_2 ("{_idx(LOADS_USED)}");
   }}
-  power_lut_template (in_POWER_7x7) {{
+  lu_table_template (DELAY_4x4) {{
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("{_idx([SLEWS[i] for i in GRID])}");
+    index_2 ("{_idx(LOADS_USED)}");
+  }}
+  power_lut_template (POWER_4x4) {{
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
-    index_1 ("{_idx(SLEWS)}");
-    index_2 ("{_idx(LOADS)}");
+    index_1 ("{_idx([SLEWS[i] for i in GRID])}");
+    index_2 ("{_idx(LOADS_USED)}");
+  }}
+  power_lut_template (passive_POWER_4) {{
+    variable_1 : input_transition_time;
+    index_1 ("{_idx([CLK_SLEWS[i] for i in GRID])}");
   }}
   power_lut_template (POWER_7x7) {{
     variable_1 : input_transition_time;
@@ -248,7 +258,7 @@ def bench_cell(cell, area, data, footprint, form, fmin=None):
         s += f"    leakage_power () {{\n      value : {v:.5g};\n      when : \"{when}\";\n    }}\n"
     if spec["ff"]:
         s += f"    ff (IQ,IQN) {{\n      clocked_on : \"{spec['ff'][0]}\";\n      next_state : \"{spec['ff'][1]}\";\n    }}\n"
-    delay_t, power_t = ("TIMING_DELAY_7x7", "POWER_7x7") if clk else ("DELAY_7x7", "in_POWER_7x7")
+    delay_t = "clk_DELAY_4x4" if clk else "DELAY_4x4"
     events = data["events_per_cycle"]
     for out in sorted(data["outputs"]):
         s += "    pin (" + out + ") {\n      direction : \"output\";\n"
@@ -266,15 +276,15 @@ def bench_cell(cell, area, data, footprint, form, fmin=None):
         if not clk:   # the buffer: energy per output transition
             e = [[x / events for x in row] for row in data["internal_energy"]]
             s += f"      internal_power () {{\n        related_pin : \"{rel[0]}\";\n"
-            s += _block("rise_power", power_t, e, 8) + _block("fall_power", power_t, e, 8) + "      }\n"
+            s += _block("rise_power", "POWER_4x4", e, 8) + _block("fall_power", "POWER_4x4", e, 8) + "      }\n"
         s += "    }\n"
     cap = data["cap"]
     if clk:   # energy per clock cycle (load column 0: the loads' C V^2 is left out), on the rising edge
         s += (f"    pin ({clk}) {{\n      clock : true;\n      direction : \"input\";\n"
               f"      max_transition : {CLK_SLEWS[-1]:g};\n      capacitance : {cap[clk]:.5g};\n"
               "      internal_power () {\n")
-        s += _block("rise_power", "passive_POWER_7", [[row[0] for row in data["internal_energy"]]], 8)
-        s += _block("fall_power", "passive_POWER_7", [[0.0] * len(data["internal_energy"])], 8)
+        s += _block("rise_power", "passive_POWER_4", [[row[0] for row in data["internal_energy"]]], 8)
+        s += _block("fall_power", "passive_POWER_4", [[0.0] * len(data["internal_energy"])], 8)
         s += "      }\n    }\n"
     for p in sorted(data["inputs"]):
         s += (f"    pin ({p}) {{\n      direction : \"input\";\n      max_transition : {SLEWS[-1]:g};\n"

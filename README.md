@@ -113,11 +113,14 @@ slower clock ramp both TSPC stages conduct at once, and at mos_ff -40 C
 CLK->Q turns negative ([reports/clock_slew_limit.md](reports/clock_slew_limit.md)). Leakage is the DC supply current per input state (the
 state a stopped clock ends in). The divide-by-2, the 2/3 and 4/5 prescalers
 and the clock buffers are measured by `mcs.arcs` on each cell's own 10-bit
-sign-off bench (one bench generator for every cell): 7x7 delay and
-transition tables per output (the slowest transition of each kind in the
+sign-off bench (one bench generator for every cell): 4x4 delay and
+transition tables per output on every other point of the kit's 7x7 indices
+(each point is a full sequence run; 7x7 for 17 cells at three corners did
+not fit a session's CPU; the D flops have 7x7) (the slowest transition of each kind in the
 sequence; the sequence must pass at every table point), setup and hold per
 data input as the smallest separation from the clock edge at which the
-sequence still passes (bisection to 9 ps), pin caps, energy per cycle and
+sequence still passes (bisection to 9 ps, at the fastest and slowest clock
+slew), pin caps, energy per cycle and
 leakage. The divide-by-2 is an `ff` with `next_state : "IQN"`; the
 prescalers, several registers each, carry timing only. The twelve TSPC
 stages are in LEF, CDL and Verilog, not yet in Liberty. The LEF obstructs
