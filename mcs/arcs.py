@@ -39,14 +39,17 @@ from .simulate import SimulationError, check_bench, expected, run_bench
 ROOT = simulate.ROOT
 VERSION = 1
 BISECT = 9           # halvings of the constraint search window (<= 9 ps)
-# setup/hold at the fastest and slowest characterised clock slews only: each
-# point is a 11-run search, and CPU is the limit of a characterisation run
-CSLEW_IDX = (0, len(CLK_CSLEWS) - 1)
-CSLEWS_USED = [CLK_CSLEWS[j] for j in CSLEW_IDX]
+# setup/hold at the fastest clock slew and at 0.8482 ns (within the clock
+# index below): each point is an 11-run search, and CPU is the limit
+CSLEW_IDX = (0, 2)
 # 4x4 tables on every other point of the kit's 7x7 indices (ends included):
 # each point is a full 10-bit sequence run, and a 7x7 grid for 17 cells at
 # three corners is more than a session's CPU.  The D flops have full 7x7.
 GRID = (0, 2, 4, 6)
+# The clock index stops one point earlier (0.9519 ns; CSLEW_IDX at 0.8482 ns):
+# at mos_ff 1.32 V -40 C mcs_div23_1 fails its sequence with a 1.263 ns CLK slew.
+CLK_GRID = (0, 2, 4, 5)
+CSLEWS_USED = [CLK_CSLEWS[j] for j in CSLEW_IDX]
 LOADS_USED = [LOADS[j] for j in GRID]
 
 
@@ -67,7 +70,8 @@ class Cell:
         self.bench = simulate.cell_bench(name)
         self.ports = simulate.subckt_ports(self.pex, name)
         self.goldens = expected(cell_dir(name) / "model.v", name, self.bench)
-        self.slews = [(CLK_SLEWS if self.bench.clock else SLEWS)[i] for i in GRID]
+        self.grid = CLK_GRID if self.bench.clock else GRID
+        self.slews = [(CLK_SLEWS if self.bench.clock else SLEWS)[i] for i in self.grid]
 
     def fingerprint(self):
         h = hashlib.sha256(layout_digest(self.gds, self.name).encode())
@@ -184,7 +188,7 @@ def tasks(cell, corner, work):
     cond = CORNERS[corner][0]
     work = Path(work) / corner
     out = {}
-    for i, s in zip(GRID, cell.slews):    # named by the 7x7 index
+    for i, s in zip(cell.grid, cell.slews):    # named by the 7x7 index
         for j, c in zip(GRID, LOADS_USED):
             out[f"delay{i}_{j}"] = lambda s=s, c=c, i=i, j=j: delay_point(cell, cond, s, c, work / f"delay{i}_{j}")
     if cell.bench.clock and cell.constraints:
@@ -209,7 +213,8 @@ def characterise(cells, corners, jobs=None, unconstrained=()):
             for key, fn in tasks(cell, corner, ROOT / "build" / "arcs" / name).items():
                 path = ROOT / "build" / "arcs" / name / corner / key.replace(":", "_") / "result.json"
                 flat.append((cell, corner, key, fp, lambda fn=fn, path=path, fp=fp: cached(fn, path, fp)))
-    flat.sort(key=lambda x: 0 if x[2].startswith(("setup", "hold")) else 1)   # long searches first
+    # corner by corner (typ first: a cut-short run leaves whole corners), long searches first
+    flat.sort(key=lambda x: (corners.index(x[1]), 0 if x[2].startswith(("setup", "hold")) else 1))
     with ThreadPoolExecutor(jobs or os.cpu_count()) as pool:
         results = list(pool.map(lambda x: x[4](), flat))
     done = {}
@@ -226,10 +231,10 @@ def assemble(cell, corner, fp, r):
             "clk_cslews": CSLEWS_USED, "tables": {}, "constraints": {}}
     keys = [k for k in r["delay0_0"] if ":" in k]
     for k in keys:
-        data["tables"][k] = [[rnd(r[f"delay{i}_{j}"][k]) for j in GRID] for i in GRID]
-    data["internal_energy"] = [[rnd(r[f"delay{i}_{j}"]["internal_energy"]) for j in GRID] for i in GRID]
+        data["tables"][k] = [[rnd(r[f"delay{i}_{j}"][k]) for j in GRID] for i in cell.grid]
+    data["internal_energy"] = [[rnd(r[f"delay{i}_{j}"]["internal_energy"]) for j in GRID] for i in cell.grid]
     data["events_per_cycle"] = rnd(r["delay0_0"]["events"])
-    caps = [r[f"delay{i}_0"]["cap"] for i in GRID]
+    caps = [r[f"delay{i}_0"]["cap"] for i in cell.grid]
     data["cap"] = {p: rnd(max(c[p] for c in caps)) for p in caps[0]}
     for key, v in r.items():
         if key.startswith(("setup", "hold")):

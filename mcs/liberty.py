@@ -3,7 +3,7 @@ the kit's units, thresholds and table templates.  Pure formatting: the same
 data always gives the same bytes."""
 from pathlib import Path
 
-from .arcs import CSLEWS_USED, GRID, LOADS_USED
+from .arcs import CLK_GRID, CSLEWS_USED, GRID, LOADS_USED
 from .characterise import CLK_CSLEWS, CLK_SLEWS, CORNERS, CSLEWS, LOADS, SLEWS, table
 
 LIBNAME = "mcs_sg13g2_stdcell"
@@ -106,7 +106,7 @@ def header(corner):
   lu_table_template (clk_DELAY_4x4) {{
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
-    index_1 ("{_idx([CLK_SLEWS[i] for i in GRID])}");
+    index_1 ("{_idx([CLK_SLEWS[i] for i in CLK_GRID])}");
     index_2 ("{_idx(LOADS_USED)}");
   }}
   lu_table_template (DELAY_4x4) {{
@@ -123,7 +123,7 @@ def header(corner):
   }}
   power_lut_template (passive_POWER_4) {{
     variable_1 : input_transition_time;
-    index_1 ("{_idx([CLK_SLEWS[i] for i in GRID])}");
+    index_1 ("{_idx([CLK_SLEWS[i] for i in CLK_GRID])}");
   }}
   power_lut_template (POWER_7x7) {{
     variable_1 : input_transition_time;
@@ -281,7 +281,7 @@ def bench_cell(cell, area, data, footprint, form, fmin=None):
     cap = data["cap"]
     if clk:   # energy per clock cycle (load column 0: the loads' C V^2 is left out), on the rising edge
         s += (f"    pin ({clk}) {{\n      clock : true;\n      direction : \"input\";\n"
-              f"      max_transition : {CLK_SLEWS[-1]:g};\n      capacitance : {cap[clk]:.5g};\n"
+              f"      max_transition : {data['slews'][-1]:g};\n      capacitance : {cap[clk]:.5g};\n"
               "      internal_power () {\n")
         s += _block("rise_power", "passive_POWER_4", [[row[0] for row in data["internal_energy"]]], 8)
         s += _block("fall_power", "passive_POWER_4", [[0.0] * len(data["internal_energy"])], 8)
