@@ -39,16 +39,17 @@ from .simulate import SimulationError, check_bench, expected, run_bench
 ROOT = simulate.ROOT
 VERSION = 1
 BISECT = 9           # halvings of the constraint search window (<= 9 ps)
-# setup/hold at the fastest clock slew and at 0.8482 ns (within the clock
+# setup/hold at the fastest clock slew and at 0.4334 ns (within the clock
 # index below): each point is an 11-run search, and CPU is the limit
-CSLEW_IDX = (0, 2)
+CSLEW_IDX = (0, 1)
 # 4x4 tables on every other point of the kit's 7x7 indices (ends included):
 # each point is a full 10-bit sequence run, and a 7x7 grid for 17 cells at
 # three corners is more than a session's CPU.  The D flops have full 7x7.
 GRID = (0, 2, 4, 6)
-# The clock index stops one point earlier (0.9519 ns; CSLEW_IDX at 0.8482 ns):
-# at mos_ff 1.32 V -40 C mcs_div23_1 fails its sequence with a 1.263 ns CLK slew.
-CLK_GRID = (0, 2, 4, 5)
+# The clock index stops at 0.6408 ns: at mos_ff 1.32 V -40 C the sequence
+# fails with slower clock ramps (mcs_div23_1 at 1.263 ns, mcs_div45_1 at
+# 0.8482 ns): both TSPC stages conduct at once during a slow edge.
+CLK_GRID = (0, 2, 3, 4)
 CSLEWS_USED = [CLK_CSLEWS[j] for j in CSLEW_IDX]
 LOADS_USED = [LOADS[j] for j in GRID]
 

@@ -116,11 +116,13 @@ and the clock buffers are measured by `mcs.arcs` on each cell's own 10-bit
 sign-off bench (one bench generator for every cell): 4x4 delay and
 transition tables per output on every other point of the kit's 7x7 indices
 (each point is a full sequence run; 7x7 for 17 cells at three corners did
-not fit a session's CPU; the D flops have 7x7) (the slowest transition of each kind in the
+not fit a session's CPU; the D flops have 7x7). Their CLK index stops at
+0.6408 ns (max_transition of their CLK pins): at mos_ff 1.32 V -40 C the
+2/3 cell fails its sequence with a 1.263 ns clock ramp and the 4/5 cell
+with 0.8482 ns (the slowest transition of each kind in the
 sequence; the sequence must pass at every table point), setup and hold per
 data input as the smallest separation from the clock edge at which the
-sequence still passes (bisection to 9 ps, at the fastest and slowest clock
-slew), pin caps, energy per cycle and
+sequence still passes (bisection to 9 ps, at CLK slews 0.0186 and 0.4334 ns), pin caps, energy per cycle and
 leakage. The divide-by-2 is an `ff` with `next_state : "IQN"`; the
 prescalers, several registers each, carry timing only. The twelve TSPC
 stages are in LEF, CDL and Verilog, not yet in Liberty. The LEF obstructs

@@ -5,3 +5,14 @@ the block needs a reset flop of ours (`mcs_dfrtspc_1`). fmax is the toggle
 limit of stage 0 (CLK->Q, the inverter, setup), the only stage at the full
 clock; the other stages run at 1/2 ... 1/128 of it. Power is dominated by the
 flops' internal (clock) power: every net of a ripple counter is a clock.
+
+Why ours wins on area and power and loses on fmax: `mcs_dfrtspc_1` is 21.8
+um2 against the kit's 49.0 um2 `sg13g2_dfrbpq_1` (12.96 x 3.78 um), and its clock sees three
+small gates instead of a master-slave pair, so the eight flops and their clock
+power shrink; but stage 0's toggle loop (CLK->Q, the inverter, setup) is
+slower through the TSPC flop than through the kit's flop at typ and slow.
+What STA does not check: the TSPC flops are dynamic. Stage 7 runs at 1/128 of
+the input clock, and `mcs_dfrtspc_1` holds only above 2.02 MHz at mos_ff
+1.32 V 125 C (`lib/char/mcs_dfrtspc_1_fmin.json`): the ripple counter of ours
+needs an input clock of at least 128 x 2.02 = 259 MHz at that corner (at
+500 MHz, the stated clock, stage 7 runs at 3.9 MHz).
