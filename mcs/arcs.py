@@ -13,6 +13,8 @@ on the extracted netlist, so one bench generator serves every cell.
   together) and the capturing clock edge at which the sequence still passes,
   by bisection.  One value serves rising and falling data.  (Not for the
   TSPC stages, whose data inputs pass through while they evaluate.)
+- A corner where any point fails is not tabulated: its data says why
+  ("failed"), and the Liberty of that corner leaves the cell out.
 - Pin capacitance from the charge a rising input ramp draws; internal
   energy per clock cycle (supply energy less the loads' C V^2); leakage from
   an operating point with every input low and with every input high.
@@ -216,12 +218,24 @@ def characterise(cells, corners, jobs=None, unconstrained=()):
                 flat.append((cell, corner, key, fp, lambda fn=fn, path=path, fp=fp: cached(fn, path, fp)))
     # corner by corner (typ first: a cut-short run leaves whole corners), long searches first
     flat.sort(key=lambda x: (corners.index(x[1]), 0 if x[2].startswith(("setup", "hold")) else 1))
+    def one(x):
+        try:
+            return x[4]()
+        except SimulationError as e:   # the cell fails at this point: no table for this corner
+            return SimulationError(str(e))
+
     with ThreadPoolExecutor(jobs or os.cpu_count()) as pool:
-        results = list(pool.map(lambda x: x[4](), flat))
+        results = list(pool.map(one, flat))
     done = {}
     for (cell, corner, key, fp, _), r in zip(flat, results):
         done.setdefault((cell.name, corner), {"cell": cell, "fp": fp, "r": {}})["r"][key] = r
-    return {k: assemble(v["cell"], k[1], v["fp"], v["r"]) for k, v in done.items()}
+    out = {}
+    for k, v in done.items():
+        errors = sorted(str(e) for e in v["r"].values() if isinstance(e, SimulationError))
+        out[k] = ({"cell": k[0], "corner": k[1], "fingerprint": v["fp"], "version": VERSION,
+                   "failed": errors[0].replace(str(ROOT) + "/", "")} if errors
+                  else assemble(v["cell"], k[1], v["fp"], v["r"]))
+    return out
 
 
 def assemble(cell, corner, fp, r):

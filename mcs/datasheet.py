@@ -181,6 +181,8 @@ def bench_sheet(cell, info, chars, fmin, area, img):
     text = logic_sheet(cell, info, area, img).replace(
         "not yet in the Liberty files (not characterised)",
         "Liberty (three corners, measured by `python -m mcs.arcs` on the cell's own 10-bit bench)")
+    failed = {k: v["failed"] for k, v in chars.items() if "failed" in v}
+    chars = {k: v for k, v in chars.items() if "failed" not in v}
     if "typ" not in chars:
         return text.replace("Liberty (three", "Liberty not yet characterised (three")
     d = chars["typ"]
@@ -205,6 +207,7 @@ def bench_sheet(cell, info, chars, fmin, area, img):
         caps = ", ".join(f"{p} {c * 1e3:.2f}" for p, c in sorted(dc["cap"].items()))
         s.append(f"| {corner} | {caps} | {dc['leakage']['low']:.1f} / {dc['leakage']['high']:.1f} | "
                  f"{dc['internal_energy'][mid_s][mid_l] * 1e3:.2f} |\n")
+    s += [f"\nNot in the {k} Liberty: the bench fails there ({why}).\n" for k, why in failed.items()]
     if fmin:
         s.append("\n## Lowest working clock at 125 C (not checked by STA)\n\n"
                  + "".join(f"- {c}: {'holds at a 100 us period (longest tried)' if m is None else f'{m:g} MHz'}\n"

@@ -260,7 +260,8 @@ def build(st, net, gds_path):
 def _landing(d, pin, end_x, track_y):
     """Widen a track pin to hold one Via1 with the tech LEF's Metal1
     enclosure, so the router can land wholly on pin metal.  Tried at the
-    landing column, then outwards along the pin, each way round; kept only
+    landing column, then outwards along the pin (columns, then 10 nm steps),
+    each way round; kept only
     where it leaves M1.b to other nets' metal and makes no notch.  Returns
     the column used, or None where no place fits (the pin is left as drawn)."""
     m1 = db.Region(d.top.shapes(d.layer(r.Metal1)))
@@ -271,8 +272,13 @@ def _landing(d, pin, end_x, track_y):
     other = m1 - own
     space = round(r.R["M1_b"] / DBU)
     cols = sorted(range(pin.c0, pin.c1 + 1), key=lambda c: (abs(c - pin.land), c))
-    for col in cols:
-        x = end_x(pin.net, pin.track, col)
+    # the columns first, then every 10 nm along the pin between its ends
+    # (where a neighbouring track's pad leaves room only between columns)
+    x0, x1 = sorted((end_x(pin.net, pin.track, pin.c0), end_x(pin.net, pin.track, pin.c1)))
+    xl = end_x(pin.net, pin.track, pin.land)
+    steps = sorted((round(x0 + 0.01 * k, 3) for k in range(int(round((x1 - x0) / 0.01)) + 1)),
+                   key=lambda x: (abs(x - xl), x))
+    for col, x in [(c, end_x(pin.net, pin.track, c)) for c in cols] + [(f"x={x:g}", x) for x in steps]:
         for hx, hy in (r.V1_LAND, r.V1_LAND[::-1]):
             land = db.Region(db.DBox(_snap(x - hx), _snap(y - hy), _snap(x + hx), _snap(y + hy)).to_itype(DBU))
             grown = (own + land).merged()

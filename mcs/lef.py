@@ -1,6 +1,7 @@
 """LEF abstracts from the generated GDS: size from prBoundary, pins from
 Metal1.pin shapes named by their Metal1.text label, OBS for the remaining
-Metal1 and the cells' Via1/Metal2 jumpers, antenna areas from the netlists.  `check_pins` proves that every pin
+Metal1 and the cells' Via1/Metal2 jumpers (a jumper on a pin's Metal1 is
+part of that pin), antenna areas from the netlists.  `check_pins` proves that every pin
 shape lies on the Metal1 island that carries its label."""
 import re
 from pathlib import Path
@@ -41,9 +42,20 @@ def read(gds, cell):
         if len(names) != 1:
             raise ValueError(f"{gds}: Metal1.pin shape {poly} carries labels {names}, expected one")
         pins.setdefault(names[0], db.Region()).insert(poly)
+    jumpers = {name: _region(top, ly, layer).merged() for name, layer in JUMPER_LAYERS}
+    # A jumper landing on a pin's Metal1 is pin metal: in the pin's PORT it
+    # gives the router Metal2 access; as an obstruction it would block the
+    # very landing the router needs (DRT-0073).
+    pin_jumpers = {}
+    for net, reg in pins.items():
+        vias = jumpers["Via1"].interacting(reg)
+        m2 = jumpers["Metal2"].interacting(vias)
+        if not m2.is_empty():
+            v = jumpers["Via1"].interacting(m2)
+            pin_jumpers[net] = {"Via1": v, "Metal2": m2}
+            jumpers = {"Via1": jumpers["Via1"] - v, "Metal2": jumpers["Metal2"] - m2}
     return {"dbu": ly.dbu, "box": _region(top, ly, BOUNDARY).bbox(), "pins": pins, "labels": labels,
-            "m1": _region(top, ly, M1).merged(),
-            "jumpers": {name: _region(top, ly, layer).merged() for name, layer in JUMPER_LAYERS}}
+            "m1": _region(top, ly, M1).merged(), "jumpers": jumpers, "pin_jumpers": pin_jumpers}
 
 
 def check_pins(geo):
@@ -129,6 +141,8 @@ def macro(cell, gds, port_dirs, klass="CORE", pex=None):
                 out.append(f"    ANTENNADIFFAREA {d:.4f} LAYER Metal1 ;")
         out += ["    PORT", "      LAYER Metal1 ;"]
         out += [f"        RECT {n(a)} {n(b)} {n(c)} {n(e)} ;" for a, b, c, e in _rects(geo["pins"][net])]
+        for layer, reg in geo["pin_jumpers"].get(net, {}).items():
+            out += [f"      LAYER {layer} ;"] + [f"        RECT {n(a)} {n(b)} {n(c)} {n(e)} ;" for a, b, c, e in _rects(reg)]
         out += ["    END", f"  END {net}"]
     pins = db.Region()
     for r in geo["pins"].values():

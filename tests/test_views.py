@@ -53,9 +53,27 @@ def test_lef_obstructs_the_cells_metal2_jumpers():
         obs = macro.split("  OBS\n")[1]
         for name in ("Via1", "Metal2"):
             rects = re.findall(r"RECT ([-\d.]+) ([-\d.]+) ([-\d.]+) ([-\d.]+)", obs.split(f"LAYER {name} ;")[1].split("LAYER")[0])
-            drawn = lef.read(views.build_file(cell, "gds"), cell)["jumpers"][name]
+            geo = lef.read(views.build_file(cell, "gds"), cell)
+            drawn = geo["jumpers"][name]
             got = db.Region([db.Box(*(round(float(v) * 1000) for v in r)) for r in rects])
             assert not drawn.is_empty() and (drawn ^ got.merged()).is_empty(), (cell, name)
+            # with the pins' own jumpers, that is every drawn shape of the layer
+            gds = db.Layout()
+            gds.read(str(views.build_file(cell, "gds")))
+            every = db.Region(gds.cell(cell).begin_shapes_rec(gds.layer(*dict(lef.JUMPER_LAYERS)[name]))).merged()
+            pinned = db.Region()
+            for j in geo["pin_jumpers"].values():
+                pinned += j[name]
+            assert (every ^ (drawn + pinned).merged()).is_empty(), (cell, name)
+
+
+def test_a_jumper_on_a_pin_is_in_that_pins_port():
+    """mcs_div23_1's MODOUT_B jumper lands on the pin's Metal1: the router
+    reaches the pin on its Metal2 (as an obstruction it blocked all access)."""
+    text = (LIB / f"{views.NAME}.lef").read_text()
+    macro = text.split("MACRO mcs_div23_1\n")[1].split("END mcs_div23_1\n")[0]
+    port = macro.split("  PIN MODOUT_B\n")[1].split("  END MODOUT_B\n")[0]
+    assert "LAYER Metal2 ;" in port and "LAYER Via1 ;" in port
 
 
 def test_lef_pin_check_catches_a_pin_off_its_metal():
@@ -151,7 +169,8 @@ def test_opensta_reads_liberty_cleanly(corner, tmp_path):
     r = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(tcl)], capture_output=True, text=True,
                        timeout=120)
     out = r.stdout + r.stderr
-    assert r.returncode == 0 and f"cells {len(LIBERTY_CELLS)}" in out, out
+    left_out = [c for c, d in _chars().items() if "failed" in d.get(corner, {})]
+    assert r.returncode == 0 and f"cells {len(LIBERTY_CELLS) - len(left_out)}" in out, out
     assert not re.search(r"warning|error", out, re.I), out
 
 
@@ -195,7 +214,9 @@ def test_bench_cell_data_matches_current_layout(cell):
     for corner in CORNERS:
         assert corner in _chars()[cell], f"{cell} {corner}: not characterised, run python -m mcs.views"
         assert _chars()[cell][corner]["fingerprint"] == fp, f"{corner}: rerun python -m mcs.views"
-        assert all(v > 0 for v in _chars()[cell][corner]["leakage"].values())
+        if "failed" not in _chars()[cell][corner]:   # a failing corner is left out of its Liberty
+            assert all(v > 0 for v in _chars()[cell][corner]["leakage"].values())
+    assert "failed" not in _chars()[cell]["typ"], _chars()[cell]["typ"]
 
 
 # One arc per bench cell, re-measured by ngspice's own .meas on a plain deck
