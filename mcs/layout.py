@@ -68,10 +68,13 @@ def row_template(d, width, ties, n_devices=True):
     d.label("VSS", width / 2, 0)
     d.label("VDD", width / 2, H)
     d.box(r.NWell, -r.NWELL_OVER, r.NWELL_Y0, width + r.NWELL_OVER, r.NWELL_Y1)
-    # a narrow cell without n devices grows its tie pSD to meet pSD.k alone
-    hw = r.PSD_TIE_HW if n_devices else max(
-        r.PSD_TIE_HW, _snap(r.R["pSD_k"] / (2 * (width + 2 * r.PSD_OVER)) + r.GRID))
-    d.box(r.pSD, -r.PSD_OVER, -hw, width + r.PSD_OVER, hw)
+    # A narrow cell without n devices grows its tie pSD to meet pSD.k alone,
+    # into its own row only: below the rail the mirrored row's n gates sit
+    # pSD.j from the standard PSD_TIE_HW edge (a symmetric growth broke pSD.j
+    # under fill_1 in a routed block).
+    up = r.PSD_TIE_HW if n_devices else max(
+        r.PSD_TIE_HW, _snap(r.R["pSD_k"] / (width + 2 * r.PSD_OVER) - r.PSD_TIE_HW + r.GRID))
+    d.box(r.pSD, -r.PSD_OVER, -r.PSD_TIE_HW, width + r.PSD_OVER, up)
     d.box(r.pSD, -r.PSD_OVER, r.PSD_Y0, width + r.PSD_OVER, r.PSD_Y1)
     d.box(r.prBoundary, 0, 0, width, H)
 
