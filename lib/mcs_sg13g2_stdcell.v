@@ -89,98 +89,6 @@ module mcs_dfrtspc_1 (CLK, D, RESET_B, Q
 endmodule
 `endcelldefine
 
-// mcs_tap: well and substrate tie, no logic
-`celldefine
-module mcs_tap (
-`ifdef USE_POWER_PINS
-    VDD, VSS
-`endif
-);
-`ifdef USE_POWER_PINS
-    inout VDD, VSS;
-`endif
-endmodule
-`endcelldefine
-
-// mcs_fill_1: filler, no logic
-`celldefine
-module mcs_fill_1 (
-`ifdef USE_POWER_PINS
-    VDD, VSS
-`endif
-);
-`ifdef USE_POWER_PINS
-    inout VDD, VSS;
-`endif
-endmodule
-`endcelldefine
-
-// mcs_fill_2: filler, no logic
-`celldefine
-module mcs_fill_2 (
-`ifdef USE_POWER_PINS
-    VDD, VSS
-`endif
-);
-`ifdef USE_POWER_PINS
-    inout VDD, VSS;
-`endif
-endmodule
-`endcelldefine
-
-// mcs_fill_4: filler, no logic
-`celldefine
-module mcs_fill_4 (
-`ifdef USE_POWER_PINS
-    VDD, VSS
-`endif
-);
-`ifdef USE_POWER_PINS
-    inout VDD, VSS;
-`endif
-endmodule
-`endcelldefine
-
-// mcs_dfftspck_1: positive-edge D flip-flop (TSPC) with keepers, drive 1, no reset.
-// Q is X until the first rising clock edge; a timing-check violation sets Q to X.
-`timescale 1ps/1ps
-`celldefine
-module mcs_dfftspck_1 (CLK, D, Q
-`ifdef USE_POWER_PINS
-    , VDD, VSS
-`endif
-);
-    input CLK, D;
-    output Q;
-`ifdef USE_POWER_PINS
-    inout VDD, VSS;
-`endif
-    reg q_r;
-    reg notifier;
-
-    always @(posedge CLK) q_r <= D;
-`ifndef YOSYS  // a second driver of q_r; synthesis needs only the flop
-    always @(notifier) q_r <= 1'bx;
-`endif
-    buf (Q, q_r);
-
-    // Placeholder values in ps (integers: Yosys turns real specify values into
-    // strings); the Liberty file carries the characterised timing.
-    specify
-        (posedge CLK => (Q +: D)) = (100, 100);
-`ifdef YOSYS  // Yosys's specify parser takes no notifier argument and no $width
-        $setup(D, posedge CLK, 50);
-        $hold(posedge CLK, D, 50);
-`else
-        $setup(D, posedge CLK, 50, notifier);
-        $hold(posedge CLK, D, 50, notifier);
-        $width(posedge CLK, 200, 0, notifier);
-        $width(negedge CLK, 200, 0, notifier);
-`endif
-    endspecify
-endmodule
-`endcelldefine
-
 // mcs_dfftspc_2: positive-edge D flip-flop (TSPC), drive 2, no reset.
 // Q is X until the first rising clock edge; a timing-check violation sets Q to X.
 `timescale 1ps/1ps
@@ -267,6 +175,98 @@ module mcs_dfrtspc_2 (CLK, D, RESET_B, Q
         $width(negedge RESET_B, 200, 0, notifier);
 `endif
     endspecify
+endmodule
+`endcelldefine
+
+// mcs_dfftspck_1: positive-edge D flip-flop (TSPC) with keepers, drive 1, no reset.
+// Q is X until the first rising clock edge; a timing-check violation sets Q to X.
+`timescale 1ps/1ps
+`celldefine
+module mcs_dfftspck_1 (CLK, D, Q
+`ifdef USE_POWER_PINS
+    , VDD, VSS
+`endif
+);
+    input CLK, D;
+    output Q;
+`ifdef USE_POWER_PINS
+    inout VDD, VSS;
+`endif
+    reg q_r;
+    reg notifier;
+
+    always @(posedge CLK) q_r <= D;
+`ifndef YOSYS  // a second driver of q_r; synthesis needs only the flop
+    always @(notifier) q_r <= 1'bx;
+`endif
+    buf (Q, q_r);
+
+    // Placeholder values in ps (integers: Yosys turns real specify values into
+    // strings); the Liberty file carries the characterised timing.
+    specify
+        (posedge CLK => (Q +: D)) = (100, 100);
+`ifdef YOSYS  // Yosys's specify parser takes no notifier argument and no $width
+        $setup(D, posedge CLK, 50);
+        $hold(posedge CLK, D, 50);
+`else
+        $setup(D, posedge CLK, 50, notifier);
+        $hold(posedge CLK, D, 50, notifier);
+        $width(posedge CLK, 200, 0, notifier);
+        $width(negedge CLK, 200, 0, notifier);
+`endif
+    endspecify
+endmodule
+`endcelldefine
+
+// mcs_tap: well and substrate tie, no logic
+`celldefine
+module mcs_tap (
+`ifdef USE_POWER_PINS
+    VDD, VSS
+`endif
+);
+`ifdef USE_POWER_PINS
+    inout VDD, VSS;
+`endif
+endmodule
+`endcelldefine
+
+// mcs_fill_1: filler, no logic
+`celldefine
+module mcs_fill_1 (
+`ifdef USE_POWER_PINS
+    VDD, VSS
+`endif
+);
+`ifdef USE_POWER_PINS
+    inout VDD, VSS;
+`endif
+endmodule
+`endcelldefine
+
+// mcs_fill_2: filler, no logic
+`celldefine
+module mcs_fill_2 (
+`ifdef USE_POWER_PINS
+    VDD, VSS
+`endif
+);
+`ifdef USE_POWER_PINS
+    inout VDD, VSS;
+`endif
+endmodule
+`endcelldefine
+
+// mcs_fill_4: filler, no logic
+`celldefine
+module mcs_fill_4 (
+`ifdef USE_POWER_PINS
+    VDD, VSS
+`endif
+);
+`ifdef USE_POWER_PINS
+    inout VDD, VSS;
+`endif
 endmodule
 `endcelldefine
 

@@ -205,7 +205,7 @@ def liberty_text(corner, chars, fmins):
         if info["kind"] in ("dff", "bench") and corner not in chars.get(cell, {}):
             cells.append(f"  /* {cell}: not characterised at this corner yet, left out */\n")
             continue
-        if "failed" in chars[cell].get(corner, {}):
+        if "failed" in chars.get(cell, {}).get(corner, {}):
             cells.append(f"  /* {cell}: left out at this corner, its bench fails: {chars[cell][corner]['failed']} */\n")
             continue
         if info["kind"] == "dff":

@@ -2,7 +2,8 @@
 // mcs.flow from our LEF: a chain of every logic cell): the routed netlist
 // must give the same q and x as the generated RTL (everycell_ref, the same
 // cell models) on every clk cycle of a 200-cycle pseudo-random d, once both
-// are out of their unknown start-up state.
+// are out of their unknown start-up state (the state registers of both start
+// at 0: everycell_init.vh, written by mcs.flow).
 `timescale 1ps/1ps
 module tb;
     reg clk = 0, d = 0;
@@ -10,9 +11,11 @@ module tb;
     wire q, x, q_ref, x_ref;
     integer n, errors = 0, known = 0;
     everycell dut (.clk(clk), .d(d), .q(q), .x(x));
-    everycell_ref ref (.clk(clk), .d(d), .q(q_ref), .x(x_ref));
+    everycell_ref golden (.clk(clk), .d(d), .q(q_ref), .x(x_ref));
     always #(`PERIOD_PS / 2) clk = ~clk;
     initial begin
+        #1;
+`include "everycell_init.vh"
         $dumpfile(`VCD); $dumpvars(0, dut);
         for (n = 0; n < 200; n = n + 1) begin
             @(negedge clk);

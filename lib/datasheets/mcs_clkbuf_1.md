@@ -4,7 +4,7 @@ Clock buffer, drive 1.
 
 ![layout](mcs_clkbuf_1.png)
 
-Area 10.886 um2 (2.88 um wide).  Views: LEF, CDL, Verilog; not yet in the Liberty files (not characterised).
+Area 10.886 um2 (2.88 um wide).  Views: LEF, CDL, Verilog; Liberty (three corners, measured by `python -m mcs.arcs` on the cell's own 10-bit bench).
 
 ## Pins
 
@@ -38,3 +38,22 @@ Extracted netlist on the sign-off bench (5 fF, 50 ps edges): delays from the clo
 | 100 ns | mos_ss_1.08V_125C | yes | 163.8 | 180.6 | 8.6 |
 | 100 ns | mos_ss_1.188V_125C | yes | 132.1 | 147.3 | 10.5 |
 | 100 ns | mos_ss_0.972V_125C | yes | 204.3 | 228.8 | 7.0 |
+
+## Liberty numbers at slew 0.174 ns, load 39 fF
+
+Delays are the slowest transition of each kind in the 10-bit sequence, from the input change.
+
+| corner | arc | delay ps | transition ps |
+|---|---|---|---|
+| typ | A -> X rise | 214.6 | 105.4 |
+| typ | A -> X fall | 224.7 | 88.9 |
+| slow | A -> X rise | 304.1 | 167.0 |
+| slow | A -> X fall | 315.0 | 142.6 |
+| fast | A -> X rise | 155.3 | 92.6 |
+| fast | A -> X fall | 160.6 | 99.8 |
+
+| corner | pin caps fF | leakage pW (inputs low / high) | internal energy fJ/cycle |
+|---|---|---|---|
+| typ | A 2.56 | 176.3 / 112.6 | 8.15 |
+| slow | A 2.47 | 939.0 / 457.1 | 6.46 |
+| fast | A 2.66 | 334.0 / 197.1 | 9.72 |

@@ -4,7 +4,7 @@ Clock buffer, drive 2.
 
 ![layout](mcs_clkbuf_2.png)
 
-Area 14.515 um2 (3.84 um wide).  Views: LEF, CDL, Verilog; not yet in the Liberty files (not characterised).
+Area 14.515 um2 (3.84 um wide).  Views: LEF, CDL, Verilog; Liberty (three corners, measured by `python -m mcs.arcs` on the cell's own 10-bit bench).
 
 ## Pins
 
@@ -38,3 +38,22 @@ Extracted netlist on the sign-off bench (5 fF, 50 ps edges): delays from the clo
 | 100 ns | mos_ss_1.08V_125C | yes | 159.5 | 186.2 | 12.3 |
 | 100 ns | mos_ss_1.188V_125C | yes | 129.3 | 154.5 | 15.1 |
 | 100 ns | mos_ss_0.972V_125C | yes | 198.9 | 235.4 | 10.0 |
+
+## Liberty numbers at slew 0.174 ns, load 39 fF
+
+Delays are the slowest transition of each kind in the 10-bit sequence, from the input change.
+
+| corner | arc | delay ps | transition ps |
+|---|---|---|---|
+| typ | A -> X rise | 196.0 | 76.9 |
+| typ | A -> X fall | 217.4 | 75.6 |
+| slow | A -> X rise | 273.0 | 122.1 |
+| slow | A -> X fall | 300.0 | 117.9 |
+| fast | A -> X rise | 143.6 | 83.3 |
+| fast | A -> X fall | 154.1 | 93.0 |
+
+| corner | pin caps fF | leakage pW (inputs low / high) | internal energy fJ/cycle |
+|---|---|---|---|
+| typ | A 3.30 | 292.2 / 179.4 | 13.32 |
+| slow | A 3.17 | 1566.0 / 715.5 | 10.32 |
+| fast | A 3.44 | 551.8 / 327.5 | 15.78 |

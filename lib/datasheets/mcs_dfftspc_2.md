@@ -1,20 +1,23 @@
 # mcs_dfftspc_2
-
-D flop, drive 2.
-
+Q <= D on the rising edge of CLK, drive 2 (true single-phase clock, dynamic).
 ![layout](mcs_dfftspc_2.png)
+Area 19.958 um2 (5.28 um wide, 3.78 um CoreSite rows).
+## Function
+| CLK | D | Q next |
+|---|---|---|
+| rising | 0 | 0 |
+| rising | 1 | 1 |
+| 0, 1, falling | x | Q |
 
-Area 19.958 um2 (5.28 um wide).  Views: LEF, CDL, Verilog; not yet in the Liberty files (not characterised).
-
+CLK slew limit: 1.263 ns (20-80 %), the Liberty max_transition of CLK at every corner. A slower clock ramp leaves both TSPC stages conducting at once; at mos_ff 1.32 V -40 C CLK->Q turns negative (Q moves before CLK reaches 50 %) above about 1.6 ns ([reports/clock_slew_limit.md](../../reports/clock_slew_limit.md)).
 ## Pins
-
-| pin | direction |
-|---|---|
-| CLK | I |
-| D | I |
-| Q | O |
-| VDD | B |
-| VSS | B |
+| pin | direction | capacitance (typ) pF |
+|---|---|---|
+| CLK | I | 0.0032015 |
+| D | I | 0.0016631 |
+| Q | O |  |
+| VDD | B |  |
+| VSS | B |  |
 
 ## Loop record
 Written by the sizing loop (`python -m mcs.sweep`) into the stick file:
@@ -41,6 +44,23 @@ Written by the sizing loop (`python -m mcs.sweep`) into the stick file:
 | tool.ngspice | 45 |
 | vdd | 0.95 |
 
+## Timing and energy (extracted netlist, `python -m mcs.views`)
+CLK->Q at CLK slew 0.0186 ns, ps (rise / fall):
+
+| corner | 1 fF | 23.4 fF | 39 fF | 64.8 fF | 108 fF | 180 fF | 300 fF |
+|---|---|---|---|---|---|---|---|
+| typ | 102.4 / 169.8 | 226.0 / 248.1 | 304.8 / 292.0 | 434.4 / 363.5 | 650.6 / 482.5 | 1010.6 / 680.4 | 1610.3 / 1010.0 |
+| slow | 165.6 / 276.9 | 365.6 / 406.7 | 493.2 / 481.4 | 702.9 / 603.3 | 1053.0 / 806.4 | 1635.9 / 1144.3 | 2607.0 / 1707.1 |
+| fast | 71.0 / 112.0 | 148.6 / 164.1 | 197.5 / 192.8 | 277.8 / 239.5 | 411.8 / 317.4 | 634.8 / 447.2 | 1006.3 / 663.2 |
+
+Constraints at D and CLK slew 0.0186 ns, ps; energy per CLK->Q event at 1 fF, fJ; leakage mean, pW:
+
+| corner | setup r/f | hold r/f | min pulse high/low | E rise/fall | leakage |
+|---|---|---|---|---|---|
+| typ | 0.0 / 92.1 | 52.6 / 0.0 | 87.0 / 87.0 | 3.40 / 6.52 | 18489.6 |
+| slow | 0.0 / 131.6 | 105.2 / -78.9 | 140.7 / 131.0 | 2.76 / 5.29 | 808.0 |
+| fast | 0.0 / 52.6 | 39.5 / -26.3 | 63.9 / 54.7 | 4.11 / 7.86 | 1277023.1 |
+
 ## Sign-off (`python -m mcs.verify mcs_dfftspc_2`)
 
 DRC 0, abutment-array DRC 0, LVS match; overall PASS.
@@ -61,3 +81,15 @@ Extracted netlist on the sign-off bench (5 fF, 50 ps edges): delays from the clo
 | 100 ns | mos_ss_1.08V_125C | yes | 210.9 | 323.3 | 12.6 |
 | 100 ns | mos_ss_1.188V_125C | yes | 171.7 | 263.3 | 15.3 |
 | 100 ns | mos_ss_0.972V_125C | yes | 289.2 | 419.4 | 10.3 |
+
+## Lowest clock at 125 C
+Dynamic nodes must be refreshed: below this clock the 10-bit sequence bench fails on the extracted netlist (bisection of the period, 8 steps on a log scale between 1 ns and 100 us, the cell's sign-off bench (10-bit sequence, 5 fF)). STA does not check it.
+
+| condition | lowest clock MHz |
+|---|---|
+| mos_ss_1.08V_125C | 0.0137 |
+| mos_ff_1.32V_125C | 0.626 |
+
+## Side by side with sg13g2_dfrbpq_1
+
+Not shown: lib/char/sg13g2_dfrbpq_1_typ.json is missing or was made by another characteriser version (`python -m mcs.views --kit-report` renews it).

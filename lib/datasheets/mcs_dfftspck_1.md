@@ -1,20 +1,23 @@
 # mcs_dfftspck_1
-
-D flop with keepers on Y and QB.
-
+Q <= D on the rising edge of CLK (true single-phase clock, keepers on the dynamic nodes).
 ![layout](mcs_dfftspck_1.png)
+Area 21.773 um2 (5.76 um wide, 3.78 um CoreSite rows).
+## Function
+| CLK | D | Q next |
+|---|---|---|
+| rising | 0 | 0 |
+| rising | 1 | 1 |
+| 0, 1, falling | x | Q |
 
-Area 21.773 um2 (5.76 um wide).  Views: LEF, CDL, Verilog; not yet in the Liberty files (not characterised).
-
+CLK slew limit: 1.263 ns (20-80 %), the Liberty max_transition of CLK at every corner. A slower clock ramp leaves both TSPC stages conducting at once; at mos_ff 1.32 V -40 C CLK->Q turns negative (Q moves before CLK reaches 50 %) above about 1.6 ns ([reports/clock_slew_limit.md](../../reports/clock_slew_limit.md)).
 ## Pins
-
-| pin | direction |
-|---|---|
-| CLK | I |
-| D | I |
-| Q | O |
-| VDD | B |
-| VSS | B |
+| pin | direction | capacitance (typ) pF |
+|---|---|---|
+| CLK | I | 0.0036416 |
+| D | I | 0.0018937 |
+| Q | O |  |
+| VDD | B |  |
+| VSS | B |  |
 
 ## Loop record
 Written by the sizing loop (`python -m mcs.sweep`) into the stick file:
@@ -43,6 +46,23 @@ Written by the sizing loop (`python -m mcs.sweep`) into the stick file:
 | tool.ngspice | 45 |
 | vdd | 1.1 |
 
+## Timing and energy (extracted netlist, `python -m mcs.views`)
+CLK->Q at CLK slew 0.0186 ns, ps (rise / fall):
+
+| corner | 1 fF | 23.4 fF | 39 fF | 64.8 fF | 108 fF | 180 fF | 300 fF |
+|---|---|---|---|---|---|---|---|
+| typ | 175.0 / 244.5 | 361.9 / 365.2 | 479.7 / 442.9 | 669.9 / 570.4 | 991.8 / 782.9 | 1522.4 / 1136.3 | 2405.6 / 1724.9 |
+| slow | 296.0 / 394.7 | 592.5 / 598.3 | 779.1 / 730.4 | 1084.4 / 947.4 | 1592.1 / 1309.1 | 2434.1 / 1910.6 | 3835.1 / 2912.4 |
+| fast | 119.2 / 169.7 | 245.4 / 249.1 | 323.1 / 300.1 | 449.2 / 383.9 | 657.9 / 523.4 | 1004.2 / 755.5 | 1580.4 / 1142.1 |
+
+Constraints at D and CLK slew 0.0186 ns, ps; energy per CLK->Q event at 1 fF, fJ; leakage mean, pW:
+
+| corner | setup r/f | hold r/f | min pulse high/low | E rise/fall | leakage |
+|---|---|---|---|---|---|
+| typ | 13.2 / 78.9 | 118.4 / -39.5 | 165.6 / 110.1 | 11.29 / 14.67 | 112.3 |
+| slow | 26.3 / 131.6 | 210.5 / -52.6 | 275.8 / 169.6 | 9.26 / 11.98 | 479.3 |
+| fast | 13.2 / 52.6 | 92.1 / -26.3 | 181.8 / 73.2 | 14.26 / 18.34 | 243.1 |
+
 ## Sign-off (`python -m mcs.verify mcs_dfftspck_1`)
 
 DRC 0, abutment-array DRC 0, LVS match; overall PASS.
@@ -51,22 +71,34 @@ Extracted netlist on the sign-off bench (5 fF, 50 ps edges): delays from the clo
 
 | period | condition | pass | rise ps | fall ps | energy fJ |
 |---|---|---|---|---|---|
-| 1 ns | mos_tt_1.2V_25C | yes | 219.4 | 277.2 | 23.1 |
+| 1 ns | mos_tt_1.2V_25C | yes | 220.1 | 277.2 | 23.2 |
 | 1 ns | mos_tt_1.32V_25C | yes | 179.7 | 231.8 | 28.1 |
 | 1 ns | mos_tt_1.08V_25C | yes | 285.9 | 348.3 | 18.7 |
 | 1 ns | mos_ss_1.08V_125C | yes | 364.8 | 443.9 | 18.3 |
 | 1 ns | mos_ss_1.188V_125C | yes | 288.7 | 362.8 | 22.3 |
 | 1 ns | mos_ss_0.972V_125C | yes | 497.3 | 573.7 | 14.6 |
-| 100 ns | mos_tt_1.2V_25C | yes | 215.2 | 288.5 | 23.3 |
+| 100 ns | mos_tt_1.2V_25C | yes | 215.4 | 288.5 | 23.3 |
 | 100 ns | mos_tt_1.32V_25C | yes | 176.3 | 248.4 | 28.1 |
 | 100 ns | mos_tt_1.08V_25C | yes | 275.1 | 374.5 | 18.9 |
 | 100 ns | mos_ss_1.08V_125C | yes | 360.8 | 481.7 | 18.6 |
 | 100 ns | mos_ss_1.188V_125C | yes | 280.6 | 389.6 | 22.7 |
 | 100 ns | mos_ss_0.972V_125C | yes | 492.7 | 610.8 | 15.3 |
 
-## Lowest clock at 125 C (reports/low_clock.md)
+## Lowest clock at 125 C
+Dynamic nodes must be refreshed: below this clock the 10-bit sequence bench fails on the extracted netlist (bisection of the period, 8 steps on a log scale between 1 ns and 100 us, the cell's sign-off bench (10-bit sequence, 5 fF)). STA does not check it.
+
+| condition | lowest clock MHz |
+|---|---|
+| mos_ss_1.08V_125C | none found (passes at 10 kHz) |
+| mos_ff_1.32V_125C | none found (passes at 10 kHz) |
+
+From reports/low_clock.md (`python -m mcs.holdtime`, its own bisection):
 
 | cell | netlist | condition | lowest clock | period bracket |
 |---|---|---|---|---|
 | mcs_dfftspck_1 | extracted | mos_ff_1.32V_125C | 100 Hz or lower | passes at 0.01 s |
 | mcs_dfftspck_1 | extracted | mos_ss_1.08V_125C | 100 Hz or lower | passes at 0.01 s |
+
+## Side by side with sg13g2_dfrbpq_1
+
+Not shown: lib/char/sg13g2_dfrbpq_1_typ.json is missing or was made by another characteriser version (`python -m mcs.views --kit-report` renews it).

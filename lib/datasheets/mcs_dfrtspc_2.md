@@ -1,21 +1,25 @@
 # mcs_dfrtspc_2
-
-D flop with active-low reset, drive 2.
-
+Q <= D on the rising edge of CLK, Q = 0 while RESET_B is low, drive 2 (true single-phase clock, dynamic).
 ![layout](mcs_dfrtspc_2.png)
+Area 23.587 um2 (6.24 um wide, 3.78 um CoreSite rows).
+## Function
+| RESET_B | CLK | D | Q next |
+|---|---|---|---|
+| 0 | x | x | 0 |
+| 1 | rising | 0 | 0 |
+| 1 | rising | 1 | 1 |
+| 1 | 0, 1, falling | x | Q |
 
-Area 23.587 um2 (6.24 um wide).  Views: LEF, CDL, Verilog; not yet in the Liberty files (not characterised).
-
+CLK slew limit: 1.263 ns (20-80 %), the Liberty max_transition of CLK at every corner. A slower clock ramp leaves both TSPC stages conducting at once; at mos_ff 1.32 V -40 C CLK->Q turns negative (Q moves before CLK reaches 50 %) above about 1.6 ns ([reports/clock_slew_limit.md](../../reports/clock_slew_limit.md)).
 ## Pins
-
-| pin | direction |
-|---|---|
-| CLK | I |
-| D | I |
-| RESET_B | I |
-| Q | O |
-| VDD | B |
-| VSS | B |
+| pin | direction | capacitance (typ) pF |
+|---|---|---|
+| CLK | I | 0.0031034 |
+| D | I | 0.0017472 |
+| RESET_B | I | 0.0036421 |
+| Q | O |  |
+| VDD | B |  |
+| VSS | B |  |
 
 ## Loop record
 Written by the sizing loop (`python -m mcs.sweep`) into the stick file:
@@ -43,6 +47,31 @@ Written by the sizing loop (`python -m mcs.sweep`) into the stick file:
 | tool.ngspice | 45 |
 | vdd | 1.025 |
 
+## Timing and energy (extracted netlist, `python -m mcs.views`)
+CLK->Q at CLK slew 0.0186 ns, ps (rise / fall):
+
+| corner | 1 fF | 23.4 fF | 39 fF | 64.8 fF | 108 fF | 180 fF | 300 fF |
+|---|---|---|---|---|---|---|---|
+| typ | 144.6 / 189.0 | 279.2 / 269.6 | 359.0 / 313.9 | 489.0 / 385.6 | 705.6 / 504.8 | 1065.8 / 702.9 | 1665.6 / 1032.6 |
+| slow | 240.7 / 310.6 | 459.3 / 443.9 | 588.6 / 519.1 | 799.1 / 641.4 | 1149.9 / 844.8 | 1733.2 / 1183.0 | 2704.5 / 1746.0 |
+| fast | 96.4 / 124.5 | 182.8 / 176.9 | 232.7 / 206.1 | 313.4 / 253.0 | 447.6 / 331.1 | 670.8 / 460.9 | 1042.5 / 677.0 |
+
+Constraints at D and CLK slew 0.0186 ns, ps; energy per CLK->Q event at 1 fF, fJ; leakage mean, pW:
+
+| corner | setup r/f | hold r/f | min pulse high/low | E rise/fall | leakage |
+|---|---|---|---|---|---|
+| typ | 13.2 / 118.4 | 52.6 / -65.8 | 128.6 / 87.0 | 2.96 / 6.55 | 740.6 |
+| slow | 26.3 / 184.2 | 105.2 / -105.2 | 217.9 / 131.0 | 2.36 / 5.25 | 448.2 |
+| fast | 0.0 / 78.9 | 39.5 / -39.5 | 87.0 / 54.7 | 3.73 / 8.03 | 91972.9 |
+
+RESET_B arcs at RESET_B and CLK slew 0.0186 ns, ps: clear (RESET_B falling -> Q falling, 1 fF), recovery and removal (release against the rising CLK), minimum low pulse:
+
+| corner | clear | recovery | removal | min low pulse |
+|---|---|---|---|---|
+| typ | 92.6 | 13.2 | 13.2 | 77.8 |
+| slow | 147.9 | 26.3 | 26.3 | 121.4 |
+| fast | 60.4 | 13.2 | 13.2 | 54.7 |
+
 ## Sign-off (`python -m mcs.verify mcs_dfrtspc_2`)
 
 DRC 0, abutment-array DRC 0, LVS match; overall PASS.
@@ -63,3 +92,15 @@ Extracted netlist on the sign-off bench (5 fF, 50 ps edges): delays from the clo
 | 100 ns | mos_ss_1.08V_125C | yes | 298.8 | 386.6 | 13.1 |
 | 100 ns | mos_ss_1.188V_125C | yes | 228.2 | 292.2 | 15.8 |
 | 100 ns | mos_ss_0.972V_125C | yes | 403.9 | 473.7 | 10.4 |
+
+## Lowest clock at 125 C
+Dynamic nodes must be refreshed: below this clock the 10-bit sequence bench fails on the extracted netlist (bisection of the period, 8 steps on a log scale between 1 ns and 100 us, the cell's sign-off bench (10-bit sequence, 5 fF)). STA does not check it.
+
+| condition | lowest clock MHz |
+|---|---|
+| mos_ss_1.08V_125C | 0.0294 |
+| mos_ff_1.32V_125C | 1.35 |
+
+## Side by side with sg13g2_dfrbpq_1
+
+Not shown: lib/char/sg13g2_dfrbpq_1_typ.json is missing or was made by another characteriser version (`python -m mcs.views --kit-report` renews it).

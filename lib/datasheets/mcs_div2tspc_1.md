@@ -1,10 +1,10 @@
 # mcs_div2tspc_1
 
-TSPC divide-by-2.
+TSPC divide-by-2: Q toggles on each rising edge of CLK.
 
 ![layout](mcs_div2tspc_1.png)
 
-Area 18.144 um2 (4.80 um wide).  Views: LEF, CDL, Verilog; not yet in the Liberty files (not characterised).
+Area 18.144 um2 (4.80 um wide).  Views: LEF, CDL, Verilog; Liberty (three corners, measured by `python -m mcs.arcs` on the cell's own 10-bit bench).
 
 ## Pins
 
@@ -60,3 +60,27 @@ Extracted netlist on the sign-off bench (5 fF, 50 ps edges): delays from the clo
 | 100 ns | mos_ss_1.08V_125C | yes | 317.4 | 387.4 | 14.5 |
 | 100 ns | mos_ss_1.188V_125C | yes | 249.8 | 309.0 | 17.5 |
 | 100 ns | mos_ss_0.972V_125C | yes | 404.4 | 504.5 | 11.5 |
+
+## Liberty numbers at slew 0.174 ns, load 39 fF
+
+Delays are the slowest transition of each kind in the 10-bit sequence, from the rising clock edge.
+
+| corner | arc | delay ps | transition ps |
+|---|---|---|---|
+| typ | CLK -> Q rise | 593.2 | 577.0 |
+| typ | CLK -> Q fall | 484.1 | 312.4 |
+| slow | CLK -> Q rise | 932.6 | 925.4 |
+| slow | CLK -> Q fall | 767.4 | 539.1 |
+| fast | CLK -> Q rise | 385.3 | 366.4 |
+| fast | CLK -> Q fall | 334.6 | 217.9 |
+
+| corner | pin caps fF | leakage pW (inputs low / high) | internal energy fJ/cycle |
+|---|---|---|---|
+| typ | CLK 3.56 | 26862.0 / 3858200.0 | 10.37 |
+| slow | CLK 3.54 | 975.5 / 1463600.0 | 8.14 |
+| fast | CLK 3.72 | 1834200.0 / 10840000.0 | 12.21 |
+
+## Lowest working clock at 125 C (not checked by STA)
+
+- mos_ss_1.08V_125C: 0.0143 MHz
+- mos_ff_1.32V_125C: 0.685 MHz

@@ -4,7 +4,7 @@ Dual-modulus divide-by-4/5 prescaler.
 
 ![layout](mcs_div45_1.png)
 
-Area 56.246 um2 (14.88 um wide).  Views: LEF, CDL, Verilog; not yet in the Liberty files (not characterised).
+Area 56.246 um2 (14.88 um wide).  Views: LEF, CDL, Verilog; Liberty (three corners, measured by `python -m mcs.arcs` on the cell's own 10-bit bench).
 
 ## Pins
 
@@ -39,3 +39,35 @@ Extracted netlist on the sign-off bench (5 fF, 50 ps edges): delays from the clo
 | 100 ns | mos_ss_1.08V_125C | yes | 402.1 | 418.9 | 39.0 |
 | 100 ns | mos_ss_1.188V_125C | yes | 327.7 | 335.8 | 47.5 |
 | 100 ns | mos_ss_0.972V_125C | yes | 539.2 | 550.7 | 31.2 |
+
+## Liberty numbers at slew 0.174 ns, load 39 fF
+
+Delays are the slowest transition of each kind in the 10-bit sequence, from the rising clock edge.
+
+| corner | arc | delay ps | transition ps |
+|---|---|---|---|
+| typ | CLK -> FOUT rise | 517.9 | 433.2 |
+| typ | CLK -> FOUT fall | 484.8 | 319.3 |
+| slow | CLK -> FOUT rise | 799.6 | 674.1 |
+| slow | CLK -> FOUT fall | 769.5 | 545.3 |
+
+Setup and hold: the smallest separation from the rising clock edge at which the sequence still passes (clock slew 0.0186 ns).
+
+| corner | check | ps |
+|---|---|---|
+| typ | hold MC | -45.9 |
+| typ | setup MC | 52.9 |
+| slow | hold MC | -70.6 |
+| slow | setup MC | 77.7 |
+
+| corner | pin caps fF | leakage pW (inputs low / high) | internal energy fJ/cycle |
+|---|---|---|---|
+| typ | CLK 13.97, MC 1.99 | 8895.1 / 29574000.0 | 27.45 |
+| slow | CLK 13.52, MC 1.92 | 1692.7 / 11437000.0 | 20.86 |
+
+Not in the fast Liberty: the bench fails there (build/arcs/mcs_div45_1/fast/delay3_0/bench.cir: sequence fails at slew 0.3294 ns, load 0.001 pF: [(1, 0, 1), (7, 0, 1), (9, 1, 0)]).
+
+## Lowest working clock at 125 C (not checked by STA)
+
+- mos_ss_1.08V_125C: 0.163 MHz
+- mos_ff_1.32V_125C: 4.96 MHz

@@ -1,10 +1,10 @@
 # mcs_nc_inv_1
 
-TSPC nc stage, inv (hand-built pipelines only).
+TSPC NC stage, inv (hand-built pipelines only).
 
 ![layout](mcs_nc_inv_1.png)
 
-Area 7.258 um2 (1.92 um wide).  Views: LEF, CDL, Verilog; not yet in the Liberty files (not characterised).
+Area 7.258 um2 (1.92 um wide).  Views: LEF, CDL, Verilog; Liberty (three corners, measured by `python -m mcs.arcs` on the cell's own 10-bit bench).
 
 ## Pins
 
@@ -39,3 +39,27 @@ Extracted netlist on the sign-off bench (5 fF, 50 ps edges): delays from the clo
 | 100 ns | mos_ss_1.08V_125C | yes | 82.1 | 81.8 | 8.2 |
 | 100 ns | mos_ss_1.188V_125C | yes | 70.3 | 71.7 | 10.1 |
 | 100 ns | mos_ss_0.972V_125C | yes | 103.5 | 105.9 | 6.6 |
+
+## Liberty numbers at slew 0.174 ns, load 39 fF
+
+Delays are the slowest transition of each kind in the 10-bit sequence, from the rising clock edge.
+
+| corner | arc | delay ps | transition ps |
+|---|---|---|---|
+| typ | CLK -> Y rise | 291.7 | 311.1 |
+| typ | CLK -> Y fall | 287.8 | 281.6 |
+| slow | CLK -> Y rise | 424.0 | 486.1 |
+| slow | CLK -> Y fall | 432.9 | 479.4 |
+| fast | CLK -> Y rise | 207.3 | 210.3 |
+| fast | CLK -> Y fall | 210.3 | 210.8 |
+
+| corner | pin caps fF | leakage pW (inputs low / high) | internal energy fJ/cycle |
+|---|---|---|---|
+| typ | A 1.23, CLK 2.64 | 14.2 / 70.2 | 2.51 |
+| slow | A 1.23, CLK 2.52 | 27.3 / 255.9 | 2.11 |
+| fast | A 1.22, CLK 2.77 | 36.3 / 206.2 | 3.31 |
+
+## Lowest working clock at 125 C (not checked by STA)
+
+- mos_ss_1.08V_125C: holds at a 100 us period (longest tried)
+- mos_ff_1.32V_125C: holds at a 100 us period (longest tried)

@@ -1,10 +1,10 @@
 # mcs_nc_nor2_1
 
-TSPC nc stage, nor2 (hand-built pipelines only).
+TSPC NC stage, nor2 (hand-built pipelines only).
 
 ![layout](mcs_nc_nor2_1.png)
 
-Area 10.886 um2 (2.88 um wide).  Views: LEF, CDL, Verilog; not yet in the Liberty files (not characterised).
+Area 10.886 um2 (2.88 um wide).  Views: LEF, CDL, Verilog; Liberty (three corners, measured by `python -m mcs.arcs` on the cell's own 10-bit bench).
 
 ## Pins
 
@@ -40,3 +40,27 @@ Extracted netlist on the sign-off bench (5 fF, 50 ps edges): delays from the clo
 | 100 ns | mos_ss_1.08V_125C | yes | 96.0 | 73.6 | 11.9 |
 | 100 ns | mos_ss_1.188V_125C | yes | 80.4 | 60.6 | 14.6 |
 | 100 ns | mos_ss_0.972V_125C | yes | 118.4 | 92.1 | 9.6 |
+
+## Liberty numbers at slew 0.174 ns, load 39 fF
+
+Delays are the slowest transition of each kind in the 10-bit sequence, from the rising clock edge.
+
+| corner | arc | delay ps | transition ps |
+|---|---|---|---|
+| typ | CLK -> Y rise | 303.7 | 323.3 |
+| typ | CLK -> Y fall | 290.6 | 284.5 |
+| slow | CLK -> Y rise | 442.1 | 498.5 |
+| slow | CLK -> Y fall | 437.8 | 484.5 |
+| fast | CLK -> Y rise | 215.9 | 225.7 |
+| fast | CLK -> Y fall | 212.2 | 212.0 |
+
+| corner | pin caps fF | leakage pW (inputs low / high) | internal energy fJ/cycle |
+|---|---|---|---|
+| typ | A 1.26, B 1.43, CLK 4.23 | 18.0 / 107.0 | 4.01 |
+| slow | A 1.25, B 1.44, CLK 4.05 | 51.4 / 262.3 | 3.31 |
+| fast | A 1.26, B 1.39, CLK 4.45 | 39.4 / 389.8 | 5.26 |
+
+## Lowest working clock at 125 C (not checked by STA)
+
+- mos_ss_1.08V_125C: 0.0172 MHz
+- mos_ff_1.32V_125C: 0.626 MHz

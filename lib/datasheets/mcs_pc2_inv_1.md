@@ -1,10 +1,10 @@
 # mcs_pc2_inv_1
 
-TSPC pc2 stage, inv (hand-built pipelines only).
+TSPC PC2 stage, inv (hand-built pipelines only).
 
 ![layout](mcs_pc2_inv_1.png)
 
-Area 7.258 um2 (1.92 um wide).  Views: LEF, CDL, Verilog; not yet in the Liberty files (not characterised).
+Area 7.258 um2 (1.92 um wide).  Views: LEF, CDL, Verilog; Liberty (three corners, measured by `python -m mcs.arcs` on the cell's own 10-bit bench).
 
 ## Pins
 
@@ -27,15 +27,39 @@ Extracted netlist on the sign-off bench (5 fF, 50 ps edges): delays from the clo
 
 | period | condition | pass | rise ps | fall ps | energy fJ |
 |---|---|---|---|---|---|
-| 1 ns | mos_tt_1.2V_25C | yes | 70.4 | 48.7 | 5.5 |
-| 1 ns | mos_tt_1.32V_25C | yes | 60.5 | 42.6 | 6.7 |
+| 1 ns | mos_tt_1.2V_25C | yes | 70.4 | 48.8 | 5.5 |
+| 1 ns | mos_tt_1.32V_25C | yes | 60.6 | 42.7 | 6.7 |
 | 1 ns | mos_tt_1.08V_25C | yes | 85.2 | 58.1 | 4.4 |
-| 1 ns | mos_ss_1.08V_125C | yes | 104.6 | 73.2 | 4.3 |
-| 1 ns | mos_ss_1.188V_125C | yes | 87.7 | 62.5 | 5.3 |
-| 1 ns | mos_ss_0.972V_125C | yes | 130.7 | 90.1 | 3.5 |
-| 100 ns | mos_tt_1.2V_25C | yes | 70.2 | 47.8 | 5.4 |
-| 100 ns | mos_tt_1.32V_25C | yes | 60.5 | 42.0 | 6.6 |
-| 100 ns | mos_tt_1.08V_25C | yes | 84.0 | 57.5 | 4.3 |
-| 100 ns | mos_ss_1.08V_125C | yes | 105.4 | 72.6 | 4.3 |
-| 100 ns | mos_ss_1.188V_125C | yes | 86.9 | 62.3 | 5.3 |
-| 100 ns | mos_ss_0.972V_125C | yes | 130.2 | 89.8 | 3.5 |
+| 1 ns | mos_ss_1.08V_125C | yes | 104.6 | 73.2 | 4.4 |
+| 1 ns | mos_ss_1.188V_125C | yes | 87.8 | 62.6 | 5.3 |
+| 1 ns | mos_ss_0.972V_125C | yes | 130.7 | 90.2 | 3.5 |
+| 100 ns | mos_tt_1.2V_25C | yes | 70.2 | 47.9 | 5.4 |
+| 100 ns | mos_tt_1.32V_25C | yes | 60.6 | 42.0 | 6.6 |
+| 100 ns | mos_tt_1.08V_25C | yes | 84.1 | 57.6 | 4.4 |
+| 100 ns | mos_ss_1.08V_125C | yes | 105.5 | 72.6 | 4.3 |
+| 100 ns | mos_ss_1.188V_125C | yes | 86.9 | 62.4 | 5.3 |
+| 100 ns | mos_ss_0.972V_125C | yes | 130.3 | 90.0 | 3.5 |
+
+## Liberty numbers at slew 0.174 ns, load 39 fF
+
+Delays are the slowest transition of each kind in the 10-bit sequence, from the rising clock edge.
+
+| corner | arc | delay ps | transition ps |
+|---|---|---|---|
+| typ | CLK -> Y rise | 391.9 | 459.1 |
+| typ | CLK -> Y fall | 246.0 | 233.5 |
+| slow | CLK -> Y rise | 580.6 | 708.8 |
+| slow | CLK -> Y fall | 357.9 | 381.0 |
+| fast | CLK -> Y rise | 264.2 | 293.9 |
+| fast | CLK -> Y fall | 183.8 | 180.6 |
+
+| corner | pin caps fF | leakage pW (inputs low / high) | internal energy fJ/cycle |
+|---|---|---|---|
+| typ | A 2.36, CLK 1.41 | 38.6 / 22.8 | -5.11 |
+| slow | A 2.25, CLK 1.37 | 66.8 / 174.1 | -4.09 |
+| fast | A 2.51, CLK 1.45 | 97.2 / 60.9 | -6.15 |
+
+## Lowest working clock at 125 C (not checked by STA)
+
+- mos_ss_1.08V_125C: holds at a 100 us period (longest tried)
+- mos_ff_1.32V_125C: holds at a 100 us period (longest tried)

@@ -1,10 +1,10 @@
 # mcs_pc2_nand2_1
 
-TSPC pc2 stage, nand2 (hand-built pipelines only).
+TSPC PC2 stage, nand2 (hand-built pipelines only).
 
 ![layout](mcs_pc2_nand2_1.png)
 
-Area 9.072 um2 (2.40 um wide).  Views: LEF, CDL, Verilog; not yet in the Liberty files (not characterised).
+Area 9.072 um2 (2.40 um wide).  Views: LEF, CDL, Verilog; Liberty (three corners, measured by `python -m mcs.arcs` on the cell's own 10-bit bench).
 
 ## Pins
 
@@ -31,12 +31,36 @@ Extracted netlist on the sign-off bench (5 fF, 50 ps edges): delays from the clo
 | 1 ns | mos_tt_1.2V_25C | yes | 80.8 | 61.8 | 4.5 |
 | 1 ns | mos_tt_1.32V_25C | yes | 69.1 | 52.6 | 5.5 |
 | 1 ns | mos_tt_1.08V_25C | yes | 98.4 | 76.0 | 3.6 |
-| 1 ns | mos_ss_1.08V_125C | yes | 121.5 | 93.7 | 3.6 |
+| 1 ns | mos_ss_1.08V_125C | yes | 121.5 | 93.8 | 3.6 |
 | 1 ns | mos_ss_1.188V_125C | yes | 101.4 | 78.0 | 4.3 |
-| 1 ns | mos_ss_0.972V_125C | yes | 152.5 | 119.1 | 2.8 |
-| 100 ns | mos_tt_1.2V_25C | yes | 80.7 | 62.3 | 4.4 |
+| 1 ns | mos_ss_0.972V_125C | yes | 152.6 | 119.1 | 2.8 |
+| 100 ns | mos_tt_1.2V_25C | yes | 80.8 | 62.3 | 4.4 |
 | 100 ns | mos_tt_1.32V_25C | yes | 69.3 | 52.1 | 5.4 |
 | 100 ns | mos_tt_1.08V_25C | yes | 99.2 | 75.6 | 3.6 |
 | 100 ns | mos_ss_1.08V_125C | yes | 122.4 | 95.5 | 3.5 |
-| 100 ns | mos_ss_1.188V_125C | yes | 102.5 | 77.8 | 4.3 |
+| 100 ns | mos_ss_1.188V_125C | yes | 102.6 | 77.8 | 4.3 |
 | 100 ns | mos_ss_0.972V_125C | yes | 154.2 | 120.3 | 2.8 |
+
+## Liberty numbers at slew 0.174 ns, load 39 fF
+
+Delays are the slowest transition of each kind in the 10-bit sequence, from the rising clock edge.
+
+| corner | arc | delay ps | transition ps |
+|---|---|---|---|
+| typ | CLK -> Y rise | 486.9 | 582.0 |
+| typ | CLK -> Y fall | 299.7 | 284.1 |
+| slow | CLK -> Y rise | 734.2 | 913.6 |
+| slow | CLK -> Y fall | 443.1 | 479.5 |
+| fast | CLK -> Y rise | 322.9 | 373.5 |
+| fast | CLK -> Y fall | 224.7 | 208.2 |
+
+| corner | pin caps fF | leakage pW (inputs low / high) | internal energy fJ/cycle |
+|---|---|---|---|
+| typ | A 2.14, B 2.64, CLK 1.21 | 36.4 / 51.7 | -4.33 |
+| slow | A 2.07, B 2.52, CLK 1.16 | 33.8 / 169.6 | -3.47 |
+| fast | A 2.23, B 2.77, CLK 1.24 | 106.6 / 193.1 | -5.23 |
+
+## Lowest working clock at 125 C (not checked by STA)
+
+- mos_ss_1.08V_125C: holds at a 100 us period (longest tried)
+- mos_ff_1.32V_125C: holds at a 100 us period (longest tried)

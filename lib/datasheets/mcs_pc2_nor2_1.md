@@ -1,10 +1,10 @@
 # mcs_pc2_nor2_1
 
-TSPC pc2 stage, nor2 (hand-built pipelines only).
+TSPC PC2 stage, nor2 (hand-built pipelines only).
 
 ![layout](mcs_pc2_nor2_1.png)
 
-Area 9.072 um2 (2.40 um wide).  Views: LEF, CDL, Verilog; not yet in the Liberty files (not characterised).
+Area 9.072 um2 (2.40 um wide).  Views: LEF, CDL, Verilog; Liberty (three corners, measured by `python -m mcs.arcs` on the cell's own 10-bit bench).
 
 ## Pins
 
@@ -28,15 +28,39 @@ Extracted netlist on the sign-off bench (5 fF, 50 ps edges): delays from the clo
 
 | period | condition | pass | rise ps | fall ps | energy fJ |
 |---|---|---|---|---|---|
-| 1 ns | mos_tt_1.2V_25C | yes | 117.7 | 35.5 | 6.1 |
-| 1 ns | mos_tt_1.32V_25C | yes | 99.5 | 31.4 | 7.5 |
-| 1 ns | mos_tt_1.08V_25C | yes | 145.3 | 41.4 | 4.9 |
-| 1 ns | mos_ss_1.08V_125C | yes | 181.2 | 49.7 | 4.8 |
-| 1 ns | mos_ss_1.188V_125C | yes | 149.7 | 43.4 | 5.9 |
-| 1 ns | mos_ss_0.972V_125C | yes | 230.4 | 58.9 | 3.8 |
-| 100 ns | mos_tt_1.2V_25C | yes | 118.9 | 34.6 | 6.1 |
-| 100 ns | mos_tt_1.32V_25C | yes | 101.3 | 30.5 | 7.4 |
-| 100 ns | mos_tt_1.08V_25C | yes | 144.4 | 40.4 | 4.9 |
-| 100 ns | mos_ss_1.08V_125C | yes | 184.9 | 49.5 | 4.8 |
-| 100 ns | mos_ss_1.188V_125C | yes | 149.3 | 42.5 | 5.9 |
-| 100 ns | mos_ss_0.972V_125C | yes | 231.3 | 59.6 | 3.9 |
+| 1 ns | mos_tt_1.2V_25C | yes | 117.8 | 35.5 | 6.2 |
+| 1 ns | mos_tt_1.32V_25C | yes | 99.6 | 31.5 | 7.5 |
+| 1 ns | mos_tt_1.08V_25C | yes | 145.4 | 41.4 | 4.9 |
+| 1 ns | mos_ss_1.08V_125C | yes | 181.3 | 49.8 | 4.8 |
+| 1 ns | mos_ss_1.188V_125C | yes | 149.8 | 43.4 | 5.9 |
+| 1 ns | mos_ss_0.972V_125C | yes | 230.6 | 59.0 | 3.8 |
+| 100 ns | mos_tt_1.2V_25C | yes | 119.0 | 34.6 | 6.1 |
+| 100 ns | mos_tt_1.32V_25C | yes | 101.4 | 30.6 | 7.4 |
+| 100 ns | mos_tt_1.08V_25C | yes | 144.5 | 40.4 | 4.9 |
+| 100 ns | mos_ss_1.08V_125C | yes | 185.0 | 49.5 | 4.8 |
+| 100 ns | mos_ss_1.188V_125C | yes | 149.4 | 42.5 | 5.9 |
+| 100 ns | mos_ss_0.972V_125C | yes | 231.5 | 59.6 | 3.9 |
+
+## Liberty numbers at slew 0.174 ns, load 39 fF
+
+Delays are the slowest transition of each kind in the 10-bit sequence, from the rising clock edge.
+
+| corner | arc | delay ps | transition ps |
+|---|---|---|---|
+| typ | CLK -> Y rise | 578.0 | 702.8 |
+| typ | CLK -> Y fall | 195.9 | 181.4 |
+| slow | CLK -> Y rise | 883.8 | 1095.7 |
+| slow | CLK -> Y fall | 272.8 | 279.0 |
+| fast | CLK -> Y rise | 378.9 | 450.9 |
+| fast | CLK -> Y fall | 153.0 | 138.9 |
+
+| corner | pin caps fF | leakage pW (inputs low / high) | internal energy fJ/cycle |
+|---|---|---|---|
+| typ | A 2.88, B 2.17, CLK 1.40 | 73.5 / 44.1 | 1.53 |
+| slow | A 2.73, B 2.09, CLK 1.37 | 203.1 / 151.6 | 1.28 |
+| fast | A 3.03, B 2.27, CLK 1.43 | 151.8 / 189.0 | 1.88 |
+
+## Lowest working clock at 125 C (not checked by STA)
+
+- mos_ss_1.08V_125C: holds at a 100 us period (longest tried)
+- mos_ff_1.32V_125C: holds at a 100 us period (longest tried)

@@ -1,10 +1,10 @@
 # mcs_pc_inv_1
 
-TSPC pc stage, inv (hand-built pipelines only).
+TSPC PC stage, inv (hand-built pipelines only).
 
 ![layout](mcs_pc_inv_1.png)
 
-Area 7.258 um2 (1.92 um wide).  Views: LEF, CDL, Verilog; not yet in the Liberty files (not characterised).
+Area 7.258 um2 (1.92 um wide).  Views: LEF, CDL, Verilog; Liberty (three corners, measured by `python -m mcs.arcs` on the cell's own 10-bit bench).
 
 ## Pins
 
@@ -34,8 +34,32 @@ Extracted netlist on the sign-off bench (5 fF, 50 ps edges): delays from the clo
 | 1 ns | mos_ss_1.188V_125C | yes | 99.1 | 62.8 | 8.7 |
 | 1 ns | mos_ss_0.972V_125C | yes | 147.6 | 90.2 | 5.7 |
 | 100 ns | mos_tt_1.2V_25C | yes | 79.8 | 47.9 | 9.1 |
-| 100 ns | mos_tt_1.32V_25C | yes | 69.2 | 42.1 | 11.1 |
+| 100 ns | mos_tt_1.32V_25C | yes | 69.2 | 42.1 | 11.2 |
 | 100 ns | mos_tt_1.08V_25C | yes | 98.9 | 57.6 | 7.3 |
 | 100 ns | mos_ss_1.08V_125C | yes | 120.9 | 72.7 | 7.3 |
 | 100 ns | mos_ss_1.188V_125C | yes | 102.6 | 62.4 | 8.9 |
 | 100 ns | mos_ss_0.972V_125C | yes | 151.9 | 90.1 | 5.8 |
+
+## Liberty numbers at slew 0.174 ns, load 39 fF
+
+Delays are the slowest transition of each kind in the 10-bit sequence, from the rising clock edge.
+
+| corner | arc | delay ps | transition ps |
+|---|---|---|---|
+| typ | CLK -> Y rise | 403.4 | 457.8 |
+| typ | CLK -> Y fall | 247.4 | 240.3 |
+| slow | CLK -> Y rise | 600.2 | 708.4 |
+| slow | CLK -> Y fall | 360.2 | 388.3 |
+| fast | CLK -> Y rise | 269.2 | 291.0 |
+| fast | CLK -> Y fall | 185.1 | 184.9 |
+
+| corner | pin caps fF | leakage pW (inputs low / high) | internal energy fJ/cycle |
+|---|---|---|---|
+| typ | A 1.70, CLK 2.53 | 38.6 / 22.8 | 2.13 |
+| slow | A 1.63, CLK 2.40 | 66.8 / 174.1 | 1.82 |
+| fast | A 1.80, CLK 2.66 | 97.2 / 60.9 | 2.82 |
+
+## Lowest working clock at 125 C (not checked by STA)
+
+- mos_ss_1.08V_125C: 0.0661 MHz
+- mos_ff_1.32V_125C: 2.21 MHz

@@ -1,10 +1,10 @@
 # mcs_pc_nand2_1
 
-TSPC pc stage, nand2 (hand-built pipelines only).
+TSPC PC stage, nand2 (hand-built pipelines only).
 
 ![layout](mcs_pc_nand2_1.png)
 
-Area 10.886 um2 (2.88 um wide).  Views: LEF, CDL, Verilog; not yet in the Liberty files (not characterised).
+Area 10.886 um2 (2.88 um wide).  Views: LEF, CDL, Verilog; Liberty (three corners, measured by `python -m mcs.arcs` on the cell's own 10-bit bench).
 
 ## Pins
 
@@ -40,3 +40,27 @@ Extracted netlist on the sign-off bench (5 fF, 50 ps edges): delays from the clo
 | 100 ns | mos_ss_1.08V_125C | yes | 99.7 | 84.5 | 12.0 |
 | 100 ns | mos_ss_1.188V_125C | yes | 85.1 | 71.7 | 14.7 |
 | 100 ns | mos_ss_0.972V_125C | yes | 125.8 | 105.2 | 9.7 |
+
+## Liberty numbers at slew 0.174 ns, load 39 fF
+
+Delays are the slowest transition of each kind in the 10-bit sequence, from the rising clock edge.
+
+| corner | arc | delay ps | transition ps |
+|---|---|---|---|
+| typ | CLK -> Y rise | 407.8 | 462.7 |
+| typ | CLK -> Y fall | 258.4 | 248.6 |
+| slow | CLK -> Y rise | 607.7 | 719.8 |
+| slow | CLK -> Y fall | 377.3 | 402.4 |
+| fast | CLK -> Y rise | 271.9 | 295.4 |
+| fast | CLK -> Y fall | 193.0 | 189.5 |
+
+| corner | pin caps fF | leakage pW (inputs low / high) | internal energy fJ/cycle |
+|---|---|---|---|
+| typ | A 1.84, B 1.65, CLK 4.28 | 67.7 / 34.5 | 4.30 |
+| slow | A 1.77, B 1.58, CLK 4.07 | 75.4 / 346.3 | 3.57 |
+| fast | A 1.92, B 1.74, CLK 4.51 | 190.2 / 68.6 | 5.65 |
+
+## Lowest working clock at 125 C (not checked by STA)
+
+- mos_ss_1.08V_125C: 0.124 MHz
+- mos_ff_1.32V_125C: 4.14 MHz
