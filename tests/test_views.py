@@ -236,21 +236,23 @@ def _meas_arc(cell, tmp_path, slew_i=1, load_i=1):
     d = _chars()[cell]["typ"]
     slew, load, v, per = d["slews"][slew_i], d["loads"][load_i], cond.vdd, 8e-9
     ramp = slew / 0.6 * 1e-9
+    ns = lambda t: f"{t * 1e9:.4f}n"
+    # a PWL square wave: ngspice's PULSE stalled ("timestep too small") at its 17th period
+    clock = "PWL(0 0 " + " ".join(f"{ns(k * per + per / 2)} 0 {ns(k * per + per / 2 + ramp)} {v} "
+                                  f"{ns(k * per + per)} {v} {ns(k * per + per + ramp)} 0" for k in range(25)) + ")"
     nodes = {"VDD": "vdd", "VSS": "0", rel: "rel", out: "out"}
     nodes.update({p: ("vdd" if b else "0") for p, b in statics.items()})
     ports = simulate.subckt_ports(views.pex(cell), cell)
     inst = " ".join(nodes.get(p, f"nc_{p}") for p in ports)
     deck = tmp_path / "arc.cir"
     deck.write_text(f"* independent arc {cell}\n.include {views.pex(cell)}\n.lib cornerMOSlv.lib {cond.corner}\n"
-                    f".temp {cond.temp}\nVdd vdd 0 {v}\nVrel rel 0 PULSE(0 {v} {per / 2} {ramp} {ramp} "
-                    f"{per / 2 - ramp} {per})\nCl out 0 {load}p\nX1 {inst} {cell}\n"
-                    f".tran 2p {24 * per} 0 20p\n"
-                    f".meas tran trise TRIG v(rel) VAL={v / 2} RISE=20 TARG v(out) VAL={v / 2} RISE=1 TD={20 * per - per / 2}\n"
-                    f".meas tran tfall TRIG v(rel) VAL={v / 2} RISE=20 TARG v(out) VAL={v / 2} FALL=1 TD={20 * per - per / 2}\n"
+                    f".temp {cond.temp}\nVdd vdd 0 {v}\nVrel rel 0 {clock}\nCl out 0 {load}p\nX1 {inst} {cell}\n"
+                    f".tran 2p {ns(12 * per)} 0 20p\n"
+                    f".meas tran trise TRIG v(rel) VAL={v / 2} RISE=8 TARG v(out) VAL={v / 2} RISE=1 TD={ns(7.5 * per)}\n"
+                    f".meas tran tfall TRIG v(rel) VAL={v / 2} RISE=8 TARG v(out) VAL={v / 2} FALL=1 TD={ns(7.5 * per)}\n"
                     if rel == "CLK" else
                     f"* independent arc {cell}\n.include {views.pex(cell)}\n.lib cornerMOSlv.lib {cond.corner}\n"
-                    f".temp {cond.temp}\nVdd vdd 0 {v}\nVrel rel 0 PULSE(0 {v} {per / 2} {ramp} {ramp} "
-                    f"{per / 2 - ramp} {per})\nCl out 0 {load}p\nX1 {inst} {cell}\n.tran 2p {4 * per} 0 20p\n"
+                    f".temp {cond.temp}\nVdd vdd 0 {v}\nVrel rel 0 {clock}\nCl out 0 {load}p\nX1 {inst} {cell}\n.tran 2p {ns(4 * per)} 0 20p\n"
                     f".meas tran trise TRIG v(rel) VAL={v / 2} RISE=2 TARG v(out) VAL={v / 2} RISE=2\n"
                     f".meas tran tfall TRIG v(rel) VAL={v / 2} FALL=2 TARG v(out) VAL={v / 2} FALL=2\n")
     deck.write_text(deck.read_text() + ".end\n")
@@ -260,7 +262,7 @@ def _meas_arc(cell, tmp_path, slew_i=1, load_i=1):
                        env=dict(os.environ, PDK=simulate.PDK), timeout=600)
     got = dict(re.findall(r"^(trise|tfall)\s*=\s*([-\d.e+]+)", r.stdout, re.M))
     assert set(got) == {"trise", "tfall"}, r.stdout[-2000:] + r.stderr[-2000:]
-    if rel == "CLK":   # the output edge follows the 20th rising clock edge, or a later one: keep the part past it
+    if rel == "CLK":   # the output edge follows the 8th rising clock edge, or a later one: keep the part past it
         return tuple((float(got[k]) % per) * 1e9 for k in ("trise", "tfall"))
     return tuple(float(got[k]) * 1e9 for k in ("trise", "tfall"))
 
