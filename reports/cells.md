@@ -14,32 +14,32 @@ Made by `python -m mcs.report` (`make report`) from each cell's `python -m mcs.v
 
 | cell | area um2 | DRC | array DRC | LVS | post-layout runs passed | verify wall s |
 |---|---|---|---|---|---|---|
-| mcs_clkbuf_1 | 10.89 | 0 | 0 | match | 12/12 | 61.9 |
-| mcs_clkbuf_2 | 14.52 | 0 | 0 | match | 12/12 | 61.8 |
-| mcs_dfftspc_1 | 18.14 | 0 | 0 | match | 12/12 | 147.3 |
-| mcs_dfftspc_2 | 19.96 | 0 | 0 | match | 12/12 | 206.6 |
-| mcs_dfftspck_1 | 21.77 | 0 | 0 | match | 12/12 | 216.8 |
-| mcs_dfrtspc_1 | 21.77 | 0 | 0 | match | 12/12 | 113.0 |
-| mcs_dfrtspc_2 | 23.59 | 0 | 0 | match | 12/12 | 515.2 |
-| mcs_div23_1 | 43.55 | 0 | 0 | match | 12/12 | 157.4 |
-| mcs_div2tspc_1 | 18.14 | 0 | 0 | match | 12/12 | 212.6 |
-| mcs_div45_1 | 56.25 | 0 | 0 | match | 12/12 | 145.7 |
-| mcs_fill_1 | 1.81 | 0 | 0 | match | no devices | 57.1 |
-| mcs_fill_2 | 3.63 | 0 | 0 | match | no devices | 117.1 |
-| mcs_fill_4 | 7.26 | 0 | 0 | match | no devices | 114.8 |
-| mcs_nc2_inv_1 | 7.26 | 0 | 0 | match | 12/12 | 217.4 |
-| mcs_nc2_nand2_1 | 9.07 | 0 | 0 | match | 12/12 | 185.4 |
-| mcs_nc2_nor2_1 | 9.07 | 0 | 0 | match | 12/12 | 99.8 |
-| mcs_nc_inv_1 | 7.26 | 0 | 0 | match | 12/12 | 59.4 |
-| mcs_nc_nand2_1 | 9.07 | 0 | 0 | match | 12/12 | 102.5 |
-| mcs_nc_nor2_1 | 10.89 | 0 | 0 | match | 12/12 | 143.6 |
-| mcs_pc2_inv_1 | 7.26 | 0 | 0 | match | 12/12 | 181.2 |
-| mcs_pc2_nand2_1 | 9.07 | 0 | 0 | match | 12/12 | 167.7 |
-| mcs_pc2_nor2_1 | 9.07 | 0 | 0 | match | 12/12 | 185.0 |
-| mcs_pc_inv_1 | 7.26 | 0 | 0 | match | 12/12 | 182.3 |
-| mcs_pc_nand2_1 | 10.89 | 0 | 0 | match | 12/12 | 172.6 |
-| mcs_pc_nor2_1 | 9.07 | 0 | 0 | match | 12/12 | 257.7 |
-| mcs_tap | 3.63 | 0 | 0 | match | no devices | 55.8 |
+| mcs_clkbuf_1 | 10.89 | 0 | 0 | match | 12/12 | 92.0 |
+| mcs_clkbuf_2 | 14.52 | 0 | 0 | match | 12/12 | 93.5 |
+| mcs_dfftspc_1 | 18.14 | 0 | 0 | match | 12/12 | 39.9 |
+| mcs_dfftspc_2 | 19.96 | 0 | 0 | match | 12/12 | 99.1 |
+| mcs_dfftspck_1 | 21.77 | 0 | 0 | match | 12/12 | 61.9 |
+| mcs_dfrtspc_1 | 21.77 | 0 | 0 | match | 12/12 | 61.5 |
+| mcs_dfrtspc_2 | 23.59 | 0 | 0 | match | 12/12 | 63.5 |
+| mcs_div23_1 | 43.55 | 0 | 0 | match | 12/12 | 61.1 |
+| mcs_div2tspc_1 | 18.14 | 0 | 0 | match | 12/12 | 47.1 |
+| mcs_div45_1 | 56.25 | 0 | 0 | match | 12/12 | 51.5 |
+| mcs_fill_1 | 1.81 | 0 | 0 | match | no devices | 30.1 |
+| mcs_fill_2 | 3.63 | 0 | 0 | match | no devices | 36.0 |
+| mcs_fill_4 | 7.26 | 0 | 0 | match | no devices | 38.6 |
+| mcs_nc2_inv_1 | 7.26 | 0 | 0 | match | 12/12 | 44.6 |
+| mcs_nc2_nand2_1 | 9.07 | 0 | 0 | match | 12/12 | 44.5 |
+| mcs_nc2_nor2_1 | 9.07 | 0 | 0 | match | 12/12 | 44.0 |
+| mcs_nc_inv_1 | 7.26 | 0 | 0 | match | 12/12 | 38.9 |
+| mcs_nc_nand2_1 | 9.07 | 0 | 0 | match | 12/12 | 37.1 |
+| mcs_nc_nor2_1 | 10.89 | 0 | 0 | match | 12/12 | 37.1 |
+| mcs_pc2_inv_1 | 7.26 | 0 | 0 | match | 12/12 | 37.4 |
+| mcs_pc2_nand2_1 | 9.07 | 0 | 0 | match | 12/12 | 37.5 |
+| mcs_pc2_nor2_1 | 9.07 | 0 | 0 | match | 12/12 | 36.7 |
+| mcs_pc_inv_1 | 7.26 | 0 | 0 | match | 12/12 | 35.3 |
+| mcs_pc_nand2_1 | 10.89 | 0 | 0 | match | 12/12 | 34.7 |
+| mcs_pc_nor2_1 | 9.07 | 0 | 0 | match | 12/12 | 33.2 |
+| mcs_tap | 3.63 | 0 | 0 | match | no devices | 26.4 |
 
 ## Post-layout sequence per condition (50 ps clock edges, 5 fF on Q)
 
@@ -69,7 +69,7 @@ Made by `python -m mcs.report` (`make report`) from each cell's `python -m mcs.v
 | mcs_dfftspc_2 | mos_ss_1.08V_125C | pass | pass | 216.2 / 314.4 | 12.76 |
 | mcs_dfftspc_2 | mos_ss_1.188V_125C | pass | pass | 175.9 / 255.7 | 15.51 |
 | mcs_dfftspc_2 | mos_ss_0.972V_125C | pass | pass | 281.0 / 408.3 | 10.22 |
-| mcs_dfftspck_1 | mos_tt_1.2V_25C | pass | pass | 219.4 / 277.2 | 23.14 |
+| mcs_dfftspck_1 | mos_tt_1.2V_25C | pass | pass | 220.1 / 277.2 | 23.17 |
 | mcs_dfftspck_1 | mos_tt_1.32V_25C | pass | pass | 179.7 / 231.8 | 28.11 |
 | mcs_dfftspck_1 | mos_tt_1.08V_25C | pass | pass | 285.9 / 348.3 | 18.70 |
 | mcs_dfftspck_1 | mos_ss_1.08V_125C | pass | pass | 364.8 / 443.9 | 18.27 |
@@ -105,62 +105,62 @@ Made by `python -m mcs.report` (`make report`) from each cell's `python -m mcs.v
 | mcs_div45_1 | mos_ss_1.08V_125C | pass | pass | 390.8 / 403.4 | 38.50 |
 | mcs_div45_1 | mos_ss_1.188V_125C | pass | pass | 317.3 / 329.9 | 47.28 |
 | mcs_div45_1 | mos_ss_0.972V_125C | pass | pass | 542.7 / 496.6 | 30.74 |
-| mcs_nc2_inv_1 | mos_tt_1.2V_25C | pass | pass | 56.6 / 50.5 | 6.76 |
-| mcs_nc2_inv_1 | mos_tt_1.32V_25C | pass | pass | 49.2 / 43.2 | 8.20 |
-| mcs_nc2_inv_1 | mos_tt_1.08V_25C | pass | pass | 67.7 / 62.0 | 5.45 |
-| mcs_nc2_inv_1 | mos_ss_1.08V_125C | pass | pass | 82.3 / 76.2 | 5.40 |
-| mcs_nc2_inv_1 | mos_ss_1.188V_125C | pass | pass | 69.8 / 63.4 | 6.56 |
-| mcs_nc2_inv_1 | mos_ss_0.972V_125C | pass | pass | 101.6 / 97.1 | 4.34 |
-| mcs_nc2_nand2_1 | mos_tt_1.2V_25C | pass | pass | 50.6 / 76.5 | 5.52 |
+| mcs_nc2_inv_1 | mos_tt_1.2V_25C | pass | pass | 56.6 / 50.5 | 6.77 |
+| mcs_nc2_inv_1 | mos_tt_1.32V_25C | pass | pass | 49.2 / 43.2 | 8.22 |
+| mcs_nc2_inv_1 | mos_tt_1.08V_25C | pass | pass | 67.7 / 62.0 | 5.46 |
+| mcs_nc2_inv_1 | mos_ss_1.08V_125C | pass | pass | 82.4 / 76.3 | 5.41 |
+| mcs_nc2_inv_1 | mos_ss_1.188V_125C | pass | pass | 69.8 / 63.4 | 6.58 |
+| mcs_nc2_inv_1 | mos_ss_0.972V_125C | pass | pass | 101.7 / 97.2 | 4.35 |
+| mcs_nc2_nand2_1 | mos_tt_1.2V_25C | pass | pass | 50.6 / 76.5 | 5.51 |
 | mcs_nc2_nand2_1 | mos_tt_1.32V_25C | pass | pass | 44.2 / 63.7 | 6.71 |
-| mcs_nc2_nand2_1 | mos_tt_1.08V_25C | pass | pass | 60.1 / 96.9 | 4.44 |
+| mcs_nc2_nand2_1 | mos_tt_1.08V_25C | pass | pass | 60.1 / 96.9 | 4.43 |
 | mcs_nc2_nand2_1 | mos_ss_1.08V_125C | pass | pass | 72.5 / 121.1 | 4.38 |
-| mcs_nc2_nand2_1 | mos_ss_1.188V_125C | pass | pass | 61.8 / 98.0 | 5.33 |
-| mcs_nc2_nand2_1 | mos_ss_0.972V_125C | pass | pass | 88.6 / 159.1 | 3.52 |
-| mcs_nc2_nor2_1 | mos_tt_1.2V_25C | pass | pass | 109.3 / 51.1 | 5.98 |
-| mcs_nc2_nor2_1 | mos_tt_1.32V_25C | pass | pass | 92.7 / 43.8 | 7.28 |
-| mcs_nc2_nor2_1 | mos_tt_1.08V_25C | pass | pass | 134.3 / 62.4 | 4.81 |
+| mcs_nc2_nand2_1 | mos_ss_1.188V_125C | pass | pass | 61.9 / 98.0 | 5.33 |
+| mcs_nc2_nand2_1 | mos_ss_0.972V_125C | pass | pass | 88.7 / 159.2 | 3.52 |
+| mcs_nc2_nor2_1 | mos_tt_1.2V_25C | pass | pass | 109.3 / 51.1 | 5.99 |
+| mcs_nc2_nor2_1 | mos_tt_1.32V_25C | pass | pass | 92.7 / 43.8 | 7.29 |
+| mcs_nc2_nor2_1 | mos_tt_1.08V_25C | pass | pass | 134.4 / 62.4 | 4.81 |
 | mcs_nc2_nor2_1 | mos_ss_1.08V_125C | pass | pass | 167.2 / 76.8 | 4.74 |
-| mcs_nc2_nor2_1 | mos_ss_1.188V_125C | pass | pass | 138.6 / 64.2 | 5.78 |
+| mcs_nc2_nor2_1 | mos_ss_1.188V_125C | pass | pass | 138.6 / 64.2 | 5.79 |
 | mcs_nc2_nor2_1 | mos_ss_0.972V_125C | pass | pass | 211.5 / 97.2 | 3.80 |
-| mcs_nc_inv_1 | mos_tt_1.2V_25C | pass | pass | 57.3 / 56.7 | 10.34 |
-| mcs_nc_inv_1 | mos_tt_1.32V_25C | pass | pass | 49.9 / 48.1 | 12.59 |
-| mcs_nc_inv_1 | mos_tt_1.08V_25C | pass | pass | 68.4 / 69.9 | 8.31 |
-| mcs_nc_inv_1 | mos_ss_1.08V_125C | pass | pass | 83.2 / 86.5 | 8.22 |
-| mcs_nc_inv_1 | mos_ss_1.188V_125C | pass | pass | 70.6 / 71.8 | 10.03 |
-| mcs_nc_inv_1 | mos_ss_0.972V_125C | pass | pass | 102.6 / 109.8 | 6.59 |
-| mcs_nc_nand2_1 | mos_tt_1.2V_25C | pass | pass | 61.4 / 80.5 | 8.72 |
-| mcs_nc_nand2_1 | mos_tt_1.32V_25C | pass | pass | 53.5 / 67.3 | 10.66 |
-| mcs_nc_nand2_1 | mos_tt_1.08V_25C | pass | pass | 73.1 / 101.0 | 6.98 |
-| mcs_nc_nand2_1 | mos_ss_1.08V_125C | pass | pass | 89.1 / 125.6 | 6.89 |
-| mcs_nc_nand2_1 | mos_ss_1.188V_125C | pass | pass | 75.8 / 102.7 | 8.43 |
-| mcs_nc_nand2_1 | mos_ss_0.972V_125C | pass | pass | 109.2 / 162.5 | 5.49 |
+| mcs_nc_inv_1 | mos_tt_1.2V_25C | pass | pass | 57.3 / 56.7 | 10.35 |
+| mcs_nc_inv_1 | mos_tt_1.32V_25C | pass | pass | 49.9 / 48.1 | 12.61 |
+| mcs_nc_inv_1 | mos_tt_1.08V_25C | pass | pass | 68.4 / 69.9 | 8.32 |
+| mcs_nc_inv_1 | mos_ss_1.08V_125C | pass | pass | 83.2 / 86.5 | 8.23 |
+| mcs_nc_inv_1 | mos_ss_1.188V_125C | pass | pass | 70.6 / 71.8 | 10.04 |
+| mcs_nc_inv_1 | mos_ss_0.972V_125C | pass | pass | 102.6 / 109.8 | 6.60 |
+| mcs_nc_nand2_1 | mos_tt_1.2V_25C | pass | pass | 61.5 / 80.5 | 8.73 |
+| mcs_nc_nand2_1 | mos_tt_1.32V_25C | pass | pass | 53.5 / 67.3 | 10.67 |
+| mcs_nc_nand2_1 | mos_tt_1.08V_25C | pass | pass | 73.2 / 101.1 | 6.99 |
+| mcs_nc_nand2_1 | mos_ss_1.08V_125C | pass | pass | 89.2 / 125.6 | 6.89 |
+| mcs_nc_nand2_1 | mos_ss_1.188V_125C | pass | pass | 75.9 / 102.7 | 8.44 |
+| mcs_nc_nand2_1 | mos_ss_0.972V_125C | pass | pass | 109.3 / 162.6 | 5.50 |
 | mcs_nc_nor2_1 | mos_tt_1.2V_25C | pass | pass | 65.4 / 48.3 | 14.80 |
 | mcs_nc_nor2_1 | mos_tt_1.32V_25C | pass | pass | 56.7 / 41.2 | 18.06 |
 | mcs_nc_nor2_1 | mos_tt_1.08V_25C | pass | pass | 78.3 / 59.1 | 11.87 |
 | mcs_nc_nor2_1 | mos_ss_1.08V_125C | pass | pass | 95.9 / 72.2 | 11.72 |
 | mcs_nc_nor2_1 | mos_ss_1.188V_125C | pass | pass | 81.1 / 60.4 | 14.33 |
 | mcs_nc_nor2_1 | mos_ss_0.972V_125C | pass | pass | 118.5 / 90.9 | 9.36 |
-| mcs_pc2_inv_1 | mos_tt_1.2V_25C | pass | pass | 70.4 / 48.7 | 5.47 |
-| mcs_pc2_inv_1 | mos_tt_1.32V_25C | pass | pass | 60.5 / 42.6 | 6.67 |
-| mcs_pc2_inv_1 | mos_tt_1.08V_25C | pass | pass | 85.2 / 58.1 | 4.39 |
-| mcs_pc2_inv_1 | mos_ss_1.08V_125C | pass | pass | 104.6 / 73.2 | 4.35 |
-| mcs_pc2_inv_1 | mos_ss_1.188V_125C | pass | pass | 87.7 / 62.5 | 5.30 |
-| mcs_pc2_inv_1 | mos_ss_0.972V_125C | pass | pass | 130.7 / 90.1 | 3.50 |
+| mcs_pc2_inv_1 | mos_tt_1.2V_25C | pass | pass | 70.4 / 48.8 | 5.48 |
+| mcs_pc2_inv_1 | mos_tt_1.32V_25C | pass | pass | 60.6 / 42.7 | 6.69 |
+| mcs_pc2_inv_1 | mos_tt_1.08V_25C | pass | pass | 85.2 / 58.1 | 4.40 |
+| mcs_pc2_inv_1 | mos_ss_1.08V_125C | pass | pass | 104.6 / 73.2 | 4.36 |
+| mcs_pc2_inv_1 | mos_ss_1.188V_125C | pass | pass | 87.8 / 62.6 | 5.31 |
+| mcs_pc2_inv_1 | mos_ss_0.972V_125C | pass | pass | 130.7 / 90.2 | 3.51 |
 | mcs_pc2_nand2_1 | mos_tt_1.2V_25C | pass | pass | 80.8 / 61.8 | 4.50 |
 | mcs_pc2_nand2_1 | mos_tt_1.32V_25C | pass | pass | 69.1 / 52.6 | 5.48 |
 | mcs_pc2_nand2_1 | mos_tt_1.08V_25C | pass | pass | 98.4 / 76.0 | 3.61 |
-| mcs_pc2_nand2_1 | mos_ss_1.08V_125C | pass | pass | 121.5 / 93.7 | 3.55 |
+| mcs_pc2_nand2_1 | mos_ss_1.08V_125C | pass | pass | 121.5 / 93.8 | 3.56 |
 | mcs_pc2_nand2_1 | mos_ss_1.188V_125C | pass | pass | 101.4 / 78.0 | 4.34 |
-| mcs_pc2_nand2_1 | mos_ss_0.972V_125C | pass | pass | 152.5 / 119.1 | 2.84 |
-| mcs_pc2_nor2_1 | mos_tt_1.2V_25C | pass | pass | 117.7 / 35.5 | 6.15 |
-| mcs_pc2_nor2_1 | mos_tt_1.32V_25C | pass | pass | 99.5 / 31.4 | 7.50 |
-| mcs_pc2_nor2_1 | mos_tt_1.08V_25C | pass | pass | 145.3 / 41.4 | 4.92 |
-| mcs_pc2_nor2_1 | mos_ss_1.08V_125C | pass | pass | 181.2 / 49.7 | 4.83 |
-| mcs_pc2_nor2_1 | mos_ss_1.188V_125C | pass | pass | 149.7 / 43.4 | 5.91 |
-| mcs_pc2_nor2_1 | mos_ss_0.972V_125C | pass | pass | 230.4 / 58.9 | 3.83 |
-| mcs_pc_inv_1 | mos_tt_1.2V_25C | pass | pass | 79.1 / 48.9 | 9.04 |
-| mcs_pc_inv_1 | mos_tt_1.32V_25C | pass | pass | 67.5 / 42.8 | 11.07 |
+| mcs_pc2_nand2_1 | mos_ss_0.972V_125C | pass | pass | 152.6 / 119.1 | 2.85 |
+| mcs_pc2_nor2_1 | mos_tt_1.2V_25C | pass | pass | 117.8 / 35.5 | 6.15 |
+| mcs_pc2_nor2_1 | mos_tt_1.32V_25C | pass | pass | 99.6 / 31.5 | 7.51 |
+| mcs_pc2_nor2_1 | mos_tt_1.08V_25C | pass | pass | 145.4 / 41.4 | 4.93 |
+| mcs_pc2_nor2_1 | mos_ss_1.08V_125C | pass | pass | 181.3 / 49.8 | 4.83 |
+| mcs_pc2_nor2_1 | mos_ss_1.188V_125C | pass | pass | 149.8 / 43.4 | 5.92 |
+| mcs_pc2_nor2_1 | mos_ss_0.972V_125C | pass | pass | 230.6 / 59.0 | 3.84 |
+| mcs_pc_inv_1 | mos_tt_1.2V_25C | pass | pass | 79.1 / 48.9 | 9.05 |
+| mcs_pc_inv_1 | mos_tt_1.32V_25C | pass | pass | 67.5 / 42.8 | 11.08 |
 | mcs_pc_inv_1 | mos_tt_1.08V_25C | pass | pass | 96.1 / 58.2 | 7.23 |
 | mcs_pc_inv_1 | mos_ss_1.08V_125C | pass | pass | 118.3 / 73.4 | 7.14 |
 | mcs_pc_inv_1 | mos_ss_1.188V_125C | pass | pass | 99.1 / 62.8 | 8.74 |
@@ -171,12 +171,12 @@ Made by `python -m mcs.report` (`make report`) from each cell's `python -m mcs.v
 | mcs_pc_nand2_1 | mos_ss_1.08V_125C | pass | pass | 97.8 / 85.2 | 11.76 |
 | mcs_pc_nand2_1 | mos_ss_1.188V_125C | pass | pass | 82.3 / 72.6 | 14.39 |
 | mcs_pc_nand2_1 | mos_ss_0.972V_125C | pass | pass | 121.5 / 105.2 | 9.40 |
-| mcs_pc_nor2_1 | mos_tt_1.2V_25C | pass | pass | 119.9 / 53.0 | 9.03 |
+| mcs_pc_nor2_1 | mos_tt_1.2V_25C | pass | pass | 119.9 / 53.1 | 9.03 |
 | mcs_pc_nor2_1 | mos_tt_1.32V_25C | pass | pass | 101.9 / 46.5 | 11.07 |
-| mcs_pc_nor2_1 | mos_tt_1.08V_25C | pass | pass | 146.5 / 63.1 | 7.19 |
+| mcs_pc_nor2_1 | mos_tt_1.08V_25C | pass | pass | 146.6 / 63.1 | 7.20 |
 | mcs_pc_nor2_1 | mos_ss_1.08V_125C | pass | pass | 181.8 / 78.6 | 7.04 |
-| mcs_pc_nor2_1 | mos_ss_1.188V_125C | pass | pass | 151.6 / 68.2 | 8.68 |
-| mcs_pc_nor2_1 | mos_ss_0.972V_125C | pass | pass | 227.9 / 91.9 | 5.50 |
+| mcs_pc_nor2_1 | mos_ss_1.188V_125C | pass | pass | 151.7 / 68.3 | 8.69 |
+| mcs_pc_nor2_1 | mos_ss_0.972V_125C | pass | pass | 228.1 / 91.9 | 5.50 |
 
 ## Beside the kit's flops (same bench, 1 GHz; kit flops from the kit's SPICE netlist, RESET_B high)
 
@@ -190,7 +190,7 @@ Made by `python -m mcs.report` (`make report`) from each cell's `python -m mcs.v
 | mcs_dfftspc_1 (extracted layout) | 18.14 | mos_ss_1.08V_125C | 225.1 / 304.5 | 7.62 | 11.77 |
 | mcs_dfftspc_2 (extracted layout) | 19.96 | mos_tt_1.2V_25C | 135.2 / 195.5 | 10.60 | 16.04 |
 | mcs_dfftspc_2 (extracted layout) | 19.96 | mos_ss_1.08V_125C | 216.2 / 314.4 | 8.60 | 12.76 |
-| mcs_dfftspck_1 (extracted layout) | 21.77 | mos_tt_1.2V_25C | 219.4 / 277.2 | 16.87 | 23.14 |
+| mcs_dfftspck_1 (extracted layout) | 21.77 | mos_tt_1.2V_25C | 220.1 / 277.2 | 16.90 | 23.17 |
 | mcs_dfftspck_1 (extracted layout) | 21.77 | mos_ss_1.08V_125C | 364.8 / 443.9 | 13.48 | 18.27 |
 | mcs_dfrtspc_1 (extracted layout) | 21.77 | mos_tt_1.2V_25C | 178.2 / 209.4 | 9.66 | 15.11 |
 | mcs_dfrtspc_1 (extracted layout) | 21.77 | mos_ss_1.08V_125C | 292.3 / 340.1 | 7.78 | 12.01 |
@@ -202,30 +202,30 @@ Made by `python -m mcs.report` (`make report`) from each cell's `python -m mcs.v
 | mcs_div2tspc_1 (extracted layout) | 18.14 | mos_ss_1.08V_125C | 302.7 / 369.5 | 11.10 | 14.53 |
 | mcs_div45_1 (extracted layout) | 56.25 | mos_tt_1.2V_25C | 242.3 / 251.5 | 29.99 | 49.11 |
 | mcs_div45_1 (extracted layout) | 56.25 | mos_ss_1.08V_125C | 390.8 / 403.4 | 23.96 | 38.50 |
-| mcs_nc2_inv_1 (extracted layout) | 7.26 | mos_tt_1.2V_25C | 56.6 / 50.5 | 3.71 | 6.76 |
-| mcs_nc2_inv_1 (extracted layout) | 7.26 | mos_ss_1.08V_125C | 82.3 / 76.2 | 3.03 | 5.40 |
-| mcs_nc2_nand2_1 (extracted layout) | 9.07 | mos_tt_1.2V_25C | 50.6 / 76.5 | 2.40 | 5.52 |
+| mcs_nc2_inv_1 (extracted layout) | 7.26 | mos_tt_1.2V_25C | 56.6 / 50.5 | 3.71 | 6.77 |
+| mcs_nc2_inv_1 (extracted layout) | 7.26 | mos_ss_1.08V_125C | 82.4 / 76.3 | 3.03 | 5.41 |
+| mcs_nc2_nand2_1 (extracted layout) | 9.07 | mos_tt_1.2V_25C | 50.6 / 76.5 | 2.40 | 5.51 |
 | mcs_nc2_nand2_1 (extracted layout) | 9.07 | mos_ss_1.08V_125C | 72.5 / 121.1 | 1.96 | 4.38 |
-| mcs_nc2_nor2_1 (extracted layout) | 9.07 | mos_tt_1.2V_25C | 109.3 / 51.1 | 2.58 | 5.98 |
+| mcs_nc2_nor2_1 (extracted layout) | 9.07 | mos_tt_1.2V_25C | 109.3 / 51.1 | 2.58 | 5.99 |
 | mcs_nc2_nor2_1 (extracted layout) | 9.07 | mos_ss_1.08V_125C | 167.2 / 76.8 | 2.10 | 4.74 |
-| mcs_nc_inv_1 (extracted layout) | 7.26 | mos_tt_1.2V_25C | 57.3 / 56.7 | 6.34 | 10.34 |
-| mcs_nc_inv_1 (extracted layout) | 7.26 | mos_ss_1.08V_125C | 83.2 / 86.5 | 5.15 | 8.22 |
-| mcs_nc_nand2_1 (extracted layout) | 9.07 | mos_tt_1.2V_25C | 61.4 / 80.5 | 4.53 | 8.72 |
-| mcs_nc_nand2_1 (extracted layout) | 9.07 | mos_ss_1.08V_125C | 89.1 / 125.6 | 3.66 | 6.89 |
+| mcs_nc_inv_1 (extracted layout) | 7.26 | mos_tt_1.2V_25C | 57.3 / 56.7 | 6.34 | 10.35 |
+| mcs_nc_inv_1 (extracted layout) | 7.26 | mos_ss_1.08V_125C | 83.2 / 86.5 | 5.15 | 8.23 |
+| mcs_nc_nand2_1 (extracted layout) | 9.07 | mos_tt_1.2V_25C | 61.5 / 80.5 | 4.54 | 8.73 |
+| mcs_nc_nand2_1 (extracted layout) | 9.07 | mos_ss_1.08V_125C | 89.2 / 125.6 | 3.66 | 6.89 |
 | mcs_nc_nor2_1 (extracted layout) | 10.89 | mos_tt_1.2V_25C | 65.4 / 48.3 | 8.35 | 14.80 |
 | mcs_nc_nor2_1 (extracted layout) | 10.89 | mos_ss_1.08V_125C | 95.9 / 72.2 | 6.77 | 11.72 |
-| mcs_pc2_inv_1 (extracted layout) | 7.26 | mos_tt_1.2V_25C | 70.4 / 48.7 | 2.71 | 5.47 |
-| mcs_pc2_inv_1 (extracted layout) | 7.26 | mos_ss_1.08V_125C | 104.6 / 73.2 | 2.22 | 4.35 |
+| mcs_pc2_inv_1 (extracted layout) | 7.26 | mos_tt_1.2V_25C | 70.4 / 48.8 | 2.72 | 5.48 |
+| mcs_pc2_inv_1 (extracted layout) | 7.26 | mos_ss_1.08V_125C | 104.6 / 73.2 | 2.22 | 4.36 |
 | mcs_pc2_nand2_1 (extracted layout) | 9.07 | mos_tt_1.2V_25C | 80.8 / 61.8 | 1.42 | 4.50 |
-| mcs_pc2_nand2_1 (extracted layout) | 9.07 | mos_ss_1.08V_125C | 121.5 / 93.7 | 1.16 | 3.55 |
-| mcs_pc2_nor2_1 (extracted layout) | 9.07 | mos_tt_1.2V_25C | 117.7 / 35.5 | 2.81 | 6.15 |
-| mcs_pc2_nor2_1 (extracted layout) | 9.07 | mos_ss_1.08V_125C | 181.2 / 49.7 | 2.25 | 4.83 |
-| mcs_pc_inv_1 (extracted layout) | 7.26 | mos_tt_1.2V_25C | 79.1 / 48.9 | 5.15 | 9.04 |
+| mcs_pc2_nand2_1 (extracted layout) | 9.07 | mos_ss_1.08V_125C | 121.5 / 93.8 | 1.16 | 3.56 |
+| mcs_pc2_nor2_1 (extracted layout) | 9.07 | mos_tt_1.2V_25C | 117.8 / 35.5 | 2.81 | 6.15 |
+| mcs_pc2_nor2_1 (extracted layout) | 9.07 | mos_ss_1.08V_125C | 181.3 / 49.8 | 2.25 | 4.83 |
+| mcs_pc_inv_1 (extracted layout) | 7.26 | mos_tt_1.2V_25C | 79.1 / 48.9 | 5.15 | 9.05 |
 | mcs_pc_inv_1 (extracted layout) | 7.26 | mos_ss_1.08V_125C | 118.3 / 73.4 | 4.19 | 7.14 |
 | mcs_pc_nand2_1 (extracted layout) | 10.89 | mos_tt_1.2V_25C | 66.3 / 55.7 | 8.59 | 14.90 |
 | mcs_pc_nand2_1 (extracted layout) | 10.89 | mos_ss_1.08V_125C | 97.8 / 85.2 | 6.96 | 11.76 |
-| mcs_pc_nor2_1 (extracted layout) | 9.07 | mos_tt_1.2V_25C | 119.9 / 53.0 | 4.91 | 9.03 |
-| mcs_pc_nor2_1 (extracted layout) | 9.07 | mos_ss_1.08V_125C | 181.8 / 78.6 | 3.88 | 7.04 |
+| mcs_pc_nor2_1 (extracted layout) | 9.07 | mos_tt_1.2V_25C | 119.9 / 53.1 | 4.91 | 9.03 |
+| mcs_pc_nor2_1 (extracted layout) | 9.07 | mos_ss_1.08V_125C | 181.8 / 78.6 | 3.89 | 7.04 |
 | sg13g2_dfrbpq_1 (kit schematic) | 48.99 | mos_tt_1.2V_25C | 164.7 / 158.3 | 37.99 | 42.85 |
 | sg13g2_dfrbpq_1 (kit schematic) | 48.99 | mos_ss_1.08V_125C | 254.3 / 247.1 | 30.37 | 33.88 |
 | sg13g2_dfrbp_1 (kit schematic) | 52.62 | mos_tt_1.2V_25C | 199.7 / 177.4 | 40.69 | 45.55 |
