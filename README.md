@@ -131,6 +131,21 @@ them a router crossed the jumpers: M2.b errors in a routed block). `python -m mc
 characteriser on the kit's `sg13g2_dfrbpq_1`
 ([reports/kit_flop_characterisation.md](reports/kit_flop_characterisation.md)).
 
+## Blocks (OpenROAD-flow-scripts)
+
+`python -m mcs.flow BLOCK --lib kit|ours --corner typ [--corner slow]` runs
+ORFS on ihp-sg13g2 (`$FLOW_HOME`), then the kit's DRC (`run_drc.py
+--no_density`) and KLayout LVS on the merged GDS against `write_cdl
+-include_fillers`, Icarus on the routed netlist, and OpenSTA with the flow's
+SPEF; any failure fails the command. `python -m mcs.flow report` writes
+[reports/blocks.md](reports/blocks.md): an 8-bit ripple counter
+(`flow/ripple8`) and a programmable divider by 64..127 (`flow/pdiv`: the kit
+run is the synchronous RTL, ours a chain of six `mcs_div23_1`), kit alone
+against kit plus ours, at typ and slow. The every-cell block
+(`flow/everycell`, RTL generated from our LEF, our taps and fillers) places
+and routes every cell of ours once and runs in the test suite
+(`tests/test_flow.py`, about 2 minutes here).
+
 ## What sign-off means here
 
 - DRC: the kit's `run_drc.py --no_density`, main and maximal decks, zero
