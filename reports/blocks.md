@@ -10,14 +10,15 @@ machine shared with other jobs (load average 20-58 on 8 cores); flows ran with N
 
 ## ripple8
 
---lib ours FAILED: `python -m mcs.flow ripple8 --lib ours --corner typ --corner slow`: ORFS failed for ripple8 --lib ours (exit 2): ERROR: FF ripple8.st[7].r$_DFF_PN0_ (type $_DFF_PN0_) cannot be legalized: dffs with async set or reset are not supported; see build/flow/ripple8_ours/make.log
-
 | lib | corner | cell area um2 | worst slack ns | fmax MHz | power uW | DRC | LVS | gate-level sim | flow / total s |
 |---|---|---|---|---|---|---|---|---|---|
-| kit | typ | 573.35 | 1.6709 | 3038.8 | 125.565 | 0 errors | match | PASS counts 600 edges | 107 / 238 |
-| kit | slow | 573.35 | 1.4779 | 1915.4 | 102.085 | 0 errors | match | PASS counts 600 edges | 107 / 238 |
+| kit | typ | 573.35 | 1.6709 | 3038.8 | 125.565 | 0 errors | match | PASS counts 600 edges | 36 / 78 |
+| kit | slow | 573.35 | 1.4779 | 1915.4 | 102.085 | 0 errors | match | PASS counts 600 edges | 36 / 78 |
+| ours | typ | 355.62 | 1.6123 | 2579.4 | 44.495 | 0 errors | match | PASS counts 600 edges | 88 / 184 |
+| ours | slow | 355.62 | 1.3724 | 1593.3 | 35.184 | 0 errors | match | PASS counts 600 edges | 88 / 184 |
 
 - kit: `python -m mcs.flow ripple8 --lib kit --corner typ --corner slow`; masters: sg13g2_buf_1, sg13g2_dfrbpq_1, sg13g2_fill_1, sg13g2_fill_2, sg13g2_inv_2
+- ours: `python -m mcs.flow ripple8 --lib ours --corner typ --corner slow`; masters: mcs_dfrtspc_1, sg13g2_buf_1, sg13g2_fill_1, sg13g2_fill_2, sg13g2_inv_2
 
 What the rows compare: the same RTL (`flow/ripple8/ripple8.v`, eight toggle
 stages, stage i clocked by ~q[i-1], asynchronous active-low reset); with
@@ -27,28 +28,54 @@ limit of stage 0 (CLK->Q, the inverter, setup), the only stage at the full
 clock; the other stages run at 1/2 ... 1/128 of it. Power is dominated by the
 flops' internal (clock) power: every net of a ripple counter is a clock.
 
-## pdiv
+Why ours wins on area and power and loses on fmax: `mcs_dfrtspc_1` is 21.8
+um2 against the kit's 49.0 um2 `sg13g2_dfrbpq_1` (12.96 x 3.78 um), and its clock sees three
+small gates instead of a master-slave pair, so the eight flops and their clock
+power shrink; but stage 0's toggle loop (CLK->Q, the inverter, setup) is
+slower through the TSPC flop than through the kit's flop at typ and slow.
+What STA does not check: the TSPC flops are dynamic. Stage 7 runs at 1/128 of
+the input clock, and `mcs_dfrtspc_1` holds only above 2.02 MHz at mos_ff
+1.32 V 125 C (`lib/char/mcs_dfrtspc_1_fmin.json`): the ripple counter of ours
+needs an input clock of at least 128 x 2.02 = 259 MHz at that corner (at
+500 MHz, the stated clock, stage 7 runs at 3.9 MHz).
 
---lib ours FAILED: `python -m mcs.flow pdiv --lib ours --corner typ --corner slow`: ORFS failed for pdiv --lib ours (exit 2): [ERROR DRT-0073] No access point for cnt\[0\]$_SDFF_PP0_/D (mcs_dfftspc_1).; see build/flow/pdiv_ours/make.log
+## pdiv
 
 | lib | corner | cell area um2 | worst slack ns | fmax MHz | power uW | DRC | LVS | gate-level sim | flow / total s |
 |---|---|---|---|---|---|---|---|---|---|
-| kit | typ | 927.16 | 0.9506 | 952.9 | 386.739 | 0 errors | match | PASS divides by 64, 127, 101, 69 | 132 / 283 |
-| kit | slow | 927.16 | 0.3332 | 599.9 | 310.541 | 0 errors | match | PASS divides by 64, 127, 101, 69 | 132 / 283 |
+| kit | typ | 927.16 | 0.9506 | 952.9 | 386.739 | 0 errors | match | PASS divides by 64, 127, 101, 69 | 48 / 97 |
+| kit | slow | 927.16 | 0.3332 | 599.9 | 310.541 | 0 errors | match | PASS divides by 64, 127, 101, 69 | 48 / 97 |
+| ours | typ | 326.59 | 1.4809 | 1926.4 | 36.754 | 0 errors | match | PASS divides by 64, 127, 101, 69 | 77 / 177 |
+| ours | slow | 326.59 | 1.1657 | 1198.6 | 24.872 | 0 errors | match | PASS divides by 64, 127, 101, 69 | 77 / 177 |
 
 - kit: `python -m mcs.flow pdiv --lib kit --corner typ --corner slow`; masters: sg13g2_a21o_1, sg13g2_a21oi_1, sg13g2_a221oi_1, sg13g2_buf_1, sg13g2_buf_4, sg13g2_dfrbpq_1, sg13g2_fill_1, sg13g2_fill_2, sg13g2_inv_1, sg13g2_nand2_1, sg13g2_nand3_1, sg13g2_nor2b_1, sg13g2_nor3_1, sg13g2_nor4_2, sg13g2_o21ai_1, sg13g2_or2_1, sg13g2_or2_2, sg13g2_or4_1, sg13g2_tiehi, sg13g2_xnor2_1, sg13g2_xor2_1
+- ours: `python -m mcs.flow pdiv --lib ours --corner typ --corner slow`; masters: mcs_div23_1, sg13g2_buf_1, sg13g2_fill_1, sg13g2_fill_2, sg13g2_inv_2, sg13g2_tielo
 
 What the rows compare: a divider by N = 64 + p (p = 0..63, six input bits),
 one out pulse per N clk cycles, synchronous reset. `--lib kit` is the natural
 synchronous RTL (`flow/pdiv/pdiv.v`: a 7-bit down-counter with reload, eight
-flops and the compare/decrement logic). `--lib ours` maps the same RTL's
-flops onto ours (`DFF_LIB_FILE`); the classic form, a chain of six of our
-2/3 prescaler cells instantiated directly, replaces it once `mcs_div23_1`
-is in lib/. In the kit run the critical path is the cnt == 0 compare and
+flops and the compare/decrement logic). `--lib ours` is the classic form, a chain
+of six of our 2/3 prescaler cells (`flow/pdiv/pdiv_div23.v`, the same ratio
+range and ports; the cells have no reset, so the testbench forces their start
+state during rst). In the kit run the critical path is the cnt == 0 compare and
 reload (or4, nor4, o21ai, a21oi: 0.73 ns of 0.93 ns at typ, see
 build/flow/pdiv_kit/sta_typ.log): replacing the flops alone moves fmax only
 by the difference in CLK->Q and setup; the 2/3 chain removes that logic.
 
+Why ours wins here: the chain has no counter, no compare and no reload
+logic; each 2/3 cell's critical loop is local (CLK->FOUT/MODOUT_B and the
+next cell's setup), and the cells after the first run at 1/2, 1/4 ... of
+the clock, so area falls about 3x and power about 10x, and fmax doubles.
+What STA does not check: the last cell of the chain runs at about 1/64 to
+1/127 of the input clock, and `mcs_div23_1` holds only above 4.74 MHz at
+mos_ff 1.32 V 125 C (`lib/char/mcs_div23_1_fmin.json`): the chain needs an
+input clock of at least 127 x 4.74 = 602 MHz at that corner; at the stated
+500 MHz clock it is below that limit at ff 125 C (fine at ss: 0.113 MHz).
+
 ## everycell
 
---lib ours FAILED: `python -m mcs.flow everycell --lib ours --corner typ`: ORFS failed for everycell --lib ours (exit 2): [ERROR DRT-0073] No access point for u0/D (mcs_dfftspc_1).; see build/flow/everycell_ours/make.log
+| lib | corner | cell area um2 | worst slack ns | fmax MHz | power uW | DRC | LVS | gate-level sim | flow / total s |
+|---|---|---|---|---|---|---|---|---|---|
+| ours | typ | 564.28 | 0.3646 | 611.5 | 378.057 | 0 errors | match | PASS routed = RTL on 200 cycles | 75 / 113 |
+
+- ours: `python -m mcs.flow everycell --lib ours --corner typ`; masters: mcs_clkbuf_1, mcs_clkbuf_2, mcs_dfftspc_1, mcs_dfftspc_2, mcs_dfftspck_1, mcs_dfrtspc_1, mcs_dfrtspc_2, mcs_div23_1, mcs_div2tspc_1, mcs_div45_1, mcs_fill_1, mcs_fill_2, mcs_fill_4, mcs_nc2_inv_1, mcs_nc2_nand2_1, mcs_nc2_nor2_1, mcs_nc_inv_1, mcs_nc_nand2_1, mcs_nc_nor2_1, mcs_pc2_inv_1, mcs_pc2_nand2_1, mcs_pc2_nor2_1, mcs_pc_inv_1, mcs_pc_nand2_1, mcs_pc_nor2_1, mcs_tap, sg13g2_buf_1, sg13g2_dlygate4sd3_1, sg13g2_inv_1, sg13g2_inv_8, sg13g2_xor2_1

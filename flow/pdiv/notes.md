@@ -1,10 +1,20 @@
 What the rows compare: a divider by N = 64 + p (p = 0..63, six input bits),
 one out pulse per N clk cycles, synchronous reset. `--lib kit` is the natural
 synchronous RTL (`flow/pdiv/pdiv.v`: a 7-bit down-counter with reload, eight
-flops and the compare/decrement logic). `--lib ours` maps the same RTL's
-flops onto ours (`DFF_LIB_FILE`); the classic form, a chain of six of our
-2/3 prescaler cells instantiated directly, replaces it once `mcs_div23_1`
-is in lib/. In the kit run the critical path is the cnt == 0 compare and
+flops and the compare/decrement logic). `--lib ours` is the classic form, a chain
+of six of our 2/3 prescaler cells (`flow/pdiv/pdiv_div23.v`, the same ratio
+range and ports; the cells have no reset, so the testbench forces their start
+state during rst). In the kit run the critical path is the cnt == 0 compare and
 reload (or4, nor4, o21ai, a21oi: 0.73 ns of 0.93 ns at typ, see
 build/flow/pdiv_kit/sta_typ.log): replacing the flops alone moves fmax only
 by the difference in CLK->Q and setup; the 2/3 chain removes that logic.
+
+Why ours wins here: the chain has no counter, no compare and no reload
+logic; each 2/3 cell's critical loop is local (CLK->FOUT/MODOUT_B and the
+next cell's setup), and the cells after the first run at 1/2, 1/4 ... of
+the clock, so area falls about 3x and power about 10x, and fmax doubles.
+What STA does not check: the last cell of the chain runs at about 1/64 to
+1/127 of the input clock, and `mcs_div23_1` holds only above 4.74 MHz at
+mos_ff 1.32 V 125 C (`lib/char/mcs_div23_1_fmin.json`): the chain needs an
+input clock of at least 127 x 4.74 = 602 MHz at that corner; at the stated
+500 MHz clock it is below that limit at ff 125 C (fine at ss: 0.113 MHz).
