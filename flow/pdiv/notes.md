@@ -13,8 +13,10 @@ Why ours wins here: the chain has no counter, no compare and no reload
 logic; each 2/3 cell's critical loop is local (CLK->FOUT/MODOUT_B and the
 next cell's setup), and the cells after the first run at 1/2, 1/4 ... of
 the clock, so area falls about 3x and power about 10x, and fmax doubles.
-What STA does not check: the last cell of the chain runs at about 1/64 to
-1/127 of the input clock, and `mcs_div23_1` holds only above 4.74 MHz at
-mos_ff 1.32 V 125 C (`lib/char/mcs_div23_1_fmin.json`): the chain needs an
-input clock of at least 127 x 4.74 = 602 MHz at that corner; at the stated
-500 MHz clock it is below that limit at ff 125 C (fine at ss: 0.113 MHz).
+What STA does not check: the last cell of the chain is clocked by the fifth
+cell's FOUT, a period of 32 input cycles plus up to 31 more once per output
+period (each earlier cell swallows at most one extra cycle), so its longest
+clock period is about 63 input periods; `mcs_div23_1` holds only above
+4.74 MHz at mos_ff 1.32 V 125 C (`lib/char/mcs_div23_1_fmin.json`), so the
+chain needs an input clock of at least about 63 x 4.74 = 300 MHz at that
+corner (0.113 MHz at ss: about 7 MHz). The stated 500 MHz clock meets both.
