@@ -25,7 +25,6 @@ import argparse
 import hashlib
 import json
 import os
-import shutil
 import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -174,7 +173,7 @@ def leakage(cell, cond, work):
                     f"wrdata out.txt {' '.join(vec)}\n.endc\n.end\n")
     out = work / "out.txt"
     out.unlink(missing_ok=True)
-    shutil.copy(simulate.pdk_paths()["spiceinit"], work / ".spiceinit")
+    simulate.write_spiceinit(work)
     r = subprocess.run(["ngspice", "-b", deck.name], cwd=work, capture_output=True, text=True,
                        env=dict(os.environ, PDK=simulate.PDK), timeout=600)
     (work / "ngspice.log").write_text(r.stdout + r.stderr)

@@ -14,7 +14,6 @@ import argparse
 import hashlib
 import json
 import os
-import shutil
 import subprocess
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -226,7 +225,7 @@ def leakage_batch(flop, cond, work):
                     f".control\nset wr_singlescale\nop\nwrdata out.txt {' '.join(vec)}\n.endc\n.end\n")
     out = work / "out.txt"
     out.unlink(missing_ok=True)
-    shutil.copy(simulate.pdk_paths()["spiceinit"], work / ".spiceinit")
+    simulate.write_spiceinit(work)
     r = subprocess.run(["ngspice", "-b", deck.name], cwd=work, capture_output=True, text=True,
                        env=dict(os.environ, PDK=simulate.PDK), timeout=600)
     (work / "ngspice.log").write_text(r.stdout + r.stderr)

@@ -168,6 +168,14 @@ wrdata out.txt {" ".join(vecs)}
     return tstop
 
 
+def write_spiceinit(folder):
+    """The kit's .spiceinit in `folder`, with ngspice's OpenMP device loading
+    held to one thread: we run one ngspice per core, and several threads per
+    run on a full machine made each run 5-10x slower (8 runs at once: 1.5 s
+    with one thread each, 8-11 s with the default)."""
+    Path(folder, ".spiceinit").write_text("set num_threads=1\n" + pdk_paths()["spiceinit"].read_text())
+
+
 def run_ngspice(deck, tstop, timeout=600):
     """Run `deck` (its .control writes out.txt with wrdata) in its folder;
     the columns of out.txt (time first).  SimulationError on any ngspice
@@ -175,7 +183,7 @@ def run_ngspice(deck, tstop, timeout=600):
     deck = Path(deck)
     out = deck.parent / "out.txt"
     out.unlink(missing_ok=True)   # a stale file must not pass for this run's output
-    shutil.copy(pdk_paths()["spiceinit"], deck.parent / ".spiceinit")
+    write_spiceinit(deck.parent)
     env = dict(os.environ, PDK=PDK)
     try:
         run = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, env=env,

@@ -1,6 +1,5 @@
 """The verification wrappers on the kit's own cells: they pass what is right and
 catch what is broken. Kit files are copied under tmp dirs, never into the repo."""
-import shutil
 import subprocess
 
 import klayout.db as db
@@ -10,6 +9,7 @@ from mcs.array import ROW_H, build_array, kit_cells
 from mcs.drc import kit_env, kit_root, run_drc
 from mcs.extract import extract, subckt_ports
 from mcs.lvs import run_lvs
+from mcs.simulate import write_spiceinit
 
 INV = "sg13g2_inv_1"
 KIT_CDL = "libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl"
@@ -131,7 +131,7 @@ def test_extract_inv(kit, tmp_path):
     # It loads in ngspice with the kit models and inverts, ports in Magic's order.
     run = tmp_path / "sim"
     run.mkdir()
-    shutil.copy(kit_root() / "libs.tech/ngspice/.spiceinit", run)
+    write_spiceinit(run)
     conn = {"A": "a", "Y": "y", "VDD": "vdd", "VSS": "0"}
     (run / "tb.sp").write_text(f"""* inv op
 .lib cornerMOSlv.lib mos_tt

@@ -256,8 +256,7 @@ def _meas_arc(cell, tmp_path, slew_i=1, load_i=1):
                     f".meas tran trise TRIG v(rel) VAL={v / 2} RISE=2 TARG v(out) VAL={v / 2} RISE=2\n"
                     f".meas tran tfall TRIG v(rel) VAL={v / 2} FALL=2 TARG v(out) VAL={v / 2} FALL=2\n")
     deck.write_text(deck.read_text() + ".end\n")
-    import shutil
-    shutil.copy(simulate.pdk_paths()["spiceinit"], tmp_path / ".spiceinit")
+    simulate.write_spiceinit(tmp_path)
     r = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True,
                        env=dict(os.environ, PDK=simulate.PDK), timeout=600)
     got = dict(re.findall(r"^(trise|tfall)\s*=\s*([-\d.e+]+)", r.stdout, re.M))
