@@ -4,7 +4,8 @@ bench (mcs.simulate.run_bench, the 10-bit sequence of its netlist's BENCH)
 on the extracted netlist, so one bench generator serves every cell.
 
 - Delay and transition tables, per output and direction: the bench at each
-  (input slew, load) of a 4x4 grid on the kit's 7x7 indices (GRID); the value is the slowest transition of
+  (input slew, load) of the kit's 7x7 indices (the clock index cut at
+  CLK_GRID, below); the value is the slowest transition of
   that kind in the sequence (clock edge -> output for clocked cells, input
   change -> output for the buffer).  The sequence must pass at every point:
   a point where it does not is an error, never a table entry.
@@ -13,6 +14,11 @@ on the extracted netlist, so one bench generator serves every cell.
   together) and the capturing clock edge at which the sequence still passes,
   by bisection.  One value serves rising and falling data.  (Not for the
   TSPC stages, whose data inputs pass through while they evaluate.)
+- Minimum clock pulse width, high and low, per clock slew (clocked cells
+  other than the stages): the narrowest pulse (50 % to 50 %, the rising
+  edges kept in place) at which the sequence still passes, by bisection; a
+  pulse no wider than its own ramp that still passes is reported as that
+  bound.
 - A corner where any point fails is not tabulated: its data says why
   ("failed"), and the Liberty of that corner leaves the cell out.
 - Pin capacitance from the charge a rising input ramp draws; internal
@@ -40,17 +46,16 @@ from .simulate import SimulationError, check_bench, expected, run_bench
 ROOT = simulate.ROOT
 VERSION = 1
 BISECT = 9           # halvings of the constraint search window (<= 9 ps)
+MPW_SPAN = 2.0       # ns: pulse-width search window above the ramp (4 ps steps)
 # setup/hold at the fastest clock slew and at 0.4334 ns (within the clock
 # index below): each point is an 11-run search, and CPU is the limit
 CSLEW_IDX = (0, 1)
-# 4x4 tables on every other point of the kit's 7x7 indices (ends included):
-# each point is a full 10-bit sequence run, and a 7x7 grid for 17 cells at
-# three corners is more than a session's CPU.  The D flops have full 7x7.
-GRID = (0, 2, 4, 6)
+# the kit's 7x7 indices; each point is a full 10-bit sequence run
+GRID = tuple(range(7))
 # The clock index stops at 0.6408 ns: at mos_ff 1.32 V -40 C the sequence
 # fails with slower clock ramps (mcs_div23_1 at 1.263 ns, mcs_div45_1 at
 # 0.8482 ns): both TSPC stages conduct at once during a slow edge.
-CLK_GRID = (0, 2, 3, 4)
+CLK_GRID = (0, 1, 2, 3, 4)
 CSLEWS_USED = [CLK_CSLEWS[j] for j in CSLEW_IDX]
 LOADS_USED = [LOADS[j] for j in GRID]
 
@@ -78,15 +83,15 @@ class Cell:
     def fingerprint(self):
         h = hashlib.sha256(layout_digest(self.gds, self.name).encode())
         full = CLK_SLEWS if self.bench.clock else SLEWS
-        h.update(json.dumps([repr(self.bench), full, LOADS, CLK_CSLEWS, VERSION, BISECT]).encode())
+        h.update(json.dumps([repr(self.bench), full, LOADS, CLK_CSLEWS, VERSION, BISECT, MPW_SPAN]).encode())
         if not self.constraints:
             h.update(b"no constraints")
         return h.hexdigest()[:16]
 
-    def run(self, cond, slew, load, work, bench=None, shift=None, period=None):
+    def run(self, cond, slew, load, work, bench=None, shift=None, period=None, high=None):
         return run_bench(self.pex, self.name, self.ports, cond, bench or self.bench,
                          (period or period_ns(cond)) * 1e-9, work, load_ff=load * 1e3,
-                         edge_ps=slew * FULL * 1e3, shift=shift)
+                         edge_ps=slew * FULL * 1e3, shift=shift, high=high)
 
 
 def delay_point(cell, cond, slew, load, work):
@@ -146,6 +151,32 @@ def constraint(cell, cond, port, kind, slew, work):
     return hi
 
 
+def pulse_width(cell, cond, level, slew, work):
+    """Minimum width (ns) of the clock's high or low pulse at which the
+    sequence passes: bisection between the pulse's own ramp (a triangle) and
+    MPW_SPAN ns, the rest of the bench period unchanged."""
+    per = period_ns(cond)
+    ramp = slew * FULL
+
+    def ok(w, k):
+        high = w if level == "high" else per - w
+        try:
+            r = cell.run(cond, slew, LOADS[0], work / f"{k}", high=high * 1e-9)
+        except SimulationError:
+            return False
+        return check_bench(r, cell.goldens).ok
+
+    lo, hi = ramp, MPW_SPAN + ramp
+    if not ok(hi, "hi"):
+        raise SimulationError(f"{work}: {cell.name} CLK {level} pulse: fails even at {hi:.3f} ns")
+    if ok(lo, "lo"):
+        return lo
+    for k in range(BISECT):
+        mid = (lo + hi) / 2
+        lo, hi = (lo, mid) if ok(mid, k) else (mid, hi)
+    return hi
+
+
 def leakage(cell, cond, work):
     """pW from VDD with every input (and the clock) low, and every one high."""
     work.mkdir(parents=True, exist_ok=True)
@@ -199,6 +230,11 @@ def tasks(cell, corner, work):
                 for j in CSLEW_IDX:
                     out[f"{kind}:{port}:{j}"] = lambda port=port, kind=kind, j=j: constraint(
                         cell, cond, port, kind, CLK_CSLEWS[j], work / f"{kind}_{port}_{j}")
+    if cell.bench.clock and cell.constraints:
+        for level in ("high", "low"):
+            for j in CSLEW_IDX:
+                out[f"mpw:{level}:{j}"] = lambda level=level, j=j: pulse_width(
+                    cell, cond, level, CLK_CSLEWS[j], work / f"mpw_{level}_{j}")
     out["leakage"] = lambda: leakage(cell, cond, work / "leakage")
     return out
 
@@ -216,7 +252,7 @@ def characterise(cells, corners, jobs=None, unconstrained=()):
                 path = ROOT / "build" / "arcs" / name / corner / key.replace(":", "_") / "result.json"
                 flat.append((cell, corner, key, fp, lambda fn=fn, path=path, fp=fp: cached(fn, path, fp)))
     # corner by corner (typ first: a cut-short run leaves whole corners), long searches first
-    flat.sort(key=lambda x: (corners.index(x[1]), 0 if x[2].startswith(("setup", "hold")) else 1))
+    flat.sort(key=lambda x: (corners.index(x[1]), 0 if x[2].startswith(("setup", "hold", "mpw")) else 1))
     def one(x):
         try:
             return x[4]()
@@ -251,7 +287,7 @@ def assemble(cell, corner, fp, r):
     caps = [r[f"delay{i}_0"]["cap"] for i in cell.grid]
     data["cap"] = {p: rnd(max(c[p] for c in caps)) for p in caps[0]}
     for key, v in r.items():
-        if key.startswith(("setup", "hold")):
+        if key.startswith(("setup", "hold", "mpw")):
             kind, port, j = key.split(":")
             data["constraints"].setdefault(f"{kind}:{port}", [None] * len(CSLEW_IDX))[CSLEW_IDX.index(int(j))] = rnd(v)
     data["leakage"] = {k: rnd(v) for k, v in r["leakage"].items()}

@@ -198,7 +198,7 @@ def bench_sheet(cell, info, chars, fmin, area, img):
                          f"{_ps(dc['tables'][f'{out}:cell_{e}'][mid_s][mid_l])} | "
                          f"{_ps(dc['tables'][f'{out}:{e}_transition'][mid_s][mid_l])} |\n")
     if d["constraints"]:
-        s.append("\nSetup and hold: the smallest separation from the rising clock edge at which the "
+        s.append("\nSetup and hold: the smallest separation from the rising clock edge, and minimum clock pulse width (mpw): the narrowest pulse, at which the "
                  f"sequence still passes (clock slew {d['clk_cslews'][0]:g} ns).\n\n| corner | check | ps |\n|---|---|---|\n")
         for corner, dc in chars.items():
             s += [f"| {corner} | {k.replace(':', ' ')} | {_ps(v[0])} |\n" for k, v in dc["constraints"].items()]

@@ -8,6 +8,11 @@ from .characterise import CLK_CSLEWS, CLK_SLEWS, CORNERS, CSLEWS, LOADS, SLEWS, 
 
 LIBNAME = "mcs_sg13g2_stdcell"
 FOOTPRINT_PREFIX = "mcs_"   # never equal to a kit footprint: MATCH_CELL_FOOTPRINT must not swap kit cells in
+# templates of the cells measured on their own benches (mcs.arcs)
+CLK_DELAY = f"clk_DELAY_{len(CLK_GRID)}x{len(GRID)}"
+DELAY = f"bench_DELAY_{len(GRID)}x{len(GRID)}"
+POWER = f"bench_POWER_{len(GRID)}x{len(GRID)}"
+PASSIVE = f"clk_passive_POWER_{len(CLK_GRID)}"
 
 
 def _idx(xs):
@@ -103,25 +108,25 @@ def header(corner):
     index_1 ("{_idx(SLEWS)}");
     index_2 ("{_idx(LOADS)}");
   }}
-  lu_table_template (clk_DELAY_4x4) {{
+  lu_table_template ({CLK_DELAY}) {{
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("{_idx([CLK_SLEWS[i] for i in CLK_GRID])}");
     index_2 ("{_idx(LOADS_USED)}");
   }}
-  lu_table_template (DELAY_4x4) {{
+  lu_table_template ({DELAY}) {{
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("{_idx([SLEWS[i] for i in GRID])}");
     index_2 ("{_idx(LOADS_USED)}");
   }}
-  power_lut_template (POWER_4x4) {{
+  power_lut_template ({POWER}) {{
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
     index_1 ("{_idx([SLEWS[i] for i in GRID])}");
     index_2 ("{_idx(LOADS_USED)}");
   }}
-  power_lut_template (passive_POWER_4) {{
+  power_lut_template ({PASSIVE}) {{
     variable_1 : input_transition_time;
     index_1 ("{_idx([CLK_SLEWS[i] for i in CLK_GRID])}");
   }}
@@ -258,7 +263,7 @@ def bench_cell(cell, area, data, footprint, form, fmin=None):
         s += f"    leakage_power () {{\n      value : {v:.5g};\n      when : \"{when}\";\n    }}\n"
     if spec["ff"]:
         s += f"    ff (IQ,IQN) {{\n      clocked_on : \"{spec['ff'][0]}\";\n      next_state : \"{spec['ff'][1]}\";\n    }}\n"
-    delay_t = "clk_DELAY_4x4" if clk else "DELAY_4x4"
+    delay_t = CLK_DELAY if clk else DELAY
     events = data["events_per_cycle"]
     for out in sorted(data["outputs"]):
         s += "    pin (" + out + ") {\n      direction : \"output\";\n"
@@ -276,15 +281,20 @@ def bench_cell(cell, area, data, footprint, form, fmin=None):
         if not clk:   # the buffer: energy per output transition
             e = [[x / events for x in row] for row in data["internal_energy"]]
             s += f"      internal_power () {{\n        related_pin : \"{rel[0]}\";\n"
-            s += _block("rise_power", "POWER_4x4", e, 8) + _block("fall_power", "POWER_4x4", e, 8) + "      }\n"
+            s += _block("rise_power", POWER, e, 8) + _block("fall_power", POWER, e, 8) + "      }\n"
         s += "    }\n"
     cap = data["cap"]
     if clk:   # energy per clock cycle (load column 0: the loads' C V^2 is left out), on the rising edge
         s += (f"    pin ({clk}) {{\n      clock : true;\n      direction : \"input\";\n"
-              f"      max_transition : {data['slews'][-1]:g};\n      capacitance : {cap[clk]:.5g};\n"
-              "      internal_power () {\n")
-        s += _block("rise_power", "passive_POWER_4", [[row[0] for row in data["internal_energy"]]], 8)
-        s += _block("fall_power", "passive_POWER_4", [[0.0] * len(data["internal_energy"])], 8)
+              f"      max_transition : {data['slews'][-1]:g};\n      capacitance : {cap[clk]:.5g};\n")
+        if "mpw:high" in data["constraints"]:
+            s += "      timing () {\n        related_pin : \"" + clk + "\";\n        timing_type : min_pulse_width;\n"
+            s += _block("rise_constraint", "CONSTRAINT_2", [data["constraints"]["mpw:high"]], 8)
+            s += _block("fall_constraint", "CONSTRAINT_2", [data["constraints"]["mpw:low"]], 8)
+            s += "      }\n"
+        s += "      internal_power () {\n"
+        s += _block("rise_power", PASSIVE, [[row[0] for row in data["internal_energy"]]], 8)
+        s += _block("fall_power", PASSIVE, [[0.0] * len(data["internal_energy"])], 8)
         s += "      }\n    }\n"
     for p in sorted(data["inputs"]):
         s += (f"    pin ({p}) {{\n      direction : \"input\";\n      max_transition : {SLEWS[-1]:g};\n"

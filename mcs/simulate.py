@@ -135,9 +135,12 @@ def _pwl(bits, period, t0, edge, vdd):
     return " ".join(f"{t:.6e} {b * vdd:g}" for t, b in pts)
 
 
-def write_deck(path, netlist, subckt, ports, cond, bench, period, load_ff, edge, shift=None):
+def write_deck(path, netlist, subckt, ports, cond, bench, period, load_ff, edge, shift=None, high=None):
     """`shift` {input: s} moves that input's changes from the launch edge
-    (the constraint searches of mcs.arcs)."""
+    (the constraint searches of mcs.arcs); `high` is the clock's high time
+    between its 50 % points (default half the period; the pulse-width
+    searches of mcs.arcs).  The rising edges stay where they are."""
+    high = period / 2 if high is None else high
     tstop = (bench.cycles + 0.5) * period
     t0 = LAUNCHES[bench.launch] * period / 2
     shift = shift or {}
@@ -152,7 +155,7 @@ def write_deck(path, netlist, subckt, ports, cond, bench, period, load_ff, edge,
 .lib cornerMOSlv.lib {cond.corner}
 .temp {cond.temp}
 Vvdd vdd 0 {cond.vdd}
-Vclk clk 0 PULSE(0 {cond.vdd} {period / 2:.6e} {edge:.6e} {edge:.6e} {period / 2 - edge:.6e} {period:.6e})
+Vclk clk 0 PULSE(0 {cond.vdd} {period / 2:.6e} {edge:.6e} {edge:.6e} {high - edge:.6e} {period:.6e})
 {srcs}
 {loads}
 Xdut {" ".join(_nodes(ports, bench))} {subckt}
@@ -240,7 +243,7 @@ def _crossings(t, v, level, t0, t1):
 
 
 def run_bench(netlist, subckt, ports, cond, bench, period, workdir, *,
-              load_ff=5.0, edge_ps=50.0, timeout=600, shift=None):
+              load_ff=5.0, edge_ps=50.0, timeout=600, shift=None, high=None):
     """Run `bench` (a golden.Bench) on the cell; SimulationError unless ngspice ran cleanly."""
     pdk_paths()
     netlist = Path(netlist)
@@ -251,7 +254,7 @@ def run_bench(netlist, subckt, ports, cond, bench, period, workdir, *,
     workdir.mkdir(parents=True, exist_ok=True)
     deck = workdir / "bench.cir"
     edge = edge_ps * 1e-12
-    tstop = write_deck(deck, netlist, subckt, ports, cond, bench, period, load_ff, edge, shift)
+    tstop = write_deck(deck, netlist, subckt, ports, cond, bench, period, load_ff, edge, shift, high)
 
     cols = run_ngspice(deck, tstop, timeout)
     ni, no = len(bench.inputs), len(bench.outputs)

@@ -227,51 +227,80 @@ INDEPENDENT = {"mcs_div2tspc_1": ("CLK", "Q", {}),
                "mcs_div23_1": ("CLK", "FOUT", {"P": 0, "MODIN_B": 1}),   # divides by 2: FOUT toggles
                "mcs_div45_1": ("CLK", "FOUT", {"MC": 0}),
                "mcs_clkbuf_1": ("A", "X", {}), "mcs_clkbuf_2": ("A", "X", {})}
+# The stages (docs/stages.md): Y rises after a falling CLK edge and falls
+# after a rising one in all four types.  A precharged stage (PC, NC) toggles
+# with the clock when its network would switch Y (PC: f = 1, NC: f = 0); a
+# C2MOS latch (PC2, NC2) needs A toggling on its launch edge (PC2: rising,
+# NC2: falling), the other input at its non-controlling level.
+# Where f is set by one input of two parallel branches (PC NAND2, NC NOR2),
+# only one conducts: the slow case the table's worst transition holds.
+_F1 = {"inv": {"A": 0}, "nand2": {"A": 0, "B": 1}, "nor2": {"A": 0, "B": 0}}   # f = 1
+_F0 = {"inv": {"A": 1}, "nand2": {"A": 1, "B": 1}, "nor2": {"A": 1, "B": 0}}   # f = 0
+_OTHER = {"inv": {}, "nand2": {"B": 1}, "nor2": {"B": 0}}
+STAGES = {f"mcs_{t}_{g}_1": (("CLK", "Y", _F1[g] if t == "pc" else _F0[g]) if t in ("pc", "nc") else
+                             ("CLK", "Y", _OTHER[g], "rise" if t == "pc2" else "fall"))
+          for t in ("pc", "nc", "pc2", "nc2") for g in ("inv", "nand2", "nor2")}
+
+
+def _square(per, ramp, v, n, first):
+    """PWL: low, then a ramp up at `first` and every period after, down half a period later."""
+    ns = lambda t: f"{t * 1e9:.4f}n"
+    return "PWL(0 0 " + " ".join(f"{ns(k * per + first)} 0 {ns(k * per + first + ramp)} {v} "
+                                 f"{ns(k * per + first + per / 2)} {v} {ns(k * per + first + per / 2 + ramp)} 0"
+                                 for k in range(n)) + ")"
 
 
 def _meas_arc(cell, tmp_path, slew_i=1, load_i=1):
     """(rise, fall) delay in ns at table point (slew_i, load_i), typ."""
-    rel, out, statics = INDEPENDENT[cell]
+    spec = {**INDEPENDENT, **STAGES}[cell]
+    rel, out, statics = spec[:3]
     cond = CORNERS["typ"][0]
     d = _chars()[cell]["typ"]
     slew, load, v, per = d["slews"][slew_i], d["loads"][load_i], cond.vdd, 8e-9
     ramp = slew / 0.6 * 1e-9
     ns = lambda t: f"{t * 1e9:.4f}n"
     # a PWL square wave: ngspice's PULSE stalled ("timestep too small") at its 17th period
-    clock = "PWL(0 0 " + " ".join(f"{ns(k * per + per / 2)} 0 {ns(k * per + per / 2 + ramp)} {v} "
-                                  f"{ns(k * per + per)} {v} {ns(k * per + per + ramp)} 0" for k in range(25)) + ")"
+    clock = _square(per, ramp, v, 25, per / 2)
     nodes = {"VDD": "vdd", "VSS": "0", rel: "rel", out: "out"}
     nodes.update({p: ("vdd" if b else "0") for p, b in statics.items()})
+    extra = ""
+    if len(spec) > 3:   # A toggles on every rising (or falling) clock edge, with the clock's ramp
+        nodes["A"] = "a"
+        extra = f"Va a 0 {_square(2 * per, ramp, v, 13, per / 2 if spec[3] == 'rise' else per)}\n"
     ports = simulate.subckt_ports(views.pex(cell), cell)
     inst = " ".join(nodes.get(p, f"nc_{p}") for p in ports)
+    head = (f"* independent arc {cell}\n.include {views.pex(cell)}\n.lib cornerMOSlv.lib {cond.corner}\n"
+            f".temp {cond.temp}\nVdd vdd 0 {v}\nVrel rel 0 {clock}\n{extra}Cl out 0 {load}p\nX1 {inst} {cell}\n")
+    if cell in STAGES:     # rise after the 8th falling edge, fall after the 9th rising one
+        meas = (f".tran 2p {ns(12 * per)} 0 20p\n"
+                f".meas tran trise TRIG v(rel) VAL={v / 2} FALL=8 TARG v(out) VAL={v / 2} RISE=1 TD={ns(8 * per)}\n"
+                f".meas tran tfall TRIG v(rel) VAL={v / 2} RISE=9 TARG v(out) VAL={v / 2} FALL=1 TD={ns(8.5 * per)}\n")
+    elif rel == "CLK":
+        meas = (f".tran 2p {ns(12 * per)} 0 20p\n"
+                f".meas tran trise TRIG v(rel) VAL={v / 2} RISE=8 TARG v(out) VAL={v / 2} RISE=1 TD={ns(7.5 * per)}\n"
+                f".meas tran tfall TRIG v(rel) VAL={v / 2} RISE=8 TARG v(out) VAL={v / 2} FALL=1 TD={ns(7.5 * per)}\n")
+    else:
+        meas = (f".tran 2p {ns(4 * per)} 0 20p\n"
+                f".meas tran trise TRIG v(rel) VAL={v / 2} RISE=2 TARG v(out) VAL={v / 2} RISE=2\n"
+                f".meas tran tfall TRIG v(rel) VAL={v / 2} FALL=2 TARG v(out) VAL={v / 2} FALL=2\n")
     deck = tmp_path / "arc.cir"
-    deck.write_text(f"* independent arc {cell}\n.include {views.pex(cell)}\n.lib cornerMOSlv.lib {cond.corner}\n"
-                    f".temp {cond.temp}\nVdd vdd 0 {v}\nVrel rel 0 {clock}\nCl out 0 {load}p\nX1 {inst} {cell}\n"
-                    f".tran 2p {ns(12 * per)} 0 20p\n"
-                    f".meas tran trise TRIG v(rel) VAL={v / 2} RISE=8 TARG v(out) VAL={v / 2} RISE=1 TD={ns(7.5 * per)}\n"
-                    f".meas tran tfall TRIG v(rel) VAL={v / 2} RISE=8 TARG v(out) VAL={v / 2} FALL=1 TD={ns(7.5 * per)}\n"
-                    if rel == "CLK" else
-                    f"* independent arc {cell}\n.include {views.pex(cell)}\n.lib cornerMOSlv.lib {cond.corner}\n"
-                    f".temp {cond.temp}\nVdd vdd 0 {v}\nVrel rel 0 {clock}\nCl out 0 {load}p\nX1 {inst} {cell}\n.tran 2p {ns(4 * per)} 0 20p\n"
-                    f".meas tran trise TRIG v(rel) VAL={v / 2} RISE=2 TARG v(out) VAL={v / 2} RISE=2\n"
-                    f".meas tran tfall TRIG v(rel) VAL={v / 2} FALL=2 TARG v(out) VAL={v / 2} FALL=2\n")
-    deck.write_text(deck.read_text() + ".end\n")
+    deck.write_text(head + meas + ".end\n")
     simulate.write_spiceinit(tmp_path)
     r = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True,
                        env=dict(os.environ, PDK=simulate.PDK), timeout=600)
     got = dict(re.findall(r"^(trise|tfall)\s*=\s*([-\d.e+]+)", r.stdout, re.M))
     assert set(got) == {"trise", "tfall"}, r.stdout[-2000:] + r.stderr[-2000:]
-    if rel == "CLK":   # the output edge follows the 8th rising clock edge, or a later one: keep the part past it
+    if rel == "CLK":   # the output edge follows the timed clock edge, or a later one: keep the part past it
         return tuple((float(got[k]) % per) * 1e9 for k in ("trise", "tfall"))
     return tuple(float(got[k]) * 1e9 for k in ("trise", "tfall"))
 
 
-@pytest.mark.parametrize("cell", list(INDEPENDENT))
+@pytest.mark.parametrize("cell", list(INDEPENDENT) + list(STAGES))
 def test_bench_cell_arc_agrees_with_independent_deck(cell, tmp_path):
     rise, fall = _meas_arc(cell, tmp_path)
     text = LIBS["typ"].read_text()
     body = text[text.index(f"cell ({cell})"):]
-    body = body[body.index(f"pin ({INDEPENDENT[cell][1]})"):]
+    body = body[body.index(f"pin ({ {**INDEPENDENT, **STAGES}[cell][1]})"):]
     for kind, m in (("cell_rise", rise), ("cell_fall", fall)):
         table = re.search(kind + r" \([^)]*\) \{\s*values \(([^;]*)\);", body).group(1)
         val = float(re.findall(r'"([^"]*)"', table)[1].split(",")[1])
