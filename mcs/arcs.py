@@ -44,7 +44,7 @@ from .netlist import cell_dir
 from .simulate import SimulationError, check_bench, expected, run_bench
 
 ROOT = simulate.ROOT
-VERSION = 1
+VERSION = 2           # 2: clock pulse width added
 BISECT = 9           # halvings of the constraint search window (<= 9 ps)
 MPW_SPAN = 2.0       # ns: pulse-width search window above the ramp (4 ps steps)
 # setup/hold at the fastest clock slew and at 0.4334 ns (within the clock
@@ -83,7 +83,7 @@ class Cell:
     def fingerprint(self):
         h = hashlib.sha256(layout_digest(self.gds, self.name).encode())
         full = CLK_SLEWS if self.bench.clock else SLEWS
-        h.update(json.dumps([repr(self.bench), full, LOADS, CLK_CSLEWS, VERSION, BISECT, MPW_SPAN]).encode())
+        h.update(json.dumps([repr(self.bench), full, LOADS, CLK_CSLEWS, GRID, CLK_GRID, VERSION, BISECT, MPW_SPAN]).encode())
         if not self.constraints:
             h.update(b"no constraints")
         return h.hexdigest()[:16]

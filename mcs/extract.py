@@ -18,6 +18,11 @@ quit -noprompt
 """
 
 
+# A cell extracts in under a second; Magic 8.3.629 was seen spinning for
+# ever in `extract all` on one geometry (mcs_pc2_nand2_1 at wp 0.87, wn 0.73).
+EXTRACT_TIMEOUT = 60
+
+
 def extract(gds, topcell, out_dir) -> Path:
     out_dir = fresh_dir(out_dir)
     out = out_dir / f"{topcell}_pex.spice"
@@ -26,9 +31,13 @@ def extract(gds, topcell, out_dir) -> Path:
     log = out_dir / "magic.log"
     rcfile = kit_root() / "libs.tech/magic/ihp-sg13g2.magicrc"
     with open(log, "w") as f:
-        rc = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rcfile), script.name],
-                            cwd=out_dir, stdout=f, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL,
-                            env=kit_env(), timeout=600).returncode
+        try:
+            rc = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rcfile), script.name],
+                                cwd=out_dir, stdout=f, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL,
+                                env=kit_env(), timeout=EXTRACT_TIMEOUT).returncode
+        except subprocess.TimeoutExpired:
+            raise ToolError(f"Magic extraction of {gds} ({topcell}) did not finish in {EXTRACT_TIMEOUT} s; "
+                            f"see {log}") from None
     if rc != 0 or not out.exists():
         raise ToolError(f"Magic extraction of {gds} ({topcell}) failed (exit {rc}, {out} missing?); see {log}")
     subckt_ports(out, topcell)  # raises if the top cell did not come out

@@ -112,6 +112,8 @@ def report(cell, res):
              + ", ".join(f"{k} {lo}-{hi}" for k, (lo, hi) in res["bounds"].items())
              + " um (found by the generator's own check). The candidates are the hand sizes and every width at "
              "its minimum / maximum; the main variable, as in the paper, is VDD.", "",
+             *[f"Candidate `{n}` dropped: {why}" for n, why in res.get("dropped", {}).items()],
+             *([""] if res.get("dropped") else []),
              "## Optimum per frequency", "", _table(res["best"], ok_cols), "",
              "## Hand-sized point (hand sizes at 1.2 V) against the loop's point, and the kit flop at 1.2 V", "",
              _table(cmp_rows, [("MHz", mhz), ("hand @ 1.2 V worst E (fJ)", lambda r: r["hand"]),

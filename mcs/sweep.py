@@ -35,7 +35,7 @@ import numpy as np
 
 from . import simulate
 from .build import build, write_atomic
-from .errors import InputError
+from .errors import InputError, ToolError
 from .extract import extract
 from .golden import Bench, expected
 from .netlist import ROOT, cell_dir, load
@@ -345,7 +345,15 @@ def sweep(cell, freqs=FREQS, jobs=None, use_cache=True, log=print, progress=None
     t0 = time.time()
     bounds = width_bounds(cell)
     cands = candidates(cell)
-    duts = {n: layout_dut(cell, p, progress, use_cache) for n, p in cands.items()}
+    duts, dropped = {}, {}
+    for n, p in cands.items():
+        try:
+            duts[n] = layout_dut(cell, p, progress, use_cache)
+        except ToolError as e:     # no extracted netlist, no candidate; the hand sizes must extract
+            if n == "hand":
+                raise
+            dropped[n] = str(e).replace(str(ROOT) + "/", "")
+            log(f"\n{cell}: candidate {n} dropped: {dropped[n]}")
     points = []
     for f in sorted(freqs, reverse=True):
         for name, dut in duts.items():
@@ -371,7 +379,7 @@ def sweep(cell, freqs=FREQS, jobs=None, use_cache=True, log=print, progress=None
     for p in points:
         if p["ok"] and (p["freq"] not in best or p["energy_j"] < best[p["freq"]]["energy_j"]):
             best[p["freq"]] = p
-    return {"cell": cell, "freqs": sorted(freqs), "bounds": bounds, "candidates": cands,
+    return {"cell": cell, "freqs": sorted(freqs), "bounds": bounds, "candidates": cands, "dropped": dropped,
             "points": points, "best": [best[f] for f in sorted(best)], "kit": kit, "hand_1v2": hand,
             "infeasible": [p for p in points if not p["ok"]],
             "stats": {"wall_s": round(time.time() - t0, 1), "jobs": jobs, "sims_run": progress.runs,
