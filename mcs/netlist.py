@@ -36,6 +36,7 @@ class CellNetlist:
     params: dict
     source: Path
     bench: dict = None   # the cell's BENCH (docs/bench.md); None: the flop's bench
+    sizing_load_ff: float = None   # the load the sizing loop drives (None: its default)
 
     def device(self, name):
         return next(d for d in self.devices if d.name == name)
@@ -67,7 +68,7 @@ def load(cell, params=None):
         devs.append(Device(name, typ, d, g, s, "VDD" if typ == "p" else "VSS",
                            round(w, 3), round(l, 3)))
     return CellNetlist(cell, list(mod.PORTS), dict(mod.PORT_DIRS), devs, p, path,
-                       getattr(mod, "BENCH", None))
+                       getattr(mod, "BENCH", None), getattr(mod, "SIZING_LOAD_FF", None))
 
 
 def hdl21_available():

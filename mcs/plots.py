@@ -111,7 +111,7 @@ def report(cell, res):
              "The size space is small: the stick's channel tracks hold each width only within "
              + ", ".join(f"{k} {lo}-{hi}" for k, (lo, hi) in res["bounds"].items())
              + " um (found by the generator's own check). The candidates are the hand sizes and every width at "
-             "its minimum / maximum; the main variable, as in the paper, is VDD.", "",
+             "its minimum / maximum, each drawn and checked with the kit's DRC before it is simulated; the main variable, as in the paper, is VDD.", "",
              *[f"Candidate `{n}` dropped: {why}" for n, why in res.get("dropped", {}).items()],
              *([""] if res.get("dropped") else []),
              "## Optimum per frequency", "", _table(res["best"], ok_cols), "",

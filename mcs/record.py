@@ -32,14 +32,14 @@ def stick_path(cell):
     return cell_dir(cell) / f"{cell}.stick"
 
 
-def from_point(p, tools):
+def from_point(p, tools, sets):
     """Record lines (key -> value) of a kept sweep point."""
     rec = {"target_hz": f"{p['freq']:g}", "vdd": f"{p['vdd']:g}"}
     rec.update({f"size.{k}": f"{v:g}" for k, v in sorted(p["params"].items())})
     rec.update({"energy_fj": f"{p['energy_j'] * 1e15:.6g}", "energy_at": p["energy_at"],
                 "delay_ps": f"{p['delay_s'] * 1e12:.6g}", "delay_at": p["delay_at"],
                 "area_um2": f"{p['area']:.6g}",
-                "bench": f"seq10 load={sweep.BENCH['load_ff']:g}fF edge={sweep.BENCH['edge_ps']:g}ps",
+                "bench": f"seq10 load={sets['load_ff']:g}fF edge={sets['edge_ps']:g}ps",
                 **{f"tool.{k}": v for k, v in tools.items()}})
     return rec
 

@@ -35,6 +35,7 @@ import numpy as np
 
 from . import simulate
 from .build import build, write_atomic
+from .drc import run_drc
 from .errors import InputError, ToolError
 from .extract import extract
 from .golden import Bench, expected
@@ -133,12 +134,18 @@ class Progress:
 
 # ---------------------------------------------------------------- simulation with cache
 
-def simulate_cached(netlist, cell, ports, m_cond, period, bench, golden, progress, use_cache=True):
+def settings(cell):
+    """run_bench settings of a cell: BENCH, at the cell's own design load if
+    its netlist names one (a clock buffer is sized for a row of flops, not 5 fF)."""
+    return dict(BENCH, load_ff=load(cell).sizing_load_ff or BENCH["load_ff"])
+
+
+def simulate_cached(netlist, cell, ports, m_cond, period, bench, golden, progress, use_cache=True, sets=BENCH):
     """One run of the cell's bench as a dict {ok, error, outs, e_*, delay}; a
     simulation that fails or does not converge is a failure (ok False) and is
     cached as one."""
     key = _sha(Path(netlist).read_text(), cell, ports, m_cond.corner, m_cond.vdd, m_cond.temp,
-               period, repr(bench), BENCH, BENCH_SRC)
+               period, repr(bench), sets, BENCH_SRC)
     path = CACHE / "sim" / key[:2] / f"{key}.json"
     if use_cache and path.exists():
         progress.add(True)
@@ -146,7 +153,7 @@ def simulate_cached(netlist, cell, ports, m_cond, period, bench, golden, progres
     work = CACHE / "run" / key
     t0 = time.time()
     try:
-        r = simulate.run_bench(netlist, cell, ports, m_cond, bench, period, work, **BENCH)
+        r = simulate.run_bench(netlist, cell, ports, m_cond, bench, period, work, **sets)
         chk = simulate.check_bench(r, golden)
         delays = [d for d in (r.t_rise, r.t_fall) if d is not None]
         res = {"ok": chk.ok, "error": None if chk.ok else f"sequence mismatch {chk.mismatches}",
@@ -181,7 +188,8 @@ class Evaluator:
             while pending and len(running) < self.jobs and not (failed and stop_first):
                 m = pending.pop(0)
                 running[self.pool.submit(simulate_cached, dut.netlist, dut.cell, dut.ports, m.at(vdd),
-                                         period, dut.bench, dut.golden, self.progress, self.use_cache)] = m
+                                         period, dut.bench, dut.golden, self.progress, self.use_cache,
+                                         dut.sets)] = m
             if not running:
                 break
             fin, _ = wait(running, return_when=FIRST_COMPLETED)
@@ -203,6 +211,7 @@ class Dut:
     golden: list         # golden.expected: outputs per start state
     area: float = None
     params: dict = None
+    sets: dict = None    # run_bench settings (settings())
 
 
 def summarize(results, vdd):
@@ -296,13 +305,21 @@ def candidates(cell):
     return {n: p for n, p in sets.items() if n == "hand" or feasible(cell, p)}
 
 
-def layout_dut(cell, params, progress=None, use_cache=True, stick_path=None):
+def layout_dut(cell, params, progress=None, use_cache=True, stick_path=None, check_drc=False):
     """Draw the cell at params from its stick (or stick_path), extract it;
-    cached by stick, netlist and sizes."""
+    cached by stick, netlist and sizes.  With check_drc, a layout the kit's
+    DRC rejects is a ToolError (the generator's own checks do not catch every
+    rule at every size: pc2_nand2 at its maximum widths broke M1.b)."""
     stick_path = Path(stick_path or cell_dir(cell) / f"{cell}.stick")
     src = [(cell_dir(cell) / "netlist.py").read_text(), _layout_text(stick_path)]
     d = CACHE / "layout" / _sha(cell, params, src)
-    done = d / "done.json"
+    done, drc_done = d / "done.json", d / "drc.json"
+    if check_drc and not (use_cache and drc_done.exists()):
+        build(cell, params, d / "drc_gds", stick_path)
+        r = run_drc(d / "drc_gds" / f"{cell}.gds", cell, d / "drc")
+        write_atomic(drc_done, json.dumps(r.by_rule))
+    if check_drc and json.loads(drc_done.read_text()):
+        raise ToolError(f"{cell} at {params}: kit DRC errors {json.loads(drc_done.read_text())}")
     if not (use_cache and done.exists()):
         t0 = time.time()
         geo = build(cell, params, d / "gds", stick_path)
@@ -313,14 +330,15 @@ def layout_dut(cell, params, progress=None, use_cache=True, stick_path=None):
     info = json.loads(done.read_text())
     bench = simulate.cell_bench(cell)
     golden = expected(cell_dir(cell) / "model.v", cell, bench)
-    return Dut(cell, d / info["pex"], None, bench, golden, area=info["area"], params=dict(params))
+    return Dut(cell, d / info["pex"], None, bench, golden, area=info["area"], params=dict(params),
+               sets=settings(cell))
 
 
 def kit_dut(name):
     """A kit flop on the flop bench, RESET_B high: Q follows D one edge later."""
     netlist, ports, ties = simulate.kit_flop(name)
     bench = Bench(ties=ties)
-    return Dut(name, netlist, ports, bench, [{"Q": list(SEQ10)}])
+    return Dut(name, netlist, ports, bench, [{"Q": list(SEQ10)}], sets=BENCH)
 
 
 # ---------------------------------------------------------------- tool versions
@@ -348,8 +366,8 @@ def sweep(cell, freqs=FREQS, jobs=None, use_cache=True, log=print, progress=None
     duts, dropped = {}, {}
     for n, p in cands.items():
         try:
-            duts[n] = layout_dut(cell, p, progress, use_cache)
-        except ToolError as e:     # no extracted netlist, no candidate; the hand sizes must extract
+            duts[n] = layout_dut(cell, p, progress, use_cache, check_drc=True)
+        except ToolError as e:     # DRC-dirty or unextractable: no candidate; the hand sizes must pass
             if n == "hand":
                 raise
             dropped[n] = str(e).replace(str(ROOT) + "/", "")
@@ -386,7 +404,7 @@ def sweep(cell, freqs=FREQS, jobs=None, use_cache=True, log=print, progress=None
                       "cache_hits": progress.hits, "sim_s": round(progress.sim_s, 1),
                       "layout_s": round(progress.layout_s, 1)},
             "grid": {"vtop": VTOP, "vfloor": VFLOOR, "step": VSTEP, "screen": SCREEN},
-            "bench": BENCH, "tools": tool_versions()}
+            "bench": settings(cell), "tools": tool_versions()}
 
 
 def benchmark(cell, jobs, n=24):
@@ -438,7 +456,7 @@ def main(argv=None):
               "; ".join(f"{p['sizes']}: first failure {p['failed_at']} ({p['error']})" for p in fail))
         return 1
     if not a.no_record:
-        record.write(a.cell, record.from_point(tgt, res["tools"]))
+        record.write(a.cell, record.from_point(tgt, res["tools"], res["bench"]))
         print(f"{a.cell}: record written for {a.target:g} Hz: VDD {tgt['vdd']} V, "
               f"{tgt['energy_j'] * 1e15:.3f} fJ/cycle worst case, sizes {tgt['sizes']}")
     if a.report:

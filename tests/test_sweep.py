@@ -7,7 +7,7 @@ import pytest
 
 from mcs import record, stick, sweep
 from mcs.build import build
-from mcs.errors import InputError
+from mcs.errors import InputError, ToolError
 from mcs.netlist import CELLS, load
 
 CELL = "mcs_dfftspc_1"
@@ -75,6 +75,22 @@ def test_infeasible_frequency_names_the_first_failure(cache):
     r = sweep.best_vdd(sweep.Evaluator(2, sweep.Progress(quiet=True)), dut, 1 / 20e9)
     assert not r["ok"] and r["vdd"] == 1.2
     assert r["failed_at"].startswith("mos_") and r["error"]
+
+
+def test_a_candidate_the_kit_drc_rejects_is_not_simulated(cache):
+    """mcs_pc2_nor2_1 at its generator maxima draws a Metal1 space below M1.b:
+    the sweep must refuse it, and accept the hand sizes."""
+    cell = "mcs_pc2_nor2_1"
+    b = sweep.width_bounds(cell)
+    with pytest.raises(ToolError, match="M1.b"):
+        sweep.layout_dut(cell, {k: hi for k, (lo, hi) in b.items()}, check_drc=True)
+    assert sweep.layout_dut(cell, load(cell).params, check_drc=True).netlist.exists()
+
+
+def test_clock_buffers_are_sized_at_their_design_load():
+    assert sweep.settings("mcs_clkbuf_1")["load_ff"] == 20.0
+    assert sweep.settings("mcs_clkbuf_2")["load_ff"] == 35.0
+    assert sweep.settings(CELL) == sweep.BENCH
 
 
 def test_record_write_rewrites_only_record_lines(tmp_path):

@@ -18,6 +18,8 @@ PARAMS = {
     "wn2": 0.53,   # output inverter n, per finger
 }
 
+SIZING_LOAD_FF = 20.0   # the sizing loop's load: the row this buffer is meant to drive
+
 FINGERS = 3    # output inverter fingers (mcs_clkbuf_2 reuses this file with more)
 
 

@@ -12,4 +12,5 @@ _spec.loader.exec_module(_base)
 PORTS, PORT_DIRS, BENCH = _base.PORTS, _base.PORT_DIRS, _base.BENCH
 PARAMS = dict(_base.PARAMS, wp1=0.70, wn1=0.53)
 FINGERS = 5
+SIZING_LOAD_FF = 35.0   # the sizing loop's load: the row this buffer is meant to drive
 DEVICES = _base.devices(FINGERS)

@@ -87,6 +87,13 @@ simulated; the supply is bisected on a 25 mV grid from 1.2 V, probing the
 likeliest failing conditions first; results are cached by netlist and
 condition so an interrupted sweep resumes. The result is written into the
 stick as `record` lines, and the cell is built at the recorded sizes.
+The bench load is 5 fF, or the design load a cell's netlist names
+(`SIZING_LOAD_FF`: 20 fF for `mcs_clkbuf_1`, 35 fF for `mcs_clkbuf_2`).
+Each candidate size set is drawn and passed through the kit's DRC before it
+is simulated; one that fails DRC or does not extract is dropped and the
+sizing report says why. ngspice runs with `set num_threads=1` (one run
+per core): its default OpenMP threads, with a run on every core, made each
+run 5 to 27 times slower.
 `mcs.record check` re-simulates the recorded point (its worst-energy, worst-delay
 and nominal conditions) and fails beyond 1 %: runs repeat bit for bit on
 one machine, 1 % covers another machine's rounding, and one 25 mV supply
@@ -112,20 +119,22 @@ The CLK tables stop at a 1.263 ns CLK slew (max_transition on CLK): with a
 slower clock ramp both TSPC stages conduct at once, and at mos_ff -40 C
 CLK->Q turns negative ([reports/clock_slew_limit.md](reports/clock_slew_limit.md)). Leakage is the DC supply current per input state (the
 state a stopped clock ends in). The divide-by-2, the 2/3 and 4/5 prescalers
-and the clock buffers are measured by `mcs.arcs` on each cell's own 10-bit
-sign-off bench (one bench generator for every cell): 4x4 delay and
-transition tables per output on every other point of the kit's 7x7 indices
-(each point is a full sequence run; 7x7 for 17 cells at three corners did
-not fit a session's CPU; the D flops have 7x7). Their CLK index stops at
-0.6408 ns (max_transition of their CLK pins): at mos_ff 1.32 V -40 C the
-2/3 cell fails its sequence with a 1.263 ns clock ramp and the 4/5 cell
-with 0.8482 ns (the slowest transition of each kind in the
-sequence; the sequence must pass at every table point), setup and hold per
-data input as the smallest separation from the clock edge at which the
-sequence still passes (bisection to 9 ps, at CLK slews 0.0186 and 0.4334 ns), pin caps, energy per cycle and
-leakage. The divide-by-2 is an `ff` with `next_state : "IQN"`; the
-prescalers, several registers each, carry timing only. The twelve TSPC
-stages are in LEF, CDL and Verilog, not yet in Liberty. The LEF obstructs
+and the clock buffers and the twelve TSPC stages are measured by `mcs.arcs`
+on each cell's own 10-bit sign-off bench (one bench generator for every
+cell): delay and transition tables per output on the kit's 7x7 indices
+(the slowest transition of each kind in the sequence; the sequence must
+pass at every table point). Their CLK index stops at 0.6408 ns (5x7 tables,
+max_transition of their CLK pins): at mos_ff 1.32 V -40 C the 2/3 cell
+fails its sequence with a 1.263 ns clock ramp and the 4/5 cell with
+0.8482 ns. Setup and hold per data input are the smallest separation from
+the clock edge at which the sequence still passes, and the minimum clock
+pulse width, high and low, the narrowest pulse at which it still passes
+(bisection to 9 ps and 4 ps, at CLK slews 0.0186 and 0.4334 ns); then pin
+caps, energy per cycle and leakage. The divide-by-2 is an `ff` with
+`next_state : "IQN"`; the prescalers, several registers each, carry timing
+only. The stages are `dont_use`/`dont_touch` and timing-only: their CLK
+arcs are combinational (Y moves on both edges: precharge and evaluate),
+their data inputs untimed. The LEF obstructs
 Metal1 outside the pins and the cells' own Via1/Metal2 jumpers (without
 them a router crossed the jumpers: M2.b errors in a routed block). `python -m mcs.views --kit-report` checks the
 characteriser on the kit's `sg13g2_dfrbpq_1`

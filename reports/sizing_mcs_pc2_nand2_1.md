@@ -1,0 +1,72 @@
+# Sizing report: mcs_pc2_nand2_1
+
+Made by `python -m mcs.sweep mcs_pc2_nand2_1 --target 1e9 --jobs 8 --report` (sweep) and `python -m mcs.sweep mcs_pc2_nand2_1 --bench` (benchmark); tables and figures are copied from build/mcs_pc2_nand2_1/sweep/result.json by `python -m mcs.plots mcs_pc2_nand2_1 [RESULT_JSON]`.
+
+Method: the reference paper's. Each point is simulated post-layout (the stick drawn at the candidate's sizes, Magic extraction) with the 10-bit sequence at 45 conditions: VDD x 0.9/1.0/1.1, mos_tt/ss/ff/sf/fs, -40/25/125 C. Energy = worst case over them of energy per cycle from VDD plus the clock and data drivers. VDD is bisected on a 25 mV grid from 1.2 V down to 0.5 V, probing the 6 likeliest-failing conditions, then confirmed at all 45. Bench: {"load_ff": 5.0, "edge_ps": 50.0}. Tools: {"ngspice": "45", "magic": "8.3.629", "kit_models": "94b3b68089a6"}.
+
+The size space is small: the stick's channel tracks hold each width only within wp 0.3-0.87, wn 0.3-0.73 um (found by the generator's own check). The candidates are the hand sizes and every width at its minimum / maximum; the main variable, as in the paper, is VDD.
+
+Candidate `max` dropped: Magic extraction of build/cache/layout/7d2de86c831b0958e0cbbd28d392c3da1061914ea365a7ab4431737791a4226f/gds/mcs_pc2_nand2_1.gds (mcs_pc2_nand2_1) did not finish in 60 s; see build/cache/layout/7d2de86c831b0958e0cbbd28d392c3da1061914ea365a7ab4431737791a4226f/pex/magic.log
+
+## Optimum per frequency
+
+| MHz | sizes | VDD (V) | worst E (fJ/cycle) | at | worst CLK->Q (ps) | at | tt CLK->Q (ps) | area (um2) |
+|---|---|---|---|---|---|---|---|---|
+| 10 | min | 0.625 | 1.189 | mos_ff:1.1:125 | 16552.4 | mos_ss:0.9:-40 | 1062.8 | 9.07 |
+| 31.6 | min | 0.675 | 1.273 | mos_ff:1.1:125 | 6261.3 | mos_ss:0.9:-40 | 731.6 | 9.07 |
+| 100 | min | 0.750 | 1.499 | mos_ff:1.1:125 | 2208.6 | mos_ss:0.9:-40 | 471.6 | 9.07 |
+| 316 | min | 0.875 | 2.085 | mos_ff:1.1:125 | 758.0 | mos_ss:0.9:-40 | 279.7 | 9.07 |
+| 1000 | min | 1.150 | 3.619 | mos_ff:1.1:125 | 239.6 | mos_ss:0.9:25 | 142.9 | 9.07 |
+
+## Hand-sized point (hand sizes at 1.2 V) against the loop's point, and the kit flop at 1.2 V
+
+| MHz | hand @ 1.2 V worst E (fJ) | loop worst E (fJ) | sg13g2_dfrbpq_1 @ 1.2 V worst E (fJ) |
+|---|---|---|---|
+| 10 | 6.426 | 1.189 @ 0.625 V (min) | 67.518 |
+| 31.6 | 5.906 | 1.273 @ 0.675 V (min) | 59.482 |
+| 100 | 5.624 | 1.499 @ 0.750 V (min) | 56.742 |
+| 316 | 5.681 | 2.085 @ 0.875 V (min) | 55.911 |
+| 1000 | 5.638 | 3.619 @ 1.150 V (min) | 55.306 |
+| 2000 | FAIL mos_ss_1.08V_-40C | infeasible | 55.163 |
+
+## Every candidate
+
+```
+    2000 MHz hand  INFEASIBLE: first failure mos_ss_1.08V_-40C: sequence mismatch [(11, 1, None)]
+    2000 MHz min   INFEASIBLE: first failure mos_ss_1.08V_125C: sequence mismatch [(4, 1, None), (11, 1, None)]
+    1000 MHz hand  VDD 0.975 V  worst E 3.679 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 237.9 ps at mos_ss:0.9:-40
+    1000 MHz min   VDD 1.150 V  worst E 3.619 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 239.6 ps at mos_ss:0.9:25
+     316 MHz hand  VDD 0.775 V  worst E 2.303 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 792.7 ps at mos_ss:0.9:-40
+     316 MHz min   VDD 0.875 V  worst E 2.085 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 758.0 ps at mos_ss:0.9:-40
+     100 MHz hand  VDD 0.675 V  worst E 1.709 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 2578.2 ps at mos_ss:0.9:-40
+     100 MHz min   VDD 0.750 V  worst E 1.499 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 2208.6 ps at mos_ss:0.9:-40
+    31.6 MHz hand  VDD 0.625 V  worst E 1.555 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 6281.0 ps at mos_ss:0.9:-40
+    31.6 MHz min   VDD 0.675 V  worst E 1.273 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 6261.3 ps at mos_ss:0.9:-40
+      10 MHz hand  VDD 0.575 V  worst E 1.477 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 20182.6 ps at mos_ss:0.9:-40
+      10 MHz min   VDD 0.625 V  worst E 1.189 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 16552.4 ps at mos_ss:0.9:-40
+```
+
+![energy](figures/mcs_pc2_nand2_1_energy_vs_freq.png)
+![vdd](figures/mcs_pc2_nand2_1_vdd_vs_freq.png)
+
+## Cost
+
+Full sweep: 118.9 s wall on 8 jobs, 959 simulations run (366 from the cache), 385.3 s of simulation time summed over jobs, 0.0 s drawing and extracting layouts.
+
+## Loop record in the stick file (check: `python -m mcs.record check mcs_pc2_nand2_1`)
+
+```
+target_hz 1e+09
+vdd 1.15
+size.wn 0.3
+size.wp 0.3
+energy_fj 3.61933
+energy_at mos_ff:1.1:125
+delay_ps 239.624
+delay_at mos_ss:0.9:25
+area_um2 9.072
+bench seq10 load=5fF edge=50ps
+tool.ngspice 45
+tool.magic 8.3.629
+tool.kit_models 94b3b68089a6
+```
