@@ -53,8 +53,13 @@ def _record(cell):
     rec = getattr(st, "record", None)
     if not rec:
         return "None yet (the stick file carries no loop record).\n"
+    figs = [f for f in (f"{cell}_energy_vs_freq.png", f"{cell}_vdd_vs_freq.png")
+            if (ROOT / "reports" / "figures" / f).exists()]
     return ("Written by the sizing loop (`python -m mcs.sweep`) into the stick file:\n\n| key | value |\n|---|---|\n"
-            + "".join(f"| {k} | {v} |\n" for k, v in sorted(rec.items())))
+            + "".join(f"| {k} | {v} |\n" for k, v in sorted(rec.items()))
+            + (f"\nThe loop's sweep ([sizing report](../../reports/sizing_{cell}.md)): worst-case energy per "
+               "cycle and the optimum supply against clock frequency.\n\n" if figs else "")
+            + "".join(f"![{f}](../../reports/figures/{f})\n" for f in figs))
 
 
 def bench_energy(netlist, cell, ports, ties, work):

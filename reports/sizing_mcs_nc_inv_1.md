@@ -4,7 +4,7 @@ Made by `python -m mcs.sweep mcs_nc_inv_1 --target 1e9 --jobs 8 --report` (sweep
 
 Method: the reference paper's. Each point is simulated post-layout (the stick drawn at the candidate's sizes, Magic extraction) with the 10-bit sequence at 45 conditions: VDD x 0.9/1.0/1.1, mos_tt/ss/ff/sf/fs, -40/25/125 C. Energy = worst case over them of energy per cycle from VDD plus the clock and data drivers. VDD is bisected on a 25 mV grid from 1.2 V down to 0.5 V, probing the 6 likeliest-failing conditions, then confirmed at all 45. Bench: {"load_ff": 5.0, "edge_ps": 50.0}. Tools: {"ngspice": "45", "magic": "8.3.629", "kit_models": "94b3b68089a6"}.
 
-The size space is small: the stick's channel tracks hold each width only within wp 0.3-1.24, wn 0.3-0.73 um (found by the generator's own check). The candidates are the hand sizes and every width at its minimum / maximum; the main variable, as in the paper, is VDD.
+The size space is small: the stick's channel tracks hold each width only within wp 0.3-1.24, wn 0.3-0.73 um (found by the generator's own check). The candidates are the hand sizes and every width at its minimum / maximum, each drawn and checked with the kit's DRC before it is simulated; the main variable, as in the paper, is VDD.
 
 ## Optimum per frequency
 
@@ -32,7 +32,7 @@ The size space is small: the stick's channel tracks hold each width only within 
 
 ```
     2000 MHz hand  VDD 1.075 V  worst E 10.340 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 117.4 ps at mos_ss:0.9:-40
-    2000 MHz min   INFEASIBLE: first failure mos_ss_1.08V_-40C: sequence mismatch [(1, 0, None), (2, 0, None), (5, 0, None), (7, 0, None), (8, 0, None)]
+    2000 MHz min   INFEASIBLE: first failure mos_ss_1.08V_125C: sequence mismatch [(1, 0, None), (2, 0, None), (5, 0, None), (7, 0, None), (8, 0, None)]
     2000 MHz max   VDD 1.050 V  worst E 12.277 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 123.5 ps at mos_ss:0.9:-40
     1000 MHz hand  VDD 0.875 V  worst E 6.789 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 288.2 ps at mos_ss:0.9:-40
     1000 MHz min   VDD 1.000 V  worst E 6.870 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 260.5 ps at mos_ss:0.9:-40
@@ -56,7 +56,7 @@ The size space is small: the stick's channel tracks hold each width only within 
 
 ## Cost
 
-Full sweep: 134.9 s wall on 8 jobs, 1784 simulations run (139 from the cache), 924.2 s of simulation time summed over jobs, 1.3 s drawing and extracting layouts.
+Full sweep: 34.7 s wall on 8 jobs, 0 simulations run (1923 from the cache), 0.0 s of simulation time summed over jobs, 1.1 s drawing and extracting layouts.
 
 ## Loop record in the stick file (check: `python -m mcs.record check mcs_nc_inv_1`)
 

@@ -4,7 +4,7 @@ Made by `python -m mcs.sweep mcs_pc2_inv_1 --target 1e9 --jobs 8 --report` (swee
 
 Method: the reference paper's. Each point is simulated post-layout (the stick drawn at the candidate's sizes, Magic extraction) with the 10-bit sequence at 45 conditions: VDD x 0.9/1.0/1.1, mos_tt/ss/ff/sf/fs, -40/25/125 C. Energy = worst case over them of energy per cycle from VDD plus the clock and data drivers. VDD is bisected on a 25 mV grid from 1.2 V down to 0.5 V, probing the 6 likeliest-failing conditions, then confirmed at all 45. Bench: {"load_ff": 5.0, "edge_ps": 50.0}. Tools: {"ngspice": "45", "magic": "8.3.629", "kit_models": "94b3b68089a6"}.
 
-The size space is small: the stick's channel tracks hold each width only within wp 0.3-0.87, wn 0.3-0.96 um (found by the generator's own check). The candidates are the hand sizes and every width at its minimum / maximum; the main variable, as in the paper, is VDD.
+The size space is small: the stick's channel tracks hold each width only within wp 0.3-0.87, wn 0.3-0.96 um (found by the generator's own check). The candidates are the hand sizes and every width at its minimum / maximum, each drawn and checked with the kit's DRC before it is simulated; the main variable, as in the paper, is VDD.
 
 ## Optimum per frequency
 
@@ -32,7 +32,7 @@ The size space is small: the stick's channel tracks hold each width only within 
 
 ```
     2000 MHz hand  VDD 1.175 V  worst E 6.563 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 113.4 ps at mos_ss:0.9:25
-    2000 MHz min   INFEASIBLE: first failure mos_fs_1.08V_-40C: sequence mismatch [(3, 1, None), (6, 1, None), (9, 1, None)]
+    2000 MHz min   INFEASIBLE: first failure mos_ss_1.08V_-40C: sequence mismatch [(3, 1, None), (6, 1, None), (9, 1, None)]
     2000 MHz max   VDD 1.175 V  worst E 7.811 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 120.8 ps at mos_ss:0.9:25
     1000 MHz hand  VDD 0.900 V  worst E 3.778 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 285.7 ps at mos_ss:0.9:-40
     1000 MHz min   VDD 1.150 V  worst E 4.493 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 271.7 ps at mos_ss:0.9:25
@@ -56,7 +56,7 @@ The size space is small: the stick's channel tracks hold each width only within 
 
 ## Cost
 
-Full sweep: 74.0 s wall on 8 jobs, 1523 simulations run (426 from the cache), 474.2 s of simulation time summed over jobs, 1.0 s drawing and extracting layouts.
+Full sweep: 30.9 s wall on 8 jobs, 3 simulations run (1949 from the cache), 0.7 s of simulation time summed over jobs, 0.9 s drawing and extracting layouts.
 
 ## Loop record in the stick file (check: `python -m mcs.record check mcs_pc2_inv_1`)
 

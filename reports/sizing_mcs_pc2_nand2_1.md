@@ -4,9 +4,9 @@ Made by `python -m mcs.sweep mcs_pc2_nand2_1 --target 1e9 --jobs 8 --report` (sw
 
 Method: the reference paper's. Each point is simulated post-layout (the stick drawn at the candidate's sizes, Magic extraction) with the 10-bit sequence at 45 conditions: VDD x 0.9/1.0/1.1, mos_tt/ss/ff/sf/fs, -40/25/125 C. Energy = worst case over them of energy per cycle from VDD plus the clock and data drivers. VDD is bisected on a 25 mV grid from 1.2 V down to 0.5 V, probing the 6 likeliest-failing conditions, then confirmed at all 45. Bench: {"load_ff": 5.0, "edge_ps": 50.0}. Tools: {"ngspice": "45", "magic": "8.3.629", "kit_models": "94b3b68089a6"}.
 
-The size space is small: the stick's channel tracks hold each width only within wp 0.3-0.87, wn 0.3-0.73 um (found by the generator's own check). The candidates are the hand sizes and every width at its minimum / maximum; the main variable, as in the paper, is VDD.
+The size space is small: the stick's channel tracks hold each width only within wp 0.3-0.87, wn 0.3-0.73 um (found by the generator's own check). The candidates are the hand sizes and every width at its minimum / maximum, each drawn and checked with the kit's DRC before it is simulated; the main variable, as in the paper, is VDD.
 
-Candidate `max` dropped: Magic extraction of build/cache/layout/7d2de86c831b0958e0cbbd28d392c3da1061914ea365a7ab4431737791a4226f/gds/mcs_pc2_nand2_1.gds (mcs_pc2_nand2_1) did not finish in 60 s; see build/cache/layout/7d2de86c831b0958e0cbbd28d392c3da1061914ea365a7ab4431737791a4226f/pex/magic.log
+Candidate `max` dropped: mcs_pc2_nand2_1 at {'wp': 0.87, 'wn': 0.73}: kit DRC errors {'M1.b': 2}
 
 ## Optimum per frequency
 
@@ -32,7 +32,7 @@ Candidate `max` dropped: Magic extraction of build/cache/layout/7d2de86c831b0958
 ## Every candidate
 
 ```
-    2000 MHz hand  INFEASIBLE: first failure mos_ss_1.08V_-40C: sequence mismatch [(11, 1, None)]
+    2000 MHz hand  INFEASIBLE: first failure mos_ss_1.08V_125C: sequence mismatch [(11, 1, None)]
     2000 MHz min   INFEASIBLE: first failure mos_ss_1.08V_125C: sequence mismatch [(4, 1, None), (11, 1, None)]
     1000 MHz hand  VDD 0.975 V  worst E 3.679 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 237.9 ps at mos_ss:0.9:-40
     1000 MHz min   VDD 1.150 V  worst E 3.619 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 239.6 ps at mos_ss:0.9:25
@@ -51,7 +51,7 @@ Candidate `max` dropped: Magic extraction of build/cache/layout/7d2de86c831b0958
 
 ## Cost
 
-Full sweep: 118.9 s wall on 8 jobs, 959 simulations run (366 from the cache), 385.3 s of simulation time summed over jobs, 0.0 s drawing and extracting layouts.
+Full sweep: 37.6 s wall on 8 jobs, 0 simulations run (1325 from the cache), 0.0 s of simulation time summed over jobs, 0.7 s drawing and extracting layouts.
 
 ## Loop record in the stick file (check: `python -m mcs.record check mcs_pc2_nand2_1`)
 

@@ -4,7 +4,7 @@ Made by `python -m mcs.sweep mcs_pc_inv_1 --target 1e9 --jobs 8 --report` (sweep
 
 Method: the reference paper's. Each point is simulated post-layout (the stick drawn at the candidate's sizes, Magic extraction) with the 10-bit sequence at 45 conditions: VDD x 0.9/1.0/1.1, mos_tt/ss/ff/sf/fs, -40/25/125 C. Energy = worst case over them of energy per cycle from VDD plus the clock and data drivers. VDD is bisected on a 25 mV grid from 1.2 V down to 0.5 V, probing the 6 likeliest-failing conditions, then confirmed at all 45. Bench: {"load_ff": 5.0, "edge_ps": 50.0}. Tools: {"ngspice": "45", "magic": "8.3.629", "kit_models": "94b3b68089a6"}.
 
-The size space is small: the stick's channel tracks hold each width only within wp 0.3-0.87, wn 0.3-0.96 um (found by the generator's own check). The candidates are the hand sizes and every width at its minimum / maximum; the main variable, as in the paper, is VDD.
+The size space is small: the stick's channel tracks hold each width only within wp 0.3-0.87, wn 0.3-0.96 um (found by the generator's own check). The candidates are the hand sizes and every width at its minimum / maximum, each drawn and checked with the kit's DRC before it is simulated; the main variable, as in the paper, is VDD.
 
 ## Optimum per frequency
 
@@ -56,7 +56,7 @@ The size space is small: the stick's channel tracks hold each width only within 
 
 ## Cost
 
-Full sweep: 107.2 s wall on 8 jobs, 1409 simulations run (478 from the cache), 719.3 s of simulation time summed over jobs, 0.0 s drawing and extracting layouts.
+Full sweep: 94.0 s wall on 8 jobs, 1440 simulations run (453 from the cache), 401.4 s of simulation time summed over jobs, 1.1 s drawing and extracting layouts.
 
 ## Loop record in the stick file (check: `python -m mcs.record check mcs_pc_inv_1`)
 

@@ -4,7 +4,9 @@ Made by `python -m mcs.sweep mcs_pc_nand2_1 --target 1e9 --jobs 8 --report` (swe
 
 Method: the reference paper's. Each point is simulated post-layout (the stick drawn at the candidate's sizes, Magic extraction) with the 10-bit sequence at 45 conditions: VDD x 0.9/1.0/1.1, mos_tt/ss/ff/sf/fs, -40/25/125 C. Energy = worst case over them of energy per cycle from VDD plus the clock and data drivers. VDD is bisected on a 25 mV grid from 1.2 V down to 0.5 V, probing the 6 likeliest-failing conditions, then confirmed at all 45. Bench: {"load_ff": 5.0, "edge_ps": 50.0}. Tools: {"ngspice": "45", "magic": "8.3.629", "kit_models": "94b3b68089a6"}.
 
-The size space is small: the stick's channel tracks hold each width only within wp 0.3-1.24, wn 0.3-0.73 um (found by the generator's own check). The candidates are the hand sizes and every width at its minimum / maximum; the main variable, as in the paper, is VDD.
+The size space is small: the stick's channel tracks hold each width only within wp 0.3-1.24, wn 0.3-0.73 um (found by the generator's own check). The candidates are the hand sizes and every width at its minimum / maximum, each drawn and checked with the kit's DRC before it is simulated; the main variable, as in the paper, is VDD.
+
+Candidate `max` dropped: mcs_pc_nand2_1 at {'wp': 1.24, 'wn': 0.73}: kit DRC errors {'M1.b': 1}
 
 ## Optimum per frequency
 
@@ -15,7 +17,6 @@ The size space is small: the stick's channel tracks hold each width only within 
 | 100 | min | 0.750 | 5.028 | mos_ff:1.1:125 | 2032.4 | mos_ss:0.9:-40 | 439.4 | 10.89 |
 | 316 | min | 0.875 | 6.917 | mos_ff:1.1:125 | 701.5 | mos_ss:0.9:-40 | 261.4 | 10.89 |
 | 1000 | hand | 0.950 | 11.698 | mos_ff:1.1:125 | 202.6 | mos_ss:0.9:-40 | 104.7 | 10.89 |
-| 2000 | max | 1.125 | 22.074 | mos_ff:1.1:125 | 95.3 | mos_ss:0.9:25 | 61.8 | 10.89 |
 
 ## Hand-sized point (hand sizes at 1.2 V) against the loop's point, and the kit flop at 1.2 V
 
@@ -26,29 +27,23 @@ The size space is small: the stick's channel tracks hold each width only within 
 | 100 | 19.316 | 5.028 @ 0.750 V (min) | 56.742 |
 | 316 | 19.278 | 6.917 @ 0.875 V (min) | 55.911 |
 | 1000 | 19.083 | 11.698 @ 0.950 V (hand) | 55.306 |
-| 2000 | FAIL mos_ss_1.08V_125C | 22.074 @ 1.125 V (max) | 55.163 |
+| 2000 | FAIL mos_ss_1.08V_-40C | infeasible | 55.163 |
 
 ## Every candidate
 
 ```
     2000 MHz hand  INFEASIBLE: first failure mos_ss_1.08V_125C: sequence mismatch [(0, 1, None), (7, 1, None), (8, 1, None), (11, 1, None)]
-    2000 MHz min   INFEASIBLE: first failure mos_ss_1.08V_-40C: sequence mismatch [(0, 1, None), (4, 1, None), (5, 1, None), (6, 1, None), (7, 1, None), (8, 1, None), (9, 1, None), (11, 1, None)]
-    2000 MHz max   VDD 1.125 V  worst E 22.074 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 95.3 ps at mos_ss:0.9:25
+    2000 MHz min   INFEASIBLE: first failure mos_ss_1.08V_125C: sequence mismatch [(0, 1, None), (4, 1, None), (5, 1, None), (6, 1, None), (7, 1, None), (8, 1, None), (9, 1, None), (11, 1, None)]
     1000 MHz hand  VDD 0.950 V  worst E 11.698 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 202.6 ps at mos_ss:0.9:-40
     1000 MHz min   VDD 1.175 V  worst E 12.588 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 210.7 ps at mos_ss:0.9:25
-    1000 MHz max   VDD 0.875 V  worst E 13.032 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 227.8 ps at mos_ss:0.9:-40
      316 MHz hand  VDD 0.750 V  worst E 7.230 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 724.8 ps at mos_ss:0.9:-40
      316 MHz min   VDD 0.875 V  worst E 6.917 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 701.5 ps at mos_ss:0.9:-40
-     316 MHz max   VDD 0.725 V  worst E 8.894 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 711.1 ps at mos_ss:0.9:-40
      100 MHz hand  VDD 0.675 V  worst E 5.831 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 1814.3 ps at mos_ss:0.9:-40
      100 MHz min   VDD 0.750 V  worst E 5.028 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 2032.4 ps at mos_ss:0.9:-40
-     100 MHz max   VDD 0.650 V  worst E 7.118 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 1971.1 ps at mos_ss:0.9:-40
     31.6 MHz hand  VDD 0.600 V  worst E 4.755 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 7189.0 ps at mos_ss:0.9:-40
     31.6 MHz min   VDD 0.675 V  worst E 4.167 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 5746.0 ps at mos_ss:0.9:-40
-    31.6 MHz max   VDD 0.600 V  worst E 6.297 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 5271.0 ps at mos_ss:0.9:-40
       10 MHz hand  VDD 0.575 V  worst E 4.691 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 13506.7 ps at mos_ss:0.9:-40
       10 MHz min   VDD 0.625 V  worst E 3.731 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 15151.5 ps at mos_ss:0.9:-40
-      10 MHz max   VDD 0.550 V  worst E 5.714 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 18461.4 ps at mos_ss:0.9:-40
 ```
 
 ![energy](figures/mcs_pc_nand2_1_energy_vs_freq.png)
@@ -56,7 +51,7 @@ The size space is small: the stick's channel tracks hold each width only within 
 
 ## Cost
 
-Full sweep: 96.2 s wall on 8 jobs, 1409 simulations run (402 from the cache), 623.1 s of simulation time summed over jobs, 1.2 s drawing and extracting layouts.
+Full sweep: 94.1 s wall on 8 jobs, 959 simulations run (366 from the cache), 393.5 s of simulation time summed over jobs, 0.7 s drawing and extracting layouts.
 
 ## Loop record in the stick file (check: `python -m mcs.record check mcs_pc_nand2_1`)
 

@@ -4,7 +4,7 @@ Made by `python -m mcs.sweep mcs_pc_nor2_1 --target 1e9 --jobs 8 --report` (swee
 
 Method: the reference paper's. Each point is simulated post-layout (the stick drawn at the candidate's sizes, Magic extraction) with the 10-bit sequence at 45 conditions: VDD x 0.9/1.0/1.1, mos_tt/ss/ff/sf/fs, -40/25/125 C. Energy = worst case over them of energy per cycle from VDD plus the clock and data drivers. VDD is bisected on a 25 mV grid from 1.2 V down to 0.5 V, probing the 6 likeliest-failing conditions, then confirmed at all 45. Bench: {"load_ff": 5.0, "edge_ps": 50.0}. Tools: {"ngspice": "45", "magic": "8.3.629", "kit_models": "94b3b68089a6"}.
 
-The size space is small: the stick's channel tracks hold each width only within wp 0.3-0.87, wn 0.3-0.73 um (found by the generator's own check). The candidates are the hand sizes and every width at its minimum / maximum; the main variable, as in the paper, is VDD.
+The size space is small: the stick's channel tracks hold each width only within wp 0.3-0.87, wn 0.3-0.73 um (found by the generator's own check). The candidates are the hand sizes and every width at its minimum / maximum, each drawn and checked with the kit's DRC before it is simulated; the main variable, as in the paper, is VDD.
 
 ## Optimum per frequency
 
@@ -30,11 +30,11 @@ The size space is small: the stick's channel tracks hold each width only within 
 ## Every candidate
 
 ```
-    2000 MHz hand  INFEASIBLE: first failure mos_fs_1.08V_-40C: sequence mismatch [(4, 1, None), (5, 1, None), (6, 1, None), (9, 1, None)]
+    2000 MHz hand  INFEASIBLE: first failure mos_ss_1.08V_-40C: sequence mismatch [(4, 1, None), (5, 1, None), (6, 1, None), (9, 1, None)]
     2000 MHz min   INFEASIBLE: first failure mos_sf_1.08V_-40C: sequence mismatch [(4, 1, None), (5, 1, None), (6, 1, None), (9, 1, None)]
     2000 MHz max   INFEASIBLE: first failure mos_ss_1.08V_-40C: sequence mismatch [(4, 1, None), (5, 1, None), (6, 1, None), (9, 1, None)]
     1000 MHz hand  VDD 1.025 V  worst E 8.329 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 294.2 ps at mos_ss:0.9:-40
-    1000 MHz min   INFEASIBLE: first failure mos_ss_1.08V_125C: sequence mismatch [(4, 1, None), (5, 1, None), (6, 1, None), (9, 1, None)]
+    1000 MHz min   INFEASIBLE: first failure mos_fs_1.08V_-40C: sequence mismatch [(4, 1, None), (5, 1, None), (6, 1, None), (9, 1, None)]
     1000 MHz max   VDD 1.025 V  worst E 9.495 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 297.1 ps at mos_ss:0.9:-40
      316 MHz hand  VDD 0.800 V  worst E 5.012 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 964.6 ps at mos_ss:0.9:-40
      316 MHz min   VDD 0.950 V  worst E 5.000 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 940.9 ps at mos_ss:0.9:-40
@@ -55,7 +55,7 @@ The size space is small: the stick's channel tracks hold each width only within 
 
 ## Cost
 
-Full sweep: 89.5 s wall on 8 jobs, 1257 simulations run (392 from the cache), 581.4 s of simulation time summed over jobs, 1.2 s drawing and extracting layouts.
+Full sweep: 102.5 s wall on 8 jobs, 1257 simulations run (392 from the cache), 411.7 s of simulation time summed over jobs, 1.1 s drawing and extracting layouts.
 
 ## Loop record in the stick file (check: `python -m mcs.record check mcs_pc_nor2_1`)
 
