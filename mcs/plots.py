@@ -35,7 +35,8 @@ def point_line(p):
     if not p["ok"]:
         return f"{head} INFEASIBLE: first failure {p['failed_at']}: {p['error']}"
     return (f"{head} VDD {p['vdd']:.3f} V  worst E {_fj(p['energy_j'])} fJ/cycle at {p['energy_at']}  "
-            f"CLK->Q worst {_ps(p['delay_s'])} ps at {p['delay_at']}")
+            f"CLK->Q worst {_ps(p['delay_s'])} ps at {p['delay_at']}"
+            + (f"  (not kept: fails sign-off at {p['signoff']})" if p.get("signoff") else ""))
 
 
 def plot(cell, res, out_dir):
@@ -112,6 +113,10 @@ def report(cell, res):
              + ", ".join(f"{k} {lo}-{hi}" for k, (lo, hi) in res["bounds"].items())
              + " um (found by the generator's own check). The candidates are the hand sizes and every width at "
              "its minimum / maximum, each drawn and checked with the kit's DRC before it is simulated; the main variable, as in the paper, is VDD.", "",
+             "A candidate is kept only if it also passes the library's sign-off at 1.2 V (mcs.verify: "
+             "mos_tt 25 C and mos_ss 125 C at 1.2/1.08 V nominal +-10 %, 1 GHz and 10 MHz): a cell sized "
+             "for a lower supply must still work at the supplies its Liberty states.", "",
+             *[f"Candidate `{n}` fails sign-off at {why}: not kept." for n, why in res.get("signoff", {}).items() if why],
              *[f"Candidate `{n}` dropped: {why}" for n, why in res.get("dropped", {}).items()],
              *([""] if res.get("dropped") else []),
              "## Optimum per frequency", "", _table(res["best"], ok_cols), "",

@@ -41,6 +41,7 @@ from .extract import extract
 from .golden import Bench, expected
 from .netlist import ROOT, cell_dir, load
 from .rules import R
+from .verify import PERIODS
 from .simulate import SEQ10, Condition, SimulationError
 
 CACHE = ROOT / "build" / "cache"
@@ -89,6 +90,23 @@ def _base_order():
 
 MARGINS = _base_order()
 NOMINAL = Margin("mos_tt", 1.0, 25)
+
+
+@dataclass(frozen=True)
+class Fixed:
+    """A sign-off condition: the same whatever supply the loop tries."""
+    cond: Condition
+
+    def at(self, vdd):
+        return self.cond
+
+    @property
+    def name(self):
+        return self.cond.name
+
+
+# The library's own sign-off (mcs.verify): the sized cell must still pass it.
+SIGNOFF = [Fixed(c) for c in simulate.SIX_CONDITIONS]
 
 
 def vdd_grid():
@@ -140,10 +158,11 @@ def settings(cell):
     return dict(BENCH, load_ff=load(cell).sizing_load_ff or BENCH["load_ff"])
 
 
-def simulate_cached(netlist, cell, ports, m_cond, period, bench, golden, progress, use_cache=True, sets=BENCH):
+def simulate_cached(netlist, cell, ports, m_cond, period, bench, golden, progress, use_cache=True, sets=None):
     """One run of the cell's bench as a dict {ok, error, outs, e_*, delay}; a
     simulation that fails or does not converge is a failure (ok False) and is
     cached as one."""
+    sets = sets or BENCH
     key = _sha(Path(netlist).read_text(), cell, ports, m_cond.corner, m_cond.vdd, m_cond.temp,
                period, repr(bench), sets, BENCH_SRC)
     path = CACHE / "sim" / key[:2] / f"{key}.json"
@@ -180,7 +199,7 @@ class Evaluator:
     def order(self):
         return sorted(MARGINS, key=lambda m: -self.fails[m])   # stable: base order breaks ties
 
-    def run(self, dut, vdd, period, margins, stop_first=True):
+    def run(self, dut, vdd, period, margins, stop_first=True, sets=None):
         """{margin: result} for the margins run; (results, first failing margin or None)."""
         pending = list(margins)
         running, done, failed = {}, {}, None
@@ -189,7 +208,7 @@ class Evaluator:
                 m = pending.pop(0)
                 running[self.pool.submit(simulate_cached, dut.netlist, dut.cell, dut.ports, m.at(vdd),
                                          period, dut.bench, dut.golden, self.progress, self.use_cache,
-                                         dut.sets)] = m
+                                         sets or dut.sets)] = m
             if not running:
                 break
             fin, _ = wait(running, return_when=FIRST_COMPLETED)
@@ -372,12 +391,22 @@ def sweep(cell, freqs=FREQS, jobs=None, use_cache=True, log=print, progress=None
                 raise
             dropped[n] = str(e).replace(str(ROOT) + "/", "")
             log(f"\n{cell}: candidate {n} dropped: {dropped[n]}")
+    signoff = {}     # candidate -> first sign-off failure, None: passes
+    for name, dut in duts.items():
+        progress.label = f"{cell} {name} sign-off"
+        signoff[name] = None
+        for per in PERIODS:
+            _, bad = ev.run(dut, VTOP, per, SIGNOFF, sets=BENCH)
+            if bad:
+                signoff[name] = f"{bad.name} at {per * 1e9:g} ns"
+                break
     points = []
     for f in sorted(freqs, reverse=True):
         for name, dut in duts.items():
             progress.label = f"{cell} {f / 1e6:g} MHz {name}"
             r = best_vdd(ev, dut, 1 / f, lambda s: log(f"\n{progress.label}: {s}"))
-            points.append({"freq": f, "sizes": name, "params": dut.params, "area": dut.area, **r})
+            points.append({"freq": f, "sizes": name, "params": dut.params, "area": dut.area,
+                           "signoff": signoff[name], **r})
     kit = []
     for f in sorted(freqs, reverse=True):
         progress.label = f"{KIT_REF} {f / 1e6:g} MHz 1.2 V"
@@ -395,9 +424,10 @@ def sweep(cell, freqs=FREQS, jobs=None, use_cache=True, log=print, progress=None
     ev.pool.shutdown()
     best = {}
     for p in points:
-        if p["ok"] and (p["freq"] not in best or p["energy_j"] < best[p["freq"]]["energy_j"]):
+        if p["ok"] and not p["signoff"] and (p["freq"] not in best or p["energy_j"] < best[p["freq"]]["energy_j"]):
             best[p["freq"]] = p
     return {"cell": cell, "freqs": sorted(freqs), "bounds": bounds, "candidates": cands, "dropped": dropped,
+            "signoff": signoff,
             "points": points, "best": [best[f] for f in sorted(best)], "kit": kit, "hand_1v2": hand,
             "infeasible": [p for p in points if not p["ok"]],
             "stats": {"wall_s": round(time.time() - t0, 1), "jobs": jobs, "sims_run": progress.runs,

@@ -6,6 +6,8 @@ Method: the reference paper's. Each point is simulated post-layout (the stick dr
 
 The size space is small: the stick's channel tracks hold each width only within wp1 0.3-1.01, wn1 0.3-0.89, wp2 0.3-1.01, wn2 0.3-0.89 um (found by the generator's own check). The candidates are the hand sizes and every width at its minimum / maximum, each drawn and checked with the kit's DRC before it is simulated; the main variable, as in the paper, is VDD.
 
+A candidate is kept only if it also passes the library's sign-off at 1.2 V (mcs.verify: mos_tt 25 C and mos_ss 125 C at 1.2/1.08 V nominal +-10 %, 1 GHz and 10 MHz): a cell sized for a lower supply must still work at the supplies its Liberty states.
+
 Candidate `max` dropped: mcs_clkbuf_1 at {'wp1': 1.01, 'wn1': 0.89, 'wp2': 1.01, 'wn2': 0.89}: kit DRC errors {'M1.b': 3}
 
 ## Optimum per frequency
@@ -27,13 +29,13 @@ Candidate `max` dropped: mcs_clkbuf_1 at {'wp1': 1.01, 'wn1': 0.89, 'wp2': 1.01,
 | 100 | 23.148 | 6.870 @ 0.725 V (min) | 56.742 |
 | 316 | 22.945 | 9.403 @ 0.850 V (min) | 55.911 |
 | 1000 | 22.880 | 16.508 @ 1.125 V (min) | 55.306 |
-| 2000 | FAIL mos_ss_1.08V_125C | infeasible | 55.163 |
+| 2000 | FAIL mos_ss_1.08V_-40C | infeasible | 55.163 |
 
 ## Every candidate
 
 ```
-    2000 MHz hand  INFEASIBLE: first failure mos_sf_1.08V_-40C: sequence mismatch [(1, 1, None), (3, 0, None), (5, 1, None), (6, 0, None), (7, 1, None), (9, 0, None)]
-    2000 MHz min   INFEASIBLE: first failure mos_ss_1.08V_-40C: sequence mismatch [(1, 1, 0), (3, 0, 1), (5, 1, 0), (6, 0, 1), (7, 1, 0), (9, 0, 1)]
+    2000 MHz hand  INFEASIBLE: first failure mos_ss_1.08V_-40C: sequence mismatch [(1, 1, None), (3, 0, 1), (5, 1, None), (6, 0, 1), (7, 1, None), (9, 0, 1)]
+    2000 MHz min   INFEASIBLE: first failure mos_sf_1.08V_-40C: sequence mismatch [(1, 1, None), (3, 0, None), (5, 1, None), (6, 0, None), (7, 1, None), (9, 0, None)]
     1000 MHz hand  VDD 1.050 V  worst E 17.370 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 344.7 ps at mos_ss:0.9:-40
     1000 MHz min   VDD 1.125 V  worst E 16.508 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 328.6 ps at mos_ss:0.9:-40
      316 MHz hand  VDD 0.825 V  worst E 10.668 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 1066.3 ps at mos_ss:0.9:-40
@@ -51,7 +53,7 @@ Candidate `max` dropped: mcs_clkbuf_1 at {'wp1': 1.01, 'wn1': 0.89, 'wp2': 1.01,
 
 ## Cost
 
-Full sweep: 92.3 s wall on 8 jobs, 951 simulations run (368 from the cache), 348.3 s of simulation time summed over jobs, 0.7 s drawing and extracting layouts.
+Full sweep: 3.8 s wall on 8 jobs, 14 simulations run (1329 from the cache), 6.4 s of simulation time summed over jobs, 0.0 s drawing and extracting layouts.
 
 ## Loop record in the stick file (check: `python -m mcs.record check mcs_clkbuf_1`)
 

@@ -6,6 +6,8 @@ Method: the reference paper's. Each point is simulated post-layout (the stick dr
 
 The size space is small: the stick's channel tracks hold each width only within wpa1 0.3-0.48, wna1 0.3-0.34, wna2 0.3-0.34, wpb1 0.3-0.48, wnb1 0.3-0.34, wp2 0.3-0.48, wn2 0.3-0.34, wp3 0.3-0.48, wn3 0.3-0.34, wpo 0.3-0.48, wno 0.3-0.34 um (found by the generator's own check). The candidates are the hand sizes and every width at its minimum / maximum, each drawn and checked with the kit's DRC before it is simulated; the main variable, as in the paper, is VDD.
 
+A candidate is kept only if it also passes the library's sign-off at 1.2 V (mcs.verify: mos_tt 25 C and mos_ss 125 C at 1.2/1.08 V nominal +-10 %, 1 GHz and 10 MHz): a cell sized for a lower supply must still work at the supplies its Liberty states.
+
 ## Optimum per frequency
 
 | MHz | sizes | VDD (V) | worst E (fJ/cycle) | at | worst CLK->Q (ps) | at | tt CLK->Q (ps) | area (um2) |
@@ -30,8 +32,8 @@ The size space is small: the stick's channel tracks hold each width only within 
 
 ```
     2000 MHz hand  INFEASIBLE: first failure mos_ss_1.08V_125C: sequence mismatch [('FOUT', 2, 0, None), ('FOUT', 8, 1, 0), ('FOUT', 9, 0, 1), ('MODOUT_B', 7, 0, 1)]
-    2000 MHz min   INFEASIBLE: first failure mos_ss_1.08V_125C: sequence mismatch [('FOUT', 0, 1, None), ('FOUT', 2, 0, None), ('FOUT', 4, 0, None), ('FOUT', 6, 0, None), ('FOUT', 8, 1, None), ('FOUT', 9, 0, 1), ('MODOUT_B', 7, 0, 1)]
-    2000 MHz max   INFEASIBLE: first failure mos_fs_1.08V_-40C: sequence mismatch [('FOUT', 1, 1, 0), ('FOUT', 2, 0, 1), ('FOUT', 3, 1, 0), ('FOUT', 4, 0, 1), ('FOUT', 5, 1, 0), ('FOUT', 6, 0, 1), ('FOUT', 7, 1, 0), ('MODOUT_B', 0, 0, 1), ('MODOUT_B', 2, 1, 0), ('MODOUT_B', 4, 1, 0), ('MODOUT_B', 6, 1, 0), ('MODOUT_B', 7, 0, 1)]
+    2000 MHz min   INFEASIBLE: first failure mos_ss_1.08V_-40C: sequence mismatch [('FOUT', 2, 0, None), ('FOUT', 4, 0, 1), ('FOUT', 6, 0, None), ('FOUT', 9, 0, 1), ('MODOUT_B', 7, 0, 1)]
+    2000 MHz max   INFEASIBLE: first failure mos_ss_1.08V_-40C: sequence mismatch [('FOUT', 2, 0, None), ('FOUT', 8, 1, 0), ('FOUT', 9, 0, 1), ('MODOUT_B', 7, 0, 1)]
     1000 MHz hand  INFEASIBLE: first failure mos_fs_1.08V_-40C: sequence mismatch [('FOUT', 1, 1, 0), ('FOUT', 2, 0, 1), ('FOUT', 3, 1, 0), ('FOUT', 4, 0, 1), ('FOUT', 5, 1, 0), ('FOUT', 6, 0, 1), ('FOUT', 7, 1, 0), ('MODOUT_B', 0, 0, 1), ('MODOUT_B', 2, 1, 0), ('MODOUT_B', 4, 1, 0), ('MODOUT_B', 6, 1, 0), ('MODOUT_B', 7, 0, 1)]
     1000 MHz min   INFEASIBLE: first failure mos_fs_1.08V_-40C: sequence mismatch [('FOUT', 0, 0, None)]
     1000 MHz max   INFEASIBLE: first failure mos_fs_1.08V_-40C: sequence mismatch [('FOUT', 1, 1, 0), ('FOUT', 2, 0, 1), ('FOUT', 3, 1, 0), ('FOUT', 4, 0, 1), ('FOUT', 5, 1, 0), ('FOUT', 6, 0, 1), ('FOUT', 7, 1, 0), ('MODOUT_B', 0, 0, 1), ('MODOUT_B', 2, 1, 0), ('MODOUT_B', 4, 1, 0), ('MODOUT_B', 6, 1, 0), ('MODOUT_B', 7, 0, 1)]
@@ -54,7 +56,7 @@ The size space is small: the stick's channel tracks hold each width only within 
 
 ## Cost
 
-Full sweep: 2.4 s wall on 8 jobs, 1 simulations run (1027 from the cache), 1.0 s of simulation time summed over jobs, 0.0 s drawing and extracting layouts.
+Full sweep: 61.2 s wall on 8 jobs, 32 simulations run (1037 from the cache), 46.0 s of simulation time summed over jobs, 1.3 s drawing and extracting layouts.
 
 ## Loop record in the stick file (check: `python -m mcs.record check mcs_div23_1`)
 

@@ -6,6 +6,8 @@ Method: the reference paper's. Each point is simulated post-layout (the stick dr
 
 The size space is small: the stick's channel tracks hold each width only within wp1 0.3-0.48, wn1 0.3-0.34, wnd 0.3-0.34, wp2 0.3-0.48, wn2 0.3-0.34, wp3 0.3-0.48, wn3 0.3-0.34, wpo 0.3-0.48, wno 0.3-0.34 um (found by the generator's own check). The candidates are the hand sizes and every width at its minimum / maximum, each drawn and checked with the kit's DRC before it is simulated; the main variable, as in the paper, is VDD.
 
+A candidate is kept only if it also passes the library's sign-off at 1.2 V (mcs.verify: mos_tt 25 C and mos_ss 125 C at 1.2/1.08 V nominal +-10 %, 1 GHz and 10 MHz): a cell sized for a lower supply must still work at the supplies its Liberty states.
+
 ## Optimum per frequency
 
 | MHz | sizes | VDD (V) | worst E (fJ/cycle) | at | worst CLK->Q (ps) | at | tt CLK->Q (ps) | area (um2) |
@@ -25,13 +27,13 @@ The size space is small: the stick's channel tracks hold each width only within 
 | 100 | 62.884 | 23.676 @ 0.800 V (min) | 56.742 |
 | 316 | 62.559 | 30.238 @ 0.900 V (min) | 55.911 |
 | 1000 | 62.228 | 44.660 @ 1.025 V (hand) | 55.306 |
-| 2000 | FAIL mos_ss_1.08V_-40C | infeasible | 55.163 |
+| 2000 | FAIL mos_ss_1.08V_125C | infeasible | 55.163 |
 
 ## Every candidate
 
 ```
-    2000 MHz hand  INFEASIBLE: first failure mos_ss_1.08V_125C: sequence mismatch [(1, 1, None), (3, 0, None), (5, 1, None), (7, 0, None)]
-    2000 MHz min   INFEASIBLE: first failure mos_fs_1.08V_-40C: sequence mismatch [(1, 1, None), (7, 0, None)]
+    2000 MHz hand  INFEASIBLE: first failure mos_ss_1.08V_-40C: sequence mismatch [(1, 1, None), (3, 0, None), (5, 1, None), (7, 0, None)]
+    2000 MHz min   INFEASIBLE: first failure mos_ss_1.08V_-40C: sequence mismatch [(1, 0, None), (4, 0, 1), (6, 1, None), (7, 1, None)]
     2000 MHz max   INFEASIBLE: first failure mos_ss_1.08V_-40C: sequence mismatch [(1, 1, None), (3, 0, None), (5, 1, None), (7, 0, None)]
     1000 MHz hand  VDD 1.025 V  worst E 44.660 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 701.7 ps at mos_ss:0.9:-40
     1000 MHz min   VDD 1.100 V  worst E 45.791 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 682.3 ps at mos_ss:0.9:-40
@@ -55,7 +57,7 @@ The size space is small: the stick's channel tracks hold each width only within 
 
 ## Cost
 
-Full sweep: 381.9 s wall on 8 jobs, 1322 simulations run (398 from the cache), 2209.3 s of simulation time summed over jobs, 1.4 s drawing and extracting layouts.
+Full sweep: 65.5 s wall on 8 jobs, 24 simulations run (1730 from the cache), 44.4 s of simulation time summed over jobs, 1.4 s drawing and extracting layouts.
 
 ## Loop record in the stick file (check: `python -m mcs.record check mcs_div45_1`)
 

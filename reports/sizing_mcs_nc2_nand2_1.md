@@ -6,6 +6,8 @@ Method: the reference paper's. Each point is simulated post-layout (the stick dr
 
 The size space is small: the stick's channel tracks hold each width only within wp 0.3-0.87, wn 0.3-0.73 um (found by the generator's own check). The candidates are the hand sizes and every width at its minimum / maximum, each drawn and checked with the kit's DRC before it is simulated; the main variable, as in the paper, is VDD.
 
+A candidate is kept only if it also passes the library's sign-off at 1.2 V (mcs.verify: mos_tt 25 C and mos_ss 125 C at 1.2/1.08 V nominal +-10 %, 1 GHz and 10 MHz): a cell sized for a lower supply must still work at the supplies its Liberty states.
+
 Candidate `max` dropped: mcs_nc2_nand2_1 at {'wp': 0.87, 'wn': 0.73}: kit DRC errors {'M1.b': 2}
 
 ## Optimum per frequency
@@ -33,7 +35,7 @@ Candidate `max` dropped: mcs_nc2_nand2_1 at {'wp': 0.87, 'wn': 0.73}: kit DRC er
 
 ```
     2000 MHz hand  INFEASIBLE: first failure mos_ss_1.08V_125C: sequence mismatch [(10, 0, None)]
-    2000 MHz min   INFEASIBLE: first failure mos_ff_1.08V_125C: sequence mismatch [(1, 0, None), (10, 0, None)]
+    2000 MHz min   INFEASIBLE: first failure mos_ss_1.08V_-40C: sequence mismatch [(1, 0, None), (10, 0, None)]
     1000 MHz hand  VDD 0.975 V  worst E 4.482 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 268.8 ps at mos_ss:0.9:-40
     1000 MHz min   VDD 1.100 V  worst E 4.243 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 284.3 ps at mos_ss:0.9:-40
      316 MHz hand  VDD 0.800 V  worst E 2.999 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 846.2 ps at mos_ss:0.9:-40
@@ -51,7 +53,7 @@ Candidate `max` dropped: mcs_nc2_nand2_1 at {'wp': 0.87, 'wn': 0.73}: kit DRC er
 
 ## Cost
 
-Full sweep: 88.1 s wall on 8 jobs, 962 simulations run (367 from the cache), 371.8 s of simulation time summed over jobs, 0.7 s drawing and extracting layouts.
+Full sweep: 41.3 s wall on 8 jobs, 14 simulations run (1337 from the cache), 5.4 s of simulation time summed over jobs, 0.8 s drawing and extracting layouts.
 
 ## Loop record in the stick file (check: `python -m mcs.record check mcs_nc2_nand2_1`)
 

@@ -6,6 +6,8 @@ Method: the reference paper's. Each point is simulated post-layout (the stick dr
 
 The size space is small: the stick's channel tracks hold each width only within wp 0.3-0.87, wn 0.3-0.73 um (found by the generator's own check). The candidates are the hand sizes and every width at its minimum / maximum, each drawn and checked with the kit's DRC before it is simulated; the main variable, as in the paper, is VDD.
 
+A candidate is kept only if it also passes the library's sign-off at 1.2 V (mcs.verify: mos_tt 25 C and mos_ss 125 C at 1.2/1.08 V nominal +-10 %, 1 GHz and 10 MHz): a cell sized for a lower supply must still work at the supplies its Liberty states.
+
 Candidate `max` dropped: mcs_nc2_nor2_1 at {'wp': 0.87, 'wn': 0.73}: kit DRC errors {'M1.b': 3}
 
 ## Optimum per frequency
@@ -34,7 +36,7 @@ Candidate `max` dropped: mcs_nc2_nor2_1 at {'wp': 0.87, 'wn': 0.73}: kit DRC err
 
 ```
     2000 MHz hand  VDD 1.075 V  worst E 5.948 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 231.7 ps at mos_ss:0.9:-40
-    2000 MHz min   INFEASIBLE: first failure mos_sf_1.08V_-40C: sequence mismatch [(7, 0, None)]
+    2000 MHz min   INFEASIBLE: first failure mos_ss_1.08V_125C: sequence mismatch [(0, 0, None), (4, 1, None), (7, 0, None)]
     1000 MHz hand  VDD 0.900 V  worst E 4.142 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 470.0 ps at mos_ss:0.9:-40
     1000 MHz min   VDD 1.000 V  worst E 3.775 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 449.3 ps at mos_ss:0.9:125
      316 MHz hand  VDD 0.750 V  worst E 2.850 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 1431.3 ps at mos_ss:0.9:-40
@@ -52,7 +54,7 @@ Candidate `max` dropped: mcs_nc2_nor2_1 at {'wp': 0.87, 'wn': 0.73}: kit DRC err
 
 ## Cost
 
-Full sweep: 104.4 s wall on 8 jobs, 1064 simulations run (373 from the cache), 447.1 s of simulation time summed over jobs, 0.8 s drawing and extracting layouts.
+Full sweep: 46.7 s wall on 8 jobs, 14 simulations run (1447 from the cache), 5.9 s of simulation time summed over jobs, 0.9 s drawing and extracting layouts.
 
 ## Loop record in the stick file (check: `python -m mcs.record check mcs_nc2_nor2_1`)
 

@@ -6,6 +6,8 @@ Method: the reference paper's. Each point is simulated post-layout (the stick dr
 
 The size space is small: the stick's channel tracks hold each width only within wp 0.3-1.24, wn 0.3-0.73 um (found by the generator's own check). The candidates are the hand sizes and every width at its minimum / maximum, each drawn and checked with the kit's DRC before it is simulated; the main variable, as in the paper, is VDD.
 
+A candidate is kept only if it also passes the library's sign-off at 1.2 V (mcs.verify: mos_tt 25 C and mos_ss 125 C at 1.2/1.08 V nominal +-10 %, 1 GHz and 10 MHz): a cell sized for a lower supply must still work at the supplies its Liberty states.
+
 ## Optimum per frequency
 
 | MHz | sizes | VDD (V) | worst E (fJ/cycle) | at | worst CLK->Q (ps) | at | tt CLK->Q (ps) | area (um2) |
@@ -32,7 +34,7 @@ The size space is small: the stick's channel tracks hold each width only within 
 
 ```
     2000 MHz hand  VDD 1.075 V  worst E 10.340 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 117.4 ps at mos_ss:0.9:-40
-    2000 MHz min   INFEASIBLE: first failure mos_ss_1.08V_125C: sequence mismatch [(1, 0, None), (2, 0, None), (5, 0, None), (7, 0, None), (8, 0, None)]
+    2000 MHz min   INFEASIBLE: first failure mos_ss_1.08V_-40C: sequence mismatch [(1, 0, None), (2, 0, None), (5, 0, None), (7, 0, None), (8, 0, None)]
     2000 MHz max   VDD 1.050 V  worst E 12.277 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 123.5 ps at mos_ss:0.9:-40
     1000 MHz hand  VDD 0.875 V  worst E 6.789 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 288.2 ps at mos_ss:0.9:-40
     1000 MHz min   VDD 1.000 V  worst E 6.870 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 260.5 ps at mos_ss:0.9:-40
@@ -56,7 +58,7 @@ The size space is small: the stick's channel tracks hold each width only within 
 
 ## Cost
 
-Full sweep: 34.7 s wall on 8 jobs, 0 simulations run (1923 from the cache), 0.0 s of simulation time summed over jobs, 1.1 s drawing and extracting layouts.
+Full sweep: 3.7 s wall on 8 jobs, 24 simulations run (1935 from the cache), 7.0 s of simulation time summed over jobs, 0.0 s drawing and extracting layouts.
 
 ## Loop record in the stick file (check: `python -m mcs.record check mcs_nc_inv_1`)
 

@@ -6,6 +6,8 @@ Method: the reference paper's. Each point is simulated post-layout (the stick dr
 
 The size space is small: the stick's channel tracks hold each width only within wp 0.3-0.87, wn 0.3-0.96 um (found by the generator's own check). The candidates are the hand sizes and every width at its minimum / maximum, each drawn and checked with the kit's DRC before it is simulated; the main variable, as in the paper, is VDD.
 
+A candidate is kept only if it also passes the library's sign-off at 1.2 V (mcs.verify: mos_tt 25 C and mos_ss 125 C at 1.2/1.08 V nominal +-10 %, 1 GHz and 10 MHz): a cell sized for a lower supply must still work at the supplies its Liberty states.
+
 ## Optimum per frequency
 
 | MHz | sizes | VDD (V) | worst E (fJ/cycle) | at | worst CLK->Q (ps) | at | tt CLK->Q (ps) | area (um2) |
@@ -32,7 +34,7 @@ The size space is small: the stick's channel tracks hold each width only within 
 
 ```
     2000 MHz hand  VDD 1.100 V  worst E 15.562 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 117.9 ps at mos_ss:0.9:25
-    2000 MHz min   INFEASIBLE: first failure mos_sf_1.08V_-40C: sequence mismatch [(0, 0, None), (7, 0, None), (8, 0, None), (11, 0, None)]
+    2000 MHz min   INFEASIBLE: first failure mos_ss_1.08V_125C: sequence mismatch [(0, 0, None), (7, 0, None), (8, 0, None)]
     2000 MHz max   VDD 1.000 V  worst E 16.482 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 132.3 ps at mos_ss:0.9:-40
     1000 MHz hand  VDD 0.900 V  worst E 10.325 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 226.8 ps at mos_ss:0.9:-40
     1000 MHz min   VDD 1.000 V  worst E 9.565 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 242.2 ps at mos_ss:0.9:-40
@@ -56,7 +58,7 @@ The size space is small: the stick's channel tracks hold each width only within 
 
 ## Cost
 
-Full sweep: 33.0 s wall on 8 jobs, 0 simulations run (1917 from the cache), 0.0 s of simulation time summed over jobs, 1.0 s drawing and extracting layouts.
+Full sweep: 4.8 s wall on 8 jobs, 24 simulations run (1929 from the cache), 10.2 s of simulation time summed over jobs, 0.0 s drawing and extracting layouts.
 
 ## Loop record in the stick file (check: `python -m mcs.record check mcs_nc_nor2_1`)
 

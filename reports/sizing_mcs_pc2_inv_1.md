@@ -6,14 +6,17 @@ Method: the reference paper's. Each point is simulated post-layout (the stick dr
 
 The size space is small: the stick's channel tracks hold each width only within wp 0.3-0.87, wn 0.3-0.96 um (found by the generator's own check). The candidates are the hand sizes and every width at its minimum / maximum, each drawn and checked with the kit's DRC before it is simulated; the main variable, as in the paper, is VDD.
 
+A candidate is kept only if it also passes the library's sign-off at 1.2 V (mcs.verify: mos_tt 25 C and mos_ss 125 C at 1.2/1.08 V nominal +-10 %, 1 GHz and 10 MHz): a cell sized for a lower supply must still work at the supplies its Liberty states.
+
+Candidate `min` fails sign-off at mos_ss_0.972V_125C at 1 ns: not kept.
 ## Optimum per frequency
 
 | MHz | sizes | VDD (V) | worst E (fJ/cycle) | at | worst CLK->Q (ps) | at | tt CLK->Q (ps) | area (um2) |
 |---|---|---|---|---|---|---|---|---|
-| 10 | min | 0.625 | 1.424 | mos_ff:1.1:125 | 19343.1 | mos_ss:0.9:-40 | 1214.1 | 7.26 |
-| 31.6 | min | 0.675 | 1.557 | mos_ff:1.1:125 | 7312.8 | mos_ss:0.9:-40 | 834.5 | 7.26 |
-| 100 | min | 0.750 | 1.864 | mos_ff:1.1:125 | 2564.9 | mos_ss:0.9:-40 | 536.5 | 7.26 |
-| 316 | min | 0.875 | 2.575 | mos_ff:1.1:125 | 872.2 | mos_ss:0.9:-40 | 316.7 | 7.26 |
+| 10 | hand | 0.550 | 1.608 | mos_ff:1.1:125 | 31242.9 | mos_ss:0.9:-40 | 910.1 | 7.26 |
+| 31.6 | hand | 0.600 | 1.726 | mos_ff:1.1:125 | 8858.2 | mos_ss:0.9:-40 | 563.4 | 7.26 |
+| 100 | hand | 0.650 | 1.934 | mos_ff:1.1:125 | 3232.4 | mos_ss:0.9:-40 | 385.0 | 7.26 |
+| 316 | hand | 0.750 | 2.608 | mos_ff:1.1:125 | 846.1 | mos_ss:0.9:-40 | 219.8 | 7.26 |
 | 1000 | hand | 0.900 | 3.778 | mos_ff:1.1:125 | 285.7 | mos_ss:0.9:-40 | 128.1 | 7.26 |
 | 2000 | hand | 1.175 | 6.563 | mos_ff:1.1:125 | 113.4 | mos_ss:0.9:25 | 73.1 | 7.26 |
 
@@ -21,10 +24,10 @@ The size space is small: the stick's channel tracks hold each width only within 
 
 | MHz | hand @ 1.2 V worst E (fJ) | loop worst E (fJ) | sg13g2_dfrbpq_1 @ 1.2 V worst E (fJ) |
 |---|---|---|---|
-| 10 | 7.628 | 1.424 @ 0.625 V (min) | 67.518 |
-| 31.6 | 7.123 | 1.557 @ 0.675 V (min) | 59.482 |
-| 100 | 6.852 | 1.864 @ 0.750 V (min) | 56.742 |
-| 316 | 6.888 | 2.575 @ 0.875 V (min) | 55.911 |
+| 10 | 7.628 | 1.608 @ 0.550 V (hand) | 67.518 |
+| 31.6 | 7.123 | 1.726 @ 0.600 V (hand) | 59.482 |
+| 100 | 6.852 | 1.934 @ 0.650 V (hand) | 56.742 |
+| 316 | 6.888 | 2.608 @ 0.750 V (hand) | 55.911 |
 | 1000 | 6.861 | 3.778 @ 0.900 V (hand) | 55.306 |
 | 2000 | 6.857 | 6.563 @ 1.175 V (hand) | 55.163 |
 
@@ -32,22 +35,22 @@ The size space is small: the stick's channel tracks hold each width only within 
 
 ```
     2000 MHz hand  VDD 1.175 V  worst E 6.563 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 113.4 ps at mos_ss:0.9:25
-    2000 MHz min   INFEASIBLE: first failure mos_ss_1.08V_-40C: sequence mismatch [(3, 1, None), (6, 1, None), (9, 1, None)]
+    2000 MHz min   INFEASIBLE: first failure mos_ss_1.08V_125C: sequence mismatch [(3, 1, None), (6, 1, None), (9, 1, None)]
     2000 MHz max   VDD 1.175 V  worst E 7.811 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 120.8 ps at mos_ss:0.9:25
     1000 MHz hand  VDD 0.900 V  worst E 3.778 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 285.7 ps at mos_ss:0.9:-40
-    1000 MHz min   VDD 1.150 V  worst E 4.493 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 271.7 ps at mos_ss:0.9:25
+    1000 MHz min   VDD 1.150 V  worst E 4.493 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 271.7 ps at mos_ss:0.9:25  (not kept: fails sign-off at mos_ss_0.972V_125C at 1 ns)
     1000 MHz max   VDD 0.925 V  worst E 4.696 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 270.5 ps at mos_ss:0.9:-40
      316 MHz hand  VDD 0.750 V  worst E 2.608 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 846.1 ps at mos_ss:0.9:-40
-     316 MHz min   VDD 0.875 V  worst E 2.575 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 872.2 ps at mos_ss:0.9:-40
+     316 MHz min   VDD 0.875 V  worst E 2.575 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 872.2 ps at mos_ss:0.9:-40  (not kept: fails sign-off at mos_ss_0.972V_125C at 1 ns)
      316 MHz max   VDD 0.750 V  worst E 3.038 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 901.8 ps at mos_ss:0.9:-40
      100 MHz hand  VDD 0.650 V  worst E 1.934 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 3232.4 ps at mos_ss:0.9:-40
-     100 MHz min   VDD 0.750 V  worst E 1.864 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 2564.9 ps at mos_ss:0.9:-40
+     100 MHz min   VDD 0.750 V  worst E 1.864 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 2564.9 ps at mos_ss:0.9:-40  (not kept: fails sign-off at mos_ss_0.972V_125C at 1 ns)
      100 MHz max   VDD 0.675 V  worst E 2.428 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 2274.6 ps at mos_ss:0.9:-40
     31.6 MHz hand  VDD 0.600 V  worst E 1.726 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 8858.2 ps at mos_ss:0.9:-40
-    31.6 MHz min   VDD 0.675 V  worst E 1.557 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 7312.8 ps at mos_ss:0.9:-40
+    31.6 MHz min   VDD 0.675 V  worst E 1.557 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 7312.8 ps at mos_ss:0.9:-40  (not kept: fails sign-off at mos_ss_0.972V_125C at 1 ns)
     31.6 MHz max   VDD 0.600 V  worst E 2.002 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 9302.9 ps at mos_ss:0.9:-40
       10 MHz hand  VDD 0.550 V  worst E 1.608 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 31242.9 ps at mos_ss:0.9:-40
-      10 MHz min   VDD 0.625 V  worst E 1.424 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 19343.1 ps at mos_ss:0.9:-40
+      10 MHz min   VDD 0.625 V  worst E 1.424 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 19343.1 ps at mos_ss:0.9:-40  (not kept: fails sign-off at mos_ss_0.972V_125C at 1 ns)
       10 MHz max   VDD 0.550 V  worst E 1.874 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 32762.4 ps at mos_ss:0.9:-40
 ```
 
@@ -56,7 +59,7 @@ The size space is small: the stick's channel tracks hold each width only within 
 
 ## Cost
 
-Full sweep: 30.9 s wall on 8 jobs, 3 simulations run (1949 from the cache), 0.7 s of simulation time summed over jobs, 0.9 s drawing and extracting layouts.
+Full sweep: 3.6 s wall on 8 jobs, 19 simulations run (1959 from the cache), 5.4 s of simulation time summed over jobs, 0.0 s drawing and extracting layouts.
 
 ## Loop record in the stick file (check: `python -m mcs.record check mcs_pc2_inv_1`)
 

@@ -6,44 +6,47 @@ Method: the reference paper's. Each point is simulated post-layout (the stick dr
 
 The size space is small: the stick's channel tracks hold each width only within wp 0.3-0.87, wn 0.3-0.73 um (found by the generator's own check). The candidates are the hand sizes and every width at its minimum / maximum, each drawn and checked with the kit's DRC before it is simulated; the main variable, as in the paper, is VDD.
 
+A candidate is kept only if it also passes the library's sign-off at 1.2 V (mcs.verify: mos_tt 25 C and mos_ss 125 C at 1.2/1.08 V nominal +-10 %, 1 GHz and 10 MHz): a cell sized for a lower supply must still work at the supplies its Liberty states.
+
+Candidate `min` fails sign-off at mos_ss_0.972V_125C at 1 ns: not kept.
 Candidate `max` dropped: mcs_pc2_nand2_1 at {'wp': 0.87, 'wn': 0.73}: kit DRC errors {'M1.b': 2}
 
 ## Optimum per frequency
 
 | MHz | sizes | VDD (V) | worst E (fJ/cycle) | at | worst CLK->Q (ps) | at | tt CLK->Q (ps) | area (um2) |
 |---|---|---|---|---|---|---|---|---|
-| 10 | min | 0.625 | 1.189 | mos_ff:1.1:125 | 16552.4 | mos_ss:0.9:-40 | 1062.8 | 9.07 |
-| 31.6 | min | 0.675 | 1.273 | mos_ff:1.1:125 | 6261.3 | mos_ss:0.9:-40 | 731.6 | 9.07 |
-| 100 | min | 0.750 | 1.499 | mos_ff:1.1:125 | 2208.6 | mos_ss:0.9:-40 | 471.6 | 9.07 |
-| 316 | min | 0.875 | 2.085 | mos_ff:1.1:125 | 758.0 | mos_ss:0.9:-40 | 279.7 | 9.07 |
-| 1000 | min | 1.150 | 3.619 | mos_ff:1.1:125 | 239.6 | mos_ss:0.9:25 | 142.9 | 9.07 |
+| 10 | hand | 0.575 | 1.477 | mos_ff:1.1:125 | 20182.6 | mos_ss:0.9:-40 | 889.6 | 9.07 |
+| 31.6 | hand | 0.625 | 1.555 | mos_ff:1.1:125 | 6281.0 | mos_ss:0.9:-40 | 548.9 | 9.07 |
+| 100 | hand | 0.675 | 1.709 | mos_ff:1.1:125 | 2578.2 | mos_ss:0.9:-40 | 388.1 | 9.07 |
+| 316 | hand | 0.775 | 2.303 | mos_ff:1.1:125 | 792.7 | mos_ss:0.9:-40 | 231.7 | 9.07 |
+| 1000 | hand | 0.975 | 3.679 | mos_ff:1.1:125 | 237.9 | mos_ss:0.9:-40 | 122.7 | 9.07 |
 
 ## Hand-sized point (hand sizes at 1.2 V) against the loop's point, and the kit flop at 1.2 V
 
 | MHz | hand @ 1.2 V worst E (fJ) | loop worst E (fJ) | sg13g2_dfrbpq_1 @ 1.2 V worst E (fJ) |
 |---|---|---|---|
-| 10 | 6.426 | 1.189 @ 0.625 V (min) | 67.518 |
-| 31.6 | 5.906 | 1.273 @ 0.675 V (min) | 59.482 |
-| 100 | 5.624 | 1.499 @ 0.750 V (min) | 56.742 |
-| 316 | 5.681 | 2.085 @ 0.875 V (min) | 55.911 |
-| 1000 | 5.638 | 3.619 @ 1.150 V (min) | 55.306 |
-| 2000 | FAIL mos_ss_1.08V_-40C | infeasible | 55.163 |
+| 10 | 6.426 | 1.477 @ 0.575 V (hand) | 67.518 |
+| 31.6 | 5.906 | 1.555 @ 0.625 V (hand) | 59.482 |
+| 100 | 5.624 | 1.709 @ 0.675 V (hand) | 56.742 |
+| 316 | 5.681 | 2.303 @ 0.775 V (hand) | 55.911 |
+| 1000 | 5.638 | 3.679 @ 0.975 V (hand) | 55.306 |
+| 2000 | FAIL mos_ss_1.08V_125C | infeasible | 55.163 |
 
 ## Every candidate
 
 ```
-    2000 MHz hand  INFEASIBLE: first failure mos_ss_1.08V_125C: sequence mismatch [(11, 1, None)]
+    2000 MHz hand  INFEASIBLE: first failure mos_fs_1.08V_-40C: sequence mismatch [(11, 1, None)]
     2000 MHz min   INFEASIBLE: first failure mos_ss_1.08V_125C: sequence mismatch [(4, 1, None), (11, 1, None)]
     1000 MHz hand  VDD 0.975 V  worst E 3.679 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 237.9 ps at mos_ss:0.9:-40
-    1000 MHz min   VDD 1.150 V  worst E 3.619 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 239.6 ps at mos_ss:0.9:25
+    1000 MHz min   VDD 1.150 V  worst E 3.619 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 239.6 ps at mos_ss:0.9:25  (not kept: fails sign-off at mos_ss_0.972V_125C at 1 ns)
      316 MHz hand  VDD 0.775 V  worst E 2.303 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 792.7 ps at mos_ss:0.9:-40
-     316 MHz min   VDD 0.875 V  worst E 2.085 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 758.0 ps at mos_ss:0.9:-40
+     316 MHz min   VDD 0.875 V  worst E 2.085 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 758.0 ps at mos_ss:0.9:-40  (not kept: fails sign-off at mos_ss_0.972V_125C at 1 ns)
      100 MHz hand  VDD 0.675 V  worst E 1.709 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 2578.2 ps at mos_ss:0.9:-40
-     100 MHz min   VDD 0.750 V  worst E 1.499 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 2208.6 ps at mos_ss:0.9:-40
+     100 MHz min   VDD 0.750 V  worst E 1.499 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 2208.6 ps at mos_ss:0.9:-40  (not kept: fails sign-off at mos_ss_0.972V_125C at 1 ns)
     31.6 MHz hand  VDD 0.625 V  worst E 1.555 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 6281.0 ps at mos_ss:0.9:-40
-    31.6 MHz min   VDD 0.675 V  worst E 1.273 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 6261.3 ps at mos_ss:0.9:-40
+    31.6 MHz min   VDD 0.675 V  worst E 1.273 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 6261.3 ps at mos_ss:0.9:-40  (not kept: fails sign-off at mos_ss_0.972V_125C at 1 ns)
       10 MHz hand  VDD 0.575 V  worst E 1.477 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 20182.6 ps at mos_ss:0.9:-40
-      10 MHz min   VDD 0.625 V  worst E 1.189 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 16552.4 ps at mos_ss:0.9:-40
+      10 MHz min   VDD 0.625 V  worst E 1.189 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 16552.4 ps at mos_ss:0.9:-40  (not kept: fails sign-off at mos_ss_0.972V_125C at 1 ns)
 ```
 
 ![energy](figures/mcs_pc2_nand2_1_energy_vs_freq.png)
@@ -51,19 +54,19 @@ Candidate `max` dropped: mcs_pc2_nand2_1 at {'wp': 0.87, 'wn': 0.73}: kit DRC er
 
 ## Cost
 
-Full sweep: 37.6 s wall on 8 jobs, 0 simulations run (1325 from the cache), 0.0 s of simulation time summed over jobs, 0.7 s drawing and extracting layouts.
+Full sweep: 3.2 s wall on 8 jobs, 9 simulations run (1334 from the cache), 3.8 s of simulation time summed over jobs, 0.0 s drawing and extracting layouts.
 
 ## Loop record in the stick file (check: `python -m mcs.record check mcs_pc2_nand2_1`)
 
 ```
 target_hz 1e+09
-vdd 1.15
-size.wn 0.3
-size.wp 0.3
-energy_fj 3.61933
+vdd 0.975
+size.wn 0.6
+size.wp 0.62
+energy_fj 3.67867
 energy_at mos_ff:1.1:125
-delay_ps 239.624
-delay_at mos_ss:0.9:25
+delay_ps 237.938
+delay_at mos_ss:0.9:-40
 area_um2 9.072
 bench seq10 load=5fF edge=50ps
 tool.ngspice 45

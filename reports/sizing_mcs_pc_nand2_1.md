@@ -6,26 +6,29 @@ Method: the reference paper's. Each point is simulated post-layout (the stick dr
 
 The size space is small: the stick's channel tracks hold each width only within wp 0.3-1.24, wn 0.3-0.73 um (found by the generator's own check). The candidates are the hand sizes and every width at its minimum / maximum, each drawn and checked with the kit's DRC before it is simulated; the main variable, as in the paper, is VDD.
 
+A candidate is kept only if it also passes the library's sign-off at 1.2 V (mcs.verify: mos_tt 25 C and mos_ss 125 C at 1.2/1.08 V nominal +-10 %, 1 GHz and 10 MHz): a cell sized for a lower supply must still work at the supplies its Liberty states.
+
+Candidate `min` fails sign-off at mos_ss_0.972V_125C at 1 ns: not kept.
 Candidate `max` dropped: mcs_pc_nand2_1 at {'wp': 1.24, 'wn': 0.73}: kit DRC errors {'M1.b': 1}
 
 ## Optimum per frequency
 
 | MHz | sizes | VDD (V) | worst E (fJ/cycle) | at | worst CLK->Q (ps) | at | tt CLK->Q (ps) | area (um2) |
 |---|---|---|---|---|---|---|---|---|
-| 10 | min | 0.625 | 3.731 | mos_ff:1.1:125 | 15151.5 | mos_ss:0.9:-40 | 994.6 | 10.89 |
-| 31.6 | min | 0.675 | 4.167 | mos_ff:1.1:125 | 5746.0 | mos_ss:0.9:-40 | 681.5 | 10.89 |
-| 100 | min | 0.750 | 5.028 | mos_ff:1.1:125 | 2032.4 | mos_ss:0.9:-40 | 439.4 | 10.89 |
-| 316 | min | 0.875 | 6.917 | mos_ff:1.1:125 | 701.5 | mos_ss:0.9:-40 | 261.4 | 10.89 |
+| 10 | hand | 0.575 | 4.691 | mos_ff:1.1:125 | 13506.7 | mos_ss:0.9:-40 | 678.5 | 10.89 |
+| 31.6 | hand | 0.600 | 4.755 | mos_ff:1.1:125 | 7189.0 | mos_ss:0.9:-40 | 518.2 | 10.89 |
+| 100 | hand | 0.675 | 5.831 | mos_ff:1.1:125 | 1814.3 | mos_ss:0.9:-40 | 298.2 | 10.89 |
+| 316 | hand | 0.750 | 7.230 | mos_ff:1.1:125 | 724.8 | mos_ss:0.9:-40 | 201.5 | 10.89 |
 | 1000 | hand | 0.950 | 11.698 | mos_ff:1.1:125 | 202.6 | mos_ss:0.9:-40 | 104.7 | 10.89 |
 
 ## Hand-sized point (hand sizes at 1.2 V) against the loop's point, and the kit flop at 1.2 V
 
 | MHz | hand @ 1.2 V worst E (fJ) | loop worst E (fJ) | sg13g2_dfrbpq_1 @ 1.2 V worst E (fJ) |
 |---|---|---|---|
-| 10 | 20.914 | 3.731 @ 0.625 V (min) | 67.518 |
-| 31.6 | 19.889 | 4.167 @ 0.675 V (min) | 59.482 |
-| 100 | 19.316 | 5.028 @ 0.750 V (min) | 56.742 |
-| 316 | 19.278 | 6.917 @ 0.875 V (min) | 55.911 |
+| 10 | 20.914 | 4.691 @ 0.575 V (hand) | 67.518 |
+| 31.6 | 19.889 | 4.755 @ 0.600 V (hand) | 59.482 |
+| 100 | 19.316 | 5.831 @ 0.675 V (hand) | 56.742 |
+| 316 | 19.278 | 7.230 @ 0.750 V (hand) | 55.911 |
 | 1000 | 19.083 | 11.698 @ 0.950 V (hand) | 55.306 |
 | 2000 | FAIL mos_ss_1.08V_-40C | infeasible | 55.163 |
 
@@ -35,15 +38,15 @@ Candidate `max` dropped: mcs_pc_nand2_1 at {'wp': 1.24, 'wn': 0.73}: kit DRC err
     2000 MHz hand  INFEASIBLE: first failure mos_ss_1.08V_125C: sequence mismatch [(0, 1, None), (7, 1, None), (8, 1, None), (11, 1, None)]
     2000 MHz min   INFEASIBLE: first failure mos_ss_1.08V_125C: sequence mismatch [(0, 1, None), (4, 1, None), (5, 1, None), (6, 1, None), (7, 1, None), (8, 1, None), (9, 1, None), (11, 1, None)]
     1000 MHz hand  VDD 0.950 V  worst E 11.698 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 202.6 ps at mos_ss:0.9:-40
-    1000 MHz min   VDD 1.175 V  worst E 12.588 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 210.7 ps at mos_ss:0.9:25
+    1000 MHz min   VDD 1.175 V  worst E 12.588 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 210.7 ps at mos_ss:0.9:25  (not kept: fails sign-off at mos_ss_0.972V_125C at 1 ns)
      316 MHz hand  VDD 0.750 V  worst E 7.230 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 724.8 ps at mos_ss:0.9:-40
-     316 MHz min   VDD 0.875 V  worst E 6.917 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 701.5 ps at mos_ss:0.9:-40
+     316 MHz min   VDD 0.875 V  worst E 6.917 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 701.5 ps at mos_ss:0.9:-40  (not kept: fails sign-off at mos_ss_0.972V_125C at 1 ns)
      100 MHz hand  VDD 0.675 V  worst E 5.831 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 1814.3 ps at mos_ss:0.9:-40
-     100 MHz min   VDD 0.750 V  worst E 5.028 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 2032.4 ps at mos_ss:0.9:-40
+     100 MHz min   VDD 0.750 V  worst E 5.028 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 2032.4 ps at mos_ss:0.9:-40  (not kept: fails sign-off at mos_ss_0.972V_125C at 1 ns)
     31.6 MHz hand  VDD 0.600 V  worst E 4.755 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 7189.0 ps at mos_ss:0.9:-40
-    31.6 MHz min   VDD 0.675 V  worst E 4.167 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 5746.0 ps at mos_ss:0.9:-40
+    31.6 MHz min   VDD 0.675 V  worst E 4.167 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 5746.0 ps at mos_ss:0.9:-40  (not kept: fails sign-off at mos_ss_0.972V_125C at 1 ns)
       10 MHz hand  VDD 0.575 V  worst E 4.691 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 13506.7 ps at mos_ss:0.9:-40
-      10 MHz min   VDD 0.625 V  worst E 3.731 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 15151.5 ps at mos_ss:0.9:-40
+      10 MHz min   VDD 0.625 V  worst E 3.731 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 15151.5 ps at mos_ss:0.9:-40  (not kept: fails sign-off at mos_ss_0.972V_125C at 1 ns)
 ```
 
 ![energy](figures/mcs_pc_nand2_1_energy_vs_freq.png)
@@ -51,7 +54,7 @@ Candidate `max` dropped: mcs_pc_nand2_1 at {'wp': 1.24, 'wn': 0.73}: kit DRC err
 
 ## Cost
 
-Full sweep: 94.1 s wall on 8 jobs, 959 simulations run (366 from the cache), 393.5 s of simulation time summed over jobs, 0.7 s drawing and extracting layouts.
+Full sweep: 3.1 s wall on 8 jobs, 9 simulations run (1334 from the cache), 3.8 s of simulation time summed over jobs, 0.0 s drawing and extracting layouts.
 
 ## Loop record in the stick file (check: `python -m mcs.record check mcs_pc_nand2_1`)
 
