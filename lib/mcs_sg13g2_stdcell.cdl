@@ -125,33 +125,33 @@ MN6 Q QB VSS VSS sg13_lv_nmos m=1 w=0.3u l=0.13u ng=1
 .SUBCKT mcs_div23_1 CLK P MODIN_B FOUT MODOUT_B VDD VSS
 *.PININFO CLK:I P:I MODIN_B:I FOUT:O MODOUT_B:O VDD:B VSS:B
 MNa1 xa qa VSS VSS sg13_lv_nmos m=1 w=0.3u l=0.13u ng=1
-MNa2 xa qb sa VSS sg13_lv_nmos m=1 w=0.34u l=0.13u ng=1
-MNa3 sa P VSS VSS sg13_lv_nmos m=1 w=0.34u l=0.13u ng=1
-MPa1 xa CLK ka VDD sg13_lv_pmos m=1 w=0.48u l=0.13u ng=1
-MPa2 ka qa ja VDD sg13_lv_pmos m=1 w=0.48u l=0.13u ng=1
-MPa3 ja qb VDD VDD sg13_lv_pmos m=1 w=0.48u l=0.13u ng=1
-MPa7 ja P VDD VDD sg13_lv_pmos m=1 w=0.48u l=0.13u ng=1
+MNa2 xa qb sa VSS sg13_lv_nmos m=1 w=0.3u l=0.13u ng=1
+MNa3 sa P VSS VSS sg13_lv_nmos m=1 w=0.3u l=0.13u ng=1
+MPa1 xa CLK ka VDD sg13_lv_pmos m=1 w=0.3u l=0.13u ng=1
+MPa2 ka qa ja VDD sg13_lv_pmos m=1 w=0.3u l=0.13u ng=1
+MPa3 ja qb VDD VDD sg13_lv_pmos m=1 w=0.3u l=0.13u ng=1
+MPa7 ja P VDD VDD sg13_lv_pmos m=1 w=0.3u l=0.13u ng=1
 MNb1 xb MODIN_B VSS VSS sg13_lv_nmos m=1 w=0.3u l=0.13u ng=1
 MNb2 xb FOUT VSS VSS sg13_lv_nmos m=1 w=0.3u l=0.13u ng=1
-MPb1 xb CLK kb VDD sg13_lv_pmos m=1 w=0.48u l=0.13u ng=1
-MPb2 kb FOUT jb VDD sg13_lv_pmos m=1 w=0.48u l=0.13u ng=1
-MPb3 jb MODIN_B VDD VDD sg13_lv_pmos m=1 w=0.48u l=0.13u ng=1
-MPa4 ya CLK VDD VDD sg13_lv_pmos m=1 w=0.4u l=0.13u ng=1
-MNa4 ya xa ba VSS sg13_lv_nmos m=1 w=0.34u l=0.13u ng=1
-MNa5 ba CLK VSS VSS sg13_lv_nmos m=1 w=0.34u l=0.13u ng=1
-MPa5 qa ya VDD VDD sg13_lv_pmos m=1 w=0.48u l=0.13u ng=1
-MNa6 qa CLK ca VSS sg13_lv_nmos m=1 w=0.34u l=0.13u ng=1
-MNa7 ca ya VSS VSS sg13_lv_nmos m=1 w=0.34u l=0.13u ng=1
-MPa6 FOUT qa VDD VDD sg13_lv_pmos m=1 w=0.48u l=0.13u ng=1
-MNa8 FOUT qa VSS VSS sg13_lv_nmos m=1 w=0.34u l=0.13u ng=1
-MPb4 yb CLK VDD VDD sg13_lv_pmos m=1 w=0.4u l=0.13u ng=1
-MNb4 yb xb bb VSS sg13_lv_nmos m=1 w=0.34u l=0.13u ng=1
-MNb5 bb CLK VSS VSS sg13_lv_nmos m=1 w=0.34u l=0.13u ng=1
-MPb5 qb yb VDD VDD sg13_lv_pmos m=1 w=0.48u l=0.13u ng=1
-MNb6 qb CLK cb VSS sg13_lv_nmos m=1 w=0.34u l=0.13u ng=1
-MNb7 cb yb VSS VSS sg13_lv_nmos m=1 w=0.34u l=0.13u ng=1
-MPb6 MODOUT_B qb VDD VDD sg13_lv_pmos m=1 w=0.48u l=0.13u ng=1
-MNb8 MODOUT_B qb VSS VSS sg13_lv_nmos m=1 w=0.34u l=0.13u ng=1
+MPb1 xb CLK kb VDD sg13_lv_pmos m=1 w=0.3u l=0.13u ng=1
+MPb2 kb FOUT jb VDD sg13_lv_pmos m=1 w=0.3u l=0.13u ng=1
+MPb3 jb MODIN_B VDD VDD sg13_lv_pmos m=1 w=0.3u l=0.13u ng=1
+MPa4 ya CLK VDD VDD sg13_lv_pmos m=1 w=0.3u l=0.13u ng=1
+MNa4 ya xa ba VSS sg13_lv_nmos m=1 w=0.3u l=0.13u ng=1
+MNa5 ba CLK VSS VSS sg13_lv_nmos m=1 w=0.3u l=0.13u ng=1
+MPa5 qa ya VDD VDD sg13_lv_pmos m=1 w=0.3u l=0.13u ng=1
+MNa6 qa CLK ca VSS sg13_lv_nmos m=1 w=0.3u l=0.13u ng=1
+MNa7 ca ya VSS VSS sg13_lv_nmos m=1 w=0.3u l=0.13u ng=1
+MPa6 FOUT qa VDD VDD sg13_lv_pmos m=1 w=0.3u l=0.13u ng=1
+MNa8 FOUT qa VSS VSS sg13_lv_nmos m=1 w=0.3u l=0.13u ng=1
+MPb4 yb CLK VDD VDD sg13_lv_pmos m=1 w=0.3u l=0.13u ng=1
+MNb4 yb xb bb VSS sg13_lv_nmos m=1 w=0.3u l=0.13u ng=1
+MNb5 bb CLK VSS VSS sg13_lv_nmos m=1 w=0.3u l=0.13u ng=1
+MPb5 qb yb VDD VDD sg13_lv_pmos m=1 w=0.3u l=0.13u ng=1
+MNb6 qb CLK cb VSS sg13_lv_nmos m=1 w=0.3u l=0.13u ng=1
+MNb7 cb yb VSS VSS sg13_lv_nmos m=1 w=0.3u l=0.13u ng=1
+MPb6 MODOUT_B qb VDD VDD sg13_lv_pmos m=1 w=0.3u l=0.13u ng=1
+MNb8 MODOUT_B qb VSS VSS sg13_lv_nmos m=1 w=0.3u l=0.13u ng=1
 .ENDS
 
 .SUBCKT mcs_div45_1 CLK MC FOUT VDD VSS
@@ -195,14 +195,14 @@ MN37 c3 y3 VSS VSS sg13_lv_nmos m=1 w=0.34u l=0.13u ng=1
 
 .SUBCKT mcs_clkbuf_1 A X VDD VSS
 *.PININFO A:I X:O VDD:B VSS:B
-MP1 AN A VDD VDD sg13_lv_pmos m=1 w=0.5u l=0.13u ng=1
-MN1 AN A VSS VSS sg13_lv_nmos m=1 w=0.36u l=0.13u ng=1
-MP2 X AN VDD VDD sg13_lv_pmos m=1 w=0.7u l=0.13u ng=1
-MN2 X AN VSS VSS sg13_lv_nmos m=1 w=0.53u l=0.13u ng=1
-MP3 X AN VDD VDD sg13_lv_pmos m=1 w=0.7u l=0.13u ng=1
-MN3 X AN VSS VSS sg13_lv_nmos m=1 w=0.53u l=0.13u ng=1
-MP4 X AN VDD VDD sg13_lv_pmos m=1 w=0.7u l=0.13u ng=1
-MN4 X AN VSS VSS sg13_lv_nmos m=1 w=0.53u l=0.13u ng=1
+MP1 AN A VDD VDD sg13_lv_pmos m=1 w=0.3u l=0.13u ng=1
+MN1 AN A VSS VSS sg13_lv_nmos m=1 w=0.3u l=0.13u ng=1
+MP2 X AN VDD VDD sg13_lv_pmos m=1 w=0.3u l=0.13u ng=1
+MN2 X AN VSS VSS sg13_lv_nmos m=1 w=0.3u l=0.13u ng=1
+MP3 X AN VDD VDD sg13_lv_pmos m=1 w=0.3u l=0.13u ng=1
+MN3 X AN VSS VSS sg13_lv_nmos m=1 w=0.3u l=0.13u ng=1
+MP4 X AN VDD VDD sg13_lv_pmos m=1 w=0.3u l=0.13u ng=1
+MN4 X AN VSS VSS sg13_lv_nmos m=1 w=0.3u l=0.13u ng=1
 .ENDS
 
 .SUBCKT mcs_clkbuf_2 A X VDD VSS
@@ -230,44 +230,44 @@ MN2 f CLK VSS VSS sg13_lv_nmos m=1 w=0.6u l=0.13u ng=1
 
 .SUBCKT mcs_nc_nand2_1 CLK A B Y VDD VSS
 *.PININFO CLK:I A:I B:I Y:O VDD:B VSS:B
-MP1 Y CLK VDD VDD sg13_lv_pmos m=1 w=0.6u l=0.13u ng=1
-MN1 Y A m VSS sg13_lv_nmos m=1 w=0.6u l=0.13u ng=1
-MN2 m B f VSS sg13_lv_nmos m=1 w=0.6u l=0.13u ng=1
-MN3 f CLK VSS VSS sg13_lv_nmos m=1 w=0.6u l=0.13u ng=1
+MP1 Y CLK VDD VDD sg13_lv_pmos m=1 w=0.3u l=0.13u ng=1
+MN1 Y A m VSS sg13_lv_nmos m=1 w=0.3u l=0.13u ng=1
+MN2 m B f VSS sg13_lv_nmos m=1 w=0.3u l=0.13u ng=1
+MN3 f CLK VSS VSS sg13_lv_nmos m=1 w=0.3u l=0.13u ng=1
 .ENDS
 
 .SUBCKT mcs_nc_nor2_1 CLK A B Y VDD VSS
 *.PININFO CLK:I A:I B:I Y:O VDD:B VSS:B
-MP1 Y CLK VDD VDD sg13_lv_pmos m=1 w=0.6u l=0.13u ng=1
-MN1 Y A f1 VSS sg13_lv_nmos m=1 w=0.6u l=0.13u ng=1
-MN2 Y B f2 VSS sg13_lv_nmos m=1 w=0.6u l=0.13u ng=1
-MN3 f1 CLK VSS VSS sg13_lv_nmos m=1 w=0.6u l=0.13u ng=1
-MN4 f2 CLK VSS VSS sg13_lv_nmos m=1 w=0.6u l=0.13u ng=1
+MP1 Y CLK VDD VDD sg13_lv_pmos m=1 w=0.3u l=0.13u ng=1
+MN1 Y A f1 VSS sg13_lv_nmos m=1 w=0.3u l=0.13u ng=1
+MN2 Y B f2 VSS sg13_lv_nmos m=1 w=0.3u l=0.13u ng=1
+MN3 f1 CLK VSS VSS sg13_lv_nmos m=1 w=0.3u l=0.13u ng=1
+MN4 f2 CLK VSS VSS sg13_lv_nmos m=1 w=0.3u l=0.13u ng=1
 .ENDS
 
 .SUBCKT mcs_nc2_inv_1 CLK A Y VDD VSS
 *.PININFO CLK:I A:I Y:O VDD:B VSS:B
-MP1 Y A VDD VDD sg13_lv_pmos m=1 w=0.6u l=0.13u ng=1
-MN1 Y CLK m VSS sg13_lv_nmos m=1 w=0.6u l=0.13u ng=1
-MN2 m A VSS VSS sg13_lv_nmos m=1 w=0.6u l=0.13u ng=1
+MP1 Y A VDD VDD sg13_lv_pmos m=1 w=0.3u l=0.13u ng=1
+MN1 Y CLK m VSS sg13_lv_nmos m=1 w=0.3u l=0.13u ng=1
+MN2 m A VSS VSS sg13_lv_nmos m=1 w=0.3u l=0.13u ng=1
 .ENDS
 
 .SUBCKT mcs_nc2_nand2_1 CLK A B Y VDD VSS
 *.PININFO CLK:I A:I B:I Y:O VDD:B VSS:B
-MP1 Y A VDD VDD sg13_lv_pmos m=1 w=0.6u l=0.13u ng=1
-MP2 Y B VDD VDD sg13_lv_pmos m=1 w=0.6u l=0.13u ng=1
-MN1 Y CLK m VSS sg13_lv_nmos m=1 w=0.6u l=0.13u ng=1
-MN2 m A k VSS sg13_lv_nmos m=1 w=0.6u l=0.13u ng=1
-MN3 k B VSS VSS sg13_lv_nmos m=1 w=0.6u l=0.13u ng=1
+MP1 Y A VDD VDD sg13_lv_pmos m=1 w=0.3u l=0.13u ng=1
+MP2 Y B VDD VDD sg13_lv_pmos m=1 w=0.3u l=0.13u ng=1
+MN1 Y CLK m VSS sg13_lv_nmos m=1 w=0.3u l=0.13u ng=1
+MN2 m A k VSS sg13_lv_nmos m=1 w=0.3u l=0.13u ng=1
+MN3 k B VSS VSS sg13_lv_nmos m=1 w=0.3u l=0.13u ng=1
 .ENDS
 
 .SUBCKT mcs_nc2_nor2_1 CLK A B Y VDD VSS
 *.PININFO CLK:I A:I B:I Y:O VDD:B VSS:B
-MP1 k A VDD VDD sg13_lv_pmos m=1 w=0.62u l=0.13u ng=1
-MP2 Y B k VDD sg13_lv_pmos m=1 w=0.62u l=0.13u ng=1
-MN1 Y CLK m VSS sg13_lv_nmos m=1 w=0.6u l=0.13u ng=1
-MN2 m A VSS VSS sg13_lv_nmos m=1 w=0.6u l=0.13u ng=1
-MN3 m B VSS VSS sg13_lv_nmos m=1 w=0.6u l=0.13u ng=1
+MP1 k A VDD VDD sg13_lv_pmos m=1 w=0.3u l=0.13u ng=1
+MP2 Y B k VDD sg13_lv_pmos m=1 w=0.3u l=0.13u ng=1
+MN1 Y CLK m VSS sg13_lv_nmos m=1 w=0.3u l=0.13u ng=1
+MN2 m A VSS VSS sg13_lv_nmos m=1 w=0.3u l=0.13u ng=1
+MN3 m B VSS VSS sg13_lv_nmos m=1 w=0.3u l=0.13u ng=1
 .ENDS
 
 .SUBCKT mcs_pc_inv_1 CLK A Y VDD VSS

@@ -16,7 +16,30 @@ Area 10.886 um2 (2.88 um wide).  Views: LEF, CDL, Verilog; Liberty (three corner
 | VSS | B |
 
 ## Loop record
-None yet (the stick file carries no loop record).
+Written by the sizing loop (`python -m mcs.sweep`) into the stick file:
+
+| key | value |
+|---|---|
+| area_um2 | 10.8864 |
+| bench | seq10 load=20fF edge=50ps |
+| delay_at | mos_ss:0.9:-40 |
+| delay_ps | 328.558 |
+| energy_at | mos_ff:1.1:125 |
+| energy_fj | 16.5081 |
+| size.wn1 | 0.3 |
+| size.wn2 | 0.3 |
+| size.wp1 | 0.3 |
+| size.wp2 | 0.3 |
+| target_hz | 1e+09 |
+| tool.kit_models | 94b3b68089a6 |
+| tool.magic | 8.3.629 |
+| tool.ngspice | 45 |
+| vdd | 1.125 |
+
+The loop's sweep ([sizing report](../../reports/sizing_mcs_clkbuf_1.md)): worst-case energy per cycle and the optimum supply against clock frequency.
+
+![mcs_clkbuf_1_energy_vs_freq.png](../../reports/figures/mcs_clkbuf_1_energy_vs_freq.png)
+![mcs_clkbuf_1_vdd_vs_freq.png](../../reports/figures/mcs_clkbuf_1_vdd_vs_freq.png)
 
 ## Sign-off (`python -m mcs.verify mcs_clkbuf_1`)
 
@@ -26,34 +49,34 @@ Extracted netlist on the sign-off bench (5 fF, 50 ps edges): delays from the clo
 
 | period | condition | pass | rise ps | fall ps | energy fJ |
 |---|---|---|---|---|---|
-| 1 ns | mos_tt_1.2V_25C | yes | 100.8 | 117.2 | 10.8 |
-| 1 ns | mos_tt_1.32V_25C | yes | 85.7 | 98.3 | 13.2 |
-| 1 ns | mos_tt_1.08V_25C | yes | 124.7 | 146.1 | 8.7 |
-| 1 ns | mos_ss_1.08V_125C | yes | 158.0 | 178.0 | 8.6 |
-| 1 ns | mos_ss_1.188V_125C | yes | 130.8 | 145.9 | 10.5 |
-| 1 ns | mos_ss_0.972V_125C | yes | 202.1 | 228.7 | 7.0 |
-| 100 ns | mos_tt_1.2V_25C | yes | 102.6 | 117.4 | 10.8 |
-| 100 ns | mos_tt_1.32V_25C | yes | 87.3 | 99.5 | 13.2 |
-| 100 ns | mos_tt_1.08V_25C | yes | 126.4 | 147.3 | 8.7 |
-| 100 ns | mos_ss_1.08V_125C | yes | 163.8 | 180.6 | 8.6 |
-| 100 ns | mos_ss_1.188V_125C | yes | 132.1 | 147.3 | 10.5 |
-| 100 ns | mos_ss_0.972V_125C | yes | 204.3 | 228.8 | 7.0 |
+| 1 ns | mos_tt_1.2V_25C | yes | 102.5 | 127.8 | 7.9 |
+| 1 ns | mos_tt_1.32V_25C | yes | 86.9 | 106.4 | 9.6 |
+| 1 ns | mos_tt_1.08V_25C | yes | 126.8 | 161.0 | 6.4 |
+| 1 ns | mos_ss_1.08V_125C | yes | 162.2 | 202.1 | 6.3 |
+| 1 ns | mos_ss_1.188V_125C | yes | 133.8 | 163.8 | 7.7 |
+| 1 ns | mos_ss_0.972V_125C | yes | 208.4 | 263.5 | 5.1 |
+| 100 ns | mos_tt_1.2V_25C | yes | 106.3 | 127.7 | 7.9 |
+| 100 ns | mos_tt_1.32V_25C | yes | 89.2 | 106.8 | 9.6 |
+| 100 ns | mos_tt_1.08V_25C | yes | 128.4 | 165.8 | 6.4 |
+| 100 ns | mos_ss_1.08V_125C | yes | 172.5 | 203.7 | 6.3 |
+| 100 ns | mos_ss_1.188V_125C | yes | 137.0 | 169.0 | 7.7 |
+| 100 ns | mos_ss_0.972V_125C | yes | 212.5 | 268.1 | 5.1 |
 
-## Liberty numbers at slew 0.174 ns, load 39 fF
+## Liberty numbers at slew 0.0966 ns, load 23.4 fF
 
 Delays are the slowest transition of each kind in the 10-bit sequence, from the input change.
 
 | corner | arc | delay ps | transition ps |
 |---|---|---|---|
-| typ | A -> X rise | 214.6 | 105.4 |
-| typ | A -> X fall | 224.7 | 88.9 |
-| slow | A -> X rise | 304.1 | 167.0 |
-| slow | A -> X fall | 315.0 | 142.6 |
-| fast | A -> X rise | 155.3 | 92.6 |
-| fast | A -> X fall | 160.6 | 99.8 |
+| typ | A -> X rise | 192.4 | 138.3 |
+| typ | A -> X fall | 198.7 | 92.1 |
+| slow | A -> X rise | 296.5 | 210.6 |
+| slow | A -> X fall | 307.4 | 157.6 |
+| fast | A -> X rise | 134.3 | 88.2 |
+| fast | A -> X fall | 137.6 | 62.5 |
 
 | corner | pin caps fF | leakage pW (inputs low / high) | internal energy fJ/cycle |
 |---|---|---|---|
-| typ | A 2.56 | 176.3 / 112.6 | 8.15 |
-| slow | A 2.47 | 939.0 / 457.1 | 6.46 |
-| fast | A 2.66 | 334.0 / 197.1 | 9.72 |
+| typ | A 2.11 | 77.4 / 53.4 | 4.97 |
+| slow | A 2.04 | 360.7 / 222.8 | 3.94 |
+| fast | A 2.18 | 144.8 / 90.7 | 6.54 |

@@ -16,7 +16,30 @@ Area 14.515 um2 (3.84 um wide).  Views: LEF, CDL, Verilog; Liberty (three corner
 | VSS | B |
 
 ## Loop record
-None yet (the stick file carries no loop record).
+Written by the sizing loop (`python -m mcs.sweep`) into the stick file:
+
+| key | value |
+|---|---|
+| area_um2 | 14.5152 |
+| bench | seq10 load=35fF edge=50ps |
+| delay_at | mos_ss:0.9:-40 |
+| delay_ps | 343.623 |
+| energy_at | mos_ff:1.1:125 |
+| energy_fj | 30.4721 |
+| size.wn1 | 0.53 |
+| size.wn2 | 0.53 |
+| size.wp1 | 0.7 |
+| size.wp2 | 0.7 |
+| target_hz | 1e+09 |
+| tool.kit_models | 94b3b68089a6 |
+| tool.magic | 8.3.629 |
+| tool.ngspice | 45 |
+| vdd | 1.075 |
+
+The loop's sweep ([sizing report](../../reports/sizing_mcs_clkbuf_2.md)): worst-case energy per cycle and the optimum supply against clock frequency.
+
+![mcs_clkbuf_2_energy_vs_freq.png](../../reports/figures/mcs_clkbuf_2_energy_vs_freq.png)
+![mcs_clkbuf_2_vdd_vs_freq.png](../../reports/figures/mcs_clkbuf_2_vdd_vs_freq.png)
 
 ## Sign-off (`python -m mcs.verify mcs_clkbuf_2`)
 
@@ -39,21 +62,21 @@ Extracted netlist on the sign-off bench (5 fF, 50 ps edges): delays from the clo
 | 100 ns | mos_ss_1.188V_125C | yes | 129.3 | 154.5 | 15.1 |
 | 100 ns | mos_ss_0.972V_125C | yes | 198.9 | 235.4 | 10.0 |
 
-## Liberty numbers at slew 0.174 ns, load 39 fF
+## Liberty numbers at slew 0.0966 ns, load 23.4 fF
 
 Delays are the slowest transition of each kind in the 10-bit sequence, from the input change.
 
 | corner | arc | delay ps | transition ps |
 |---|---|---|---|
-| typ | A -> X rise | 196.0 | 76.9 |
-| typ | A -> X fall | 217.4 | 75.6 |
-| slow | A -> X rise | 273.0 | 122.1 |
-| slow | A -> X fall | 300.0 | 117.9 |
-| fast | A -> X rise | 143.6 | 83.3 |
-| fast | A -> X fall | 154.1 | 93.0 |
+| typ | A -> X rise | 150.3 | 57.5 |
+| typ | A -> X fall | 172.1 | 60.0 |
+| slow | A -> X rise | 219.4 | 89.2 |
+| slow | A -> X fall | 248.8 | 104.8 |
+| fast | A -> X rise | 111.5 | 39.8 |
+| fast | A -> X fall | 123.6 | 41.8 |
 
 | corner | pin caps fF | leakage pW (inputs low / high) | internal energy fJ/cycle |
 |---|---|---|---|
-| typ | A 3.30 | 292.2 / 179.4 | 13.32 |
-| slow | A 3.17 | 1566.0 / 715.5 | 10.32 |
-| fast | A 3.44 | 551.8 / 327.5 | 15.78 |
+| typ | A 3.30 | 292.2 / 179.4 | 12.66 |
+| slow | A 3.17 | 1566.0 / 715.5 | 9.80 |
+| fast | A 3.44 | 551.8 / 327.5 | 17.17 |

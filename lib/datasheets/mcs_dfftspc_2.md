@@ -44,6 +44,11 @@ Written by the sizing loop (`python -m mcs.sweep`) into the stick file:
 | tool.ngspice | 45 |
 | vdd | 0.95 |
 
+The loop's sweep ([sizing report](../../reports/sizing_mcs_dfftspc_2.md)): worst-case energy per cycle and the optimum supply against clock frequency.
+
+![mcs_dfftspc_2_energy_vs_freq.png](../../reports/figures/mcs_dfftspc_2_energy_vs_freq.png)
+![mcs_dfftspc_2_vdd_vs_freq.png](../../reports/figures/mcs_dfftspc_2_vdd_vs_freq.png)
+
 ## Timing and energy (extracted netlist, `python -m mcs.views`)
 CLK->Q at CLK slew 0.0186 ns, ps (rise / fall):
 

@@ -46,6 +46,11 @@ Written by the sizing loop (`python -m mcs.sweep`) into the stick file:
 | tool.ngspice | 45 |
 | vdd | 1.1 |
 
+The loop's sweep ([sizing report](../../reports/sizing_mcs_dfftspck_1.md)): worst-case energy per cycle and the optimum supply against clock frequency.
+
+![mcs_dfftspck_1_energy_vs_freq.png](../../reports/figures/mcs_dfftspck_1_energy_vs_freq.png)
+![mcs_dfftspck_1_vdd_vs_freq.png](../../reports/figures/mcs_dfftspck_1_vdd_vs_freq.png)
+
 ## Timing and energy (extracted netlist, `python -m mcs.views`)
 CLK->Q at CLK slew 0.0186 ns, ps (rise / fall):
 

@@ -47,6 +47,11 @@ Written by the sizing loop (`python -m mcs.sweep`) into the stick file:
 | tool.ngspice | 45 |
 | vdd | 1.025 |
 
+The loop's sweep ([sizing report](../../reports/sizing_mcs_dfrtspc_2.md)): worst-case energy per cycle and the optimum supply against clock frequency.
+
+![mcs_dfrtspc_2_energy_vs_freq.png](../../reports/figures/mcs_dfrtspc_2_energy_vs_freq.png)
+![mcs_dfrtspc_2_vdd_vs_freq.png](../../reports/figures/mcs_dfrtspc_2_vdd_vs_freq.png)
+
 ## Timing and energy (extracted netlist, `python -m mcs.views`)
 CLK->Q at CLK slew 0.0186 ns, ps (rise / fall):
 

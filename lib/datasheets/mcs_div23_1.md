@@ -19,7 +19,37 @@ Area 43.546 um2 (11.52 um wide).  Views: LEF, CDL, Verilog; Liberty (three corne
 | VSS | B |
 
 ## Loop record
-None yet (the stick file carries no loop record).
+Written by the sizing loop (`python -m mcs.sweep`) into the stick file:
+
+| key | value |
+|---|---|
+| area_um2 | 43.5456 |
+| bench | seq10 load=5fF edge=50ps |
+| delay_at | mos_ss:0.9:-40 |
+| delay_ps | 1554.79 |
+| energy_at | mos_ff:1.1:125 |
+| energy_fj | 20.7354 |
+| size.wn2 | 0.3 |
+| size.wn3 | 0.3 |
+| size.wna1 | 0.3 |
+| size.wna2 | 0.3 |
+| size.wnb1 | 0.3 |
+| size.wno | 0.3 |
+| size.wp2 | 0.3 |
+| size.wp3 | 0.3 |
+| size.wpa1 | 0.3 |
+| size.wpb1 | 0.3 |
+| size.wpo | 0.3 |
+| target_hz | 3.16e+08 |
+| tool.kit_models | 94b3b68089a6 |
+| tool.magic | 8.3.629 |
+| tool.ngspice | 45 |
+| vdd | 0.875 |
+
+The loop's sweep ([sizing report](../../reports/sizing_mcs_div23_1.md)): worst-case energy per cycle and the optimum supply against clock frequency.
+
+![mcs_div23_1_energy_vs_freq.png](../../reports/figures/mcs_div23_1_energy_vs_freq.png)
+![mcs_div23_1_vdd_vs_freq.png](../../reports/figures/mcs_div23_1_vdd_vs_freq.png)
 
 ## Sign-off (`python -m mcs.verify mcs_div23_1`)
 
@@ -29,62 +59,68 @@ Extracted netlist on the sign-off bench (5 fF, 50 ps edges): delays from the clo
 
 | period | condition | pass | rise ps | fall ps | energy fJ |
 |---|---|---|---|---|---|
-| 1 ns | mos_tt_1.2V_25C | yes | 187.0 | 218.4 | 35.6 |
-| 1 ns | mos_tt_1.32V_25C | yes | 156.4 | 182.9 | 43.3 |
-| 1 ns | mos_tt_1.08V_25C | yes | 235.2 | 273.5 | 28.6 |
-| 1 ns | mos_ss_1.08V_125C | yes | 298.2 | 349.0 | 28.2 |
-| 1 ns | mos_ss_1.188V_125C | yes | 243.1 | 286.1 | 34.4 |
-| 1 ns | mos_ss_0.972V_125C | yes | 382.1 | 449.1 | 22.7 |
-| 100 ns | mos_tt_1.2V_25C | yes | 191.9 | 227.0 | 35.3 |
-| 100 ns | mos_tt_1.32V_25C | yes | 157.6 | 186.4 | 42.8 |
-| 100 ns | mos_tt_1.08V_25C | yes | 238.6 | 287.3 | 28.3 |
-| 100 ns | mos_ss_1.08V_125C | yes | 309.0 | 357.4 | 28.1 |
-| 100 ns | mos_ss_1.188V_125C | yes | 246.8 | 299.4 | 34.0 |
-| 100 ns | mos_ss_0.972V_125C | yes | 403.8 | 487.3 | 22.6 |
+| 1 ns | mos_tt_1.2V_25C | yes | 219.1 | 253.2 | 31.9 |
+| 1 ns | mos_tt_1.32V_25C | yes | 183.0 | 211.0 | 38.8 |
+| 1 ns | mos_tt_1.08V_25C | yes | 275.8 | 318.9 | 25.7 |
+| 1 ns | mos_ss_1.08V_125C | yes | 351.4 | 411.0 | 25.4 |
+| 1 ns | mos_ss_1.188V_125C | yes | 287.6 | 334.9 | 30.9 |
+| 1 ns | mos_ss_0.972V_125C | yes | 478.8 | 502.2 | 20.3 |
+| 100 ns | mos_tt_1.2V_25C | yes | 225.2 | 268.5 | 31.6 |
+| 100 ns | mos_tt_1.32V_25C | yes | 187.0 | 215.0 | 38.4 |
+| 100 ns | mos_tt_1.08V_25C | yes | 283.8 | 326.8 | 25.3 |
+| 100 ns | mos_ss_1.08V_125C | yes | 367.4 | 429.5 | 25.2 |
+| 100 ns | mos_ss_1.188V_125C | yes | 297.2 | 342.0 | 30.5 |
+| 100 ns | mos_ss_0.972V_125C | yes | 474.7 | 564.2 | 20.2 |
 
-## Liberty numbers at slew 0.174 ns, load 39 fF
+## Liberty numbers at slew 0.0966 ns, load 23.4 fF
 
 Delays are the slowest transition of each kind in the 10-bit sequence, from the rising clock edge.
 
 | corner | arc | delay ps | transition ps |
 |---|---|---|---|
-| typ | CLK -> FOUT rise | 475.2 | 425.2 |
-| typ | CLK -> FOUT fall | 456.8 | 314.3 |
-| typ | CLK -> MODOUT_B rise | 445.0 | 382.9 |
-| typ | CLK -> MODOUT_B fall | 429.8 | 284.0 |
-| slow | CLK -> FOUT rise | 730.4 | 659.5 |
-| slow | CLK -> FOUT fall | 730.8 | 531.6 |
-| slow | CLK -> MODOUT_B rise | 681.0 | 599.5 |
-| slow | CLK -> MODOUT_B fall | 684.0 | 478.6 |
-| fast | CLK -> FOUT rise | 315.9 | 278.6 |
-| fast | CLK -> FOUT fall | 327.2 | 219.3 |
-| fast | CLK -> MODOUT_B rise | 301.5 | 246.6 |
-| fast | CLK -> MODOUT_B fall | 288.3 | 189.3 |
+| typ | CLK -> FOUT rise | 449.4 | 427.8 |
+| typ | CLK -> FOUT fall | 402.8 | 242.2 |
+| typ | CLK -> MODOUT_B rise | 407.2 | 363.4 |
+| typ | CLK -> MODOUT_B fall | 370.0 | 209.2 |
+| slow | CLK -> FOUT rise | 711.8 | 683.9 |
+| slow | CLK -> FOUT fall | 660.1 | 408.1 |
+| slow | CLK -> MODOUT_B rise | 643.7 | 581.5 |
+| slow | CLK -> MODOUT_B fall | 597.8 | 329.6 |
+| fast | CLK -> FOUT rise | 297.2 | 272.5 |
+| fast | CLK -> FOUT fall | 268.0 | 163.9 |
+| fast | CLK -> MODOUT_B rise | 270.8 | 235.2 |
+| fast | CLK -> MODOUT_B fall | 246.2 | 136.1 |
 
-Setup and hold: the smallest separation from the rising clock edge at which the sequence still passes (clock slew 0.0186 ns).
+Setup and hold: the smallest separation from the rising clock edge, and minimum clock pulse width (mpw): the narrowest pulse, at which the sequence still passes (clock slew 0.0186 ns).
 
 | corner | check | ps |
 |---|---|---|
-| typ | hold MODIN_B | 33.2 |
+| typ | hold MODIN_B | 38.1 |
 | typ | hold P | 13.4 |
-| typ | setup MODIN_B | -26.2 |
+| typ | mpw high | 132.6 |
+| typ | mpw low | 93.5 |
+| typ | setup MODIN_B | -31.1 |
 | typ | setup P | -6.4 |
-| slow | hold MODIN_B | 52.9 |
-| slow | hold P | 18.3 |
-| slow | setup MODIN_B | -45.9 |
-| slow | setup P | -11.3 |
+| slow | hold MODIN_B | 57.9 |
+| slow | hold P | 23.3 |
+| slow | mpw high | 218.5 |
+| slow | mpw low | 152.1 |
+| slow | setup MODIN_B | -50.9 |
+| slow | setup P | -16.3 |
 | fast | hold MODIN_B | 23.3 |
 | fast | hold P | 13.4 |
-| fast | setup MODIN_B | -16.3 |
+| fast | mpw high | 89.6 |
+| fast | mpw low | 66.2 |
+| fast | setup MODIN_B | -21.2 |
 | fast | setup P | -6.4 |
 
 | corner | pin caps fF | leakage pW (inputs low / high) | internal energy fJ/cycle |
 |---|---|---|---|
-| typ | CLK 9.08, MODIN_B 1.87, P 1.89 | 9720.8 / 5549000.0 | 17.30 |
-| slow | CLK 8.68, MODIN_B 1.78, P 1.79 | 1349.9 / 2203200.0 | 13.84 |
-| fast | CLK 9.31, MODIN_B 1.97, P 2.00 | 3500200.0 / 15068000.0 | 20.89 |
+| typ | CLK 8.26, MODIN_B 1.63, P 1.56 | 41257.0 / 3829700.0 | 14.97 |
+| slow | CLK 7.89, MODIN_B 1.55, P 1.49 | 1600.9 / 1452800.0 | 12.39 |
+| fast | CLK 8.45, MODIN_B 1.70, P 1.65 | 2770900.0 / 11046000.0 | 18.41 |
 
 ## Lowest working clock at 125 C (not checked by STA)
 
-- mos_ss_1.08V_125C: 0.113 MHz
-- mos_ff_1.32V_125C: 4.74 MHz
+- mos_ss_1.08V_125C: 0.108 MHz
+- mos_ff_1.32V_125C: 3.31 MHz

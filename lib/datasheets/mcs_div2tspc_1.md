@@ -40,6 +40,11 @@ Written by the sizing loop (`python -m mcs.sweep`) into the stick file:
 | tool.ngspice | 45 |
 | vdd | 1 |
 
+The loop's sweep ([sizing report](../../reports/sizing_mcs_div2tspc_1.md)): worst-case energy per cycle and the optimum supply against clock frequency.
+
+![mcs_div2tspc_1_energy_vs_freq.png](../../reports/figures/mcs_div2tspc_1_energy_vs_freq.png)
+![mcs_div2tspc_1_vdd_vs_freq.png](../../reports/figures/mcs_div2tspc_1_vdd_vs_freq.png)
+
 ## Sign-off (`python -m mcs.verify mcs_div2tspc_1`)
 
 DRC 0, abutment-array DRC 0, LVS match; overall PASS.
@@ -61,24 +66,35 @@ Extracted netlist on the sign-off bench (5 fF, 50 ps edges): delays from the clo
 | 100 ns | mos_ss_1.188V_125C | yes | 249.8 | 309.0 | 17.5 |
 | 100 ns | mos_ss_0.972V_125C | yes | 404.4 | 504.5 | 11.5 |
 
-## Liberty numbers at slew 0.174 ns, load 39 fF
+## Liberty numbers at slew 0.0966 ns, load 23.4 fF
 
 Delays are the slowest transition of each kind in the 10-bit sequence, from the rising clock edge.
 
 | corner | arc | delay ps | transition ps |
 |---|---|---|---|
-| typ | CLK -> Q rise | 593.2 | 577.0 |
-| typ | CLK -> Q fall | 484.1 | 312.4 |
-| slow | CLK -> Q rise | 932.6 | 925.4 |
-| slow | CLK -> Q fall | 767.4 | 539.1 |
-| fast | CLK -> Q rise | 385.3 | 366.4 |
-| fast | CLK -> Q fall | 334.6 | 217.9 |
+| typ | CLK -> Q rise | 406.2 | 358.0 |
+| typ | CLK -> Q fall | 375.6 | 205.1 |
+| slow | CLK -> Q rise | 641.7 | 576.2 |
+| slow | CLK -> Q fall | 611.3 | 355.8 |
+| fast | CLK -> Q rise | 271.2 | 232.2 |
+| fast | CLK -> Q fall | 251.6 | 139.1 |
+
+Setup and hold: the smallest separation from the rising clock edge, and minimum clock pulse width (mpw): the narrowest pulse, at which the sequence still passes (clock slew 0.0186 ns).
+
+| corner | check | ps |
+|---|---|---|
+| typ | mpw high | 116.9 |
+| typ | mpw low | 42.7 |
+| slow | mpw high | 191.2 |
+| slow | mpw low | 58.3 |
+| fast | mpw high | 77.9 |
+| fast | mpw low | 31.0 |
 
 | corner | pin caps fF | leakage pW (inputs low / high) | internal energy fJ/cycle |
 |---|---|---|---|
-| typ | CLK 3.56 | 26862.0 / 3858200.0 | 10.37 |
-| slow | CLK 3.54 | 975.5 / 1463600.0 | 8.14 |
-| fast | CLK 3.72 | 1834200.0 / 10840000.0 | 12.21 |
+| typ | CLK 3.56 | 26862.0 / 3858200.0 | 10.13 |
+| slow | CLK 3.54 | 975.5 / 1463600.0 | 8.54 |
+| fast | CLK 3.72 | 1834200.0 / 10840000.0 | 12.60 |
 
 ## Lowest working clock at 125 C (not checked by STA)
 

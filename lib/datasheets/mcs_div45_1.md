@@ -17,7 +17,35 @@ Area 56.246 um2 (14.88 um wide).  Views: LEF, CDL, Verilog; Liberty (three corne
 | VSS | B |
 
 ## Loop record
-None yet (the stick file carries no loop record).
+Written by the sizing loop (`python -m mcs.sweep`) into the stick file:
+
+| key | value |
+|---|---|
+| area_um2 | 56.2464 |
+| bench | seq10 load=5fF edge=50ps |
+| delay_at | mos_ss:0.9:-40 |
+| delay_ps | 701.658 |
+| energy_at | mos_ff:1.1:125 |
+| energy_fj | 44.6601 |
+| size.wn1 | 0.34 |
+| size.wn2 | 0.34 |
+| size.wn3 | 0.34 |
+| size.wnd | 0.3 |
+| size.wno | 0.34 |
+| size.wp1 | 0.48 |
+| size.wp2 | 0.4 |
+| size.wp3 | 0.48 |
+| size.wpo | 0.48 |
+| target_hz | 1e+09 |
+| tool.kit_models | 94b3b68089a6 |
+| tool.magic | 8.3.629 |
+| tool.ngspice | 45 |
+| vdd | 1.025 |
+
+The loop's sweep ([sizing report](../../reports/sizing_mcs_div45_1.md)): worst-case energy per cycle and the optimum supply against clock frequency.
+
+![mcs_div45_1_energy_vs_freq.png](../../reports/figures/mcs_div45_1_energy_vs_freq.png)
+![mcs_div45_1_vdd_vs_freq.png](../../reports/figures/mcs_div45_1_vdd_vs_freq.png)
 
 ## Sign-off (`python -m mcs.verify mcs_div45_1`)
 
@@ -40,30 +68,34 @@ Extracted netlist on the sign-off bench (5 fF, 50 ps edges): delays from the clo
 | 100 ns | mos_ss_1.188V_125C | yes | 327.7 | 335.8 | 47.5 |
 | 100 ns | mos_ss_0.972V_125C | yes | 539.2 | 550.7 | 31.2 |
 
-## Liberty numbers at slew 0.174 ns, load 39 fF
+## Liberty numbers at slew 0.0966 ns, load 23.4 fF
 
 Delays are the slowest transition of each kind in the 10-bit sequence, from the rising clock edge.
 
 | corner | arc | delay ps | transition ps |
 |---|---|---|---|
-| typ | CLK -> FOUT rise | 517.9 | 433.2 |
-| typ | CLK -> FOUT fall | 484.8 | 319.3 |
-| slow | CLK -> FOUT rise | 799.6 | 674.1 |
-| slow | CLK -> FOUT fall | 769.5 | 545.3 |
+| typ | CLK -> FOUT rise | 395.1 | 295.4 |
+| typ | CLK -> FOUT fall | 384.7 | 228.4 |
+| slow | CLK -> FOUT rise | 617.0 | 464.2 |
+| slow | CLK -> FOUT fall | 620.2 | 376.8 |
 
-Setup and hold: the smallest separation from the rising clock edge at which the sequence still passes (clock slew 0.0186 ns).
+Setup and hold: the smallest separation from the rising clock edge, and minimum clock pulse width (mpw): the narrowest pulse, at which the sequence still passes (clock slew 0.0186 ns).
 
 | corner | check | ps |
 |---|---|---|
 | typ | hold MC | -45.9 |
+| typ | mpw high | 128.7 |
+| typ | mpw low | 54.4 |
 | typ | setup MC | 52.9 |
 | slow | hold MC | -70.6 |
+| slow | mpw high | 210.7 |
+| slow | mpw low | 74.0 |
 | slow | setup MC | 77.7 |
 
 | corner | pin caps fF | leakage pW (inputs low / high) | internal energy fJ/cycle |
 |---|---|---|---|
-| typ | CLK 13.97, MC 1.99 | 8895.1 / 29574000.0 | 27.45 |
-| slow | CLK 13.52, MC 1.92 | 1692.7 / 11437000.0 | 20.86 |
+| typ | CLK 13.97, MC 1.99 | 8895.1 / 29574000.0 | 26.61 |
+| slow | CLK 13.52, MC 1.92 | 1692.7 / 11437000.0 | 22.78 |
 
 Not in the fast Liberty: the bench fails there (build/arcs/mcs_div45_1/fast/delay3_0/bench.cir: sequence fails at slew 0.3294 ns, load 0.001 pF: [(1, 0, 1), (7, 0, 1), (9, 1, 0)]).
 

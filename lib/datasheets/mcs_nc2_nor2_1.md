@@ -18,7 +18,28 @@ Area 9.072 um2 (2.40 um wide).  Views: LEF, CDL, Verilog; Liberty (three corners
 | VSS | B |
 
 ## Loop record
-None yet (the stick file carries no loop record).
+Written by the sizing loop (`python -m mcs.sweep`) into the stick file:
+
+| key | value |
+|---|---|
+| area_um2 | 9.072 |
+| bench | seq10 load=5fF edge=50ps |
+| delay_at | mos_ss:0.9:125 |
+| delay_ps | 449.291 |
+| energy_at | mos_ff:1.1:125 |
+| energy_fj | 3.77478 |
+| size.wn | 0.3 |
+| size.wp | 0.3 |
+| target_hz | 1e+09 |
+| tool.kit_models | 94b3b68089a6 |
+| tool.magic | 8.3.629 |
+| tool.ngspice | 45 |
+| vdd | 1 |
+
+The loop's sweep ([sizing report](../../reports/sizing_mcs_nc2_nor2_1.md)): worst-case energy per cycle and the optimum supply against clock frequency.
+
+![mcs_nc2_nor2_1_energy_vs_freq.png](../../reports/figures/mcs_nc2_nor2_1_energy_vs_freq.png)
+![mcs_nc2_nor2_1_vdd_vs_freq.png](../../reports/figures/mcs_nc2_nor2_1_vdd_vs_freq.png)
 
 ## Sign-off (`python -m mcs.verify mcs_nc2_nor2_1`)
 
@@ -28,37 +49,37 @@ Extracted netlist on the sign-off bench (5 fF, 50 ps edges): delays from the clo
 
 | period | condition | pass | rise ps | fall ps | energy fJ |
 |---|---|---|---|---|---|
-| 1 ns | mos_tt_1.2V_25C | yes | 109.3 | 51.1 | 6.0 |
-| 1 ns | mos_tt_1.32V_25C | yes | 92.7 | 43.8 | 7.3 |
-| 1 ns | mos_tt_1.08V_25C | yes | 134.4 | 62.4 | 4.8 |
-| 1 ns | mos_ss_1.08V_125C | yes | 167.2 | 76.8 | 4.7 |
-| 1 ns | mos_ss_1.188V_125C | yes | 138.6 | 64.2 | 5.8 |
-| 1 ns | mos_ss_0.972V_125C | yes | 211.5 | 97.2 | 3.8 |
-| 100 ns | mos_tt_1.2V_25C | yes | 111.7 | 50.2 | 5.9 |
-| 100 ns | mos_tt_1.32V_25C | yes | 94.4 | 43.0 | 7.1 |
-| 100 ns | mos_tt_1.08V_25C | yes | 134.9 | 61.6 | 4.7 |
-| 100 ns | mos_ss_1.08V_125C | yes | 171.9 | 76.1 | 4.7 |
-| 100 ns | mos_ss_1.188V_125C | yes | 139.1 | 63.6 | 5.7 |
-| 100 ns | mos_ss_0.972V_125C | yes | 216.2 | 96.9 | 3.7 |
+| 1 ns | mos_tt_1.2V_25C | yes | 177.4 | 77.8 | 4.4 |
+| 1 ns | mos_tt_1.32V_25C | yes | 148.7 | 65.9 | 5.4 |
+| 1 ns | mos_tt_1.08V_25C | yes | 221.3 | 96.7 | 3.6 |
+| 1 ns | mos_ss_1.08V_125C | yes | 282.3 | 124.5 | 3.5 |
+| 1 ns | mos_ss_1.188V_125C | yes | 230.6 | 102.3 | 4.3 |
+| 1 ns | mos_ss_0.972V_125C | yes | 364.2 | 160.3 | 2.8 |
+| 100 ns | mos_tt_1.2V_25C | yes | 182.4 | 76.9 | 4.3 |
+| 100 ns | mos_tt_1.32V_25C | yes | 149.5 | 65.3 | 5.3 |
+| 100 ns | mos_tt_1.08V_25C | yes | 224.5 | 96.2 | 3.5 |
+| 100 ns | mos_ss_1.08V_125C | yes | 285.3 | 124.7 | 3.5 |
+| 100 ns | mos_ss_1.188V_125C | yes | 233.6 | 102.5 | 4.2 |
+| 100 ns | mos_ss_0.972V_125C | yes | 374.7 | 162.5 | 2.8 |
 
-## Liberty numbers at slew 0.174 ns, load 39 fF
+## Liberty numbers at slew 0.0966 ns, load 23.4 fF
 
 Delays are the slowest transition of each kind in the 10-bit sequence, from the rising clock edge.
 
 | corner | arc | delay ps | transition ps |
 |---|---|---|---|
-| typ | CLK -> Y rise | 526.6 | 588.2 |
-| typ | CLK -> Y fall | 284.2 | 289.2 |
-| slow | CLK -> Y rise | 782.4 | 920.1 |
-| slow | CLK -> Y fall | 429.2 | 491.0 |
-| fast | CLK -> Y rise | 353.8 | 374.7 |
-| fast | CLK -> Y fall | 210.2 | 216.8 |
+| typ | CLK -> Y rise | 588.1 | 701.1 |
+| typ | CLK -> Y fall | 300.0 | 355.5 |
+| slow | CLK -> Y rise | 942.7 | 1132.2 |
+| slow | CLK -> Y fall | 489.9 | 605.1 |
+| fast | CLK -> Y rise | 374.4 | 440.2 |
+| fast | CLK -> Y fall | 209.0 | 241.0 |
 
 | corner | pin caps fF | leakage pW (inputs low / high) | internal energy fJ/cycle |
 |---|---|---|---|
-| typ | A 2.76, B 2.41, CLK 1.33 | 27.4 / 64.9 | 1.31 |
-| slow | A 2.63, B 2.30, CLK 1.29 | 44.7 / 142.1 | 1.09 |
-| fast | A 2.92, B 2.54, CLK 1.37 | 72.6 / 281.9 | 1.60 |
+| typ | A 1.75, B 1.62, CLK 0.91 | 11.1 / 23.6 | 0.83 |
+| slow | A 1.68, B 1.57, CLK 0.89 | 19.0 / 61.0 | 0.68 |
+| fast | A 1.83, B 1.69, CLK 0.94 | 27.7 / 89.7 | 1.00 |
 
 ## Lowest working clock at 125 C (not checked by STA)
 

@@ -17,7 +17,28 @@ Area 7.258 um2 (1.92 um wide).  Views: LEF, CDL, Verilog; Liberty (three corners
 | VSS | B |
 
 ## Loop record
-None yet (the stick file carries no loop record).
+Written by the sizing loop (`python -m mcs.sweep`) into the stick file:
+
+| key | value |
+|---|---|
+| area_um2 | 7.2576 |
+| bench | seq10 load=5fF edge=50ps |
+| delay_at | mos_ss:0.9:-40 |
+| delay_ps | 288.222 |
+| energy_at | mos_ff:1.1:125 |
+| energy_fj | 6.78852 |
+| size.wn | 0.6 |
+| size.wp | 0.6 |
+| target_hz | 1e+09 |
+| tool.kit_models | 94b3b68089a6 |
+| tool.magic | 8.3.629 |
+| tool.ngspice | 45 |
+| vdd | 0.875 |
+
+The loop's sweep ([sizing report](../../reports/sizing_mcs_nc_inv_1.md)): worst-case energy per cycle and the optimum supply against clock frequency.
+
+![mcs_nc_inv_1_energy_vs_freq.png](../../reports/figures/mcs_nc_inv_1_energy_vs_freq.png)
+![mcs_nc_inv_1_vdd_vs_freq.png](../../reports/figures/mcs_nc_inv_1_vdd_vs_freq.png)
 
 ## Sign-off (`python -m mcs.verify mcs_nc_inv_1`)
 
@@ -40,24 +61,24 @@ Extracted netlist on the sign-off bench (5 fF, 50 ps edges): delays from the clo
 | 100 ns | mos_ss_1.188V_125C | yes | 70.3 | 71.7 | 10.1 |
 | 100 ns | mos_ss_0.972V_125C | yes | 103.5 | 105.9 | 6.6 |
 
-## Liberty numbers at slew 0.174 ns, load 39 fF
+## Liberty numbers at slew 0.0966 ns, load 23.4 fF
 
 Delays are the slowest transition of each kind in the 10-bit sequence, from the rising clock edge.
 
 | corner | arc | delay ps | transition ps |
 |---|---|---|---|
-| typ | CLK -> Y rise | 291.7 | 311.1 |
-| typ | CLK -> Y fall | 287.8 | 281.6 |
-| slow | CLK -> Y rise | 424.0 | 486.1 |
-| slow | CLK -> Y fall | 432.9 | 479.4 |
-| fast | CLK -> Y rise | 207.3 | 210.3 |
-| fast | CLK -> Y fall | 210.3 | 210.8 |
+| typ | CLK -> Y rise | 179.3 | 196.8 |
+| typ | CLK -> Y fall | 177.8 | 187.5 |
+| slow | CLK -> Y rise | 260.7 | 310.3 |
+| slow | CLK -> Y fall | 271.2 | 303.0 |
+| fast | CLK -> Y rise | 126.4 | 134.3 |
+| fast | CLK -> Y fall | 131.0 | 130.9 |
 
 | corner | pin caps fF | leakage pW (inputs low / high) | internal energy fJ/cycle |
 |---|---|---|---|
-| typ | A 1.23, CLK 2.64 | 14.2 / 70.2 | 2.51 |
-| slow | A 1.23, CLK 2.52 | 27.3 / 255.9 | 2.11 |
-| fast | A 1.22, CLK 2.77 | 36.3 / 206.2 | 3.31 |
+| typ | A 1.23, CLK 2.64 | 14.2 / 70.2 | 2.55 |
+| slow | A 1.23, CLK 2.52 | 27.3 / 255.9 | 2.06 |
+| fast | A 1.22, CLK 2.77 | 36.3 / 206.2 | 3.33 |
 
 ## Lowest working clock at 125 C (not checked by STA)
 

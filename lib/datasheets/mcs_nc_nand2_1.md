@@ -18,7 +18,28 @@ Area 9.072 um2 (2.40 um wide).  Views: LEF, CDL, Verilog; Liberty (three corners
 | VSS | B |
 
 ## Loop record
-None yet (the stick file carries no loop record).
+Written by the sizing loop (`python -m mcs.sweep`) into the stick file:
+
+| key | value |
+|---|---|
+| area_um2 | 9.072 |
+| bench | seq10 load=5fF edge=50ps |
+| delay_at | mos_ss:0.9:-40 |
+| delay_ps | 273.094 |
+| energy_at | mos_ff:1.1:125 |
+| energy_fj | 6.85119 |
+| size.wn | 0.3 |
+| size.wp | 0.3 |
+| target_hz | 1e+09 |
+| tool.kit_models | 94b3b68089a6 |
+| tool.magic | 8.3.629 |
+| tool.ngspice | 45 |
+| vdd | 1.1 |
+
+The loop's sweep ([sizing report](../../reports/sizing_mcs_nc_nand2_1.md)): worst-case energy per cycle and the optimum supply against clock frequency.
+
+![mcs_nc_nand2_1_energy_vs_freq.png](../../reports/figures/mcs_nc_nand2_1_energy_vs_freq.png)
+![mcs_nc_nand2_1_vdd_vs_freq.png](../../reports/figures/mcs_nc_nand2_1_vdd_vs_freq.png)
 
 ## Sign-off (`python -m mcs.verify mcs_nc_nand2_1`)
 
@@ -28,37 +49,37 @@ Extracted netlist on the sign-off bench (5 fF, 50 ps edges): delays from the clo
 
 | period | condition | pass | rise ps | fall ps | energy fJ |
 |---|---|---|---|---|---|
-| 1 ns | mos_tt_1.2V_25C | yes | 61.5 | 80.5 | 8.7 |
-| 1 ns | mos_tt_1.32V_25C | yes | 53.5 | 67.3 | 10.7 |
-| 1 ns | mos_tt_1.08V_25C | yes | 73.2 | 101.1 | 7.0 |
-| 1 ns | mos_ss_1.08V_125C | yes | 89.2 | 125.6 | 6.9 |
-| 1 ns | mos_ss_1.188V_125C | yes | 75.9 | 102.7 | 8.4 |
-| 1 ns | mos_ss_0.972V_125C | yes | 109.3 | 162.6 | 5.5 |
-| 100 ns | mos_tt_1.2V_25C | yes | 61.1 | 78.1 | 8.7 |
-| 100 ns | mos_tt_1.32V_25C | yes | 52.8 | 69.2 | 10.7 |
-| 100 ns | mos_tt_1.08V_25C | yes | 72.5 | 96.6 | 7.0 |
-| 100 ns | mos_ss_1.08V_125C | yes | 88.8 | 121.1 | 6.9 |
-| 100 ns | mos_ss_1.188V_125C | yes | 75.3 | 99.0 | 8.5 |
-| 100 ns | mos_ss_0.972V_125C | yes | 110.3 | 161.6 | 5.6 |
+| 1 ns | mos_tt_1.2V_25C | yes | 91.2 | 124.7 | 6.5 |
+| 1 ns | mos_tt_1.32V_25C | yes | 78.2 | 103.3 | 8.0 |
+| 1 ns | mos_tt_1.08V_25C | yes | 110.5 | 158.8 | 5.2 |
+| 1 ns | mos_ss_1.08V_125C | yes | 133.7 | 204.9 | 5.1 |
+| 1 ns | mos_ss_1.188V_125C | yes | 115.0 | 165.2 | 6.3 |
+| 1 ns | mos_ss_0.972V_125C | yes | 144.9 | 269.8 | 3.9 |
+| 100 ns | mos_tt_1.2V_25C | yes | 91.1 | 119.2 | 6.5 |
+| 100 ns | mos_tt_1.32V_25C | yes | 77.6 | 99.4 | 7.9 |
+| 100 ns | mos_tt_1.08V_25C | yes | 111.6 | 154.8 | 5.2 |
+| 100 ns | mos_ss_1.08V_125C | yes | 138.6 | 204.2 | 5.2 |
+| 100 ns | mos_ss_1.188V_125C | yes | 116.7 | 163.5 | 6.3 |
+| 100 ns | mos_ss_0.972V_125C | yes | 178.6 | 271.7 | 4.2 |
 
-## Liberty numbers at slew 0.174 ns, load 39 fF
+## Liberty numbers at slew 0.0966 ns, load 23.4 fF
 
 Delays are the slowest transition of each kind in the 10-bit sequence, from the rising clock edge.
 
 | corner | arc | delay ps | transition ps |
 |---|---|---|---|
-| typ | CLK -> Y rise | 297.9 | 319.0 |
-| typ | CLK -> Y fall | 390.1 | 414.3 |
-| slow | CLK -> Y rise | 433.1 | 493.8 |
-| slow | CLK -> Y fall | 606.2 | 678.3 |
-| fast | CLK -> Y rise | 211.4 | 216.3 |
-| fast | CLK -> Y fall | 277.7 | 289.4 |
+| typ | CLK -> Y rise | 304.1 | 368.6 |
+| typ | CLK -> Y fall | 430.3 | 498.3 |
+| slow | CLK -> Y rise | 469.9 | 588.8 |
+| slow | CLK -> Y fall | 717.8 | 859.3 |
+| fast | CLK -> Y rise | 202.0 | 232.7 |
+| fast | CLK -> Y fall | 298.7 | 346.7 |
 
 | corner | pin caps fF | leakage pW (inputs low / high) | internal energy fJ/cycle |
 |---|---|---|---|
-| typ | A 1.02, B 1.29, CLK 2.56 | 12.9 / 88.6 | 2.06 |
-| slow | A 1.00, B 1.24, CLK 2.45 | 17.3 / 259.1 | 1.70 |
-| fast | A 1.03, B 1.32, CLK 2.69 | 36.0 / 298.0 | 2.68 |
+| typ | A 0.74, B 0.97, CLK 1.61 | 5.4 / 34.9 | 1.25 |
+| slow | A 0.74, B 0.95, CLK 1.55 | 7.7 / 109.6 | 1.01 |
+| fast | A 0.74, B 0.99, CLK 1.68 | 14.4 / 100.0 | 1.58 |
 
 ## Lowest working clock at 125 C (not checked by STA)
 

@@ -17,7 +17,28 @@ Area 7.258 um2 (1.92 um wide).  Views: LEF, CDL, Verilog; Liberty (three corners
 | VSS | B |
 
 ## Loop record
-None yet (the stick file carries no loop record).
+Written by the sizing loop (`python -m mcs.sweep`) into the stick file:
+
+| key | value |
+|---|---|
+| area_um2 | 7.2576 |
+| bench | seq10 load=5fF edge=50ps |
+| delay_at | mos_ss:0.9:-40 |
+| delay_ps | 285.667 |
+| energy_at | mos_ff:1.1:125 |
+| energy_fj | 3.77761 |
+| size.wn | 0.42 |
+| size.wp | 0.8 |
+| target_hz | 1e+09 |
+| tool.kit_models | 94b3b68089a6 |
+| tool.magic | 8.3.629 |
+| tool.ngspice | 45 |
+| vdd | 0.9 |
+
+The loop's sweep ([sizing report](../../reports/sizing_mcs_pc2_inv_1.md)): worst-case energy per cycle and the optimum supply against clock frequency.
+
+![mcs_pc2_inv_1_energy_vs_freq.png](../../reports/figures/mcs_pc2_inv_1_energy_vs_freq.png)
+![mcs_pc2_inv_1_vdd_vs_freq.png](../../reports/figures/mcs_pc2_inv_1_vdd_vs_freq.png)
 
 ## Sign-off (`python -m mcs.verify mcs_pc2_inv_1`)
 
@@ -40,24 +61,24 @@ Extracted netlist on the sign-off bench (5 fF, 50 ps edges): delays from the clo
 | 100 ns | mos_ss_1.188V_125C | yes | 86.9 | 62.4 | 5.3 |
 | 100 ns | mos_ss_0.972V_125C | yes | 130.3 | 90.0 | 3.5 |
 
-## Liberty numbers at slew 0.174 ns, load 39 fF
+## Liberty numbers at slew 0.0966 ns, load 23.4 fF
 
 Delays are the slowest transition of each kind in the 10-bit sequence, from the rising clock edge.
 
 | corner | arc | delay ps | transition ps |
 |---|---|---|---|
-| typ | CLK -> Y rise | 391.9 | 459.1 |
-| typ | CLK -> Y fall | 246.0 | 233.5 |
-| slow | CLK -> Y rise | 580.6 | 708.8 |
-| slow | CLK -> Y fall | 357.9 | 381.0 |
-| fast | CLK -> Y rise | 264.2 | 293.9 |
-| fast | CLK -> Y fall | 183.8 | 180.6 |
+| typ | CLK -> Y rise | 240.6 | 291.2 |
+| typ | CLK -> Y fall | 147.7 | 138.2 |
+| slow | CLK -> Y rise | 363.3 | 452.6 |
+| slow | CLK -> Y fall | 227.3 | 260.8 |
+| fast | CLK -> Y rise | 161.2 | 189.5 |
+| fast | CLK -> Y fall | 109.9 | 111.9 |
 
 | corner | pin caps fF | leakage pW (inputs low / high) | internal energy fJ/cycle |
 |---|---|---|---|
-| typ | A 2.36, CLK 1.41 | 38.6 / 22.8 | -5.11 |
-| slow | A 2.25, CLK 1.37 | 66.8 / 174.1 | -4.09 |
-| fast | A 2.51, CLK 1.45 | 97.2 / 60.9 | -6.15 |
+| typ | A 2.36, CLK 1.41 | 38.6 / 22.8 | -2.59 |
+| slow | A 2.25, CLK 1.37 | 66.8 / 174.1 | -2.07 |
+| fast | A 2.51, CLK 1.45 | 97.2 / 60.9 | -3.15 |
 
 ## Lowest working clock at 125 C (not checked by STA)
 

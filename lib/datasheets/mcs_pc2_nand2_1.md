@@ -18,7 +18,28 @@ Area 9.072 um2 (2.40 um wide).  Views: LEF, CDL, Verilog; Liberty (three corners
 | VSS | B |
 
 ## Loop record
-None yet (the stick file carries no loop record).
+Written by the sizing loop (`python -m mcs.sweep`) into the stick file:
+
+| key | value |
+|---|---|
+| area_um2 | 9.072 |
+| bench | seq10 load=5fF edge=50ps |
+| delay_at | mos_ss:0.9:-40 |
+| delay_ps | 237.938 |
+| energy_at | mos_ff:1.1:125 |
+| energy_fj | 3.67867 |
+| size.wn | 0.6 |
+| size.wp | 0.62 |
+| target_hz | 1e+09 |
+| tool.kit_models | 94b3b68089a6 |
+| tool.magic | 8.3.629 |
+| tool.ngspice | 45 |
+| vdd | 0.975 |
+
+The loop's sweep ([sizing report](../../reports/sizing_mcs_pc2_nand2_1.md)): worst-case energy per cycle and the optimum supply against clock frequency.
+
+![mcs_pc2_nand2_1_energy_vs_freq.png](../../reports/figures/mcs_pc2_nand2_1_energy_vs_freq.png)
+![mcs_pc2_nand2_1_vdd_vs_freq.png](../../reports/figures/mcs_pc2_nand2_1_vdd_vs_freq.png)
 
 ## Sign-off (`python -m mcs.verify mcs_pc2_nand2_1`)
 
@@ -41,24 +62,24 @@ Extracted netlist on the sign-off bench (5 fF, 50 ps edges): delays from the clo
 | 100 ns | mos_ss_1.188V_125C | yes | 102.6 | 77.8 | 4.3 |
 | 100 ns | mos_ss_0.972V_125C | yes | 154.2 | 120.3 | 2.8 |
 
-## Liberty numbers at slew 0.174 ns, load 39 fF
+## Liberty numbers at slew 0.0966 ns, load 23.4 fF
 
 Delays are the slowest transition of each kind in the 10-bit sequence, from the rising clock edge.
 
 | corner | arc | delay ps | transition ps |
 |---|---|---|---|
-| typ | CLK -> Y rise | 486.9 | 582.0 |
-| typ | CLK -> Y fall | 299.7 | 284.1 |
-| slow | CLK -> Y rise | 734.2 | 913.6 |
-| slow | CLK -> Y fall | 443.1 | 479.5 |
-| fast | CLK -> Y rise | 322.9 | 373.5 |
-| fast | CLK -> Y fall | 224.7 | 208.2 |
+| typ | CLK -> Y rise | 300.6 | 366.7 |
+| typ | CLK -> Y fall | 183.8 | 187.9 |
+| slow | CLK -> Y rise | 455.5 | 575.2 |
+| slow | CLK -> Y fall | 283.9 | 301.9 |
+| fast | CLK -> Y rise | 198.4 | 233.4 |
+| fast | CLK -> Y fall | 136.0 | 127.2 |
 
 | corner | pin caps fF | leakage pW (inputs low / high) | internal energy fJ/cycle |
 |---|---|---|---|
-| typ | A 2.14, B 2.64, CLK 1.21 | 36.4 / 51.7 | -4.33 |
-| slow | A 2.07, B 2.52, CLK 1.16 | 33.8 / 169.6 | -3.47 |
-| fast | A 2.23, B 2.77, CLK 1.24 | 106.6 / 193.1 | -5.23 |
+| typ | A 2.14, B 2.64, CLK 1.21 | 36.4 / 51.7 | -2.27 |
+| slow | A 2.07, B 2.52, CLK 1.16 | 33.8 / 169.6 | -1.80 |
+| fast | A 2.23, B 2.77, CLK 1.24 | 106.6 / 193.1 | -2.77 |
 
 ## Lowest working clock at 125 C (not checked by STA)
 

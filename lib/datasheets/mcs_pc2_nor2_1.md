@@ -18,7 +18,28 @@ Area 9.072 um2 (2.40 um wide).  Views: LEF, CDL, Verilog; Liberty (three corners
 | VSS | B |
 
 ## Loop record
-None yet (the stick file carries no loop record).
+Written by the sizing loop (`python -m mcs.sweep`) into the stick file:
+
+| key | value |
+|---|---|
+| area_um2 | 9.072 |
+| bench | seq10 load=5fF edge=50ps |
+| delay_at | mos_ss:0.9:-40 |
+| delay_ps | 281.48 |
+| energy_at | mos_ff:1.1:125 |
+| energy_fj | 5.85748 |
+| size.wn | 0.6 |
+| size.wp | 0.8 |
+| target_hz | 1e+09 |
+| tool.kit_models | 94b3b68089a6 |
+| tool.magic | 8.3.629 |
+| tool.ngspice | 45 |
+| vdd | 1.05 |
+
+The loop's sweep ([sizing report](../../reports/sizing_mcs_pc2_nor2_1.md)): worst-case energy per cycle and the optimum supply against clock frequency.
+
+![mcs_pc2_nor2_1_energy_vs_freq.png](../../reports/figures/mcs_pc2_nor2_1_energy_vs_freq.png)
+![mcs_pc2_nor2_1_vdd_vs_freq.png](../../reports/figures/mcs_pc2_nor2_1_vdd_vs_freq.png)
 
 ## Sign-off (`python -m mcs.verify mcs_pc2_nor2_1`)
 
@@ -41,24 +62,24 @@ Extracted netlist on the sign-off bench (5 fF, 50 ps edges): delays from the clo
 | 100 ns | mos_ss_1.188V_125C | yes | 149.4 | 42.5 | 5.9 |
 | 100 ns | mos_ss_0.972V_125C | yes | 231.5 | 59.6 | 3.9 |
 
-## Liberty numbers at slew 0.174 ns, load 39 fF
+## Liberty numbers at slew 0.0966 ns, load 23.4 fF
 
 Delays are the slowest transition of each kind in the 10-bit sequence, from the rising clock edge.
 
 | corner | arc | delay ps | transition ps |
 |---|---|---|---|
-| typ | CLK -> Y rise | 578.0 | 702.8 |
-| typ | CLK -> Y fall | 195.9 | 181.4 |
-| slow | CLK -> Y rise | 883.8 | 1095.7 |
-| slow | CLK -> Y fall | 272.8 | 279.0 |
-| fast | CLK -> Y rise | 378.9 | 450.9 |
-| fast | CLK -> Y fall | 153.0 | 138.9 |
+| typ | CLK -> Y rise | 365.5 | 444.8 |
+| typ | CLK -> Y fall | 118.2 | 114.8 |
+| slow | CLK -> Y rise | 561.9 | 696.3 |
+| slow | CLK -> Y fall | 173.0 | 167.3 |
+| fast | CLK -> Y rise | 237.9 | 290.4 |
+| fast | CLK -> Y fall | 91.3 | 89.0 |
 
 | corner | pin caps fF | leakage pW (inputs low / high) | internal energy fJ/cycle |
 |---|---|---|---|
-| typ | A 2.88, B 2.17, CLK 1.40 | 73.5 / 44.1 | 1.53 |
+| typ | A 2.88, B 2.17, CLK 1.40 | 73.5 / 44.1 | 1.55 |
 | slow | A 2.73, B 2.09, CLK 1.37 | 203.1 / 151.6 | 1.28 |
-| fast | A 3.03, B 2.27, CLK 1.43 | 151.8 / 189.0 | 1.88 |
+| fast | A 3.03, B 2.27, CLK 1.43 | 151.8 / 189.0 | 1.90 |
 
 ## Lowest working clock at 125 C (not checked by STA)
 

@@ -17,7 +17,28 @@ Area 7.258 um2 (1.92 um wide).  Views: LEF, CDL, Verilog; Liberty (three corners
 | VSS | B |
 
 ## Loop record
-None yet (the stick file carries no loop record).
+Written by the sizing loop (`python -m mcs.sweep`) into the stick file:
+
+| key | value |
+|---|---|
+| area_um2 | 7.2576 |
+| bench | seq10 load=5fF edge=50ps |
+| delay_at | mos_ss:0.9:-40 |
+| delay_ps | 278.625 |
+| energy_at | mos_ff:1.1:125 |
+| energy_fj | 6.70354 |
+| size.wn | 0.42 |
+| size.wp | 0.8 |
+| target_hz | 1e+09 |
+| tool.kit_models | 94b3b68089a6 |
+| tool.magic | 8.3.629 |
+| tool.ngspice | 45 |
+| vdd | 0.925 |
+
+The loop's sweep ([sizing report](../../reports/sizing_mcs_pc_inv_1.md)): worst-case energy per cycle and the optimum supply against clock frequency.
+
+![mcs_pc_inv_1_energy_vs_freq.png](../../reports/figures/mcs_pc_inv_1_energy_vs_freq.png)
+![mcs_pc_inv_1_vdd_vs_freq.png](../../reports/figures/mcs_pc_inv_1_vdd_vs_freq.png)
 
 ## Sign-off (`python -m mcs.verify mcs_pc_inv_1`)
 
@@ -40,23 +61,23 @@ Extracted netlist on the sign-off bench (5 fF, 50 ps edges): delays from the clo
 | 100 ns | mos_ss_1.188V_125C | yes | 102.6 | 62.4 | 8.9 |
 | 100 ns | mos_ss_0.972V_125C | yes | 151.9 | 90.1 | 5.8 |
 
-## Liberty numbers at slew 0.174 ns, load 39 fF
+## Liberty numbers at slew 0.0966 ns, load 23.4 fF
 
 Delays are the slowest transition of each kind in the 10-bit sequence, from the rising clock edge.
 
 | corner | arc | delay ps | transition ps |
 |---|---|---|---|
-| typ | CLK -> Y rise | 403.4 | 457.8 |
-| typ | CLK -> Y fall | 247.4 | 240.3 |
-| slow | CLK -> Y rise | 600.2 | 708.4 |
-| slow | CLK -> Y fall | 360.2 | 388.3 |
-| fast | CLK -> Y rise | 269.2 | 291.0 |
-| fast | CLK -> Y fall | 185.1 | 184.9 |
+| typ | CLK -> Y rise | 253.6 | 290.4 |
+| typ | CLK -> Y fall | 149.3 | 146.2 |
+| slow | CLK -> Y rise | 382.0 | 449.4 |
+| slow | CLK -> Y fall | 229.4 | 268.2 |
+| fast | CLK -> Y rise | 165.4 | 181.6 |
+| fast | CLK -> Y fall | 109.9 | 118.9 |
 
 | corner | pin caps fF | leakage pW (inputs low / high) | internal energy fJ/cycle |
 |---|---|---|---|
-| typ | A 1.70, CLK 2.53 | 38.6 / 22.8 | 2.13 |
-| slow | A 1.63, CLK 2.40 | 66.8 / 174.1 | 1.82 |
+| typ | A 1.70, CLK 2.53 | 38.6 / 22.8 | 2.19 |
+| slow | A 1.63, CLK 2.40 | 66.8 / 174.1 | 1.78 |
 | fast | A 1.80, CLK 2.66 | 97.2 / 60.9 | 2.82 |
 
 ## Lowest working clock at 125 C (not checked by STA)

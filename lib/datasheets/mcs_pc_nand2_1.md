@@ -18,7 +18,28 @@ Area 10.886 um2 (2.88 um wide).  Views: LEF, CDL, Verilog; Liberty (three corner
 | VSS | B |
 
 ## Loop record
-None yet (the stick file carries no loop record).
+Written by the sizing loop (`python -m mcs.sweep`) into the stick file:
+
+| key | value |
+|---|---|
+| area_um2 | 10.8864 |
+| bench | seq10 load=5fF edge=50ps |
+| delay_at | mos_ss:0.9:-40 |
+| delay_ps | 202.62 |
+| energy_at | mos_ff:1.1:125 |
+| energy_fj | 11.6979 |
+| size.wn | 0.42 |
+| size.wp | 0.8 |
+| target_hz | 1e+09 |
+| tool.kit_models | 94b3b68089a6 |
+| tool.magic | 8.3.629 |
+| tool.ngspice | 45 |
+| vdd | 0.95 |
+
+The loop's sweep ([sizing report](../../reports/sizing_mcs_pc_nand2_1.md)): worst-case energy per cycle and the optimum supply against clock frequency.
+
+![mcs_pc_nand2_1_energy_vs_freq.png](../../reports/figures/mcs_pc_nand2_1_energy_vs_freq.png)
+![mcs_pc_nand2_1_vdd_vs_freq.png](../../reports/figures/mcs_pc_nand2_1_vdd_vs_freq.png)
 
 ## Sign-off (`python -m mcs.verify mcs_pc_nand2_1`)
 
@@ -41,24 +62,24 @@ Extracted netlist on the sign-off bench (5 fF, 50 ps edges): delays from the clo
 | 100 ns | mos_ss_1.188V_125C | yes | 85.1 | 71.7 | 14.7 |
 | 100 ns | mos_ss_0.972V_125C | yes | 125.8 | 105.2 | 9.7 |
 
-## Liberty numbers at slew 0.174 ns, load 39 fF
+## Liberty numbers at slew 0.0966 ns, load 23.4 fF
 
 Delays are the slowest transition of each kind in the 10-bit sequence, from the rising clock edge.
 
 | corner | arc | delay ps | transition ps |
 |---|---|---|---|
-| typ | CLK -> Y rise | 407.8 | 462.7 |
-| typ | CLK -> Y fall | 258.4 | 248.6 |
-| slow | CLK -> Y rise | 607.7 | 719.8 |
-| slow | CLK -> Y fall | 377.3 | 402.4 |
-| fast | CLK -> Y rise | 271.9 | 295.4 |
-| fast | CLK -> Y fall | 193.0 | 189.5 |
+| typ | CLK -> Y rise | 258.2 | 295.5 |
+| typ | CLK -> Y fall | 159.2 | 159.1 |
+| slow | CLK -> Y rise | 388.8 | 456.2 |
+| slow | CLK -> Y fall | 246.6 | 280.5 |
+| fast | CLK -> Y rise | 168.2 | 184.4 |
+| fast | CLK -> Y fall | 118.4 | 121.2 |
 
 | corner | pin caps fF | leakage pW (inputs low / high) | internal energy fJ/cycle |
 |---|---|---|---|
-| typ | A 1.84, B 1.65, CLK 4.28 | 67.7 / 34.5 | 4.30 |
-| slow | A 1.77, B 1.58, CLK 4.07 | 75.4 / 346.3 | 3.57 |
-| fast | A 1.92, B 1.74, CLK 4.51 | 190.2 / 68.6 | 5.65 |
+| typ | A 1.84, B 1.65, CLK 4.28 | 67.7 / 34.5 | 4.27 |
+| slow | A 1.77, B 1.58, CLK 4.07 | 75.4 / 346.3 | 3.60 |
+| fast | A 1.92, B 1.74, CLK 4.51 | 190.2 / 68.6 | 5.45 |
 
 ## Lowest working clock at 125 C (not checked by STA)
 

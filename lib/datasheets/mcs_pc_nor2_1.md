@@ -18,7 +18,28 @@ Area 9.072 um2 (2.40 um wide).  Views: LEF, CDL, Verilog; Liberty (three corners
 | VSS | B |
 
 ## Loop record
-None yet (the stick file carries no loop record).
+Written by the sizing loop (`python -m mcs.sweep`) into the stick file:
+
+| key | value |
+|---|---|
+| area_um2 | 9.072 |
+| bench | seq10 load=5fF edge=50ps |
+| delay_at | mos_ss:0.9:-40 |
+| delay_ps | 294.238 |
+| energy_at | mos_ff:1.1:125 |
+| energy_fj | 8.32857 |
+| size.wn | 0.42 |
+| size.wp | 0.8 |
+| target_hz | 1e+09 |
+| tool.kit_models | 94b3b68089a6 |
+| tool.magic | 8.3.629 |
+| tool.ngspice | 45 |
+| vdd | 1.025 |
+
+The loop's sweep ([sizing report](../../reports/sizing_mcs_pc_nor2_1.md)): worst-case energy per cycle and the optimum supply against clock frequency.
+
+![mcs_pc_nor2_1_energy_vs_freq.png](../../reports/figures/mcs_pc_nor2_1_energy_vs_freq.png)
+![mcs_pc_nor2_1_vdd_vs_freq.png](../../reports/figures/mcs_pc_nor2_1_vdd_vs_freq.png)
 
 ## Sign-off (`python -m mcs.verify mcs_pc_nor2_1`)
 
@@ -41,24 +62,24 @@ Extracted netlist on the sign-off bench (5 fF, 50 ps edges): delays from the clo
 | 100 ns | mos_ss_1.188V_125C | yes | 159.2 | 68.0 | 8.9 |
 | 100 ns | mos_ss_0.972V_125C | yes | 239.1 | 99.4 | 5.8 |
 
-## Liberty numbers at slew 0.174 ns, load 39 fF
+## Liberty numbers at slew 0.0966 ns, load 23.4 fF
 
 Delays are the slowest transition of each kind in the 10-bit sequence, from the rising clock edge.
 
 | corner | arc | delay ps | transition ps |
 |---|---|---|---|
-| typ | CLK -> Y rise | 583.2 | 688.3 |
-| typ | CLK -> Y fall | 252.6 | 244.5 |
-| slow | CLK -> Y rise | 892.0 | 1072.1 |
-| slow | CLK -> Y fall | 368.3 | 395.0 |
-| fast | CLK -> Y rise | 376.5 | 442.2 |
-| fast | CLK -> Y fall | 188.6 | 187.8 |
+| typ | CLK -> Y rise | 371.4 | 430.2 |
+| typ | CLK -> Y fall | 154.5 | 156.1 |
+| slow | CLK -> Y rise | 568.7 | 672.8 |
+| slow | CLK -> Y fall | 236.9 | 276.4 |
+| fast | CLK -> Y rise | 244.9 | 281.7 |
+| fast | CLK -> Y fall | 114.4 | 121.0 |
 
 | corner | pin caps fF | leakage pW (inputs low / high) | internal energy fJ/cycle |
 |---|---|---|---|
-| typ | A 1.35, B 1.33, CLK 2.55 | 53.1 / 18.3 | 2.49 |
-| slow | A 1.27, B 1.30, CLK 2.42 | 71.1 / 147.2 | 2.08 |
-| fast | A 1.47, B 1.37, CLK 2.68 | 143.7 / 58.7 | 3.23 |
+| typ | A 1.35, B 1.33, CLK 2.55 | 53.1 / 18.3 | 2.54 |
+| slow | A 1.27, B 1.30, CLK 2.42 | 71.1 / 147.2 | 2.07 |
+| fast | A 1.47, B 1.37, CLK 2.68 | 143.7 / 58.7 | 3.22 |
 
 ## Lowest working clock at 125 C (not checked by STA)
 
