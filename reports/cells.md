@@ -14,43 +14,43 @@ Made by `python -m mcs.report` (`make report`) from each cell's `python -m mcs.v
 
 | cell | area um2 | DRC | array DRC | LVS | post-layout runs passed | verify wall s |
 |---|---|---|---|---|---|---|
-| mcs_clkbuf_1 | 10.89 | 0 | 0 | match | 12/12 | 92.0 |
-| mcs_clkbuf_2 | 14.52 | 0 | 0 | match | 12/12 | 93.5 |
-| mcs_dfftspc_1 | 18.14 | 0 | 0 | match | 12/12 | 39.9 |
-| mcs_dfftspc_2 | 19.96 | 0 | 0 | match | 12/12 | 99.1 |
-| mcs_dfftspck_1 | 21.77 | 0 | 0 | match | 12/12 | 61.9 |
-| mcs_dfrtspc_1 | 21.77 | 0 | 0 | match | 12/12 | 61.5 |
-| mcs_dfrtspc_2 | 23.59 | 0 | 0 | match | 12/12 | 63.5 |
-| mcs_div23_1 | 43.55 | 0 | 0 | match | 12/12 | 61.1 |
-| mcs_div2tspc_1 | 18.14 | 0 | 0 | match | 12/12 | 47.1 |
-| mcs_div45_1 | 56.25 | 0 | 0 | match | 12/12 | 51.5 |
-| mcs_fill_1 | 1.81 | 0 | 0 | match | no devices | 30.1 |
-| mcs_fill_2 | 3.63 | 0 | 0 | match | no devices | 36.0 |
-| mcs_fill_4 | 7.26 | 0 | 0 | match | no devices | 38.6 |
-| mcs_nc2_inv_1 | 7.26 | 0 | 0 | match | 12/12 | 44.6 |
-| mcs_nc2_nand2_1 | 9.07 | 0 | 0 | match | 12/12 | 44.5 |
-| mcs_nc2_nor2_1 | 9.07 | 0 | 0 | match | 12/12 | 44.0 |
-| mcs_nc_inv_1 | 7.26 | 0 | 0 | match | 12/12 | 38.9 |
-| mcs_nc_nand2_1 | 9.07 | 0 | 0 | match | 12/12 | 37.1 |
-| mcs_nc_nor2_1 | 10.89 | 0 | 0 | match | 12/12 | 37.1 |
-| mcs_pc2_inv_1 | 7.26 | 0 | 0 | match | 12/12 | 37.4 |
+| mcs_clkbuf_1 | 10.89 | 0 | 0 | match | 12/12 | 40.6 |
+| mcs_clkbuf_2 | 14.52 | 0 | 0 | match | 12/12 | 41.5 |
+| mcs_dfftspc_1 | 18.14 | 0 | 0 | match | 12/12 | 41.8 |
+| mcs_dfftspc_2 | 19.96 | 0 | 0 | match | 12/12 | 42.1 |
+| mcs_dfftspck_1 | 21.77 | 0 | 0 | match | 12/12 | 39.9 |
+| mcs_dfrtspc_1 | 21.77 | 0 | 0 | match | 12/12 | 39.8 |
+| mcs_dfrtspc_2 | 23.59 | 0 | 0 | match | 12/12 | 40.3 |
+| mcs_div23_1 | 43.55 | 0 | 0 | match | 12/12 | 43.8 |
+| mcs_div2tspc_1 | 18.14 | 0 | 0 | match | 12/12 | 43.1 |
+| mcs_div45_1 | 56.25 | 0 | 0 | match | 12/12 | 49.6 |
+| mcs_fill_1 | 1.81 | 0 | 0 | match | no devices | 33.9 |
+| mcs_fill_2 | 3.63 | 0 | 0 | match | no devices | 33.9 |
+| mcs_fill_4 | 7.26 | 0 | 0 | match | no devices | 29.6 |
+| mcs_nc2_inv_1 | 7.26 | 0 | 0 | match | 12/12 | 35.0 |
+| mcs_nc2_nand2_1 | 9.07 | 0 | 0 | match | 12/12 | 35.7 |
+| mcs_nc2_nor2_1 | 9.07 | 0 | 0 | match | 12/12 | 35.6 |
+| mcs_nc_inv_1 | 7.26 | 0 | 0 | match | 12/12 | 35.0 |
+| mcs_nc_nand2_1 | 9.07 | 0 | 0 | match | 12/12 | 36.5 |
+| mcs_nc_nor2_1 | 10.89 | 0 | 0 | match | 12/12 | 36.8 |
+| mcs_pc2_inv_1 | 7.26 | 0 | 0 | match | 12/12 | 36.0 |
 | mcs_pc2_nand2_1 | 9.07 | 0 | 0 | match | 12/12 | 37.5 |
-| mcs_pc2_nor2_1 | 9.07 | 0 | 0 | match | 12/12 | 36.7 |
-| mcs_pc_inv_1 | 7.26 | 0 | 0 | match | 12/12 | 35.3 |
-| mcs_pc_nand2_1 | 10.89 | 0 | 0 | match | 12/12 | 34.7 |
-| mcs_pc_nor2_1 | 9.07 | 0 | 0 | match | 12/12 | 33.2 |
-| mcs_tap | 3.63 | 0 | 0 | match | no devices | 26.4 |
+| mcs_pc2_nor2_1 | 9.07 | 0 | 0 | match | 12/12 | 40.6 |
+| mcs_pc_inv_1 | 7.26 | 0 | 0 | match | 12/12 | 40.3 |
+| mcs_pc_nand2_1 | 10.89 | 0 | 0 | match | 12/12 | 40.3 |
+| mcs_pc_nor2_1 | 9.07 | 0 | 0 | match | 12/12 | 40.5 |
+| mcs_tap | 3.63 | 0 | 0 | match | no devices | 30.5 |
 
 ## Post-layout sequence per condition (50 ps clock edges, 5 fF on Q)
 
 | cell | condition | 1 GHz | 10 MHz | CLK->Q rise / fall ps (1 GHz) | energy/cycle fJ, VDD + CLK + D (1 GHz) |
 |---|---|---|---|---|---|
-| mcs_clkbuf_1 | mos_tt_1.2V_25C | pass | pass | 100.8 / 117.2 | 10.84 |
-| mcs_clkbuf_1 | mos_tt_1.32V_25C | pass | pass | 85.7 / 98.3 | 13.21 |
-| mcs_clkbuf_1 | mos_tt_1.08V_25C | pass | pass | 124.7 / 146.1 | 8.74 |
-| mcs_clkbuf_1 | mos_ss_1.08V_125C | pass | pass | 158.0 / 178.0 | 8.62 |
-| mcs_clkbuf_1 | mos_ss_1.188V_125C | pass | pass | 130.8 / 145.9 | 10.48 |
-| mcs_clkbuf_1 | mos_ss_0.972V_125C | pass | pass | 202.1 / 228.7 | 6.96 |
+| mcs_clkbuf_1 | mos_tt_1.2V_25C | pass | pass | 102.5 / 127.8 | 7.93 |
+| mcs_clkbuf_1 | mos_tt_1.32V_25C | pass | pass | 86.9 / 106.4 | 9.62 |
+| mcs_clkbuf_1 | mos_tt_1.08V_25C | pass | pass | 126.8 / 161.0 | 6.42 |
+| mcs_clkbuf_1 | mos_ss_1.08V_125C | pass | pass | 162.2 / 202.1 | 6.35 |
+| mcs_clkbuf_1 | mos_ss_1.188V_125C | pass | pass | 133.8 / 163.8 | 7.69 |
+| mcs_clkbuf_1 | mos_ss_0.972V_125C | pass | pass | 208.4 / 263.5 | 5.14 |
 | mcs_clkbuf_2 | mos_tt_1.2V_25C | pass | pass | 99.6 / 122.6 | 15.60 |
 | mcs_clkbuf_2 | mos_tt_1.32V_25C | pass | pass | 84.7 / 103.0 | 19.17 |
 | mcs_clkbuf_2 | mos_tt_1.08V_25C | pass | pass | 123.2 / 152.6 | 12.53 |
@@ -87,12 +87,12 @@ Made by `python -m mcs.report` (`make report`) from each cell's `python -m mcs.v
 | mcs_dfrtspc_2 | mos_ss_1.08V_125C | pass | pass | 299.5 / 348.2 | 12.96 |
 | mcs_dfrtspc_2 | mos_ss_1.188V_125C | pass | pass | 237.9 / 281.5 | 15.80 |
 | mcs_dfrtspc_2 | mos_ss_0.972V_125C | pass | pass | 398.6 / 453.1 | 10.28 |
-| mcs_div23_1 | mos_tt_1.2V_25C | pass | pass | 187.0 / 218.4 | 35.60 |
-| mcs_div23_1 | mos_tt_1.32V_25C | pass | pass | 156.4 / 182.9 | 43.33 |
-| mcs_div23_1 | mos_tt_1.08V_25C | pass | pass | 235.2 / 273.5 | 28.63 |
-| mcs_div23_1 | mos_ss_1.08V_125C | pass | pass | 298.2 / 349.0 | 28.23 |
-| mcs_div23_1 | mos_ss_1.188V_125C | pass | pass | 243.1 / 286.1 | 34.37 |
-| mcs_div23_1 | mos_ss_0.972V_125C | pass | pass | 382.1 / 449.1 | 22.66 |
+| mcs_div23_1 | mos_tt_1.2V_25C | pass | pass | 219.1 / 253.2 | 31.90 |
+| mcs_div23_1 | mos_tt_1.32V_25C | pass | pass | 183.0 / 211.0 | 38.80 |
+| mcs_div23_1 | mos_tt_1.08V_25C | pass | pass | 275.8 / 318.9 | 25.71 |
+| mcs_div23_1 | mos_ss_1.08V_125C | pass | pass | 351.4 / 411.0 | 25.45 |
+| mcs_div23_1 | mos_ss_1.188V_125C | pass | pass | 287.6 / 334.9 | 30.92 |
+| mcs_div23_1 | mos_ss_0.972V_125C | pass | pass | 478.8 / 502.2 | 20.30 |
 | mcs_div2tspc_1 | mos_tt_1.2V_25C | pass | pass | 186.9 / 228.4 | 18.21 |
 | mcs_div2tspc_1 | mos_tt_1.32V_25C | pass | pass | 155.8 / 189.8 | 22.10 |
 | mcs_div2tspc_1 | mos_tt_1.08V_25C | pass | pass | 236.2 / 288.3 | 14.70 |
@@ -105,42 +105,42 @@ Made by `python -m mcs.report` (`make report`) from each cell's `python -m mcs.v
 | mcs_div45_1 | mos_ss_1.08V_125C | pass | pass | 390.8 / 403.4 | 38.50 |
 | mcs_div45_1 | mos_ss_1.188V_125C | pass | pass | 317.3 / 329.9 | 47.28 |
 | mcs_div45_1 | mos_ss_0.972V_125C | pass | pass | 542.7 / 496.6 | 30.74 |
-| mcs_nc2_inv_1 | mos_tt_1.2V_25C | pass | pass | 56.6 / 50.5 | 6.77 |
-| mcs_nc2_inv_1 | mos_tt_1.32V_25C | pass | pass | 49.2 / 43.2 | 8.22 |
-| mcs_nc2_inv_1 | mos_tt_1.08V_25C | pass | pass | 67.7 / 62.0 | 5.46 |
-| mcs_nc2_inv_1 | mos_ss_1.08V_125C | pass | pass | 82.4 / 76.3 | 5.41 |
-| mcs_nc2_inv_1 | mos_ss_1.188V_125C | pass | pass | 69.8 / 63.4 | 6.58 |
-| mcs_nc2_inv_1 | mos_ss_0.972V_125C | pass | pass | 101.7 / 97.2 | 4.35 |
-| mcs_nc2_nand2_1 | mos_tt_1.2V_25C | pass | pass | 50.6 / 76.5 | 5.51 |
-| mcs_nc2_nand2_1 | mos_tt_1.32V_25C | pass | pass | 44.2 / 63.7 | 6.71 |
-| mcs_nc2_nand2_1 | mos_tt_1.08V_25C | pass | pass | 60.1 / 96.9 | 4.43 |
-| mcs_nc2_nand2_1 | mos_ss_1.08V_125C | pass | pass | 72.5 / 121.1 | 4.38 |
-| mcs_nc2_nand2_1 | mos_ss_1.188V_125C | pass | pass | 61.9 / 98.0 | 5.33 |
-| mcs_nc2_nand2_1 | mos_ss_0.972V_125C | pass | pass | 88.7 / 159.2 | 3.52 |
-| mcs_nc2_nor2_1 | mos_tt_1.2V_25C | pass | pass | 109.3 / 51.1 | 5.99 |
-| mcs_nc2_nor2_1 | mos_tt_1.32V_25C | pass | pass | 92.7 / 43.8 | 7.29 |
-| mcs_nc2_nor2_1 | mos_tt_1.08V_25C | pass | pass | 134.4 / 62.4 | 4.81 |
-| mcs_nc2_nor2_1 | mos_ss_1.08V_125C | pass | pass | 167.2 / 76.8 | 4.74 |
-| mcs_nc2_nor2_1 | mos_ss_1.188V_125C | pass | pass | 138.6 / 64.2 | 5.79 |
-| mcs_nc2_nor2_1 | mos_ss_0.972V_125C | pass | pass | 211.5 / 97.2 | 3.80 |
+| mcs_nc2_inv_1 | mos_tt_1.2V_25C | pass | pass | 86.3 / 79.6 | 5.32 |
+| mcs_nc2_inv_1 | mos_tt_1.32V_25C | pass | pass | 73.8 / 67.1 | 6.45 |
+| mcs_nc2_inv_1 | mos_tt_1.08V_25C | pass | pass | 105.2 / 99.5 | 4.29 |
+| mcs_nc2_inv_1 | mos_ss_1.08V_125C | pass | pass | 131.9 / 128.4 | 4.26 |
+| mcs_nc2_inv_1 | mos_ss_1.188V_125C | pass | pass | 109.7 / 104.8 | 5.18 |
+| mcs_nc2_inv_1 | mos_ss_0.972V_125C | pass | pass | 166.3 / 167.4 | 3.43 |
+| mcs_nc2_nand2_1 | mos_tt_1.2V_25C | pass | pass | 74.1 / 125.0 | 4.10 |
+| mcs_nc2_nand2_1 | mos_tt_1.32V_25C | pass | pass | 63.8 / 103.1 | 4.99 |
+| mcs_nc2_nand2_1 | mos_tt_1.08V_25C | pass | pass | 89.5 / 160.5 | 3.30 |
+| mcs_nc2_nand2_1 | mos_ss_1.08V_125C | pass | pass | 108.0 / 208.9 | 3.25 |
+| mcs_nc2_nand2_1 | mos_ss_1.188V_125C | pass | pass | 92.8 / 166.7 | 3.97 |
+| mcs_nc2_nand2_1 | mos_ss_0.972V_125C | pass | pass | 120.4 / 279.1 | 2.55 |
+| mcs_nc2_nor2_1 | mos_tt_1.2V_25C | pass | pass | 177.4 / 77.8 | 4.42 |
+| mcs_nc2_nor2_1 | mos_tt_1.32V_25C | pass | pass | 148.7 / 65.9 | 5.37 |
+| mcs_nc2_nor2_1 | mos_tt_1.08V_25C | pass | pass | 221.3 / 96.7 | 3.56 |
+| mcs_nc2_nor2_1 | mos_ss_1.08V_125C | pass | pass | 282.3 / 124.5 | 3.51 |
+| mcs_nc2_nor2_1 | mos_ss_1.188V_125C | pass | pass | 230.6 / 102.3 | 4.28 |
+| mcs_nc2_nor2_1 | mos_ss_0.972V_125C | pass | pass | 364.2 / 160.3 | 2.82 |
 | mcs_nc_inv_1 | mos_tt_1.2V_25C | pass | pass | 57.3 / 56.7 | 10.35 |
 | mcs_nc_inv_1 | mos_tt_1.32V_25C | pass | pass | 49.9 / 48.1 | 12.61 |
 | mcs_nc_inv_1 | mos_tt_1.08V_25C | pass | pass | 68.4 / 69.9 | 8.32 |
 | mcs_nc_inv_1 | mos_ss_1.08V_125C | pass | pass | 83.2 / 86.5 | 8.23 |
 | mcs_nc_inv_1 | mos_ss_1.188V_125C | pass | pass | 70.6 / 71.8 | 10.04 |
 | mcs_nc_inv_1 | mos_ss_0.972V_125C | pass | pass | 102.6 / 109.8 | 6.60 |
-| mcs_nc_nand2_1 | mos_tt_1.2V_25C | pass | pass | 61.5 / 80.5 | 8.73 |
-| mcs_nc_nand2_1 | mos_tt_1.32V_25C | pass | pass | 53.5 / 67.3 | 10.67 |
-| mcs_nc_nand2_1 | mos_tt_1.08V_25C | pass | pass | 73.2 / 101.1 | 6.99 |
-| mcs_nc_nand2_1 | mos_ss_1.08V_125C | pass | pass | 89.2 / 125.6 | 6.89 |
-| mcs_nc_nand2_1 | mos_ss_1.188V_125C | pass | pass | 75.9 / 102.7 | 8.44 |
-| mcs_nc_nand2_1 | mos_ss_0.972V_125C | pass | pass | 109.3 / 162.6 | 5.50 |
-| mcs_nc_nor2_1 | mos_tt_1.2V_25C | pass | pass | 65.4 / 48.3 | 14.80 |
-| mcs_nc_nor2_1 | mos_tt_1.32V_25C | pass | pass | 56.7 / 41.2 | 18.06 |
-| mcs_nc_nor2_1 | mos_tt_1.08V_25C | pass | pass | 78.3 / 59.1 | 11.87 |
-| mcs_nc_nor2_1 | mos_ss_1.08V_125C | pass | pass | 95.9 / 72.2 | 11.72 |
-| mcs_nc_nor2_1 | mos_ss_1.188V_125C | pass | pass | 81.1 / 60.4 | 14.33 |
-| mcs_nc_nor2_1 | mos_ss_0.972V_125C | pass | pass | 118.5 / 90.9 | 9.36 |
+| mcs_nc_nand2_1 | mos_tt_1.2V_25C | pass | pass | 91.2 / 124.7 | 6.54 |
+| mcs_nc_nand2_1 | mos_tt_1.32V_25C | pass | pass | 78.2 / 103.3 | 7.97 |
+| mcs_nc_nand2_1 | mos_tt_1.08V_25C | pass | pass | 110.5 / 158.8 | 5.24 |
+| mcs_nc_nand2_1 | mos_ss_1.08V_125C | pass | pass | 133.7 / 204.9 | 5.11 |
+| mcs_nc_nand2_1 | mos_ss_1.188V_125C | pass | pass | 115.0 / 165.2 | 6.31 |
+| mcs_nc_nand2_1 | mos_ss_0.972V_125C | pass | pass | 144.9 / 269.8 | 3.88 |
+| mcs_nc_nor2_1 | mos_tt_1.2V_25C | pass | pass | 95.7 / 70.3 | 11.12 |
+| mcs_nc_nor2_1 | mos_tt_1.32V_25C | pass | pass | 81.8 / 59.3 | 13.53 |
+| mcs_nc_nor2_1 | mos_tt_1.08V_25C | pass | pass | 116.9 / 87.4 | 8.94 |
+| mcs_nc_nor2_1 | mos_ss_1.08V_125C | pass | pass | 147.0 / 111.3 | 8.84 |
+| mcs_nc_nor2_1 | mos_ss_1.188V_125C | pass | pass | 122.2 / 91.7 | 10.79 |
+| mcs_nc_nor2_1 | mos_ss_0.972V_125C | pass | pass | 184.8 / 142.0 | 7.03 |
 | mcs_pc2_inv_1 | mos_tt_1.2V_25C | pass | pass | 70.4 / 48.8 | 5.48 |
 | mcs_pc2_inv_1 | mos_tt_1.32V_25C | pass | pass | 60.6 / 42.7 | 6.69 |
 | mcs_pc2_inv_1 | mos_tt_1.08V_25C | pass | pass | 85.2 / 58.1 | 4.40 |
@@ -182,8 +182,8 @@ Made by `python -m mcs.report` (`make report`) from each cell's `python -m mcs.v
 
 | cell | area um2 | condition | CLK->Q rise / fall ps | E from VDD fJ | E total fJ |
 |---|---|---|---|---|---|
-| mcs_clkbuf_1 (extracted layout) | 10.89 | mos_tt_1.2V_25C | 100.8 / 117.2 | 9.93 | 10.84 |
-| mcs_clkbuf_1 (extracted layout) | 10.89 | mos_ss_1.08V_125C | 158.0 / 178.0 | 7.94 | 8.62 |
+| mcs_clkbuf_1 (extracted layout) | 10.89 | mos_tt_1.2V_25C | 102.5 / 127.8 | 7.18 | 7.93 |
+| mcs_clkbuf_1 (extracted layout) | 10.89 | mos_ss_1.08V_125C | 162.2 / 202.1 | 5.79 | 6.35 |
 | mcs_clkbuf_2 (extracted layout) | 14.52 | mos_tt_1.2V_25C | 99.6 / 122.6 | 14.43 | 15.60 |
 | mcs_clkbuf_2 (extracted layout) | 14.52 | mos_ss_1.08V_125C | 154.9 / 185.1 | 11.47 | 12.35 |
 | mcs_dfftspc_1 (extracted layout) | 18.14 | mos_tt_1.2V_25C | 141.1 / 188.7 | 9.36 | 14.80 |
@@ -196,24 +196,24 @@ Made by `python -m mcs.report` (`make report`) from each cell's `python -m mcs.v
 | mcs_dfrtspc_1 (extracted layout) | 21.77 | mos_ss_1.08V_125C | 292.3 / 340.1 | 7.78 | 12.01 |
 | mcs_dfrtspc_2 (extracted layout) | 23.59 | mos_tt_1.2V_25C | 181.5 / 215.1 | 10.87 | 16.34 |
 | mcs_dfrtspc_2 (extracted layout) | 23.59 | mos_ss_1.08V_125C | 299.5 / 348.2 | 8.72 | 12.96 |
-| mcs_div23_1 (extracted layout) | 43.55 | mos_tt_1.2V_25C | 187.0 / 218.4 | 21.30 | 35.60 |
-| mcs_div23_1 (extracted layout) | 43.55 | mos_ss_1.08V_125C | 298.2 / 349.0 | 17.19 | 28.23 |
+| mcs_div23_1 (extracted layout) | 43.55 | mos_tt_1.2V_25C | 219.1 / 253.2 | 19.17 | 31.90 |
+| mcs_div23_1 (extracted layout) | 43.55 | mos_ss_1.08V_125C | 351.4 / 411.0 | 15.56 | 25.45 |
 | mcs_div2tspc_1 (extracted layout) | 18.14 | mos_tt_1.2V_25C | 186.9 / 228.4 | 13.69 | 18.21 |
 | mcs_div2tspc_1 (extracted layout) | 18.14 | mos_ss_1.08V_125C | 302.7 / 369.5 | 11.10 | 14.53 |
 | mcs_div45_1 (extracted layout) | 56.25 | mos_tt_1.2V_25C | 242.3 / 251.5 | 29.99 | 49.11 |
 | mcs_div45_1 (extracted layout) | 56.25 | mos_ss_1.08V_125C | 390.8 / 403.4 | 23.96 | 38.50 |
-| mcs_nc2_inv_1 (extracted layout) | 7.26 | mos_tt_1.2V_25C | 56.6 / 50.5 | 3.71 | 6.77 |
-| mcs_nc2_inv_1 (extracted layout) | 7.26 | mos_ss_1.08V_125C | 82.4 / 76.3 | 3.03 | 5.41 |
-| mcs_nc2_nand2_1 (extracted layout) | 9.07 | mos_tt_1.2V_25C | 50.6 / 76.5 | 2.40 | 5.51 |
-| mcs_nc2_nand2_1 (extracted layout) | 9.07 | mos_ss_1.08V_125C | 72.5 / 121.1 | 1.96 | 4.38 |
-| mcs_nc2_nor2_1 (extracted layout) | 9.07 | mos_tt_1.2V_25C | 109.3 / 51.1 | 2.58 | 5.99 |
-| mcs_nc2_nor2_1 (extracted layout) | 9.07 | mos_ss_1.08V_125C | 167.2 / 76.8 | 2.10 | 4.74 |
+| mcs_nc2_inv_1 (extracted layout) | 7.26 | mos_tt_1.2V_25C | 86.3 / 79.6 | 3.21 | 5.32 |
+| mcs_nc2_inv_1 (extracted layout) | 7.26 | mos_ss_1.08V_125C | 131.9 / 128.4 | 2.61 | 4.26 |
+| mcs_nc2_nand2_1 (extracted layout) | 9.07 | mos_tt_1.2V_25C | 74.1 / 125.0 | 2.00 | 4.10 |
+| mcs_nc2_nand2_1 (extracted layout) | 9.07 | mos_ss_1.08V_125C | 108.0 / 208.9 | 1.60 | 3.25 |
+| mcs_nc2_nor2_1 (extracted layout) | 9.07 | mos_tt_1.2V_25C | 177.4 / 77.8 | 2.11 | 4.42 |
+| mcs_nc2_nor2_1 (extracted layout) | 9.07 | mos_ss_1.08V_125C | 282.3 / 124.5 | 1.70 | 3.51 |
 | mcs_nc_inv_1 (extracted layout) | 7.26 | mos_tt_1.2V_25C | 57.3 / 56.7 | 6.34 | 10.35 |
 | mcs_nc_inv_1 (extracted layout) | 7.26 | mos_ss_1.08V_125C | 83.2 / 86.5 | 5.15 | 8.23 |
-| mcs_nc_nand2_1 (extracted layout) | 9.07 | mos_tt_1.2V_25C | 61.5 / 80.5 | 4.54 | 8.73 |
-| mcs_nc_nand2_1 (extracted layout) | 9.07 | mos_ss_1.08V_125C | 89.2 / 125.6 | 3.66 | 6.89 |
-| mcs_nc_nor2_1 (extracted layout) | 10.89 | mos_tt_1.2V_25C | 65.4 / 48.3 | 8.35 | 14.80 |
-| mcs_nc_nor2_1 (extracted layout) | 10.89 | mos_ss_1.08V_125C | 95.9 / 72.2 | 6.77 | 11.72 |
+| mcs_nc_nand2_1 (extracted layout) | 9.07 | mos_tt_1.2V_25C | 91.2 / 124.7 | 3.78 | 6.54 |
+| mcs_nc_nand2_1 (extracted layout) | 9.07 | mos_ss_1.08V_125C | 133.7 / 204.9 | 2.96 | 5.11 |
+| mcs_nc_nor2_1 (extracted layout) | 10.89 | mos_tt_1.2V_25C | 95.7 / 70.3 | 6.86 | 11.12 |
+| mcs_nc_nor2_1 (extracted layout) | 10.89 | mos_ss_1.08V_125C | 147.0 / 111.3 | 5.54 | 8.84 |
 | mcs_pc2_inv_1 (extracted layout) | 7.26 | mos_tt_1.2V_25C | 70.4 / 48.8 | 2.72 | 5.48 |
 | mcs_pc2_inv_1 (extracted layout) | 7.26 | mos_ss_1.08V_125C | 104.6 / 73.2 | 2.22 | 4.36 |
 | mcs_pc2_nand2_1 (extracted layout) | 9.07 | mos_tt_1.2V_25C | 80.8 / 61.8 | 1.42 | 4.50 |
