@@ -46,14 +46,25 @@ class DrcResult:
         return self.count == 0
 
 
+# KLayout 0.30.8 was seen to segfault while freeing its layout after a deck
+# had finished (a loaded machine, tests/test_cells.py): a crashed run gives
+# no verdict, so it is run once more from scratch; a second crash is an error.
+CRASH = "Crash log written to"
+
+
 def run_drc(gds, topcell, run_dir) -> DrcResult:
-    run_dir = fresh_dir(run_dir)
-    deck = kit_root() / "libs.tech/klayout/tech/drc/run_drc.py"
-    cmd = [kit_python(), str(deck), f"--path={Path(gds).resolve()}", f"--topcell={topcell}",
-           f"--run_dir={run_dir}", "--no_density"]
-    log = run_dir / "run_drc.out"
-    with open(log, "w") as f:
-        rc = subprocess.run(cmd, stdout=f, stderr=subprocess.STDOUT, env=kit_env()).returncode
+    for attempt in range(2):
+        run_dir = fresh_dir(run_dir)
+        deck = kit_root() / "libs.tech/klayout/tech/drc/run_drc.py"
+        cmd = [kit_python(), str(deck), f"--path={Path(gds).resolve()}", f"--topcell={topcell}",
+               f"--run_dir={run_dir}", "--no_density"]
+        log = run_dir / "run_drc.out"
+        with open(log, "w") as f:
+            rc = subprocess.run(cmd, stdout=f, stderr=subprocess.STDOUT, env=kit_env()).returncode
+        if CRASH not in log.read_text(errors="replace"):
+            break
+    else:
+        raise ToolError(f"DRC of {gds} ({topcell}): KLayout crashed twice; see {log}")
     reports = sorted(run_dir.glob("*.lyrdb"))
     if not reports:
         raise ToolError(f"DRC of {gds} ({topcell}) produced no .lyrdb in {run_dir}; see {log}")
