@@ -13,12 +13,21 @@ rows again and overwrites this file.
 | test suite with 26 cells (177 tests), clean clone of main | `.ci/run` (pytest -n 8) | 657 s wall, 55 min user CPU | 03:59-04:11, load about 20 from other jobs |
 | full sizing sweep of the flop: 6 frequencies x 3 size sets, 45 conditions, plus the kit reference | `python -m mcs.sweep mcs_dfftspc_1 --jobs 2 --report` | 725 s (1635 simulations, 211 cached) | 02:10, loaded |
 | simulations per second, 1 job | `python -m mcs.sweep mcs_dfftspc_1 --bench --jobs 8` | 1.96 /s | 02:25, load 24: the 8-job figure of that run (0.47 /s) is contention, not a measurement |
+| one sizing sweep, stage cell (6 frequencies x 3 size sets, 45 conditions, plus the kit reference), before `set num_threads=1` | `python -m mcs.sweep mcs_pc_inv_1 --freqs 1e9 --jobs 8 --no-record` | 582 s (309 simulations, 4601 s of simulation time: 15 s each) | 2026-12-16 08:10, only this job |
+| the same, ngspice held to one thread | same command | 21 s (309 simulations, 143 s of simulation time: 0.46 s each) | 08:24, only this job |
+| 8 copies of one deck at once (kit flop bench) | `ngspice -b bench.cir` x 8 in parallel | 8-11 s with the default threads, 1.5 s with `set num_threads=1` (one alone: 0.8-1.2 s) | 08:22 |
+| sizing sweeps of the 12 stages, 2 clock buffers, div23, div45 (default 6 frequencies) | `python -m mcs.sweep CELL --target 1e9 --jobs 8 --report` | 1-2 min each, 6.4 min for div45 | 08:25-09:20 |
+| characterisation of the 17 bench-measured cells, 7x7 (CLK 5x7) at three corners, setup/hold, pulse widths | `python -m mcs.views --jobs 8` | 248 s (281 s with the views) | 09:39, only this job |
+| sign-off of all 26 cells | `make -j4 verify-all JOBS=2` | 259 s | 09:46 |
+| test suite, 238 tests, 6 workers | `pytest -q -n 6 tests` | 401 s wall, 28 min user CPU | 09:52, with one ORFS run beside it |
 | one Magic extraction | `mcs.extract.extract` | 0.4 s | helper run, 02:05 |
 | one kit DRC run, one cell | `mcs.drc.run_drc` | 13-14 s | 01:45 |
 | one kit LVS run, one cell | `mcs.lvs.run_lvs` | 4-5 s | 01:45 |
 
-Not measured this session: the suite on 2 cores alone. The clean-clone run
-above used 55 min of CPU (inflated by the other jobs sharing the cores), so
-2 cores need about 28 min of wall time for it. Its cost is dominated by one
-sign-off per cell (two kit DRC runs of 13-19 s, LVS, 12 transients of about
-1 s each), run in parallel by pytest-xdist, one worker per core.
+The rows before 2026-12-16 08:10 were measured with ngspice's default
+OpenMP threads: with one ngspice per core, each run then took 5 to 27 times
+longer than alone, so those sweep and suite times (and the 1.96 vs 0.47
+simulations/s) measured that contention more than the work. The suite's cost
+is dominated by one sign-off per cell (two kit DRC runs of 13-19 s, LVS, 12
+transients of about 0.5 s each), run in parallel by pytest-xdist, one worker
+per core.
