@@ -20,6 +20,9 @@ rows again and overwrites this file.
 | characterisation of the 17 bench-measured cells, 7x7 (CLK 5x7) at three corners, setup/hold, pulse widths | `python -m mcs.views --jobs 8` | 248 s (281 s with the views) | 09:39, only this job |
 | sign-off of all 26 cells | `make -j4 verify-all JOBS=2` | 259 s | 09:46 |
 | test suite, 238 tests, 6 workers | `pytest -q -n 6 tests` | 401 s wall, 28 min user CPU | 09:52, with one ORFS run beside it |
+| simulations per second, 1 job and 6 jobs | `taskset -c 2-7 python -m mcs.sweep mcs_dfftspc_1 --bench --jobs 6` | 2.21 /s and 11.1 /s: parallel efficiency 84 % | 10:05, CI's clean-clone run on the other 2 cores |
+| full sizing sweep of the flop (6 frequencies x 3 size sets, 45 conditions, sign-off of each candidate, the kit reference) | `taskset -c 2-7 python -m mcs.sweep mcs_dfftspc_1 --jobs 6 --no-record` | 179 s (1583 simulations, 451 cached) | 10:06, same |
+| the same, nothing cached | `taskset -c 2-7 python -m mcs.sweep mcs_dfftspc_1 --jobs 6 --no-cache --report` | 264 s (2034 simulations) | 10:10, same |
 | one Magic extraction | `mcs.extract.extract` | 0.4 s | helper run, 02:05 |
 | one kit DRC run, one cell | `mcs.drc.run_drc` | 13-14 s | 01:45 |
 | one kit LVS run, one cell | `mcs.lvs.run_lvs` | 4-5 s | 01:45 |
