@@ -23,6 +23,7 @@ rows again and overwrites this file.
 | simulations per second, 1 job and 6 jobs | `taskset -c 2-7 python -m mcs.sweep mcs_dfftspc_1 --bench --jobs 6` | 2.21 /s and 11.1 /s: parallel efficiency 84 % | 10:05, CI's clean-clone run on the other 2 cores |
 | full sizing sweep of the flop (6 frequencies x 3 size sets, 45 conditions, sign-off of each candidate, the kit reference) | `taskset -c 2-7 python -m mcs.sweep mcs_dfftspc_1 --jobs 6 --no-record` | 179 s (1583 simulations, 451 cached) | 10:06, same |
 | the same, nothing cached | `taskset -c 2-7 python -m mcs.sweep mcs_dfftspc_1 --jobs 6 --no-cache --report` | 264 s (2034 simulations) | 10:10, same |
+| test suite on 2 cores, clean clone of main (d95518b), venv, cell builds and 238 tests | `taskset -c 0,1 .ci/run` (pytest -n 2) | 16 min 52 s (tests 15 min 48 s), 0.6 GB peak | 09:57-10:14, other jobs on the other 6 cores |
 | one Magic extraction | `mcs.extract.extract` | 0.4 s | helper run, 02:05 |
 | one kit DRC run, one cell | `mcs.drc.run_drc` | 13-14 s | 01:45 |
 | one kit LVS run, one cell | `mcs.lvs.run_lvs` | 4-5 s | 01:45 |

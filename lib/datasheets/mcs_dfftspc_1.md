@@ -27,9 +27,9 @@ Written by the sizing loop (`python -m mcs.sweep`) into the stick file:
 | area_um2 | 18.144 |
 | bench | seq10 load=5fF edge=50ps |
 | delay_at | mos_ss:0.9:-40 |
-| delay_ps | 689.044 |
+| delay_ps | 688.983 |
 | energy_at | mos_ff:1.1:125 |
-| energy_fj | 11.3853 |
+| energy_fj | 11.3979 |
 | size.wn1 | 0.3 |
 | size.wn2 | 0.3 |
 | size.wn3 | 0.3 |
