@@ -12,6 +12,9 @@ make          # set up, build every cell, sign each off, write reports/cells.md
 make test     # the test suite (sets up and builds what it needs first)
 ```
 
+On a clean clone with 2 cores the second command takes about 17 minutes
+(venv, cell builds and 238 tests; [reports/benchmarks.md](reports/benchmarks.md)).
+
 Both need only the machine's tools: the IHP kit at `$PDK_ROOT/ihp-sg13g2`
 (default `/opt/pdk`), the kit's Python with klayout at `$PYTHON_EXE` (default
 `/opt/eda/bin/python3`), KLayout, Magic, ngspice, Icarus Verilog and a Python
