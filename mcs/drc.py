@@ -1,6 +1,7 @@
 """DRC through the kit's KLayout deck (main plus maximal rules, no density)."""
 import os
 import shutil
+import signal
 import subprocess
 from collections import Counter
 from dataclasses import dataclass
@@ -46,10 +47,15 @@ class DrcResult:
         return self.count == 0
 
 
-# KLayout 0.30.8 was seen to segfault while freeing its layout after a deck
-# had finished (a loaded machine, tests/test_cells.py): a crashed run gives
-# no verdict, so it is run once more from scratch; a second crash is an error.
+# KLayout 0.30.8 in the deck's multi-threaded deep mode (threads = all
+# cores) was seen to segfault freeing its layout after the deck had finished,
+# and once to spin for over 10 minutes on the maximal deck of a 39 kB cell
+# array that takes 20 s: the deck runs single-threaded (--density_thr sets
+# the thread count of every deck; as fast here for cells and arrays, 20 s
+# either way).  A run that still crashes or stalls gives no verdict, so it is
+# run once more from scratch; a second failure is an error.
 CRASH = "Crash log written to"
+TIMEOUT = 1800      # s; a routed block's two decks take about a minute
 
 
 def run_drc(gds, topcell, run_dir) -> DrcResult:
@@ -57,14 +63,22 @@ def run_drc(gds, topcell, run_dir) -> DrcResult:
         run_dir = fresh_dir(run_dir)
         deck = kit_root() / "libs.tech/klayout/tech/drc/run_drc.py"
         cmd = [kit_python(), str(deck), f"--path={Path(gds).resolve()}", f"--topcell={topcell}",
-               f"--run_dir={run_dir}", "--no_density"]
+               f"--run_dir={run_dir}", "--no_density", "--density_thr=1"]
         log = run_dir / "run_drc.out"
         with open(log, "w") as f:
-            rc = subprocess.run(cmd, stdout=f, stderr=subprocess.STDOUT, env=kit_env()).returncode
-        if CRASH not in log.read_text(errors="replace"):
+            proc = subprocess.Popen(cmd, stdout=f, stderr=subprocess.STDOUT, env=kit_env(),
+                                    start_new_session=True)
+            try:
+                rc = proc.wait(timeout=TIMEOUT)
+            except subprocess.TimeoutExpired:     # the deck's klayout is a child: stop the whole group
+                os.killpg(proc.pid, signal.SIGKILL)
+                proc.wait()
+                rc = None
+        if rc is not None and CRASH not in log.read_text(errors="replace"):
             break
     else:
-        raise ToolError(f"DRC of {gds} ({topcell}): KLayout crashed twice; see {log}")
+        raise ToolError(f"DRC of {gds} ({topcell}): KLayout crashed or stalled twice "
+                        f"(limit {TIMEOUT} s); see {log}")
     reports = sorted(run_dir.glob("*.lyrdb"))
     if not reports:
         raise ToolError(f"DRC of {gds} ({topcell}) produced no .lyrdb in {run_dir}; see {log}")
