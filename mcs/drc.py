@@ -55,7 +55,7 @@ class DrcResult:
 # either way).  A run that still crashes or stalls gives no verdict, so it is
 # run once more from scratch; a second failure is an error.
 CRASH = "Crash log written to"
-TIMEOUT = 1800      # s; a routed block's two decks take about a minute
+TIMEOUT = 600       # s; a routed block's two decks take about a minute
 
 
 def run_drc(gds, topcell, run_dir) -> DrcResult:
