@@ -24,6 +24,7 @@ import os
 import shutil
 import subprocess
 import sys
+import tempfile
 import threading
 import time
 from collections import Counter
@@ -169,7 +170,8 @@ def simulate_cached(netlist, cell, ports, m_cond, period, bench, golden, progres
     if use_cache and path.exists():
         progress.add(True)
         return json.loads(path.read_text())
-    work = CACHE / "run" / key
+    (CACHE / "run").mkdir(parents=True, exist_ok=True)
+    work = Path(tempfile.mkdtemp(prefix=key[:16] + "-", dir=CACHE / "run"))   # never shared by parallel callers
     t0 = time.time()
     try:
         r = simulate.run_bench(netlist, cell, ports, m_cond, bench, period, work, **sets)
@@ -332,17 +334,21 @@ def layout_dut(cell, params, progress=None, use_cache=True, stick_path=None, che
     stick_path = Path(stick_path or cell_dir(cell) / f"{cell}.stick")
     src = [(cell_dir(cell) / "netlist.py").read_text(), _layout_text(stick_path)]
     d = CACHE / "layout" / _sha(cell, params, src)
+    if not use_cache:   # a private folder: parallel uncached callers (record checks) must not share one
+        (CACHE / "layout").mkdir(parents=True, exist_ok=True)
+        d = Path(tempfile.mkdtemp(prefix=d.name[:16] + "-", dir=CACHE / "layout"))
     done, drc_done = d / "done.json", d / "drc.json"
+    gds = d / "gds" / f"{cell}.gds"
+    fresh = not (use_cache and done.exists())
+    t0 = time.time()
+    if fresh or not gds.exists():
+        geo = build(cell, params, d / "gds", stick_path)
     if check_drc and not (use_cache and drc_done.exists()):
-        build(cell, params, d / "drc_gds", stick_path)
-        r = run_drc(d / "drc_gds" / f"{cell}.gds", cell, d / "drc")
-        write_atomic(drc_done, json.dumps(r.by_rule))
+        write_atomic(drc_done, json.dumps(run_drc(gds, cell, d / "drc").by_rule))
     if check_drc and json.loads(drc_done.read_text()):
         raise ToolError(f"{cell} at {params}: kit DRC errors {json.loads(drc_done.read_text())}")
-    if not (use_cache and done.exists()):
-        t0 = time.time()
-        geo = build(cell, params, d / "gds", stick_path)
-        pex = extract(d / "gds" / f"{cell}.gds", cell, d / "pex")
+    if fresh:
+        pex = extract(gds, cell, d / "pex")
         write_atomic(done, json.dumps({"area": geo["area"], "pex": str(pex.relative_to(d))}))
         if progress:
             progress.layout_s += time.time() - t0
