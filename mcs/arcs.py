@@ -22,8 +22,9 @@ on the extracted netlist, so one bench generator serves every cell.
 - A corner where any point fails is not tabulated: its data says why
   ("failed"), and the Liberty of that corner leaves the cell out.
 - Pin capacitance from the charge a rising input ramp draws; internal
-  energy per clock cycle (supply energy less the loads' C V^2); leakage from
-  an operating point with every input low and with every input high.
+  energy per clock cycle (supply energy less the loads' C V^2); leakage with
+  every input low and with every input high, each state driven in and held
+  (characterise.held_leakage).
 
     python -m mcs.arcs CELL [--corner typ]
 """
@@ -31,20 +32,17 @@ import argparse
 import hashlib
 import json
 import os
-import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-import numpy as np
-
 from . import simulate
-from .characterise import CLK_CSLEWS, CLK_SLEWS, CORNERS, FULL, LOADS, SLEWS, cached
+from .characterise import CLK_CSLEWS, CLK_SLEWS, CORNERS, FULL, LOADS, SLEWS, cached, held_leakage
 from .extract import cell_pex, layout_digest
-from .netlist import cell_dir
+from .netlist import cell_dir, load
 from .simulate import SimulationError, check_bench, expected, run_bench
 
 ROOT = simulate.ROOT
-VERSION = 2           # 2: clock pulse width added
+VERSION = 3           # 2: clock pulse width added; 3: held-state leakage
 BISECT = 9           # halvings of the constraint search window (<= 9 ps)
 MPW_SPAN = 2.0       # ns: pulse-width search window above the ramp (4 ps steps)
 # setup/hold at the fastest clock slew and at 0.4334 ns (within the clock
@@ -77,13 +75,29 @@ class Cell:
         self.bench = simulate.cell_bench(name)
         self.ports = simulate.subckt_ports(self.pex, name)
         self.goldens = expected(cell_dir(name) / "model.v", name, self.bench)
-        self.grid = CLK_GRID if self.bench.clock else GRID
-        self.slews = [(CLK_SLEWS if self.bench.clock else SLEWS)[i] for i in self.grid]
+        self.clk_max_slew = load(name).clk_max_slew
+
+    def grid(self, corner):
+        """Input-slew indices of the delay tables at `corner`: the clock index
+        stops at the cell's CLK_MAX_SLEW there, if it declares one."""
+        if not self.bench.clock:
+            return GRID
+        lim = self.clk_max_slew.get(corner, CLK_SLEWS[-1])
+        return tuple(i for i in CLK_GRID if CLK_SLEWS[i] <= lim)
+
+    def slews(self, corner):
+        return [(CLK_SLEWS if self.bench.clock else SLEWS)[i] for i in self.grid(corner)]
+
+    def cslew_idx(self, corner):
+        """Clock slews (CLK_CSLEWS indices) of the constraint tables at `corner`."""
+        lim = self.clk_max_slew.get(corner, CLK_SLEWS[-1])
+        return tuple(j for j in CSLEW_IDX if CLK_CSLEWS[j] <= lim)
 
     def fingerprint(self):
         h = hashlib.sha256(layout_digest(self.gds, self.name).encode())
         full = CLK_SLEWS if self.bench.clock else SLEWS
-        h.update(json.dumps([repr(self.bench), full, LOADS, CLK_CSLEWS, GRID, CLK_GRID, VERSION, BISECT, MPW_SPAN]).encode())
+        h.update(json.dumps([repr(self.bench), full, LOADS, CLK_CSLEWS, GRID, CLK_GRID, VERSION, BISECT, MPW_SPAN]
+                            + ([self.clk_max_slew] if self.clk_max_slew else [])).encode())
         if not self.constraints:
             h.update(b"no constraints")
         return h.hexdigest()[:16]
@@ -178,61 +192,34 @@ def pulse_width(cell, cond, level, slew, work):
 
 
 def leakage(cell, cond, work):
-    """pW from VDD with every input (and the clock) low, and every one high."""
-    work.mkdir(parents=True, exist_ok=True)
+    """pW from VDD with every input (and the clock) held low, and every one
+    held high, each state driven in (characterise.held_leakage)."""
     ins = ([cell.bench.clock] if cell.bench.clock else []) + list(cell.bench.inputs)
-    lines, vec = [], []
-    for k, lvl in enumerate((0, 1)):
-        nodes = []
-        for p in cell.ports:
-            if p == "VDD":
-                nodes.append(f"vdd{k}")
-            elif p == "VSS":
-                nodes.append("0")
-            elif p in ins:
-                nodes.append(f"vdd{k}" if lvl else "0")
-            elif p in cell.bench.ties:
-                nodes.append(f"vdd{k}" if cell.bench.ties[p] else "0")
-            else:
-                nodes.append(f"n{k}_{p}")
-        lines += [f"Vdd{k} vdd{k} 0 {cond.vdd}", f"X{k} {' '.join(nodes)} {cell.name}"]
-        vec.append(f"i(vdd{k})")
-    deck = work / "leak.cir"
-    deck.write_text(f"* {cell.name} leakage, {cond.name}\n.include {Path(cell.pex).resolve()}\n"
-                    f".lib cornerMOSlv.lib {cond.corner}\n.temp {cond.temp}\n" + "\n".join(lines) +
-                    "\n.options abstol=1e-16 gmin=1e-15\n.control\nset wr_singlescale\nop\n"
-                    f"wrdata out.txt {' '.join(vec)}\n.endc\n.end\n")
-    out = work / "out.txt"
-    out.unlink(missing_ok=True)
-    simulate.write_spiceinit(work)
-    r = subprocess.run(["ngspice", "-b", deck.name], cwd=work, capture_output=True, text=True,
-                       env=dict(os.environ, PDK=simulate.PDK), timeout=600)
-    (work / "ngspice.log").write_text(r.stdout + r.stderr)
-    if r.returncode or not out.exists():
-        raise SimulationError(f"{deck}: ngspice operating point failed, see {work / 'ngspice.log'}")
-    cur = np.loadtxt(out, ndmin=2)[0][1:]
-    res = {"low": -float(cur[0]) * cond.vdd * 1e12, "high": -float(cur[1]) * cond.vdd * 1e12}
-    if any(x <= 0 for x in res.values()):
-        raise SimulationError(f"{deck}: supply leakage not positive: {res}")
-    return res
+    states = {k: {p: lvl for p in ins} for k, lvl in (("low", 0), ("high", 1))}
+
+    def place(n, nets, vdd):
+        nodes = {"VDD": vdd, "VSS": "0", **nets,
+                 **{p: (vdd if b else "0") for p, b in cell.bench.ties.items()}}
+        return f"X{n} {' '.join(nodes.get(p, f'n{n}_{p}') for p in cell.ports)} {cell.name}"
+    return held_leakage(f"{cell.name} leakage", cell.pex, cell.name, cond, states, cell.bench.clock, place, work)
 
 
 def tasks(cell, corner, work):
     cond = CORNERS[corner][0]
     work = Path(work) / corner
     out = {}
-    for i, s in zip(cell.grid, cell.slews):    # named by the 7x7 index
+    for i, s in zip(cell.grid(corner), cell.slews(corner)):    # named by the 7x7 index
         for j, c in zip(GRID, LOADS_USED):
             out[f"delay{i}_{j}"] = lambda s=s, c=c, i=i, j=j: delay_point(cell, cond, s, c, work / f"delay{i}_{j}")
     if cell.bench.clock and cell.constraints:
         for port in cell.bench.inputs:
             for kind in ("setup", "hold"):
-                for j in CSLEW_IDX:
+                for j in cell.cslew_idx(corner):
                     out[f"{kind}:{port}:{j}"] = lambda port=port, kind=kind, j=j: constraint(
                         cell, cond, port, kind, CLK_CSLEWS[j], work / f"{kind}_{port}_{j}")
     if cell.bench.clock and cell.constraints:
         for level in ("high", "low"):
-            for j in CSLEW_IDX:
+            for j in cell.cslew_idx(corner):
                 out[f"mpw:{level}:{j}"] = lambda level=level, j=j: pulse_width(
                     cell, cond, level, CLK_CSLEWS[j], work / f"mpw_{level}_{j}")
     out["leakage"] = lambda: leakage(cell, cond, work / "leakage")
@@ -277,19 +264,20 @@ def assemble(cell, corner, fp, r):
     rnd = lambda x: float(f"{x:.5g}")
     data = {"cell": cell.name, "corner": corner, "condition": CORNERS[corner][0].name, "fingerprint": fp,
             "version": VERSION, "clock": cell.bench.clock, "inputs": list(cell.bench.inputs),
-            "outputs": list(cell.bench.outputs), "slews": list(cell.slews), "loads": LOADS_USED,
-            "clk_cslews": CSLEWS_USED, "tables": {}, "constraints": {}}
+            "outputs": list(cell.bench.outputs), "slews": cell.slews(corner), "loads": LOADS_USED,
+            "clk_cslews": [CLK_CSLEWS[j] for j in cell.cslew_idx(corner)], "tables": {}, "constraints": {}}
     keys = [k for k in r["delay0_0"] if ":" in k]
     for k in keys:
-        data["tables"][k] = [[rnd(r[f"delay{i}_{j}"][k]) for j in GRID] for i in cell.grid]
-    data["internal_energy"] = [[rnd(r[f"delay{i}_{j}"]["internal_energy"]) for j in GRID] for i in cell.grid]
+        data["tables"][k] = [[rnd(r[f"delay{i}_{j}"][k]) for j in GRID] for i in cell.grid(corner)]
+    data["internal_energy"] = [[rnd(r[f"delay{i}_{j}"]["internal_energy"]) for j in GRID] for i in cell.grid(corner)]
     data["events_per_cycle"] = rnd(r["delay0_0"]["events"])
-    caps = [r[f"delay{i}_0"]["cap"] for i in cell.grid]
+    caps = [r[f"delay{i}_0"]["cap"] for i in cell.grid(corner)]
     data["cap"] = {p: rnd(max(c[p] for c in caps)) for p in caps[0]}
     for key, v in r.items():
         if key.startswith(("setup", "hold", "mpw")):
             kind, port, j = key.split(":")
-            data["constraints"].setdefault(f"{kind}:{port}", [None] * len(CSLEW_IDX))[CSLEW_IDX.index(int(j))] = rnd(v)
+            data["constraints"].setdefault(f"{kind}:{port}", [None] * len(cell.cslew_idx(corner)))[
+                cell.cslew_idx(corner).index(int(j))] = rnd(v)
     data["leakage"] = {k: rnd(v) for k, v in r["leakage"].items()}
     data["constraints"] = dict(sorted(data["constraints"].items()))
     return data

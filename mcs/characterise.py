@@ -14,7 +14,7 @@ import argparse
 import hashlib
 import json
 import os
-import subprocess
+import re
 import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
@@ -24,7 +24,7 @@ import numpy as np
 
 from . import simulate
 from .extract import cell_pex, layout_digest
-from .simulate import Condition, SimulationError, multi_deck, run_ngspice, subckt_ports
+from .simulate import Condition, SimulationError, multi_deck, run_ngspice, run_op, subckt_ports
 
 ROOT = simulate.ROOT
 # The kit's table indices (sg13g2_stdcell, TIMING_DELAY_7x7ds1 and CONSTRAINT_4x4), ns and pF.
@@ -48,7 +48,7 @@ SWEEP = 8               # copies per sweep family and pass (coarse, then fine)
 CONSTRAINT_LOAD = 0.005  # pF on Q while measuring constraints
 D_EDGE = 0.05           # ns, data ramp in the delay runs
 FULL = 1 / 0.6          # rail-to-rail ramp per 20-80 % slew
-VERSION = 2             # bump when a measurement changes meaning
+VERSION = 3             # bump when a measurement changes meaning (3: held-state leakage)
 
 
 @dataclass(frozen=True)
@@ -71,7 +71,7 @@ class Flop:
         (the reset, when not driven, is held inactive at VDD)."""
         m = {self.clk: nodes["clk"], self.d: nodes["d"], self.q: nodes["q"],
              "VDD": nodes.get("vdd", "vdd"), "VSS": "0"}
-        m.update({p: ("vdd" if v else "0") for p, v in self.ties})
+        m.update({p: (m["VDD"] if v else "0") for p, v in self.ties})
         if self.reset:
             m[self.reset] = nodes.get("rst", nodes.get("vdd", "vdd"))
         return f"X{name} {' '.join(m.get(p, f'nc_{name}_{p}') for p in self.ports)} {self.cell}"
@@ -147,8 +147,12 @@ def energy(t, p, t0, t1):
 
 def run(flop, cond, body, tstop, vectors, work, tmax=0.02):
     """One batch: returns (t ns, {vector: array})."""
+    return run_deck(flop.cell, flop.netlist, cond, body, tstop, vectors, work, tmax)
+
+
+def run_deck(title, netlist, cond, body, tstop, vectors, work, tmax=0.02):
     work.mkdir(parents=True, exist_ok=True)
-    deck = multi_deck(work / "bench.cir", flop.cell, [flop.netlist], cond, body,
+    deck = multi_deck(work / "bench.cir", title, [netlist], cond, body,
                       tmax * 1e-10, tstop * 1e-9, tmax * 1e-9, vectors)
     cols = run_ngspice(deck, tstop * 1e-9, timeout=3600)   # batches are long on a loaded machine
     if not np.all(np.isfinite(cols)):
@@ -200,44 +204,101 @@ def delay_batch(flop, cond, slew, work):
     return res, {"clk_rise_power": clk_rise, "clk_fall_power": clk_fall, "cap_clk": c_clk, "cap_d": c_d}
 
 
-def leakage_batch(flop, cond, work):
-    """Static power (pW) from VDD only, per input state with every input held
-    at a rail: one DC operating point of one copy per state, each on its own
-    supply.  Input-source currents (gate leakage) are not counted.  The
-    dynamic nodes settle to their DC (leaked-out) values, the state a stopped
-    clock ends in; `when` names the inputs only."""
-    v = cond.vdd
-    pins = [flop.clk, flop.d] + ([flop.reset] if flop.reset else [])
-    states = [tuple((k >> i) & 1 for i in reversed(range(len(pins)))) for k in range(2 ** len(pins))]
-    lines, vec = [], []
-    for n, st in enumerate(states):
-        lvl = {p: ("vdd%d" % n if b else "0") for p, b in zip(pins, st)}
-        nodes = {"clk": lvl[flop.clk], "d": lvl[flop.d], "q": f"q{n}", "vdd": f"vdd{n}"}
-        if flop.reset:
-            nodes["rst"] = lvl[flop.reset]
-        lines += [f"Vdd{n} vdd{n} 0 {v}", flop.inst(f"l{n}", nodes)]
-        vec.append(f"i(vdd{n})")
+# Leakage of a held state.  A DC operating point alone cannot give it: the
+# operating point of a bistable (the kit flops' latches) often lands at the
+# metastable mid-rail solution, and a TSPC cell's dynamic nodes have no DC
+# value but their leaked-out one, which the running cell never reaches (it
+# is clocked above its hold limit).  So the state is driven in by a short
+# transient, then every net of the cell is held at the value it reached
+# (within the rails) and the operating point of that frozen state gives the
+# current each device draws from VDD.
+LEAK_CLOCK = (4.0, 6.0, 8.0, 10.0)   # ns: clock edges that load the held inputs
+LEAK_SETTLE = 30.0                   # ns: the state is read here, long after the last edge
+
+
+def open_subckt(netlist, cell):
+    """(text, nets): `cell`'s subckt from `netlist` renamed <cell>_open with
+    every internal net added to its ports, so a bench can reach them."""
+    text = Path(netlist).read_text().replace("\n+", " ")
+    m = re.search(rf"^\.subckt\s+{re.escape(cell)}\s+(.*?)$(.*?)^\.ends", text, re.M | re.S | re.I)
+    if not m:
+        raise SimulationError(f"{netlist}: no subckt {cell}")
+    ports, body = m.group(1).split(), m.group(2)
+    nets = []
+    for line in body.splitlines():
+        tok = line.split()
+        if not tok or tok[0][0] in "*.":
+            continue
+        kind = tok[0][0].upper()
+        if kind == "X":
+            n = next((k for k, t in enumerate(tok) if "=" in t), len(tok)) - 1
+            found = tok[1:n]
+        elif kind == "M":
+            found = tok[1:5]
+        elif kind in "CRD":
+            found = tok[1:3]
+        else:
+            raise SimulationError(f"{netlist}: {cell}: element {tok[0]} not understood")
+        nets += [x for x in found if x not in ports and x != "0" and x not in nets]
+    head = f".subckt {cell}_open {' '.join(ports + nets)}"
+    return f"{head}{body}.ends\n", nets
+
+
+def held_leakage(title, netlist, cell, cond, states, clock, place, work):
+    """Static power (pW) from VDD per held state, one copy on its own supply
+    each.  `states`: {key: {pin: 0/1}}; every pin starts low and steps to
+    its level at 1 ns (so an active-low reset is pulsed once), the clock
+    toggles at LEAK_CLOCK and steps to its held level.  At LEAK_SETTLE every
+    net but the driven ones is read, clipped to the rails and held by a
+    source; the leakage is the power the operating point draws from VDD
+    and from the inputs held high (their gate leakage), as a Liberty counts
+    it.  `place(n, {pin: net}, vdd)` returns copy n's instance line."""
+    v, r = cond.vdd, 0.1
     work.mkdir(parents=True, exist_ok=True)
-    inc = f".include {Path(flop.netlist).resolve()}"
-    deck = work / "leak.cir"
-    deck.write_text(f"* {flop.cell} leakage, {cond.name}\n{inc}\n.lib cornerMOSlv.lib {cond.corner}\n"
-                    f".temp {cond.temp}\n" + "\n".join(lines) + "\n.options abstol=1e-16 gmin=1e-15\n"
-                    f".control\nset wr_singlescale\nop\nwrdata out.txt {' '.join(vec)}\n.endc\n.end\n")
-    out = work / "out.txt"
-    out.unlink(missing_ok=True)
-    simulate.write_spiceinit(work)
-    r = subprocess.run(["ngspice", "-b", deck.name], cwd=work, capture_output=True, text=True,
-                       env=dict(os.environ, PDK=simulate.PDK), timeout=600)
-    (work / "ngspice.log").write_text(r.stdout + r.stderr)
-    if r.returncode or not out.exists() or any(ln.strip().lower().startswith("error")
-                                                for ln in (r.stdout + r.stderr).splitlines()):
-        raise SimulationError(f"{deck}: ngspice operating point failed, see {work / 'ngspice.log'}")
-    cur = np.loadtxt(out, ndmin=2)[0][1:]     # scale column first
-    when = lambda st: "&".join(("" if b else "!") + p for b, p in zip(st, pins))
-    res = {when(st): -float(i) * v * 1e12 for st, i in zip(states, cur)}
+    sub, internal = open_subckt(netlist, cell)
+    (work / "open.spice").write_text(sub)
+    lines, held, high = [], {}, {}
+    for n, (key, st) in enumerate(states.items()):
+        nets = {}
+        for pin, b in st.items():
+            edges = [(1.0, r)] if b else []
+            if pin == clock:
+                edges = [(t, r) for t in LEAK_CLOCK] + ([(LEAK_CLOCK[-1] + 2.0, r)] if b else [])
+            nets[pin] = f"{pin.lower()}{n}"
+            lines.append(f"V{nets[pin]} {nets[pin]} 0 {pwl(ramps(0, edges, v))}")
+        tok = place(n, nets, f"vdd{n}").split()
+        inner = [f"i{n}_{k}" for k in range(len(internal))]
+        lines += [f"Vdd{n} vdd{n} 0 {v}", " ".join(tok[:-1] + inner + [f"{cell}_open"])]
+        high[n] = [f"vdd{n}"] + [f"v{nets[p]}" for p, b in st.items() if b]   # sources
+        held[n] = [x for x in tok[1:-1] if x not in nets.values() and x not in (f"vdd{n}", "0")] + inner
+    probes = [f"v({x})" for n in held for x in held[n]]
+    t, w = run_deck(title, work / "open.spice", cond, "\n".join(lines), LEAK_SETTLE, probes, work / "state")
+    pins = [f"Vh{x} {x} 0 {min(max(float(w[f'v({x})'][-1]), 0.0), v):.6g}" for n in held for x in held[n]]
+    # the inputs at their held (final) levels
+    body = [ln.split(" PWL")[0] + " " + ln.rstrip(")").split()[-1] if " PWL(" in ln else ln for ln in lines]
+    deck = work / "op.cir"
+    deck.write_text(f"* {title}, frozen state, {cond.name}\n.include {(work / 'open.spice').resolve()}\n"
+                    f".lib cornerMOSlv.lib {cond.corner}\n.temp {cond.temp}\n" + "\n".join(body + pins) +
+                    "\n.options abstol=1e-16 gmin=1e-15\n.control\nset wr_singlescale\nop\nwrdata out.txt " +
+                    " ".join(f"i({x})" for n in high for x in high[n]) + "\n.endc\n.end\n")
+    cur = iter(run_op(deck))
+    res = {key: -sum(float(next(cur)) for _ in high[n]) * v * 1e12 for n, key in enumerate(states)}
     if any(x <= 0 for x in res.values()):
         raise SimulationError(f"{deck}: supply leakage not positive: {res}")
     return res
+
+
+def leakage_batch(flop, cond, work):
+    """held_leakage per input state of the flop; `when` names the inputs."""
+    pins = [flop.clk, flop.d] + ([flop.reset] if flop.reset else [])
+    role = {flop.clk: "clk", flop.d: "d", flop.reset: "rst"}
+    states = {}
+    for k in range(2 ** len(pins)):
+        st = tuple((k >> i) & 1 for i in reversed(range(len(pins))))
+        states["&".join(("" if b else "!") + p for b, p in zip(st, pins))] = dict(zip(pins, st))
+    place = lambda n, nets, vdd: flop.inst(f"l{n}", {**{role[p]: x for p, x in nets.items()},
+                                                      "q": f"q{n}", "vdd": vdd})
+    return held_leakage(f"{flop.cell} leakage", flop.netlist, flop.cell, cond, states, flop.clk, place, work)
 
 
 # ---------------------------------------------------------------- setup, hold, pulse width

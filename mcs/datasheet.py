@@ -202,6 +202,10 @@ def bench_sheet(cell, info, chars, fmin, area, img):
                 s.append(f"| {corner} | {dc['clock'] or dc['inputs'][0]} -> {out} {e} | "
                          f"{_ps(dc['tables'][f'{out}:cell_{e}'][mid_s][mid_l])} | "
                          f"{_ps(dc['tables'][f'{out}:{e}_transition'][mid_s][mid_l])} |\n")
+    if d["clock"]:
+        s.append("\nCLK slew limit (20-80 %, the Liberty max_transition of CLK): " +
+                 ", ".join(f"{c} {dc['slews'][-1]:g} ns" for c, dc in chars.items()) +
+                 "; the tables stop there (a slower clock ramp fails the sequence or lies beyond the library's clock index).\n")
     if d["constraints"]:
         s.append("\nSetup and hold: the smallest separation from the rising clock edge, and minimum clock pulse width (mpw): the narrowest pulse, at which the "
                  f"sequence still passes (clock slew {d['clk_cslews'][0]:g} ns).\n\n| corner | check | ps |\n|---|---|---|\n")

@@ -229,9 +229,12 @@ def _fmin_comment(fmin):
             f"(dynamic nodes hold) */\n")
 
 
-def _block(kind, template, rows, indent):
+def _block(kind, template, rows, indent, index_1=None):
+    """A table group; `index_1` overrides the template's first index (a cell
+    characterised on fewer CLK slews than the template holds)."""
     pad = " " * indent
-    return f"{pad}{kind} ({template}) {{\n{pad}  values ( \\\n{_vals(rows)} \\\n{pad}  );\n{pad}}}\n"
+    idx = f"{pad}  index_1 (\"{_idx(index_1)}\");\n" if index_1 is not None else ""
+    return f"{pad}{kind} ({template}) {{\n{idx}{pad}  values ( \\\n{_vals(rows)} \\\n{pad}  );\n{pad}}}\n"
 
 
 # what Liberty says of each cell measured by mcs.arcs: the ff group (if it is
@@ -264,6 +267,10 @@ def bench_cell(cell, area, data, footprint, form, fmin=None):
     if spec["ff"]:
         s += f"    ff (IQ,IQN) {{\n      clocked_on : \"{spec['ff'][0]}\";\n      next_state : \"{spec['ff'][1]}\";\n    }}\n"
     delay_t = CLK_DELAY if clk else DELAY
+    # a cell with a CLK slew limit at this corner: its own (shorter) clock indices
+    short = clk and len(data["slews"]) < len(CLK_GRID)
+    idx = data["slews"] if short else None
+    cidx = data["clk_cslews"] if clk and len(data["clk_cslews"]) < len(CSLEWS_USED) else None
     events = data["events_per_cycle"]
     for out in sorted(data["outputs"]):
         s += "    pin (" + out + ") {\n      direction : \"output\";\n"
@@ -276,7 +283,7 @@ def bench_cell(cell, area, data, footprint, form, fmin=None):
             s += f"      timing () {{\n        related_pin : \"{r}\";\n        timing_sense : {sense};\n"
             s += f"        timing_type : {spec['clock_arc'] if clk else 'combinational'};\n"
             for key in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
-                s += _block(key, delay_t, data["tables"][f"{out}:{key}"], 8)
+                s += _block(key, delay_t, data["tables"][f"{out}:{key}"], 8, idx)
             s += "      }\n"
         if not clk:   # the buffer: energy per output transition
             e = [[x / events for x in row] for row in data["internal_energy"]]
@@ -289,12 +296,12 @@ def bench_cell(cell, area, data, footprint, form, fmin=None):
               f"      max_transition : {data['slews'][-1]:g};\n      capacitance : {cap[clk]:.5g};\n")
         if "mpw:high" in data["constraints"]:
             s += "      timing () {\n        related_pin : \"" + clk + "\";\n        timing_type : min_pulse_width;\n"
-            s += _block("rise_constraint", "CONSTRAINT_2", [data["constraints"]["mpw:high"]], 8)
-            s += _block("fall_constraint", "CONSTRAINT_2", [data["constraints"]["mpw:low"]], 8)
+            s += _block("rise_constraint", "CONSTRAINT_2", [data["constraints"]["mpw:high"]], 8, cidx)
+            s += _block("fall_constraint", "CONSTRAINT_2", [data["constraints"]["mpw:low"]], 8, cidx)
             s += "      }\n"
         s += "      internal_power () {\n"
-        s += _block("rise_power", PASSIVE, [[row[0] for row in data["internal_energy"]]], 8)
-        s += _block("fall_power", PASSIVE, [[0.0] * len(data["internal_energy"])], 8)
+        s += _block("rise_power", PASSIVE, [[row[0] for row in data["internal_energy"]]], 8, idx)
+        s += _block("fall_power", PASSIVE, [[0.0] * len(data["internal_energy"])], 8, idx)
         s += "      }\n    }\n"
     for p in sorted(data["inputs"]):
         s += (f"    pin ({p}) {{\n      direction : \"input\";\n      max_transition : {SLEWS[-1]:g};\n"
@@ -304,7 +311,8 @@ def bench_cell(cell, area, data, footprint, form, fmin=None):
             if key in data["constraints"]:
                 row = [data["constraints"][key]]
                 s += (f"      timing () {{\n        related_pin : \"{clk}\";\n        timing_type : {kind}_rising;\n")
-                s += _block("rise_constraint", "CONSTRAINT_2", row, 8) + _block("fall_constraint", "CONSTRAINT_2", row, 8)
+                s += (_block("rise_constraint", "CONSTRAINT_2", row, 8, cidx)
+                      + _block("fall_constraint", "CONSTRAINT_2", row, 8, cidx))
                 s += "      }\n"
         s += "    }\n"
     s += "  }\n"
@@ -315,6 +323,13 @@ def library(corner, cells):
     """cells: list of cell texts (flop_cell / physical_cell), in name order."""
     name, head = header(corner)
     return name, head + "".join(cells) + "}\n"
+
+
+def cell_leakage(path, cell):
+    """cell_leakage_power (pW, the kit's unit) of one cell of a Liberty file."""
+    import re
+    text = Path(path).read_text()
+    return float(re.search(r"cell_leakage_power : ([\d.eE+-]+);", text[text.index(f"cell ({cell})"):]).group(1))
 
 
 def read_tables(path, cell):

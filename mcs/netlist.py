@@ -37,6 +37,7 @@ class CellNetlist:
     source: Path
     bench: dict = None   # the cell's BENCH (docs/bench.md); None: the flop's bench
     sizing_load_ff: float = None   # the load the sizing loop drives (None: its default)
+    clk_max_slew: dict = None   # {corner: ns}: the slowest CLK ramp the cell is characterised for
 
     def device(self, name):
         return next(d for d in self.devices if d.name == name)
@@ -68,7 +69,8 @@ def load(cell, params=None):
         devs.append(Device(name, typ, d, g, s, "VDD" if typ == "p" else "VSS",
                            round(w, 3), round(l, 3)))
     return CellNetlist(cell, list(mod.PORTS), dict(mod.PORT_DIRS), devs, p, path,
-                       getattr(mod, "BENCH", None), getattr(mod, "SIZING_LOAD_FF", None))
+                       getattr(mod, "BENCH", None), getattr(mod, "SIZING_LOAD_FF", None),
+                       dict(getattr(mod, "CLK_MAX_SLEW", {})))
 
 
 def hdl21_available():

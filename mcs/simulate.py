@@ -209,6 +209,26 @@ def run_ngspice(deck, tstop, timeout=600):
     return cols
 
 
+def run_op(deck, timeout=600):
+    """Run an operating-point `deck` (its .control writes out.txt with
+    wrdata); the values written.  SimulationError on any ngspice error."""
+    deck = Path(deck)
+    out = deck.parent / "out.txt"
+    out.unlink(missing_ok=True)
+    write_spiceinit(deck.parent)
+    try:
+        run = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, env=dict(os.environ, PDK=PDK),
+                             capture_output=True, text=True, timeout=timeout)
+    except subprocess.TimeoutExpired:
+        raise SimulationError(f"{deck}: ngspice timed out after {timeout} s") from None
+    log = run.stdout + run.stderr
+    (deck.parent / "ngspice.log").write_text(log)
+    bad = [ln for ln in log.splitlines() if re.match(r"\s*error", ln, re.I)]
+    if run.returncode or bad or not out.exists():
+        raise SimulationError(f"{deck}: ngspice operating point failed: " + "; ".join(bad[:5] or log.splitlines()[-5:]))
+    return np.loadtxt(out, ndmin=2)[0][1:]     # the scale column first
+
+
 def multi_deck(path, title, includes, cond, body, tstep, tstop, tmax, vectors):
     """A deck of many independent instances (`body`: SPICE lines) at `cond`,
     writing `vectors` to out.txt: one ngspice run measures a whole batch."""

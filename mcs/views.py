@@ -296,6 +296,12 @@ def kit_report(kit="sg13g2_dfrbpq_1", corner="typ", force=False, jobs=None):
         detail.append(f"\n### {name}\n\nours / kit, ns, rows = first index, columns = second index\n\n```\n" +
                       "\n".join("  ".join(f"{x:8.4f}/{y:8.4f}" for x, y in zip(ra, rb))
                                 for ra, rb in zip(np.atleast_2d(a), np.atleast_2d(b))) + "\n```\n")
+    ours, theirs = data["leakage"], liberty.cell_leakage(kitlib, kit)
+    lines.append(f"\nLeakage (pW, mean over states): ours {sum(ours.values()) / len(ours):.1f} "
+                 f"(per CLK, D state: {', '.join(f'{k} {v:.1f}' for k, v in ours.items())}), the kit's "
+                 f"cell_leakage_power {theirs:.1f}: ours / kit = {sum(ours.values()) / len(ours) / theirs:.2f}. "
+                 "Ours is the power from VDD and the inputs held high with the state driven in and frozen "
+                 "(mcs.characterise.held_leakage).\n")
     out = ROOT / "reports" / "kit_flop_characterisation.md"
     write(out, "".join(lines + detail))
     return out

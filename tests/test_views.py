@@ -10,7 +10,7 @@ import klayout.db as db
 import numpy as np
 import pytest
 
-from mcs import characterise, lef, simulate, views
+from mcs import characterise, lef, liberty, simulate, views
 from mcs.characterise import CORNERS, LOADS
 
 LIB = views.LIB
@@ -110,6 +110,30 @@ def test_leakage_is_positive_supply_power():
     for flop in FLOPS:
         for corner, d in _chars()[flop].items():
             assert d["leakage"] and all(v > 0 for v in d["leakage"].values()), (flop, corner)
+
+
+def _kit_liberty(corner):
+    return simulate.pdk_paths()["kit"] / f"libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_{CORNERS[corner][1]}.lib"
+
+
+def test_kit_flop_leakage_is_near_its_liberty():
+    """The held-state leakage bench on the kit's flop lands within a factor 2
+    of the kit's own Liberty (an operating point read at a latch's
+    metastable point gives microwatts)."""
+    ours = json.loads((LIB / "char" / "sg13g2_dfrbpq_1_typ.json").read_text())["leakage"]
+    ratio = sum(ours.values()) / len(ours) / liberty.cell_leakage(_kit_liberty("typ"), "sg13g2_dfrbpq_1")
+    assert 0.5 <= ratio <= 2.0, ratio
+
+
+def test_every_held_state_leaks_like_a_cell_not_a_crowbar():
+    """No state of any of our cells draws more than ten times the kit flop's
+    leakage at that corner: every state is a logic state, none mid-rail."""
+    for cell, chars in _chars().items():
+        for corner, d in chars.items():
+            if "failed" in d:
+                continue
+            limit = 10 * liberty.cell_leakage(_kit_liberty(corner), "sg13g2_dfrbpq_1")
+            assert max(d["leakage"].values()) < limit, (cell, corner, d["leakage"])
 
 
 def test_delay_batch_resimulates_to_committed_values(tmp_path):

@@ -120,16 +120,26 @@ cached in build/char by a hash of netlist and settings, results in
 `lib/char/<cell>_<corner>.json` under the same hash (a stale one is re-run).
 The CLK tables stop at a 1.263 ns CLK slew (max_transition on CLK): with a
 slower clock ramp both TSPC stages conduct at once, and at mos_ff -40 C
-CLK->Q turns negative ([reports/clock_slew_limit.md](reports/clock_slew_limit.md)). Leakage is the DC supply current per input state (the
-state a stopped clock ends in). The divide-by-2, the 2/3 and 4/5 prescalers
+CLK->Q turns negative ([reports/clock_slew_limit.md](reports/clock_slew_limit.md)). Leakage is the power a held state draws from VDD and from the
+inputs held high: a short transient drives the state in (a reset pulse,
+two clock cycles, then the inputs and the clock at their held levels),
+every net of the cell is frozen at its value 20 ns after the last edge and
+an operating point gives the current. A bare operating point cannot give
+it: for a latch it often lands at the metastable mid-rail point, and a
+TSPC cell's dynamic nodes have no DC value but their leaked-out one, which
+a cell clocked above its hold limit never reaches (both drew microwatts
+before). The divide-by-2, the 2/3 and 4/5 prescalers
 and the clock buffers and the twelve TSPC stages are measured by `mcs.arcs`
 on each cell's own 10-bit sign-off bench (one bench generator for every
 cell): delay and transition tables per output on the kit's 7x7 indices
 (the slowest transition of each kind in the sequence; the sequence must
 pass at every table point). Their CLK index stops at 0.6408 ns (5x7 tables,
 max_transition of their CLK pins): at mos_ff 1.32 V -40 C the 2/3 cell
-fails its sequence with a 1.263 ns clock ramp and the 4/5 cell with
-0.8482 ns. Setup and hold per data input are the smallest separation from
+fails its sequence with a 1.263 ns clock ramp. A cell that fails earlier
+at some corner declares `CLK_MAX_SLEW` in its netlist: the 4/5 cell fails
+at mos_ff 1.32 V -40 C from 0.3294 ns, so its fast Liberty stops at
+0.174 ns (3x7 tables overriding the template's index, max_transition
+0.174, constraints at the 0.0186 ns clock slew only). Setup and hold per data input are the smallest separation from
 the clock edge at which the sequence still passes, and the minimum clock
 pulse width, high and low, the narrowest pulse at which it still passes
 (bisection to 9 ps and 4 ps, at CLK slews 0.0186 and 0.4334 ns); then pin
