@@ -77,6 +77,6 @@ Delays are the slowest transition of each kind in the 10-bit sequence, from the 
 
 | corner | pin caps fF | leakage pW (inputs low / high) | internal energy fJ/cycle |
 |---|---|---|---|
-| typ | A 2.11 | 77.4 / 53.4 | 4.97 |
-| slow | A 2.04 | 360.7 / 222.8 | 3.94 |
-| fast | A 2.18 | 144.8 / 90.7 | 6.54 |
+| typ | A 2.11 | 49.3 / 28.6 | 4.97 |
+| slow | A 2.04 | 319.1 / 109.3 | 3.94 |
+| fast | A 2.18 | 47.4 / 62.3 | 6.54 |

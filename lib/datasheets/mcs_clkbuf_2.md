@@ -77,6 +77,6 @@ Delays are the slowest transition of each kind in the 10-bit sequence, from the 
 
 | corner | pin caps fF | leakage pW (inputs low / high) | internal energy fJ/cycle |
 |---|---|---|---|
-| typ | A 3.30 | 292.2 / 179.4 | 12.66 |
-| slow | A 3.17 | 1566.0 / 715.5 | 9.80 |
-| fast | A 3.44 | 551.8 / 327.5 | 17.17 |
+| typ | A 3.30 | 192.0 / 84.7 | 12.66 |
+| slow | A 3.17 | 1469.2 / 305.6 | 9.80 |
+| fast | A 3.44 | 133.3 / 200.8 | 17.17 |

@@ -65,9 +65,9 @@ Constraints at D and CLK slew 0.0186 ns, ps; energy per CLK->Q event at 1 fF, fJ
 
 | corner | setup r/f | hold r/f | min pulse high/low | E rise/fall | leakage |
 |---|---|---|---|---|---|
-| typ | 13.2 / 118.4 | 52.6 / -65.8 | 105.5 / 82.4 | 1.25 / 4.73 | 599.7 |
-| slow | 26.3 / 184.2 | 105.2 / -105.2 | 169.6 / 131.0 | 1.02 / 3.84 | 335.8 |
-| fast | 0.0 / 78.9 | 39.5 / -39.5 | 73.2 / 54.7 | 1.44 / 5.66 | 33331.3 |
+| typ | 13.2 / 118.4 | 52.6 / -65.8 | 105.5 / 82.4 | 1.25 / 4.73 | 576.0 |
+| slow | 26.3 / 184.2 | 105.2 / -105.2 | 169.6 / 131.0 | 1.02 / 3.84 | 1807.6 |
+| fast | 0.0 / 78.9 | 39.5 / -39.5 | 73.2 / 54.7 | 1.44 / 5.66 | 536.5 |
 
 RESET_B arcs at RESET_B and CLK slew 0.0186 ns, ps: clear (RESET_B falling -> Q falling, 1 fF), recovery and removal (release against the rising CLK), minimum low pulse:
 

@@ -65,9 +65,9 @@ Constraints at D and CLK slew 0.0186 ns, ps; energy per CLK->Q event at 1 fF, fJ
 
 | corner | setup r/f | hold r/f | min pulse high/low | E rise/fall | leakage |
 |---|---|---|---|---|---|
-| typ | 13.2 / 118.4 | 52.6 / -65.8 | 128.6 / 87.0 | 2.96 / 6.55 | 740.6 |
-| slow | 26.3 / 184.2 | 105.2 / -105.2 | 217.9 / 131.0 | 2.36 / 5.25 | 448.2 |
-| fast | 0.0 / 78.9 | 39.5 / -39.5 | 87.0 / 54.7 | 3.73 / 8.03 | 91972.9 |
+| typ | 13.2 / 118.4 | 52.6 / -65.8 | 128.6 / 87.0 | 2.96 / 6.55 | 325.2 |
+| slow | 26.3 / 184.2 | 105.2 / -105.2 | 217.9 / 131.0 | 2.36 / 5.25 | 1887.3 |
+| fast | 0.0 / 78.9 | 39.5 / -39.5 | 87.0 / 54.7 | 3.73 / 8.03 | 548.3 |
 
 RESET_B arcs at RESET_B and CLK slew 0.0186 ns, ps: clear (RESET_B falling -> Q falling, 1 fF), recovery and removal (release against the rising CLK), minimum low pulse:
 

@@ -91,6 +91,8 @@ Delays are the slowest transition of each kind in the 10-bit sequence, from the 
 | fast | CLK -> MODOUT_B rise | 270.8 | 235.2 |
 | fast | CLK -> MODOUT_B fall | 246.2 | 136.1 |
 
+CLK slew limit (20-80 %, the Liberty max_transition of CLK): typ 0.6408 ns, slow 0.6408 ns, fast 0.6408 ns; the tables stop there (a slower clock ramp fails the sequence or lies beyond the library's clock index).
+
 Setup and hold: the smallest separation from the rising clock edge, and minimum clock pulse width (mpw): the narrowest pulse, at which the sequence still passes (clock slew 0.0186 ns).
 
 | corner | check | ps |
@@ -116,9 +118,9 @@ Setup and hold: the smallest separation from the rising clock edge, and minimum 
 
 | corner | pin caps fF | leakage pW (inputs low / high) | internal energy fJ/cycle |
 |---|---|---|---|
-| typ | CLK 8.26, MODIN_B 1.63, P 1.56 | 41257.0 / 3829700.0 | 14.97 |
-| slow | CLK 7.89, MODIN_B 1.55, P 1.49 | 1600.9 / 1452800.0 | 12.39 |
-| fast | CLK 8.45, MODIN_B 1.70, P 1.65 | 2770900.0 / 11046000.0 | 18.41 |
+| typ | CLK 8.26, MODIN_B 1.63, P 1.56 | 44.1 / 109.3 | 14.97 |
+| slow | CLK 7.89, MODIN_B 1.55, P 1.49 | 2802.0 / 414.6 | 12.39 |
+| fast | CLK 8.45, MODIN_B 1.70, P 1.65 | 66.0 / 271.3 | 18.41 |
 
 ## Lowest working clock at 125 C (not checked by STA)
 

@@ -79,6 +79,8 @@ Delays are the slowest transition of each kind in the 10-bit sequence, from the 
 | fast | CLK -> Q rise | 271.2 | 232.2 |
 | fast | CLK -> Q fall | 251.6 | 139.1 |
 
+CLK slew limit (20-80 %, the Liberty max_transition of CLK): typ 0.6408 ns, slow 0.6408 ns, fast 0.6408 ns; the tables stop there (a slower clock ramp fails the sequence or lies beyond the library's clock index).
+
 Setup and hold: the smallest separation from the rising clock edge, and minimum clock pulse width (mpw): the narrowest pulse, at which the sequence still passes (clock slew 0.0186 ns).
 
 | corner | check | ps |
@@ -92,9 +94,9 @@ Setup and hold: the smallest separation from the rising clock edge, and minimum 
 
 | corner | pin caps fF | leakage pW (inputs low / high) | internal energy fJ/cycle |
 |---|---|---|---|
-| typ | CLK 3.56 | 26862.0 / 3858200.0 | 10.13 |
-| slow | CLK 3.54 | 975.5 / 1463600.0 | 8.54 |
-| fast | CLK 3.72 | 1834200.0 / 10840000.0 | 12.60 |
+| typ | CLK 3.56 | 29.9 / 1678.8 | 10.13 |
+| slow | CLK 3.54 | 1500.2 / 1985.2 | 8.54 |
+| fast | CLK 3.72 | 30.1 / 6450.2 | 12.60 |
 
 ## Lowest working clock at 125 C (not checked by STA)
 

@@ -78,6 +78,10 @@ Delays are the slowest transition of each kind in the 10-bit sequence, from the 
 | typ | CLK -> FOUT fall | 384.7 | 228.4 |
 | slow | CLK -> FOUT rise | 617.0 | 464.2 |
 | slow | CLK -> FOUT fall | 620.2 | 376.8 |
+| fast | CLK -> FOUT rise | 266.6 | 189.1 |
+| fast | CLK -> FOUT fall | 258.1 | 154.3 |
+
+CLK slew limit (20-80 %, the Liberty max_transition of CLK): typ 0.6408 ns, slow 0.6408 ns, fast 0.174 ns; the tables stop there (a slower clock ramp fails the sequence or lies beyond the library's clock index).
 
 Setup and hold: the smallest separation from the rising clock edge, and minimum clock pulse width (mpw): the narrowest pulse, at which the sequence still passes (clock slew 0.0186 ns).
 
@@ -91,13 +95,16 @@ Setup and hold: the smallest separation from the rising clock edge, and minimum 
 | slow | mpw high | 210.7 |
 | slow | mpw low | 74.0 |
 | slow | setup MC | 77.7 |
+| fast | hold MC | -31.1 |
+| fast | mpw high | 85.7 |
+| fast | mpw low | 38.8 |
+| fast | setup MC | 33.2 |
 
 | corner | pin caps fF | leakage pW (inputs low / high) | internal energy fJ/cycle |
 |---|---|---|---|
-| typ | CLK 13.97, MC 1.99 | 8895.1 / 29574000.0 | 26.61 |
-| slow | CLK 13.52, MC 1.92 | 1692.7 / 11437000.0 | 22.78 |
-
-Not in the fast Liberty: the bench fails there (build/arcs/mcs_div45_1/fast/delay3_0/bench.cir: sequence fails at slew 0.3294 ns, load 0.001 pF: [(1, 0, 1), (7, 0, 1), (9, 1, 0)]).
+| typ | CLK 13.97, MC 1.99 | 2786.0 / 224.5 | 26.61 |
+| slow | CLK 13.52, MC 1.92 | 5819.5 / 3073.6 | 22.78 |
+| fast | CLK 14.03, MC 2.12 | 131.0 / 5674.9 | 33.08 |
 
 ## Lowest working clock at 125 C (not checked by STA)
 

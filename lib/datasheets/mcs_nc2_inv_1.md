@@ -74,11 +74,13 @@ Delays are the slowest transition of each kind in the 10-bit sequence, from the 
 | fast | CLK -> Y rise | 197.5 | 226.3 |
 | fast | CLK -> Y fall | 205.0 | 236.0 |
 
+CLK slew limit (20-80 %, the Liberty max_transition of CLK): typ 0.6408 ns, slow 0.6408 ns, fast 0.6408 ns; the tables stop there (a slower clock ramp fails the sequence or lies beyond the library's clock index).
+
 | corner | pin caps fF | leakage pW (inputs low / high) | internal energy fJ/cycle |
 |---|---|---|---|
-| typ | A 1.81, CLK 1.00 | 6.0 / 28.6 | 0.83 |
-| slow | A 1.73, CLK 0.98 | 12.0 / 108.5 | 0.68 |
-| fast | A 1.90, CLK 1.01 | 14.5 / 71.5 | 1.01 |
+| typ | A 1.81, CLK 1.00 | 2.1 / 28.6 | 0.83 |
+| slow | A 1.73, CLK 0.98 | 0.6 / 108.5 | 0.68 |
+| fast | A 1.90, CLK 1.01 | 6.4 / 71.5 | 1.01 |
 
 ## Lowest working clock at 125 C (not checked by STA)
 

@@ -75,11 +75,13 @@ Delays are the slowest transition of each kind in the 10-bit sequence, from the 
 | fast | CLK -> Y rise | 201.3 | 232.1 |
 | fast | CLK -> Y fall | 295.5 | 352.1 |
 
+CLK slew limit (20-80 %, the Liberty max_transition of CLK): typ 0.6408 ns, slow 0.6408 ns, fast 0.6408 ns; the tables stop there (a slower clock ramp fails the sequence or lies beyond the library's clock index).
+
 | corner | pin caps fF | leakage pW (inputs low / high) | internal energy fJ/cycle |
 |---|---|---|---|
-| typ | A 1.53, B 1.78, CLK 0.78 | 9.6 / 51.0 | 0.71 |
-| slow | A 1.48, B 1.71, CLK 0.77 | 9.0 / 215.9 | 0.59 |
-| fast | A 1.59, B 1.87, CLK 0.80 | 27.3 / 114.5 | 0.85 |
+| typ | A 1.53, B 1.78, CLK 0.78 | 4.2 / 51.0 | 0.71 |
+| slow | A 1.48, B 1.71, CLK 0.77 | 1.3 / 215.9 | 0.59 |
+| fast | A 1.59, B 1.87, CLK 0.80 | 12.9 / 114.5 | 0.85 |
 
 ## Lowest working clock at 125 C (not checked by STA)
 

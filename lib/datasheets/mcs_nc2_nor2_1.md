@@ -75,11 +75,13 @@ Delays are the slowest transition of each kind in the 10-bit sequence, from the 
 | fast | CLK -> Y rise | 374.4 | 440.2 |
 | fast | CLK -> Y fall | 209.0 | 241.0 |
 
+CLK slew limit (20-80 %, the Liberty max_transition of CLK): typ 0.6408 ns, slow 0.6408 ns, fast 0.6408 ns; the tables stop there (a slower clock ramp fails the sequence or lies beyond the library's clock index).
+
 | corner | pin caps fF | leakage pW (inputs low / high) | internal energy fJ/cycle |
 |---|---|---|---|
-| typ | A 1.75, B 1.62, CLK 0.91 | 11.1 / 23.6 | 0.83 |
-| slow | A 1.68, B 1.57, CLK 0.89 | 19.0 / 61.0 | 0.68 |
-| fast | A 1.83, B 1.69, CLK 0.94 | 27.7 / 89.7 | 1.00 |
+| typ | A 1.75, B 1.62, CLK 0.91 | 2.1 / 19.2 | 0.83 |
+| slow | A 1.68, B 1.57, CLK 0.89 | 0.6 / 33.6 | 0.68 |
+| fast | A 1.83, B 1.69, CLK 0.94 | 6.4 / 86.5 | 1.00 |
 
 ## Lowest working clock at 125 C (not checked by STA)
 

@@ -74,11 +74,13 @@ Delays are the slowest transition of each kind in the 10-bit sequence, from the 
 | fast | CLK -> Y rise | 126.4 | 134.3 |
 | fast | CLK -> Y fall | 131.0 | 130.9 |
 
+CLK slew limit (20-80 %, the Liberty max_transition of CLK): typ 0.6408 ns, slow 0.6408 ns, fast 0.6408 ns; the tables stop there (a slower clock ramp fails the sequence or lies beyond the library's clock index).
+
 | corner | pin caps fF | leakage pW (inputs low / high) | internal energy fJ/cycle |
 |---|---|---|---|
-| typ | A 1.23, CLK 2.64 | 14.2 / 70.2 | 2.55 |
-| slow | A 1.23, CLK 2.52 | 27.3 / 255.9 | 2.06 |
-| fast | A 1.22, CLK 2.77 | 36.3 / 206.2 | 3.33 |
+| typ | A 1.23, CLK 2.64 | 5.2 / 70.2 | 2.55 |
+| slow | A 1.23, CLK 2.52 | 2378.4 / 255.9 | 2.06 |
+| fast | A 1.22, CLK 2.77 | 16.6 / 206.2 | 3.33 |
 
 ## Lowest working clock at 125 C (not checked by STA)
 

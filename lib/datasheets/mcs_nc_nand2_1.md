@@ -75,11 +75,13 @@ Delays are the slowest transition of each kind in the 10-bit sequence, from the 
 | fast | CLK -> Y rise | 202.0 | 232.7 |
 | fast | CLK -> Y fall | 298.7 | 346.7 |
 
+CLK slew limit (20-80 %, the Liberty max_transition of CLK): typ 0.6408 ns, slow 0.6408 ns, fast 0.6408 ns; the tables stop there (a slower clock ramp fails the sequence or lies beyond the library's clock index).
+
 | corner | pin caps fF | leakage pW (inputs low / high) | internal energy fJ/cycle |
 |---|---|---|---|
-| typ | A 0.74, B 0.97, CLK 1.61 | 5.4 / 34.9 | 1.25 |
-| slow | A 0.74, B 0.95, CLK 1.55 | 7.7 / 109.6 | 1.01 |
-| fast | A 0.74, B 0.99, CLK 1.68 | 14.4 / 100.0 | 1.58 |
+| typ | A 0.74, B 0.97, CLK 1.61 | 2.1 / 34.9 | 1.25 |
+| slow | A 0.74, B 0.95, CLK 1.55 | 0.6 / 109.6 | 1.01 |
+| fast | A 0.74, B 0.99, CLK 1.68 | 6.4 / 100.0 | 1.58 |
 
 ## Lowest working clock at 125 C (not checked by STA)
 

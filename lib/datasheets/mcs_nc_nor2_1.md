@@ -75,11 +75,13 @@ Delays are the slowest transition of each kind in the 10-bit sequence, from the 
 | fast | CLK -> Y rise | 205.7 | 234.9 |
 | fast | CLK -> Y fall | 214.0 | 237.7 |
 
+CLK slew limit (20-80 %, the Liberty max_transition of CLK): typ 0.6408 ns, slow 0.6408 ns, fast 0.6408 ns; the tables stop there (a slower clock ramp fails the sequence or lies beyond the library's clock index).
+
 | corner | pin caps fF | leakage pW (inputs low / high) | internal energy fJ/cycle |
 |---|---|---|---|
-| typ | A 0.93, B 1.09, CLK 2.71 | 7.8 / 41.2 | 2.41 |
-| slow | A 0.93, B 1.09, CLK 2.61 | 22.5 / 110.8 | 1.96 |
-| fast | A 0.93, B 1.07, CLK 2.82 | 16.2 / 128.6 | 3.05 |
+| typ | A 0.93, B 1.09, CLK 2.71 | 2107.0 / 41.2 | 2.41 |
+| slow | A 0.93, B 1.09, CLK 2.61 | 1255.8 / 110.8 | 1.96 |
+| fast | A 0.93, B 1.07, CLK 2.82 | 6.4 / 128.6 | 3.05 |
 
 ## Lowest working clock at 125 C (not checked by STA)
 

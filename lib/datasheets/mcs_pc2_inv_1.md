@@ -74,11 +74,13 @@ Delays are the slowest transition of each kind in the 10-bit sequence, from the 
 | fast | CLK -> Y rise | 161.2 | 189.5 |
 | fast | CLK -> Y fall | 109.9 | 111.9 |
 
+CLK slew limit (20-80 %, the Liberty max_transition of CLK): typ 0.6408 ns, slow 0.6408 ns, fast 0.6408 ns; the tables stop there (a slower clock ramp fails the sequence or lies beyond the library's clock index).
+
 | corner | pin caps fF | leakage pW (inputs low / high) | internal energy fJ/cycle |
 |---|---|---|---|
-| typ | A 2.36, CLK 1.41 | 38.6 / 22.8 | -2.59 |
-| slow | A 2.25, CLK 1.37 | 66.8 / 174.1 | -2.07 |
-| fast | A 2.51, CLK 1.45 | 97.2 / 60.9 | -3.15 |
+| typ | A 2.36, CLK 1.41 | 7.3 / 32.0 | -2.59 |
+| slow | A 2.25, CLK 1.37 | 2.1 / 301.8 | -2.07 |
+| fast | A 2.51, CLK 1.45 | 23.2 / 66.0 | -3.15 |
 
 ## Lowest working clock at 125 C (not checked by STA)
 

@@ -75,11 +75,13 @@ Delays are the slowest transition of each kind in the 10-bit sequence, from the 
 | fast | CLK -> Y rise | 198.4 | 233.4 |
 | fast | CLK -> Y fall | 136.0 | 127.2 |
 
+CLK slew limit (20-80 %, the Liberty max_transition of CLK): typ 0.6408 ns, slow 0.6408 ns, fast 0.6408 ns; the tables stop there (a slower clock ramp fails the sequence or lies beyond the library's clock index).
+
 | corner | pin caps fF | leakage pW (inputs low / high) | internal energy fJ/cycle |
 |---|---|---|---|
-| typ | A 2.14, B 2.64, CLK 1.21 | 36.4 / 51.7 | -2.27 |
-| slow | A 2.07, B 2.52, CLK 1.16 | 33.8 / 169.6 | -1.80 |
-| fast | A 2.23, B 2.77, CLK 1.24 | 106.6 / 193.1 | -2.77 |
+| typ | A 2.14, B 2.64, CLK 1.21 | 10.8 / 74.6 | -2.27 |
+| slow | A 2.07, B 2.52, CLK 1.16 | 3.2 / 411.8 | -1.80 |
+| fast | A 2.23, B 2.77, CLK 1.24 | 34.5 / 206.9 | -2.77 |
 
 ## Lowest working clock at 125 C (not checked by STA)
 

@@ -75,11 +75,13 @@ Delays are the slowest transition of each kind in the 10-bit sequence, from the 
 | fast | CLK -> Y rise | 237.9 | 290.4 |
 | fast | CLK -> Y fall | 91.3 | 89.0 |
 
+CLK slew limit (20-80 %, the Liberty max_transition of CLK): typ 0.6408 ns, slow 0.6408 ns, fast 0.6408 ns; the tables stop there (a slower clock ramp fails the sequence or lies beyond the library's clock index).
+
 | corner | pin caps fF | leakage pW (inputs low / high) | internal energy fJ/cycle |
 |---|---|---|---|
-| typ | A 2.88, B 2.17, CLK 1.40 | 73.5 / 44.1 | 1.55 |
-| slow | A 2.73, B 2.09, CLK 1.37 | 203.1 / 151.6 | 1.28 |
-| fast | A 3.03, B 2.27, CLK 1.43 | 151.8 / 189.0 | 1.90 |
+| typ | A 2.88, B 2.17, CLK 1.40 | 7.3 / 38.1 | 1.55 |
+| slow | A 2.73, B 2.09, CLK 1.37 | 2.1 / 151.5 | 1.28 |
+| fast | A 3.03, B 2.27, CLK 1.43 | 23.2 / 186.7 | 1.90 |
 
 ## Lowest working clock at 125 C (not checked by STA)
 

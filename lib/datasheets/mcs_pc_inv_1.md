@@ -74,11 +74,13 @@ Delays are the slowest transition of each kind in the 10-bit sequence, from the 
 | fast | CLK -> Y rise | 165.4 | 181.6 |
 | fast | CLK -> Y fall | 109.9 | 118.9 |
 
+CLK slew limit (20-80 %, the Liberty max_transition of CLK): typ 0.6408 ns, slow 0.6408 ns, fast 0.6408 ns; the tables stop there (a slower clock ramp fails the sequence or lies beyond the library's clock index).
+
 | corner | pin caps fF | leakage pW (inputs low / high) | internal energy fJ/cycle |
 |---|---|---|---|
-| typ | A 1.70, CLK 2.53 | 38.6 / 22.8 | 2.19 |
-| slow | A 1.63, CLK 2.40 | 66.8 / 174.1 | 1.78 |
-| fast | A 1.80, CLK 2.66 | 97.2 / 60.9 | 2.82 |
+| typ | A 1.70, CLK 2.53 | 7.3 / 12.0 | 2.19 |
+| slow | A 1.63, CLK 2.40 | 2.1 / 88.2 | 1.78 |
+| fast | A 1.80, CLK 2.66 | 23.2 / 55.7 | 2.82 |
 
 ## Lowest working clock at 125 C (not checked by STA)
 

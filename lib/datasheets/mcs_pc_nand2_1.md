@@ -75,11 +75,13 @@ Delays are the slowest transition of each kind in the 10-bit sequence, from the 
 | fast | CLK -> Y rise | 168.2 | 184.4 |
 | fast | CLK -> Y fall | 118.4 | 121.2 |
 
+CLK slew limit (20-80 %, the Liberty max_transition of CLK): typ 0.6408 ns, slow 0.6408 ns, fast 0.6408 ns; the tables stop there (a slower clock ramp fails the sequence or lies beyond the library's clock index).
+
 | corner | pin caps fF | leakage pW (inputs low / high) | internal energy fJ/cycle |
 |---|---|---|---|
-| typ | A 1.84, B 1.65, CLK 4.28 | 67.7 / 34.5 | 4.27 |
-| slow | A 1.77, B 1.58, CLK 4.07 | 75.4 / 346.3 | 3.60 |
-| fast | A 1.92, B 1.74, CLK 4.51 | 190.2 / 68.6 | 5.45 |
+| typ | A 1.84, B 1.65, CLK 4.28 | 14.6 / 13.0 | 4.27 |
+| slow | A 1.77, B 1.58, CLK 4.07 | 4.3 / 174.5 | 3.60 |
+| fast | A 1.92, B 1.74, CLK 4.51 | 46.5 / 58.2 | 5.45 |
 
 ## Lowest working clock at 125 C (not checked by STA)
 

@@ -75,11 +75,13 @@ Delays are the slowest transition of each kind in the 10-bit sequence, from the 
 | fast | CLK -> Y rise | 244.9 | 281.7 |
 | fast | CLK -> Y fall | 114.4 | 121.0 |
 
+CLK slew limit (20-80 %, the Liberty max_transition of CLK): typ 0.6408 ns, slow 0.6408 ns, fast 0.6408 ns; the tables stop there (a slower clock ramp fails the sequence or lies beyond the library's clock index).
+
 | corner | pin caps fF | leakage pW (inputs low / high) | internal energy fJ/cycle |
 |---|---|---|---|
-| typ | A 1.35, B 1.33, CLK 2.55 | 53.1 / 18.3 | 2.54 |
-| slow | A 1.27, B 1.30, CLK 2.42 | 71.1 / 147.2 | 2.07 |
-| fast | A 1.47, B 1.37, CLK 2.68 | 143.7 / 58.7 | 3.22 |
+| typ | A 1.35, B 1.33, CLK 2.55 | 7.3 / 12.0 | 2.54 |
+| slow | A 1.27, B 1.30, CLK 2.42 | 2.1 / 88.2 | 2.07 |
+| fast | A 1.47, B 1.37, CLK 2.68 | 23.2 / 55.7 | 3.22 |
 
 ## Lowest working clock at 125 C (not checked by STA)
 
