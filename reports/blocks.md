@@ -14,8 +14,8 @@ machine shared with other jobs (load average 20-58 on 8 cores); flows ran with N
 |---|---|---|---|---|---|---|---|---|---|
 | kit | typ | 573.35 | 1.6709 | 3038.8 | 125.565 | 0 errors | match | PASS counts 600 edges | 59 / 118 |
 | kit | slow | 573.35 | 1.4779 | 1915.4 | 102.085 | 0 errors | match | PASS counts 600 edges | 59 / 118 |
-| ours | typ | 355.62 | 1.6123 | 2579.4 | 44.495 | 0 errors | match | PASS counts 600 edges | 50 / 93 |
-| ours | slow | 355.62 | 1.3724 | 1593.3 | 35.184 | 0 errors | match | PASS counts 600 edges | 50 / 93 |
+| ours | typ | 355.62 | 1.6123 | 2579.4 | 44.495 | 0 errors | match | PASS counts 600 edges | 70 / 144 |
+| ours | slow | 355.62 | 1.3724 | 1593.3 | 35.193 | 0 errors | match | PASS counts 600 edges | 70 / 144 |
 
 - kit: `python -m mcs.flow ripple8 --lib kit --corner typ --corner slow`; masters: sg13g2_buf_1, sg13g2_dfrbpq_1, sg13g2_fill_1, sg13g2_fill_2, sg13g2_inv_2
 - ours: `python -m mcs.flow ripple8 --lib ours --corner typ --corner slow`; masters: mcs_dfrtspc_1, sg13g2_buf_1, sg13g2_fill_1, sg13g2_fill_2, sg13g2_inv_2
@@ -45,8 +45,8 @@ needs an input clock of at least 128 x 2.02 = 259 MHz at that corner (at
 |---|---|---|---|---|---|---|---|---|---|
 | kit | typ | 927.16 | 0.9506 | 952.9 | 386.739 | 0 errors | match | PASS divides by 64, 127, 101, 69 | 63 / 120 |
 | kit | slow | 927.16 | 0.3332 | 599.9 | 310.541 | 0 errors | match | PASS divides by 64, 127, 101, 69 | 63 / 120 |
-| ours | typ | 326.59 | 1.3699 | 1587.1 | 30.701 | 0 errors | match | PASS divides by 64, 127, 101, 69 | 89 / 169 |
-| ours | slow | 326.59 | 0.9761 | 976.7 | 21.121 | 0 errors | match | PASS divides by 64, 127, 101, 69 | 89 / 169 |
+| ours | typ | 326.59 | 1.3699 | 1587.1 | 22.877 | 0 errors | match | PASS divides by 64, 127, 101, 69 | 75 / 149 |
+| ours | slow | 326.59 | 0.9761 | 976.7 | 18.221 | 0 errors | match | PASS divides by 64, 127, 101, 69 | 75 / 149 |
 
 - kit: `python -m mcs.flow pdiv --lib kit --corner typ --corner slow`; masters: sg13g2_a21o_1, sg13g2_a21oi_1, sg13g2_a221oi_1, sg13g2_buf_1, sg13g2_buf_4, sg13g2_dfrbpq_1, sg13g2_fill_1, sg13g2_fill_2, sg13g2_inv_1, sg13g2_nand2_1, sg13g2_nand3_1, sg13g2_nor2b_1, sg13g2_nor3_1, sg13g2_nor4_2, sg13g2_o21ai_1, sg13g2_or2_1, sg13g2_or2_2, sg13g2_or4_1, sg13g2_tiehi, sg13g2_xnor2_1, sg13g2_xor2_1
 - ours: `python -m mcs.flow pdiv --lib ours --corner typ --corner slow`; masters: mcs_div23_1, sg13g2_buf_1, sg13g2_fill_1, sg13g2_fill_2, sg13g2_inv_2, sg13g2_tielo
@@ -65,7 +65,7 @@ by the difference in CLK->Q and setup; the 2/3 chain removes that logic.
 Why ours wins here: the chain has no counter, no compare and no reload
 logic; each 2/3 cell's critical loop is local (CLK->FOUT/MODOUT_B and the
 next cell's setup), and the cells after the first run at 1/2, 1/4 ... of
-the clock, so area falls about 3x and power about 10x, and fmax rises
+the clock, so area falls about 3x and power about 17x, and fmax rises
 about 1.6x (the loop sized `mcs_div23_1` to its minimum widths for
 316 MHz at all 45 worst-case conditions, where its hand sizes failed at
 mos_fs 1.08 V -40 C; at typ the chain ran at 1926 MHz with the hand sizes,

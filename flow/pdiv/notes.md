@@ -12,7 +12,7 @@ by the difference in CLK->Q and setup; the 2/3 chain removes that logic.
 Why ours wins here: the chain has no counter, no compare and no reload
 logic; each 2/3 cell's critical loop is local (CLK->FOUT/MODOUT_B and the
 next cell's setup), and the cells after the first run at 1/2, 1/4 ... of
-the clock, so area falls about 3x and power about 10x, and fmax rises
+the clock, so area falls about 3x and power about 17x, and fmax rises
 about 1.6x (the loop sized `mcs_div23_1` to its minimum widths for
 316 MHz at all 45 worst-case conditions, where its hand sizes failed at
 mos_fs 1.08 V -40 C; at typ the chain ran at 1926 MHz with the hand sizes,
