@@ -45,6 +45,8 @@ CORNERS = {"typ": (Condition("mos_tt", 1.20, 25), "typ_1p20V_25C"),
            "fast": (Condition("mos_ff", 1.32, -40), "fast_1p32V_m40C")}
 PUSHOUT = 0.10          # constraint criterion: CLK->Q at most 10 % above its relaxed value
 SWEEP = 8               # copies per sweep family and pass (coarse, then fine)
+RESOLUTION = 0.01       # ns: the fine passes stop when every bracket is this narrow (midpoint within 5 ps)
+FINE_PASSES = 3         # at most: a coarse step of 0.57 ns (a 4 ns window) narrows to 2 ps in 3
 CONSTRAINT_LOAD = 0.005  # pF on Q while measuring constraints
 D_EDGE = 0.05           # ns, data ramp in the delay runs
 FULL = 1 / 0.6          # rail-to-rail ramp per 20-80 % slew
@@ -96,7 +98,7 @@ def fingerprint(flop):
     VERSION when a measurement changes meaning)."""
     h = hashlib.sha256(layout_digest(flop.gds, flop.cell).encode() if flop.gds else Path(flop.netlist).read_bytes())
     h.update(json.dumps([flop.ports, flop.ties, flop.reset, VERSION, list(flop.clk_slews), LOADS, CSLEWS,
-                         list(flop.clk_cslews), PUSHOUT, SWEEP, CONSTRAINT_LOAD, D_EDGE]).encode())
+                         list(flop.clk_cslews), PUSHOUT, SWEEP, RESOLUTION, FINE_PASSES, CONSTRAINT_LOAD, D_EDGE]).encode())
     return h.hexdigest()[:16]
 
 
@@ -384,8 +386,10 @@ def boundary(points, ref):
 
 
 def sweep(batch, families, lo, hi, work, floor=None):
-    """Coarse then fine sweep of every family in one batch per pass (widened
-    when the boundary lies off the grid); the bracket midpoint per family."""
+    """Coarse then fine sweeps of every family in one batch per pass (the
+    coarse one widened when the boundary lies off the grid, the fine ones
+    repeated until every bracket is within RESOLUTION); the bracket
+    midpoint per family."""
     grids = {f: list(np.linspace(lo, hi, SWEEP)) for f in families}
     for attempt in range(4):
         res = batch(grids, work / f"coarse{attempt}")
@@ -404,15 +408,20 @@ def sweep(batch, families, lo, hi, work, floor=None):
         grids = {f: list(np.linspace(lo, hi, SWEEP)) for f in families}
     else:
         raise SimulationError(f"{work}: no pass/fail boundary in [{lo:.3f}, {hi:.3f}] ns")
-    fine = {f: list(np.linspace(a, b, SWEEP)) + [grids[f][-1]] for f, (a, b) in br.items()}
-    res = batch(fine, work / "fine")
-    out = {}
-    for f in families:
-        b = boundary(res[f], ref[f])
-        if b is None:   # noise at the edge of the bracket: keep the coarse one
-            b = br[f]
-        out[f] = (b[0] + b[1]) / 2
-    return out
+    for k in range(FINE_PASSES):
+        if all(b - a <= RESOLUTION for a, b in br.values()):
+            break
+        fine = {f: list(np.linspace(a, b, SWEEP)) + [grids[f][-1]] for f, (a, b) in br.items()}
+        res = batch(fine, work / f"fine{k}")
+        for f in families:   # against this pass's own relaxed point: batches differ by ~2 %
+            if res[f][-1][1] is None:
+                raise SimulationError(f"{work}: no capture at the most relaxed point (fine pass {k})")
+            b = boundary(res[f], res[f][-1][1])
+            # a bracket outside the last one (a point at its edge that passed
+            # there fails here, by timestep noise) is noise: keep the last one
+            if b is not None and br[f][0] <= b[0] and b[1] <= br[f][1]:
+                br[f] = b
+    return {f: (a + b) / 2 for f, (a, b) in br.items()}
 
 
 # ---------------------------------------------------------------- asynchronous clear

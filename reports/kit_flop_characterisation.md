@@ -2,20 +2,18 @@
 
 Command: `python -m mcs.views --kit-report` (characterisation data: lib/char/sg13g2_dfrbpq_1_typ.json; reference: sg13g2_stdcell_typ_1p20V_25C.lib). Our characteriser (mcs.characterise) on the kit's SPICE netlist with RESET_B tied high, compared with the kit's own Liberty tables point by point. Difference = ours / kit - 1 (constraints: ours - kit in ps, since they cross zero).
 
-Characterisation wall time for this run: 358 s.
-
 | arc | points | max abs diff | mean diff | within 10 % |
 |---|---|---|---|---|
 | CLK->Q cell_rise | 49 | 7.0 % | -2.5 % | 49/49 |
 | CLK->Q cell_fall | 49 | 7.6 % | -3.3 % | 49/49 |
 | CLK->Q rise_transition | 49 | 44.7 % | +4.2 % | 42/49 |
 | CLK->Q fall_transition | 49 | 59.5 % | +5.1 % | 42/49 |
-| setup_rising rise_constraint | 16 | 75.6 ps | +10.9 ps | 5/16 |
-| setup_rising fall_constraint | 16 | 63.4 ps | +5.6 ps | 9/16 |
-| hold_rising rise_constraint | 16 | 60.6 ps | +3.0 ps | 7/16 |
-| hold_rising fall_constraint | 16 | 121.0 ps | +19.3 ps | 8/16 |
-| min_pulse_width rise_constraint | 4 | 3526.0 ps | -1433.8 ps | 0/4 |
-| min_pulse_width fall_constraint | 4 | 3657.6 ps | -1505.2 ps | 1/4 |
+| setup_rising rise_constraint | 16 | 46.9 ps | +13.2 ps | 13/16 |
+| setup_rising fall_constraint | 16 | 13.4 ps | +4.0 ps | 14/16 |
+| hold_rising rise_constraint | 16 | 196.8 ps | +18.3 ps | 12/16 |
+| hold_rising fall_constraint | 16 | 95.3 ps | +21.6 ps | 9/16 |
+| min_pulse_width rise_constraint | 4 | 3555.5 ps | -1445.3 ps | 0/4 |
+| min_pulse_width fall_constraint | 4 | 3697.9 ps | -1504.7 ps | 1/4 |
 
 Leakage (pW, mean over states): ours 292.0 (per CLK, D state: !CLK&!D 240.2, !CLK&D 318.5, CLK&!D 260.0, CLK&D 349.4), the kit's cell_leakage_power 510.5: ours / kit = 0.57. Ours is the power from VDD and the inputs held high with the state driven in and frozen (mcs.characterise.held_leakage).
 
@@ -80,10 +78,10 @@ ours / kit, ns, rows = first index, columns = second index
 ours / kit, ns, rows = first index, columns = second index
 
 ```
-  0.1184/  0.1125    0.0507/  0.0402    0.0000/  0.0016   -0.0741/ -0.0369
-  0.2788/  0.2743    0.1877/  0.1859    0.1675/  0.1406    0.0863/  0.0984
-  0.4363/  0.3945    0.3349/  0.2999    0.2223/  0.2482    0.2092/  0.1993
-  0.5928/  0.5173    0.4315/  0.4129    0.4183/  0.3601    0.2701/  0.3070
+  0.1240/  0.1125    0.0471/  0.0402    0.0062/  0.0016   -0.0378/ -0.0369
+  0.2788/  0.2743    0.1930/  0.1859    0.1435/  0.1406    0.1004/  0.0984
+  0.4238/  0.3945    0.3110/  0.2999    0.2586/  0.2482    0.2070/  0.1993
+  0.5641/  0.5173    0.4438/  0.4129    0.3799/  0.3601    0.3225/  0.3070
 ```
 
 ### setup_rising fall_constraint
@@ -91,10 +89,10 @@ ours / kit, ns, rows = first index, columns = second index
 ours / kit, ns, rows = first index, columns = second index
 
 ```
-  0.1184/  0.1125   -0.0000/ -0.0147   -0.0873/ -0.0910   -0.1482/ -0.1692
-  0.3041/  0.2918    0.1877/  0.1681    0.1116/  0.0882   -0.0000/  0.0049
-  0.4363/  0.4408    0.3349/  0.3235    0.2223/  0.2429    0.2092/  0.1597
-  0.5928/  0.6036    0.5178/  0.4899    0.4183/  0.4137    0.2701/  0.3335
+  0.1184/  0.1125   -0.0072/ -0.0147   -0.0873/ -0.0910   -0.1694/ -0.1692
+  0.2933/  0.2918    0.1716/  0.1681    0.0877/  0.0882    0.0035/  0.0049
+  0.4488/  0.4408    0.3270/  0.3235    0.2465/  0.2429    0.1622/  0.1597
+  0.6170/  0.6036    0.4949/  0.4899    0.4183/  0.4137    0.3363/  0.3335
 ```
 
 ### hold_rising rise_constraint
@@ -102,10 +100,10 @@ ours / kit, ns, rows = first index, columns = second index
 ours / kit, ns, rows = first index, columns = second index
 
 ```
- -0.0526/ -0.0587   -0.0000/ -0.0052    0.0436/  0.0267    0.0741/  0.0612
- -0.1774/ -0.1944   -0.1501/ -0.1401   -0.1116/ -0.1066   -0.0863/ -0.0681
- -0.2182/ -0.2788   -0.2233/ -0.2370   -0.2223/ -0.1997   -0.2092/ -0.1597
- -0.2964/ -0.3554   -0.3452/ -0.3305   -0.3137/ -0.3007   -0.2701/ -0.2597
+  0.1381/ -0.0587   -0.0036/ -0.0052    0.0249/  0.0267    0.0620/  0.0612
+ -0.1810/ -0.1944   -0.1394/ -0.1401   -0.1037/ -0.1066   -0.0704/ -0.0681
+ -0.2369/ -0.2788   -0.2313/ -0.2370   -0.2027/ -0.1997   -0.1665/ -0.1597
+ -0.3025/ -0.3554   -0.3276/ -0.3305   -0.3031/ -0.3007   -0.2701/ -0.2597
 ```
 
 ### hold_rising fall_constraint
@@ -113,10 +111,10 @@ ours / kit, ns, rows = first index, columns = second index
 ours / kit, ns, rows = first index, columns = second index
 
 ```
- -0.0132/ -0.0342    0.0760/  0.0696    0.1309/  0.1347    0.2223/  0.2123
- -0.1774/ -0.1919   -0.0751/ -0.0942    0.0000/ -0.0253    0.0863/  0.0556
- -0.2182/ -0.3019   -0.2233/ -0.2265   -0.1482/ -0.1619   -0.1046/ -0.0835
- -0.2964/ -0.4174   -0.3452/ -0.3662   -0.3137/ -0.3120   -0.2701/ -0.2361
+ -0.0188/ -0.0342    0.0760/  0.0696    0.1434/  0.1347    0.2163/  0.2123
+ -0.1702/ -0.1919   -0.0804/ -0.0942   -0.0159/ -0.0253    0.0616/  0.0556
+ -0.2369/ -0.3019   -0.2073/ -0.2265   -0.1467/ -0.1619   -0.0768/ -0.0835
+ -0.3221/ -0.4174   -0.3346/ -0.3662   -0.2924/ -0.3120   -0.2288/ -0.2361
 ```
 
 ### min_pulse_width rise_constraint
@@ -124,7 +122,7 @@ ours / kit, ns, rows = first index, columns = second index
 ours / kit, ns, rows = first index, columns = second index
 
 ```
-  0.0824/  0.0926    0.2752/  0.8521    0.4627/  2.0850    0.6122/  4.1382
+  0.0824/  0.0926    0.2880/  0.8521    0.4335/  2.0850    0.5827/  4.1382
 ```
 
 ### min_pulse_width fall_constraint
@@ -132,5 +130,5 @@ ours / kit, ns, rows = first index, columns = second index
 ours / kit, ns, rows = first index, columns = second index
 
 ```
-  0.1333/  0.1311    0.2451/  0.8521    0.3265/  2.0850    0.4806/  4.1382
+  0.1333/  0.1311    0.2580/  0.8521    0.3557/  2.0850    0.4403/  4.1382
 ```
