@@ -279,7 +279,8 @@ def kit_report(kit="sg13g2_dfrbpq_1", corner="typ", force=False, jobs=None):
              f"Difference = ours / kit - 1 (constraints: ours - kit in ps, since they cross zero).\n\n"]
     if wall:
         lines.append(f"Characterisation wall time for this run: {wall:.0f} s.\n\n")
-    lines.append("| arc | points | max abs diff | mean diff | within 10 % |\n|---|---|---|---|---|\n")
+    lines.append("| arc | points | max abs diff | mean diff | within 10 % | within 10 % or 10 ps |\n"
+                 "|---|---|---|---|---|---|\n")
     detail = []
     for key, ours_key in KIT_ARCS:
         a, b = characterise.table(data, ours_key), ref[key].reshape(characterise.table(data, ours_key).shape)
@@ -287,15 +288,22 @@ def kit_report(kit="sg13g2_dfrbpq_1", corner="typ", force=False, jobs=None):
         if key[2] == "rising_edge":
             d = a / b - 1
             lines.append(f"| {name} | {d.size} | {abs(d).max() * 100:.1f} % | {d.mean() * 100:+.1f} % | "
-                         f"{(abs(d) <= 0.10).sum()}/{d.size} |\n")
+                         f"{(abs(d) <= 0.10).sum()}/{d.size} | |\n")
         else:
             d = (a - b) * 1e3
             rel = np.abs(a - b) / np.maximum(np.abs(b), 1e-12)
             lines.append(f"| {name} | {d.size} | {abs(d).max():.1f} ps | {d.mean():+.1f} ps | "
-                         f"{(rel <= 0.10).sum()}/{d.size} |\n")
+                         f"{(rel <= 0.10).sum()}/{d.size} | {((rel <= 0.10) | (abs(d) <= 10)).sum()}/{d.size} |\n")
         detail.append(f"\n### {name}\n\nours / kit, ns, rows = first index, columns = second index\n\n```\n" +
                       "\n".join("  ".join(f"{x:8.4f}/{y:8.4f}" for x, y in zip(ra, rb))
                                 for ra, rb in zip(np.atleast_2d(a), np.atleast_2d(b))) + "\n```\n")
+    ramps = ", ".join(f"{x:.3f}" for x in np.array(flop.clk_cslews) * characterise.FULL)
+    kit_mpw = ", ".join(f"{x:.3f}" for x in ref[("CLK", "CLK", "min_pulse_width", "rise_constraint")].ravel())
+    lines.append(f"\nMinimum pulse width: the kit's values ({kit_mpw} ns at CLK slews "
+                 f"{', '.join(f'{x:g}' for x in flop.clk_cslews)} ns) follow the clock ramp's full 0-100 % "
+                 f"duration ({ramps} ns) above the fastest slew: a pulse that reaches both rails. Ours is the "
+                 "narrowest pulse (50 % to 50 %, possibly a triangle) after which Q still follows, so it is lower "
+                 "there; at the fastest slew, where the ramp does not limit, the two agree.\n")
     ours, theirs = data["leakage"], liberty.cell_leakage(kitlib, kit)
     lines.append(f"\nLeakage (pW, mean over states): ours {sum(ours.values()) / len(ours):.1f} "
                  f"(per CLK, D state: {', '.join(f'{k} {v:.1f}' for k, v in ours.items())}), the kit's "

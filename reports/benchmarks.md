@@ -20,6 +20,8 @@ rows again and overwrites this file.
 | characterisation of the 17 bench-measured cells, 7x7 (CLK 5x7) at three corners, setup/hold, pulse widths | `python -m mcs.views --jobs 8` | 248 s (281 s with the views) | 09:39, only this job |
 | full recharacterisation of the library (new leakage method, every cache stale): 5 flops x 3 corners, then the 17 bench cells | `python -m mcs.views --jobs 8` | 2074 s flops + 333 s bench cells (40 min 17 s with the views) | 2026-12-16 11:18-11:58, only this job |
 | the kit flop at typ (the characteriser check) | `python -m mcs.views --kit-report --jobs 8` | 358 s | 12:01, only this job |
+| the 5 flops x 3 corners again, constraint brackets refined to 10 ps (up to 3 more passes per search) | `python -m mcs.views --jobs 8` | 3606 s | 12:30-13:30, only this job |
+| the kit flop at typ, same | `python -m mcs.views --kit-report --jobs 8 --recharacterise` | 579 s | 13:32, only this job |
 | sign-off of all 26 cells | `make -j4 verify-all JOBS=2` | 259 s | 09:46 |
 | test suite, 238 tests, 6 workers | `pytest -q -n 6 tests` | 401 s wall, 28 min user CPU | 09:52, with one ORFS run beside it |
 | simulations per second, 1 job and 6 jobs | `taskset -c 2-7 python -m mcs.sweep mcs_dfftspc_1 --bench --jobs 6` | 2.21 /s and 11.1 /s: parallel efficiency 84 % | 10:05, CI's clean-clone run on the other 2 cores |

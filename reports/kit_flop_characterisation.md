@@ -2,18 +2,20 @@
 
 Command: `python -m mcs.views --kit-report` (characterisation data: lib/char/sg13g2_dfrbpq_1_typ.json; reference: sg13g2_stdcell_typ_1p20V_25C.lib). Our characteriser (mcs.characterise) on the kit's SPICE netlist with RESET_B tied high, compared with the kit's own Liberty tables point by point. Difference = ours / kit - 1 (constraints: ours - kit in ps, since they cross zero).
 
-| arc | points | max abs diff | mean diff | within 10 % |
-|---|---|---|---|---|
-| CLK->Q cell_rise | 49 | 7.0 % | -2.5 % | 49/49 |
-| CLK->Q cell_fall | 49 | 7.6 % | -3.3 % | 49/49 |
-| CLK->Q rise_transition | 49 | 44.7 % | +4.2 % | 42/49 |
-| CLK->Q fall_transition | 49 | 59.5 % | +5.1 % | 42/49 |
-| setup_rising rise_constraint | 16 | 46.9 ps | +13.2 ps | 13/16 |
-| setup_rising fall_constraint | 16 | 13.4 ps | +4.0 ps | 14/16 |
-| hold_rising rise_constraint | 16 | 196.8 ps | +18.3 ps | 12/16 |
-| hold_rising fall_constraint | 16 | 95.3 ps | +21.6 ps | 9/16 |
-| min_pulse_width rise_constraint | 4 | 3555.5 ps | -1445.3 ps | 0/4 |
-| min_pulse_width fall_constraint | 4 | 3697.9 ps | -1504.7 ps | 1/4 |
+| arc | points | max abs diff | mean diff | within 10 % | within 10 % or 10 ps |
+|---|---|---|---|---|---|
+| CLK->Q cell_rise | 49 | 7.0 % | -2.5 % | 49/49 | |
+| CLK->Q cell_fall | 49 | 7.6 % | -3.3 % | 49/49 | |
+| CLK->Q rise_transition | 49 | 44.7 % | +4.2 % | 42/49 | |
+| CLK->Q fall_transition | 49 | 59.5 % | +5.1 % | 42/49 | |
+| setup_rising rise_constraint | 16 | 46.9 ps | +13.1 ps | 14/16 | 16/16 |
+| setup_rising fall_constraint | 16 | 13.4 ps | +3.8 ps | 14/16 | 16/16 |
+| hold_rising rise_constraint | 16 | 52.9 ps | +7.4 ps | 11/16 | 13/16 |
+| hold_rising fall_constraint | 16 | 95.3 ps | +21.9 ps | 8/16 | 11/16 |
+| min_pulse_width rise_constraint | 4 | 3558.2 ps | -1446.0 ps | 0/4 | 0/4 |
+| min_pulse_width fall_constraint | 4 | 3697.9 ps | -1504.7 ps | 1/4 | 1/4 |
+
+Minimum pulse width: the kit's values (0.093, 0.852, 2.085, 4.138 ns at CLK slews 0.0186, 0.51636, 1.263, 2.5074 ns) follow the clock ramp's full 0-100 % duration (0.031, 0.861, 2.105, 4.179 ns) above the fastest slew: a pulse that reaches both rails. Ours is the narrowest pulse (50 % to 50 %, possibly a triangle) after which Q still follows, so it is lower there; at the fastest slew, where the ramp does not limit, the two agree.
 
 Leakage (pW, mean over states): ours 292.0 (per CLK, D state: !CLK&!D 240.2, !CLK&D 318.5, CLK&!D 260.0, CLK&D 349.4), the kit's cell_leakage_power 510.5: ours / kit = 0.57. Ours is the power from VDD and the inputs held high with the state driven in and frozen (mcs.characterise.held_leakage).
 
@@ -78,8 +80,8 @@ ours / kit, ns, rows = first index, columns = second index
 ours / kit, ns, rows = first index, columns = second index
 
 ```
-  0.1240/  0.1125    0.0471/  0.0402    0.0062/  0.0016   -0.0378/ -0.0369
-  0.2788/  0.2743    0.1930/  0.1859    0.1435/  0.1406    0.1004/  0.0984
+  0.1203/  0.1125    0.0471/  0.0402    0.0062/  0.0016   -0.0378/ -0.0369
+  0.2824/  0.2743    0.1930/  0.1859    0.1435/  0.1406    0.1004/  0.0984
   0.4238/  0.3945    0.3110/  0.2999    0.2586/  0.2482    0.2070/  0.1993
   0.5641/  0.5173    0.4438/  0.4129    0.3799/  0.3601    0.3225/  0.3070
 ```
@@ -89,8 +91,8 @@ ours / kit, ns, rows = first index, columns = second index
 ours / kit, ns, rows = first index, columns = second index
 
 ```
-  0.1184/  0.1125   -0.0072/ -0.0147   -0.0873/ -0.0910   -0.1694/ -0.1692
-  0.2933/  0.2918    0.1716/  0.1681    0.0877/  0.0882    0.0035/  0.0049
+  0.1165/  0.1125   -0.0109/ -0.0147   -0.0873/ -0.0910   -0.1694/ -0.1692
+  0.2969/  0.2918    0.1716/  0.1681    0.0877/  0.0882    0.0035/  0.0049
   0.4488/  0.4408    0.3270/  0.3235    0.2465/  0.2429    0.1622/  0.1597
   0.6170/  0.6036    0.4949/  0.4899    0.4183/  0.4137    0.3363/  0.3335
 ```
@@ -100,8 +102,8 @@ ours / kit, ns, rows = first index, columns = second index
 ours / kit, ns, rows = first index, columns = second index
 
 ```
-  0.1381/ -0.0587   -0.0036/ -0.0052    0.0249/  0.0267    0.0620/  0.0612
- -0.1810/ -0.1944   -0.1394/ -0.1401   -0.1037/ -0.1066   -0.0704/ -0.0681
+ -0.0489/ -0.0587   -0.0036/ -0.0052    0.0249/  0.0267    0.0620/  0.0612
+ -0.1738/ -0.1944   -0.1341/ -0.1401   -0.1037/ -0.1066   -0.0704/ -0.0681
  -0.2369/ -0.2788   -0.2313/ -0.2370   -0.2027/ -0.1997   -0.1665/ -0.1597
  -0.3025/ -0.3554   -0.3276/ -0.3305   -0.3031/ -0.3007   -0.2701/ -0.2597
 ```
@@ -111,10 +113,10 @@ ours / kit, ns, rows = first index, columns = second index
 ours / kit, ns, rows = first index, columns = second index
 
 ```
- -0.0188/ -0.0342    0.0760/  0.0696    0.1434/  0.1347    0.2163/  0.2123
- -0.1702/ -0.1919   -0.0804/ -0.0942   -0.0159/ -0.0253    0.0616/  0.0556
- -0.2369/ -0.3019   -0.2073/ -0.2265   -0.1467/ -0.1619   -0.0768/ -0.0835
- -0.3221/ -0.4174   -0.3346/ -0.3662   -0.2924/ -0.3120   -0.2288/ -0.2361
+ -0.0226/ -0.0342    0.0760/  0.0696    0.1434/  0.1347    0.2163/  0.2123
+ -0.1629/ -0.1919   -0.0804/ -0.0942   -0.0159/ -0.0253    0.0616/  0.0556
+ -0.2369/ -0.3019   -0.2073/ -0.2265   -0.1467/ -0.1619   -0.0747/ -0.0835
+ -0.3221/ -0.4174   -0.3346/ -0.3662   -0.2903/ -0.3120   -0.2315/ -0.2361
 ```
 
 ### min_pulse_width rise_constraint
@@ -122,7 +124,7 @@ ours / kit, ns, rows = first index, columns = second index
 ours / kit, ns, rows = first index, columns = second index
 
 ```
-  0.0824/  0.0926    0.2880/  0.8521    0.4335/  2.0850    0.5827/  4.1382
+  0.0824/  0.0926    0.2880/  0.8521    0.4335/  2.0850    0.5800/  4.1382
 ```
 
 ### min_pulse_width fall_constraint

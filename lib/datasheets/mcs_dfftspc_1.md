@@ -62,9 +62,9 @@ Constraints at D and CLK slew 0.0186 ns, ps; energy per CLK->Q event at 1 fF, fJ
 
 | corner | setup r/f | hold r/f | min pulse high/low | E rise/fall | leakage |
 |---|---|---|---|---|---|
-| typ | 0.0 / 92.1 | 52.6 / 0.0 | 68.5 / 82.4 | 1.70 / 4.68 | 1089.0 |
-| slow | 0.0 / 157.9 | 368.4 / -78.9 | 111.7 / 131.0 | 1.43 / 3.86 | 1136.7 |
-| fast | 0.0 / 52.6 | 39.5 / -26.3 | 50.0 / 54.7 | 1.92 / 5.52 | 68.6 |
+| typ | -2.4 / 90.2 | 53.7 / 0.0 | 68.5 / 82.4 | 1.70 / 4.68 | 1089.0 |
+| slow | 0.0 / 142.8 | 90.2 / -75.2 | 111.7 / 131.0 | 1.43 / 3.86 | 1136.7 |
+| fast | -3.8 / 58.3 | 35.7 / -30.1 | 50.0 / 54.7 | 1.92 / 5.52 | 68.6 |
 
 ## Sign-off (`python -m mcs.verify mcs_dfftspc_1`)
 
@@ -102,6 +102,16 @@ From reports/low_clock.md (`python -m mcs.holdtime`, its own bisection):
 | mcs_dfftspc_1 | extracted | mos_ff_1.32V_125C | 937 kHz | 1.07e-06 s passes, 1.08e-06 s fails |
 | mcs_dfftspc_1 | extracted | mos_ss_1.08V_125C | 20.4 kHz | 4.89e-05 s passes, 4.97e-05 s fails |
 
-## Side by side with sg13g2_dfrbpq_1
+## Side by side with sg13g2_dfrbpq_1 (typ, same characteriser and bench)
 
-Not shown: lib/char/sg13g2_dfrbpq_1_typ.json is missing or was made by another characteriser version (`python -m mcs.views --kit-report` renews it).
+| quantity | mcs_dfftspc_1 | sg13g2_dfrbpq_1 | unit |
+|---|---|---|---|
+| area | 18.144 | 48.989 | um2 |
+| CLK->Q rise (0.0186 ns, 1 fF) | 91.2 | 147.8 | ps |
+| CLK->Q fall (0.0186 ns, 1 fF) | 154.9 | 143.8 | ps |
+| setup rise (0.0186 ns) | -2.4 | 120.3 | ps |
+| setup fall (0.0186 ns) | 90.2 | 116.5 | ps |
+| hold rise (0.0186 ns) | 53.7 | -48.9 | ps |
+| hold fall (0.0186 ns) | 0.0 | -22.6 | ps |
+| energy per cycle (SEQ10 bench, 1 GHz, 5 fF) | 14.80 | 42.85 | fJ |
+| leakage (mean over states) | 1089.0 | 292.0 | pW |

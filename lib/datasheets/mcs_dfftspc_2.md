@@ -62,9 +62,9 @@ Constraints at D and CLK slew 0.0186 ns, ps; energy per CLK->Q event at 1 fF, fJ
 
 | corner | setup r/f | hold r/f | min pulse high/low | E rise/fall | leakage |
 |---|---|---|---|---|---|
-| typ | 0.0 / 92.1 | 52.6 / 0.0 | 87.0 / 87.0 | 3.40 / 6.52 | 45.4 |
-| slow | 0.0 / 131.6 | 105.2 / -78.9 | 140.7 / 131.0 | 2.76 / 5.29 | 1190.1 |
-| fast | 0.0 / 52.6 | 39.5 / -26.3 | 63.9 / 54.7 | 4.11 / 7.86 | 78.7 |
+| typ | 0.5 / 89.9 | 56.7 / 0.0 | 87.0 / 87.0 | 3.40 / 6.52 | 45.4 |
+| slow | 3.8 / 142.8 | 97.7 / -75.2 | 140.7 / 131.0 | 2.76 / 5.29 | 1190.1 |
+| fast | 0.0 / 58.3 | 39.5 / -30.1 | 63.9 / 54.7 | 4.11 / 7.86 | 78.7 |
 
 ## Sign-off (`python -m mcs.verify mcs_dfftspc_2`)
 
@@ -95,6 +95,16 @@ Dynamic nodes must be refreshed: below this clock the 10-bit sequence bench fail
 | mos_ss_1.08V_125C | 0.0137 |
 | mos_ff_1.32V_125C | 0.626 |
 
-## Side by side with sg13g2_dfrbpq_1
+## Side by side with sg13g2_dfrbpq_1 (typ, same characteriser and bench)
 
-Not shown: lib/char/sg13g2_dfrbpq_1_typ.json is missing or was made by another characteriser version (`python -m mcs.views --kit-report` renews it).
+| quantity | mcs_dfftspc_2 | sg13g2_dfrbpq_1 | unit |
+|---|---|---|---|
+| area | 19.958 | 48.989 | um2 |
+| CLK->Q rise (0.0186 ns, 1 fF) | 102.4 | 147.8 | ps |
+| CLK->Q fall (0.0186 ns, 1 fF) | 169.8 | 143.8 | ps |
+| setup rise (0.0186 ns) | 0.5 | 120.3 | ps |
+| setup fall (0.0186 ns) | 89.9 | 116.5 | ps |
+| hold rise (0.0186 ns) | 56.7 | -48.9 | ps |
+| hold fall (0.0186 ns) | 0.0 | -22.6 | ps |
+| energy per cycle (SEQ10 bench, 1 GHz, 5 fF) | 16.04 | 42.85 | fJ |
+| leakage (mean over states) | 45.4 | 292.0 | pW |

@@ -64,9 +64,9 @@ Constraints at D and CLK slew 0.0186 ns, ps; energy per CLK->Q event at 1 fF, fJ
 
 | corner | setup r/f | hold r/f | min pulse high/low | E rise/fall | leakage |
 |---|---|---|---|---|---|
-| typ | 13.2 / 78.9 | 118.4 / -39.5 | 165.6 / 110.1 | 11.29 / 14.67 | 850.0 |
-| slow | 26.3 / 131.6 | 210.5 / -52.6 | 275.8 / 169.6 | 9.26 / 11.98 | 1568.7 |
-| fast | 13.2 / 52.6 | 92.1 / -26.3 | 181.8 / 73.2 | 14.26 / 18.34 | 98.3 |
+| typ | 13.2 / 80.8 | 120.3 / -45.1 | 165.6 / 110.1 | 11.29 / 14.67 | 850.0 |
+| slow | 33.8 / 124.0 | 203.0 / -63.9 | 275.8 / 169.6 | 9.26 / 11.98 | 1568.7 |
+| fast | 7.5 / 52.6 | 86.5 / -31.9 | 100.9 / 71.8 | 14.26 / 18.34 | 98.3 |
 
 ## Sign-off (`python -m mcs.verify mcs_dfftspck_1`)
 
@@ -104,6 +104,16 @@ From reports/low_clock.md (`python -m mcs.holdtime`, its own bisection):
 | mcs_dfftspck_1 | extracted | mos_ff_1.32V_125C | 100 Hz or lower | passes at 0.01 s |
 | mcs_dfftspck_1 | extracted | mos_ss_1.08V_125C | 100 Hz or lower | passes at 0.01 s |
 
-## Side by side with sg13g2_dfrbpq_1
+## Side by side with sg13g2_dfrbpq_1 (typ, same characteriser and bench)
 
-Not shown: lib/char/sg13g2_dfrbpq_1_typ.json is missing or was made by another characteriser version (`python -m mcs.views --kit-report` renews it).
+| quantity | mcs_dfftspck_1 | sg13g2_dfrbpq_1 | unit |
+|---|---|---|---|
+| area | 21.773 | 48.989 | um2 |
+| CLK->Q rise (0.0186 ns, 1 fF) | 175.0 | 147.8 | ps |
+| CLK->Q fall (0.0186 ns, 1 fF) | 244.5 | 143.8 | ps |
+| setup rise (0.0186 ns) | 13.2 | 120.3 | ps |
+| setup fall (0.0186 ns) | 80.8 | 116.5 | ps |
+| hold rise (0.0186 ns) | 120.3 | -48.9 | ps |
+| hold fall (0.0186 ns) | -45.1 | -22.6 | ps |
+| energy per cycle (SEQ10 bench, 1 GHz, 5 fF) | 23.17 | 42.85 | fJ |
+| leakage (mean over states) | 850.0 | 292.0 | pW |

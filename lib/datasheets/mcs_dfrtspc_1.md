@@ -65,17 +65,17 @@ Constraints at D and CLK slew 0.0186 ns, ps; energy per CLK->Q event at 1 fF, fJ
 
 | corner | setup r/f | hold r/f | min pulse high/low | E rise/fall | leakage |
 |---|---|---|---|---|---|
-| typ | 13.2 / 118.4 | 52.6 / -65.8 | 105.5 / 82.4 | 1.25 / 4.73 | 576.0 |
-| slow | 26.3 / 184.2 | 105.2 / -105.2 | 169.6 / 131.0 | 1.02 / 3.84 | 1807.6 |
-| fast | 0.0 / 78.9 | 39.5 / -39.5 | 73.2 / 54.7 | 1.44 / 5.66 | 536.5 |
+| typ | 9.4 / 114.6 | 54.5 / -69.5 | 105.5 / 82.4 | 1.25 / 4.73 | 576.0 |
+| slow | 22.6 / 184.2 | 97.7 / -112.8 | 169.6 / 131.0 | 1.02 / 3.84 | 1807.6 |
+| fast | 3.8 / 71.4 | 35.7 / -43.2 | 73.2 / 54.7 | 1.44 / 5.66 | 536.5 |
 
 RESET_B arcs at RESET_B and CLK slew 0.0186 ns, ps: clear (RESET_B falling -> Q falling, 1 fF), recovery and removal (release against the rising CLK), minimum low pulse:
 
 | corner | clear | recovery | removal | min low pulse |
 |---|---|---|---|---|
-| typ | 78.9 | 13.2 | 13.2 | 54.7 |
-| slow | 126.1 | 26.3 | 26.3 | 82.7 |
-| fast | 51.9 | 0.0 | 13.2 | 40.8 |
+| typ | 78.9 | 9.4 | 15.0 | 54.7 |
+| slow | 126.1 | 15.0 | 26.3 | 82.7 |
+| fast | 51.9 | 5.6 | 11.3 | 40.8 |
 
 ## Sign-off (`python -m mcs.verify mcs_dfrtspc_1`)
 
@@ -106,6 +106,16 @@ Dynamic nodes must be refreshed: below this clock the 10-bit sequence bench fail
 | mos_ss_1.08V_125C | 0.0441 |
 | mos_ff_1.32V_125C | 2.02 |
 
-## Side by side with sg13g2_dfrbpq_1
+## Side by side with sg13g2_dfrbpq_1 (typ, same characteriser and bench)
 
-Not shown: lib/char/sg13g2_dfrbpq_1_typ.json is missing or was made by another characteriser version (`python -m mcs.views --kit-report` renews it).
+| quantity | mcs_dfrtspc_1 | sg13g2_dfrbpq_1 | unit |
+|---|---|---|---|
+| area | 21.773 | 48.989 | um2 |
+| CLK->Q rise (0.0186 ns, 1 fF) | 124.4 | 147.8 | ps |
+| CLK->Q fall (0.0186 ns, 1 fF) | 174.9 | 143.8 | ps |
+| setup rise (0.0186 ns) | 9.4 | 120.3 | ps |
+| setup fall (0.0186 ns) | 114.6 | 116.5 | ps |
+| hold rise (0.0186 ns) | 54.5 | -48.9 | ps |
+| hold fall (0.0186 ns) | -69.5 | -22.6 | ps |
+| energy per cycle (SEQ10 bench, 1 GHz, 5 fF) | 15.11 | 42.85 | fJ |
+| leakage (mean over states) | 576.0 | 292.0 | pW |

@@ -65,17 +65,17 @@ Constraints at D and CLK slew 0.0186 ns, ps; energy per CLK->Q event at 1 fF, fJ
 
 | corner | setup r/f | hold r/f | min pulse high/low | E rise/fall | leakage |
 |---|---|---|---|---|---|
-| typ | 13.2 / 118.4 | 52.6 / -65.8 | 128.6 / 87.0 | 2.96 / 6.55 | 325.2 |
-| slow | 26.3 / 184.2 | 105.2 / -105.2 | 217.9 / 131.0 | 2.36 / 5.25 | 1887.3 |
-| fast | 0.0 / 78.9 | 39.5 / -39.5 | 87.0 / 54.7 | 3.73 / 8.03 | 548.3 |
+| typ | 11.3 / 114.6 | 58.3 / -69.5 | 128.6 / 87.0 | 2.96 / 6.55 | 325.2 |
+| slow | 26.3 / 184.2 | 101.5 / -112.8 | 217.9 / 131.0 | 2.36 / 5.25 | 1887.3 |
+| fast | 5.6 / 71.4 | 37.6 / -43.2 | 87.0 / 54.7 | 3.73 / 8.03 | 548.3 |
 
 RESET_B arcs at RESET_B and CLK slew 0.0186 ns, ps: clear (RESET_B falling -> Q falling, 1 fF), recovery and removal (release against the rising CLK), minimum low pulse:
 
 | corner | clear | recovery | removal | min low pulse |
 |---|---|---|---|---|
-| typ | 92.6 | 13.2 | 13.2 | 77.8 |
-| slow | 147.9 | 26.3 | 26.3 | 121.4 |
-| fast | 60.4 | 13.2 | 13.2 | 54.7 |
+| typ | 92.6 | 11.3 | 15.0 | 77.8 |
+| slow | 147.9 | 18.8 | 26.3 | 121.4 |
+| fast | 60.4 | 7.5 | 11.3 | 54.7 |
 
 ## Sign-off (`python -m mcs.verify mcs_dfrtspc_2`)
 
@@ -106,6 +106,16 @@ Dynamic nodes must be refreshed: below this clock the 10-bit sequence bench fail
 | mos_ss_1.08V_125C | 0.0294 |
 | mos_ff_1.32V_125C | 1.35 |
 
-## Side by side with sg13g2_dfrbpq_1
+## Side by side with sg13g2_dfrbpq_1 (typ, same characteriser and bench)
 
-Not shown: lib/char/sg13g2_dfrbpq_1_typ.json is missing or was made by another characteriser version (`python -m mcs.views --kit-report` renews it).
+| quantity | mcs_dfrtspc_2 | sg13g2_dfrbpq_1 | unit |
+|---|---|---|---|
+| area | 23.587 | 48.989 | um2 |
+| CLK->Q rise (0.0186 ns, 1 fF) | 144.6 | 147.8 | ps |
+| CLK->Q fall (0.0186 ns, 1 fF) | 189.0 | 143.8 | ps |
+| setup rise (0.0186 ns) | 11.3 | 120.3 | ps |
+| setup fall (0.0186 ns) | 114.6 | 116.5 | ps |
+| hold rise (0.0186 ns) | 58.3 | -48.9 | ps |
+| hold fall (0.0186 ns) | -69.5 | -22.6 | ps |
+| energy per cycle (SEQ10 bench, 1 GHz, 5 fF) | 16.34 | 42.85 | fJ |
+| leakage (mean over states) | 325.2 | 292.0 | pW |
