@@ -14,8 +14,8 @@ machine shared with other jobs (load average 20-58 on 8 cores); flows ran with N
 |---|---|---|---|---|---|---|---|---|---|
 | kit | typ | 573.35 | 1.6709 | 3038.8 | 125.565 | 0 errors | match | PASS counts 600 edges | 59 / 118 |
 | kit | slow | 573.35 | 1.4779 | 1915.4 | 102.085 | 0 errors | match | PASS counts 600 edges | 59 / 118 |
-| ours | typ | 355.62 | 1.6123 | 2579.4 | 44.495 | 0 errors | match | PASS counts 600 edges | 70 / 144 |
-| ours | slow | 355.62 | 1.3724 | 1593.3 | 35.193 | 0 errors | match | PASS counts 600 edges | 70 / 144 |
+| ours | typ | 355.62 | 1.6156 | 2601.8 | 44.495 | 0 errors | match | PASS counts 600 edges | 70 / 137 |
+| ours | slow | 355.62 | 1.3722 | 1592.8 | 35.193 | 0 errors | match | PASS counts 600 edges | 70 / 137 |
 
 - kit: `python -m mcs.flow ripple8 --lib kit --corner typ --corner slow`; masters: sg13g2_buf_1, sg13g2_dfrbpq_1, sg13g2_fill_1, sg13g2_fill_2, sg13g2_inv_2
 - ours: `python -m mcs.flow ripple8 --lib ours --corner typ --corner slow`; masters: mcs_dfrtspc_1, sg13g2_buf_1, sg13g2_fill_1, sg13g2_fill_2, sg13g2_inv_2
@@ -45,8 +45,8 @@ needs an input clock of at least 128 x 2.02 = 259 MHz at that corner (at
 |---|---|---|---|---|---|---|---|---|---|
 | kit | typ | 927.16 | 0.9506 | 952.9 | 386.739 | 0 errors | match | PASS divides by 64, 127, 101, 69 | 63 / 120 |
 | kit | slow | 927.16 | 0.3332 | 599.9 | 310.541 | 0 errors | match | PASS divides by 64, 127, 101, 69 | 63 / 120 |
-| ours | typ | 326.59 | 1.3699 | 1587.1 | 22.877 | 0 errors | match | PASS divides by 64, 127, 101, 69 | 75 / 149 |
-| ours | slow | 326.59 | 0.9761 | 976.7 | 18.221 | 0 errors | match | PASS divides by 64, 127, 101, 69 | 75 / 149 |
+| ours | typ | 326.59 | 1.3699 | 1587.1 | 22.877 | 0 errors | match | PASS divides by 64, 127, 101, 69 | 75 / 141 |
+| ours | slow | 326.59 | 0.9761 | 976.7 | 18.221 | 0 errors | match | PASS divides by 64, 127, 101, 69 | 75 / 141 |
 
 - kit: `python -m mcs.flow pdiv --lib kit --corner typ --corner slow`; masters: sg13g2_a21o_1, sg13g2_a21oi_1, sg13g2_a221oi_1, sg13g2_buf_1, sg13g2_buf_4, sg13g2_dfrbpq_1, sg13g2_fill_1, sg13g2_fill_2, sg13g2_inv_1, sg13g2_nand2_1, sg13g2_nand3_1, sg13g2_nor2b_1, sg13g2_nor3_1, sg13g2_nor4_2, sg13g2_o21ai_1, sg13g2_or2_1, sg13g2_or2_2, sg13g2_or4_1, sg13g2_tiehi, sg13g2_xnor2_1, sg13g2_xor2_1
 - ours: `python -m mcs.flow pdiv --lib ours --corner typ --corner slow`; masters: mcs_div23_1, sg13g2_buf_1, sg13g2_fill_1, sg13g2_fill_2, sg13g2_inv_2, sg13g2_tielo
@@ -82,6 +82,6 @@ corner (0.108 MHz at ss: about 7 MHz). The stated 500 MHz clock meets both.
 
 | lib | corner | cell area um2 | worst slack ns | fmax MHz | power uW | DRC | LVS | gate-level sim | flow / total s |
 |---|---|---|---|---|---|---|---|---|---|
-| ours | typ | 558.84 | 0.3295 | 598.6 | 307.674 | 0 errors | match | PASS routed = RTL on 200 cycles | 105 / 164 |
+| ours | typ | 558.84 | 0.3295 | 598.6 | 296.865 | 0 errors | match | PASS routed = RTL on 200 cycles | 163 / 262 |
 
 - ours: `python -m mcs.flow everycell --lib ours --corner typ`; masters: mcs_clkbuf_1, mcs_clkbuf_2, mcs_dfftspc_1, mcs_dfftspc_2, mcs_dfftspck_1, mcs_dfrtspc_1, mcs_dfrtspc_2, mcs_div23_1, mcs_div2tspc_1, mcs_div45_1, mcs_fill_1, mcs_fill_2, mcs_fill_4, mcs_nc2_inv_1, mcs_nc2_nand2_1, mcs_nc2_nor2_1, mcs_nc_inv_1, mcs_nc_nand2_1, mcs_nc_nor2_1, mcs_pc2_inv_1, mcs_pc2_nand2_1, mcs_pc2_nor2_1, mcs_pc_inv_1, mcs_pc_nand2_1, mcs_pc_nor2_1, mcs_tap, sg13g2_buf_1, sg13g2_dlygate4sd3_1, sg13g2_inv_2, sg13g2_inv_4, sg13g2_xor2_1
