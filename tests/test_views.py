@@ -116,11 +116,12 @@ def _kit_liberty(corner):
     return simulate.pdk_paths()["kit"] / f"libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_{CORNERS[corner][1]}.lib"
 
 
-def test_kit_flop_leakage_is_near_its_liberty():
-    """The held-state leakage bench on the kit's flop lands within a factor 2
-    of the kit's own Liberty (an operating point read at a latch's
-    metastable point gives microwatts)."""
-    ours = json.loads((LIB / "char" / "sg13g2_dfrbpq_1_typ.json").read_text())["leakage"]
+def test_kit_flop_leakage_is_near_its_liberty(tmp_path):
+    """The held-state leakage bench, run here on the kit's flop, lands within
+    a factor 2 of the kit's own Liberty (a bare operating point read its
+    latches at their metastable point: microwatts)."""
+    ours = characterise.leakage_batch(characterise.kit_flop("sg13g2_dfrbpq_1"), CORNERS["typ"][0], tmp_path)
+    assert len(ours) == 4
     ratio = sum(ours.values()) / len(ours) / liberty.cell_leakage(_kit_liberty("typ"), "sg13g2_dfrbpq_1")
     assert 0.5 <= ratio <= 2.0, ratio
 
