@@ -179,39 +179,10 @@ def write_spiceinit(folder):
     Path(folder, ".spiceinit").write_text("set num_threads=1\n" + pdk_paths()["spiceinit"].read_text())
 
 
-def run_ngspice(deck, tstop, timeout=600):
+def _ngspice(deck, timeout):
     """Run `deck` (its .control writes out.txt with wrdata) in its folder;
-    the columns of out.txt (time first).  SimulationError on any ngspice
-    error, non-convergence or output that stops before tstop."""
-    deck = Path(deck)
-    out = deck.parent / "out.txt"
-    out.unlink(missing_ok=True)   # a stale file must not pass for this run's output
-    write_spiceinit(deck.parent)
-    env = dict(os.environ, PDK=PDK)
-    try:
-        run = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, env=env,
-                             capture_output=True, text=True, timeout=timeout)
-    except subprocess.TimeoutExpired:
-        raise SimulationError(f"{deck}: ngspice timed out after {timeout} s") from None
-    log = run.stdout + run.stderr
-    (deck.parent / "ngspice.log").write_text(log)
-    bad = [ln for ln in log.splitlines()
-           if re.match(r"\s*error", ln, re.I) or "timestep too small" in ln.lower()]
-    if run.returncode or bad or not out.exists():
-        raise SimulationError(f"{deck}: ngspice rc={run.returncode}: " +
-                              "; ".join(bad[:5] or log.splitlines()[-5:]))
-    try:
-        cols = np.loadtxt(out, skiprows=1, unpack=True)
-    except ValueError as e:
-        raise SimulationError(f"{deck}: unreadable {out.name}: {e}") from None
-    if cols[0][-1] < tstop * (1 - 1e-6):
-        raise SimulationError(f"{deck}: output incomplete (ends at {cols[0][-1]:.4g} s of {tstop:.4g} s)")
-    return cols
-
-
-def run_op(deck, timeout=600):
-    """Run an operating-point `deck` (its .control writes out.txt with
-    wrdata); the values written.  SimulationError on any ngspice error."""
+    the path of out.txt.  SimulationError on any ngspice error or
+    non-convergence; a stale out.txt never passes for this run's."""
     deck = Path(deck)
     out = deck.parent / "out.txt"
     out.unlink(missing_ok=True)
@@ -223,10 +194,30 @@ def run_op(deck, timeout=600):
         raise SimulationError(f"{deck}: ngspice timed out after {timeout} s") from None
     log = run.stdout + run.stderr
     (deck.parent / "ngspice.log").write_text(log)
-    bad = [ln for ln in log.splitlines() if re.match(r"\s*error", ln, re.I)]
+    bad = [ln for ln in log.splitlines()
+           if re.match(r"\s*error", ln, re.I) or "timestep too small" in ln.lower()]
     if run.returncode or bad or not out.exists():
-        raise SimulationError(f"{deck}: ngspice operating point failed: " + "; ".join(bad[:5] or log.splitlines()[-5:]))
-    return np.loadtxt(out, ndmin=2)[0][1:]     # the scale column first
+        raise SimulationError(f"{deck}: ngspice rc={run.returncode}: " +
+                              "; ".join(bad[:5] or log.splitlines()[-5:]))
+    return out
+
+
+def run_ngspice(deck, tstop, timeout=600):
+    """A transient `deck`: the columns of out.txt (time first); also an
+    error when the output stops before tstop."""
+    out = _ngspice(deck, timeout)
+    try:
+        cols = np.loadtxt(out, skiprows=1, unpack=True)
+    except ValueError as e:
+        raise SimulationError(f"{deck}: unreadable {out.name}: {e}") from None
+    if cols[0][-1] < tstop * (1 - 1e-6):
+        raise SimulationError(f"{deck}: output incomplete (ends at {cols[0][-1]:.4g} s of {tstop:.4g} s)")
+    return cols
+
+
+def run_op(deck, timeout=600):
+    """An operating-point `deck`: the values written (after the scale column)."""
+    return np.loadtxt(_ngspice(deck, timeout), ndmin=2)[0][1:]
 
 
 def multi_deck(path, title, includes, cond, body, tstep, tstop, tmax, vectors):

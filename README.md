@@ -13,7 +13,7 @@ make test     # the test suite (sets up and builds what it needs first)
 ```
 
 On a clean clone with 2 cores the second command takes about 17 minutes
-(venv, cell builds and 238 tests; [reports/benchmarks.md](reports/benchmarks.md)).
+(venv, cell builds and 240 tests; [reports/benchmarks.md](reports/benchmarks.md)).
 
 Both need only the machine's tools: the IHP kit at `$PDK_ROOT/ihp-sg13g2`
 (default `/opt/pdk`), the kit's Python with klayout at `$PYTHON_EXE` (default
@@ -123,7 +123,7 @@ slower clock ramp both TSPC stages conduct at once, and at mos_ff -40 C
 CLK->Q turns negative ([reports/clock_slew_limit.md](reports/clock_slew_limit.md)). Leakage is the power a held state draws from VDD and from the
 inputs held high: a short transient drives the state in (a reset pulse,
 two clock cycles, then the inputs and the clock at their held levels),
-every net of the cell is frozen at its value 20 ns after the last edge and
+every net of the cell is frozen at its value about 20 ns after the last edge and
 an operating point gives the current. A bare operating point cannot give
 it: for a latch it often lands at the metastable mid-rail point, and a
 TSPC cell's dynamic nodes have no DC value but their leaked-out one, which
