@@ -10,7 +10,7 @@ import klayout.db as db
 import numpy as np
 import pytest
 
-from mcs import characterise, lef, liberty, simulate, views
+from mcs import arcs, characterise, lef, liberty, simulate, views
 from mcs.characterise import CORNERS, LOADS
 
 LIB = views.LIB
@@ -135,6 +135,17 @@ def test_every_held_state_leaks_like_a_cell_not_a_crowbar():
                 continue
             limit = 10 * liberty.cell_leakage(_kit_liberty(corner), "sg13g2_dfrbpq_1")
             assert max(d["leakage"].values()) < limit, (cell, corner, d["leakage"])
+
+
+def test_a_declared_clock_slew_limit_is_where_the_cell_fails(tmp_path):
+    """A cell's CLK_MAX_SLEW is measured, not chosen: the next clock slew of
+    the library's index fails the cell's sequence at that corner."""
+    declared = [(c, k, lim) for c in BENCH_CELLS for k, lim in arcs.Cell(c).clk_max_slew.items()]
+    assert declared, "no cell declares a CLK slew limit"
+    for cell, corner, lim in declared:
+        nxt = min(s for s in characterise.CLK_SLEWS if s > lim)
+        with pytest.raises(simulate.SimulationError, match="sequence fails"):
+            arcs.delay_point(arcs.Cell(cell), CORNERS[corner][0], nxt, LOADS[0], tmp_path / f"{cell}_{corner}")
 
 
 def test_delay_batch_resimulates_to_committed_values(tmp_path):
