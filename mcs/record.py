@@ -9,7 +9,10 @@ regenerate-and-compare.
 (never from the cache) the recorded supply at the conditions the record names:
 the one that set the worst-case energy, the one that set the worst delay, and
 tt nominal.  Each must pass the sequence; energy and delay must agree within
-TOLERANCE, the area exactly.  A tolerance is needed because a record made on
+TOLERANCE, the area exactly.  The recorded supply must also be the loop's
+minimum: one grid step (VSTEP) lower, some worst-case condition must fail
+(the 45 are run likeliest-failing first, stopping at the first failure), so
+a supply edited upward, with its energy edited to match, still fails.  A tolerance is needed because a record made on
 another machine or with a rebuilt ngspice differs in floating-point rounding
 and time-step choices (on one machine runs repeat bit for bit); 1 % is far
 below any hand edit worth making: one 25 mV supply step moves energy ~5 %.
@@ -83,8 +86,16 @@ def check(cell, path=None, jobs=2, log=print):
     margins = list(dict.fromkeys([m_e, m_d, sweep.NOMINAL]))
     ev = sweep.Evaluator(jobs, sweep.Progress(quiet=True), use_cache=False)
     res, _ = ev.run(dut, vdd, period, margins, stop_first=False)
-    ev.pool.shutdown()
     bad = [f"{m.at(vdd).name}: {r['error']}" for m, r in res.items() if not r["ok"]]
+    below = round(vdd - sweep.VSTEP, 4)
+    if below >= sweep.VFLOOR - 1e-9:
+        _, fail = ev.run(dut, below, period, sweep.MARGINS)
+        if fail is None:
+            bad.append(f"vdd: {below:g} V passes all {len(sweep.MARGINS)} conditions, "
+                       f"so the recorded {vdd:g} V is not the loop's minimum")
+        else:
+            log(f"vdd: {below:g} V fails at {fail.at(below).name}: the recorded {vdd:g} V is the minimum")
+    ev.pool.shutdown()
     if set(sizes(rec)) != set(load(cell).params):
         bad.append(f"recorded sizes {sorted(sizes(rec))} are not the netlist's {sorted(load(cell).params)}")
     pairs = [("energy_fj", res[m_e].get("e_total"), 1e15), ("delay_ps", res[m_d].get("delay"), 1e12)]

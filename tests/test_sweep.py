@@ -130,3 +130,23 @@ def test_hand_edited_record_fails(stick_copy, tmp_path, key, edit):
     record.write(CELL, {**rec, key: edit(rec[key])}, path)
     bad = record.check(CELL, path, log=lambda s: None)
     assert any(b.startswith(("energy_fj", "delay_ps")) for b in bad), bad
+
+
+def test_raised_supply_with_matching_energy_fails(stick_copy, tmp_path, cache):
+    """A record moved one step up the supply grid, with the energy and delay
+    it really has there, still fails: the step below (the loop's own point)
+    passes every condition, so the recorded supply is not the minimum."""
+    path = tmp_path / stick_copy.name
+    shutil.copy(stick_copy, path)
+    rec = record.read(CELL, path)
+    up = float(rec["vdd"]) + sweep.VSTEP
+    m_e, m_d = sweep.Margin.parse(rec["energy_at"]), sweep.Margin.parse(rec["delay_at"])
+    dut = sweep.layout_dut(CELL, record.sizes(rec))
+    ev = sweep.Evaluator(2, sweep.Progress(quiet=True))
+    res, bad = ev.run(dut, up, 1 / float(rec["target_hz"]), [m_e, m_d], stop_first=False)
+    ev.pool.shutdown()
+    assert bad is None
+    record.write(CELL, {**rec, "vdd": f"{up:g}", "energy_fj": f"{res[m_e]['e_total'] * 1e15:.6g}",
+                        "delay_ps": f"{res[m_d]['delay'] * 1e12:.6g}"}, path)
+    bad = record.check(CELL, path, log=lambda s: None)
+    assert bad and all(b.startswith("vdd:") for b in bad), bad
