@@ -78,6 +78,18 @@ def _table(rows, cols):
     return "\n".join(out)
 
 
+def _limit_lines(res):
+    """The cell's limit, if the sweep searched for it."""
+    if "limits" not in res:
+        return []
+    per = ", ".join(f"{n} {f / 1e6:g} MHz" if f else f"{n} fails at {res['freqs'][0] / 1e6:g} MHz"
+                    for n, f in res["limits"].items())
+    top = res["limit_hz"]
+    return [f"Limit: the highest clock at which a kept candidate passes all 45 conditions at "
+            f"{res['grid']['vtop']} V, bisected on a 1/20-decade grid: "
+            + (f"{top / 1e6:g} MHz" if top else "none") + f" ({per}); it is added to the list of clocks.", ""]
+
+
 def report(cell, res):
     """Write the plots and reports/sizing_<cell>.md; returns the report path."""
     figs = plot(cell, res, REPORTS / "figures")
@@ -116,6 +128,7 @@ def report(cell, res):
              "A candidate is kept only if it also passes the library's sign-off at 1.2 V (mcs.verify: "
              "mos_tt 25 C and mos_ss 125 C at 1.2/1.08 V nominal +-10 %, 1 GHz and 10 MHz): a cell sized "
              "for a lower supply must still work at the supplies its Liberty states.", "",
+             *_limit_lines(res),
              *[f"Candidate `{n}` fails sign-off at {why}: not kept." for n, why in res.get("signoff", {}).items() if why],
              *[f"Candidate `{n}` dropped: {why}" for n, why in res.get("dropped", {}).items()],
              *([""] if res.get("dropped") else []),

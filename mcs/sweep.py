@@ -16,6 +16,9 @@ screen and the bisection resumes below.  Every simulation is of the layout
 drawn at the candidate sizes and extracted by Magic; each result is cached in
 build/cache/ under a hash of the netlist text, the condition, the bits, the
 bench settings and the bench's own source, so an interrupted sweep resumes.
+The list of clocks ends at the cell's limit: the highest clock at which a
+kept size set passes all 45 conditions at 1.2 V, bisected on a 1/20-decade
+grid the same way, is added as the last frequency.
 """
 import argparse
 import hashlib
@@ -50,13 +53,14 @@ VTOP, VFLOOR, VSTEP = 1.2, 0.5, 0.025          # V: supply grid, walked downward
 CORNERS = ("mos_ss", "mos_sf", "mos_fs", "mos_tt", "mos_ff")
 SPREADS = (0.9, 1.0, 1.1)
 TEMPS = (125, -40, 25)
-FREQS = (1e7, 3.16e7, 1e8, 3.16e8, 1e9, 2e9)   # half-decades up to the flop's limit
+FREQS = (1e7, 3.16e7, 1e8, 3.16e8, 1e9, 2e9)   # half-decades; the sweep adds the cell's own limit
 TARGET = 1e9
 SCREEN = 6            # conditions the bisection probes
 BENCH = {"load_ff": 5.0, "edge_ps": 50.0}       # run_sequence settings, part of the cache key
 W_GRID = 0.005        # um, the kit's manufacturing grid
 W_MIN = round(R["Cnt_a"] + 2 * R["Cnt_c"], 3)            # um, narrowest contacted diffusion
 KIT_REF = "sg13g2_dfrbpq_1"
+FMAX_STEPS = 20      # the limit search: 1/20-decade (12 %) steps, up to 10x the top listed clock
 
 
 @dataclass(frozen=True)
@@ -244,29 +248,51 @@ def summarize(results, vdd):
             "delay_tt_s": results.get(NOMINAL, {}).get("delay")}
 
 
-def best_vdd(ev, dut, period, log=None):
-    """Lowest grid supply at which all margins pass, or the failure at the top."""
-    grid = vdd_grid()
-    fail_idx = len(grid)
+def last_passing(ev, dut, at, n, log=None):
+    """Bisect a grid of n ever harder operating points, at(i) -> (vdd, period),
+    assuming a point that passes also passes every easier one: the screen
+    conditions bisect, the whole set confirms, and a failure there joins the
+    screen and the bisection resumes below.  Returns (i, results at all
+    margins) for the hardest passing point, or (None, (margin, result)) for
+    the first failure at the easiest."""
+    fail_idx = n
     while True:
-        screen = lambda i: ev.run(dut, grid[i], period, ev.order()[:SCREEN])
-        res, bad = screen(0)
+        res, bad = ev.run(dut, *at(0), ev.order()[:SCREEN])
         if bad:
-            return {"ok": False, "vdd": grid[0], "failed_at": bad.at(grid[0]).name,
-                    "error": res[bad]["error"]}
+            return None, (bad, res[bad])
         a, b = 0, fail_idx
         while b - a > 1:
             mid = (a + b) // 2
-            if ev.run(dut, grid[mid], period, ev.order()[:SCREEN])[1]:
+            if ev.run(dut, *at(mid), ev.order()[:SCREEN])[1]:
                 b = mid
             else:
                 a = mid
-        full, bad = ev.run(dut, grid[a], period, ev.order())
+        full, bad = ev.run(dut, *at(a), ev.order())
         if not bad:
-            return {"ok": True, **summarize(full, grid[a])}
+            return a, full
         if log:
-            log(f"full set failed at {bad.at(grid[a]).name}: resuming bisection below")
+            log(f"full set failed at {bad.at(at(a)[0]).name}: resuming bisection below")
         fail_idx = a
+
+
+def best_vdd(ev, dut, period, log=None):
+    """Lowest grid supply at which all margins pass, or the failure at the top."""
+    grid = vdd_grid()
+    i, res = last_passing(ev, dut, lambda k: (grid[k], period), len(grid), log)
+    if i is None:
+        bad, r = res
+        return {"ok": False, "vdd": grid[0], "failed_at": bad.at(grid[0]).name, "error": r["error"]}
+    return {"ok": True, **summarize(res, grid[i])}
+
+
+def fmax(ev, dut, f_lo, f_hi, log=None):
+    """The cell's limit: the highest clock at which all margins pass at VTOP,
+    on a grid of FMAX_STEPS per decade from f_lo up to f_hi; None if f_lo
+    itself fails."""
+    freq = lambda k: float(f"{f_lo * 10 ** (k / FMAX_STEPS):.4g}")
+    n = int(np.floor(FMAX_STEPS * np.log10(f_hi / f_lo) + 1e-9)) + 1
+    i, _ = last_passing(ev, dut, lambda k: (VTOP, 1 / freq(k)), n, log)
+    return None if i is None else freq(i)
 
 
 # ---------------------------------------------------------------- layout at a size
@@ -406,6 +432,15 @@ def sweep(cell, freqs=FREQS, jobs=None, use_cache=True, log=print, progress=None
             if bad:
                 signoff[name] = f"{bad.name} at {per * 1e9:g} ns"
                 break
+    limits = {}      # kept candidate -> highest passing clock at VTOP (the cell's limit)
+    for name, dut in duts.items():
+        if not signoff[name]:
+            progress.label = f"{cell} {name} limit at {VTOP} V"
+            limits[name] = fmax(ev, dut, min(freqs), 10 * max(freqs),
+                                lambda s: log(f"\n{progress.label}: {s}"))
+    limit = max((f for f in limits.values() if f), default=None)
+    if limit and all(abs(limit - f) > 1e-6 * f for f in freqs):
+        freqs = [*freqs, limit]     # the curve runs to the cell's limit, as the paper's Fig. 5
     points = []
     for f in sorted(freqs, reverse=True):
         for name, dut in duts.items():
@@ -433,7 +468,7 @@ def sweep(cell, freqs=FREQS, jobs=None, use_cache=True, log=print, progress=None
         if p["ok"] and not p["signoff"] and (p["freq"] not in best or p["energy_j"] < best[p["freq"]]["energy_j"]):
             best[p["freq"]] = p
     return {"cell": cell, "freqs": sorted(freqs), "bounds": bounds, "candidates": cands, "dropped": dropped,
-            "signoff": signoff,
+            "signoff": signoff, "limits": limits, "limit_hz": limit,
             "points": points, "best": [best[f] for f in sorted(best)], "kit": kit, "hand_1v2": hand,
             "infeasible": [p for p in points if not p["ok"]],
             "stats": {"wall_s": round(time.time() - t0, 1), "jobs": jobs, "sims_run": progress.runs,

@@ -150,3 +150,17 @@ def test_raised_supply_with_matching_energy_fails(stick_copy, tmp_path, cache):
                         "delay_ps": f"{res[m_d]['delay'] * 1e12:.6g}"}, path)
     bad = record.check(CELL, path, log=lambda s: None)
     assert bad and all(b.startswith("vdd:") for b in bad), bad
+
+
+def test_limit_is_the_last_passing_clock(cache):
+    """fmax returns a grid clock that passes all 45 conditions at 1.2 V, and
+    the next grid step fails one."""
+    dut = sweep.layout_dut(CELL, load(CELL).params)
+    ev = sweep.Evaluator(2, sweep.Progress(quiet=True))
+    f = sweep.fmax(ev, dut, 1e9, 1e10)
+    assert 1e9 < f < 1e10
+    _, bad = ev.run(dut, sweep.VTOP, 1 / f, sweep.MARGINS)
+    assert bad is None
+    _, bad = ev.run(dut, sweep.VTOP, 1 / (f * 10 ** (1 / sweep.FMAX_STEPS)), sweep.MARGINS)
+    assert bad is not None
+    ev.pool.shutdown()
