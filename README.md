@@ -85,6 +85,9 @@ As the reference paper sized TSPC: supply and device widths are the
 variables; at each clock rate the loop keeps the smallest worst-case energy
 per cycle (supply, clock and data sources) for which the cell's sequence
 still passes at 45 conditions: VDD +-10 %, mos_tt/ss/ff/sf/fs, -40/25/125 C.
+The clocks are half-decades from 10 MHz to 2 GHz plus the cell's own limit:
+the highest clock at which a kept size set passes all 45 conditions at
+1.2 V, found by the same bisection on a 1/20-decade grid.
 Every kept point is drawn from the stick at its sizes, extracted and
 simulated; the supply is bisected on a 25 mV grid from 1.2 V, probing the
 likeliest failing conditions first; results are cached by netlist and
@@ -98,7 +101,9 @@ sizing report says why. ngspice runs with `set num_threads=1` (one run
 per core): its default OpenMP threads, with a run on every core, made each
 run 5 to 27 times slower.
 `mcs.record check` re-simulates the recorded point (its worst-energy, worst-delay
-and nominal conditions) and fails beyond 1 %: runs repeat bit for bit on
+and nominal conditions) and fails beyond 1 %, or if the supply one 25 mV
+step below the record passes all 45 conditions (the record must be the
+loop's minimum, not merely a supply that works): runs repeat bit for bit on
 one machine, 1 % covers another machine's rounding, and one 25 mV supply
 step moves the energy by about 5 %. See [reports/sizing_mcs_dfftspc_1.md](reports/sizing_mcs_dfftspc_1.md).
 
