@@ -1,12 +1,14 @@
 # Sizing report: mcs_dfftspc_1
 
-Made by `python -m mcs.sweep mcs_dfftspc_1 --jobs 6 --no-cache --report` (sweep) and `python -m mcs.sweep mcs_dfftspc_1 --bench` (benchmark); tables and figures are copied from build/mcs_dfftspc_1/sweep/result.json by `python -m mcs.plots mcs_dfftspc_1 [RESULT_JSON]`.
+Made by `python -m mcs.sweep mcs_dfftspc_1 --target 1e9 --jobs 6 --report` (sweep) and `python -m mcs.sweep mcs_dfftspc_1 --bench` (benchmark); tables and figures are copied from build/mcs_dfftspc_1/sweep/result.json by `python -m mcs.plots mcs_dfftspc_1 [RESULT_JSON]`.
 
 Method: the reference paper's. Each point is simulated post-layout (the stick drawn at the candidate's sizes, Magic extraction) with the 10-bit sequence at 45 conditions: VDD x 0.9/1.0/1.1, mos_tt/ss/ff/sf/fs, -40/25/125 C. Energy = worst case over them of energy per cycle from VDD plus the clock and data drivers. VDD is bisected on a 25 mV grid from 1.2 V down to 0.5 V, probing the 6 likeliest-failing conditions, then confirmed at all 45. Bench: {"load_ff": 5.0, "edge_ps": 50.0}. Tools: {"ngspice": "45", "magic": "8.3.629", "kit_models": "94b3b68089a6"}.
 
 The size space is small: the stick's channel tracks hold each width only within wp1 0.3-0.48, wn1 0.3-0.34, wp2 0.3-0.48, wn2 0.3-0.34, wp3 0.3-0.48, wn3 0.3-0.34, wpo 0.3-0.48, wno 0.3-0.34 um (found by the generator's own check). The candidates are the hand sizes and every width at its minimum / maximum, each drawn and checked with the kit's DRC before it is simulated; the main variable, as in the paper, is VDD.
 
 A candidate is kept only if it also passes the library's sign-off at 1.2 V (mcs.verify: mos_tt 25 C and mos_ss 125 C at 1.2/1.08 V nominal +-10 %, 1 GHz and 10 MHz): a cell sized for a lower supply must still work at the supplies its Liberty states.
+
+Limit: the highest clock at which a kept candidate passes all 45 conditions at 1.2 V, bisected on a 1/20-decade grid: 2512 MHz (hand 2512 MHz, min 2239 MHz, max 2512 MHz); it is added to the list of clocks.
 
 ## Optimum per frequency
 
@@ -18,6 +20,7 @@ A candidate is kept only if it also passes the library's sign-off at 1.2 V (mcs.
 | 316 | min | 0.775 | 7.531 | mos_ff:1.1:125 | 2269.2 | mos_ss:0.9:-40 | 636.1 | 18.14 |
 | 1000 | min | 0.950 | 11.398 | mos_ff:1.1:125 | 689.0 | mos_ss:0.9:-40 | 326.5 | 18.14 |
 | 2000 | min | 1.125 | 16.101 | mos_ff:1.1:125 | 357.6 | mos_ss:0.9:-40 | 214.8 | 18.14 |
+| 2512 | hand | 1.150 | 18.869 | mos_ff:1.1:125 | 284.0 | mos_ss:0.9:-40 | 182.7 | 18.14 |
 
 ## Hand-sized point (hand sizes at 1.2 V) against the loop's point, and the kit flop at 1.2 V
 
@@ -29,10 +32,14 @@ A candidate is kept only if it also passes the library's sign-off at 1.2 V (mcs.
 | 316 | 20.789 | 7.531 @ 0.775 V (min) | 55.911 |
 | 1000 | 20.725 | 11.398 @ 0.950 V (min) | 55.306 |
 | 2000 | 20.673 | 16.101 @ 1.125 V (min) | 55.163 |
+| 2512 | 20.631 | 18.869 @ 1.150 V (hand) | FAIL mos_ss_1.08V_-40C |
 
 ## Every candidate
 
 ```
+    2512 MHz hand  VDD 1.150 V  worst E 18.869 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 284.0 ps at mos_ss:0.9:-40
+    2512 MHz min   INFEASIBLE: first failure mos_ss_1.08V_125C: sequence mismatch [(3, 0, None), (6, 0, None), (9, 0, None)]
+    2512 MHz max   VDD 1.150 V  worst E 19.184 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 284.6 ps at mos_ss:0.9:125
     2000 MHz hand  VDD 1.075 V  worst E 16.442 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 353.5 ps at mos_ss:0.9:-40
     2000 MHz min   VDD 1.125 V  worst E 16.101 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 357.6 ps at mos_ss:0.9:-40
     2000 MHz max   VDD 1.075 V  worst E 16.713 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 353.1 ps at mos_ss:0.9:-40
@@ -58,9 +65,7 @@ A candidate is kept only if it also passes the library's sign-off at 1.2 V (mcs.
 
 ## Cost
 
-Full sweep: 264.1 s wall on 6 jobs, 2034 simulations run (0 from the cache), 1311.7 s of simulation time summed over jobs, 0.9 s drawing and extracting layouts.
-
-Benchmark (24 uncached 1 GHz runs of the hand-sized extracted flop): 2.213 sims/s on 1 job(s), 11.102 sims/s on 6 job(s); parallel efficiency 84%.
+Full sweep: 344.7 s wall on 6 jobs, 1992 simulations run (537 from the cache), 1612.8 s of simulation time summed over jobs, 52.6 s drawing and extracting layouts.
 
 ## Loop record in the stick file (check: `python -m mcs.record check mcs_dfftspc_1`)
 

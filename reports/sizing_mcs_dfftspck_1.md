@@ -1,29 +1,58 @@
 # Sizing report: mcs_dfftspck_1
 
-Made by `python -m mcs.sweep mcs_dfftspck_1 --freqs 1e9 --target 1e9 --jobs 6 --report` (sweep) and `python -m mcs.sweep mcs_dfftspck_1 --bench` (benchmark); tables and figures are copied from build/mcs_dfftspck_1/sweep/result.json by `python -m mcs.plots mcs_dfftspck_1 [RESULT_JSON]`.
+Made by `python -m mcs.sweep mcs_dfftspck_1 --target 1e9 --jobs 6 --report` (sweep) and `python -m mcs.sweep mcs_dfftspck_1 --bench` (benchmark); tables and figures are copied from build/mcs_dfftspck_1/sweep/result.json by `python -m mcs.plots mcs_dfftspck_1 [RESULT_JSON]`.
 
 Method: the reference paper's. Each point is simulated post-layout (the stick drawn at the candidate's sizes, Magic extraction) with the 10-bit sequence at 45 conditions: VDD x 0.9/1.0/1.1, mos_tt/ss/ff/sf/fs, -40/25/125 C. Energy = worst case over them of energy per cycle from VDD plus the clock and data drivers. VDD is bisected on a 25 mV grid from 1.2 V down to 0.5 V, probing the 6 likeliest-failing conditions, then confirmed at all 45. Bench: {"load_ff": 5.0, "edge_ps": 50.0}. Tools: {"ngspice": "45", "magic": "8.3.629", "kit_models": "94b3b68089a6"}.
 
-The size space is small: the stick's channel tracks hold each width only within wp1 0.3-0.48, wn1 0.3-0.73, wp2 0.3-0.48, wn2 0.3-0.73, wp3 0.3-0.48, wn3 0.3-0.73, wpo 0.3-0.48, wno 0.3-0.73, wpk 0.3-0.48, wnk 0.3-0.73 um (found by the generator's own check). The candidates are the hand sizes and every width at its minimum / maximum; the main variable, as in the paper, is VDD.
+The size space is small: the stick's channel tracks hold each width only within wp1 0.3-0.48, wn1 0.3-0.73, wp2 0.3-0.48, wn2 0.3-0.73, wp3 0.3-0.48, wn3 0.3-0.73, wpo 0.3-0.48, wno 0.3-0.73, wpk 0.3-0.48, wnk 0.3-0.73 um (found by the generator's own check). The candidates are the hand sizes and every width at its minimum / maximum, each drawn and checked with the kit's DRC before it is simulated; the main variable, as in the paper, is VDD.
+
+A candidate is kept only if it also passes the library's sign-off at 1.2 V (mcs.verify: mos_tt 25 C and mos_ss 125 C at 1.2/1.08 V nominal +-10 %, 1 GHz and 10 MHz): a cell sized for a lower supply must still work at the supplies its Liberty states.
+
+Limit: the highest clock at which a kept candidate passes all 45 conditions at 1.2 V, bisected on a 1/20-decade grid: 1413 MHz (hand 1413 MHz); it is added to the list of clocks.
+
+Candidate `min` fails sign-off at mos_ss_0.972V_125C at 1 ns: not kept.
+Candidate `max` dropped: mcs_dfftspck_1 at {'wp1': 0.48, 'wn1': 0.73, 'wp2': 0.48, 'wn2': 0.73, 'wp3': 0.48, 'wn3': 0.73, 'wpo': 0.48, 'wno': 0.73, 'wpk': 0.48, 'wnk': 0.73}: kit DRC errors {'M1.b': 1}
 
 ## Optimum per frequency
 
 | MHz | sizes | VDD (V) | worst E (fJ/cycle) | at | worst CLK->Q (ps) | at | tt CLK->Q (ps) | area (um2) |
 |---|---|---|---|---|---|---|---|---|
+| 10 | hand | 0.775 | 41.137 | mos_sf:0.9:-40 | 40650.4 | mos_sf:0.9:-40 | 1034.6 | 21.77 |
+| 31.6 | hand | 0.825 | 23.654 | mos_sf:0.9:-40 | 12149.1 | mos_sf:0.9:-40 | 775.0 | 21.77 |
+| 100 | hand | 0.875 | 16.492 | mos_sf:0.9:-40 | 4038.1 | mos_sf:0.9:-40 | 624.5 | 21.77 |
+| 316 | hand | 0.950 | 18.641 | mos_sf:1.1:-40 | 1341.4 | mos_sf:0.9:-40 | 486.1 | 21.77 |
 | 1000 | hand | 1.100 | 24.813 | mos_ff:1.1:125 | 580.0 | mos_ss:0.9:-40 | 333.9 | 21.77 |
+| 1413 | hand | 1.175 | 28.344 | mos_ff:1.1:125 | 458.8 | mos_ss:0.9:125 | 289.0 | 21.77 |
 
 ## Hand-sized point (hand sizes at 1.2 V) against the loop's point, and the kit flop at 1.2 V
 
 | MHz | hand @ 1.2 V worst E (fJ) | loop worst E (fJ) | sg13g2_dfrbpq_1 @ 1.2 V worst E (fJ) |
 |---|---|---|---|
+| 10 | 32.256 | 41.137 @ 0.775 V (hand) | 67.518 |
+| 31.6 | 30.936 | 23.654 @ 0.825 V (hand) | 59.482 |
+| 100 | 30.090 | 16.492 @ 0.875 V (hand) | 56.742 |
+| 316 | 29.927 | 18.641 @ 0.950 V (hand) | 55.911 |
 | 1000 | 29.726 | 24.813 @ 1.100 V (hand) | 55.306 |
+| 1413 | 29.622 | 28.344 @ 1.175 V (hand) | 55.229 |
+| 2000 | FAIL mos_sf_1.08V_-40C | infeasible | 55.163 |
 
 ## Every candidate
 
 ```
+    2000 MHz hand  INFEASIBLE: first failure mos_sf_1.08V_-40C: sequence mismatch [(1, 1, 0), (2, 1, None), (5, 1, 0), (7, 1, 0)]
+    2000 MHz min   INFEASIBLE: first failure mos_ss_1.08V_125C: sequence mismatch [(1, 1, 0), (2, 1, 0), (5, 1, 0), (7, 1, 0), (8, 1, 0)]
+    1413 MHz hand  VDD 1.175 V  worst E 28.344 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 458.8 ps at mos_ss:0.9:125
+    1413 MHz min   INFEASIBLE: first failure mos_ss_1.08V_125C: sequence mismatch [(1, 1, None), (3, 0, 1), (5, 1, None), (7, 1, None), (9, 0, 1)]
     1000 MHz hand  VDD 1.100 V  worst E 24.813 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 580.0 ps at mos_ss:0.9:-40
-    1000 MHz min   VDD 1.175 V  worst E 27.549 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 592.5 ps at mos_ss:0.9:-40
-    1000 MHz max   VDD 1.050 V  worst E 31.080 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 630.5 ps at mos_ss:0.9:-40
+    1000 MHz min   VDD 1.175 V  worst E 27.549 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 592.5 ps at mos_ss:0.9:-40  (not kept: fails sign-off at mos_ss_0.972V_125C at 1 ns)
+     316 MHz hand  VDD 0.950 V  worst E 18.641 fJ/cycle at mos_sf:1.1:-40  CLK->Q worst 1341.4 ps at mos_sf:0.9:-40
+     316 MHz min   VDD 1.000 V  worst E 20.341 fJ/cycle at mos_sf:1.1:-40  CLK->Q worst 1449.6 ps at mos_sf:0.9:-40  (not kept: fails sign-off at mos_ss_0.972V_125C at 1 ns)
+     100 MHz hand  VDD 0.875 V  worst E 16.492 fJ/cycle at mos_sf:0.9:-40  CLK->Q worst 4038.1 ps at mos_sf:0.9:-40
+     100 MHz min   VDD 0.925 V  worst E 19.654 fJ/cycle at mos_sf:0.9:-40  CLK->Q worst 4016.8 ps at mos_sf:0.9:-40  (not kept: fails sign-off at mos_ss_0.972V_125C at 1 ns)
+    31.6 MHz hand  VDD 0.825 V  worst E 23.654 fJ/cycle at mos_sf:0.9:-40  CLK->Q worst 12149.1 ps at mos_sf:0.9:-40
+    31.6 MHz min   VDD 0.875 V  worst E 28.305 fJ/cycle at mos_sf:0.9:-40  CLK->Q worst 10923.8 ps at mos_sf:0.9:-40  (not kept: fails sign-off at mos_ss_0.972V_125C at 1 ns)
+      10 MHz hand  VDD 0.775 V  worst E 41.137 fJ/cycle at mos_sf:0.9:-40  CLK->Q worst 40650.4 ps at mos_sf:0.9:-40
+      10 MHz min   VDD 0.825 V  worst E 59.413 fJ/cycle at mos_sf:0.9:-40  CLK->Q worst 42780.9 ps at mos_sf:0.9:-40  (not kept: fails sign-off at mos_ss_0.972V_125C at 1 ns)
 ```
 
 ![energy](figures/mcs_dfftspck_1_energy_vs_freq.png)
@@ -31,7 +60,7 @@ The size space is small: the stick's channel tracks hold each width only within 
 
 ## Cost
 
-Full sweep: 255.0 s wall on 6 jobs, 287 simulations run (80 from the cache), 1418.1 s of simulation time summed over jobs, 0.8 s drawing and extracting layouts.
+Full sweep: 73.3 s wall on 6 jobs, 318 simulations run (1287 from the cache), 397.3 s of simulation time summed over jobs, 0.0 s drawing and extracting layouts.
 
 ## Loop record in the stick file (check: `python -m mcs.record check mcs_dfftspck_1`)
 

@@ -1,29 +1,63 @@
 # Sizing report: mcs_dfrtspc_1
 
-Made by `python -m mcs.sweep mcs_dfrtspc_1 --freqs 1e9 --target 1e9 --jobs 6 --report` (sweep) and `python -m mcs.sweep mcs_dfrtspc_1 --bench` (benchmark); tables and figures are copied from build/mcs_dfrtspc_1/sweep/result.json by `python -m mcs.plots mcs_dfrtspc_1 [RESULT_JSON]`.
+Made by `python -m mcs.sweep mcs_dfrtspc_1 --target 1e9 --jobs 6 --report` (sweep) and `python -m mcs.sweep mcs_dfrtspc_1 --bench` (benchmark); tables and figures are copied from build/mcs_dfrtspc_1/sweep/result.json by `python -m mcs.plots mcs_dfrtspc_1 [RESULT_JSON]`.
 
 Method: the reference paper's. Each point is simulated post-layout (the stick drawn at the candidate's sizes, Magic extraction) with the 10-bit sequence at 45 conditions: VDD x 0.9/1.0/1.1, mos_tt/ss/ff/sf/fs, -40/25/125 C. Energy = worst case over them of energy per cycle from VDD plus the clock and data drivers. VDD is bisected on a 25 mV grid from 1.2 V down to 0.5 V, probing the 6 likeliest-failing conditions, then confirmed at all 45. Bench: {"load_ff": 5.0, "edge_ps": 50.0}. Tools: {"ngspice": "45", "magic": "8.3.629", "kit_models": "94b3b68089a6"}.
 
-The size space is small: the stick's channel tracks hold each width only within wp1 0.3-0.48, wn1 0.3-0.34, wp2 0.3-0.48, wn2 0.3-0.34, wp3 0.3-0.48, wn3 0.3-0.34, wpo 0.3-0.48, wno 0.3-0.34, wpr 0.3-0.48 um (found by the generator's own check). The candidates are the hand sizes and every width at its minimum / maximum; the main variable, as in the paper, is VDD.
+The size space is small: the stick's channel tracks hold each width only within wp1 0.3-0.48, wn1 0.3-0.34, wp2 0.3-0.48, wn2 0.3-0.34, wp3 0.3-0.48, wn3 0.3-0.34, wpo 0.3-0.48, wno 0.3-0.34, wpr 0.3-0.48 um (found by the generator's own check). The candidates are the hand sizes and every width at its minimum / maximum, each drawn and checked with the kit's DRC before it is simulated; the main variable, as in the paper, is VDD.
+
+A candidate is kept only if it also passes the library's sign-off at 1.2 V (mcs.verify: mos_tt 25 C and mos_ss 125 C at 1.2/1.08 V nominal +-10 %, 1 GHz and 10 MHz): a cell sized for a lower supply must still work at the supplies its Liberty states.
+
+Limit: the highest clock at which a kept candidate passes all 45 conditions at 1.2 V, bisected on a 1/20-decade grid: 2239 MHz (hand 2239 MHz, min 1995 MHz, max 2239 MHz); it is added to the list of clocks.
 
 ## Optimum per frequency
 
 | MHz | sizes | VDD (V) | worst E (fJ/cycle) | at | worst CLK->Q (ps) | at | tt CLK->Q (ps) | area (um2) |
 |---|---|---|---|---|---|---|---|---|
+| 10 | min | 0.625 | 5.778 | mos_ff:1.1:125 | 37159.9 | mos_ss:0.9:-40 | 2155.3 | 21.77 |
+| 31.6 | min | 0.650 | 5.603 | mos_ff:1.1:125 | 18329.1 | mos_ss:0.9:-40 | 1678.6 | 21.77 |
+| 100 | min | 0.725 | 6.752 | mos_ff:1.1:125 | 5327.9 | mos_ss:0.9:-40 | 983.9 | 21.77 |
+| 316 | min | 0.825 | 8.778 | mos_ff:1.1:125 | 1863.5 | mos_ss:0.9:-40 | 585.2 | 21.77 |
 | 1000 | min | 1.000 | 12.963 | mos_ff:1.1:125 | 652.6 | mos_ss:0.9:-40 | 321.0 | 21.77 |
+| 2000 | min | 1.175 | 17.993 | mos_ff:1.1:125 | 367.8 | mos_ss:0.9:-40 | 217.5 | 21.77 |
+| 2239 | hand | 1.175 | 20.250 | mos_ff:1.1:125 | 299.6 | mos_ss:0.9:-40 | 190.3 | 21.77 |
 
 ## Hand-sized point (hand sizes at 1.2 V) against the loop's point, and the kit flop at 1.2 V
 
 | MHz | hand @ 1.2 V worst E (fJ) | loop worst E (fJ) | sg13g2_dfrbpq_1 @ 1.2 V worst E (fJ) |
 |---|---|---|---|
+| 10 | 25.630 | 5.778 @ 0.625 V (min) | 67.518 |
+| 31.6 | 22.534 | 5.603 @ 0.650 V (min) | 59.482 |
+| 100 | 21.565 | 6.752 @ 0.725 V (min) | 56.742 |
+| 316 | 21.419 | 8.778 @ 0.825 V (min) | 55.911 |
 | 1000 | 21.285 | 12.963 @ 1.000 V (min) | 55.306 |
+| 2000 | 21.192 | 17.993 @ 1.175 V (min) | 55.163 |
+| 2239 | 21.163 | 20.250 @ 1.175 V (hand) | FAIL mos_ss_1.08V_-40C |
 
 ## Every candidate
 
 ```
+    2239 MHz hand  VDD 1.175 V  worst E 20.250 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 299.6 ps at mos_ss:0.9:-40
+    2239 MHz min   INFEASIBLE: first failure mos_ss_1.08V_125C: sequence mismatch [(3, 0, None), (6, 0, None), (9, 0, None)]
+    2239 MHz max   VDD 1.175 V  worst E 20.604 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 302.6 ps at mos_ss:0.9:-40
+    2000 MHz hand  VDD 1.125 V  worst E 18.523 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 342.7 ps at mos_ss:0.9:-40
+    2000 MHz min   VDD 1.175 V  worst E 17.993 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 367.8 ps at mos_ss:0.9:-40
+    2000 MHz max   VDD 1.125 V  worst E 18.847 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 346.9 ps at mos_ss:0.9:-40
     1000 MHz hand  VDD 0.975 V  worst E 13.843 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 607.9 ps at mos_ss:0.9:-40
     1000 MHz min   VDD 1.000 V  worst E 12.963 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 652.6 ps at mos_ss:0.9:-40
     1000 MHz max   VDD 0.975 V  worst E 14.086 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 612.6 ps at mos_ss:0.9:-40
+     316 MHz hand  VDD 0.800 V  worst E 9.265 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 1834.8 ps at mos_ss:0.9:-40
+     316 MHz min   VDD 0.825 V  worst E 8.778 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 1863.5 ps at mos_ss:0.9:-40
+     316 MHz max   VDD 0.800 V  worst E 9.429 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 1847.5 ps at mos_ss:0.9:-40
+     100 MHz hand  VDD 0.725 V  worst E 7.599 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 4589.9 ps at mos_ss:0.9:-40
+     100 MHz min   VDD 0.725 V  worst E 6.752 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 5327.9 ps at mos_ss:0.9:-40
+     100 MHz max   VDD 0.700 V  worst E 7.201 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 6148.3 ps at mos_ss:0.9:-40
+    31.6 MHz hand  VDD 0.650 V  worst E 6.319 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 16255.3 ps at mos_ss:0.9:-40
+    31.6 MHz min   VDD 0.650 V  worst E 5.603 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 18329.1 ps at mos_ss:0.9:-40
+    31.6 MHz max   VDD 0.650 V  worst E 6.461 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 15868.2 ps at mos_ss:0.9:-40
+      10 MHz hand  VDD 0.600 V  worst E 6.060 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 53873.8 ps at mos_ss:0.9:-40
+      10 MHz min   VDD 0.625 V  worst E 5.778 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 37159.9 ps at mos_ss:0.9:-40
+      10 MHz max   VDD 0.600 V  worst E 6.310 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 51016.2 ps at mos_ss:0.9:-40
 ```
 
 ![energy](figures/mcs_dfrtspc_1_energy_vs_freq.png)
@@ -31,7 +65,7 @@ The size space is small: the stick's channel tracks hold each width only within 
 
 ## Cost
 
-Full sweep: 492.6 s wall on 6 jobs, 309 simulations run (24 from the cache), 2773.8 s of simulation time summed over jobs, 1.7 s drawing and extracting layouts.
+Full sweep: 389.2 s wall on 6 jobs, 1979 simulations run (540 from the cache), 1827.2 s of simulation time summed over jobs, 61.2 s drawing and extracting layouts.
 
 ## Loop record in the stick file (check: `python -m mcs.record check mcs_dfrtspc_1`)
 
