@@ -1,12 +1,14 @@
 # Sizing report: mcs_div45_1
 
-Made by `python -m mcs.sweep mcs_div45_1 --target 1e9 --jobs 8 --report` (sweep) and `python -m mcs.sweep mcs_div45_1 --bench` (benchmark); tables and figures are copied from build/mcs_div45_1/sweep/result.json by `python -m mcs.plots mcs_div45_1 [RESULT_JSON]`.
+Made by `python -m mcs.sweep mcs_div45_1 --target 1e9 --jobs 6 --report` (sweep) and `python -m mcs.sweep mcs_div45_1 --bench` (benchmark); tables and figures are copied from build/mcs_div45_1/sweep/result.json by `python -m mcs.plots mcs_div45_1 [RESULT_JSON]`.
 
 Method: the reference paper's. Each point is simulated post-layout (the stick drawn at the candidate's sizes, Magic extraction) with the 10-bit sequence at 45 conditions: VDD x 0.9/1.0/1.1, mos_tt/ss/ff/sf/fs, -40/25/125 C. Energy = worst case over them of energy per cycle from VDD plus the clock and data drivers. VDD is bisected on a 25 mV grid from 1.2 V down to 0.5 V, probing the 6 likeliest-failing conditions, then confirmed at all 45. Bench: {"load_ff": 5.0, "edge_ps": 50.0}. Tools: {"ngspice": "45", "magic": "8.3.629", "kit_models": "94b3b68089a6"}.
 
 The size space is small: the stick's channel tracks hold each width only within wp1 0.3-0.48, wn1 0.3-0.34, wnd 0.3-0.34, wp2 0.3-0.48, wn2 0.3-0.34, wp3 0.3-0.48, wn3 0.3-0.34, wpo 0.3-0.48, wno 0.3-0.34 um (found by the generator's own check). The candidates are the hand sizes and every width at its minimum / maximum, each drawn and checked with the kit's DRC before it is simulated; the main variable, as in the paper, is VDD.
 
 A candidate is kept only if it also passes the library's sign-off at 1.2 V (mcs.verify: mos_tt 25 C and mos_ss 125 C at 1.2/1.08 V nominal +-10 %, 1 GHz and 10 MHz): a cell sized for a lower supply must still work at the supplies its Liberty states.
+
+Limit: the highest clock at which a kept candidate passes all 45 conditions at 1.2 V, bisected on a 1/20-decade grid: 1585 MHz (hand 1585 MHz, min 1259 MHz, max 1585 MHz); it is added to the list of clocks.
 
 ## Optimum per frequency
 
@@ -17,6 +19,7 @@ A candidate is kept only if it also passes the library's sign-off at 1.2 V (mcs.
 | 100 | min | 0.800 | 23.676 | mos_ff:1.1:125 | 3354.7 | mos_ss:0.9:-40 | 932.1 | 56.25 |
 | 316 | min | 0.900 | 30.238 | mos_ff:1.1:125 | 1583.1 | mos_ss:0.9:-40 | 620.8 | 56.25 |
 | 1000 | hand | 1.025 | 44.660 | mos_ff:1.1:125 | 701.7 | mos_ss:0.9:-40 | 358.5 | 56.25 |
+| 1585 | hand | 1.175 | 59.380 | mos_ff:1.1:125 | 429.5 | mos_ss:0.9:-40 | 262.1 | 56.25 |
 
 ## Hand-sized point (hand sizes at 1.2 V) against the loop's point, and the kit flop at 1.2 V
 
@@ -27,14 +30,18 @@ A candidate is kept only if it also passes the library's sign-off at 1.2 V (mcs.
 | 100 | 62.884 | 23.676 @ 0.800 V (min) | 56.742 |
 | 316 | 62.559 | 30.238 @ 0.900 V (min) | 55.911 |
 | 1000 | 62.228 | 44.660 @ 1.025 V (hand) | 55.306 |
-| 2000 | FAIL mos_ss_1.08V_125C | infeasible | 55.163 |
+| 1585 | 62.076 | 59.380 @ 1.175 V (hand) | 55.207 |
+| 2000 | FAIL mos_ss_1.08V_-40C | infeasible | 55.163 |
 
 ## Every candidate
 
 ```
-    2000 MHz hand  INFEASIBLE: first failure mos_ss_1.08V_-40C: sequence mismatch [(1, 1, None), (3, 0, None), (5, 1, None), (7, 0, None)]
-    2000 MHz min   INFEASIBLE: first failure mos_ss_1.08V_-40C: sequence mismatch [(1, 0, None), (4, 0, 1), (6, 1, None), (7, 1, None)]
-    2000 MHz max   INFEASIBLE: first failure mos_ss_1.08V_-40C: sequence mismatch [(1, 1, None), (3, 0, None), (5, 1, None), (7, 0, None)]
+    2000 MHz hand  INFEASIBLE: first failure mos_ss_1.08V_125C: sequence mismatch [(1, 1, None), (3, 0, None), (5, 1, None), (7, 0, None)]
+    2000 MHz min   INFEASIBLE: first failure mos_fs_1.08V_-40C: sequence mismatch [(1, 1, None), (7, 0, None)]
+    2000 MHz max   INFEASIBLE: first failure mos_ss_1.08V_125C: sequence mismatch [(1, 1, None), (3, 0, None), (5, 1, None), (7, 0, None)]
+    1585 MHz hand  VDD 1.175 V  worst E 59.380 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 429.5 ps at mos_ss:0.9:-40
+    1585 MHz min   INFEASIBLE: first failure mos_ss_1.08V_-40C: sequence mismatch [(3, 0, None), (7, 0, None)]
+    1585 MHz max   VDD 1.175 V  worst E 60.331 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 435.6 ps at mos_ss:0.9:-40
     1000 MHz hand  VDD 1.025 V  worst E 44.660 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 701.7 ps at mos_ss:0.9:-40
     1000 MHz min   VDD 1.100 V  worst E 45.791 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 682.3 ps at mos_ss:0.9:-40
     1000 MHz max   VDD 1.025 V  worst E 45.367 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 716.7 ps at mos_ss:0.9:-40
@@ -57,7 +64,7 @@ A candidate is kept only if it also passes the library's sign-off at 1.2 V (mcs.
 
 ## Cost
 
-Full sweep: 65.5 s wall on 8 jobs, 24 simulations run (1730 from the cache), 44.4 s of simulation time summed over jobs, 1.4 s drawing and extracting layouts.
+Full sweep: 334.5 s wall on 6 jobs, 1756 simulations run (515 from the cache), 1734.7 s of simulation time summed over jobs, 22.0 s drawing and extracting layouts.
 
 ## Loop record in the stick file (check: `python -m mcs.record check mcs_div45_1`)
 
