@@ -37,7 +37,10 @@ class Drawer:
         return b
 
     def cont(self, cx, cy):
+        # centre on the grid first: edges snapped one by one make a 0.155 or
+        # 0.165 um contact at an off-grid centre (the deck reads it as a ContBar)
         h = r.R["Cnt_a"] / 2
+        cx, cy = _snap(cx), _snap(cy)
         return self.box(r.Cont, cx - h, cy - h, cx + h, cy + h)
 
     def label(self, text, x, y):
@@ -135,6 +138,7 @@ def build(st, net, gds_path):
     # contacts sit where both neighbouring gates' diffusion is; supply slots
     # pack them against the rail side, so the channel stays free for tracks
     slot_span = {}
+    drawn = []      # (stick line, box) of each Metal1 piece a statement drew: to name a rule break
     for s in st.slots:
         ws = [gate_at[(c, s.row)].w for c in (s.col - 1, s.col + 1) if (c, s.row) in gate_at]
         lo, hi = span(s.row, min(ws))
@@ -157,6 +161,7 @@ def build(st, net, gds_path):
         else:
             m0, m1, hw = ys[0] - c - r.R["M1_c1"], ys[-1] + c + r.R["M1_c1"], r.M1_HW
         d.box(r.Metal1, X(s.col) - hw, m0, X(s.col) + hw, m1)
+        drawn.append((s.line, db.DBox(X(s.col) - hw, m0, X(s.col) + hw, m1)))
 
     track_y = {k: v[0] for k, v in st.tracks.items()}
     n_top = max((r.N_Y0 + devs[g.device].w for g in st.gates if g.row == "n"), default=r.N_Y0)
@@ -177,6 +182,7 @@ def build(st, net, gds_path):
         d.cont(cx, y)
         d.box(r.GatPoly, cx - r.PAD_HW, y - r.PAD_HW, cx + r.PAD_HW, y + r.PAD_HW)
         d.box(r.Metal1, cx - r.M1_HW, y - c - r.R["M1_c1"], cx + r.M1_HW, y + c + r.R["M1_c1"])
+        drawn.append((pad.line, db.DBox(cx - r.PAD_HW, y - r.PAD_HW, cx + r.PAD_HW, y + r.PAD_HW)))
     cols = {}
     for g in st.gates:
         cols.setdefault(g.col, []).append(g)
@@ -203,8 +209,10 @@ def build(st, net, gds_path):
     for sp in st.straps:
         lo, hi = slot_span[(sp.col, sp.row)]
         y = track_y[sp.track]
-        d.box(r.Metal1, X(sp.col) - r.M1_HW, min(lo + r.R["Cnt_c"], y - r.M1_HW),
-              X(sp.col) + r.M1_HW, max(hi - r.R["Cnt_c"], y + r.M1_HW))
+        box = (X(sp.col) - r.M1_HW, min(lo + r.R["Cnt_c"], y - r.M1_HW),
+               X(sp.col) + r.M1_HW, max(hi - r.R["Cnt_c"], y + r.M1_HW))
+        d.box(r.Metal1, *box)
+        drawn.append((sp.line, db.DBox(*box)))
 
     # wires: from the first to the last column, onto offset gate contacts
     def end_x(net_, track, col):
@@ -217,6 +225,7 @@ def build(st, net, gds_path):
         y = track_y[w.track]
         a, b = end_x(w.net, w.track, w.c0), end_x(w.net, w.track, w.c1)
         d.box(r.Metal1, a - r.M1_HW, y - r.M1_HW, b + r.M1_HW, y + r.M1_HW)
+        drawn.append((w.line, db.DBox(a - r.M1_HW, y - r.M1_HW, b + r.M1_HW, y + r.M1_HW)))
 
     # Metal2 jumpers: Via1 on a Metal1 landing at each end, M2.d met by length
     for v in st.vias:
@@ -230,6 +239,7 @@ def build(st, net, gds_path):
         d.box(r.Metal2, x - r.M2_HW, lo - grow, x + r.M2_HW, hi + grow)
 
     d.merge()
+    _check_m1_space(d, st, drawn)
     landings = {pin.net: _landing(d, pin, end_x, track_y) for pin in st.pins if pin.kind == "track"}
     d.merge()
     m1 = db.Region(d.top.shapes(d.layer(r.Metal1)))
@@ -258,6 +268,28 @@ def build(st, net, gds_path):
     os.replace(tmp, gds_path)   # a failed build never leaves half a GDS
     return {"width": width, "height": r.ROW_H, "area": round(width * r.ROW_H, 4), "sites": sites,
             "via_landing": landings}
+
+
+def _check_m1_space(d, st, drawn):
+    """M1.b between the drawn Metal1 pieces.  Contacts and straps follow the
+    widths, so a stick that holds each width alone can bring two pieces too
+    close at larger ones; refuse that here, naming the statement nearest the
+    break, rather than draw a cell the kit's DRC rejects."""
+    m1 = db.Region(d.top.shapes(d.layer(r.Metal1))).merged()
+    space = round(r.R["M1_b"] / DBU)
+    bad = list(m1.space_check(space).each()) + list(m1.notch_check(space).each())
+    if not bad:
+        return
+    box = bad[0].bbox().to_dtype(DBU)
+    line = min(drawn, key=lambda lb: _box_distance(lb[1], box))[0] if drawn else 0
+    raise InputError(st.path, line, f"Metal1 closer than M1.b {r.R['M1_b']} um near "
+                                    f"({box.center().x:.3f}, {box.center().y:.3f}): the widths do not fit this stick")
+
+
+def _box_distance(a, b):
+    dx = max(a.left - b.right, b.left - a.right, 0.0)
+    dy = max(a.bottom - b.top, b.bottom - a.top, 0.0)
+    return math.hypot(dx, dy)
 
 
 def _landing(d, pin, end_x, track_y):

@@ -37,7 +37,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import simulate
+from . import layout, rules, simulate, stick
 from .build import build, write_atomic
 from .drc import run_drc
 from .errors import InputError, ToolError
@@ -124,6 +124,8 @@ def _sha(*parts):
 
 
 BENCH_SRC = _sha(Path(simulate.__file__).read_text())
+# the generator's own source: a changed generator draws other layouts and accepts other widths
+GEN_SRC = _sha(*(Path(m.__file__).read_text() for m in (layout, rules, stick)))
 
 
 # ---------------------------------------------------------------- progress
@@ -319,7 +321,7 @@ def width_bounds(cell):
     default, found by bisection on the manufacturing grid; cached per stick and
     netlist source.  The generator does not refuse widths below a contacted
     diffusion (Cnt.a + 2 Cnt.c), so the minimum starts there."""
-    src = [(cell_dir(cell) / "netlist.py").read_text(), _layout_text(cell_dir(cell) / f"{cell}.stick")]
+    src = [(cell_dir(cell) / "netlist.py").read_text(), _layout_text(cell_dir(cell) / f"{cell}.stick"), GEN_SRC]
     path = CACHE / "bounds" / f"{_sha(cell, src, W_MIN, W_GRID)}.json"
     if path.exists():
         return {k: tuple(v) for k, v in json.loads(path.read_text()).items()}
@@ -345,11 +347,22 @@ def width_bounds(cell):
 
 def candidates(cell):
     """Named size sets: the hand sizes, every width at its minimum, every width
-    at its maximum.  A set the stick cannot hold as a whole is dropped."""
+    at its maximum.  Where the stick holds each maximum alone but not all
+    together, `max` is the largest common step from the hand sizes towards
+    them that it holds (w = hand + t (max - hand), t bisected on 1/64)."""
     hand = load(cell).params
     b = width_bounds(cell)
-    sets = {"hand": hand, "min": {k: b[k][0] for k in hand}, "max": {k: b[k][1] for k in hand}}
-    return {n: p for n, p in sets.items() if n == "hand" or feasible(cell, p)}
+    lo = {k: b[k][0] for k in hand}
+    toward = lambda t: {k: round(round((hand[k] + t * (b[k][1] - hand[k])) / W_GRID) * W_GRID, 3) for k in hand}
+    a, z = 0, 64            # steps of t: a held (the hand sizes), z not yet known to
+    if not feasible(cell, toward(1)):
+        while z - a > 1:
+            mid = (a + z) // 2
+            a, z = (mid, z) if feasible(cell, toward(mid / 64)) else (a, mid)
+    else:
+        a = z
+    sets = {"hand": hand, "min": lo, "max": toward(a / 64)}
+    return {n: p for n, p in sets.items() if n == "hand" or (p != hand and feasible(cell, p))}
 
 
 def layout_dut(cell, params, progress=None, use_cache=True, stick_path=None, check_drc=False):
@@ -358,7 +371,7 @@ def layout_dut(cell, params, progress=None, use_cache=True, stick_path=None, che
     DRC rejects is a ToolError (the generator's own checks do not catch every
     rule at every size: pc2_nand2 at its maximum widths broke M1.b)."""
     stick_path = Path(stick_path or cell_dir(cell) / f"{cell}.stick")
-    src = [(cell_dir(cell) / "netlist.py").read_text(), _layout_text(stick_path)]
+    src = [(cell_dir(cell) / "netlist.py").read_text(), _layout_text(stick_path), GEN_SRC]
     d = CACHE / "layout" / _sha(cell, params, src)
     if not use_cache:   # a private folder: parallel uncached callers (record checks) must not share one
         (CACHE / "layout").mkdir(parents=True, exist_ok=True)

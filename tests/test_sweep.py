@@ -2,6 +2,7 @@
 points, the loop record and regenerate-and-compare.  Real builds, Magic and
 ngspice; the record checks re-run 3 simulations each (~5 s)."""
 import shutil
+from pathlib import Path
 
 import pytest
 
@@ -11,6 +12,7 @@ from mcs.errors import InputError, ToolError
 from mcs.netlist import CELLS, load
 
 CELL = "mcs_dfftspc_1"
+CASES = Path(__file__).resolve().parent / "cases"
 
 
 @pytest.fixture(autouse=True)
@@ -77,14 +79,35 @@ def test_infeasible_frequency_names_the_first_failure(cache):
     assert r["failed_at"].startswith("mos_") and r["error"]
 
 
-def test_a_candidate_the_kit_drc_rejects_is_not_simulated(cache):
-    """mcs_pc2_nor2_1 at its generator maxima draws a Metal1 space below M1.b:
-    the sweep must refuse it, and accept the hand sizes."""
-    cell = "mcs_pc2_nor2_1"
-    b = sweep.width_bounds(cell)
-    with pytest.raises(ToolError, match="M1.b"):
-        sweep.layout_dut(cell, {k: hi for k, (lo, hi) in b.items()}, check_drc=True)
-    assert sweep.layout_dut(cell, load(cell).params, check_drc=True).netlist.exists()
+def test_a_layout_the_kit_drc_rejects_is_not_simulated(cache):
+    """A stick the generator draws but the kit's DRC rejects (a poly pad
+    closer than Gat.b to its neighbour's) is refused by the sweep's gate."""
+    with pytest.raises(ToolError, match="Gat.b"):
+        sweep.layout_dut(CELL, load(CELL).params, stick_path=CASES / "pad_gat_b.stick", check_drc=True)
+    assert sweep.layout_dut(CELL, load(CELL).params, check_drc=True).netlist.exists()
+
+
+def test_generator_refuses_widths_that_break_m1b(cache):
+    """mcs_pc_nand2_1 at wp 1.24 um fits its row but brings Metal1 closer than
+    M1.b (the kit's DRC found it): the generator refuses it, naming the stick
+    line, so the sweep's bounds stop below it and its `max` set is clean."""
+    cell = "mcs_pc_nand2_1"
+    with pytest.raises(InputError, match=r"mcs_pc_nand2_1\.stick:\d+: Metal1 closer than M1\.b"):
+        build(cell, {**load(cell).params, "wp": 1.24}, cache / "bad")
+    assert sweep.width_bounds(cell)["wp"][1] < 1.24
+    sweep.layout_dut(cell, sweep.candidates(cell)["max"], check_drc=True)
+
+
+def test_contacts_are_square_at_any_width(cache):
+    """An off-grid slot centre (odd 5 nm widths) once drew 0.155 um contacts,
+    which the deck reads as ContBars (CntB.h1)."""
+    import klayout.db as db
+    cell = "mcs_nc2_nor2_1"
+    build(cell, {"wp": 0.635, "wn": 0.685}, cache / "odd")
+    ly = db.Layout()
+    ly.read(str(cache / "odd" / f"{cell}.gds"))
+    conts = list(db.Region(ly.top_cell().begin_shapes_rec(ly.layer(6, 0))).merged().each())
+    assert conts and {(p.bbox().width(), p.bbox().height()) for p in conts} == {(160, 160)}
 
 
 def test_clock_buffers_are_sized_at_their_design_load():
