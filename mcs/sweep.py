@@ -40,6 +40,7 @@ import numpy as np
 from . import layout, rules, simulate, stick
 from .build import build, write_atomic
 from .drc import run_drc
+from .lvs import run_lvs
 from .errors import InputError, ToolError
 from .extract import extract
 from .golden import Bench, expected
@@ -365,27 +366,35 @@ def candidates(cell):
     return {n: p for n, p in sets.items() if n == "hand" or (p != hand and feasible(cell, p))}
 
 
-def layout_dut(cell, params, progress=None, use_cache=True, stick_path=None, check_drc=False):
+def layout_dut(cell, params, progress=None, use_cache=True, stick_path=None, signoff=False):
     """Draw the cell at params from its stick (or stick_path), extract it;
-    cached by stick, netlist and sizes.  With check_drc, a layout the kit's
-    DRC rejects is a ToolError (the generator's own checks do not catch every
-    rule at every size: pc2_nand2 at its maximum widths broke M1.b)."""
+    cached by stick, netlist, generator and sizes.  With signoff, a layout the
+    kit's DRC rejects, or whose LVS against the netlist at these sizes does
+    not match, is a ToolError: the generator's own checks do not catch every
+    rule at every size (pc2_nand2 at its maximum widths once broke M1.b; the
+    clock buffer at wide p devices grows its VDD contacts into a track: VDD
+    shorts to X)."""
     stick_path = Path(stick_path or cell_dir(cell) / f"{cell}.stick")
     src = [(cell_dir(cell) / "netlist.py").read_text(), _layout_text(stick_path), GEN_SRC]
     d = CACHE / "layout" / _sha(cell, params, src)
     if not use_cache:   # a private folder: parallel uncached callers (record checks) must not share one
         (CACHE / "layout").mkdir(parents=True, exist_ok=True)
         d = Path(tempfile.mkdtemp(prefix=d.name[:16] + "-", dir=CACHE / "layout"))
-    done, drc_done = d / "done.json", d / "drc.json"
+    done, drc_done, lvs_done = d / "done.json", d / "drc.json", d / "lvs.json"
     gds = d / "gds" / f"{cell}.gds"
     fresh = not (use_cache and done.exists())
     t0 = time.time()
     if fresh or not gds.exists():
         geo = build(cell, params, d / "gds", stick_path)
-    if check_drc and not (use_cache and drc_done.exists()):
+    if signoff and not (use_cache and drc_done.exists()):
         write_atomic(drc_done, json.dumps(run_drc(gds, cell, d / "drc").by_rule))
-    if check_drc and json.loads(drc_done.read_text()):
+    if signoff and json.loads(drc_done.read_text()):
         raise ToolError(f"{cell} at {params}: kit DRC errors {json.loads(drc_done.read_text())}")
+    if signoff and not (use_cache and lvs_done.exists()):
+        lvs = run_lvs(gds, gds.with_suffix(".cdl"), cell, d / "lvs")
+        write_atomic(lvs_done, json.dumps({"match": lvs.match, "summary": lvs.summary}))
+    if signoff and not json.loads(lvs_done.read_text())["match"]:
+        raise ToolError(f"{cell} at {params}: kit LVS {json.loads(lvs_done.read_text())['summary']}")
     if fresh:
         pex = extract(gds, cell, d / "pex")
         write_atomic(done, json.dumps({"area": geo["area"], "pex": str(pex.relative_to(d))}))
@@ -430,8 +439,8 @@ def sweep(cell, freqs=FREQS, jobs=None, use_cache=True, log=print, progress=None
     duts, dropped = {}, {}
     for n, p in cands.items():
         try:
-            duts[n] = layout_dut(cell, p, progress, use_cache, check_drc=True)
-        except ToolError as e:     # DRC-dirty or unextractable: no candidate; the hand sizes must pass
+            duts[n] = layout_dut(cell, p, progress, use_cache, signoff=True)
+        except ToolError as e:     # DRC-dirty, not LVS-clean or unextractable: no candidate; the hand sizes must pass
             if n == "hand":
                 raise
             dropped[n] = str(e).replace(str(ROOT) + "/", "")

@@ -83,8 +83,17 @@ def test_a_layout_the_kit_drc_rejects_is_not_simulated(cache):
     """A stick the generator draws but the kit's DRC rejects (a poly pad
     closer than Gat.b to its neighbour's) is refused by the sweep's gate."""
     with pytest.raises(ToolError, match="Gat.b"):
-        sweep.layout_dut(CELL, load(CELL).params, stick_path=CASES / "pad_gat_b.stick", check_drc=True)
-    assert sweep.layout_dut(CELL, load(CELL).params, check_drc=True).netlist.exists()
+        sweep.layout_dut(CELL, load(CELL).params, stick_path=CASES / "pad_gat_b.stick", signoff=True)
+    assert sweep.layout_dut(CELL, load(CELL).params, signoff=True).netlist.exists()
+
+
+def test_a_layout_that_fails_lvs_is_not_simulated(cache):
+    """mcs_clkbuf_1 with wide p devices is DRC-clean, but the VDD slot's
+    contact column grows with the p width into track T1, where the X wire
+    runs: VDD shorts to X, LVS does not match, and the sweep's gate refuses it."""
+    cell = "mcs_clkbuf_1"
+    with pytest.raises(ToolError, match="LVS"):
+        sweep.layout_dut(cell, {"wp1": 1.01, "wn1": 0.89, "wp2": 1.005, "wn2": 0.635}, signoff=True)
 
 
 def test_generator_refuses_widths_that_break_m1b(cache):
@@ -95,7 +104,7 @@ def test_generator_refuses_widths_that_break_m1b(cache):
     with pytest.raises(InputError, match=r"mcs_pc_nand2_1\.stick:\d+: Metal1 closer than M1\.b"):
         build(cell, {**load(cell).params, "wp": 1.24}, cache / "bad")
     assert sweep.width_bounds(cell)["wp"][1] < 1.24
-    sweep.layout_dut(cell, sweep.candidates(cell)["max"], check_drc=True)
+    sweep.layout_dut(cell, sweep.candidates(cell)["max"], signoff=True)
 
 
 def test_contacts_are_square_at_any_width(cache):
