@@ -95,9 +95,12 @@ condition so an interrupted sweep resumes. The result is written into the
 stick as `record` lines, and the cell is built at the recorded sizes.
 The bench load is 5 fF, or the design load a cell's netlist names
 (`SIZING_LOAD_FF`: 20 fF for `mcs_clkbuf_1`, 35 fF for `mcs_clkbuf_2`).
-Each candidate size set is drawn and passed through the kit's DRC before it
-is simulated; one that fails DRC or does not extract is dropped and the
-sizing report says why. ngspice runs with `set num_threads=1` (one run
+The candidates are the hand sizes, every width at its minimum, and every
+width at its maximum (or, where the stick holds each maximum alone but not
+all together, the largest common step toward them that it holds). Each is
+drawn and passed through the kit's DRC and LVS (against the netlist at
+those sizes) before it is simulated; one that fails either or does not
+extract is dropped and the sizing report says why. ngspice runs with `set num_threads=1` (one run
 per core): its default OpenMP threads, with a run on every core, made each
 run 5 to 27 times slower.
 `mcs.record check` re-simulates the recorded point (its worst-energy, worst-delay

@@ -62,6 +62,14 @@ poly), contacts as many as fit, poly from endcap to endcap and on to its
 contacts (a column whose p and n gates carry different nets is split), the
 rails, ties, NWell, pSD and prBoundary.
 
+At the netlist's sizes it refuses, naming the stick line: a width that does
+not fit its row or is narrower than a contacted diffusion, a gate contact
+closer than Cnt.e to diffusion, split poly closer than Gat.b, and drawn
+Metal1 closer than M1.b (the statement nearest the break is named: contact
+columns grow with the widths). It does not check poly pads of neighbouring
+columns against Gat.b nor metal that overlaps another net's; the kit's DRC
+and LVS do, in `make verify` and on every candidate of the sizing loop.
+
 ## Annotated example: the TSPC flip-flop (`cells/mcs_dfftspc_1`)
 
 ```
