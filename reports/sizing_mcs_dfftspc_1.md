@@ -1,6 +1,6 @@
 # Sizing report: mcs_dfftspc_1
 
-Made by `python -m mcs.sweep mcs_dfftspc_1 --target 1e9 --jobs 6 --report` (sweep) and `python -m mcs.sweep mcs_dfftspc_1 --bench` (benchmark); tables and figures are copied from build/mcs_dfftspc_1/sweep/result.json by `python -m mcs.plots mcs_dfftspc_1 [RESULT_JSON]`.
+Made by `python -m mcs.sweep mcs_dfftspc_1 --target 1e9 --jobs 7 --report` (sweep) and `python -m mcs.sweep mcs_dfftspc_1 --bench` (benchmark); tables and figures are copied from build/mcs_dfftspc_1/sweep/result.json by `python -m mcs.plots mcs_dfftspc_1 [RESULT_JSON]`.
 
 Method: the reference paper's. Each point is simulated post-layout (the stick drawn at the candidate's sizes, Magic extraction) with the 10-bit sequence at 45 conditions: VDD x 0.9/1.0/1.1, mos_tt/ss/ff/sf/fs, -40/25/125 C. Energy = worst case over them of energy per cycle from VDD plus the clock and data drivers. VDD is bisected on a 25 mV grid from 1.2 V down to 0.5 V, probing the 6 likeliest-failing conditions, then confirmed at all 45. Bench: {"load_ff": 5.0, "edge_ps": 50.0}. Tools: {"ngspice": "45", "magic": "8.3.629", "kit_models": "94b3b68089a6"}.
 
@@ -32,13 +32,13 @@ Limit: the highest clock at which a kept candidate passes all 45 conditions at 1
 | 316 | 20.789 | 7.531 @ 0.775 V (min) | 55.911 |
 | 1000 | 20.725 | 11.398 @ 0.950 V (min) | 55.306 |
 | 2000 | 20.673 | 16.101 @ 1.125 V (min) | 55.163 |
-| 2512 | 20.631 | 18.869 @ 1.150 V (hand) | FAIL mos_ss_1.08V_-40C |
+| 2512 | 20.631 | 18.869 @ 1.150 V (hand) | FAIL mos_ss_1.08V_125C |
 
 ## Every candidate
 
 ```
     2512 MHz hand  VDD 1.150 V  worst E 18.869 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 284.0 ps at mos_ss:0.9:-40
-    2512 MHz min   INFEASIBLE: first failure mos_ss_1.08V_125C: sequence mismatch [(3, 0, None), (6, 0, None), (9, 0, None)]
+    2512 MHz min   INFEASIBLE: first failure mos_ss_1.08V_-40C: sequence mismatch [(3, 0, None), (9, 0, None)]
     2512 MHz max   VDD 1.150 V  worst E 19.184 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 284.6 ps at mos_ss:0.9:125
     2000 MHz hand  VDD 1.075 V  worst E 16.442 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 353.5 ps at mos_ss:0.9:-40
     2000 MHz min   VDD 1.125 V  worst E 16.101 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 357.6 ps at mos_ss:0.9:-40
@@ -65,7 +65,7 @@ Limit: the highest clock at which a kept candidate passes all 45 conditions at 1
 
 ## Cost
 
-Full sweep: 344.7 s wall on 6 jobs, 1992 simulations run (537 from the cache), 1612.8 s of simulation time summed over jobs, 52.6 s drawing and extracting layouts.
+Full sweep: 86.4 s wall on 7 jobs, 0 simulations run (2528 from the cache), 0.0 s of simulation time summed over jobs, 82.9 s drawing and extracting layouts.
 
 ## Loop record in the stick file (check: `python -m mcs.record check mcs_dfftspc_1`)
 

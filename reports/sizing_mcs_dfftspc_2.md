@@ -1,6 +1,6 @@
 # Sizing report: mcs_dfftspc_2
 
-Made by `python -m mcs.sweep mcs_dfftspc_2 --target 1e9 --jobs 6 --report` (sweep) and `python -m mcs.sweep mcs_dfftspc_2 --bench` (benchmark); tables and figures are copied from build/mcs_dfftspc_2/sweep/result.json by `python -m mcs.plots mcs_dfftspc_2 [RESULT_JSON]`.
+Made by `python -m mcs.sweep mcs_dfftspc_2 --target 1e9 --jobs 7 --report` (sweep) and `python -m mcs.sweep mcs_dfftspc_2 --bench` (benchmark); tables and figures are copied from build/mcs_dfftspc_2/sweep/result.json by `python -m mcs.plots mcs_dfftspc_2 [RESULT_JSON]`.
 
 Method: the reference paper's. Each point is simulated post-layout (the stick drawn at the candidate's sizes, Magic extraction) with the 10-bit sequence at 45 conditions: VDD x 0.9/1.0/1.1, mos_tt/ss/ff/sf/fs, -40/25/125 C. Energy = worst case over them of energy per cycle from VDD plus the clock and data drivers. VDD is bisected on a 25 mV grid from 1.2 V down to 0.5 V, probing the 6 likeliest-failing conditions, then confirmed at all 45. Bench: {"load_ff": 5.0, "edge_ps": 50.0}. Tools: {"ngspice": "45", "magic": "8.3.629", "kit_models": "94b3b68089a6"}.
 
@@ -32,7 +32,7 @@ Limit: the highest clock at which a kept candidate passes all 45 conditions at 1
 | 316 | 22.835 | 8.738 @ 0.800 V (min) | 55.911 |
 | 1000 | 22.749 | 12.385 @ 0.950 V (min) | 55.306 |
 | 2000 | 22.684 | 18.323 @ 1.150 V (min) | 55.163 |
-| 2512 | 22.618 | 21.627 @ 1.175 V (hand) | FAIL mos_ss_1.08V_-40C |
+| 2512 | 22.618 | 21.627 @ 1.175 V (hand) | FAIL mos_ss_1.08V_25C |
 
 ## Every candidate
 
@@ -65,7 +65,7 @@ Limit: the highest clock at which a kept candidate passes all 45 conditions at 1
 
 ## Cost
 
-Full sweep: 66.0 s wall on 6 jobs, 375 simulations run (2151 from the cache), 355.7 s of simulation time summed over jobs, 0.0 s drawing and extracting layouts.
+Full sweep: 75.0 s wall on 7 jobs, 0 simulations run (2528 from the cache), 0.0 s of simulation time summed over jobs, 71.7 s drawing and extracting layouts.
 
 ## Loop record in the stick file (check: `python -m mcs.record check mcs_dfftspc_2`)
 

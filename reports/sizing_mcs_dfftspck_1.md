@@ -1,17 +1,17 @@
 # Sizing report: mcs_dfftspck_1
 
-Made by `python -m mcs.sweep mcs_dfftspck_1 --target 1e9 --jobs 6 --report` (sweep) and `python -m mcs.sweep mcs_dfftspck_1 --bench` (benchmark); tables and figures are copied from build/mcs_dfftspck_1/sweep/result.json by `python -m mcs.plots mcs_dfftspck_1 [RESULT_JSON]`.
+Made by `python -m mcs.sweep mcs_dfftspck_1 --target 1e9 --jobs 7 --report` (sweep) and `python -m mcs.sweep mcs_dfftspck_1 --bench` (benchmark); tables and figures are copied from build/mcs_dfftspck_1/sweep/result.json by `python -m mcs.plots mcs_dfftspck_1 [RESULT_JSON]`.
 
 Method: the reference paper's. Each point is simulated post-layout (the stick drawn at the candidate's sizes, Magic extraction) with the 10-bit sequence at 45 conditions: VDD x 0.9/1.0/1.1, mos_tt/ss/ff/sf/fs, -40/25/125 C. Energy = worst case over them of energy per cycle from VDD plus the clock and data drivers. VDD is bisected on a 25 mV grid from 1.2 V down to 0.5 V, probing the 6 likeliest-failing conditions, then confirmed at all 45. Bench: {"load_ff": 5.0, "edge_ps": 50.0}. Tools: {"ngspice": "45", "magic": "8.3.629", "kit_models": "94b3b68089a6"}.
 
-The size space is small: the stick's channel tracks hold each width only within wp1 0.3-0.48, wn1 0.3-0.73, wp2 0.3-0.48, wn2 0.3-0.73, wp3 0.3-0.48, wn3 0.3-0.73, wpo 0.3-0.48, wno 0.3-0.73, wpk 0.3-0.48, wnk 0.3-0.73 um (found by the generator's own check). The candidates are the hand sizes and every width at its minimum / maximum, each drawn and checked with the kit's DRC before it is simulated; the main variable, as in the paper, is VDD.
+The size space is small: the stick's channel tracks hold each width only within wp1 0.3-0.48, wn1 0.3-0.73, wp2 0.3-0.48, wn2 0.3-0.685, wp3 0.3-0.48, wn3 0.3-0.73, wpo 0.3-0.48, wno 0.3-0.73, wpk 0.3-0.48, wnk 0.3-0.73 um (found by the generator's own check). The candidates are the hand sizes and every width at its minimum / maximum, each drawn and checked with the kit's DRC before it is simulated; the main variable, as in the paper, is VDD.
 
 A candidate is kept only if it also passes the library's sign-off at 1.2 V (mcs.verify: mos_tt 25 C and mos_ss 125 C at 1.2/1.08 V nominal +-10 %, 1 GHz and 10 MHz): a cell sized for a lower supply must still work at the supplies its Liberty states.
 
 Limit: the highest clock at which a kept candidate passes all 45 conditions at 1.2 V, bisected on a 1/20-decade grid: 1413 MHz (hand 1413 MHz); it is added to the list of clocks.
 
 Candidate `min` fails sign-off at mos_ss_0.972V_125C at 1 ns: not kept.
-Candidate `max` dropped: mcs_dfftspck_1 at {'wp1': 0.48, 'wn1': 0.73, 'wp2': 0.48, 'wn2': 0.73, 'wp3': 0.48, 'wn3': 0.73, 'wpo': 0.48, 'wno': 0.73, 'wpk': 0.48, 'wnk': 0.73}: kit DRC errors {'M1.b': 1}
+Candidate `max` dropped: mcs_dfftspck_1 at {'wp1': 0.48, 'wn1': 0.73, 'wp2': 0.48, 'wn2': 0.685, 'wp3': 0.48, 'wn3': 0.73, 'wpo': 0.48, 'wno': 0.73, 'wpk': 0.48, 'wnk': 0.73}: kit DRC errors {'M1.c1': 1}
 
 ## Optimum per frequency
 
@@ -39,8 +39,8 @@ Candidate `max` dropped: mcs_dfftspck_1 at {'wp1': 0.48, 'wn1': 0.73, 'wp2': 0.4
 ## Every candidate
 
 ```
-    2000 MHz hand  INFEASIBLE: first failure mos_sf_1.08V_-40C: sequence mismatch [(1, 1, 0), (2, 1, None), (5, 1, 0), (7, 1, 0)]
-    2000 MHz min   INFEASIBLE: first failure mos_ss_1.08V_125C: sequence mismatch [(1, 1, 0), (2, 1, 0), (5, 1, 0), (7, 1, 0), (8, 1, 0)]
+    2000 MHz hand  INFEASIBLE: first failure mos_ss_1.08V_125C: sequence mismatch [(1, 1, None), (3, 0, 1), (4, 0, None), (6, 0, 1), (9, 0, 1)]
+    2000 MHz min   INFEASIBLE: first failure mos_ss_1.08V_-40C: sequence mismatch [(1, 1, 0), (2, 1, 0), (5, 1, 0), (7, 1, 0), (8, 1, 0)]
     1413 MHz hand  VDD 1.175 V  worst E 28.344 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 458.8 ps at mos_ss:0.9:125
     1413 MHz min   INFEASIBLE: first failure mos_ss_1.08V_125C: sequence mismatch [(1, 1, None), (3, 0, 1), (5, 1, None), (7, 1, None), (9, 0, 1)]
     1000 MHz hand  VDD 1.100 V  worst E 24.813 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 580.0 ps at mos_ss:0.9:-40
@@ -60,7 +60,7 @@ Candidate `max` dropped: mcs_dfftspck_1 at {'wp1': 0.48, 'wn1': 0.73, 'wp2': 0.4
 
 ## Cost
 
-Full sweep: 73.3 s wall on 6 jobs, 318 simulations run (1287 from the cache), 397.3 s of simulation time summed over jobs, 0.0 s drawing and extracting layouts.
+Full sweep: 12.7 s wall on 7 jobs, 0 simulations run (1606 from the cache), 0.0 s of simulation time summed over jobs, 0.0 s drawing and extracting layouts.
 
 ## Loop record in the stick file (check: `python -m mcs.record check mcs_dfftspck_1`)
 

@@ -1,6 +1,6 @@
 # Sizing report: mcs_dfrtspc_2
 
-Made by `python -m mcs.sweep mcs_dfrtspc_2 --target 1e9 --jobs 6 --report` (sweep) and `python -m mcs.sweep mcs_dfrtspc_2 --bench` (benchmark); tables and figures are copied from build/mcs_dfrtspc_2/sweep/result.json by `python -m mcs.plots mcs_dfrtspc_2 [RESULT_JSON]`.
+Made by `python -m mcs.sweep mcs_dfrtspc_2 --target 1e9 --jobs 7 --report` (sweep) and `python -m mcs.sweep mcs_dfrtspc_2 --bench` (benchmark); tables and figures are copied from build/mcs_dfrtspc_2/sweep/result.json by `python -m mcs.plots mcs_dfrtspc_2 [RESULT_JSON]`.
 
 Method: the reference paper's. Each point is simulated post-layout (the stick drawn at the candidate's sizes, Magic extraction) with the 10-bit sequence at 45 conditions: VDD x 0.9/1.0/1.1, mos_tt/ss/ff/sf/fs, -40/25/125 C. Energy = worst case over them of energy per cycle from VDD plus the clock and data drivers. VDD is bisected on a 25 mV grid from 1.2 V down to 0.5 V, probing the 6 likeliest-failing conditions, then confirmed at all 45. Bench: {"load_ff": 5.0, "edge_ps": 50.0}. Tools: {"ngspice": "45", "magic": "8.3.629", "kit_models": "94b3b68089a6"}.
 
@@ -65,7 +65,7 @@ Limit: the highest clock at which a kept candidate passes all 45 conditions at 1
 
 ## Cost
 
-Full sweep: 242.8 s wall on 6 jobs, 1791 simulations run (651 from the cache), 1111.7 s of simulation time summed over jobs, 40.5 s drawing and extracting layouts.
+Full sweep: 87.9 s wall on 7 jobs, 0 simulations run (2442 from the cache), 0.0 s of simulation time summed over jobs, 84.3 s drawing and extracting layouts.
 
 ## Loop record in the stick file (check: `python -m mcs.record check mcs_dfrtspc_2`)
 

@@ -1,6 +1,6 @@
 # Sizing report: mcs_div2tspc_1
 
-Made by `python -m mcs.sweep mcs_div2tspc_1 --target 1e9 --jobs 6 --report` (sweep) and `python -m mcs.sweep mcs_div2tspc_1 --bench` (benchmark); tables and figures are copied from build/mcs_div2tspc_1/sweep/result.json by `python -m mcs.plots mcs_div2tspc_1 [RESULT_JSON]`.
+Made by `python -m mcs.sweep mcs_div2tspc_1 --target 1e9 --jobs 7 --report` (sweep) and `python -m mcs.sweep mcs_div2tspc_1 --bench` (benchmark); tables and figures are copied from build/mcs_div2tspc_1/sweep/result.json by `python -m mcs.plots mcs_div2tspc_1 [RESULT_JSON]`.
 
 Method: the reference paper's. Each point is simulated post-layout (the stick drawn at the candidate's sizes, Magic extraction) with the 10-bit sequence at 45 conditions: VDD x 0.9/1.0/1.1, mos_tt/ss/ff/sf/fs, -40/25/125 C. Energy = worst case over them of energy per cycle from VDD plus the clock and data drivers. VDD is bisected on a 25 mV grid from 1.2 V down to 0.5 V, probing the 6 likeliest-failing conditions, then confirmed at all 45. Bench: {"load_ff": 5.0, "edge_ps": 50.0}. Tools: {"ngspice": "45", "magic": "8.3.629", "kit_models": "94b3b68089a6"}.
 
@@ -38,10 +38,10 @@ Limit: the highest clock at which a kept candidate passes all 45 conditions at 1
 
 ```
     2239 MHz hand  VDD 1.200 V  worst E 25.056 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 315.6 ps at mos_ss:0.9:125
-    2239 MHz min   INFEASIBLE: first failure mos_ss_1.08V_-40C: sequence mismatch [(1, 0, None), (3, 0, None), (5, 0, None), (7, 0, None), (9, 0, None)]
+    2239 MHz min   INFEASIBLE: first failure mos_ss_1.08V_125C: sequence mismatch [(1, 0, None), (3, 0, None), (5, 0, None), (7, 0, None), (9, 0, None)]
     2239 MHz max   VDD 1.175 V  worst E 29.119 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 300.2 ps at mos_ss:0.9:125
     2000 MHz hand  VDD 1.150 V  worst E 22.998 fJ/cycle at mos_fs:1.1:25  CLK->Q worst 357.0 ps at mos_ss:0.9:-40
-    2000 MHz min   INFEASIBLE: first failure mos_fs_1.08V_-40C: sequence mismatch [(0, 0, None)]
+    2000 MHz min   INFEASIBLE: first failure mos_ss_1.08V_-40C: sequence mismatch [(1, 0, None), (3, 0, None), (5, 0, None), (7, 0, None), (9, 0, None)]
     2000 MHz max   VDD 1.125 V  worst E 26.657 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 341.8 ps at mos_ss:0.9:-40
     1000 MHz hand  VDD 0.975 V  worst E 16.496 fJ/cycle at mos_fs:1.1:125  CLK->Q worst 655.2 ps at mos_ss:0.9:-40
     1000 MHz min   VDD 1.000 V  worst E 15.600 fJ/cycle at mos_fs:1.1:-40  CLK->Q worst 747.8 ps at mos_ss:0.9:-40
@@ -65,7 +65,7 @@ Limit: the highest clock at which a kept candidate passes all 45 conditions at 1
 
 ## Cost
 
-Full sweep: 156.6 s wall on 6 jobs, 1915 simulations run (592 from the cache), 730.0 s of simulation time summed over jobs, 23.8 s drawing and extracting layouts.
+Full sweep: 87.1 s wall on 7 jobs, 2 simulations run (2507 from the cache), 1.7 s of simulation time summed over jobs, 82.5 s drawing and extracting layouts.
 
 ## Loop record in the stick file (check: `python -m mcs.record check mcs_div2tspc_1`)
 

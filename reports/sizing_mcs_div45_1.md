@@ -1,6 +1,6 @@
 # Sizing report: mcs_div45_1
 
-Made by `python -m mcs.sweep mcs_div45_1 --target 1e9 --jobs 6 --report` (sweep) and `python -m mcs.sweep mcs_div45_1 --bench` (benchmark); tables and figures are copied from build/mcs_div45_1/sweep/result.json by `python -m mcs.plots mcs_div45_1 [RESULT_JSON]`.
+Made by `python -m mcs.sweep mcs_div45_1 --target 1e9 --jobs 7 --report` (sweep) and `python -m mcs.sweep mcs_div45_1 --bench` (benchmark); tables and figures are copied from build/mcs_div45_1/sweep/result.json by `python -m mcs.plots mcs_div45_1 [RESULT_JSON]`.
 
 Method: the reference paper's. Each point is simulated post-layout (the stick drawn at the candidate's sizes, Magic extraction) with the 10-bit sequence at 45 conditions: VDD x 0.9/1.0/1.1, mos_tt/ss/ff/sf/fs, -40/25/125 C. Energy = worst case over them of energy per cycle from VDD plus the clock and data drivers. VDD is bisected on a 25 mV grid from 1.2 V down to 0.5 V, probing the 6 likeliest-failing conditions, then confirmed at all 45. Bench: {"load_ff": 5.0, "edge_ps": 50.0}. Tools: {"ngspice": "45", "magic": "8.3.629", "kit_models": "94b3b68089a6"}.
 
@@ -36,11 +36,11 @@ Limit: the highest clock at which a kept candidate passes all 45 conditions at 1
 ## Every candidate
 
 ```
-    2000 MHz hand  INFEASIBLE: first failure mos_ss_1.08V_125C: sequence mismatch [(1, 1, None), (3, 0, None), (5, 1, None), (7, 0, None)]
-    2000 MHz min   INFEASIBLE: first failure mos_fs_1.08V_-40C: sequence mismatch [(1, 1, None), (7, 0, None)]
-    2000 MHz max   INFEASIBLE: first failure mos_ss_1.08V_125C: sequence mismatch [(1, 1, None), (3, 0, None), (5, 1, None), (7, 0, None)]
+    2000 MHz hand  INFEASIBLE: first failure mos_ss_1.08V_-40C: sequence mismatch [(1, 1, None), (3, 0, None), (5, 1, None), (7, 0, None)]
+    2000 MHz min   INFEASIBLE: first failure mos_sf_1.08V_-40C: sequence mismatch [(3, 0, None), (7, 0, None)]
+    2000 MHz max   INFEASIBLE: first failure mos_ss_1.08V_-40C: sequence mismatch [(1, 1, None), (3, 0, None), (5, 1, None), (7, 0, None)]
     1585 MHz hand  VDD 1.175 V  worst E 59.380 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 429.5 ps at mos_ss:0.9:-40
-    1585 MHz min   INFEASIBLE: first failure mos_ss_1.08V_-40C: sequence mismatch [(3, 0, None), (7, 0, None)]
+    1585 MHz min   INFEASIBLE: first failure mos_ss_1.08V_125C: sequence mismatch [(3, 0, None), (7, 0, None)]
     1585 MHz max   VDD 1.175 V  worst E 60.331 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 435.6 ps at mos_ss:0.9:-40
     1000 MHz hand  VDD 1.025 V  worst E 44.660 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 701.7 ps at mos_ss:0.9:-40
     1000 MHz min   VDD 1.100 V  worst E 45.791 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 682.3 ps at mos_ss:0.9:-40
@@ -64,7 +64,7 @@ Limit: the highest clock at which a kept candidate passes all 45 conditions at 1
 
 ## Cost
 
-Full sweep: 334.5 s wall on 6 jobs, 1756 simulations run (515 from the cache), 1734.7 s of simulation time summed over jobs, 22.0 s drawing and extracting layouts.
+Full sweep: 91.4 s wall on 7 jobs, 1 simulations run (2271 from the cache), 2.3 s of simulation time summed over jobs, 85.0 s drawing and extracting layouts.
 
 ## Loop record in the stick file (check: `python -m mcs.record check mcs_div45_1`)
 

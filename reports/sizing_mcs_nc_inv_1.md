@@ -1,12 +1,14 @@
 # Sizing report: mcs_nc_inv_1
 
-Made by `python -m mcs.sweep mcs_nc_inv_1 --target 1e9 --jobs 8 --report` (sweep) and `python -m mcs.sweep mcs_nc_inv_1 --bench` (benchmark); tables and figures are copied from build/mcs_nc_inv_1/sweep/result.json by `python -m mcs.plots mcs_nc_inv_1 [RESULT_JSON]`.
+Made by `python -m mcs.sweep mcs_nc_inv_1 --target 1e9 --jobs 7 --report` (sweep) and `python -m mcs.sweep mcs_nc_inv_1 --bench` (benchmark); tables and figures are copied from build/mcs_nc_inv_1/sweep/result.json by `python -m mcs.plots mcs_nc_inv_1 [RESULT_JSON]`.
 
 Method: the reference paper's. Each point is simulated post-layout (the stick drawn at the candidate's sizes, Magic extraction) with the 10-bit sequence at 45 conditions: VDD x 0.9/1.0/1.1, mos_tt/ss/ff/sf/fs, -40/25/125 C. Energy = worst case over them of energy per cycle from VDD plus the clock and data drivers. VDD is bisected on a 25 mV grid from 1.2 V down to 0.5 V, probing the 6 likeliest-failing conditions, then confirmed at all 45. Bench: {"load_ff": 5.0, "edge_ps": 50.0}. Tools: {"ngspice": "45", "magic": "8.3.629", "kit_models": "94b3b68089a6"}.
 
 The size space is small: the stick's channel tracks hold each width only within wp 0.3-1.24, wn 0.3-0.73 um (found by the generator's own check). The candidates are the hand sizes and every width at its minimum / maximum, each drawn and checked with the kit's DRC before it is simulated; the main variable, as in the paper, is VDD.
 
 A candidate is kept only if it also passes the library's sign-off at 1.2 V (mcs.verify: mos_tt 25 C and mos_ss 125 C at 1.2/1.08 V nominal +-10 %, 1 GHz and 10 MHz): a cell sized for a lower supply must still work at the supplies its Liberty states.
+
+Limit: the highest clock at which a kept candidate passes all 45 conditions at 1.2 V, bisected on a 1/20-decade grid: 2512 MHz (hand 2512 MHz, min 1778 MHz, max 2512 MHz); it is added to the list of clocks.
 
 ## Optimum per frequency
 
@@ -18,6 +20,7 @@ A candidate is kept only if it also passes the library's sign-off at 1.2 V (mcs.
 | 316 | min | 0.800 | 4.369 | mos_ff:1.1:125 | 937.0 | mos_ss:0.9:-40 | 265.5 | 7.26 |
 | 1000 | hand | 0.875 | 6.789 | mos_ff:1.1:125 | 288.2 | mos_ss:0.9:-40 | 119.9 | 7.26 |
 | 2000 | hand | 1.075 | 10.340 | mos_ff:1.1:125 | 117.4 | mos_ss:0.9:-40 | 70.4 | 7.26 |
+| 2512 | hand | 1.200 | 12.978 | mos_ff:1.1:125 | 84.5 | mos_ss:0.9:125 | 57.4 | 7.26 |
 
 ## Hand-sized point (hand sizes at 1.2 V) against the loop's point, and the kit flop at 1.2 V
 
@@ -29,10 +32,14 @@ A candidate is kept only if it also passes the library's sign-off at 1.2 V (mcs.
 | 316 | 13.117 | 4.369 @ 0.800 V (min) | 55.911 |
 | 1000 | 13.058 | 6.789 @ 0.875 V (hand) | 55.306 |
 | 2000 | 13.002 | 10.340 @ 1.075 V (hand) | 55.163 |
+| 2512 | 12.978 | 12.978 @ 1.200 V (hand) | FAIL mos_ss_1.08V_25C |
 
 ## Every candidate
 
 ```
+    2512 MHz hand  VDD 1.200 V  worst E 12.978 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 84.5 ps at mos_ss:0.9:125
+    2512 MHz min   INFEASIBLE: first failure mos_ss_1.08V_125C: sequence mismatch [(1, 0, None), (2, 0, None), (5, 0, None), (7, 0, None), (8, 0, None)]
+    2512 MHz max   VDD 1.150 V  worst E 14.826 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 92.0 ps at mos_ss:0.9:-40
     2000 MHz hand  VDD 1.075 V  worst E 10.340 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 117.4 ps at mos_ss:0.9:-40
     2000 MHz min   INFEASIBLE: first failure mos_ss_1.08V_-40C: sequence mismatch [(1, 0, None), (2, 0, None), (5, 0, None), (7, 0, None), (8, 0, None)]
     2000 MHz max   VDD 1.050 V  worst E 12.277 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 123.5 ps at mos_ss:0.9:-40
@@ -58,7 +65,7 @@ A candidate is kept only if it also passes the library's sign-off at 1.2 V (mcs.
 
 ## Cost
 
-Full sweep: 3.7 s wall on 8 jobs, 24 simulations run (1935 from the cache), 7.0 s of simulation time summed over jobs, 0.0 s drawing and extracting layouts.
+Full sweep: 23.1 s wall on 7 jobs, 0 simulations run (2446 from the cache), 0.0 s of simulation time summed over jobs, 0.0 s drawing and extracting layouts.
 
 ## Loop record in the stick file (check: `python -m mcs.record check mcs_nc_inv_1`)
 
