@@ -30,6 +30,9 @@ rows again and overwrites this file.
 | test suite on 2 cores, clean clone of main (d95518b), venv, cell builds and 238 tests | `taskset -c 0,1 .ci/run` (pytest -n 2) | 16 min 52 s (tests 15 min 48 s), 0.6 GB peak | 09:57-10:14, other jobs on the other 6 cores |
 | test suite on 4 cores, clean clone of main (7ca30ae, 240 tests), venv, cell builds | `taskset -c 0-3 .ci/run` (pytest -n 4) | 10 min 1 s (tests 8 min 45 s) | 2026-12-16 13:45-13:55, only this job |
 | test suite on 2 cores, clean clone of main (5d79577, 240 tests), venv, cell builds | `taskset -c 0,1 .ci/run` (pytest -n 2) | 17 min 12 s (tests 16 min 22 s) | 2026-12-16 14:12-14:29, only this job |
+| test suite on 2 cores, clean clone of main (ed934bb, 241 tests), venv, cell builds | `taskset -c 0,1 .ci/run` (pytest -n 2) | 26 min 44 s (tests 24 min 59 s) | 2026-12-16 14:26-14:53, `make -j6` and sizing sweeps on the other 6 cores |
+| sizing sweep of a flop to its limit, LVS-gated candidates, simulations cached from earlier sweeps | `python -m mcs.sweep mcs_dfftspc_1 --target 1e9 --jobs 7 --report` | 89 s (78-91 s for the other four flops) | 2026-12-16 15:58, CI's clean-clone run on 2 cores beside |
+| the same for a stage, nothing cached for its new max set | `python -m mcs.sweep mcs_nc_nand2_1 --target 1e9 --jobs 7 --report` | 211 s (206-263 s for the others) | 16:10-16:30, same |
 | one Magic extraction | `mcs.extract.extract` | 0.4 s | helper run, 02:05 |
 | one kit DRC run, one cell | `mcs.drc.run_drc` | 13-14 s | 01:45 |
 | one kit LVS run, one cell | `mcs.lvs.run_lvs` | 4-5 s | 01:45 |
