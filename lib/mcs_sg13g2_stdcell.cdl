@@ -125,33 +125,33 @@ MN6 Q QB VSS VSS sg13_lv_nmos m=1 w=0.3u l=0.13u ng=1
 .SUBCKT mcs_div23_1 CLK P MODIN_B FOUT MODOUT_B VDD VSS
 *.PININFO CLK:I P:I MODIN_B:I FOUT:O MODOUT_B:O VDD:B VSS:B
 MNa1 xa qa VSS VSS sg13_lv_nmos m=1 w=0.3u l=0.13u ng=1
-MNa2 xa qb sa VSS sg13_lv_nmos m=1 w=0.3u l=0.13u ng=1
-MNa3 sa P VSS VSS sg13_lv_nmos m=1 w=0.3u l=0.13u ng=1
-MPa1 xa CLK ka VDD sg13_lv_pmos m=1 w=0.3u l=0.13u ng=1
-MPa2 ka qa ja VDD sg13_lv_pmos m=1 w=0.3u l=0.13u ng=1
-MPa3 ja qb VDD VDD sg13_lv_pmos m=1 w=0.3u l=0.13u ng=1
-MPa7 ja P VDD VDD sg13_lv_pmos m=1 w=0.3u l=0.13u ng=1
+MNa2 xa qb sa VSS sg13_lv_nmos m=1 w=0.34u l=0.13u ng=1
+MNa3 sa P VSS VSS sg13_lv_nmos m=1 w=0.34u l=0.13u ng=1
+MPa1 xa CLK ka VDD sg13_lv_pmos m=1 w=0.48u l=0.13u ng=1
+MPa2 ka qa ja VDD sg13_lv_pmos m=1 w=0.48u l=0.13u ng=1
+MPa3 ja qb VDD VDD sg13_lv_pmos m=1 w=0.48u l=0.13u ng=1
+MPa7 ja P VDD VDD sg13_lv_pmos m=1 w=0.48u l=0.13u ng=1
 MNb1 xb MODIN_B VSS VSS sg13_lv_nmos m=1 w=0.3u l=0.13u ng=1
 MNb2 xb FOUT VSS VSS sg13_lv_nmos m=1 w=0.3u l=0.13u ng=1
-MPb1 xb CLK kb VDD sg13_lv_pmos m=1 w=0.3u l=0.13u ng=1
-MPb2 kb FOUT jb VDD sg13_lv_pmos m=1 w=0.3u l=0.13u ng=1
-MPb3 jb MODIN_B VDD VDD sg13_lv_pmos m=1 w=0.3u l=0.13u ng=1
-MPa4 ya CLK VDD VDD sg13_lv_pmos m=1 w=0.3u l=0.13u ng=1
-MNa4 ya xa ba VSS sg13_lv_nmos m=1 w=0.3u l=0.13u ng=1
-MNa5 ba CLK VSS VSS sg13_lv_nmos m=1 w=0.3u l=0.13u ng=1
-MPa5 qa ya VDD VDD sg13_lv_pmos m=1 w=0.3u l=0.13u ng=1
-MNa6 qa CLK ca VSS sg13_lv_nmos m=1 w=0.3u l=0.13u ng=1
-MNa7 ca ya VSS VSS sg13_lv_nmos m=1 w=0.3u l=0.13u ng=1
-MPa6 FOUT qa VDD VDD sg13_lv_pmos m=1 w=0.3u l=0.13u ng=1
-MNa8 FOUT qa VSS VSS sg13_lv_nmos m=1 w=0.3u l=0.13u ng=1
-MPb4 yb CLK VDD VDD sg13_lv_pmos m=1 w=0.3u l=0.13u ng=1
-MNb4 yb xb bb VSS sg13_lv_nmos m=1 w=0.3u l=0.13u ng=1
-MNb5 bb CLK VSS VSS sg13_lv_nmos m=1 w=0.3u l=0.13u ng=1
-MPb5 qb yb VDD VDD sg13_lv_pmos m=1 w=0.3u l=0.13u ng=1
-MNb6 qb CLK cb VSS sg13_lv_nmos m=1 w=0.3u l=0.13u ng=1
-MNb7 cb yb VSS VSS sg13_lv_nmos m=1 w=0.3u l=0.13u ng=1
-MPb6 MODOUT_B qb VDD VDD sg13_lv_pmos m=1 w=0.3u l=0.13u ng=1
-MNb8 MODOUT_B qb VSS VSS sg13_lv_nmos m=1 w=0.3u l=0.13u ng=1
+MPb1 xb CLK kb VDD sg13_lv_pmos m=1 w=0.48u l=0.13u ng=1
+MPb2 kb FOUT jb VDD sg13_lv_pmos m=1 w=0.48u l=0.13u ng=1
+MPb3 jb MODIN_B VDD VDD sg13_lv_pmos m=1 w=0.48u l=0.13u ng=1
+MPa4 ya CLK VDD VDD sg13_lv_pmos m=1 w=0.4u l=0.13u ng=1
+MNa4 ya xa ba VSS sg13_lv_nmos m=1 w=0.34u l=0.13u ng=1
+MNa5 ba CLK VSS VSS sg13_lv_nmos m=1 w=0.34u l=0.13u ng=1
+MPa5 qa ya VDD VDD sg13_lv_pmos m=1 w=0.48u l=0.13u ng=1
+MNa6 qa CLK ca VSS sg13_lv_nmos m=1 w=0.34u l=0.13u ng=1
+MNa7 ca ya VSS VSS sg13_lv_nmos m=1 w=0.34u l=0.13u ng=1
+MPa6 FOUT qa VDD VDD sg13_lv_pmos m=1 w=0.48u l=0.13u ng=1
+MNa8 FOUT qa VSS VSS sg13_lv_nmos m=1 w=0.34u l=0.13u ng=1
+MPb4 yb CLK VDD VDD sg13_lv_pmos m=1 w=0.4u l=0.13u ng=1
+MNb4 yb xb bb VSS sg13_lv_nmos m=1 w=0.34u l=0.13u ng=1
+MNb5 bb CLK VSS VSS sg13_lv_nmos m=1 w=0.34u l=0.13u ng=1
+MPb5 qb yb VDD VDD sg13_lv_pmos m=1 w=0.48u l=0.13u ng=1
+MNb6 qb CLK cb VSS sg13_lv_nmos m=1 w=0.34u l=0.13u ng=1
+MNb7 cb yb VSS VSS sg13_lv_nmos m=1 w=0.34u l=0.13u ng=1
+MPb6 MODOUT_B qb VDD VDD sg13_lv_pmos m=1 w=0.48u l=0.13u ng=1
+MNb8 MODOUT_B qb VSS VSS sg13_lv_nmos m=1 w=0.34u l=0.13u ng=1
 .ENDS
 
 .SUBCKT mcs_div45_1 CLK MC FOUT VDD VSS

@@ -14,32 +14,32 @@ Made by `python -m mcs.report` (`make report`) from each cell's `python -m mcs.v
 
 | cell | area um2 | DRC | array DRC | LVS | post-layout runs passed | verify wall s |
 |---|---|---|---|---|---|---|
-| mcs_clkbuf_1 | 10.89 | 0 | 0 | match | 12/12 | 40.6 |
-| mcs_clkbuf_2 | 14.52 | 0 | 0 | match | 12/12 | 41.5 |
-| mcs_dfftspc_1 | 18.14 | 0 | 0 | match | 12/12 | 41.8 |
-| mcs_dfftspc_2 | 19.96 | 0 | 0 | match | 12/12 | 42.1 |
-| mcs_dfftspck_1 | 21.77 | 0 | 0 | match | 12/12 | 39.9 |
-| mcs_dfrtspc_1 | 21.77 | 0 | 0 | match | 12/12 | 39.8 |
-| mcs_dfrtspc_2 | 23.59 | 0 | 0 | match | 12/12 | 40.3 |
-| mcs_div23_1 | 43.55 | 0 | 0 | match | 12/12 | 43.8 |
-| mcs_div2tspc_1 | 18.14 | 0 | 0 | match | 12/12 | 43.1 |
-| mcs_div45_1 | 56.25 | 0 | 0 | match | 12/12 | 49.6 |
-| mcs_fill_1 | 1.81 | 0 | 0 | match | no devices | 33.9 |
-| mcs_fill_2 | 3.63 | 0 | 0 | match | no devices | 33.9 |
-| mcs_fill_4 | 7.26 | 0 | 0 | match | no devices | 29.6 |
-| mcs_nc2_inv_1 | 7.26 | 0 | 0 | match | 12/12 | 35.0 |
-| mcs_nc2_nand2_1 | 9.07 | 0 | 0 | match | 12/12 | 35.7 |
-| mcs_nc2_nor2_1 | 9.07 | 0 | 0 | match | 12/12 | 35.6 |
-| mcs_nc_inv_1 | 7.26 | 0 | 0 | match | 12/12 | 35.0 |
-| mcs_nc_nand2_1 | 9.07 | 0 | 0 | match | 12/12 | 36.5 |
-| mcs_nc_nor2_1 | 10.89 | 0 | 0 | match | 12/12 | 36.8 |
-| mcs_pc2_inv_1 | 7.26 | 0 | 0 | match | 12/12 | 36.0 |
-| mcs_pc2_nand2_1 | 9.07 | 0 | 0 | match | 12/12 | 37.5 |
-| mcs_pc2_nor2_1 | 9.07 | 0 | 0 | match | 12/12 | 40.6 |
-| mcs_pc_inv_1 | 7.26 | 0 | 0 | match | 12/12 | 40.3 |
-| mcs_pc_nand2_1 | 10.89 | 0 | 0 | match | 12/12 | 40.3 |
-| mcs_pc_nor2_1 | 9.07 | 0 | 0 | match | 12/12 | 40.5 |
-| mcs_tap | 3.63 | 0 | 0 | match | no devices | 30.5 |
+| mcs_clkbuf_1 | 10.89 | 0 | 0 | match | 12/12 | 57.5 |
+| mcs_clkbuf_2 | 14.52 | 0 | 0 | match | 12/12 | 59.7 |
+| mcs_dfftspc_1 | 18.14 | 0 | 0 | match | 12/12 | 58.3 |
+| mcs_dfftspc_2 | 19.96 | 0 | 0 | match | 12/12 | 60.8 |
+| mcs_dfftspck_1 | 21.77 | 0 | 0 | match | 12/12 | 60.9 |
+| mcs_dfrtspc_1 | 21.77 | 0 | 0 | match | 12/12 | 62.4 |
+| mcs_dfrtspc_2 | 23.59 | 0 | 0 | match | 12/12 | 62.0 |
+| mcs_div23_1 | 43.55 | 0 | 0 | match | 12/12 | 67.2 |
+| mcs_div2tspc_1 | 18.14 | 0 | 0 | match | 12/12 | 62.7 |
+| mcs_div45_1 | 56.25 | 0 | 0 | match | 12/12 | 71.0 |
+| mcs_fill_1 | 1.81 | 0 | 0 | match | no devices | 49.1 |
+| mcs_fill_2 | 3.63 | 0 | 0 | match | no devices | 48.4 |
+| mcs_fill_4 | 7.26 | 0 | 0 | match | no devices | 48.8 |
+| mcs_nc2_inv_1 | 7.26 | 0 | 0 | match | 12/12 | 59.1 |
+| mcs_nc2_nand2_1 | 9.07 | 0 | 0 | match | 12/12 | 65.9 |
+| mcs_nc2_nor2_1 | 9.07 | 0 | 0 | match | 12/12 | 62.7 |
+| mcs_nc_inv_1 | 7.26 | 0 | 0 | match | 12/12 | 62.7 |
+| mcs_nc_nand2_1 | 9.07 | 0 | 0 | match | 12/12 | 60.8 |
+| mcs_nc_nor2_1 | 10.89 | 0 | 0 | match | 12/12 | 62.0 |
+| mcs_pc2_inv_1 | 7.26 | 0 | 0 | match | 12/12 | 60.8 |
+| mcs_pc2_nand2_1 | 9.07 | 0 | 0 | match | 12/12 | 61.0 |
+| mcs_pc2_nor2_1 | 9.07 | 0 | 0 | match | 12/12 | 59.4 |
+| mcs_pc_inv_1 | 7.26 | 0 | 0 | match | 12/12 | 58.7 |
+| mcs_pc_nand2_1 | 10.89 | 0 | 0 | match | 12/12 | 57.2 |
+| mcs_pc_nor2_1 | 9.07 | 0 | 0 | match | 12/12 | 56.0 |
+| mcs_tap | 3.63 | 0 | 0 | match | no devices | 48.0 |
 
 ## Post-layout sequence per condition (50 ps clock edges, 5 fF on Q)
 
@@ -87,12 +87,12 @@ Made by `python -m mcs.report` (`make report`) from each cell's `python -m mcs.v
 | mcs_dfrtspc_2 | mos_ss_1.08V_125C | pass | pass | 299.5 / 348.2 | 12.96 |
 | mcs_dfrtspc_2 | mos_ss_1.188V_125C | pass | pass | 237.9 / 281.5 | 15.80 |
 | mcs_dfrtspc_2 | mos_ss_0.972V_125C | pass | pass | 398.6 / 453.1 | 10.28 |
-| mcs_div23_1 | mos_tt_1.2V_25C | pass | pass | 219.1 / 253.2 | 31.90 |
-| mcs_div23_1 | mos_tt_1.32V_25C | pass | pass | 183.0 / 211.0 | 38.80 |
-| mcs_div23_1 | mos_tt_1.08V_25C | pass | pass | 275.8 / 318.9 | 25.71 |
-| mcs_div23_1 | mos_ss_1.08V_125C | pass | pass | 351.4 / 411.0 | 25.45 |
-| mcs_div23_1 | mos_ss_1.188V_125C | pass | pass | 287.6 / 334.9 | 30.92 |
-| mcs_div23_1 | mos_ss_0.972V_125C | pass | pass | 478.8 / 502.2 | 20.30 |
+| mcs_div23_1 | mos_tt_1.2V_25C | pass | pass | 187.0 / 218.4 | 35.60 |
+| mcs_div23_1 | mos_tt_1.32V_25C | pass | pass | 156.4 / 182.9 | 43.33 |
+| mcs_div23_1 | mos_tt_1.08V_25C | pass | pass | 235.2 / 273.5 | 28.63 |
+| mcs_div23_1 | mos_ss_1.08V_125C | pass | pass | 298.2 / 349.0 | 28.23 |
+| mcs_div23_1 | mos_ss_1.188V_125C | pass | pass | 243.1 / 286.1 | 34.37 |
+| mcs_div23_1 | mos_ss_0.972V_125C | pass | pass | 382.1 / 449.1 | 22.66 |
 | mcs_div2tspc_1 | mos_tt_1.2V_25C | pass | pass | 186.9 / 228.4 | 18.21 |
 | mcs_div2tspc_1 | mos_tt_1.32V_25C | pass | pass | 155.8 / 189.8 | 22.10 |
 | mcs_div2tspc_1 | mos_tt_1.08V_25C | pass | pass | 236.2 / 288.3 | 14.70 |
@@ -196,8 +196,8 @@ Made by `python -m mcs.report` (`make report`) from each cell's `python -m mcs.v
 | mcs_dfrtspc_1 (extracted layout) | 21.77 | mos_ss_1.08V_125C | 292.3 / 340.1 | 7.78 | 12.01 |
 | mcs_dfrtspc_2 (extracted layout) | 23.59 | mos_tt_1.2V_25C | 181.5 / 215.1 | 10.87 | 16.34 |
 | mcs_dfrtspc_2 (extracted layout) | 23.59 | mos_ss_1.08V_125C | 299.5 / 348.2 | 8.72 | 12.96 |
-| mcs_div23_1 (extracted layout) | 43.55 | mos_tt_1.2V_25C | 219.1 / 253.2 | 19.17 | 31.90 |
-| mcs_div23_1 (extracted layout) | 43.55 | mos_ss_1.08V_125C | 351.4 / 411.0 | 15.56 | 25.45 |
+| mcs_div23_1 (extracted layout) | 43.55 | mos_tt_1.2V_25C | 187.0 / 218.4 | 21.30 | 35.60 |
+| mcs_div23_1 (extracted layout) | 43.55 | mos_ss_1.08V_125C | 298.2 / 349.0 | 17.19 | 28.23 |
 | mcs_div2tspc_1 (extracted layout) | 18.14 | mos_tt_1.2V_25C | 186.9 / 228.4 | 13.69 | 18.21 |
 | mcs_div2tspc_1 (extracted layout) | 18.14 | mos_ss_1.08V_125C | 302.7 / 369.5 | 11.10 | 14.53 |
 | mcs_div45_1 (extracted layout) | 56.25 | mos_tt_1.2V_25C | 242.3 / 251.5 | 29.99 | 49.11 |

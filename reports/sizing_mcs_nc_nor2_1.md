@@ -1,12 +1,14 @@
 # Sizing report: mcs_nc_nor2_1
 
-Made by `python -m mcs.sweep mcs_nc_nor2_1 --target 1e9 --jobs 8 --report` (sweep) and `python -m mcs.sweep mcs_nc_nor2_1 --bench` (benchmark); tables and figures are copied from build/mcs_nc_nor2_1/sweep/result.json by `python -m mcs.plots mcs_nc_nor2_1 [RESULT_JSON]`.
+Made by `python -m mcs.sweep mcs_nc_nor2_1 --target 1e9 --jobs 7 --report` (sweep) and `python -m mcs.sweep mcs_nc_nor2_1 --bench` (benchmark); tables and figures are copied from build/mcs_nc_nor2_1/sweep/result.json by `python -m mcs.plots mcs_nc_nor2_1 [RESULT_JSON]`.
 
 Method: the reference paper's. Each point is simulated post-layout (the stick drawn at the candidate's sizes, Magic extraction) with the 10-bit sequence at 45 conditions: VDD x 0.9/1.0/1.1, mos_tt/ss/ff/sf/fs, -40/25/125 C. Energy = worst case over them of energy per cycle from VDD plus the clock and data drivers. VDD is bisected on a 25 mV grid from 1.2 V down to 0.5 V, probing the 6 likeliest-failing conditions, then confirmed at all 45. Bench: {"load_ff": 5.0, "edge_ps": 50.0}. Tools: {"ngspice": "45", "magic": "8.3.629", "kit_models": "94b3b68089a6"}.
 
 The size space is small: the stick's channel tracks hold each width only within wp 0.3-0.87, wn 0.3-0.96 um (found by the generator's own check). The candidates are the hand sizes and every width at its minimum / maximum, each drawn and checked with the kit's DRC before it is simulated; the main variable, as in the paper, is VDD.
 
 A candidate is kept only if it also passes the library's sign-off at 1.2 V (mcs.verify: mos_tt 25 C and mos_ss 125 C at 1.2/1.08 V nominal +-10 %, 1 GHz and 10 MHz): a cell sized for a lower supply must still work at the supplies its Liberty states.
+
+Limit: the highest clock at which a kept candidate passes all 45 conditions at 1.2 V, bisected on a 1/20-decade grid: 2818 MHz (hand 2239 MHz, min 1585 MHz, max 2818 MHz); it is added to the list of clocks.
 
 ## Optimum per frequency
 
@@ -18,6 +20,7 @@ A candidate is kept only if it also passes the library's sign-off at 1.2 V (mcs.
 | 316 | min | 0.825 | 6.481 | mos_ff:1.1:125 | 634.4 | mos_ss:0.9:-40 | 229.5 | 10.89 |
 | 1000 | min | 1.000 | 9.565 | mos_ff:1.1:125 | 242.2 | mos_ss:0.9:-40 | 138.1 | 10.89 |
 | 2000 | hand | 1.100 | 15.562 | mos_ff:1.1:125 | 117.9 | mos_ss:0.9:25 | 75.8 | 10.89 |
+| 2818 | max | 1.175 | 23.075 | mos_ff:1.1:125 | 87.6 | mos_ss:0.9:25 | 59.2 | 10.89 |
 
 ## Hand-sized point (hand sizes at 1.2 V) against the loop's point, and the kit flop at 1.2 V
 
@@ -29,10 +32,14 @@ A candidate is kept only if it also passes the library's sign-off at 1.2 V (mcs.
 | 316 | 18.912 | 6.481 @ 0.825 V (min) | 55.911 |
 | 1000 | 18.780 | 9.565 @ 1.000 V (min) | 55.306 |
 | 2000 | 18.668 | 15.562 @ 1.100 V (hand) | 55.163 |
+| 2818 | FAIL mos_ss_1.08V_-40C | 23.075 @ 1.175 V (max) | FAIL mos_ss_1.08V_125C |
 
 ## Every candidate
 
 ```
+    2818 MHz hand  INFEASIBLE: first failure mos_ss_1.08V_-40C: sequence mismatch [(0, 0, None), (7, 0, None), (8, 0, None), (11, 0, None)]
+    2818 MHz min   INFEASIBLE: first failure mos_fs_1.08V_-40C: sequence mismatch [(0, 0, None), (4, 1, None), (7, 0, None), (8, 0, None)]
+    2818 MHz max   VDD 1.175 V  worst E 23.075 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 87.6 ps at mos_ss:0.9:25
     2000 MHz hand  VDD 1.100 V  worst E 15.562 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 117.9 ps at mos_ss:0.9:25
     2000 MHz min   INFEASIBLE: first failure mos_ss_1.08V_125C: sequence mismatch [(0, 0, None), (7, 0, None), (8, 0, None)]
     2000 MHz max   VDD 1.000 V  worst E 16.482 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 132.3 ps at mos_ss:0.9:-40
@@ -58,7 +65,7 @@ A candidate is kept only if it also passes the library's sign-off at 1.2 V (mcs.
 
 ## Cost
 
-Full sweep: 4.8 s wall on 8 jobs, 24 simulations run (1929 from the cache), 10.2 s of simulation time summed over jobs, 0.0 s drawing and extracting layouts.
+Full sweep: 260.2 s wall on 7 jobs, 1844 simulations run (483 from the cache), 1076.5 s of simulation time summed over jobs, 82.2 s drawing and extracting layouts.
 
 ## Loop record in the stick file (check: `python -m mcs.record check mcs_nc_nor2_1`)
 

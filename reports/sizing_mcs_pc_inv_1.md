@@ -1,12 +1,14 @@
 # Sizing report: mcs_pc_inv_1
 
-Made by `python -m mcs.sweep mcs_pc_inv_1 --target 1e9 --jobs 8 --report` (sweep) and `python -m mcs.sweep mcs_pc_inv_1 --bench` (benchmark); tables and figures are copied from build/mcs_pc_inv_1/sweep/result.json by `python -m mcs.plots mcs_pc_inv_1 [RESULT_JSON]`.
+Made by `python -m mcs.sweep mcs_pc_inv_1 --target 1e9 --jobs 7 --report` (sweep) and `python -m mcs.sweep mcs_pc_inv_1 --bench` (benchmark); tables and figures are copied from build/mcs_pc_inv_1/sweep/result.json by `python -m mcs.plots mcs_pc_inv_1 [RESULT_JSON]`.
 
 Method: the reference paper's. Each point is simulated post-layout (the stick drawn at the candidate's sizes, Magic extraction) with the 10-bit sequence at 45 conditions: VDD x 0.9/1.0/1.1, mos_tt/ss/ff/sf/fs, -40/25/125 C. Energy = worst case over them of energy per cycle from VDD plus the clock and data drivers. VDD is bisected on a 25 mV grid from 1.2 V down to 0.5 V, probing the 6 likeliest-failing conditions, then confirmed at all 45. Bench: {"load_ff": 5.0, "edge_ps": 50.0}. Tools: {"ngspice": "45", "magic": "8.3.629", "kit_models": "94b3b68089a6"}.
 
 The size space is small: the stick's channel tracks hold each width only within wp 0.3-0.87, wn 0.3-0.96 um (found by the generator's own check). The candidates are the hand sizes and every width at its minimum / maximum, each drawn and checked with the kit's DRC before it is simulated; the main variable, as in the paper, is VDD.
 
 A candidate is kept only if it also passes the library's sign-off at 1.2 V (mcs.verify: mos_tt 25 C and mos_ss 125 C at 1.2/1.08 V nominal +-10 %, 1 GHz and 10 MHz): a cell sized for a lower supply must still work at the supplies its Liberty states.
+
+Limit: the highest clock at which a kept candidate passes all 45 conditions at 1.2 V, bisected on a 1/20-decade grid: 1995 MHz (hand 1995 MHz, max 1778 MHz); it is added to the list of clocks.
 
 Candidate `min` fails sign-off at mos_ss_0.972V_125C at 1 ns: not kept.
 ## Optimum per frequency
@@ -18,6 +20,7 @@ Candidate `min` fails sign-off at mos_ss_0.972V_125C at 1 ns: not kept.
 | 100 | hand | 0.675 | 3.508 | mos_ff:1.1:125 | 2276.9 | mos_ss:0.9:-40 | 367.2 | 7.26 |
 | 316 | hand | 0.750 | 4.362 | mos_ff:1.1:125 | 912.4 | mos_ss:0.9:-40 | 246.9 | 7.26 |
 | 1000 | hand | 0.925 | 6.704 | mos_ff:1.1:125 | 278.6 | mos_ss:0.9:-40 | 134.8 | 7.26 |
+| 1995 | hand | 1.200 | 11.551 | mos_ff:1.1:125 | 120.6 | mos_ss:0.9:25 | 78.8 | 7.26 |
 | 2000 | hand | 1.200 | 11.545 | mos_ff:1.1:125 | 120.6 | mos_ss:0.9:25 | 78.8 | 7.26 |
 
 ## Hand-sized point (hand sizes at 1.2 V) against the loop's point, and the kit flop at 1.2 V
@@ -29,14 +32,18 @@ Candidate `min` fails sign-off at mos_ss_0.972V_125C at 1 ns: not kept.
 | 100 | 11.681 | 3.508 @ 0.675 V (hand) | 56.742 |
 | 316 | 11.685 | 4.362 @ 0.750 V (hand) | 55.911 |
 | 1000 | 11.598 | 6.704 @ 0.925 V (hand) | 55.306 |
+| 1995 | 11.551 | 11.551 @ 1.200 V (hand) | 55.164 |
 | 2000 | 11.545 | 11.545 @ 1.200 V (hand) | 55.163 |
 
 ## Every candidate
 
 ```
     2000 MHz hand  VDD 1.200 V  worst E 11.545 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 120.6 ps at mos_ss:0.9:25
-    2000 MHz min   INFEASIBLE: first failure mos_ss_1.08V_125C: sequence mismatch [(0, 1, None), (3, 1, None), (4, 1, None), (6, 1, None), (9, 1, None)]
+    2000 MHz min   INFEASIBLE: first failure mos_fs_1.08V_-40C: sequence mismatch [(0, 1, None), (3, 1, None), (4, 1, None), (6, 1, None), (9, 1, None)]
     2000 MHz max   INFEASIBLE: first failure mos_ss_1.08V_25C: sequence mismatch [(0, 1, None), (3, 1, None), (4, 1, None), (6, 1, None), (9, 1, None)]
+    1995 MHz hand  VDD 1.200 V  worst E 11.551 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 120.6 ps at mos_ss:0.9:25
+    1995 MHz min   INFEASIBLE: first failure mos_ss_1.08V_-40C: sequence mismatch [(0, 1, None), (3, 1, None), (4, 1, None), (6, 1, None), (9, 1, None)]
+    1995 MHz max   INFEASIBLE: first failure mos_ss_1.08V_25C: sequence mismatch [(0, 1, None), (3, 1, None), (4, 1, None), (6, 1, None), (9, 1, None)]
     1000 MHz hand  VDD 0.925 V  worst E 6.704 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 278.6 ps at mos_ss:0.9:-40
     1000 MHz min   VDD 1.150 V  worst E 7.676 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 286.8 ps at mos_ss:0.9:25  (not kept: fails sign-off at mos_ss_0.972V_125C at 1 ns)
     1000 MHz max   VDD 0.925 V  worst E 8.193 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 295.6 ps at mos_ss:0.9:-40
@@ -59,7 +66,7 @@ Candidate `min` fails sign-off at mos_ss_0.972V_125C at 1 ns: not kept.
 
 ## Cost
 
-Full sweep: 3.7 s wall on 8 jobs, 19 simulations run (1896 from the cache), 5.7 s of simulation time summed over jobs, 0.0 s drawing and extracting layouts.
+Full sweep: 169.6 s wall on 7 jobs, 1636 simulations run (646 from the cache), 533.0 s of simulation time summed over jobs, 77.3 s drawing and extracting layouts.
 
 ## Loop record in the stick file (check: `python -m mcs.record check mcs_pc_inv_1`)
 

@@ -26,25 +26,25 @@ Written by the sizing loop (`python -m mcs.sweep`) into the stick file:
 | area_um2 | 43.5456 |
 | bench | seq10 load=5fF edge=50ps |
 | delay_at | mos_ss:0.9:-40 |
-| delay_ps | 1554.79 |
+| delay_ps | 1716.91 |
 | energy_at | mos_ff:1.1:125 |
-| energy_fj | 20.7354 |
-| size.wn2 | 0.3 |
-| size.wn3 | 0.3 |
+| energy_fj | 20.5813 |
+| size.wn2 | 0.34 |
+| size.wn3 | 0.34 |
 | size.wna1 | 0.3 |
-| size.wna2 | 0.3 |
+| size.wna2 | 0.34 |
 | size.wnb1 | 0.3 |
-| size.wno | 0.3 |
-| size.wp2 | 0.3 |
-| size.wp3 | 0.3 |
-| size.wpa1 | 0.3 |
-| size.wpb1 | 0.3 |
-| size.wpo | 0.3 |
+| size.wno | 0.34 |
+| size.wp2 | 0.4 |
+| size.wp3 | 0.48 |
+| size.wpa1 | 0.48 |
+| size.wpb1 | 0.48 |
+| size.wpo | 0.48 |
 | target_hz | 3.16e+08 |
 | tool.kit_models | 94b3b68089a6 |
 | tool.magic | 8.3.629 |
 | tool.ngspice | 45 |
-| vdd | 0.875 |
+| vdd | 0.825 |
 
 The loop's sweep ([sizing report](../../reports/sizing_mcs_div23_1.md)): worst-case energy per cycle and the optimum supply against clock frequency.
 
@@ -59,18 +59,18 @@ Extracted netlist on the sign-off bench (5 fF, 50 ps edges): delays from the clo
 
 | period | condition | pass | rise ps | fall ps | energy fJ |
 |---|---|---|---|---|---|
-| 1 ns | mos_tt_1.2V_25C | yes | 219.1 | 253.2 | 31.9 |
-| 1 ns | mos_tt_1.32V_25C | yes | 183.0 | 211.0 | 38.8 |
-| 1 ns | mos_tt_1.08V_25C | yes | 275.8 | 318.9 | 25.7 |
-| 1 ns | mos_ss_1.08V_125C | yes | 351.4 | 411.0 | 25.4 |
-| 1 ns | mos_ss_1.188V_125C | yes | 287.6 | 334.9 | 30.9 |
-| 1 ns | mos_ss_0.972V_125C | yes | 478.8 | 502.2 | 20.3 |
-| 100 ns | mos_tt_1.2V_25C | yes | 225.2 | 268.5 | 31.6 |
-| 100 ns | mos_tt_1.32V_25C | yes | 187.0 | 215.0 | 38.4 |
-| 100 ns | mos_tt_1.08V_25C | yes | 283.8 | 326.8 | 25.3 |
-| 100 ns | mos_ss_1.08V_125C | yes | 367.4 | 429.5 | 25.2 |
-| 100 ns | mos_ss_1.188V_125C | yes | 297.2 | 342.0 | 30.5 |
-| 100 ns | mos_ss_0.972V_125C | yes | 474.7 | 564.2 | 20.2 |
+| 1 ns | mos_tt_1.2V_25C | yes | 187.0 | 218.4 | 35.6 |
+| 1 ns | mos_tt_1.32V_25C | yes | 156.4 | 182.9 | 43.3 |
+| 1 ns | mos_tt_1.08V_25C | yes | 235.2 | 273.5 | 28.6 |
+| 1 ns | mos_ss_1.08V_125C | yes | 298.2 | 349.0 | 28.2 |
+| 1 ns | mos_ss_1.188V_125C | yes | 243.1 | 286.1 | 34.4 |
+| 1 ns | mos_ss_0.972V_125C | yes | 382.1 | 449.1 | 22.7 |
+| 100 ns | mos_tt_1.2V_25C | yes | 191.9 | 227.0 | 35.3 |
+| 100 ns | mos_tt_1.32V_25C | yes | 157.6 | 186.4 | 42.8 |
+| 100 ns | mos_tt_1.08V_25C | yes | 238.6 | 287.3 | 28.3 |
+| 100 ns | mos_ss_1.08V_125C | yes | 309.0 | 357.4 | 28.1 |
+| 100 ns | mos_ss_1.188V_125C | yes | 246.8 | 299.4 | 34.0 |
+| 100 ns | mos_ss_0.972V_125C | yes | 403.8 | 487.3 | 22.6 |
 
 ## Liberty numbers at slew 0.0966 ns, load 23.4 fF
 
@@ -78,18 +78,18 @@ Delays are the slowest transition of each kind in the 10-bit sequence, from the 
 
 | corner | arc | delay ps | transition ps |
 |---|---|---|---|
-| typ | CLK -> FOUT rise | 449.4 | 427.8 |
-| typ | CLK -> FOUT fall | 402.8 | 242.2 |
-| typ | CLK -> MODOUT_B rise | 407.2 | 363.4 |
-| typ | CLK -> MODOUT_B fall | 370.0 | 209.2 |
-| slow | CLK -> FOUT rise | 711.8 | 683.9 |
-| slow | CLK -> FOUT fall | 660.1 | 408.1 |
-| slow | CLK -> MODOUT_B rise | 643.7 | 581.5 |
-| slow | CLK -> MODOUT_B fall | 597.8 | 329.6 |
-| fast | CLK -> FOUT rise | 297.2 | 272.5 |
-| fast | CLK -> FOUT fall | 268.0 | 163.9 |
-| fast | CLK -> MODOUT_B rise | 270.8 | 235.2 |
-| fast | CLK -> MODOUT_B fall | 246.2 | 136.1 |
+| typ | CLK -> FOUT rise | 351.5 | 280.9 |
+| typ | CLK -> FOUT fall | 358.4 | 216.1 |
+| typ | CLK -> MODOUT_B rise | 318.4 | 245.4 |
+| typ | CLK -> MODOUT_B fall | 330.7 | 180.4 |
+| slow | CLK -> FOUT rise | 542.5 | 448.5 |
+| slow | CLK -> FOUT fall | 570.4 | 372.2 |
+| slow | CLK -> MODOUT_B rise | 492.0 | 384.5 |
+| slow | CLK -> MODOUT_B fall | 518.6 | 306.6 |
+| fast | CLK -> FOUT rise | 238.5 | 183.9 |
+| fast | CLK -> FOUT fall | 240.3 | 145.5 |
+| fast | CLK -> MODOUT_B rise | 218.3 | 161.6 |
+| fast | CLK -> MODOUT_B fall | 223.4 | 123.6 |
 
 CLK slew limit (20-80 %, the Liberty max_transition of CLK): typ 0.6408 ns, slow 0.6408 ns, fast 0.6408 ns; the tables stop there (a slower clock ramp fails the sequence or lies beyond the library's clock index).
 
@@ -97,32 +97,32 @@ Setup and hold: the smallest separation from the rising clock edge, and minimum 
 
 | corner | check | ps |
 |---|---|---|
-| typ | hold MODIN_B | 38.1 |
+| typ | hold MODIN_B | 33.2 |
 | typ | hold P | 13.4 |
-| typ | mpw high | 132.6 |
-| typ | mpw low | 93.5 |
-| typ | setup MODIN_B | -31.1 |
+| typ | mpw high | 113.0 |
+| typ | mpw low | 66.2 |
+| typ | setup MODIN_B | -26.2 |
 | typ | setup P | -6.4 |
-| slow | hold MODIN_B | 57.9 |
-| slow | hold P | 23.3 |
-| slow | mpw high | 218.5 |
-| slow | mpw low | 152.1 |
-| slow | setup MODIN_B | -50.9 |
-| slow | setup P | -16.3 |
+| slow | hold MODIN_B | 52.9 |
+| slow | hold P | 18.3 |
+| slow | mpw high | 179.4 |
+| slow | mpw low | 109.1 |
+| slow | setup MODIN_B | -45.9 |
+| slow | setup P | -11.3 |
 | fast | hold MODIN_B | 23.3 |
 | fast | hold P | 13.4 |
-| fast | mpw high | 89.6 |
-| fast | mpw low | 66.2 |
-| fast | setup MODIN_B | -21.2 |
+| fast | mpw high | 77.9 |
+| fast | mpw low | 50.5 |
+| fast | setup MODIN_B | -16.3 |
 | fast | setup P | -6.4 |
 
 | corner | pin caps fF | leakage pW (inputs low / high) | internal energy fJ/cycle |
 |---|---|---|---|
-| typ | CLK 8.26, MODIN_B 1.63, P 1.56 | 44.1 / 109.3 | 14.97 |
-| slow | CLK 7.89, MODIN_B 1.55, P 1.49 | 2802.0 / 414.6 | 12.39 |
-| fast | CLK 8.45, MODIN_B 1.70, P 1.65 | 66.0 / 271.3 | 18.41 |
+| typ | CLK 9.08, MODIN_B 1.87, P 1.89 | 76.0 / 211.8 | 17.22 |
+| slow | CLK 8.68, MODIN_B 1.78, P 1.79 | 3773.7 / 855.3 | 14.11 |
+| fast | CLK 9.31, MODIN_B 1.97, P 2.00 | 107.6 / 427.4 | 21.25 |
 
 ## Lowest working clock at 125 C (not checked by STA)
 
-- mos_ss_1.08V_125C: 0.108 MHz
-- mos_ff_1.32V_125C: 3.31 MHz
+- mos_ss_1.08V_125C: 0.113 MHz
+- mos_ff_1.32V_125C: 4.74 MHz
