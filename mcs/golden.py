@@ -13,7 +13,7 @@ import itertools
 import shutil
 import subprocess
 import tempfile
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 from mcs.errors import InputError, ToolError
@@ -41,12 +41,19 @@ class Bench:
     outputs: tuple = ("Q",)
     sample: str = "next_rise"
     launch: str = "fall"
-    init: dict = field(default_factory=dict)   # model reg -> start values tried
+    # Model reg -> start values tried (cells without reset).  Such a bench
+    # begins with one pre-roll cycle, inputs at their first bit (make_bench),
+    # and the start state is forced just after its rising edge: a DC operating
+    # point with floating dynamic nodes need not be a state of the model at
+    # all (the 2/3 cell at mos_fs -40 C: its floating stage-3 node read as 1 by
+    # one gate and 0 by another), but after a clock edge each flop holds a level.
+    init: dict = field(default_factory=dict)
 
     @property
     def cycles(self):
-        # a cell without data inputs (a divider) runs the length of SEQ10
-        return len(next(iter(self.inputs.values()), SEQ10))
+        if self.inputs:
+            return len(next(iter(self.inputs.values())))
+        return len(SEQ10) + bool(self.init)   # a cell without data inputs (a divider), plus its pre-roll
 
     def starts(self):
         """Each start state the golden model is run from ({} when none is forced)."""
@@ -70,6 +77,8 @@ def make_bench(spec=None, where="BENCH"):
     lengths = {len(v) for v in b.inputs.values()}
     if len(lengths) > 1 or not b.outputs or any(x not in (0, 1) for v in b.inputs.values() for x in v):
         raise InputError(where, 0, "inputs must be 0/1 sequences of one length, outputs not empty")
+    if b.init:    # the pre-roll cycle (Bench.init)
+        b = replace(b, inputs={p: bits[:1] + bits for p, bits in b.inputs.items()})
     return b
 
 
@@ -92,6 +101,8 @@ def _testbench(cell, bench, start):
             break
         sets = " ".join(f"{reg[p]} = 1'b{bench.inputs[p][i]};" for p in ins)
         events.append((t + launch * HALF_PS + 1, 1, sets))          # 1 ps after the edge: no race
+        if i == 0 and start:
+            events.append((HALF_PS + 1, 1, " ".join(f"dut.{r} = 1'b{v};" for r, v in start.items())))
         events.append((t + sample * HALF_PS - SAMPLE_BEFORE_PS, 2, f'$display("{fmt}", {outs});'))
     events.sort()
     now, lines = 0, []
@@ -99,7 +110,6 @@ def _testbench(cell, bench, start):
         lines.append(f"    #{t - now} {stmt}")
         now = t
     first = " ".join(f"{reg[p]} = 1'b{bench.inputs[p][0]};" for p in ins)
-    force = " ".join(f"dut.{r} = 1'b{v};" for r, v in start.items())
     return f"""`timescale 1ps/1ps
 module tb;
   reg clk = 0;
@@ -107,7 +117,7 @@ module tb;
   wire {outs};
   {cell} dut({", ".join(conns)});
   initial begin
-    {first} {force}
+    {first}
 {chr(10).join(lines)}
     $finish;
   end

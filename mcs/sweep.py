@@ -7,8 +7,7 @@ device widths with the smallest worst-case energy per cycle at which the
     python -m mcs.sweep CELL --bench      # simulations/s on 1 and N cores
 
 Method (after the reference paper): VDD walks a 25 mV grid down from 1.2 V
-until a supply passes, then is bisected below it, assuming that a supply
-that passes also passes above it (down to the walk's start).
+and is bisected, assuming that a supply that passes also passes above it.
 Conditions are VDD x {0.9, 1.0, 1.1}, mos_tt/ss/ff/sf/fs, -40/25/125 C.  The
 bisection probes only the SCREEN conditions likeliest to fail (learned: any
 condition that failed moves to the front); the lowest supply passing the
@@ -253,26 +252,18 @@ def summarize(results, vdd):
 
 
 def last_passing(ev, dut, at, n, log=None):
-    """The hardest passing point of a grid of n ever harder operating points,
-    at(i) -> (vdd, period).  From the easiest, the screen conditions walk
-    on until a point passes them (a cell may fail at the easiest point and
-    pass beyond it: mcs_div23_1 fails mos_fs 1.32 V -40 C at a 1.2 V supply
-    and passes at 0.875 V); from there the screen bisects, assuming a point
-    that passes also passes every easier one down to it, and the whole set
-    confirms; a failure there joins the screen and the search resumes.
-    Returns (i, results at all margins), or (None, (margin, result)) with
-    the first failure at the easiest point when none passes."""
-    lo, fail_idx, first = 0, n, None
+    """Bisect a grid of n ever harder operating points, at(i) -> (vdd, period),
+    assuming a point that passes also passes every easier one: the screen
+    conditions bisect, the whole set confirms, and a failure there joins the
+    screen and the bisection resumes below.  Returns (i, results at all
+    margins) for the hardest passing point, or (None, (margin, result)) for
+    the first failure at the easiest."""
+    fail_idx = n
     while True:
-        while lo < fail_idx:
-            res, bad = ev.run(dut, *at(lo), ev.order()[:SCREEN])
-            if not bad:
-                break
-            first = first or (bad, res[bad])
-            lo += 1
-        else:
-            return None, first
-        a, b = lo, fail_idx
+        res, bad = ev.run(dut, *at(0), ev.order()[:SCREEN])
+        if bad:
+            return None, (bad, res[bad])
+        a, b = 0, fail_idx
         while b - a > 1:
             mid = (a + b) // 2
             if ev.run(dut, *at(mid), ev.order()[:SCREEN])[1]:
@@ -283,17 +274,12 @@ def last_passing(ev, dut, at, n, log=None):
         if not bad:
             return a, full
         if log:
-            log(f"full set failed at {bad.at(at(a)[0]).name}")
-        if a == 0:
-            first = first or (bad, full[bad])
-        if a > lo:
-            fail_idx = a            # resume the bisection below
-        else:
-            lo, fail_idx = a + 1, n     # the walk goes on past it
+            log(f"full set failed at {bad.at(at(a)[0]).name}: resuming bisection below")
+        fail_idx = a
 
 
 def best_vdd(ev, dut, period, log=None):
-    """Lowest grid supply at which all margins pass, or the first failure at the top."""
+    """Lowest grid supply at which all margins pass, or the failure at the top."""
     grid = vdd_grid()
     i, res = last_passing(ev, dut, lambda k: (grid[k], period), len(grid), log)
     if i is None:
@@ -304,8 +290,8 @@ def best_vdd(ev, dut, period, log=None):
 
 def fmax(ev, dut, f_lo, f_hi, log=None):
     """The cell's limit: the highest clock at which all margins pass at VTOP,
-    on a grid of FMAX_STEPS per decade from f_lo up to f_hi; None if none
-    passes."""
+    on a grid of FMAX_STEPS per decade from f_lo up to f_hi; None if f_lo
+    itself fails."""
     freq = lambda k: float(f"{f_lo * 10 ** (k / FMAX_STEPS):.4g}")
     n = int(np.floor(FMAX_STEPS * np.log10(f_hi / f_lo) + 1e-9)) + 1
     i, _ = last_passing(ev, dut, lambda k: (VTOP, 1 / freq(k)), n, log)

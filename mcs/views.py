@@ -166,7 +166,8 @@ def min_clock(cell, cond, lo=1e-9, hi=1e-4, steps=8):
 def fmin_data(cell, force=False, jobs=None):
     path = LIB / "char" / f"{cell}_fmin.json"
     import hashlib
-    fp = hashlib.sha256(layout_digest(build_file(cell, "gds"), cell).encode() + b"fmin-v2 sign-off bench").hexdigest()[:16]
+    fp = hashlib.sha256(layout_digest(build_file(cell, "gds"), cell).encode() + b"fmin-v2 sign-off bench"
+                        + repr(simulate.cell_bench(cell)).encode()).hexdigest()[:16]
     if path.exists() and not force:
         d = json.loads(path.read_text())
         if d["fingerprint"] == fp:

@@ -47,16 +47,29 @@ def test_every_clocked_cell_bench_exercises_its_inputs(cell):
 
 
 def test_golden_from_each_start_state():
-    """A flop sampled before its first edge shows its start state: the two
-    forced start states give two golden runs that differ only there."""
-    b = Bench(sample="rise", init={"q_r": [0, 1]})
+    """A bench with start states has a pre-roll cycle (inputs at their first
+    bit), and the state is forced after its edge: a flop sampled before its
+    edges shows X first, then its start state; the two runs differ only there."""
+    b = make_bench({"sample": "rise", "init": {"q_r": [0, 1]}})
+    assert b.cycles == len(SEQ10) + 1 and b.inputs["D"] == SEQ10[:1] + SEQ10
     g0, g1 = expected(CELLS / FLOP / "model.v", FLOP, b)
-    assert g0["Q"][0] == 0 and g1["Q"][0] == 1 and g0["Q"][1:] == g1["Q"][1:] == SEQ10[:-1]
-    fake = SeqResult(TT, 1e-9, None, 0, 0, 0, outs={"Q": [1] + SEQ10[:-1]})
+    assert g0["Q"][:2] == [None, 0] and g1["Q"][:2] == [None, 1]
+    assert g0["Q"][2:] == g1["Q"][2:] == SEQ10[:-1]
+    fake = SeqResult(TT, 1e-9, None, 0, 0, 0, outs={"Q": [0, 1] + SEQ10[:-1]})
     assert check_bench(fake, [g0, g1]).ok
-    fake.outs["Q"] = [1, 1] + SEQ10[1:-1]
+    fake.outs["Q"] = [0, 1, 1] + SEQ10[1:-1]
     chk = check_bench(fake, [g0, g1])
-    assert not chk.ok and chk.mismatches == [(1, 0, 1)]
+    assert not chk.ok and chk.mismatches == [(2, 0, 1)]
+
+
+def test_a_cell_without_reset_may_start_in_any_state():
+    """The 2/3 cell's first edge may leave any (FOUT, MODOUT_B), even (1, 1),
+    which no state before an edge with MODIN_B = 0 leads to: every state is a
+    start after the pre-roll edge (docs/bench.md)."""
+    cell = "mcs_div23_1"
+    b = cell_bench(cell)
+    starts = {(g["FOUT"][0], g["MODOUT_B"][0]) for g in expected(CELLS / cell / "model.v", cell, b)}
+    assert starts == set(itertools.product((0, 1), repeat=2))
 
 
 def test_several_outputs_report_the_port():

@@ -196,27 +196,3 @@ def test_limit_is_the_last_passing_clock(cache):
     _, bad = ev.run(dut, sweep.VTOP, 1 / (f * 10 ** (1 / sweep.FMAX_STEPS)), sweep.MARGINS)
     assert bad is not None
     ev.pool.shutdown()
-
-
-def test_search_walks_past_a_failing_top():
-    """A cell that fails at the easiest point and passes beyond it (div23 at
-    a 1.2 V supply, fs 1.32 V -40 C) is not called infeasible: the search
-    walks on and bisects from the first passing point."""
-    class Fake:
-        def __init__(self, passing):
-            self.passing = passing
-            self.fails = {}
-
-        def order(self):
-            return list(sweep.MARGINS)
-
-        def run(self, dut, vdd, period, margins, stop_first=True):
-            ok = vdd in self.passing
-            res = {m: {"ok": ok, "error": None if ok else "x", "e_total": 1e-15, "delay": 1e-10} for m in margins}
-            return res, None if ok else margins[0]
-    grid = sweep.vdd_grid()
-    at = lambda k: (grid[k], 1e-9)
-    i, _ = sweep.last_passing(Fake(set(grid[4:11])), None, at, len(grid))
-    assert grid[i] == grid[10]
-    i, first = sweep.last_passing(Fake(set()), None, at, len(grid))
-    assert i is None and first[0] == sweep.MARGINS[0]

@@ -43,8 +43,17 @@ of VDD of mid-rail is no logic level and fails the cycle.
 ## Checking
 
 The golden model is run once per start state: the cartesian product of the
-`init` values, each forced on the named reg of the model (`dut.<reg>`) at
-time 0; without `init`, once.  A cell passes a condition when one start
+`init` values, each forced on the named reg of the model (`dut.<reg>`); without
+`init`, once.  A bench with `init` (a cell without reset) begins with one
+pre-roll cycle, its inputs at their first bit, and the start state is forced
+just after the pre-roll's rising edge, so such a bench runs 11 cycles and its
+first sample is the start state.  The DC operating point of a cell with
+floating dynamic nodes need not be a state of the model at all: mcs_div23_1 at
+mos_fs 1.08 V -40 C came up with its floating stage-3 node read as 1 by flop
+A's first stage and as 0 by the output inverter that flop B reads, so its first
+edge left (FOUT, MODOUT_B) = (1, 1), which no start state forced at time 0
+gives (a divider never relearns its phase, so the whole sequence failed).
+After a clock edge each flop holds a level, and every such state is tried.  A cell passes a condition when one start
 state's run matches every output on every cycle from that output's first
 defined (non-X) cycle (`simulate.check_bench`).  Mismatches are reported as
 `(cycle, expected, got)`, with the port first for cells with several outputs.
