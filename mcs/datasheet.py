@@ -156,10 +156,10 @@ def flop_sheet(cell, info, chars, fmin, kit, area, kit_area, img):
     s.append("Dynamic nodes must be refreshed: below this clock the 10-bit sequence bench fails on the extracted "
              f"netlist ({fmin['method']}). STA does not check it.\n\n| condition | lowest clock MHz |\n|---|---|\n")
     for c, m in fmin["mhz"].items():
-        s.append(f"| {c} | {'none found (passes at 10 kHz)' if m is None else f'{m:g}'} |\n")
+        s.append(f"| {c} | {'none found (holds at a 100 us period, the longest tried)' if m is None else f'{m:g}'} |\n")
     rows = low_clock_rows(cell)
     if rows:
-        s.append("\nFrom reports/low_clock.md (`python -m mcs.holdtime`, its own bisection):\n\n| cell | netlist | "
+        s.append("\nFrom reports/low_clock.md (`python -m mcs.holdtime`: the same bisection to 10 ms):\n\n| cell | netlist | "
                  "condition | lowest clock | period bracket |\n|---|---|---|---|---|\n" + "\n".join(rows) + "\n")
     if kit:
         d, kd = chars["typ"], kit["char"]

@@ -353,8 +353,8 @@ def write_report():
              "netlist, OpenROAD's STA with the flow's extracted SPEF). Cell area excludes fill and tap cells.",
              f"fmax = 1/(period - worst setup slack) at a {PERIOD_NS} ns clock, or the pulse-width limit if",
              "lower (ripple8: one generated clock per stage); power at that clock with the activity of the",
-             "gate-level simulation's VCD (zero-delay, so no glitch power). Wall times were measured on a",
-             "machine shared with other jobs (load average 20-58 on 8 cores); flows ran with NUM_CORES=2.", ""]
+             "gate-level simulation's VCD (zero-delay, so no glitch power). Wall times are one run's each, on an",
+             "8-core machine often shared with other jobs; flows ran with NUM_CORES=2.", ""]
     for block in BLOCKS:
         runs = [results[(block, l)] for l in BLOCKS[block]["rtl"] if (block, l) in results]
         missing = [l for l in BLOCKS[block]["rtl"] if (block, l) not in results]

@@ -9,13 +9,15 @@ A new cell is added by a row in CELLS (kind and footprint); kinds are
 "dff" (positive-edge D flop), "tap" and "fill".
 """
 import argparse
+import hashlib
 import json
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from . import arcs, characterise, lef, liberty, simulate
+from . import arcs, characterise, holdtime, lef, liberty, simulate
 from .extract import cell_pex, layout_digest
 from .netlist import cell_dir, load
 
@@ -58,6 +60,7 @@ for _t in ("nc", "nc2", "pc", "pc2"):
                                      "function": f"TSPC {_t.upper()} stage, {_g} (hand-built pipelines only)"}
 CORNERS_SUFFIX = {k: v[1] for k, v in characterise.CORNERS.items()}
 FMIN_CONDITIONS = [simulate.Condition("mos_ss", 1.08, 125), simulate.Condition("mos_ff", 1.32, 125)]
+FMIN_BISECTION = (1e-9, 1e-4, 8)   # periods (s) and steps of the lowest-clock bisection
 
 
 def build_file(cell, ext):
@@ -138,46 +141,20 @@ def arcs_all(cells, force=False, jobs=None, simulate_missing=True):
     return {c: {k: out[c][k] for k in characterise.CORNERS if k in out.get(c, {})} for c in cells}
 
 
-def min_clock(cell, cond, lo=1e-9, hi=1e-4, steps=8):
-    """Lowest clock (MHz) at which the 10-bit sequence still passes on the
-    extracted netlist: bisection of the period on a log scale with the
-    mcs.simulate bench.  None if even `hi` passes (static enough)."""
-    bench = simulate.cell_bench(cell)    # the sign-off bench (ties, e.g. RESET_B high)
-    goldens = simulate.expected(cell_dir(cell) / "model.v", cell, bench)
-    work = ROOT / "build" / cell / "fmin" / cond.name
-
-    def ok(period):
-        try:
-            r = simulate.run_bench(pex(cell), cell, None, cond, bench, period, work / f"{period:.3e}")
-        except simulate.SimulationError:
-            return False
-        return simulate.check_bench(r, goldens).ok
-
-    if ok(hi):
-        return None
-    if not ok(lo):
-        raise simulate.SimulationError(f"{cell} fails at {cond.name} even at {lo:g} s")
-    for _ in range(steps):
-        mid = (lo * hi) ** 0.5
-        lo, hi = (mid, hi) if ok(mid) else (lo, mid)
-    return 1e-6 / lo    # the longest period that passed
-
-
 def fmin_data(cell, force=False, jobs=None):
     path = LIB / "char" / f"{cell}_fmin.json"
-    import hashlib
-    fp = hashlib.sha256(layout_digest(build_file(cell, "gds"), cell).encode() + b"fmin-v2 sign-off bench"
+    fp = hashlib.sha256(layout_digest(build_file(cell, "gds"), cell).encode() + b"fmin-v3 holdtime.lowest_clock"
                         + repr(simulate.cell_bench(cell)).encode()).hexdigest()[:16]
     if path.exists() and not force:
         d = json.loads(path.read_text())
         if d["fingerprint"] == fp:
             return d
-    from concurrent.futures import ThreadPoolExecutor
     with ThreadPoolExecutor(jobs or len(FMIN_CONDITIONS)) as pool:
-        mhz = list(pool.map(lambda c: min_clock(cell, c), FMIN_CONDITIONS))
-    d = {"fingerprint": fp, "method": "bisection of the period, 8 steps on a log scale between 1 ns and 100 us, "
-                                      "the cell's sign-off bench (10-bit sequence, 5 fF)",
-         "mhz": {c.name: (None if m is None else float(f"{m:.3g}")) for c, m in zip(FMIN_CONDITIONS, mhz)}}
+        hz = [f for f, _ in pool.map(lambda c: holdtime.lowest_clock(cell, c, pex(cell), *FMIN_BISECTION),
+                                    FMIN_CONDITIONS)]
+    d = {"fingerprint": fp, "method": "mcs.holdtime.lowest_clock: bisection of the period, 8 steps on a log scale "
+                                      "between 1 ns and 100 us, the cell's sign-off bench (10-bit sequence, 5 fF)",
+         "mhz": {c.name: (None if f is None else float(f"{f / 1e6:.3g}")) for c, f in zip(FMIN_CONDITIONS, hz)}}
     path.write_text(json.dumps(d, indent=1) + "\n")
     return d
 

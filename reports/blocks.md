@@ -5,17 +5,17 @@ command in its row (ORFS on ihp-sg13g2, then the kit's DRC and LVS, Icarus on th
 netlist, OpenROAD's STA with the flow's extracted SPEF). Cell area excludes fill and tap cells.
 fmax = 1/(period - worst setup slack) at a 2.0 ns clock, or the pulse-width limit if
 lower (ripple8: one generated clock per stage); power at that clock with the activity of the
-gate-level simulation's VCD (zero-delay, so no glitch power). Wall times were measured on a
-machine shared with other jobs (load average 20-58 on 8 cores); flows ran with NUM_CORES=2.
+gate-level simulation's VCD (zero-delay, so no glitch power). Wall times are one run's each, on an
+8-core machine often shared with other jobs; flows ran with NUM_CORES=2.
 
 ## ripple8
 
 | lib | corner | cell area um2 | worst slack ns | fmax MHz | power uW | DRC | LVS | gate-level sim | flow / total s |
 |---|---|---|---|---|---|---|---|---|---|
-| kit | typ | 573.35 | 1.6709 | 3038.8 | 125.565 | 0 errors | match | PASS counts 600 edges | 59 / 118 |
-| kit | slow | 573.35 | 1.4779 | 1915.4 | 102.085 | 0 errors | match | PASS counts 600 edges | 59 / 118 |
-| ours | typ | 355.62 | 1.6156 | 2601.8 | 44.495 | 0 errors | match | PASS counts 600 edges | 70 / 137 |
-| ours | slow | 355.62 | 1.3722 | 1592.8 | 35.193 | 0 errors | match | PASS counts 600 edges | 70 / 137 |
+| kit | typ | 573.35 | 1.6709 | 3038.8 | 125.565 | 0 errors | match | PASS counts 600 edges | 57 / 121 |
+| kit | slow | 573.35 | 1.4779 | 1915.4 | 102.085 | 0 errors | match | PASS counts 600 edges | 57 / 121 |
+| ours | typ | 355.62 | 1.6156 | 2601.8 | 44.495 | 0 errors | match | PASS counts 600 edges | 63 / 121 |
+| ours | slow | 355.62 | 1.3722 | 1592.8 | 35.193 | 0 errors | match | PASS counts 600 edges | 63 / 121 |
 
 - kit: `python -m mcs.flow ripple8 --lib kit --corner typ --corner slow`; masters: sg13g2_buf_1, sg13g2_dfrbpq_1, sg13g2_fill_1, sg13g2_fill_2, sg13g2_inv_2
 - ours: `python -m mcs.flow ripple8 --lib ours --corner typ --corner slow`; masters: mcs_dfrtspc_1, sg13g2_buf_1, sg13g2_fill_1, sg13g2_fill_2, sg13g2_inv_2
@@ -43,10 +43,10 @@ needs an input clock of at least 128 x 2.02 = 259 MHz at that corner (at
 
 | lib | corner | cell area um2 | worst slack ns | fmax MHz | power uW | DRC | LVS | gate-level sim | flow / total s |
 |---|---|---|---|---|---|---|---|---|---|
-| kit | typ | 927.16 | 0.9506 | 952.9 | 386.739 | 0 errors | match | PASS divides by 64, 127, 101, 69 | 63 / 120 |
-| kit | slow | 927.16 | 0.3332 | 599.9 | 310.541 | 0 errors | match | PASS divides by 64, 127, 101, 69 | 63 / 120 |
-| ours | typ | 326.59 | 1.3699 | 1587.1 | 22.877 | 0 errors | match | PASS divides by 64, 127, 101, 69 | 75 / 141 |
-| ours | slow | 326.59 | 0.9761 | 976.7 | 18.221 | 0 errors | match | PASS divides by 64, 127, 101, 69 | 75 / 141 |
+| kit | typ | 927.16 | 0.9506 | 952.9 | 386.739 | 0 errors | match | PASS divides by 64, 127, 101, 69 | 83 / 155 |
+| kit | slow | 927.16 | 0.3332 | 599.9 | 310.541 | 0 errors | match | PASS divides by 64, 127, 101, 69 | 83 / 155 |
+| ours | typ | 326.59 | 1.4832 | 1934.8 | 27.115 | 0 errors | match | PASS divides by 64, 127, 101, 69 | 53 / 109 |
+| ours | slow | 326.59 | 1.1692 | 1203.7 | 21.625 | 0 errors | match | PASS divides by 64, 127, 101, 69 | 53 / 109 |
 
 - kit: `python -m mcs.flow pdiv --lib kit --corner typ --corner slow`; masters: sg13g2_a21o_1, sg13g2_a21oi_1, sg13g2_a221oi_1, sg13g2_buf_1, sg13g2_buf_4, sg13g2_dfrbpq_1, sg13g2_fill_1, sg13g2_fill_2, sg13g2_inv_1, sg13g2_nand2_1, sg13g2_nand3_1, sg13g2_nor2b_1, sg13g2_nor3_1, sg13g2_nor4_2, sg13g2_o21ai_1, sg13g2_or2_1, sg13g2_or2_2, sg13g2_or4_1, sg13g2_tiehi, sg13g2_xnor2_1, sg13g2_xor2_1
 - ours: `python -m mcs.flow pdiv --lib ours --corner typ --corner slow`; masters: mcs_div23_1, sg13g2_buf_1, sg13g2_fill_1, sg13g2_fill_2, sg13g2_inv_2, sg13g2_tielo
@@ -65,23 +65,23 @@ by the difference in CLK->Q and setup; the 2/3 chain removes that logic.
 Why ours wins here: the chain has no counter, no compare and no reload
 logic; each 2/3 cell's critical loop is local (CLK->FOUT/MODOUT_B and the
 next cell's setup), and the cells after the first run at 1/2, 1/4 ... of
-the clock, so area falls about 3x and power about 17x, and fmax rises
-about 1.6x (the loop sized `mcs_div23_1` to its minimum widths for
-316 MHz at all 45 worst-case conditions, where its hand sizes failed at
-mos_fs 1.08 V -40 C; at typ the chain ran at 1926 MHz with the hand sizes,
-1587 MHz now).
+the clock, so area falls about 3x and power about 14x, and fmax rises
+about 2x at typ and slow. The loop sized `mcs_div23_1` for 1 GHz at all 45
+worst-case conditions (hand sizes at 1.05 V; its limit at 1.2 V is
+1778 MHz). An earlier record (316 MHz, then 1587 MHz for this chain) came
+from a bench artifact, not the cell: see docs/bench.md, start states.
 What STA does not check: the last cell of the chain is clocked by the fifth
 cell's FOUT, a period of 32 input cycles plus up to 31 more once per output
 period (each earlier cell swallows at most one extra cycle), so its longest
 clock period is about 63 input periods; `mcs_div23_1` holds only above
-3.31 MHz at mos_ff 1.32 V 125 C (`lib/char/mcs_div23_1_fmin.json`), so the
-chain needs an input clock of at least about 63 x 3.31 = 209 MHz at that
-corner (0.108 MHz at ss: about 7 MHz). The stated 500 MHz clock meets both.
+4.96 MHz at mos_ff 1.32 V 125 C (`lib/char/mcs_div23_1_fmin.json`), so the
+chain needs an input clock of at least about 63 x 4.96 = 312 MHz at that
+corner (0.113 MHz at ss: about 7 MHz). The stated 500 MHz clock meets both.
 
 ## everycell
 
 | lib | corner | cell area um2 | worst slack ns | fmax MHz | power uW | DRC | LVS | gate-level sim | flow / total s |
 |---|---|---|---|---|---|---|---|---|---|
-| ours | typ | 558.84 | 0.3295 | 598.6 | 296.865 | 0 errors | match | PASS routed = RTL on 200 cycles | 163 / 262 |
+| ours | typ | 558.84 | 0.3177 | 594.4 | 295.879 | 0 errors | match | PASS routed = RTL on 200 cycles | 64 / 119 |
 
 - ours: `python -m mcs.flow everycell --lib ours --corner typ`; masters: mcs_clkbuf_1, mcs_clkbuf_2, mcs_dfftspc_1, mcs_dfftspc_2, mcs_dfftspck_1, mcs_dfrtspc_1, mcs_dfrtspc_2, mcs_div23_1, mcs_div2tspc_1, mcs_div45_1, mcs_fill_1, mcs_fill_2, mcs_fill_4, mcs_nc2_inv_1, mcs_nc2_nand2_1, mcs_nc2_nor2_1, mcs_nc_inv_1, mcs_nc_nand2_1, mcs_nc_nor2_1, mcs_pc2_inv_1, mcs_pc2_nand2_1, mcs_pc2_nor2_1, mcs_pc_inv_1, mcs_pc_nand2_1, mcs_pc_nor2_1, mcs_tap, sg13g2_buf_1, sg13g2_dlygate4sd3_1, sg13g2_inv_2, sg13g2_inv_4, sg13g2_xor2_1

@@ -14,32 +14,32 @@ Made by `python -m mcs.report` (`make report`) from each cell's `python -m mcs.v
 
 | cell | area um2 | DRC | array DRC | LVS | post-layout runs passed | verify wall s |
 |---|---|---|---|---|---|---|
-| mcs_clkbuf_1 | 10.89 | 0 | 0 | match | 12/12 | 57.5 |
-| mcs_clkbuf_2 | 14.52 | 0 | 0 | match | 12/12 | 59.7 |
-| mcs_dfftspc_1 | 18.14 | 0 | 0 | match | 12/12 | 58.3 |
-| mcs_dfftspc_2 | 19.96 | 0 | 0 | match | 12/12 | 60.8 |
-| mcs_dfftspck_1 | 21.77 | 0 | 0 | match | 12/12 | 60.9 |
-| mcs_dfrtspc_1 | 21.77 | 0 | 0 | match | 12/12 | 62.4 |
-| mcs_dfrtspc_2 | 23.59 | 0 | 0 | match | 12/12 | 62.0 |
-| mcs_div23_1 | 43.55 | 0 | 0 | match | 12/12 | 67.2 |
-| mcs_div2tspc_1 | 18.14 | 0 | 0 | match | 12/12 | 62.7 |
-| mcs_div45_1 | 56.25 | 0 | 0 | match | 12/12 | 71.0 |
-| mcs_fill_1 | 1.81 | 0 | 0 | match | no devices | 49.1 |
-| mcs_fill_2 | 3.63 | 0 | 0 | match | no devices | 48.4 |
-| mcs_fill_4 | 7.26 | 0 | 0 | match | no devices | 48.8 |
-| mcs_nc2_inv_1 | 7.26 | 0 | 0 | match | 12/12 | 59.1 |
-| mcs_nc2_nand2_1 | 9.07 | 0 | 0 | match | 12/12 | 65.9 |
-| mcs_nc2_nor2_1 | 9.07 | 0 | 0 | match | 12/12 | 62.7 |
-| mcs_nc_inv_1 | 7.26 | 0 | 0 | match | 12/12 | 62.7 |
-| mcs_nc_nand2_1 | 9.07 | 0 | 0 | match | 12/12 | 60.8 |
-| mcs_nc_nor2_1 | 10.89 | 0 | 0 | match | 12/12 | 62.0 |
-| mcs_pc2_inv_1 | 7.26 | 0 | 0 | match | 12/12 | 60.8 |
-| mcs_pc2_nand2_1 | 9.07 | 0 | 0 | match | 12/12 | 61.0 |
-| mcs_pc2_nor2_1 | 9.07 | 0 | 0 | match | 12/12 | 59.4 |
-| mcs_pc_inv_1 | 7.26 | 0 | 0 | match | 12/12 | 58.7 |
-| mcs_pc_nand2_1 | 10.89 | 0 | 0 | match | 12/12 | 57.2 |
-| mcs_pc_nor2_1 | 9.07 | 0 | 0 | match | 12/12 | 56.0 |
-| mcs_tap | 3.63 | 0 | 0 | match | no devices | 48.0 |
+| mcs_clkbuf_1 | 10.89 | 0 | 0 | match | 12/12 | 40.8 |
+| mcs_clkbuf_2 | 14.52 | 0 | 0 | match | 12/12 | 41.8 |
+| mcs_dfftspc_1 | 18.14 | 0 | 0 | match | 12/12 | 41.9 |
+| mcs_dfftspc_2 | 19.96 | 0 | 0 | match | 12/12 | 42.9 |
+| mcs_dfftspck_1 | 21.77 | 0 | 0 | match | 12/12 | 43.8 |
+| mcs_dfrtspc_1 | 21.77 | 0 | 0 | match | 12/12 | 43.1 |
+| mcs_dfrtspc_2 | 23.59 | 0 | 0 | match | 12/12 | 43.5 |
+| mcs_div23_1 | 43.55 | 0 | 0 | match | 12/12 | 46.5 |
+| mcs_div2tspc_1 | 18.14 | 0 | 0 | match | 12/12 | 38.8 |
+| mcs_div45_1 | 56.25 | 0 | 0 | match | 12/12 | 46.0 |
+| mcs_fill_1 | 1.81 | 0 | 0 | match | no devices | 30.1 |
+| mcs_fill_2 | 3.63 | 0 | 0 | match | no devices | 30.2 |
+| mcs_fill_4 | 7.26 | 0 | 0 | match | no devices | 29.3 |
+| mcs_nc2_inv_1 | 7.26 | 0 | 0 | match | 12/12 | 36.3 |
+| mcs_nc2_nand2_1 | 9.07 | 0 | 0 | match | 12/12 | 35.8 |
+| mcs_nc2_nor2_1 | 9.07 | 0 | 0 | match | 12/12 | 37.4 |
+| mcs_nc_inv_1 | 7.26 | 0 | 0 | match | 12/12 | 36.3 |
+| mcs_nc_nand2_1 | 9.07 | 0 | 0 | match | 12/12 | 38.5 |
+| mcs_nc_nor2_1 | 10.89 | 0 | 0 | match | 12/12 | 39.0 |
+| mcs_pc2_inv_1 | 7.26 | 0 | 0 | match | 12/12 | 36.8 |
+| mcs_pc2_nand2_1 | 9.07 | 0 | 0 | match | 12/12 | 38.0 |
+| mcs_pc2_nor2_1 | 9.07 | 0 | 0 | match | 12/12 | 35.5 |
+| mcs_pc_inv_1 | 7.26 | 0 | 0 | match | 12/12 | 34.2 |
+| mcs_pc_nand2_1 | 10.89 | 0 | 0 | match | 12/12 | 34.0 |
+| mcs_pc_nor2_1 | 9.07 | 0 | 0 | match | 12/12 | 34.1 |
+| mcs_tap | 3.63 | 0 | 0 | match | no devices | 30.9 |
 
 ## Post-layout sequence per condition (50 ps clock edges, 5 fF on Q)
 
@@ -87,24 +87,24 @@ Made by `python -m mcs.report` (`make report`) from each cell's `python -m mcs.v
 | mcs_dfrtspc_2 | mos_ss_1.08V_125C | pass | pass | 299.5 / 348.2 | 12.96 |
 | mcs_dfrtspc_2 | mos_ss_1.188V_125C | pass | pass | 237.9 / 281.5 | 15.80 |
 | mcs_dfrtspc_2 | mos_ss_0.972V_125C | pass | pass | 398.6 / 453.1 | 10.28 |
-| mcs_div23_1 | mos_tt_1.2V_25C | pass | pass | 187.0 / 218.4 | 35.60 |
-| mcs_div23_1 | mos_tt_1.32V_25C | pass | pass | 156.4 / 182.9 | 43.33 |
-| mcs_div23_1 | mos_tt_1.08V_25C | pass | pass | 235.2 / 273.5 | 28.63 |
-| mcs_div23_1 | mos_ss_1.08V_125C | pass | pass | 298.2 / 349.0 | 28.23 |
-| mcs_div23_1 | mos_ss_1.188V_125C | pass | pass | 243.1 / 286.1 | 34.37 |
-| mcs_div23_1 | mos_ss_0.972V_125C | pass | pass | 382.1 / 449.1 | 22.66 |
-| mcs_div2tspc_1 | mos_tt_1.2V_25C | pass | pass | 186.9 / 228.4 | 18.21 |
-| mcs_div2tspc_1 | mos_tt_1.32V_25C | pass | pass | 155.8 / 189.8 | 22.10 |
-| mcs_div2tspc_1 | mos_tt_1.08V_25C | pass | pass | 236.2 / 288.3 | 14.70 |
-| mcs_div2tspc_1 | mos_ss_1.08V_125C | pass | pass | 302.7 / 369.5 | 14.53 |
-| mcs_div2tspc_1 | mos_ss_1.188V_125C | pass | pass | 245.3 / 300.3 | 17.64 |
-| mcs_div2tspc_1 | mos_ss_0.972V_125C | pass | pass | 387.8 / 479.1 | 11.64 |
-| mcs_div45_1 | mos_tt_1.2V_25C | pass | pass | 242.3 / 251.5 | 49.11 |
-| mcs_div45_1 | mos_tt_1.32V_25C | pass | pass | 201.8 / 210.1 | 60.09 |
-| mcs_div45_1 | mos_tt_1.08V_25C | pass | pass | 306.3 / 316.0 | 39.26 |
-| mcs_div45_1 | mos_ss_1.08V_125C | pass | pass | 390.8 / 403.4 | 38.50 |
-| mcs_div45_1 | mos_ss_1.188V_125C | pass | pass | 317.3 / 329.9 | 47.28 |
-| mcs_div45_1 | mos_ss_0.972V_125C | pass | pass | 542.7 / 496.6 | 30.74 |
+| mcs_div23_1 | mos_tt_1.2V_25C | pass | pass | 190.2 / 219.8 | 37.24 |
+| mcs_div23_1 | mos_tt_1.32V_25C | pass | pass | 159.0 / 184.0 | 45.31 |
+| mcs_div23_1 | mos_tt_1.08V_25C | pass | pass | 239.3 / 275.4 | 29.97 |
+| mcs_div23_1 | mos_ss_1.08V_125C | pass | pass | 303.3 / 351.1 | 29.53 |
+| mcs_div23_1 | mos_ss_1.188V_125C | pass | pass | 247.3 / 287.8 | 35.96 |
+| mcs_div23_1 | mos_ss_0.972V_125C | pass | pass | 387.9 / 451.5 | 23.60 |
+| mcs_div2tspc_1 | mos_tt_1.2V_25C | pass | pass | 186.9 / 228.4 | 18.38 |
+| mcs_div2tspc_1 | mos_tt_1.32V_25C | pass | pass | 155.8 / 189.8 | 22.31 |
+| mcs_div2tspc_1 | mos_tt_1.08V_25C | pass | pass | 236.2 / 288.3 | 14.84 |
+| mcs_div2tspc_1 | mos_ss_1.08V_125C | pass | pass | 302.7 / 369.5 | 14.64 |
+| mcs_div2tspc_1 | mos_ss_1.188V_125C | pass | pass | 245.3 / 300.3 | 17.81 |
+| mcs_div2tspc_1 | mos_ss_0.972V_125C | pass | pass | 387.8 / 479.1 | 11.67 |
+| mcs_div45_1 | mos_tt_1.2V_25C | pass | pass | 242.4 / 251.6 | 47.92 |
+| mcs_div45_1 | mos_tt_1.32V_25C | pass | pass | 201.8 / 210.2 | 58.69 |
+| mcs_div45_1 | mos_tt_1.08V_25C | pass | pass | 306.4 / 315.9 | 38.28 |
+| mcs_div45_1 | mos_ss_1.08V_125C | pass | pass | 390.9 / 403.3 | 37.52 |
+| mcs_div45_1 | mos_ss_1.188V_125C | pass | pass | 317.4 / 329.9 | 46.11 |
+| mcs_div45_1 | mos_ss_0.972V_125C | pass | pass | 541.5 / 496.0 | 29.90 |
 | mcs_nc2_inv_1 | mos_tt_1.2V_25C | pass | pass | 86.3 / 79.6 | 5.32 |
 | mcs_nc2_inv_1 | mos_tt_1.32V_25C | pass | pass | 73.8 / 67.1 | 6.45 |
 | mcs_nc2_inv_1 | mos_tt_1.08V_25C | pass | pass | 105.2 / 99.5 | 4.29 |
@@ -196,12 +196,12 @@ Made by `python -m mcs.report` (`make report`) from each cell's `python -m mcs.v
 | mcs_dfrtspc_1 (extracted layout) | 21.77 | mos_ss_1.08V_125C | 292.3 / 340.1 | 7.78 | 12.01 |
 | mcs_dfrtspc_2 (extracted layout) | 23.59 | mos_tt_1.2V_25C | 181.5 / 215.1 | 10.87 | 16.34 |
 | mcs_dfrtspc_2 (extracted layout) | 23.59 | mos_ss_1.08V_125C | 299.5 / 348.2 | 8.72 | 12.96 |
-| mcs_div23_1 (extracted layout) | 43.55 | mos_tt_1.2V_25C | 187.0 / 218.4 | 21.30 | 35.60 |
-| mcs_div23_1 (extracted layout) | 43.55 | mos_ss_1.08V_125C | 298.2 / 349.0 | 17.19 | 28.23 |
-| mcs_div2tspc_1 (extracted layout) | 18.14 | mos_tt_1.2V_25C | 186.9 / 228.4 | 13.69 | 18.21 |
-| mcs_div2tspc_1 (extracted layout) | 18.14 | mos_ss_1.08V_125C | 302.7 / 369.5 | 11.10 | 14.53 |
-| mcs_div45_1 (extracted layout) | 56.25 | mos_tt_1.2V_25C | 242.3 / 251.5 | 29.99 | 49.11 |
-| mcs_div45_1 (extracted layout) | 56.25 | mos_ss_1.08V_125C | 390.8 / 403.4 | 23.96 | 38.50 |
+| mcs_div23_1 (extracted layout) | 43.55 | mos_tt_1.2V_25C | 190.2 / 219.8 | 23.12 | 37.24 |
+| mcs_div23_1 (extracted layout) | 43.55 | mos_ss_1.08V_125C | 303.3 / 351.1 | 18.63 | 29.53 |
+| mcs_div2tspc_1 (extracted layout) | 18.14 | mos_tt_1.2V_25C | 186.9 / 228.4 | 13.89 | 18.38 |
+| mcs_div2tspc_1 (extracted layout) | 18.14 | mos_ss_1.08V_125C | 302.7 / 369.5 | 11.23 | 14.64 |
+| mcs_div45_1 (extracted layout) | 56.25 | mos_tt_1.2V_25C | 242.4 / 251.6 | 28.85 | 47.92 |
+| mcs_div45_1 (extracted layout) | 56.25 | mos_ss_1.08V_125C | 390.9 / 403.3 | 23.03 | 37.52 |
 | mcs_nc2_inv_1 (extracted layout) | 7.26 | mos_tt_1.2V_25C | 86.3 / 79.6 | 3.21 | 5.32 |
 | mcs_nc2_inv_1 (extracted layout) | 7.26 | mos_ss_1.08V_125C | 131.9 / 128.4 | 2.61 | 4.26 |
 | mcs_nc2_nand2_1 (extracted layout) | 9.07 | mos_tt_1.2V_25C | 74.1 / 125.0 | 2.00 | 4.10 |

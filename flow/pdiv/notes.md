@@ -12,15 +12,15 @@ by the difference in CLK->Q and setup; the 2/3 chain removes that logic.
 Why ours wins here: the chain has no counter, no compare and no reload
 logic; each 2/3 cell's critical loop is local (CLK->FOUT/MODOUT_B and the
 next cell's setup), and the cells after the first run at 1/2, 1/4 ... of
-the clock, so area falls about 3x and power about 17x, and fmax rises
-about 1.6x (the loop sized `mcs_div23_1` to its minimum widths for
-316 MHz at all 45 worst-case conditions, where its hand sizes failed at
-mos_fs 1.08 V -40 C; at typ the chain ran at 1926 MHz with the hand sizes,
-1587 MHz now).
+the clock, so area falls about 3x and power about 14x, and fmax rises
+about 2x at typ and slow. The loop sized `mcs_div23_1` for 1 GHz at all 45
+worst-case conditions (hand sizes at 1.05 V; its limit at 1.2 V is
+1778 MHz). An earlier record (316 MHz, then 1587 MHz for this chain) came
+from a bench artifact, not the cell: see docs/bench.md, start states.
 What STA does not check: the last cell of the chain is clocked by the fifth
 cell's FOUT, a period of 32 input cycles plus up to 31 more once per output
 period (each earlier cell swallows at most one extra cycle), so its longest
 clock period is about 63 input periods; `mcs_div23_1` holds only above
-3.31 MHz at mos_ff 1.32 V 125 C (`lib/char/mcs_div23_1_fmin.json`), so the
-chain needs an input clock of at least about 63 x 3.31 = 209 MHz at that
-corner (0.108 MHz at ss: about 7 MHz). The stated 500 MHz clock meets both.
+4.96 MHz at mos_ff 1.32 V 125 C (`lib/char/mcs_div23_1_fmin.json`), so the
+chain needs an input clock of at least about 63 x 4.96 = 312 MHz at that
+corner (0.113 MHz at ss: about 7 MHz). The stated 500 MHz clock meets both.

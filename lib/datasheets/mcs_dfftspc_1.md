@@ -88,14 +88,14 @@ Extracted netlist on the sign-off bench (5 fF, 50 ps edges): delays from the clo
 | 100 ns | mos_ss_0.972V_125C | yes | 294.0 | 423.3 | 9.5 |
 
 ## Lowest clock at 125 C
-Dynamic nodes must be refreshed: below this clock the 10-bit sequence bench fails on the extracted netlist (bisection of the period, 8 steps on a log scale between 1 ns and 100 us, the cell's sign-off bench (10-bit sequence, 5 fF)). STA does not check it.
+Dynamic nodes must be refreshed: below this clock the 10-bit sequence bench fails on the extracted netlist (mcs.holdtime.lowest_clock: bisection of the period, 8 steps on a log scale between 1 ns and 100 us, the cell's sign-off bench (10-bit sequence, 5 fF)). STA does not check it.
 
 | condition | lowest clock MHz |
 |---|---|
 | mos_ss_1.08V_125C | 0.0205 |
-| mos_ff_1.32V_125C | 0.982 |
+| mos_ff_1.32V_125C | 0.939 |
 
-From reports/low_clock.md (`python -m mcs.holdtime`, its own bisection):
+From reports/low_clock.md (`python -m mcs.holdtime`: the same bisection to 10 ms):
 
 | cell | netlist | condition | lowest clock | period bracket |
 |---|---|---|---|---|

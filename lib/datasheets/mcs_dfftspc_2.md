@@ -88,7 +88,7 @@ Extracted netlist on the sign-off bench (5 fF, 50 ps edges): delays from the clo
 | 100 ns | mos_ss_0.972V_125C | yes | 289.2 | 419.4 | 10.3 |
 
 ## Lowest clock at 125 C
-Dynamic nodes must be refreshed: below this clock the 10-bit sequence bench fails on the extracted netlist (bisection of the period, 8 steps on a log scale between 1 ns and 100 us, the cell's sign-off bench (10-bit sequence, 5 fF)). STA does not check it.
+Dynamic nodes must be refreshed: below this clock the 10-bit sequence bench fails on the extracted netlist (mcs.holdtime.lowest_clock: bisection of the period, 8 steps on a log scale between 1 ns and 100 us, the cell's sign-off bench (10-bit sequence, 5 fF)). STA does not check it.
 
 | condition | lowest clock MHz |
 |---|---|

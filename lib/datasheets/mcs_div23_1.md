@@ -26,9 +26,9 @@ Written by the sizing loop (`python -m mcs.sweep`) into the stick file:
 | area_um2 | 43.5456 |
 | bench | seq10 load=5fF edge=50ps |
 | delay_at | mos_ss:0.9:-40 |
-| delay_ps | 1716.91 |
+| delay_ps | 514.823 |
 | energy_at | mos_ff:1.1:125 |
-| energy_fj | 20.5813 |
+| energy_fj | 35.1553 |
 | size.wn2 | 0.34 |
 | size.wn3 | 0.34 |
 | size.wna1 | 0.3 |
@@ -40,11 +40,11 @@ Written by the sizing loop (`python -m mcs.sweep`) into the stick file:
 | size.wpa1 | 0.48 |
 | size.wpb1 | 0.48 |
 | size.wpo | 0.48 |
-| target_hz | 3.16e+08 |
+| target_hz | 1e+09 |
 | tool.kit_models | 94b3b68089a6 |
 | tool.magic | 8.3.629 |
 | tool.ngspice | 45 |
-| vdd | 0.825 |
+| vdd | 1.05 |
 
 The loop's sweep ([sizing report](../../reports/sizing_mcs_div23_1.md)): worst-case energy per cycle and the optimum supply against clock frequency.
 
@@ -59,18 +59,18 @@ Extracted netlist on the sign-off bench (5 fF, 50 ps edges): delays from the clo
 
 | period | condition | pass | rise ps | fall ps | energy fJ |
 |---|---|---|---|---|---|
-| 1 ns | mos_tt_1.2V_25C | yes | 187.0 | 218.4 | 35.6 |
-| 1 ns | mos_tt_1.32V_25C | yes | 156.4 | 182.9 | 43.3 |
-| 1 ns | mos_tt_1.08V_25C | yes | 235.2 | 273.5 | 28.6 |
-| 1 ns | mos_ss_1.08V_125C | yes | 298.2 | 349.0 | 28.2 |
-| 1 ns | mos_ss_1.188V_125C | yes | 243.1 | 286.1 | 34.4 |
-| 1 ns | mos_ss_0.972V_125C | yes | 382.1 | 449.1 | 22.7 |
-| 100 ns | mos_tt_1.2V_25C | yes | 191.9 | 227.0 | 35.3 |
-| 100 ns | mos_tt_1.32V_25C | yes | 157.6 | 186.4 | 42.8 |
-| 100 ns | mos_tt_1.08V_25C | yes | 238.6 | 287.3 | 28.3 |
-| 100 ns | mos_ss_1.08V_125C | yes | 309.0 | 357.4 | 28.1 |
-| 100 ns | mos_ss_1.188V_125C | yes | 246.8 | 299.4 | 34.0 |
-| 100 ns | mos_ss_0.972V_125C | yes | 403.8 | 487.3 | 22.6 |
+| 1 ns | mos_tt_1.2V_25C | yes | 190.2 | 219.8 | 37.2 |
+| 1 ns | mos_tt_1.32V_25C | yes | 159.0 | 184.0 | 45.3 |
+| 1 ns | mos_tt_1.08V_25C | yes | 239.3 | 275.4 | 30.0 |
+| 1 ns | mos_ss_1.08V_125C | yes | 303.3 | 351.1 | 29.5 |
+| 1 ns | mos_ss_1.188V_125C | yes | 247.3 | 287.8 | 36.0 |
+| 1 ns | mos_ss_0.972V_125C | yes | 387.9 | 451.5 | 23.6 |
+| 100 ns | mos_tt_1.2V_25C | yes | 195.2 | 228.1 | 36.9 |
+| 100 ns | mos_tt_1.32V_25C | yes | 160.8 | 184.4 | 44.7 |
+| 100 ns | mos_tt_1.08V_25C | yes | 242.8 | 286.9 | 29.6 |
+| 100 ns | mos_ss_1.08V_125C | yes | 314.4 | 362.0 | 29.4 |
+| 100 ns | mos_ss_1.188V_125C | yes | 251.0 | 298.8 | 35.6 |
+| 100 ns | mos_ss_0.972V_125C | yes | 411.9 | 488.1 | 23.7 |
 
 ## Liberty numbers at slew 0.0966 ns, load 23.4 fF
 
@@ -79,16 +79,16 @@ Delays are the slowest transition of each kind in the 10-bit sequence, from the 
 | corner | arc | delay ps | transition ps |
 |---|---|---|---|
 | typ | CLK -> FOUT rise | 351.5 | 280.9 |
-| typ | CLK -> FOUT fall | 358.4 | 216.1 |
-| typ | CLK -> MODOUT_B rise | 318.4 | 245.4 |
+| typ | CLK -> FOUT fall | 359.4 | 216.1 |
+| typ | CLK -> MODOUT_B rise | 322.8 | 245.4 |
 | typ | CLK -> MODOUT_B fall | 330.7 | 180.4 |
-| slow | CLK -> FOUT rise | 542.5 | 448.5 |
+| slow | CLK -> FOUT rise | 542.1 | 448.5 |
 | slow | CLK -> FOUT fall | 570.4 | 372.2 |
-| slow | CLK -> MODOUT_B rise | 492.0 | 384.5 |
-| slow | CLK -> MODOUT_B fall | 518.6 | 306.6 |
+| slow | CLK -> MODOUT_B rise | 499.7 | 384.5 |
+| slow | CLK -> MODOUT_B fall | 518.5 | 306.4 |
 | fast | CLK -> FOUT rise | 238.5 | 183.9 |
-| fast | CLK -> FOUT fall | 240.3 | 145.5 |
-| fast | CLK -> MODOUT_B rise | 218.3 | 161.6 |
+| fast | CLK -> FOUT fall | 241.7 | 145.5 |
+| fast | CLK -> MODOUT_B rise | 221.3 | 161.6 |
 | fast | CLK -> MODOUT_B fall | 223.4 | 123.6 |
 
 CLK slew limit (20-80 %, the Liberty max_transition of CLK): typ 0.6408 ns, slow 0.6408 ns, fast 0.6408 ns; the tables stop there (a slower clock ramp fails the sequence or lies beyond the library's clock index).
@@ -98,19 +98,19 @@ Setup and hold: the smallest separation from the rising clock edge, and minimum 
 | corner | check | ps |
 |---|---|---|
 | typ | hold MODIN_B | 33.2 |
-| typ | hold P | 13.4 |
+| typ | hold P | -80.5 |
 | typ | mpw high | 113.0 |
 | typ | mpw low | 66.2 |
 | typ | setup MODIN_B | -26.2 |
 | typ | setup P | -6.4 |
 | slow | hold MODIN_B | 52.9 |
-| slow | hold P | 18.3 |
+| slow | hold P | -130.0 |
 | slow | mpw high | 179.4 |
 | slow | mpw low | 109.1 |
 | slow | setup MODIN_B | -45.9 |
 | slow | setup P | -11.3 |
 | fast | hold MODIN_B | 23.3 |
-| fast | hold P | 13.4 |
+| fast | hold P | -50.9 |
 | fast | mpw high | 77.9 |
 | fast | mpw low | 50.5 |
 | fast | setup MODIN_B | -16.3 |
@@ -118,11 +118,11 @@ Setup and hold: the smallest separation from the rising clock edge, and minimum 
 
 | corner | pin caps fF | leakage pW (inputs low / high) | internal energy fJ/cycle |
 |---|---|---|---|
-| typ | CLK 9.08, MODIN_B 1.87, P 1.89 | 76.0 / 211.8 | 17.22 |
-| slow | CLK 8.68, MODIN_B 1.78, P 1.79 | 3773.7 / 855.3 | 14.11 |
-| fast | CLK 9.31, MODIN_B 1.97, P 2.00 | 107.6 / 427.4 | 21.25 |
+| typ | CLK 9.11, MODIN_B 1.91, P 1.88 | 76.0 / 211.8 | 18.60 |
+| slow | CLK 8.72, MODIN_B 1.81, P 1.79 | 3773.7 / 855.3 | 15.25 |
+| fast | CLK 9.35, MODIN_B 2.01, P 1.97 | 107.6 / 427.4 | 22.96 |
 
 ## Lowest working clock at 125 C (not checked by STA)
 
 - mos_ss_1.08V_125C: 0.113 MHz
-- mos_ff_1.32V_125C: 4.74 MHz
+- mos_ff_1.32V_125C: 4.96 MHz

@@ -24,8 +24,8 @@ Written by the sizing loop (`python -m mcs.sweep`) into the stick file:
 | bench | seq10 load=5fF edge=50ps |
 | delay_at | mos_ss:0.9:-40 |
 | delay_ps | 747.842 |
-| energy_at | mos_fs:1.1:-40 |
-| energy_fj | 15.6003 |
+| energy_at | mos_ff:1.1:-40 |
+| energy_fj | 15.6114 |
 | size.wn1 | 0.3 |
 | size.wn2 | 0.3 |
 | size.wn3 | 0.3 |
@@ -53,18 +53,18 @@ Extracted netlist on the sign-off bench (5 fF, 50 ps edges): delays from the clo
 
 | period | condition | pass | rise ps | fall ps | energy fJ |
 |---|---|---|---|---|---|
-| 1 ns | mos_tt_1.2V_25C | yes | 186.9 | 228.4 | 18.2 |
-| 1 ns | mos_tt_1.32V_25C | yes | 155.8 | 189.8 | 22.1 |
-| 1 ns | mos_tt_1.08V_25C | yes | 236.2 | 288.3 | 14.7 |
-| 1 ns | mos_ss_1.08V_125C | yes | 302.7 | 369.5 | 14.5 |
-| 1 ns | mos_ss_1.188V_125C | yes | 245.3 | 300.3 | 17.6 |
-| 1 ns | mos_ss_0.972V_125C | yes | 387.8 | 479.1 | 11.6 |
-| 100 ns | mos_tt_1.2V_25C | yes | 194.4 | 237.5 | 18.1 |
-| 100 ns | mos_tt_1.32V_25C | yes | 161.1 | 191.2 | 22.0 |
-| 100 ns | mos_tt_1.08V_25C | yes | 238.9 | 298.6 | 14.5 |
-| 100 ns | mos_ss_1.08V_125C | yes | 317.4 | 387.4 | 14.5 |
-| 100 ns | mos_ss_1.188V_125C | yes | 249.8 | 309.0 | 17.5 |
-| 100 ns | mos_ss_0.972V_125C | yes | 404.4 | 504.5 | 11.5 |
+| 1 ns | mos_tt_1.2V_25C | yes | 186.9 | 228.4 | 18.4 |
+| 1 ns | mos_tt_1.32V_25C | yes | 155.8 | 189.8 | 22.3 |
+| 1 ns | mos_tt_1.08V_25C | yes | 236.2 | 288.3 | 14.8 |
+| 1 ns | mos_ss_1.08V_125C | yes | 302.7 | 369.5 | 14.6 |
+| 1 ns | mos_ss_1.188V_125C | yes | 245.3 | 300.3 | 17.8 |
+| 1 ns | mos_ss_0.972V_125C | yes | 387.8 | 479.1 | 11.7 |
+| 100 ns | mos_tt_1.2V_25C | yes | 194.4 | 237.5 | 18.3 |
+| 100 ns | mos_tt_1.32V_25C | yes | 161.1 | 191.2 | 22.2 |
+| 100 ns | mos_tt_1.08V_25C | yes | 238.8 | 298.6 | 14.6 |
+| 100 ns | mos_ss_1.08V_125C | yes | 317.6 | 387.4 | 14.7 |
+| 100 ns | mos_ss_1.188V_125C | yes | 249.7 | 309.0 | 17.6 |
+| 100 ns | mos_ss_0.972V_125C | yes | 404.5 | 504.5 | 11.6 |
 
 ## Liberty numbers at slew 0.0966 ns, load 23.4 fF
 
@@ -100,5 +100,5 @@ Setup and hold: the smallest separation from the rising clock edge, and minimum 
 
 ## Lowest working clock at 125 C (not checked by STA)
 
-- mos_ss_1.08V_125C: 0.0143 MHz
-- mos_ff_1.32V_125C: 0.685 MHz
+- mos_ss_1.08V_125C: 0.015 MHz
+- mos_ff_1.32V_125C: 0.784 MHz

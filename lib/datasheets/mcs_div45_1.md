@@ -24,9 +24,9 @@ Written by the sizing loop (`python -m mcs.sweep`) into the stick file:
 | area_um2 | 56.2464 |
 | bench | seq10 load=5fF edge=50ps |
 | delay_at | mos_ss:0.9:-40 |
-| delay_ps | 701.658 |
+| delay_ps | 694.624 |
 | energy_at | mos_ff:1.1:125 |
-| energy_fj | 44.6601 |
+| energy_fj | 43.6589 |
 | size.wn1 | 0.34 |
 | size.wn2 | 0.34 |
 | size.wn3 | 0.34 |
@@ -55,18 +55,18 @@ Extracted netlist on the sign-off bench (5 fF, 50 ps edges): delays from the clo
 
 | period | condition | pass | rise ps | fall ps | energy fJ |
 |---|---|---|---|---|---|
-| 1 ns | mos_tt_1.2V_25C | yes | 242.3 | 251.5 | 49.1 |
-| 1 ns | mos_tt_1.32V_25C | yes | 201.8 | 210.1 | 60.1 |
-| 1 ns | mos_tt_1.08V_25C | yes | 306.3 | 316.0 | 39.3 |
-| 1 ns | mos_ss_1.08V_125C | yes | 390.8 | 403.4 | 38.5 |
-| 1 ns | mos_ss_1.188V_125C | yes | 317.3 | 329.9 | 47.3 |
-| 1 ns | mos_ss_0.972V_125C | yes | 542.7 | 496.6 | 30.7 |
-| 100 ns | mos_tt_1.2V_25C | yes | 249.4 | 266.4 | 49.2 |
-| 100 ns | mos_tt_1.32V_25C | yes | 205.6 | 214.7 | 60.1 |
-| 100 ns | mos_tt_1.08V_25C | yes | 316.6 | 321.6 | 39.3 |
-| 100 ns | mos_ss_1.08V_125C | yes | 402.1 | 418.9 | 39.0 |
-| 100 ns | mos_ss_1.188V_125C | yes | 327.7 | 335.8 | 47.5 |
-| 100 ns | mos_ss_0.972V_125C | yes | 539.2 | 550.7 | 31.2 |
+| 1 ns | mos_tt_1.2V_25C | yes | 242.4 | 251.6 | 47.9 |
+| 1 ns | mos_tt_1.32V_25C | yes | 201.8 | 210.2 | 58.7 |
+| 1 ns | mos_tt_1.08V_25C | yes | 306.4 | 315.9 | 38.3 |
+| 1 ns | mos_ss_1.08V_125C | yes | 390.9 | 403.3 | 37.5 |
+| 1 ns | mos_ss_1.188V_125C | yes | 317.4 | 329.9 | 46.1 |
+| 1 ns | mos_ss_0.972V_125C | yes | 541.5 | 496.0 | 29.9 |
+| 100 ns | mos_tt_1.2V_25C | yes | 249.3 | 267.0 | 48.1 |
+| 100 ns | mos_tt_1.32V_25C | yes | 205.6 | 215.1 | 58.8 |
+| 100 ns | mos_tt_1.08V_25C | yes | 316.9 | 322.5 | 38.4 |
+| 100 ns | mos_ss_1.08V_125C | yes | 401.9 | 419.3 | 38.0 |
+| 100 ns | mos_ss_1.188V_125C | yes | 327.8 | 336.4 | 46.4 |
+| 100 ns | mos_ss_0.972V_125C | yes | 539.3 | 552.7 | 30.4 |
 
 ## Liberty numbers at slew 0.0966 ns, load 23.4 fF
 
@@ -76,9 +76,9 @@ Delays are the slowest transition of each kind in the 10-bit sequence, from the 
 |---|---|---|---|
 | typ | CLK -> FOUT rise | 395.1 | 295.4 |
 | typ | CLK -> FOUT fall | 384.7 | 228.4 |
-| slow | CLK -> FOUT rise | 617.0 | 464.2 |
-| slow | CLK -> FOUT fall | 620.2 | 376.8 |
-| fast | CLK -> FOUT rise | 266.6 | 189.1 |
+| slow | CLK -> FOUT rise | 621.7 | 469.1 |
+| slow | CLK -> FOUT fall | 620.5 | 382.9 |
+| fast | CLK -> FOUT rise | 266.8 | 189.1 |
 | fast | CLK -> FOUT fall | 258.1 | 154.3 |
 
 CLK slew limit (20-80 %, the Liberty max_transition of CLK): typ 0.6408 ns, slow 0.6408 ns, fast 0.174 ns; the tables stop there (a slower clock ramp fails the sequence or lies beyond the library's clock index).
@@ -87,26 +87,26 @@ Setup and hold: the smallest separation from the rising clock edge, and minimum 
 
 | corner | check | ps |
 |---|---|---|
-| typ | hold MC | -45.9 |
+| typ | hold MC | 18.3 |
 | typ | mpw high | 128.7 |
 | typ | mpw low | 54.4 |
-| typ | setup MC | 52.9 |
-| slow | hold MC | -70.6 |
-| slow | mpw high | 210.7 |
+| typ | setup MC | -11.3 |
+| slow | hold MC | 28.2 |
+| slow | mpw high | 206.8 |
 | slow | mpw low | 74.0 |
-| slow | setup MC | 77.7 |
-| fast | hold MC | -31.1 |
+| slow | setup MC | -21.2 |
+| fast | hold MC | 13.4 |
 | fast | mpw high | 85.7 |
 | fast | mpw low | 38.8 |
-| fast | setup MC | 33.2 |
+| fast | setup MC | -11.3 |
 
 | corner | pin caps fF | leakage pW (inputs low / high) | internal energy fJ/cycle |
 |---|---|---|---|
-| typ | CLK 13.97, MC 1.99 | 2786.0 / 224.5 | 26.61 |
-| slow | CLK 13.52, MC 1.92 | 5819.5 / 3073.6 | 22.78 |
-| fast | CLK 14.03, MC 2.12 | 131.0 / 5674.9 | 33.08 |
+| typ | CLK 13.90, MC 2.22 | 2786.0 / 224.5 | 25.65 |
+| slow | CLK 13.51, MC 2.14 | 5819.5 / 3073.6 | 21.95 |
+| fast | CLK 14.06, MC 2.25 | 131.0 / 5674.9 | 33.13 |
 
 ## Lowest working clock at 125 C (not checked by STA)
 
-- mos_ss_1.08V_125C: 0.163 MHz
-- mos_ff_1.32V_125C: 4.96 MHz
+- mos_ss_1.08V_125C: 0.155 MHz
+- mos_ff_1.32V_125C: 5.67 MHz

@@ -85,5 +85,5 @@ CLK slew limit (20-80 %, the Liberty max_transition of CLK): typ 0.6408 ns, slow
 
 ## Lowest working clock at 125 C (not checked by STA)
 
-- mos_ss_1.08V_125C: 0.0906 MHz
+- mos_ss_1.08V_125C: 0.0866 MHz
 - mos_ff_1.32V_125C: 2.11 MHz
