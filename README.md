@@ -12,8 +12,8 @@ make          # set up, build every cell, sign each off, write reports/cells.md
 make test     # the test suite (sets up and builds what it needs first)
 ```
 
-On a clean clone with 2 cores the second command takes about 17 minutes
-(venv, cell builds and 240 tests; [reports/benchmarks.md](reports/benchmarks.md)).
+On a clean clone with 2 cores the second command takes about 18 minutes
+(venv, cell builds and 247 tests; [reports/benchmarks.md](reports/benchmarks.md)).
 
 Both need only the machine's tools: the IHP kit at `$PDK_ROOT/ihp-sg13g2`
 (default `/opt/pdk`), the kit's Python with klayout at `$PYTHON_EXE` (default
@@ -190,4 +190,7 @@ and routes every cell of ours once and runs in the test suite
   sequence `0110010110` (every transition 0->0, 0->1, 1->1, 1->0 at least
   twice) at mos_tt 25 C and mos_ss 125 C with VDD nominal and +-10 %, at
   1 GHz and 10 MHz, Q compared each cycle with the Verilog model run in
-  Icarus. Non-convergence is a failure.
+  Icarus. Non-convergence is a failure. Cells without reset (the dividers)
+  get one pre-roll clock cycle first, and every state of their model after
+  its edge is a start state: a DC operating point with floating dynamic
+  nodes need not be any state at all ([docs/bench.md](docs/bench.md)).

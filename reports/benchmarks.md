@@ -33,6 +33,11 @@ rows again and overwrites this file.
 | test suite on 2 cores, clean clone of main (ed934bb, 241 tests), venv, cell builds | `taskset -c 0,1 .ci/run` (pytest -n 2) | 26 min 44 s (tests 24 min 59 s) | 2026-12-16 14:26-14:53, `make -j6` and sizing sweeps on the other 6 cores |
 | sizing sweep of a flop to its limit, LVS-gated candidates, simulations cached from earlier sweeps | `python -m mcs.sweep mcs_dfftspc_1 --target 1e9 --jobs 7 --report` | 89 s (78-91 s for the other four flops) | 2026-12-16 15:58, CI's clean-clone run on 2 cores beside |
 | the same for a stage, nothing cached for its new max set | `python -m mcs.sweep mcs_nc_nand2_1 --target 1e9 --jobs 7 --report` | 211 s (206-263 s for the others) | 16:10-16:30, same |
+| test suite on 2 cores, clean clone of main (551f042, 247 tests), venv, cell builds | `taskset -c 0,1 .ci/run` (pytest -n 2) | 18 min 22 s (tests 17 min 5 s) | 2026-12-16 16:47-17:05, sweeps and flows on the other 6 cores |
+| sizing sweeps of the three dividers with the pre-roll bench, nothing cached but the sign-off runs | `taskset -c 2-7 python -m mcs.sweep CELL --target 1e9 --jobs 6 --report` | div23 520 s (1855 simulations), div45 580 s (1756), div2 263 s (1922) | 16:53-17:16, CI's clean-clone run on 2 cores and ORFS runs beside |
+| sign-off of all 26 cells after a bench change | `make -j4 JOBS=2 report` | 4 min 35 s | 17:17, only this job |
+| views: the three dividers recharacterised at three corners, lowest clock of all 22 dynamic cells | `python -m mcs.views --jobs 8` | 230 s | 17:22, only this job |
+| test suite, 247 tests, 8 workers | `pytest -q -n 8 tests` | 305 s | 17:31, only this job |
 | one Magic extraction | `mcs.extract.extract` | 0.4 s | helper run, 02:05 |
 | one kit DRC run, one cell | `mcs.drc.run_drc` | 13-14 s | 01:45 |
 | one kit LVS run, one cell | `mcs.lvs.run_lvs` | 4-5 s | 01:45 |
