@@ -4,11 +4,13 @@ input swapped for the program input does not.  The extracted mcs_div45_1
 divides by 4 with MC = 0 and by 5 with MC = 1 at typ and slow; wired with MC
 and CLK swapped it does not."""
 from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
 
 import pytest
 
 from mcs import build, chain, extract, simulate
 
+ROOT = Path(__file__).resolve().parents[1]
 N = 3
 DIV45 = "mcs_div45_1"
 MODULI = {0: 4, 1: 5}   # MC -> ratio
@@ -66,3 +68,15 @@ def test_div45_divides_by_4_and_5(pex45, tmp_path):
 def test_div45_swapped_modulus_input_fails(pex45, tmp_path):
     ratios = _div45(pex45, TT, tmp_path, swap=("MC", "CLK"))
     assert any(len(r) < 2 or set(r) != {MODULI[mc]} for mc, r in zip(MODULI, ratios)), ratios
+
+
+def test_div23_starts_from_any_state_at_mos_fs(pex, tmp_path):
+    """At mos_fs 1.08 V -40 C the cell's DC point is no state of its model
+    (its first edge leaves FOUT = MODOUT_B = 1, which the old bench, forcing
+    start states before that edge, failed here and at every faster clock);
+    with the pre-roll cycle of a bench without reset it passes."""
+    cell = chain.CELL
+    bench = simulate.cell_bench(cell)
+    goldens = simulate.expected(ROOT / "cells" / cell / "model.v", cell, bench)
+    r = simulate.run_bench(pex, cell, None, simulate.Condition("mos_fs", 1.08, -40), bench, 1e-8, tmp_path)
+    assert simulate.check_bench(r, goldens).ok, (r.outs, goldens)
