@@ -90,6 +90,24 @@ def _limit_lines(res):
             + (f"{top / 1e6:g} MHz" if top else "none") + f" ({per}); it is added to the list of clocks.", ""]
 
 
+def _refine_lines(res):
+    """The coordinate search at the target clock, if the sweep ran one."""
+    if not res.get("refine"):
+        return []
+    def line(st):
+        if st.get("ok"):
+            out = f"VDD {st['vdd']:.3f} V, worst E {_fj(st['energy_j'])} fJ" + ("  kept" if st.get("kept") else "")
+        else:
+            out = st.get("why") or f"INFEASIBLE: first failure {st['failed_at']}"
+        return f"{st['move']:22s} from {st['from']:8s} {out}"
+    return [f"## Refinement at {res['target'] / 1e6:g} MHz", "",
+            "From the best candidate there, each width in turn takes each other value of its minimum, "
+            "hand size and maximum, the rest held; a move is kept if the stick holds the set, its layout "
+            "is DRC- and LVS-clean, it passes the sign-off at 1.2 V and its worst-case energy at its own "
+            "lowest supply is lower; passes repeat until one keeps nothing (at most two).", "",
+            "```", *[line(st) for st in res["refine"]], "```", ""]
+
+
 def report(cell, res):
     """Write the plots and reports/sizing_<cell>.md; returns the report path."""
     figs = plot(cell, res, REPORTS / "figures")
@@ -124,7 +142,9 @@ def report(cell, res):
              "The size space is small: the stick's channel tracks hold each width only within "
              + ", ".join(f"{k} {lo}-{hi}" for k, (lo, hi) in res["bounds"].items())
              + " um (found by the generator's own check). The candidates are the hand sizes and every width at "
-             "its minimum / maximum, each drawn and checked with the kit's DRC before it is simulated; the main variable, as in the paper, is VDD.", "",
+             "its minimum / maximum, each drawn and checked with the kit's DRC and LVS before it is simulated"
+             + ("; at the target clock the best of them is then refined one width at a time (below)"
+                if "refine" in res else "") + ". The main variable, as in the paper, is VDD.", "",
              "A candidate is kept only if it also passes the library's sign-off at 1.2 V (mcs.verify: "
              "mos_tt 25 C and mos_ss 125 C at 1.2/1.08 V nominal +-10 %, 1 GHz and 10 MHz): a cell sized "
              "for a lower supply must still work at the supplies its Liberty states.", "",
@@ -138,6 +158,7 @@ def report(cell, res):
                                ("loop worst E (fJ)", lambda r: r["loop"]),
                                (f"{KIT_REF} @ 1.2 V worst E (fJ)", lambda r: r["kit"])]), "",
              "## Every candidate", "", "```", *[point_line(p) for p in res["points"]], "```", "",
+             *_refine_lines(res),
              f"![energy]({figs[0].relative_to(REPORTS)})", f"![vdd]({figs[1].relative_to(REPORTS)})", "",
              "## Cost", "",
              f"Full sweep: {st['wall_s']} s wall on {st['jobs']} jobs, {st['sims_run']} simulations run "

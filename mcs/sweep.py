@@ -61,6 +61,7 @@ BENCH = {"load_ff": 5.0, "edge_ps": 50.0}       # run_sequence settings, part of
 W_GRID = 0.005        # um, the kit's manufacturing grid
 W_MIN = round(R["Cnt_a"] + 2 * R["Cnt_c"], 3)            # um, narrowest contacted diffusion
 KIT_REF = "sg13g2_dfrbpq_1"
+REFINE_PASSES = 2    # coordinate passes over the widths at the target clock
 FMAX_STEPS = 20      # the limit search: 1/20-decade (12 %) steps, up to 10x the top listed clock
 
 
@@ -429,7 +430,7 @@ def tool_versions():
 
 # ---------------------------------------------------------------- the loop
 
-def sweep(cell, freqs=FREQS, jobs=None, use_cache=True, log=print, progress=None):
+def sweep(cell, freqs=FREQS, jobs=None, use_cache=True, log=print, progress=None, target=TARGET):
     jobs = jobs or os.cpu_count()
     progress = progress or Progress()
     ev = Evaluator(jobs, progress, use_cache)
@@ -448,12 +449,7 @@ def sweep(cell, freqs=FREQS, jobs=None, use_cache=True, log=print, progress=None
     signoff = {}     # candidate -> first sign-off failure, None: passes
     for name, dut in duts.items():
         progress.label = f"{cell} {name} sign-off"
-        signoff[name] = None
-        for per in PERIODS:
-            _, bad = ev.run(dut, VTOP, per, SIGNOFF, sets=BENCH)
-            if bad:
-                signoff[name] = f"{bad.name} at {per * 1e9:g} ns"
-                break
+        signoff[name] = signoff_failure(ev, dut)
     limits = {}      # kept candidate -> highest passing clock at VTOP (the cell's limit)
     for name, dut in duts.items():
         if not signoff[name]:
@@ -482,15 +478,22 @@ def sweep(cell, freqs=FREQS, jobs=None, use_cache=True, log=print, progress=None
         res, bad = ev.run(duts["hand"], VTOP, 1 / f, ev.order())
         hand.append({"freq": f, "ok": not bad, **(summarize(res, VTOP) if not bad else
                                                  {"failed_at": bad.at(VTOP).name, "error": res[bad]["error"]})})
-    if not progress.quiet:
-        sys.stderr.write("\n")
-    ev.pool.shutdown()
     best = {}
     for p in points:
         if p["ok"] and not p["signoff"] and (p["freq"] not in best or p["energy_j"] < best[p["freq"]]["energy_j"]):
             best[p["freq"]] = p
+    steps = []
+    at = next((f for f in best if abs(f - target) < 1e-6 * target), None)
+    if at:
+        best[at], steps = refine(ev, cell, best[at], bounds, progress, use_cache,
+                                 lambda s: log(f"\n{progress.label}: {s}"))
+        if best[at]["sizes"] == "refined":
+            points.append(best[at])
+    if not progress.quiet:
+        sys.stderr.write("\n")
+    ev.pool.shutdown()
     return {"cell": cell, "freqs": sorted(freqs), "bounds": bounds, "candidates": cands, "dropped": dropped,
-            "signoff": signoff, "limits": limits, "limit_hz": limit,
+            "signoff": signoff, "limits": limits, "limit_hz": limit, "target": target, "refine": steps,
             "points": points, "best": [best[f] for f in sorted(best)], "kit": kit, "hand_1v2": hand,
             "infeasible": [p for p in points if not p["ok"]],
             "stats": {"wall_s": round(time.time() - t0, 1), "jobs": jobs, "sims_run": progress.runs,
@@ -498,6 +501,58 @@ def sweep(cell, freqs=FREQS, jobs=None, use_cache=True, log=print, progress=None
                       "layout_s": round(progress.layout_s, 1)},
             "grid": {"vtop": VTOP, "vfloor": VFLOOR, "step": VSTEP, "screen": SCREEN},
             "bench": settings(cell), "tools": tool_versions()}
+
+
+def signoff_failure(ev, dut):
+    """The first failure of the library's sign-off (mcs.verify's six conditions
+    at 1.2 V, each of its periods), or None."""
+    for per in PERIODS:
+        _, bad = ev.run(dut, VTOP, per, SIGNOFF, sets=BENCH)
+        if bad:
+            return f"{bad.name} at {per * 1e9:g} ns"
+    return None
+
+
+def refine(ev, cell, start, bounds, progress, use_cache=True, log=None):
+    """Widths as variables beyond the three named sets, at the target clock:
+    from the kept point `start`, each width in turn takes each other value of
+    (its minimum, its hand size, its maximum) with the rest held; a move is
+    kept if the stick holds the set, its layout is DRC- and LVS-clean, it
+    passes the sign-off at 1.2 V and its worst-case energy at its own lowest
+    supply is lower.  Passes repeat until one keeps nothing (at most
+    REFINE_PASSES).  Returns (the best point, every move tried)."""
+    hand = load(cell).params
+    period = 1 / start["freq"]
+    best, steps = start, []
+    for _ in range(REFINE_PASSES):
+        kept = False
+        for k in hand:
+            for w in sorted({bounds[k][0], hand[k], bounds[k][1]} - {best["params"][k]}):
+                params = {**best["params"], k: w}
+                step = {"move": f"{k} {best['params'][k]:g} -> {w:g}", "from": best["sizes"]}
+                steps.append(step)
+                if not feasible(cell, params):
+                    step["why"] = "the stick does not hold it"
+                    continue
+                progress.label = f"{cell} {start['freq'] / 1e6:g} MHz refine {step['move']}"
+                try:
+                    dut = layout_dut(cell, params, progress, use_cache, signoff=True)
+                except ToolError as e:
+                    step["why"] = str(e).replace(str(ROOT) + "/", "")
+                    continue
+                step["why"] = signoff_failure(ev, dut)
+                if step["why"]:
+                    step["why"] = f"fails sign-off at {step['why']}"
+                    continue
+                r = best_vdd(ev, dut, period, log)
+                step.update(r)
+                if r["ok"] and r["energy_j"] < best["energy_j"]:
+                    best = {"freq": start["freq"], "sizes": "refined", "params": params, "area": dut.area,
+                            "signoff": None, **r}
+                    step["kept"] = kept = True
+        if not kept:
+            break
+    return best, steps
 
 
 def benchmark(cell, jobs, n=24):
@@ -537,7 +592,7 @@ def main(argv=None):
         print(json.dumps(b))
         return 0
     argv_text = "python -m mcs.sweep " + " ".join(argv if argv is not None else sys.argv[1:])
-    res = sweep(a.cell, a.freqs, a.jobs, not a.no_cache)
+    res = sweep(a.cell, a.freqs, a.jobs, not a.no_cache, target=a.target)
     res["command"] = argv_text
     write_atomic(result_path(a.cell), json.dumps(res, indent=1, default=str))
     for p in res["points"]:

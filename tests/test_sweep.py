@@ -196,3 +196,30 @@ def test_limit_is_the_last_passing_clock(cache):
     _, bad = ev.run(dut, sweep.VTOP, 1 / (f * 10 ** (1 / sweep.FMAX_STEPS)), sweep.MARGINS)
     assert bad is not None
     ev.pool.shutdown()
+
+
+def test_refine_keeps_only_moves_that_lower_the_worst_energy(monkeypatch):
+    """The coordinate search at the target clock: a move is kept only if the
+    set is held, signs off and lowers the worst-case energy; it stops after a
+    pass that keeps nothing.  Layout and simulation are stood in for by an
+    energy that falls with wn1 and rises with wp1, and wp2 at its maximum
+    (which would lower it most) failing sign-off."""
+    hand = load(CELL).params
+    bounds = sweep.width_bounds(CELL)
+    energy = lambda p: 1e-14 * (1 + p["wp1"] - p["wn1"] - 10 * p["wp2"])
+    monkeypatch.setattr(sweep, "feasible", lambda cell, p: True)
+    monkeypatch.setattr(sweep, "layout_dut", lambda cell, p, *a, **k: sweep.Dut(cell, None, None, None, None,
+                                                                                   area=1.0, params=p))
+    monkeypatch.setattr(sweep, "signoff_failure",
+                        lambda ev, dut: "mos_ss_0.972V_125C at 1 ns" if dut.params["wp2"] == bounds["wp2"][1] else None)
+    monkeypatch.setattr(sweep, "best_vdd", lambda ev, dut, period, log=None: {
+        "ok": True, "vdd": 1.0, "energy_j": energy(dut.params), "energy_at": "x", "delay_s": 1e-10, "delay_at": "x"})
+    start = {"freq": 1e9, "sizes": "hand", "params": dict(hand), "energy_j": energy(hand)}
+    best, steps = sweep.refine(None, CELL, start, bounds, sweep.Progress(quiet=True))
+    want = {**hand, "wp1": bounds["wp1"][0], "wn1": bounds["wn1"][1]}
+    assert best["sizes"] == "refined" and best["params"] == want
+    assert [s["move"] for s in steps if s.get("kept")] == [f"wp1 {hand['wp1']:g} -> {bounds['wp1'][0]:g}",
+                                                            f"wn1 {hand['wn1']:g} -> {bounds['wn1'][1]:g}"]
+    assert any(s["move"].startswith("wp2") and "sign-off" in (s["why"] or "") for s in steps)
+    # the second pass kept nothing and was the last
+    assert len(steps) == 2 * sum(len({*bounds[k], hand[k]}) - 1 for k in hand)
