@@ -18,7 +18,9 @@ build/cache/ under a hash of the netlist text, the condition, the bits, the
 bench settings and the bench's own source, so an interrupted sweep resumes.
 The list of clocks ends at the cell's limit: the highest clock at which a
 kept size set passes all 45 conditions at 1.2 V, bisected on a 1/20-decade
-grid the same way, is added as the last frequency.
+grid the same way, is added as the last frequency.  The size sets are the
+hand sizes, all minima and all maxima; at the target clock the best of them
+is refined one width at a time (refine).
 """
 import argparse
 import hashlib

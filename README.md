@@ -100,7 +100,14 @@ width at its maximum (or, where the stick holds each maximum alone but not
 all together, the largest common step toward them that it holds). Each is
 drawn and passed through the kit's DRC and LVS (against the netlist at
 those sizes) before it is simulated; one that fails either or does not
-extract is dropped and the sizing report says why. ngspice runs with `set num_threads=1` (one run
+extract is dropped and the sizing report says why. At the target clock
+the best of them is then refined one width at a time: each width takes each
+other value of its minimum, hand size and maximum with the rest held, and a
+move is kept if the stick holds the set, it is DRC- and LVS-clean, passes
+the sign-off at 1.2 V and lowers the worst-case energy at its own lowest
+supply (passes repeat until one keeps nothing, at most two; the sizing
+report lists every move). The flop's record was made with this step; the
+other cells' records predate it (their reports name the command). ngspice runs with `set num_threads=1` (one run
 per core): its default OpenMP threads, with a run on every core, made each
 run 5 to 27 times slower.
 `mcs.record check` re-simulates the recorded point (its worst-energy, worst-delay

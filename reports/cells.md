@@ -14,32 +14,32 @@ Made by `python -m mcs.report` (`make report`) from each cell's `python -m mcs.v
 
 | cell | area um2 | DRC | array DRC | LVS | post-layout runs passed | verify wall s |
 |---|---|---|---|---|---|---|
-| mcs_clkbuf_1 | 10.89 | 0 | 0 | match | 12/12 | 40.8 |
-| mcs_clkbuf_2 | 14.52 | 0 | 0 | match | 12/12 | 41.8 |
-| mcs_dfftspc_1 | 18.14 | 0 | 0 | match | 12/12 | 41.9 |
-| mcs_dfftspc_2 | 19.96 | 0 | 0 | match | 12/12 | 42.9 |
-| mcs_dfftspck_1 | 21.77 | 0 | 0 | match | 12/12 | 43.8 |
-| mcs_dfrtspc_1 | 21.77 | 0 | 0 | match | 12/12 | 43.1 |
-| mcs_dfrtspc_2 | 23.59 | 0 | 0 | match | 12/12 | 43.5 |
-| mcs_div23_1 | 43.55 | 0 | 0 | match | 12/12 | 46.5 |
-| mcs_div2tspc_1 | 18.14 | 0 | 0 | match | 12/12 | 38.8 |
-| mcs_div45_1 | 56.25 | 0 | 0 | match | 12/12 | 46.0 |
-| mcs_fill_1 | 1.81 | 0 | 0 | match | no devices | 30.1 |
-| mcs_fill_2 | 3.63 | 0 | 0 | match | no devices | 30.2 |
-| mcs_fill_4 | 7.26 | 0 | 0 | match | no devices | 29.3 |
-| mcs_nc2_inv_1 | 7.26 | 0 | 0 | match | 12/12 | 36.3 |
-| mcs_nc2_nand2_1 | 9.07 | 0 | 0 | match | 12/12 | 35.8 |
-| mcs_nc2_nor2_1 | 9.07 | 0 | 0 | match | 12/12 | 37.4 |
-| mcs_nc_inv_1 | 7.26 | 0 | 0 | match | 12/12 | 36.3 |
-| mcs_nc_nand2_1 | 9.07 | 0 | 0 | match | 12/12 | 38.5 |
-| mcs_nc_nor2_1 | 10.89 | 0 | 0 | match | 12/12 | 39.0 |
-| mcs_pc2_inv_1 | 7.26 | 0 | 0 | match | 12/12 | 36.8 |
-| mcs_pc2_nand2_1 | 9.07 | 0 | 0 | match | 12/12 | 38.0 |
-| mcs_pc2_nor2_1 | 9.07 | 0 | 0 | match | 12/12 | 35.5 |
-| mcs_pc_inv_1 | 7.26 | 0 | 0 | match | 12/12 | 34.2 |
-| mcs_pc_nand2_1 | 10.89 | 0 | 0 | match | 12/12 | 34.0 |
-| mcs_pc_nor2_1 | 9.07 | 0 | 0 | match | 12/12 | 34.1 |
-| mcs_tap | 3.63 | 0 | 0 | match | no devices | 30.9 |
+| mcs_clkbuf_1 | 10.89 | 0 | 0 | match | 12/12 | 39.8 |
+| mcs_clkbuf_2 | 14.52 | 0 | 0 | match | 12/12 | 40.8 |
+| mcs_dfftspc_1 | 18.14 | 0 | 0 | match | 12/12 | 41.1 |
+| mcs_dfftspc_2 | 19.96 | 0 | 0 | match | 12/12 | 41.7 |
+| mcs_dfftspck_1 | 21.77 | 0 | 0 | match | 12/12 | 43.0 |
+| mcs_dfrtspc_1 | 21.77 | 0 | 0 | match | 12/12 | 42.3 |
+| mcs_dfrtspc_2 | 23.59 | 0 | 0 | match | 12/12 | 43.0 |
+| mcs_div23_1 | 43.55 | 0 | 0 | match | 12/12 | 47.7 |
+| mcs_div2tspc_1 | 18.14 | 0 | 0 | match | 12/12 | 41.6 |
+| mcs_div45_1 | 56.25 | 0 | 0 | match | 12/12 | 49.8 |
+| mcs_fill_1 | 1.81 | 0 | 0 | match | no devices | 32.5 |
+| mcs_fill_2 | 3.63 | 0 | 0 | match | no devices | 32.4 |
+| mcs_fill_4 | 7.26 | 0 | 0 | match | no devices | 32.0 |
+| mcs_nc2_inv_1 | 7.26 | 0 | 0 | match | 12/12 | 38.6 |
+| mcs_nc2_nand2_1 | 9.07 | 0 | 0 | match | 12/12 | 39.4 |
+| mcs_nc2_nor2_1 | 9.07 | 0 | 0 | match | 12/12 | 39.1 |
+| mcs_nc_inv_1 | 7.26 | 0 | 0 | match | 12/12 | 38.4 |
+| mcs_nc_nand2_1 | 9.07 | 0 | 0 | match | 12/12 | 39.1 |
+| mcs_nc_nor2_1 | 10.89 | 0 | 0 | match | 12/12 | 39.6 |
+| mcs_pc2_inv_1 | 7.26 | 0 | 0 | match | 12/12 | 38.5 |
+| mcs_pc2_nand2_1 | 9.07 | 0 | 0 | match | 12/12 | 39.3 |
+| mcs_pc2_nor2_1 | 9.07 | 0 | 0 | match | 12/12 | 39.3 |
+| mcs_pc_inv_1 | 7.26 | 0 | 0 | match | 12/12 | 38.7 |
+| mcs_pc_nand2_1 | 10.89 | 0 | 0 | match | 12/12 | 39.2 |
+| mcs_pc_nor2_1 | 9.07 | 0 | 0 | match | 12/12 | 38.7 |
+| mcs_tap | 3.63 | 0 | 0 | match | no devices | 31.7 |
 
 ## Post-layout sequence per condition (50 ps clock edges, 5 fF on Q)
 
@@ -57,12 +57,12 @@ Made by `python -m mcs.report` (`make report`) from each cell's `python -m mcs.v
 | mcs_clkbuf_2 | mos_ss_1.08V_125C | pass | pass | 154.9 / 185.1 | 12.35 |
 | mcs_clkbuf_2 | mos_ss_1.188V_125C | pass | pass | 128.5 / 151.9 | 15.08 |
 | mcs_clkbuf_2 | mos_ss_0.972V_125C | pass | pass | 197.6 / 237.3 | 9.94 |
-| mcs_dfftspc_1 | mos_tt_1.2V_25C | pass | pass | 141.1 / 188.7 | 14.80 |
-| mcs_dfftspc_1 | mos_tt_1.32V_25C | pass | pass | 118.5 / 158.1 | 18.01 |
-| mcs_dfftspc_1 | mos_tt_1.08V_25C | pass | pass | 176.1 / 236.2 | 11.91 |
-| mcs_dfftspc_1 | mos_ss_1.08V_125C | pass | pass | 225.1 / 304.5 | 11.77 |
-| mcs_dfftspc_1 | mos_ss_1.188V_125C | pass | pass | 183.8 / 249.0 | 14.32 |
-| mcs_dfftspc_1 | mos_ss_0.972V_125C | pass | pass | 291.4 / 393.4 | 9.45 |
+| mcs_dfftspc_1 | mos_tt_1.2V_25C | pass | pass | 141.0 / 183.2 | 15.46 |
+| mcs_dfftspc_1 | mos_tt_1.32V_25C | pass | pass | 118.5 / 153.6 | 18.83 |
+| mcs_dfftspc_1 | mos_tt_1.08V_25C | pass | pass | 176.1 / 229.2 | 12.44 |
+| mcs_dfftspc_1 | mos_ss_1.08V_125C | pass | pass | 225.0 / 294.7 | 12.29 |
+| mcs_dfftspc_1 | mos_ss_1.188V_125C | pass | pass | 183.7 / 241.2 | 14.96 |
+| mcs_dfftspc_1 | mos_ss_0.972V_125C | pass | pass | 291.3 / 380.4 | 9.87 |
 | mcs_dfftspc_2 | mos_tt_1.2V_25C | pass | pass | 135.2 / 195.5 | 16.04 |
 | mcs_dfftspc_2 | mos_tt_1.32V_25C | pass | pass | 113.2 / 162.9 | 19.51 |
 | mcs_dfftspc_2 | mos_tt_1.08V_25C | pass | pass | 169.6 / 246.0 | 12.92 |
@@ -186,8 +186,8 @@ Made by `python -m mcs.report` (`make report`) from each cell's `python -m mcs.v
 | mcs_clkbuf_1 (extracted layout) | 10.89 | mos_ss_1.08V_125C | 162.2 / 202.1 | 5.79 | 6.35 |
 | mcs_clkbuf_2 (extracted layout) | 14.52 | mos_tt_1.2V_25C | 99.6 / 122.6 | 14.43 | 15.60 |
 | mcs_clkbuf_2 (extracted layout) | 14.52 | mos_ss_1.08V_125C | 154.9 / 185.1 | 11.47 | 12.35 |
-| mcs_dfftspc_1 (extracted layout) | 18.14 | mos_tt_1.2V_25C | 141.1 / 188.7 | 9.36 | 14.80 |
-| mcs_dfftspc_1 (extracted layout) | 18.14 | mos_ss_1.08V_125C | 225.1 / 304.5 | 7.62 | 11.77 |
+| mcs_dfftspc_1 (extracted layout) | 18.14 | mos_tt_1.2V_25C | 141.0 / 183.2 | 9.57 | 15.46 |
+| mcs_dfftspc_1 (extracted layout) | 18.14 | mos_ss_1.08V_125C | 225.0 / 294.7 | 7.81 | 12.29 |
 | mcs_dfftspc_2 (extracted layout) | 19.96 | mos_tt_1.2V_25C | 135.2 / 195.5 | 10.60 | 16.04 |
 | mcs_dfftspc_2 (extracted layout) | 19.96 | mos_ss_1.08V_125C | 216.2 / 314.4 | 8.60 | 12.76 |
 | mcs_dfftspck_1 (extracted layout) | 21.77 | mos_tt_1.2V_25C | 220.1 / 277.2 | 16.90 | 23.17 |

@@ -1,10 +1,10 @@
 # Sizing report: mcs_dfftspc_1
 
-Made by `python -m mcs.sweep mcs_dfftspc_1 --target 1e9 --jobs 7 --report` (sweep) and `python -m mcs.sweep mcs_dfftspc_1 --bench` (benchmark); tables and figures are copied from build/mcs_dfftspc_1/sweep/result.json by `python -m mcs.plots mcs_dfftspc_1 [RESULT_JSON]`.
+Made by `python -m mcs.sweep mcs_dfftspc_1 --target 1e9 --jobs 8 --report` (sweep) and `python -m mcs.sweep mcs_dfftspc_1 --bench` (benchmark); tables and figures are copied from build/mcs_dfftspc_1/sweep/result.json by `python -m mcs.plots mcs_dfftspc_1 [RESULT_JSON]`.
 
 Method: the reference paper's. Each point is simulated post-layout (the stick drawn at the candidate's sizes, Magic extraction) with the 10-bit sequence at 45 conditions: VDD x 0.9/1.0/1.1, mos_tt/ss/ff/sf/fs, -40/25/125 C. Energy = worst case over them of energy per cycle from VDD plus the clock and data drivers. VDD is bisected on a 25 mV grid from 1.2 V down to 0.5 V, probing the 6 likeliest-failing conditions, then confirmed at all 45. Bench: {"load_ff": 5.0, "edge_ps": 50.0}. Tools: {"ngspice": "45", "magic": "8.3.629", "kit_models": "94b3b68089a6"}.
 
-The size space is small: the stick's channel tracks hold each width only within wp1 0.3-0.48, wn1 0.3-0.34, wp2 0.3-0.48, wn2 0.3-0.34, wp3 0.3-0.48, wn3 0.3-0.34, wpo 0.3-0.48, wno 0.3-0.34 um (found by the generator's own check). The candidates are the hand sizes and every width at its minimum / maximum, each drawn and checked with the kit's DRC before it is simulated; the main variable, as in the paper, is VDD.
+The size space is small: the stick's channel tracks hold each width only within wp1 0.3-0.48, wn1 0.3-0.34, wp2 0.3-0.48, wn2 0.3-0.34, wp3 0.3-0.48, wn3 0.3-0.34, wpo 0.3-0.48, wno 0.3-0.34 um (found by the generator's own check). The candidates are the hand sizes and every width at its minimum / maximum, each drawn and checked with the kit's DRC and LVS before it is simulated; at the target clock the best of them is then refined one width at a time (below). The main variable, as in the paper, is VDD.
 
 A candidate is kept only if it also passes the library's sign-off at 1.2 V (mcs.verify: mos_tt 25 C and mos_ss 125 C at 1.2/1.08 V nominal +-10 %, 1 GHz and 10 MHz): a cell sized for a lower supply must still work at the supplies its Liberty states.
 
@@ -18,7 +18,7 @@ Limit: the highest clock at which a kept candidate passes all 45 conditions at 1
 | 31.6 | min | 0.625 | 4.935 | mos_ff:1.1:125 | 20063.7 | mos_ss:0.9:-40 | 1708.5 | 18.14 |
 | 100 | min | 0.700 | 6.098 | mos_ff:1.1:125 | 5794.4 | mos_ss:0.9:-40 | 973.3 | 18.14 |
 | 316 | min | 0.775 | 7.531 | mos_ff:1.1:125 | 2269.2 | mos_ss:0.9:-40 | 636.1 | 18.14 |
-| 1000 | min | 0.950 | 11.398 | mos_ff:1.1:125 | 689.0 | mos_ss:0.9:-40 | 326.5 | 18.14 |
+| 1000 | refined | 0.900 | 10.669 | mos_ff:1.1:125 | 798.7 | mos_ss:0.9:-40 | 369.4 | 18.14 |
 | 2000 | min | 1.125 | 16.101 | mos_ff:1.1:125 | 357.6 | mos_ss:0.9:-40 | 214.8 | 18.14 |
 | 2512 | hand | 1.150 | 18.869 | mos_ff:1.1:125 | 284.0 | mos_ss:0.9:-40 | 182.7 | 18.14 |
 
@@ -30,7 +30,7 @@ Limit: the highest clock at which a kept candidate passes all 45 conditions at 1
 | 31.6 | 21.300 | 4.935 @ 0.625 V (min) | 59.482 |
 | 100 | 20.884 | 6.098 @ 0.700 V (min) | 56.742 |
 | 316 | 20.789 | 7.531 @ 0.775 V (min) | 55.911 |
-| 1000 | 20.725 | 11.398 @ 0.950 V (min) | 55.306 |
+| 1000 | 20.725 | 10.669 @ 0.900 V (refined) | 55.306 |
 | 2000 | 20.673 | 16.101 @ 1.125 V (min) | 55.163 |
 | 2512 | 20.631 | 18.869 @ 1.150 V (hand) | FAIL mos_ss_1.08V_125C |
 
@@ -58,6 +58,32 @@ Limit: the highest clock at which a kept candidate passes all 45 conditions at 1
       10 MHz hand  VDD 0.575 V  worst E 5.061 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 57844.6 ps at mos_ss:0.9:-40
       10 MHz min   VDD 0.575 V  worst E 4.439 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 63522.1 ps at mos_ss:0.9:-40
       10 MHz max   VDD 0.575 V  worst E 5.182 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 57354.3 ps at mos_ss:0.9:-40
+    1000 MHz refined VDD 0.900 V  worst E 10.669 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 798.7 ps at mos_ss:0.9:-40
+```
+
+## Refinement at 1000 MHz
+
+From the best candidate there, each width in turn takes each other value of its minimum, hand size and maximum, the rest held; a move is kept if the stick holds the set, its layout is DRC- and LVS-clean, it passes the sign-off at 1.2 V and its worst-case energy at its own lowest supply is lower; passes repeat until one keeps nothing (at most two).
+
+```
+wp1 0.3 -> 0.48        from min      VDD 0.925 V, worst E 11.178 fJ  kept
+wn1 0.3 -> 0.34        from refined  VDD 0.925 V, worst E 11.219 fJ
+wp2 0.3 -> 0.4         from refined  VDD 0.925 V, worst E 11.360 fJ
+wp2 0.3 -> 0.48        from refined  VDD 0.925 V, worst E 11.510 fJ
+wn2 0.3 -> 0.34        from refined  VDD 0.900 V, worst E 10.669 fJ  kept
+wp3 0.3 -> 0.48        from refined  VDD 0.925 V, worst E 11.480 fJ
+wn3 0.3 -> 0.34        from refined  VDD 0.925 V, worst E 11.471 fJ
+wpo 0.3 -> 0.48        from refined  VDD 0.925 V, worst E 11.479 fJ
+wno 0.3 -> 0.34        from refined  VDD 0.900 V, worst E 10.712 fJ
+wp1 0.48 -> 0.3        from refined  VDD 0.950 V, worst E 11.513 fJ
+wn1 0.3 -> 0.34        from refined  VDD 0.900 V, worst E 10.710 fJ
+wp2 0.3 -> 0.4         from refined  VDD 0.925 V, worst E 11.471 fJ
+wp2 0.3 -> 0.48        from refined  VDD 0.925 V, worst E 11.621 fJ
+wn2 0.34 -> 0.3        from refined  VDD 0.925 V, worst E 11.178 fJ
+wp3 0.3 -> 0.48        from refined  VDD 0.925 V, worst E 11.480 fJ
+wn3 0.3 -> 0.34        from refined  VDD 0.925 V, worst E 11.471 fJ
+wpo 0.3 -> 0.48        from refined  VDD 0.925 V, worst E 11.479 fJ
+wno 0.3 -> 0.34        from refined  VDD 0.900 V, worst E 10.712 fJ
 ```
 
 ![energy](figures/mcs_dfftspc_1_energy_vs_freq.png)
@@ -65,24 +91,24 @@ Limit: the highest clock at which a kept candidate passes all 45 conditions at 1
 
 ## Cost
 
-Full sweep: 86.4 s wall on 7 jobs, 0 simulations run (2528 from the cache), 0.0 s of simulation time summed over jobs, 82.9 s drawing and extracting layouts.
+Full sweep: 621.7 s wall on 8 jobs, 3114 simulations run (1093 from the cache), 2069.3 s of simulation time summed over jobs, 305.6 s drawing and extracting layouts.
 
 ## Loop record in the stick file (check: `python -m mcs.record check mcs_dfftspc_1`)
 
 ```
 target_hz 1e+09
-vdd 0.95
+vdd 0.9
 size.wn1 0.3
-size.wn2 0.3
+size.wn2 0.34
 size.wn3 0.3
 size.wno 0.3
-size.wp1 0.3
+size.wp1 0.48
 size.wp2 0.3
 size.wp3 0.3
 size.wpo 0.3
-energy_fj 11.3979
+energy_fj 10.6693
 energy_at mos_ff:1.1:125
-delay_ps 688.983
+delay_ps 798.689
 delay_at mos_ss:0.9:-40
 area_um2 18.144
 bench seq10 load=5fF edge=50ps
