@@ -9,7 +9,7 @@ integrate with Gear's method (see mcs/holdtime.py).
 
 | cell | netlist | condition | lowest clock | period bracket |
 |---|---|---|---|---|
-| mcs_dfftspc_1 | extracted | mos_ff_1.32V_125C | 937 kHz | 1.07e-06 s passes, 1.08e-06 s fails |
+| mcs_dfftspc_1 | extracted | mos_ff_1.32V_125C | 952 kHz | 1.05e-06 s passes, 1.07e-06 s fails |
 | mcs_dfftspc_1 | extracted | mos_ss_1.08V_125C | 20.4 kHz | 4.89e-05 s passes, 4.97e-05 s fails |
 | mcs_dfftspck_1 | extracted | mos_ff_1.32V_125C | 100 Hz or lower | passes at 0.01 s |
 | mcs_dfftspck_1 | extracted | mos_ss_1.08V_125C | 100 Hz or lower | passes at 0.01 s |
