@@ -38,6 +38,9 @@ rows again and overwrites this file.
 | sign-off of all 26 cells after a bench change | `make -j4 JOBS=2 report` | 4 min 35 s | 17:17, only this job |
 | views: the three dividers recharacterised at three corners, lowest clock of all 22 dynamic cells | `python -m mcs.views --jobs 8` | 230 s | 17:22, only this job |
 | test suite, 247 tests, 8 workers | `pytest -q -n 8 tests` | 305 s | 17:31, only this job |
+| full sizing sweep of the flop with the width refinement at 1 GHz (18 moves, each drawn, DRC- and LVS-checked, signed off and supply-bisected) | `python -m mcs.sweep mcs_dfftspc_1 --target 1e9 --jobs 8 --report` | 622 s (3114 simulations) | 2026-12-16 17:58-18:08, only this job |
+| views: the flop recharacterised at three corners | `python -m mcs.views --jobs 8` | 361 s | 18:18, `mcs.holdtime` on 2 of the cores |
+| test suite, 249 tests, 8 workers | `pytest -q -n 8 tests` | 219 s | 18:26, only this job |
 | one Magic extraction | `mcs.extract.extract` | 0.4 s | helper run, 02:05 |
 | one kit DRC run, one cell | `mcs.drc.run_drc` | 13-14 s | 01:45 |
 | one kit LVS run, one cell | `mcs.lvs.run_lvs` | 4-5 s | 01:45 |
