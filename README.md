@@ -12,7 +12,7 @@ make          # set up, build every cell, sign each off, write reports/cells.md
 make test     # the test suite (sets up and builds what it needs first)
 ```
 
-On a clean clone with 2 cores the second command takes about 18 minutes
+On a clean clone with 2 cores the second command takes about 15 to 19 minutes
 (venv, cell builds and 249 tests; [reports/benchmarks.md](reports/benchmarks.md)).
 
 Both need only the machine's tools: the IHP kit at `$PDK_ROOT/ihp-sg13g2`

@@ -41,6 +41,8 @@ rows again and overwrites this file.
 | full sizing sweep of the flop with the width refinement at 1 GHz (18 moves, each drawn, DRC- and LVS-checked, signed off and supply-bisected) | `python -m mcs.sweep mcs_dfftspc_1 --target 1e9 --jobs 8 --report` | 622 s (3114 simulations) | 2026-12-16 17:58-18:08, only this job |
 | views: the flop recharacterised at three corners | `python -m mcs.views --jobs 8` | 361 s | 18:18, `mcs.holdtime` on 2 of the cores |
 | test suite, 249 tests, 8 workers | `pytest -q -n 8 tests` | 219 s | 18:26, only this job |
+| test suite on 2 cores, clean clone of main (0d51f37, 249 tests), venv, cell builds | `taskset -c 0,1 .ci/run` (pytest -n 2) | 14 min 34 s (tests 13 min 50 s) | 2026-12-16 18:30-18:44, only this job |
+| the README's first command after it, same clone | `make -j4 JOBS=2` | 10 s (lib/ byte-identical: characterisation fingerprints match) | 18:45 |
 | one Magic extraction | `mcs.extract.extract` | 0.4 s | helper run, 02:05 |
 | one kit DRC run, one cell | `mcs.drc.run_drc` | 13-14 s | 01:45 |
 | one kit LVS run, one cell | `mcs.lvs.run_lvs` | 4-5 s | 01:45 |
