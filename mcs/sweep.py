@@ -533,13 +533,10 @@ def refine(ev, cell, start, bounds, progress, use_cache=True, log=None):
                 params = {**best["params"], k: w}
                 step = {"move": f"{k} {best['params'][k]:g} -> {w:g}", "from": best["sizes"]}
                 steps.append(step)
-                if not feasible(cell, params):
-                    step["why"] = "the stick does not hold it"
-                    continue
                 progress.label = f"{cell} {start['freq'] / 1e6:g} MHz refine {step['move']}"
-                try:
+                try:     # the generator refuses a set the stick does not hold (InputError), drawn once
                     dut = layout_dut(cell, params, progress, use_cache, signoff=True)
-                except ToolError as e:
+                except (InputError, ToolError) as e:
                     step["why"] = str(e).replace(str(ROOT) + "/", "")
                     continue
                 step["why"] = signoff_failure(ev, dut)

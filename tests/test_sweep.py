@@ -207,9 +207,11 @@ def test_refine_keeps_only_moves_that_lower_the_worst_energy(monkeypatch):
     hand = load(CELL).params
     bounds = sweep.width_bounds(CELL)
     energy = lambda p: 1e-14 * (1 + p["wp1"] - p["wn1"] - 10 * p["wp2"])
-    monkeypatch.setattr(sweep, "feasible", lambda cell, p: True)
-    monkeypatch.setattr(sweep, "layout_dut", lambda cell, p, *a, **k: sweep.Dut(cell, None, None, None, None,
-                                                                                   area=1.0, params=p))
+    def drawn(cell, p, *a, **k):     # the generator refuses wpo at its minimum: no such move is simulated
+        if p["wpo"] == bounds["wpo"][0]:
+            raise InputError("x.stick", 3, "the widths do not fit this stick")
+        return sweep.Dut(cell, None, None, None, None, area=1.0, params=p)
+    monkeypatch.setattr(sweep, "layout_dut", drawn)
     monkeypatch.setattr(sweep, "signoff_failure",
                         lambda ev, dut: "mos_ss_0.972V_125C at 1 ns" if dut.params["wp2"] == bounds["wp2"][1] else None)
     monkeypatch.setattr(sweep, "best_vdd", lambda ev, dut, period, log=None: {
@@ -221,5 +223,7 @@ def test_refine_keeps_only_moves_that_lower_the_worst_energy(monkeypatch):
     assert [s["move"] for s in steps if s.get("kept")] == [f"wp1 {hand['wp1']:g} -> {bounds['wp1'][0]:g}",
                                                             f"wn1 {hand['wn1']:g} -> {bounds['wn1'][1]:g}"]
     assert any(s["move"].startswith("wp2") and "sign-off" in (s["why"] or "") for s in steps)
+    refused = [s for s in steps if s["move"].startswith("wpo") and s["move"].endswith(f"{bounds['wpo'][0]:g}")]
+    assert refused and all("x.stick:3" in s["why"] and "energy_j" not in s for s in refused)
     # the second pass kept nothing and was the last
     assert len(steps) == 2 * sum(len({*bounds[k], hand[k]}) - 1 for k in hand)
