@@ -43,6 +43,7 @@ rows again and overwrites this file.
 | test suite, 249 tests, 8 workers | `pytest -q -n 8 tests` | 219 s | 18:26, only this job |
 | test suite on 2 cores, clean clone of main (0d51f37, 249 tests), venv, cell builds | `taskset -c 0,1 .ci/run` (pytest -n 2) | 14 min 34 s (tests 13 min 50 s) | 2026-12-16 18:30-18:44, only this job |
 | the README's first command after it, same clone | `make -j4 JOBS=2` | 10 s (lib/ byte-identical: characterisation fingerprints match) | 18:45 |
+| test suite on 2 cores, clean clone of main (c1511bc, 249 tests), venv, cell builds | `taskset -c 0,1 .ci/run` (pytest -n 2) | 19 min 0 s (tests 17 min 54 s) | 2026-12-16 18:48-19:07, only this job |
 | one Magic extraction | `mcs.extract.extract` | 0.4 s | helper run, 02:05 |
 | one kit DRC run, one cell | `mcs.drc.run_drc` | 13-14 s | 01:45 |
 | one kit LVS run, one cell | `mcs.lvs.run_lvs` | 4-5 s | 01:45 |
