@@ -46,17 +46,28 @@ def extract(gds, topcell, out_dir) -> Path:
 
 
 def _canonical(path):
-    """Magic writes the coupling capacitors in a different order each run:
-    sort the device cards (renumbered) so one layout gives one netlist text,
-    and results keyed by its hash stay valid."""
+    """Magic writes the coupling capacitors in an order, and each one's two
+    nodes in an orientation, that depend on its memory layout (the checkout's
+    path and the work folder's pid changed them): orient every capacitor's
+    node pair, sort the device cards and renumber them, so one layout gives
+    one netlist text wherever it is extracted, and ngspice one matrix order."""
     lines = Path(path).read_text().splitlines()
     slots = [i for i, ln in enumerate(lines) if ln[:1] in "CX" and " " in ln]
-    cards = sorted((lines[i][0], lines[i].split(" ", 1)[1]) for i in slots)
+    cards = sorted((lines[i][0], _oriented(lines[i])) for i in slots)
     count = {}
     for i, (kind, rest) in zip(slots, cards):
         lines[i] = f"{kind}{count.setdefault(kind, 0)} {rest}"
         count[kind] += 1
     Path(path).write_text("\n".join(lines) + "\n")
+
+
+def _oriented(card):
+    """A card without its name; a capacitor's two nodes in sorted order."""
+    rest = card.split(" ", 1)[1]
+    if card[0] != "C":
+        return rest
+    a, b, tail = rest.split(" ", 2)
+    return " ".join([*sorted((a, b)), tail])
 
 
 def cell_pex(cell, root):
@@ -96,8 +107,7 @@ def subckt_ports(path, name) -> list:
 def layout_digest(gds, cell) -> str:
     """Hash of the cell's merged shapes and labels per layer (integer database
     units, no GDS timestamps).  Results derived from an extraction are keyed by
-    this, not by the extracted text: on CI the same GDS once extracted to a
-    different text (not reproduced here), while the layout's shapes cannot differ."""
+    this, not by the extracted text: the layout is what they describe."""
     import hashlib
 
     import klayout.db as db
