@@ -1,6 +1,8 @@
 """Lowest working clock of a dynamic cell: the cell's sign-off bench of
 mcs.simulate at ever longer periods, bisected on a log scale.  Writes
-reports/low_clock.md for the flops without and with keepers.
+reports/low_clock.md for the flops without and with keepers, and the off
+current of the kit's LV devices against gate length, which decides where a
+gate length is a sizing variable (mcs.sweep).
 
     python -m mcs.holdtime [CELL ...]
 
@@ -25,6 +27,8 @@ ROOT = simulate.ROOT
 CONDITIONS = [simulate.Condition("mos_ff", 1.32, 125), simulate.Condition("mos_ss", 1.08, 125)]
 FLOPS = ["mcs_dfftspc_1", "mcs_dfftspck_1"]   # without and with keepers, those present in cells/
 LO, HI, STEPS = 1e-9, 1e-2, 10     # periods (s); 10 halvings of 7 decades: 2 % resolution
+OFF_LENGTHS = (0.13, 0.16, 0.2, 0.26, 0.4)   # um
+OFF_WIDTH = 0.3                               # um
 
 
 def cell_netlist(cell):
@@ -39,12 +43,12 @@ def cell_netlist(cell):
     return path, "schematic"
 
 
-def passes(cell, cond, period, net):
+def passes(cell, cond, period, net, work=None):
     """True if the cell's bench at `period` matches the model (a simulation
     that fails counts as not passing)."""
     bench = simulate.cell_bench(cell)
     goldens = simulate.expected(cell_dir(cell) / "model.v", cell, bench)
-    work = ROOT / "build" / cell / "holdtime" / cond.name / f"{period:.3e}"
+    work = Path(work or ROOT / "build" / cell / "holdtime" / cond.name / f"{period:.3e}")
     work.mkdir(parents=True, exist_ok=True)
     gear = work / "gear.spice"
     net = Path(net).resolve()
@@ -71,6 +75,35 @@ def lowest_clock(cell, cond, net, lo=LO, hi=HI, steps=STEPS):
     return 1 / lo, (lo, hi)
 
 
+def off_current(typ, l, cond, work):
+    """Drain current (A, magnitude) of an off sg13_lv_{typ}mos, OFF_WIDTH
+    wide and `l` long, at `cond`: gate, source and bulk at 0 V (n) or VDD (p),
+    the drain at the other rail."""
+    work = Path(work) / f"{typ}_{l:g}"
+    work.mkdir(parents=True, exist_ok=True)
+    deck = work / "off.cir"
+    rail = "0" if typ == "n" else "vdd"
+    deck.write_text(f"""* off current, {netlist.MODEL[typ]} L {l} um, {cond.name}
+.lib cornerMOSlv.lib {cond.corner}
+.temp {cond.temp}
+Vdd vdd 0 {cond.vdd}
+Vd d {"vdd" if typ == "n" else "0"} 0
+X1 d {rail} {rail} {rail} {netlist.MODEL[typ]} w={OFF_WIDTH}u l={l}u
+.control
+op
+wrdata out.txt i(Vd)
+.endc
+.end
+""")
+    return abs(float(simulate.run_op(deck)[0]))
+
+
+def off_table(work):
+    """{(typ, l): A} at the fast hot corner, where dynamic nodes leak fastest."""
+    cond = CONDITIONS[0]
+    return {(t, l): off_current(t, l, cond, work) for t in "np" for l in OFF_LENGTHS}
+
+
 def _hz(f):
     for unit, k in (("MHz", 1e6), ("kHz", 1e3), ("Hz", 1)):
         if f >= k:
@@ -83,6 +116,7 @@ def report(cells):
     jobs = [(c, k) for c in cells for k in CONDITIONS]
     with ThreadPoolExecutor(len(jobs)) as pool:
         res = list(pool.map(lambda j: lowest_clock(*j, nets[j[0]][0]), jobs))
+    off = off_table(ROOT / "build" / "holdtime" / "off")
     lines = ["# Lowest working clock at 125 C", "",
              "Made by `python -m mcs.holdtime`. The extracted netlist (Magic, with coupling",
              "capacitance) where the cell is signed off, else the schematic (column",
@@ -96,6 +130,16 @@ def report(cells):
             lines.append(f"| {cell} | {nets[cell][1]} | {cond.name} | {_hz(1 / HI)} or lower | passes at {HI:g} s |")
         else:
             lines.append(f"| {cell} | {nets[cell][1]} | {cond.name} | {_hz(f)} | {lo:.3g} s passes, {hi:.3g} s fails |")
+    lines += ["", f"## Off current against gate length, {CONDITIONS[0].name}", "",
+              f"One device {OFF_WIDTH} um wide, gate and source at its off rail, drain at the other (same",
+              "command). The pmos leaks less with a longer gate; the nmos leaks more (reverse",
+              "short-channel effect of its halo implant), so gate lengths are sizing variables",
+              "only on p devices whose off current discharges a dynamic node (mcs.sweep, L_MAX).", "",
+              "| L (um) | " + " | ".join(f"{l:g}" for l in OFF_LENGTHS) + " |",
+              "|---|" + "---|" * len(OFF_LENGTHS)]
+    for t in "np":
+        lines.append(f"| {netlist.MODEL[t]} off current (nA) | " +
+                     " | ".join(f"{off[t, l] * 1e9:.3g}" for l in OFF_LENGTHS) + " |")
     return "\n".join(lines) + "\n"
 
 

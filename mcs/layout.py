@@ -1,7 +1,8 @@
 """Stick + netlist sizes -> GDS with klayout.db on the kit's layers.
 
 Geometry (docs/stick-format.md): n devices grow up from N_Y0, p devices down
-from P_Y1; slots and gates alternate every HALF_PITCH; Metal1 tracks are the
+from P_Y1; slots and gates alternate every HALF_PITCH, a gate column longer
+than Gat.a widening its pitch by the difference; Metal1 tracks are the
 stick's; rails, ties, NWell and pSD follow the kit's row template."""
 import math
 import os
@@ -13,6 +14,7 @@ from . import rules as r
 from .errors import InputError
 
 DBU = 0.001
+L_GRID = 0.01   # um: a gate length's half stays on the kit's 5 nm grid
 
 
 def _snap(v):
@@ -92,7 +94,18 @@ def _contacts(y0, y1):
 def build(st, net, gds_path):
     """Draw the stick at the netlist's sizes and write gds_path atomically."""
     devs = {dv.name: dv for dv in net.devices}
-    content = 2 * r.EDGE_X + (max(st.ncols, 1) - 1) * r.HALF_PITCH if st.ncols else 0
+    for g in st.gates:
+        dv = devs[g.device]
+        if dv.l < r.R["Gat_a"] - 1e-9 or abs(dv.l / L_GRID - round(dv.l / L_GRID)) > 1e-6:
+            raise InputError(st.path, g.line, f"{g.device}: L = {dv.l} um is not drawn: L is at least Gat.a "
+                                              f"{r.R['Gat_a']} um, on a {L_GRID} um grid (gate edges on the "
+                                              f"{r.GRID} um grid either side of a column centre)")
+    # a column's extra pitch: its longest gate beyond Gat.a, so every slot
+    # keeps SLOT_W between the gate edges on either side
+    extra = {}
+    for g in st.gates:
+        extra[g.col] = max(extra.get(g.col, 0.0), round(devs[g.device].l - r.R["Gat_a"], 4))
+    content = 2 * r.EDGE_X + (max(st.ncols, 1) - 1) * r.HALF_PITCH + sum(extra.values()) if st.ncols else 0
     sites = max(st.sites, math.ceil(round(content / r.SITE_W, 6)), 1)
     if st.sites and math.ceil(round(content / r.SITE_W, 6)) > st.sites:
         raise InputError(st.path, 0, f"columns need {content:.3f} um, more than {st.sites} sites")
@@ -100,7 +113,7 @@ def build(st, net, gds_path):
     x0 = _snap((width - content) / 2 + r.EDGE_X)
 
     def X(col):
-        return x0 + col * r.HALF_PITCH
+        return round(x0 + col * r.HALF_PITCH + sum(e for c, e in extra.items() if c < col) + extra.get(col, 0) / 2, 4)
 
     d = Drawer(st.cell)
     row_template(d, width, st.ties, any(g.row == "n" for g in st.gates))
@@ -110,7 +123,6 @@ def build(st, net, gds_path):
         return (r.N_Y0, r.N_Y0 + w) if row == "n" else (r.P_Y1 - w, r.P_Y1)
 
     gate_at = {(g.col, g.row): devs[g.device] for g in st.gates}
-    hg = r.R["Gat_a"] / 2
     for g in st.gates:
         dv = devs[g.device]
         lo, hi = span(g.row, dv.w)
@@ -118,8 +130,6 @@ def build(st, net, gds_path):
             raise InputError(st.path, g.line, f"{g.device}: width {dv.w} um does not fit its row")
         if dv.w < r.R["Cnt_a"] + 2 * r.R["Cnt_c"] - 1e-9:
             raise InputError(st.path, g.line, f"{g.device}: width {dv.w} um is narrower than a contacted diffusion")
-        if abs(dv.l - r.R["Gat_a"]) > 1e-9:
-            raise InputError(st.path, g.line, f"{g.device}: only L = {r.R['Gat_a']} um is drawn")
         # Each side reaches the next gate, or past the end contact; beside a
         # narrower neighbour it stops Gat.d short of that gate's poly, so no
         # endcap runs along diffusion.
@@ -128,11 +138,10 @@ def build(st, net, gds_path):
         for sgn in (-1, 1):
             nb = gate_at.get((g.col + 2 * sgn, g.row))
             if nb is None:
-                reach.append(r.HALF_PITCH + r.SLOT_HW)
-            elif nb.w < dv.w - 1e-9:
-                reach.append(2 * r.HALF_PITCH - hg - r.R["Gat_d"])
+                reach.append(abs(X(g.col + sgn) - xc) + r.SLOT_HW)
             else:
-                reach.append(2 * r.HALF_PITCH - hg)
+                edge = abs(X(g.col + 2 * sgn) - xc) - nb.l / 2      # the neighbour's near poly edge
+                reach.append(edge - r.R["Gat_d"] if nb.w < dv.w - 1e-9 else edge)
         d.box(r.Activ, xc - reach[0], lo, xc + reach[1], hi)
 
     # contacts sit where both neighbouring gates' diffusion is; supply slots
@@ -189,7 +198,7 @@ def build(st, net, gds_path):
     for col, gs in cols.items():
         xc = X(col)
         shared = len({g.net for g in gs}) == 1
-        pieces = []
+        pieces = []     # [lo, hi, half length]: each gate's poly, endcap to endcap and on to its contacts
         for g in gs:
             lo, hi = span(g.row, devs[g.device].w)
             lo, hi = lo - r.R["Gat_c"], hi + r.R["Gat_c"]
@@ -197,13 +206,18 @@ def build(st, net, gds_path):
                 if pad.side in ("", g.row):
                     y = track_y[pad.track]
                     lo, hi = min(lo, y), max(hi, y)
-            pieces.append([lo, hi])
-        if shared:
-            pieces = [[min(p[0] for p in pieces), max(p[1] for p in pieces)]]
-        elif pieces[0][1] + r.R["Gat_b"] > pieces[1][0] - 1e-9 and pieces[1][1] + r.R["Gat_b"] > pieces[0][0] - 1e-9:
+            pieces.append([lo, hi, devs[g.device].l / 2])
+        if not shared and pieces[0][1] + r.R["Gat_b"] > pieces[1][0] - 1e-9 and \
+                pieces[1][1] + r.R["Gat_b"] > pieces[0][0] - 1e-9:
             raise InputError(st.path, gs[0].line, f"column {col}: split poly pieces closer than Gat.b")
-        for lo, hi in pieces:
-            d.box(r.GatPoly, xc - hg, lo, xc + hg, hi)
+        # each gate at its own length as far as its contacts (stopping short
+        # of a pad left a notch narrower than Gat.b), one poly joining a
+        # shared column at the shorter length
+        for lo, hi, hl in pieces:
+            d.box(r.GatPoly, xc - hl, lo, xc + hl, hi)
+        if shared:
+            d.box(r.GatPoly, xc - min(p[2] for p in pieces), min(p[0] for p in pieces),
+                  xc + min(p[2] for p in pieces), max(p[1] for p in pieces))
 
     # straps from a slot's contacts to its track
     for sp in st.straps:

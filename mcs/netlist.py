@@ -11,7 +11,7 @@ from .errors import InputError
 
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = ROOT / "cells"
-L_MIN = 0.13  # um, every gate of the library
+L_MIN = 0.13  # um, a gate whose device names no length parameter
 MODEL = {"n": "sg13_lv_nmos", "p": "sg13_lv_pmos"}
 
 
@@ -38,6 +38,7 @@ class CellNetlist:
     bench: dict = None   # the cell's BENCH (docs/bench.md); None: the flop's bench
     sizing_load_ff: float = None   # the load the sizing loop drives (None: its default)
     clk_max_slew: dict = None   # {corner: ns}: the slowest CLK ramp the cell is characterised for
+    lengths: frozenset = frozenset()   # the params that are gate lengths (the rest are widths)
 
     def device(self, name):
         return next(d for d in self.devices if d.name == name)
@@ -60,17 +61,18 @@ def load(cell, params=None):
         if k not in p:
             raise InputError(path, 0, f"unknown size parameter {k!r}")
         p[k] = float(v)
-    devs = []
+    devs, lengths = [], set()
     for entry in getattr(mod, "DEVICES", []):
         name, typ, d, g, s, wp = entry[:6]
         lp = entry[6] if len(entry) > 6 else None
         w = p[wp]
         l = p[lp] if lp else L_MIN
+        lengths |= {lp} if lp else set()
         devs.append(Device(name, typ, d, g, s, "VDD" if typ == "p" else "VSS",
                            round(w, 3), round(l, 3)))
     return CellNetlist(cell, list(mod.PORTS), dict(mod.PORT_DIRS), devs, p, path,
                        getattr(mod, "BENCH", None), getattr(mod, "SIZING_LOAD_FF", None),
-                       dict(getattr(mod, "CLK_MAX_SLEW", {})))
+                       dict(getattr(mod, "CLK_MAX_SLEW", {})), frozenset(lengths))
 
 
 def hdl21_available():

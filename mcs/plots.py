@@ -91,21 +91,22 @@ def _limit_lines(res):
 
 
 def _refine_lines(res):
-    """The coordinate search at the target clock, if the sweep ran one."""
-    if not res.get("refine"):
-        return []
+    """The coordinate searches (the target clock, the lowest clock), if any ran."""
     def line(st):
         if st.get("ok"):
             out = f"VDD {st['vdd']:.3f} V, worst E {_fj(st['energy_j'])} fJ" + ("  kept" if st.get("kept") else "")
         else:
             out = st.get("why") or f"INFEASIBLE: first failure {st['failed_at']}"
         return f"{st['move']:22s} from {st['from']:8s} {out}"
-    return [f"## Refinement at {res['target'] / 1e6:g} MHz", "",
-            "From the best candidate there, each width in turn takes each other value of its minimum, "
-            "hand size and maximum, the rest held; a move is kept if the stick holds the set, its layout "
-            "is DRC- and LVS-clean, it passes the sign-off at 1.2 V and its worst-case energy at its own "
-            "lowest supply is lower; passes repeat until one keeps nothing (at most two).", "",
-            "```", *[line(st) for st in res["refine"]], "```", ""]
+    out = []
+    for run in res.get("refine", []):
+        out += [f"## Refinement at {run['freq'] / 1e6:g} MHz", "",
+                "From the best candidate there, each width and gate length in turn takes each other value of "
+                "its minimum, hand size and maximum, the rest held; a move is kept if the stick holds the set, "
+                "its layout is DRC- and LVS-clean, it passes the sign-off at 1.2 V and its worst-case energy "
+                "at its own lowest supply is lower; passes repeat until one keeps nothing (at most two).", "",
+                "```", *[line(st) for st in run["steps"]], "```", ""]
+    return out
 
 
 def report(cell, res):
@@ -141,10 +142,14 @@ def report(cell, res):
              "",
              "The size space is small: the stick's channel tracks hold each width only within "
              + ", ".join(f"{k} {lo}-{hi}" for k, (lo, hi) in res["bounds"].items())
-             + " um (found by the generator's own check). The candidates are the hand sizes and every width at "
-             "its minimum / maximum, each drawn and checked with the kit's DRC and LVS before it is simulated"
-             + ("; at the target clock the best of them is then refined one width at a time (below)"
-                if "refine" in res else "") + ". The main variable, as in the paper, is VDD.", "",
+             + " um (found by the generator's own check"
+             + (f"; {', '.join(res['lengths'])} are gate lengths, tried up to twice the minimum"
+                if res.get("lengths") else "") + "). The candidates are the hand sizes, every size at its minimum, and "
+             "every width at its maximum, each drawn and checked with the kit's DRC and LVS before it is "
+             "simulated"
+             + ("; at the target clock and at the lowest clock the best of them is then refined one size "
+                "at a time (below)" if res.get("refine") else "") + ". The main variable, as in the paper, "
+             "is VDD.", "",
              "A candidate is kept only if it also passes the library's sign-off at 1.2 V (mcs.verify: "
              "mos_tt 25 C and mos_ss 125 C at 1.2/1.08 V nominal +-10 %, 1 GHz and 10 MHz): a cell sized "
              "for a lower supply must still work at the supplies its Liberty states.", "",

@@ -19,8 +19,13 @@ bench settings and the bench's own source, so an interrupted sweep resumes.
 The list of clocks ends at the cell's limit: the highest clock at which a
 kept size set passes all 45 conditions at 1.2 V, bisected on a 1/20-decade
 grid the same way, is added as the last frequency.  The size sets are the
-hand sizes, all minima and all maxima; at the target clock the best of them
-is refined one width at a time (refine).
+hand sizes, all minima and all maxima (widths; gate lengths stay at their
+hand values in the maximum set); at the target clock and at the lowest clock
+of the list, where leakage weighs most, the best of them is refined one size
+at a time (refine).  Gate lengths are variables where a cell's netlist names
+them: SG13G2's LV pmos leaks less with a longer gate, its nmos more
+(reports/low_clock.md), so the cells give lengths to p devices whose off
+current discharges a dynamic node.
 """
 import argparse
 import hashlib
@@ -62,6 +67,11 @@ SCREEN = 6            # conditions the bisection probes
 BENCH = {"load_ff": 5.0, "edge_ps": 50.0}       # run_sequence settings, part of the cache key
 W_GRID = 0.005        # um, the kit's manufacturing grid
 W_MIN = round(R["Cnt_a"] + 2 * R["Cnt_c"], 3)            # um, narrowest contacted diffusion
+L_GRID = layout.L_GRID
+# um, the longest gate tried: twice Gat.a; the pmos off current at mos_ff 125 C
+# falls 4.3x from 0.13 to 0.26 um and only 1.6x more out to 0.4 um
+# (reports/low_clock.md), while gate capacitance grows with L
+L_MAX = 2 * R["Gat_a"]
 KIT_REF = "sg13g2_dfrbpq_1"
 REFINE_PASSES = 2    # coordinate passes over the widths at the target clock
 FMAX_STEPS = 20      # the limit search: 1/20-decade (12 %) steps, up to 10x the top listed clock
@@ -320,44 +330,52 @@ def feasible(cell, params):
         shutil.rmtree(out, ignore_errors=True)
 
 
-def width_bounds(cell):
-    """(min, max) of each width the generator accepts with the others at their
-    default, found by bisection on the manufacturing grid; cached per stick and
-    netlist source.  The generator does not refuse widths below a contacted
-    diffusion (Cnt.a + 2 Cnt.c), so the minimum starts there."""
+def size_bounds(cell):
+    """(min, max) of each size the generator accepts with the others at their
+    default, found by bisection on its grid; cached per stick and netlist
+    source.  The generator does not refuse widths below a contacted diffusion
+    (Cnt.a + 2 Cnt.c), so a width's minimum starts there; a length runs from
+    Gat.a to at most L_MAX."""
     src = [(cell_dir(cell) / "netlist.py").read_text(), _layout_text(cell_dir(cell) / f"{cell}.stick"), GEN_SRC]
-    path = CACHE / "bounds" / f"{_sha(cell, src, W_MIN, W_GRID)}.json"
+    path = CACHE / "bounds" / f"{_sha(cell, src, W_MIN, W_GRID, L_MAX, L_GRID)}.json"
     if path.exists():
         return {k: tuple(v) for k, v in json.loads(path.read_text()).items()}
-    base = load(cell).params
+    net = load(cell)
+    base = net.params
     bounds = {}
     for k, v in base.items():
-        def ok(w):
-            return feasible(cell, {**base, k: w * W_GRID})
-        hand = int(round(v / W_GRID))
-        lo, hi = int(round(W_MIN / W_GRID)) - 1, hand   # lo: below the rules, hi: accepted
+        grid, floor, top = (L_GRID, R["Gat_a"], L_MAX) if k in net.lengths else (W_GRID, W_MIN, 2.0)
+
+        def ok(n):
+            return feasible(cell, {**base, k: round(n * grid, 3)})
+        hand = int(round(v / grid))
+        lo, hi = int(round(floor / grid)) - 1, hand   # lo: below the rules, hi: accepted
         while hi - lo > 1:
             mid = (lo + hi) // 2
             lo, hi = (lo, mid) if ok(mid) else (mid, hi)
-        wmin = hi
-        lo, hi = hand, int(2.0 / W_GRID)           # assumes a 2 um device never fits a TSPC row
+        smin = hi
+        # a width: assumes a 2 um device never fits a TSPC row
+        lo, hi = hand, int(round(top / grid)) + (k in net.lengths)
         while hi - lo > 1:
             mid = (lo + hi) // 2
             lo, hi = (mid, hi) if ok(mid) else (lo, mid)
-        bounds[k] = (round(wmin * W_GRID, 3), round(lo * W_GRID, 3))
+        bounds[k] = (round(smin * grid, 3), round(lo * grid, 3))
     write_atomic(path, json.dumps(bounds))
     return bounds
 
 
 def candidates(cell):
-    """Named size sets: the hand sizes, every width at its minimum, every width
-    at its maximum.  Where the stick holds each maximum alone but not all
-    together, `max` is the largest common step from the hand sizes towards
-    them that it holds (w = hand + t (max - hand), t bisected on 1/64)."""
-    hand = load(cell).params
-    b = width_bounds(cell)
+    """Named size sets: the hand sizes, every size at its minimum, every width
+    at its maximum (gate lengths at their hand values: a longer gate is never
+    faster).  Where the stick holds each maximum alone but not all together,
+    `max` is the largest common step from the hand sizes towards them that it
+    holds (w = hand + t (max - hand), t bisected on 1/64)."""
+    net = load(cell)
+    hand = net.params
+    b = size_bounds(cell)
     lo = {k: b[k][0] for k in hand}
-    toward = lambda t: {k: round(round((hand[k] + t * (b[k][1] - hand[k])) / W_GRID) * W_GRID, 3) for k in hand}
+    toward = lambda t: {k: hand[k] if k in net.lengths else
+                        round(round((hand[k] + t * (b[k][1] - hand[k])) / W_GRID) * W_GRID, 3) for k in hand}
     a, z = 0, 64            # steps of t: a held (the hand sizes), z not yet known to
     if not feasible(cell, toward(1)):
         while z - a > 1:
@@ -437,7 +455,7 @@ def sweep(cell, freqs=FREQS, jobs=None, use_cache=True, log=print, progress=None
     progress = progress or Progress()
     ev = Evaluator(jobs, progress, use_cache)
     t0 = time.time()
-    bounds = width_bounds(cell)
+    bounds = size_bounds(cell)
     cands = candidates(cell)
     duts, dropped = {}, {}
     for n, p in cands.items():
@@ -484,18 +502,23 @@ def sweep(cell, freqs=FREQS, jobs=None, use_cache=True, log=print, progress=None
     for p in points:
         if p["ok"] and not p["signoff"] and (p["freq"] not in best or p["energy_j"] < best[p["freq"]]["energy_j"]):
             best[p["freq"]] = p
-    steps = []
-    at = next((f for f in best if abs(f - target) < 1e-6 * target), None)
-    if at:
+    refined = []     # the target clock, then the lowest clock of the list
+    for want in dict.fromkeys((target, min(freqs))):
+        at = next((f for f in best if abs(f - want) < 1e-6 * want), None)
+        if at is None:
+            continue
         best[at], steps = refine(ev, cell, best[at], bounds, progress, use_cache,
                                  lambda s: log(f"\n{progress.label}: {s}"))
+        refined.append({"freq": at, "steps": steps})
         if best[at]["sizes"] == "refined":
             points.append(best[at])
+
     if not progress.quiet:
         sys.stderr.write("\n")
     ev.pool.shutdown()
-    return {"cell": cell, "freqs": sorted(freqs), "bounds": bounds, "candidates": cands, "dropped": dropped,
-            "signoff": signoff, "limits": limits, "limit_hz": limit, "target": target, "refine": steps,
+    return {"cell": cell, "freqs": sorted(freqs), "bounds": bounds, "lengths": sorted(load(cell).lengths),
+            "candidates": cands, "dropped": dropped,
+            "signoff": signoff, "limits": limits, "limit_hz": limit, "target": target, "refine": refined,
             "points": points, "best": [best[f] for f in sorted(best)], "kit": kit, "hand_1v2": hand,
             "infeasible": [p for p in points if not p["ok"]],
             "stats": {"wall_s": round(time.time() - t0, 1), "jobs": jobs, "sims_run": progress.runs,
@@ -516,9 +539,9 @@ def signoff_failure(ev, dut):
 
 
 def refine(ev, cell, start, bounds, progress, use_cache=True, log=None):
-    """Widths as variables beyond the three named sets, at the target clock:
-    from the kept point `start`, each width in turn takes each other value of
-    (its minimum, its hand size, its maximum) with the rest held; a move is
+    """Sizes as variables beyond the three named sets, at start's clock: from
+    the kept point `start`, each width or length in turn takes each other
+    value of (its minimum, its hand size, its maximum) with the rest held; a move is
     kept if the stick holds the set, its layout is DRC- and LVS-clean, it
     passes the sign-off at 1.2 V and its worst-case energy at its own lowest
     supply is lower.  Passes repeat until one keeps nothing (at most

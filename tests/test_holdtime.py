@@ -19,3 +19,27 @@ def test_static_cell_and_broken_cell(monkeypatch):
     monkeypatch.setattr(holdtime, "passes", lambda *a: False)
     with pytest.raises(simulate.SimulationError):
         holdtime.lowest_clock("c", COND, "n")
+
+
+def test_kit_pmos_leaks_less_with_a_longer_gate_nmos_more(tmp_path):
+    """The premise of gate lengths as sizing variables on p devices only."""
+    off = holdtime.off_table(tmp_path)
+    p = [off["p", l] for l in holdtime.OFF_LENGTHS]
+    n = [off["n", l] for l in holdtime.OFF_LENGTHS]
+    assert all(a > b for a, b in zip(p, p[1:])), p
+    assert all(a < b for a, b in zip(n, n[1:])), n
+
+
+def test_a_longer_p_gate_on_qb_holds_the_flop_at_a_lower_clock(tmp_path):
+    """Post-layout at mos_ff 1.32 V 125 C: with MP4 (QB's pull-up, off while
+    Y is precharged) drawn 0.26 um long the flop holds a 3 us period (measured:
+    it passes to 6 us), where at 0.13 um QB leaks away (it fails from 1.07 us)."""
+    from mcs import build, extract
+    cell = "mcs_dfftspc_1"
+    for lp3, holds in ((0.13, False), (0.26, True)):
+        out = tmp_path / f"lp3_{lp3:g}"
+        build.build(cell, {"lp3": lp3}, out)
+        pex = extract.extract(out / f"{cell}.gds", cell, out / "pex")
+        long = [ln for ln in pex.read_text().splitlines() if ln.startswith("X") and "l=0.13u" not in ln]
+        assert [("sg13_lv_pmos" in ln, f"l={lp3:g}u" in ln) for ln in long] == ([(True, True)] if holds else [])
+        assert holdtime.passes(cell, COND, 3e-6, pex, out / "run") is holds, lp3

@@ -49,9 +49,9 @@ def test_vdd_grid_walks_down_from_1v2_in_25mv():
     assert g[0] == 1.2 and g[1] == 1.175 and g[-1] == 0.5
 
 
-def test_width_bounds_are_the_generators(cache):
+def test_size_bounds_are_the_generators(cache):
     """Each maximum is drawn; one grid step more is refused by the generator."""
-    bounds = sweep.width_bounds(CELL)
+    bounds = sweep.size_bounds(CELL)
     base = load(CELL).params
     for k in ("wn1", "wp2"):
         lo, hi = bounds[k]
@@ -59,6 +59,25 @@ def test_width_bounds_are_the_generators(cache):
         build(CELL, {**base, k: hi}, cache / "ok")
         with pytest.raises(InputError):
             build(CELL, {**base, k: hi + sweep.W_GRID}, cache / "bad")
+    # gate lengths: from Gat.a to twice it, the generator holding both
+    assert {k: bounds[k] for k in load(CELL).lengths} == {"lp1": (0.13, 0.26), "lp3": (0.13, 0.26)}
+
+
+def test_gate_lengths_are_drawn_drc_and_lvs_clean(cache):
+    """Every width at its minimum, MP1 (on one poly with the short MN1) and
+    MP2 at 0.26 um, MP4 at 0.2: the columns widen, the kit's DRC is clean
+    (a long gate stopping short of its contact pad once left a Gat.b notch)
+    and its LVS matches the netlist's lengths; a length off the 0.01 um grid
+    is refused at its gate."""
+    net = load(CELL)
+    base = {**{k: sweep.W_MIN for k in net.params if k not in net.lengths}, "lp1": 0.26, "lp3": 0.2}
+    dut = sweep.layout_dut(CELL, base, signoff=True)
+    assert dut.area > sweep.layout_dut(CELL, load(CELL).params).area
+    ls = sorted(float(ln.split(" l=")[1].split("u")[0]) for ln in dut.netlist.read_text().splitlines()
+                if ln.startswith("X") and "pmos" in ln)
+    assert ls.count(0.26) == 2 and ls.count(0.2) == 1
+    with pytest.raises(InputError, match=r"mcs_dfftspc_1\.stick:\d+: MP4: L = 0.205 um is not drawn"):
+        build(CELL, {**base, "lp3": 0.205}, cache / "bad")
 
 
 def test_cache_resumes_without_rerunning(cache):
@@ -103,7 +122,7 @@ def test_generator_refuses_widths_that_break_m1b(cache):
     cell = "mcs_pc_nand2_1"
     with pytest.raises(InputError, match=r"mcs_pc_nand2_1\.stick:\d+: Metal1 closer than M1\.b"):
         build(cell, {**load(cell).params, "wp": 1.24}, cache / "bad")
-    assert sweep.width_bounds(cell)["wp"][1] < 1.24
+    assert sweep.size_bounds(cell)["wp"][1] < 1.24
     sweep.layout_dut(cell, sweep.candidates(cell)["max"], signoff=True)
 
 
@@ -205,7 +224,7 @@ def test_refine_keeps_only_moves_that_lower_the_worst_energy(monkeypatch):
     energy that falls with wn1 and rises with wp1, and wp2 at its maximum
     (which would lower it most) failing sign-off."""
     hand = load(CELL).params
-    bounds = sweep.width_bounds(CELL)
+    bounds = sweep.size_bounds(CELL)
     energy = lambda p: 1e-14 * (1 + p["wp1"] - p["wn1"] - 10 * p["wp2"])
     def drawn(cell, p, *a, **k):     # the generator refuses wpo at its minimum: no such move is simulated
         if p["wpo"] == bounds["wpo"][0]:

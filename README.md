@@ -81,8 +81,8 @@ python -m mcs.holdtime               # reports/low_clock.md
 
 ## The sizing loop
 
-As the reference paper sized TSPC: supply and device widths are the
-variables; at each clock rate the loop keeps the smallest worst-case energy
+As the reference paper sized TSPC: supply, device widths and, where they
+help a dynamic node hold, gate lengths are the variables; at each clock rate the loop keeps the smallest worst-case energy
 per cycle (supply, clock and data sources) for which the cell's sequence
 still passes at 45 conditions: VDD +-10 %, mos_tt/ss/ff/sf/fs, -40/25/125 C.
 The clocks are half-decades from 10 MHz to 2 GHz plus the cell's own limit:
@@ -95,19 +95,26 @@ condition so an interrupted sweep resumes. The result is written into the
 stick as `record` lines, and the cell is built at the recorded sizes.
 The bench load is 5 fF, or the design load a cell's netlist names
 (`SIZING_LOAD_FF`: 20 fF for `mcs_clkbuf_1`, 35 fF for `mcs_clkbuf_2`).
-The candidates are the hand sizes, every width at its minimum, and every
-width at its maximum (or, where the stick holds each maximum alone but not
+The candidates are the hand sizes, every size at its minimum, and every
+width at its maximum (lengths at their hand values; or, where the stick holds each maximum alone but not
 all together, the largest common step toward them that it holds). Each is
 drawn and passed through the kit's DRC and LVS (against the netlist at
 those sizes) before it is simulated; one that fails either or does not
-extract is dropped and the sizing report says why. At the target clock
-the best of them is then refined one width at a time: each width takes each
+extract is dropped and the sizing report says why. At the target clock,
+and at the lowest clock of the list where leakage weighs most, the best of
+them is then refined one size at a time: each width or length takes each
 other value of its minimum, hand size and maximum with the rest held, and a
 move is kept if the stick holds the set, it is DRC- and LVS-clean, passes
 the sign-off at 1.2 V and lowers the worst-case energy at its own lowest
 supply (passes repeat until one keeps nothing, at most two; the sizing
-report lists every move). The flop's record was made with this step; the
-other cells' records predate it (their reports name the command). ngspice runs with `set num_threads=1` (one run
+report lists every move). Gate lengths run from 0.13 to 0.26 um and are
+given only to p devices whose off current discharges a dynamic node: the
+kit's LV pmos leaks 4.3x less at 0.26 um than at 0.13 um (mos_ff 125 C), its
+nmos 5.6x more (reverse short-channel effect), measured by `python -m
+mcs.holdtime` ([reports/low_clock.md](reports/low_clock.md)). The generator
+widens a gate column by its extra length. The flop's record was made with
+this step; the other cells' records predate it (their reports name the
+command). ngspice runs with `set num_threads=1` (one run
 per core): its default OpenMP threads, with a run on every core, made each
 run 5 to 27 times slower.
 `mcs.record check` re-simulates the recorded point (its worst-energy, worst-delay

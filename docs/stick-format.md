@@ -2,7 +2,7 @@
 
 A stick file (`cells/<cell>/<cell>.stick`) says *where* each transistor and
 each Metal1 strap goes; the cell's netlist (`cells/<cell>/netlist.py`) says
-*what* the transistors are and how wide. `mcs.layout` draws the two together
+*what* the transistors are, how wide and how long. `mcs.layout` draws the two together
 with klayout.db at the netlist's sizes, so a resized cell is redrawn, never
 edited by hand. Before drawing, `mcs.stick.check` proves that the stick's
 transistors are exactly the netlist's (type, gate, source/drain nets, count)
@@ -28,6 +28,10 @@ difference stops with `file:line: message`.
 NWell (y 1.75 to 4.17) and pSD follow the kit's cells so our cells abut theirs.
 Columns alternate: even columns are diffusion *slots* (contacts), odd columns
 are *gates*, 0.255 um apart (a contacted slot is 0.16 + 2 x Cnt.f 0.11 wide).
+A gate longer than Gat.a 0.13 um (a netlist device that names a length
+parameter) widens its column by the difference, so every slot keeps its
+width between the gate edges; lengths are on a 0.01 um grid, so both gate
+edges stay on the 5 nm grid.
 The cell is as many 0.48 um sites as the columns need, content centred.
 Rule values come from the kit's deck file, once, in `mcs/rules.py`.
 
@@ -59,11 +63,14 @@ channel stays free.
 The generator derives everything else: each gate's diffusion at its own
 width (a narrower neighbour's diffusion stops Gat.d short of the wider gate's
 poly), contacts as many as fit, poly from endcap to endcap and on to its
-contacts (a column whose p and n gates carry different nets is split), the
+contacts (a column whose p and n gates carry different nets is split; where
+one poly joins two gates of different length, each is drawn at its own length
+over its channel and endcaps, the join at the shorter), the
 rails, ties, NWell, pSD and prBoundary.
 
 At the netlist's sizes it refuses, naming the stick line: a width that does
-not fit its row or is narrower than a contacted diffusion, a gate contact
+not fit its row or is narrower than a contacted diffusion, a length below
+Gat.a or off its 0.01 um grid, a gate contact
 closer than Cnt.e to diffusion, split poly closer than Gat.b, and drawn
 Metal1 closer than M1.b (the statement nearest the break is named: contact
 columns grow with the widths). It does not check poly pads of neighbouring

@@ -4,7 +4,7 @@ Made by `python -m mcs.sweep mcs_dfftspc_1 --target 1e9 --jobs 8 --report` (swee
 
 Method: the reference paper's. Each point is simulated post-layout (the stick drawn at the candidate's sizes, Magic extraction) with the 10-bit sequence at 45 conditions: VDD x 0.9/1.0/1.1, mos_tt/ss/ff/sf/fs, -40/25/125 C. Energy = worst case over them of energy per cycle from VDD plus the clock and data drivers. VDD is bisected on a 25 mV grid from 1.2 V down to 0.5 V, probing the 6 likeliest-failing conditions, then confirmed at all 45. Bench: {"load_ff": 5.0, "edge_ps": 50.0}. Tools: {"ngspice": "45", "magic": "8.3.629", "kit_models": "94b3b68089a6"}.
 
-The size space is small: the stick's channel tracks hold each width only within wp1 0.3-0.48, wn1 0.3-0.34, wp2 0.3-0.48, wn2 0.3-0.34, wp3 0.3-0.48, wn3 0.3-0.34, wpo 0.3-0.48, wno 0.3-0.34 um (found by the generator's own check). The candidates are the hand sizes and every width at its minimum / maximum, each drawn and checked with the kit's DRC and LVS before it is simulated; at the target clock the best of them is then refined one width at a time (below). The main variable, as in the paper, is VDD.
+The size space is small: the stick's channel tracks hold each width only within wp1 0.3-0.48, wn1 0.3-0.34, wp2 0.3-0.48, wn2 0.3-0.34, wp3 0.3-0.48, wn3 0.3-0.34, wpo 0.3-0.48, wno 0.3-0.34, lp1 0.13-0.26, lp3 0.13-0.26 um (found by the generator's own check; lp1, lp3 are gate lengths, tried up to twice the minimum). The candidates are the hand sizes, every size at its minimum, and every width at its maximum, each drawn and checked with the kit's DRC and LVS before it is simulated; at the target clock and at the lowest clock the best of them is then refined one size at a time (below). The main variable, as in the paper, is VDD.
 
 A candidate is kept only if it also passes the library's sign-off at 1.2 V (mcs.verify: mos_tt 25 C and mos_ss 125 C at 1.2/1.08 V nominal +-10 %, 1 GHz and 10 MHz): a cell sized for a lower supply must still work at the supplies its Liberty states.
 
@@ -14,7 +14,7 @@ Limit: the highest clock at which a kept candidate passes all 45 conditions at 1
 
 | MHz | sizes | VDD (V) | worst E (fJ/cycle) | at | worst CLK->Q (ps) | at | tt CLK->Q (ps) | area (um2) |
 |---|---|---|---|---|---|---|---|---|
-| 10 | min | 0.575 | 4.439 | mos_ff:1.1:125 | 63522.1 | mos_ss:0.9:-40 | 2788.3 | 18.14 |
+| 10 | refined | 0.575 | 4.436 | mos_ff:1.1:125 | 63704.0 | mos_ss:0.9:-40 | 3014.2 | 18.14 |
 | 31.6 | min | 0.625 | 4.935 | mos_ff:1.1:125 | 20063.7 | mos_ss:0.9:-40 | 1708.5 | 18.14 |
 | 100 | min | 0.700 | 6.098 | mos_ff:1.1:125 | 5794.4 | mos_ss:0.9:-40 | 973.3 | 18.14 |
 | 316 | min | 0.775 | 7.531 | mos_ff:1.1:125 | 2269.2 | mos_ss:0.9:-40 | 636.1 | 18.14 |
@@ -26,7 +26,7 @@ Limit: the highest clock at which a kept candidate passes all 45 conditions at 1
 
 | MHz | hand @ 1.2 V worst E (fJ) | loop worst E (fJ) | sg13g2_dfrbpq_1 @ 1.2 V worst E (fJ) |
 |---|---|---|---|
-| 10 | 22.947 | 4.439 @ 0.575 V (min) | 67.518 |
+| 10 | 22.947 | 4.436 @ 0.575 V (refined) | 67.518 |
 | 31.6 | 21.300 | 4.935 @ 0.625 V (min) | 59.482 |
 | 100 | 20.884 | 6.098 @ 0.700 V (min) | 56.742 |
 | 316 | 20.789 | 7.531 @ 0.775 V (min) | 55.911 |
@@ -59,11 +59,12 @@ Limit: the highest clock at which a kept candidate passes all 45 conditions at 1
       10 MHz min   VDD 0.575 V  worst E 4.439 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 63522.1 ps at mos_ss:0.9:-40
       10 MHz max   VDD 0.575 V  worst E 5.182 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 57354.3 ps at mos_ss:0.9:-40
     1000 MHz refined VDD 0.900 V  worst E 10.669 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 798.7 ps at mos_ss:0.9:-40
+      10 MHz refined VDD 0.575 V  worst E 4.436 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 63704.0 ps at mos_ss:0.9:-40
 ```
 
 ## Refinement at 1000 MHz
 
-From the best candidate there, each width in turn takes each other value of its minimum, hand size and maximum, the rest held; a move is kept if the stick holds the set, its layout is DRC- and LVS-clean, it passes the sign-off at 1.2 V and its worst-case energy at its own lowest supply is lower; passes repeat until one keeps nothing (at most two).
+From the best candidate there, each width and gate length in turn takes each other value of its minimum, hand size and maximum, the rest held; a move is kept if the stick holds the set, its layout is DRC- and LVS-clean, it passes the sign-off at 1.2 V and its worst-case energy at its own lowest supply is lower; passes repeat until one keeps nothing (at most two).
 
 ```
 wp1 0.3 -> 0.48        from min      VDD 0.925 V, worst E 11.178 fJ  kept
@@ -75,6 +76,8 @@ wp3 0.3 -> 0.48        from refined  VDD 0.925 V, worst E 11.480 fJ
 wn3 0.3 -> 0.34        from refined  VDD 0.925 V, worst E 11.471 fJ
 wpo 0.3 -> 0.48        from refined  VDD 0.925 V, worst E 11.479 fJ
 wno 0.3 -> 0.34        from refined  VDD 0.900 V, worst E 10.712 fJ
+lp1 0.13 -> 0.26       from refined  VDD 0.925 V, worst E 11.994 fJ
+lp3 0.13 -> 0.26       from refined  VDD 0.925 V, worst E 11.531 fJ
 wp1 0.48 -> 0.3        from refined  VDD 0.950 V, worst E 11.513 fJ
 wn1 0.3 -> 0.34        from refined  VDD 0.900 V, worst E 10.710 fJ
 wp2 0.3 -> 0.4         from refined  VDD 0.925 V, worst E 11.471 fJ
@@ -84,6 +87,37 @@ wp3 0.3 -> 0.48        from refined  VDD 0.925 V, worst E 11.480 fJ
 wn3 0.3 -> 0.34        from refined  VDD 0.925 V, worst E 11.471 fJ
 wpo 0.3 -> 0.48        from refined  VDD 0.925 V, worst E 11.479 fJ
 wno 0.3 -> 0.34        from refined  VDD 0.900 V, worst E 10.712 fJ
+lp1 0.13 -> 0.26       from refined  VDD 0.925 V, worst E 11.994 fJ
+lp3 0.13 -> 0.26       from refined  VDD 0.925 V, worst E 11.531 fJ
+```
+
+## Refinement at 10 MHz
+
+From the best candidate there, each width and gate length in turn takes each other value of its minimum, hand size and maximum, the rest held; a move is kept if the stick holds the set, its layout is DRC- and LVS-clean, it passes the sign-off at 1.2 V and its worst-case energy at its own lowest supply is lower; passes repeat until one keeps nothing (at most two).
+
+```
+wp1 0.3 -> 0.48        from min      VDD 0.575 V, worst E 4.607 fJ
+wn1 0.3 -> 0.34        from min      VDD 0.600 V, worst E 4.846 fJ
+wp2 0.3 -> 0.4         from min      VDD 0.600 V, worst E 4.910 fJ
+wp2 0.3 -> 0.48        from min      VDD 0.600 V, worst E 4.979 fJ
+wn2 0.3 -> 0.34        from min      VDD 0.575 V, worst E 4.487 fJ
+wp3 0.3 -> 0.48        from min      VDD 0.575 V, worst E 4.566 fJ
+wn3 0.3 -> 0.34        from min      VDD 0.575 V, worst E 4.508 fJ
+wpo 0.3 -> 0.48        from min      VDD 0.575 V, worst E 4.552 fJ
+wno 0.3 -> 0.34        from min      VDD 0.575 V, worst E 4.460 fJ
+lp1 0.13 -> 0.26       from min      mcs_dfftspc_1 at {'wp1': 0.3, 'wn1': 0.3, 'wp2': 0.3, 'wn2': 0.3, 'wp3': 0.3, 'wn3': 0.3, 'wpo': 0.3, 'wno': 0.3, 'lp1': 0.26, 'lp3': 0.13}: kit DRC errors {'Gat.b': 2}
+lp3 0.13 -> 0.26       from min      VDD 0.575 V, worst E 4.436 fJ  kept
+wp1 0.3 -> 0.48        from refined  VDD 0.575 V, worst E 4.606 fJ
+wn1 0.3 -> 0.34        from refined  VDD 0.575 V, worst E 4.453 fJ
+wp2 0.3 -> 0.4         from refined  VDD 0.575 V, worst E 4.560 fJ
+wp2 0.3 -> 0.48        from refined  VDD 0.575 V, worst E 4.584 fJ
+wn2 0.3 -> 0.34        from refined  VDD 0.575 V, worst E 4.488 fJ
+wp3 0.3 -> 0.48        from refined  VDD 0.575 V, worst E 4.570 fJ
+wn3 0.3 -> 0.34        from refined  VDD 0.575 V, worst E 4.509 fJ
+wpo 0.3 -> 0.48        from refined  VDD 0.575 V, worst E 4.534 fJ
+wno 0.3 -> 0.34        from refined  VDD 0.575 V, worst E 4.454 fJ
+lp1 0.13 -> 0.26       from refined  mcs_dfftspc_1 at {'wp1': 0.3, 'wn1': 0.3, 'wp2': 0.3, 'wn2': 0.3, 'wp3': 0.3, 'wn3': 0.3, 'wpo': 0.3, 'wno': 0.3, 'lp1': 0.26, 'lp3': 0.26}: kit DRC errors {'Gat.b': 2}
+lp3 0.26 -> 0.13       from refined  VDD 0.575 V, worst E 4.439 fJ
 ```
 
 ![energy](figures/mcs_dfftspc_1_energy_vs_freq.png)
@@ -91,13 +125,15 @@ wno 0.3 -> 0.34        from refined  VDD 0.900 V, worst E 10.712 fJ
 
 ## Cost
 
-Full sweep: 621.7 s wall on 8 jobs, 3114 simulations run (1093 from the cache), 2069.3 s of simulation time summed over jobs, 305.6 s drawing and extracting layouts.
+Full sweep: 1416.9 s wall on 8 jobs, 4841 simulations run (1593 from the cache), 4062.5 s of simulation time summed over jobs, 759.9 s drawing and extracting layouts.
 
 ## Loop record in the stick file (check: `python -m mcs.record check mcs_dfftspc_1`)
 
 ```
 target_hz 1e+09
 vdd 0.9
+size.lp1 0.13
+size.lp3 0.13
 size.wn1 0.3
 size.wn2 0.34
 size.wn3 0.3
