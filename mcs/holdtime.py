@@ -61,18 +61,34 @@ def passes(cell, cond, period, net, work=None):
     return simulate.check_bench(r, goldens).ok
 
 
-def lowest_clock(cell, cond, net, lo=LO, hi=HI, steps=STEPS):
+def lowest_clock(cell, cond, net, lo=LO, hi=HI, steps=STEPS, work=None):
     """(f_min in Hz, bracket (lo, hi) of periods): the longest passing period
     found by bisection on log(period); f_min None if `hi` itself passes.
-    Assumes one pass/fail boundary, which holds for leakage-limited nodes."""
-    if passes(cell, cond, hi, net):
+    Assumes one pass/fail boundary, which holds for leakage-limited nodes.
+    Runs go to work/<condition>/<period> (default: passes' own folders)."""
+    def ok(period):
+        return passes(cell, cond, period, net, work and Path(work) / cond.name / f"{period:.3e}")
+    if ok(hi):
         return None, (hi, hi)
-    if not passes(cell, cond, lo, net):
+    if not ok(lo):
         raise simulate.SimulationError(f"{cell} fails at {cond.name} even at period {lo:g} s")
     for _ in range(steps):
         mid = (lo * hi) ** 0.5
-        lo, hi = (mid, hi) if passes(cell, cond, mid, net) else (lo, mid)
+        lo, hi = (mid, hi) if ok(mid) else (lo, mid)
     return 1 / lo, (lo, hi)
+
+
+def long_gate_netlist(cell):
+    """The signed-off cell redrawn with every gate length its netlist names
+    at the sweep's L_MAX (the other sizes as recorded), extracted; None if it
+    names none.  What a length buys a dynamic node, beside the record."""
+    from . import build, extract, sweep
+    net = netlist.load(cell)
+    if not net.lengths:
+        return None
+    out = ROOT / "build" / cell / "holdtime" / "long"
+    build.build(cell, {k: sweep.L_MAX for k in net.lengths}, out / "gds")
+    return extract.extract(out / "gds" / f"{cell}.gds", cell, out / "pex")
 
 
 def off_current(typ, l, cond, work):
@@ -112,10 +128,16 @@ def _hz(f):
 
 
 def report(cells):
+    from .sweep import L_MAX
     nets = {c: cell_netlist(c) for c in cells}
-    jobs = [(c, k) for c in cells for k in CONDITIONS]
+    jobs = [(c, k, nets[c][0], nets[c][1], None) for c in cells for k in CONDITIONS]
+    for c in cells:
+        long = long_gate_netlist(c)
+        if long:
+            what = f"extracted, {' = '.join(sorted(netlist.load(c).lengths))} = {L_MAX:g} um (not the record)"
+            jobs += [(c, k, long, what, long.parent.parent / "runs") for k in CONDITIONS]
     with ThreadPoolExecutor(len(jobs)) as pool:
-        res = list(pool.map(lambda j: lowest_clock(*j, nets[j[0]][0]), jobs))
+        res = list(pool.map(lambda j: lowest_clock(j[0], j[1], j[2], work=j[4]), jobs))
     off = off_table(ROOT / "build" / "holdtime" / "off")
     lines = ["# Lowest working clock at 125 C", "",
              "Made by `python -m mcs.holdtime`. The extracted netlist (Magic, with coupling",
@@ -123,13 +145,17 @@ def report(cells):
              "`netlist`); the cell's sign-off bench (10-bit sequence, 5 fF load) at ever",
              f"longer periods, bisected {STEPS} times on a log scale between {LO:g} s and",
              f"{HI:g} s; the lowest clock is 1 / the longest period that passed. Runs",
-             "integrate with Gear's method (see mcs/holdtime.py).", "",
+             "integrate with Gear's method (see mcs/holdtime.py). Rows marked \"not the",
+             "record\": the cell redrawn with every gate length its netlist names at the",
+             "sizing loop's longest (the other sizes as recorded) and extracted, to show what a",
+             "length buys a dynamic node; the loop keeps it only where it lowers the",
+             "worst-case energy (reports/sizing_<cell>.md).", "",
              "| cell | netlist | condition | lowest clock | period bracket |", "|---|---|---|---|---|"]
-    for (cell, cond), (f, (lo, hi)) in zip(jobs, res):
+    for (cell, cond, _, what, _), (f, (lo, hi)) in zip(jobs, res):
         if f is None:
-            lines.append(f"| {cell} | {nets[cell][1]} | {cond.name} | {_hz(1 / HI)} or lower | passes at {HI:g} s |")
+            lines.append(f"| {cell} | {what} | {cond.name} | {_hz(1 / HI)} or lower | passes at {HI:g} s |")
         else:
-            lines.append(f"| {cell} | {nets[cell][1]} | {cond.name} | {_hz(f)} | {lo:.3g} s passes, {hi:.3g} s fails |")
+            lines.append(f"| {cell} | {what} | {cond.name} | {_hz(f)} | {lo:.3g} s passes, {hi:.3g} s fails |")
     lines += ["", f"## Off current against gate length, {CONDITIONS[0].name}", "",
               f"One device {OFF_WIDTH} um wide, gate and source at its off rail, drain at the other (same",
               "command). The pmos leaks less with a longer gate; the nmos leaks more (reverse",

@@ -168,7 +168,7 @@ def report(cell, res):
              "## Cost", "",
              f"Full sweep: {st['wall_s']} s wall on {st['jobs']} jobs, {st['sims_run']} simulations run "
              f"({st['cache_hits']} from the cache), {st['sim_s']} s of simulation time summed over jobs, "
-             f"{st['layout_s']} s drawing and extracting layouts."]
+             f"{st['layout_s']} s drawing, checking (kit DRC, LVS) and extracting layouts, summed over parallel jobs."]
     if bench:
         sp = bench["sims_per_s"]
         lines += ["", f"Benchmark ({bench['n']} uncached 1 GHz runs of the hand-sized extracted flop): "

@@ -420,12 +420,31 @@ def layout_dut(cell, params, progress=None, use_cache=True, stick_path=None, sig
         pex = extract(gds, cell, d / "pex")
         write_atomic(done, json.dumps({"area": geo["area"], "pex": str(pex.relative_to(d))}))
         if progress:
-            progress.layout_s += time.time() - t0
+            with progress.lock:     # layouts are drawn from several threads
+                progress.layout_s += time.time() - t0
     info = json.loads(done.read_text())
     bench = simulate.cell_bench(cell)
     golden = expected(cell_dir(cell) / "model.v", cell, bench)
     return Dut(cell, d / info["pex"], None, bench, golden, area=info["area"], params=dict(params),
                sets=settings(cell))
+
+
+def signed_layouts(cell, sets, progress, use_cache, jobs):
+    """{name: Dut, or the InputError/ToolError that refused it} for named
+    size sets, drawn, DRC- and LVS-checked and extracted in parallel: each
+    kit DRC run takes 13-19 s, and one after another they were half of a
+    sweep's wall time."""
+    with ThreadPoolExecutor(max(1, min(jobs, len(sets)))) as pool:
+        return dict(zip(sets, pool.map(lambda p: _signed(cell, p, progress, use_cache), sets.values())))
+
+
+def _signed(cell, params, progress, use_cache):
+    """layout_dut with sign-off, or the error that refused the set: the
+    generator's own (InputError: the stick does not hold it) or the kit's."""
+    try:
+        return layout_dut(cell, params, progress, use_cache, signoff=True)
+    except (InputError, ToolError) as e:
+        return e
 
 
 def kit_dut(name):
@@ -458,13 +477,13 @@ def sweep(cell, freqs=FREQS, jobs=None, use_cache=True, log=print, progress=None
     bounds = size_bounds(cell)
     cands = candidates(cell)
     duts, dropped = {}, {}
-    for n, p in cands.items():
-        try:
-            duts[n] = layout_dut(cell, p, progress, use_cache, signoff=True)
-        except ToolError as e:     # DRC-dirty, not LVS-clean or unextractable: no candidate; the hand sizes must pass
-            if n == "hand":
-                raise
-            dropped[n] = str(e).replace(str(ROOT) + "/", "")
+    for n, d in signed_layouts(cell, cands, progress, use_cache, jobs).items():
+        if not isinstance(d, Exception):
+            duts[n] = d
+        elif n == "hand":   # DRC-dirty, not LVS-clean or unextractable: no candidate; the hand sizes must pass
+            raise d
+        else:
+            dropped[n] = str(d).replace(str(ROOT) + "/", "")
             log(f"\n{cell}: candidate {n} dropped: {dropped[n]}")
     signoff = {}     # candidate -> first sign-off failure, None: passes
     for name, dut in duts.items():
@@ -508,7 +527,7 @@ def sweep(cell, freqs=FREQS, jobs=None, use_cache=True, log=print, progress=None
         if at is None:
             continue
         best[at], steps = refine(ev, cell, best[at], bounds, progress, use_cache,
-                                 lambda s: log(f"\n{progress.label}: {s}"))
+                                 lambda s: log(f"\n{progress.label}: {s}"), jobs)
         refined.append({"freq": at, "steps": steps})
         if best[at]["sizes"] == "refined":
             points.append(best[at])
@@ -538,29 +557,34 @@ def signoff_failure(ev, dut):
     return None
 
 
-def refine(ev, cell, start, bounds, progress, use_cache=True, log=None):
+def refine(ev, cell, start, bounds, progress, use_cache=True, log=None, jobs=1):
     """Sizes as variables beyond the three named sets, at start's clock: from
     the kept point `start`, each width or length in turn takes each other
     value of (its minimum, its hand size, its maximum) with the rest held; a move is
     kept if the stick holds the set, its layout is DRC- and LVS-clean, it
     passes the sign-off at 1.2 V and its worst-case energy at its own lowest
     supply is lower.  Passes repeat until one keeps nothing (at most
-    REFINE_PASSES).  Returns (the best point, every move tried)."""
+    REFINE_PASSES).  Each pass first draws and signs off, in parallel, every
+    move from its starting point; a move made after a kept one is drawn when
+    reached.  Every set is drawn once.  Returns (the best point, every move
+    tried)."""
     hand = load(cell).params
     period = 1 / start["freq"]
     best, steps = start, []
+    values = lambda k: sorted({bounds[k][0], hand[k], bounds[k][1]} - {best["params"][k]})
     for _ in range(REFINE_PASSES):
         kept = False
+        sets = {(k, w): {**best["params"], k: w} for k in hand for w in values(k)}
+        drawn = signed_layouts(cell, sets, progress, use_cache, jobs)
         for k in hand:
-            for w in sorted({bounds[k][0], hand[k], bounds[k][1]} - {best["params"][k]}):
+            for w in values(k):
                 params = {**best["params"], k: w}
                 step = {"move": f"{k} {best['params'][k]:g} -> {w:g}", "from": best["sizes"]}
                 steps.append(step)
                 progress.label = f"{cell} {start['freq'] / 1e6:g} MHz refine {step['move']}"
-                try:     # the generator refuses a set the stick does not hold (InputError), drawn once
-                    dut = layout_dut(cell, params, progress, use_cache, signoff=True)
-                except (InputError, ToolError) as e:
-                    step["why"] = str(e).replace(str(ROOT) + "/", "")
+                dut = drawn[k, w] if sets.get((k, w)) == params else _signed(cell, params, progress, use_cache)
+                if isinstance(dut, Exception):
+                    step["why"] = str(dut).replace(str(ROOT) + "/", "")
                     continue
                 step["why"] = signoff_failure(ev, dut)
                 if step["why"]:

@@ -8,7 +8,7 @@ COND = holdtime.CONDITIONS[0]
 
 def test_bisection_brackets_the_threshold(monkeypatch):
     limit = 3.3e-5     # a cell that holds for periods up to 33 us
-    monkeypatch.setattr(holdtime, "passes", lambda cell, cond, period, net: period <= limit)
+    monkeypatch.setattr(holdtime, "passes", lambda cell, cond, period, net, work: period <= limit)
     f, (lo, hi) = holdtime.lowest_clock("c", COND, "n", lo=1e-9, hi=1e-2, steps=10)
     assert lo <= limit < hi and hi / lo < 1.03 and f == pytest.approx(1 / lo)
 

@@ -200,7 +200,10 @@ and routes every cell of ours once and runs in the test suite
   (not from the layout); `run_lvs.py` exits 0 on mismatch, so the lvsdb and
   its log are read. The deck extracts nothing from a cell without devices,
   so tap and fill are compared net by net (VDD and VSS, labelled, not shorted).
-- Post-layout: Magic extraction with coupling capacitance, then the 10-bit
+- Post-layout: Magic extraction with coupling capacitance (its cards sorted
+  and each capacitor's two nodes ordered: Magic's own order followed the
+  length of the folder's path, and a clean clone once simulated a different
+  matrix and converged differently at a marginal point), then the 10-bit
   sequence `0110010110` (every transition 0->0, 0->1, 1->1, 1->0 at least
   twice) at mos_tt 25 C and mos_ss 125 C with VDD nominal and +-10 %, at
   1 GHz and 10 MHz, Q compared each cycle with the Verilog model run in

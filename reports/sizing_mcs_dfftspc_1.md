@@ -14,7 +14,7 @@ Limit: the highest clock at which a kept candidate passes all 45 conditions at 1
 
 | MHz | sizes | VDD (V) | worst E (fJ/cycle) | at | worst CLK->Q (ps) | at | tt CLK->Q (ps) | area (um2) |
 |---|---|---|---|---|---|---|---|---|
-| 10 | refined | 0.575 | 4.436 | mos_ff:1.1:125 | 63704.0 | mos_ss:0.9:-40 | 3014.2 | 18.14 |
+| 10 | min | 0.575 | 4.439 | mos_ff:1.1:125 | 63522.1 | mos_ss:0.9:-40 | 2788.3 | 18.14 |
 | 31.6 | min | 0.625 | 4.935 | mos_ff:1.1:125 | 20063.7 | mos_ss:0.9:-40 | 1708.5 | 18.14 |
 | 100 | min | 0.700 | 6.098 | mos_ff:1.1:125 | 5794.4 | mos_ss:0.9:-40 | 973.3 | 18.14 |
 | 316 | min | 0.775 | 7.531 | mos_ff:1.1:125 | 2269.2 | mos_ss:0.9:-40 | 636.1 | 18.14 |
@@ -26,7 +26,7 @@ Limit: the highest clock at which a kept candidate passes all 45 conditions at 1
 
 | MHz | hand @ 1.2 V worst E (fJ) | loop worst E (fJ) | sg13g2_dfrbpq_1 @ 1.2 V worst E (fJ) |
 |---|---|---|---|
-| 10 | 22.947 | 4.436 @ 0.575 V (refined) | 67.518 |
+| 10 | 22.947 | 4.439 @ 0.575 V (min) | 67.518 |
 | 31.6 | 21.300 | 4.935 @ 0.625 V (min) | 59.482 |
 | 100 | 20.884 | 6.098 @ 0.700 V (min) | 56.742 |
 | 316 | 20.789 | 7.531 @ 0.775 V (min) | 55.911 |
@@ -38,7 +38,7 @@ Limit: the highest clock at which a kept candidate passes all 45 conditions at 1
 
 ```
     2512 MHz hand  VDD 1.150 V  worst E 18.869 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 284.0 ps at mos_ss:0.9:-40
-    2512 MHz min   INFEASIBLE: first failure mos_ss_1.08V_-40C: sequence mismatch [(3, 0, None), (9, 0, None)]
+    2512 MHz min   INFEASIBLE: first failure mos_ss_1.08V_125C: sequence mismatch [(3, 0, None), (6, 0, None), (9, 0, None)]
     2512 MHz max   VDD 1.150 V  worst E 19.184 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 284.6 ps at mos_ss:0.9:125
     2000 MHz hand  VDD 1.075 V  worst E 16.442 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 353.5 ps at mos_ss:0.9:-40
     2000 MHz min   VDD 1.125 V  worst E 16.101 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 357.6 ps at mos_ss:0.9:-40
@@ -59,7 +59,6 @@ Limit: the highest clock at which a kept candidate passes all 45 conditions at 1
       10 MHz min   VDD 0.575 V  worst E 4.439 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 63522.1 ps at mos_ss:0.9:-40
       10 MHz max   VDD 0.575 V  worst E 5.182 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 57354.3 ps at mos_ss:0.9:-40
     1000 MHz refined VDD 0.900 V  worst E 10.669 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 798.7 ps at mos_ss:0.9:-40
-      10 MHz refined VDD 0.575 V  worst E 4.436 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 63704.0 ps at mos_ss:0.9:-40
 ```
 
 ## Refinement at 1000 MHz
@@ -77,7 +76,7 @@ wn3 0.3 -> 0.34        from refined  VDD 0.925 V, worst E 11.471 fJ
 wpo 0.3 -> 0.48        from refined  VDD 0.925 V, worst E 11.479 fJ
 wno 0.3 -> 0.34        from refined  VDD 0.900 V, worst E 10.712 fJ
 lp1 0.13 -> 0.26       from refined  VDD 0.925 V, worst E 11.994 fJ
-lp3 0.13 -> 0.26       from refined  VDD 0.925 V, worst E 11.531 fJ
+lp3 0.13 -> 0.26       from refined  VDD 0.925 V, worst E 11.557 fJ
 wp1 0.48 -> 0.3        from refined  VDD 0.950 V, worst E 11.513 fJ
 wn1 0.3 -> 0.34        from refined  VDD 0.900 V, worst E 10.710 fJ
 wp2 0.3 -> 0.4         from refined  VDD 0.925 V, worst E 11.471 fJ
@@ -88,7 +87,7 @@ wn3 0.3 -> 0.34        from refined  VDD 0.925 V, worst E 11.471 fJ
 wpo 0.3 -> 0.48        from refined  VDD 0.925 V, worst E 11.479 fJ
 wno 0.3 -> 0.34        from refined  VDD 0.900 V, worst E 10.712 fJ
 lp1 0.13 -> 0.26       from refined  VDD 0.925 V, worst E 11.994 fJ
-lp3 0.13 -> 0.26       from refined  VDD 0.925 V, worst E 11.531 fJ
+lp3 0.13 -> 0.26       from refined  VDD 0.925 V, worst E 11.557 fJ
 ```
 
 ## Refinement at 10 MHz
@@ -105,19 +104,8 @@ wp3 0.3 -> 0.48        from min      VDD 0.575 V, worst E 4.566 fJ
 wn3 0.3 -> 0.34        from min      VDD 0.575 V, worst E 4.508 fJ
 wpo 0.3 -> 0.48        from min      VDD 0.575 V, worst E 4.552 fJ
 wno 0.3 -> 0.34        from min      VDD 0.575 V, worst E 4.460 fJ
-lp1 0.13 -> 0.26       from min      mcs_dfftspc_1 at {'wp1': 0.3, 'wn1': 0.3, 'wp2': 0.3, 'wn2': 0.3, 'wp3': 0.3, 'wn3': 0.3, 'wpo': 0.3, 'wno': 0.3, 'lp1': 0.26, 'lp3': 0.13}: kit DRC errors {'Gat.b': 2}
-lp3 0.13 -> 0.26       from min      VDD 0.575 V, worst E 4.436 fJ  kept
-wp1 0.3 -> 0.48        from refined  VDD 0.575 V, worst E 4.606 fJ
-wn1 0.3 -> 0.34        from refined  VDD 0.575 V, worst E 4.453 fJ
-wp2 0.3 -> 0.4         from refined  VDD 0.575 V, worst E 4.560 fJ
-wp2 0.3 -> 0.48        from refined  VDD 0.575 V, worst E 4.584 fJ
-wn2 0.3 -> 0.34        from refined  VDD 0.575 V, worst E 4.488 fJ
-wp3 0.3 -> 0.48        from refined  VDD 0.575 V, worst E 4.570 fJ
-wn3 0.3 -> 0.34        from refined  VDD 0.575 V, worst E 4.509 fJ
-wpo 0.3 -> 0.48        from refined  VDD 0.575 V, worst E 4.534 fJ
-wno 0.3 -> 0.34        from refined  VDD 0.575 V, worst E 4.454 fJ
-lp1 0.13 -> 0.26       from refined  mcs_dfftspc_1 at {'wp1': 0.3, 'wn1': 0.3, 'wp2': 0.3, 'wn2': 0.3, 'wp3': 0.3, 'wn3': 0.3, 'wpo': 0.3, 'wno': 0.3, 'lp1': 0.26, 'lp3': 0.26}: kit DRC errors {'Gat.b': 2}
-lp3 0.26 -> 0.13       from refined  VDD 0.575 V, worst E 4.439 fJ
+lp1 0.13 -> 0.26       from min      VDD 0.575 V, worst E 4.517 fJ
+lp3 0.13 -> 0.26       from min      VDD 0.575 V, worst E 4.445 fJ
 ```
 
 ![energy](figures/mcs_dfftspc_1_energy_vs_freq.png)
@@ -125,7 +113,7 @@ lp3 0.26 -> 0.13       from refined  VDD 0.575 V, worst E 4.439 fJ
 
 ## Cost
 
-Full sweep: 1416.9 s wall on 8 jobs, 4841 simulations run (1593 from the cache), 4062.5 s of simulation time summed over jobs, 759.9 s drawing and extracting layouts.
+Full sweep: 582.8 s wall on 8 jobs, 4474 simulations run (1124 from the cache), 2371.2 s of simulation time summed over jobs, 444.4 s drawing, checking (kit DRC, LVS) and extracting layouts, summed over parallel jobs.
 
 ## Loop record in the stick file (check: `python -m mcs.record check mcs_dfftspc_1`)
 
