@@ -44,6 +44,11 @@ rows again and overwrites this file.
 | test suite on 2 cores, clean clone of main (0d51f37, 249 tests), venv, cell builds | `taskset -c 0,1 .ci/run` (pytest -n 2) | 14 min 34 s (tests 13 min 50 s) | 2026-12-16 18:30-18:44, only this job |
 | the README's first command after it, same clone | `make -j4 JOBS=2` | 10 s (lib/ byte-identical: characterisation fingerprints match) | 18:45 |
 | test suite on 2 cores, clean clone of main (c1511bc, 249 tests), venv, cell builds | `taskset -c 0,1 .ci/run` (pytest -n 2) | 19 min 0 s (tests 17 min 54 s) | 2026-12-16 18:48-19:07, only this job |
+| test suite on 2 cores, clean clone of main at /check/work/main (346feff, 251 tests), venv, cell builds | `taskset -c 0,1 .ci/run` (pytest -n 2) | 25 min 40 s (tests 24 min 14 s) | 2026-12-16 19:34-20:00, the flop's sizing sweep on 8 jobs beside |
+| full sizing sweep of the flop with gate lengths, refinement at 1 GHz and 10 MHz, each move's layout signed off one after another, fresh cache | `python -m mcs.sweep mcs_dfftspc_1 --target 1e9 --jobs 8 --report` | 921 s (4478 simulations, 1124 repeats from the cache) | 2026-12-16 20:03-20:18, only this job |
+| the same with candidates and each refine pass drawn and signed off in parallel, fresh cache | the same | 583 s (4474 simulations, 1124 repeats from the cache; layouts 444 s summed over jobs) | 20:24-20:34, only this job |
+| lowest clock at 125 C: two flops and the long-gate flop at two conditions, off current against L | `python -m mcs.holdtime` | 7 s | 20:35, only this job |
+| test suite, 254 tests, 8 workers | `make test` | 194 s (3 min 35 s with the make steps) | 20:35, only this job |
 | one Magic extraction | `mcs.extract.extract` | 0.4 s | helper run, 02:05 |
 | one kit DRC run, one cell | `mcs.drc.run_drc` | 13-14 s | 01:45 |
 | one kit LVS run, one cell | `mcs.lvs.run_lvs` | 4-5 s | 01:45 |

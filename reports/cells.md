@@ -14,32 +14,32 @@ Made by `python -m mcs.report` (`make report`) from each cell's `python -m mcs.v
 
 | cell | area um2 | DRC | array DRC | LVS | post-layout runs passed | verify wall s |
 |---|---|---|---|---|---|---|
-| mcs_clkbuf_1 | 10.89 | 0 | 0 | match | 12/12 | 39.8 |
-| mcs_clkbuf_2 | 14.52 | 0 | 0 | match | 12/12 | 40.8 |
-| mcs_dfftspc_1 | 18.14 | 0 | 0 | match | 12/12 | 41.1 |
-| mcs_dfftspc_2 | 19.96 | 0 | 0 | match | 12/12 | 41.7 |
-| mcs_dfftspck_1 | 21.77 | 0 | 0 | match | 12/12 | 43.0 |
-| mcs_dfrtspc_1 | 21.77 | 0 | 0 | match | 12/12 | 42.3 |
-| mcs_dfrtspc_2 | 23.59 | 0 | 0 | match | 12/12 | 43.0 |
-| mcs_div23_1 | 43.55 | 0 | 0 | match | 12/12 | 47.7 |
-| mcs_div2tspc_1 | 18.14 | 0 | 0 | match | 12/12 | 41.6 |
-| mcs_div45_1 | 56.25 | 0 | 0 | match | 12/12 | 49.8 |
-| mcs_fill_1 | 1.81 | 0 | 0 | match | no devices | 32.5 |
-| mcs_fill_2 | 3.63 | 0 | 0 | match | no devices | 32.4 |
-| mcs_fill_4 | 7.26 | 0 | 0 | match | no devices | 32.0 |
-| mcs_nc2_inv_1 | 7.26 | 0 | 0 | match | 12/12 | 38.6 |
-| mcs_nc2_nand2_1 | 9.07 | 0 | 0 | match | 12/12 | 39.4 |
-| mcs_nc2_nor2_1 | 9.07 | 0 | 0 | match | 12/12 | 39.1 |
-| mcs_nc_inv_1 | 7.26 | 0 | 0 | match | 12/12 | 38.4 |
-| mcs_nc_nand2_1 | 9.07 | 0 | 0 | match | 12/12 | 39.1 |
-| mcs_nc_nor2_1 | 10.89 | 0 | 0 | match | 12/12 | 39.6 |
-| mcs_pc2_inv_1 | 7.26 | 0 | 0 | match | 12/12 | 38.5 |
-| mcs_pc2_nand2_1 | 9.07 | 0 | 0 | match | 12/12 | 39.3 |
-| mcs_pc2_nor2_1 | 9.07 | 0 | 0 | match | 12/12 | 39.3 |
-| mcs_pc_inv_1 | 7.26 | 0 | 0 | match | 12/12 | 38.7 |
-| mcs_pc_nand2_1 | 10.89 | 0 | 0 | match | 12/12 | 39.2 |
-| mcs_pc_nor2_1 | 9.07 | 0 | 0 | match | 12/12 | 38.7 |
-| mcs_tap | 3.63 | 0 | 0 | match | no devices | 31.7 |
+| mcs_clkbuf_1 | 10.89 | 0 | 0 | match | 12/12 | 25.0 |
+| mcs_clkbuf_2 | 14.52 | 0 | 0 | match | 12/12 | 23.8 |
+| mcs_dfftspc_1 | 18.14 | 0 | 0 | match | 12/12 | 29.1 |
+| mcs_dfftspc_2 | 19.96 | 0 | 0 | match | 12/12 | 37.0 |
+| mcs_dfftspck_1 | 21.77 | 0 | 0 | match | 12/12 | 36.2 |
+| mcs_dfrtspc_1 | 21.77 | 0 | 0 | match | 12/12 | 23.2 |
+| mcs_dfrtspc_2 | 23.59 | 0 | 0 | match | 12/12 | 21.0 |
+| mcs_div23_1 | 43.55 | 0 | 0 | match | 12/12 | 22.0 |
+| mcs_div2tspc_1 | 18.14 | 0 | 0 | match | 12/12 | 24.3 |
+| mcs_div45_1 | 56.25 | 0 | 0 | match | 12/12 | 33.7 |
+| mcs_fill_1 | 1.81 | 0 | 0 | match | no devices | 28.6 |
+| mcs_fill_2 | 3.63 | 0 | 0 | match | no devices | 29.5 |
+| mcs_fill_4 | 7.26 | 0 | 0 | match | no devices | 22.8 |
+| mcs_nc2_inv_1 | 7.26 | 0 | 0 | match | 12/12 | 20.6 |
+| mcs_nc2_nand2_1 | 9.07 | 0 | 0 | match | 12/12 | 20.4 |
+| mcs_nc2_nor2_1 | 9.07 | 0 | 0 | match | 12/12 | 23.0 |
+| mcs_nc_inv_1 | 7.26 | 0 | 0 | match | 12/12 | 26.6 |
+| mcs_nc_nand2_1 | 9.07 | 0 | 0 | match | 12/12 | 34.3 |
+| mcs_nc_nor2_1 | 10.89 | 0 | 0 | match | 12/12 | 36.8 |
+| mcs_pc2_inv_1 | 7.26 | 0 | 0 | match | 12/12 | 24.1 |
+| mcs_pc2_nand2_1 | 9.07 | 0 | 0 | match | 12/12 | 20.5 |
+| mcs_pc2_nor2_1 | 9.07 | 0 | 0 | match | 12/12 | 20.3 |
+| mcs_pc_inv_1 | 7.26 | 0 | 0 | match | 12/12 | 22.9 |
+| mcs_pc_nand2_1 | 10.89 | 0 | 0 | match | 12/12 | 27.0 |
+| mcs_pc_nor2_1 | 9.07 | 0 | 0 | match | 12/12 | 31.5 |
+| mcs_tap | 3.63 | 0 | 0 | match | no devices | 30.2 |
 
 ## Post-layout sequence per condition (50 ps clock edges, 5 fF on Q)
 

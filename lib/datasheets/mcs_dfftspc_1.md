@@ -30,6 +30,8 @@ Written by the sizing loop (`python -m mcs.sweep`) into the stick file:
 | delay_ps | 798.689 |
 | energy_at | mos_ff:1.1:125 |
 | energy_fj | 10.6693 |
+| size.lp1 | 0.13 |
+| size.lp3 | 0.13 |
 | size.wn1 | 0.3 |
 | size.wn2 | 0.34 |
 | size.wn3 | 0.3 |
@@ -101,6 +103,8 @@ From reports/low_clock.md (`python -m mcs.holdtime`: the same bisection to 10 ms
 |---|---|---|---|---|
 | mcs_dfftspc_1 | extracted | mos_ff_1.32V_125C | 952 kHz | 1.05e-06 s passes, 1.07e-06 s fails |
 | mcs_dfftspc_1 | extracted | mos_ss_1.08V_125C | 20.4 kHz | 4.89e-05 s passes, 4.97e-05 s fails |
+| mcs_dfftspc_1 | extracted, lp1 = lp3 = 0.26 um (not the record) | mos_ff_1.32V_125C | 131 kHz | 7.64e-06 s passes, 7.76e-06 s fails |
+| mcs_dfftspc_1 | extracted, lp1 = lp3 = 0.26 um (not the record) | mos_ss_1.08V_125C | 18.9 kHz | 5.29e-05 s passes, 5.38e-05 s fails |
 
 ## Side by side with sg13g2_dfrbpq_1 (typ, same characteriser and bench)
 
