@@ -15,8 +15,8 @@ MN6 Q QB VSS VSS sg13_lv_nmos m=1 w=0.3u l=0.13u ng=1
 
 .SUBCKT mcs_dfrtspc_1 CLK D RESET_B Q VDD VSS
 *.PININFO CLK:I D:I RESET_B:I Q:O VDD:B VSS:B
-MP1 a D VDD VDD sg13_lv_pmos m=1 w=0.3u l=0.13u ng=1
-MP2 X CLK a VDD sg13_lv_pmos m=1 w=0.3u l=0.13u ng=1
+MP1 a D VDD VDD sg13_lv_pmos m=1 w=0.48u l=0.13u ng=1
+MP2 X CLK a VDD sg13_lv_pmos m=1 w=0.48u l=0.13u ng=1
 MN1 X D e VSS sg13_lv_nmos m=1 w=0.3u l=0.13u ng=1
 MNRX e RESET_B VSS VSS sg13_lv_nmos m=1 w=0.3u l=0.13u ng=1
 MPRX X RESET_B VDD VDD sg13_lv_pmos m=1 w=0.3u l=0.13u ng=1

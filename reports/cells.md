@@ -19,7 +19,7 @@ Made by `python -m mcs.report` (`make report`) from each cell's `python -m mcs.v
 | mcs_dfftspc_1 | 18.14 | 0 | 0 | match | 12/12 | 29.1 |
 | mcs_dfftspc_2 | 19.96 | 0 | 0 | match | 12/12 | 37.0 |
 | mcs_dfftspck_1 | 21.77 | 0 | 0 | match | 12/12 | 36.2 |
-| mcs_dfrtspc_1 | 21.77 | 0 | 0 | match | 12/12 | 23.2 |
+| mcs_dfrtspc_1 | 21.77 | 0 | 0 | match | 12/12 | 31.9 |
 | mcs_dfrtspc_2 | 23.59 | 0 | 0 | match | 12/12 | 21.0 |
 | mcs_div23_1 | 43.55 | 0 | 0 | match | 12/12 | 22.0 |
 | mcs_div2tspc_1 | 18.14 | 0 | 0 | match | 12/12 | 24.3 |
@@ -75,12 +75,12 @@ Made by `python -m mcs.report` (`make report`) from each cell's `python -m mcs.v
 | mcs_dfftspck_1 | mos_ss_1.08V_125C | pass | pass | 364.8 / 443.9 | 18.27 |
 | mcs_dfftspck_1 | mos_ss_1.188V_125C | pass | pass | 288.7 / 362.8 | 22.34 |
 | mcs_dfftspck_1 | mos_ss_0.972V_125C | pass | pass | 497.3 / 573.7 | 14.59 |
-| mcs_dfrtspc_1 | mos_tt_1.2V_25C | pass | pass | 178.2 / 209.4 | 15.11 |
-| mcs_dfrtspc_1 | mos_tt_1.32V_25C | pass | pass | 147.0 / 174.2 | 18.40 |
-| mcs_dfrtspc_1 | mos_tt_1.08V_25C | pass | pass | 227.7 / 264.5 | 12.16 |
-| mcs_dfrtspc_1 | mos_ss_1.08V_125C | pass | pass | 292.3 / 340.1 | 12.01 |
-| mcs_dfrtspc_1 | mos_ss_1.188V_125C | pass | pass | 233.9 / 276.2 | 14.63 |
-| mcs_dfrtspc_1 | mos_ss_0.972V_125C | pass | pass | 387.2 / 442.8 | 9.60 |
+| mcs_dfrtspc_1 | mos_tt_1.2V_25C | pass | pass | 178.2 / 205.6 | 15.66 |
+| mcs_dfrtspc_1 | mos_tt_1.32V_25C | pass | pass | 147.0 / 171.4 | 19.06 |
+| mcs_dfrtspc_1 | mos_tt_1.08V_25C | pass | pass | 227.7 / 258.7 | 12.60 |
+| mcs_dfrtspc_1 | mos_ss_1.08V_125C | pass | pass | 292.3 / 333.1 | 12.44 |
+| mcs_dfrtspc_1 | mos_ss_1.188V_125C | pass | pass | 233.9 / 271.2 | 15.16 |
+| mcs_dfrtspc_1 | mos_ss_0.972V_125C | pass | pass | 387.4 / 432.0 | 9.95 |
 | mcs_dfrtspc_2 | mos_tt_1.2V_25C | pass | pass | 181.5 / 215.1 | 16.34 |
 | mcs_dfrtspc_2 | mos_tt_1.32V_25C | pass | pass | 148.7 / 178.0 | 19.89 |
 | mcs_dfrtspc_2 | mos_tt_1.08V_25C | pass | pass | 234.1 / 273.0 | 13.14 |
@@ -192,8 +192,8 @@ Made by `python -m mcs.report` (`make report`) from each cell's `python -m mcs.v
 | mcs_dfftspc_2 (extracted layout) | 19.96 | mos_ss_1.08V_125C | 216.2 / 314.4 | 8.60 | 12.76 |
 | mcs_dfftspck_1 (extracted layout) | 21.77 | mos_tt_1.2V_25C | 220.1 / 277.2 | 16.90 | 23.17 |
 | mcs_dfftspck_1 (extracted layout) | 21.77 | mos_ss_1.08V_125C | 364.8 / 443.9 | 13.48 | 18.27 |
-| mcs_dfrtspc_1 (extracted layout) | 21.77 | mos_tt_1.2V_25C | 178.2 / 209.4 | 9.66 | 15.11 |
-| mcs_dfrtspc_1 (extracted layout) | 21.77 | mos_ss_1.08V_125C | 292.3 / 340.1 | 7.78 | 12.01 |
+| mcs_dfrtspc_1 (extracted layout) | 21.77 | mos_tt_1.2V_25C | 178.2 / 205.6 | 9.84 | 15.66 |
+| mcs_dfrtspc_1 (extracted layout) | 21.77 | mos_ss_1.08V_125C | 292.3 / 333.1 | 7.95 | 12.44 |
 | mcs_dfrtspc_2 (extracted layout) | 23.59 | mos_tt_1.2V_25C | 181.5 / 215.1 | 10.87 | 16.34 |
 | mcs_dfrtspc_2 (extracted layout) | 23.59 | mos_ss_1.08V_125C | 299.5 / 348.2 | 8.72 | 12.96 |
 | mcs_div23_1 (extracted layout) | 43.55 | mos_tt_1.2V_25C | 190.2 / 219.8 | 23.12 | 37.24 |

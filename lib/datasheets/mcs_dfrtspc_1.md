@@ -14,9 +14,9 @@ CLK slew limit: 1.263 ns (20-80 %), the Liberty max_transition of CLK at every c
 ## Pins
 | pin | direction | capacitance (typ) pF |
 |---|---|---|
-| CLK | I | 0.0031206 |
-| D | I | 0.0017473 |
-| RESET_B | I | 0.0036587 |
+| CLK | I | 0.0032429 |
+| D | I | 0.0019682 |
+| RESET_B | I | 0.003647 |
 | Q | O |  |
 | VDD | B |  |
 | VSS | B |  |
@@ -29,14 +29,17 @@ Written by the sizing loop (`python -m mcs.sweep`) into the stick file:
 | area_um2 | 21.7728 |
 | bench | seq10 load=5fF edge=50ps |
 | delay_at | mos_ss:0.9:-40 |
-| delay_ps | 652.62 |
+| delay_ps | 687.445 |
 | energy_at | mos_ff:1.1:125 |
-| energy_fj | 12.9628 |
+| energy_fj | 12.7603 |
+| size.lp1 | 0.13 |
+| size.lp3 | 0.13 |
+| size.lpr | 0.13 |
 | size.wn1 | 0.3 |
 | size.wn2 | 0.3 |
 | size.wn3 | 0.3 |
 | size.wno | 0.3 |
-| size.wp1 | 0.3 |
+| size.wp1 | 0.48 |
 | size.wp2 | 0.3 |
 | size.wp3 | 0.3 |
 | size.wpo | 0.3 |
@@ -45,7 +48,7 @@ Written by the sizing loop (`python -m mcs.sweep`) into the stick file:
 | tool.kit_models | 94b3b68089a6 |
 | tool.magic | 8.3.629 |
 | tool.ngspice | 45 |
-| vdd | 1 |
+| vdd | 0.975 |
 
 The loop's sweep ([sizing report](../../reports/sizing_mcs_dfrtspc_1.md)): worst-case energy per cycle and the optimum supply against clock frequency.
 
@@ -57,25 +60,25 @@ CLK->Q at CLK slew 0.0186 ns, ps (rise / fall):
 
 | corner | 1 fF | 23.4 fF | 39 fF | 64.8 fF | 108 fF | 180 fF | 300 fF |
 |---|---|---|---|---|---|---|---|
-| typ | 124.4 / 174.9 | 360.3 / 308.7 | 516.8 / 394.8 | 775.0 / 536.9 | 1207.0 / 774.4 | 1926.6 / 1170.0 | 3125.7 / 1829.1 |
-| slow | 205.0 / 288.0 | 587.1 / 513.6 | 840.5 / 660.7 | 1258.5 / 903.3 | 1958.0 / 1308.8 | 3123.2 / 1984.2 | 5065.1 / 3109.5 |
-| fast | 82.4 / 115.2 | 230.6 / 203.3 | 327.6 / 259.7 | 487.6 / 352.8 | 755.1 / 508.5 | 1200.9 / 767.8 | 1943.8 / 1199.8 |
+| typ | 124.4 / 170.6 | 360.3 / 304.3 | 516.8 / 390.5 | 775.0 / 532.5 | 1206.9 / 770.1 | 1926.5 / 1165.6 | 3125.7 / 1824.7 |
+| slow | 204.9 / 279.7 | 587.1 / 505.1 | 840.5 / 652.2 | 1258.5 / 894.7 | 1957.9 / 1300.2 | 3123.2 / 1975.7 | 5065.1 / 3100.9 |
+| fast | 82.4 / 112.5 | 230.6 / 200.9 | 327.6 / 257.3 | 487.5 / 350.4 | 755.1 / 506.1 | 1200.9 / 765.4 | 1943.8 / 1197.4 |
 
 Constraints at D and CLK slew 0.0186 ns, ps; energy per CLK->Q event at 1 fF, fJ; leakage mean, pW:
 
 | corner | setup r/f | hold r/f | min pulse high/low | E rise/fall | leakage |
 |---|---|---|---|---|---|
-| typ | 9.4 / 114.6 | 54.5 / -69.5 | 105.5 / 82.4 | 1.25 / 4.73 | 576.0 |
-| slow | 22.6 / 184.2 | 97.7 / -112.8 | 169.6 / 131.0 | 1.02 / 3.84 | 1807.6 |
-| fast | 3.8 / 71.4 | 35.7 / -43.2 | 73.2 / 54.7 | 1.44 / 5.66 | 536.5 |
+| typ | 15.0 / 84.6 | 50.7 / -52.6 | 105.5 / 82.4 | 1.21 / 4.48 | 578.6 |
+| slow | 33.8 / 131.6 | 86.5 / -78.9 | 169.6 / 131.0 | 0.99 / 3.66 | 1830.4 |
+| fast | 7.5 / 54.5 | 31.9 / -33.8 | 73.2 / 54.7 | 1.39 / 5.29 | 540.3 |
 
 RESET_B arcs at RESET_B and CLK slew 0.0186 ns, ps: clear (RESET_B falling -> Q falling, 1 fF), recovery and removal (release against the rising CLK), minimum low pulse:
 
 | corner | clear | recovery | removal | min low pulse |
 |---|---|---|---|---|
-| typ | 78.9 | 9.4 | 15.0 | 54.7 |
-| slow | 126.1 | 15.0 | 26.3 | 82.7 |
-| fast | 51.9 | 5.6 | 11.3 | 40.8 |
+| typ | 78.9 | 13.2 | 11.3 | 54.7 |
+| slow | 126.1 | 22.6 | 22.6 | 82.7 |
+| fast | 51.9 | 7.5 | 7.5 | 40.8 |
 
 ## Sign-off (`python -m mcs.verify mcs_dfrtspc_1`)
 
@@ -85,18 +88,18 @@ Extracted netlist on the sign-off bench (5 fF, 50 ps edges): delays from the clo
 
 | period | condition | pass | rise ps | fall ps | energy fJ |
 |---|---|---|---|---|---|
-| 1 ns | mos_tt_1.2V_25C | yes | 178.2 | 209.4 | 15.1 |
-| 1 ns | mos_tt_1.32V_25C | yes | 147.0 | 174.2 | 18.4 |
-| 1 ns | mos_tt_1.08V_25C | yes | 227.7 | 264.5 | 12.2 |
-| 1 ns | mos_ss_1.08V_125C | yes | 292.3 | 340.1 | 12.0 |
-| 1 ns | mos_ss_1.188V_125C | yes | 233.9 | 276.2 | 14.6 |
-| 1 ns | mos_ss_0.972V_125C | yes | 387.2 | 442.8 | 9.6 |
-| 100 ns | mos_tt_1.2V_25C | yes | 174.2 | 222.5 | 15.0 |
-| 100 ns | mos_tt_1.32V_25C | yes | 142.5 | 179.0 | 18.2 |
-| 100 ns | mos_tt_1.08V_25C | yes | 220.3 | 278.8 | 12.0 |
-| 100 ns | mos_ss_1.08V_125C | yes | 284.3 | 363.0 | 12.0 |
-| 100 ns | mos_ss_1.188V_125C | yes | 223.9 | 290.0 | 14.6 |
-| 100 ns | mos_ss_0.972V_125C | yes | 395.7 | 480.6 | 9.7 |
+| 1 ns | mos_tt_1.2V_25C | yes | 178.2 | 205.6 | 15.7 |
+| 1 ns | mos_tt_1.32V_25C | yes | 147.0 | 171.4 | 19.1 |
+| 1 ns | mos_tt_1.08V_25C | yes | 227.7 | 258.7 | 12.6 |
+| 1 ns | mos_ss_1.08V_125C | yes | 292.3 | 333.1 | 12.4 |
+| 1 ns | mos_ss_1.188V_125C | yes | 233.9 | 271.2 | 15.2 |
+| 1 ns | mos_ss_0.972V_125C | yes | 387.4 | 432.0 | 10.0 |
+| 100 ns | mos_tt_1.2V_25C | yes | 174.2 | 218.9 | 15.5 |
+| 100 ns | mos_tt_1.32V_25C | yes | 142.5 | 175.6 | 18.9 |
+| 100 ns | mos_tt_1.08V_25C | yes | 220.3 | 272.6 | 12.5 |
+| 100 ns | mos_ss_1.08V_125C | yes | 284.0 | 349.9 | 12.4 |
+| 100 ns | mos_ss_1.188V_125C | yes | 224.0 | 284.8 | 15.1 |
+| 100 ns | mos_ss_0.972V_125C | yes | 393.0 | 467.3 | 10.0 |
 
 ## Lowest clock at 125 C
 Dynamic nodes must be refreshed: below this clock the 10-bit sequence bench fails on the extracted netlist (mcs.holdtime.lowest_clock: bisection of the period, 8 steps on a log scale between 1 ns and 100 us, the cell's sign-off bench (10-bit sequence, 5 fF)). STA does not check it.
@@ -112,10 +115,10 @@ Dynamic nodes must be refreshed: below this clock the 10-bit sequence bench fail
 |---|---|---|---|
 | area | 21.773 | 48.989 | um2 |
 | CLK->Q rise (0.0186 ns, 1 fF) | 124.4 | 147.8 | ps |
-| CLK->Q fall (0.0186 ns, 1 fF) | 174.9 | 143.8 | ps |
-| setup rise (0.0186 ns) | 9.4 | 120.3 | ps |
-| setup fall (0.0186 ns) | 114.6 | 116.5 | ps |
-| hold rise (0.0186 ns) | 54.5 | -48.9 | ps |
-| hold fall (0.0186 ns) | -69.5 | -22.6 | ps |
-| energy per cycle (SEQ10 bench, 1 GHz, 5 fF) | 15.11 | 42.85 | fJ |
-| leakage (mean over states) | 576.0 | 292.0 | pW |
+| CLK->Q fall (0.0186 ns, 1 fF) | 170.6 | 143.8 | ps |
+| setup rise (0.0186 ns) | 15.0 | 120.3 | ps |
+| setup fall (0.0186 ns) | 84.6 | 116.5 | ps |
+| hold rise (0.0186 ns) | 50.7 | -48.9 | ps |
+| hold fall (0.0186 ns) | -52.6 | -22.6 | ps |
+| energy per cycle (SEQ10 bench, 1 GHz, 5 fF) | 15.66 | 42.85 | fJ |
+| leakage (mean over states) | 578.6 | 292.0 | pW |
