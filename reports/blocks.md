@@ -14,8 +14,8 @@ gate-level simulation's VCD (zero-delay, so no glitch power). Wall times are one
 |---|---|---|---|---|---|---|---|---|---|
 | kit | typ | 573.35 | 1.6709 | 3038.8 | 125.565 | 0 errors | match | PASS counts 600 edges | 57 / 121 |
 | kit | slow | 573.35 | 1.4779 | 1915.4 | 102.085 | 0 errors | match | PASS counts 600 edges | 57 / 121 |
-| ours | typ | 355.62 | 1.6156 | 2601.8 | 44.495 | 0 errors | match | PASS counts 600 edges | 63 / 121 |
-| ours | slow | 355.62 | 1.3722 | 1592.8 | 35.193 | 0 errors | match | PASS counts 600 edges | 63 / 121 |
+| ours | typ | 355.62 | 1.6447 | 2814.7 | 44.579 | 0 errors | match | PASS counts 600 edges | 40 / 86 |
+| ours | slow | 355.62 | 1.4245 | 1737.5 | 35.268 | 0 errors | match | PASS counts 600 edges | 40 / 86 |
 
 - kit: `python -m mcs.flow ripple8 --lib kit --corner typ --corner slow`; masters: sg13g2_buf_1, sg13g2_dfrbpq_1, sg13g2_fill_1, sg13g2_fill_2, sg13g2_inv_2
 - ours: `python -m mcs.flow ripple8 --lib ours --corner typ --corner slow`; masters: mcs_dfrtspc_1, sg13g2_buf_1, sg13g2_fill_1, sg13g2_fill_2, sg13g2_inv_2
@@ -82,6 +82,6 @@ corner (0.113 MHz at ss: about 7 MHz). The stated 500 MHz clock meets both.
 
 | lib | corner | cell area um2 | worst slack ns | fmax MHz | power uW | DRC | LVS | gate-level sim | flow / total s |
 |---|---|---|---|---|---|---|---|---|---|
-| ours | typ | 558.84 | 0.3177 | 594.4 | 296.023 | 0 errors | match | PASS routed = RTL on 200 cycles | 56 / 94 |
+| ours | typ | 558.84 | 0.3177 | 594.4 | 296.139 | 0 errors | match | PASS routed = RTL on 200 cycles | 48 / 86 |
 
 - ours: `python -m mcs.flow everycell --lib ours --corner typ`; masters: mcs_clkbuf_1, mcs_clkbuf_2, mcs_dfftspc_1, mcs_dfftspc_2, mcs_dfftspck_1, mcs_dfrtspc_1, mcs_dfrtspc_2, mcs_div23_1, mcs_div2tspc_1, mcs_div45_1, mcs_fill_1, mcs_fill_2, mcs_fill_4, mcs_nc2_inv_1, mcs_nc2_nand2_1, mcs_nc2_nor2_1, mcs_nc_inv_1, mcs_nc_nand2_1, mcs_nc_nor2_1, mcs_pc2_inv_1, mcs_pc2_nand2_1, mcs_pc2_nor2_1, mcs_pc_inv_1, mcs_pc_nand2_1, mcs_pc_nor2_1, mcs_tap, sg13g2_buf_1, sg13g2_dlygate4sd3_1, sg13g2_inv_2, sg13g2_inv_4, sg13g2_xor2_1
