@@ -73,7 +73,7 @@ L_GRID = layout.L_GRID
 # (reports/low_clock.md), while gate capacitance grows with L
 L_MAX = 2 * R["Gat_a"]
 KIT_REF = "sg13g2_dfrbpq_1"
-REFINE_PASSES = 2    # coordinate passes over the widths at the target clock
+REFINE_PASSES = 2    # coordinate passes over the sizes at each refined clock
 FMAX_STEPS = 20      # the limit search: 1/20-decade (12 %) steps, up to 10x the top listed clock
 
 
@@ -354,7 +354,8 @@ def size_bounds(cell):
             mid = (lo + hi) // 2
             lo, hi = (lo, mid) if ok(mid) else (mid, hi)
         smin = hi
-        # a width: assumes a 2 um device never fits a TSPC row
+        # upward to the first size refused: for a width 2 um (never fits a TSPC
+        # row), for a length one step past L_MAX
         lo, hi = hand, int(round(top / grid)) + (k in net.lengths)
         while hi - lo > 1:
             mid = (lo + hi) // 2

@@ -1,10 +1,10 @@
 # Sizing report: mcs_dfrtspc_2
 
-Made by `python -m mcs.sweep mcs_dfrtspc_2 --target 1e9 --jobs 7 --report` (sweep) and `python -m mcs.sweep mcs_dfrtspc_2 --bench` (benchmark); tables and figures are copied from build/mcs_dfrtspc_2/sweep/result.json by `python -m mcs.plots mcs_dfrtspc_2 [RESULT_JSON]`.
+Made by `python -m mcs.sweep mcs_dfrtspc_2 --target 1e9 --jobs 8 --report` (sweep) and `python -m mcs.sweep mcs_dfrtspc_2 --bench` (benchmark); tables and figures are copied from build/mcs_dfrtspc_2/sweep/result.json by `python -m mcs.plots mcs_dfrtspc_2 [RESULT_JSON]`.
 
 Method: the reference paper's. Each point is simulated post-layout (the stick drawn at the candidate's sizes, Magic extraction) with the 10-bit sequence at 45 conditions: VDD x 0.9/1.0/1.1, mos_tt/ss/ff/sf/fs, -40/25/125 C. Energy = worst case over them of energy per cycle from VDD plus the clock and data drivers. VDD is bisected on a 25 mV grid from 1.2 V down to 0.5 V, probing the 6 likeliest-failing conditions, then confirmed at all 45. Bench: {"load_ff": 5.0, "edge_ps": 50.0}. Tools: {"ngspice": "45", "magic": "8.3.629", "kit_models": "94b3b68089a6"}.
 
-The size space is small: the stick's channel tracks hold each width only within wp1 0.3-0.48, wn1 0.3-0.34, wp2 0.3-0.48, wn2 0.3-0.34, wp3 0.3-0.48, wn3 0.3-0.34, wpo 0.3-0.48, wno 0.3-0.34, wpr 0.3-0.48 um (found by the generator's own check). The candidates are the hand sizes and every width at its minimum / maximum, each drawn and checked with the kit's DRC before it is simulated; the main variable, as in the paper, is VDD.
+The size space is small: the stick's channel tracks hold each width only within wp1 0.3-0.48, wn1 0.3-0.34, wp2 0.3-0.48, wn2 0.3-0.34, wp3 0.3-0.48, wn3 0.3-0.34, wpo 0.3-0.48, wno 0.3-0.34, wpr 0.3-0.48, lp1 0.13-0.26, lp3 0.13-0.26, lpr 0.13-0.26 um (found by the generator's own check; lp1, lp3, lpr are gate lengths, tried up to twice the minimum). The candidates are the hand sizes, every size at its minimum, and every width at its maximum, each drawn and checked with the kit's DRC and LVS before it is simulated; at the target clock and at the lowest clock the best of them is then refined one size at a time (below). The main variable, as in the paper, is VDD.
 
 A candidate is kept only if it also passes the library's sign-off at 1.2 V (mcs.verify: mos_tt 25 C and mos_ss 125 C at 1.2/1.08 V nominal +-10 %, 1 GHz and 10 MHz): a cell sized for a lower supply must still work at the supplies its Liberty states.
 
@@ -14,7 +14,7 @@ Limit: the highest clock at which a kept candidate passes all 45 conditions at 1
 
 | MHz | sizes | VDD (V) | worst E (fJ/cycle) | at | worst CLK->Q (ps) | at | tt CLK->Q (ps) | area (um2) |
 |---|---|---|---|---|---|---|---|---|
-| 10 | min | 0.625 | 6.326 | mos_ff:1.1:125 | 41908.1 | mos_ss:0.9:-40 | 2196.5 | 23.59 |
+| 10 | refined | 0.625 | 6.067 | mos_ff:1.1:125 | 44353.3 | mos_ss:0.9:-40 | 2505.1 | 25.40 |
 | 31.6 | min | 0.675 | 6.568 | mos_ff:1.1:125 | 13879.5 | mos_ss:0.9:-40 | 1435.9 | 23.59 |
 | 100 | min | 0.750 | 7.864 | mos_ff:1.1:125 | 4355.8 | mos_ss:0.9:-40 | 883.4 | 23.59 |
 | 316 | min | 0.850 | 10.132 | mos_ff:1.1:125 | 1626.5 | mos_ss:0.9:-40 | 547.3 | 23.59 |
@@ -26,7 +26,7 @@ Limit: the highest clock at which a kept candidate passes all 45 conditions at 1
 
 | MHz | hand @ 1.2 V worst E (fJ) | loop worst E (fJ) | sg13g2_dfrbpq_1 @ 1.2 V worst E (fJ) |
 |---|---|---|---|
-| 10 | 28.063 | 6.326 @ 0.625 V (min) | 67.518 |
+| 10 | 28.063 | 6.067 @ 0.625 V (refined) | 67.518 |
 | 31.6 | 24.748 | 6.568 @ 0.675 V (min) | 59.482 |
 | 100 | 23.715 | 7.864 @ 0.750 V (min) | 56.742 |
 | 316 | 23.625 | 10.132 @ 0.850 V (min) | 55.911 |
@@ -58,6 +58,60 @@ Limit: the highest clock at which a kept candidate passes all 45 conditions at 1
       10 MHz hand  VDD 0.625 V  worst E 7.206 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 36436.2 ps at mos_ss:0.9:-40
       10 MHz min   VDD 0.625 V  worst E 6.326 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 41908.1 ps at mos_ss:0.9:-40
       10 MHz max   VDD 0.625 V  worst E 7.475 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 33887.4 ps at mos_ss:0.9:-40
+      10 MHz refined VDD 0.625 V  worst E 6.067 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 44353.3 ps at mos_ss:0.9:-40
+```
+
+## Refinement at 1000 MHz
+
+From the best candidate there, each width and gate length in turn takes each other value of its minimum, hand size and maximum, the rest held; a move is kept if the stick holds the set, its layout is DRC- and LVS-clean, it passes the sign-off at 1.2 V and its worst-case energy at its own lowest supply is lower; passes repeat until one keeps nothing (at most two).
+
+```
+wp1 0.3 -> 0.48        from min      VDD 1.025 V, worst E 15.339 fJ
+wn1 0.3 -> 0.34        from min      VDD 1.025 V, worst E 14.875 fJ
+wp2 0.3 -> 0.4         from min      VDD 1.025 V, worst E 15.065 fJ
+wp2 0.3 -> 0.48        from min      VDD 1.025 V, worst E 15.253 fJ
+wn2 0.3 -> 0.34        from min      VDD 1.025 V, worst E 14.973 fJ
+wp3 0.3 -> 0.48        from min      VDD 1.025 V, worst E 15.076 fJ
+wn3 0.3 -> 0.34        from min      VDD 1.025 V, worst E 15.059 fJ
+wpo 0.3 -> 0.48        from min      VDD 1.025 V, worst E 15.330 fJ
+wno 0.3 -> 0.34        from min      VDD 1.025 V, worst E 14.952 fJ
+wpr 0.3 -> 0.48        from min      VDD 1.025 V, worst E 14.945 fJ
+lp1 0.13 -> 0.26       from min      VDD 1.025 V, worst E 15.541 fJ
+lp3 0.13 -> 0.26       from min      VDD 1.050 V, worst E 16.043 fJ
+lpr 0.13 -> 0.26       from min      VDD 1.025 V, worst E 14.872 fJ
+```
+
+## Refinement at 10 MHz
+
+From the best candidate there, each width and gate length in turn takes each other value of its minimum, hand size and maximum, the rest held; a move is kept if the stick holds the set, its layout is DRC- and LVS-clean, it passes the sign-off at 1.2 V and its worst-case energy at its own lowest supply is lower; passes repeat until one keeps nothing (at most two).
+
+```
+wp1 0.3 -> 0.48        from min      VDD 0.625 V, worst E 6.527 fJ
+wn1 0.3 -> 0.34        from min      VDD 0.625 V, worst E 6.342 fJ
+wp2 0.3 -> 0.4         from min      VDD 0.625 V, worst E 6.382 fJ
+wp2 0.3 -> 0.48        from min      VDD 0.625 V, worst E 6.467 fJ
+wn2 0.3 -> 0.34        from min      VDD 0.625 V, worst E 6.376 fJ
+wp3 0.3 -> 0.48        from min      VDD 0.625 V, worst E 6.524 fJ
+wn3 0.3 -> 0.34        from min      VDD 0.625 V, worst E 6.397 fJ
+wpo 0.3 -> 0.48        from min      VDD 0.625 V, worst E 6.575 fJ
+wno 0.3 -> 0.34        from min      VDD 0.625 V, worst E 6.375 fJ
+wpr 0.3 -> 0.48        from min      VDD 0.625 V, worst E 6.517 fJ
+lp1 0.13 -> 0.26       from min      VDD 0.625 V, worst E 6.455 fJ
+lp3 0.13 -> 0.26       from min      VDD 0.625 V, worst E 6.256 fJ  kept
+lpr 0.13 -> 0.26       from refined  VDD 0.625 V, worst E 6.067 fJ  kept
+wp1 0.3 -> 0.48        from refined  VDD 0.625 V, worst E 6.294 fJ
+wn1 0.3 -> 0.34        from refined  VDD 0.625 V, worst E 6.085 fJ
+wp2 0.3 -> 0.4         from refined  VDD 0.625 V, worst E 6.154 fJ
+wp2 0.3 -> 0.48        from refined  VDD 0.625 V, worst E 6.223 fJ
+wn2 0.3 -> 0.34        from refined  VDD 0.625 V, worst E 6.130 fJ
+wp3 0.3 -> 0.48        from refined  VDD 0.625 V, worst E 6.278 fJ
+wn3 0.3 -> 0.34        from refined  VDD 0.625 V, worst E 6.138 fJ
+wpo 0.3 -> 0.48        from refined  VDD 0.625 V, worst E 6.289 fJ
+wno 0.3 -> 0.34        from refined  VDD 0.625 V, worst E 6.114 fJ
+wpr 0.3 -> 0.48        from refined  VDD 0.625 V, worst E 6.140 fJ
+lp1 0.13 -> 0.26       from refined  VDD 0.625 V, worst E 6.232 fJ
+lp3 0.26 -> 0.13       from refined  VDD 0.625 V, worst E 6.144 fJ
+lpr 0.26 -> 0.13       from refined  VDD 0.625 V, worst E 6.256 fJ
 ```
 
 ![energy](figures/mcs_dfrtspc_2_energy_vs_freq.png)
@@ -65,13 +119,16 @@ Limit: the highest clock at which a kept candidate passes all 45 conditions at 1
 
 ## Cost
 
-Full sweep: 87.9 s wall on 7 jobs, 0 simulations run (2442 from the cache), 0.0 s of simulation time summed over jobs, 84.3 s drawing and extracting layouts.
+Full sweep: 502.2 s wall on 8 jobs, 4828 simulations run (1169 from the cache), 2700.5 s of simulation time summed over jobs, 373.5 s drawing, checking (kit DRC, LVS) and extracting layouts, summed over parallel jobs.
 
 ## Loop record in the stick file (check: `python -m mcs.record check mcs_dfrtspc_2`)
 
 ```
 target_hz 1e+09
 vdd 1.025
+size.lp1 0.13
+size.lp3 0.13
+size.lpr 0.13
 size.wn1 0.3
 size.wn2 0.3
 size.wn3 0.3
