@@ -39,6 +39,7 @@ class CellNetlist:
     sizing_load_ff: float = None   # the load the sizing loop drives (None: its default)
     clk_max_slew: dict = None   # {corner: ns}: the slowest CLK ramp the cell is characterised for
     lengths: frozenset = frozenset()   # the params that are gate lengths (the rest are widths)
+    hold_period: float = None   # s: a cell that must hold its state this long without a clock edge
 
     def device(self, name):
         return next(d for d in self.devices if d.name == name)
@@ -72,7 +73,8 @@ def load(cell, params=None):
                            round(w, 3), round(l, 3)))
     return CellNetlist(cell, list(mod.PORTS), dict(mod.PORT_DIRS), devs, p, path,
                        getattr(mod, "BENCH", None), getattr(mod, "SIZING_LOAD_FF", None),
-                       dict(getattr(mod, "CLK_MAX_SLEW", {})), frozenset(lengths))
+                       dict(getattr(mod, "CLK_MAX_SLEW", {})), frozenset(lengths),
+                       getattr(mod, "HOLD_PERIOD", None))
 
 
 def hdl21_available():

@@ -44,7 +44,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import layout, rules, simulate, stick
+from . import holdtime, layout, rules, simulate, stick
 from .build import build, write_atomic
 from .drc import run_drc
 from .lvs import run_lvs
@@ -550,11 +550,22 @@ def sweep(cell, freqs=FREQS, jobs=None, use_cache=True, log=print, progress=None
 
 def signoff_failure(ev, dut):
     """The first failure of the library's sign-off (mcs.verify's six conditions
-    at 1.2 V, each of its periods), or None."""
+    at 1.2 V, each of its periods), or None.  A cell that declares a
+    HOLD_PERIOD (the keeper flop: its purpose is to hold with the clock
+    stopped) must also pass its bench at that period at mcs.holdtime's
+    conditions: the 45 conditions at 10 MHz and above do not see it."""
     for per in PERIODS:
         _, bad = ev.run(dut, VTOP, per, SIGNOFF, sets=BENCH)
         if bad:
             return f"{bad.name} at {per * 1e9:g} ns"
+    hold = load(dut.cell).hold_period
+    if hold:
+        conds = holdtime.CONDITIONS
+        work = dut.netlist.parent.parent / "hold"
+        held = ev.pool.map(lambda c: holdtime.passes(dut.cell, c, hold, dut.netlist, work / c.name), conds)
+        bad = [c.name for c, ok in zip(conds, held) if not ok]
+        if bad:
+            return f"{bad[0]}: does not hold with a {hold:g} s clock period"
     return None
 
 

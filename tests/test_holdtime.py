@@ -43,3 +43,17 @@ def test_a_longer_p_gate_on_qb_holds_the_flop_at_a_lower_clock(tmp_path):
         long = [ln for ln in pex.read_text().splitlines() if ln.startswith("X") and "l=0.13u" not in ln]
         assert [("sg13_lv_pmos" in ln, f"l={lp3:g}u" in ln) for ln in long] == ([(True, True)] if holds else [])
         assert holdtime.passes(cell, COND, 3e-6, pex, out / "run") is holds, lp3
+
+
+def test_the_keeper_flop_holds_at_its_hold_period(tmp_path):
+    """The keeper flop at its recorded sizes, built and extracted afresh,
+    passes its bench with the 10 ms clock period it declares, at both 125 C
+    conditions (the sizing loop's sign-off demands it)."""
+    from mcs import build, extract, netlist
+    cell = "mcs_dfftspck_1"
+    period = netlist.load(cell).hold_period
+    assert period == 1e-2
+    build.build(cell, out=tmp_path)
+    pex = extract.extract(tmp_path / f"{cell}.gds", cell, tmp_path / "pex")
+    for cond in holdtime.CONDITIONS:
+        assert holdtime.passes(cell, cond, period, pex, tmp_path / cond.name), cond.name

@@ -11,11 +11,17 @@ plus weak feedback devices on the nodes that float with a stopped clock:
 X (high, floating while CLK is high and D low) needs no keeper: a keeper
 there (VDD -> X, gate Y) changed no result of mcs.holdtime down to 100 Hz.
 Each keeper is two devices in series: a contacted slot needs 0.30 um of
-diffusion (Cnt.c each side) and the generator draws only L = 0.13, and one
+diffusion (Cnt.c each side), the generator then drew only L = 0.13, and one
 0.30 um keeper overpowers the 0.34 um stacks at tt/ss 1.08 V (measured).
 """
 
 PORTS = ["CLK", "D", "Q", "VDD", "VSS"]
+
+# The cell's purpose: its state held while the clock stops.  The sizing loop
+# accepts a size set only if the bench still passes with a 10 ms period (the
+# longest mcs.holdtime tries) at mos_ff 1.32 V and mos_ss 1.08 V, 125 C: a
+# set refined at 1 GHz without this check held only to 4.1 ms at mos_ff.
+HOLD_PERIOD = 1e-2
 PORT_DIRS = {"CLK": "I", "D": "I", "Q": "O", "VDD": "B", "VSS": "B"}
 
 PARAMS = {      # width (um) of each device group; L is 0.13 um

@@ -13,7 +13,7 @@ make test     # the test suite (sets up and builds what it needs first)
 ```
 
 On a clean clone with 2 cores the second command takes about 15 to 19 minutes
-(venv, cell builds and 249 tests; [reports/benchmarks.md](reports/benchmarks.md)).
+(venv, cell builds and 255 tests; [reports/benchmarks.md](reports/benchmarks.md)).
 
 Both need only the machine's tools: the IHP kit at `$PDK_ROOT/ihp-sg13g2`
 (default `/opt/pdk`), the kit's Python with klayout at `$PYTHON_EXE` (default
@@ -112,9 +112,13 @@ given only to p devices whose off current discharges a dynamic node: the
 kit's LV pmos leaks 4.3x less at 0.26 um than at 0.13 um (mos_ff 125 C), its
 nmos 5.6x more (reverse short-channel effect), measured by `python -m
 mcs.holdtime` ([reports/low_clock.md](reports/low_clock.md)). The generator
-widens a gate column by its extra length. The flop's record was made with
-this step; the other cells' records predate it (their reports name the
-command). ngspice runs with `set num_threads=1` (one run
+widens a gate column by its extra length. The five D flops' records were
+made with this step; the stages, dividers and clock buffers keep records of
+the three-set loop (their reports name the command). A cell that must hold
+its state with the clock stopped (the keeper flop declares `HOLD_PERIOD`) is
+accepted only if its bench also passes with a 10 ms period at mos_ff 1.32 V
+and mos_ss 1.08 V, 125 C: refined at 1 GHz without that check, the keeper
+flop held only to 4.1 ms. ngspice runs with `set num_threads=1` (one run
 per core): its default OpenMP threads, with a run on every core, made each
 run 5 to 27 times slower.
 `mcs.record check` re-simulates the recorded point (its worst-energy, worst-delay

@@ -30,6 +30,8 @@ Written by the sizing loop (`python -m mcs.sweep`) into the stick file:
 | delay_ps | 748.151 |
 | energy_at | mos_ff:1.1:125 |
 | energy_fj | 12.3848 |
+| size.lp1 | 0.13 |
+| size.lp3 | 0.13 |
 | size.wn1 | 0.3 |
 | size.wn2 | 0.3 |
 | size.wn3 | 0.3 |

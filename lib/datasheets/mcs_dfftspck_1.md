@@ -13,8 +13,8 @@ CLK slew limit: 1.263 ns (20-80 %), the Liberty max_transition of CLK at every c
 ## Pins
 | pin | direction | capacitance (typ) pF |
 |---|---|---|
-| CLK | I | 0.0036416 |
-| D | I | 0.0018937 |
+| CLK | I | 0.0035451 |
+| D | I | 0.0016512 |
 | Q | O |  |
 | VDD | B |  |
 | VSS | B |  |
@@ -27,16 +27,16 @@ Written by the sizing loop (`python -m mcs.sweep`) into the stick file:
 | area_um2 | 21.7728 |
 | bench | seq10 load=5fF edge=50ps |
 | delay_at | mos_ss:0.9:-40 |
-| delay_ps | 580.014 |
+| delay_ps | 696.042 |
 | energy_at | mos_ff:1.1:125 |
-| energy_fj | 24.8134 |
+| energy_fj | 23.2198 |
 | size.wn1 | 0.3 |
-| size.wn2 | 0.34 |
+| size.wn2 | 0.3 |
 | size.wn3 | 0.34 |
 | size.wnk | 0.3 |
-| size.wno | 0.34 |
-| size.wp1 | 0.48 |
-| size.wp2 | 0.4 |
+| size.wno | 0.3 |
+| size.wp1 | 0.3 |
+| size.wp2 | 0.48 |
 | size.wp3 | 0.48 |
 | size.wpk | 0.3 |
 | size.wpo | 0.48 |
@@ -44,7 +44,7 @@ Written by the sizing loop (`python -m mcs.sweep`) into the stick file:
 | tool.kit_models | 94b3b68089a6 |
 | tool.magic | 8.3.629 |
 | tool.ngspice | 45 |
-| vdd | 1.1 |
+| vdd | 1.075 |
 
 The loop's sweep ([sizing report](../../reports/sizing_mcs_dfftspck_1.md)): worst-case energy per cycle and the optimum supply against clock frequency.
 
@@ -56,17 +56,17 @@ CLK->Q at CLK slew 0.0186 ns, ps (rise / fall):
 
 | corner | 1 fF | 23.4 fF | 39 fF | 64.8 fF | 108 fF | 180 fF | 300 fF |
 |---|---|---|---|---|---|---|---|
-| typ | 175.0 / 244.5 | 361.9 / 365.2 | 479.7 / 442.9 | 669.9 / 570.4 | 991.8 / 782.9 | 1522.4 / 1136.3 | 2405.6 / 1724.9 |
-| slow | 296.0 / 394.7 | 592.5 / 598.3 | 779.1 / 730.4 | 1084.4 / 947.4 | 1592.1 / 1309.1 | 2434.1 / 1910.6 | 3835.1 / 2912.4 |
-| fast | 119.2 / 169.7 | 245.4 / 249.1 | 323.1 / 300.1 | 449.2 / 383.9 | 657.9 / 523.4 | 1004.2 / 755.5 | 1580.4 / 1142.1 |
+| typ | 172.5 / 266.4 | 358.0 / 400.4 | 475.7 / 487.5 | 668.0 / 630.2 | 987.6 / 868.2 | 1518.1 / 1264.0 | 2401.3 / 1923.4 |
+| slow | 291.2 / 435.3 | 585.1 / 662.7 | 771.4 / 811.1 | 1076.5 / 1054.8 | 1584.2 / 1460.9 | 2426.2 / 2136.8 | 3827.1 / 3262.4 |
+| fast | 117.6 / 184.4 | 242.9 / 272.4 | 320.5 / 329.5 | 446.5 / 423.0 | 655.1 / 578.9 | 1001.4 / 838.5 | 1577.6 / 1270.7 |
 
 Constraints at D and CLK slew 0.0186 ns, ps; energy per CLK->Q event at 1 fF, fJ; leakage mean, pW:
 
 | corner | setup r/f | hold r/f | min pulse high/low | E rise/fall | leakage |
 |---|---|---|---|---|---|
-| typ | 13.2 / 80.8 | 120.3 / -45.1 | 165.6 / 110.1 | 11.29 / 14.67 | 850.0 |
-| slow | 33.8 / 124.0 | 203.0 / -63.9 | 275.8 / 169.6 | 9.26 / 11.98 | 1568.7 |
-| fast | 7.5 / 52.6 | 86.5 / -31.9 | 100.9 / 71.8 | 14.26 / 18.34 | 98.3 |
+| typ | 7.5 / 109.0 | 141.0 / -56.4 | 165.6 / 96.3 | 11.09 / 15.06 | 846.4 |
+| slow | 22.6 / 176.7 | 236.8 / -86.5 | 275.8 / 150.3 | 9.11 / 12.35 | 1125.4 |
+| fast | 4.3 / 69.5 | 105.2 / -39.5 | 114.8 / 63.9 | 13.97 / 18.85 | 91.4 |
 
 ## Sign-off (`python -m mcs.verify mcs_dfftspck_1`)
 
@@ -76,18 +76,18 @@ Extracted netlist on the sign-off bench (5 fF, 50 ps edges): delays from the clo
 
 | period | condition | pass | rise ps | fall ps | energy fJ |
 |---|---|---|---|---|---|
-| 1 ns | mos_tt_1.2V_25C | yes | 220.1 | 277.2 | 23.2 |
-| 1 ns | mos_tt_1.32V_25C | yes | 179.7 | 231.8 | 28.1 |
-| 1 ns | mos_tt_1.08V_25C | yes | 285.9 | 348.3 | 18.7 |
-| 1 ns | mos_ss_1.08V_125C | yes | 364.8 | 443.9 | 18.3 |
-| 1 ns | mos_ss_1.188V_125C | yes | 288.7 | 362.8 | 22.3 |
-| 1 ns | mos_ss_0.972V_125C | yes | 497.3 | 573.7 | 14.6 |
-| 100 ns | mos_tt_1.2V_25C | yes | 215.4 | 288.5 | 23.3 |
-| 100 ns | mos_tt_1.32V_25C | yes | 176.3 | 248.4 | 28.1 |
-| 100 ns | mos_tt_1.08V_25C | yes | 275.1 | 374.5 | 18.9 |
-| 100 ns | mos_ss_1.08V_125C | yes | 360.8 | 481.7 | 18.6 |
-| 100 ns | mos_ss_1.188V_125C | yes | 280.6 | 389.6 | 22.7 |
-| 100 ns | mos_ss_0.972V_125C | yes | 492.7 | 610.8 | 15.3 |
+| 1 ns | mos_tt_1.2V_25C | yes | 217.1 | 301.0 | 22.7 |
+| 1 ns | mos_tt_1.32V_25C | yes | 177.9 | 251.4 | 27.6 |
+| 1 ns | mos_tt_1.08V_25C | yes | 281.5 | 379.5 | 18.3 |
+| 1 ns | mos_ss_1.08V_125C | yes | 359.0 | 485.6 | 17.9 |
+| 1 ns | mos_ss_1.188V_125C | yes | 284.7 | 396.7 | 21.9 |
+| 1 ns | mos_ss_0.972V_125C | yes | 486.5 | 623.0 | 14.2 |
+| 100 ns | mos_tt_1.2V_25C | yes | 212.6 | 314.4 | 22.9 |
+| 100 ns | mos_tt_1.32V_25C | yes | 174.4 | 264.7 | 27.5 |
+| 100 ns | mos_tt_1.08V_25C | yes | 269.9 | 412.7 | 18.5 |
+| 100 ns | mos_ss_1.08V_125C | yes | 353.9 | 518.6 | 18.2 |
+| 100 ns | mos_ss_1.188V_125C | yes | 276.0 | 435.1 | 22.2 |
+| 100 ns | mos_ss_0.972V_125C | yes | 485.2 | 697.7 | 15.1 |
 
 ## Lowest clock at 125 C
 Dynamic nodes must be refreshed: below this clock the 10-bit sequence bench fails on the extracted netlist (mcs.holdtime.lowest_clock: bisection of the period, 8 steps on a log scale between 1 ns and 100 us, the cell's sign-off bench (10-bit sequence, 5 fF)). STA does not check it.
@@ -109,11 +109,11 @@ From reports/low_clock.md (`python -m mcs.holdtime`: the same bisection to 10 ms
 | quantity | mcs_dfftspck_1 | sg13g2_dfrbpq_1 | unit |
 |---|---|---|---|
 | area | 21.773 | 48.989 | um2 |
-| CLK->Q rise (0.0186 ns, 1 fF) | 175.0 | 147.8 | ps |
-| CLK->Q fall (0.0186 ns, 1 fF) | 244.5 | 143.8 | ps |
-| setup rise (0.0186 ns) | 13.2 | 120.3 | ps |
-| setup fall (0.0186 ns) | 80.8 | 116.5 | ps |
-| hold rise (0.0186 ns) | 120.3 | -48.9 | ps |
-| hold fall (0.0186 ns) | -45.1 | -22.6 | ps |
-| energy per cycle (SEQ10 bench, 1 GHz, 5 fF) | 23.17 | 42.85 | fJ |
-| leakage (mean over states) | 850.0 | 292.0 | pW |
+| CLK->Q rise (0.0186 ns, 1 fF) | 172.5 | 147.8 | ps |
+| CLK->Q fall (0.0186 ns, 1 fF) | 266.4 | 143.8 | ps |
+| setup rise (0.0186 ns) | 7.5 | 120.3 | ps |
+| setup fall (0.0186 ns) | 109.0 | 116.5 | ps |
+| hold rise (0.0186 ns) | 141.0 | -48.9 | ps |
+| hold fall (0.0186 ns) | -56.4 | -22.6 | ps |
+| energy per cycle (SEQ10 bench, 1 GHz, 5 fF) | 22.71 | 42.85 | fJ |
+| leakage (mean over states) | 846.4 | 292.0 | pW |

@@ -32,6 +32,9 @@ Written by the sizing loop (`python -m mcs.sweep`) into the stick file:
 | delay_ps | 611.212 |
 | energy_at | mos_ff:1.1:125 |
 | energy_fj | 14.8327 |
+| size.lp1 | 0.13 |
+| size.lp3 | 0.13 |
+| size.lpr | 0.13 |
 | size.wn1 | 0.3 |
 | size.wn2 | 0.3 |
 | size.wn3 | 0.3 |
