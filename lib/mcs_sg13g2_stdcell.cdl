@@ -76,8 +76,8 @@ MP1 a D VDD VDD sg13_lv_pmos m=1 w=0.3u l=0.13u ng=1
 MP2 X CLK a VDD sg13_lv_pmos m=1 w=0.3u l=0.13u ng=1
 MN1 X D VSS VSS sg13_lv_nmos m=1 w=0.3u l=0.13u ng=1
 MP3 Y CLK VDD VDD sg13_lv_pmos m=1 w=0.48u l=0.13u ng=1
-MN2 Y X b VSS sg13_lv_nmos m=1 w=0.3u l=0.13u ng=1
-MN3 b CLK VSS VSS sg13_lv_nmos m=1 w=0.3u l=0.13u ng=1
+MN2 Y X b VSS sg13_lv_nmos m=1 w=0.34u l=0.13u ng=1
+MN3 b CLK VSS VSS sg13_lv_nmos m=1 w=0.34u l=0.13u ng=1
 MP4 QB Y VDD VDD sg13_lv_pmos m=1 w=0.48u l=0.13u ng=1
 MN4 QB CLK c VSS sg13_lv_nmos m=1 w=0.34u l=0.13u ng=1
 MN5 c Y VSS VSS sg13_lv_nmos m=1 w=0.34u l=0.13u ng=1

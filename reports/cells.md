@@ -14,32 +14,32 @@ Made by `python -m mcs.report` (`make report`) from each cell's `python -m mcs.v
 
 | cell | area um2 | DRC | array DRC | LVS | post-layout runs passed | verify wall s |
 |---|---|---|---|---|---|---|
-| mcs_clkbuf_1 | 10.89 | 0 | 0 | match | 12/12 | 35.2 |
-| mcs_clkbuf_2 | 14.52 | 0 | 0 | match | 12/12 | 37.4 |
-| mcs_dfftspc_1 | 18.14 | 0 | 0 | match | 12/12 | 37.7 |
-| mcs_dfftspc_2 | 19.96 | 0 | 0 | match | 12/12 | 39.1 |
-| mcs_dfftspck_1 | 21.77 | 0 | 0 | match | 12/12 | 40.4 |
-| mcs_dfrtspc_1 | 21.77 | 0 | 0 | match | 12/12 | 39.9 |
-| mcs_dfrtspc_2 | 23.59 | 0 | 0 | match | 12/12 | 42.1 |
-| mcs_div23_1 | 43.55 | 0 | 0 | match | 12/12 | 41.7 |
-| mcs_div2tspc_1 | 18.14 | 0 | 0 | match | 12/12 | 41.0 |
-| mcs_div45_1 | 56.25 | 0 | 0 | match | 12/12 | 49.9 |
-| mcs_fill_1 | 1.81 | 0 | 0 | match | no devices | 31.7 |
-| mcs_fill_2 | 3.63 | 0 | 0 | match | no devices | 32.5 |
-| mcs_fill_4 | 7.26 | 0 | 0 | match | no devices | 32.0 |
-| mcs_nc2_inv_1 | 7.26 | 0 | 0 | match | 12/12 | 42.0 |
-| mcs_nc2_nand2_1 | 9.07 | 0 | 0 | match | 12/12 | 44.8 |
-| mcs_nc2_nor2_1 | 9.07 | 0 | 0 | match | 12/12 | 39.8 |
-| mcs_nc_inv_1 | 7.26 | 0 | 0 | match | 12/12 | 39.5 |
-| mcs_nc_nand2_1 | 9.07 | 0 | 0 | match | 12/12 | 40.6 |
-| mcs_nc_nor2_1 | 10.89 | 0 | 0 | match | 12/12 | 41.3 |
-| mcs_pc2_inv_1 | 7.26 | 0 | 0 | match | 12/12 | 38.4 |
-| mcs_pc2_nand2_1 | 9.07 | 0 | 0 | match | 12/12 | 37.2 |
-| mcs_pc2_nor2_1 | 9.07 | 0 | 0 | match | 12/12 | 37.0 |
-| mcs_pc_inv_1 | 7.26 | 0 | 0 | match | 12/12 | 36.7 |
-| mcs_pc_nand2_1 | 10.89 | 0 | 0 | match | 12/12 | 34.1 |
-| mcs_pc_nor2_1 | 9.07 | 0 | 0 | match | 12/12 | 34.1 |
-| mcs_tap | 3.63 | 0 | 0 | match | no devices | 29.0 |
+| mcs_clkbuf_1 | 10.89 | 0 | 0 | match | 12/12 | 32.2 |
+| mcs_clkbuf_2 | 14.52 | 0 | 0 | match | 12/12 | 32.1 |
+| mcs_dfftspc_1 | 18.14 | 0 | 0 | match | 12/12 | 32.9 |
+| mcs_dfftspc_2 | 19.96 | 0 | 0 | match | 12/12 | 34.2 |
+| mcs_dfftspck_1 | 21.77 | 0 | 0 | match | 12/12 | 34.8 |
+| mcs_dfrtspc_1 | 21.77 | 0 | 0 | match | 12/12 | 36.1 |
+| mcs_dfrtspc_2 | 23.59 | 0 | 0 | match | 12/12 | 35.3 |
+| mcs_div23_1 | 43.55 | 0 | 0 | match | 12/12 | 38.4 |
+| mcs_div2tspc_1 | 18.14 | 0 | 0 | match | 12/12 | 34.1 |
+| mcs_div45_1 | 56.25 | 0 | 0 | match | 12/12 | 42.1 |
+| mcs_fill_1 | 1.81 | 0 | 0 | match | no devices | 26.4 |
+| mcs_fill_2 | 3.63 | 0 | 0 | match | no devices | 26.2 |
+| mcs_fill_4 | 7.26 | 0 | 0 | match | no devices | 25.2 |
+| mcs_nc2_inv_1 | 7.26 | 0 | 0 | match | 12/12 | 33.1 |
+| mcs_nc2_nand2_1 | 9.07 | 0 | 0 | match | 12/12 | 33.6 |
+| mcs_nc2_nor2_1 | 9.07 | 0 | 0 | match | 12/12 | 32.0 |
+| mcs_nc_inv_1 | 7.26 | 0 | 0 | match | 12/12 | 32.3 |
+| mcs_nc_nand2_1 | 9.07 | 0 | 0 | match | 12/12 | 33.6 |
+| mcs_nc_nor2_1 | 10.89 | 0 | 0 | match | 12/12 | 32.8 |
+| mcs_pc2_inv_1 | 7.26 | 0 | 0 | match | 12/12 | 31.3 |
+| mcs_pc2_nand2_1 | 9.07 | 0 | 0 | match | 12/12 | 31.5 |
+| mcs_pc2_nor2_1 | 9.07 | 0 | 0 | match | 12/12 | 30.6 |
+| mcs_pc_inv_1 | 7.26 | 0 | 0 | match | 12/12 | 29.5 |
+| mcs_pc_nand2_1 | 10.89 | 0 | 0 | match | 12/12 | 30.0 |
+| mcs_pc_nor2_1 | 9.07 | 0 | 0 | match | 12/12 | 28.9 |
+| mcs_tap | 3.63 | 0 | 0 | match | no devices | 24.5 |
 
 ## Post-layout sequence per condition (50 ps clock edges, 5 fF on Q)
 
@@ -69,12 +69,12 @@ Made by `python -m mcs.report` (`make report`) from each cell's `python -m mcs.v
 | mcs_dfftspc_2 | mos_ss_1.08V_125C | pass | pass | 216.2 / 314.4 | 12.76 |
 | mcs_dfftspc_2 | mos_ss_1.188V_125C | pass | pass | 175.9 / 255.7 | 15.51 |
 | mcs_dfftspc_2 | mos_ss_0.972V_125C | pass | pass | 281.0 / 408.3 | 10.22 |
-| mcs_dfftspck_1 | mos_tt_1.2V_25C | pass | pass | 217.1 / 301.0 | 22.71 |
-| mcs_dfftspck_1 | mos_tt_1.32V_25C | pass | pass | 177.9 / 251.4 | 27.58 |
-| mcs_dfftspck_1 | mos_tt_1.08V_25C | pass | pass | 281.5 / 379.5 | 18.32 |
-| mcs_dfftspck_1 | mos_ss_1.08V_125C | pass | pass | 359.0 / 485.6 | 17.86 |
-| mcs_dfftspck_1 | mos_ss_1.188V_125C | pass | pass | 284.7 / 396.7 | 21.86 |
-| mcs_dfftspck_1 | mos_ss_0.972V_125C | pass | pass | 486.5 / 623.0 | 14.21 |
+| mcs_dfftspck_1 | mos_tt_1.2V_25C | pass | pass | 216.4 / 287.0 | 22.75 |
+| mcs_dfftspck_1 | mos_tt_1.32V_25C | pass | pass | 177.9 / 239.8 | 27.67 |
+| mcs_dfftspck_1 | mos_tt_1.08V_25C | pass | pass | 280.2 / 361.3 | 18.37 |
+| mcs_dfftspck_1 | mos_ss_1.08V_125C | pass | pass | 359.0 / 461.2 | 17.94 |
+| mcs_dfftspck_1 | mos_ss_1.188V_125C | pass | pass | 283.9 / 376.3 | 21.96 |
+| mcs_dfftspck_1 | mos_ss_0.972V_125C | pass | pass | 487.2 / 594.4 | 14.32 |
 | mcs_dfrtspc_1 | mos_tt_1.2V_25C | pass | pass | 178.2 / 205.6 | 15.66 |
 | mcs_dfrtspc_1 | mos_tt_1.32V_25C | pass | pass | 147.0 / 171.4 | 19.06 |
 | mcs_dfrtspc_1 | mos_tt_1.08V_25C | pass | pass | 227.7 / 258.7 | 12.60 |
@@ -190,8 +190,8 @@ Made by `python -m mcs.report` (`make report`) from each cell's `python -m mcs.v
 | mcs_dfftspc_1 (extracted layout) | 18.14 | mos_ss_1.08V_125C | 225.0 / 294.7 | 7.81 | 12.29 |
 | mcs_dfftspc_2 (extracted layout) | 19.96 | mos_tt_1.2V_25C | 135.2 / 195.5 | 10.60 | 16.04 |
 | mcs_dfftspc_2 (extracted layout) | 19.96 | mos_ss_1.08V_125C | 216.2 / 314.4 | 8.60 | 12.76 |
-| mcs_dfftspck_1 (extracted layout) | 21.77 | mos_tt_1.2V_25C | 217.1 / 301.0 | 16.76 | 22.71 |
-| mcs_dfftspck_1 (extracted layout) | 21.77 | mos_ss_1.08V_125C | 359.0 / 485.6 | 13.29 | 17.86 |
+| mcs_dfftspck_1 (extracted layout) | 21.77 | mos_tt_1.2V_25C | 216.4 / 287.0 | 16.70 | 22.75 |
+| mcs_dfftspck_1 (extracted layout) | 21.77 | mos_ss_1.08V_125C | 359.0 / 461.2 | 13.31 | 17.94 |
 | mcs_dfrtspc_1 (extracted layout) | 21.77 | mos_tt_1.2V_25C | 178.2 / 205.6 | 9.84 | 15.66 |
 | mcs_dfrtspc_1 (extracted layout) | 21.77 | mos_ss_1.08V_125C | 292.3 / 333.1 | 7.95 | 12.44 |
 | mcs_dfrtspc_2 (extracted layout) | 23.59 | mos_tt_1.2V_25C | 181.5 / 215.1 | 10.87 | 16.34 |

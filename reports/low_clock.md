@@ -15,8 +15,8 @@ worst-case energy (reports/sizing_<cell>.md).
 |---|---|---|---|---|
 | mcs_dfftspc_1 | extracted | mos_ff_1.32V_125C | 952 kHz | 1.05e-06 s passes, 1.07e-06 s fails |
 | mcs_dfftspc_1 | extracted | mos_ss_1.08V_125C | 20.4 kHz | 4.89e-05 s passes, 4.97e-05 s fails |
-| mcs_dfftspck_1 | extracted | mos_ff_1.32V_125C | 245 Hz | 0.00408 s passes, 0.00414 s fails |
-| mcs_dfftspck_1 | extracted | mos_ss_1.08V_125C | 127 Hz | 0.0079 s passes, 0.00802 s fails |
+| mcs_dfftspck_1 | extracted | mos_ff_1.32V_125C | 100 Hz or lower | passes at 0.01 s |
+| mcs_dfftspck_1 | extracted | mos_ss_1.08V_125C | 100 Hz or lower | passes at 0.01 s |
 | mcs_dfftspc_1 | extracted, lp1 = lp3 = 0.26 um (not the record) | mos_ff_1.32V_125C | 131 kHz | 7.64e-06 s passes, 7.76e-06 s fails |
 | mcs_dfftspc_1 | extracted, lp1 = lp3 = 0.26 um (not the record) | mos_ss_1.08V_125C | 18.9 kHz | 5.29e-05 s passes, 5.38e-05 s fails |
 
