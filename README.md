@@ -13,7 +13,7 @@ make test     # the test suite (sets up and builds what it needs first)
 ```
 
 On a clean clone with 2 cores the second command takes about 15 to 19 minutes
-(venv, cell builds and 255 tests; [reports/benchmarks.md](reports/benchmarks.md)).
+(venv, cell builds and 256 tests; [reports/benchmarks.md](reports/benchmarks.md)).
 
 Both need only the machine's tools: the IHP kit at `$PDK_ROOT/ihp-sg13g2`
 (default `/opt/pdk`), the kit's Python with klayout at `$PYTHON_EXE` (default
