@@ -49,6 +49,13 @@ rows again and overwrites this file.
 | the same with candidates and each refine pass drawn and signed off in parallel, fresh cache | the same | 583 s (4474 simulations, 1124 repeats from the cache; layouts 444 s summed over jobs) | 20:24-20:34, only this job |
 | lowest clock at 125 C: two flops and the long-gate flop at two conditions, off current against L | `python -m mcs.holdtime` | 7 s | 20:35, only this job |
 | test suite, 254 tests, 8 workers | `make test` | 194 s (3 min 35 s with the make steps) | 20:35, only this job |
+| test suite on 2 cores, clean clone of main (2f4d318, 254 tests), venv, cell builds | `taskset -c 0,1 .ci/run` (pytest -n 2) | 14 min 38 s (tests 13 min 55 s) | 2026-12-16 20:38-20:52, `make -j6` then the reset flop's sweep on cores 2-7 |
+| sizing sweep of the reset flop with three gate lengths, refinement at 1 GHz and 10 MHz | `taskset -c 2-7 python -m mcs.sweep mcs_dfrtspc_1 --target 1e9 --jobs 6 --report` | 913 s (5236 simulations) | 20:42-20:57, CI's clean-clone run on cores 0-1 |
+| the same for the drive-2 flops and the keeper flop, one after another | `python -m mcs.sweep CELL --target 1e9 --jobs 8 --report` | dfftspc_2 681 s, dfrtspc_2 504 s, dfftspck_1 958 s | 21:17-21:59, only these jobs |
+| the keeper flop again with its 10 ms hold in the sign-off | `python -m mcs.sweep mcs_dfftspck_1 --target 1e9 --jobs 8 --report` | 820 s (1742 simulations, 2493 from the cache) | 22:11-22:25, only this job |
+| views after a flop's new record (its three corners recharacterised, every datasheet) | `make -j8` | 9 min 9 s to 10 min 53 s | 21:00, 22:00, 22:29, only this job |
+| ORFS flow, gate-level simulation, DRC, LVS and STA of a block | `python -m mcs.flow ripple8 --lib ours --corner typ --corner slow`, `... everycell --lib ours --corner typ` | 86 s each (run side by side) | 21:09, 22:37 |
+| test suite, 256 tests, 8 workers | `make test` | 218 s | 22:39, only this job |
 | one Magic extraction | `mcs.extract.extract` | 0.4 s | helper run, 02:05 |
 | one kit DRC run, one cell | `mcs.drc.run_drc` | 13-14 s | 01:45 |
 | one kit LVS run, one cell | `mcs.lvs.run_lvs` | 4-5 s | 01:45 |
