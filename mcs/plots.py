@@ -15,7 +15,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 from . import stick  # noqa: E402
 from .build import write_atomic  # noqa: E402
-from .netlist import ROOT  # noqa: E402
+from .netlist import ROOT, load  # noqa: E402
 from .record import stick_path  # noqa: E402
 from .sweep import KIT_REF, result_path  # noqa: E402
 
@@ -152,7 +152,10 @@ def report(cell, res):
              "is VDD.", "",
              "A candidate is kept only if it also passes the library's sign-off at 1.2 V (mcs.verify: "
              "mos_tt 25 C and mos_ss 125 C at 1.2/1.08 V nominal +-10 %, 1 GHz and 10 MHz): a cell sized "
-             "for a lower supply must still work at the supplies its Liberty states.", "",
+             "for a lower supply must still work at the supplies its Liberty states."
+             + (f" The cell must also hold its state with a {hold:g} s clock period (its HOLD_PERIOD) at "
+                "mos_ff 1.32 V and mos_ss 1.08 V, 125 C; a set that does not is refused as failing sign-off."
+                if (hold := load(cell).hold_period) else ""), "",
              *_limit_lines(res),
              *[f"Candidate `{n}` fails sign-off at {why}: not kept." for n, why in res.get("signoff", {}).items() if why],
              *[f"Candidate `{n}` dropped: {why}" for n, why in res.get("dropped", {}).items()],

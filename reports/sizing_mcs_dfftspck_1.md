@@ -6,7 +6,7 @@ Method: the reference paper's. Each point is simulated post-layout (the stick dr
 
 The size space is small: the stick's channel tracks hold each width only within wp1 0.3-0.48, wn1 0.3-0.73, wp2 0.3-0.48, wn2 0.3-0.685, wp3 0.3-0.48, wn3 0.3-0.73, wpo 0.3-0.48, wno 0.3-0.73, wpk 0.3-0.48, wnk 0.3-0.73 um (found by the generator's own check). The candidates are the hand sizes, every size at its minimum, and every width at its maximum, each drawn and checked with the kit's DRC and LVS before it is simulated; at the target clock and at the lowest clock the best of them is then refined one size at a time (below). The main variable, as in the paper, is VDD.
 
-A candidate is kept only if it also passes the library's sign-off at 1.2 V (mcs.verify: mos_tt 25 C and mos_ss 125 C at 1.2/1.08 V nominal +-10 %, 1 GHz and 10 MHz): a cell sized for a lower supply must still work at the supplies its Liberty states.
+A candidate is kept only if it also passes the library's sign-off at 1.2 V (mcs.verify: mos_tt 25 C and mos_ss 125 C at 1.2/1.08 V nominal +-10 %, 1 GHz and 10 MHz): a cell sized for a lower supply must still work at the supplies its Liberty states. The cell must also hold its state with a 0.01 s clock period (its HOLD_PERIOD) at mos_ff 1.32 V and mos_ss 1.08 V, 125 C; a set that does not is refused as failing sign-off.
 
 Limit: the highest clock at which a kept candidate passes all 45 conditions at 1.2 V, bisected on a 1/20-decade grid: 1413 MHz (hand 1413 MHz); it is added to the list of clocks.
 
