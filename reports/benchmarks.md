@@ -56,6 +56,9 @@ rows again and overwrites this file.
 | views after a flop's new record (its three corners recharacterised, every datasheet) | `make -j8` | 9 min 9 s to 10 min 53 s | 21:00, 22:00, 22:29, only this job |
 | ORFS flow, gate-level simulation, DRC, LVS and STA of a block | `python -m mcs.flow ripple8 --lib ours --corner typ --corner slow`, `... everycell --lib ours --corner typ` | 86 s each (run side by side) | 21:09, 22:37 |
 | test suite, 256 tests, 8 workers | `make test` | 218 s | 22:39, only this job |
+| test suite on 2 cores, clean clone of main (efbb142, 256 tests), venv, cell builds | `taskset -c 0,1 .ci/run` (pytest -n 2) | 13 min 7 s (tests 12 min 21 s) | 2026-12-16 22:43-22:56, nothing else after the first minutes |
+| test suite on 2 cores, clean clone of main (9557587, 256 tests), venv, cell builds | `taskset -c 0,1 .ci/run` (pytest -n 2) | 14 min 46 s (tests 13 min 54 s) | 23:01-23:16, only this job |
+| the README's first command after it, same clone | `make -j8` | 8.5 s (lib/ as committed but one datasheet's low-clock rows, stale in the commit: regenerated) | 23:19 |
 | one Magic extraction | `mcs.extract.extract` | 0.4 s | helper run, 02:05 |
 | one kit DRC run, one cell | `mcs.drc.run_drc` | 13-14 s | 01:45 |
 | one kit LVS run, one cell | `mcs.lvs.run_lvs` | 4-5 s | 01:45 |

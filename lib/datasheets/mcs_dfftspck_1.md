@@ -101,8 +101,8 @@ From reports/low_clock.md (`python -m mcs.holdtime`: the same bisection to 10 ms
 
 | cell | netlist | condition | lowest clock | period bracket |
 |---|---|---|---|---|
-| mcs_dfftspck_1 | extracted | mos_ff_1.32V_125C | 245 Hz | 0.00408 s passes, 0.00414 s fails |
-| mcs_dfftspck_1 | extracted | mos_ss_1.08V_125C | 127 Hz | 0.0079 s passes, 0.00802 s fails |
+| mcs_dfftspck_1 | extracted | mos_ff_1.32V_125C | 100 Hz or lower | passes at 0.01 s |
+| mcs_dfftspck_1 | extracted | mos_ss_1.08V_125C | 100 Hz or lower | passes at 0.01 s |
 
 ## Side by side with sg13g2_dfrbpq_1 (typ, same characteriser and bench)
 
