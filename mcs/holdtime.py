@@ -158,8 +158,8 @@ def report(cells):
             lines.append(f"| {cell} | {what} | {cond.name} | {_hz(f)} | {lo:.3g} s passes, {hi:.3g} s fails |")
     lines += ["", f"## Off current against gate length, {CONDITIONS[0].name}", "",
               f"One device {OFF_WIDTH} um wide, gate and source at its off rail, drain at the other (same",
-              "command). The pmos leaks less with a longer gate; the nmos leaks more (reverse",
-              "short-channel effect of its halo implant), so gate lengths are sizing variables",
+              "command). The pmos leaks less with a longer gate; the nmos leaks more (a reverse",
+              "short-channel effect in the kit's model), so gate lengths are sizing variables",
               "only on p devices whose off current discharges a dynamic node (mcs.sweep, L_MAX).", "",
               "| L (um) | " + " | ".join(f"{l:g}" for l in OFF_LENGTHS) + " |",
               "|---|" + "---|" * len(OFF_LENGTHS)]

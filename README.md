@@ -82,8 +82,8 @@ python -m mcs.holdtime               # reports/low_clock.md
 ## The sizing loop
 
 As the reference paper sized TSPC: supply, device widths and, where they
-help a dynamic node hold, gate lengths are the variables; at each clock rate the loop keeps the smallest worst-case energy
-per cycle (supply, clock and data sources) for which the cell's sequence
+help a dynamic node hold, gate lengths are the variables; at each clock
+rate the loop keeps the smallest worst-case energy per cycle (supply, clock and data sources) for which the cell's sequence
 still passes at 45 conditions: VDD +-10 %, mos_tt/ss/ff/sf/fs, -40/25/125 C.
 The clocks are half-decades from 10 MHz to 2 GHz plus the cell's own limit:
 the highest clock at which a kept size set passes all 45 conditions at
@@ -96,8 +96,8 @@ stick as `record` lines, and the cell is built at the recorded sizes.
 The bench load is 5 fF, or the design load a cell's netlist names
 (`SIZING_LOAD_FF`: 20 fF for `mcs_clkbuf_1`, 35 fF for `mcs_clkbuf_2`).
 The candidates are the hand sizes, every size at its minimum, and every
-width at its maximum (lengths at their hand values; or, where the stick holds each maximum alone but not
-all together, the largest common step toward them that it holds). Each is
+width at its maximum (lengths at their hand values; or, where the stick
+holds each maximum alone but not all together, the largest common step toward them that it holds). Each is
 drawn and passed through the kit's DRC and LVS (against the netlist at
 those sizes) before it is simulated; one that fails either or does not
 extract is dropped and the sizing report says why. At the target clock,

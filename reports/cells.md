@@ -14,32 +14,32 @@ Made by `python -m mcs.report` (`make report`) from each cell's `python -m mcs.v
 
 | cell | area um2 | DRC | array DRC | LVS | post-layout runs passed | verify wall s |
 |---|---|---|---|---|---|---|
-| mcs_clkbuf_1 | 10.89 | 0 | 0 | match | 12/12 | 32.2 |
-| mcs_clkbuf_2 | 14.52 | 0 | 0 | match | 12/12 | 32.1 |
-| mcs_dfftspc_1 | 18.14 | 0 | 0 | match | 12/12 | 32.9 |
-| mcs_dfftspc_2 | 19.96 | 0 | 0 | match | 12/12 | 34.2 |
-| mcs_dfftspck_1 | 21.77 | 0 | 0 | match | 12/12 | 34.8 |
-| mcs_dfrtspc_1 | 21.77 | 0 | 0 | match | 12/12 | 36.1 |
-| mcs_dfrtspc_2 | 23.59 | 0 | 0 | match | 12/12 | 35.3 |
-| mcs_div23_1 | 43.55 | 0 | 0 | match | 12/12 | 38.4 |
-| mcs_div2tspc_1 | 18.14 | 0 | 0 | match | 12/12 | 34.1 |
-| mcs_div45_1 | 56.25 | 0 | 0 | match | 12/12 | 42.1 |
-| mcs_fill_1 | 1.81 | 0 | 0 | match | no devices | 26.4 |
-| mcs_fill_2 | 3.63 | 0 | 0 | match | no devices | 26.2 |
-| mcs_fill_4 | 7.26 | 0 | 0 | match | no devices | 25.2 |
-| mcs_nc2_inv_1 | 7.26 | 0 | 0 | match | 12/12 | 33.1 |
-| mcs_nc2_nand2_1 | 9.07 | 0 | 0 | match | 12/12 | 33.6 |
-| mcs_nc2_nor2_1 | 9.07 | 0 | 0 | match | 12/12 | 32.0 |
-| mcs_nc_inv_1 | 7.26 | 0 | 0 | match | 12/12 | 32.3 |
-| mcs_nc_nand2_1 | 9.07 | 0 | 0 | match | 12/12 | 33.6 |
-| mcs_nc_nor2_1 | 10.89 | 0 | 0 | match | 12/12 | 32.8 |
-| mcs_pc2_inv_1 | 7.26 | 0 | 0 | match | 12/12 | 31.3 |
-| mcs_pc2_nand2_1 | 9.07 | 0 | 0 | match | 12/12 | 31.5 |
-| mcs_pc2_nor2_1 | 9.07 | 0 | 0 | match | 12/12 | 30.6 |
-| mcs_pc_inv_1 | 7.26 | 0 | 0 | match | 12/12 | 29.5 |
-| mcs_pc_nand2_1 | 10.89 | 0 | 0 | match | 12/12 | 30.0 |
-| mcs_pc_nor2_1 | 9.07 | 0 | 0 | match | 12/12 | 28.9 |
-| mcs_tap | 3.63 | 0 | 0 | match | no devices | 24.5 |
+| mcs_clkbuf_1 | 10.89 | 0 | 0 | match | 12/12 | 39.0 |
+| mcs_clkbuf_2 | 14.52 | 0 | 0 | match | 12/12 | 39.3 |
+| mcs_dfftspc_1 | 18.14 | 0 | 0 | match | 12/12 | 41.0 |
+| mcs_dfftspc_2 | 19.96 | 0 | 0 | match | 12/12 | 40.3 |
+| mcs_dfftspck_1 | 21.77 | 0 | 0 | match | 12/12 | 43.1 |
+| mcs_dfrtspc_1 | 21.77 | 0 | 0 | match | 12/12 | 45.7 |
+| mcs_dfrtspc_2 | 23.59 | 0 | 0 | match | 12/12 | 45.7 |
+| mcs_div23_1 | 43.55 | 0 | 0 | match | 12/12 | 44.7 |
+| mcs_div2tspc_1 | 18.14 | 0 | 0 | match | 12/12 | 42.6 |
+| mcs_div45_1 | 56.25 | 0 | 0 | match | 12/12 | 52.6 |
+| mcs_fill_1 | 1.81 | 0 | 0 | match | no devices | 33.7 |
+| mcs_fill_2 | 3.63 | 0 | 0 | match | no devices | 33.1 |
+| mcs_fill_4 | 7.26 | 0 | 0 | match | no devices | 33.0 |
+| mcs_nc2_inv_1 | 7.26 | 0 | 0 | match | 12/12 | 46.3 |
+| mcs_nc2_nand2_1 | 9.07 | 0 | 0 | match | 12/12 | 46.3 |
+| mcs_nc2_nor2_1 | 9.07 | 0 | 0 | match | 12/12 | 42.0 |
+| mcs_nc_inv_1 | 7.26 | 0 | 0 | match | 12/12 | 41.4 |
+| mcs_nc_nand2_1 | 9.07 | 0 | 0 | match | 12/12 | 43.2 |
+| mcs_nc_nor2_1 | 10.89 | 0 | 0 | match | 12/12 | 43.3 |
+| mcs_pc2_inv_1 | 7.26 | 0 | 0 | match | 12/12 | 40.4 |
+| mcs_pc2_nand2_1 | 9.07 | 0 | 0 | match | 12/12 | 38.6 |
+| mcs_pc2_nor2_1 | 9.07 | 0 | 0 | match | 12/12 | 37.4 |
+| mcs_pc_inv_1 | 7.26 | 0 | 0 | match | 12/12 | 38.0 |
+| mcs_pc_nand2_1 | 10.89 | 0 | 0 | match | 12/12 | 31.7 |
+| mcs_pc_nor2_1 | 9.07 | 0 | 0 | match | 12/12 | 31.6 |
+| mcs_tap | 3.63 | 0 | 0 | match | no devices | 30.4 |
 
 ## Post-layout sequence per condition (50 ps clock edges, 5 fF on Q)
 

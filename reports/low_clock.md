@@ -23,8 +23,8 @@ worst-case energy (reports/sizing_<cell>.md).
 ## Off current against gate length, mos_ff_1.32V_125C
 
 One device 0.3 um wide, gate and source at its off rail, drain at the other (same
-command). The pmos leaks less with a longer gate; the nmos leaks more (reverse
-short-channel effect of its halo implant), so gate lengths are sizing variables
+command). The pmos leaks less with a longer gate; the nmos leaks more (a reverse
+short-channel effect in the kit's model), so gate lengths are sizing variables
 only on p devices whose off current discharges a dynamic node (mcs.sweep, L_MAX).
 
 | L (um) | 0.13 | 0.16 | 0.2 | 0.26 | 0.4 |
