@@ -35,7 +35,7 @@ import os
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import simulate
+from . import simulate, spec
 from .characterise import CLK_CSLEWS, CLK_SLEWS, CORNERS, FULL, LOADS, SLEWS, cached, held_leakage
 from .extract import cell_pex, layout_digest
 from .netlist import cell_dir, load
@@ -53,7 +53,9 @@ GRID = tuple(range(7))
 # The clock index stops at 0.6408 ns: at mos_ff 1.32 V -40 C the sequence
 # fails with slower clock ramps (mcs_div23_1 at 1.263 ns, mcs_div45_1 at
 # 0.8482 ns): both TSPC stages conduct at once during a slow edge.
-CLK_GRID = (0, 1, 2, 3, 4)
+CLK_GRID = tuple(i for i, s in enumerate(CLK_SLEWS) if s <= spec.LIMITS["bench_clk_max_transition_ns"])
+if CLK_SLEWS[CLK_GRID[-1]] != spec.LIMITS["bench_clk_max_transition_ns"]:
+    raise spec.SpecError(f"{spec.PATH}: limits.bench_clk_max_transition_ns is no CLK index point {CLK_SLEWS}")
 CSLEWS_USED = [CLK_CSLEWS[j] for j in CSLEW_IDX]
 LOADS_USED = [LOADS[j] for j in GRID]
 

@@ -4,10 +4,11 @@ from pathlib import Path
 
 import klayout.db as db
 
+from . import spec
 from .drc import kit_root
 from .errors import InputError, ToolError
 
-ROW_H = 3.78  # um, the kit's CoreSite height
+ROW_H = spec.LIBRARY["row_height_um"]  # um, the kit's CoreSite height
 PR_BOUNDARY = db.LayerInfo(189, 4)
 KIT_GDS = "libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds"
 

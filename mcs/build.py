@@ -8,6 +8,7 @@ import argparse
 import json
 import os
 import sys
+import tempfile
 from pathlib import Path
 
 from . import layout, netlist, stick
@@ -21,11 +22,19 @@ def out_dir(cell):
 
 
 def write_atomic(path, text):
+    """Write through a temporary file of its own (parallel writers of one
+    path never share one) renamed into place: a reader sees the old file or
+    the new one, never half of either."""
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
-    tmp = path.with_name(path.name + ".tmp")
-    tmp.write_text(text)
-    os.replace(tmp, path)
+    fd, tmp = tempfile.mkstemp(prefix=path.name + ".", suffix=".tmp", dir=path.parent)
+    try:
+        with os.fdopen(fd, "w") as f:
+            f.write(text)
+        os.replace(tmp, path)
+    except BaseException:
+        Path(tmp).unlink(missing_ok=True)
+        raise
 
 
 def build(cell, params=None, out=None, stick_path=None, writer="auto"):

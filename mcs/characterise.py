@@ -22,7 +22,8 @@ from pathlib import Path
 
 import numpy as np
 
-from . import simulate
+from . import simulate, spec
+from .build import write_atomic
 from .extract import cell_pex, layout_digest
 from .simulate import Condition, SimulationError, multi_deck, run_ngspice, run_op, subckt_ports
 
@@ -40,16 +41,18 @@ CSLEWS = [0.0186, 0.51636, 1.263, 2.5074]
 # on CLK is its last value.
 CLK_SLEWS = [0.0186, 0.0966, 0.174, 0.3294, 0.6408, 0.9519, 1.263]
 CLK_CSLEWS = [0.0186, 0.4334, 0.8482, 1.263]
-CORNERS = {"typ": (Condition("mos_tt", 1.20, 25), "typ_1p20V_25C"),
-           "slow": (Condition("mos_ss", 1.08, 125), "slow_1p08V_125C"),
-           "fast": (Condition("mos_ff", 1.32, -40), "fast_1p32V_m40C")}
+CORNERS = {k: (simulate.corner_condition(k), c["liberty"]) for k, c in spec.CORNERS.items()}
+if CLK_SLEWS[-1] != spec.LIMITS["flop_clk_max_transition_ns"]:
+    raise spec.SpecError(f"{spec.PATH}: limits.flop_clk_max_transition_ns must be the last CLK index "
+                         f"point of mcs.characterise ({CLK_SLEWS[-1]} ns)")
 PUSHOUT = 0.10          # constraint criterion: CLK->Q at most 10 % above its relaxed value
 SWEEP = 8               # copies per sweep family and pass (coarse, then fine)
 RESOLUTION = 0.01       # ns: the fine passes stop when every bracket is this narrow (midpoint within 5 ps)
 FINE_PASSES = 3         # at most: a coarse step of 0.57 ns (a 4 ns window) narrows to 2 ps in 3
 CONSTRAINT_LOAD = 0.005  # pF on Q while measuring constraints
 D_EDGE = 0.05           # ns, data ramp in the delay runs
-FULL = 1 / 0.6          # rail-to-rail ramp per 20-80 % slew
+LO, MID, HI = spec.THRESHOLDS   # 0.2, 0.5, 0.8 of VDD
+FULL = 1 / round(HI - LO, 6)   # rail-to-rail ramp per 20-80 % slew (rounded: 0.8 - 0.2 is not 0.6 in floats)
 VERSION = 3             # bump when a measurement changes meaning (3: held-state leakage)
 
 
@@ -156,7 +159,7 @@ def run_deck(title, netlist, cond, body, tstop, vectors, work, tmax=0.02):
     work.mkdir(parents=True, exist_ok=True)
     deck = multi_deck(work / "bench.cir", title, [netlist], cond, body,
                       tmax * 1e-10, tstop * 1e-9, tmax * 1e-9, vectors)
-    cols = run_ngspice(deck, tstop * 1e-9, timeout=3600)   # batches are long on a loaded machine
+    cols = run_ngspice(deck, tstop * 1e-9)
     if not np.all(np.isfinite(cols)):
         raise SimulationError(f"{deck}: output is not finite")
     return cols[0] * 1e9, dict(zip(vectors, cols[1:]))
@@ -183,8 +186,8 @@ def delay_batch(flop, cond, slew, work):
     for j, c in enumerate(LOADS):
         q, p = w[f"v(q{j})"], -w[f"i(vdd{j})"] * v
         for key, e, up in (("rise", e1, True), ("fall", e2, False)):
-            t50 = cross(t, q, v / 2, e - r / 2, up)
-            t20, t80 = cross(t, q, 0.2 * v, e - r / 2, up), cross(t, q, 0.8 * v, e - r / 2, up)
+            t50 = cross(t, q, MID * v, e - r / 2, up)
+            t20, t80 = cross(t, q, LO * v, e - r / 2, up), cross(t, q, HI * v, e - r / 2, up)
             if None in (t50, t20, t80) or t50 > e + h:
                 raise SimulationError(f"{work}: no Q {key} after clock edge at {e:.3f} ns, load {c} pF")
             res[f"cell_{key}"].append(t50 - e)
@@ -443,7 +446,7 @@ def clear_batch(flop, cond, slew, work):
         q = w[f"v(q{j})"]
         if float(np.interp(e - r / 2, t, q)) < 0.9 * v:
             raise SimulationError(f"{work}: Q not high before the reset, load {c} pF")
-        t50, t80, t20 = (cross(t, q, x * v, e - r / 2, False) for x in (0.5, 0.8, 0.2))
+        t50, t80, t20 = (cross(t, q, x * v, e - r / 2, False) for x in (MID, HI, LO))
         if None in (t50, t20, t80) or float(np.interp(4 * h, t, q)) > 0.1 * v:
             raise SimulationError(f"{work}: reset does not clear Q, load {c} pF")
         res["clear_fall"].append(t50 - e)
@@ -547,10 +550,7 @@ def cached(fn, path, fp):
     if hit is not None:
         return hit
     res = fn()
-    path.parent.mkdir(parents=True, exist_ok=True)
-    tmp = path.with_suffix(f".{os.getpid()}.tmp")
-    tmp.write_text(json.dumps({"fingerprint": fp, "result": res}))
-    tmp.replace(path)
+    write_atomic(path, json.dumps({"fingerprint": fp, "result": res}))
     return json.loads(path.read_text())["result"]   # the same (JSON) form whether cached or not
 
 

@@ -12,12 +12,13 @@ import matplotlib.pyplot as plt  # noqa: E402
 from . import characterise, simulate, stick  # noqa: E402
 from .characterise import LOADS, table  # noqa: E402
 from .netlist import cell_dir, load  # noqa: E402
+from .rules import ROW_H  # noqa: E402
 
 ROOT = simulate.ROOT
 KIT = "sg13g2_dfrbpq_1"
 LAYERS = [((31, 0), "NWell", "#ffe9a8"), ((14, 0), "pSD", "#f4c7ff"), ((1, 0), "Activ", "#5cb85c"),
           ((5, 0), "GatPoly", "#d9534f"), ((8, 0), "Metal1", "#337ab7"), ((6, 0), "Cont", "#222222")]
-TT = simulate.Condition("mos_tt", 1.2, 25)
+TT = simulate.corner_condition("typ")
 ENERGY_PERIOD = 1e-9
 
 
@@ -97,10 +98,12 @@ def low_clock_rows(cell):
 
 
 def logic_sheet(cell, info, area, img):
+    """Head of a bench-measured cell's sheet: function, layout, views, pins, record, sign-off."""
     net = load(cell)
     s = [f"# {cell}\n\n{info['function'][0].upper() + info['function'][1:]}.\n\n![layout]({img.name})\n\n",
-         f"Area {area:.3f} um2 ({area / 3.78:.2f} um wide).  Views: LEF, CDL, Verilog; not yet in the "
-         f"Liberty files (not characterised).\n\n## Pins\n\n| pin | direction |\n|---|---|\n"]
+         f"Area {area:.3f} um2 ({area / ROW_H:.2f} um wide).  Views: LEF, CDL, Verilog; "
+         "Liberty (three corners, measured by `python -m mcs.arcs` on the cell's own 10-bit bench)."
+         "\n\n## Pins\n\n| pin | direction |\n|---|---|\n"]
     s += [f"| {p} | {net.port_dirs[p]} |\n" for p in net.ports]
     s += ["\n## Loop record\n", _record(cell), post_layout(cell)]
     rows = low_clock_rows(cell)
@@ -117,7 +120,7 @@ def flop_sheet(cell, info, chars, fmin, kit, area, kit_area, img):
             "| 1 | rising | 1 | 1 |\n| 1 | 0, 1, falling | x | Q |\n") if rst else \
         "| CLK | D | Q next |\n|---|---|---|\n| rising | 0 | 0 |\n| rising | 1 | 1 |\n| 0, 1, falling | x | Q |\n"
     s = [f"# {cell}\n", f"{info['function']}.\n", f"![layout]({img.name})\n",
-         f"Area {area:.3f} um2 ({area / 3.78:.2f} um wide, 3.78 um CoreSite rows).\n",
+         f"Area {area:.3f} um2 ({area / ROW_H:.2f} um wide, {ROW_H:g} um CoreSite rows).\n",
          "## Function\n", func,
          f"\nCLK slew limit: {chars['typ']['slews'][-1]:g} ns (20-80 %), the Liberty max_transition of CLK at every "
          "corner. A slower clock ramp leaves both TSPC stages conducting at once; at mos_ff 1.32 V -40 C CLK->Q "
@@ -183,13 +186,7 @@ def flop_sheet(cell, info, chars, fmin, kit, area, kit_area, img):
 
 def bench_sheet(cell, info, chars, fmin, area, img):
     """A cell measured on its sequence bench (mcs.arcs): the logic sheet and its Liberty numbers."""
-    text = logic_sheet(cell, info, area, img).replace(
-        "not yet in the Liberty files (not characterised)",
-        "Liberty (three corners, measured by `python -m mcs.arcs` on the cell's own 10-bit bench)")
-    failed = {k: v["failed"] for k, v in chars.items() if "failed" in v}
-    chars = {k: v for k, v in chars.items() if "failed" not in v}
-    if "typ" not in chars:
-        return text.replace("Liberty (three", "Liberty not yet characterised (three")
+    text = logic_sheet(cell, info, area, img)
     d = chars["typ"]
     mid_s, mid_l = 1, 1     # table point shown: the second slew and load
     s = [f"\n## Liberty numbers at slew {d['slews'][mid_s]:g} ns, load {d['loads'][mid_l] * 1e3:g} fF\n\n"
@@ -216,7 +213,6 @@ def bench_sheet(cell, info, chars, fmin, area, img):
         caps = ", ".join(f"{p} {c * 1e3:.2f}" for p, c in sorted(dc["cap"].items()))
         s.append(f"| {corner} | {caps} | {dc['leakage']['low']:.1f} / {dc['leakage']['high']:.1f} | "
                  f"{dc['internal_energy'][mid_s][mid_l] * 1e3:.2f} |\n")
-    s += [f"\nNot in the {k} Liberty: the bench fails there ({why}).\n" for k, why in failed.items()]
     if fmin:
         s.append("\n## Lowest working clock at 125 C (not checked by STA)\n\n"
                  + "".join(f"- {c}: {'holds at a 100 us period (longest tried)' if m is None else f'{m:g} MHz'}\n"
@@ -252,10 +248,7 @@ def write_all(cells, chars, fmins, out):
     for cell, info in cells.items():
         img = out / f"{cell}.png"
         layout_png(cell, build_file(cell, "gds"), img)
-        if info["kind"] == "dff" and "typ" not in chars.get(cell, {}):   # not characterised yet: no numbers
-            text = logic_sheet(cell, info, area(cell), img).replace(
-                "not yet in the Liberty files (not characterised)", "not characterised at typ yet")
-        elif info["kind"] == "dff":
+        if info["kind"] == "dff":
             k = None
             if kit:
                 f = characterise.our_flop(cell)
@@ -264,7 +257,7 @@ def write_all(cells, chars, fmins, out):
                 k = dict(kit, ours_e=ours)
             text = flop_sheet(cell, info, chars[cell], fmins[cell], k, area(cell), kit_area(), img)
         elif info["kind"] == "bench":
-            text = bench_sheet(cell, info, chars.get(cell, {}), fmins.get(cell), area(cell), img)
+            text = bench_sheet(cell, info, chars[cell], fmins.get(cell), area(cell), img)
         else:
             text = physical_sheet(cell, info, area(cell), img)
         md = out / f"{cell}.md"

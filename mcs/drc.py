@@ -9,7 +9,8 @@ from pathlib import Path
 
 import klayout.rdb as rdb
 
-from .errors import ToolError
+from . import slots
+from .errors import HANG_S, HangError, ToolError
 
 
 def kit_root() -> Path:
@@ -52,10 +53,10 @@ class DrcResult:
 # and once to spin for over 10 minutes on the maximal deck of a 39 kB cell
 # array that takes 20 s: the deck runs single-threaded (--density_thr sets
 # the thread count of every deck; as fast here for cells and arrays, 20 s
-# either way).  A run that still crashes or stalls gives no verdict, so it is
-# run once more from scratch; a second failure is an error.
+# either way).  A run that crashes gives no verdict, so it is run once more
+# from scratch; a second crash is an error.  A run past the hang guard
+# fails the command (HangError).
 CRASH = "Crash log written to"
-TIMEOUT = 600       # s; a routed block's two decks take about a minute
 
 
 def run_drc(gds, topcell, run_dir) -> DrcResult:
@@ -65,20 +66,20 @@ def run_drc(gds, topcell, run_dir) -> DrcResult:
         cmd = [kit_python(), str(deck), f"--path={Path(gds).resolve()}", f"--topcell={topcell}",
                f"--run_dir={run_dir}", "--no_density", "--density_thr=1"]
         log = run_dir / "run_drc.out"
-        with open(log, "w") as f:
+        with open(log, "w") as f, slots.slot():
             proc = subprocess.Popen(cmd, stdout=f, stderr=subprocess.STDOUT, env=kit_env(),
                                     start_new_session=True)
             try:
-                rc = proc.wait(timeout=TIMEOUT)
+                rc = proc.wait(timeout=HANG_S["klayout"])
             except subprocess.TimeoutExpired:     # the deck's klayout is a child: stop the whole group
                 os.killpg(proc.pid, signal.SIGKILL)
                 proc.wait()
-                rc = None
-        if rc is not None and CRASH not in log.read_text(errors="replace"):
+                raise HangError(f"DRC of {gds} ({topcell}): still running after the {HANG_S['klayout']} s "
+                                f"hang guard; see {log}") from None
+        if CRASH not in log.read_text(errors="replace"):
             break
     else:
-        raise ToolError(f"DRC of {gds} ({topcell}): KLayout crashed or stalled twice "
-                        f"(limit {TIMEOUT} s); see {log}")
+        raise ToolError(f"DRC of {gds} ({topcell}): KLayout crashed twice; see {log}")
     reports = sorted(run_dir.glob("*.lyrdb"))
     if not reports:
         raise ToolError(f"DRC of {gds} ({topcell}) produced no .lyrdb in {run_dir}; see {log}")

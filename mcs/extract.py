@@ -4,7 +4,8 @@ import subprocess
 from pathlib import Path
 
 from .drc import fresh_dir, kit_env, kit_root
-from .errors import ToolError
+from . import slots
+from .errors import HANG_S, HangError, ToolError
 
 SCRIPT = """\
 gds read {gds}
@@ -19,8 +20,8 @@ quit -noprompt
 
 
 # A cell extracts in under a second; Magic 8.3.629 was seen spinning for
-# ever in `extract all` on one geometry (mcs_pc2_nand2_1 at wp 0.87, wn 0.73).
-EXTRACT_TIMEOUT = 60
+# ever in `extract all` on one geometry (mcs_pc2_nand2_1 at wp 0.87, wn 0.73):
+# the hang guard stops it and the command fails (HangError).
 
 
 def extract(gds, topcell, out_dir) -> Path:
@@ -32,12 +33,13 @@ def extract(gds, topcell, out_dir) -> Path:
     rcfile = kit_root() / "libs.tech/magic/ihp-sg13g2.magicrc"
     with open(log, "w") as f:
         try:
-            rc = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rcfile), script.name],
-                                cwd=out_dir, stdout=f, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL,
-                                env=kit_env(), timeout=EXTRACT_TIMEOUT).returncode
+            with slots.slot():
+                rc = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rcfile), script.name],
+                                    cwd=out_dir, stdout=f, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL,
+                                    env=kit_env(), timeout=HANG_S["magic"]).returncode
         except subprocess.TimeoutExpired:
-            raise ToolError(f"Magic extraction of {gds} ({topcell}) did not finish in {EXTRACT_TIMEOUT} s; "
-                            f"see {log}") from None
+            raise HangError(f"Magic extraction of {gds} ({topcell}) still running after the "
+                            f"{HANG_S['magic']} s hang guard; see {log}") from None
     if rc != 0 or not out.exists():
         raise ToolError(f"Magic extraction of {gds} ({topcell}) failed (exit {rc}, {out} missing?); see {log}")
     subckt_ports(out, topcell)  # raises if the top cell did not come out
@@ -75,10 +77,12 @@ def cell_pex(cell, root):
     GDS is newer; written by rename, so parallel callers never read half."""
     import os
     import shutil
+    import tempfile
     gds = Path(root) / "build" / cell / f"{cell}.gds"
     out = Path(root) / "build" / cell / "pex" / f"{cell}_pex.spice"
     if not out.exists() or out.stat().st_mtime < gds.stat().st_mtime:
-        tmp = out.parent.with_name(f"pex.{os.getpid()}")
+        out.parent.parent.mkdir(parents=True, exist_ok=True)
+        tmp = Path(tempfile.mkdtemp(prefix="pex.", dir=out.parent.parent))   # its own folder per caller
         fresh = extract(gds, cell, tmp)
         out.parent.mkdir(parents=True, exist_ok=True)
         os.replace(fresh, out)

@@ -25,25 +25,24 @@ import time
 from pathlib import Path
 
 
-from . import drc, lvs
+from . import drc, lvs, sdc, spec
 from .errors import ToolError
 
 ROOT = Path(__file__).resolve().parent.parent
 FLOW = ROOT / "flow"
 LIB = ROOT / "lib"
-LIBNAME = "mcs_sg13g2_stdcell"
-CORNER_SUFFIX = {"typ": "typ_1p20V_25C", "slow": "slow_1p08V_125C", "fast": "fast_1p32V_m40C"}
-PERIOD_NS = 2.0  # the stated clock for every block: 500 MHz
+LIBNAME = spec.LIBRARY["name"]
+CORNER_SUFFIX = {k: c["liberty"] for k, c in spec.CORNERS.items()}
 
 # Per block: RTL per library, whether flops are mapped onto ours (DFF_LIB_FILE),
 # flow settings beyond the common ones.  Same die and settings for kit and ours.
+# The constraints are the spec's (mcs.sdc); `sdc_variant` picks a sub-table.
 BLOCKS = {
-    "ripple8": {"rtl": {"kit": "ripple8/ripple8.v", "ours": "ripple8/ripple8.v"}, "map_flops": True,
-                "sta": "ripple8/sta.sdc"},
+    "ripple8": {"rtl": {"kit": "ripple8/ripple8.v", "ours": "ripple8/ripple8.v"}, "map_flops": True},
     # with our 2/3 cell in lib/, ours is the classic chain of it instead
     "pdiv": {"rtl": {"kit": "pdiv/pdiv.v", "ours": "pdiv/pdiv.v"}, "map_flops": True,
              "if_cell": {"mcs_div23_1": {"rtl": "pdiv/pdiv_div23.v", "define": "DIV23",
-                                         "sta": "pdiv/sta_div23.sdc", "map_flops": False}}},
+                                         "sdc_variant": "div23", "map_flops": False}}},
     # Our cells only, RTL generated from our LEF (everycell_rtl); taps and
     # fillers are placed by the flow.  Short settings
     # keep it inside CI's budget; it is still placed, routed and signed off.
@@ -142,14 +141,14 @@ def everycell_rtl(lef, module):
 def variant(block, lib):
     """The block's settings for this library: with --lib ours, a cell of ours
     named in if_cell that is in our LEF switches to its own RTL."""
-    spec = {**BLOCKS[block], "rtl": BLOCKS[block]["rtl"][lib]}
+    var = {**BLOCKS[block], "rtl": BLOCKS[block]["rtl"][lib]}
     lef = our_views()[0]["lef"]
     if lib == "ours" and lef.exists():
         cells = set(lef_macros(lef))
-        for cell, alt in spec.get("if_cell", {}).items():
+        for cell, alt in var.get("if_cell", {}).items():
             if cell in cells:
-                spec.update(alt)
-    return spec
+                var.update(alt)
+    return var
 
 
 def run_dir(block, lib):
@@ -157,16 +156,20 @@ def run_dir(block, lib):
 
 
 def config_text(block, lib, work):
-    spec = variant(block, lib)
+    var = variant(block, lib)
     fh = flow_home()
-    vars_ = {"DESIGN_NAME": block, "DESIGN_NICKNAME": block, "PLATFORM": "ihp-sg13g2", "FLOW_VARIANT": lib,
-             "VERILOG_FILES": FLOW / spec["rtl"] if spec["rtl"] else work / f"{block}.v",
+    vars_ = {"DESIGN_NAME": block, "DESIGN_NICKNAME": block, "PLATFORM": spec.LIBRARY["kit"], "FLOW_VARIANT": lib,
+             "VERILOG_FILES": FLOW / var["rtl"] if var["rtl"] else work / f"{block}.v",
              "SDC_FILE": work / "constraint.sdc",
+             # the only seed of the flow: placement and routing repeat run for run
+             "OR_SEED": spec.FLOW["or_seed"],
+             # every corner's parasitics come from these rules (spec: corners.*.rc)
+             "RCX_RULES": rcx_rules(),
              # a few dozen cells gain nothing from threads, and OpenMP threads
              # spinning on a busy machine made global placement 40x slower
              "NUM_CORES": 2,
              # fillers only: the kit's decaps break M1.b in its own DRC deck
-             "FILL_CELLS": "sg13g2_fill_1 sg13g2_fill_2", **COMMON, **spec.get("extra", {})}
+             "FILL_CELLS": "sg13g2_fill_1 sg13g2_fill_2", **COMMON, **var.get("extra", {})}
     if lib == "ours":
         v, missing = our_views()
         if missing:
@@ -174,14 +177,14 @@ def config_text(block, lib, work):
         vars_.update({"ADDITIONAL_LEFS": v["lef"], "ADDITIONAL_TYP_LIBS": v["typ"],
                       "ADDITIONAL_GDS": " ".join(map(str, v["gds"]))})
         vars_.update({f"ADDITIONAL_{c.upper()}_LIBS": v[c] for c in ("slow", "fast") if v[c].exists()})
-        if spec["map_flops"]:
+        if var["map_flops"]:
             vars_["DFF_LIB_FILE"] = v["typ"]
-        if spec["rtl"] is None:
+        if var["rtl"] is None:
             for module in (block, f"{block}_ref"):
                 init, rtl = everycell_rtl(v["lef"], module)
                 (work / f"{module}.v").write_text(rtl)
             (work / f"{block}_init.vh").write_text(init)
-        if spec.get("ours_physical"):
+        if var.get("ours_physical"):
             macros = lef_macros(v["lef"])
             vars_["FILL_CELLS"] = " ".join(m for m in macros if m.startswith("mcs_fill"))
             vars_["TAPCELL_TCL"] = FLOW / "tapcell.tcl"
@@ -190,17 +193,31 @@ def config_text(block, lib, work):
     return "".join(f"export {k} = {v}\n" for k, v in vars_.items())
 
 
-def sh(cmd, log, cwd=None, env=None, timeout=None):
+def rcx_rules():
+    """The one OpenRCX rules file every corner of the spec pairs with (the
+    platform ships one RC corner); SpecError if the spec pairs corners with
+    several, which this flow cannot extract."""
+    rcs = {c["rc"] for c in spec.CORNERS.values()}
+    if len(rcs) != 1:
+        raise spec.SpecError(f"{spec.PATH}: corners pair with RC corners {sorted(rcs)}; ORFS extracts one SPEF")
+    return flow_home() / spec.RC[rcs.pop()]["rules"]
+
+
+def sh(cmd, log, cwd=None, env=None):
     with open(log, "w") as f:
-        rc = subprocess.run(cmd, cwd=cwd, stdout=f, stderr=subprocess.STDOUT, env=env, timeout=timeout).returncode
+        rc = subprocess.run(cmd, cwd=cwd, stdout=f, stderr=subprocess.STDOUT, env=env).returncode
     return rc
+
+
+def write_config(block, lib, work):
+    """The run's constraint.sdc (the spec's, mcs.sdc) and config.mk in `work`."""
+    (work / "constraint.sdc").write_text(sdc.text(block, variant=variant(block, lib).get("sdc_variant")))
+    (work / "config.mk").write_text(config_text(block, lib, work))
 
 
 def orfs(block, lib, work):
     env = {**drc.kit_env(), "TMPDIR": "/tmp", "FLOW_HOME": str(flow_home()), "OMP_WAIT_POLICY": "passive"}
-    sdc = (FLOW / block / "constraint.sdc").read_text()
-    (work / "constraint.sdc").write_text(f"set clk_period {PERIOD_NS}\n{sdc}")
-    (work / "config.mk").write_text(config_text(block, lib, work))
+    write_config(block, lib, work)
     rc = sh(["make", "-f", str(flow_home() / "Makefile"), f"DESIGN_CONFIG={work / 'config.mk'}"],
             work / "make.log", cwd=work, env=env)
     res = work / "results/ihp-sg13g2" / block / lib
@@ -248,16 +265,17 @@ def simulate(block, lib, work, res):
     models = [kit_ref() / "verilog/sg13g2_udp.v", kit_ref() / "verilog/sg13g2_stdcell.v"]
     if lib == "ours":
         models.append(our_views()[0]["v"])
-    spec = variant(block, lib)
-    models += [work / f"{block}_ref.v"] if spec["rtl"] is None else []
+    var = variant(block, lib)
+    models += [work / f"{block}_ref.v"] if var["rtl"] is None else []
     vcd = work / f"{block}.vcd"
     exe = work / "sim.vvp"
-    defines = [f"-D{spec['define']}"] if "define" in spec else []
-    cmd = ["iverilog", "-g2012", "-I", str(work), *defines, f"-DPERIOD_PS={int(PERIOD_NS * 1000)}", f'-DVCD="{vcd}"', "-o", str(exe),
+    defines = [f"-D{var['define']}"] if "define" in var else []
+    period_ps = round(spec.block(block)["period_ns"] * 1000)
+    cmd = ["iverilog", "-g2012", "-I", str(work), *defines, f"-DPERIOD_PS={period_ps}", f'-DVCD="{vcd}"', "-o", str(exe),
            str(FLOW / block / "tb.v"), str(res / "6_final.v"), *map(str, models)]
     if sh(cmd, work / "iverilog.log") != 0:
         raise ToolError(f"iverilog failed; see {work / 'iverilog.log'}")
-    sh(["vvp", "-n", str(exe)], work / "sim.log", cwd=work, timeout=600)
+    sh(["vvp", "-n", str(exe)], work / "sim.log", cwd=work)
     log = (work / "sim.log").read_text()
     verdict = [l for l in log.splitlines() if l.startswith(("PASS", "FAIL"))]
     if not verdict or not verdict[-1].startswith("PASS"):
@@ -265,18 +283,26 @@ def simulate(block, lib, work, res):
     return {"sim": verdict[-1], "vcd": vcd}
 
 
-def sta(block, lib, work, res, corner, vcd):
+def sta_libs(lib, corner):
+    """The Liberty files of `corner`: the kit's, and ours with --lib ours."""
     libs = [kit_ref() / f"lib/sg13g2_stdcell_{CORNER_SUFFIX[corner]}.lib"]
     if lib == "ours":
         libs.append(our_views()[0][corner])
-        if not libs[-1].exists():
-            raise ToolError(f"our {corner} Liberty is missing: {libs[-1]} (python -m mcs.views)")
-    tcl = work / f"sta_{corner}.tcl"
-    tcl.write_text("".join(f"read_liberty {l}\n" for l in libs) + f"""read_db {res / '6_final.odb'}
-read_spef {res / '6_final.spef'}
-set clk_period {PERIOD_NS}
-source {FLOW / block / 'constraint.sdc'}
-{f"source {FLOW / variant(block, lib)['sta']}" if "sta" in variant(block, lib) else ""}
+    return libs
+
+
+def sta_script(block, lib, corner, work, res, vcd, corners=None, rc=None):
+    """The final STA of one corner: that corner's Liberty files, the SPEF of
+    the RC corner the spec pairs with it (`corners`, `rc`: the spec's
+    unless given), the spec's SDC with its generated clocks (written beside
+    it as sta.sdc)."""
+    corners, rc = corners or spec.CORNERS, rc or spec.RC
+    sdc_file = work / "sta.sdc"
+    sdc_file.write_text(sdc.text(block, sta=True, variant=variant(block, lib).get("sdc_variant")))
+    spef = res / rc[corners[corner]["rc"]]["spef"]
+    return "".join(f"read_liberty {l}\n" for l in sta_libs(lib, corner)) + f"""read_db {res / '6_final.odb'}
+read_spef {spef}
+source {sdc_file}
 set_propagated_clock [all_clocks]
 # cell area without physical-only cells (fill, tap), which only fill the rows
 set logic 0.0
@@ -296,14 +322,23 @@ report_check_types -min_pulse_width -digits 4
 read_vcd -scope tb/dut {vcd}
 report_power -digits 6
 puts "RESULT total_power [lindex [sta::design_power [sta::cmd_scene]] 3]"
-""")
+"""
+
+
+def sta(block, lib, work, res, corner, vcd):
+    missing = [l for l in sta_libs(lib, corner) if not l.exists()]
+    if missing:
+        raise ToolError(f"{corner} Liberty missing: {', '.join(map(str, missing))} (python -m mcs.views)")
+    tcl = work / f"sta_{corner}.tcl"
+    tcl.write_text(sta_script(block, lib, corner, work, res, vcd))
+    period = spec.block(block)["period_ns"]
     log = openroad(tcl, work / f"sta_{corner}.log", work)
     r = {k: float(v) for k, v in re.findall(r"^RESULT (\S+) (\S+)$", log, re.M)}
     slack_ns = r["worst_slack"] * 1e9
     # the clock may also be limited by a pulse-width check: at 50 % duty a
     # slack s on a half period allows a period 2 s shorter
     mpw = [float(x) for x in re.findall(r"\((?:low|high)\)\s+\S+\s+\S+\s+(\S+) \((?:MET|VIOLATED)\)", log)]
-    min_period = max([PERIOD_NS - slack_ns] + [PERIOD_NS - 2 * w for w in mpw])
+    min_period = max([period - slack_ns] + [period - 2 * w for w in mpw])
     return {"cell_area_um2": round(r["cell_area"], 2), "physical_area_um2": round(r["physical_area"], 2),
             "worst_slack_ns": round(slack_ns, 4), "worst_pulse_width_slack_ns": min(mpw, default=None),
             "fmax_mhz": round(1e3 / min_period, 1),
@@ -320,7 +355,7 @@ def run(block, lib, corners):
     res = orfs(block, lib, work)
     result = {"block": block, "lib": lib, "command": f"python -m mcs.flow {block} --lib {lib} "
               + " ".join(f"--corner {c}" for c in corners), "flow_s": round(time.time() - t0),
-              "period_ns": PERIOD_NS, "masters": sorted(masters(res / "6_final.def"))}
+              "period_ns": spec.block(block)["period_ns"], "masters": sorted(masters(res / "6_final.def"))}
     result.update(signoff(block, lib, work, res))
     sim = simulate(block, lib, work, res)
     result["sim"] = sim["sim"]
@@ -351,7 +386,7 @@ def write_report():
              "Written by `python -m mcs.flow report` from build/flow/*/result.json; each run was made by the",
              "command in its row (ORFS on ihp-sg13g2, then the kit's DRC and LVS, Icarus on the routed",
              "netlist, OpenROAD's STA with the flow's extracted SPEF). Cell area excludes fill and tap cells.",
-             f"fmax = 1/(period - worst setup slack) at a {PERIOD_NS} ns clock, or the pulse-width limit if",
+             "fmax = 1/(period - worst setup slack) at the block's clock (spec.toml), or the pulse-width limit if",
              "lower (ripple8: one generated clock per stage); power at that clock with the activity of the",
              "gate-level simulation's VCD (zero-delay, so no glitch power). Wall times are one run's each, on an",
              "8-core machine often shared with other jobs; flows ran with NUM_CORES=2.", ""]
@@ -382,6 +417,13 @@ def write_report():
     out = ROOT / "reports/blocks.md"
     out.parent.mkdir(exist_ok=True)
     out.write_text("\n".join(lines))
+    # the same numbers, machine-readable (mcs.unmet judges the block targets from it)
+    keep = ("command", "period_ns", "drc_errors", "lvs_match", "sim", "masters", "corners")
+    data = {"command": "python -m mcs.flow report",
+            "runs": {f"{b}_{l}": {k: r[k] for k in keep} for (b, l), r in sorted(results.items())},
+            "failed": {f"{b}_{l}": {"command": r["command"], "error": r["error"].replace(str(ROOT) + "/", "")}
+                       for (b, l), r in sorted(failed.items()) if (b, l) not in results}}
+    (ROOT / "reports/blocks.json").write_text(json.dumps(data, indent=1, sort_keys=True) + "\n")
     return out
 
 
@@ -389,14 +431,14 @@ def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("block", choices=[*BLOCKS, "report"])
     ap.add_argument("--lib", choices=["kit", "ours"])
-    ap.add_argument("--corner", action="append", choices=["typ", "slow"])
+    ap.add_argument("--corner", action="append", choices=list(spec.CORNERS))
     a = ap.parse_args(argv)
     if a.block == "report":
         print(write_report())
         return 0
     if not a.lib:
         ap.error("--lib is required")
-    corners = a.corner or ["typ", "slow"]
+    corners = a.corner or spec.block(a.block)["corners"]
     try:
         r = run(a.block, a.lib, corners)
     except ToolError as e:

@@ -16,6 +16,7 @@ import tempfile
 from dataclasses import dataclass, field, replace
 from pathlib import Path
 
+from mcs import spec
 from mcs.errors import InputError, ToolError
 
 BUILD = Path(__file__).resolve().parents[1] / "build"
@@ -26,7 +27,7 @@ SAMPLE_BEFORE_PS = 100
 # twice each (0-1, 1-1, 1-0, 0-0, 0-1, 1-0, 0-1, 1-1, 1-0), including an
 # isolated one-cycle 1 (0,1,0) and 0 (1,0,1); the first cycle loads a known
 # state whatever the flop powered up with.
-SEQ10 = [0, 1, 1, 0, 0, 1, 0, 1, 1, 0]
+SEQ10 = list(spec.SIGNOFF["sequence"])
 
 SAMPLES = {"rise": 1, "fall": 2, "next_rise": 3}   # sample point, in half periods after cycle start
 LAUNCHES = {"fall": 0, "rise": 1}                  # input change, in half periods after cycle start

@@ -20,11 +20,13 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import netlist, simulate
+from . import netlist, simulate, spec
 from .netlist import cell_dir
 
 ROOT = simulate.ROOT
-CONDITIONS = [simulate.Condition("mos_ff", 1.32, 125), simulate.Condition("mos_ss", 1.08, 125)]
+CONDITIONS = [simulate.condition(r) for r in spec.LOW_CLOCK["conditions"]]
+# the fast hot condition, where an off device leaks most (the off-current table)
+LEAKIEST = max(CONDITIONS, key=lambda c: (c.corner == "mos_ff", c.temp, c.vdd))
 FLOPS = ["mcs_dfftspc_1", "mcs_dfftspck_1"]   # without and with keepers, those present in cells/
 LO, HI, STEPS = 1e-9, 1e-2, 10     # periods (s); 10 halvings of 7 decades: 2 % resolution
 OFF_LENGTHS = (0.13, 0.16, 0.2, 0.26, 0.4)   # um
@@ -116,7 +118,7 @@ wrdata out.txt i(Vd)
 
 def off_table(work):
     """{(typ, l): A} at the fast hot corner, where dynamic nodes leak fastest."""
-    cond = CONDITIONS[0]
+    cond = LEAKIEST
     return {(t, l): off_current(t, l, cond, work) for t in "np" for l in OFF_LENGTHS}
 
 
@@ -156,7 +158,7 @@ def report(cells):
             lines.append(f"| {cell} | {what} | {cond.name} | {_hz(1 / HI)} or lower | passes at {HI:g} s |")
         else:
             lines.append(f"| {cell} | {what} | {cond.name} | {_hz(f)} | {lo:.3g} s passes, {hi:.3g} s fails |")
-    lines += ["", f"## Off current against gate length, {CONDITIONS[0].name}", "",
+    lines += ["", f"## Off current against gate length, {LEAKIEST.name}", "",
               f"One device {OFF_WIDTH} um wide, gate and source at its off rail, drain at the other (same",
               "command). The pmos leaks less with a longer gate; the nmos leaks more (a reverse",
               "short-channel effect in the kit's model), so gate lengths are sizing variables",

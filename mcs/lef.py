@@ -8,10 +8,12 @@ from pathlib import Path
 
 import klayout.db as db
 
+from . import spec
+
 M1, M1PIN, M1TEXT, BOUNDARY = (8, 0), (8, 2), (8, 25), (189, 4)
 # the cells' own Metal2 jumpers: the router must see them as obstructions
 JUMPER_LAYERS = (("Via1", (19, 0)), ("Metal2", (10, 0)))
-SITE = "CoreSite"
+SITE = spec.LIBRARY["site"]
 HEADER = """VERSION 5.7 ;
 BUSBITCHARS "[]" ;
 DIVIDERCHAR "/" ;
@@ -78,6 +80,42 @@ def check_pins(geo):
             if islands[a] == islands[b]:
                 bad.append(f"{a} and {b} share one Metal1 island")
     return bad
+
+
+def file_pins(text, cell, dbu):
+    """{pin: Region (dbu)} of the Metal1 RECTs in each PIN of MACRO `cell` of
+    LEF text, and its SIZE (um); ValueError naming the macro if absent."""
+    m = re.search(rf"^MACRO {re.escape(cell)}\n(.*?)^END {re.escape(cell)}$", text, re.M | re.S)
+    if not m:
+        raise ValueError(f"no MACRO {cell}")
+    body = m.group(1)
+    size = tuple(float(x) for x in re.search(r"SIZE ([\d.]+) BY ([\d.]+) ;", body).groups())
+    pins = {}
+    for name, pin in re.findall(r"^  PIN (\S+)\n(.*?)^  END \1$", body, re.M | re.S):
+        metal1 = re.findall(r"LAYER Metal1 ;\n((?:\s+RECT .*\n)+)", pin)
+        rects = [tuple(round(float(v) / dbu) for v in r.split()[1:5]) for block in metal1 for r in block.splitlines()]
+        pins[name] = db.Region([db.Box(*r) for r in rects]).merged()
+    return pins, size
+
+
+def check_file(lef, cell, gds):
+    """Problems (empty when sound) of MACRO `cell` in the LEF file `lef`
+    against the cell's layout: its SIZE is the prBoundary, it has a pin for
+    each pin of the layout, and every pin RECT lies on the Metal1 island that
+    carries the pin's label (check_pins on the file's pin shapes)."""
+    geo = read(gds, cell)
+    try:
+        pins, size = file_pins(Path(lef).read_text(), cell, geo["dbu"])
+    except ValueError as e:
+        return [f"{lef}: {e}"]
+    bad = []
+    box = geo["box"]
+    if (round(size[0] / geo["dbu"]), round(size[1] / geo["dbu"])) != (box.width(), box.height()):
+        bad.append(f"SIZE {size[0]:g} BY {size[1]:g} is not the prBoundary")
+    if set(pins) != set(geo["pins"]):
+        bad.append(f"pins {sorted(pins)} are not the layout's {sorted(geo['pins'])}")
+    return [f"{lef}: {cell}: {b}" for b in bad + check_pins({**geo, "pins": {n: r for n, r in pins.items()
+                                                                             if n in geo["labels"]}})]
 
 
 def _rects(region):
@@ -159,6 +197,6 @@ def macro(cell, gds, port_dirs, klass="CORE", pex=None):
     return "\n".join(out) + "\n"
 
 
-def library(macros, site_w=0.48, site_h=3.78):
+def library(macros, site_w=spec.LIBRARY["site_width_um"], site_h=spec.LIBRARY["row_height_um"]):
     return (HEADER + f"\nSITE {SITE}\n  CLASS CORE ;\n  SYMMETRY Y ;\n  SIZE {site_w:g} BY {site_h:g} ;\nEND {SITE}\n\n"
             + "\n".join(macros) + "\nEND LIBRARY\n")

@@ -4,10 +4,15 @@ data always gives the same bytes."""
 from pathlib import Path
 
 from .arcs import CLK_GRID, CSLEWS_USED, GRID, LOADS_USED
+from . import spec
 from .characterise import CLK_CSLEWS, CLK_SLEWS, CORNERS, CSLEWS, LOADS, SLEWS, table
 
-LIBNAME = "mcs_sg13g2_stdcell"
-FOOTPRINT_PREFIX = "mcs_"   # never equal to a kit footprint: MATCH_CELL_FOOTPRINT must not swap kit cells in
+LIBNAME = spec.LIBRARY["name"]
+FOOTPRINT_PREFIX = spec.LIBRARY["footprint_prefix"]   # never a kit footprint: MATCH_CELL_FOOTPRINT must not swap kit cells in
+_L, _T = spec.LIMITS, spec.LIBERTY
+MAX_TRAN, MAX_CAP, MIN_CAP = _L["max_transition_ns"], _L["max_capacitance_pf"], _L["min_capacitance_pf"]
+# an output pin's load limits
+OUT_CAPS = f"      min_capacitance : {MIN_CAP:g};\n      max_capacitance : {MAX_CAP:g};\n"
 # templates of the cells measured on their own benches (mcs.arcs)
 CLK_DELAY = f"clk_DELAY_{len(CLK_GRID)}x{len(GRID)}"
 DELAY = f"bench_DELAY_{len(GRID)}x{len(GRID)}"
@@ -52,23 +57,23 @@ def header(corner):
   default_inout_pin_cap : 0.006;
   default_input_pin_cap : 0.006;
   default_leakage_power_density : 0;
-  default_max_capacitance : 0.3;
-  default_max_fanout : 8;
-  default_max_transition : 2.5074;
+  default_max_capacitance : {MAX_CAP:g};
+  default_max_fanout : {_L["max_fanout"]:g};
+  default_max_transition : {MAX_TRAN:g};
   default_output_pin_cap : 0;
   in_place_swap_mode : match_footprint;
-  input_threshold_pct_fall : 50;
-  input_threshold_pct_rise : 50;
+  input_threshold_pct_fall : {_T['delay_pct']:g};
+  input_threshold_pct_rise : {_T['delay_pct']:g};
   nom_process : 1;
   nom_temperature : {cond.temp:g};
   nom_voltage : {cond.vdd:g};
-  output_threshold_pct_fall : 50;
-  output_threshold_pct_rise : 50;
+  output_threshold_pct_fall : {_T['delay_pct']:g};
+  output_threshold_pct_rise : {_T['delay_pct']:g};
   slew_derate_from_library : 1;
-  slew_lower_threshold_pct_fall : 20;
-  slew_lower_threshold_pct_rise : 20;
-  slew_upper_threshold_pct_fall : 80;
-  slew_upper_threshold_pct_rise : 80;
+  slew_lower_threshold_pct_fall : {_T['slew_lower_pct']:g};
+  slew_lower_threshold_pct_rise : {_T['slew_lower_pct']:g};
+  slew_upper_threshold_pct_fall : {_T['slew_upper_pct']:g};
+  slew_upper_threshold_pct_rise : {_T['slew_upper_pct']:g};
   operating_conditions ({name}) {{
     process : 1;
     temperature : {cond.temp:g};
@@ -170,7 +175,7 @@ def flop_cell(cell, area, data, footprint, fmin=None):
     s += "    ff (IQ,IQN) {\n" + clear + "      clocked_on : \"CLK\";\n      next_state : \"D\";\n    }\n"
     # output pin
     s += ("    pin (Q) {\n      direction : \"output\";\n      function : \"IQ\";\n"
-          "      min_capacitance : 0.001;\n      max_capacitance : 0.3;\n"
+          + OUT_CAPS +
           "      timing () {\n        related_pin : \"CLK\";\n        timing_sense : non_unate;\n"
           "        timing_type : rising_edge;\n")
     for key in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
@@ -198,7 +203,7 @@ def flop_cell(cell, area, data, footprint, fmin=None):
     s += _table("fall_power", "passive_POWER_7", data, "clk_fall_power", 8)
     s += "      }\n    }\n"
     # data pin
-    s += (f"    pin (D) {{\n      direction : \"input\";\n      nextstate_type : \"data\";\n      max_transition : 2.5074;\n"
+    s += (f"    pin (D) {{\n      direction : \"input\";\n      nextstate_type : \"data\";\n      max_transition : {MAX_TRAN:g};\n"
           f"      capacitance : {cap['D']:.5g};\n")
     for kind in ("hold", "setup"):
         s += (f"      timing () {{\n        related_pin : \"CLK\";\n        timing_type : {kind}_rising;\n")
@@ -207,7 +212,7 @@ def flop_cell(cell, area, data, footprint, fmin=None):
         s += "      }\n"
     s += "    }\n"
     if rst:
-        s += (f"    pin ({rst}) {{\n      direction : \"input\";\n      max_transition : 2.5074;\n"
+        s += (f"    pin ({rst}) {{\n      direction : \"input\";\n      max_transition : {MAX_TRAN:g};\n"
               f"      capacitance : {cap[rst]:.5g};\n")
         for kind in ("recovery", "removal"):
             s += (f"      timing () {{\n        related_pin : \"CLK\";\n        timing_type : {kind}_rising;\n")
@@ -276,7 +281,7 @@ def bench_cell(cell, area, data, footprint, form, fmin=None):
         s += "    pin (" + out + ") {\n      direction : \"output\";\n"
         if out in spec["functions"]:
             s += f"      function : \"{spec['functions'][out]}\";\n"
-        s += "      min_capacitance : 0.001;\n      max_capacitance : 0.3;\n"
+        s += OUT_CAPS
         rel = [clk] if clk else data["inputs"]
         for r in rel:
             sense = "non_unate" if clk else "positive_unate"
@@ -304,7 +309,7 @@ def bench_cell(cell, area, data, footprint, form, fmin=None):
         s += _block("fall_power", PASSIVE, [[0.0] * len(data["internal_energy"])], 8, idx)
         s += "      }\n    }\n"
     for p in sorted(data["inputs"]):
-        s += (f"    pin ({p}) {{\n      direction : \"input\";\n      max_transition : {SLEWS[-1]:g};\n"
+        s += (f"    pin ({p}) {{\n      direction : \"input\";\n      max_transition : {MAX_TRAN:g};\n"
               f"      capacitance : {cap.get(p, 0.0):.5g};\n")
         for kind in ("hold", "setup"):
             key = f"{kind}:{p}"

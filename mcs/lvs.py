@@ -12,6 +12,7 @@ from pathlib import Path
 import klayout.db as db
 
 from .drc import fresh_dir, kit_env, kit_python, kit_root
+from . import slots
 from .errors import ToolError
 
 PASS = "Congratulations! Netlists match."
@@ -76,7 +77,7 @@ def run_lvs(gds, netlist_cdl, topcell, run_dir, run_mode=None) -> LvsResult:
     cmd = [kit_python(), str(deck), f"--layout={Path(gds).resolve()}",
            f"--netlist={Path(netlist_cdl).resolve()}", f"--topcell={topcell}", f"--run_dir={run_dir}"] + ([f"--run_mode={run_mode}"] if run_mode else [])
     log = run_dir / "run_lvs.out"
-    with open(log, "w") as f:
+    with open(log, "w") as f, slots.slot():
         rc = subprocess.run(cmd, stdout=f, stderr=subprocess.STDOUT, env=kit_env()).returncode
     lvsdbs = list(run_dir.glob("*.lvsdb"))
     if rc != 0 or len(lvsdbs) != 1:

@@ -4,9 +4,11 @@ imported, through a plain SPICE writer that gives the same devices."""
 import importlib.util
 import io
 import re
+import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+from . import spec
 from .errors import InputError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -37,9 +39,9 @@ class CellNetlist:
     source: Path
     bench: dict = None   # the cell's BENCH (docs/bench.md); None: the flop's bench
     sizing_load_ff: float = None   # the load the sizing loop drives (None: its default)
-    clk_max_slew: dict = None   # {corner: ns}: the slowest CLK ramp the cell is characterised for
+    clk_max_slew: dict = None   # {corner: ns}: the slowest CLK ramp the cell is characterised for (spec)
     lengths: frozenset = frozenset()   # the params that are gate lengths (the rest are widths)
-    hold_period: float = None   # s: a cell that must hold its state this long without a clock edge
+    hold_period: float = None   # s: a holding cell (spec) must hold its state this long without a clock edge
 
     def device(self, name):
         return next(d for d in self.devices if d.name == name)
@@ -54,9 +56,9 @@ def load(cell, params=None):
     path = cell_dir(cell) / "netlist.py"
     if not path.exists():
         raise InputError(path, 0, "no netlist for cell")
-    spec = importlib.util.spec_from_file_location(f"cells.{cell}.netlist", path)
-    mod = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(mod)
+    found = importlib.util.spec_from_file_location(f"cells.{cell}.netlist", path)
+    mod = importlib.util.module_from_spec(found)
+    found.loader.exec_module(mod)
     p = dict(getattr(mod, "PARAMS", {}))
     for k, v in (params or {}).items():
         if k not in p:
@@ -73,8 +75,8 @@ def load(cell, params=None):
                            round(w, 3), round(l, 3)))
     return CellNetlist(cell, list(mod.PORTS), dict(mod.PORT_DIRS), devs, p, path,
                        getattr(mod, "BENCH", None), getattr(mod, "SIZING_LOAD_FF", None),
-                       dict(getattr(mod, "CLK_MAX_SLEW", {})), frozenset(lengths),
-                       getattr(mod, "HOLD_PERIOD", None))
+                       spec.clk_max_slew(cell), frozenset(lengths),
+                       spec.LOW_CLOCK["hold_period_s"] if spec.CELLS.get(cell, {}).get("hold") else None)
 
 
 def hdl21_available():
@@ -128,9 +130,16 @@ def spice_plain(net):
     return "\n".join(out) + "\n"
 
 
+_WARNED = []
+
+
 def spice(net, writer="auto"):
     if writer == "hdl21" or (writer == "auto" and hdl21_available()):
         return spice_hdl21(net)
+    if writer == "auto" and not _WARNED:   # said once per process: not the writer the README names
+        _WARNED.append(True)
+        print(f"warning: hdl21/ihp-hdl21 not importable by {sys.executable}: netlists come from the plain "
+              "SPICE writer (run with .venv/bin/python to use Hdl21)", file=sys.stderr)
     return spice_plain(net)
 
 

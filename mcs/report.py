@@ -11,8 +11,8 @@ from .build import out_dir, write_atomic
 from .netlist import CELLS, ROOT
 from .verify import PERIODS
 
-TYP = simulate.Condition("mos_tt", 1.2, 25)
-SLOW = simulate.Condition("mos_ss", 1.08, 125)
+TYP = simulate.corner_condition("typ")
+SLOW = simulate.corner_condition("slow")
 KIT_FLOPS = ["sg13g2_dfrbpq_1", "sg13g2_dfrbp_1"]
 FAST = PERIODS[0]
 
@@ -59,15 +59,14 @@ def render(cells, kit):
          "  (the deck extracts nothing from them).",
          "- Post-layout: Magic-extracted netlist, 10-bit D sequence, Q compared each cycle with the cell's",
          "  Verilog model in Icarus, at 1 GHz and 10 MHz, mos_tt 25 C and mos_ss 125 C at VDD and +-10 %.",
-         "- verify wall s: as each run measured it, on a shared 8-core machine often under heavy load",
-         "  (an unloaded run of mcs_dfftspc_1 took 36 s); a timing of the machine, not of the cell.", "",
-         "| cell | area um2 | DRC | array DRC | LVS | post-layout runs passed | verify wall s |",
-         "|---|---|---|---|---|---|---|"]
+         "- The same results, machine-readable: reports/cells.json. Wall times: reports/benchmarks.md.", "",
+         "| cell | area um2 | DRC | array DRC | LVS | post-layout runs passed |",
+         "|---|---|---|---|---|---|"]
     for c in cells:
         sims = c.get("sim", [])
         passed = f"{sum(r['pass'] for r in sims)}/{len(sims)}" if sims else "no devices"
         L.append(f"| {c['cell']} | {c['geometry']['area']:.2f} | {c['drc']['count']} | {c['drc_array']['count']} "
-                 f"| {'match' if c['lvs']['match'] else 'MISMATCH'} | {passed} | {c['wall_s']} |")
+                 f"| {'match' if c['lvs']['match'] else 'MISMATCH'} | {passed} |")
     L += ["", "## Post-layout sequence per condition (50 ps clock edges, 5 fF on Q)", "",
           "| cell | condition | 1 GHz | 10 MHz | CLK->Q rise / fall ps (1 GHz) | energy/cycle fJ, VDD + CLK + D (1 GHz) |",
           "|---|---|---|---|---|---|"]
@@ -95,9 +94,20 @@ def render(cells, kit):
     return "\n".join(L)
 
 
+def summary_json(cells):
+    """Per cell: area, DRC counts, LVS, post-layout runs passed of run; the whole verdict."""
+    return {"command": "python -m mcs.report",
+            "cells": {c["cell"]: {"area_um2": c["geometry"]["area"], "drc": c["drc"]["count"],
+                                  "drc_array": c["drc_array"]["count"], "lvs": c["lvs"]["match"],
+                                  "sim_passed": sum(r["pass"] for r in c.get("sim", [])),
+                                  "sim_runs": len(c.get("sim", [])), "pass": c["pass"]} for c in cells}}
+
+
 def main():
-    text = render(cell_rows(), kit_rows())
+    cells = cell_rows()
+    text = render(cells, kit_rows())
     write_atomic(ROOT / "reports" / "cells.md", text)
+    write_atomic(ROOT / "reports" / "cells.json", json.dumps(summary_json(cells), indent=1, sort_keys=True) + "\n")
     print(text)
     return 0
 

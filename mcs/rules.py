@@ -5,6 +5,8 @@ import json
 import os
 from pathlib import Path
 
+from . import spec
+
 DECK_JSON = "libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json"
 NAMES = ["Gat_a", "Gat_b", "Gat_c", "Gat_d", "Act_a", "Act_b", "Act_c",
          "Cnt_a", "Cnt_b", "Cnt_c", "Cnt_d", "Cnt_e", "Cnt_f", "M1_a", "M1_b",
@@ -45,7 +47,7 @@ pSD, NWell, prBoundary = (14, 0), (31, 0), (189, 4)
 
 # Row template of the kit's cells: CoreSite 0.48 x 3.78, rails centred on
 # the cell edges, ties under the rails, NWell and pSD where the kit puts them.
-SITE_W, ROW_H = 0.48, 3.78
+SITE_W, ROW_H = spec.LIBRARY["site_width_um"], spec.LIBRARY["row_height_um"]
 RAIL_HW = 0.22          # half height of the 0.44 um Metal1 rails
 TIE_HW = 0.15           # half height of the full-width tie Activ strips
 NWELL_Y0, NWELL_Y1, NWELL_OVER = 1.75, 4.17, 0.24   # NWell y 1.75..4.17, 0.24 past the sides

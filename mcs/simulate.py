@@ -22,7 +22,8 @@ from pathlib import Path
 
 import numpy as np
 
-from mcs.errors import ToolError
+from mcs import slots, spec
+from mcs.errors import HANG_S, HangError, ToolError
 from mcs.extract import subckt_ports  # noqa: F401 (the one port reader; callers use it from here too)
 from mcs.golden import LAUNCHES, SAMPLES, SEQ10, Bench, expected, expected_q, make_bench  # noqa: F401
 
@@ -30,7 +31,7 @@ ROOT = Path(__file__).resolve().parents[1]
 PDK = "ihp-sg13g2"
 
 PINS_DFF = {"clk": "CLK", "d": "D", "q": "Q", "vdd": "VDD", "vss": "VSS"}
-LOGIC_MARGIN = 0.25  # Q within 25 % of VDD of mid-rail at a sample is no logic level
+LOGIC_MARGIN = spec.SIGNOFF["logic_margin"]  # Q this close (x VDD) to mid-rail at a sample is no logic level
 
 
 class SimulationError(ToolError):
@@ -48,8 +49,19 @@ class Condition:
         return f"{self.corner}_{self.vdd:g}V_{self.temp:g}C"
 
 
-SIX_CONDITIONS = [Condition("mos_tt", v, 25) for v in (1.2, 1.32, 1.08)] + \
-                 [Condition("mos_ss", v, 125) for v in (1.08, 1.188, 0.972)]
+def condition(row):
+    """A Condition from a spec row [process, VDD, temperature]."""
+    return Condition(*row)   # the spec's own types: a deck writes 25, not 25.0
+
+
+def corner_condition(name):
+    """The Condition of a Liberty corner of the spec (typ, slow, fast)."""
+    c = spec.CORNERS[name]
+    return Condition(c["process"], c["vdd"], c["temp"])
+
+
+# the library's post-layout sign-off conditions (spec: signoff.conditions)
+SIX_CONDITIONS = [condition(r) for r in spec.SIGNOFF["conditions"]]
 
 
 @dataclass
@@ -179,19 +191,21 @@ def write_spiceinit(folder):
     Path(folder, ".spiceinit").write_text("set num_threads=1\n" + pdk_paths()["spiceinit"].read_text())
 
 
-def _ngspice(deck, timeout):
-    """Run `deck` (its .control writes out.txt with wrdata) in its folder;
-    the path of out.txt.  SimulationError on any ngspice error or
-    non-convergence; a stale out.txt never passes for this run's."""
+def _ngspice(deck):
+    """Run `deck` (its .control writes out.txt with wrdata) in its folder,
+    holding a CPU slot; the path of out.txt.  SimulationError on any ngspice
+    error or non-convergence; a stale out.txt never passes for this run's.
+    A run past the hang guard is a HangError, never a failed simulation."""
     deck = Path(deck)
     out = deck.parent / "out.txt"
     out.unlink(missing_ok=True)
     write_spiceinit(deck.parent)
     try:
-        run = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, env=dict(os.environ, PDK=PDK),
-                             capture_output=True, text=True, timeout=timeout)
+        with slots.slot():
+            run = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, env=dict(os.environ, PDK=PDK),
+                                 capture_output=True, text=True, timeout=HANG_S["ngspice"])
     except subprocess.TimeoutExpired:
-        raise SimulationError(f"{deck}: ngspice timed out after {timeout} s") from None
+        raise HangError(f"{deck}: ngspice still running after the {HANG_S['ngspice']} s hang guard") from None
     log = run.stdout + run.stderr
     (deck.parent / "ngspice.log").write_text(log)
     bad = [ln for ln in log.splitlines()
@@ -202,10 +216,10 @@ def _ngspice(deck, timeout):
     return out
 
 
-def run_ngspice(deck, tstop, timeout=600):
+def run_ngspice(deck, tstop):
     """A transient `deck`: the columns of out.txt (time first); also an
     error when the output stops before tstop."""
-    out = _ngspice(deck, timeout)
+    out = _ngspice(deck)
     try:
         cols = np.loadtxt(out, skiprows=1, unpack=True)
     except ValueError as e:
@@ -215,9 +229,9 @@ def run_ngspice(deck, tstop, timeout=600):
     return cols
 
 
-def run_op(deck, timeout=600):
+def run_op(deck):
     """An operating-point `deck`: the values written (after the scale column)."""
-    return np.loadtxt(_ngspice(deck, timeout), ndmin=2)[0][1:]
+    return np.loadtxt(_ngspice(deck), ndmin=2)[0][1:]
 
 
 def multi_deck(path, title, includes, cond, body, tstep, tstop, tmax, vectors):
@@ -254,7 +268,7 @@ def _crossings(t, v, level, t0, t1):
 
 
 def run_bench(netlist, subckt, ports, cond, bench, period, workdir, *,
-              load_ff=5.0, edge_ps=50.0, timeout=600, shift=None, high=None):
+              load_ff=spec.SIGNOFF["load_ff"], edge_ps=spec.SIGNOFF["edge_ps"], shift=None, high=None):
     """Run `bench` (a golden.Bench) on the cell; SimulationError unless ngspice ran cleanly."""
     pdk_paths()
     netlist = Path(netlist)
@@ -267,7 +281,7 @@ def run_bench(netlist, subckt, ports, cond, bench, period, workdir, *,
     edge = edge_ps * 1e-12
     tstop = write_deck(deck, netlist, subckt, ports, cond, bench, period, load_ff, edge, shift, high)
 
-    cols = run_ngspice(deck, tstop, timeout)
+    cols = run_ngspice(deck, tstop)
     ni, no = len(bench.inputs), len(bench.outputs)
     t, vclk = cols[0], cols[1]
     vin = dict(zip(bench.inputs, cols[2:2 + ni]))
@@ -299,9 +313,10 @@ def run_bench(netlist, subckt, ports, cond, bench, period, workdir, *,
         # Every output transition between consecutive samples after the first,
         # timed from the last clock edge before it; its 20-80 % time from the
         # nearest 20 % and 80 % crossings of the same direction around it.
-        c20, c80 = (_crossings(t, v, x * vdd, ts[0] - period, ts[-1] + period) for x in (0.2, 0.8))
+        lo, mid, hi = spec.THRESHOLDS
+        c20, c80 = (_crossings(t, v, x * vdd, ts[0] - period, ts[-1] + period) for x in (lo, hi))
         arcs[p] = []
-        for tq, up in _crossings(t, v, vdd / 2, ts[0], ts[-1]):
+        for tq, up in _crossings(t, v, mid * vdd, ts[0], ts[-1]):
             tc = edges[edges <= tq]
             if len(tc):
                 (rise if up > 0 else fall).append(tq - tc[-1])
@@ -332,12 +347,12 @@ def run_bench(netlist, subckt, ports, cond, bench, period, workdir, *,
 
 
 def run_sequence(netlist, subckt, ports, cond, bits, period, workdir, *, pins=PINS_DFF,
-                 ties=None, load_ff=5.0, edge_ps=50.0, timeout=600):
+                 ties=None, load_ff=spec.SIGNOFF["load_ff"], edge_ps=spec.SIGNOFF["edge_ps"]):
     """The flop's bench: `bits` into pins['d'], Q sampled before the next rising edge."""
     bench = Bench(clock=pins["clk"], inputs={pins["d"]: list(bits)}, ties=dict(ties or {}),
                   outputs=(pins["q"],))
     return run_bench(netlist, subckt, ports, cond, bench, period, workdir,
-                     load_ff=load_ff, edge_ps=edge_ps, timeout=timeout)
+                     load_ff=load_ff, edge_ps=edge_ps)
 
 
 def run_conditions(netlist, subckt, ports, conditions, bits, period, workdir, jobs=None, **kw):

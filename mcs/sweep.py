@@ -44,7 +44,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import holdtime, layout, rules, simulate, stick
+from . import holdtime, layout, rules, simulate, spec, stick
 from .build import build, write_atomic
 from .drc import run_drc
 from .lvs import run_lvs
@@ -57,14 +57,15 @@ from .verify import PERIODS
 from .simulate import SEQ10, Condition, SimulationError
 
 CACHE = ROOT / "build" / "cache"
-VTOP, VFLOOR, VSTEP = 1.2, 0.5, 0.025          # V: supply grid, walked downward
-CORNERS = ("mos_ss", "mos_sf", "mos_fs", "mos_tt", "mos_ff")
-SPREADS = (0.9, 1.0, 1.1)
-TEMPS = (125, -40, 25)
-FREQS = (1e7, 3.16e7, 1e8, 3.16e8, 1e9, 2e9)   # half-decades; the sweep adds the cell's own limit
-TARGET = 1e9
+_S = spec.SIZING
+VTOP, VFLOOR, VSTEP = _S["vdd_top"], _S["vdd_floor"], _S["vdd_step"]   # V: supply grid, walked downward
+CORNERS = tuple(_S["processes"])
+SPREADS = tuple(_S["spreads"])
+TEMPS = tuple(_S["temps"])
+FREQS = tuple(_S["freqs_hz"])   # half-decades; the sweep adds the cell's own limit
+TARGET = _S["target_hz"]
 SCREEN = 6            # conditions the bisection probes
-BENCH = {"load_ff": 5.0, "edge_ps": 50.0}       # run_sequence settings, part of the cache key
+BENCH = {"load_ff": spec.SIGNOFF["load_ff"], "edge_ps": spec.SIGNOFF["edge_ps"]}   # run_bench settings, part of the cache key
 W_GRID = 0.005        # um, the kit's manufacturing grid
 W_MIN = round(R["Cnt_a"] + 2 * R["Cnt_c"], 3)            # um, narrowest contacted diffusion
 L_GRID = layout.L_GRID
@@ -104,7 +105,7 @@ def _base_order():
     head = [Margin("mos_ss", 0.9, 125), Margin("mos_ss", 0.9, -40), Margin("mos_ff", 1.1, 125),
             Margin("mos_sf", 0.9, -40), Margin("mos_fs", 0.9, -40), Margin("mos_ff", 0.9, 125)]
     rest = [Margin(c, s, t) for s in SPREADS for c in CORNERS for t in TEMPS]
-    return head + [m for m in rest if m not in head]
+    return [m for m in head if m in rest] + [m for m in rest if m not in head]
 
 
 MARGINS = _base_order()
@@ -181,8 +182,8 @@ def settings(cell):
 
 def simulate_cached(netlist, cell, ports, m_cond, period, bench, golden, progress, use_cache=True, sets=None):
     """One run of the cell's bench as a dict {ok, error, outs, e_*, delay}; a
-    simulation that fails or does not converge is a failure (ok False) and is
-    cached as one."""
+    simulation that fails or does not converge is a failure (ok False), and
+    unlike a sequence that ran and mismatched it is not cached."""
     sets = sets or BENCH
     key = _sha(Path(netlist).read_text(), cell, ports, m_cond.corner, m_cond.vdd, m_cond.temp,
                period, repr(bench), sets, BENCH_SRC)
@@ -201,7 +202,9 @@ def simulate_cached(netlist, cell, ports, m_cond, period, bench, golden, progres
                "outs": r.outs, "e_vdd": r.e_vdd, "e_clk": r.e_clk, "e_d": r.e_d, "e_total": r.e_total,
                "delay": max(delays) if delays else None}
     except SimulationError as e:
-        res = {"ok": False, "error": f"simulation failed: {str(e)[-300:]}", "e_total": None, "delay": None}
+        # a failure, never cached: the next sweep runs it again
+        progress.add(False, time.time() - t0)
+        return {"ok": False, "error": f"simulation failed: {str(e)[-300:]}", "e_total": None, "delay": None}
     progress.add(False, time.time() - t0)
     write_atomic(path, json.dumps(res))
     shutil.rmtree(work, ignore_errors=True)

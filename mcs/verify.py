@@ -11,13 +11,13 @@ import sys
 import time
 from pathlib import Path
 
-from . import array, drc, extract, lvs, simulate
+from . import array, drc, extract, lvs, simulate, spec
 from .build import out_dir, write_atomic
 from .netlist import cell_dir
 
 TAP, FILLS = "mcs_tap", ["mcs_fill_1", "mcs_fill_2", "mcs_fill_4"]
 ARRAY_HOST = "mcs_dfftspc_1"    # the logic cell that tap and fill are checked beside
-PERIODS = [1e-9, 1e-7]          # 1 GHz and 10 MHz: fast edges and dynamic-node hold
+PERIODS = list(spec.SIGNOFF["periods_s"])   # 1 GHz and 10 MHz: fast edges and dynamic-node hold
 
 
 def array_pattern(cell):
@@ -84,7 +84,9 @@ def verify(cell, jobs=None):
     res["drc_array"] = {"count": a.count, "by_rule": dict(a.by_rule), "pattern": array_pattern(cell)}
     v = lvs.run_lvs(gds, cdl, cell, work / "lvs")
     res["lvs"] = {"match": v.match, "summary": v.summary}
-    if (cell_dir(cell) / "model.v").exists():
+    if spec.cell(cell)["kind"] not in ("tap", "fill"):   # a logic cell: model.v is its golden reference
+        if not (cell_dir(cell) / "model.v").exists():
+            raise FileNotFoundError(f"{cell_dir(cell) / 'model.v'} missing: a logic cell is checked against its model")
         pex = extract.extract(gds, cell, work / "pex")
         res["sim"] = simulate_cell(cell, pex, work, jobs)
     res["pass"] = (d.count == 0 and a.count == 0 and v.match

@@ -5,8 +5,9 @@ extracted netlist and characteriser; a stale or missing one is re-run.
 
     python -m mcs.views [--recharacterise] [--no-datasheets] [--jobs N]
 
-A new cell is added by a row in CELLS (kind and footprint); kinds are
-"dff" (positive-edge D flop), "tap" and "fill".
+A new cell is added by a row in spec.toml's [cells] (kind and footprint);
+kinds are "dff" (positive-edge D flop), "bench" (measured on its own
+sequence bench), "tap" and "fill".
 """
 import argparse
 import hashlib
@@ -17,49 +18,17 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from . import arcs, characterise, holdtime, lef, liberty, simulate
+from . import arcs, characterise, holdtime, lef, liberty, simulate, spec
+from .build import write_atomic
 from .extract import cell_pex, layout_digest
 from .netlist import cell_dir, load
 
 ROOT = simulate.ROOT
 LIB = ROOT / "lib"
 NAME = liberty.LIBNAME
-CELLS = {
-    "mcs_dfftspc_1": {"kind": "dff", "footprint": "dfftspc", "dynamic": True,
-                      "function": "Q <= D on the rising edge of CLK (true single-phase clock, dynamic)"},
-    "mcs_dfrtspc_1": {"kind": "dff", "footprint": "dfrtspc", "dynamic": True,
-                      "function": "Q <= D on the rising edge of CLK, Q = 0 while RESET_B is low "
-                                  "(true single-phase clock, dynamic)"},
-    "mcs_dfftspc_2": {"kind": "dff", "footprint": "dfftspc", "dynamic": True,
-                      "function": "Q <= D on the rising edge of CLK, drive 2 (true single-phase clock, dynamic)"},
-    "mcs_dfrtspc_2": {"kind": "dff", "footprint": "dfrtspc", "dynamic": True,
-                      "function": "Q <= D on the rising edge of CLK, Q = 0 while RESET_B is low, drive 2 "
-                                  "(true single-phase clock, dynamic)"},
-    "mcs_dfftspck_1": {"kind": "dff", "footprint": "dfftspck", "dynamic": True,
-                       "function": "Q <= D on the rising edge of CLK (true single-phase clock, keepers "
-                                   "on the dynamic nodes)"},
-    "mcs_tap": {"kind": "tap", "footprint": "tap", "function": "well and substrate tie"},
-    "mcs_fill_1": {"kind": "fill", "footprint": "fill", "function": "filler"},
-    "mcs_fill_2": {"kind": "fill", "footprint": "fill", "function": "filler"},
-    "mcs_fill_4": {"kind": "fill", "footprint": "fill", "function": "filler"},
-}
-# cells measured on their own sequence bench (mcs.arcs), Liberty form in liberty.BENCH_CELLS
-CELLS.update({
-    "mcs_div2tspc_1": {"kind": "bench", "form": "div2", "footprint": "div2tspc", "dynamic": True,
-                       "function": "TSPC divide-by-2: Q toggles on each rising edge of CLK"},
-    "mcs_div23_1": {"kind": "bench", "form": "prescaler", "footprint": "div23", "dynamic": True,
-                    "function": "divide-by-2/3 cell of a programmable divider chain"},
-    "mcs_div45_1": {"kind": "bench", "form": "prescaler", "footprint": "div45", "dynamic": True,
-                    "function": "dual-modulus divide-by-4/5 prescaler"},
-    "mcs_clkbuf_1": {"kind": "bench", "form": "buffer", "footprint": "clkbuf_1", "function": "clock buffer, drive 1"},
-    "mcs_clkbuf_2": {"kind": "bench", "form": "buffer", "footprint": "clkbuf_2", "function": "clock buffer, drive 2"},
-})
-for _t in ("nc", "nc2", "pc", "pc2"):
-    for _g in ("inv", "nand2", "nor2"):
-        CELLS[f"mcs_{_t}_{_g}_1"] = {"kind": "bench", "form": "stage", "footprint": f"{_t}_{_g}_1", "dynamic": True,
-                                     "function": f"TSPC {_t.upper()} stage, {_g} (hand-built pipelines only)"}
+CELLS = spec.CELLS    # every cell, its kind, footprint and function (spec.toml)
 CORNERS_SUFFIX = {k: v[1] for k, v in characterise.CORNERS.items()}
-FMIN_CONDITIONS = [simulate.Condition("mos_ss", 1.08, 125), simulate.Condition("mos_ff", 1.32, 125)]
+FMIN_CONDITIONS = holdtime.CONDITIONS
 FMIN_BISECTION = (1e-9, 1e-4, 8)   # periods (s) and steps of the lowest-clock bisection
 
 
@@ -141,10 +110,15 @@ def arcs_all(cells, force=False, jobs=None, simulate_missing=True):
     return {c: {k: out[c][k] for k in characterise.CORNERS if k in out.get(c, {})} for c in cells}
 
 
+def fmin_fingerprint(cell):
+    """Changes with the layout, the bench and the method of the lowest-clock data."""
+    return hashlib.sha256(layout_digest(build_file(cell, "gds"), cell).encode() + b"fmin-v3 holdtime.lowest_clock"
+                          + repr(simulate.cell_bench(cell)).encode()).hexdigest()[:16]
+
+
 def fmin_data(cell, force=False, jobs=None):
     path = LIB / "char" / f"{cell}_fmin.json"
-    fp = hashlib.sha256(layout_digest(build_file(cell, "gds"), cell).encode() + b"fmin-v3 holdtime.lowest_clock"
-                        + repr(simulate.cell_bench(cell)).encode()).hexdigest()[:16]
+    fp = fmin_fingerprint(cell)
     if path.exists() and not force:
         d = json.loads(path.read_text())
         if d["fingerprint"] == fp:
@@ -163,6 +137,8 @@ def verilog_model(cell):
     model = cell_dir(cell) / "model.v"
     if model.exists():
         return model.read_text()
+    if CELLS[cell]["kind"] not in ("tap", "fill"):
+        raise Incomplete(f"{model}: a logic cell needs its Verilog model")
     return (f"// {cell}: {CELLS[cell]['function']}, no logic\n`celldefine\nmodule {cell} (\n`ifdef USE_POWER_PINS\n"
             f"    VDD, VSS\n`endif\n);\n`ifdef USE_POWER_PINS\n    inout VDD, VSS;\n`endif\nendmodule\n`endcelldefine\n")
 
@@ -177,15 +153,18 @@ def lef_text():
     return lef.library(macros)
 
 
+class Incomplete(Exception):
+    """A logic cell has no characterisation at a corner, or its bench fails
+    there: its Liberty is not written (no cell is left out of a view)."""
+
+
 def liberty_text(corner, chars, fmins):
     cells = []
     for cell, info in sorted(CELLS.items()):
         if info["kind"] in ("dff", "bench") and corner not in chars.get(cell, {}):
-            cells.append(f"  /* {cell}: not characterised at this corner yet, left out */\n")
-            continue
+            raise Incomplete(f"{cell}: not characterised at {corner} (python -m mcs.views)")
         if "failed" in chars.get(cell, {}).get(corner, {}):
-            cells.append(f"  /* {cell}: left out at this corner, its bench fails: {chars[cell][corner]['failed']} */\n")
-            continue
+            raise Incomplete(f"{cell}: its bench fails at {corner}: {chars[cell][corner]['failed']}")
         if info["kind"] == "dff":
             fmin = None
             if info.get("dynamic"):
@@ -205,8 +184,7 @@ def liberty_text(corner, chars, fmins):
 
 
 def write(path, text):
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(text)
+    write_atomic(path, text)
     return path
 
 
@@ -217,12 +195,13 @@ def generate(force=False, datasheets=True, jobs=None, simulate_missing=True):
     chars = char_all(flops, force, jobs, simulate_missing)
     chars.update(arcs_all([c for c, i in CELLS.items() if i["kind"] == "bench"], force, jobs, simulate_missing))
     fmins = {c: fmin_data(c, force, jobs) for c, i in CELLS.items() if i.get("dynamic")}
+    # every text first: a cell that cannot be described stops the command before any view is replaced
+    libs = [liberty_text(corner, chars, fmins) for corner in characterise.CORNERS]
+    verilog = f"// {NAME}: behavioural models with specify blocks\n\n" + "\n".join(verilog_model(c) for c in CELLS)
     out.append(write(LIB / f"{NAME}.cdl", "".join(build_file(c, "cdl").read_text() + "\n" for c in CELLS)))
-    out.append(write(LIB / f"{NAME}.v", f"// {NAME}: behavioural models with specify blocks\n\n" +
-                     "\n".join(verilog_model(c) for c in CELLS)))
+    out.append(write(LIB / f"{NAME}.v", verilog))
     out.append(write(LIB / f"{NAME}.lef", lef_text()))
-    for corner in characterise.CORNERS:
-        name, text = liberty_text(corner, chars, fmins)
+    for name, text in libs:
         out.append(write(LIB / f"{name}.lib", text))
     if datasheets:
         from . import datasheet
@@ -306,7 +285,12 @@ def main(argv=None):
     if a.kit_report:
         print(kit_report(force=a.recharacterise, jobs=a.jobs).relative_to(ROOT))
         return 0
-    for p in generate(a.recharacterise, not a.no_datasheets, a.jobs, not a.cached_only):
+    try:
+        paths = generate(a.recharacterise, not a.no_datasheets, a.jobs, not a.cached_only)
+    except Incomplete as e:
+        print(f"error: {e}; no Liberty file was written", file=sys.stderr)
+        return 1
+    for p in paths:
         print(p.relative_to(ROOT))
     print(f"views written in {time.time() - t0:.0f} s", file=sys.stderr)
     return 0

@@ -151,7 +151,7 @@ print v(y)
 .end
 """)
     out = subprocess.run(["ngspice", "-b", "tb.sp"], cwd=run, env=kit_env(),
-                         capture_output=True, text=True, timeout=60).stdout
+                         capture_output=True, text=True).stdout
     vy = [float(l.split("=")[1]) for l in out.splitlines() if l.strip().startswith("v(y)")]
     assert len(vy) == 2, out
     assert vy[0] > 1.19 and vy[1] < 0.01, vy

@@ -82,6 +82,41 @@ def test_lef_pin_check_catches_a_pin_off_its_metal():
     assert any(p.startswith("D:") for p in lef.check_pins(geo))
 
 
+def _moved_pin_copy(cell, tmp_path):
+    """A copy of the committed LEF with the first Metal1 RECT of the cell's
+    first signal pin moved clear of that pin's Metal1 island."""
+    path = LIB / f"{views.NAME}.lef"
+    text = path.read_text()
+    geo = lef.read(views.build_file(cell, "gds"), cell)
+    start = text.index(f"MACRO {cell}\n")
+    m = re.compile(r"^  PIN (\S+)\n(?:.*\n)*?\s+USE SIGNAL ;\n(?:.*\n)*?\s+(RECT ([-\d.]+) ([-\d.]+) ([-\d.]+) ([-\d.]+) ;)",
+                   re.M).search(text, start)
+    pin, line = m.group(1), m.group(2)
+    x0, y0, x1, y1 = (float(v) for v in m.groups()[2:])
+    island = geo["m1"].interacting(geo["pins"][pin])
+    for dx, dy in ((0, 0.6), (0, -0.6), (0.6, 0), (-0.6, 0), (0, 1.2), (0, -1.2)):
+        moved = db.Region(db.DBox(x0 + dx, y0 + dy, x1 + dx, y1 + dy).to_itype(geo["dbu"]))
+        inside = 0 <= x0 + dx and x1 + dx <= geo["box"].width() * geo["dbu"] and 0 <= y0 + dy and y1 + dy <= 3.78
+        if inside and (moved & island).is_empty():
+            break
+    else:
+        raise AssertionError(f"{cell}: no place clear of pin {pin}'s metal")
+    bad = tmp_path / path.name
+    bad.write_text(text[:m.start(2)] + f"RECT {x0 + dx:g} {y0 + dy:g} {x1 + dx:g} {y1 + dy:g} ;" + text[m.end(2):])
+    return bad, pin
+
+
+@pytest.mark.parametrize("cell", [c for c, i in views.CELLS.items() if i["kind"] not in ("tap", "fill")])
+def test_lef_file_with_a_pin_moved_off_its_metal_fails(cell, tmp_path):
+    """The committed LEF file's pins lie on their metal; a copy of the file
+    with one pin RECT moved off its shape is caught."""
+    gds = views.build_file(cell, "gds")
+    assert lef.check_file(LIB / f"{views.NAME}.lef", cell, gds) == []
+    bad, pin = _moved_pin_copy(cell, tmp_path)
+    problems = lef.check_file(bad, cell, gds)
+    assert any(f"{pin}: pin shape not covered" in p for p in problems), problems
+
+
 def test_lef_and_liberty_regenerate_to_committed_files():
     assert views.lef_text() == (LIB / f"{views.NAME}.lef").read_text()
     for corner, path in LIBS.items():
@@ -131,8 +166,7 @@ def test_every_held_state_leaks_like_a_cell_not_a_crowbar():
     leakage at that corner: every state is a logic state, none mid-rail."""
     for cell, chars in _chars().items():
         for corner, d in chars.items():
-            if "failed" in d:
-                continue
+            assert "failed" not in d, (cell, corner, d["failed"])
             limit = 10 * liberty.cell_leakage(_kit_liberty(corner), "sg13g2_dfrbpq_1")
             assert max(d["leakage"].values()) < limit, (cell, corner, d["leakage"])
 
@@ -179,34 +213,38 @@ def _arc_agrees(text, measured, flop=FLOP):
                for k, m in zip(("cell_rise", "cell_fall"), measured))
 
 
-@pytest.mark.parametrize("flop", [f for f in FLOPS if f != FLOP])   # FLOP: in the next test
-def test_independent_bench_agrees(flop, tmp_path):
-    measured = _independent_arc(flop, tmp_path)
-    assert _arc_agrees(LIBS["typ"].read_text(), measured, flop), measured
+def _halved(text, cell, kind, pin=None, r=1, c=1):
+    """Liberty text with entry (r, c) of the first `kind` table of `cell` (on
+    `pin`, if given) halved; everything else byte for byte."""
+    at = text.index(f"cell ({cell})")
+    at = text.index(f"pin ({pin})", at) if pin else at
+    m = re.compile(kind + r" \([^)]*\) \{\s*(?:index_1[^;]*;\s*)?values \(([^;]*)\);").search(text, at)
+    rows = list(re.finditer(r'"([^"]*)"', m.group(1)))
+    row = rows[r].group(1).split(", ")
+    row[c] = f"{float(row[c]) / 2:.5g}"
+    a, b = m.start(1) + rows[r].start(1), m.start(1) + rows[r].end(1)
+    return text[:a] + ", ".join(row) + text[b:]
 
 
-def test_independent_bench_agrees_and_halved_delay_fails(tmp_path):
+@pytest.mark.parametrize("flop", FLOPS)
+def test_independent_bench_agrees_and_halved_delay_fails(flop, tmp_path):
     text = LIBS["typ"].read_text()
-    measured = _independent_arc(FLOP, tmp_path)
-    assert _arc_agrees(text, measured), measured
+    measured = _independent_arc(flop, tmp_path)
+    assert _arc_agrees(text, measured, flop), measured
     # halve one delay: both the one-arc check and the regeneration check must fail
-    rows = _liberty_arc(text, FLOP, "cell_rise")
-    old = f"{rows[1][1]:.5g}"
-    bad = text.replace(f"{old},", f"{float(old) / 2:.5g},", 1)
-    assert bad != text
-    assert not _arc_agrees(bad, measured)
-    assert bad != views.liberty_text("typ", _chars(), _fmins())[1]
+    for kind in ("cell_rise", "cell_fall"):
+        bad = _halved(text, flop, kind)
+        assert bad != text and not _arc_agrees(bad, measured, flop), kind
+        assert bad != views.liberty_text("typ", _chars(), _fmins())[1]
 
 
 @pytest.mark.parametrize("corner", list(CORNERS))
 def test_opensta_reads_liberty_cleanly(corner, tmp_path):
     tcl = tmp_path / "read.tcl"
     tcl.write_text(f"read_liberty {LIBS[corner]}\nputs \"cells [llength [get_lib_cells */*]]\"\n")
-    r = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(tcl)], capture_output=True, text=True,
-                       timeout=120)
+    r = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(tcl)], capture_output=True, text=True)
     out = r.stdout + r.stderr
-    left_out = [c for c, d in _chars().items() if "failed" in d.get(corner, {})]
-    assert r.returncode == 0 and f"cells {len(LIBERTY_CELLS) - len(left_out)}" in out, out
+    assert r.returncode == 0 and f"cells {len(LIBERTY_CELLS)}" in out, out
     assert not re.search(r"warning|error", out, re.I), out
 
 
@@ -237,8 +275,7 @@ def test_openroad_reads_lef_with_kit_tech(tmp_path):
     tech = simulate.pdk_paths()["kit"] / "libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef"
     tcl = tmp_path / "lef.tcl"
     tcl.write_text(f"read_lef {tech}\nread_lef {LIB / f'{views.NAME}.lef'}\nexit\n")
-    r = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", str(tcl)], capture_output=True, text=True,
-                       timeout=120)
+    r = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", str(tcl)], capture_output=True, text=True)
     out = r.stdout + r.stderr
     assert r.returncode == 0 and f"created {len(views.CELLS)} library cells" in out, out
     assert not re.search(r"\[(WARNING|ERROR)", out), out
@@ -250,9 +287,17 @@ def test_bench_cell_data_matches_current_layout(cell):
     for corner in CORNERS:
         assert corner in _chars()[cell], f"{cell} {corner}: not characterised, run python -m mcs.views"
         assert _chars()[cell][corner]["fingerprint"] == fp, f"{corner}: rerun python -m mcs.views"
-        if "failed" not in _chars()[cell][corner]:   # a failing corner is left out of its Liberty
-            assert all(v > 0 for v in _chars()[cell][corner]["leakage"].values())
-    assert "failed" not in _chars()[cell]["typ"], _chars()[cell]["typ"]
+        assert "failed" not in _chars()[cell][corner], (corner, _chars()[cell][corner]["failed"])
+        assert all(v > 0 for v in _chars()[cell][corner]["leakage"].values())
+
+
+@pytest.mark.parametrize("cell", [c for c, i in views.CELLS.items() if i.get("dynamic")])
+def test_lowest_clock_data_matches_current_layout(cell):
+    """The lowest-clock figures in the Liberty comments and datasheets belong
+    to the layout and bench as they are now."""
+    d = json.loads((LIB / "char" / f"{cell}_fmin.json").read_text())
+    assert d["fingerprint"] == views.fmin_fingerprint(cell), "stale: rerun python -m mcs.views"
+    assert set(d["mhz"]) == {c.name for c in views.FMIN_CONDITIONS}
 
 
 # One arc per bench cell, re-measured by ngspice's own .meas on a plain deck
@@ -323,7 +368,7 @@ def _meas_arc(cell, tmp_path, slew_i=1, load_i=1):
     deck.write_text(head + meas + ".end\n")
     simulate.write_spiceinit(tmp_path)
     r = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True,
-                       env=dict(os.environ, PDK=simulate.PDK), timeout=600)
+                       env=dict(os.environ, PDK=simulate.PDK))
     got = dict(re.findall(r"^(trise|tfall)\s*=\s*([-\d.e+]+)", r.stdout, re.M))
     assert set(got) == {"trise", "tfall"}, r.stdout[-2000:] + r.stderr[-2000:]
     if rel == "CLK":   # the output edge follows the timed clock edge, or a later one: keep the part past it
@@ -335,9 +380,17 @@ def _meas_arc(cell, tmp_path, slew_i=1, load_i=1):
 def test_bench_cell_arc_agrees_with_independent_deck(cell, tmp_path):
     rise, fall = _meas_arc(cell, tmp_path)
     text = LIBS["typ"].read_text()
-    body = text[text.index(f"cell ({cell})"):]
-    body = body[body.index(f"pin ({ {**INDEPENDENT, **STAGES}[cell][1]})"):]
+    out = {**INDEPENDENT, **STAGES}[cell][1]
+
+    def value(text, kind):
+        body = text[text.index(f"cell ({cell})"):]
+        body = body[body.index(f"pin ({out})"):]
+        table = re.search(kind + r" \([^)]*\) \{\s*(?:index_1[^;]*;\s*)?values \(([^;]*)\);", body).group(1)
+        return float(re.findall(r'"([^"]*)"', table)[1].split(",")[1])
     for kind, m in (("cell_rise", rise), ("cell_fall", fall)):
-        table = re.search(kind + r" \([^)]*\) \{\s*values \(([^;]*)\);", body).group(1)
-        val = float(re.findall(r'"([^"]*)"', table)[1].split(",")[1])
+        val = value(text, kind)
         assert abs(val / m - 1) < 0.10, (kind, val, m)
+        # a copy with that entry halved fails the same check
+        bad = _halved(text, cell, kind, pin=out)
+        assert value(bad, kind) == pytest.approx(val / 2, rel=1e-4)
+        assert abs(value(bad, kind) / m - 1) >= 0.10, (kind, value(bad, kind), m)

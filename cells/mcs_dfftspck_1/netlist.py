@@ -18,11 +18,11 @@ diffusion (Cnt.c each side), the generator then drew only L = 0.13, and one
 PORTS = ["CLK", "D", "Q", "VDD", "VSS"]
 PORT_DIRS = {"CLK": "I", "D": "I", "Q": "O", "VDD": "B", "VSS": "B"}
 
-# The cell's purpose: its state held while the clock stops.  The sizing loop
-# accepts a size set only if the bench still passes with a 10 ms period (the
-# longest mcs.holdtime tries) at mos_ff 1.32 V and mos_ss 1.08 V, 125 C: a
-# set refined at 1 GHz without this check held only to 4.1 ms at mos_ff.
-HOLD_PERIOD = 1e-2
+# The cell's purpose: its state held while the clock stops (spec.toml: the
+# cell's `hold`, low_clock.hold_period_s).  The sizing loop accepts a size
+# set only if the bench still passes with that period at the low_clock
+# conditions: a set refined at 1 GHz without this check held only to 4.1 ms
+# at mos_ff 1.32 V 125 C.
 
 PARAMS = {      # width (um) of each device group; L is 0.13 um
     "wp1": 0.48,   # stage 1 p stack (D, CLK)

@@ -23,8 +23,8 @@ PORT_DIRS = {"CLK": "I", "MC": "I", "FOUT": "O", "VDD": "B", "VSS": "B"}
 # At mos_ff 1.32 V -40 C the sequence fails with a CLK ramp of 0.3294 ns
 # (20-80 %) or slower: during a slow edge the gated first stages and the
 # precharged stages conduct at once.  The fast Liberty's CLK max_transition
-# is the last index that passes; typ and slow keep the library's clock index.
-CLK_MAX_SLEW = {"fast": 0.174}
+# is the last index that passes (spec.toml: limits.clk_max_slew); typ and
+# slow keep the library's clock index.
 
 PARAMS = {
     "wp1": 0.48,   # stage 1 p (CLK in series with the input devices)

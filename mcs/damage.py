@@ -1,0 +1,46 @@
+"""The damage kinds of spec.toml's [damage] and the cells each applies to,
+against the tests that try them.  COVERED names, per kind and cell, the
+test that damages a copy and must see the damage caught; tests/test_unmet.py
+proves each named test exists and runs on that cell, and mcs.unmet lists
+every (kind, cell) the spec asks for that no test tries."""
+from . import spec
+from .netlist import load
+
+CELLS = spec.CELLS
+
+
+def _inputs(cell):
+    net = load(cell)
+    return [p for p in net.ports if net.port_dirs[p] == "I"]
+
+
+def applies(kind):
+    """The cells damage `kind` applies to, in the spec's order."""
+    who = spec.need("damage", kind, "cells")
+    logic = [c for c, i in CELLS.items() if i["kind"] not in ("tap", "fill")]
+    return {"layout": list(CELLS), "logic": logic, "pins": logic, "liberty": logic,
+            "multi_input": [c for c in logic if len(_inputs(c)) >= 2]}[who]
+
+
+FLOPS_DC = ["mcs_dfftspc_1", "mcs_dfftspc_2", "mcs_dfftspck_1", "mcs_dfrtspc_1", "mcs_dfrtspc_2"]
+INDEPENDENT_ARCS = ["mcs_div2tspc_1", "mcs_div23_1", "mcs_div45_1", "mcs_clkbuf_1", "mcs_clkbuf_2"] + \
+    [f"mcs_{t}_{g}_1" for t in spec.need("stages", "types") for g in spec.need("stages", "gates")]
+
+# kind -> {cell: "file::test"}: the test is parametrized over the cell (or names it)
+COVERED = {
+    "contact_removed": {"mcs_dfftspc_1": "tests/test_cells.py::test_precharged_node_contact_removed_fails_lvs"},
+    "inputs_swapped": {**{c: "tests/test_flops.py::test_d_and_clk_swapped_fails_the_sequence" for c in FLOPS_DC},
+                       "mcs_div23_1": "tests/test_prescaler.py::test_swapped_modulus_input_fails",
+                       "mcs_div45_1": "tests/test_prescaler.py::test_div45_swapped_modulus_input_fails"},
+    "lef_pin_moved": {c: "tests/test_views.py::test_lef_file_with_a_pin_moved_off_its_metal_fails"
+                      for c in CELLS if CELLS[c]["kind"] not in ("tap", "fill")},
+    "liberty_delay_halved": {**{c: "tests/test_views.py::test_independent_bench_agrees_and_halved_delay_fails"
+                                for c in FLOPS_DC},
+                             **{c: "tests/test_views.py::test_bench_cell_arc_agrees_with_independent_deck"
+                                for c in INDEPENDENT_ARCS}},
+}
+
+
+def missing():
+    """[(kind, cell)] the spec asks for and no test tries."""
+    return [(k, c) for k in spec.DAMAGE for c in applies(k) if c not in COVERED.get(k, {})]
