@@ -1,10 +1,10 @@
 """Benchmarks (reported, never asserted): wall time of one cell's sign-off
-and of the whole test suite on this machine.  Writes reports/benchmarks.md.
+and of the whole test suite on this machine, added as rows to the table of
+reports/benchmarks.md (the rows already there are kept).
 
     python -m mcs.bench        (make bench)
 """
 import os
-import platform
 import subprocess
 import sys
 import time
@@ -13,6 +13,7 @@ from .build import write_atomic
 from .netlist import ROOT
 
 CELL = "mcs_dfftspc_1"
+PATH = ROOT / "reports" / "benchmarks.md"
 
 
 def timed(cmd):
@@ -21,19 +22,26 @@ def timed(cmd):
     return time.time() - t0, r.returncode, (r.stdout + r.stderr).strip().splitlines()[-1:]
 
 
+def add_rows(text, rows):
+    """`text` with `rows` inserted after the last row of its first table."""
+    lines = text.splitlines(keepends=True)
+    first = next(i for i, ln in enumerate(lines) if ln.startswith("|"))
+    end = next((i for i in range(first, len(lines)) if not lines[i].startswith("|")), len(lines))
+    return "".join(lines[:end] + [r + "\n" for r in rows] + lines[end:])
+
+
 def main():
-    jobs = os.cpu_count()
-    rows = [("sign-off of one cell", f"{sys.executable} -m mcs.verify {CELL} --jobs {jobs}"),
+    jobs = len(os.sched_getaffinity(0))
+    runs = [("sign-off of one cell", f"{sys.executable} -m mcs.verify {CELL} --jobs {jobs}"),
             ("whole test suite", f"{sys.executable} -m pytest -q -n {jobs} tests")]
-    L = ["# Benchmarks", "", "Made by `python -m mcs.bench` (`make bench`) on "
-         f"{platform.node()}, {jobs} cores, {time.strftime('%Y-%m-%d')}.", "",
-         "| what | command | wall s | result |", "|---|---|---|---|"]
-    for what, cmd in rows:
+    rows = []
+    for what, cmd in runs:
+        start = time.strftime("%Y-%m-%d %H:%M")
         t, rc, last = timed(cmd.split())
-        L.append(f"| {what} | `{cmd.replace(sys.executable, 'python')}` | {t:.0f} | "
-                 f"{'ok' if rc == 0 else f'exit {rc}'}: {' '.join(last)} |")
-        print(L[-1], flush=True)
-    write_atomic(ROOT / "reports" / "benchmarks.md", "\n".join(L) + "\n")
+        rows.append(f"| {what} ({jobs} cores, `make bench`) | `{cmd.replace(sys.executable, 'python')}` | "
+                    f"{t:.0f} s, {'ok' if rc == 0 else f'exit {rc}'}: {' '.join(last)} | {start} |")
+        print(rows[-1], flush=True)
+    write_atomic(PATH, add_rows(PATH.read_text(), rows))
     return 0
 
 

@@ -17,6 +17,7 @@ of the solver, not the cell):
 """
 import argparse
 import sys
+import tempfile
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -50,8 +51,9 @@ def passes(cell, cond, period, net, work=None):
     that fails counts as not passing)."""
     bench = simulate.cell_bench(cell)
     goldens = simulate.expected(cell_dir(cell) / "model.v", cell, bench)
-    work = Path(work or ROOT / "build" / cell / "holdtime" / cond.name / f"{period:.3e}")
-    work.mkdir(parents=True, exist_ok=True)
+    base = Path(work or ROOT / "build" / cell / "holdtime" / cond.name)
+    base.mkdir(parents=True, exist_ok=True)
+    work = Path(tempfile.mkdtemp(prefix=f"{period:.3e}-", dir=base))   # its own folder: callers run in parallel
     gear = work / "gear.spice"
     net = Path(net).resolve()
     gear.write_text(f".options method=gear\n.include {net}\n")

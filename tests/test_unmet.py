@@ -1,0 +1,103 @@
+"""The list of what is not yet met (reports/unmet.md) is true both ways,
+its rows come from the spec, and the damage coverage it relies on names
+tests that exist and run on the cells they claim."""
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from mcs import damage, spec, unmet
+
+ROOT = spec.ROOT
+
+
+@pytest.fixture(scope="module")
+def rows():
+    return unmet.rows()
+
+
+def test_listed_rows_are_exactly_the_unmet_ones(rows):
+    listed = set(unmet.listed())
+    computed = {r.id for r in rows if not r.met}
+    assert not listed - computed, f"listed but met (or no longer in the spec): {sorted(listed - computed)}"
+    assert not computed - listed, f"not met but not listed: {sorted(computed - listed)} (python -m mcs.unmet --write)"
+
+
+def test_a_met_row_listed_fails_and_an_unmet_row_missing_fails(rows, tmp_path):
+    """The comparison above on a doctored copy of the list, each way."""
+    met = next(r for r in rows if r.met)
+    miss = next(r for r in rows if not r.met)
+    text = unmet.UNMET.read_text()
+    extra = tmp_path / "extra.md"
+    extra.write_text(text + f"| {met.id} | x | x | `x` |\n")
+    assert met.id in set(unmet.listed(extra)) - {r.id for r in rows if not r.met}
+    short = tmp_path / "short.md"
+    short.write_text("".join(ln for ln in text.splitlines(keepends=True) if not ln.startswith(f"| {miss.id} |")))
+    assert miss.id in {r.id for r in rows if not r.met} - set(unmet.listed(short))
+
+
+def test_every_spec_row_is_judged(rows):
+    ids = {r.id for r in rows}
+    assert {f"cell:{c}" for c in spec.CELLS} <= ids
+    assert {f"target:{t['id']}" for t in spec.TARGETS} <= ids
+    assert {f"brief:{b['id']}" for b in spec.BRIEF} <= ids
+    assert {f"damage:{k}:{c}" for k in spec.DAMAGE for c in damage.applies(k)} <= ids
+    assert all(f"view:{c}:liberty_{k}" in ids for c in spec.CELLS for k in spec.CORNERS)
+    assert all(r.command for r in rows)
+
+
+def test_each_row_kind_turns_unmet_when_its_evidence_goes(monkeypatch, tmp_path):
+    """A view missing from the Liberty, a target figure past its bound and a
+    brief item's result that says fail each show as unmet."""
+    libfile = f"lib/{spec.LIBRARY['name']}_{spec.CORNERS['typ']['liberty']}.lib"
+    real = unmet._text
+    cut = re.sub(r"^  cell \(mcs_dfftspc_1\) \{.*?^  \}\n", "", (ROOT / libfile).read_text(), flags=re.M | re.S)
+    monkeypatch.setattr(unmet, "_text", lambda p: cut if p == libfile else real(p))
+    view = {r.id: r for r in unmet.view_rows()}
+    assert not view["view:mcs_dfftspc_1:liberty_typ"].met and view["view:mcs_dfftspc_1:liberty_fast"].met
+    monkeypatch.setattr(unmet, "_text", real)
+    monkeypatch.setattr(unmet, "JUDGES", {**unmet.JUDGES, "dff1_area": lambda: (14.7, "at the bound")})
+    assert next(r for r in unmet.target_rows() if r.id == "target:dff1_area").met
+    monkeypatch.setattr(unmet, "JUDGES", {**unmet.JUDGES, "dff1_area": lambda: (14.71, "just past it")})
+    assert not next(r for r in unmet.target_rows() if r.id == "target:dff1_area").met
+    real_json = unmet._json
+    item = spec.BRIEF[0]
+    monkeypatch.setattr(unmet, "_json", lambda p: {item["key"]: True} if p == item["result"] else real_json(p))
+    assert next(r for r in unmet.brief_rows() if r.id == f"brief:{item['id']}").met
+    monkeypatch.setattr(unmet, "_json", lambda p: {item["key"]: False} if p == item["result"] else real_json(p))
+    assert not next(r for r in unmet.brief_rows() if r.id == f"brief:{item['id']}").met
+
+
+def _collected():
+    """Test node ids the suite collects (parametrized ids included)."""
+    files = sorted({t.split("::")[0] for k in damage.COVERED.values() for t in k.values()})
+    r = subprocess.run([sys.executable, "-m", "pytest", "--collect-only", "-q", "-p", "no:xdist", *files],
+                       cwd=ROOT, capture_output=True, text=True)
+    assert r.returncode == 0, r.stdout[-2000:] + r.stderr[-2000:]
+    return [ln.strip() for ln in r.stdout.splitlines() if "::" in ln]
+
+
+def test_damage_coverage_names_tests_that_run_on_those_cells():
+    ids = _collected()
+    for kind, cells in damage.COVERED.items():
+        assert kind in spec.DAMAGE, kind
+        for cell, test in cells.items():
+            runs = [i for i in ids if i == test or i.startswith(test + "[")]
+            assert runs, f"{kind} {cell}: no test {test}"
+            params = [i[len(test):] for i in runs if i != test]
+            if params:   # parametrized: one of its ids names the cell
+                assert any(cell in p for p in params), f"{kind}: {test} does not run on {cell}"
+            else:        # a single test: it names the cell
+                src = Path(ROOT / test.split("::")[0]).read_text()
+                assert cell in src, f"{kind}: {test} does not name {cell}"
+
+
+def test_cli_prints_the_list_and_shows_a_row():
+    r = subprocess.run([sys.executable, "-m", "mcs.unmet"], cwd=ROOT, capture_output=True, text=True)
+    assert r.returncode == 0 and r.stdout.startswith("Not yet met:"), r.stderr
+    assert "| row | what | now | command |" in r.stdout
+    r = subprocess.run([sys.executable, "-m", "mcs.unmet", "--show", "target:dff1_area"], cwd=ROOT,
+                       capture_output=True, text=True)
+    assert r.returncode == 0 and "target:dff1_area:" in r.stdout

@@ -8,19 +8,55 @@ with the kit's own DRC and LVS decks, extracted with Magic and simulated with
 ngspice at the kit's corners against the cell's Verilog model.
 
 ```
-make          # set up, build every cell, sign each off, write reports/cells.md
-make test     # the test suite (sets up and builds what it needs first)
+make          # set up, build and sign off every cell, write reports/cells.md and the views in lib/
+make test     # the test suite (sets up and builds what it needs first), as CI runs it
 ```
 
-On a clean clone with 2 cores the second command takes about 15 to 19 minutes
-(venv, cell builds and 256 tests; [reports/benchmarks.md](reports/benchmarks.md)).
+`make` uses every core by default (`JOBS=N` or `make -jN` to change it) and
+prints a line per cell as it is signed off (`[k/26 signed off] cell: PASS`);
+on a clean clone it rewrites no committed file (the views and reports it
+writes come out byte for byte as committed). Times on a clean clone with 2
+cores are in [reports/benchmarks.md](reports/benchmarks.md) (rows "README's
+first command" and "test suite on 2 cores").
 
-Both need only the machine's tools: the IHP kit at `$PDK_ROOT/ihp-sg13g2`
+Both need the machine's tools: the IHP kit at `$PDK_ROOT/ihp-sg13g2`
 (default `/opt/pdk`), the kit's Python with klayout at `$PYTHON_EXE` (default
-`/opt/eda/bin/python3`), KLayout, Magic, ngspice, Icarus Verilog and a Python
-3.11. The first command creates `.venv` (Python 3.11: hdl21, ihp-hdl21,
-klayout, numpy, matplotlib, pytest) and exports `PDK=ihp-sg13g2` for the
-tools. A missing kit stops with `error: IHP kit not found: <path>`.
+`/opt/eda/bin/python3`, for the kit's run_drc.py and run_lvs.py), KLayout,
+Magic, ngspice, Icarus Verilog (iverilog, vvp), Yosys, OpenROAD and OpenSTA
+(`openroad`, `sta`), OpenROAD-flow-scripts at `$FLOW_HOME` (default
+`/opt/orfs/flow`; the test suite routes one block), tclsh with tcllib, GNU
+make and Python 3.11. The first command creates `.venv` and fetches its
+Python packages from PyPI (requirements.txt: hdl21, ihp-hdl21, klayout,
+numpy, matplotlib, pytest, pytest-xdist); it exports `PDK=ihp-sg13g2` for the
+tools. `.ci/run` checks each of these tools first and names any that is
+missing (installing it from Debian where Debian has it). A missing kit stops
+with `error: IHP kit not found: <path>`.
+
+The `python -m mcs...` commands below run in the venv: `.venv/bin/python -m
+mcs...` (or activate `.venv` first). Run by another Python without Hdl21
+they fall back to the plain SPICE writer and say so on stderr.
+
+## The spec and the list of what is not yet met
+
+[spec.toml](spec.toml) holds once every value the code, the views and the
+blocks share: the library, the corners and the RC corner each pairs with,
+the sign-off conditions and sequence, the sizing loop's conditions, the
+Liberty thresholds and limits (and each cell's CLK slew limit per corner),
+every cell, each block's SDC values and derates, the damage kinds and the
+cells they apply to, the brief's later items and the targets, each with
+where it comes from. `mcs/spec.py` reads it; the block constraints are
+written from it (`python -m mcs.sdc BLOCK [--sta]`), and `tests/test_spec.py`
+compares what the tools read (each block's SDC evaluated in Tcl, its
+config.mk as make expands it, each corner's STA script, every Liberty
+header and pin limit) with it.
+
+`python -m mcs.unmet` (`make unmet`) prints every row of the spec that is not
+yet built or met (cells, views, damage kinds per cell, blocks per corner, the
+brief's later items, figures below target), each with the command that shows
+it, judged only from committed results (lib/, reports/*.json). `.ci/run`
+prints it at the end of every run, pass or fail; [reports/unmet.md](reports/unmet.md)
+is the committed copy, which `tests/test_unmet.py` keeps true both ways.
+**No release is tagged while the list holds a row.**
 
 Library prefix: `mcs_` (the kit's is `sg13g2_`).
 
@@ -29,7 +65,7 @@ Library prefix: `mcs_` (the kit's is `sg13g2_`).
 | cell | what |
 |---|---|
 | `mcs_dfftspc_1` | positive-edge TSPC D flip-flop, drive 1, static output inverter |
-| `mcs_dfftspck_1` | the same with keepers on Y and QB: holds at a stopped clock ([reports/low_clock.md](reports/low_clock.md)) |
+| `mcs_dfftspck_1` | the same with keepers on Y and QB: holds at a stopped clock when D changes while CLK is low ([reports/low_clock.md](reports/low_clock.md)); not yet when D changes while CLK is high (unmet list) |
 | `mcs_dfrtspc_1` | TSPC D flip-flop, drive 1, asynchronous active-low reset `RESET_B` |
 | `mcs_dfftspc_2`, `mcs_dfrtspc_2` | the same flops at drive 2: output inverter in two fingers |
 | `mcs_div2tspc_1` | TSPC divide-by-2: the D flop with its first stage fed from its own QB |
@@ -61,7 +97,12 @@ mcs/verify.py               sign-off of one cell -> build/<cell>/verify.json
 mcs/report.py               reports/cells.md;  mcs/bench.py  reports/benchmarks.md
 mcs/sweep.py mcs/record.py  the sizing loop and its record in the stick;  mcs/plots.py  its figures
 mcs/holdtime.py             lowest working clock at 125 C;  mcs/chain.py  prescaler chains
-tests/cases/                test inputs the project wrote (bad stick files)
+spec.toml, mcs/spec.py      the spec and its reader;  mcs/sdc.py  block constraints from it
+mcs/unmet.py                the list of what is not yet met;  mcs/damage.py  damage kinds against their tests
+mcs/xor.py                  no cell equal to a kit cell;  mcs/dc.py  DC test of tap and fills
+mcs/speed.py                toggle limits and CLK->Q beside the kit's flops (reports/speed.json)
+mcs/slots.py                one tool run per core across all processes of a checkout
+tests/cases/                test inputs the project wrote (bad stick files, spec cases)
 ```
 
 Everything under `build/` (GDS, extracted netlists, simulation decks, run
@@ -192,7 +233,13 @@ run is the synchronous RTL, ours a chain of six `mcs_div23_1`), kit alone
 against kit plus ours, at typ and slow. The every-cell block
 (`flow/everycell`, RTL generated from our LEF, our taps and fillers) places
 and routes every cell of ours once and runs in the test suite
-(`tests/test_flow.py`, about 2 minutes here).
+(`tests/test_flow.py`, about 2 minutes here). Every run's constraints come
+from spec.toml (`mcs.sdc`; derates: none, stated there), every ORFS run has
+the spec's fixed `OR_SEED`, and the final STA of each corner reads that
+corner's Liberty files and the SPEF of the RC corner the spec pairs with it:
+the platform ships one set of OpenRCX rules (rcx_patterns.rules, one
+density model), so typ, slow and fast all pair with it. The report's numbers
+are also in [reports/blocks.json](reports/blocks.json).
 
 ## What sign-off means here
 
@@ -215,3 +262,17 @@ and routes every cell of ours once and runs in the test suite
   get one pre-roll clock cycle first, and every state of their model after
   its edge is a start state: a DC operating point with floating dynamic
   nodes need not be any state at all ([docs/bench.md](docs/bench.md)).
+- Not a kit cell: `python -m mcs.xor` XORs Activ, GatPoly and Metal1 of every
+  cell of ours against every kit cell of the same size in every orientation
+  that keeps the boundary; no XOR may be empty (a copy with a kit cell's
+  three layers is caught in the suite).
+- Tap and fills: `python -m mcs.dc` (see mcs/dc.py for the bound and its
+  reason): the current between VDD and VSS on the extracted netlist at
+  mos_ff 1.32 V 125 C, and the n-well reaching VDD and the substrate tie
+  VSS through their contacts (a removed tie contact and a drawn short fail).
+- No tool run's result depends on wall time: limits are counts (bisection
+  rounds, ngspice's own step limits); each tool has a hang guard hundreds of
+  times its normal run (mcs/errors.py), whose expiry fails the command and is
+  never cached or read as "fails". A simulation that fails is never cached.
+  At most one ngspice, Magic or KLayout run per core is in flight across
+  every process of a checkout (mcs/slots.py), however many pytest workers.

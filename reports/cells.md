@@ -9,37 +9,36 @@ Made by `python -m mcs.report` (`make report`) from each cell's `python -m mcs.v
   (the deck extracts nothing from them).
 - Post-layout: Magic-extracted netlist, 10-bit D sequence, Q compared each cycle with the cell's
   Verilog model in Icarus, at 1 GHz and 10 MHz, mos_tt 25 C and mos_ss 125 C at VDD and +-10 %.
-- verify wall s: as each run measured it, on a shared 8-core machine often under heavy load
-  (an unloaded run of mcs_dfftspc_1 took 36 s); a timing of the machine, not of the cell.
+- The same results, machine-readable: reports/cells.json. Wall times: reports/benchmarks.md.
 
-| cell | area um2 | DRC | array DRC | LVS | post-layout runs passed | verify wall s |
-|---|---|---|---|---|---|---|
-| mcs_clkbuf_1 | 10.89 | 0 | 0 | match | 12/12 | 39.0 |
-| mcs_clkbuf_2 | 14.52 | 0 | 0 | match | 12/12 | 39.3 |
-| mcs_dfftspc_1 | 18.14 | 0 | 0 | match | 12/12 | 41.0 |
-| mcs_dfftspc_2 | 19.96 | 0 | 0 | match | 12/12 | 40.3 |
-| mcs_dfftspck_1 | 21.77 | 0 | 0 | match | 12/12 | 43.1 |
-| mcs_dfrtspc_1 | 21.77 | 0 | 0 | match | 12/12 | 45.7 |
-| mcs_dfrtspc_2 | 23.59 | 0 | 0 | match | 12/12 | 45.7 |
-| mcs_div23_1 | 43.55 | 0 | 0 | match | 12/12 | 44.7 |
-| mcs_div2tspc_1 | 18.14 | 0 | 0 | match | 12/12 | 42.6 |
-| mcs_div45_1 | 56.25 | 0 | 0 | match | 12/12 | 52.6 |
-| mcs_fill_1 | 1.81 | 0 | 0 | match | no devices | 33.7 |
-| mcs_fill_2 | 3.63 | 0 | 0 | match | no devices | 33.1 |
-| mcs_fill_4 | 7.26 | 0 | 0 | match | no devices | 33.0 |
-| mcs_nc2_inv_1 | 7.26 | 0 | 0 | match | 12/12 | 46.3 |
-| mcs_nc2_nand2_1 | 9.07 | 0 | 0 | match | 12/12 | 46.3 |
-| mcs_nc2_nor2_1 | 9.07 | 0 | 0 | match | 12/12 | 42.0 |
-| mcs_nc_inv_1 | 7.26 | 0 | 0 | match | 12/12 | 41.4 |
-| mcs_nc_nand2_1 | 9.07 | 0 | 0 | match | 12/12 | 43.2 |
-| mcs_nc_nor2_1 | 10.89 | 0 | 0 | match | 12/12 | 43.3 |
-| mcs_pc2_inv_1 | 7.26 | 0 | 0 | match | 12/12 | 40.4 |
-| mcs_pc2_nand2_1 | 9.07 | 0 | 0 | match | 12/12 | 38.6 |
-| mcs_pc2_nor2_1 | 9.07 | 0 | 0 | match | 12/12 | 37.4 |
-| mcs_pc_inv_1 | 7.26 | 0 | 0 | match | 12/12 | 38.0 |
-| mcs_pc_nand2_1 | 10.89 | 0 | 0 | match | 12/12 | 31.7 |
-| mcs_pc_nor2_1 | 9.07 | 0 | 0 | match | 12/12 | 31.6 |
-| mcs_tap | 3.63 | 0 | 0 | match | no devices | 30.4 |
+| cell | area um2 | DRC | array DRC | LVS | post-layout runs passed |
+|---|---|---|---|---|---|
+| mcs_clkbuf_1 | 10.89 | 0 | 0 | match | 12/12 |
+| mcs_clkbuf_2 | 14.52 | 0 | 0 | match | 12/12 |
+| mcs_dfftspc_1 | 18.14 | 0 | 0 | match | 12/12 |
+| mcs_dfftspc_2 | 19.96 | 0 | 0 | match | 12/12 |
+| mcs_dfftspck_1 | 21.77 | 0 | 0 | match | 12/12 |
+| mcs_dfrtspc_1 | 21.77 | 0 | 0 | match | 12/12 |
+| mcs_dfrtspc_2 | 23.59 | 0 | 0 | match | 12/12 |
+| mcs_div23_1 | 43.55 | 0 | 0 | match | 12/12 |
+| mcs_div2tspc_1 | 18.14 | 0 | 0 | match | 12/12 |
+| mcs_div45_1 | 56.25 | 0 | 0 | match | 12/12 |
+| mcs_fill_1 | 1.81 | 0 | 0 | match | no devices |
+| mcs_fill_2 | 3.63 | 0 | 0 | match | no devices |
+| mcs_fill_4 | 7.26 | 0 | 0 | match | no devices |
+| mcs_nc2_inv_1 | 7.26 | 0 | 0 | match | 12/12 |
+| mcs_nc2_nand2_1 | 9.07 | 0 | 0 | match | 12/12 |
+| mcs_nc2_nor2_1 | 9.07 | 0 | 0 | match | 12/12 |
+| mcs_nc_inv_1 | 7.26 | 0 | 0 | match | 12/12 |
+| mcs_nc_nand2_1 | 9.07 | 0 | 0 | match | 12/12 |
+| mcs_nc_nor2_1 | 10.89 | 0 | 0 | match | 12/12 |
+| mcs_pc2_inv_1 | 7.26 | 0 | 0 | match | 12/12 |
+| mcs_pc2_nand2_1 | 9.07 | 0 | 0 | match | 12/12 |
+| mcs_pc2_nor2_1 | 9.07 | 0 | 0 | match | 12/12 |
+| mcs_pc_inv_1 | 7.26 | 0 | 0 | match | 12/12 |
+| mcs_pc_nand2_1 | 10.89 | 0 | 0 | match | 12/12 |
+| mcs_pc_nor2_1 | 9.07 | 0 | 0 | match | 12/12 |
+| mcs_tap | 3.63 | 0 | 0 | match | no devices |
 
 ## Post-layout sequence per condition (50 ps clock edges, 5 fF on Q)
 
