@@ -148,13 +148,14 @@ def toggle_ratio():
     s = _json("reports/speed.json")
     if not s:
         return None, "reports/speed.json missing (python -m mcs.speed)"
-    lim = s["toggle_ghz"]
-    ours = {c: v for c, v in lim.items() if c.startswith(spec.LIBRARY["prefix"])}
+    lim = {d: {c: v[c]["last_pass_hz"] / 1e9 for c in ("typ", "slow")} for d, v in s["toggle_limit"].items()}
+    ref = next(d for d in lim if d.startswith(KIT_REF + "+"))    # the kit's flop, Q_N to D
+    ours = {d: v for d, v in lim.items() if d.startswith(spec.LIBRARY["prefix"])}
     out = []
     for corner in ("typ", "slow"):
-        best = max(ours, key=lambda c: ours[c][corner])
-        out.append((ours[best][corner] / lim[KIT_REF][corner], f"{corner}: {best} {ours[best][corner]:.3g} GHz / "
-                    f"{KIT_REF} {lim[KIT_REF][corner]:.3g} GHz"))
+        best = max(ours, key=lambda d: ours[d][corner])
+        out.append((ours[best][corner] / lim[ref][corner], f"{corner}: {best} {ours[best][corner]:.3g} GHz / "
+                    f"{ref} {lim[ref][corner]:.3g} GHz"))
     return min(r for r, _ in out), "; ".join(f"{t} = {r:.2f}" for r, t in out)
 
 
@@ -193,13 +194,13 @@ def clkq_ratio():
     s = _json("reports/speed.json")
     if not s:
         return None, "reports/speed.json missing (python -m mcs.speed)"
-    q = s["clkq_ps"]
+    q = s["clk_q"]
     ref = q[KIT_REF]
-    worst = {c: max(v["rise"] / ref["rise"], v["fall"] / ref["fall"]) for c, v in q.items()
+    worst = {c: max(v["rise_ps"] / ref["rise_ps"], v["fall_ps"] / ref["fall_ps"]) for c, v in q.items()
              if c.startswith(spec.LIBRARY["prefix"])}
     best = min(worst, key=worst.get)
-    return worst[best], (f"{best}: rise {q[best]['rise']:.1f} / {ref['rise']:.1f} ps, fall {q[best]['fall']:.1f} / "
-                         f"{ref['fall']:.1f} ps ({KIT_REF}) -> worse of the two {worst[best]:.2f}")
+    return worst[best], (f"{best}: rise {q[best]['rise_ps']:.1f} / {ref['rise_ps']:.1f} ps, fall "
+                         f"{q[best]['fall_ps']:.1f} / {ref['fall_ps']:.1f} ps ({KIT_REF}): the worse {worst[best]:.2f}")
 
 
 def _flag(path, key, missing):

@@ -1,9 +1,9 @@
 """The low-clock bisection finds the boundary of a pass/fail threshold."""
 import pytest
 
-from mcs import holdtime, simulate
+from mcs import holdtime, simulate, spec
 
-COND = holdtime.CONDITIONS[0]
+COND = holdtime.LEAKIEST   # mos_ff 1.32 V 125 C: dynamic nodes leak fastest
 
 
 def test_bisection_brackets_the_threshold(monkeypatch):
@@ -52,7 +52,7 @@ def test_the_keeper_flop_holds_at_its_hold_period(tmp_path):
     from mcs import build, extract, netlist
     cell = "mcs_dfftspck_1"
     period = netlist.load(cell).hold_period
-    assert period == 1e-2
+    assert period == spec.LOW_CLOCK["hold_period_s"]
     build.build(cell, out=tmp_path)
     pex = extract.extract(tmp_path / f"{cell}.gds", cell, tmp_path / "pex")
     for cond in holdtime.CONDITIONS:
