@@ -3,7 +3,7 @@
 Written by `python -m mcs.flow report` from build/flow/*/result.json; each run was made by the
 command in its row (ORFS on ihp-sg13g2, then the kit's DRC and LVS, Icarus on the routed
 netlist, OpenROAD's STA with the flow's extracted SPEF). Cell area excludes fill and tap cells.
-fmax = 1/(period - worst setup slack) at a 2.0 ns clock, or the pulse-width limit if
+fmax = 1/(period - worst setup slack) at the block's clock (spec.toml), or the pulse-width limit if
 lower (ripple8: one generated clock per stage); power at that clock with the activity of the
 gate-level simulation's VCD (zero-delay, so no glitch power). Wall times are one run's each, on an
 8-core machine often shared with other jobs; flows ran with NUM_CORES=2.
@@ -12,10 +12,10 @@ gate-level simulation's VCD (zero-delay, so no glitch power). Wall times are one
 
 | lib | corner | cell area um2 | worst slack ns | fmax MHz | power uW | DRC | LVS | gate-level sim | flow / total s |
 |---|---|---|---|---|---|---|---|---|---|
-| kit | typ | 573.35 | 1.6709 | 3038.8 | 125.565 | 0 errors | match | PASS counts 600 edges | 57 / 121 |
-| kit | slow | 573.35 | 1.4779 | 1915.4 | 102.085 | 0 errors | match | PASS counts 600 edges | 57 / 121 |
-| ours | typ | 355.62 | 1.6447 | 2814.7 | 44.579 | 0 errors | match | PASS counts 600 edges | 40 / 86 |
-| ours | slow | 355.62 | 1.4245 | 1737.5 | 35.268 | 0 errors | match | PASS counts 600 edges | 40 / 86 |
+| kit | typ | 573.35 | 1.6709 | 3038.8 | 125.565 | 0 errors | match | PASS counts 600 edges | 74 / 141 |
+| kit | slow | 573.35 | 1.4779 | 1915.4 | 102.085 | 0 errors | match | PASS counts 600 edges | 74 / 141 |
+| ours | typ | 355.62 | 1.6447 | 2814.7 | 44.579 | 0 errors | match | PASS counts 600 edges | 53 / 114 |
+| ours | slow | 355.62 | 1.4245 | 1737.5 | 35.268 | 0 errors | match | PASS counts 600 edges | 53 / 114 |
 
 - kit: `python -m mcs.flow ripple8 --lib kit --corner typ --corner slow`; masters: sg13g2_buf_1, sg13g2_dfrbpq_1, sg13g2_fill_1, sg13g2_fill_2, sg13g2_inv_2
 - ours: `python -m mcs.flow ripple8 --lib ours --corner typ --corner slow`; masters: mcs_dfrtspc_1, sg13g2_buf_1, sg13g2_fill_1, sg13g2_fill_2, sg13g2_inv_2
@@ -43,10 +43,10 @@ needs an input clock of at least 128 x 2.02 = 259 MHz at that corner (at
 
 | lib | corner | cell area um2 | worst slack ns | fmax MHz | power uW | DRC | LVS | gate-level sim | flow / total s |
 |---|---|---|---|---|---|---|---|---|---|
-| kit | typ | 927.16 | 0.9506 | 952.9 | 386.739 | 0 errors | match | PASS divides by 64, 127, 101, 69 | 83 / 155 |
-| kit | slow | 927.16 | 0.3332 | 599.9 | 310.541 | 0 errors | match | PASS divides by 64, 127, 101, 69 | 83 / 155 |
-| ours | typ | 326.59 | 1.4832 | 1934.8 | 27.115 | 0 errors | match | PASS divides by 64, 127, 101, 69 | 53 / 109 |
-| ours | slow | 326.59 | 1.1692 | 1203.7 | 21.625 | 0 errors | match | PASS divides by 64, 127, 101, 69 | 53 / 109 |
+| kit | typ | 927.16 | 0.9506 | 952.9 | 386.739 | 0 errors | match | PASS divides by 64, 127, 101, 69 | 61 / 138 |
+| kit | slow | 927.16 | 0.3332 | 599.9 | 310.541 | 0 errors | match | PASS divides by 64, 127, 101, 69 | 61 / 138 |
+| ours | typ | 326.59 | 1.4832 | 1934.8 | 27.115 | 0 errors | match | PASS divides by 64, 127, 101, 69 | 51 / 110 |
+| ours | slow | 326.59 | 1.1692 | 1203.7 | 21.625 | 0 errors | match | PASS divides by 64, 127, 101, 69 | 51 / 110 |
 
 - kit: `python -m mcs.flow pdiv --lib kit --corner typ --corner slow`; masters: sg13g2_a21o_1, sg13g2_a21oi_1, sg13g2_a221oi_1, sg13g2_buf_1, sg13g2_buf_4, sg13g2_dfrbpq_1, sg13g2_fill_1, sg13g2_fill_2, sg13g2_inv_1, sg13g2_nand2_1, sg13g2_nand3_1, sg13g2_nor2b_1, sg13g2_nor3_1, sg13g2_nor4_2, sg13g2_o21ai_1, sg13g2_or2_1, sg13g2_or2_2, sg13g2_or4_1, sg13g2_tiehi, sg13g2_xnor2_1, sg13g2_xor2_1
 - ours: `python -m mcs.flow pdiv --lib ours --corner typ --corner slow`; masters: mcs_div23_1, sg13g2_buf_1, sg13g2_fill_1, sg13g2_fill_2, sg13g2_inv_2, sg13g2_tielo
@@ -82,6 +82,6 @@ corner (0.113 MHz at ss: about 7 MHz). The stated 500 MHz clock meets both.
 
 | lib | corner | cell area um2 | worst slack ns | fmax MHz | power uW | DRC | LVS | gate-level sim | flow / total s |
 |---|---|---|---|---|---|---|---|---|---|
-| ours | typ | 557.02 | 0.3152 | 593.6 | 296.204 | 0 errors | match | PASS routed = RTL on 200 cycles | 48 / 83 |
+| ours | typ | 557.02 | 0.3152 | 593.6 | 296.204 | 0 errors | match | PASS routed = RTL on 200 cycles | 58 / 111 |
 
 - ours: `python -m mcs.flow everycell --lib ours --corner typ`; masters: mcs_clkbuf_1, mcs_clkbuf_2, mcs_dfftspc_1, mcs_dfftspc_2, mcs_dfftspck_1, mcs_dfrtspc_1, mcs_dfrtspc_2, mcs_div23_1, mcs_div2tspc_1, mcs_div45_1, mcs_fill_1, mcs_fill_2, mcs_fill_4, mcs_nc2_inv_1, mcs_nc2_nand2_1, mcs_nc2_nor2_1, mcs_nc_inv_1, mcs_nc_nand2_1, mcs_nc_nor2_1, mcs_pc2_inv_1, mcs_pc2_nand2_1, mcs_pc2_nor2_1, mcs_pc_inv_1, mcs_pc_nand2_1, mcs_pc_nor2_1, mcs_tap, sg13g2_buf_1, sg13g2_dlygate4sd3_1, sg13g2_inv_1, sg13g2_inv_4, sg13g2_xor2_1

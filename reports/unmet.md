@@ -2,36 +2,10 @@
 
 Written by `python -m mcs.unmet --write` from spec.toml and the committed results; `.ci/run` prints it at the end of every run. No release is tagged while it holds a row.
 
-133 of 367 rows not yet met.
+98 of 367 rows not yet met.
 
 | row | what | now | command |
 |---|---|---|---|
-| cell:mcs_dfftspc_1 | mcs_dfftspc_1 built and signed off | not in reports/cells.json | `make verify CELL=mcs_dfftspc_1` |
-| cell:mcs_dfrtspc_1 | mcs_dfrtspc_1 built and signed off | not in reports/cells.json | `make verify CELL=mcs_dfrtspc_1` |
-| cell:mcs_dfftspc_2 | mcs_dfftspc_2 built and signed off | not in reports/cells.json | `make verify CELL=mcs_dfftspc_2` |
-| cell:mcs_dfrtspc_2 | mcs_dfrtspc_2 built and signed off | not in reports/cells.json | `make verify CELL=mcs_dfrtspc_2` |
-| cell:mcs_dfftspck_1 | mcs_dfftspck_1 built and signed off | not in reports/cells.json | `make verify CELL=mcs_dfftspck_1` |
-| cell:mcs_tap | mcs_tap built and signed off | not in reports/cells.json | `make verify CELL=mcs_tap` |
-| cell:mcs_fill_1 | mcs_fill_1 built and signed off | not in reports/cells.json | `make verify CELL=mcs_fill_1` |
-| cell:mcs_fill_2 | mcs_fill_2 built and signed off | not in reports/cells.json | `make verify CELL=mcs_fill_2` |
-| cell:mcs_fill_4 | mcs_fill_4 built and signed off | not in reports/cells.json | `make verify CELL=mcs_fill_4` |
-| cell:mcs_div2tspc_1 | mcs_div2tspc_1 built and signed off | not in reports/cells.json | `make verify CELL=mcs_div2tspc_1` |
-| cell:mcs_div23_1 | mcs_div23_1 built and signed off | not in reports/cells.json | `make verify CELL=mcs_div23_1` |
-| cell:mcs_div45_1 | mcs_div45_1 built and signed off | not in reports/cells.json | `make verify CELL=mcs_div45_1` |
-| cell:mcs_clkbuf_1 | mcs_clkbuf_1 built and signed off | not in reports/cells.json | `make verify CELL=mcs_clkbuf_1` |
-| cell:mcs_clkbuf_2 | mcs_clkbuf_2 built and signed off | not in reports/cells.json | `make verify CELL=mcs_clkbuf_2` |
-| cell:mcs_nc_inv_1 | mcs_nc_inv_1 built and signed off | not in reports/cells.json | `make verify CELL=mcs_nc_inv_1` |
-| cell:mcs_nc_nand2_1 | mcs_nc_nand2_1 built and signed off | not in reports/cells.json | `make verify CELL=mcs_nc_nand2_1` |
-| cell:mcs_nc_nor2_1 | mcs_nc_nor2_1 built and signed off | not in reports/cells.json | `make verify CELL=mcs_nc_nor2_1` |
-| cell:mcs_nc2_inv_1 | mcs_nc2_inv_1 built and signed off | not in reports/cells.json | `make verify CELL=mcs_nc2_inv_1` |
-| cell:mcs_nc2_nand2_1 | mcs_nc2_nand2_1 built and signed off | not in reports/cells.json | `make verify CELL=mcs_nc2_nand2_1` |
-| cell:mcs_nc2_nor2_1 | mcs_nc2_nor2_1 built and signed off | not in reports/cells.json | `make verify CELL=mcs_nc2_nor2_1` |
-| cell:mcs_pc_inv_1 | mcs_pc_inv_1 built and signed off | not in reports/cells.json | `make verify CELL=mcs_pc_inv_1` |
-| cell:mcs_pc_nand2_1 | mcs_pc_nand2_1 built and signed off | not in reports/cells.json | `make verify CELL=mcs_pc_nand2_1` |
-| cell:mcs_pc_nor2_1 | mcs_pc_nor2_1 built and signed off | not in reports/cells.json | `make verify CELL=mcs_pc_nor2_1` |
-| cell:mcs_pc2_inv_1 | mcs_pc2_inv_1 built and signed off | not in reports/cells.json | `make verify CELL=mcs_pc2_inv_1` |
-| cell:mcs_pc2_nand2_1 | mcs_pc2_nand2_1 built and signed off | not in reports/cells.json | `make verify CELL=mcs_pc2_nand2_1` |
-| cell:mcs_pc2_nor2_1 | mcs_pc2_nor2_1 built and signed off | not in reports/cells.json | `make verify CELL=mcs_pc2_nor2_1` |
 | damage:spacing_cut:mcs_dfftspc_1 | a spacing cut below the rule (kit DRC) on mcs_dfftspc_1 | no test tries it | `python -m mcs.unmet --show damage:spacing_cut:mcs_dfftspc_1` |
 | damage:spacing_cut:mcs_dfrtspc_1 | a spacing cut below the rule (kit DRC) on mcs_dfrtspc_1 | no test tries it | `python -m mcs.unmet --show damage:spacing_cut:mcs_dfrtspc_1` |
 | damage:spacing_cut:mcs_dfftspc_2 | a spacing cut below the rule (kit DRC) on mcs_dfftspc_2 | no test tries it | `python -m mcs.unmet --show damage:spacing_cut:mcs_dfftspc_2` |
@@ -113,15 +87,6 @@ Written by `python -m mcs.unmet --write` from spec.toml and the committed result
 | damage:inner_node_cut:mcs_pc2_inv_1 | an inner node cut (LVS and sequence) on mcs_pc2_inv_1 | no test tries it | `python -m mcs.unmet --show damage:inner_node_cut:mcs_pc2_inv_1` |
 | damage:inner_node_cut:mcs_pc2_nand2_1 | an inner node cut (LVS and sequence) on mcs_pc2_nand2_1 | no test tries it | `python -m mcs.unmet --show damage:inner_node_cut:mcs_pc2_nand2_1` |
 | damage:inner_node_cut:mcs_pc2_nor2_1 | an inner node cut (LVS and sequence) on mcs_pc2_nor2_1 | no test tries it | `python -m mcs.unmet --show damage:inner_node_cut:mcs_pc2_nor2_1` |
-| block:ripple8:kit:typ | ripple8 with --lib kit at typ | no run in reports/blocks.json | `python -m mcs.flow ripple8 --lib kit; python -m mcs.flow report` |
-| block:ripple8:kit:slow | ripple8 with --lib kit at slow | no run in reports/blocks.json | `python -m mcs.flow ripple8 --lib kit; python -m mcs.flow report` |
-| block:ripple8:ours:typ | ripple8 with --lib ours at typ | no run in reports/blocks.json | `python -m mcs.flow ripple8 --lib ours; python -m mcs.flow report` |
-| block:ripple8:ours:slow | ripple8 with --lib ours at slow | no run in reports/blocks.json | `python -m mcs.flow ripple8 --lib ours; python -m mcs.flow report` |
-| block:pdiv:kit:typ | pdiv with --lib kit at typ | no run in reports/blocks.json | `python -m mcs.flow pdiv --lib kit; python -m mcs.flow report` |
-| block:pdiv:kit:slow | pdiv with --lib kit at slow | no run in reports/blocks.json | `python -m mcs.flow pdiv --lib kit; python -m mcs.flow report` |
-| block:pdiv:ours:typ | pdiv with --lib ours at typ | no run in reports/blocks.json | `python -m mcs.flow pdiv --lib ours; python -m mcs.flow report` |
-| block:pdiv:ours:slow | pdiv with --lib ours at slow | no run in reports/blocks.json | `python -m mcs.flow pdiv --lib ours; python -m mcs.flow report` |
-| block:everycell:ours:typ | everycell with --lib ours at typ | no run in reports/blocks.json | `python -m mcs.flow everycell --lib ours; python -m mcs.flow report` |
 | brief:cla_stage_cells | the carry-lookahead bit slice's own stage cells (the gates of the reference's Fig. 4 in PC2, PC, NC2 and NC form) | not built | `python -m mcs.unmet --show brief:cla_stage_cells` |
 | brief:cla_slice | the reference's carry-lookahead bit slice in a PC2-PC-NC2-NC pipeline, built and signed off post-layout | not built | `python -m mcs.unmet --show brief:cla_slice` |
 | brief:cla_sweep | the bit slice swept as the cells are (smallest worst-case energy per clock, 45 conditions) | not built | `python -m mcs.unmet --show brief:cla_sweep` |
@@ -129,11 +94,11 @@ Written by `python -m mcs.unmet --write` from spec.toml and the committed result
 | brief:adiabatic_gates | the 2N-2N2P release: its gates, built and signed off | not built | `python -m mcs.unmet --show brief:adiabatic_gates` |
 | brief:adiabatic_clocks | the four sine power clocks of 2N-2N2P | not built | `python -m mcs.unmet --show brief:adiabatic_clocks` |
 | brief:adiabatic_vs_tspc | 2N-2N2P compared with TSPC at matched frequency | not built | `python -m mcs.unmet --show brief:adiabatic_vs_tspc` |
-| target:div2_toggle_vs_kit | fastest divide-by-2 toggle limit / the kit's sg13g2_dfrbp_1 (QN to D), same bench (50 ps 20-80 % clock, 5 fF), tt 1.2 V 25 C and ss 1.08 V 125 C, each: >= 1.5 | reports/speed.json missing (python -m mcs.speed) | `python -m mcs.unmet --show target:div2_toggle_vs_kit` |
-| target:ripple8_fmax_vs_kit | ripple8 block fmax ours / kit, typ and slow, each: >= 1.5 | reports/blocks.json lacks ripple8 kit and ours at ['typ', 'slow'] | `python -m mcs.unmet --show target:ripple8_fmax_vs_kit` |
-| target:ripple8_area_vs_kit | ripple8 block cell area ours / kit: <= 0.5 | reports/blocks.json lacks ripple8 kit and ours at ['typ'] | `python -m mcs.unmet --show target:ripple8_area_vs_kit` |
+| target:div2_toggle_vs_kit | fastest divide-by-2 toggle limit / the kit's sg13g2_dfrbp_1 (QN to D), same bench (50 ps 20-80 % clock, 5 fF), tt 1.2 V 25 C and ss 1.08 V 125 C, each: >= 1.5 | 0.986 (typ: mcs_dfftspc_2+inv 3.57 GHz / sg13g2_dfrbp_1+qn 3.62 GHz = 0.99; slow: mcs_dfftspc_2+inv 2.25 GHz / sg13g2_dfrbp_1+qn 2.25 GHz = 1.00) | `python -m mcs.unmet --show target:div2_toggle_vs_kit` |
+| target:ripple8_fmax_vs_kit | ripple8 block fmax ours / kit, typ and slow, each: >= 1.5 | 0.907 (typ: ours 2814.7 / kit 3038.8 = 0.93; slow: ours 1737.5 / kit 1915.4 = 0.91) | `python -m mcs.unmet --show target:ripple8_fmax_vs_kit` |
+| target:ripple8_area_vs_kit | ripple8 block cell area ours / kit: <= 0.5 | 0.62 (typ: ours 355.62 / kit 573.35 = 0.62) | `python -m mcs.unmet --show target:ripple8_area_vs_kit` |
 | target:dff1_area | drive-1 D flop area, um2 (smallest drive-1 D flop of ours): <= 14.7 | 18.1 (mcs_dfftspc_1 18.14 um2 (lib/mcs_sg13g2_stdcell.lef)) | `python -m mcs.unmet --show target:dff1_area` |
-| target:dff_clkq_vs_kit | a D flop's CLK->Q / sg13g2_dfrbp_1 at tt 1.2 V 25 C, 50 ps 20-80 % clock, 5 fF (the better of our D flops, the worse of rise and fall): <= 0.6 | reports/speed.json missing (python -m mcs.speed) | `python -m mcs.unmet --show target:dff_clkq_vs_kit` |
+| target:dff_clkq_vs_kit | a D flop's CLK->Q / sg13g2_dfrbp_1 at tt 1.2 V 25 C, 50 ps 20-80 % clock, 5 fF (the better of our D flops, the worse of rise and fall): <= 0.6 | 1.04 (mcs_dfftspc_1: rise 149.8 / 208.4 ps, fall 192.7 / 186.1 ps (sg13g2_dfrbp_1): the worse 1.04) | `python -m mcs.unmet --show target:dff_clkq_vs_kit` |
 | target:low_clock_all_phases | lowest working clock at 125 C of every dynamic cell, measured with D changing at every phase of the clock, stated for every cell and corner: == 1 | not measured with D changing at every phase (reports/low_clock.json has no such result) | `python -m mcs.unmet --show target:low_clock_all_phases` |
 | target:holding_cells_10ms | holding cells hold a stopped clock for low_clock.hold_period_s at both low_clock conditions, D changing at every phase: == 1 | not measured with D changing at every phase (reports/low_clock.json has no such result) | `python -m mcs.unmet --show target:holding_cells_10ms` |
 | target:blocks_every_corner | every block works at every corner at its stated clock (the lowest clock of every dynamic instance checked): == 1 | the flow does not check the lowest clock of dynamic instances (reports/blocks.json) | `python -m mcs.unmet --show target:blocks_every_corner` |
