@@ -568,7 +568,7 @@ def signoff_failure(ev, dut):
         held = ev.pool.map(lambda c: holdtime.passes(dut.cell, c, hold, dut.netlist, work / c.name), conds)
         bad = [c.name for c, ok in zip(conds, held) if not ok]
         if bad:
-            return f"{bad[0]}: does not hold with a {hold:g} s clock period"
+            return f"{', '.join(bad)}: does not hold with a {hold:g} s clock period"
     return None
 
 

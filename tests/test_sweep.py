@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from mcs import record, stick, sweep
+from mcs import record, spec, stick, sweep
 from mcs.build import build
 from mcs.errors import InputError, ToolError
 from mcs.netlist import CELLS, load
@@ -249,14 +249,15 @@ def test_refine_keeps_only_moves_that_lower_the_worst_energy(monkeypatch):
 
 
 def test_a_cell_that_must_hold_is_refused_a_set_that_does_not(cache):
-    """mcs_dfftspck_1 declares HOLD_PERIOD (10 ms): at the sizes a refinement
+    """mcs_dfftspck_1 is a holding cell (spec: 10 ms): at the sizes a refinement
     without that check kept at 1 GHz it holds only to 4.1 ms at mos_ff 125 C,
     and the sweep's sign-off refuses it; its hand sizes hold."""
     cell = "mcs_dfftspck_1"
     hand = load(cell).params
-    assert load(cell).hold_period == 1e-2
+    assert load(cell).hold_period == spec.LOW_CLOCK["hold_period_s"] == 1e-2
     ev = sweep.Evaluator(4, sweep.Progress(quiet=True))
     leaky = sweep.layout_dut(cell, {**hand, "wp1": 0.3, "wp2": 0.48, "wn2": 0.3, "wno": 0.3})
-    assert "mos_ff_1.32V_125C: does not hold with a 0.01 s clock period" == sweep.signoff_failure(ev, leaky)
+    why = sweep.signoff_failure(ev, leaky)
+    assert "mos_ff_1.32V_125C" in why and why.endswith(": does not hold with a 0.01 s clock period"), why
     assert sweep.signoff_failure(ev, sweep.layout_dut(cell, hand)) is None
     ev.pool.shutdown()
