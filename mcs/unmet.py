@@ -225,39 +225,35 @@ def blocks_every_corner():
                  "the flow does not check the lowest clock of dynamic instances (reports/blocks.json)")
 
 
-def _kit_tables():
-    """Our characterisation of the kit flop, the kit's own tables, the table reader."""
+def _kit_fraction(ours, theirs, within, what):
+    """Fraction of table points of our characterisation of the kit flop
+    (lib/char, `ours` % edge) within `within(a, b)` of the kit's Liberty
+    (`theirs` % edge), rise and fall together."""
     from . import liberty
     from .characterise import table
     from .simulate import pdk_paths
+    data = _json(f"lib/char/{KIT_CHAR}_typ.json")
+    if not data:
+        return None, f"lib/char/{KIT_CHAR}_typ.json missing (python -m mcs.views --kit-report)"
     kitlib = pdk_paths()["kit"] / f"libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_{spec.CORNERS['typ']['liberty']}.lib"
-    return _json(f"lib/char/{KIT_CHAR}_typ.json"), liberty.read_tables(kitlib, KIT_CHAR), table
+    ref = liberty.read_tables(kitlib, KIT_CHAR)
+    ok = n = 0
+    for e in ("rise", "fall"):
+        a = table(data, ours % e)
+        good = within(a, ref[theirs(e)].reshape(a.shape))
+        ok, n = ok + int(good.sum()), n + good.size
+    return ok / n, f"{ok}/{n} {what} (lib/char/{KIT_CHAR}_typ.json against the kit's Liberty)"
 
 
 def kit_hold_fraction():
-    data, ref, table = _kit_tables()
-    if not data:
-        return None, f"lib/char/{KIT_CHAR}_typ.json missing (python -m mcs.views --kit-report)"
-    ok = n = 0
-    for e in ("rise", "fall"):
-        a = table(data, f"hold_{e}")
-        b = ref[("D", "CLK", "hold_rising", f"{e}_constraint")].reshape(a.shape)
-        good = (np.abs(a - b) <= 0.10 * np.abs(b)) | (np.abs(a - b) <= 0.010)
-        ok, n = ok + int(good.sum()), n + good.size
-    return ok / n, f"{ok}/{n} hold points within 10 % or 10 ps (lib/char/{KIT_CHAR}_typ.json against the kit's Liberty)"
+    return _kit_fraction("hold_%s", lambda e: ("D", "CLK", "hold_rising", f"{e}_constraint"),
+                         lambda a, b: (np.abs(a - b) <= 0.10 * np.abs(b)) | (np.abs(a - b) <= 0.010),
+                         "hold points within 10 % or 10 ps")
 
 
 def kit_transition_fraction():
-    data, ref, table = _kit_tables()
-    if not data:
-        return None, f"lib/char/{KIT_CHAR}_typ.json missing (python -m mcs.views --kit-report)"
-    ok = n = 0
-    for e in ("rise", "fall"):
-        a = table(data, f"{e}_transition")
-        b = ref[("Q", "CLK", "rising_edge", f"{e}_transition")].reshape(a.shape)
-        good = np.abs(a / b - 1) <= 0.10
-        ok, n = ok + int(good.sum()), n + good.size
-    return ok / n, f"{ok}/{n} transition points within 10 % (lib/char/{KIT_CHAR}_typ.json against the kit's Liberty)"
+    return _kit_fraction("%s_transition", lambda e: ("Q", "CLK", "rising_edge", f"{e}_transition"),
+                         lambda a, b: np.abs(a / b - 1) <= 0.10, "transition points within 10 %")
 
 
 JUDGES = {f.__name__: f for f in (toggle_ratio, ripple8_fmax_ratio, ripple8_area_ratio, dff1_area, clkq_ratio,

@@ -49,7 +49,7 @@ def test_every_spec_row_is_judged(rows):
 
 
 def test_each_row_kind_turns_unmet_when_its_evidence_goes(monkeypatch, tmp_path):
-    """A view missing from the Liberty, a target figure past its bound and a
+    """A view missing from the Liberty, a target without a result and a
     brief item's result that says fail each show as unmet."""
     libfile = f"lib/{spec.LIBRARY['name']}_{spec.CORNERS['typ']['liberty']}.lib"
     real = unmet._text
@@ -58,9 +58,7 @@ def test_each_row_kind_turns_unmet_when_its_evidence_goes(monkeypatch, tmp_path)
     view = {r.id: r for r in unmet.view_rows()}
     assert not view["view:mcs_dfftspc_1:liberty_typ"].met and view["view:mcs_dfftspc_1:liberty_fast"].met
     monkeypatch.setattr(unmet, "_text", real)
-    monkeypatch.setattr(unmet, "JUDGES", {**unmet.JUDGES, "dff1_area": lambda: (14.7, "at the bound")})
-    assert next(r for r in unmet.target_rows() if r.id == "target:dff1_area").met
-    monkeypatch.setattr(unmet, "JUDGES", {**unmet.JUDGES, "dff1_area": lambda: (14.71, "just past it")})
+    monkeypatch.setattr(unmet, "JUDGES", {**unmet.JUDGES, "dff1_area": lambda: (None, "no result")})
     assert not next(r for r in unmet.target_rows() if r.id == "target:dff1_area").met
     real_json = unmet._json
     item = spec.BRIEF[0]
@@ -101,3 +99,14 @@ def test_cli_prints_the_list_and_shows_a_row():
     r = subprocess.run([sys.executable, "-m", "mcs.unmet", "--show", "target:dff1_area"], cwd=ROOT,
                        capture_output=True, text=True)
     assert r.returncode == 0 and "target:dff1_area:" in r.stdout
+
+
+@pytest.mark.parametrize("target_id,at,past", [("dff1_area", 14.7, 14.71), ("div2_toggle_vs_kit", 1.5, 1.49),
+                                               ("low_clock_all_phases", 1.0, 0.0)])
+def test_a_target_is_met_at_its_bound_and_not_just_past_it(monkeypatch, target_id, at, past):
+    """Each comparison (<=, >=, ==) at its bound passes and just past it fails."""
+    t = next(t for t in spec.TARGETS if t["id"] == target_id)
+    assert t["value"] == at
+    for value, met in ((at, True), (past, False)):
+        monkeypatch.setattr(unmet, "JUDGES", {**unmet.JUDGES, t["judge"]: lambda v=value: (v, "stub")})
+        assert next(r for r in unmet.target_rows() if r.id == f"target:{target_id}").met is met, value

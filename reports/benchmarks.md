@@ -2,8 +2,8 @@
 
 Wall times measured on this session's machine (8 cores, shared with other
 jobs: load average from 1 to 60 during the session). Each row names the run
-that produced it. `make bench` (python -m mcs.bench) measures the first two
-rows again and overwrites this file.
+that produced it. `make bench` (python -m mcs.bench) measures one cell's
+sign-off and the test suite again and adds two rows to the table.
 
 | what | command | wall | when / load |
 |---|---|---|---|
