@@ -58,6 +58,7 @@ BLOCKS = need("blocks")
 DAMAGE = need("damage")
 BRIEF = need("brief")
 TARGETS = need("targets")
+SPEED = need("speed")
 
 
 def cells(spec=None):

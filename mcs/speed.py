@@ -36,11 +36,11 @@ PREFIX = spec.LIBRARY["prefix"]
 KIT_INV, KIT_REF = "sg13g2_inv_1", "sg13g2_dfrbp_1"
 CORNERS = ("typ", "slow")
 
-EDGE_2080 = 50e-12
-RAMP = EDGE_2080 / 0.6          # linear 0-100 % ramp with that 20-80 % time
-LOAD_F = 5e-15
+LOW, _, HIGH = spec.THRESHOLDS  # x VDD: a full transition passes through both
+EDGE_2080 = spec.SPEED["edge_20_80_ps"] / 1e12
+RAMP = EDGE_2080 / round(HIGH - LOW, 6)   # linear 0-100 % ramp with that 20-80 % time
+LOAD_F = spec.SPEED["load_ff"] / 1e15
 TMAX = 1e-12                    # s; 1/83 of a ramp
-LOW, HIGH = 0.2, 0.8            # x VDD: a full transition passes through both
 T_RST, T_CLK = 0.2e-9, 0.5e-9   # RESET_B starts rising; the first clock ramp starts
 SETTLE, COUNT = 6, 20           # clock periods ignored, then judged
 F_LO, F_HI, GRID = 1e9, 1 / (2 * RAMP), 129
