@@ -216,7 +216,11 @@ def write_config(block, lib, work):
 
 
 def orfs(block, lib, work):
-    env = {**drc.kit_env(), "TMPDIR": "/tmp", "FLOW_HOME": str(flow_home()), "OMP_WAIT_POLICY": "passive"}
+    # ORFS runs its steps one after another: a `make -j` above us (the README's
+    # commands) must not pass its job server down (seen: "No rule to make
+    # target 2_1_floorplan.sdc" under `make test`)
+    env = {k: v for k, v in drc.kit_env().items() if k not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
+    env.update({"TMPDIR": "/tmp", "FLOW_HOME": str(flow_home()), "OMP_WAIT_POLICY": "passive"})
     write_config(block, lib, work)
     rc = sh(["make", "-f", str(flow_home() / "Makefile"), f"DESIGN_CONFIG={work / 'config.mk'}"],
             work / "make.log", cwd=work, env=env)

@@ -7,6 +7,7 @@ conditions, thresholds and limits.  Damaged copies must fail: a changed
 period, a removed derate line, a swapped corner-to-RC pair, a changed
 Liberty limit."""
 import json
+import os
 import re
 import subprocess
 import tomllib
@@ -86,7 +87,8 @@ def make_vars(config, names):
     """Variables of an ORFS config.mk as make expands them."""
     mk = Path(config).parent / "print.mk"
     mk.write_text(f"include {config}\n$(foreach v,{' '.join(names)},$(info $(v)=$($(v))))\nall: ;@:\n")
-    r = subprocess.run(["make", "-s", "-f", str(mk)], capture_output=True, text=True)
+    env = {k: v for k, v in os.environ.items() if k not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
+    r = subprocess.run(["make", "-s", "-f", str(mk)], capture_output=True, text=True, env=env)
     assert r.returncode == 0, r.stderr
     return dict(ln.split("=", 1) for ln in r.stdout.splitlines())
 
