@@ -81,7 +81,7 @@ class Cell:
 
     def grid(self, corner):
         """Input-slew indices of the delay tables at `corner`: the clock index
-        stops at the cell's CLK_MAX_SLEW there, if it declares one."""
+        stops at the cell's own CLK slew limit there (spec: limits.clk_max_slew), if it has one."""
         if not self.bench.clock:
             return GRID
         lim = self.clk_max_slew.get(corner, CLK_SLEWS[-1])

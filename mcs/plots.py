@@ -153,7 +153,7 @@ def report(cell, res):
              "A candidate is kept only if it also passes the library's sign-off at 1.2 V (mcs.verify: "
              "mos_tt 25 C and mos_ss 125 C at 1.2/1.08 V nominal +-10 %, 1 GHz and 10 MHz): a cell sized "
              "for a lower supply must still work at the supplies its Liberty states."
-             + (f" The cell must also hold its state with a {hold:g} s clock period (its HOLD_PERIOD) at "
+             + (f" The cell must also hold its state with a {hold:g} s clock period (a holding cell of the spec) at "
                 "mos_ff 1.32 V and mos_ss 1.08 V, 125 C; a set that does not is refused as failing sign-off."
                 if (hold := load(cell).hold_period) else ""), "",
              *_limit_lines(res),

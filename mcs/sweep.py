@@ -553,9 +553,9 @@ def sweep(cell, freqs=FREQS, jobs=None, use_cache=True, log=print, progress=None
 
 def signoff_failure(ev, dut):
     """The first failure of the library's sign-off (mcs.verify's six conditions
-    at 1.2 V, each of its periods), or None.  A cell that declares a
-    HOLD_PERIOD (the keeper flop: its purpose is to hold with the clock
-    stopped) must also pass its bench at that period at mcs.holdtime's
+    at 1.2 V, each of its periods), or None.  A holding cell of the spec
+    (the keeper flop: its purpose is to hold with the clock stopped) must
+    also pass its bench at the spec's hold period at mcs.holdtime's
     conditions: the 45 conditions at 10 MHz and above do not see it."""
     for per in PERIODS:
         _, bad = ev.run(dut, VTOP, per, SIGNOFF, sets=BENCH)

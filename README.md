@@ -118,7 +118,14 @@ make bench                           # reports/benchmarks.md
 python -m mcs.sweep CELL --report    # size a cell (reference paper's method), write its record
 python -m mcs.record check CELL      # re-evaluate the recorded point; fails if it does not reproduce
 python -m mcs.holdtime               # reports/low_clock.md
+python -m mcs.unmet [--show ID]      # what is not yet met (make unmet); --write renews reports/unmet.md
+python -m mcs.speed                  # toggle limits and CLK->Q beside the kit's flops: reports/speed.{md,json}
+python -m mcs.xor                    # no cell equal to a kit cell
+python -m mcs.dc                     # DC test of tap and fills
+python -m mcs.sdc BLOCK [--sta]      # a block's constraints as written from spec.toml
 ```
+
+(`python` is the venv's: `.venv/bin/python`, as above.)
 
 ## The sizing loop
 
@@ -156,7 +163,7 @@ mcs.holdtime` ([reports/low_clock.md](reports/low_clock.md)). The generator
 widens a gate column by its extra length. The five D flops' records were
 made with this step; the stages, dividers and clock buffers keep records of
 the three-set loop (their reports name the command). A cell that must hold
-its state with the clock stopped (the keeper flop declares `HOLD_PERIOD`) is
+its state with the clock stopped (the keeper flop: `hold = true` in spec.toml) is
 accepted only if its bench also passes with a 10 ms period at mos_ff 1.32 V
 and mos_ss 1.08 V, 125 C: refined at 1 GHz without that check, the keeper
 flop held only to 4.1 ms. ngspice runs with `set num_threads=1` (one run
@@ -203,7 +210,7 @@ cell): delay and transition tables per output on the kit's 7x7 indices
 pass at every table point). Their CLK index stops at 0.6408 ns (5x7 tables,
 max_transition of their CLK pins): at mos_ff 1.32 V -40 C the 2/3 cell
 fails its sequence with a 1.263 ns clock ramp. A cell that fails earlier
-at some corner declares `CLK_MAX_SLEW` in its netlist: the 4/5 cell fails
+at some corner has its own limit in spec.toml (`limits.clk_max_slew`): the 4/5 cell fails
 at mos_ff 1.32 V -40 C from 0.3294 ns, so its fast Liberty stops at
 0.174 ns (3x7 tables overriding the template's index, max_transition
 0.174, constraints at the 0.0186 ns clock slew only). Setup and hold per data input are the smallest separation from

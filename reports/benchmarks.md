@@ -62,6 +62,12 @@ sign-off and the test suite again and adds two rows to the table.
 | one Magic extraction | `mcs.extract.extract` | 0.4 s | helper run, 02:05 |
 | one kit DRC run, one cell | `mcs.drc.run_drc` | 13-14 s | 01:45 |
 | one kit LVS run, one cell | `mcs.lvs.run_lvs` | 4-5 s | 01:45 |
+| the README's first command on a clean clone of main (26fb742), empty HOME: venv, 26 cells built and signed off, report, views | `taskset -c 2,3 make` (2 cores, all used by default) | 9 min 5 s (was 31 min 44 s one job at a time); `git status` clean after it: no committed file rewritten | 2026-12-17 02:04-02:13, a clean-clone `.ci/run` on cores 0-1 beside |
+| test suite on 2 cores, clean clone of main (4c36efa, 411 tests), empty HOME, venv, cell builds, unmet list printed | `taskset -c 0,1 .ci/run` (pytest -n 2) | 14 min 1 s (tests 13 min 16 s) | 2026-12-17 02:28-02:42, only this job |
+| test suite, 411 tests, 4 workers | `taskset -c 4-7 pytest -q -n 4 tests` | 9 min 13 s | 02:13, clean-clone runs on the other cores |
+| toggle limits (6 dividers x 2 corners, 9-run bisections) and CLK->Q (7 flops), 115 ngspice runs | `taskset -c 2,3 python -m mcs.speed --jobs 2` | 3 min 47 s | 01:51, other jobs beside |
+| blocks with the spec's SDC and OR_SEED: ripple8 kit, ripple8 ours, pdiv kit, pdiv ours, everycell ours | `python -m mcs.flow BLOCK --lib LIB` | 142, 114, 138, 110, 111 s | 01:50-02:00, sign-offs and sims beside |
+| sign-off of all 26 cells after the spec change | `make -j6 JOBS=8 verify-all` | 4 min 7 s | 01:44, helpers' runs beside |
 
 The rows before 2026-12-16 08:10 were measured with ngspice's default
 OpenMP threads: with one ngspice per core, each run then took 5 to 27 times
