@@ -285,9 +285,15 @@ def table(rs):
     return "\n".join(out) + "\n"
 
 
-def listed(path=UNMET):
+def listed_ids(path=UNMET):
     """Row ids of the committed list."""
     return re.findall(r"^\| (\S+:\S+) \|", Path(path).read_text(), re.M) if Path(path).exists() else []
+
+
+def disagreements(rs, path=UNMET):
+    """(rows listed in `path` that are met or unknown, unmet rows it does not list)."""
+    listed, unmet = set(listed_ids(path)), {r.id for r in rs if not r.met}
+    return sorted(listed - unmet), sorted(unmet - listed)
 
 
 def document(rs):

@@ -19,23 +19,22 @@ def rows():
 
 
 def test_listed_rows_are_exactly_the_unmet_ones(rows):
-    listed = set(unmet.listed())
-    computed = {r.id for r in rows if not r.met}
-    assert not listed - computed, f"listed but met (or no longer in the spec): {sorted(listed - computed)}"
-    assert not computed - listed, f"not met but not listed: {sorted(computed - listed)} (python -m mcs.unmet --write)"
+    extra, missing = unmet.disagreements(rows)
+    assert not extra, f"listed but met (or no longer in the spec): {extra}"
+    assert not missing, f"not met but not listed: {missing} (python -m mcs.unmet --write)"
 
 
 def test_a_met_row_listed_fails_and_an_unmet_row_missing_fails(rows, tmp_path):
-    """The comparison above on a doctored copy of the list, each way."""
+    """The same comparison on doctored copies of the list, each way."""
     met = next(r for r in rows if r.met)
     miss = next(r for r in rows if not r.met)
     text = unmet.UNMET.read_text()
     extra = tmp_path / "extra.md"
     extra.write_text(text + f"| {met.id} | x | x | `x` |\n")
-    assert met.id in set(unmet.listed(extra)) - {r.id for r in rows if not r.met}
+    assert unmet.disagreements(rows, extra) == ([met.id], [])
     short = tmp_path / "short.md"
     short.write_text("".join(ln for ln in text.splitlines(keepends=True) if not ln.startswith(f"| {miss.id} |")))
-    assert miss.id in {r.id for r in rows if not r.met} - set(unmet.listed(short))
+    assert unmet.disagreements(rows, short) == ([], [miss.id])
 
 
 def test_every_spec_row_is_judged(rows):
