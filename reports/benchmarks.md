@@ -68,6 +68,7 @@ sign-off and the test suite again and adds two rows to the table.
 | toggle limits (6 dividers x 2 corners, 9-run bisections) and CLK->Q (7 flops), 115 ngspice runs | `taskset -c 2,3 python -m mcs.speed --jobs 2` | 3 min 47 s | 01:51, other jobs beside |
 | blocks with the spec's SDC and OR_SEED: ripple8 kit, ripple8 ours, pdiv kit, pdiv ours, everycell ours | `python -m mcs.flow BLOCK --lib LIB` | 142, 114, 138, 110, 111 s | 01:50-02:00, sign-offs and sims beside |
 | sign-off of all 26 cells after the spec change | `make -j6 JOBS=8 verify-all` | 4 min 7 s | 01:44, helpers' runs beside |
+| test suite on 2 cores, clean clone of main (2571520, 411 tests), empty HOME, venv, cell builds, unmet list printed | `taskset -c 0,1 .ci/run` (pytest -n 2) | 13 min 21 s (tests 12 min 42 s) | 2026-12-17 02:44-02:57, only this job |
 
 The rows before 2026-12-16 08:10 were measured with ngspice's default
 OpenMP threads: with one ngspice per core, each run then took 5 to 27 times
