@@ -22,9 +22,9 @@ def applies(kind):
             "multi_input": [c for c in logic if len(_inputs(c)) >= 2]}[who]
 
 
-FLOPS_DC = ["mcs_dfftspc_1", "mcs_dfftspc_2", "mcs_dfftspck_1", "mcs_dfrtspc_1", "mcs_dfrtspc_2"]
-INDEPENDENT_ARCS = ["mcs_div2tspc_1", "mcs_div23_1", "mcs_div45_1", "mcs_clkbuf_1", "mcs_clkbuf_2"] + \
-    [f"mcs_{t}_{g}_1" for t in spec.need("stages", "types") for g in spec.need("stages", "gates")]
+# the tests below run over every cell of these kinds (tests/test_unmet.py checks it)
+FLOPS_DC = [c for c, i in CELLS.items() if i["kind"] == "dff"]
+INDEPENDENT_ARCS = [c for c, i in CELLS.items() if i["kind"] == "bench"]
 
 # kind -> {cell: "file::test"}: the test is parametrized over the cell (or names it)
 COVERED = {

@@ -245,15 +245,26 @@ def _kit_fraction(ours, theirs, within, what):
     return ok / n, f"{ok}/{n} {what} (lib/char/{KIT_CHAR}_typ.json against the kit's Liberty)"
 
 
+def hold_within(a, b):
+    """Ours `a` agrees with the kit's `b` (ns): within 10 % or 10 ps (compared
+    at 1e-9, below the tables' 5 digits: 0.22 vs 0.2 is 10 %, not 10.000000000000009)."""
+    d = np.abs(a - b)
+    return (np.round(d / np.abs(b), 9) <= 0.10) | (np.round(d, 9) <= 0.010)
+
+
+def transition_within(a, b):
+    """Ours `a` agrees with the kit's `b`: within 10 % (compared at 1e-9, as hold_within)."""
+    return np.round(np.abs(a / b - 1), 9) <= 0.10
+
+
 def kit_hold_fraction():
-    return _kit_fraction("hold_%s", lambda e: ("D", "CLK", "hold_rising", f"{e}_constraint"),
-                         lambda a, b: (np.abs(a - b) <= 0.10 * np.abs(b)) | (np.abs(a - b) <= 0.010),
+    return _kit_fraction("hold_%s", lambda e: ("D", "CLK", "hold_rising", f"{e}_constraint"), hold_within,
                          "hold points within 10 % or 10 ps")
 
 
 def kit_transition_fraction():
     return _kit_fraction("%s_transition", lambda e: ("Q", "CLK", "rising_edge", f"{e}_transition"),
-                         lambda a, b: np.abs(a / b - 1) <= 0.10, "transition points within 10 %")
+                         transition_within, "transition points within 10 %")
 
 
 JUDGES = {f.__name__: f for f in (toggle_ratio, ripple8_fmax_ratio, ripple8_area_ratio, dff1_area, clkq_ratio,

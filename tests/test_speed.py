@@ -146,3 +146,53 @@ def test_recorded_clk_to_q_agrees_with_the_liberty_tables(flop):
     for edge in ("rise", "fall"):
         ref = _liberty_point(lib, flop, f"cell_{edge}", slew, load)
         assert abs(got[f"{edge}_ps"] / ref - 1) < 0.10, (edge, got[f"{edge}_ps"], ref)
+
+
+def _meas_divides(cell, corner, hz, tmp_path):
+    """An independent deck (ngspice's own PULSE clock and .meas, not
+    mcs.speed's): does `cell` halve a free-running clock at `hz`?  Q's
+    period between its 10th and 14th rising crossings must be two clock
+    periods (1 %), and Q must swing past 20 % and 80 % of VDD there."""
+    import os
+    import subprocess
+    from mcs import simulate, spec, views
+    cond = simulate.corner_condition(corner)
+    v, per, ramp = cond.vdd, 1 / hz, speed.RAMP
+    ports = simulate.subckt_ports(views.pex(cell), cell)
+    nodes = " ".join({"CLK": "clk", "Q": "q", "VDD": "vdd", "VSS": "0"}.get(p, f"nc_{p}") for p in ports)
+    tmp_path.mkdir(parents=True, exist_ok=True)
+    deck = tmp_path / "div.cir"
+    deck.write_text(f"""* independent divide-by-2 check {cell} {cond.name} {hz:g} Hz
+.include {views.pex(cell)}
+.lib cornerMOSlv.lib {cond.corner}
+.temp {cond.temp}
+Vdd vdd 0 {v}
+Vclk clk 0 PULSE(0 {v} {per:.6e} {ramp:.6e} {ramp:.6e} {per / 2 - ramp:.6e} {per:.6e})
+Cq q 0 {speed.LOAD_F:.6e}
+X1 {nodes} {cell}
+.tran 1p {40 * per:.6e} 0 1p
+.meas tran tq TRIG v(q) VAL={v / 2} RISE=10 TARG v(q) VAL={v / 2} RISE=14
+.meas tran qmax MAX v(q) FROM={20 * per:.6e} TO={40 * per:.6e}
+.meas tran qmin MIN v(q) FROM={20 * per:.6e} TO={40 * per:.6e}
+.end
+""")
+    simulate.write_spiceinit(tmp_path)
+    r = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True,
+                       env=dict(os.environ, PDK=simulate.PDK))
+    got = {k: float(x) for k, x in re.findall(r"^(tq|qmax|qmin)\s*=\s*([-\d.e+]+)", r.stdout, re.M)}
+    # a simulation that did not run is an error, never a verdict
+    assert r.returncode == 0 and {"qmax", "qmin"} <= set(got), r.stdout[-1500:] + r.stderr[-1500:]
+    if "tq" not in got:     # Q stopped crossing mid-rail: it does not divide
+        return False
+    return abs(got["tq"] / (8 * per) - 1) < 0.01 and got["qmax"] > speed.HIGH * v and got["qmin"] < speed.LOW * v
+
+
+@pytest.mark.parametrize("corner", ["typ", "slow"])
+def test_recorded_toggle_limit_agrees_with_an_independent_deck(corner, tmp_path):
+    """The recorded limit of mcs_div2tspc_1 against a plain ngspice deck: it
+    divides at the recorded last passing clock and no longer at 1.25 times
+    it, so a limit off by 25 % either way (or a factor of 2) is caught."""
+    from mcs import spec
+    rec = json.loads((spec.ROOT / "reports" / "speed.json").read_text())["toggle_limit"]["mcs_div2tspc_1"][corner]
+    assert _meas_divides("mcs_div2tspc_1", corner, rec["last_pass_hz"], tmp_path / "at")
+    assert not _meas_divides("mcs_div2tspc_1", corner, 1.25 * rec["last_pass_hz"], tmp_path / "past")

@@ -109,3 +109,15 @@ def test_a_target_is_met_at_its_bound_and_not_just_past_it(monkeypatch, target_i
     for value, met in ((at, True), (past, False)):
         monkeypatch.setattr(unmet, "JUDGES", {**unmet.JUDGES, t["judge"]: lambda v=value: (v, "stub")})
         assert next(r for r in unmet.target_rows() if r.id == f"target:{target_id}").met is met, value
+
+
+def test_kit_table_agreement_at_its_bounds_and_just_past_them():
+    """10 % (and, for hold, 10 ps) passes on either side; just past fails."""
+    import numpy as np
+    b = np.array([0.2, -0.2, 0.05])     # ns: 10 % of the last is 5 ps, so 10 ps rules there
+    assert unmet.transition_within(np.array([0.22, 0.18]), np.array([0.2, 0.2])).all()
+    assert not unmet.transition_within(np.array([0.2202, 0.1798]), np.array([0.2, 0.2])).any()
+    assert unmet.hold_within(np.array([0.22, -0.18, 0.06]), b).all()
+    assert unmet.hold_within(np.array([0.18, -0.22, 0.04]), b).all()
+    assert not unmet.hold_within(np.array([0.2202, -0.2202, 0.0602]), b).any()
+    assert not unmet.hold_within(np.array([0.1798, -0.1798, 0.0398]), b).any()
