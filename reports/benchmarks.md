@@ -69,6 +69,8 @@ sign-off and the test suite again and adds two rows to the table.
 | blocks with the spec's SDC and OR_SEED: ripple8 kit, ripple8 ours, pdiv kit, pdiv ours, everycell ours | `python -m mcs.flow BLOCK --lib LIB` | 142, 114, 138, 110, 111 s | 01:50-02:00, sign-offs and sims beside |
 | sign-off of all 26 cells after the spec change | `make -j6 JOBS=8 verify-all` | 4 min 7 s | 01:44, helpers' runs beside |
 | test suite on 2 cores, clean clone of main (2571520, 411 tests), empty HOME, venv, cell builds, unmet list printed | `taskset -c 0,1 .ci/run` (pytest -n 2) | 13 min 21 s (tests 12 min 42 s) | 2026-12-17 02:44-02:57, only this job |
+| the README's first command on a clean clone of main (570dbf5), empty HOME | `taskset -c 2,3 make` | 7 min 48 s; `git status` clean after it | 2026-12-17 03:00-03:08, a clean-clone `.ci/run` on cores 0-1 beside |
+| test suite on 2 cores, clean clone of main (570dbf5, 414 tests), empty HOME, venv, cell builds, unmet list printed; then `make` in the same clone | `taskset -c 0,1 .ci/run; taskset -c 0,1 make` | 13 min 15 s (tests 12 min 32 s); `make` after it 8.7 s, `git status` clean | 02:59-03:13, the clone above beside |
 
 The rows before 2026-12-16 08:10 were measured with ngspice's default
 OpenMP threads: with one ngspice per core, each run then took 5 to 27 times
