@@ -42,7 +42,7 @@ from .netlist import cell_dir, load
 from .simulate import SimulationError, check_bench, expected, run_bench
 
 ROOT = simulate.ROOT
-VERSION = 3           # 2: clock pulse width added; 3: held-state leakage
+VERSION = 4           # 2: clock pulse width added; 3: held-state leakage; 4: sign-off bench check
 BISECT = 9           # halvings of the constraint search window (<= 9 ps)
 MPW_SPAN = 2.0       # ns: pulse-width search window above the ramp (4 ps steps)
 # setup/hold at the fastest clock slew and at 0.4334 ns (within the clock
@@ -107,7 +107,7 @@ class Cell:
     def run(self, cond, slew, load, work, bench=None, shift=None, period=None, high=None):
         return run_bench(self.pex, self.name, self.ports, cond, bench or self.bench,
                          (period or period_ns(cond)) * 1e-9, work, load_ff=load * 1e3,
-                         edge_ps=slew * FULL * 1e3, shift=shift, high=high)
+                         ramp_ps=slew * FULL * 1e3, shift=shift, high=high)
 
 
 def delay_point(cell, cond, slew, load, work):
@@ -225,7 +225,21 @@ def tasks(cell, corner, work):
                 out[f"mpw:{level}:{j}"] = lambda level=level, j=j: pulse_width(
                     cell, cond, level, CLK_CSLEWS[j], work / f"mpw_{level}_{j}")
     out["leakage"] = lambda: leakage(cell, cond, work / "leakage")
+    out["phases"] = lambda: phase_check(cell, cond, work / "phases")
     return out
+
+
+def phase_check(cell, cond, work):
+    """The sign-off bench (data at every phase of the clock) at the corner's
+    condition and each sign-off period; SimulationError if it fails: a
+    corner where the cell's own use fails gets no tables."""
+    goldens = simulate.signoff_goldens(cell_dir(cell.name) / "model.v", cell.name, cell.bench)
+    for period in spec.SIGNOFF["periods_s"]:
+        r = simulate.run_signoff(cell.pex, cell.name, cell.ports, cond, cell.bench, period, Path(work) / f"{period:g}")
+        chk = simulate.check_signoff(r, goldens)
+        if not chk.ok:
+            raise SimulationError(f"{r.deck}: the sign-off bench fails at {period:g} s: {chk.mismatches[:4]}")
+    return True
 
 
 def characterise(cells, corners, jobs=None, unconstrained=()):

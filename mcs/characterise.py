@@ -53,7 +53,7 @@ CONSTRAINT_LOAD = 0.005  # pF on Q while measuring constraints
 D_EDGE = 0.05           # ns, data ramp in the delay runs
 LO, MID, HI = spec.THRESHOLDS   # 0.2, 0.5, 0.8 of VDD
 FULL = 1 / round(HI - LO, 6)   # rail-to-rail ramp per 20-80 % slew (rounded: 0.8 - 0.2 is not 0.6 in floats)
-VERSION = 3             # bump when a measurement changes meaning (3: held-state leakage)
+VERSION = 4             # bump when a measurement changes meaning (3: held-state leakage; 4: sign-off bench check)
 
 
 @dataclass(frozen=True)
@@ -540,6 +540,8 @@ def tasks(flop, corner, work):
                 lambda g, wd: reset_pulse_batch(flop, cond, sr, g, wd), ("reset_low",), 0.02,
                 base * (0.2 + 1.5 * sr * FULL), work / f"rpw{j}", floor=0.005))
     out["leakage"] = lambda: leakage_batch(flop, cond, work / "leakage")
+    if flop.gds:   # ours (the kit's flops are characterised as a reference for the method)
+        out["phases"] = lambda: phase_check(flop, cond, work / "phases")
     return out
 
 
@@ -611,6 +613,24 @@ def characterise(flop, corner, work, jobs=None, subset=None):
     return characterise_many([(flop, corner)], work, jobs, subset)[(flop.cell, corner)]
 
 
+def phase_check(flop, cond, work):
+    """The sign-off bench (data at every phase, the divide-by-2 use) at the
+    corner's condition and each sign-off period: {ok, why}.  A corner where
+    the flop fails it gets no tables (assemble)."""
+    bench = simulate.flop_bench(ties={**dict(flop.ties), **({flop.reset: 1} if flop.reset else {})})
+    goldens = simulate.ideal_flop_goldens(bench)
+    for period in spec.SIGNOFF["periods_s"]:
+        try:
+            r = simulate.run_signoff(flop.netlist, flop.cell, list(flop.ports), cond, bench, period,
+                                     Path(work) / f"{period:g}")
+        except SimulationError as e:
+            return {"ok": False, "why": f"simulation failed at {period:g} s: {str(e)[-200:]}"}
+        chk = simulate.check_signoff(r, goldens)
+        if not chk.ok:
+            return {"ok": False, "why": f"sign-off bench fails at {period:g} s: {chk.mismatches[:4]}"}
+    return {"ok": True, "why": None}
+
+
 def assemble(flop, corner, done):
     cond, suffix = CORNERS[corner]
     r = lambda x: float(f"{x:.5g}")
@@ -619,6 +639,8 @@ def assemble(flop, corner, done):
             "clk_cslews": list(flop.clk_cslews), "tables": {}}
     if flop.reset:
         data["reset"] = flop.reset
+    if "phases" in done and not done["phases"]["ok"]:
+        data["failed"] = f"{cond.name}: {done['phases']['why']}".replace(str(ROOT) + "/", "")
     tab = data["tables"]
     for i in range(len(flop.clk_slews)):
         if f"delay{i}" not in done:

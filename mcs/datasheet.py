@@ -9,7 +9,7 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-from . import characterise, simulate, stick  # noqa: E402
+from . import characterise, liberty, simulate, spec, stick  # noqa: E402
 from .characterise import LOADS, table  # noqa: E402
 from .netlist import cell_dir, load  # noqa: E402
 from .rules import ROW_H  # noqa: E402
@@ -79,8 +79,11 @@ def post_layout(cell):
          f"{v['drc_array']['count']}, LVS {'match' if v['lvs']['match'] else 'MISMATCH'}; overall "
          f"{'PASS' if v['pass'] else 'FAIL'}.\n"]
     if v.get("sim"):
-        s.append("\nExtracted netlist on the sign-off bench (5 fF, 50 ps edges): delays from the clock "
-                 "(or input) edge, energy per cycle incl. a CMOS clock and input driver.\n\n"
+        s.append(f"\nExtracted netlist on the sign-off bench ({spec.SIGNOFF['load_ff']:g} fF, clock and data edges "
+                 f"{spec.SIGNOFF['slew_20_80_ps']:g} ps 20-80 %; the data at every phase of the clock, a flop also "
+                 "as a divide-by-2, docs/bench.md): a run passes only if every placement does; delays from the "
+                 "clock (or input) edge where the data sit farthest from the capturing edges, energy per cycle of "
+                 "the worst placement incl. a CMOS clock and input driver.\n\n"
                  "| period | condition | pass | rise ps | fall ps | energy fJ |\n|---|---|---|---|---|---|\n")
         for r in v["sim"]:
             f = lambda x: "" if x is None else f"{x:.1f}"
@@ -89,12 +92,22 @@ def post_layout(cell):
     return "".join(s)
 
 
-def low_clock_rows(cell):
-    """This cell's rows of reports/low_clock.md (`python -m mcs.holdtime`), if any."""
-    path = ROOT / "reports" / "low_clock.md"
-    if not path.exists():
-        return []
-    return [ln for ln in path.read_text().splitlines() if ln.startswith(f"| {cell} |")]
+def low_clock_section(fmin):
+    """The lowest working clock at 125 C (mcs.holdtime, lib/char/<cell>_fmin.json): a Markdown section."""
+    if not fmin:
+        return ""
+    s = ["\n## Lowest working clock at 125 C (not checked by STA)\n\nDynamic nodes must be refreshed: below "
+         f"this clock the sign-off bench fails on the extracted netlist ({fmin['method']}; `python -m mcs.holdtime`, "
+         "reports/low_clock.md). The Liberty files carry both figures as the cell attributes "
+         + ", ".join(f"`{liberty.lowest_clock_attr(c)}`" for c in fmin["mhz"]) + ".\n\n"
+         "| condition | lowest clock | passes at period | fails at period | failing there |\n|---|---|---|---|---|\n"]
+    for c, mhz in fmin["mhz"].items():
+        lo, hi = fmin["bracket"][c]
+        if mhz is None:
+            s.append(f"| {c} | none found: holds at a {lo:g} s period (the longest tried) | {lo:g} s | - | - |\n")
+        else:
+            s.append(f"| {c} | {mhz:g} MHz | {lo:.3g} s | {hi:.3g} s | {', '.join(fmin['fails'][c])} |\n")
+    return "".join(s)
 
 
 def logic_sheet(cell, info, area, img):
@@ -106,10 +119,6 @@ def logic_sheet(cell, info, area, img):
          "\n\n## Pins\n\n| pin | direction |\n|---|---|\n"]
     s += [f"| {p} | {net.port_dirs[p]} |\n" for p in net.ports]
     s += ["\n## Loop record\n", _record(cell), post_layout(cell)]
-    rows = low_clock_rows(cell)
-    if rows:
-        s.append("\n## Lowest clock at 125 C (reports/low_clock.md)\n\n| cell | netlist | condition | lowest clock "
-                 "| period bracket |\n|---|---|---|---|---|\n" + "\n".join(rows) + "\n")
     return "".join(s)
 
 
@@ -155,15 +164,7 @@ def flop_sheet(cell, info, chars, fmin, kit, area, kit_area, img):
             s.append(f"| {k} | {_ps(t('clear_fall')[0][0])} | {_ps(t('recovery_rise')[0][0])} | "
                      f"{_ps(t('removal_rise')[0][0])} | {_ps(t('mpw_reset_low')[0])} |\n")
     s.append(post_layout(cell))
-    s.append("\n## Lowest clock at 125 C\n")
-    s.append("Dynamic nodes must be refreshed: below this clock the 10-bit sequence bench fails on the extracted "
-             f"netlist ({fmin['method']}). STA does not check it.\n\n| condition | lowest clock MHz |\n|---|---|\n")
-    for c, m in fmin["mhz"].items():
-        s.append(f"| {c} | {'none found (holds at a 100 us period, the longest tried)' if m is None else f'{m:g}'} |\n")
-    rows = low_clock_rows(cell)
-    if rows:
-        s.append("\nFrom reports/low_clock.md (`python -m mcs.holdtime`: the same bisection to 10 ms):\n\n| cell | netlist | "
-                 "condition | lowest clock | period bracket |\n|---|---|---|---|---|\n" + "\n".join(rows) + "\n")
+    s.append(low_clock_section(fmin))
     if kit:
         d, kd = chars["typ"], kit["char"]
         row = lambda name, a, b, unit: f"| {name} | {a} | {b} | {unit} |\n"
@@ -213,10 +214,7 @@ def bench_sheet(cell, info, chars, fmin, area, img):
         caps = ", ".join(f"{p} {c * 1e3:.2f}" for p, c in sorted(dc["cap"].items()))
         s.append(f"| {corner} | {caps} | {dc['leakage']['low']:.1f} / {dc['leakage']['high']:.1f} | "
                  f"{dc['internal_energy'][mid_s][mid_l] * 1e3:.2f} |\n")
-    if fmin:
-        s.append("\n## Lowest working clock at 125 C (not checked by STA)\n\n"
-                 + "".join(f"- {c}: {'holds at a 100 us period (longest tried)' if m is None else f'{m:g} MHz'}\n"
-                           for c, m in fmin["mhz"].items()))
+    s.append(low_clock_section(fmin))
     return text + "".join(s)
 
 

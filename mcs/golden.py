@@ -31,6 +31,7 @@ SEQ10 = list(spec.SIGNOFF["sequence"])
 
 SAMPLES = {"rise": 1, "fall": 2, "next_rise": 3}   # sample point, in half periods after cycle start
 LAUNCHES = {"fall": 0, "rise": 1}                  # input change, in half periods after cycle start
+WINDOWS = ("cycle", "half", None)
 
 
 @dataclass(frozen=True)
@@ -49,6 +50,20 @@ class Bench:
     # all (the 2/3 cell at mos_fs -40 C: its floating stage-3 node read as 1 by
     # one gate and 0 by another), but after a clock edge each flop holds a level.
     init: dict = field(default_factory=dict)
+    # Where the inputs may change (docs/bench.md): "cycle", anywhere between
+    # two capturing edges (a flop: D moves one CLK->Q after an edge in any
+    # synchronous use); "half", in the launch half period only (a stage, whose
+    # predecessor holds its input in the other half); None, on the launch edge
+    # alone (a clock buffer's input, a prescaler's modulus control).
+    window: str = "cycle"
+    # input -> output: the cell is also run as a divide-by-2, that input
+    # driven from that output through the kit's sg13g2_inv_1 (a flop in the
+    # first stage of a divider)
+    divide: dict = field(default_factory=lambda: {"D": "Q"})
+    # input -> output, in a divide-by-2 bench made from `divide`: the input is
+    # the inverted output; a start state names the input's value before the
+    # first edge (pre-roll) instead of a model reg
+    feedback: dict = field(default_factory=dict)
 
     @property
     def cycles(self):
@@ -73,8 +88,14 @@ def make_bench(spec=None, where="BENCH"):
     if "outputs" in spec:
         spec["outputs"] = tuple(spec["outputs"])
     b = Bench(**spec)
-    if b.sample not in SAMPLES or b.launch not in LAUNCHES:
-        raise InputError(where, 0, f"sample must be one of {list(SAMPLES)}, launch one of {list(LAUNCHES)}")
+    if b.sample not in SAMPLES or b.launch not in LAUNCHES or b.window not in WINDOWS:
+        raise InputError(where, 0, f"sample must be one of {list(SAMPLES)}, launch one of {list(LAUNCHES)}, "
+                                   f"window one of {list(WINDOWS)}")
+    if any(i not in b.inputs or o not in b.outputs for i, o in b.divide.items()) or b.feedback:
+        raise InputError(where, 0, f"divide {b.divide} must map inputs of the bench to its outputs "
+                                   "(feedback is set by divide_bench, not by a cell)")
+    if b.window and not b.clock:
+        raise InputError(where, 0, "a cell without clock has no window: set window None")
     lengths = {len(v) for v in b.inputs.values()}
     if len(lengths) > 1 or not b.outputs or any(x not in (0, 1) for v in b.inputs.values() for x in v):
         raise InputError(where, 0, "inputs must be 0/1 sequences of one length, outputs not empty")
@@ -83,11 +104,27 @@ def make_bench(spec=None, where="BENCH"):
     return b
 
 
+def divide_bench(bench):
+    """The divide-by-2 use of a cell with `divide`: no driven data, each
+    divide input fed from its output through an inverter, both start states
+    tried (Bench.feedback)."""
+    return replace(bench, inputs={}, ties=dict(bench.ties), feedback=dict(bench.divide), divide={},
+                   window=None, init={p: [0, 1] for p in bench.divide})
+
+
 def _testbench(cell, bench, start):
     ins = list(bench.inputs)
     reg = {p: f"in_{i}" for i, p in enumerate(ins)}
     conns = [f".{bench.clock}(clk)"] * bool(bench.clock) + [f".{p}({reg[p]})" for p in ins]
     conns += [f".{p}(out_{i})" for i, p in enumerate(bench.outputs)]
+    # a fed-back input takes its start value until mid-high of the pre-roll
+    # cycle, then the inverted output: away from both edges, after the model's
+    # clock-to-output delay, so its setup and hold checks are met
+    fb = {p: f"fb_{i}" for i, p in enumerate(bench.feedback)}
+    conns += [f".{p}({w})" for p, w in fb.items()]
+    fb_decl = "".join(f"  reg {w}_0 = 1'b{start.get(p, 0)};\n  wire {w} = pre ? {w}_0 : ~out_{bench.outputs.index(bench.feedback[p])};\n"
+                      for p, w in fb.items())
+    start = {r: v for r, v in start.items() if r not in fb}
     conns += [f".{p}(1'b{v})" for p, v in bench.ties.items()]
     fmt = " ".join(["%b"] * len(bench.outputs))
     outs = ", ".join(f"out_{i}" for i in range(len(bench.outputs)))
@@ -104,6 +141,8 @@ def _testbench(cell, bench, start):
         events.append((t + launch * HALF_PS + 1, 1, sets))          # 1 ps after the edge: no race
         if i == 0 and start:
             events.append((HALF_PS + 1, 1, " ".join(f"dut.{r} = 1'b{v};" for r, v in start.items())))
+        if i == 0 and fb:
+            events.append((HALF_PS + HALF_PS // 2, 1, "pre = 0;"))
         events.append((t + sample * HALF_PS - SAMPLE_BEFORE_PS, 2, f'$display("{fmt}", {outs});'))
     events.sort()
     now, lines = 0, []
@@ -114,9 +153,10 @@ def _testbench(cell, bench, start):
     return f"""`timescale 1ps/1ps
 module tb;
   reg clk = 0;
+  reg pre = 1;
   {f"reg {', '.join(reg.values())};" if reg else ""}
   wire {outs};
-  {cell} dut({", ".join(conns)});
+{fb_decl}  {cell} dut({", ".join(conns)});
   initial begin
     {first}
 {chr(10).join(lines)}

@@ -1,5 +1,6 @@
 """Lowest working clock of a dynamic cell: the cell's sign-off bench of
-mcs.simulate at ever longer periods, bisected on a log scale.  Writes
+mcs.simulate (data at every phase of the clock, a flop also as a
+divide-by-2) at ever longer periods, bisected on the spec's log grid.  Writes
 reports/low_clock.md for the flops without and with keepers, and the off
 current of the kit's LV devices against gate length, which decides where a
 gate length is a sizing variable (mcs.sweep).
@@ -9,48 +10,55 @@ gate length is a sizing variable (mcs.sweep).
 Two numerical guards for millisecond periods, where the bench's maximum step
 is period / 200 (both seen to flip a keeper flop at 10 ms, ff 125 C, a failure
 of the solver, not the cell):
-- edges are 50 ps or period * 2e-6, whichever is longer: ngspice merges
+- ramps are the bench's or period * 2e-6, whichever is longer: ngspice merges
   breakpoints closer than 5e-5 of the maximum step, so a 50 ps edge became a
   step discontinuity;
 - the netlist is wrapped with `.options method=gear`: trapezoidal integration
   stepped across a clock edge in one go and landed in the other stable state.
 """
 import argparse
+import hashlib
+import json
+import math
 import sys
 import tempfile
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from . import netlist, simulate, spec
+from .build import write_atomic
+from .extract import cell_pex, layout_digest
 from .netlist import cell_dir
 
 ROOT = simulate.ROOT
 CONDITIONS = [simulate.condition(r) for r in spec.LOW_CLOCK["conditions"]]
 # the fast hot condition, where an off device leaks most (the off-current table)
 LEAKIEST = max(CONDITIONS, key=lambda c: (c.corner == "mos_ff", c.temp, c.vdd))
-FLOPS = ["mcs_dfftspc_1", "mcs_dfftspck_1"]   # without and with keepers, those present in cells/
-LO, HI, STEPS = 1e-9, 1e-2, 10     # periods (s); 10 halvings of 7 decades: 2 % resolution
+LONG_DEMO = "mcs_dfftspc_1"   # redrawn with long p gates beside its record (report)
+# the grid of periods (s): GRID_N points a decade from LO up to the hold period
+LO, HI, GRID_N = spec.LOW_CLOCK["grid_lo_s"], spec.LOW_CLOCK["hold_period_s"], spec.LOW_CLOCK["grid_per_decade"]
+
+
+def grid(lo=LO, hi=HI, n=GRID_N):
+    """The periods of the lowest-clock grid, shortest first (3 digits)."""
+    k = int(round(n * math.log10(hi / lo)))
+    return [float(f"{lo * 10 ** (i / n):.3g}") for i in range(k + 1)]
+
+
 OFF_LENGTHS = (0.13, 0.16, 0.2, 0.26, 0.4)   # um
 OFF_WIDTH = 0.3                               # um
 
 
-def cell_netlist(cell):
-    """(netlist, kind): the extracted netlist if the cell has been signed off,
-    else the schematic written from cells/<cell>/netlist.py (no parasitics)."""
-    pex = ROOT / "build" / cell / "verify" / "pex" / f"{cell}_pex.spice"
-    if pex.exists():
-        return pex, "extracted"
-    path = ROOT / "build" / cell / "holdtime" / f"{cell}_schematic.spice"
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(netlist.spice(netlist.load(cell)))
-    return path, "schematic"
-
-
 def passes(cell, cond, period, net, work=None):
-    """True if the cell's bench at `period` matches the model (a simulation
-    that fails counts as not passing)."""
+    """True if the cell's sign-off bench at `period` matches the model in
+    every variant (a simulation that fails counts as not passing)."""
+    return run(cell, cond, period, net, work)[0]
+
+
+def run(cell, cond, period, net, work=None):
+    """(passes, the labels of the variants that fail) of the sign-off bench."""
     bench = simulate.cell_bench(cell)
-    goldens = simulate.expected(cell_dir(cell) / "model.v", cell, bench)
+    goldens = simulate.signoff_goldens(cell_dir(cell) / "model.v", cell, bench)
     base = Path(work or ROOT / "build" / cell / "holdtime" / cond.name)
     base.mkdir(parents=True, exist_ok=True)
     work = Path(tempfile.mkdtemp(prefix=f"{period:.3e}-", dir=base))   # its own folder: callers run in parallel
@@ -58,28 +66,39 @@ def passes(cell, cond, period, net, work=None):
     net = Path(net).resolve()
     gear.write_text(f".options method=gear\n.include {net}\n")
     try:
-        r = simulate.run_bench(gear, cell, simulate.subckt_ports(net, cell), cond, bench, period, work,
-                               edge_ps=max(50.0, period * 2e-6 * 1e12))
-    except simulate.SimulationError:
-        return False
-    return simulate.check_bench(r, goldens).ok
+        r = simulate.run_signoff(gear, cell, simulate.subckt_ports(net, cell), cond, bench, period, work,
+                                 ramp_ps=max(simulate.RAMP_PS, period * 2e-6 * 1e12))
+    except simulate.SimulationError as e:
+        return False, [f"simulation failed: {str(e)[-200:]}"]
+    chk = simulate.check_signoff(r, goldens)
+    return chk.ok, sorted({m[0] for m in chk.mismatches})
 
 
-def lowest_clock(cell, cond, net, lo=LO, hi=HI, steps=STEPS, work=None):
-    """(f_min in Hz, bracket (lo, hi) of periods): the longest passing period
-    found by bisection on log(period); f_min None if `hi` itself passes.
-    Assumes one pass/fail boundary, which holds for leakage-limited nodes.
-    Runs go to work/<condition>/<period> (default: passes' own folders)."""
-    def ok(period):
-        return passes(cell, cond, period, net, work and Path(work) / cond.name / f"{period:.3e}")
-    if ok(hi):
-        return None, (hi, hi)
-    if not ok(lo):
-        raise simulate.SimulationError(f"{cell} fails at {cond.name} even at period {lo:g} s")
-    for _ in range(steps):
-        mid = (lo * hi) ** 0.5
-        lo, hi = (mid, hi) if ok(mid) else (lo, mid)
-    return 1 / lo, (lo, hi)
+def lowest_clock(cell, cond, net, periods=None, work=None):
+    """(f_min in Hz, (longest passing period, shortest failing period or
+    None), the variants failing there): bisection over the grid `periods`
+    (default grid()), assuming one pass/fail boundary, which holds for
+    leakage-limited nodes; f_min None if the longest period passes.  Runs go
+    to work/<condition>/<period> (default: run's own folders)."""
+    periods = periods or grid()
+
+    def at(i):
+        return run(cell, cond, periods[i], net, work and Path(work) / cond.name / f"{periods[i]:.3e}")
+    if at(len(periods) - 1)[0]:
+        return None, (periods[-1], None), []
+    if not at(0)[0]:
+        raise simulate.SimulationError(f"{cell} fails at {cond.name} even at period {periods[0]:g} s")
+    lo, hi, why = 0, len(periods) - 1, []
+    while hi - lo > 1:
+        mid = (lo + hi) // 2
+        ok, bad = at(mid)
+        if ok:
+            lo = mid
+        else:
+            hi, why = mid, bad
+    if not why:
+        why = at(hi)[1]
+    return 1 / periods[lo], (periods[lo], periods[hi]), why
 
 
 def long_gate_netlist(cell):
@@ -131,35 +150,96 @@ def _hz(f):
     return f"{f:.3g} Hz"
 
 
-def report(cells):
+METHOD = ("mcs.holdtime.lowest_clock: the sign-off bench (data at every phase of the clock, a flop also "
+          "as a divide-by-2; 5 fF) on the extracted netlist, bisected on a grid of {n} periods a decade "
+          "from {lo:g} s to {hi:g} s")
+VERSION = "fmin-v4"
+
+
+def fingerprint(cell):
+    """Changes with the layout, the bench, the grid and the method."""
+    gds = ROOT / "build" / cell / f"{cell}.gds"
+    if not gds.exists():
+        raise FileNotFoundError(f"{gds}: run `python -m mcs.build {cell}`")
+    parts = [layout_digest(gds, cell), VERSION, repr(simulate.cell_bench(cell)), grid(),
+             [c.name for c in CONDITIONS], simulate.RAMP_PS, spec.SIGNOFF["hold_guard_ps"],
+             spec.SIGNOFF["setup_guard_ps"], spec.SIGNOFF["load_ff"]]
+    return hashlib.sha256(repr(parts).encode()).hexdigest()[:16]
+
+
+def data(cell, force=False, jobs=None):
+    """The cell's lowest clock at each condition, cached in
+    lib/char/<cell>_fmin.json by fingerprint: {mhz: {condition: MHz or None
+    (holds at the longest period)}, bracket: {condition: [passing period,
+    failing period]}, fails: {condition: variants failing there}}."""
+    path = ROOT / "lib" / "char" / f"{cell}_fmin.json"
+    fp = fingerprint(cell)
+    if path.exists() and not force:
+        d = json.loads(path.read_text())
+        if d["fingerprint"] == fp:
+            return d
+    net = cell_pex(cell, ROOT)
+    with ThreadPoolExecutor(jobs or len(CONDITIONS)) as pool:
+        res = list(pool.map(lambda c: lowest_clock(cell, c, net), CONDITIONS))
+    d = {"fingerprint": fp, "method": METHOD.format(n=GRID_N, lo=LO, hi=HI),
+         "mhz": {c.name: (None if f is None else float(f"{f / 1e6:.4g}")) for c, (f, _, _) in zip(CONDITIONS, res)},
+         "bracket": {c.name: list(b) for c, (_, b, _) in zip(CONDITIONS, res)},
+         "fails": {c.name: why for c, (_, _, why) in zip(CONDITIONS, res)}}
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(d, indent=1) + "\n")
+    return d
+
+
+def dynamic_cells():
+    return [c for c, i in spec.CELLS.items() if i.get("dynamic")]
+
+
+def report(cells=None, jobs=None):
+    """(reports/low_clock.md text, reports/low_clock.json dict) for every
+    dynamic cell of the spec, from data() (measured where stale), the
+    long-gate rows of LONG_DEMO and the off-current table."""
     from .sweep import L_MAX
-    nets = {c: cell_netlist(c) for c in cells}
-    jobs = [(c, k, nets[c][0], nets[c][1], None) for c in cells for k in CONDITIONS]
-    for c in cells:
-        long = long_gate_netlist(c)
-        if long:
-            what = f"extracted, {' = '.join(sorted(netlist.load(c).lengths))} = {L_MAX:g} um (not the record)"
-            jobs += [(c, k, long, what, long.parent.parent / "runs") for k in CONDITIONS]
-    with ThreadPoolExecutor(len(jobs)) as pool:
-        res = list(pool.map(lambda j: lowest_clock(j[0], j[1], j[2], work=j[4]), jobs))
+    cells = cells or dynamic_cells()
+    with ThreadPoolExecutor(jobs or 4) as pool:
+        got = dict(zip(cells, pool.map(lambda c: data(c, jobs=len(CONDITIONS)), cells)))
+    long_rows = []
+    long = long_gate_netlist(LONG_DEMO) if LONG_DEMO in cells else None
+    if long:
+        with ThreadPoolExecutor(len(CONDITIONS)) as pool:
+            long_rows = list(pool.map(lambda k: lowest_clock(LONG_DEMO, k, long, work=long.parent.parent / "runs"),
+                                      CONDITIONS))
     off = off_table(ROOT / "build" / "holdtime" / "off")
+    hold = [c for c in cells if spec.CELLS[c].get("hold")]
     lines = ["# Lowest working clock at 125 C", "",
-             "Made by `python -m mcs.holdtime`. The extracted netlist (Magic, with coupling",
-             "capacitance) where the cell is signed off, else the schematic (column",
-             "`netlist`); the cell's sign-off bench (10-bit sequence, 5 fF load) at ever",
-             f"longer periods, bisected {STEPS} times on a log scale between {LO:g} s and",
-             f"{HI:g} s; the lowest clock is 1 / the longest period that passed. Runs",
-             "integrate with Gear's method (see mcs/holdtime.py). Rows marked \"not the",
-             "record\": the cell redrawn with every gate length its netlist names at the",
-             "sizing loop's longest (the other sizes as recorded) and extracted, to show what a",
-             "length buys a dynamic node; the loop keeps it only where it lowers the",
-             "worst-case energy (reports/sizing_<cell>.md).", "",
-             "| cell | netlist | condition | lowest clock | period bracket |", "|---|---|---|---|---|"]
-    for (cell, cond, _, what, _), (f, (lo, hi)) in zip(jobs, res):
-        if f is None:
-            lines.append(f"| {cell} | {what} | {cond.name} | {_hz(1 / HI)} or lower | passes at {HI:g} s |")
-        else:
-            lines.append(f"| {cell} | {what} | {cond.name} | {_hz(f)} | {lo:.3g} s passes, {hi:.3g} s fails |")
+             "Made by `python -m mcs.holdtime` (`make low-clock`), kept in lib/char/<cell>_fmin.json, which the",
+             "Liberty files and datasheets read. Every dynamic cell's extracted netlist (Magic, with coupling",
+             "capacitance) on the sign-off bench (docs/bench.md): the 10-bit sequence with the data edges at",
+             "every phase of the clock (a flop also as a divide-by-2 through the kit's sg13g2_inv_1), each",
+             "placement its own instance and the worst deciding; 5 fF on each output; clock and data edges",
+             f"{spec.SIGNOFF['slew_20_80_ps']:g} ps 20-80 % (held to 2e-6 of the period at long periods, see",
+             f"mcs/holdtime.py). The period is bisected on a grid of {GRID_N} points a decade from {LO:g} s to",
+             f"{HI:g} s (12 % steps); the lowest clock is 1 / the longest period that passed, and the",
+             "variants failing at the next grid point are named.", "",
+             "| cell | condition | lowest clock | passes at | fails at | failing there |", "|---|---|---|---|---|---|"]
+    for cell in cells:
+        d = got[cell]
+        for c in CONDITIONS:
+            mhz, (lo, hi), why = d["mhz"][c.name], d["bracket"][c.name], d["fails"][c.name]
+            if mhz is None:
+                lines.append(f"| {cell} | {c.name} | {_hz(1 / HI)} or lower | {HI:g} s | - | - |")
+            else:
+                lines.append(f"| {cell} | {c.name} | {_hz(mhz * 1e6)} | {lo:.3g} s | {hi:.3g} s | "
+                             f"{', '.join(why)} |")
+    if long_rows:
+        lines += ["", f"## {LONG_DEMO} with longer p gates (not the record)", "",
+                  f"The cell redrawn with every gate length its netlist names at the sizing loop's longest,",
+                  f"{L_MAX:g} um (the other sizes as recorded), extracted, on the same bench: what a length buys",
+                  "a dynamic node; the loop keeps a length only where it lowers the worst-case energy",
+                  f"(reports/sizing_{LONG_DEMO}.md).", "",
+                  "| condition | lowest clock | passes at | fails at | failing there |", "|---|---|---|---|---|"]
+        for c, (f, (lo, hi), why) in zip(CONDITIONS, long_rows):
+            lines.append(f"| {c.name} | {_hz(1 / HI) + ' or lower' if f is None else _hz(f)} | {lo:.3g} s | "
+                         f"{'-' if hi is None else f'{hi:.3g} s'} | {', '.join(why) or '-'} |")
     lines += ["", f"## Off current against gate length, {LEAKIEST.name}", "",
               f"One device {OFF_WIDTH} um wide, gate and source at its off rail, drain at the other (same",
               "command). The pmos leaks less with a longer gate; the nmos leaks more (a reverse",
@@ -170,16 +250,23 @@ def report(cells):
     for t in "np":
         lines.append(f"| {netlist.MODEL[t]} off current (nA) | " +
                      " | ".join(f"{off[t, l] * 1e9:.3g}" for l in OFF_LENGTHS) + " |")
-    return "\n".join(lines) + "\n"
+    every = set(cells) == set(dynamic_cells()) and all(
+        set(got[c]["mhz"]) == {k.name for k in CONDITIONS} and got[c]["fingerprint"] == fingerprint(c) for c in cells)
+    js = {"command": "python -m mcs.holdtime", "bench": METHOD.format(n=GRID_N, lo=LO, hi=HI),
+          "all_phases_every_dynamic_cell": every,
+          "holding_cells_hold_all_phases": bool(hold) and every and all(
+              m is None for c in hold for m in got[c]["mhz"].values()),
+          "cells": {c: {"mhz": got[c]["mhz"], "bracket": got[c]["bracket"], "fails": got[c]["fails"]} for c in cells}}
+    return "\n".join(lines) + "\n", js
 
 
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("cells", nargs="*", default=[c for c in FLOPS if cell_dir(c).exists()])
+    ap.add_argument("--jobs", type=int)
     a = ap.parse_args(argv)
-    text = report(a.cells)
-    out = ROOT / "reports" / "low_clock.md"
-    out.write_text(text)
+    text, js = report(jobs=a.jobs)
+    write_atomic(ROOT / "reports" / "low_clock.md", text)
+    write_atomic(ROOT / "reports" / "low_clock.json", json.dumps(js, indent=1) + "\n")
     print(text)
     return 0
 

@@ -80,7 +80,8 @@ def header(corner):
     voltage : {cond.vdd:g};
   }}
   default_operating_conditions : {name};
-  /* CLK tables stop at a {CLK_SLEWS[-1]:g} ns CLK slew (max_transition of every CLK pin): with a slower
+  /* a dynamic cell's lowest working clock (MHz) at 125 C (mcs.holdtime; STA does not check it) */
+{"".join(f"  define ({lowest_clock_attr(c)}, cell, float);{chr(10)}" for c in LOW_CLOCK_CONDITIONS)}  /* CLK tables stop at a {CLK_SLEWS[-1]:g} ns CLK slew (max_transition of every CLK pin): with a slower
      clock ramp both TSPC stages conduct at once and, at mos_ff 1.32 V -40 C, CLK->Q turns negative
      (Q moves before CLK reaches 50 %) */
   lu_table_template (CONSTRAINT_4x4) {{
@@ -225,13 +226,31 @@ def flop_cell(cell, area, data, footprint, fmin=None):
     return s
 
 
+def lowest_clock_attr(cond_name):
+    """The user-defined cell attribute holding the lowest clock (MHz) at a
+    low-clock condition: mcs_lowest_clock_mhz_mos_ff_1p32v_125c."""
+    return "mcs_lowest_clock_mhz_" + cond_name.lower().replace(".", "p")
+
+
+LOW_CLOCK_CONDITIONS = ["{}_{:g}V_{:g}C".format(*r) for r in spec.LOW_CLOCK["conditions"]]
+HOLD_MHZ = 1e-6 / spec.LOW_CLOCK["hold_period_s"]   # the longest period tried, as a clock
+
+
 def _fmin_comment(fmin):
+    """The lowest working clock at each low-clock condition (mcs.holdtime):
+    a comment, and an attribute a script can read (declared in the header);
+    a cell that holds at the longest period tried states that period's clock."""
     if not fmin:
         return ""
-    if fmin["mhz"] is None:
-        return f"    /* holds its state at a 100 us clock period at {fmin['condition']} (the longest tried) */\n"
-    return (f"    /* dynamic cell: clock at least {fmin['mhz']:.4g} MHz at {fmin['condition']} "
-            f"(dynamic nodes hold) */\n")
+    s = ""
+    for c in LOW_CLOCK_CONDITIONS:
+        mhz = fmin["mhz"][c]
+        s += (f"    /* dynamic cell: clock at least {mhz:.4g} MHz at {c} (dynamic nodes hold; sign-off bench, "
+              f"data at every phase) */\n" if mhz is not None else
+              f"    /* holds its state at a {1 / HOLD_MHZ:g} us clock period at {c} (the longest tried) */\n")
+    s += "".join(f"    {lowest_clock_attr(c)} : {fmin['mhz'][c] if fmin['mhz'][c] is not None else HOLD_MHZ:.4g};\n"
+                 for c in LOW_CLOCK_CONDITIONS)
+    return s
 
 
 def _block(kind, template, rows, indent, index_1=None):

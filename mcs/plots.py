@@ -133,7 +133,9 @@ def report(cell, res):
              f"`python -m mcs.sweep {cell} --bench` (benchmark); tables and figures are copied from "
              f"build/{cell}/sweep/result.json by `python -m mcs.plots {cell} [RESULT_JSON]`.", "",
              "Method: the reference paper's. Each point is simulated post-layout (the stick drawn at the "
-             "candidate's sizes, Magic extraction) with the 10-bit sequence at 45 conditions: VDD x 0.9/1.0/1.1, "
+             "candidate's sizes, Magic extraction) on the sign-off bench (docs/bench.md: the 10-bit sequence with "
+             "the data edges at every phase of the clock, each placement its own instance, and a flop also "
+             "as a divide-by-2) at 45 conditions: VDD x 0.9/1.0/1.1, "
              "mos_tt/ss/ff/sf/fs, -40/25/125 C. Energy = worst case over them of energy per cycle from VDD "
              "plus the clock and data drivers. VDD is bisected on a "
              f"{res['grid']['step'] * 1000:g} mV grid from {res['grid']['vtop']} V down to "
@@ -153,9 +155,10 @@ def report(cell, res):
              "A candidate is kept only if it also passes the library's sign-off at 1.2 V (mcs.verify: "
              "mos_tt 25 C and mos_ss 125 C at 1.2/1.08 V nominal +-10 %, 1 GHz and 10 MHz): a cell sized "
              "for a lower supply must still work at the supplies its Liberty states."
-             + (f" The cell must also hold its state with a {hold:g} s clock period (a holding cell of the spec) at "
-                "mos_ff 1.32 V and mos_ss 1.08 V, 125 C; a set that does not is refused as failing sign-off."
-                if (hold := load(cell).hold_period) else ""), "",
+             + (f" The spec asks this cell to hold its state with a {hold:g} s clock period; with the data at "
+                "every phase it does not (reports/low_clock.md), no size set changes that, so the loop does not "
+                "demand it: the unmet list carries it." if (hold := load(cell).hold_period) else ""), "",
+             *_previous_lines(res),
              *_limit_lines(res),
              *[f"Candidate `{n}` fails sign-off at {why}: not kept." for n, why in res.get("signoff", {}).items() if why],
              *[f"Candidate `{n}` dropped: {why}" for n, why in res.get("dropped", {}).items()],
@@ -183,6 +186,30 @@ def report(cell, res):
     path = REPORTS / f"sizing_{cell}.md"
     write_atomic(path, "\n".join(lines) + "\n")
     return path
+
+
+def _previous_lines(res):
+    """What the phase-covering bench changed: the record this sweep replaced
+    (made on the bench named in it) beside the new one."""
+    old = res.get("previous_record")
+    if not old:
+        return []
+    new = next((p for p in res["best"] if abs(p["freq"] - res["target"]) < 1e-6 * res["target"]), None)
+    keys = sorted({k for k in old if k.startswith("size.")})
+    row = lambda r: [r.get("bench", "-"), r.get("vdd", "-"), r.get("energy_fj", "-"), r.get("delay_ps", "-"),
+                     r.get("area_um2", "-")] + [r.get(k, "-") for k in keys]
+    cur = {"bench": res.get("bench_line", "-"), "vdd": f"{new['vdd']:g}", "energy_fj": f"{new['energy_j'] * 1e15:.6g}",
+           "delay_ps": f"{new['delay_s'] * 1e12:.6g}", "area_um2": f"{new['area']:.6g}",
+           **{f"size.{k}": f"{v:g}" for k, v in new["params"].items()}} if new else {}
+    head = ["record", "bench", "VDD (V)", "worst E (fJ)", "worst delay (ps)", "area (um2)"] + [k[5:] for k in keys]
+    return ["## What the sign-off bench changed", "",
+            "The record this sweep replaced, made on the bench it names (data changing only on the falling "
+            "clock edge, energies counting each input driver during its rising ramp only), beside the new one "
+            "(data at every phase, a flop also as a divide-by-2; each driver's energy while its pull-up is on, "
+            "the charge that flows after the ramp included).", "",
+            "| " + " | ".join(head) + " |", "|" + "---|" * len(head),
+            "| before | " + " | ".join(row(old)) + " |",
+            "| now | " + (" | ".join(row(cur)) if cur else "infeasible at the target") + " |", ""]
 
 
 def main(argv=None):

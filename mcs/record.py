@@ -42,9 +42,14 @@ def from_point(p, tools, sets):
     rec.update({"energy_fj": f"{p['energy_j'] * 1e15:.6g}", "energy_at": p["energy_at"],
                 "delay_ps": f"{p['delay_s'] * 1e12:.6g}", "delay_at": p["delay_at"],
                 "area_um2": f"{p['area']:.6g}",
-                "bench": f"seq10 load={sets['load_ff']:g}fF edge={sets['edge_ps']:g}ps",
+                "bench": bench_line(sets),
                 **{f"tool.{k}": v for k, v in tools.items()}})
     return rec
+
+
+def bench_line(sets):
+    """The bench a record was made on (simulate.bench_line) from sweep settings."""
+    return simulate.bench_line(sets["load_ff"], sets["ramp_ps"])
 
 
 def write(cell, rec, path=None):
@@ -96,6 +101,8 @@ def check(cell, path=None, jobs=2, log=print):
         else:
             log(f"vdd: {below:g} V fails at {fail.at(below).name}: the recorded {vdd:g} V is the minimum")
     ev.pool.shutdown()
+    if rec.get("bench") != bench_line(dut.sets):
+        bad.append(f"bench: recorded on {rec.get('bench')!r}, the sign-off bench is now {bench_line(dut.sets)!r}")
     if set(sizes(rec)) != set(load(cell).params):
         bad.append(f"recorded sizes {sorted(sizes(rec))} are not the netlist's {sorted(load(cell).params)}")
     pairs = [("energy_fj", res[m_e].get("e_total"), 1e15), ("delay_ps", res[m_d].get("delay"), 1e12)]

@@ -1,12 +1,15 @@
 """Transient bench for clocked cells with ngspice and the IHP SG13G2 models.
 
-One bench serves every clocked cell: `run_bench` drives the clock and any
+One bench serves every clocked cell: `run_signoff` drives the clock and any
 number of inputs and samples any number of outputs as the cell's BENCH says
-(docs/bench.md; mcs.golden.Bench); port order comes from the netlist (or
-`ports`).  Timing follows mcs.golden: cycle i is one period, CLK low in its
-first half and rising mid-cycle.  `run_sequence` is the flop's case: D takes
-bits[i] at the start of cycle i (on the falling clock edge, half a period away
-from the capturing edge); q[i] is Q sampled just before the next rising edge.
+(docs/bench.md; mcs.golden.Bench), with the data edges placed at every phase
+of the clock and, for a flop, its divide-by-2 use, each an instance of one
+ngspice deck; port order comes from the netlist (or `ports`).  Timing
+follows mcs.golden: cycle i is one period, CLK low in its first half and
+rising mid-cycle.  `run_bench` is one instance (the data on the launch edge,
+or moved: the constraint searches); `run_sequence` is the flop's case: D
+takes bits[i] at the start of cycle i; q[i] is Q sampled just before the
+next rising edge.
 
     python -m mcs.simulate CELL [--period 1e-9] [--tt] [--kit sg13g2_dfrbp_1]
 """
@@ -25,7 +28,7 @@ import numpy as np
 from mcs import slots, spec
 from mcs.errors import HANG_S, HangError, ToolError
 from mcs.extract import subckt_ports  # noqa: F401 (the one port reader; callers use it from here too)
-from mcs.golden import LAUNCHES, SAMPLES, SEQ10, Bench, expected, expected_q, make_bench  # noqa: F401
+from mcs.golden import LAUNCHES, SAMPLES, SEQ10, Bench, divide_bench, expected, expected_q, make_bench  # noqa: F401
 
 ROOT = Path(__file__).resolve().parents[1]
 PDK = "ihp-sg13g2"
@@ -124,19 +127,62 @@ def _node(port):
     return re.sub(r"\W", "_", port.lower())
 
 
-def _nodes(ports, bench):
-    """Bench node for each port: clock, inputs, outputs, supplies, tie rails,
-    else a private node."""
-    role = {"VDD": "vdd", "VSS": "0"}
+@dataclass(frozen=True)
+class Variant:
+    """One instance of a bench deck: the bench it is driven with and checked
+    against, and where its data edges sit (s from the launch edge, per input)."""
+    label: str
+    bench: Bench
+    shift: dict = field(default_factory=dict)
+    timed: bool = False   # the placement the delays are read from: data settled farthest from the edges
+
+
+def guards(period):
+    """(hold, setup) distances (s) of the placements nearest the capturing
+    edges: the spec's guards, at most a quarter of the period (the mid-phase
+    placements lie there)."""
+    return (min(spec.SIGNOFF["hold_guard_ps"] * 1e-12, period / 4),
+            min(spec.SIGNOFF["setup_guard_ps"] * 1e-12, period / 4))
+
+
+def variants(bench, period):
+    """The sign-off instances of `bench` (docs/bench.md): its data edges at
+    each phase of its window, and its divide-by-2 use if it has one."""
+    if not bench.clock:     # a buffer: its input changes are its edges
+        return [Variant("at_launch", bench, {p: 0.0 for p in bench.inputs}, True)]
+    g_h, g_s = guards(period)
+    edge = {"fall": ("fall", "rise"), "rise": ("rise", "fall")}[bench.launch]   # launch edge, the other edge
+    half = {"fall": "low", "rise": "high"}
+    if bench.window == "cycle":     # between the capturing edges around the launch edge
+        at = [(f"after_{edge[1]}", -period / 2 + g_h), (f"mid_{half[edge[1]]}", -period / 4),
+              (f"at_{edge[0]}", 0.0), (f"mid_{half[edge[0]]}", period / 4), (f"before_{edge[1]}", period / 2 - g_s)]
+    elif bench.window == "half":    # within the launch half period
+        at = [(f"after_{edge[0]}", g_h), (f"mid_{half[edge[0]]}", period / 4), (f"before_{edge[1]}", period / 2 - g_s)]
+    else:
+        at = [(f"at_{edge[0]}" if bench.inputs else "sequence", 0.0)]
+    # delays are read where the data sit farthest from both capturing edges
+    # (near one, a flop's clock-to-output delay grows: setup push-out)
+    timed = {"cycle": 2, "half": 1}.get(bench.window, 0)
+    out = [Variant(label, bench, {p: dt for p in bench.inputs}, k == timed) for k, (label, dt) in enumerate(at)]
+    if bench.divide:
+        out.append(Variant("divide_by_2", divide_bench(bench)))
+    return out
+
+
+def _nodes(ports, bench, k):
+    """Bench node of instance k for each port: clock, inputs, outputs,
+    supplies, tie rails, fed-back inputs, else a private node."""
+    role = {"VDD": f"vdd{k}", "VSS": "0"}
     if bench.clock:
-        role[bench.clock.upper()] = "clk"
-    role.update({p.upper(): f"in_{_node(p)}" for p in bench.inputs})
-    role.update({p.upper(): f"out_{_node(p)}" for p in bench.outputs})
-    role.update({p.upper(): ("vdd" if v else "0") for p, v in bench.ties.items()})
+        role[bench.clock.upper()] = f"clk{k}"
+    role.update({p.upper(): f"in{k}_{_node(p)}" for p in bench.inputs})
+    role.update({p.upper(): f"out{k}_{_node(p)}" for p in bench.outputs})
+    role.update({p.upper(): (f"vdd{k}" if v else "0") for p, v in bench.ties.items()})
+    role.update({p.upper(): f"fb{k}_{_node(p)}" for p in bench.feedback})
     missing = sorted(set(role) - {p.upper() for p in ports})
     if missing:
         raise ToolError(f"ports {ports} lack {missing}")
-    return [role.get(p.upper(), f"nc_{p}") for p in ports]
+    return [role.get(p.upper(), f"nc{k}_{p}") for p in ports]
 
 
 def _pwl(bits, period, t0, edge, vdd):
@@ -147,30 +193,50 @@ def _pwl(bits, period, t0, edge, vdd):
     return " ".join(f"{t:.6e} {b * vdd:g}" for t, b in pts)
 
 
-def write_deck(path, netlist, subckt, ports, cond, bench, period, load_ff, edge, shift=None, high=None):
-    """`shift` {input: s} moves that input's changes from the launch edge
-    (the constraint searches of mcs.arcs); `high` is the clock's high time
-    between its 50 % points (default half the period; the pulse-width
-    searches of mcs.arcs).  The rising edges stay where they are."""
+def _vectors(k, bench):
+    """The columns instance k writes, in the order _analyse reads them."""
+    return ([f"v(clk{k})"] + [f"v(in{k}_{_node(p)})" for p in bench.inputs] +
+            [f"v(out{k}_{_node(p)})" for p in bench.outputs] +
+            [f"i(vvdd{k})", f"i(vclk{k})"] + [f"i(vin{k}_{_node(p)})" for p in bench.inputs])
+
+
+INVERTER = "sg13g2_inv_1"   # the kit's, in a divide-by-2 bench's feedback
+
+
+def write_deck(path, netlist, subckt, ports, cond, insts, period, load_ff, edge, high=None):
+    """A deck of the Variants `insts`, each instance with its own supply,
+    clock and input sources (so each one's energy is its own) and its
+    loads; a fed-back input is driven by the kit's inverter from its output
+    (supplied apart, not counted).  `high` is the clock's high time between
+    its 50 % points (default half the period; the pulse-width searches of
+    mcs.arcs).  The rising edges stay where they are."""
     high = period / 2 if high is None else high
-    tstop = (bench.cycles + 0.5) * period
-    t0 = LAUNCHES[bench.launch] * period / 2
-    shift = shift or {}
-    srcs = "\n".join(f"Vin_{_node(p)} in_{_node(p)} 0 PWL({_pwl(b, period, t0 + shift.get(p, 0.0), edge, cond.vdd)})"
-                      for p, b in bench.inputs.items())
-    loads = "\n".join(f"Cout_{_node(p)} out_{_node(p)} 0 {load_ff}f" for p in bench.outputs)
-    vecs = ["v(clk)"] + [f"v(in_{_node(p)})" for p in bench.inputs] + \
-           [f"v(out_{_node(p)})" for p in bench.outputs] + \
-           ["i(vvdd)", "i(vclk)"] + [f"i(vin_{_node(p)})" for p in bench.inputs]
-    path.write_text(f"""* {subckt} sequence bench, {cond.name}, period {period:g} s
-.include {Path(netlist).resolve()}
+    cycles = {v.bench.cycles for v in insts}
+    tstop = (max(cycles) + 0.5) * period
+    kit = pdk_paths()["stdcells"]
+    lines, vecs = [], []
+    for k, v in enumerate(insts):
+        b = v.bench
+        t0 = LAUNCHES[b.launch] * period / 2
+        lines += [f"* instance {k}: {v.label}", f"Vvdd{k} vdd{k} 0 {cond.vdd}",
+                  f"Vclk{k} clk{k} 0 PULSE(0 {cond.vdd} {period / 2:.6e} {edge:.6e} {edge:.6e} "
+                  f"{high - edge:.6e} {period:.6e})"]
+        lines += [f"Vin{k}_{_node(p)} in{k}_{_node(p)} 0 PWL({_pwl(bits, period, t0 + v.shift.get(p, 0.0), edge, cond.vdd)})"
+                  for p, bits in b.inputs.items()]
+        lines += [f"Cout{k}_{_node(p)} out{k}_{_node(p)} 0 {load_ff}f" for p in b.outputs]
+        lines += [f"Xfb{k}_{_node(p)} fb{k}_{_node(p)} out{k}_{_node(o)} vdd_fb 0 {INVERTER}"
+                  for p, o in b.feedback.items()]
+        lines.append(f"Xdut{k} {' '.join(_nodes(ports, b, k))} {subckt}")
+        vecs += _vectors(k, b)
+    feedback = any(v.bench.feedback for v in insts)
+    inc = f".include {Path(netlist).resolve()}"
+    if feedback:
+        inc += f"\n.include {kit}" * (Path(netlist).resolve() != kit.resolve()) + f"\nVvdd_fb vdd_fb 0 {cond.vdd}"
+    path.write_text(f"""* {subckt} sequence bench, {cond.name}, period {period:g} s, {len(insts)} instances
+{inc}
 .lib cornerMOSlv.lib {cond.corner}
 .temp {cond.temp}
-Vvdd vdd 0 {cond.vdd}
-Vclk clk 0 PULSE(0 {cond.vdd} {period / 2:.6e} {edge:.6e} {edge:.6e} {high - edge:.6e} {period:.6e})
-{srcs}
-{loads}
-Xdut {" ".join(_nodes(ports, bench))} {subckt}
+{chr(10).join(lines)}
 .tran {edge / 10:.6e} {tstop:.6e} 0 {period / 200:.6e}
 .control
 set wr_singlescale
@@ -267,9 +333,21 @@ def _crossings(t, v, level, t0, t1):
     return out
 
 
-def run_bench(netlist, subckt, ports, cond, bench, period, workdir, *,
-              load_ff=spec.SIGNOFF["load_ff"], edge_ps=spec.SIGNOFF["edge_ps"], shift=None, high=None):
-    """Run `bench` (a golden.Bench) on the cell; SimulationError unless ngspice ran cleanly."""
+RAMP_PS = spec.SIGNOFF["slew_20_80_ps"] / (spec.THRESHOLDS[2] - spec.THRESHOLDS[0])   # linear 0-100 % ramp
+
+
+def bench_line(load_ff, ramp_ps=RAMP_PS):
+    """How a loop record names the bench it was made on: the sequence at
+    every data phase, the load, the edges' 20-80 % time."""
+    slew = ramp_ps * (spec.THRESHOLDS[2] - spec.THRESHOLDS[0])
+    return f"seq10-phases load={load_ff:g}fF slew2080={slew:g}ps"
+
+
+def run_variants(netlist, subckt, ports, cond, insts, period, workdir, *,
+                 load_ff=spec.SIGNOFF["load_ff"], ramp_ps=RAMP_PS, high=None):
+    """Every Variant of `insts` in one ngspice run: {label: SeqResult};
+    SimulationError unless ngspice ran cleanly.  `ramp_ps` is the clock's and
+    the data's linear 0-100 % ramp."""
     pdk_paths()
     netlist = Path(netlist)
     if not netlist.exists():
@@ -278,16 +356,107 @@ def run_bench(netlist, subckt, ports, cond, bench, period, workdir, *,
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     deck = workdir / "bench.cir"
-    edge = edge_ps * 1e-12
-    tstop = write_deck(deck, netlist, subckt, ports, cond, bench, period, load_ff, edge, shift, high)
-
+    edge = ramp_ps * 1e-12
+    tstop = write_deck(deck, netlist, subckt, ports, cond, insts, period, load_ff, edge, high)
     cols = run_ngspice(deck, tstop)
+    out, at = {}, 1
+    for v in insts:
+        n = len(_vectors(0, v.bench))
+        out[v.label] = _analyse(cols[0], cols[at:at + n], v.bench, cond, period, edge, deck)
+        at += n
+    return out
+
+
+def run_bench(netlist, subckt, ports, cond, bench, period, workdir, *, shift=None, **kw):
+    """`bench` (a golden.Bench) as one instance, its inputs changing on the
+    launch edge or moved by `shift` {input: s} (the constraint searches of
+    mcs.arcs): a SeqResult."""
+    return run_variants(netlist, subckt, ports, cond, [Variant("launch", bench, dict(shift or {}))],
+                        period, workdir, **kw)["launch"]
+
+
+@dataclass
+class Signoff:
+    """The phase-covering sign-off bench at one condition and period: a
+    SeqResult per Variant.  Energies and delays are the worst of the data
+    placements (the divide-by-2 use is a check of function: its data come
+    from the cell itself and an inverter)."""
+    cond: Condition
+    period: float
+    runs: dict          # label -> SeqResult
+    timed_label: str
+
+    @property
+    def placements(self):
+        return [r for label, r in self.runs.items() if label != "divide_by_2"]
+
+    @property
+    def worst(self):
+        """The placement that draws the most energy per cycle."""
+        return max(self.placements, key=lambda r: r.e_total)
+
+    def __getattr__(self, name):
+        if name in ("e_vdd", "e_clk", "e_d", "e_in", "e_total"):
+            return getattr(self.worst, name)
+        if name in ("q", "outs", "arcs", "c_in", "rise", "fall"):
+            return getattr(self.timed, name)
+        raise AttributeError(name)
+
+    @property
+    def timed(self):
+        """The placement the delays are read from (Variant.timed)."""
+        return self.runs[self.timed_label]
+
+    @property
+    def t_rise(self):
+        return self.timed.t_rise
+
+    @property
+    def t_fall(self):
+        return self.timed.t_fall
+
+    @property
+    def deck(self):
+        return next(iter(self.runs.values())).deck
+
+
+def run_signoff(netlist, subckt, ports, cond, bench, period, workdir, **kw):
+    """The sign-off bench: every placement of the data and the divide-by-2
+    use (variants) in one ngspice run.  A Signoff."""
+    insts = variants(bench, period)
+    return Signoff(cond, period, run_variants(netlist, subckt, ports, cond, insts, period, workdir, **kw),
+                   next(v.label for v in insts if v.timed))
+
+
+def signoff_goldens(model_v, cell, bench):
+    """{label: golden.expected} for the sign-off variants of `bench` (the
+    placements share one model run; the period does not change the model)."""
+    out, memo = {}, {}
+    for v in variants(bench, 1e-9):
+        key = repr(v.bench)
+        if key not in memo:
+            memo[key] = expected(model_v, cell, v.bench)
+        out[v.label] = memo[key]
+    return out
+
+
+def check_signoff(result, goldens):
+    """Every variant of a Signoff against its goldens (signoff_goldens): ok
+    only if all pass; mismatches as (label, ...) of each failing variant."""
+    checks = {label: check_bench(r, goldens[label]) for label, r in result.runs.items()}
+    bad = [(label,) + m for label, c in checks.items() if not c.ok for m in (c.mismatches or [("no defined cycle",)])]
+    return Check(ok=all(c.ok for c in checks.values()), mismatches=bad,
+                 first=max(c.first for c in checks.values()))
+
+
+def _analyse(t, cols, bench, cond, period, edge, deck):
+    """A SeqResult from one instance's columns (_vectors order)."""
     ni, no = len(bench.inputs), len(bench.outputs)
-    t, vclk = cols[0], cols[1]
-    vin = dict(zip(bench.inputs, cols[2:2 + ni]))
-    vout = dict(zip(bench.outputs, cols[2 + ni:2 + ni + no]))
-    ivdd, iclk = cols[2 + ni + no], cols[3 + ni + no]
-    iin = dict(zip(bench.inputs, cols[4 + ni + no:]))
+    vclk = cols[0]
+    vin = dict(zip(bench.inputs, cols[1:1 + ni]))
+    vout = dict(zip(bench.outputs, cols[1 + ni:1 + ni + no]))
+    ivdd, iclk = cols[1 + ni + no], cols[2 + ni + no]
+    iin = dict(zip(bench.inputs, cols[3 + ni + no:]))
     if not np.all(np.isfinite([*vout.values(), ivdd])):
         raise SimulationError(f"{deck}: output is not finite")
 
@@ -331,36 +500,48 @@ def run_bench(netlist, subckt, ports, cond, bench, period, workdir, *,
         e0, e1 = np.interp([period, n * period], t, np.concatenate([[0], np.cumsum(seg)]))
         return float(e1 - e0) / (n - 1)
 
-    # An ideal input source gets its charge back on falling edges, and between
-    # edges its current is solver noise: count the charge it delivers while
-    # rising, times VDD, which is what a CMOS driver would draw from its supply.
-    e_in = {p: per_cycle(-iin[p] * vdd, np.diff(vin[p]) > 1e-6 * vdd) for p in bench.inputs}
+    # A CMOS driver of an input draws from VDD all the charge its output
+    # delivers while its pull-up is on: from the start of a rising ramp to
+    # the start of the next falling one (the ramp's own charge and the Miller
+    # charge that follows while the cell's nodes switch); what flows back
+    # into it while it is high returns to VDD and counts negative.
+    def pull_up(v):
+        dv = np.diff(v)
+        return (dv > 1e-6 * vdd) | (((v[1:] + v[:-1]) / 2 > vdd / 2) & (dv > -1e-6 * vdd))
+
+    e_in = {p: per_cycle(-iin[p] * vdd, pull_up(vin[p])) for p in bench.inputs}
     rises = {p: sum(1 for a, b in zip(bits, bits[1:]) if b > a) for p, bits in bench.inputs.items()}
-    c_in = {p: e * (n - 1) / rises[p] / vdd ** 2 for p, e in e_in.items() if rises[p]}
-    e_clk = per_cycle(-iclk * vdd, np.diff(vclk) > 1e-6 * vdd)
+    # input capacitance: the charge of the rising ramps alone (no held phase)
+    c_in = {p: per_cycle(-iin[p] * vdd, np.diff(vin[p]) > 1e-6 * vdd) * (n - 1) / rises[p] / vdd ** 2
+            for p in bench.inputs if rises[p]}
+    e_clk = per_cycle(-iclk * vdd, pull_up(vclk))
     if bench.clock:
-        c_in[bench.clock] = e_clk / vdd ** 2
+        c_in[bench.clock] = per_cycle(-iclk * vdd, np.diff(vclk) > 1e-6 * vdd) / vdd ** 2
     return SeqResult(cond, period, outs[bench.outputs[0]],
                      e_vdd=per_cycle(-ivdd * vdd), e_clk=e_clk,
                      e_d=sum(e_in.values()), rise=rise, fall=fall, deck=deck, outs=outs, e_in=e_in,
                      arcs=arcs, c_in=c_in)
 
 
-def run_sequence(netlist, subckt, ports, cond, bits, period, workdir, *, pins=PINS_DFF,
-                 ties=None, load_ff=spec.SIGNOFF["load_ff"], edge_ps=spec.SIGNOFF["edge_ps"]):
-    """The flop's bench: `bits` into pins['d'], Q sampled before the next rising edge."""
-    bench = Bench(clock=pins["clk"], inputs={pins["d"]: list(bits)}, ties=dict(ties or {}),
-                  outputs=(pins["q"],))
-    return run_bench(netlist, subckt, ports, cond, bench, period, workdir,
-                     load_ff=load_ff, edge_ps=edge_ps)
+def flop_bench(bits=SEQ10, pins=PINS_DFF, ties=None):
+    """The D flop's bench: `bits` into pins['d'], Q sampled before the next
+    rising edge, data at every phase and the divide-by-2 use."""
+    return Bench(clock=pins["clk"], inputs={pins["d"]: list(bits)}, ties=dict(ties or {}),
+                 outputs=(pins["q"],), divide={pins["d"]: pins["q"]})
 
 
-def run_conditions(netlist, subckt, ports, conditions, bits, period, workdir, jobs=None, **kw):
-    """run_sequence (run_bench if `bits` is a Bench) at each condition in
-    parallel, each in workdir/<condition>."""
-    run = run_bench if isinstance(bits, Bench) else run_sequence
+def run_sequence(netlist, subckt, ports, cond, bits, period, workdir, *, pins=PINS_DFF, ties=None, **kw):
+    """The flop's bench with D changing on the falling edge alone (one
+    instance; the datasheet's energy figure and the tests' raw runs)."""
+    return run_bench(netlist, subckt, ports, cond, flop_bench(bits, pins, ties), period, workdir, **kw)
+
+
+def run_conditions(netlist, subckt, ports, conditions, bench, period, workdir, jobs=None, **kw):
+    """run_signoff of `bench` (a Bench, or bits for the flop's) at each
+    condition in parallel, each in workdir/<condition>."""
+    bench = bench if isinstance(bench, Bench) else flop_bench(bench, ties=kw.pop("ties", None))
     with ThreadPoolExecutor(jobs or len(os.sched_getaffinity(0))) as pool:  # the cores this run may use
-        futs = [pool.submit(run, netlist, subckt, ports, c, bits, period,
+        futs = [pool.submit(run_signoff, netlist, subckt, ports, c, bench, period,
                             Path(workdir) / c.name, **kw) for c in conditions]
         return [f.result() for f in futs]
 
@@ -401,21 +582,37 @@ def kit_flop(cellname):
     return netlist, ports, {"RESET_B": 1} if "RESET_B" in ports else {}
 
 
+def ideal_flop_goldens(bench):
+    """signoff_goldens of a D flop without a model of ours (the kit's): Q
+    after each cycle is that cycle's D; as a divide-by-2 it alternates from
+    either start."""
+    (d, bits), = bench.inputs.items()
+    q = bench.outputs[0]
+    out = {}
+    for v in variants(bench, 1e-9):
+        n = v.bench.cycles
+        out[v.label] = ([{q: [(s + i) % 2 for i in range(n)]} for s in (0, 1)] if v.bench.feedback
+                        else [{q: list(bits)}])
+    return out
+
+
 def measure_kit_flop(cellname, cond, period, workdir, bits=SEQ10, **kw):
-    """The same bench on a kit flop, for comparison."""
+    """The sign-off bench on a kit flop, for comparison: (Signoff, Check)."""
     netlist, ports, ties = kit_flop(cellname)
-    return run_sequence(netlist, cellname, ports, cond, bits, period, workdir, ties=ties, **kw)
+    bench = flop_bench(bits, ties=ties)
+    r = run_signoff(netlist, cellname, ports, cond, bench, period, workdir, **kw)
+    return r, check_signoff(r, ideal_flop_goldens(bench))
 
 
 def check_cell(cell, conditions, period, bench=None, netlist=None, jobs=None, tag="pre", **kw):
-    """Simulate a cell of cells/<cell>/ at each condition on its BENCH (or
-    `bench`) against its model.v."""
+    """The sign-off bench of a cell of cells/<cell>/ (its BENCH, or `bench`)
+    at each condition against its model.v: [(Signoff, Check)]."""
     netlist = netlist or ROOT / "build" / cell / f"{cell}.spice"
     bench = bench or cell_bench(cell)
-    goldens = expected(ROOT / "cells" / cell / "model.v", cell, bench)
+    goldens = signoff_goldens(ROOT / "cells" / cell / "model.v", cell, bench)
     res = run_conditions(netlist, cell, None, conditions, bench, period,
                          ROOT / "build" / cell / "sim" / f"{tag}_{period:g}", jobs, **kw)
-    return [(r, check_bench(r, goldens)) for r in res]
+    return [(r, check_signoff(r, goldens)) for r in res]
 
 
 def _row(label, r, chk=None):
@@ -439,10 +636,9 @@ def main(argv=None):
     for r, chk in results:
         print(_row(f"{a.cell} {r.cond.name}", r, chk))
     if a.kit:
-        netlist, ports, ties = kit_flop(a.kit)
         wd = ROOT / "build" / a.cell / "sim" / f"{a.kit}_{a.period:g}"
-        for r in run_conditions(netlist, a.kit, ports, conds, SEQ10, a.period, wd, a.jobs, ties=ties):
-            print(_row(f"{a.kit} {r.cond.name}", r, check_sequence(r.q, SEQ10)))
+        for c in conds:
+            print(_row(f"{a.kit} {c.name}", *measure_kit_flop(a.kit, c, a.period, wd / c.name)))
     return 0 if all(chk.ok for _, chk in results) else 1
 
 

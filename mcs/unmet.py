@@ -71,6 +71,24 @@ def cell_rows():
     return rows
 
 
+def record_rows():
+    """Every loop record made on the current sign-off bench (the bench line it
+    names); `mcs.record check` regenerates it (tests/test_record.py)."""
+    from . import simulate, stick
+    from .netlist import load
+    rows = []
+    for cell, info in spec.CELLS.items():
+        path = ROOT / "cells" / cell / f"{cell}.stick"
+        if info["kind"] in ("tap", "fill") or not path.exists():
+            continue
+        rec = stick.parse(path).record
+        want = simulate.bench_line(load(cell).sizing_load_ff or spec.SIGNOFF["load_ff"])
+        ok = rec.get("bench") == want
+        rows.append(Row(f"record:{cell}", "record", f"{cell}'s loop record made on the sign-off bench ({want})", ok,
+                        f"made on {rec.get('bench', 'no record')!r}", f"python -m mcs.record check {cell}"))
+    return rows
+
+
 def _liberty_cells(corner):
     text = _text(f"lib/{NAME}_{spec.CORNERS[corner]['liberty']}.lib")
     return set(re.findall(r"^  cell \((\S+)\) \{", text, re.M))
@@ -287,7 +305,7 @@ def target_rows():
 
 
 def rows():
-    return cell_rows() + view_rows() + damage_rows() + block_rows() + brief_rows() + target_rows()
+    return cell_rows() + record_rows() + view_rows() + damage_rows() + block_rows() + brief_rows() + target_rows()
 
 
 def table(rs):

@@ -47,7 +47,7 @@ def simulate_cell(cell, pex, work, jobs=None):
     """Every condition and period on the extracted netlist; a failed or
     non-converging simulation is a failure."""
     bench = simulate.cell_bench(cell)
-    goldens = simulate.expected(cell_dir(cell) / "model.v", cell, bench)
+    goldens = simulate.signoff_goldens(cell_dir(cell) / "model.v", cell, bench)
     rows = []
     for period in PERIODS:
         try:
@@ -57,8 +57,9 @@ def simulate_cell(cell, pex, work, jobs=None):
             rows.append({"period": period, "condition": "any", "pass": False, "error": str(e)})
             continue
         for r in res:
-            chk = simulate.check_bench(r, goldens)
+            chk = simulate.check_signoff(r, goldens)
             rows.append({"period": period, "condition": r.cond.name, "pass": chk.ok,
+                         "variants": {label: simulate.check_bench(v, goldens[label]).ok for label, v in r.runs.items()},
                          "mismatches": chk.mismatches, "t_rise_ps": _ps(r.t_rise), "t_fall_ps": _ps(r.t_fall),
                          "e_vdd_fj": r.e_vdd * 1e15, "e_clk_fj": r.e_clk * 1e15, "e_total_fj": r.e_total * 1e15,
                          "e_in_fj": {p: e * 1e15 for p, e in r.e_in.items()}})

@@ -29,7 +29,6 @@ NAME = liberty.LIBNAME
 CELLS = spec.CELLS    # every cell, its kind, footprint and function (spec.toml)
 CORNERS_SUFFIX = {k: v[1] for k, v in characterise.CORNERS.items()}
 FMIN_CONDITIONS = holdtime.CONDITIONS
-FMIN_BISECTION = (1e-9, 1e-4, 8)   # periods (s) and steps of the lowest-clock bisection
 
 
 def build_file(cell, ext):
@@ -110,29 +109,6 @@ def arcs_all(cells, force=False, jobs=None, simulate_missing=True):
     return {c: {k: out[c][k] for k in characterise.CORNERS if k in out.get(c, {})} for c in cells}
 
 
-def fmin_fingerprint(cell):
-    """Changes with the layout, the bench and the method of the lowest-clock data."""
-    return hashlib.sha256(layout_digest(build_file(cell, "gds"), cell).encode() + b"fmin-v3 holdtime.lowest_clock"
-                          + repr(simulate.cell_bench(cell)).encode()).hexdigest()[:16]
-
-
-def fmin_data(cell, force=False, jobs=None):
-    path = LIB / "char" / f"{cell}_fmin.json"
-    fp = fmin_fingerprint(cell)
-    if path.exists() and not force:
-        d = json.loads(path.read_text())
-        if d["fingerprint"] == fp:
-            return d
-    with ThreadPoolExecutor(jobs or len(FMIN_CONDITIONS)) as pool:
-        hz = [f for f, _ in pool.map(lambda c: holdtime.lowest_clock(cell, c, pex(cell), *FMIN_BISECTION),
-                                    FMIN_CONDITIONS)]
-    d = {"fingerprint": fp, "method": "mcs.holdtime.lowest_clock: bisection of the period, 8 steps on a log scale "
-                                      "between 1 ns and 100 us, the cell's sign-off bench (10-bit sequence, 5 fF)",
-         "mhz": {c.name: (None if f is None else float(f"{f / 1e6:.3g}")) for c, f in zip(FMIN_CONDITIONS, hz)}}
-    path.write_text(json.dumps(d, indent=1) + "\n")
-    return d
-
-
 def verilog_model(cell):
     model = cell_dir(cell) / "model.v"
     if model.exists():
@@ -166,18 +142,11 @@ def liberty_text(corner, chars, fmins):
         if "failed" in chars.get(cell, {}).get(corner, {}):
             raise Incomplete(f"{cell}: its bench fails at {corner}: {chars[cell][corner]['failed']}")
         if info["kind"] == "dff":
-            fmin = None
-            if info.get("dynamic"):
-                c = FMIN_CONDITIONS[0]
-                fmin = {"mhz": fmins[cell]["mhz"][c.name], "condition": c.name}
-            cells.append(liberty.flop_cell(cell, area(cell), chars[cell][corner], info["footprint"], fmin))
+            cells.append(liberty.flop_cell(cell, area(cell), chars[cell][corner], info["footprint"],
+                                           fmins.get(cell)))
         elif info["kind"] == "bench":
-            fmin = None
-            if info.get("dynamic"):
-                c = FMIN_CONDITIONS[0]
-                fmin = {"mhz": fmins[cell]["mhz"][c.name], "condition": c.name}
             cells.append(liberty.bench_cell(cell, area(cell), chars[cell][corner], info["footprint"],
-                                            info["form"], fmin))
+                                            info["form"], fmins.get(cell)))
         else:
             cells.append(liberty.physical_cell(cell, area(cell), info["footprint"], info["function"]))
     return liberty.library(corner, cells)
@@ -194,7 +163,7 @@ def generate(force=False, datasheets=True, jobs=None, simulate_missing=True):
     flops = [c for c, i in CELLS.items() if i["kind"] == "dff"]
     chars = char_all(flops, force, jobs, simulate_missing)
     chars.update(arcs_all([c for c, i in CELLS.items() if i["kind"] == "bench"], force, jobs, simulate_missing))
-    fmins = {c: fmin_data(c, force, jobs) for c, i in CELLS.items() if i.get("dynamic")}
+    fmins = {c: holdtime.data(c, force, jobs) for c, i in CELLS.items() if i.get("dynamic")}
     # every text first: a cell that cannot be described stops the command before any view is replaced
     libs = [liberty_text(corner, chars, fmins) for corner in characterise.CORNERS]
     verilog = f"// {NAME}: behavioural models with specify blocks\n\n" + "\n".join(verilog_model(c) for c in CELLS)

@@ -35,24 +35,24 @@ def pex(tmp_path_factory):
 def test_d_and_clk_swapped_fails_the_sequence(cell, pex, tmp_path):
     net = pex(cell)
     bench = simulate.cell_bench(cell)
-    goldens = simulate.expected(cell_dir(cell) / "model.v", cell, bench)
+    goldens = simulate.signoff_goldens(cell_dir(cell) / "model.v", cell, bench)
     ports = simulate.subckt_ports(net, cell)
     swapped = [{"D": "CLK", "CLK": "D"}.get(p, p) for p in ports]
     cond = simulate.SIX_CONDITIONS[0]
-    ok = simulate.run_bench(net, cell, ports, cond, bench, 1e-9, tmp_path / "ok")
-    bad = simulate.run_bench(net, cell, swapped, cond, bench, 1e-9, tmp_path / "bad")
-    assert simulate.check_bench(ok, goldens).ok
-    assert not simulate.check_bench(bad, goldens).ok
+    ok = simulate.run_signoff(net, cell, ports, cond, bench, 1e-9, tmp_path / "ok")
+    bad = simulate.run_signoff(net, cell, swapped, cond, bench, 1e-9, tmp_path / "bad")
+    assert simulate.check_signoff(ok, goldens).ok
+    assert not simulate.check_signoff(bad, goldens).ok
 
 
 def test_div2_fed_back_from_q_fails_the_sequence(pex, tmp_path, monkeypatch):
     """Its layout toggles; the same flop with its first stage gated by Q
     instead of QB holds its state, which neither start state's golden allows."""
     bench = simulate.cell_bench(DIV2)
-    goldens = simulate.expected(cell_dir(DIV2) / "model.v", DIV2, bench)
+    goldens = simulate.signoff_goldens(cell_dir(DIV2) / "model.v", DIV2, bench)
     cond = simulate.SIX_CONDITIONS[0]
     good = pex(DIV2)
-    assert simulate.check_bench(simulate.run_bench(good, DIV2, None, cond, bench, 1e-9, tmp_path / "ok"), goldens).ok
+    assert simulate.check_signoff(simulate.run_signoff(good, DIV2, None, cond, bench, 1e-9, tmp_path / "ok"), goldens).ok
     copy = tmp_path / "cells" / DIV2
     shutil.copytree(cell_dir(DIV2), copy)
     src = (copy / "netlist.py").read_text()
@@ -63,7 +63,8 @@ def test_div2_fed_back_from_q_fails_the_sequence(pex, tmp_path, monkeypatch):
     assert net.device("MP1").g == net.device("MN1").g == "Q"
     bad = tmp_path / f"{DIV2}.spice"
     bad.write_text(netlist.spice(net))
-    assert not simulate.check_bench(simulate.run_bench(bad, DIV2, None, cond, bench, 1e-9, tmp_path / "bad"), goldens).ok
+    assert not simulate.check_signoff(simulate.run_signoff(bad, DIV2, None, cond, bench, 1e-9, tmp_path / "bad"),
+                                      goldens).ok
 
 
 def reset_bench(clk, reset_b, d):
@@ -72,7 +73,7 @@ def reset_bench(clk, reset_b, d):
     D changes only where CLK falls or stays, so no bit races a rising edge."""
     bits = lambda s: [int(c) for c in s]
     return golden.Bench(clock=None, inputs={"CLK": bits(clk), "RESET_B": bits(reset_b), "D": bits(d)},
-                        outputs=("Q",), sample="fall")
+                        outputs=("Q",), sample="fall", window=None, divide={})
 
 
 RESET_CASES = {   # name -> (bench, Q the model gives from period 1 on)
@@ -88,8 +89,8 @@ RESET_CASES = {   # name -> (bench, Q the model gives from period 1 on)
 @pytest.mark.parametrize("case", RESET_CASES)
 def test_reset_with_clock_held_then_clocks_after_release(cell, case, pex, tmp_path):
     bench, q = RESET_CASES[case]
-    goldens = simulate.expected(cell_dir(cell) / "model.v", cell, bench)
-    assert goldens[0]["Q"][1:] == q     # the model itself resets and clocks as meant
+    goldens = simulate.signoff_goldens(cell_dir(cell) / "model.v", cell, bench)
+    assert goldens["at_launch"][0]["Q"][1:] == q     # the model itself resets and clocks as meant
     res = simulate.run_conditions(pex(cell), cell, None, ALL_CORNERS, bench, 1e-9, tmp_path, jobs=2)
-    checks = {r.cond.name: simulate.check_bench(r, goldens) for r in res}
+    checks = {r.cond.name: simulate.check_signoff(r, goldens) for r in res}
     assert not {name: c.mismatches for name, c in checks.items() if not c.ok}

@@ -6,7 +6,7 @@ import pytest
 from mcs import build, extract
 from mcs.golden import Bench, expected
 from mcs.netlist import cell_dir
-from mcs.simulate import Condition, check_bench, run_bench, subckt_ports
+from mcs.simulate import Condition, check_signoff, run_signoff, signoff_goldens, subckt_ports
 
 # (cell, inputs in order A, B; "0"/"1" a tie), output net.  Section 1 computes
 # A & B (a NAND, then NOR and NAND with a tie as inverters); section 2 passes it on.
@@ -19,7 +19,7 @@ PORTS = ["CLK", "A", "B", "Q4", "Q8", "VDD", "VSS"]
 # Inputs launched on the falling edge feed the NC stage that evaluates while
 # CLK is high; each section's output is valid at the next rising edge.
 BENCH = Bench(inputs={"A": [1, 1, 0, 1, 1, 0, 1, 0, 0, 1, 1, 1], "B": [1, 0, 1, 1, 1, 1, 0, 0, 1, 1, 1, 0]},
-              outputs=("Q4", "Q8"), sample="next_rise")
+              outputs=("Q4", "Q8"), sample="next_rise", window="half", divide={})
 
 
 def _pins(cell, ins, out):
@@ -65,6 +65,6 @@ def test_golden_pipeline_is_and_with_one_cycle_per_section(pipeline):
                                          (Condition("mos_ss", 0.972, 125), 1e-7)])
 def test_pipeline_postlayout(pipeline, tmp_path, cond, period):
     net, model = pipeline
-    r = run_bench(net, "pipe", None, cond, BENCH, period, tmp_path)
-    chk = check_bench(r, expected(model, "pipe", BENCH))
-    assert chk.ok, (chk.mismatches, r.outs)
+    r = run_signoff(net, "pipe", None, cond, BENCH, period, tmp_path)
+    chk = check_signoff(r, signoff_goldens(model, "pipe", BENCH))
+    assert chk.ok, (chk.mismatches, {k: v.outs for k, v in r.runs.items()})

@@ -111,7 +111,8 @@ def test_missing_pdk_named(monkeypatch, tmp_path):
 
 def test_kit_flop_matches_reference(tmp_path):
     """Bench sanity: kit-notes measured sg13g2_dfrbp_1 at 206/185 ps on a divider bench."""
-    r = measure_kit_flop("sg13g2_dfrbp_1", TT, 1e-9, tmp_path)
-    assert r.q == SEQ10
+    r, chk = measure_kit_flop("sg13g2_dfrbp_1", TT, 1e-9, tmp_path)
+    assert chk.ok and r.q == SEQ10
+    assert r.runs["divide_by_2"].q in ([(s + i) % 2 for i in range(11)] for s in (0, 1))   # toggles through an inverter
     assert r.t_rise == pytest.approx(206e-12, rel=0.1) and r.t_fall == pytest.approx(185e-12, rel=0.1)
 

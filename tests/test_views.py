@@ -10,7 +10,7 @@ import klayout.db as db
 import numpy as np
 import pytest
 
-from mcs import arcs, characterise, lef, liberty, simulate, views
+from mcs import arcs, characterise, holdtime, lef, liberty, simulate, views
 from mcs.characterise import CORNERS, LOADS
 
 LIB = views.LIB
@@ -201,10 +201,10 @@ def _liberty_arc(text, cell, kind):
 def _independent_arc(flop, tmp_path):
     """CLK->Q rise and fall at CLK slew index 1 (0.0966 ns) and load LOADS[1]
     from the 10-bit sequence bench of mcs.simulate (PULSE clock, own measurement)."""
-    edge_ps = characterise.CLK_SLEWS[1] / 0.6 * 1e3
+    ramp_ps = characterise.CLK_SLEWS[1] / 0.6 * 1e3
     ties = {"RESET_B": 1} if characterise.our_flop(flop).reset else None
     r = simulate.run_sequence(views.pex(flop), flop, None, CORNERS["typ"][0], simulate.SEQ10, 4e-9, tmp_path,
-                              load_ff=LOADS[1] * 1e3, edge_ps=edge_ps, ties=ties)
+                              load_ff=LOADS[1] * 1e3, ramp_ps=ramp_ps, ties=ties)
     return r.t_rise * 1e9, r.t_fall * 1e9
 
 
@@ -296,7 +296,7 @@ def test_lowest_clock_data_matches_current_layout(cell):
     """The lowest-clock figures in the Liberty comments and datasheets belong
     to the layout and bench as they are now."""
     d = json.loads((LIB / "char" / f"{cell}_fmin.json").read_text())
-    assert d["fingerprint"] == views.fmin_fingerprint(cell), "stale: rerun python -m mcs.views"
+    assert d["fingerprint"] == holdtime.fingerprint(cell), "stale: rerun python -m mcs.views"
     assert set(d["mhz"]) == {c.name for c in views.FMIN_CONDITIONS}
 
 

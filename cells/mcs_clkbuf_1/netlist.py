@@ -34,4 +34,4 @@ DEVICES = devices(FINGERS)
 
 # Combinational bench (proposed "clock": None mode, docs/bench.md): A takes
 # the 10-bit sequence at the start of each cycle, X is sampled before mid-cycle.
-BENCH = {"clock": None, "inputs": {"A": "SEQ10"}, "outputs": ["X"], "sample": "rise"}
+BENCH = {"clock": None, "inputs": {"A": "SEQ10"}, "outputs": ["X"], "sample": "rise", "window": None, "divide": {}}

@@ -80,4 +80,5 @@ BENCH = {
     "inputs": {"MODIN_B": "0101010010", "P": "0100101010"},
     "outputs": ["FOUT", "MODOUT_B"],
     "init": {"fout_r": [0, 1], "modout_b_r": [0, 1]},
+    "window": "cycle", "divide": {},
 }

@@ -24,7 +24,7 @@ PARAMS = {      # width (um) of each device group; L is 0.13 um
 }
 
 # no data input: ten cycles from either start state of the model's register
-BENCH = {"inputs": {}, "outputs": ["Q"], "init": {"q_r": [0, 1]}}
+BENCH = {"inputs": {}, "outputs": ["Q"], "init": {"q_r": [0, 1]}, "window": None, "divide": {}}
 
 # name, type, drain, gate, source, width parameter (bulk: VDD for p, VSS for n)
 DEVICES = [

@@ -82,4 +82,5 @@ BENCH = {
     "inputs": {"MC": "SEQ10"},
     "outputs": ["FOUT"],
     "init": {"q1_r": [0, 1], "q2_r": [0, 1], "q3_r": [0, 1]},
+    "window": "cycle", "divide": {},
 }

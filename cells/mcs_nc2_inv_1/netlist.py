@@ -26,4 +26,5 @@ DEVICES = [
 # docs/bench.md: inputs change on the edge before the phase in which the stage
 # acts and Y is sampled at the end of that phase.
 BENCH = {"clock": "CLK", "inputs": {"A": "SEQ10"},
-         "outputs": ["Y"], "launch": "fall", "sample": "fall"}
+         "outputs": ["Y"], "launch": "fall", "sample": "fall",
+         "window": "half", "divide": {}}

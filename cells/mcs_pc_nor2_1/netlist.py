@@ -27,4 +27,5 @@ DEVICES = [
 # acts and Y is sampled at the end of that phase.
 BENCH = {"clock": "CLK", "inputs": {"A": [1, 1, 1, 1, 0, 0, 0, 1, 0, 0, 1, 0],
                      "B": [0, 1, 1, 1, 0, 0, 0, 0, 1, 0, 1, 1]},
-         "outputs": ["Y"], "launch": "rise", "sample": "next_rise"}
+         "outputs": ["Y"], "launch": "rise", "sample": "next_rise",
+         "window": "half", "divide": {}}
