@@ -5,6 +5,7 @@
 #   make unmet    the list of what is not yet built or met
 #   make verify CELL=mcs_dfftspc_1
 #   make views    lib/: the library views and a datasheet per cell
+#   make low-clock  reports/low_clock.md: every dynamic cell's lowest working clock at 125 C
 SHELL := /bin/bash
 export PDK := ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
@@ -24,8 +25,8 @@ LIBSRC := $(wildcard mcs/*.py)
 GDS := $(foreach c,$(CELLS),build/$(c)/$(c).gds)
 VERIFIED := $(foreach c,$(CELLS),build/$(c)/verify.json)
 
-.PHONY: all setup kit cells verify verify-all report test bench clean views unmet
-all: report views
+.PHONY: all setup kit cells verify verify-all report test bench clean views unmet low-clock
+all: report views low-clock
 
 kit:
 	@test -f "$(KIT)/libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json" || \
@@ -63,6 +64,10 @@ reports/cells.md: $(VERIFIED) mcs/report.py
 # lib/: CDL, Verilog, LEF, three Liberty files (characterisation cached in lib/char by netlist hash), datasheets
 views: $(VERIFIED)
 	$(PY) -m mcs.views --jobs $(JOBS)
+
+# reports/low_clock.md and .json: every dynamic cell's lowest clock (lib/char, written by views)
+low-clock: views
+	$(PY) -m mcs.holdtime --jobs $(JOBS) > /dev/null
 
 test: .venv/.stamp cells
 	$(PY) -m pytest -q -n $(JOBS) tests

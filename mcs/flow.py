@@ -376,6 +376,38 @@ def masters(def_file):
     return set(re.findall(r"^\s*- \S+ (\S+)", comps, re.M))
 
 
+def low_clock_lines(block):
+    """What STA does not check, from the committed lowest clocks (mcs.holdtime,
+    lib/char/<cell>_fmin.json): the lowest input clock at which the block's
+    slowest-clocked dynamic instance (spec: slowest_dynamic_clock) still
+    works, per low-clock condition, against the block's stated clock."""
+    out = []
+    for variant, b in [(None, spec.block(block))] + [(k, v) for k, v in spec.block(block).items()
+                                                      if isinstance(v, dict) and "slowest_dynamic_clock" in v]:
+        slow = b.get("slowest_dynamic_clock")
+        if not slow:
+            continue
+        path = ROOT / "lib" / "char" / f"{slow['cell']}_fmin.json"
+        if not path.exists():
+            out += [f"Lowest input clock: {path.relative_to(ROOT)} missing (python -m mcs.holdtime).", ""]
+            continue
+        mhz = json.loads(path.read_text())["mhz"]
+        f_in = 1e3 / spec.block(block)["period_ns"]
+        n = slow["input_periods"]
+        out.append(f"Lowest input clock{f' ({variant})' if variant else ''}: the slowest-clocked dynamic instance, "
+                   f"a `{slow['cell']}`, runs at 1/{n} of the input clock; its lowest working clock "
+                   f"(`{path.relative_to(ROOT)}`, the phase-covering sign-off bench) sets the input's:")
+        for cond, m in mhz.items():
+            if m is None:
+                out.append(f"- {cond}: the cell holds at the longest period tried: no lower bound.")
+            else:
+                need = n * m
+                out.append(f"- {cond}: {m:g} MHz x {n} = {need:.4g} MHz; the stated {f_in:g} MHz clock "
+                           + ("meets it." if f_in >= need else f"does NOT: stage clock {f_in / n:.4g} MHz."))
+        out.append("")
+    return out
+
+
 def write_report():
     """reports/blocks.md: every finished run side by side, kit against ours,
     with the commands; each block's flow/<block>/notes.md says why we win or lose."""
@@ -418,6 +450,7 @@ def write_report():
         lines += [""] + [f"- {r['lib']}: `{r['command']}`; masters: {', '.join(r['masters'])}" for r in runs]
         notes = FLOW / block / "notes.md"
         lines += ([""] + notes.read_text().splitlines() if notes.exists() else []) + [""]
+        lines += low_clock_lines(block)
     out = ROOT / "reports/blocks.md"
     out.parent.mkdir(exist_ok=True)
     out.write_text("\n".join(lines))

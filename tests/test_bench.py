@@ -7,10 +7,11 @@ from pathlib import Path
 import pytest
 
 from mcs import netlist as nl
+from mcs import spec
 from mcs.errors import InputError
 from mcs.golden import SEQ10, Bench, expected, make_bench
-from mcs.simulate import (Condition, SeqResult, cell_bench, check_bench, run_bench,
-                          run_sequence)
+from mcs.simulate import (Condition, SeqResult, cell_bench, check_bench, check_signoff, run_bench,
+                          run_sequence, run_signoff, signoff_goldens, variants)
 
 CELLS = Path(__file__).resolve().parents[1] / "cells"
 FLOP = "mcs_dfftspc_1"
@@ -119,3 +120,76 @@ def test_stage_delays_count_both_clock_edges(tmp_path):
     path.write_text(nl.spice(nl.load(cell)))
     r = run_bench(path, cell, None, TT, cell_bench(cell), 1e-9, tmp_path / "sim")
     assert r.rise and r.fall and max(r.rise + r.fall) < 250e-12, (r.rise, r.fall)
+
+
+# ---------------------------------------------------------------- data at every phase
+
+def test_a_flops_placements_cover_the_cycle_between_capturing_edges():
+    """Five placements from the hold guard after one capturing edge to the
+    setup guard before the next (50 % to 50 %), and the divide-by-2 use."""
+    T = 1e-9
+    v = variants(Bench(), T)
+    g_h, g_s = spec.SIGNOFF["hold_guard_ps"] * 1e-12, spec.SIGNOFF["setup_guard_ps"] * 1e-12
+    assert [x.label for x in v] == ["after_rise", "mid_high", "at_fall", "mid_low", "before_rise", "divide_by_2"]
+    shifts = [x.shift["D"] for x in v[:5]]
+    assert shifts == pytest.approx([-T / 2 + g_h, -T / 4, 0, T / 4, T / 2 - g_s])
+    assert [x.timed for x in v] == [False, False, True, False, False, False]
+    div = v[-1].bench
+    assert div.inputs == {} and div.feedback == {"D": "Q"} and div.init == {"D": [0, 1]}
+    # at a short period the guards stop at a quarter period
+    short = [x.shift["D"] for x in variants(Bench(), 4e-10)[:5]]
+    assert short[0] == pytest.approx(-1e-10) and short[-1] == pytest.approx(1e-10)
+
+
+def test_a_stage_is_placed_within_its_launch_half_and_a_buffer_on_its_edges():
+    nc = cell_bench("mcs_nc_inv_1")       # launched on the falling edge, input held while CLK is high
+    pc = cell_bench("mcs_pc_inv_1")       # launched on the rising edge
+    T = 1e-9
+    assert [(x.label, x.shift["A"]) for x in variants(nc, T)] == [
+        ("after_fall", pytest.approx(1e-10)), ("mid_low", pytest.approx(T / 4)), ("before_rise", pytest.approx(3e-10))]
+    assert [x.label for x in variants(pc, T)] == ["after_rise", "mid_high", "before_fall"]
+    assert [(x.label, x.shift) for x in variants(cell_bench("mcs_clkbuf_1"), T)] == [("at_launch", {"A": 0.0})]
+    assert [x.label for x in variants(cell_bench("mcs_div2tspc_1"), T)] == ["sequence"]
+
+
+@pytest.mark.parametrize("spec_", [{"window": "sometimes"}, {"divide": {"A": "Q"}}, {"divide": {"D": "QB"}},
+                                   {"feedback": {"D": "Q"}}, {"clock": None, "window": "cycle", "divide": {}}])
+def test_bad_window_or_divide_named(spec_):
+    with pytest.raises(InputError, match="here.py"):
+        make_bench(spec_, "here.py")
+
+
+def test_divide_by_2_golden_alternates_from_either_start():
+    gs = signoff_goldens(CELLS / FLOP / "model.v", FLOP, Bench())
+    assert gs["divide_by_2"] == [{"Q": [(s + i) % 2 for i in range(len(SEQ10) + 1)]} for s in (0, 1)]
+    assert all(gs[k] == [{"Q": SEQ10}] for k in gs if k != "divide_by_2")
+
+
+def test_each_placement_is_its_own_instance_and_the_worst_decides(tmp_path):
+    """One deck, an instance per placement with its own sources: every
+    placement of the schematic flop passes at tt; the run's energy is the
+    largest placement's, its delays the timed placement's; the clock
+    driver's energy exceeds its ramps' charge (the Miller charge after
+    them is counted)."""
+    path = tmp_path / f"{FLOP}.spice"
+    path.write_text(nl.spice(nl.load(FLOP)))
+    b = cell_bench(FLOP)
+    r = run_signoff(path, FLOP, None, TT, b, 1e-9, tmp_path / "sim")
+    deck = r.deck.read_text()
+    assert deck.count("\nXdut") == len(r.runs) == 6 and deck.count("\nVclk") == 6
+    assert check_signoff(r, signoff_goldens(CELLS / FLOP / "model.v", FLOP, b)).ok
+    assert r.e_total == max(x.e_total for k, x in r.runs.items() if k != "divide_by_2")
+    assert r.t_rise == r.runs["at_fall"].t_rise and r.t_fall == r.runs["at_fall"].t_fall
+    for x in r.runs.values():
+        assert x.e_clk > x.c_in["CLK"] * TT.vdd ** 2 > 0
+
+
+def test_a_failing_placement_fails_the_run(tmp_path):
+    """One placement's mismatch fails the whole run and is named by its label."""
+    gs = {"a": [{"Q": [0, 1]}], "b": [{"Q": [0, 1]}]}
+    ok = SeqResult(TT, 1e-9, None, 0, 0, 0, outs={"Q": [0, 1]})
+    bad = SeqResult(TT, 1e-9, None, 0, 0, 0, outs={"Q": [0, 0]})
+    from mcs.simulate import Signoff
+    assert check_signoff(Signoff(TT, 1e-9, {"a": ok, "b": ok}, "a"), gs).ok
+    chk = check_signoff(Signoff(TT, 1e-9, {"a": ok, "b": bad}, "a"), gs)
+    assert not chk.ok and chk.mismatches == [("b", 1, 1, 0)]

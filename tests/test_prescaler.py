@@ -77,6 +77,6 @@ def test_div23_starts_from_any_state_at_mos_fs(pex, tmp_path):
     with the pre-roll cycle of a bench without reset it passes."""
     cell = chain.CELL
     bench = simulate.cell_bench(cell)
-    goldens = simulate.expected(ROOT / "cells" / cell / "model.v", cell, bench)
-    r = simulate.run_bench(pex, cell, None, simulate.Condition("mos_fs", 1.08, -40), bench, 1e-8, tmp_path)
-    assert simulate.check_bench(r, goldens).ok, (r.outs, goldens)
+    goldens = simulate.signoff_goldens(ROOT / "cells" / cell / "model.v", cell, bench)
+    r = simulate.run_signoff(pex, cell, None, simulate.Condition("mos_fs", 1.08, -40), bench, 1e-8, tmp_path)
+    assert simulate.check_signoff(r, goldens).ok, ({k: v.outs for k, v in r.runs.items()}, goldens)

@@ -248,16 +248,25 @@ def test_refine_keeps_only_moves_that_lower_the_worst_energy(monkeypatch):
     assert len(steps) == 2 * sum(len({*bounds[k], hand[k]}) - 1 for k in hand)
 
 
-def test_a_cell_that_must_hold_is_refused_a_set_that_does_not(cache):
-    """mcs_dfftspck_1 is a holding cell (spec: 10 ms): at the sizes a refinement
-    without that check kept at 1 GHz it holds only to 4.1 ms at mos_ff 125 C,
-    and the sweep's sign-off refuses it; its hand sizes hold."""
+def test_the_loop_signs_off_on_the_phase_covering_bench(cache, tmp_path):
+    """The keeper flop at its hand sizes passes every sign-off condition at
+    1 GHz with D changing on the falling edge alone (one instance, the old
+    bench), and the loop's sign-off refuses it all the same: its hold is
+    longer than the 100 ps after the rising edge at which the phase-covering
+    bench changes D."""
+    from mcs import simulate
     cell = "mcs_dfftspck_1"
-    hand = load(cell).params
-    assert load(cell).hold_period == spec.LOW_CLOCK["hold_period_s"] == 1e-2
+    dut = sweep.layout_dut(cell, load(cell).params)
+    for cond in simulate.SIX_CONDITIONS:
+        r = simulate.run_bench(dut.netlist, cell, None, cond, dut.bench, 1e-9, tmp_path / cond.name)
+        assert simulate.check_bench(r, dut.golden["at_fall"]).ok, cond.name
     ev = sweep.Evaluator(4, sweep.Progress(quiet=True))
-    leaky = sweep.layout_dut(cell, {**hand, "wp1": 0.3, "wp2": 0.48, "wn2": 0.3, "wno": 0.3})
-    why = sweep.signoff_failure(ev, leaky)
-    assert "mos_ff_1.32V_125C" in why and why.endswith(": does not hold with a 0.01 s clock period"), why
-    assert sweep.signoff_failure(ev, sweep.layout_dut(cell, hand)) is None
+    why = sweep.signoff_failure(ev, dut)
     ev.pool.shutdown()
+    assert why and why.endswith("at 1 ns"), why
+    assert any("after_rise" in r["error"] for r in _cached(cache) if not r["ok"])
+
+
+def _cached(cache):
+    import json
+    return [json.loads(p.read_text()) for p in (cache / "sim").rglob("*.json")]

@@ -300,6 +300,26 @@ def test_lowest_clock_data_matches_current_layout(cell):
     assert set(d["mhz"]) == {c.name for c in views.FMIN_CONDITIONS}
 
 
+@pytest.mark.parametrize("cell", [c for c, i in views.CELLS.items() if i.get("dynamic")])
+def test_lowest_clock_in_every_liberty_and_datasheet(cell):
+    """Both 125 C figures, as the attribute a script reads (declared in each
+    library's header) in every corner's Liberty and in the datasheet, equal
+    lib/char; a cell that holds states the longest period's clock."""
+    d = json.loads((LIB / "char" / f"{cell}_fmin.json").read_text())
+    sheet = (LIB / "datasheets" / f"{cell}.md").read_text()
+    for corner in CORNERS:
+        text = (LIB / f"{views.NAME}_{views.CORNERS_SUFFIX[corner]}.lib").read_text()
+        body = text[text.index(f"cell ({cell})"):]
+        body = body[:body.index("\n  cell (") if "\n  cell (" in body else None]
+        for cond, mhz in d["mhz"].items():
+            attr = liberty.lowest_clock_attr(cond)
+            assert f"define ({attr}, cell, float);" in text
+            got = float(re.search(rf"^\s*{attr} : (\S+);", body, re.M).group(1))
+            assert got == pytest.approx(mhz if mhz is not None else liberty.HOLD_MHZ, rel=1e-3), (corner, cond)
+    for cond, mhz in d["mhz"].items():
+        assert re.search(rf"\| {re.escape(cond)} \| {'none found' if mhz is None else f'{mhz:g} MHz'}", sheet), cond
+
+
 # One arc per bench cell, re-measured by ngspice's own .meas on a plain deck
 # (a free-running clock or input pulse, not mcs.simulate's bench): the
 # related pin, the output, the static pins' levels, and the cycle whose edge is

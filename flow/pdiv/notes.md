@@ -17,10 +17,5 @@ about 2x at typ and slow. The loop sized `mcs_div23_1` for 1 GHz at all 45
 worst-case conditions (hand sizes at 1.05 V; its limit at 1.2 V is
 1778 MHz). An earlier record (316 MHz, then 1587 MHz for this chain) came
 from a bench artifact, not the cell: see docs/bench.md, start states.
-What STA does not check: the last cell of the chain is clocked by the fifth
-cell's FOUT, a period of 32 input cycles plus up to 31 more once per output
-period (each earlier cell swallows at most one extra cycle), so its longest
-clock period is about 63 input periods; `mcs_div23_1` holds only above
-4.96 MHz at mos_ff 1.32 V 125 C (`lib/char/mcs_div23_1_fmin.json`), so the
-chain needs an input clock of at least about 63 x 4.96 = 312 MHz at that
-corner (0.113 MHz at ss: about 7 MHz). The stated 500 MHz clock meets both.
+What STA does not check: the 2/3 cells are dynamic, and the chain's later
+cells run at ever lower and varying clocks (below).

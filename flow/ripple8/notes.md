@@ -11,8 +11,5 @@ um2 against the kit's 49.0 um2 `sg13g2_dfrbpq_1` (12.96 x 3.78 um), and its cloc
 small gates instead of a master-slave pair, so the eight flops and their clock
 power shrink; but stage 0's toggle loop (CLK->Q, the inverter, setup) is
 slower through the TSPC flop than through the kit's flop at typ and slow.
-What STA does not check: the TSPC flops are dynamic. Stage 7 runs at 1/128 of
-the input clock, and `mcs_dfrtspc_1` holds only above 2.02 MHz at mos_ff
-1.32 V 125 C (`lib/char/mcs_dfrtspc_1_fmin.json`): the ripple counter of ours
-needs an input clock of at least 128 x 2.02 = 259 MHz at that corner (at
-500 MHz, the stated clock, stage 7 runs at 3.9 MHz).
+What STA does not check: the TSPC flops are dynamic, and the later stages run
+at ever lower clocks (below).
