@@ -146,8 +146,10 @@ def report(cell, res):
              + ", ".join(f"{k} {lo}-{hi}" for k, (lo, hi) in res["bounds"].items())
              + " um (found by the generator's own check"
              + (f"; {', '.join(res['lengths'])} are gate lengths, tried up to twice the minimum"
-                if res.get("lengths") else "") + "). The candidates are the hand sizes, every size at its minimum, and "
-             "every width at its maximum, each drawn and checked with the kit's DRC and LVS before it is "
+                if res.get("lengths") else "") + "). The candidates are the hand sizes, every size at its minimum, "
+             "every width at its maximum"
+             + (" and the sizes of the record this sweep replaced (`record`)" if "record" in res["candidates"] else "")
+             + ", each drawn and checked with the kit's DRC and LVS before it is "
              "simulated"
              + ("; at the target clock and at the lowest clock the best of them is then refined one size "
                 "at a time (below)" if res.get("refine") else "") + ". The main variable, as in the paper, "

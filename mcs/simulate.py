@@ -200,6 +200,7 @@ def _vectors(k, bench):
             [f"i(vvdd{k})", f"i(vclk{k})"] + [f"i(vin{k}_{_node(p)})" for p in bench.inputs])
 
 
+STEPS_PER_PERIOD = 100   # the largest step is period / this: 200 moved energies 0.02-0.07 %, delays <= 0.2 % (flops, 1 GHz)
 INVERTER = "sg13g2_inv_1"   # the kit's, in a divide-by-2 bench's feedback
 
 
@@ -237,7 +238,7 @@ def write_deck(path, netlist, subckt, ports, cond, insts, period, load_ff, edge,
 .lib cornerMOSlv.lib {cond.corner}
 .temp {cond.temp}
 {chr(10).join(lines)}
-.tran {edge / 10:.6e} {tstop:.6e} 0 {period / 200:.6e}
+.tran {edge / 10:.6e} {tstop:.6e} 0 {period / STEPS_PER_PERIOD:.6e}
 .control
 set wr_singlescale
 set wr_vecnames

@@ -372,7 +372,10 @@ def candidates(cell):
     at its maximum (gate lengths at their hand values: a longer gate is never
     faster).  Where the stick holds each maximum alone but not all together,
     `max` is the largest common step from the hand sizes towards them that it
-    holds (w = hand + t (max - hand), t bisected on 1/64)."""
+    holds (w = hand + t (max - hand), t bisected on 1/64).  A cell with a loop
+    record also tries the recorded sizes (`record`): the last optimum, made on
+    an earlier bench or clock, is where a refinement most likely starts near
+    the new one."""
     net = load(cell)
     hand = net.params
     b = size_bounds(cell)
@@ -387,7 +390,14 @@ def candidates(cell):
     else:
         a = z
     sets = {"hand": hand, "min": lo, "max": toward(a / 64)}
-    return {n: p for n, p in sets.items() if n == "hand" or (p != hand and feasible(cell, p))}
+    rec = stick.parse(cell_dir(cell) / f"{cell}.stick").record
+    if rec:
+        sets["record"] = {k: float(rec.get(f"size.{k}", hand[k])) for k in hand}
+    out = {}
+    for n, p in sets.items():
+        if n == "hand" or (p not in out.values() and p != hand and feasible(cell, p)):
+            out[n] = p
+    return out
 
 
 def layout_dut(cell, params, progress=None, use_cache=True, stick_path=None, signoff=False):
