@@ -64,6 +64,11 @@ class Bench:
     # the inverted output; a start state names the input's value before the
     # first edge (pre-roll) instead of a model reg
     feedback: dict = field(default_factory=dict)
+    # the placements nearest the capturing edges keep these distances (ps)
+    # from them: None, the spec's; a cell whose hold or setup time is longer
+    # states its own (its Liberty must agree: tests/test_views.py)
+    hold_guard_ps: float = None
+    setup_guard_ps: float = None
 
     @property
     def cycles(self):

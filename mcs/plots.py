@@ -151,8 +151,9 @@ def report(cell, res):
              + (" and the sizes of the record this sweep replaced (`record`)" if "record" in res["candidates"] else "")
              + ", each drawn and checked with the kit's DRC and LVS before it is "
              "simulated"
-             + ("; at the target clock and at the lowest clock the best of them is then refined one size "
-                "at a time (below)" if res.get("refine") else "") + ". The main variable, as in the paper, "
+             + (("; at the target clock and at the lowest clock" if len(res.get("refine", [])) > 1 else
+                 "; at the target clock") + " the best of them is then refined one size at a time (below)"
+                if res.get("refine") else "") + ". The main variable, as in the paper, "
              "is VDD.", "",
              "A candidate is kept only if it also passes the library's sign-off at 1.2 V (mcs.verify: "
              "mos_tt 25 C and mos_ss 125 C at 1.2/1.08 V nominal +-10 %, 1 GHz and 10 MHz): a cell sized "

@@ -137,12 +137,13 @@ class Variant:
     timed: bool = False   # the placement the delays are read from: data settled farthest from the edges
 
 
-def guards(period):
+def guards(period, bench=None):
     """(hold, setup) distances (s) of the placements nearest the capturing
-    edges: the spec's guards, at most a quarter of the period (the mid-phase
-    placements lie there)."""
-    return (min(spec.SIGNOFF["hold_guard_ps"] * 1e-12, period / 4),
-            min(spec.SIGNOFF["setup_guard_ps"] * 1e-12, period / 4))
+    edges: the bench's own guards or the spec's, at most a quarter of the
+    period (the mid-phase placements lie there)."""
+    own = lambda k: getattr(bench, k, None) if bench is not None else None
+    return tuple(min((own(k) if own(k) is not None else spec.SIGNOFF[k]) * 1e-12, period / 4)
+                 for k in ("hold_guard_ps", "setup_guard_ps"))
 
 
 def variants(bench, period):
@@ -150,7 +151,7 @@ def variants(bench, period):
     each phase of its window, and its divide-by-2 use if it has one."""
     if not bench.clock:     # a buffer: its input changes are its edges
         return [Variant("at_launch", bench, {p: 0.0 for p in bench.inputs}, True)]
-    g_h, g_s = guards(period)
+    g_h, g_s = guards(period, bench)
     edge = {"fall": ("fall", "rise"), "rise": ("rise", "fall")}[bench.launch]   # launch edge, the other edge
     half = {"fall": "low", "rise": "high"}
     if bench.window == "cycle":     # between the capturing edges around the launch edge

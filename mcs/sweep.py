@@ -483,7 +483,8 @@ def tool_versions():
 
 # ---------------------------------------------------------------- the loop
 
-def sweep(cell, freqs=FREQS, jobs=None, use_cache=True, log=print, progress=None, target=TARGET):
+def sweep(cell, freqs=FREQS, jobs=None, use_cache=True, log=print, progress=None, target=TARGET,
+          refine_lowest=True):
     jobs = jobs or os.cpu_count()
     progress = progress or Progress()
     ev = Evaluator(jobs, progress, use_cache)
@@ -535,8 +536,8 @@ def sweep(cell, freqs=FREQS, jobs=None, use_cache=True, log=print, progress=None
     for p in points:
         if p["ok"] and not p["signoff"] and (p["freq"] not in best or p["energy_j"] < best[p["freq"]]["energy_j"]):
             best[p["freq"]] = p
-    refined = []     # the target clock, then the lowest clock of the list
-    for want in dict.fromkeys((target, min(freqs))):
+    refined = []     # the target clock, then (refine_lowest) the lowest clock of the list
+    for want in dict.fromkeys((target, min(freqs)) if refine_lowest else (target,)):
         at = next((f for f in best if abs(f - want) < 1e-6 * want), None)
         if at is None:
             continue
@@ -647,6 +648,8 @@ def main(argv=None):
     ap.add_argument("--no-record", action="store_true", help="do not write the loop record into the stick")
     ap.add_argument("--report", action="store_true", help="write reports/sizing_<cell>.md and plots")
     ap.add_argument("--bench", action="store_true", help="measure simulations/s and exit")
+    ap.add_argument("--refine", choices=["both", "target"], default="both",
+                    help="refine at the target and the lowest clock (default), or at the target only")
     a = ap.parse_args(argv)
     os.environ["PDK"] = simulate.PDK
     from . import plots, record     # plotting and record need only the result
@@ -657,7 +660,7 @@ def main(argv=None):
         return 0
     argv_text = "python -m mcs.sweep " + " ".join(argv if argv is not None else sys.argv[1:])
     old = stick.parse(cell_dir(a.cell) / f"{a.cell}.stick").record
-    res = sweep(a.cell, a.freqs, a.jobs, not a.no_cache, target=a.target)
+    res = sweep(a.cell, a.freqs, a.jobs, not a.no_cache, target=a.target, refine_lowest=a.refine == "both")
     res["command"] = argv_text
     res["bench_line"] = record.bench_line(res["bench"])
     if old and old.get("bench") != res["bench_line"]:   # the record made on an earlier bench, for the report

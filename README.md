@@ -65,7 +65,7 @@ Library prefix: `mcs_` (the kit's is `sg13g2_`).
 | cell | what |
 |---|---|
 | `mcs_dfftspc_1` | positive-edge TSPC D flip-flop, drive 1, static output inverter |
-| `mcs_dfftspck_1` | the same with keepers on Y and QB: holds at a stopped clock when D changes while CLK is low ([reports/low_clock.md](reports/low_clock.md)); not yet when D changes while CLK is high (unmet list) |
+| `mcs_dfftspck_1` | the same with keepers on Y and QB; with D at every phase of the clock it holds no better than the plain flop (its lowest clock: [reports/low_clock.md](reports/low_clock.md)); its 10 ms hold is a row of the unmet list |
 | `mcs_dfrtspc_1` | TSPC D flip-flop, drive 1, asynchronous active-low reset `RESET_B` |
 | `mcs_dfftspc_2`, `mcs_dfrtspc_2` | the same flops at drive 2: output inverter in two fingers |
 | `mcs_div2tspc_1` | TSPC divide-by-2: the D flop with its first stage fed from its own QB |
@@ -117,7 +117,7 @@ python -m mcs.simulate CELL --kit sg13g2_dfrbp_1       # pre-layout bench
 make bench                           # reports/benchmarks.md
 python -m mcs.sweep CELL --report    # size a cell (reference paper's method), write its record
 python -m mcs.record check CELL      # re-evaluate the recorded point; fails if it does not reproduce
-python -m mcs.holdtime               # reports/low_clock.md
+make low-clock                       # reports/low_clock.{md,json}: every dynamic cell's lowest clock (python -m mcs.holdtime)
 python -m mcs.unmet [--show ID]      # what is not yet met (make unmet); --write renews reports/unmet.md
 python -m mcs.speed                  # toggle limits and CLK->Q beside the kit's flops: reports/speed.{md,json}
 python -m mcs.xor                    # no cell equal to a kit cell
@@ -131,8 +131,9 @@ python -m mcs.sdc BLOCK [--sta]      # a block's constraints as written from spe
 
 As the reference paper sized TSPC: supply, device widths and, where they
 help a dynamic node hold, gate lengths are the variables; at each clock
-rate the loop keeps the smallest worst-case energy per cycle (supply, clock and data sources) for which the cell's sequence
-still passes at 45 conditions: VDD +-10 %, mos_tt/ss/ff/sf/fs, -40/25/125 C.
+rate the loop keeps the smallest worst-case energy per cycle (supply, clock and data sources) for which the cell's
+sign-off bench ([docs/bench.md](docs/bench.md): the 10-bit sequence with the data edges at every phase of the
+clock, a flop also as a divide-by-2) still passes at 45 conditions: VDD +-10 %, mos_tt/ss/ff/sf/fs, -40/25/125 C.
 The clocks are half-decades from 10 MHz to 2 GHz plus the cell's own limit:
 the highest clock at which a kept size set passes all 45 conditions at
 1.2 V, found by the same bisection on a 1/20-decade grid.
@@ -143,9 +144,10 @@ condition so an interrupted sweep resumes. The result is written into the
 stick as `record` lines, and the cell is built at the recorded sizes.
 The bench load is 5 fF, or the design load a cell's netlist names
 (`SIZING_LOAD_FF`: 20 fF for `mcs_clkbuf_1`, 35 fF for `mcs_clkbuf_2`).
-The candidates are the hand sizes, every size at its minimum, and every
+The candidates are the hand sizes, every size at its minimum, every
 width at its maximum (lengths at their hand values; or, where the stick
-holds each maximum alone but not all together, the largest common step toward them that it holds). Each is
+holds each maximum alone but not all together, the largest common step toward them that it holds), and the
+sizes of the record being replaced. Each is
 drawn and passed through the kit's DRC and LVS (against the netlist at
 those sizes) before it is simulated; one that fails either or does not
 extract is dropped and the sizing report says why. At the target clock,
@@ -160,13 +162,16 @@ given only to p devices whose off current discharges a dynamic node: the
 kit's LV pmos leaks 4.3x less at 0.26 um than at 0.13 um (mos_ff 125 C), its
 nmos 5.6x more (reverse short-channel effect), measured by `python -m
 mcs.holdtime` ([reports/low_clock.md](reports/low_clock.md)). The generator
-widens a gate column by its extra length. The five D flops' records were
-made with this step; the stages, dividers and clock buffers keep records of
-the three-set loop (their reports name the command). A cell that must hold
-its state with the clock stopped (the keeper flop: `hold = true` in spec.toml) is
-accepted only if its bench also passes with a 10 ms period at mos_ff 1.32 V
-and mos_ss 1.08 V, 125 C: refined at 1 GHz without that check, the keeper
-flop held only to 4.1 ms. ngspice runs with `set num_threads=1` (one run
+widens a gate column by its extra length. Every record names the bench it
+was made on (`record bench`); one made on an earlier bench is a row of the
+unmet list, and `mcs.record check` refuses it. The records on the
+phase-covering bench were made at 10 MHz, 100 MHz and 1 GHz plus each cell's
+limit (`--freqs 1e7 1e8 1e9`, the command in each sizing report), three of
+the spec's six clocks, to fit the regeneration of all 22 records in one
+session. A cell that must hold its state with the clock stopped (the keeper
+flop: `hold = true` in spec.toml) is not asked to by the loop: with the data
+at every phase no size set of today's keeper flop holds 10 ms, and the unmet
+list carries the row until a holding topology does. ngspice runs with `set num_threads=1` (one run
 per core): its default OpenMP threads, with a run on every core, made each
 run 5 to 27 times slower.
 `mcs.record check` re-simulates the recorded point (its worst-energy, worst-delay
@@ -261,11 +266,18 @@ are also in [reports/blocks.json](reports/blocks.json).
 - Post-layout: Magic extraction with coupling capacitance (its cards sorted
   and each capacitor's two nodes ordered: Magic's own order followed the
   length of the folder's path, and a clean clone once simulated a different
-  matrix and converged differently at a marginal point), then the 10-bit
-  sequence `0110010110` (every transition 0->0, 0->1, 1->1, 1->0 at least
-  twice) at mos_tt 25 C and mos_ss 125 C with VDD nominal and +-10 %, at
-  1 GHz and 10 MHz, Q compared each cycle with the Verilog model run in
-  Icarus. Non-convergence is a failure. Cells without reset (the dividers)
+  matrix and converged differently at a marginal point), then the sign-off
+  bench: the 10-bit sequence `0110010110` (every transition 0->0, 0->1,
+  1->1, 1->0 at least twice) with the data edges at every phase of the clock
+  (just after the capturing edge, mid-high, at the falling edge, mid-low,
+  just before the next capturing edge; a stage within its launch half), each
+  placement its own instance, and a flop also as a divide-by-2 through the
+  kit's sg13g2_inv_1 ([docs/bench.md](docs/bench.md)), at mos_tt 25 C and
+  mos_ss 125 C with VDD nominal and +-10 %, at 1 GHz and 10 MHz, every output
+  compared each cycle with the Verilog model run in Icarus; clock and data
+  edges 30 ps 20-80 %. Non-convergence is a failure. A bench that changed
+  the data only while CLK was low stated lowest clocks 4 to 10 times too low:
+  a flop's first-stage node floats once D falls after the rising edge. Cells without reset (the dividers)
   get one pre-roll clock cycle first, and every state of their model after
   its edge is a start state: a DC operating point with floating dynamic
   nodes need not be any state at all ([docs/bench.md](docs/bench.md)).
