@@ -614,11 +614,11 @@ def characterise(flop, corner, work, jobs=None, subset=None):
 
 
 def phase_check(flop, cond, work):
-    """The sign-off bench (data at every phase, the divide-by-2 use) at the
-    corner's condition and each sign-off period: {ok, why}.  A corner where
-    the flop fails it gets no tables (assemble)."""
-    bench = simulate.flop_bench(ties={**dict(flop.ties), **({flop.reset: 1} if flop.reset else {})})
-    goldens = simulate.ideal_flop_goldens(bench)
+    """The cell's sign-off bench (data at every phase, the divide-by-2 use)
+    at the corner's condition and each sign-off period: {ok, why}.  A corner
+    where the flop fails it gets no tables (assemble)."""
+    bench = simulate.cell_bench(flop.cell)
+    goldens = simulate.signoff_goldens(ROOT / "cells" / flop.cell / "model.v", flop.cell, bench)
     for period in spec.SIGNOFF["periods_s"]:
         try:
             r = simulate.run_signoff(flop.netlist, flop.cell, list(flop.ports), cond, bench, period,

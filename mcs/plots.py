@@ -13,7 +13,7 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-from . import stick  # noqa: E402
+from . import spec, stick  # noqa: E402
 from .build import write_atomic  # noqa: E402
 from .netlist import ROOT, load  # noqa: E402
 from .record import stick_path  # noqa: E402
@@ -140,7 +140,7 @@ def report(cell, res):
              "plus the clock and data drivers. VDD is bisected on a "
              f"{res['grid']['step'] * 1000:g} mV grid from {res['grid']['vtop']} V down to "
              f"{res['grid']['vfloor']} V, probing the {res['grid']['screen']} likeliest-failing conditions, "
-             "then confirmed at all 45. Bench: " + json.dumps(res["bench"]) + f". Tools: {json.dumps(res['tools'])}.",
+             "then confirmed at all 45. Bench: " + _bench_text(res["bench"]) + f". Tools: {json.dumps(res['tools'])}.",
              "",
              "The size space is small: the stick's channel tracks hold each width only within "
              + ", ".join(f"{k} {lo}-{hi}" for k, (lo, hi) in res["bounds"].items())
@@ -189,6 +189,15 @@ def report(cell, res):
     path = REPORTS / f"sizing_{cell}.md"
     write_atomic(path, "\n".join(lines) + "\n")
     return path
+
+
+def _bench_text(b):
+    """The sweep's bench settings in words: load, and edges by their 20-80 % time."""
+    if "ramp_ps" not in b:      # a result made before edges were stated 20-80 %
+        return json.dumps(b)
+    slew = b["ramp_ps"] * (spec.THRESHOLDS[2] - spec.THRESHOLDS[0])
+    return (f"{b['load_ff']:g} fF on each output, clock and data edges {slew:g} ps 20-80 % "
+            f"(linear ramps of {b['ramp_ps']:g} ps 0-100 %)")
 
 
 def _previous_lines(res):

@@ -414,3 +414,25 @@ def test_bench_cell_arc_agrees_with_independent_deck(cell, tmp_path):
         bad = _halved(text, cell, kind, pin=out)
         assert value(bad, kind) == pytest.approx(val / 2, rel=1e-4)
         assert abs(value(bad, kind) / m - 1) >= 0.10, (kind, value(bad, kind), m)
+
+
+def _guards_ps(cell):
+    return [x * 1e12 for x in simulate.guards(1.0, simulate.cell_bench(cell))]
+
+
+@pytest.mark.parametrize("cell", [c for c in FLOPS + BENCH_CELLS
+                                  if simulate.cell_bench(c).window == "cycle" and simulate.cell_bench(c).inputs])
+def test_the_bench_places_data_beyond_the_liberty_hold_and_setup(cell):
+    """The sign-off bench's placements nearest the capturing edges keep the
+    cell's guards from them; the Liberty's hold and setup at the smallest
+    slews (the bench's are 30 ps) must lie within them at every corner, or
+    the bench would test a use STA forbids."""
+    g_hold, g_setup = _guards_ps(cell)
+    for corner, d in _chars()[cell].items():
+        if "tables" in d and "hold_rise" in d["tables"]:     # a D flop (mcs.characterise)
+            hold = max(d["tables"][k]["0_0"] for k in ("hold_rise", "hold_fall")) * 1e3
+            setup = max(d["tables"][k]["0_0"] for k in ("setup_rise", "setup_fall")) * 1e3
+        else:                                                 # a bench cell (mcs.arcs)
+            hold = max(v[0] for k, v in d["constraints"].items() if k.startswith("hold:")) * 1e3
+            setup = max(v[0] for k, v in d["constraints"].items() if k.startswith("setup:")) * 1e3
+        assert hold <= g_hold and setup <= g_setup, (corner, hold, g_hold, setup, g_setup)
