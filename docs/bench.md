@@ -19,6 +19,7 @@ BENCH = {
     "init":    {"q_r": [0, 1]},       # model reg -> start values (cells without reset)
     "window":  "cycle",               # "cycle" | "half" | None: where the inputs may change
     "divide":  {"D": "Q"},            # input <- output through sg13g2_inv_1: also run as a divide-by-2
+    "hold_guard_ps": 250.0,           # optional: the cell's own guards (below), else the spec's
 }
 ```
 
@@ -47,6 +48,11 @@ supply, clock and data sources, so each one's energy is its own):
 The guards are the spec's `signoff.hold_guard_ps` (100 ps) and
 `setup_guard_ps` (200 ps), each at most a quarter of the period: above the
 hold and setup times of the library's flops at the bench's slews.  A cell
+whose hold or setup is longer states its own in its BENCH
+(`"hold_guard_ps": 250.0` for the keeper flop, whose hold is 210 ps at
+slow); `tests/test_views.py` checks that every cell's Liberty hold and setup
+at the smallest slews lie within its guards at every corner, so the bench
+never drives a cell where STA would forbid it.  A cell
 with `divide` is also run as a divide-by-2 (`divide_by_2`): that input is
 driven from that output through the kit's sg13g2_inv_1 (its own supply, not
 counted), and the golden model takes the input's start value (0 or 1, both
