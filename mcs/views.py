@@ -12,6 +12,7 @@ sequence bench), "tap" and "fill".
 import argparse
 import hashlib
 import json
+import os
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -163,7 +164,10 @@ def generate(force=False, datasheets=True, jobs=None, simulate_missing=True):
     flops = [c for c, i in CELLS.items() if i["kind"] == "dff"]
     chars = char_all(flops, force, jobs, simulate_missing)
     chars.update(arcs_all([c for c, i in CELLS.items() if i["kind"] == "bench"], force, jobs, simulate_missing))
-    fmins = {c: holdtime.data(c, force, jobs) for c, i in CELLS.items() if i.get("dynamic")}
+    dyn = [c for c, i in CELLS.items() if i.get("dynamic")]
+    per = len(FMIN_CONDITIONS)     # each cell bisects its conditions side by side
+    with ThreadPoolExecutor(max(1, (jobs or os.cpu_count()) // per)) as pool:
+        fmins = dict(zip(dyn, pool.map(lambda c: holdtime.data(c, force, per), dyn)))
     # every text first: a cell that cannot be described stops the command before any view is replaced
     libs = [liberty_text(corner, chars, fmins) for corner in characterise.CORNERS]
     verilog = f"// {NAME}: behavioural models with specify blocks\n\n" + "\n".join(verilog_model(c) for c in CELLS)
