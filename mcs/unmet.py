@@ -79,7 +79,7 @@ def record_rows():
     rows = []
     for cell, info in spec.CELLS.items():
         path = ROOT / "cells" / cell / f"{cell}.stick"
-        if info["kind"] in ("tap", "fill") or not path.exists():
+        if info["kind"] in ("tap", "fill") or not (ROOT / "cells" / cell).exists():
             continue
         rec = stick.parse(path).record
         want = simulate.bench_line(load(cell).sizing_load_ff or spec.SIGNOFF["load_ff"])

@@ -44,7 +44,27 @@ def test_every_spec_row_is_judged(rows):
     assert {f"brief:{b['id']}" for b in spec.BRIEF} <= ids
     assert {f"damage:{k}:{c}" for k in spec.DAMAGE for c in damage.applies(k)} <= ids
     assert all(f"view:{c}:liberty_{k}" in ids for c in spec.CELLS for k in spec.CORNERS)
+    assert {f"record:{c}" for c, i in spec.CELLS.items() if i["kind"] not in ("tap", "fill")} <= ids
     assert all(r.command for r in rows)
+
+
+def test_a_record_made_on_another_bench_is_unmet(tmp_path, monkeypatch):
+    """A record is met only while it names the current sign-off bench: the
+    committed stick file with its bench line edited turns its row unmet."""
+    import shutil
+    from mcs import stick
+    cell = "mcs_dfftspc_1"
+    copy = tmp_path / "cells" / cell
+    shutil.copytree(ROOT / "cells" / cell, copy)
+    path = copy / f"{cell}.stick"
+    rec = stick.parse(path).record
+    monkeypatch.setattr(unmet, "ROOT", tmp_path)
+    from mcs import simulate
+    now = simulate.bench_line(spec.SIGNOFF["load_ff"])
+    path.write_text(path.read_text().replace(f"record bench {rec['bench']}", f"record bench {now}"))
+    assert [(r.id, r.met) for r in unmet.record_rows()] == [(f"record:{cell}", True)]
+    path.write_text(path.read_text().replace(f"record bench {now}", "record bench seq10 load=5fF edge=50ps"))
+    assert [(r.id, r.met) for r in unmet.record_rows()] == [(f"record:{cell}", False)]
 
 
 def test_each_row_kind_turns_unmet_when_its_evidence_goes(monkeypatch, tmp_path):
