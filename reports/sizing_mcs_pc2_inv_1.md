@@ -1,12 +1,21 @@
 # Sizing report: mcs_pc2_inv_1
 
-Made by `python -m mcs.sweep mcs_pc2_inv_1 --target 1e9 --jobs 7 --report` (sweep) and `python -m mcs.sweep mcs_pc2_inv_1 --bench` (benchmark); tables and figures are copied from build/mcs_pc2_inv_1/sweep/result.json by `python -m mcs.plots mcs_pc2_inv_1 [RESULT_JSON]`.
+Made by `python -m mcs.sweep mcs_pc2_inv_1 --freqs 1e7 1e8 1e9 --target 1e9 --refine target --jobs 2 --report` (sweep) and `python -m mcs.sweep mcs_pc2_inv_1 --bench` (benchmark); tables and figures are copied from build/mcs_pc2_inv_1/sweep/result.json by `python -m mcs.plots mcs_pc2_inv_1 [RESULT_JSON]`.
 
-Method: the reference paper's. Each point is simulated post-layout (the stick drawn at the candidate's sizes, Magic extraction) with the 10-bit sequence at 45 conditions: VDD x 0.9/1.0/1.1, mos_tt/ss/ff/sf/fs, -40/25/125 C. Energy = worst case over them of energy per cycle from VDD plus the clock and data drivers. VDD is bisected on a 25 mV grid from 1.2 V down to 0.5 V, probing the 6 likeliest-failing conditions, then confirmed at all 45. Bench: {"load_ff": 5.0, "edge_ps": 50.0}. Tools: {"ngspice": "45", "magic": "8.3.629", "kit_models": "94b3b68089a6"}.
+Method: the reference paper's. Each point is simulated post-layout (the stick drawn at the candidate's sizes, Magic extraction) on the sign-off bench (docs/bench.md: the 10-bit sequence with the data edges at every phase of the clock, each placement its own instance, and a flop also as a divide-by-2) at 45 conditions: VDD x 0.9/1.0/1.1, mos_tt/ss/ff/sf/fs, -40/25/125 C. Energy = worst case over them of energy per cycle from VDD plus the clock and data drivers. VDD is bisected on a 25 mV grid from 1.2 V down to 0.5 V, probing the 6 likeliest-failing conditions, then confirmed at all 45. Bench: 5 fF on each output, clock and data edges 30 ps 20-80 % (linear ramps of 50 ps 0-100 %). Tools: {"ngspice": "45", "magic": "8.3.629", "kit_models": "94b3b68089a6"}.
 
-The size space is small: the stick's channel tracks hold each width only within wp 0.3-0.87, wn 0.3-0.96 um (found by the generator's own check). The candidates are the hand sizes and every width at its minimum / maximum, each drawn and checked with the kit's DRC before it is simulated; the main variable, as in the paper, is VDD.
+The size space is small: the stick's channel tracks hold each width only within wp 0.3-0.87, wn 0.3-0.96 um (found by the generator's own check). The candidates are the hand sizes, every size at its minimum, every width at its maximum, each drawn and checked with the kit's DRC and LVS before it is simulated; at the target clock the best of them is then refined one size at a time (below). The main variable, as in the paper, is VDD.
 
 A candidate is kept only if it also passes the library's sign-off at 1.2 V (mcs.verify: mos_tt 25 C and mos_ss 125 C at 1.2/1.08 V nominal +-10 %, 1 GHz and 10 MHz): a cell sized for a lower supply must still work at the supplies its Liberty states.
+
+## What the sign-off bench changed
+
+The record this sweep replaced, made on the bench it names (data changing only on the falling clock edge, energies counting each input driver during its rising ramp only), beside the new one (data at every phase, a flop also as a divide-by-2; each driver's energy while its pull-up is on, the charge that flows after the ramp included).
+
+| record | bench | VDD (V) | worst E (fJ) | worst delay (ps) | area (um2) | wn | wp |
+|---|---|---|---|---|---|---|---|
+| before | seq10 load=5fF edge=50ps | 0.9 | 3.77761 | 285.667 | 7.2576 | 0.42 | 0.8 |
+| now | seq10-phases load=5fF slew2080=30ps | 0.9 | 4.25749 | 478.496 | 7.2576 | 0.3 | 0.87 |
 
 Limit: the highest clock at which a kept candidate passes all 45 conditions at 1.2 V, bisected on a 1/20-decade grid: 1995 MHz (hand 1995 MHz, max 1995 MHz); it is added to the list of clocks.
 
@@ -15,50 +24,51 @@ Candidate `min` fails sign-off at mos_ss_0.972V_125C at 1 ns: not kept.
 
 | MHz | sizes | VDD (V) | worst E (fJ/cycle) | at | worst CLK->Q (ps) | at | tt CLK->Q (ps) | area (um2) |
 |---|---|---|---|---|---|---|---|---|
-| 10 | hand | 0.550 | 1.608 | mos_ff:1.1:125 | 31242.9 | mos_ss:0.9:-40 | 910.1 | 7.26 |
-| 31.6 | hand | 0.600 | 1.726 | mos_ff:1.1:125 | 8858.2 | mos_ss:0.9:-40 | 563.4 | 7.26 |
-| 100 | hand | 0.650 | 1.934 | mos_ff:1.1:125 | 3232.4 | mos_ss:0.9:-40 | 385.0 | 7.26 |
-| 316 | hand | 0.750 | 2.608 | mos_ff:1.1:125 | 846.1 | mos_ss:0.9:-40 | 219.8 | 7.26 |
-| 1000 | hand | 0.900 | 3.778 | mos_ff:1.1:125 | 285.7 | mos_ss:0.9:-40 | 128.1 | 7.26 |
-| 1995 | hand | 1.175 | 6.567 | mos_ff:1.1:125 | 113.4 | mos_ss:0.9:25 | 73.1 | 7.26 |
-| 2000 | hand | 1.175 | 6.563 | mos_ff:1.1:125 | 113.4 | mos_ss:0.9:25 | 73.1 | 7.26 |
+| 10 | hand | 0.575 | 1.972 | mos_ff:1.1:125 | 36192.6 | mos_ss:0.9:-40 | 25549.6 | 7.26 |
+| 100 | hand | 0.675 | 2.407 | mos_ff:1.1:125 | 3922.1 | mos_ss:0.9:-40 | 2732.5 | 7.26 |
+| 1000 | refined | 0.900 | 4.257 | mos_ff:1.1:125 | 478.5 | mos_ss:0.9:-40 | 357.2 | 7.26 |
+| 1995 | hand | 1.200 | 7.506 | mos_ff:1.1:125 | 194.1 | mos_ss:0.9:125 | 172.3 | 7.26 |
 
 ## Hand-sized point (hand sizes at 1.2 V) against the loop's point, and the kit flop at 1.2 V
 
 | MHz | hand @ 1.2 V worst E (fJ) | loop worst E (fJ) | sg13g2_dfrbpq_1 @ 1.2 V worst E (fJ) |
 |---|---|---|---|
-| 10 | 7.628 | 1.608 @ 0.550 V (hand) | 67.518 |
-| 31.6 | 7.123 | 1.726 @ 0.600 V (hand) | 59.482 |
-| 100 | 6.852 | 1.934 @ 0.650 V (hand) | 56.742 |
-| 316 | 6.888 | 2.608 @ 0.750 V (hand) | 55.911 |
-| 1000 | 6.861 | 3.778 @ 0.900 V (hand) | 55.306 |
-| 1995 | 6.861 | 6.567 @ 1.175 V (hand) | 55.164 |
-| 2000 | 6.857 | 6.563 @ 1.175 V (hand) | 55.163 |
+| 10 | 8.378 | 1.972 @ 0.575 V (hand) | 69.040 |
+| 100 | 7.634 | 2.407 @ 0.675 V (hand) | 58.384 |
+| 1000 | 7.530 | 4.257 @ 0.900 V (refined) | 56.747 |
+| 1995 | 7.506 | 7.506 @ 1.200 V (hand) | FAIL mos_ss_1.08V_-40C |
 
 ## Every candidate
 
 ```
-    2000 MHz hand  VDD 1.175 V  worst E 6.563 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 113.4 ps at mos_ss:0.9:25
-    2000 MHz min   INFEASIBLE: first failure mos_fs_1.08V_-40C: sequence mismatch [(3, 1, None), (6, 1, None), (9, 1, None)]
-    2000 MHz max   VDD 1.175 V  worst E 7.811 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 120.8 ps at mos_ss:0.9:25
-    1995 MHz hand  VDD 1.175 V  worst E 6.567 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 113.4 ps at mos_ss:0.9:25
-    1995 MHz min   INFEASIBLE: first failure mos_ss_1.08V_-40C: sequence mismatch [(3, 1, None), (6, 1, None), (9, 1, None)]
-    1995 MHz max   VDD 1.175 V  worst E 7.816 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 120.8 ps at mos_ss:0.9:25
-    1000 MHz hand  VDD 0.900 V  worst E 3.778 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 285.7 ps at mos_ss:0.9:-40
-    1000 MHz min   VDD 1.150 V  worst E 4.493 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 271.7 ps at mos_ss:0.9:25  (not kept: fails sign-off at mos_ss_0.972V_125C at 1 ns)
-    1000 MHz max   VDD 0.925 V  worst E 4.696 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 270.5 ps at mos_ss:0.9:-40
-     316 MHz hand  VDD 0.750 V  worst E 2.608 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 846.1 ps at mos_ss:0.9:-40
-     316 MHz min   VDD 0.875 V  worst E 2.575 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 872.2 ps at mos_ss:0.9:-40  (not kept: fails sign-off at mos_ss_0.972V_125C at 1 ns)
-     316 MHz max   VDD 0.750 V  worst E 3.038 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 901.8 ps at mos_ss:0.9:-40
-     100 MHz hand  VDD 0.650 V  worst E 1.934 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 3232.4 ps at mos_ss:0.9:-40
-     100 MHz min   VDD 0.750 V  worst E 1.864 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 2564.9 ps at mos_ss:0.9:-40  (not kept: fails sign-off at mos_ss_0.972V_125C at 1 ns)
-     100 MHz max   VDD 0.675 V  worst E 2.428 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 2274.6 ps at mos_ss:0.9:-40
-    31.6 MHz hand  VDD 0.600 V  worst E 1.726 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 8858.2 ps at mos_ss:0.9:-40
-    31.6 MHz min   VDD 0.675 V  worst E 1.557 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 7312.8 ps at mos_ss:0.9:-40  (not kept: fails sign-off at mos_ss_0.972V_125C at 1 ns)
-    31.6 MHz max   VDD 0.600 V  worst E 2.002 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 9302.9 ps at mos_ss:0.9:-40
-      10 MHz hand  VDD 0.550 V  worst E 1.608 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 31242.9 ps at mos_ss:0.9:-40
-      10 MHz min   VDD 0.625 V  worst E 1.424 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 19343.1 ps at mos_ss:0.9:-40  (not kept: fails sign-off at mos_ss_0.972V_125C at 1 ns)
-      10 MHz max   VDD 0.550 V  worst E 1.874 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 32762.4 ps at mos_ss:0.9:-40
+    1995 MHz hand  VDD 1.200 V  worst E 7.506 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 194.1 ps at mos_ss:0.9:125
+    1995 MHz min   INFEASIBLE: first failure mos_ss_1.08V_-40C: sequence mismatch [('after_rise', 3, 1, None), ('after_rise', 6, 1, None), ('after_rise', 9, 1, None), ('mid_high', 3, 1, None), ('mid_high', 6, 1, None), ('mid_high', 9, 1, None), ('before_fall', 3, 1, None), ('before_fall', 6, 1, None), ('before_fall', 9, 1, None)]
+    1995 MHz max   VDD 1.200 V  worst E 8.782 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 165.8 ps at mos_ss:0.9:-40
+    1000 MHz hand  VDD 0.925 V  worst E 4.475 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 405.3 ps at mos_ss:0.9:-40
+    1000 MHz min   VDD 1.175 V  worst E 5.149 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 329.5 ps at mos_ss:0.9:125  (not kept: fails sign-off at mos_ss_0.972V_125C at 1 ns)
+    1000 MHz max   VDD 0.925 V  worst E 5.240 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 328.6 ps at mos_ss:0.9:-40
+     100 MHz hand  VDD 0.675 V  worst E 2.407 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 3922.1 ps at mos_ss:0.9:-40
+     100 MHz min   VDD 0.750 V  worst E 2.106 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 3169.3 ps at mos_ss:0.9:-40  (not kept: fails sign-off at mos_ss_0.972V_125C at 1 ns)
+     100 MHz max   VDD 0.675 V  worst E 2.824 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 3057.2 ps at mos_ss:0.9:-40
+      10 MHz hand  VDD 0.575 V  worst E 1.972 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 36192.6 ps at mos_ss:0.9:-40
+      10 MHz min   VDD 0.625 V  worst E 1.587 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 29679.0 ps at mos_ss:0.9:-40  (not kept: fails sign-off at mos_ss_0.972V_125C at 1 ns)
+      10 MHz max   VDD 0.575 V  worst E 2.327 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 28686.3 ps at mos_ss:0.9:-40
+    1000 MHz refined VDD 0.900 V  worst E 4.257 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 478.5 ps at mos_ss:0.9:-40
+```
+
+## Refinement at 1000 MHz
+
+From the best candidate there, each width and gate length in turn takes each other value of its minimum, hand size and maximum, the rest held; a move is kept if the stick holds the set, its layout is DRC- and LVS-clean, it passes the sign-off at 1.2 V and its worst-case energy at its own lowest supply is lower; passes repeat until one keeps nothing (at most two).
+
+```
+wp 0.8 -> 0.3          from hand     fails sign-off at mos_ss_0.972V_125C at 1 ns
+wp 0.8 -> 0.87         from hand     VDD 0.900 V, worst E 4.386 fJ  kept
+wn 0.42 -> 0.3         from refined  VDD 0.900 V, worst E 4.257 fJ  kept
+wn 0.3 -> 0.96         from refined  VDD 0.925 V, worst E 5.240 fJ
+wp 0.87 -> 0.3         from refined  fails sign-off at mos_ss_0.972V_125C at 1 ns
+wp 0.87 -> 0.8         from refined  VDD 0.925 V, worst E 4.340 fJ
+wn 0.3 -> 0.42         from refined  VDD 0.900 V, worst E 4.386 fJ
+wn 0.3 -> 0.96         from refined  VDD 0.925 V, worst E 5.240 fJ
 ```
 
 ![energy](figures/mcs_pc2_inv_1_energy_vs_freq.png)
@@ -66,21 +76,21 @@ Candidate `min` fails sign-off at mos_ss_0.972V_125C at 1 ns: not kept.
 
 ## Cost
 
-Full sweep: 203.1 s wall on 7 jobs, 1840 simulations run (574 from the cache), 740.6 s of simulation time summed over jobs, 78.3 s drawing and extracting layouts.
+Full sweep: 314.2 s wall on 2 jobs, 1131 simulations run (684 from the cache), 446.2 s of simulation time summed over jobs, 118.5 s drawing, checking (kit DRC, LVS) and extracting layouts, summed over parallel jobs.
 
 ## Loop record in the stick file (check: `python -m mcs.record check mcs_pc2_inv_1`)
 
 ```
 target_hz 1e+09
 vdd 0.9
-size.wn 0.42
-size.wp 0.8
-energy_fj 3.77761
+size.wn 0.3
+size.wp 0.87
+energy_fj 4.25749
 energy_at mos_ff:1.1:125
-delay_ps 285.667
+delay_ps 478.496
 delay_at mos_ss:0.9:-40
 area_um2 7.2576
-bench seq10 load=5fF edge=50ps
+bench seq10-phases load=5fF slew2080=30ps
 tool.ngspice 45
 tool.magic 8.3.629
 tool.kit_models 94b3b68089a6
