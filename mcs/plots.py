@@ -153,7 +153,8 @@ def report(cell, res):
              "simulated"
              + (("; at the target clock and at the lowest clock" if len(res.get("refine", [])) > 1 else
                  "; at the target clock") + " the best of them is then refined one size at a time (below)"
-                if res.get("refine") else "") + ". The main variable, as in the paper, "
+                if res.get("refine_mode") != "none" else "; no size refinement ran on this sweep (`--refine none`): "
+                "the record is the best candidate") + ". The main variable, as in the paper, "
              "is VDD.", "",
              "A candidate is kept only if it also passes the library's sign-off at 1.2 V (mcs.verify: "
              "mos_tt 25 C and mos_ss 125 C at 1.2/1.08 V nominal +-10 %, 1 GHz and 10 MHz): a cell sized "

@@ -266,13 +266,15 @@ def summarize(results, vdd):
             "delay_tt_s": results.get(NOMINAL, {}).get("delay")}
 
 
-def last_passing(ev, dut, at, n, log=None):
+def last_passing(ev, dut, at, n, log=None, hopeless=None):
     """Bisect a grid of n ever harder operating points, at(i) -> (vdd, period),
     assuming a point that passes also passes every easier one: the screen
     conditions bisect, the whole set confirms, and a failure there joins the
     screen and the bisection resumes below.  Returns (i, results at all
     margins) for the hardest passing point, or (None, (margin, result)) for
-    the first failure at the easiest."""
+    the first failure at the easiest.  `hopeless(point)`, asked before the
+    whole set runs at the screen's hardest passing point, may end the search
+    there: (None, reason)."""
     fail_idx = n
     while True:
         res, bad = ev.run(dut, *at(0), ev.order()[:SCREEN])
@@ -285,6 +287,9 @@ def last_passing(ev, dut, at, n, log=None):
                 b = mid
             else:
                 a = mid
+        why = hopeless(at(a)) if hopeless else None
+        if why:
+            return None, why
         full, bad = ev.run(dut, *at(a), ev.order())
         if not bad:
             return a, full
@@ -293,10 +298,28 @@ def last_passing(ev, dut, at, n, log=None):
         fail_idx = a
 
 
-def best_vdd(ev, dut, period, log=None):
-    """Lowest grid supply at which all margins pass, or the failure at the top."""
+def best_vdd(ev, dut, period, log=None, beat=None):
+    """Lowest grid supply at which all margins pass, or the failure at the top.
+
+    With `beat` (a point of the same clock) the search stops as soon as the
+    cell cannot beat its worst-case energy: at the lowest supply the screen
+    passes, its energy at beat's energy-deciding condition is already no
+    lower.  Sound because the lowest supply of all margins is at least the
+    screen's, and each condition's energy per cycle rises with the supply."""
     grid = vdd_grid()
-    i, res = last_passing(ev, dut, lambda k: (grid[k], period), len(grid), log)
+
+    def hopeless(point):
+        m = Margin.parse(beat["energy_at"])
+        res, _ = ev.run(dut, *point, [m], stop_first=False)
+        e = res[m]["e_total"]
+        if e is not None and e >= beat["energy_j"]:
+            return (f"cannot beat {beat['energy_j'] * 1e15:.6g} fJ: draws {e * 1e15:.6g} fJ at {m.name} "
+                    f"already at {point[0]:g} V, the lowest supply its screen passes")
+        return None
+
+    i, res = last_passing(ev, dut, lambda k: (grid[k], period), len(grid), log, hopeless if beat else None)
+    if i is None and isinstance(res, str):
+        return {"ok": False, "vdd": None, "why": res}
     if i is None:
         bad, r = res
         return {"ok": False, "vdd": grid[0], "failed_at": bad.at(grid[0]).name, "error": r["error"]}
@@ -484,7 +507,7 @@ def tool_versions():
 # ---------------------------------------------------------------- the loop
 
 def sweep(cell, freqs=FREQS, jobs=None, use_cache=True, log=print, progress=None, target=TARGET,
-          refine_lowest=True):
+          refine="both"):
     jobs = jobs or os.cpu_count()
     progress = progress or Progress()
     ev = Evaluator(jobs, progress, use_cache)
@@ -536,8 +559,8 @@ def sweep(cell, freqs=FREQS, jobs=None, use_cache=True, log=print, progress=None
     for p in points:
         if p["ok"] and not p["signoff"] and (p["freq"] not in best or p["energy_j"] < best[p["freq"]]["energy_j"]):
             best[p["freq"]] = p
-    refined = []     # the target clock, then (refine_lowest) the lowest clock of the list
-    for want in dict.fromkeys((target, min(freqs)) if refine_lowest else (target,)):
+    refined = []     # the target clock, then ("both") the lowest clock of the list
+    for want in dict.fromkeys({"both": (target, min(freqs)), "target": (target,), "none": ()}[refine]):
         at = next((f for f in best if abs(f - want) < 1e-6 * want), None)
         if at is None:
             continue
@@ -553,6 +576,7 @@ def sweep(cell, freqs=FREQS, jobs=None, use_cache=True, log=print, progress=None
     return {"cell": cell, "freqs": sorted(freqs), "bounds": bounds, "lengths": sorted(load(cell).lengths),
             "candidates": cands, "dropped": dropped,
             "signoff": signoff, "limits": limits, "limit_hz": limit, "target": target, "refine": refined,
+            "refine_mode": refine,
             "points": points, "best": [best[f] for f in sorted(best)], "kit": kit, "hand_1v2": hand,
             "infeasible": [p for p in points if not p["ok"]],
             "stats": {"wall_s": round(time.time() - t0, 1), "jobs": jobs, "sims_run": progress.runs,
@@ -609,7 +633,7 @@ def refine(ev, cell, start, bounds, progress, use_cache=True, log=None, jobs=1):
                 if step["why"]:
                     step["why"] = f"fails sign-off at {step['why']}"
                     continue
-                r = best_vdd(ev, dut, period, log)
+                r = best_vdd(ev, dut, period, log, beat=best)
                 step.update(r)
                 if r["ok"] and r["energy_j"] < best["energy_j"]:
                     best = {"freq": start["freq"], "sizes": "refined", "params": params, "area": dut.area,
@@ -648,8 +672,9 @@ def main(argv=None):
     ap.add_argument("--no-record", action="store_true", help="do not write the loop record into the stick")
     ap.add_argument("--report", action="store_true", help="write reports/sizing_<cell>.md and plots")
     ap.add_argument("--bench", action="store_true", help="measure simulations/s and exit")
-    ap.add_argument("--refine", choices=["both", "target"], default="both",
-                    help="refine at the target and the lowest clock (default), or at the target only")
+    ap.add_argument("--refine", choices=["both", "target", "none"], default="both",
+                    help="refine at the target and the lowest clock (default), at the target only, or not "
+                         "(the best of the candidates)")
     a = ap.parse_args(argv)
     os.environ["PDK"] = simulate.PDK
     from . import plots, record     # plotting and record need only the result
@@ -660,7 +685,7 @@ def main(argv=None):
         return 0
     argv_text = "python -m mcs.sweep " + " ".join(argv if argv is not None else sys.argv[1:])
     old = stick.parse(cell_dir(a.cell) / f"{a.cell}.stick").record
-    res = sweep(a.cell, a.freqs, a.jobs, not a.no_cache, target=a.target, refine_lowest=a.refine == "both")
+    res = sweep(a.cell, a.freqs, a.jobs, not a.no_cache, target=a.target, refine=a.refine)
     res["command"] = argv_text
     res["bench_line"] = record.bench_line(res["bench"])
     if old and old.get("bench") != res["bench_line"]:   # the record made on an earlier bench, for the report

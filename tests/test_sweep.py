@@ -233,7 +233,7 @@ def test_refine_keeps_only_moves_that_lower_the_worst_energy(monkeypatch):
     monkeypatch.setattr(sweep, "layout_dut", drawn)
     monkeypatch.setattr(sweep, "signoff_failure",
                         lambda ev, dut: "mos_ss_0.972V_125C at 1 ns" if dut.params["wp2"] == bounds["wp2"][1] else None)
-    monkeypatch.setattr(sweep, "best_vdd", lambda ev, dut, period, log=None: {
+    monkeypatch.setattr(sweep, "best_vdd", lambda ev, dut, period, log=None, beat=None: {
         "ok": True, "vdd": 1.0, "energy_j": energy(dut.params), "energy_at": "x", "delay_s": 1e-10, "delay_at": "x"})
     start = {"freq": 1e9, "sizes": "hand", "params": dict(hand), "energy_j": energy(hand)}
     best, steps = sweep.refine(None, CELL, start, bounds, sweep.Progress(quiet=True))
@@ -248,15 +248,53 @@ def test_refine_keeps_only_moves_that_lower_the_worst_energy(monkeypatch):
     assert len(steps) == 2 * sum(len({*bounds[k], hand[k]}) - 1 for k in hand)
 
 
+class _Supply:
+    """An Evaluator stood in for: every margin passes from `v_min` up, and
+    draws `e(vdd)` (rising with the supply); it counts the margins run."""
+
+    def __init__(self, v_min, e):
+        self.v_min, self.e, self.runs = v_min, e, []
+
+    def order(self):
+        return list(sweep.MARGINS)
+
+    def run(self, dut, vdd, period, margins, stop_first=True, sets=None):
+        self.runs.append((vdd, len(margins)))
+        res = {m: {"ok": vdd >= self.v_min - 1e-9, "error": None if vdd >= self.v_min - 1e-9 else "x",
+                   "e_total": self.e(vdd), "delay": 1e-10} for m in margins}
+        return res, next((m for m in margins if not res[m]["ok"]), None)
+
+
+E_OF = lambda v: 1e-14 * v * v
+
+
+@pytest.mark.parametrize("scale, prunes", [(1.0, True), (1.0 + 1e-9, False)])
+def test_a_move_that_cannot_beat_the_best_energy_stops_before_the_full_set(scale, prunes):
+    """best_vdd with `beat`: at the lowest supply the screen passes, a draw
+    already equal to the best's energy ends the search without the 45
+    conditions (at the limit: equal cannot be lower); a hair below it, the
+    whole set runs and the point is returned."""
+    ev = _Supply(0.8, E_OF)
+    beat = {"energy_j": E_OF(0.8) * scale, "energy_at": sweep.MARGINS[-1].name}
+    r = sweep.best_vdd(ev, None, 1e-9, beat=beat)
+    full = [v for v, n in ev.runs if n == len(sweep.MARGINS)]
+    if prunes:
+        assert not r["ok"] and r["why"].startswith("cannot beat") and "0.8 V" in r["why"] and not full
+    else:
+        assert r["ok"] and abs(r["vdd"] - 0.8) < 1e-9 and full == [r["vdd"]]
+        assert sweep.best_vdd(_Supply(0.8, E_OF), None, 1e-9)["vdd"] == r["vdd"]   # as without the bound
+
+
 def test_the_loop_signs_off_on_the_phase_covering_bench(cache, tmp_path):
-    """The keeper flop at its hand sizes passes every sign-off condition at
+    """The keeper flop with its evaluate stack at 0.34 um (its hand size
+    before the phase-covering bench) passes every sign-off condition at
     1 GHz with D changing on the falling edge alone (one instance, the old
-    bench), and the loop's sign-off refuses it all the same: its hold is
-    longer than the 100 ps after the rising edge at which the phase-covering
-    bench changes D."""
+    bench), and the loop's sign-off refuses it all the same: Y does not fall
+    against its keeper within the 250 ps after the rising edge at which the
+    phase-covering bench changes D."""
     from mcs import simulate
     cell = "mcs_dfftspck_1"
-    dut = sweep.layout_dut(cell, load(cell).params)
+    dut = sweep.layout_dut(cell, {**load(cell).params, "wn2": 0.34})
     for cond in simulate.SIX_CONDITIONS:
         r = simulate.run_bench(dut.netlist, cell, None, cond, dut.bench, 1e-9, tmp_path / cond.name)
         assert simulate.check_bench(r, dut.golden["at_fall"]).ok, cond.name
