@@ -662,7 +662,8 @@ def result_path(cell):
     return ROOT / "build" / cell / "sweep" / "result.json"
 
 
-def main(argv=None):
+def parser():
+    """The command line; mcs.unmet reads a sizing report's command with it."""
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("cell")
     ap.add_argument("--freqs", type=float, nargs="+", default=list(FREQS))
@@ -675,7 +676,11 @@ def main(argv=None):
     ap.add_argument("--refine", choices=["both", "target", "none"], default="both",
                     help="refine at the target and the lowest clock (default), at the target only, or not "
                          "(the best of the candidates)")
-    a = ap.parse_args(argv)
+    return ap
+
+
+def main(argv=None):
+    a = parser().parse_args(argv)
     os.environ["PDK"] = simulate.PDK
     from . import plots, record     # plotting and record need only the result
     if a.bench:

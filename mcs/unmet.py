@@ -89,6 +89,30 @@ def record_rows():
     return rows
 
 
+def sizing_rows():
+    """Every sized cell's committed sweep (the command its sizing report
+    names) ran at every clock of spec.toml's sizing.freqs_hz and refined the
+    sizes at the target clock."""
+    import shlex
+    from . import sweep
+    rows = []
+    for cell, info in spec.CELLS.items():
+        if info["kind"] in ("tap", "fill") or not (ROOT / "cells" / cell).exists():
+            continue
+        rel = f"reports/sizing_{cell}.md"
+        made = re.search(r"Made by `python -m mcs\.sweep ([^`]*)`", _text(rel))
+        a = sweep.parser().parse_args(shlex.split(made.group(1))) if made else None
+        missing = sorted(set(sweep.FREQS) - set(a.freqs)) if a else list(sweep.FREQS)
+        ok = a is not None and a.cell == cell and not missing and a.refine != "none"
+        now = (f"{rel}: no sweep command" if a is None else
+               f"{rel}: swept at {' '.join(f'{f / 1e6:g}' for f in a.freqs)} MHz, refine {a.refine}"
+               + (f"; not at {' '.join(f'{f / 1e6:g}' for f in missing)} MHz" if missing else ""))
+        rows.append(Row(f"sizing:{cell}", "sizing", f"{cell} swept at every clock of spec.toml sizing.freqs_hz "
+                        "on the sign-off bench, sizes refined at the target", ok, now,
+                        f"python -m mcs.sweep {cell} --refine target --report"))
+    return rows
+
+
 def _liberty_cells(corner):
     text = _text(f"lib/{NAME}_{spec.CORNERS[corner]['liberty']}.lib")
     return set(re.findall(r"^  cell \((\S+)\) \{", text, re.M))
@@ -305,7 +329,7 @@ def target_rows():
 
 
 def rows():
-    return cell_rows() + record_rows() + view_rows() + damage_rows() + block_rows() + brief_rows() + target_rows()
+    return cell_rows() + record_rows() + sizing_rows() + view_rows() + damage_rows() + block_rows() + brief_rows() + target_rows()
 
 
 def table(rs):

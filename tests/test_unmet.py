@@ -45,6 +45,7 @@ def test_every_spec_row_is_judged(rows):
     assert {f"damage:{k}:{c}" for k in spec.DAMAGE for c in damage.applies(k)} <= ids
     assert all(f"view:{c}:liberty_{k}" in ids for c in spec.CELLS for k in spec.CORNERS)
     assert {f"record:{c}" for c, i in spec.CELLS.items() if i["kind"] not in ("tap", "fill")} <= ids
+    assert {f"sizing:{c}" for c, i in spec.CELLS.items() if i["kind"] not in ("tap", "fill")} <= ids
     assert all(r.command for r in rows)
 
 
@@ -65,6 +66,24 @@ def test_a_record_made_on_another_bench_is_unmet(tmp_path, monkeypatch):
     assert [(r.id, r.met) for r in unmet.record_rows()] == [(f"record:{cell}", True)]
     path.write_text(path.read_text().replace(f"record bench {now}", "record bench seq10 load=5fF edge=50ps"))
     assert [(r.id, r.met) for r in unmet.record_rows()] == [(f"record:{cell}", False)]
+
+
+@pytest.mark.parametrize("args, met", [("--target 1e9 --jobs 2", True),
+                                       ("--freqs 1e7 3.16e7 1e8 3.16e8 1e9 2e9 --refine target", True),
+                                       ("--freqs 1e7 3.16e7 1e8 1e9 2e9 --refine target", False),
+                                       ("--target 1e9 --refine none", False)])
+def test_a_sweep_short_of_the_clock_list_or_unrefined_is_unmet(tmp_path, monkeypatch, args, met):
+    """A sizing row is met only while the cell's sizing report names a sweep
+    at every clock of spec.toml's list (the default) that refined the sizes:
+    one clock short, or `--refine none`, is unmet."""
+    cell = "mcs_dfftspc_1"
+    (tmp_path / "cells" / cell).mkdir(parents=True)
+    (tmp_path / "reports").mkdir()
+    text = (ROOT / "reports" / f"sizing_{cell}.md").read_text()
+    made = f"Made by `python -m mcs.sweep {cell} {args} --report`"
+    (tmp_path / "reports" / f"sizing_{cell}.md").write_text(re.sub(r"Made by `[^`]*`", made, text, count=1))
+    monkeypatch.setattr(unmet, "ROOT", tmp_path)
+    assert [(r.id, r.met) for r in unmet.sizing_rows()] == [(f"sizing:{cell}", met)]
 
 
 def test_each_row_kind_turns_unmet_when_its_evidence_goes(monkeypatch, tmp_path):
