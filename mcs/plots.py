@@ -140,7 +140,9 @@ def report(cell, res):
              "plus the clock and data drivers. VDD is bisected on a "
              f"{res['grid']['step'] * 1000:g} mV grid from {res['grid']['vtop']} V down to "
              f"{res['grid']['vfloor']} V, probing the {res['grid']['screen']} likeliest-failing conditions, "
-             "then confirmed at all 45. Bench: " + _bench_text(res["bench"]) + f". Tools: {json.dumps(res['tools'])}.",
+             "then confirmed at all 45. Bench: " + _bench_text(res["bench"])
+             + (f" (the record's `bench {res['bench_line']}`)" if res.get("bench_line") else "")
+             + f". Tools: {json.dumps(res['tools'])}.",
              "",
              "The size space is small: the stick's channel tracks hold each width only within "
              + ", ".join(f"{k} {lo}-{hi}" for k, (lo, hi) in res["bounds"].items())

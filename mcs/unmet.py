@@ -91,10 +91,12 @@ def record_rows():
 
 def sizing_rows():
     """Every sized cell's committed sweep (the command its sizing report
-    names) ran at every clock of spec.toml's sizing.freqs_hz and refined the
+    names) ran on the current sign-off bench (the bench line the report
+    states), at every clock of spec.toml's sizing.freqs_hz, and refined the
     sizes at the target clock."""
     import shlex
-    from . import sweep
+    from . import simulate, sweep
+    from .netlist import load
     rows = []
     for cell, info in spec.CELLS.items():
         if info["kind"] in ("tap", "fill") or not (ROOT / "cells" / cell).exists():
@@ -103,12 +105,15 @@ def sizing_rows():
         made = re.search(r"Made by `python -m mcs\.sweep ([^`]*)`", _text(rel))
         a = sweep.parser().parse_args(shlex.split(made.group(1))) if made else None
         missing = sorted(set(sweep.FREQS) - set(a.freqs)) if a else list(sweep.FREQS)
-        ok = a is not None and a.cell == cell and not missing and a.refine != "none"
+        bench = f"`bench {simulate.bench_line(load(cell).sizing_load_ff or spec.SIGNOFF['load_ff'])}`"
+        current = bench in _text(rel)
+        ok = a is not None and a.cell == cell and current and not missing and a.refine != "none"
         now = (f"{rel}: no sweep command" if a is None else
                f"{rel}: swept at {' '.join(f'{f / 1e6:g}' for f in a.freqs)} MHz, refine {a.refine}"
-               + (f"; not at {' '.join(f'{f / 1e6:g}' for f in missing)} MHz" if missing else ""))
-        rows.append(Row(f"sizing:{cell}", "sizing", f"{cell} swept at every clock of spec.toml sizing.freqs_hz "
-                        "on the sign-off bench, sizes refined at the target", ok, now,
+               + (f"; not at {' '.join(f'{f / 1e6:g}' for f in missing)} MHz" if missing else "")
+               + ("" if current else f"; not on {bench}"))
+        rows.append(Row(f"sizing:{cell}", "sizing", f"{cell} swept on the sign-off bench at every clock of "
+                        "spec.toml sizing.freqs_hz, sizes refined at the target", ok, now,
                         f"python -m mcs.sweep {cell} --refine target --report"))
     return rows
 

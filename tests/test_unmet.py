@@ -68,20 +68,27 @@ def test_a_record_made_on_another_bench_is_unmet(tmp_path, monkeypatch):
     assert [(r.id, r.met) for r in unmet.record_rows()] == [(f"record:{cell}", False)]
 
 
-@pytest.mark.parametrize("args, met", [("--target 1e9 --jobs 2", True),
-                                       ("--freqs 1e7 3.16e7 1e8 3.16e8 1e9 2e9 --refine target", True),
-                                       ("--freqs 1e7 3.16e7 1e8 1e9 2e9 --refine target", False),
-                                       ("--target 1e9 --refine none", False)])
-def test_a_sweep_short_of_the_clock_list_or_unrefined_is_unmet(tmp_path, monkeypatch, args, met):
+NOW = "seq10-phases load=5fF slew2080=30ps"
+
+
+@pytest.mark.parametrize("args, bench, met", [("--target 1e9 --jobs 2", NOW, True),
+                                              ("--freqs 1e7 3.16e7 1e8 3.16e8 1e9 2e9 --refine target", NOW, True),
+                                              ("--freqs 1e7 3.16e7 1e8 1e9 2e9 --refine target", NOW, False),
+                                              ("--target 1e9 --refine none", NOW, False),
+                                              ("--target 1e9", "seq10 load=5fF edge=50ps", False)])
+def test_a_sweep_short_of_the_clock_list_unrefined_or_on_another_bench_is_unmet(tmp_path, monkeypatch, args,
+                                                                                  bench, met):
     """A sizing row is met only while the cell's sizing report names a sweep
-    at every clock of spec.toml's list (the default) that refined the sizes:
-    one clock short, or `--refine none`, is unmet."""
+    at every clock of spec.toml's list (the default) that refined the sizes,
+    on the current bench: one clock short, `--refine none`, or another
+    bench line is unmet."""
+    from mcs import simulate
+    assert simulate.bench_line(spec.SIGNOFF["load_ff"]) == NOW
     cell = "mcs_dfftspc_1"
     (tmp_path / "cells" / cell).mkdir(parents=True)
     (tmp_path / "reports").mkdir()
-    text = (ROOT / "reports" / f"sizing_{cell}.md").read_text()
-    made = f"Made by `python -m mcs.sweep {cell} {args} --report`"
-    (tmp_path / "reports" / f"sizing_{cell}.md").write_text(re.sub(r"Made by `[^`]*`", made, text, count=1))
+    made = f"Made by `python -m mcs.sweep {cell} {args} --report` ... Bench: 5 fF (the record's `bench {bench}`)."
+    (tmp_path / "reports" / f"sizing_{cell}.md").write_text(f"# Sizing report: {cell}\n\n{made}\n")
     monkeypatch.setattr(unmet, "ROOT", tmp_path)
     assert [(r.id, r.met) for r in unmet.sizing_rows()] == [(f"sizing:{cell}", met)]
 

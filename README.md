@@ -157,18 +157,27 @@ other value of its minimum, hand size and maximum with the rest held, and a
 move is kept if the stick holds the set, it is DRC- and LVS-clean, passes
 the sign-off at 1.2 V and lowers the worst-case energy at its own lowest
 supply (passes repeat until one keeps nothing, at most two; the sizing
-report lists every move). Gate lengths run from 0.13 to 0.26 um and are
+report lists every move). A move stops early once it cannot win: at the
+lowest supply its screen passes, if it already draws the best point's
+energy at that point's energy-deciding condition, no higher supply (where
+every condition draws more) can lower it, and the 45 conditions are not
+run. Gate lengths run from 0.13 to 0.26 um and are
 given only to p devices whose off current discharges a dynamic node: the
 kit's LV pmos leaks 4.3x less at 0.26 um than at 0.13 um (mos_ff 125 C), its
 nmos 5.6x more (reverse short-channel effect), measured by `python -m
 mcs.holdtime` ([reports/low_clock.md](reports/low_clock.md)). The generator
 widens a gate column by its extra length. Every record names the bench it
 was made on (`record bench`); one made on an earlier bench is a row of the
-unmet list, and `mcs.record check` refuses it. The records on the
-phase-covering bench were made at 10 MHz, 100 MHz and 1 GHz plus each cell's
-limit (`--freqs 1e7 1e8 1e9`, the command in each sizing report), three of
-the spec's six clocks, to fit the regeneration of all 22 records in one
-session. A cell that must hold its state with the clock stopped (the keeper
+unmet list, and `mcs.record check` refuses it. The phase-covering bench
+costs 5 to 7 times the simulation of the old one (an instance per data
+placement), so the records on it were made in one session on a reduced
+sweep, each sizing report naming its command: the stages and clock
+buffers at 10 MHz, 100 MHz and 1 GHz plus their limit, refined at 1 GHz
+(`--freqs 1e7 1e8 1e9 --refine target`); the flops and dividers at 1 GHz
+plus their limit, the best of the candidates (the previous record's
+sizes among them) without refinement (`--freqs 1e9 --refine none`). Each
+cell whose sweep misses a clock of the spec's list or did not refine is a
+`sizing:` row of the unmet list, with the command that completes it. A cell that must hold its state with the clock stopped (the keeper
 flop: `hold = true` in spec.toml) is not asked to by the loop: with the data
 at every phase no size set of today's keeper flop holds 10 ms, and the unmet
 list carries the row until a holding topology does. ngspice runs with `set num_threads=1` (one run
