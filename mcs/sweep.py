@@ -507,7 +507,7 @@ def tool_versions():
 # ---------------------------------------------------------------- the loop
 
 def sweep(cell, freqs=FREQS, jobs=None, use_cache=True, log=print, progress=None, target=TARGET,
-          refine="both"):
+          refine_at="both"):
     jobs = jobs or os.cpu_count()
     progress = progress or Progress()
     ev = Evaluator(jobs, progress, use_cache)
@@ -560,7 +560,7 @@ def sweep(cell, freqs=FREQS, jobs=None, use_cache=True, log=print, progress=None
         if p["ok"] and not p["signoff"] and (p["freq"] not in best or p["energy_j"] < best[p["freq"]]["energy_j"]):
             best[p["freq"]] = p
     refined = []     # the target clock, then ("both") the lowest clock of the list
-    for want in dict.fromkeys({"both": (target, min(freqs)), "target": (target,), "none": ()}[refine]):
+    for want in dict.fromkeys({"both": (target, min(freqs)), "target": (target,), "none": ()}[refine_at]):
         at = next((f for f in best if abs(f - want) < 1e-6 * want), None)
         if at is None:
             continue
@@ -576,7 +576,7 @@ def sweep(cell, freqs=FREQS, jobs=None, use_cache=True, log=print, progress=None
     return {"cell": cell, "freqs": sorted(freqs), "bounds": bounds, "lengths": sorted(load(cell).lengths),
             "candidates": cands, "dropped": dropped,
             "signoff": signoff, "limits": limits, "limit_hz": limit, "target": target, "refine": refined,
-            "refine_mode": refine,
+            "refine_mode": refine_at,
             "points": points, "best": [best[f] for f in sorted(best)], "kit": kit, "hand_1v2": hand,
             "infeasible": [p for p in points if not p["ok"]],
             "stats": {"wall_s": round(time.time() - t0, 1), "jobs": jobs, "sims_run": progress.runs,
@@ -690,7 +690,7 @@ def main(argv=None):
         return 0
     argv_text = "python -m mcs.sweep " + " ".join(argv if argv is not None else sys.argv[1:])
     old = stick.parse(cell_dir(a.cell) / f"{a.cell}.stick").record
-    res = sweep(a.cell, a.freqs, a.jobs, not a.no_cache, target=a.target, refine=a.refine)
+    res = sweep(a.cell, a.freqs, a.jobs, not a.no_cache, target=a.target, refine_at=a.refine)
     res["command"] = argv_text
     res["bench_line"] = record.bench_line(res["bench"])
     if old and old.get("bench") != res["bench_line"]:   # the record made on an earlier bench, for the report

@@ -285,6 +285,25 @@ def test_a_move_that_cannot_beat_the_best_energy_stops_before_the_full_set(scale
         assert sweep.best_vdd(_Supply(0.8, E_OF), None, 1e-9)["vdd"] == r["vdd"]   # as without the bound
 
 
+@pytest.mark.parametrize("refine_at, refined", [("none", []), ("target", [1e9]), ("both", [1e9, 1e8])])
+def test_sweep_refines_where_it_is_told(monkeypatch, refine_at, refined):
+    """The sweep's own control flow, layout and simulation stood in for (every
+    set draws, signs off, and passes from 0.8 V): it refines at the clocks
+    `--refine` names and nowhere else."""
+    ev = _Supply(0.8, E_OF)
+    ev.pool = type("Pool", (), {"shutdown": lambda self: None})()
+    dut = lambda p: sweep.Dut(CELL, None, None, None, None, area=1.0, params=p)
+    monkeypatch.setattr(sweep, "Evaluator", lambda *a: ev)
+    monkeypatch.setattr(sweep, "signed_layouts", lambda cell, sets, *a: {k: dut(p) for k, p in sets.items()})
+    monkeypatch.setattr(sweep, "_signed", lambda cell, p, *a: dut(p))
+    monkeypatch.setattr(sweep, "signoff_failure", lambda ev, d: None)
+    monkeypatch.setattr(sweep, "fmax", lambda *a, **k: None)
+    monkeypatch.setattr(sweep, "kit_dut", lambda name: None)
+    res = sweep.sweep(CELL, freqs=[1e8, 1e9], jobs=1, progress=sweep.Progress(quiet=True), refine_at=refine_at)
+    assert [r["freq"] for r in res["refine"]] == refined and res["refine_mode"] == refine_at
+    assert all(r["steps"] and all(not s.get("kept") for s in r["steps"]) for r in res["refine"])
+
+
 def test_the_loop_signs_off_on_the_phase_covering_bench(cache, tmp_path):
     """The keeper flop with its evaluate stack at 0.34 um (its hand size
     before the phase-covering bench) passes every sign-off condition at

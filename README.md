@@ -170,14 +170,15 @@ widens a gate column by its extra length. Every record names the bench it
 was made on (`record bench`); one made on an earlier bench is a row of the
 unmet list, and `mcs.record check` refuses it. The phase-covering bench
 costs 5 to 7 times the simulation of the old one (an instance per data
-placement), so the records on it were made in one session on a reduced
-sweep, each sizing report naming its command: the stages and clock
-buffers at 10 MHz, 100 MHz and 1 GHz plus their limit, refined at 1 GHz
-(`--freqs 1e7 1e8 1e9 --refine target`); the flops and dividers at 1 GHz
-plus their limit, the best of the candidates (the previous record's
-sizes among them) without refinement (`--freqs 1e9 --refine none`). Each
-cell whose sweep misses a clock of the spec's list or did not refine is a
-`sizing:` row of the unmet list, with the command that completes it. A cell that must hold its state with the clock stopped (the keeper
+placement), so the records on it were made in one session on reduced
+sweeps, each sizing report naming its command: eight stages and clock
+buffers at 10 MHz, 100 MHz and 1 GHz plus their limit, the other six at
+1 GHz plus their limit, all refined at 1 GHz (`--refine target`); the
+flops and dividers at 1 GHz plus their limit, the best of the candidates
+(the previous record's sizes among them) without refinement (`--freqs 1e9
+--refine none`). Each cell whose sweep misses a clock of the spec's list
+or did not refine is a `sizing:` row of the unmet list, with the command
+that completes it. A cell that must hold its state with the clock stopped (the keeper
 flop: `hold = true` in spec.toml) is not asked to by the loop: with the data
 at every phase no size set of today's keeper flop holds 10 ms, and the unmet
 list carries the row until a holding topology does. ngspice runs with `set num_threads=1` (one run
