@@ -1,14 +1,23 @@
 # Sizing report: mcs_nc2_nor2_1
 
-Made by `python -m mcs.sweep mcs_nc2_nor2_1 --target 1e9 --jobs 7 --report` (sweep) and `python -m mcs.sweep mcs_nc2_nor2_1 --bench` (benchmark); tables and figures are copied from build/mcs_nc2_nor2_1/sweep/result.json by `python -m mcs.plots mcs_nc2_nor2_1 [RESULT_JSON]`.
+Made by `python -m mcs.sweep mcs_nc2_nor2_1 --freqs 1e9 --target 1e9 --refine target --jobs 2 --report` (sweep) and `python -m mcs.sweep mcs_nc2_nor2_1 --bench` (benchmark); tables and figures are copied from build/mcs_nc2_nor2_1/sweep/result.json by `python -m mcs.plots mcs_nc2_nor2_1 [RESULT_JSON]`.
 
-Method: the reference paper's. Each point is simulated post-layout (the stick drawn at the candidate's sizes, Magic extraction) with the 10-bit sequence at 45 conditions: VDD x 0.9/1.0/1.1, mos_tt/ss/ff/sf/fs, -40/25/125 C. Energy = worst case over them of energy per cycle from VDD plus the clock and data drivers. VDD is bisected on a 25 mV grid from 1.2 V down to 0.5 V, probing the 6 likeliest-failing conditions, then confirmed at all 45. Bench: {"load_ff": 5.0, "edge_ps": 50.0}. Tools: {"ngspice": "45", "magic": "8.3.629", "kit_models": "94b3b68089a6"}.
+Method: the reference paper's. Each point is simulated post-layout (the stick drawn at the candidate's sizes, Magic extraction) on the sign-off bench (docs/bench.md: the 10-bit sequence with the data edges at every phase of the clock, each placement its own instance, and a flop also as a divide-by-2) at 45 conditions: VDD x 0.9/1.0/1.1, mos_tt/ss/ff/sf/fs, -40/25/125 C. Energy = worst case over them of energy per cycle from VDD plus the clock and data drivers. VDD is bisected on a 25 mV grid from 1.2 V down to 0.5 V, probing the 6 likeliest-failing conditions, then confirmed at all 45. Bench: 5 fF on each output, clock and data edges 30 ps 20-80 % (linear ramps of 50 ps 0-100 %) (the record's `bench seq10-phases load=5fF slew2080=30ps`). Tools: {"ngspice": "45", "magic": "8.3.629", "kit_models": "94b3b68089a6"}.
 
-The size space is small: the stick's channel tracks hold each width only within wp 0.3-0.635, wn 0.3-0.685 um (found by the generator's own check). The candidates are the hand sizes and every width at its minimum / maximum, each drawn and checked with the kit's DRC before it is simulated; the main variable, as in the paper, is VDD.
+The size space is small: the stick's channel tracks hold each width only within wp 0.3-0.635, wn 0.3-0.685 um (found by the generator's own check). The candidates are the hand sizes, every size at its minimum, every width at its maximum, each drawn and checked with the kit's DRC and LVS before it is simulated; at the target clock the best of them is then refined one size at a time (below). The main variable, as in the paper, is VDD.
 
 A candidate is kept only if it also passes the library's sign-off at 1.2 V (mcs.verify: mos_tt 25 C and mos_ss 125 C at 1.2/1.08 V nominal +-10 %, 1 GHz and 10 MHz): a cell sized for a lower supply must still work at the supplies its Liberty states.
 
-Limit: the highest clock at which a kept candidate passes all 45 conditions at 1.2 V, bisected on a 1/20-decade grid: 2512 MHz (hand 2512 MHz, min 1585 MHz); it is added to the list of clocks.
+## What the sign-off bench changed
+
+The record this sweep replaced, made on the bench it names (data changing only on the falling clock edge, energies counting each input driver during its rising ramp only), beside the new one (data at every phase, a flop also as a divide-by-2; each driver's energy while its pull-up is on, the charge that flows after the ramp included).
+
+| record | bench | VDD (V) | worst E (fJ) | worst delay (ps) | area (um2) | wn | wp |
+|---|---|---|---|---|---|---|---|
+| before | seq10 load=5fF edge=50ps | 1 | 3.77478 | 449.291 | 9.072 | 0.3 | 0.3 |
+| now | seq10-phases load=5fF slew2080=30ps | 1.075 | 4.50658 | 491.18 | 9.072 | 0.3 | 0.3 |
+
+Limit: the highest clock at which a kept candidate passes all 45 conditions at 1.2 V, bisected on a 1/20-decade grid: 2239 MHz (hand 2239 MHz, min 1413 MHz); it is added to the list of clocks.
 
 Candidate `max` dropped: mcs_nc2_nor2_1 at {'wp': 0.635, 'wn': 0.685}: kit DRC errors {'M1.c1': 3}
 
@@ -16,43 +25,34 @@ Candidate `max` dropped: mcs_nc2_nor2_1 at {'wp': 0.635, 'wn': 0.685}: kit DRC e
 
 | MHz | sizes | VDD (V) | worst E (fJ/cycle) | at | worst CLK->Q (ps) | at | tt CLK->Q (ps) | area (um2) |
 |---|---|---|---|---|---|---|---|---|
-| 10 | min | 0.600 | 1.409 | mos_ff:1.1:125 | 40753.2 | mos_ss:0.9:-40 | 1810.1 | 9.07 |
-| 31.6 | min | 0.650 | 1.589 | mos_ff:1.1:125 | 13617.2 | mos_ss:0.9:-40 | 1199.0 | 9.07 |
-| 100 | min | 0.700 | 1.801 | mos_ff:1.1:125 | 3361.7 | mos_ss:0.9:25 | 856.8 | 9.07 |
-| 316 | min | 0.800 | 2.398 | mos_ff:1.1:125 | 1418.1 | mos_ss:0.9:25 | 512.4 | 9.07 |
-| 1000 | min | 1.000 | 3.775 | mos_ff:1.1:125 | 449.3 | mos_ss:0.9:125 | 265.7 | 9.07 |
-| 2000 | hand | 1.075 | 5.948 | mos_ff:1.1:125 | 231.7 | mos_ss:0.9:-40 | 135.6 | 9.07 |
-| 2512 | hand | 1.200 | 7.441 | mos_ff:1.1:125 | 170.4 | mos_ss:0.9:25 | 109.2 | 9.07 |
+| 1000 | min | 1.075 | 4.507 | mos_ff:1.1:125 | 491.2 | mos_fs:1:125 | 469.2 | 9.07 |
+| 2239 | hand | 1.200 | 7.694 | mos_ff:1.1:125 | 218.0 | mos_ss:1.1:25 | 216.0 | 9.07 |
 
 ## Hand-sized point (hand sizes at 1.2 V) against the loop's point, and the kit flop at 1.2 V
 
 | MHz | hand @ 1.2 V worst E (fJ) | loop worst E (fJ) | sg13g2_dfrbpq_1 @ 1.2 V worst E (fJ) |
 |---|---|---|---|
-| 10 | 7.912 | 1.409 @ 0.600 V (min) | 67.518 |
-| 31.6 | 7.578 | 1.589 @ 0.650 V (min) | 59.482 |
-| 100 | 7.421 | 1.801 @ 0.700 V (min) | 56.742 |
-| 316 | 7.507 | 2.398 @ 0.800 V (min) | 55.911 |
-| 1000 | 7.474 | 3.775 @ 1.000 V (min) | 55.306 |
-| 2000 | 7.453 | 5.948 @ 1.075 V (hand) | 55.163 |
-| 2512 | 7.441 | 7.441 @ 1.200 V (hand) | FAIL mos_ss_1.08V_25C |
+| 1000 | 7.772 | 4.507 @ 1.075 V (min) | 56.747 |
+| 2239 | 7.694 | 7.694 @ 1.200 V (hand) | FAIL mos_ss_1.08V_-40C |
 
 ## Every candidate
 
 ```
-    2512 MHz hand  VDD 1.200 V  worst E 7.441 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 170.4 ps at mos_ss:0.9:25
-    2512 MHz min   INFEASIBLE: first failure mos_ss_1.08V_125C: sequence mismatch [(0, 0, None), (4, 1, None), (7, 0, None), (9, 1, None)]
-    2000 MHz hand  VDD 1.075 V  worst E 5.948 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 231.7 ps at mos_ss:0.9:-40
-    2000 MHz min   INFEASIBLE: first failure mos_ss_1.08V_125C: sequence mismatch [(0, 0, None), (4, 1, None), (7, 0, None)]
-    1000 MHz hand  VDD 0.900 V  worst E 4.142 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 470.0 ps at mos_ss:0.9:-40
-    1000 MHz min   VDD 1.000 V  worst E 3.775 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 449.3 ps at mos_ss:0.9:125
-     316 MHz hand  VDD 0.750 V  worst E 2.850 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 1431.3 ps at mos_ss:0.9:-40
-     316 MHz min   VDD 0.800 V  worst E 2.398 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 1418.1 ps at mos_ss:0.9:25
-     100 MHz hand  VDD 0.675 V  worst E 2.265 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 3664.6 ps at mos_ss:0.9:-40
-     100 MHz min   VDD 0.700 V  worst E 1.801 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 3361.7 ps at mos_ss:0.9:25
-    31.6 MHz hand  VDD 0.600 V  worst E 1.835 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 10788.7 ps at mos_ss:0.9:-40
-    31.6 MHz min   VDD 0.650 V  worst E 1.589 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 13617.2 ps at mos_ss:0.9:-40
-      10 MHz hand  VDD 0.575 V  worst E 1.792 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 28101.8 ps at mos_ss:0.9:-40
-      10 MHz min   VDD 0.600 V  worst E 1.409 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 40753.2 ps at mos_ss:0.9:-40
+    2239 MHz hand  VDD 1.200 V  worst E 7.694 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 218.0 ps at mos_ss:1.1:25
+    2239 MHz min   INFEASIBLE: first failure mos_ss_1.08V_125C: sequence mismatch [('after_fall', 0, 0, None), ('after_fall', 4, 1, None), ('after_fall', 7, 0, None), ('after_fall', 9, 1, None), ('mid_low', 0, 0, None), ('mid_low', 4, 1, None), ('mid_low', 7, 0, None), ('mid_low', 9, 1, None), ('before_rise', 0, 0, None), ('before_rise', 4, 1, None), ('before_rise', 7, 0, None), ('before_rise', 9, 1, None)]
+    1000 MHz hand  VDD 0.950 V  worst E 4.826 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 489.8 ps at mos_tt:0.9:-40
+    1000 MHz min   VDD 1.075 V  worst E 4.507 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 491.2 ps at mos_fs:1:125
+```
+
+## Refinement at 1000 MHz
+
+From the best candidate there, each width and gate length in turn takes each other value of its minimum, hand size and maximum, the rest held; a move is kept if the stick holds the set, its layout is DRC- and LVS-clean, it passes the sign-off at 1.2 V and its worst-case energy at its own lowest supply is lower; passes repeat until one keeps nothing (at most two).
+
+```
+wp 0.3 -> 0.62         from min      cannot beat 4.50658 fJ: draws 4.57553 fJ at mos_ff:1.1:125 already at 1.025 V, the lowest supply its screen passes
+wp 0.3 -> 0.635        from min      cannot beat 4.50658 fJ: draws 4.59734 fJ at mos_ff:1.1:125 already at 1.025 V, the lowest supply its screen passes
+wn 0.3 -> 0.6          from min      cannot beat 4.50658 fJ: draws 6.21913 fJ at mos_ff:1.1:125 already at 1.125 V, the lowest supply its screen passes
+wn 0.3 -> 0.685        from min      mcs_nc2_nor2_1 at {'wp': 0.3, 'wn': 0.685}: kit DRC errors {'M1.c1': 3}
 ```
 
 ![energy](figures/mcs_nc2_nor2_1_energy_vs_freq.png)
@@ -60,21 +60,21 @@ Candidate `max` dropped: mcs_nc2_nor2_1 at {'wp': 0.635, 'wn': 0.685}: kit DRC e
 
 ## Cost
 
-Full sweep: 15.5 s wall on 7 jobs, 0 simulations run (1774 from the cache), 0.0 s of simulation time summed over jobs, 0.0 s drawing and extracting layouts.
+Full sweep: 157.1 s wall on 2 jobs, 95 simulations run (499 from the cache), 120.8 s of simulation time summed over jobs, 133.1 s drawing, checking (kit DRC, LVS) and extracting layouts, summed over parallel jobs.
 
 ## Loop record in the stick file (check: `python -m mcs.record check mcs_nc2_nor2_1`)
 
 ```
 target_hz 1e+09
-vdd 1
+vdd 1.075
 size.wn 0.3
 size.wp 0.3
-energy_fj 3.77478
+energy_fj 4.50658
 energy_at mos_ff:1.1:125
-delay_ps 449.291
-delay_at mos_ss:0.9:125
+delay_ps 491.18
+delay_at mos_fs:1:125
 area_um2 9.072
-bench seq10 load=5fF edge=50ps
+bench seq10-phases load=5fF slew2080=30ps
 tool.ngspice 45
 tool.magic 8.3.629
 tool.kit_models 94b3b68089a6
