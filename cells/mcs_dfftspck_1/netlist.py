@@ -33,9 +33,10 @@ PARAMS = {      # width (um) of each device group; L is 0.13 um
     "wp1": 0.48,   # stage 1 p stack (D, CLK)
     "wn1": 0.30,   # stage 1 n (D)
     "wp2": 0.40,   # stage 2 precharge p (CLK)
-    "wn2": 0.685,  # stage 2 evaluate n stack (X, CLK), at its widest: Y must fall against its
-                   # keeper before D may change; at 0.34 D changing 250 ps after the rising edge
-                   # failed at mos_ss 0.972 V 125 C, 1 GHz (measured on the phase-covering bench)
+    "wn2": 0.60,   # stage 2 evaluate n stack (X, CLK), wide: Y must fall against its keeper
+                   # before D may change; at 0.34 D changing 250 ps after the rising edge failed
+                   # at mos_ss 0.972 V 125 C, 1 GHz (measured on the phase-covering bench); the
+                   # generator's widest, 0.685, fails the kit's M1.c1
     "wp3": 0.48,   # stage 3 p (Y)
     "wn3": 0.34,   # stage 3 n stack (CLK, Y)
     "wpo": 0.48,   # output inverter p
