@@ -1,62 +1,48 @@
 # Sizing report: mcs_div23_1
 
-Made by `python -m mcs.sweep mcs_div23_1 --target 1e9 --jobs 6 --report` (sweep) and `python -m mcs.sweep mcs_div23_1 --bench` (benchmark); tables and figures are copied from build/mcs_div23_1/sweep/result.json by `python -m mcs.plots mcs_div23_1 [RESULT_JSON]`.
+Made by `python -m mcs.sweep mcs_div23_1 --freqs 1e9 --target 1e9 --refine none --jobs 2 --report` (sweep) and `python -m mcs.sweep mcs_div23_1 --bench` (benchmark); tables and figures are copied from build/mcs_div23_1/sweep/result.json by `python -m mcs.plots mcs_div23_1 [RESULT_JSON]`.
 
-Method: the reference paper's. Each point is simulated post-layout (the stick drawn at the candidate's sizes, Magic extraction) with the 10-bit sequence at 45 conditions: VDD x 0.9/1.0/1.1, mos_tt/ss/ff/sf/fs, -40/25/125 C. Energy = worst case over them of energy per cycle from VDD plus the clock and data drivers. VDD is bisected on a 25 mV grid from 1.2 V down to 0.5 V, probing the 6 likeliest-failing conditions, then confirmed at all 45. Bench: {"load_ff": 5.0, "edge_ps": 50.0}. Tools: {"ngspice": "45", "magic": "8.3.629", "kit_models": "94b3b68089a6"}.
+Method: the reference paper's. Each point is simulated post-layout (the stick drawn at the candidate's sizes, Magic extraction) on the sign-off bench (docs/bench.md: the 10-bit sequence with the data edges at every phase of the clock, each placement its own instance, and a flop also as a divide-by-2) at 45 conditions: VDD x 0.9/1.0/1.1, mos_tt/ss/ff/sf/fs, -40/25/125 C. Energy = worst case over them of energy per cycle from VDD plus the clock and data drivers. VDD is bisected on a 25 mV grid from 1.2 V down to 0.5 V, probing the 6 likeliest-failing conditions, then confirmed at all 45. Bench: 5 fF on each output, clock and data edges 30 ps 20-80 % (linear ramps of 50 ps 0-100 %) (the record's `bench seq10-phases load=5fF slew2080=30ps`). Tools: {"ngspice": "45", "magic": "8.3.629", "kit_models": "94b3b68089a6"}.
 
-The size space is small: the stick's channel tracks hold each width only within wpa1 0.3-0.48, wna1 0.3-0.34, wna2 0.3-0.34, wpb1 0.3-0.48, wnb1 0.3-0.34, wp2 0.3-0.48, wn2 0.3-0.34, wp3 0.3-0.48, wn3 0.3-0.34, wpo 0.3-0.48, wno 0.3-0.34 um (found by the generator's own check). The candidates are the hand sizes and every width at its minimum / maximum, each drawn and checked with the kit's DRC before it is simulated; the main variable, as in the paper, is VDD.
+The size space is small: the stick's channel tracks hold each width only within wpa1 0.3-0.48, wna1 0.3-0.34, wna2 0.3-0.34, wpb1 0.3-0.48, wnb1 0.3-0.34, wp2 0.3-0.48, wn2 0.3-0.34, wp3 0.3-0.48, wn3 0.3-0.34, wpo 0.3-0.48, wno 0.3-0.34 um (found by the generator's own check). The candidates are the hand sizes, every size at its minimum, every width at its maximum, each drawn and checked with the kit's DRC and LVS before it is simulated; no size refinement ran on this sweep (`--refine none`): the record is the best candidate. The main variable, as in the paper, is VDD.
 
 A candidate is kept only if it also passes the library's sign-off at 1.2 V (mcs.verify: mos_tt 25 C and mos_ss 125 C at 1.2/1.08 V nominal +-10 %, 1 GHz and 10 MHz): a cell sized for a lower supply must still work at the supplies its Liberty states.
 
-Limit: the highest clock at which a kept candidate passes all 45 conditions at 1.2 V, bisected on a 1/20-decade grid: 1778 MHz (hand 1778 MHz, min 891.3 MHz, max 1585 MHz); it is added to the list of clocks.
+## What the sign-off bench changed
 
+The record this sweep replaced, made on the bench it names (data changing only on the falling clock edge, energies counting each input driver during its rising ramp only), beside the new one (data at every phase, a flop also as a divide-by-2; each driver's energy while its pull-up is on, the charge that flows after the ramp included).
+
+| record | bench | VDD (V) | worst E (fJ) | worst delay (ps) | area (um2) | wn2 | wn3 | wna1 | wna2 | wnb1 | wno | wp2 | wp3 | wpa1 | wpb1 | wpo |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| before | seq10 load=5fF edge=50ps | 1.05 | 35.1553 | 514.823 | 43.5456 | 0.34 | 0.34 | 0.3 | 0.34 | 0.3 | 0.34 | 0.4 | 0.48 | 0.48 | 0.48 | 0.48 |
+| now | seq10-phases load=5fF slew2080=30ps | 1.1 | 41.6518 | 459.519 | 43.5456 | 0.34 | 0.34 | 0.3 | 0.34 | 0.3 | 0.34 | 0.4 | 0.48 | 0.48 | 0.48 | 0.48 |
+
+Limit: the highest clock at which a kept candidate passes all 45 conditions at 1.2 V, bisected on a 1/20-decade grid: 1585 MHz (hand 1585 MHz, max 1585 MHz); it is added to the list of clocks.
+
+Candidate `min` fails sign-off at mos_ss_0.972V_125C at 1 ns: not kept.
 ## Optimum per frequency
 
 | MHz | sizes | VDD (V) | worst E (fJ/cycle) | at | worst CLK->Q (ps) | at | tt CLK->Q (ps) | area (um2) |
 |---|---|---|---|---|---|---|---|---|
-| 10 | min | 0.625 | 11.618 | mos_ff:1.1:125 | 36673.5 | mos_ss:0.9:-40 | 2513.5 | 43.55 |
-| 31.6 | min | 0.675 | 12.883 | mos_ff:1.1:125 | 13452.4 | mos_ss:0.9:-40 | 1641.2 | 43.55 |
-| 100 | min | 0.750 | 15.758 | mos_ff:1.1:125 | 4795.9 | mos_ss:0.9:-40 | 1019.4 | 43.55 |
-| 316 | hand | 0.825 | 21.486 | mos_ff:1.1:125 | 1714.4 | mos_ss:0.9:-40 | 592.7 | 43.55 |
-| 1000 | hand | 1.050 | 35.155 | mos_ff:1.1:125 | 514.8 | mos_ss:0.9:-40 | 294.2 | 43.55 |
-| 1778 | hand | 1.200 | 46.198 | mos_ff:1.1:125 | 352.8 | mos_ss:0.9:-40 | 218.7 | 43.55 |
+| 1000 | hand | 1.100 | 41.652 | mos_ff:1.1:125 | 459.5 | mos_ss:0.9:-40 | 263.7 | 43.55 |
+| 1585 | hand | 1.200 | 49.544 | mos_ff:1.1:125 | 334.0 | mos_ss:0.9:-40 | 219.1 | 43.55 |
 
 ## Hand-sized point (hand sizes at 1.2 V) against the loop's point, and the kit flop at 1.2 V
 
 | MHz | hand @ 1.2 V worst E (fJ) | loop worst E (fJ) | sg13g2_dfrbpq_1 @ 1.2 V worst E (fJ) |
 |---|---|---|---|
-| 10 | 96.825 | 11.618 @ 0.625 V (min) | 67.518 |
-| 31.6 | 47.432 | 12.883 @ 0.675 V (min) | 59.482 |
-| 100 | 46.174 | 15.758 @ 0.750 V (min) | 56.742 |
-| 316 | 46.362 | 21.486 @ 0.825 V (hand) | 55.911 |
-| 1000 | 46.255 | 35.155 @ 1.050 V (hand) | 55.306 |
-| 1778 | 46.198 | 46.198 @ 1.200 V (hand) | 55.186 |
-| 2000 | FAIL mos_ss_1.08V_-40C | infeasible | 55.163 |
+| 1000 | 49.661 | 41.652 @ 1.100 V (hand) | 56.747 |
+| 1585 | 49.544 | 49.544 @ 1.200 V (hand) | FAIL mos_ss_1.08V_125C |
 
 ## Every candidate
 
 ```
-    2000 MHz hand  INFEASIBLE: first failure mos_ss_1.08V_125C: sequence mismatch [('FOUT', 1, 0, None), ('FOUT', 9, 1, 0), ('FOUT', 10, 0, 1), ('MODOUT_B', 8, 0, 1)]
-    2000 MHz min   INFEASIBLE: first failure mos_sf_1.08V_-40C: sequence mismatch [('MODOUT_B', 8, 0, 1)]
-    2000 MHz max   INFEASIBLE: first failure mos_ss_1.08V_125C: sequence mismatch [('FOUT', 1, 0, None), ('FOUT', 3, 0, None), ('FOUT', 5, 0, None), ('FOUT', 7, 0, None), ('FOUT', 9, 1, 0), ('FOUT', 10, 0, 1), ('MODOUT_B', 8, 0, 1)]
-    1778 MHz hand  VDD 1.200 V  worst E 46.198 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 352.8 ps at mos_ss:0.9:-40
-    1778 MHz min   INFEASIBLE: first failure mos_ss_1.08V_125C: sequence mismatch [('FOUT', 1, 0, None), ('FOUT', 3, 0, None), ('FOUT', 5, 0, None), ('FOUT', 7, 0, None), ('FOUT', 9, 1, None), ('FOUT', 10, 0, 1), ('MODOUT_B', 8, 0, 1)]
-    1778 MHz max   INFEASIBLE: first failure mos_ss_1.08V_-40C: sequence mismatch [('MODOUT_B', 8, 0, 1)]
-    1000 MHz hand  VDD 1.050 V  worst E 35.155 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 514.8 ps at mos_ss:0.9:-40
-    1000 MHz min   INFEASIBLE: first failure mos_fs_1.08V_-40C: sequence mismatch [('FOUT', 0, 0, None), ('FOUT', 2, 1, 0), ('FOUT', 3, 0, 1), ('FOUT', 4, 1, 0), ('FOUT', 5, 0, 1), ('FOUT', 6, 1, 0), ('FOUT', 7, 0, 1), ('FOUT', 8, 1, 0), ('MODOUT_B', 1, 0, 1), ('MODOUT_B', 3, 1, 0), ('MODOUT_B', 5, 1, 0), ('MODOUT_B', 7, 1, 0), ('MODOUT_B', 8, 0, 1)]
-    1000 MHz max   VDD 1.050 V  worst E 35.645 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 522.2 ps at mos_ss:0.9:-40
-     316 MHz hand  VDD 0.825 V  worst E 21.486 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 1714.4 ps at mos_ss:0.9:-40
-     316 MHz min   VDD 0.875 V  worst E 21.703 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 1568.0 ps at mos_ss:0.9:-40
-     316 MHz max   VDD 0.825 V  worst E 21.779 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 1757.1 ps at mos_ss:0.9:-40
-     100 MHz hand  VDD 0.725 V  worst E 16.437 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 4856.7 ps at mos_ss:0.9:-40
-     100 MHz min   VDD 0.750 V  worst E 15.758 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 4795.9 ps at mos_ss:0.9:-40
-     100 MHz max   VDD 0.725 V  worst E 16.656 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 4897.7 ps at mos_ss:0.9:-40
-    31.6 MHz hand  VDD 0.650 V  worst E 13.391 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 15388.2 ps at mos_ss:0.9:-40
-    31.6 MHz min   VDD 0.675 V  worst E 12.883 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 13452.4 ps at mos_ss:0.9:-40
-    31.6 MHz max   VDD 0.650 V  worst E 13.564 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 15696.7 ps at mos_ss:0.9:-40
-      10 MHz hand  VDD 0.600 V  worst E 12.315 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 46251.7 ps at mos_ss:0.9:-40
-      10 MHz min   VDD 0.625 V  worst E 11.618 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 36673.5 ps at mos_ss:0.9:-40
-      10 MHz max   VDD 0.625 V  worst E 13.484 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 26338.1 ps at mos_ss:0.9:-40
+    1585 MHz hand  VDD 1.200 V  worst E 49.544 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 334.0 ps at mos_ss:0.9:-40
+    1585 MHz min   INFEASIBLE: first failure mos_ss_1.08V_-40C: sequence mismatch [('after_rise', 'FOUT', 9, 1, 0), ('after_rise', 'FOUT', 10, 0, 1), ('after_rise', 'MODOUT_B', 8, 0, 1), ('mid_high', 'FOUT', 9, 1, 0), ('mid_high', 'FOUT', 10, 0, 1), ('mid_high', 'MODOUT_B', 8, 0, 1), ('at_fall', 'FOUT', 9, 1, 0), ('at_fall', 'FOUT', 10, 0, 1), ('at_fall', 'MODOUT_B', 8, 0, 1), ('mid_low', 'FOUT', 9, 1, 0), ('mid_low', 'FOUT', 10, 0, 1), ('mid_low', 'MODOUT_B', 8, 0, 1), ('before_rise', 'FOUT', 9, 1, 0), ('before_rise', 'FOUT', 10, 0, 1), ('before_rise', 'MODOUT_B', 8, 0, 1)]
+    1585 MHz max   VDD 1.200 V  worst E 50.290 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 338.5 ps at mos_ss:0.9:-40
+    1000 MHz hand  VDD 1.100 V  worst E 41.652 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 459.5 ps at mos_ss:0.9:-40
+    1000 MHz min   INFEASIBLE: first failure mos_fs_1.08V_-40C: sequence mismatch [('after_rise', 'FOUT', 0, 0, None), ('after_rise', 'FOUT', 2, 1, 0), ('after_rise', 'FOUT', 3, 0, 1), ('after_rise', 'FOUT', 4, 1, 0), ('after_rise', 'FOUT', 5, 0, 1), ('after_rise', 'FOUT', 6, 1, 0), ('after_rise', 'FOUT', 7, 0, 1), ('after_rise', 'FOUT', 8, 1, 0), ('after_rise', 'MODOUT_B', 1, 0, 1), ('after_rise', 'MODOUT_B', 3, 1, 0), ('after_rise', 'MODOUT_B', 5, 1, 0), ('after_rise', 'MODOUT_B', 7, 1, 0), ('after_rise', 'MODOUT_B', 8, 0, 1), ('mid_high', 'FOUT', 0, 0, None), ('mid_high', 'FOUT', 2, 1, 0), ('mid_high', 'FOUT', 3, 0, 1), ('mid_high', 'FOUT', 4, 1, 0), ('mid_high', 'FOUT', 5, 0, 1), ('mid_high', 'FOUT', 6, 1, 0), ('mid_high', 'FOUT', 7, 0, 1), ('mid_high', 'FOUT', 8, 1, 0), ('mid_high', 'MODOUT_B', 1, 0, 1), ('mid_high', 'MODOUT_B', 3, 1, 0), ('mid_high', 'MODOUT_B', 5, 1, 0), ('mid_high', 'MODOUT_B', 7, 1, 0), ('mid_high', 'MODOUT_B', 8, 0, 1), ('at_fall', 'FOUT', 0, 0, None), ('at_fall', 'FOUT', 2, 1, 0), ('at_fall', 'FOUT', 3, 0, 1), ('at_fall', 'FOUT', 4, 1, 0), ('at_fall', 'FOUT', 5, 0, 1), ('at_fall', 'FOUT', 6, 1, 0), ('at_fall', 'FOUT', 7, 0, 1), ('at_fall', 'FOUT', 8, 1, 0), ('at_fall', 'MODOUT_B', 1, 0, 1), ('at_fall', 'MODOUT_B', 3, 1, 0), ('at_fall', 'MODOUT_B', 5, 1, 0), ('at_fall', 'MODOUT_B', 7, 1, 0), ('at_fall', 'MODOUT_B', 8, 0, 1), ('mid_low', 'FOUT', 0, 0, None), ('mid_low', 'FOUT', 2, 1, 0), ('mid_low', 'FOUT', 3, 0, 1), ('mid_low', 'FOUT', 4, 1, 0), ('mid_low', 'FOUT', 5, 0, 1), ('mid_low', 'FOUT', 6, 1, 0), ('mid_low', 'FOUT', 7, 0, 1), ('mid_low', 'FOUT', 8, 1, 0), ('mid_low', 'MODOUT_B', 1, 0, 1), ('mid_low', 'MODOUT_B', 3, 1, 0), ('mid_low', 'MODOUT_B', 5, 1, 0), ('mid_low', 'MODOUT_B', 7, 1, 0), ('mid_low', 'MODOUT_B', 8, 0, 1), ('before_rise', 'FOUT', 0, 0, None), ('before_rise', 'FOUT', 2, 1, 0), ('before_rise', 'FOUT', 3, 0, 1), ('before_rise', 'FOUT', 4, 1, 0), ('before_rise', 'FOUT', 5, 0, 1), ('before_rise', 'MODOUT_B', 1, 0, 1), ('before_rise', 'MODOUT_B', 3, 1, 0), ('before_rise', 'MODOUT_B', 5, 1, 0)]
+    1000 MHz max   VDD 1.100 V  worst E 42.280 fJ/cycle at mos_ff:1.1:125  CLK->Q worst 464.6 ps at mos_ss:0.9:-40
 ```
 
 ![energy](figures/mcs_div23_1_energy_vs_freq.png)
@@ -64,13 +50,13 @@ Limit: the highest clock at which a kept candidate passes all 45 conditions at 1
 
 ## Cost
 
-Full sweep: 520.0 s wall on 6 jobs, 1855 simulations run (278 from the cache), 2597.4 s of simulation time summed over jobs, 41.4 s drawing and extracting layouts.
+Full sweep: 1622.3 s wall on 2 jobs, 336 simulations run (242 from the cache), 2971.2 s of simulation time summed over jobs, 103.3 s drawing, checking (kit DRC, LVS) and extracting layouts, summed over parallel jobs.
 
 ## Loop record in the stick file (check: `python -m mcs.record check mcs_div23_1`)
 
 ```
 target_hz 1e+09
-vdd 1.05
+vdd 1.1
 size.wn2 0.34
 size.wn3 0.34
 size.wna1 0.3
@@ -82,12 +68,12 @@ size.wp3 0.48
 size.wpa1 0.48
 size.wpb1 0.48
 size.wpo 0.48
-energy_fj 35.1553
+energy_fj 41.6518
 energy_at mos_ff:1.1:125
-delay_ps 514.823
+delay_ps 459.519
 delay_at mos_ss:0.9:-40
 area_um2 43.5456
-bench seq10 load=5fF edge=50ps
+bench seq10-phases load=5fF slew2080=30ps
 tool.ngspice 45
 tool.magic 8.3.629
 tool.kit_models 94b3b68089a6
