@@ -25,8 +25,8 @@ PORT_DIRS = {"CLK": "I", "D": "I", "Q": "O", "VDD": "B", "VSS": "B"}
 # 10 ms is a row of the unmet list until a holding topology replaces it.
 
 # The flop's bench, with its own hold guard: its hold time is longer than
-# the spec's 100 ps (126 ps at typ, 210 ps at slow in lib/, CLK and D slews
-# at their smallest), so D first changes 250 ps after the rising edge.
+# the spec's 100 ps (lib/ states it per corner), so D first changes 250 ps
+# after the rising edge (at 1 GHz, a quarter period: the guard's ceiling).
 BENCH = {"hold_guard_ps": 250.0}
 
 PARAMS = {      # width (um) of each device group; L is 0.13 um

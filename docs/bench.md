@@ -49,8 +49,8 @@ The guards are the spec's `signoff.hold_guard_ps` (100 ps) and
 `setup_guard_ps` (200 ps), each at most a quarter of the period: above the
 hold and setup times of the library's flops at the bench's slews.  A cell
 whose hold or setup is longer states its own in its BENCH
-(`"hold_guard_ps": 250.0` for the keeper flop, whose hold is 210 ps at
-slow); `tests/test_views.py` checks that every cell's Liberty hold and setup
+(`"hold_guard_ps": 250.0` for the keeper flop, whose hold is longer than
+the spec's 100 ps: its Liberty states it); `tests/test_views.py` checks that every cell's Liberty hold and setup
 at the smallest slews lie within its guards at every corner, so the bench
 never drives a cell where STA would forbid it.  A cell
 with `divide` is also run as a divide-by-2 (`divide_by_2`): that input is
