@@ -225,10 +225,15 @@ cell): delay and transition tables per output on the kit's 7x7 indices
 pass at every table point). Their CLK index stops at 0.6408 ns (5x7 tables,
 max_transition of their CLK pins): at mos_ff 1.32 V -40 C the 2/3 cell
 fails its sequence with a 1.263 ns clock ramp. A cell that fails earlier
-at some corner has its own limit in spec.toml (`limits.clk_max_slew`): the 4/5 cell fails
-at mos_ff 1.32 V -40 C from 0.3294 ns, so its fast Liberty stops at
-0.174 ns (3x7 tables overriding the template's index, max_transition
-0.174, constraints at the 0.0186 ns clock slew only). Setup and hold per data input are the smallest separation from
+at some corner has its own limit in spec.toml (`limits.clk_max_slew`): the 4/5 cell,
+with every ramp stated 20-80 % (its 0-100 % ramp 1.67x longer), fails from
+0.174 ns at mos_ff 1.32 V -40 C, from 0.3294 ns at mos_ss 1.08 V 125 C and
+from 0.6408 ns at mos_tt 1.2 V 25 C, so its Liberty stops one index below
+at each (tables overriding the template's index, max_transition the
+limit; `tests/test_views.py` checks that a slew within one index step
+above it fails). The 2/3 cell's fast Liberty stops at 0.3294 ns: at
+mos_ff 1.32 V -40 C it fails at 0.4334 and 0.5 ns, passes at 0.6408 and
+fails again at 0.9519 ns. Setup and hold per data input are the smallest separation from
 the clock edge at which the sequence still passes, and the minimum clock
 pulse width, high and low, the narrowest pulse at which it still passes
 (bisection to 9 ps and 4 ps, at CLK slews 0.0186 and 0.4334 ns); then pin
