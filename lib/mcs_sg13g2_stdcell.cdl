@@ -1,11 +1,11 @@
 .SUBCKT mcs_dfftspc_1 CLK D Q VDD VSS
 *.PININFO CLK:I D:I Q:O VDD:B VSS:B
-MP1 a D VDD VDD sg13_lv_pmos m=1 w=0.48u l=0.13u ng=1
-MP2 X CLK a VDD sg13_lv_pmos m=1 w=0.48u l=0.13u ng=1
+MP1 a D VDD VDD sg13_lv_pmos m=1 w=0.3u l=0.13u ng=1
+MP2 X CLK a VDD sg13_lv_pmos m=1 w=0.3u l=0.13u ng=1
 MN1 X D VSS VSS sg13_lv_nmos m=1 w=0.3u l=0.13u ng=1
 MP3 Y CLK VDD VDD sg13_lv_pmos m=1 w=0.3u l=0.13u ng=1
-MN2 Y X b VSS sg13_lv_nmos m=1 w=0.34u l=0.13u ng=1
-MN3 b CLK VSS VSS sg13_lv_nmos m=1 w=0.34u l=0.13u ng=1
+MN2 Y X b VSS sg13_lv_nmos m=1 w=0.3u l=0.13u ng=1
+MN3 b CLK VSS VSS sg13_lv_nmos m=1 w=0.3u l=0.13u ng=1
 MP4 QB Y VDD VDD sg13_lv_pmos m=1 w=0.3u l=0.13u ng=1
 MN4 QB CLK c VSS sg13_lv_nmos m=1 w=0.3u l=0.13u ng=1
 MN5 c Y VSS VSS sg13_lv_nmos m=1 w=0.3u l=0.13u ng=1
@@ -51,38 +51,38 @@ MN6b Q QB VSS VSS sg13_lv_nmos m=1 w=0.3u l=0.13u ng=1
 
 .SUBCKT mcs_dfrtspc_2 CLK D RESET_B Q VDD VSS
 *.PININFO CLK:I D:I RESET_B:I Q:O VDD:B VSS:B
-MP1 a D VDD VDD sg13_lv_pmos m=1 w=0.3u l=0.13u ng=1
-MP2 X CLK a VDD sg13_lv_pmos m=1 w=0.3u l=0.13u ng=1
-MN1 X D e VSS sg13_lv_nmos m=1 w=0.3u l=0.13u ng=1
-MNRX e RESET_B VSS VSS sg13_lv_nmos m=1 w=0.3u l=0.13u ng=1
+MP1 a D VDD VDD sg13_lv_pmos m=1 w=0.48u l=0.13u ng=1
+MP2 X CLK a VDD sg13_lv_pmos m=1 w=0.48u l=0.13u ng=1
+MN1 X D e VSS sg13_lv_nmos m=1 w=0.34u l=0.13u ng=1
+MNRX e RESET_B VSS VSS sg13_lv_nmos m=1 w=0.34u l=0.13u ng=1
 MPRX X RESET_B VDD VDD sg13_lv_pmos m=1 w=0.3u l=0.13u ng=1
-MP3 Y CLK VDD VDD sg13_lv_pmos m=1 w=0.3u l=0.13u ng=1
-MN2 Y X b VSS sg13_lv_nmos m=1 w=0.3u l=0.13u ng=1
-MN3 b CLK VSS VSS sg13_lv_nmos m=1 w=0.3u l=0.13u ng=1
-MP4 QB Y VDD VDD sg13_lv_pmos m=1 w=0.3u l=0.13u ng=1
+MP3 Y CLK VDD VDD sg13_lv_pmos m=1 w=0.4u l=0.13u ng=1
+MN2 Y X b VSS sg13_lv_nmos m=1 w=0.34u l=0.13u ng=1
+MN3 b CLK VSS VSS sg13_lv_nmos m=1 w=0.34u l=0.13u ng=1
+MP4 QB Y VDD VDD sg13_lv_pmos m=1 w=0.48u l=0.13u ng=1
 MPRQ QB RESET_B VDD VDD sg13_lv_pmos m=1 w=0.3u l=0.13u ng=1
-MN4 QB CLK c VSS sg13_lv_nmos m=1 w=0.3u l=0.13u ng=1
-MNRQ c RESET_B f VSS sg13_lv_nmos m=1 w=0.3u l=0.13u ng=1
-MN5 f Y VSS VSS sg13_lv_nmos m=1 w=0.3u l=0.13u ng=1
-MP5a Q QB VDD VDD sg13_lv_pmos m=1 w=0.3u l=0.13u ng=1
-MP5b Q QB VDD VDD sg13_lv_pmos m=1 w=0.3u l=0.13u ng=1
-MN6a Q QB VSS VSS sg13_lv_nmos m=1 w=0.3u l=0.13u ng=1
-MN6b Q QB VSS VSS sg13_lv_nmos m=1 w=0.3u l=0.13u ng=1
+MN4 QB CLK c VSS sg13_lv_nmos m=1 w=0.34u l=0.13u ng=1
+MNRQ c RESET_B f VSS sg13_lv_nmos m=1 w=0.34u l=0.13u ng=1
+MN5 f Y VSS VSS sg13_lv_nmos m=1 w=0.34u l=0.13u ng=1
+MP5a Q QB VDD VDD sg13_lv_pmos m=1 w=0.48u l=0.13u ng=1
+MP5b Q QB VDD VDD sg13_lv_pmos m=1 w=0.48u l=0.13u ng=1
+MN6a Q QB VSS VSS sg13_lv_nmos m=1 w=0.34u l=0.13u ng=1
+MN6b Q QB VSS VSS sg13_lv_nmos m=1 w=0.34u l=0.13u ng=1
 .ENDS
 
 .SUBCKT mcs_dfftspck_1 CLK D Q VDD VSS
 *.PININFO CLK:I D:I Q:O VDD:B VSS:B
-MP1 a D VDD VDD sg13_lv_pmos m=1 w=0.3u l=0.13u ng=1
-MP2 X CLK a VDD sg13_lv_pmos m=1 w=0.3u l=0.13u ng=1
+MP1 a D VDD VDD sg13_lv_pmos m=1 w=0.48u l=0.13u ng=1
+MP2 X CLK a VDD sg13_lv_pmos m=1 w=0.48u l=0.13u ng=1
 MN1 X D VSS VSS sg13_lv_nmos m=1 w=0.3u l=0.13u ng=1
-MP3 Y CLK VDD VDD sg13_lv_pmos m=1 w=0.48u l=0.13u ng=1
-MN2 Y X b VSS sg13_lv_nmos m=1 w=0.34u l=0.13u ng=1
-MN3 b CLK VSS VSS sg13_lv_nmos m=1 w=0.34u l=0.13u ng=1
+MP3 Y CLK VDD VDD sg13_lv_pmos m=1 w=0.4u l=0.13u ng=1
+MN2 Y X b VSS sg13_lv_nmos m=1 w=0.6u l=0.13u ng=1
+MN3 b CLK VSS VSS sg13_lv_nmos m=1 w=0.6u l=0.13u ng=1
 MP4 QB Y VDD VDD sg13_lv_pmos m=1 w=0.48u l=0.13u ng=1
 MN4 QB CLK c VSS sg13_lv_nmos m=1 w=0.34u l=0.13u ng=1
 MN5 c Y VSS VSS sg13_lv_nmos m=1 w=0.34u l=0.13u ng=1
 MP5 Q QB VDD VDD sg13_lv_pmos m=1 w=0.48u l=0.13u ng=1
-MN6 Q QB VSS VSS sg13_lv_nmos m=1 w=0.3u l=0.13u ng=1
+MN6 Q QB VSS VSS sg13_lv_nmos m=1 w=0.34u l=0.13u ng=1
 MPK1 Y QB k1 VDD sg13_lv_pmos m=1 w=0.3u l=0.13u ng=1
 MPK2 k1 QB VDD VDD sg13_lv_pmos m=1 w=0.3u l=0.13u ng=1
 MPK3 QB Q k2 VDD sg13_lv_pmos m=1 w=0.3u l=0.13u ng=1
@@ -207,33 +207,33 @@ MN4 X AN VSS VSS sg13_lv_nmos m=1 w=0.3u l=0.13u ng=1
 
 .SUBCKT mcs_clkbuf_2 A X VDD VSS
 *.PININFO A:I X:O VDD:B VSS:B
-MP1 AN A VDD VDD sg13_lv_pmos m=1 w=0.7u l=0.13u ng=1
+MP1 AN A VDD VDD sg13_lv_pmos m=1 w=1.01u l=0.13u ng=1
 MN1 AN A VSS VSS sg13_lv_nmos m=1 w=0.53u l=0.13u ng=1
 MP2 X AN VDD VDD sg13_lv_pmos m=1 w=0.7u l=0.13u ng=1
-MN2 X AN VSS VSS sg13_lv_nmos m=1 w=0.53u l=0.13u ng=1
+MN2 X AN VSS VSS sg13_lv_nmos m=1 w=0.3u l=0.13u ng=1
 MP3 X AN VDD VDD sg13_lv_pmos m=1 w=0.7u l=0.13u ng=1
-MN3 X AN VSS VSS sg13_lv_nmos m=1 w=0.53u l=0.13u ng=1
+MN3 X AN VSS VSS sg13_lv_nmos m=1 w=0.3u l=0.13u ng=1
 MP4 X AN VDD VDD sg13_lv_pmos m=1 w=0.7u l=0.13u ng=1
-MN4 X AN VSS VSS sg13_lv_nmos m=1 w=0.53u l=0.13u ng=1
+MN4 X AN VSS VSS sg13_lv_nmos m=1 w=0.3u l=0.13u ng=1
 MP5 X AN VDD VDD sg13_lv_pmos m=1 w=0.7u l=0.13u ng=1
-MN5 X AN VSS VSS sg13_lv_nmos m=1 w=0.53u l=0.13u ng=1
+MN5 X AN VSS VSS sg13_lv_nmos m=1 w=0.3u l=0.13u ng=1
 MP6 X AN VDD VDD sg13_lv_pmos m=1 w=0.7u l=0.13u ng=1
-MN6 X AN VSS VSS sg13_lv_nmos m=1 w=0.53u l=0.13u ng=1
+MN6 X AN VSS VSS sg13_lv_nmos m=1 w=0.3u l=0.13u ng=1
 .ENDS
 
 .SUBCKT mcs_nc_inv_1 CLK A Y VDD VSS
 *.PININFO CLK:I A:I Y:O VDD:B VSS:B
-MP1 Y CLK VDD VDD sg13_lv_pmos m=1 w=0.6u l=0.13u ng=1
-MN1 Y A f VSS sg13_lv_nmos m=1 w=0.6u l=0.13u ng=1
-MN2 f CLK VSS VSS sg13_lv_nmos m=1 w=0.6u l=0.13u ng=1
+MP1 Y CLK VDD VDD sg13_lv_pmos m=1 w=0.3u l=0.13u ng=1
+MN1 Y A f VSS sg13_lv_nmos m=1 w=0.3u l=0.13u ng=1
+MN2 f CLK VSS VSS sg13_lv_nmos m=1 w=0.3u l=0.13u ng=1
 .ENDS
 
 .SUBCKT mcs_nc_nand2_1 CLK A B Y VDD VSS
 *.PININFO CLK:I A:I B:I Y:O VDD:B VSS:B
 MP1 Y CLK VDD VDD sg13_lv_pmos m=1 w=0.3u l=0.13u ng=1
-MN1 Y A m VSS sg13_lv_nmos m=1 w=0.3u l=0.13u ng=1
-MN2 m B f VSS sg13_lv_nmos m=1 w=0.3u l=0.13u ng=1
-MN3 f CLK VSS VSS sg13_lv_nmos m=1 w=0.3u l=0.13u ng=1
+MN1 Y A m VSS sg13_lv_nmos m=1 w=0.6u l=0.13u ng=1
+MN2 m B f VSS sg13_lv_nmos m=1 w=0.6u l=0.13u ng=1
+MN3 f CLK VSS VSS sg13_lv_nmos m=1 w=0.6u l=0.13u ng=1
 .ENDS
 
 .SUBCKT mcs_nc_nor2_1 CLK A B Y VDD VSS
@@ -248,17 +248,17 @@ MN4 f2 CLK VSS VSS sg13_lv_nmos m=1 w=0.3u l=0.13u ng=1
 .SUBCKT mcs_nc2_inv_1 CLK A Y VDD VSS
 *.PININFO CLK:I A:I Y:O VDD:B VSS:B
 MP1 Y A VDD VDD sg13_lv_pmos m=1 w=0.3u l=0.13u ng=1
-MN1 Y CLK m VSS sg13_lv_nmos m=1 w=0.3u l=0.13u ng=1
-MN2 m A VSS VSS sg13_lv_nmos m=1 w=0.3u l=0.13u ng=1
+MN1 Y CLK m VSS sg13_lv_nmos m=1 w=0.6u l=0.13u ng=1
+MN2 m A VSS VSS sg13_lv_nmos m=1 w=0.6u l=0.13u ng=1
 .ENDS
 
 .SUBCKT mcs_nc2_nand2_1 CLK A B Y VDD VSS
 *.PININFO CLK:I A:I B:I Y:O VDD:B VSS:B
 MP1 Y A VDD VDD sg13_lv_pmos m=1 w=0.3u l=0.13u ng=1
 MP2 Y B VDD VDD sg13_lv_pmos m=1 w=0.3u l=0.13u ng=1
-MN1 Y CLK m VSS sg13_lv_nmos m=1 w=0.3u l=0.13u ng=1
-MN2 m A k VSS sg13_lv_nmos m=1 w=0.3u l=0.13u ng=1
-MN3 k B VSS VSS sg13_lv_nmos m=1 w=0.3u l=0.13u ng=1
+MN1 Y CLK m VSS sg13_lv_nmos m=1 w=0.73u l=0.13u ng=1
+MN2 m A k VSS sg13_lv_nmos m=1 w=0.73u l=0.13u ng=1
+MN3 k B VSS VSS sg13_lv_nmos m=1 w=0.73u l=0.13u ng=1
 .ENDS
 
 .SUBCKT mcs_nc2_nor2_1 CLK A B Y VDD VSS
@@ -272,17 +272,17 @@ MN3 m B VSS VSS sg13_lv_nmos m=1 w=0.3u l=0.13u ng=1
 
 .SUBCKT mcs_pc_inv_1 CLK A Y VDD VSS
 *.PININFO CLK:I A:I Y:O VDD:B VSS:B
-MP1 h CLK VDD VDD sg13_lv_pmos m=1 w=0.8u l=0.13u ng=1
-MP2 Y A h VDD sg13_lv_pmos m=1 w=0.8u l=0.13u ng=1
-MN1 Y CLK VSS VSS sg13_lv_nmos m=1 w=0.42u l=0.13u ng=1
+MP1 h CLK VDD VDD sg13_lv_pmos m=1 w=0.87u l=0.13u ng=1
+MP2 Y A h VDD sg13_lv_pmos m=1 w=0.87u l=0.13u ng=1
+MN1 Y CLK VSS VSS sg13_lv_nmos m=1 w=0.3u l=0.13u ng=1
 .ENDS
 
 .SUBCKT mcs_pc_nand2_1 CLK A B Y VDD VSS
 *.PININFO CLK:I A:I B:I Y:O VDD:B VSS:B
-MP1 h CLK VDD VDD sg13_lv_pmos m=1 w=0.8u l=0.13u ng=1
-MP2 Y A h VDD sg13_lv_pmos m=1 w=0.8u l=0.13u ng=1
-MP3 Y B h2 VDD sg13_lv_pmos m=1 w=0.8u l=0.13u ng=1
-MP4 h2 CLK VDD VDD sg13_lv_pmos m=1 w=0.8u l=0.13u ng=1
+MP1 h CLK VDD VDD sg13_lv_pmos m=1 w=0.975u l=0.13u ng=1
+MP2 Y A h VDD sg13_lv_pmos m=1 w=0.975u l=0.13u ng=1
+MP3 Y B h2 VDD sg13_lv_pmos m=1 w=0.975u l=0.13u ng=1
+MP4 h2 CLK VDD VDD sg13_lv_pmos m=1 w=0.975u l=0.13u ng=1
 MN1 Y CLK VSS VSS sg13_lv_nmos m=1 w=0.42u l=0.13u ng=1
 .ENDS
 
@@ -291,31 +291,31 @@ MN1 Y CLK VSS VSS sg13_lv_nmos m=1 w=0.42u l=0.13u ng=1
 MP1 h CLK VDD VDD sg13_lv_pmos m=1 w=0.8u l=0.13u ng=1
 MP2 m A h VDD sg13_lv_pmos m=1 w=0.8u l=0.13u ng=1
 MP3 Y B m VDD sg13_lv_pmos m=1 w=0.8u l=0.13u ng=1
-MN1 Y CLK VSS VSS sg13_lv_nmos m=1 w=0.42u l=0.13u ng=1
+MN1 Y CLK VSS VSS sg13_lv_nmos m=1 w=0.3u l=0.13u ng=1
 .ENDS
 
 .SUBCKT mcs_pc2_inv_1 CLK A Y VDD VSS
 *.PININFO CLK:I A:I Y:O VDD:B VSS:B
-MP1 m A VDD VDD sg13_lv_pmos m=1 w=0.8u l=0.13u ng=1
-MP2 Y CLK m VDD sg13_lv_pmos m=1 w=0.8u l=0.13u ng=1
-MN1 Y A VSS VSS sg13_lv_nmos m=1 w=0.42u l=0.13u ng=1
+MP1 m A VDD VDD sg13_lv_pmos m=1 w=0.87u l=0.13u ng=1
+MP2 Y CLK m VDD sg13_lv_pmos m=1 w=0.87u l=0.13u ng=1
+MN1 Y A VSS VSS sg13_lv_nmos m=1 w=0.3u l=0.13u ng=1
 .ENDS
 
 .SUBCKT mcs_pc2_nand2_1 CLK A B Y VDD VSS
 *.PININFO CLK:I A:I B:I Y:O VDD:B VSS:B
-MP1 m A VDD VDD sg13_lv_pmos m=1 w=0.62u l=0.13u ng=1
-MP2 m B VDD VDD sg13_lv_pmos m=1 w=0.62u l=0.13u ng=1
-MP3 Y CLK m VDD sg13_lv_pmos m=1 w=0.62u l=0.13u ng=1
-MN1 Y A k VSS sg13_lv_nmos m=1 w=0.6u l=0.13u ng=1
-MN2 k B VSS VSS sg13_lv_nmos m=1 w=0.6u l=0.13u ng=1
+MP1 m A VDD VDD sg13_lv_pmos m=1 w=0.635u l=0.13u ng=1
+MP2 m B VDD VDD sg13_lv_pmos m=1 w=0.635u l=0.13u ng=1
+MP3 Y CLK m VDD sg13_lv_pmos m=1 w=0.635u l=0.13u ng=1
+MN1 Y A k VSS sg13_lv_nmos m=1 w=0.3u l=0.13u ng=1
+MN2 k B VSS VSS sg13_lv_nmos m=1 w=0.3u l=0.13u ng=1
 .ENDS
 
 .SUBCKT mcs_pc2_nor2_1 CLK A B Y VDD VSS
 *.PININFO CLK:I A:I B:I Y:O VDD:B VSS:B
-MP1 k A VDD VDD sg13_lv_pmos m=1 w=0.8u l=0.13u ng=1
-MP2 m B k VDD sg13_lv_pmos m=1 w=0.8u l=0.13u ng=1
-MP3 Y CLK m VDD sg13_lv_pmos m=1 w=0.8u l=0.13u ng=1
-MN1 Y A VSS VSS sg13_lv_nmos m=1 w=0.6u l=0.13u ng=1
-MN2 Y B VSS VSS sg13_lv_nmos m=1 w=0.6u l=0.13u ng=1
+MP1 k A VDD VDD sg13_lv_pmos m=1 w=0.87u l=0.13u ng=1
+MP2 m B k VDD sg13_lv_pmos m=1 w=0.87u l=0.13u ng=1
+MP3 Y CLK m VDD sg13_lv_pmos m=1 w=0.87u l=0.13u ng=1
+MN1 Y A VSS VSS sg13_lv_nmos m=1 w=0.3u l=0.13u ng=1
+MN2 Y B VSS VSS sg13_lv_nmos m=1 w=0.3u l=0.13u ng=1
 .ENDS
 

@@ -1,24 +1,69 @@
 # Lowest working clock at 125 C
 
-Made by `python -m mcs.holdtime`. The extracted netlist (Magic, with coupling
-capacitance) where the cell is signed off, else the schematic (column
-`netlist`); the cell's sign-off bench (10-bit sequence, 5 fF load) at ever
-longer periods, bisected 10 times on a log scale between 1e-09 s and
-0.01 s; the lowest clock is 1 / the longest period that passed. Runs
-integrate with Gear's method (see mcs/holdtime.py). Rows marked "not the
-record": the cell redrawn with every gate length its netlist names at the
-sizing loop's longest (the other sizes as recorded) and extracted, to show what a
-length buys a dynamic node; the loop keeps it only where it lowers the
-worst-case energy (reports/sizing_<cell>.md).
+Made by `python -m mcs.holdtime` (`make low-clock`), kept in lib/char/<cell>_fmin.json, which the
+Liberty files and datasheets read. Every dynamic cell's extracted netlist (Magic, with coupling
+capacitance) on the sign-off bench (docs/bench.md): the 10-bit sequence with the data edges at
+every phase of the clock (a flop also as a divide-by-2 through the kit's sg13g2_inv_1), each
+placement its own instance and the worst deciding; 5 fF on each output; clock and data edges
+30 ps 20-80 % (held to 2e-6 of the period at long periods, see
+mcs/holdtime.py). The period is bisected on a grid of 20 points a decade from 1e-08 s to
+0.01 s (12 % steps); the lowest clock is 1 / the longest period that passed, and the
+variants failing at the next grid point are named.
 
-| cell | netlist | condition | lowest clock | period bracket |
+| cell | condition | lowest clock | passes at | fails at | failing there |
+|---|---|---|---|---|---|
+| mcs_dfftspc_1 | mos_ss_1.08V_125C | 79.4 kHz | 1.26e-05 s | 1.41e-05 s | after_rise, divide_by_2 |
+| mcs_dfftspc_1 | mos_ff_1.32V_125C | 3.98 MHz | 2.51e-07 s | 2.82e-07 s | after_rise, divide_by_2 |
+| mcs_dfrtspc_1 | mos_ss_1.08V_125C | 178 kHz | 5.62e-06 s | 6.31e-06 s | simulation failed: _1.08V_125C/6.310e-06-0fno4ano/bench.cir: ngspice rc=1: doAnalyses: TRAN:  Timestep too small; time = 4.41166e-05, timestep = 7.8875e-20: trouble with node "out5_q"; Error: incomplete or empty netlist |
+| mcs_dfrtspc_1 | mos_ff_1.32V_125C | 7.94 MHz | 1.26e-07 s | 1.41e-07 s | after_rise, divide_by_2 |
+| mcs_dfftspc_2 | mos_ss_1.08V_125C | 79.4 kHz | 1.26e-05 s | 1.41e-05 s | after_rise, divide_by_2 |
+| mcs_dfftspc_2 | mos_ff_1.32V_125C | 3.98 MHz | 2.51e-07 s | 2.82e-07 s | after_rise, divide_by_2 |
+| mcs_dfrtspc_2 | mos_ss_1.08V_125C | 178 kHz | 5.62e-06 s | 6.31e-06 s | divide_by_2 |
+| mcs_dfrtspc_2 | mos_ff_1.32V_125C | 7.94 MHz | 1.26e-07 s | 1.41e-07 s | divide_by_2 |
+| mcs_dfftspck_1 | mos_ss_1.08V_125C | 28.2 kHz | 3.55e-05 s | 3.98e-05 s | after_rise, divide_by_2 |
+| mcs_dfftspck_1 | mos_ff_1.32V_125C | 1.26 MHz | 7.94e-07 s | 8.91e-07 s | after_rise, divide_by_2 |
+| mcs_div2tspc_1 | mos_ss_1.08V_125C | 15.8 kHz | 6.31e-05 s | 7.08e-05 s | sequence |
+| mcs_div2tspc_1 | mos_ff_1.32V_125C | 794 kHz | 1.26e-06 s | 1.41e-06 s | sequence |
+| mcs_div23_1 | mos_ss_1.08V_125C | 126 kHz | 7.94e-06 s | 8.91e-06 s | at_fall, before_rise, mid_low |
+| mcs_div23_1 | mos_ff_1.32V_125C | 5 MHz | 2e-07 s | 2.24e-07 s | after_rise, at_fall, before_rise, mid_high, mid_low |
+| mcs_div45_1 | mos_ss_1.08V_125C | 126 kHz | 7.94e-06 s | 8.91e-06 s | after_rise, at_fall, before_rise, mid_high, mid_low |
+| mcs_div45_1 | mos_ff_1.32V_125C | 5 MHz | 2e-07 s | 2.24e-07 s | after_rise, at_fall, before_rise, mid_high, mid_low |
+| mcs_nc_inv_1 | mos_ss_1.08V_125C | 100 Hz or lower | 0.01 s | - | - |
+| mcs_nc_inv_1 | mos_ff_1.32V_125C | 100 Hz or lower | 0.01 s | - | - |
+| mcs_nc_nand2_1 | mos_ss_1.08V_125C | 12.6 kHz | 7.94e-05 s | 8.91e-05 s | after_fall, before_rise, mid_low |
+| mcs_nc_nand2_1 | mos_ff_1.32V_125C | 251 kHz | 3.98e-06 s | 4.47e-06 s | after_fall, before_rise, mid_low |
+| mcs_nc_nor2_1 | mos_ss_1.08V_125C | 10 kHz | 0.0001 s | 0.000112 s | after_fall |
+| mcs_nc_nor2_1 | mos_ff_1.32V_125C | 316 kHz | 3.16e-06 s | 3.55e-06 s | after_fall, before_rise, mid_low |
+| mcs_nc2_inv_1 | mos_ss_1.08V_125C | 100 Hz or lower | 0.01 s | - | - |
+| mcs_nc2_inv_1 | mos_ff_1.32V_125C | 100 Hz or lower | 0.01 s | - | - |
+| mcs_nc2_nand2_1 | mos_ss_1.08V_125C | 100 Hz or lower | 0.01 s | - | - |
+| mcs_nc2_nand2_1 | mos_ff_1.32V_125C | 100 Hz or lower | 0.01 s | - | - |
+| mcs_nc2_nor2_1 | mos_ss_1.08V_125C | 100 Hz or lower | 0.01 s | - | - |
+| mcs_nc2_nor2_1 | mos_ff_1.32V_125C | 100 Hz or lower | 0.01 s | - | - |
+| mcs_pc_inv_1 | mos_ss_1.08V_125C | 79.4 kHz | 1.26e-05 s | 1.41e-05 s | after_rise, before_fall, mid_high |
+| mcs_pc_inv_1 | mos_ff_1.32V_125C | 2.51 MHz | 3.98e-07 s | 4.47e-07 s | after_rise, before_fall, mid_high |
+| mcs_pc_nand2_1 | mos_ss_1.08V_125C | 158 kHz | 6.31e-06 s | 7.08e-06 s | after_rise, before_fall, mid_high |
+| mcs_pc_nand2_1 | mos_ff_1.32V_125C | 5 MHz | 2e-07 s | 2.24e-07 s | after_rise, before_fall, mid_high |
+| mcs_pc_nor2_1 | mos_ss_1.08V_125C | 112 kHz | 8.91e-06 s | 1e-05 s | before_fall |
+| mcs_pc_nor2_1 | mos_ff_1.32V_125C | 2.24 MHz | 4.47e-07 s | 5.01e-07 s | after_rise, before_fall, mid_high |
+| mcs_pc2_inv_1 | mos_ss_1.08V_125C | 100 Hz or lower | 0.01 s | - | - |
+| mcs_pc2_inv_1 | mos_ff_1.32V_125C | 100 Hz or lower | 0.01 s | - | - |
+| mcs_pc2_nand2_1 | mos_ss_1.08V_125C | 100 Hz or lower | 0.01 s | - | - |
+| mcs_pc2_nand2_1 | mos_ff_1.32V_125C | 100 Hz or lower | 0.01 s | - | - |
+| mcs_pc2_nor2_1 | mos_ss_1.08V_125C | 100 Hz or lower | 0.01 s | - | - |
+| mcs_pc2_nor2_1 | mos_ff_1.32V_125C | 100 Hz or lower | 0.01 s | - | - |
+
+## mcs_dfftspc_1 with longer p gates (not the record)
+
+The cell redrawn with every gate length its netlist names at the sizing loop's longest,
+0.26 um (the other sizes as recorded), extracted, on the same bench: what a length buys
+a dynamic node; the loop keeps a length only where it lowers the worst-case energy
+(reports/sizing_mcs_dfftspc_1.md).
+
+| condition | lowest clock | passes at | fails at | failing there |
 |---|---|---|---|---|
-| mcs_dfftspc_1 | extracted | mos_ff_1.32V_125C | 952 kHz | 1.05e-06 s passes, 1.07e-06 s fails |
-| mcs_dfftspc_1 | extracted | mos_ss_1.08V_125C | 20.4 kHz | 4.89e-05 s passes, 4.97e-05 s fails |
-| mcs_dfftspck_1 | extracted | mos_ff_1.32V_125C | 100 Hz or lower | passes at 0.01 s |
-| mcs_dfftspck_1 | extracted | mos_ss_1.08V_125C | 100 Hz or lower | passes at 0.01 s |
-| mcs_dfftspc_1 | extracted, lp1 = lp3 = 0.26 um (not the record) | mos_ff_1.32V_125C | 131 kHz | 7.64e-06 s passes, 7.76e-06 s fails |
-| mcs_dfftspc_1 | extracted, lp1 = lp3 = 0.26 um (not the record) | mos_ss_1.08V_125C | 18.9 kHz | 5.29e-05 s passes, 5.38e-05 s fails |
+| mos_ss_1.08V_125C | 70.9 kHz | 1.41e-05 s | 1.58e-05 s | simulation failed: 5C/1.580e-05/1.580e-05-0nwf1kvc/bench.cir: ngspice rc=1: doAnalyses: TRAN:  Timestep too small; time = 1.56296e-05, timestep = 1.975e-19: trouble with node "out5_q"; Error: incomplete or empty netlist |
+| mos_ff_1.32V_125C | 794 kHz | 1.26e-06 s | 1.41e-06 s | after_rise, divide_by_2 |
 
 ## Off current against gate length, mos_ff_1.32V_125C
 

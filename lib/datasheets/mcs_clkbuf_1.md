@@ -21,11 +21,11 @@ Written by the sizing loop (`python -m mcs.sweep`) into the stick file:
 | key | value |
 |---|---|
 | area_um2 | 10.8864 |
-| bench | seq10 load=20fF edge=50ps |
+| bench | seq10-phases load=20fF slew2080=30ps |
 | delay_at | mos_ss:0.9:-40 |
-| delay_ps | 328.558 |
+| delay_ps | 328.209 |
 | energy_at | mos_ff:1.1:125 |
-| energy_fj | 16.5081 |
+| energy_fj | 16.771 |
 | size.wn1 | 0.3 |
 | size.wn2 | 0.3 |
 | size.wp1 | 0.3 |
@@ -45,22 +45,22 @@ The loop's sweep ([sizing report](../../reports/sizing_mcs_clkbuf_1.md)): worst-
 
 DRC 0, abutment-array DRC 0, LVS match; overall PASS.
 
-Extracted netlist on the sign-off bench (5 fF, 50 ps edges): delays from the clock (or input) edge, energy per cycle incl. a CMOS clock and input driver.
+Extracted netlist on the sign-off bench (5 fF, clock and data edges 30 ps 20-80 %; the data at every phase of the clock, a flop also as a divide-by-2, docs/bench.md): a run passes only if every placement does; delays from the clock (or input) edge where the data sit farthest from the capturing edges, energy per cycle of the worst placement incl. a CMOS clock and input driver.
 
 | period | condition | pass | rise ps | fall ps | energy fJ |
 |---|---|---|---|---|---|
-| 1 ns | mos_tt_1.2V_25C | yes | 102.5 | 127.8 | 7.9 |
-| 1 ns | mos_tt_1.32V_25C | yes | 86.9 | 106.4 | 9.6 |
-| 1 ns | mos_tt_1.08V_25C | yes | 126.8 | 161.0 | 6.4 |
-| 1 ns | mos_ss_1.08V_125C | yes | 162.2 | 202.1 | 6.3 |
-| 1 ns | mos_ss_1.188V_125C | yes | 133.8 | 163.8 | 7.7 |
-| 1 ns | mos_ss_0.972V_125C | yes | 208.4 | 263.5 | 5.1 |
-| 100 ns | mos_tt_1.2V_25C | yes | 106.3 | 127.7 | 7.9 |
-| 100 ns | mos_tt_1.32V_25C | yes | 89.2 | 106.8 | 9.6 |
-| 100 ns | mos_tt_1.08V_25C | yes | 128.4 | 165.8 | 6.4 |
-| 100 ns | mos_ss_1.08V_125C | yes | 172.5 | 203.7 | 6.3 |
-| 100 ns | mos_ss_1.188V_125C | yes | 137.0 | 169.0 | 7.7 |
-| 100 ns | mos_ss_0.972V_125C | yes | 212.5 | 268.1 | 5.1 |
+| 1 ns | mos_tt_1.2V_25C | yes | 102.3 | 127.5 | 8.2 |
+| 1 ns | mos_tt_1.32V_25C | yes | 86.9 | 106.2 | 9.9 |
+| 1 ns | mos_tt_1.08V_25C | yes | 126.6 | 160.7 | 6.6 |
+| 1 ns | mos_ss_1.08V_125C | yes | 162.0 | 201.8 | 6.6 |
+| 1 ns | mos_ss_1.188V_125C | yes | 133.6 | 163.5 | 8.0 |
+| 1 ns | mos_ss_0.972V_125C | yes | 208.1 | 263.1 | 5.3 |
+| 100 ns | mos_tt_1.2V_25C | yes | 106.3 | 127.7 | 8.2 |
+| 100 ns | mos_tt_1.32V_25C | yes | 89.2 | 106.8 | 9.9 |
+| 100 ns | mos_tt_1.08V_25C | yes | 128.4 | 165.8 | 6.6 |
+| 100 ns | mos_ss_1.08V_125C | yes | 172.5 | 203.7 | 6.6 |
+| 100 ns | mos_ss_1.188V_125C | yes | 137.0 | 169.0 | 8.0 |
+| 100 ns | mos_ss_0.972V_125C | yes | 212.5 | 268.1 | 5.3 |
 
 ## Liberty numbers at slew 0.0966 ns, load 23.4 fF
 
@@ -68,15 +68,15 @@ Delays are the slowest transition of each kind in the 10-bit sequence, from the 
 
 | corner | arc | delay ps | transition ps |
 |---|---|---|---|
-| typ | A -> X rise | 192.4 | 138.3 |
-| typ | A -> X fall | 198.7 | 92.1 |
+| typ | A -> X rise | 193.1 | 134.9 |
+| typ | A -> X fall | 199.7 | 93.9 |
 | slow | A -> X rise | 296.5 | 210.6 |
 | slow | A -> X fall | 307.4 | 157.6 |
-| fast | A -> X rise | 134.3 | 88.2 |
-| fast | A -> X fall | 137.6 | 62.5 |
+| fast | A -> X rise | 132.8 | 84.1 |
+| fast | A -> X fall | 137.2 | 64.6 |
 
 | corner | pin caps fF | leakage pW (inputs low / high) | internal energy fJ/cycle |
 |---|---|---|---|
-| typ | A 2.11 | 49.3 / 28.6 | 4.97 |
+| typ | A 2.12 | 49.3 / 28.6 | 4.79 |
 | slow | A 2.04 | 319.1 / 109.3 | 3.94 |
-| fast | A 2.18 | 47.4 / 62.3 | 6.54 |
+| fast | A 2.18 | 47.4 / 62.3 | 5.99 |

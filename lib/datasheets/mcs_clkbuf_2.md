@@ -21,20 +21,20 @@ Written by the sizing loop (`python -m mcs.sweep`) into the stick file:
 | key | value |
 |---|---|
 | area_um2 | 14.5152 |
-| bench | seq10 load=35fF edge=50ps |
+| bench | seq10-phases load=35fF slew2080=30ps |
 | delay_at | mos_ss:0.9:-40 |
-| delay_ps | 343.623 |
+| delay_ps | 328.434 |
 | energy_at | mos_ff:1.1:125 |
-| energy_fj | 30.4721 |
+| energy_fj | 27.9738 |
 | size.wn1 | 0.53 |
-| size.wn2 | 0.53 |
-| size.wp1 | 0.7 |
+| size.wn2 | 0.3 |
+| size.wp1 | 1.01 |
 | size.wp2 | 0.7 |
 | target_hz | 1e+09 |
 | tool.kit_models | 94b3b68089a6 |
 | tool.magic | 8.3.629 |
 | tool.ngspice | 45 |
-| vdd | 1.075 |
+| vdd | 1.05 |
 
 The loop's sweep ([sizing report](../../reports/sizing_mcs_clkbuf_2.md)): worst-case energy per cycle and the optimum supply against clock frequency.
 
@@ -45,22 +45,22 @@ The loop's sweep ([sizing report](../../reports/sizing_mcs_clkbuf_2.md)): worst-
 
 DRC 0, abutment-array DRC 0, LVS match; overall PASS.
 
-Extracted netlist on the sign-off bench (5 fF, 50 ps edges): delays from the clock (or input) edge, energy per cycle incl. a CMOS clock and input driver.
+Extracted netlist on the sign-off bench (5 fF, clock and data edges 30 ps 20-80 %; the data at every phase of the clock, a flop also as a divide-by-2, docs/bench.md): a run passes only if every placement does; delays from the clock (or input) edge where the data sit farthest from the capturing edges, energy per cycle of the worst placement incl. a CMOS clock and input driver.
 
 | period | condition | pass | rise ps | fall ps | energy fJ |
 |---|---|---|---|---|---|
-| 1 ns | mos_tt_1.2V_25C | yes | 99.6 | 122.6 | 15.6 |
-| 1 ns | mos_tt_1.32V_25C | yes | 84.7 | 103.0 | 19.2 |
-| 1 ns | mos_tt_1.08V_25C | yes | 123.2 | 152.6 | 12.5 |
-| 1 ns | mos_ss_1.08V_125C | yes | 154.9 | 185.1 | 12.3 |
-| 1 ns | mos_ss_1.188V_125C | yes | 128.5 | 151.9 | 15.1 |
-| 1 ns | mos_ss_0.972V_125C | yes | 197.6 | 237.3 | 9.9 |
-| 100 ns | mos_tt_1.2V_25C | yes | 101.0 | 122.3 | 15.6 |
-| 100 ns | mos_tt_1.32V_25C | yes | 85.6 | 103.3 | 19.1 |
-| 100 ns | mos_tt_1.08V_25C | yes | 124.7 | 155.2 | 12.4 |
-| 100 ns | mos_ss_1.08V_125C | yes | 159.5 | 186.2 | 12.3 |
-| 100 ns | mos_ss_1.188V_125C | yes | 129.3 | 154.5 | 15.1 |
-| 100 ns | mos_ss_0.972V_125C | yes | 198.9 | 235.4 | 10.0 |
+| 1 ns | mos_tt_1.2V_25C | yes | 89.4 | 97.7 | 14.7 |
+| 1 ns | mos_tt_1.32V_25C | yes | 75.9 | 82.9 | 17.9 |
+| 1 ns | mos_tt_1.08V_25C | yes | 110.6 | 120.4 | 11.9 |
+| 1 ns | mos_ss_1.08V_125C | yes | 139.0 | 148.2 | 11.7 |
+| 1 ns | mos_ss_1.188V_125C | yes | 115.2 | 122.8 | 14.2 |
+| 1 ns | mos_ss_0.972V_125C | yes | 177.4 | 188.3 | 9.5 |
+| 100 ns | mos_tt_1.2V_25C | yes | 92.0 | 99.6 | 14.6 |
+| 100 ns | mos_tt_1.32V_25C | yes | 76.1 | 83.7 | 17.8 |
+| 100 ns | mos_tt_1.08V_25C | yes | 111.3 | 120.7 | 11.8 |
+| 100 ns | mos_ss_1.08V_125C | yes | 140.1 | 153.4 | 11.9 |
+| 100 ns | mos_ss_1.188V_125C | yes | 116.5 | 123.8 | 14.2 |
+| 100 ns | mos_ss_0.972V_125C | yes | 181.6 | 190.0 | 9.5 |
 
 ## Liberty numbers at slew 0.0966 ns, load 23.4 fF
 
@@ -68,15 +68,15 @@ Delays are the slowest transition of each kind in the 10-bit sequence, from the 
 
 | corner | arc | delay ps | transition ps |
 |---|---|---|---|
-| typ | A -> X rise | 150.3 | 57.5 |
-| typ | A -> X fall | 172.1 | 60.0 |
-| slow | A -> X rise | 219.4 | 89.2 |
-| slow | A -> X fall | 248.8 | 104.8 |
-| fast | A -> X rise | 111.5 | 39.8 |
-| fast | A -> X fall | 123.6 | 41.8 |
+| typ | A -> X rise | 138.0 | 56.0 |
+| typ | A -> X fall | 151.9 | 64.2 |
+| slow | A -> X rise | 202.4 | 87.3 |
+| slow | A -> X fall | 221.1 | 100.3 |
+| fast | A -> X rise | 99.8 | 41.2 |
+| fast | A -> X fall | 106.3 | 45.2 |
 
 | corner | pin caps fF | leakage pW (inputs low / high) | internal energy fJ/cycle |
 |---|---|---|---|
-| typ | A 3.30 | 192.0 / 84.7 | 12.66 |
-| slow | A 3.17 | 1469.2 / 305.6 | 9.80 |
-| fast | A 3.44 | 133.3 / 200.8 | 17.17 |
+| typ | A 3.85 | 195.2 / 97.7 | 10.96 |
+| slow | A 3.69 | 1470.1 / 437.4 | 8.64 |
+| fast | A 4.03 | 143.7 / 206.5 | 13.13 |

@@ -25,11 +25,11 @@ Written by the sizing loop (`python -m mcs.sweep`) into the stick file:
 | key | value |
 |---|---|
 | area_um2 | 19.9584 |
-| bench | seq10 load=5fF edge=50ps |
+| bench | seq10-phases load=5fF slew2080=30ps |
 | delay_at | mos_ss:0.9:-40 |
-| delay_ps | 748.151 |
+| delay_ps | 417.308 |
 | energy_at | mos_ff:1.1:125 |
-| energy_fj | 12.3848 |
+| energy_fj | 17.4228 |
 | size.lp1 | 0.13 |
 | size.lp3 | 0.13 |
 | size.wn1 | 0.3 |
@@ -44,7 +44,7 @@ Written by the sizing loop (`python -m mcs.sweep`) into the stick file:
 | tool.kit_models | 94b3b68089a6 |
 | tool.magic | 8.3.629 |
 | tool.ngspice | 45 |
-| vdd | 0.95 |
+| vdd | 1.1 |
 
 The loop's sweep ([sizing report](../../reports/sizing_mcs_dfftspc_2.md)): worst-case energy per cycle and the optimum supply against clock frequency.
 
@@ -72,41 +72,32 @@ Constraints at D and CLK slew 0.0186 ns, ps; energy per CLK->Q event at 1 fF, fJ
 
 DRC 0, abutment-array DRC 0, LVS match; overall PASS.
 
-Extracted netlist on the sign-off bench (5 fF, 50 ps edges): delays from the clock (or input) edge, energy per cycle incl. a CMOS clock and input driver.
+Extracted netlist on the sign-off bench (5 fF, clock and data edges 30 ps 20-80 %; the data at every phase of the clock, a flop also as a divide-by-2, docs/bench.md): a run passes only if every placement does; delays from the clock (or input) edge where the data sit farthest from the capturing edges, energy per cycle of the worst placement incl. a CMOS clock and input driver.
 
 | period | condition | pass | rise ps | fall ps | energy fJ |
 |---|---|---|---|---|---|
-| 1 ns | mos_tt_1.2V_25C | yes | 135.2 | 195.5 | 16.0 |
-| 1 ns | mos_tt_1.32V_25C | yes | 113.2 | 162.9 | 19.5 |
-| 1 ns | mos_tt_1.08V_25C | yes | 169.6 | 246.0 | 12.9 |
-| 1 ns | mos_ss_1.08V_125C | yes | 216.2 | 314.4 | 12.8 |
-| 1 ns | mos_ss_1.188V_125C | yes | 175.9 | 255.7 | 15.5 |
-| 1 ns | mos_ss_0.972V_125C | yes | 281.0 | 408.3 | 10.2 |
-| 100 ns | mos_tt_1.2V_25C | yes | 128.4 | 203.2 | 15.9 |
-| 100 ns | mos_tt_1.32V_25C | yes | 108.3 | 165.6 | 19.3 |
-| 100 ns | mos_tt_1.08V_25C | yes | 165.9 | 252.4 | 12.7 |
-| 100 ns | mos_ss_1.08V_125C | yes | 210.9 | 323.3 | 12.6 |
-| 100 ns | mos_ss_1.188V_125C | yes | 171.7 | 263.3 | 15.3 |
-| 100 ns | mos_ss_0.972V_125C | yes | 289.2 | 419.4 | 10.3 |
+| 1 ns | mos_tt_1.2V_25C | yes | 135.0 | 195.2 | 16.7 |
+| 1 ns | mos_tt_1.32V_25C | yes | 113.1 | 162.7 | 20.2 |
+| 1 ns | mos_tt_1.08V_25C | yes | 169.3 | 245.7 | 13.5 |
+| 1 ns | mos_ss_1.08V_125C | yes | 215.9 | 314.1 | 13.3 |
+| 1 ns | mos_ss_1.188V_125C | yes | 175.7 | 255.5 | 16.2 |
+| 1 ns | mos_ss_0.972V_125C | yes | 280.7 | 408.0 | 10.7 |
+| 100 ns | mos_tt_1.2V_25C | yes | 135.7 | 200.5 | 16.9 |
+| 100 ns | mos_tt_1.32V_25C | yes | 114.3 | 164.8 | 20.4 |
+| 100 ns | mos_tt_1.08V_25C | yes | 174.3 | 251.9 | 13.6 |
+| 100 ns | mos_ss_1.08V_125C | yes | 218.8 | 322.6 | 13.5 |
+| 100 ns | mos_ss_1.188V_125C | yes | 179.6 | 263.6 | 16.4 |
+| 100 ns | mos_ss_0.972V_125C | yes | 287.0 | 420.3 | 11.0 |
 
-## Lowest clock at 125 C
-Dynamic nodes must be refreshed: below this clock the 10-bit sequence bench fails on the extracted netlist (mcs.holdtime.lowest_clock: bisection of the period, 8 steps on a log scale between 1 ns and 100 us, the cell's sign-off bench (10-bit sequence, 5 fF)). STA does not check it.
+## Lowest working clock at 125 C (not checked by STA)
 
-| condition | lowest clock MHz |
-|---|---|
-| mos_ss_1.08V_125C | 0.0137 |
-| mos_ff_1.32V_125C | 0.626 |
+Dynamic nodes must be refreshed: below this clock the sign-off bench fails on the extracted netlist (mcs.holdtime.lowest_clock: the sign-off bench (data at every phase of the clock, a flop also as a divide-by-2; 5 fF) on the extracted netlist, bisected on a grid of 20 periods a decade from 1e-08 s to 0.01 s; `python -m mcs.holdtime`, reports/low_clock.md). The Liberty files carry both figures as the cell attributes `mcs_lowest_clock_mhz_mos_ss_1p08v_125c`, `mcs_lowest_clock_mhz_mos_ff_1p32v_125c`.
 
-## Side by side with sg13g2_dfrbpq_1 (typ, same characteriser and bench)
+| condition | lowest clock | passes at period | fails at period | failing there |
+|---|---|---|---|---|
+| mos_ss_1.08V_125C | 0.07937 MHz | 1.26e-05 s | 1.41e-05 s | after_rise, divide_by_2 |
+| mos_ff_1.32V_125C | 3.984 MHz | 2.51e-07 s | 2.82e-07 s | after_rise, divide_by_2 |
 
-| quantity | mcs_dfftspc_2 | sg13g2_dfrbpq_1 | unit |
-|---|---|---|---|
-| area | 19.958 | 48.989 | um2 |
-| CLK->Q rise (0.0186 ns, 1 fF) | 102.4 | 147.8 | ps |
-| CLK->Q fall (0.0186 ns, 1 fF) | 169.8 | 143.8 | ps |
-| setup rise (0.0186 ns) | 0.5 | 120.3 | ps |
-| setup fall (0.0186 ns) | 89.9 | 116.5 | ps |
-| hold rise (0.0186 ns) | 56.7 | -48.9 | ps |
-| hold fall (0.0186 ns) | 0.0 | -22.6 | ps |
-| energy per cycle (SEQ10 bench, 1 GHz, 5 fF) | 16.04 | 42.85 | fJ |
-| leakage (mean over states) | 45.4 | 292.0 | pW |
+## Side by side with sg13g2_dfrbpq_1
+
+Not shown: lib/char/sg13g2_dfrbpq_1_typ.json is missing or was made by another characteriser version (`python -m mcs.views --kit-report` renews it).

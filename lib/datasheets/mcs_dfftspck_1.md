@@ -13,8 +13,8 @@ CLK slew limit: 1.263 ns (20-80 %), the Liberty max_transition of CLK at every c
 ## Pins
 | pin | direction | capacitance (typ) pF |
 |---|---|---|
-| CLK | I | 0.0036155 |
-| D | I | 0.0016471 |
+| CLK | I | 0.0040963 |
+| D | I | 0.0018697 |
 | Q | O |  |
 | VDD | B |  |
 | VSS | B |  |
@@ -25,18 +25,18 @@ Written by the sizing loop (`python -m mcs.sweep`) into the stick file:
 | key | value |
 |---|---|
 | area_um2 | 21.7728 |
-| bench | seq10 load=5fF edge=50ps |
+| bench | seq10-phases load=5fF slew2080=30ps |
 | delay_at | mos_ss:0.9:-40 |
-| delay_ps | 640.782 |
+| delay_ps | 535.626 |
 | energy_at | mos_ff:1.1:125 |
-| energy_fj | 23.2494 |
+| energy_fj | 26.2613 |
 | size.wn1 | 0.3 |
-| size.wn2 | 0.34 |
+| size.wn2 | 0.6 |
 | size.wn3 | 0.34 |
 | size.wnk | 0.3 |
-| size.wno | 0.3 |
-| size.wp1 | 0.3 |
-| size.wp2 | 0.48 |
+| size.wno | 0.34 |
+| size.wp1 | 0.48 |
+| size.wp2 | 0.4 |
 | size.wp3 | 0.48 |
 | size.wpk | 0.3 |
 | size.wpo | 0.48 |
@@ -44,7 +44,7 @@ Written by the sizing loop (`python -m mcs.sweep`) into the stick file:
 | tool.kit_models | 94b3b68089a6 |
 | tool.magic | 8.3.629 |
 | tool.ngspice | 45 |
-| vdd | 1.075 |
+| vdd | 1.1 |
 
 The loop's sweep ([sizing report](../../reports/sizing_mcs_dfftspck_1.md)): worst-case energy per cycle and the optimum supply against clock frequency.
 
@@ -56,64 +56,48 @@ CLK->Q at CLK slew 0.0186 ns, ps (rise / fall):
 
 | corner | 1 fF | 23.4 fF | 39 fF | 64.8 fF | 108 fF | 180 fF | 300 fF |
 |---|---|---|---|---|---|---|---|
-| typ | 171.7 / 252.6 | 356.7 / 386.6 | 474.1 / 473.6 | 666.0 / 616.3 | 985.2 / 854.2 | 1515.8 / 1250.1 | 2399.0 / 1909.4 |
-| slow | 291.3 / 410.3 | 585.1 / 637.2 | 771.5 / 785.5 | 1076.6 / 1029.1 | 1584.2 / 1435.3 | 2426.2 / 2111.1 | 3827.2 / 3236.8 |
-| fast | 117.6 / 174.6 | 243.0 / 262.7 | 320.6 / 319.7 | 446.6 / 413.2 | 655.2 / 569.2 | 1001.5 / 828.7 | 1577.7 / 1260.9 |
+| typ | 175.3 / 200.9 | 362.1 / 320.6 | 479.9 / 398.2 | 672.4 / 525.7 | 992.1 / 738.1 | 1522.6 / 1091.6 | 2405.8 / 1680.2 |
+| slow | 296.4 / 318.0 | 592.9 / 520.0 | 779.5 / 652.0 | 1084.8 / 868.8 | 1592.5 / 1230.5 | 2434.6 / 1832.0 | 3835.6 / 2833.8 |
+| fast | 119.4 / 139.0 | 245.7 / 217.6 | 323.4 / 268.8 | 449.4 / 352.4 | 658.1 / 491.9 | 1004.4 / 724.0 | 1580.7 / 1110.6 |
 
 Constraints at D and CLK slew 0.0186 ns, ps; energy per CLK->Q event at 1 fF, fJ; leakage mean, pW:
 
 | corner | setup r/f | hold r/f | min pulse high/low | E rise/fall | leakage |
 |---|---|---|---|---|---|
-| typ | 9.4 / 109.0 | 125.9 / -58.3 | 161.0 / 96.3 | 10.95 / 14.82 | 849.3 |
-| slow | 26.3 / 176.7 | 210.5 / -86.5 | 275.8 / 150.3 | 9.11 / 12.12 | 1607.2 |
-| fast | 5.6 / 69.5 | 88.3 / -39.5 | 114.8 / 63.9 | 13.97 / 18.53 | 95.5 |
+| typ | 33.0 / 83.0 | 77.1 / 0.0 | 165.6 / 114.8 | 11.31 / 13.97 | 1527.0 |
+| slow | 60.1 / 127.8 | 120.3 / -67.7 | 275.8 / 179.3 | 9.27 / 11.33 | 1977.4 |
+| fast | 13.2 / 54.5 | 54.5 / -33.8 | 100.9 / 74.8 | 14.28 / 17.39 | 125.9 |
 
 ## Sign-off (`python -m mcs.verify mcs_dfftspck_1`)
 
 DRC 0, abutment-array DRC 0, LVS match; overall PASS.
 
-Extracted netlist on the sign-off bench (5 fF, 50 ps edges): delays from the clock (or input) edge, energy per cycle incl. a CMOS clock and input driver.
+Extracted netlist on the sign-off bench (5 fF, clock and data edges 30 ps 20-80 %; the data at every phase of the clock, a flop also as a divide-by-2, docs/bench.md): a run passes only if every placement does; delays from the clock (or input) edge where the data sit farthest from the capturing edges, energy per cycle of the worst placement incl. a CMOS clock and input driver.
 
 | period | condition | pass | rise ps | fall ps | energy fJ |
 |---|---|---|---|---|---|
-| 1 ns | mos_tt_1.2V_25C | yes | 216.4 | 287.0 | 22.8 |
-| 1 ns | mos_tt_1.32V_25C | yes | 177.9 | 239.8 | 27.7 |
-| 1 ns | mos_tt_1.08V_25C | yes | 280.2 | 361.3 | 18.4 |
-| 1 ns | mos_ss_1.08V_125C | yes | 359.0 | 461.2 | 17.9 |
-| 1 ns | mos_ss_1.188V_125C | yes | 283.9 | 376.3 | 22.0 |
-| 1 ns | mos_ss_0.972V_125C | yes | 487.2 | 594.4 | 14.3 |
-| 100 ns | mos_tt_1.2V_25C | yes | 212.4 | 299.3 | 22.9 |
-| 100 ns | mos_tt_1.32V_25C | yes | 174.5 | 256.5 | 27.6 |
-| 100 ns | mos_tt_1.08V_25C | yes | 269.9 | 397.8 | 18.6 |
-| 100 ns | mos_ss_1.08V_125C | yes | 354.0 | 500.2 | 18.2 |
-| 100 ns | mos_ss_1.188V_125C | yes | 276.2 | 412.9 | 22.4 |
-| 100 ns | mos_ss_0.972V_125C | yes | 484.5 | 643.7 | 15.1 |
+| 1 ns | mos_tt_1.2V_25C | yes | 219.8 | 231.3 | 24.7 |
+| 1 ns | mos_tt_1.32V_25C | yes | 179.4 | 194.1 | 29.9 |
+| 1 ns | mos_tt_1.08V_25C | yes | 285.5 | 289.2 | 19.9 |
+| 1 ns | mos_ss_1.08V_125C | yes | 364.5 | 363.9 | 19.6 |
+| 1 ns | mos_ss_1.188V_125C | yes | 288.5 | 298.9 | 23.8 |
+| 1 ns | mos_ss_0.972V_125C | yes | 497.5 | 467.1 | 15.7 |
+| 100 ns | mos_tt_1.2V_25C | yes | 222.4 | 250.2 | 25.3 |
+| 100 ns | mos_tt_1.32V_25C | yes | 185.8 | 200.3 | 30.8 |
+| 100 ns | mos_tt_1.08V_25C | yes | 286.8 | 297.9 | 20.4 |
+| 100 ns | mos_ss_1.08V_125C | yes | 366.0 | 378.2 | 20.3 |
+| 100 ns | mos_ss_1.188V_125C | yes | 289.9 | 307.1 | 24.5 |
+| 100 ns | mos_ss_0.972V_125C | yes | 495.2 | 505.4 | 16.4 |
 
-## Lowest clock at 125 C
-Dynamic nodes must be refreshed: below this clock the 10-bit sequence bench fails on the extracted netlist (mcs.holdtime.lowest_clock: bisection of the period, 8 steps on a log scale between 1 ns and 100 us, the cell's sign-off bench (10-bit sequence, 5 fF)). STA does not check it.
+## Lowest working clock at 125 C (not checked by STA)
 
-| condition | lowest clock MHz |
-|---|---|
-| mos_ss_1.08V_125C | none found (holds at a 100 us period, the longest tried) |
-| mos_ff_1.32V_125C | none found (holds at a 100 us period, the longest tried) |
+Dynamic nodes must be refreshed: below this clock the sign-off bench fails on the extracted netlist (mcs.holdtime.lowest_clock: the sign-off bench (data at every phase of the clock, a flop also as a divide-by-2; 5 fF) on the extracted netlist, bisected on a grid of 20 periods a decade from 1e-08 s to 0.01 s; `python -m mcs.holdtime`, reports/low_clock.md). The Liberty files carry both figures as the cell attributes `mcs_lowest_clock_mhz_mos_ss_1p08v_125c`, `mcs_lowest_clock_mhz_mos_ff_1p32v_125c`.
 
-From reports/low_clock.md (`python -m mcs.holdtime`: the same bisection to 10 ms):
-
-| cell | netlist | condition | lowest clock | period bracket |
+| condition | lowest clock | passes at period | fails at period | failing there |
 |---|---|---|---|---|
-| mcs_dfftspck_1 | extracted | mos_ff_1.32V_125C | 100 Hz or lower | passes at 0.01 s |
-| mcs_dfftspck_1 | extracted | mos_ss_1.08V_125C | 100 Hz or lower | passes at 0.01 s |
+| mos_ss_1.08V_125C | 0.02817 MHz | 3.55e-05 s | 3.98e-05 s | after_rise, divide_by_2 |
+| mos_ff_1.32V_125C | 1.259 MHz | 7.94e-07 s | 8.91e-07 s | after_rise, divide_by_2 |
 
-## Side by side with sg13g2_dfrbpq_1 (typ, same characteriser and bench)
+## Side by side with sg13g2_dfrbpq_1
 
-| quantity | mcs_dfftspck_1 | sg13g2_dfrbpq_1 | unit |
-|---|---|---|---|
-| area | 21.773 | 48.989 | um2 |
-| CLK->Q rise (0.0186 ns, 1 fF) | 171.7 | 147.8 | ps |
-| CLK->Q fall (0.0186 ns, 1 fF) | 252.6 | 143.8 | ps |
-| setup rise (0.0186 ns) | 9.4 | 120.3 | ps |
-| setup fall (0.0186 ns) | 109.0 | 116.5 | ps |
-| hold rise (0.0186 ns) | 125.9 | -48.9 | ps |
-| hold fall (0.0186 ns) | -58.3 | -22.6 | ps |
-| energy per cycle (SEQ10 bench, 1 GHz, 5 fF) | 22.75 | 42.85 | fJ |
-| leakage (mean over states) | 849.3 | 292.0 | pW |
+Not shown: lib/char/sg13g2_dfrbpq_1_typ.json is missing or was made by another characteriser version (`python -m mcs.views --kit-report` renews it).

@@ -27,11 +27,11 @@ Written by the sizing loop (`python -m mcs.sweep`) into the stick file:
 | key | value |
 |---|---|
 | area_um2 | 21.7728 |
-| bench | seq10 load=5fF edge=50ps |
+| bench | seq10-phases load=5fF slew2080=30ps |
 | delay_at | mos_ss:0.9:-40 |
-| delay_ps | 687.445 |
+| delay_ps | 476.951 |
 | energy_at | mos_ff:1.1:125 |
-| energy_fj | 12.7603 |
+| energy_fj | 16.1992 |
 | size.lp1 | 0.13 |
 | size.lp3 | 0.13 |
 | size.lpr | 0.13 |
@@ -48,7 +48,7 @@ Written by the sizing loop (`python -m mcs.sweep`) into the stick file:
 | tool.kit_models | 94b3b68089a6 |
 | tool.magic | 8.3.629 |
 | tool.ngspice | 45 |
-| vdd | 0.975 |
+| vdd | 1.075 |
 
 The loop's sweep ([sizing report](../../reports/sizing_mcs_dfrtspc_1.md)): worst-case energy per cycle and the optimum supply against clock frequency.
 
@@ -84,41 +84,32 @@ RESET_B arcs at RESET_B and CLK slew 0.0186 ns, ps: clear (RESET_B falling -> Q 
 
 DRC 0, abutment-array DRC 0, LVS match; overall PASS.
 
-Extracted netlist on the sign-off bench (5 fF, 50 ps edges): delays from the clock (or input) edge, energy per cycle incl. a CMOS clock and input driver.
+Extracted netlist on the sign-off bench (5 fF, clock and data edges 30 ps 20-80 %; the data at every phase of the clock, a flop also as a divide-by-2, docs/bench.md): a run passes only if every placement does; delays from the clock (or input) edge where the data sit farthest from the capturing edges, energy per cycle of the worst placement incl. a CMOS clock and input driver.
 
 | period | condition | pass | rise ps | fall ps | energy fJ |
 |---|---|---|---|---|---|
-| 1 ns | mos_tt_1.2V_25C | yes | 178.2 | 205.6 | 15.7 |
-| 1 ns | mos_tt_1.32V_25C | yes | 147.0 | 171.4 | 19.1 |
-| 1 ns | mos_tt_1.08V_25C | yes | 227.7 | 258.7 | 12.6 |
-| 1 ns | mos_ss_1.08V_125C | yes | 292.3 | 333.1 | 12.4 |
-| 1 ns | mos_ss_1.188V_125C | yes | 233.9 | 271.2 | 15.2 |
-| 1 ns | mos_ss_0.972V_125C | yes | 387.4 | 432.0 | 10.0 |
-| 100 ns | mos_tt_1.2V_25C | yes | 174.2 | 218.9 | 15.5 |
-| 100 ns | mos_tt_1.32V_25C | yes | 142.5 | 175.6 | 18.9 |
-| 100 ns | mos_tt_1.08V_25C | yes | 220.3 | 272.6 | 12.5 |
-| 100 ns | mos_ss_1.08V_125C | yes | 284.0 | 349.9 | 12.4 |
-| 100 ns | mos_ss_1.188V_125C | yes | 224.0 | 284.8 | 15.1 |
-| 100 ns | mos_ss_0.972V_125C | yes | 393.0 | 467.3 | 10.0 |
+| 1 ns | mos_tt_1.2V_25C | yes | 178.0 | 205.4 | 16.3 |
+| 1 ns | mos_tt_1.32V_25C | yes | 146.8 | 171.3 | 19.8 |
+| 1 ns | mos_tt_1.08V_25C | yes | 227.4 | 258.4 | 13.1 |
+| 1 ns | mos_ss_1.08V_125C | yes | 292.1 | 332.8 | 13.0 |
+| 1 ns | mos_ss_1.188V_125C | yes | 233.7 | 270.9 | 15.8 |
+| 1 ns | mos_ss_0.972V_125C | yes | 387.2 | 431.6 | 10.4 |
+| 100 ns | mos_tt_1.2V_25C | yes | 178.7 | 214.6 | 16.5 |
+| 100 ns | mos_tt_1.32V_25C | yes | 146.5 | 174.2 | 20.0 |
+| 100 ns | mos_tt_1.08V_25C | yes | 230.3 | 270.9 | 13.3 |
+| 100 ns | mos_ss_1.08V_125C | yes | 293.6 | 346.9 | 13.2 |
+| 100 ns | mos_ss_1.188V_125C | yes | 234.1 | 283.5 | 16.0 |
+| 100 ns | mos_ss_0.972V_125C | yes | 392.5 | 461.9 | 10.6 |
 
-## Lowest clock at 125 C
-Dynamic nodes must be refreshed: below this clock the 10-bit sequence bench fails on the extracted netlist (mcs.holdtime.lowest_clock: bisection of the period, 8 steps on a log scale between 1 ns and 100 us, the cell's sign-off bench (10-bit sequence, 5 fF)). STA does not check it.
+## Lowest working clock at 125 C (not checked by STA)
 
-| condition | lowest clock MHz |
-|---|---|
-| mos_ss_1.08V_125C | 0.0441 |
-| mos_ff_1.32V_125C | 2.02 |
+Dynamic nodes must be refreshed: below this clock the sign-off bench fails on the extracted netlist (mcs.holdtime.lowest_clock: the sign-off bench (data at every phase of the clock, a flop also as a divide-by-2; 5 fF) on the extracted netlist, bisected on a grid of 20 periods a decade from 1e-08 s to 0.01 s; `python -m mcs.holdtime`, reports/low_clock.md). The Liberty files carry both figures as the cell attributes `mcs_lowest_clock_mhz_mos_ss_1p08v_125c`, `mcs_lowest_clock_mhz_mos_ff_1p32v_125c`.
 
-## Side by side with sg13g2_dfrbpq_1 (typ, same characteriser and bench)
+| condition | lowest clock | passes at period | fails at period | failing there |
+|---|---|---|---|---|
+| mos_ss_1.08V_125C | 0.1779 MHz | 5.62e-06 s | 6.31e-06 s | simulation failed: _1.08V_125C/6.310e-06-0fno4ano/bench.cir: ngspice rc=1: doAnalyses: TRAN:  Timestep too small; time = 4.41166e-05, timestep = 7.8875e-20: trouble with node "out5_q"; Error: incomplete or empty netlist |
+| mos_ff_1.32V_125C | 7.937 MHz | 1.26e-07 s | 1.41e-07 s | after_rise, divide_by_2 |
 
-| quantity | mcs_dfrtspc_1 | sg13g2_dfrbpq_1 | unit |
-|---|---|---|---|
-| area | 21.773 | 48.989 | um2 |
-| CLK->Q rise (0.0186 ns, 1 fF) | 124.4 | 147.8 | ps |
-| CLK->Q fall (0.0186 ns, 1 fF) | 170.6 | 143.8 | ps |
-| setup rise (0.0186 ns) | 15.0 | 120.3 | ps |
-| setup fall (0.0186 ns) | 84.6 | 116.5 | ps |
-| hold rise (0.0186 ns) | 50.7 | -48.9 | ps |
-| hold fall (0.0186 ns) | -52.6 | -22.6 | ps |
-| energy per cycle (SEQ10 bench, 1 GHz, 5 fF) | 15.66 | 42.85 | fJ |
-| leakage (mean over states) | 578.6 | 292.0 | pW |
+## Side by side with sg13g2_dfrbpq_1
+
+Not shown: lib/char/sg13g2_dfrbpq_1_typ.json is missing or was made by another characteriser version (`python -m mcs.views --kit-report` renews it).

@@ -14,9 +14,9 @@ CLK slew limit: 1.263 ns (20-80 %), the Liberty max_transition of CLK at every c
 ## Pins
 | pin | direction | capacitance (typ) pF |
 |---|---|---|
-| CLK | I | 0.0031034 |
-| D | I | 0.0017472 |
-| RESET_B | I | 0.0036421 |
+| CLK | I | 0.0034741 |
+| D | I | 0.0020466 |
+| RESET_B | I | 0.0037325 |
 | Q | O |  |
 | VDD | B |  |
 | VSS | B |  |
@@ -27,28 +27,28 @@ Written by the sizing loop (`python -m mcs.sweep`) into the stick file:
 | key | value |
 |---|---|
 | area_um2 | 23.5872 |
-| bench | seq10 load=5fF edge=50ps |
+| bench | seq10-phases load=5fF slew2080=30ps |
 | delay_at | mos_ss:0.9:-40 |
-| delay_ps | 611.212 |
+| delay_ps | 430.176 |
 | energy_at | mos_ff:1.1:125 |
-| energy_fj | 14.8327 |
+| energy_fj | 19.2667 |
 | size.lp1 | 0.13 |
 | size.lp3 | 0.13 |
 | size.lpr | 0.13 |
-| size.wn1 | 0.3 |
-| size.wn2 | 0.3 |
-| size.wn3 | 0.3 |
-| size.wno | 0.3 |
-| size.wp1 | 0.3 |
-| size.wp2 | 0.3 |
-| size.wp3 | 0.3 |
-| size.wpo | 0.3 |
+| size.wn1 | 0.34 |
+| size.wn2 | 0.34 |
+| size.wn3 | 0.34 |
+| size.wno | 0.34 |
+| size.wp1 | 0.48 |
+| size.wp2 | 0.4 |
+| size.wp3 | 0.48 |
+| size.wpo | 0.48 |
 | size.wpr | 0.3 |
 | target_hz | 1e+09 |
 | tool.kit_models | 94b3b68089a6 |
 | tool.magic | 8.3.629 |
 | tool.ngspice | 45 |
-| vdd | 1.025 |
+| vdd | 1.075 |
 
 The loop's sweep ([sizing report](../../reports/sizing_mcs_dfrtspc_2.md)): worst-case energy per cycle and the optimum supply against clock frequency.
 
@@ -60,65 +60,56 @@ CLK->Q at CLK slew 0.0186 ns, ps (rise / fall):
 
 | corner | 1 fF | 23.4 fF | 39 fF | 64.8 fF | 108 fF | 180 fF | 300 fF |
 |---|---|---|---|---|---|---|---|
-| typ | 144.6 / 189.0 | 279.2 / 269.6 | 359.0 / 313.9 | 489.0 / 385.6 | 705.6 / 504.8 | 1065.8 / 702.9 | 1665.6 / 1032.6 |
-| slow | 240.7 / 310.6 | 459.3 / 443.9 | 588.6 / 519.1 | 799.1 / 641.4 | 1149.9 / 844.8 | 1733.2 / 1183.0 | 2704.5 / 1746.0 |
-| fast | 96.4 / 124.5 | 182.8 / 176.9 | 232.7 / 206.1 | 313.4 / 253.0 | 447.6 / 331.1 | 670.8 / 460.9 | 1042.5 / 677.0 |
+| typ | 138.7 / 165.1 | 235.6 / 233.9 | 288.0 / 273.3 | 371.6 / 337.2 | 509.8 / 443.7 | 739.1 / 620.5 | 1120.7 / 914.8 |
+| slow | 228.1 / 265.1 | 382.6 / 379.0 | 465.6 / 445.8 | 597.7 / 554.5 | 816.0 / 735.6 | 1178.3 / 1036.5 | 1781.0 / 1537.5 |
+| fast | 93.9 / 110.2 | 157.6 / 156.6 | 191.2 / 182.5 | 244.1 / 224.5 | 331.3 / 294.3 | 475.8 / 410.4 | 716.1 / 603.7 |
 
 Constraints at D and CLK slew 0.0186 ns, ps; energy per CLK->Q event at 1 fF, fJ; leakage mean, pW:
 
 | corner | setup r/f | hold r/f | min pulse high/low | E rise/fall | leakage |
 |---|---|---|---|---|---|
-| typ | 11.3 / 114.6 | 58.3 / -69.5 | 128.6 / 87.0 | 2.96 / 6.55 | 325.2 |
-| slow | 26.3 / 184.2 | 101.5 / -112.8 | 217.9 / 131.0 | 2.36 / 5.25 | 1887.3 |
-| fast | 5.6 / 71.4 | 37.6 / -43.2 | 87.0 / 54.7 | 3.73 / 8.03 | 548.3 |
+| typ | 13.2 / 88.3 | 52.6 / -52.6 | 124.0 / 77.8 | 3.97 / 7.47 | 487.2 |
+| slow | 30.1 / 135.3 | 90.2 / -82.7 | 208.2 / 111.7 | 3.15 / 6.01 | 2161.9 |
+| fast | 5.6 / 56.4 | 35.7 / -35.7 | 87.0 / 50.0 | 5.10 / 9.07 | 143.3 |
 
 RESET_B arcs at RESET_B and CLK slew 0.0186 ns, ps: clear (RESET_B falling -> Q falling, 1 fF), recovery and removal (release against the rising CLK), minimum low pulse:
 
 | corner | clear | recovery | removal | min low pulse |
 |---|---|---|---|---|
-| typ | 92.6 | 11.3 | 15.0 | 77.8 |
-| slow | 147.9 | 18.8 | 26.3 | 121.4 |
-| fast | 60.4 | 7.5 | 11.3 | 54.7 |
+| typ | 105.7 | 13.2 | 13.2 | 96.3 |
+| slow | 167.8 | 22.6 | 22.6 | 140.7 |
+| fast | 68.2 | 7.5 | 7.5 | 63.9 |
 
 ## Sign-off (`python -m mcs.verify mcs_dfrtspc_2`)
 
 DRC 0, abutment-array DRC 0, LVS match; overall PASS.
 
-Extracted netlist on the sign-off bench (5 fF, 50 ps edges): delays from the clock (or input) edge, energy per cycle incl. a CMOS clock and input driver.
+Extracted netlist on the sign-off bench (5 fF, clock and data edges 30 ps 20-80 %; the data at every phase of the clock, a flop also as a divide-by-2, docs/bench.md): a run passes only if every placement does; delays from the clock (or input) edge where the data sit farthest from the capturing edges, energy per cycle of the worst placement incl. a CMOS clock and input driver.
 
 | period | condition | pass | rise ps | fall ps | energy fJ |
 |---|---|---|---|---|---|
-| 1 ns | mos_tt_1.2V_25C | yes | 181.5 | 215.1 | 16.3 |
-| 1 ns | mos_tt_1.32V_25C | yes | 148.7 | 178.0 | 19.9 |
-| 1 ns | mos_tt_1.08V_25C | yes | 234.1 | 273.0 | 13.1 |
-| 1 ns | mos_ss_1.08V_125C | yes | 299.5 | 348.2 | 13.0 |
-| 1 ns | mos_ss_1.188V_125C | yes | 237.9 | 281.5 | 15.8 |
-| 1 ns | mos_ss_0.972V_125C | yes | 398.6 | 453.1 | 10.3 |
-| 100 ns | mos_tt_1.2V_25C | yes | 174.1 | 220.4 | 16.2 |
-| 100 ns | mos_tt_1.32V_25C | yes | 141.0 | 183.7 | 19.8 |
-| 100 ns | mos_tt_1.08V_25C | yes | 226.2 | 283.6 | 13.1 |
-| 100 ns | mos_ss_1.08V_125C | yes | 298.8 | 386.6 | 13.1 |
-| 100 ns | mos_ss_1.188V_125C | yes | 228.2 | 292.2 | 15.8 |
-| 100 ns | mos_ss_0.972V_125C | yes | 403.9 | 473.7 | 10.4 |
+| 1 ns | mos_tt_1.2V_25C | yes | 168.3 | 187.2 | 19.1 |
+| 1 ns | mos_tt_1.32V_25C | yes | 137.7 | 156.0 | 23.3 |
+| 1 ns | mos_tt_1.08V_25C | yes | 217.3 | 235.7 | 15.4 |
+| 1 ns | mos_ss_1.08V_125C | yes | 274.6 | 297.1 | 15.2 |
+| 1 ns | mos_ss_1.188V_125C | yes | 218.1 | 242.2 | 18.5 |
+| 1 ns | mos_ss_0.972V_125C | yes | 367.7 | 383.3 | 12.2 |
+| 100 ns | mos_tt_1.2V_25C | yes | 168.6 | 197.1 | 19.5 |
+| 100 ns | mos_tt_1.32V_25C | yes | 137.5 | 159.7 | 23.6 |
+| 100 ns | mos_tt_1.08V_25C | yes | 217.2 | 243.0 | 15.6 |
+| 100 ns | mos_ss_1.08V_125C | yes | 273.9 | 307.5 | 15.5 |
+| 100 ns | mos_ss_1.188V_125C | yes | 216.1 | 251.4 | 18.8 |
+| 100 ns | mos_ss_0.972V_125C | yes | 368.9 | 401.8 | 12.5 |
 
-## Lowest clock at 125 C
-Dynamic nodes must be refreshed: below this clock the 10-bit sequence bench fails on the extracted netlist (mcs.holdtime.lowest_clock: bisection of the period, 8 steps on a log scale between 1 ns and 100 us, the cell's sign-off bench (10-bit sequence, 5 fF)). STA does not check it.
+## Lowest working clock at 125 C (not checked by STA)
 
-| condition | lowest clock MHz |
-|---|---|
-| mos_ss_1.08V_125C | 0.0294 |
-| mos_ff_1.32V_125C | 1.35 |
+Dynamic nodes must be refreshed: below this clock the sign-off bench fails on the extracted netlist (mcs.holdtime.lowest_clock: the sign-off bench (data at every phase of the clock, a flop also as a divide-by-2; 5 fF) on the extracted netlist, bisected on a grid of 20 periods a decade from 1e-08 s to 0.01 s; `python -m mcs.holdtime`, reports/low_clock.md). The Liberty files carry both figures as the cell attributes `mcs_lowest_clock_mhz_mos_ss_1p08v_125c`, `mcs_lowest_clock_mhz_mos_ff_1p32v_125c`.
 
-## Side by side with sg13g2_dfrbpq_1 (typ, same characteriser and bench)
+| condition | lowest clock | passes at period | fails at period | failing there |
+|---|---|---|---|---|
+| mos_ss_1.08V_125C | 0.1779 MHz | 5.62e-06 s | 6.31e-06 s | divide_by_2 |
+| mos_ff_1.32V_125C | 7.937 MHz | 1.26e-07 s | 1.41e-07 s | divide_by_2 |
 
-| quantity | mcs_dfrtspc_2 | sg13g2_dfrbpq_1 | unit |
-|---|---|---|---|
-| area | 23.587 | 48.989 | um2 |
-| CLK->Q rise (0.0186 ns, 1 fF) | 144.6 | 147.8 | ps |
-| CLK->Q fall (0.0186 ns, 1 fF) | 189.0 | 143.8 | ps |
-| setup rise (0.0186 ns) | 11.3 | 120.3 | ps |
-| setup fall (0.0186 ns) | 114.6 | 116.5 | ps |
-| hold rise (0.0186 ns) | 58.3 | -48.9 | ps |
-| hold fall (0.0186 ns) | -69.5 | -22.6 | ps |
-| energy per cycle (SEQ10 bench, 1 GHz, 5 fF) | 16.34 | 42.85 | fJ |
-| leakage (mean over states) | 325.2 | 292.0 | pW |
+## Side by side with sg13g2_dfrbpq_1
+
+Not shown: lib/char/sg13g2_dfrbpq_1_typ.json is missing or was made by another characteriser version (`python -m mcs.views --kit-report` renews it).

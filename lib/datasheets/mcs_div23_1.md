@@ -24,11 +24,11 @@ Written by the sizing loop (`python -m mcs.sweep`) into the stick file:
 | key | value |
 |---|---|
 | area_um2 | 43.5456 |
-| bench | seq10 load=5fF edge=50ps |
+| bench | seq10-phases load=5fF slew2080=30ps |
 | delay_at | mos_ss:0.9:-40 |
-| delay_ps | 514.823 |
+| delay_ps | 459.519 |
 | energy_at | mos_ff:1.1:125 |
-| energy_fj | 35.1553 |
+| energy_fj | 41.6518 |
 | size.wn2 | 0.34 |
 | size.wn3 | 0.34 |
 | size.wna1 | 0.3 |
@@ -44,7 +44,7 @@ Written by the sizing loop (`python -m mcs.sweep`) into the stick file:
 | tool.kit_models | 94b3b68089a6 |
 | tool.magic | 8.3.629 |
 | tool.ngspice | 45 |
-| vdd | 1.05 |
+| vdd | 1.1 |
 
 The loop's sweep ([sizing report](../../reports/sizing_mcs_div23_1.md)): worst-case energy per cycle and the optimum supply against clock frequency.
 
@@ -55,22 +55,22 @@ The loop's sweep ([sizing report](../../reports/sizing_mcs_div23_1.md)): worst-c
 
 DRC 0, abutment-array DRC 0, LVS match; overall PASS.
 
-Extracted netlist on the sign-off bench (5 fF, 50 ps edges): delays from the clock (or input) edge, energy per cycle incl. a CMOS clock and input driver.
+Extracted netlist on the sign-off bench (5 fF, clock and data edges 30 ps 20-80 %; the data at every phase of the clock, a flop also as a divide-by-2, docs/bench.md): a run passes only if every placement does; delays from the clock (or input) edge where the data sit farthest from the capturing edges, energy per cycle of the worst placement incl. a CMOS clock and input driver.
 
 | period | condition | pass | rise ps | fall ps | energy fJ |
 |---|---|---|---|---|---|
-| 1 ns | mos_tt_1.2V_25C | yes | 190.2 | 219.8 | 37.2 |
-| 1 ns | mos_tt_1.32V_25C | yes | 159.0 | 184.0 | 45.3 |
-| 1 ns | mos_tt_1.08V_25C | yes | 239.3 | 275.4 | 30.0 |
-| 1 ns | mos_ss_1.08V_125C | yes | 303.3 | 351.1 | 29.5 |
-| 1 ns | mos_ss_1.188V_125C | yes | 247.3 | 287.8 | 36.0 |
-| 1 ns | mos_ss_0.972V_125C | yes | 387.9 | 451.5 | 23.6 |
-| 100 ns | mos_tt_1.2V_25C | yes | 195.2 | 228.1 | 36.9 |
-| 100 ns | mos_tt_1.32V_25C | yes | 160.8 | 184.4 | 44.7 |
-| 100 ns | mos_tt_1.08V_25C | yes | 242.8 | 286.9 | 29.6 |
-| 100 ns | mos_ss_1.08V_125C | yes | 314.4 | 362.0 | 29.4 |
-| 100 ns | mos_ss_1.188V_125C | yes | 251.0 | 298.8 | 35.6 |
-| 100 ns | mos_ss_0.972V_125C | yes | 411.9 | 488.1 | 23.7 |
+| 1 ns | mos_tt_1.2V_25C | yes | 190.0 | 219.5 | 40.3 |
+| 1 ns | mos_tt_1.32V_25C | yes | 158.8 | 183.8 | 48.8 |
+| 1 ns | mos_tt_1.08V_25C | yes | 239.0 | 275.0 | 32.6 |
+| 1 ns | mos_ss_1.08V_125C | yes | 303.0 | 350.8 | 32.2 |
+| 1 ns | mos_ss_1.188V_125C | yes | 247.0 | 287.5 | 39.1 |
+| 1 ns | mos_ss_0.972V_125C | yes | 387.6 | 451.1 | 25.7 |
+| 100 ns | mos_tt_1.2V_25C | yes | 189.8 | 223.9 | 40.6 |
+| 100 ns | mos_tt_1.32V_25C | yes | 157.4 | 186.3 | 49.1 |
+| 100 ns | mos_tt_1.08V_25C | yes | 240.0 | 284.0 | 32.8 |
+| 100 ns | mos_ss_1.08V_125C | yes | 307.9 | 361.4 | 32.6 |
+| 100 ns | mos_ss_1.188V_125C | yes | 248.9 | 296.6 | 39.5 |
+| 100 ns | mos_ss_0.972V_125C | yes | 404.4 | 475.1 | 26.3 |
 
 ## Liberty numbers at slew 0.0966 ns, load 23.4 fF
 
@@ -78,20 +78,20 @@ Delays are the slowest transition of each kind in the 10-bit sequence, from the 
 
 | corner | arc | delay ps | transition ps |
 |---|---|---|---|
-| typ | CLK -> FOUT rise | 351.5 | 280.9 |
-| typ | CLK -> FOUT fall | 359.4 | 216.1 |
-| typ | CLK -> MODOUT_B rise | 322.8 | 245.4 |
-| typ | CLK -> MODOUT_B fall | 330.7 | 180.4 |
+| typ | CLK -> FOUT rise | 346.6 | 294.8 |
+| typ | CLK -> FOUT fall | 357.4 | 216.3 |
+| typ | CLK -> MODOUT_B rise | 320.4 | 245.4 |
+| typ | CLK -> MODOUT_B fall | 323.9 | 174.5 |
 | slow | CLK -> FOUT rise | 542.1 | 448.5 |
-| slow | CLK -> FOUT fall | 570.4 | 372.2 |
+| slow | CLK -> FOUT fall | 569.9 | 367.9 |
 | slow | CLK -> MODOUT_B rise | 499.7 | 384.5 |
 | slow | CLK -> MODOUT_B fall | 518.5 | 306.4 |
-| fast | CLK -> FOUT rise | 238.5 | 183.9 |
-| fast | CLK -> FOUT fall | 241.7 | 145.5 |
-| fast | CLK -> MODOUT_B rise | 221.3 | 161.6 |
-| fast | CLK -> MODOUT_B fall | 223.4 | 123.6 |
+| fast | CLK -> FOUT rise | 233.0 | 188.1 |
+| fast | CLK -> FOUT fall | 239.3 | 143.6 |
+| fast | CLK -> MODOUT_B rise | 218.0 | 154.9 |
+| fast | CLK -> MODOUT_B fall | 217.3 | 118.3 |
 
-CLK slew limit (20-80 %, the Liberty max_transition of CLK): typ 0.6408 ns, slow 0.6408 ns, fast 0.6408 ns; the tables stop there (a slower clock ramp fails the sequence or lies beyond the library's clock index).
+CLK slew limit (20-80 %, the Liberty max_transition of CLK): typ 0.6408 ns, slow 0.6408 ns, fast 0.3294 ns; the tables stop there (a slower clock ramp fails the sequence or lies beyond the library's clock index).
 
 Setup and hold: the smallest separation from the rising clock edge, and minimum clock pulse width (mpw): the narrowest pulse, at which the sequence still passes (clock slew 0.0186 ns).
 
@@ -100,7 +100,7 @@ Setup and hold: the smallest separation from the rising clock edge, and minimum 
 | typ | hold MODIN_B | 33.2 |
 | typ | hold P | -80.5 |
 | typ | mpw high | 113.0 |
-| typ | mpw low | 66.2 |
+| typ | mpw low | 70.1 |
 | typ | setup MODIN_B | -26.2 |
 | typ | setup P | -6.4 |
 | slow | hold MODIN_B | 52.9 |
@@ -108,7 +108,7 @@ Setup and hold: the smallest separation from the rising clock edge, and minimum 
 | slow | mpw high | 179.4 |
 | slow | mpw low | 109.1 |
 | slow | setup MODIN_B | -45.9 |
-| slow | setup P | -11.3 |
+| slow | setup P | -16.3 |
 | fast | hold MODIN_B | 23.3 |
 | fast | hold P | -50.9 |
 | fast | mpw high | 77.9 |
@@ -118,11 +118,15 @@ Setup and hold: the smallest separation from the rising clock edge, and minimum 
 
 | corner | pin caps fF | leakage pW (inputs low / high) | internal energy fJ/cycle |
 |---|---|---|---|
-| typ | CLK 9.11, MODIN_B 1.91, P 1.88 | 76.0 / 211.8 | 18.60 |
-| slow | CLK 8.72, MODIN_B 1.81, P 1.79 | 3773.7 / 855.3 | 15.25 |
-| fast | CLK 9.35, MODIN_B 2.01, P 1.97 | 107.6 / 427.4 | 22.96 |
+| typ | CLK 9.06, MODIN_B 1.89, P 1.86 | 76.0 / 211.8 | 18.73 |
+| slow | CLK 8.35, MODIN_B 1.80, P 1.77 | 3773.7 / 855.3 | 15.30 |
+| fast | CLK 9.28, MODIN_B 1.96, P 1.95 | 107.6 / 427.4 | 22.72 |
 
 ## Lowest working clock at 125 C (not checked by STA)
 
-- mos_ss_1.08V_125C: 0.113 MHz
-- mos_ff_1.32V_125C: 4.96 MHz
+Dynamic nodes must be refreshed: below this clock the sign-off bench fails on the extracted netlist (mcs.holdtime.lowest_clock: the sign-off bench (data at every phase of the clock, a flop also as a divide-by-2; 5 fF) on the extracted netlist, bisected on a grid of 20 periods a decade from 1e-08 s to 0.01 s; `python -m mcs.holdtime`, reports/low_clock.md). The Liberty files carry both figures as the cell attributes `mcs_lowest_clock_mhz_mos_ss_1p08v_125c`, `mcs_lowest_clock_mhz_mos_ff_1p32v_125c`.
+
+| condition | lowest clock | passes at period | fails at period | failing there |
+|---|---|---|---|---|
+| mos_ss_1.08V_125C | 0.1259 MHz | 7.94e-06 s | 8.91e-06 s | at_fall, before_rise, mid_low |
+| mos_ff_1.32V_125C | 5 MHz | 2e-07 s | 2.24e-07 s | after_rise, at_fall, before_rise, mid_high, mid_low |

@@ -21,11 +21,11 @@ Written by the sizing loop (`python -m mcs.sweep`) into the stick file:
 | key | value |
 |---|---|
 | area_um2 | 18.144 |
-| bench | seq10 load=5fF edge=50ps |
+| bench | seq10-phases load=5fF slew2080=30ps |
 | delay_at | mos_ss:0.9:-40 |
-| delay_ps | 747.842 |
+| delay_ps | 748.191 |
 | energy_at | mos_ff:1.1:-40 |
-| energy_fj | 15.6114 |
+| energy_fj | 16.2357 |
 | size.wn1 | 0.3 |
 | size.wn2 | 0.3 |
 | size.wn3 | 0.3 |
@@ -49,22 +49,22 @@ The loop's sweep ([sizing report](../../reports/sizing_mcs_div2tspc_1.md)): wors
 
 DRC 0, abutment-array DRC 0, LVS match; overall PASS.
 
-Extracted netlist on the sign-off bench (5 fF, 50 ps edges): delays from the clock (or input) edge, energy per cycle incl. a CMOS clock and input driver.
+Extracted netlist on the sign-off bench (5 fF, clock and data edges 30 ps 20-80 %; the data at every phase of the clock, a flop also as a divide-by-2, docs/bench.md): a run passes only if every placement does; delays from the clock (or input) edge where the data sit farthest from the capturing edges, energy per cycle of the worst placement incl. a CMOS clock and input driver.
 
 | period | condition | pass | rise ps | fall ps | energy fJ |
 |---|---|---|---|---|---|
-| 1 ns | mos_tt_1.2V_25C | yes | 186.9 | 228.4 | 18.4 |
-| 1 ns | mos_tt_1.32V_25C | yes | 155.8 | 189.8 | 22.3 |
-| 1 ns | mos_tt_1.08V_25C | yes | 236.2 | 288.3 | 14.8 |
-| 1 ns | mos_ss_1.08V_125C | yes | 302.7 | 369.5 | 14.6 |
-| 1 ns | mos_ss_1.188V_125C | yes | 245.3 | 300.3 | 17.8 |
-| 1 ns | mos_ss_0.972V_125C | yes | 387.8 | 479.1 | 11.7 |
-| 100 ns | mos_tt_1.2V_25C | yes | 194.4 | 237.5 | 18.3 |
-| 100 ns | mos_tt_1.32V_25C | yes | 161.1 | 191.2 | 22.2 |
-| 100 ns | mos_tt_1.08V_25C | yes | 238.8 | 298.6 | 14.6 |
-| 100 ns | mos_ss_1.08V_125C | yes | 317.6 | 387.4 | 14.7 |
-| 100 ns | mos_ss_1.188V_125C | yes | 249.7 | 309.0 | 17.6 |
-| 100 ns | mos_ss_0.972V_125C | yes | 404.5 | 504.5 | 11.6 |
+| 1 ns | mos_tt_1.2V_25C | yes | 186.7 | 228.1 | 19.1 |
+| 1 ns | mos_tt_1.32V_25C | yes | 155.6 | 189.6 | 23.1 |
+| 1 ns | mos_tt_1.08V_25C | yes | 235.9 | 287.9 | 15.5 |
+| 1 ns | mos_ss_1.08V_125C | yes | 302.4 | 369.2 | 15.4 |
+| 1 ns | mos_ss_1.188V_125C | yes | 245.1 | 300.0 | 18.6 |
+| 1 ns | mos_ss_0.972V_125C | yes | 387.4 | 478.8 | 12.3 |
+| 100 ns | mos_tt_1.2V_25C | yes | 194.9 | 231.4 | 19.0 |
+| 100 ns | mos_tt_1.32V_25C | yes | 161.5 | 184.5 | 22.9 |
+| 100 ns | mos_tt_1.08V_25C | yes | 239.8 | 286.9 | 15.2 |
+| 100 ns | mos_ss_1.08V_125C | yes | 316.2 | 386.0 | 15.2 |
+| 100 ns | mos_ss_1.188V_125C | yes | 250.5 | 299.9 | 18.3 |
+| 100 ns | mos_ss_0.972V_125C | yes | 405.7 | 501.4 | 12.3 |
 
 ## Liberty numbers at slew 0.0966 ns, load 23.4 fF
 
@@ -72,12 +72,12 @@ Delays are the slowest transition of each kind in the 10-bit sequence, from the 
 
 | corner | arc | delay ps | transition ps |
 |---|---|---|---|
-| typ | CLK -> Q rise | 406.2 | 358.0 |
-| typ | CLK -> Q fall | 375.6 | 205.1 |
-| slow | CLK -> Q rise | 641.7 | 576.2 |
-| slow | CLK -> Q fall | 611.3 | 355.8 |
-| fast | CLK -> Q rise | 271.2 | 232.2 |
-| fast | CLK -> Q fall | 251.6 | 139.1 |
+| typ | CLK -> Q rise | 406.0 | 379.9 |
+| typ | CLK -> Q fall | 373.7 | 207.0 |
+| slow | CLK -> Q rise | 641.8 | 612.2 |
+| slow | CLK -> Q fall | 612.8 | 352.7 |
+| fast | CLK -> Q rise | 266.3 | 235.4 |
+| fast | CLK -> Q fall | 248.8 | 138.6 |
 
 CLK slew limit (20-80 %, the Liberty max_transition of CLK): typ 0.6408 ns, slow 0.6408 ns, fast 0.6408 ns; the tables stop there (a slower clock ramp fails the sequence or lies beyond the library's clock index).
 
@@ -94,11 +94,15 @@ Setup and hold: the smallest separation from the rising clock edge, and minimum 
 
 | corner | pin caps fF | leakage pW (inputs low / high) | internal energy fJ/cycle |
 |---|---|---|---|
-| typ | CLK 3.56 | 29.9 / 1678.8 | 10.13 |
-| slow | CLK 3.54 | 1500.2 / 1985.2 | 8.54 |
-| fast | CLK 3.72 | 30.1 / 6450.2 | 12.60 |
+| typ | CLK 3.68 | 29.9 / 1678.8 | 10.20 |
+| slow | CLK 3.48 | 1500.2 / 1985.2 | 8.42 |
+| fast | CLK 3.68 | 30.1 / 6450.2 | 12.28 |
 
 ## Lowest working clock at 125 C (not checked by STA)
 
-- mos_ss_1.08V_125C: 0.015 MHz
-- mos_ff_1.32V_125C: 0.784 MHz
+Dynamic nodes must be refreshed: below this clock the sign-off bench fails on the extracted netlist (mcs.holdtime.lowest_clock: the sign-off bench (data at every phase of the clock, a flop also as a divide-by-2; 5 fF) on the extracted netlist, bisected on a grid of 20 periods a decade from 1e-08 s to 0.01 s; `python -m mcs.holdtime`, reports/low_clock.md). The Liberty files carry both figures as the cell attributes `mcs_lowest_clock_mhz_mos_ss_1p08v_125c`, `mcs_lowest_clock_mhz_mos_ff_1p32v_125c`.
+
+| condition | lowest clock | passes at period | fails at period | failing there |
+|---|---|---|---|---|
+| mos_ss_1.08V_125C | 0.01585 MHz | 6.31e-05 s | 7.08e-05 s | sequence |
+| mos_ff_1.32V_125C | 0.7937 MHz | 1.26e-06 s | 1.41e-06 s | sequence |

@@ -22,11 +22,11 @@ Written by the sizing loop (`python -m mcs.sweep`) into the stick file:
 | key | value |
 |---|---|
 | area_um2 | 56.2464 |
-| bench | seq10 load=5fF edge=50ps |
+| bench | seq10-phases load=5fF slew2080=30ps |
 | delay_at | mos_ss:0.9:-40 |
-| delay_ps | 694.624 |
-| energy_at | mos_ff:1.1:125 |
-| energy_fj | 43.6589 |
+| delay_ps | 694.841 |
+| energy_at | mos_fs:1.1:125 |
+| energy_fj | 45.9096 |
 | size.wn1 | 0.34 |
 | size.wn2 | 0.34 |
 | size.wn3 | 0.34 |
@@ -51,22 +51,22 @@ The loop's sweep ([sizing report](../../reports/sizing_mcs_div45_1.md)): worst-c
 
 DRC 0, abutment-array DRC 0, LVS match; overall PASS.
 
-Extracted netlist on the sign-off bench (5 fF, 50 ps edges): delays from the clock (or input) edge, energy per cycle incl. a CMOS clock and input driver.
+Extracted netlist on the sign-off bench (5 fF, clock and data edges 30 ps 20-80 %; the data at every phase of the clock, a flop also as a divide-by-2, docs/bench.md): a run passes only if every placement does; delays from the clock (or input) edge where the data sit farthest from the capturing edges, energy per cycle of the worst placement incl. a CMOS clock and input driver.
 
 | period | condition | pass | rise ps | fall ps | energy fJ |
 |---|---|---|---|---|---|
-| 1 ns | mos_tt_1.2V_25C | yes | 242.4 | 251.6 | 47.9 |
-| 1 ns | mos_tt_1.32V_25C | yes | 201.8 | 210.2 | 58.7 |
-| 1 ns | mos_tt_1.08V_25C | yes | 306.4 | 315.9 | 38.3 |
-| 1 ns | mos_ss_1.08V_125C | yes | 390.9 | 403.3 | 37.5 |
-| 1 ns | mos_ss_1.188V_125C | yes | 317.4 | 329.9 | 46.1 |
-| 1 ns | mos_ss_0.972V_125C | yes | 541.5 | 496.0 | 29.9 |
-| 100 ns | mos_tt_1.2V_25C | yes | 249.3 | 267.0 | 48.1 |
-| 100 ns | mos_tt_1.32V_25C | yes | 205.6 | 215.1 | 58.8 |
-| 100 ns | mos_tt_1.08V_25C | yes | 316.9 | 322.5 | 38.4 |
-| 100 ns | mos_ss_1.08V_125C | yes | 401.9 | 419.3 | 38.0 |
-| 100 ns | mos_ss_1.188V_125C | yes | 327.8 | 336.4 | 46.4 |
-| 100 ns | mos_ss_0.972V_125C | yes | 539.3 | 552.7 | 30.4 |
+| 1 ns | mos_tt_1.2V_25C | yes | 242.1 | 251.2 | 50.1 |
+| 1 ns | mos_tt_1.32V_25C | yes | 201.6 | 210.0 | 61.0 |
+| 1 ns | mos_tt_1.08V_25C | yes | 306.1 | 315.5 | 40.4 |
+| 1 ns | mos_ss_1.08V_125C | yes | 390.6 | 403.0 | 39.9 |
+| 1 ns | mos_ss_1.188V_125C | yes | 317.1 | 329.6 | 48.6 |
+| 1 ns | mos_ss_0.972V_125C | yes | 541.3 | 495.9 | 32.1 |
+| 100 ns | mos_tt_1.2V_25C | yes | 243.8 | 262.3 | 50.9 |
+| 100 ns | mos_tt_1.32V_25C | yes | 203.2 | 215.0 | 61.9 |
+| 100 ns | mos_tt_1.08V_25C | yes | 313.4 | 324.0 | 40.9 |
+| 100 ns | mos_ss_1.08V_125C | yes | 405.1 | 423.4 | 40.7 |
+| 100 ns | mos_ss_1.188V_125C | yes | 325.1 | 338.0 | 49.5 |
+| 100 ns | mos_ss_0.972V_125C | yes | 531.2 | 546.2 | 32.7 |
 
 ## Liberty numbers at slew 0.0966 ns, load 23.4 fF
 
@@ -74,14 +74,14 @@ Delays are the slowest transition of each kind in the 10-bit sequence, from the 
 
 | corner | arc | delay ps | transition ps |
 |---|---|---|---|
-| typ | CLK -> FOUT rise | 395.1 | 295.4 |
-| typ | CLK -> FOUT fall | 384.7 | 228.4 |
-| slow | CLK -> FOUT rise | 621.7 | 469.1 |
-| slow | CLK -> FOUT fall | 620.5 | 382.9 |
-| fast | CLK -> FOUT rise | 266.8 | 189.1 |
-| fast | CLK -> FOUT fall | 258.1 | 154.3 |
+| typ | CLK -> FOUT rise | 392.3 | 305.0 |
+| typ | CLK -> FOUT fall | 382.4 | 219.6 |
+| slow | CLK -> FOUT rise | 626.5 | 481.3 |
+| slow | CLK -> FOUT fall | 620.5 | 378.0 |
+| fast | CLK -> FOUT rise | 264.1 | 196.8 |
+| fast | CLK -> FOUT fall | 252.6 | 148.4 |
 
-CLK slew limit (20-80 %, the Liberty max_transition of CLK): typ 0.6408 ns, slow 0.6408 ns, fast 0.174 ns; the tables stop there (a slower clock ramp fails the sequence or lies beyond the library's clock index).
+CLK slew limit (20-80 %, the Liberty max_transition of CLK): typ 0.3294 ns, slow 0.174 ns, fast 0.0966 ns; the tables stop there (a slower clock ramp fails the sequence or lies beyond the library's clock index).
 
 Setup and hold: the smallest separation from the rising clock edge, and minimum clock pulse width (mpw): the narrowest pulse, at which the sequence still passes (clock slew 0.0186 ns).
 
@@ -102,11 +102,15 @@ Setup and hold: the smallest separation from the rising clock edge, and minimum 
 
 | corner | pin caps fF | leakage pW (inputs low / high) | internal energy fJ/cycle |
 |---|---|---|---|
-| typ | CLK 13.90, MC 2.22 | 2786.0 / 224.5 | 25.65 |
-| slow | CLK 13.51, MC 2.14 | 5819.5 / 3073.6 | 21.95 |
-| fast | CLK 14.06, MC 2.25 | 131.0 / 5674.9 | 33.13 |
+| typ | CLK 13.70, MC 2.18 | 2786.0 / 224.5 | 26.64 |
+| slow | CLK 12.92, MC 1.95 | 5819.5 / 3073.6 | 21.92 |
+| fast | CLK 13.79, MC 2.13 | 131.0 / 5674.9 | 33.03 |
 
 ## Lowest working clock at 125 C (not checked by STA)
 
-- mos_ss_1.08V_125C: 0.155 MHz
-- mos_ff_1.32V_125C: 5.67 MHz
+Dynamic nodes must be refreshed: below this clock the sign-off bench fails on the extracted netlist (mcs.holdtime.lowest_clock: the sign-off bench (data at every phase of the clock, a flop also as a divide-by-2; 5 fF) on the extracted netlist, bisected on a grid of 20 periods a decade from 1e-08 s to 0.01 s; `python -m mcs.holdtime`, reports/low_clock.md). The Liberty files carry both figures as the cell attributes `mcs_lowest_clock_mhz_mos_ss_1p08v_125c`, `mcs_lowest_clock_mhz_mos_ff_1p32v_125c`.
+
+| condition | lowest clock | passes at period | fails at period | failing there |
+|---|---|---|---|---|
+| mos_ss_1.08V_125C | 0.1259 MHz | 7.94e-06 s | 8.91e-06 s | after_rise, at_fall, before_rise, mid_high, mid_low |
+| mos_ff_1.32V_125C | 5 MHz | 2e-07 s | 2.24e-07 s | after_rise, at_fall, before_rise, mid_high, mid_low |

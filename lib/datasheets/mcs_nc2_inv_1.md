@@ -22,18 +22,18 @@ Written by the sizing loop (`python -m mcs.sweep`) into the stick file:
 | key | value |
 |---|---|
 | area_um2 | 7.2576 |
-| bench | seq10 load=5fF edge=50ps |
-| delay_at | mos_ss:0.9:-40 |
-| delay_ps | 280.343 |
+| bench | seq10-phases load=5fF slew2080=30ps |
+| delay_at | mos_ss:1:-40 |
+| delay_ps | 491.654 |
 | energy_at | mos_ff:1.1:125 |
-| energy_fj | 4.29539 |
-| size.wn | 0.3 |
+| energy_fj | 4.61252 |
+| size.wn | 0.6 |
 | size.wp | 0.3 |
 | target_hz | 1e+09 |
 | tool.kit_models | 94b3b68089a6 |
 | tool.magic | 8.3.629 |
 | tool.ngspice | 45 |
-| vdd | 0.975 |
+| vdd | 0.9 |
 
 The loop's sweep ([sizing report](../../reports/sizing_mcs_nc2_inv_1.md)): worst-case energy per cycle and the optimum supply against clock frequency.
 
@@ -44,22 +44,22 @@ The loop's sweep ([sizing report](../../reports/sizing_mcs_nc2_inv_1.md)): worst
 
 DRC 0, abutment-array DRC 0, LVS match; overall PASS.
 
-Extracted netlist on the sign-off bench (5 fF, 50 ps edges): delays from the clock (or input) edge, energy per cycle incl. a CMOS clock and input driver.
+Extracted netlist on the sign-off bench (5 fF, clock and data edges 30 ps 20-80 %; the data at every phase of the clock, a flop also as a divide-by-2, docs/bench.md): a run passes only if every placement does; delays from the clock (or input) edge where the data sit farthest from the capturing edges, energy per cycle of the worst placement incl. a CMOS clock and input driver.
 
 | period | condition | pass | rise ps | fall ps | energy fJ |
 |---|---|---|---|---|---|
-| 1 ns | mos_tt_1.2V_25C | yes | 86.3 | 79.6 | 5.3 |
-| 1 ns | mos_tt_1.32V_25C | yes | 73.8 | 67.1 | 6.4 |
-| 1 ns | mos_tt_1.08V_25C | yes | 105.2 | 99.5 | 4.3 |
-| 1 ns | mos_ss_1.08V_125C | yes | 131.9 | 128.4 | 4.3 |
-| 1 ns | mos_ss_1.188V_125C | yes | 109.7 | 104.8 | 5.2 |
-| 1 ns | mos_ss_0.972V_125C | yes | 166.3 | 167.4 | 3.4 |
-| 100 ns | mos_tt_1.2V_25C | yes | 85.0 | 75.7 | 5.2 |
-| 100 ns | mos_tt_1.32V_25C | yes | 73.5 | 66.0 | 6.4 |
-| 100 ns | mos_tt_1.08V_25C | yes | 106.1 | 90.2 | 4.2 |
-| 100 ns | mos_ss_1.08V_125C | yes | 131.8 | 117.5 | 4.2 |
-| 100 ns | mos_ss_1.188V_125C | yes | 110.9 | 95.6 | 5.1 |
-| 100 ns | mos_ss_0.972V_125C | yes | 169.2 | 158.0 | 3.4 |
+| 1 ns | mos_tt_1.2V_25C | yes | 339.7 | 51.6 | 6.7 |
+| 1 ns | mos_tt_1.32V_25C | yes | 326.4 | 44.1 | 8.1 |
+| 1 ns | mos_tt_1.08V_25C | yes | 360.0 | 63.5 | 5.4 |
+| 1 ns | mos_ss_1.08V_125C | yes | 388.8 | 78.2 | 5.3 |
+| 1 ns | mos_ss_1.188V_125C | yes | 364.9 | 64.9 | 6.5 |
+| 1 ns | mos_ss_0.972V_125C | yes | 426.5 | 99.7 | 4.3 |
+| 100 ns | mos_tt_1.2V_25C | yes | 25090.1 | 50.4 | 6.7 |
+| 100 ns | mos_tt_1.32V_25C | yes | 25076.4 | 43.1 | 8.1 |
+| 100 ns | mos_tt_1.08V_25C | yes | 25111.5 | 62.7 | 5.4 |
+| 100 ns | mos_ss_1.08V_125C | yes | 25138.5 | 77.4 | 5.4 |
+| 100 ns | mos_ss_1.188V_125C | yes | 25116.2 | 64.3 | 6.6 |
+| 100 ns | mos_ss_0.972V_125C | yes | 25180.0 | 99.9 | 4.4 |
 
 ## Liberty numbers at slew 0.0966 ns, load 23.4 fF
 
@@ -67,22 +67,26 @@ Delays are the slowest transition of each kind in the 10-bit sequence, from the 
 
 | corner | arc | delay ps | transition ps |
 |---|---|---|---|
-| typ | CLK -> Y rise | 297.2 | 354.6 |
-| typ | CLK -> Y fall | 294.2 | 345.3 |
-| slow | CLK -> Y rise | 459.0 | 570.9 |
-| slow | CLK -> Y fall | 478.7 | 592.4 |
-| fast | CLK -> Y rise | 197.5 | 226.3 |
-| fast | CLK -> Y fall | 205.0 | 236.0 |
+| typ | CLK -> Y rise | 311.0 | 373.7 |
+| typ | CLK -> Y fall | 164.5 | 187.5 |
+| slow | CLK -> Y rise | 473.0 | 596.8 |
+| slow | CLK -> Y fall | 252.5 | 306.9 |
+| fast | CLK -> Y rise | 202.6 | 232.8 |
+| fast | CLK -> Y fall | 121.7 | 140.0 |
 
 CLK slew limit (20-80 %, the Liberty max_transition of CLK): typ 0.6408 ns, slow 0.6408 ns, fast 0.6408 ns; the tables stop there (a slower clock ramp fails the sequence or lies beyond the library's clock index).
 
 | corner | pin caps fF | leakage pW (inputs low / high) | internal energy fJ/cycle |
 |---|---|---|---|
-| typ | A 1.81, CLK 1.00 | 2.1 / 28.6 | 0.83 |
-| slow | A 1.73, CLK 0.98 | 0.6 / 108.5 | 0.68 |
-| fast | A 1.90, CLK 1.01 | 6.4 / 71.5 | 1.01 |
+| typ | A 2.40, CLK 1.39 | 2.1 / 52.9 | 1.16 |
+| slow | A 2.29, CLK 1.35 | 0.6 / 112.6 | 0.97 |
+| fast | A 2.55, CLK 1.43 | 6.4 / 198.0 | 1.39 |
 
 ## Lowest working clock at 125 C (not checked by STA)
 
-- mos_ss_1.08V_125C: holds at a 100 us period (longest tried)
-- mos_ff_1.32V_125C: holds at a 100 us period (longest tried)
+Dynamic nodes must be refreshed: below this clock the sign-off bench fails on the extracted netlist (mcs.holdtime.lowest_clock: the sign-off bench (data at every phase of the clock, a flop also as a divide-by-2; 5 fF) on the extracted netlist, bisected on a grid of 20 periods a decade from 1e-08 s to 0.01 s; `python -m mcs.holdtime`, reports/low_clock.md). The Liberty files carry both figures as the cell attributes `mcs_lowest_clock_mhz_mos_ss_1p08v_125c`, `mcs_lowest_clock_mhz_mos_ff_1p32v_125c`.
+
+| condition | lowest clock | passes at period | fails at period | failing there |
+|---|---|---|---|---|
+| mos_ss_1.08V_125C | none found: holds at a 0.01 s period (the longest tried) | 0.01 s | - | - |
+| mos_ff_1.32V_125C | none found: holds at a 0.01 s period (the longest tried) | 0.01 s | - | - |

@@ -23,18 +23,18 @@ Written by the sizing loop (`python -m mcs.sweep`) into the stick file:
 | key | value |
 |---|---|
 | area_um2 | 9.072 |
-| bench | seq10 load=5fF edge=50ps |
-| delay_at | mos_ss:0.9:-40 |
-| delay_ps | 284.263 |
+| bench | seq10-phases load=5fF slew2080=30ps |
+| delay_at | mos_ss:1:-40 |
+| delay_ps | 440.442 |
 | energy_at | mos_ff:1.1:125 |
-| energy_fj | 4.24271 |
-| size.wn | 0.3 |
+| energy_fj | 4.28851 |
+| size.wn | 0.73 |
 | size.wp | 0.3 |
 | target_hz | 1e+09 |
 | tool.kit_models | 94b3b68089a6 |
 | tool.magic | 8.3.629 |
 | tool.ngspice | 45 |
-| vdd | 1.1 |
+| vdd | 0.925 |
 
 The loop's sweep ([sizing report](../../reports/sizing_mcs_nc2_nand2_1.md)): worst-case energy per cycle and the optimum supply against clock frequency.
 
@@ -45,22 +45,22 @@ The loop's sweep ([sizing report](../../reports/sizing_mcs_nc2_nand2_1.md)): wor
 
 DRC 0, abutment-array DRC 0, LVS match; overall PASS.
 
-Extracted netlist on the sign-off bench (5 fF, 50 ps edges): delays from the clock (or input) edge, energy per cycle incl. a CMOS clock and input driver.
+Extracted netlist on the sign-off bench (5 fF, clock and data edges 30 ps 20-80 %; the data at every phase of the clock, a flop also as a divide-by-2, docs/bench.md): a run passes only if every placement does; delays from the clock (or input) edge where the data sit farthest from the capturing edges, energy per cycle of the worst placement incl. a CMOS clock and input driver.
 
 | period | condition | pass | rise ps | fall ps | energy fJ |
 |---|---|---|---|---|---|
-| 1 ns | mos_tt_1.2V_25C | yes | 74.1 | 125.0 | 4.1 |
-| 1 ns | mos_tt_1.32V_25C | yes | 63.8 | 103.1 | 5.0 |
-| 1 ns | mos_tt_1.08V_25C | yes | 89.5 | 160.5 | 3.3 |
-| 1 ns | mos_ss_1.08V_125C | yes | 108.0 | 208.9 | 3.2 |
-| 1 ns | mos_ss_1.188V_125C | yes | 92.8 | 166.7 | 4.0 |
-| 1 ns | mos_ss_0.972V_125C | yes | 120.4 | 279.1 | 2.5 |
-| 100 ns | mos_tt_1.2V_25C | yes | 74.0 | 109.9 | 4.0 |
-| 100 ns | mos_tt_1.32V_25C | yes | 63.2 | 95.3 | 4.9 |
-| 100 ns | mos_tt_1.08V_25C | yes | 90.3 | 144.8 | 3.2 |
-| 100 ns | mos_ss_1.08V_125C | yes | 111.2 | 196.6 | 3.2 |
-| 100 ns | mos_ss_1.188V_125C | yes | 94.1 | 152.6 | 3.9 |
-| 100 ns | mos_ss_0.972V_125C | yes | 143.2 | 265.2 | 2.6 |
+| 1 ns | mos_tt_1.2V_25C | yes | 328.6 | 64.1 | 5.8 |
+| 1 ns | mos_tt_1.32V_25C | yes | 317.1 | 53.7 | 7.1 |
+| 1 ns | mos_tt_1.08V_25C | yes | 345.9 | 80.6 | 4.7 |
+| 1 ns | mos_ss_1.08V_125C | yes | 370.5 | 99.5 | 4.7 |
+| 1 ns | mos_ss_1.188V_125C | yes | 350.1 | 80.9 | 5.7 |
+| 1 ns | mos_ss_0.972V_125C | yes | 402.5 | 129.8 | 3.7 |
+| 100 ns | mos_tt_1.2V_25C | yes | 25079.5 | 64.1 | 5.9 |
+| 100 ns | mos_tt_1.32V_25C | yes | 25066.6 | 52.8 | 7.2 |
+| 100 ns | mos_tt_1.08V_25C | yes | 25096.5 | 79.7 | 4.8 |
+| 100 ns | mos_ss_1.08V_125C | yes | 25120.2 | 100.7 | 4.7 |
+| 100 ns | mos_ss_1.188V_125C | yes | 25100.3 | 80.1 | 5.8 |
+| 100 ns | mos_ss_0.972V_125C | yes | 25155.0 | 129.3 | 3.8 |
 
 ## Liberty numbers at slew 0.0966 ns, load 23.4 fF
 
@@ -68,22 +68,26 @@ Delays are the slowest transition of each kind in the 10-bit sequence, from the 
 
 | corner | arc | delay ps | transition ps |
 |---|---|---|---|
-| typ | CLK -> Y rise | 302.4 | 362.8 |
-| typ | CLK -> Y fall | 429.1 | 507.0 |
-| slow | CLK -> Y rise | 467.1 | 582.2 |
-| slow | CLK -> Y fall | 716.9 | 874.3 |
-| fast | CLK -> Y rise | 201.3 | 232.1 |
-| fast | CLK -> Y fall | 295.5 | 352.1 |
+| typ | CLK -> Y rise | 322.4 | 387.1 |
+| typ | CLK -> Y fall | 194.1 | 227.9 |
+| slow | CLK -> Y rise | 492.4 | 605.7 |
+| slow | CLK -> Y fall | 302.2 | 357.9 |
+| fast | CLK -> Y rise | 209.0 | 236.6 |
+| fast | CLK -> Y fall | 141.0 | 155.9 |
 
 CLK slew limit (20-80 %, the Liberty max_transition of CLK): typ 0.6408 ns, slow 0.6408 ns, fast 0.6408 ns; the tables stop there (a slower clock ramp fails the sequence or lies beyond the library's clock index).
 
 | corner | pin caps fF | leakage pW (inputs low / high) | internal energy fJ/cycle |
 |---|---|---|---|
-| typ | A 1.53, B 1.78, CLK 0.78 | 4.2 / 51.0 | 0.71 |
-| slow | A 1.48, B 1.71, CLK 0.77 | 1.3 / 215.9 | 0.59 |
-| fast | A 1.59, B 1.87, CLK 0.80 | 12.9 / 114.5 | 0.85 |
+| typ | A 2.14, B 2.56, CLK 1.29 | 4.2 / 103.6 | 1.06 |
+| slow | A 2.07, B 2.45, CLK 1.25 | 1.3 / 224.8 | 0.89 |
+| fast | A 2.23, B 2.72, CLK 1.32 | 12.9 / 388.9 | 1.27 |
 
 ## Lowest working clock at 125 C (not checked by STA)
 
-- mos_ss_1.08V_125C: holds at a 100 us period (longest tried)
-- mos_ff_1.32V_125C: holds at a 100 us period (longest tried)
+Dynamic nodes must be refreshed: below this clock the sign-off bench fails on the extracted netlist (mcs.holdtime.lowest_clock: the sign-off bench (data at every phase of the clock, a flop also as a divide-by-2; 5 fF) on the extracted netlist, bisected on a grid of 20 periods a decade from 1e-08 s to 0.01 s; `python -m mcs.holdtime`, reports/low_clock.md). The Liberty files carry both figures as the cell attributes `mcs_lowest_clock_mhz_mos_ss_1p08v_125c`, `mcs_lowest_clock_mhz_mos_ff_1p32v_125c`.
+
+| condition | lowest clock | passes at period | fails at period | failing there |
+|---|---|---|---|---|
+| mos_ss_1.08V_125C | none found: holds at a 0.01 s period (the longest tried) | 0.01 s | - | - |
+| mos_ff_1.32V_125C | none found: holds at a 0.01 s period (the longest tried) | 0.01 s | - | - |

@@ -23,18 +23,18 @@ Written by the sizing loop (`python -m mcs.sweep`) into the stick file:
 | key | value |
 |---|---|
 | area_um2 | 9.072 |
-| bench | seq10 load=5fF edge=50ps |
-| delay_at | mos_ss:0.9:125 |
-| delay_ps | 449.291 |
+| bench | seq10-phases load=5fF slew2080=30ps |
+| delay_at | mos_fs:1:125 |
+| delay_ps | 491.18 |
 | energy_at | mos_ff:1.1:125 |
-| energy_fj | 3.77478 |
+| energy_fj | 4.50658 |
 | size.wn | 0.3 |
 | size.wp | 0.3 |
 | target_hz | 1e+09 |
 | tool.kit_models | 94b3b68089a6 |
 | tool.magic | 8.3.629 |
 | tool.ngspice | 45 |
-| vdd | 1 |
+| vdd | 1.075 |
 
 The loop's sweep ([sizing report](../../reports/sizing_mcs_nc2_nor2_1.md)): worst-case energy per cycle and the optimum supply against clock frequency.
 
@@ -45,22 +45,22 @@ The loop's sweep ([sizing report](../../reports/sizing_mcs_nc2_nor2_1.md)): wors
 
 DRC 0, abutment-array DRC 0, LVS match; overall PASS.
 
-Extracted netlist on the sign-off bench (5 fF, 50 ps edges): delays from the clock (or input) edge, energy per cycle incl. a CMOS clock and input driver.
+Extracted netlist on the sign-off bench (5 fF, clock and data edges 30 ps 20-80 %; the data at every phase of the clock, a flop also as a divide-by-2, docs/bench.md): a run passes only if every placement does; delays from the clock (or input) edge where the data sit farthest from the capturing edges, energy per cycle of the worst placement incl. a CMOS clock and input driver.
 
 | period | condition | pass | rise ps | fall ps | energy fJ |
 |---|---|---|---|---|---|
-| 1 ns | mos_tt_1.2V_25C | yes | 177.4 | 77.8 | 4.4 |
-| 1 ns | mos_tt_1.32V_25C | yes | 148.7 | 65.9 | 5.4 |
-| 1 ns | mos_tt_1.08V_25C | yes | 221.3 | 96.7 | 3.6 |
-| 1 ns | mos_ss_1.08V_125C | yes | 282.3 | 124.5 | 3.5 |
-| 1 ns | mos_ss_1.188V_125C | yes | 230.6 | 102.3 | 4.3 |
-| 1 ns | mos_ss_0.972V_125C | yes | 364.2 | 160.3 | 2.8 |
-| 100 ns | mos_tt_1.2V_25C | yes | 182.4 | 76.9 | 4.3 |
-| 100 ns | mos_tt_1.32V_25C | yes | 149.5 | 65.3 | 5.3 |
-| 100 ns | mos_tt_1.08V_25C | yes | 224.5 | 96.2 | 3.5 |
-| 100 ns | mos_ss_1.08V_125C | yes | 285.3 | 124.7 | 3.5 |
-| 100 ns | mos_ss_1.188V_125C | yes | 233.6 | 102.5 | 4.2 |
-| 100 ns | mos_ss_0.972V_125C | yes | 374.7 | 162.5 | 2.8 |
+| 1 ns | mos_tt_1.2V_25C | yes | 423.9 | 81.4 | 4.5 |
+| 1 ns | mos_tt_1.32V_25C | yes | 396.0 | 68.9 | 5.5 |
+| 1 ns | mos_tt_1.08V_25C | yes | 467.0 | 101.4 | 3.6 |
+| 1 ns | mos_ss_1.08V_125C | yes | 24.9 | 130.6 | 3.6 |
+| 1 ns | mos_ss_1.188V_125C | yes | 475.1 | 107.2 | 4.4 |
+| 1 ns | mos_ss_0.972V_125C | yes | 119.2 | 168.1 | 2.9 |
+| 100 ns | mos_tt_1.2V_25C | yes | 25179.0 | 81.3 | 4.6 |
+| 100 ns | mos_tt_1.32V_25C | yes | 25146.6 | 68.7 | 5.6 |
+| 100 ns | mos_tt_1.08V_25C | yes | 25220.8 | 101.9 | 3.7 |
+| 100 ns | mos_ss_1.08V_125C | yes | 25279.1 | 131.5 | 3.7 |
+| 100 ns | mos_ss_1.188V_125C | yes | 25229.5 | 108.2 | 4.5 |
+| 100 ns | mos_ss_0.972V_125C | yes | 25367.9 | 171.8 | 3.0 |
 
 ## Liberty numbers at slew 0.0966 ns, load 23.4 fF
 
@@ -68,22 +68,26 @@ Delays are the slowest transition of each kind in the 10-bit sequence, from the 
 
 | corner | arc | delay ps | transition ps |
 |---|---|---|---|
-| typ | CLK -> Y rise | 588.1 | 701.1 |
-| typ | CLK -> Y fall | 300.0 | 355.5 |
-| slow | CLK -> Y rise | 942.7 | 1132.2 |
-| slow | CLK -> Y fall | 489.9 | 605.1 |
-| fast | CLK -> Y rise | 374.4 | 440.2 |
-| fast | CLK -> Y fall | 209.0 | 241.0 |
+| typ | CLK -> Y rise | 595.9 | 709.2 |
+| typ | CLK -> Y fall | 301.6 | 364.7 |
+| slow | CLK -> Y rise | 946.9 | 1153.1 |
+| slow | CLK -> Y fall | 491.2 | 624.5 |
+| fast | CLK -> Y rise | 381.5 | 459.1 |
+| fast | CLK -> Y fall | 209.4 | 268.4 |
 
 CLK slew limit (20-80 %, the Liberty max_transition of CLK): typ 0.6408 ns, slow 0.6408 ns, fast 0.6408 ns; the tables stop there (a slower clock ramp fails the sequence or lies beyond the library's clock index).
 
 | corner | pin caps fF | leakage pW (inputs low / high) | internal energy fJ/cycle |
 |---|---|---|---|
-| typ | A 1.75, B 1.62, CLK 0.91 | 2.1 / 19.2 | 0.83 |
-| slow | A 1.68, B 1.57, CLK 0.89 | 0.6 / 33.6 | 0.68 |
-| fast | A 1.83, B 1.69, CLK 0.94 | 6.4 / 86.5 | 1.00 |
+| typ | A 1.74, B 1.62, CLK 0.91 | 2.1 / 19.2 | 0.83 |
+| slow | A 1.67, B 1.56, CLK 0.89 | 0.6 / 33.6 | 0.68 |
+| fast | A 1.82, B 1.67, CLK 0.93 | 6.4 / 86.5 | 1.01 |
 
 ## Lowest working clock at 125 C (not checked by STA)
 
-- mos_ss_1.08V_125C: holds at a 100 us period (longest tried)
-- mos_ff_1.32V_125C: holds at a 100 us period (longest tried)
+Dynamic nodes must be refreshed: below this clock the sign-off bench fails on the extracted netlist (mcs.holdtime.lowest_clock: the sign-off bench (data at every phase of the clock, a flop also as a divide-by-2; 5 fF) on the extracted netlist, bisected on a grid of 20 periods a decade from 1e-08 s to 0.01 s; `python -m mcs.holdtime`, reports/low_clock.md). The Liberty files carry both figures as the cell attributes `mcs_lowest_clock_mhz_mos_ss_1p08v_125c`, `mcs_lowest_clock_mhz_mos_ff_1p32v_125c`.
+
+| condition | lowest clock | passes at period | fails at period | failing there |
+|---|---|---|---|---|
+| mos_ss_1.08V_125C | none found: holds at a 0.01 s period (the longest tried) | 0.01 s | - | - |
+| mos_ff_1.32V_125C | none found: holds at a 0.01 s period (the longest tried) | 0.01 s | - | - |

@@ -22,18 +22,18 @@ Written by the sizing loop (`python -m mcs.sweep`) into the stick file:
 | key | value |
 |---|---|
 | area_um2 | 7.2576 |
-| bench | seq10 load=5fF edge=50ps |
+| bench | seq10-phases load=5fF slew2080=30ps |
 | delay_at | mos_ss:0.9:-40 |
-| delay_ps | 288.222 |
+| delay_ps | 259.63 |
 | energy_at | mos_ff:1.1:125 |
-| energy_fj | 6.78852 |
-| size.wn | 0.6 |
-| size.wp | 0.6 |
+| energy_fj | 7.10089 |
+| size.wn | 0.3 |
+| size.wp | 0.3 |
 | target_hz | 1e+09 |
 | tool.kit_models | 94b3b68089a6 |
 | tool.magic | 8.3.629 |
 | tool.ngspice | 45 |
-| vdd | 0.875 |
+| vdd | 1 |
 
 The loop's sweep ([sizing report](../../reports/sizing_mcs_nc_inv_1.md)): worst-case energy per cycle and the optimum supply against clock frequency.
 
@@ -44,22 +44,22 @@ The loop's sweep ([sizing report](../../reports/sizing_mcs_nc_inv_1.md)): worst-
 
 DRC 0, abutment-array DRC 0, LVS match; overall PASS.
 
-Extracted netlist on the sign-off bench (5 fF, 50 ps edges): delays from the clock (or input) edge, energy per cycle incl. a CMOS clock and input driver.
+Extracted netlist on the sign-off bench (5 fF, clock and data edges 30 ps 20-80 %; the data at every phase of the clock, a flop also as a divide-by-2, docs/bench.md): a run passes only if every placement does; delays from the clock (or input) edge where the data sit farthest from the capturing edges, energy per cycle of the worst placement incl. a CMOS clock and input driver.
 
 | period | condition | pass | rise ps | fall ps | energy fJ |
 |---|---|---|---|---|---|
-| 1 ns | mos_tt_1.2V_25C | yes | 57.3 | 56.7 | 10.3 |
-| 1 ns | mos_tt_1.32V_25C | yes | 49.9 | 48.1 | 12.6 |
-| 1 ns | mos_tt_1.08V_25C | yes | 68.4 | 69.9 | 8.3 |
-| 1 ns | mos_ss_1.08V_125C | yes | 83.2 | 86.5 | 8.2 |
-| 1 ns | mos_ss_1.188V_125C | yes | 70.6 | 71.8 | 10.0 |
-| 1 ns | mos_ss_0.972V_125C | yes | 102.6 | 109.8 | 6.6 |
-| 100 ns | mos_tt_1.2V_25C | yes | 56.7 | 56.8 | 10.4 |
-| 100 ns | mos_tt_1.32V_25C | yes | 49.1 | 47.7 | 12.6 |
-| 100 ns | mos_tt_1.08V_25C | yes | 68.0 | 69.7 | 8.3 |
-| 100 ns | mos_ss_1.08V_125C | yes | 82.1 | 81.8 | 8.2 |
-| 100 ns | mos_ss_1.188V_125C | yes | 70.3 | 71.7 | 10.1 |
-| 100 ns | mos_ss_0.972V_125C | yes | 103.5 | 105.9 | 6.6 |
+| 1 ns | mos_tt_1.2V_25C | yes | 87.0 | 86.0 | 8.3 |
+| 1 ns | mos_tt_1.32V_25C | yes | 74.5 | 72.3 | 10.1 |
+| 1 ns | mos_tt_1.08V_25C | yes | 105.9 | 107.5 | 6.7 |
+| 1 ns | mos_ss_1.08V_125C | yes | 132.8 | 138.7 | 6.7 |
+| 1 ns | mos_ss_1.188V_125C | yes | 110.7 | 113.5 | 8.1 |
+| 1 ns | mos_ss_0.972V_125C | yes | 165.8 | 179.6 | 5.3 |
+| 100 ns | mos_tt_1.2V_25C | yes | 86.0 | 86.4 | 8.4 |
+| 100 ns | mos_tt_1.32V_25C | yes | 73.8 | 72.9 | 10.2 |
+| 100 ns | mos_tt_1.08V_25C | yes | 105.5 | 109.3 | 6.8 |
+| 100 ns | mos_ss_1.08V_125C | yes | 132.0 | 140.1 | 6.8 |
+| 100 ns | mos_ss_1.188V_125C | yes | 110.4 | 115.5 | 8.2 |
+| 100 ns | mos_ss_0.972V_125C | yes | 168.2 | 185.0 | 5.4 |
 
 ## Liberty numbers at slew 0.0966 ns, load 23.4 fF
 
@@ -67,22 +67,26 @@ Delays are the slowest transition of each kind in the 10-bit sequence, from the 
 
 | corner | arc | delay ps | transition ps |
 |---|---|---|---|
-| typ | CLK -> Y rise | 179.3 | 196.8 |
-| typ | CLK -> Y fall | 177.8 | 187.5 |
-| slow | CLK -> Y rise | 260.7 | 310.3 |
-| slow | CLK -> Y fall | 271.2 | 303.0 |
-| fast | CLK -> Y rise | 126.4 | 134.3 |
-| fast | CLK -> Y fall | 131.0 | 130.9 |
+| typ | CLK -> Y rise | 302.1 | 371.2 |
+| typ | CLK -> Y fall | 303.9 | 371.6 |
+| slow | CLK -> Y rise | 460.4 | 602.0 |
+| slow | CLK -> Y fall | 497.4 | 609.9 |
+| fast | CLK -> Y rise | 197.9 | 234.1 |
+| fast | CLK -> Y fall | 209.4 | 261.7 |
 
 CLK slew limit (20-80 %, the Liberty max_transition of CLK): typ 0.6408 ns, slow 0.6408 ns, fast 0.6408 ns; the tables stop there (a slower clock ramp fails the sequence or lies beyond the library's clock index).
 
 | corner | pin caps fF | leakage pW (inputs low / high) | internal energy fJ/cycle |
 |---|---|---|---|
-| typ | A 1.23, CLK 2.64 | 5.2 / 70.2 | 2.55 |
-| slow | A 1.23, CLK 2.52 | 2378.4 / 255.9 | 2.06 |
-| fast | A 1.22, CLK 2.77 | 16.6 / 206.2 | 3.33 |
+| typ | A 0.91, CLK 1.64 | 2.1 / 28.6 | 1.49 |
+| slow | A 0.91, CLK 1.57 | 1255.8 / 108.5 | 1.23 |
+| fast | A 0.91, CLK 1.72 | 6.4 / 71.5 | 1.83 |
 
 ## Lowest working clock at 125 C (not checked by STA)
 
-- mos_ss_1.08V_125C: holds at a 100 us period (longest tried)
-- mos_ff_1.32V_125C: holds at a 100 us period (longest tried)
+Dynamic nodes must be refreshed: below this clock the sign-off bench fails on the extracted netlist (mcs.holdtime.lowest_clock: the sign-off bench (data at every phase of the clock, a flop also as a divide-by-2; 5 fF) on the extracted netlist, bisected on a grid of 20 periods a decade from 1e-08 s to 0.01 s; `python -m mcs.holdtime`, reports/low_clock.md). The Liberty files carry both figures as the cell attributes `mcs_lowest_clock_mhz_mos_ss_1p08v_125c`, `mcs_lowest_clock_mhz_mos_ff_1p32v_125c`.
+
+| condition | lowest clock | passes at period | fails at period | failing there |
+|---|---|---|---|---|
+| mos_ss_1.08V_125C | none found: holds at a 0.01 s period (the longest tried) | 0.01 s | - | - |
+| mos_ff_1.32V_125C | none found: holds at a 0.01 s period (the longest tried) | 0.01 s | - | - |

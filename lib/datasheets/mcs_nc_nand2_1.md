@@ -23,18 +23,18 @@ Written by the sizing loop (`python -m mcs.sweep`) into the stick file:
 | key | value |
 |---|---|
 | area_um2 | 9.072 |
-| bench | seq10 load=5fF edge=50ps |
+| bench | seq10-phases load=5fF slew2080=30ps |
 | delay_at | mos_ss:0.9:-40 |
-| delay_ps | 273.094 |
+| delay_ps | 326.893 |
 | energy_at | mos_ff:1.1:125 |
-| energy_fj | 6.85119 |
-| size.wn | 0.3 |
+| energy_fj | 7.06607 |
+| size.wn | 0.6 |
 | size.wp | 0.3 |
 | target_hz | 1e+09 |
 | tool.kit_models | 94b3b68089a6 |
 | tool.magic | 8.3.629 |
 | tool.ngspice | 45 |
-| vdd | 1.1 |
+| vdd | 0.975 |
 
 The loop's sweep ([sizing report](../../reports/sizing_mcs_nc_nand2_1.md)): worst-case energy per cycle and the optimum supply against clock frequency.
 
@@ -45,22 +45,22 @@ The loop's sweep ([sizing report](../../reports/sizing_mcs_nc_nand2_1.md)): wors
 
 DRC 0, abutment-array DRC 0, LVS match; overall PASS.
 
-Extracted netlist on the sign-off bench (5 fF, 50 ps edges): delays from the clock (or input) edge, energy per cycle incl. a CMOS clock and input driver.
+Extracted netlist on the sign-off bench (5 fF, clock and data edges 30 ps 20-80 %; the data at every phase of the clock, a flop also as a divide-by-2, docs/bench.md): a run passes only if every placement does; delays from the clock (or input) edge where the data sit farthest from the capturing edges, energy per cycle of the worst placement incl. a CMOS clock and input driver.
 
 | period | condition | pass | rise ps | fall ps | energy fJ |
 |---|---|---|---|---|---|
-| 1 ns | mos_tt_1.2V_25C | yes | 91.2 | 124.7 | 6.5 |
-| 1 ns | mos_tt_1.32V_25C | yes | 78.2 | 103.3 | 8.0 |
-| 1 ns | mos_tt_1.08V_25C | yes | 110.5 | 158.8 | 5.2 |
-| 1 ns | mos_ss_1.08V_125C | yes | 133.7 | 204.9 | 5.1 |
-| 1 ns | mos_ss_1.188V_125C | yes | 115.0 | 165.2 | 6.3 |
-| 1 ns | mos_ss_0.972V_125C | yes | 144.9 | 269.8 | 3.9 |
-| 100 ns | mos_tt_1.2V_25C | yes | 91.1 | 119.2 | 6.5 |
-| 100 ns | mos_tt_1.32V_25C | yes | 77.6 | 99.4 | 7.9 |
-| 100 ns | mos_tt_1.08V_25C | yes | 111.6 | 154.8 | 5.2 |
-| 100 ns | mos_ss_1.08V_125C | yes | 138.6 | 204.2 | 5.2 |
-| 100 ns | mos_ss_1.188V_125C | yes | 116.7 | 163.5 | 6.3 |
-| 100 ns | mos_ss_0.972V_125C | yes | 178.6 | 271.7 | 4.2 |
+| 1 ns | mos_tt_1.2V_25C | yes | 110.5 | 76.5 | 8.6 |
+| 1 ns | mos_tt_1.32V_25C | yes | 94.8 | 64.3 | 10.5 |
+| 1 ns | mos_tt_1.08V_25C | yes | 134.5 | 95.6 | 6.9 |
+| 1 ns | mos_ss_1.08V_125C | yes | 170.0 | 118.0 | 6.8 |
+| 1 ns | mos_ss_1.188V_125C | yes | 141.8 | 97.0 | 8.3 |
+| 1 ns | mos_ss_0.972V_125C | yes | 213.9 | 150.0 | 5.4 |
+| 100 ns | mos_tt_1.2V_25C | yes | 110.0 | 78.2 | 8.9 |
+| 100 ns | mos_tt_1.32V_25C | yes | 94.5 | 65.9 | 10.8 |
+| 100 ns | mos_tt_1.08V_25C | yes | 133.2 | 98.2 | 7.1 |
+| 100 ns | mos_ss_1.08V_125C | yes | 170.6 | 122.3 | 7.0 |
+| 100 ns | mos_ss_1.188V_125C | yes | 140.7 | 100.3 | 8.6 |
+| 100 ns | mos_ss_0.972V_125C | yes | 214.0 | 159.2 | 5.6 |
 
 ## Liberty numbers at slew 0.0966 ns, load 23.4 fF
 
@@ -68,22 +68,26 @@ Delays are the slowest transition of each kind in the 10-bit sequence, from the 
 
 | corner | arc | delay ps | transition ps |
 |---|---|---|---|
-| typ | CLK -> Y rise | 304.1 | 368.6 |
-| typ | CLK -> Y fall | 430.3 | 498.3 |
-| slow | CLK -> Y rise | 469.9 | 588.8 |
-| slow | CLK -> Y fall | 717.8 | 859.3 |
-| fast | CLK -> Y rise | 202.0 | 232.7 |
-| fast | CLK -> Y fall | 298.7 | 346.7 |
+| typ | CLK -> Y rise | 328.5 | 403.1 |
+| typ | CLK -> Y fall | 239.2 | 274.3 |
+| slow | CLK -> Y rise | 503.5 | 625.2 |
+| slow | CLK -> Y fall | 382.2 | 460.8 |
+| fast | CLK -> Y rise | 213.7 | 249.2 |
+| fast | CLK -> Y fall | 174.8 | 198.5 |
 
 CLK slew limit (20-80 %, the Liberty max_transition of CLK): typ 0.6408 ns, slow 0.6408 ns, fast 0.6408 ns; the tables stop there (a slower clock ramp fails the sequence or lies beyond the library's clock index).
 
 | corner | pin caps fF | leakage pW (inputs low / high) | internal energy fJ/cycle |
 |---|---|---|---|
-| typ | A 0.74, B 0.97, CLK 1.61 | 2.1 / 34.9 | 1.25 |
-| slow | A 0.74, B 0.95, CLK 1.55 | 0.6 / 109.6 | 1.01 |
-| fast | A 0.74, B 0.99, CLK 1.68 | 6.4 / 100.0 | 1.58 |
+| typ | A 0.97, B 1.26, CLK 2.11 | 2.1 / 71.3 | 1.85 |
+| slow | A 0.98, B 1.24, CLK 2.02 | 0.6 / 115.8 | 1.54 |
+| fast | A 0.99, B 1.31, CLK 2.21 | 6.4 / 289.8 | 2.29 |
 
 ## Lowest working clock at 125 C (not checked by STA)
 
-- mos_ss_1.08V_125C: holds at a 100 us period (longest tried)
-- mos_ff_1.32V_125C: holds at a 100 us period (longest tried)
+Dynamic nodes must be refreshed: below this clock the sign-off bench fails on the extracted netlist (mcs.holdtime.lowest_clock: the sign-off bench (data at every phase of the clock, a flop also as a divide-by-2; 5 fF) on the extracted netlist, bisected on a grid of 20 periods a decade from 1e-08 s to 0.01 s; `python -m mcs.holdtime`, reports/low_clock.md). The Liberty files carry both figures as the cell attributes `mcs_lowest_clock_mhz_mos_ss_1p08v_125c`, `mcs_lowest_clock_mhz_mos_ff_1p32v_125c`.
+
+| condition | lowest clock | passes at period | fails at period | failing there |
+|---|---|---|---|---|
+| mos_ss_1.08V_125C | 0.01259 MHz | 7.94e-05 s | 8.91e-05 s | after_fall, before_rise, mid_low |
+| mos_ff_1.32V_125C | 0.2513 MHz | 3.98e-06 s | 4.47e-06 s | after_fall, before_rise, mid_low |

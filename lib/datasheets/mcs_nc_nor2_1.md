@@ -23,11 +23,11 @@ Written by the sizing loop (`python -m mcs.sweep`) into the stick file:
 | key | value |
 |---|---|
 | area_um2 | 10.8864 |
-| bench | seq10 load=5fF edge=50ps |
+| bench | seq10-phases load=5fF slew2080=30ps |
 | delay_at | mos_ss:0.9:-40 |
-| delay_ps | 242.213 |
+| delay_ps | 251.845 |
 | energy_at | mos_ff:1.1:125 |
-| energy_fj | 9.56484 |
+| energy_fj | 9.84689 |
 | size.wn | 0.3 |
 | size.wp | 0.3 |
 | target_hz | 1e+09 |
@@ -45,22 +45,22 @@ The loop's sweep ([sizing report](../../reports/sizing_mcs_nc_nor2_1.md)): worst
 
 DRC 0, abutment-array DRC 0, LVS match; overall PASS.
 
-Extracted netlist on the sign-off bench (5 fF, 50 ps edges): delays from the clock (or input) edge, energy per cycle incl. a CMOS clock and input driver.
+Extracted netlist on the sign-off bench (5 fF, clock and data edges 30 ps 20-80 %; the data at every phase of the clock, a flop also as a divide-by-2, docs/bench.md): a run passes only if every placement does; delays from the clock (or input) edge where the data sit farthest from the capturing edges, energy per cycle of the worst placement incl. a CMOS clock and input driver.
 
 | period | condition | pass | rise ps | fall ps | energy fJ |
 |---|---|---|---|---|---|
-| 1 ns | mos_tt_1.2V_25C | yes | 95.7 | 70.3 | 11.1 |
-| 1 ns | mos_tt_1.32V_25C | yes | 81.8 | 59.3 | 13.5 |
-| 1 ns | mos_tt_1.08V_25C | yes | 116.9 | 87.4 | 8.9 |
-| 1 ns | mos_ss_1.08V_125C | yes | 147.0 | 111.3 | 8.8 |
-| 1 ns | mos_ss_1.188V_125C | yes | 122.2 | 91.7 | 10.8 |
-| 1 ns | mos_ss_0.972V_125C | yes | 184.8 | 142.0 | 7.0 |
-| 100 ns | mos_tt_1.2V_25C | yes | 96.0 | 70.9 | 11.1 |
-| 100 ns | mos_tt_1.32V_25C | yes | 80.9 | 59.5 | 13.5 |
-| 100 ns | mos_tt_1.08V_25C | yes | 116.9 | 88.3 | 9.0 |
-| 100 ns | mos_ss_1.08V_125C | yes | 146.4 | 108.3 | 8.8 |
-| 100 ns | mos_ss_1.188V_125C | yes | 122.3 | 92.8 | 10.9 |
-| 100 ns | mos_ss_0.972V_125C | yes | 188.8 | 143.1 | 7.1 |
+| 1 ns | mos_tt_1.2V_25C | yes | 96.4 | 70.0 | 11.5 |
+| 1 ns | mos_tt_1.32V_25C | yes | 82.4 | 59.2 | 14.0 |
+| 1 ns | mos_tt_1.08V_25C | yes | 117.7 | 86.9 | 9.2 |
+| 1 ns | mos_ss_1.08V_125C | yes | 147.9 | 110.8 | 9.2 |
+| 1 ns | mos_ss_1.188V_125C | yes | 123.0 | 91.2 | 11.2 |
+| 1 ns | mos_ss_0.972V_125C | yes | 185.9 | 141.2 | 7.3 |
+| 100 ns | mos_tt_1.2V_25C | yes | 95.8 | 70.7 | 11.7 |
+| 100 ns | mos_tt_1.32V_25C | yes | 81.5 | 59.4 | 14.1 |
+| 100 ns | mos_tt_1.08V_25C | yes | 116.7 | 88.2 | 9.4 |
+| 100 ns | mos_ss_1.08V_125C | yes | 147.1 | 112.0 | 9.4 |
+| 100 ns | mos_ss_1.188V_125C | yes | 122.2 | 92.7 | 11.4 |
+| 100 ns | mos_ss_0.972V_125C | yes | 187.2 | 147.5 | 7.5 |
 
 ## Liberty numbers at slew 0.0966 ns, load 23.4 fF
 
@@ -68,22 +68,26 @@ Delays are the slowest transition of each kind in the 10-bit sequence, from the 
 
 | corner | arc | delay ps | transition ps |
 |---|---|---|---|
-| typ | CLK -> Y rise | 310.8 | 372.5 |
-| typ | CLK -> Y fall | 306.7 | 351.6 |
-| slow | CLK -> Y rise | 481.8 | 594.3 |
-| slow | CLK -> Y fall | 502.4 | 600.6 |
-| fast | CLK -> Y rise | 205.7 | 234.9 |
-| fast | CLK -> Y fall | 214.0 | 237.7 |
+| typ | CLK -> Y rise | 316.8 | 388.8 |
+| typ | CLK -> Y fall | 308.3 | 362.0 |
+| slow | CLK -> Y rise | 481.7 | 615.0 |
+| slow | CLK -> Y fall | 505.6 | 634.0 |
+| fast | CLK -> Y rise | 206.6 | 242.8 |
+| fast | CLK -> Y fall | 211.1 | 265.1 |
 
 CLK slew limit (20-80 %, the Liberty max_transition of CLK): typ 0.6408 ns, slow 0.6408 ns, fast 0.6408 ns; the tables stop there (a slower clock ramp fails the sequence or lies beyond the library's clock index).
 
 | corner | pin caps fF | leakage pW (inputs low / high) | internal energy fJ/cycle |
 |---|---|---|---|
-| typ | A 0.93, B 1.09, CLK 2.71 | 2107.0 / 41.2 | 2.41 |
-| slow | A 0.93, B 1.09, CLK 2.61 | 1255.8 / 110.8 | 1.96 |
-| fast | A 0.93, B 1.07, CLK 2.82 | 6.4 / 128.6 | 3.05 |
+| typ | A 0.93, B 1.09, CLK 2.70 | 2107.0 / 41.2 | 2.39 |
+| slow | A 0.93, B 1.09, CLK 2.60 | 1255.8 / 110.8 | 1.97 |
+| fast | A 0.93, B 1.07, CLK 2.82 | 6.4 / 128.6 | 2.93 |
 
 ## Lowest working clock at 125 C (not checked by STA)
 
-- mos_ss_1.08V_125C: holds at a 100 us period (longest tried)
-- mos_ff_1.32V_125C: 0.292 MHz
+Dynamic nodes must be refreshed: below this clock the sign-off bench fails on the extracted netlist (mcs.holdtime.lowest_clock: the sign-off bench (data at every phase of the clock, a flop also as a divide-by-2; 5 fF) on the extracted netlist, bisected on a grid of 20 periods a decade from 1e-08 s to 0.01 s; `python -m mcs.holdtime`, reports/low_clock.md). The Liberty files carry both figures as the cell attributes `mcs_lowest_clock_mhz_mos_ss_1p08v_125c`, `mcs_lowest_clock_mhz_mos_ff_1p32v_125c`.
+
+| condition | lowest clock | passes at period | fails at period | failing there |
+|---|---|---|---|---|
+| mos_ss_1.08V_125C | 0.01 MHz | 0.0001 s | 0.000112 s | after_fall |
+| mos_ff_1.32V_125C | 0.3165 MHz | 3.16e-06 s | 3.55e-06 s | after_fall, before_rise, mid_low |

@@ -22,13 +22,13 @@ Written by the sizing loop (`python -m mcs.sweep`) into the stick file:
 | key | value |
 |---|---|
 | area_um2 | 7.2576 |
-| bench | seq10 load=5fF edge=50ps |
+| bench | seq10-phases load=5fF slew2080=30ps |
 | delay_at | mos_ss:0.9:-40 |
-| delay_ps | 285.667 |
+| delay_ps | 478.496 |
 | energy_at | mos_ff:1.1:125 |
-| energy_fj | 3.77761 |
-| size.wn | 0.42 |
-| size.wp | 0.8 |
+| energy_fj | 4.25749 |
+| size.wn | 0.3 |
+| size.wp | 0.87 |
 | target_hz | 1e+09 |
 | tool.kit_models | 94b3b68089a6 |
 | tool.magic | 8.3.629 |
@@ -44,22 +44,22 @@ The loop's sweep ([sizing report](../../reports/sizing_mcs_pc2_inv_1.md)): worst
 
 DRC 0, abutment-array DRC 0, LVS match; overall PASS.
 
-Extracted netlist on the sign-off bench (5 fF, 50 ps edges): delays from the clock (or input) edge, energy per cycle incl. a CMOS clock and input driver.
+Extracted netlist on the sign-off bench (5 fF, clock and data edges 30 ps 20-80 %; the data at every phase of the clock, a flop also as a divide-by-2, docs/bench.md): a run passes only if every placement does; delays from the clock (or input) edge where the data sit farthest from the capturing edges, energy per cycle of the worst placement incl. a CMOS clock and input driver.
 
 | period | condition | pass | rise ps | fall ps | energy fJ |
 |---|---|---|---|---|---|
-| 1 ns | mos_tt_1.2V_25C | yes | 70.4 | 48.8 | 5.5 |
-| 1 ns | mos_tt_1.32V_25C | yes | 60.6 | 42.7 | 6.7 |
-| 1 ns | mos_tt_1.08V_25C | yes | 85.2 | 58.1 | 4.4 |
-| 1 ns | mos_ss_1.08V_125C | yes | 104.6 | 73.2 | 4.4 |
-| 1 ns | mos_ss_1.188V_125C | yes | 87.8 | 62.6 | 5.3 |
-| 1 ns | mos_ss_0.972V_125C | yes | 130.7 | 90.2 | 3.5 |
-| 100 ns | mos_tt_1.2V_25C | yes | 70.2 | 47.9 | 5.4 |
-| 100 ns | mos_tt_1.32V_25C | yes | 60.6 | 42.0 | 6.6 |
-| 100 ns | mos_tt_1.08V_25C | yes | 84.1 | 57.6 | 4.4 |
-| 100 ns | mos_ss_1.08V_125C | yes | 105.5 | 72.6 | 4.3 |
-| 100 ns | mos_ss_1.188V_125C | yes | 86.9 | 62.4 | 5.3 |
-| 100 ns | mos_ss_0.972V_125C | yes | 130.3 | 90.0 | 3.5 |
+| 1 ns | mos_tt_1.2V_25C | yes | 70.1 | 308.4 | 6.1 |
+| 1 ns | mos_tt_1.32V_25C | yes | 60.1 | 300.8 | 7.4 |
+| 1 ns | mos_tt_1.08V_25C | yes | 85.3 | 320.2 | 5.0 |
+| 1 ns | mos_ss_1.08V_125C | yes | 104.8 | 341.0 | 4.9 |
+| 1 ns | mos_ss_1.188V_125C | yes | 87.7 | 327.1 | 6.0 |
+| 1 ns | mos_ss_0.972V_125C | yes | 131.3 | 363.5 | 4.0 |
+| 100 ns | mos_tt_1.2V_25C | yes | 70.3 | 25058.0 | 6.2 |
+| 100 ns | mos_tt_1.32V_25C | yes | 60.5 | 25049.9 | 7.5 |
+| 100 ns | mos_tt_1.08V_25C | yes | 84.3 | 25069.9 | 5.0 |
+| 100 ns | mos_ss_1.08V_125C | yes | 106.3 | 25090.3 | 5.0 |
+| 100 ns | mos_ss_1.188V_125C | yes | 87.2 | 25075.9 | 6.0 |
+| 100 ns | mos_ss_0.972V_125C | yes | 131.3 | 25113.5 | 4.0 |
 
 ## Liberty numbers at slew 0.0966 ns, load 23.4 fF
 
@@ -67,22 +67,26 @@ Delays are the slowest transition of each kind in the 10-bit sequence, from the 
 
 | corner | arc | delay ps | transition ps |
 |---|---|---|---|
-| typ | CLK -> Y rise | 240.6 | 291.2 |
-| typ | CLK -> Y fall | 147.7 | 138.2 |
-| slow | CLK -> Y rise | 363.3 | 452.6 |
-| slow | CLK -> Y fall | 227.3 | 260.8 |
-| fast | CLK -> Y rise | 161.2 | 189.5 |
-| fast | CLK -> Y fall | 109.9 | 111.9 |
+| typ | CLK -> Y rise | 220.7 | 263.4 |
+| typ | CLK -> Y fall | 191.4 | 207.1 |
+| slow | CLK -> Y rise | 335.9 | 456.9 |
+| slow | CLK -> Y fall | 300.3 | 326.2 |
+| fast | CLK -> Y rise | 149.7 | 177.4 |
+| fast | CLK -> Y fall | 136.1 | 139.7 |
 
 CLK slew limit (20-80 %, the Liberty max_transition of CLK): typ 0.6408 ns, slow 0.6408 ns, fast 0.6408 ns; the tables stop there (a slower clock ramp fails the sequence or lies beyond the library's clock index).
 
 | corner | pin caps fF | leakage pW (inputs low / high) | internal energy fJ/cycle |
 |---|---|---|---|
-| typ | A 2.36, CLK 1.41 | 7.3 / 32.0 | -2.59 |
-| slow | A 2.25, CLK 1.37 | 2.1 / 301.8 | -2.07 |
-| fast | A 2.51, CLK 1.45 | 23.2 / 66.0 | -3.15 |
+| typ | A 2.20, CLK 1.48 | 8.0 / 28.7 | -2.60 |
+| slow | A 2.11, CLK 1.44 | 2.4 / 327.1 | -2.07 |
+| fast | A 2.35, CLK 1.51 | 25.6 / 41.9 | -3.17 |
 
 ## Lowest working clock at 125 C (not checked by STA)
 
-- mos_ss_1.08V_125C: holds at a 100 us period (longest tried)
-- mos_ff_1.32V_125C: holds at a 100 us period (longest tried)
+Dynamic nodes must be refreshed: below this clock the sign-off bench fails on the extracted netlist (mcs.holdtime.lowest_clock: the sign-off bench (data at every phase of the clock, a flop also as a divide-by-2; 5 fF) on the extracted netlist, bisected on a grid of 20 periods a decade from 1e-08 s to 0.01 s; `python -m mcs.holdtime`, reports/low_clock.md). The Liberty files carry both figures as the cell attributes `mcs_lowest_clock_mhz_mos_ss_1p08v_125c`, `mcs_lowest_clock_mhz_mos_ff_1p32v_125c`.
+
+| condition | lowest clock | passes at period | fails at period | failing there |
+|---|---|---|---|---|
+| mos_ss_1.08V_125C | none found: holds at a 0.01 s period (the longest tried) | 0.01 s | - | - |
+| mos_ff_1.32V_125C | none found: holds at a 0.01 s period (the longest tried) | 0.01 s | - | - |

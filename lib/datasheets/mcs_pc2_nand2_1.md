@@ -23,18 +23,18 @@ Written by the sizing loop (`python -m mcs.sweep`) into the stick file:
 | key | value |
 |---|---|
 | area_um2 | 9.072 |
-| bench | seq10 load=5fF edge=50ps |
-| delay_at | mos_ss:0.9:-40 |
-| delay_ps | 237.938 |
+| bench | seq10-phases load=5fF slew2080=30ps |
+| delay_at | mos_sf:0.9:125 |
+| delay_ps | 497.881 |
 | energy_at | mos_ff:1.1:125 |
-| energy_fj | 3.67867 |
-| size.wn | 0.6 |
-| size.wp | 0.62 |
+| energy_fj | 3.49923 |
+| size.wn | 0.3 |
+| size.wp | 0.635 |
 | target_hz | 1e+09 |
 | tool.kit_models | 94b3b68089a6 |
 | tool.magic | 8.3.629 |
 | tool.ngspice | 45 |
-| vdd | 0.975 |
+| vdd | 0.95 |
 
 The loop's sweep ([sizing report](../../reports/sizing_mcs_pc2_nand2_1.md)): worst-case energy per cycle and the optimum supply against clock frequency.
 
@@ -45,22 +45,22 @@ The loop's sweep ([sizing report](../../reports/sizing_mcs_pc2_nand2_1.md)): wor
 
 DRC 0, abutment-array DRC 0, LVS match; overall PASS.
 
-Extracted netlist on the sign-off bench (5 fF, 50 ps edges): delays from the clock (or input) edge, energy per cycle incl. a CMOS clock and input driver.
+Extracted netlist on the sign-off bench (5 fF, clock and data edges 30 ps 20-80 %; the data at every phase of the clock, a flop also as a divide-by-2, docs/bench.md): a run passes only if every placement does; delays from the clock (or input) edge where the data sit farthest from the capturing edges, energy per cycle of the worst placement incl. a CMOS clock and input driver.
 
 | period | condition | pass | rise ps | fall ps | energy fJ |
 |---|---|---|---|---|---|
-| 1 ns | mos_tt_1.2V_25C | yes | 80.8 | 61.8 | 4.5 |
-| 1 ns | mos_tt_1.32V_25C | yes | 69.1 | 52.6 | 5.5 |
-| 1 ns | mos_tt_1.08V_25C | yes | 98.4 | 76.0 | 3.6 |
-| 1 ns | mos_ss_1.08V_125C | yes | 121.5 | 93.8 | 3.6 |
-| 1 ns | mos_ss_1.188V_125C | yes | 101.4 | 78.0 | 4.3 |
-| 1 ns | mos_ss_0.972V_125C | yes | 152.6 | 119.1 | 2.8 |
-| 100 ns | mos_tt_1.2V_25C | yes | 80.8 | 62.3 | 4.4 |
-| 100 ns | mos_tt_1.32V_25C | yes | 69.3 | 52.1 | 5.4 |
-| 100 ns | mos_tt_1.08V_25C | yes | 99.2 | 75.6 | 3.6 |
-| 100 ns | mos_ss_1.08V_125C | yes | 122.4 | 95.5 | 3.5 |
-| 100 ns | mos_ss_1.188V_125C | yes | 102.6 | 77.8 | 4.3 |
-| 100 ns | mos_ss_0.972V_125C | yes | 154.2 | 120.3 | 2.8 |
+| 1 ns | mos_tt_1.2V_25C | yes | 77.6 | 346.9 | 4.5 |
+| 1 ns | mos_tt_1.32V_25C | yes | 66.4 | 331.5 | 5.5 |
+| 1 ns | mos_tt_1.08V_25C | yes | 94.5 | 371.6 | 3.6 |
+| 1 ns | mos_ss_1.08V_125C | yes | 116.3 | 407.2 | 3.6 |
+| 1 ns | mos_ss_1.188V_125C | yes | 97.1 | 378.3 | 4.3 |
+| 1 ns | mos_ss_0.972V_125C | yes | 146.0 | 454.9 | 2.8 |
+| 100 ns | mos_tt_1.2V_25C | yes | 77.3 | 25098.6 | 4.6 |
+| 100 ns | mos_tt_1.32V_25C | yes | 66.6 | 25081.3 | 5.5 |
+| 100 ns | mos_tt_1.08V_25C | yes | 94.8 | 25122.3 | 3.7 |
+| 100 ns | mos_ss_1.08V_125C | yes | 117.4 | 25158.8 | 3.6 |
+| 100 ns | mos_ss_1.188V_125C | yes | 97.7 | 25128.6 | 4.4 |
+| 100 ns | mos_ss_0.972V_125C | yes | 147.8 | 25208.2 | 2.9 |
 
 ## Liberty numbers at slew 0.0966 ns, load 23.4 fF
 
@@ -68,22 +68,26 @@ Delays are the slowest transition of each kind in the 10-bit sequence, from the 
 
 | corner | arc | delay ps | transition ps |
 |---|---|---|---|
-| typ | CLK -> Y rise | 300.6 | 366.7 |
-| typ | CLK -> Y fall | 183.8 | 187.9 |
-| slow | CLK -> Y rise | 455.5 | 575.2 |
-| slow | CLK -> Y fall | 283.9 | 301.9 |
-| fast | CLK -> Y rise | 198.4 | 233.4 |
-| fast | CLK -> Y fall | 136.0 | 127.2 |
+| typ | CLK -> Y rise | 290.3 | 376.7 |
+| typ | CLK -> Y fall | 326.1 | 367.6 |
+| slow | CLK -> Y rise | 435.6 | 588.7 |
+| slow | CLK -> Y fall | 530.7 | 610.0 |
+| fast | CLK -> Y rise | 189.1 | 225.0 |
+| fast | CLK -> Y fall | 226.8 | 265.8 |
 
 CLK slew limit (20-80 %, the Liberty max_transition of CLK): typ 0.6408 ns, slow 0.6408 ns, fast 0.6408 ns; the tables stop there (a slower clock ramp fails the sequence or lies beyond the library's clock index).
 
 | corner | pin caps fF | leakage pW (inputs low / high) | internal energy fJ/cycle |
 |---|---|---|---|
-| typ | A 2.14, B 2.64, CLK 1.21 | 10.8 / 74.6 | -2.27 |
-| slow | A 2.07, B 2.52, CLK 1.16 | 3.2 / 411.8 | -1.80 |
-| fast | A 2.23, B 2.77, CLK 1.24 | 34.5 / 206.9 | -2.77 |
+| typ | A 1.74, B 2.09, CLK 1.22 | 11.2 / 51.1 | -2.38 |
+| slow | A 1.67, B 1.99, CLK 1.17 | 3.3 / 418.0 | -1.89 |
+| fast | A 1.82, B 2.19, CLK 1.25 | 35.5 / 80.7 | -2.90 |
 
 ## Lowest working clock at 125 C (not checked by STA)
 
-- mos_ss_1.08V_125C: holds at a 100 us period (longest tried)
-- mos_ff_1.32V_125C: holds at a 100 us period (longest tried)
+Dynamic nodes must be refreshed: below this clock the sign-off bench fails on the extracted netlist (mcs.holdtime.lowest_clock: the sign-off bench (data at every phase of the clock, a flop also as a divide-by-2; 5 fF) on the extracted netlist, bisected on a grid of 20 periods a decade from 1e-08 s to 0.01 s; `python -m mcs.holdtime`, reports/low_clock.md). The Liberty files carry both figures as the cell attributes `mcs_lowest_clock_mhz_mos_ss_1p08v_125c`, `mcs_lowest_clock_mhz_mos_ff_1p32v_125c`.
+
+| condition | lowest clock | passes at period | fails at period | failing there |
+|---|---|---|---|---|
+| mos_ss_1.08V_125C | none found: holds at a 0.01 s period (the longest tried) | 0.01 s | - | - |
+| mos_ff_1.32V_125C | none found: holds at a 0.01 s period (the longest tried) | 0.01 s | - | - |

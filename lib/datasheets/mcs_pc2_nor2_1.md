@@ -23,18 +23,18 @@ Written by the sizing loop (`python -m mcs.sweep`) into the stick file:
 | key | value |
 |---|---|
 | area_um2 | 9.072 |
-| bench | seq10 load=5fF edge=50ps |
+| bench | seq10-phases load=5fF slew2080=30ps |
 | delay_at | mos_ss:0.9:-40 |
-| delay_ps | 281.48 |
+| delay_ps | 366.132 |
 | energy_at | mos_ff:1.1:125 |
-| energy_fj | 5.85748 |
-| size.wn | 0.6 |
-| size.wp | 0.8 |
+| energy_fj | 5.67814 |
+| size.wn | 0.3 |
+| size.wp | 0.87 |
 | target_hz | 1e+09 |
 | tool.kit_models | 94b3b68089a6 |
 | tool.magic | 8.3.629 |
 | tool.ngspice | 45 |
-| vdd | 1.05 |
+| vdd | 1.025 |
 
 The loop's sweep ([sizing report](../../reports/sizing_mcs_pc2_nor2_1.md)): worst-case energy per cycle and the optimum supply against clock frequency.
 
@@ -45,22 +45,22 @@ The loop's sweep ([sizing report](../../reports/sizing_mcs_pc2_nor2_1.md)): wors
 
 DRC 0, abutment-array DRC 0, LVS match; overall PASS.
 
-Extracted netlist on the sign-off bench (5 fF, 50 ps edges): delays from the clock (or input) edge, energy per cycle incl. a CMOS clock and input driver.
+Extracted netlist on the sign-off bench (5 fF, clock and data edges 30 ps 20-80 %; the data at every phase of the clock, a flop also as a divide-by-2, docs/bench.md): a run passes only if every placement does; delays from the clock (or input) edge where the data sit farthest from the capturing edges, energy per cycle of the worst placement incl. a CMOS clock and input driver.
 
 | period | condition | pass | rise ps | fall ps | energy fJ |
 |---|---|---|---|---|---|
-| 1 ns | mos_tt_1.2V_25C | yes | 117.8 | 35.5 | 6.2 |
-| 1 ns | mos_tt_1.32V_25C | yes | 99.6 | 31.5 | 7.5 |
-| 1 ns | mos_tt_1.08V_25C | yes | 145.4 | 41.4 | 4.9 |
-| 1 ns | mos_ss_1.08V_125C | yes | 181.3 | 49.8 | 4.8 |
-| 1 ns | mos_ss_1.188V_125C | yes | 149.8 | 43.4 | 5.9 |
-| 1 ns | mos_ss_0.972V_125C | yes | 230.6 | 59.0 | 3.8 |
-| 100 ns | mos_tt_1.2V_25C | yes | 119.0 | 34.6 | 6.1 |
-| 100 ns | mos_tt_1.32V_25C | yes | 101.4 | 30.6 | 7.4 |
-| 100 ns | mos_tt_1.08V_25C | yes | 144.5 | 40.4 | 4.9 |
-| 100 ns | mos_ss_1.08V_125C | yes | 185.0 | 49.5 | 4.8 |
-| 100 ns | mos_ss_1.188V_125C | yes | 149.4 | 42.5 | 5.9 |
-| 100 ns | mos_ss_0.972V_125C | yes | 231.5 | 59.6 | 3.9 |
+| 1 ns | mos_tt_1.2V_25C | yes | 108.8 | 301.3 | 6.3 |
+| 1 ns | mos_tt_1.32V_25C | yes | 92.0 | 294.9 | 7.6 |
+| 1 ns | mos_tt_1.08V_25C | yes | 134.5 | 311.3 | 5.1 |
+| 1 ns | mos_ss_1.08V_125C | yes | 167.5 | 328.3 | 5.0 |
+| 1 ns | mos_ss_1.188V_125C | yes | 138.2 | 316.8 | 6.1 |
+| 1 ns | mos_ss_0.972V_125C | yes | 213.1 | 345.9 | 4.0 |
+| 100 ns | mos_tt_1.2V_25C | yes | 111.0 | 25050.8 | 6.3 |
+| 100 ns | mos_tt_1.32V_25C | yes | 93.2 | 25043.9 | 7.7 |
+| 100 ns | mos_tt_1.08V_25C | yes | 134.6 | 25060.7 | 5.1 |
+| 100 ns | mos_ss_1.08V_125C | yes | 171.2 | 25078.3 | 5.1 |
+| 100 ns | mos_ss_1.188V_125C | yes | 138.2 | 25065.5 | 6.2 |
+| 100 ns | mos_ss_0.972V_125C | yes | 216.3 | 25097.0 | 4.1 |
 
 ## Liberty numbers at slew 0.0966 ns, load 23.4 fF
 
@@ -68,22 +68,26 @@ Delays are the slowest transition of each kind in the 10-bit sequence, from the 
 
 | corner | arc | delay ps | transition ps |
 |---|---|---|---|
-| typ | CLK -> Y rise | 365.5 | 444.8 |
-| typ | CLK -> Y fall | 118.2 | 114.8 |
-| slow | CLK -> Y rise | 561.9 | 696.3 |
-| slow | CLK -> Y fall | 173.0 | 167.3 |
-| fast | CLK -> Y rise | 237.9 | 290.4 |
-| fast | CLK -> Y fall | 91.3 | 89.0 |
+| typ | CLK -> Y rise | 330.0 | 425.8 |
+| typ | CLK -> Y fall | 194.9 | 213.7 |
+| slow | CLK -> Y rise | 502.1 | 644.3 |
+| slow | CLK -> Y fall | 306.3 | 340.0 |
+| fast | CLK -> Y rise | 214.9 | 279.6 |
+| fast | CLK -> Y fall | 138.5 | 141.3 |
 
 CLK slew limit (20-80 %, the Liberty max_transition of CLK): typ 0.6408 ns, slow 0.6408 ns, fast 0.6408 ns; the tables stop there (a slower clock ramp fails the sequence or lies beyond the library's clock index).
 
 | corner | pin caps fF | leakage pW (inputs low / high) | internal energy fJ/cycle |
 |---|---|---|---|
-| typ | A 2.88, B 2.17, CLK 1.40 | 7.3 / 38.1 | 1.55 |
-| slow | A 2.73, B 2.09, CLK 1.37 | 2.1 / 151.5 | 1.28 |
-| fast | A 3.03, B 2.27, CLK 1.43 | 23.2 / 186.7 | 1.90 |
+| typ | A 2.33, B 1.69, CLK 1.46 | 8.0 / 13.9 | 1.43 |
+| slow | A 2.22, B 1.65, CLK 1.42 | 2.4 / 160.4 | 1.18 |
+| fast | A 2.45, B 1.76, CLK 1.49 | 25.6 / 60.4 | 1.74 |
 
 ## Lowest working clock at 125 C (not checked by STA)
 
-- mos_ss_1.08V_125C: holds at a 100 us period (longest tried)
-- mos_ff_1.32V_125C: holds at a 100 us period (longest tried)
+Dynamic nodes must be refreshed: below this clock the sign-off bench fails on the extracted netlist (mcs.holdtime.lowest_clock: the sign-off bench (data at every phase of the clock, a flop also as a divide-by-2; 5 fF) on the extracted netlist, bisected on a grid of 20 periods a decade from 1e-08 s to 0.01 s; `python -m mcs.holdtime`, reports/low_clock.md). The Liberty files carry both figures as the cell attributes `mcs_lowest_clock_mhz_mos_ss_1p08v_125c`, `mcs_lowest_clock_mhz_mos_ff_1p32v_125c`.
+
+| condition | lowest clock | passes at period | fails at period | failing there |
+|---|---|---|---|---|
+| mos_ss_1.08V_125C | none found: holds at a 0.01 s period (the longest tried) | 0.01 s | - | - |
+| mos_ff_1.32V_125C | none found: holds at a 0.01 s period (the longest tried) | 0.01 s | - | - |

@@ -22,18 +22,18 @@ Written by the sizing loop (`python -m mcs.sweep`) into the stick file:
 | key | value |
 |---|---|
 | area_um2 | 7.2576 |
-| bench | seq10 load=5fF edge=50ps |
+| bench | seq10-phases load=5fF slew2080=30ps |
 | delay_at | mos_ss:0.9:-40 |
-| delay_ps | 278.625 |
+| delay_ps | 278.221 |
 | energy_at | mos_ff:1.1:125 |
-| energy_fj | 6.70354 |
-| size.wn | 0.42 |
-| size.wp | 0.8 |
+| energy_fj | 6.6851 |
+| size.wn | 0.3 |
+| size.wp | 0.87 |
 | target_hz | 1e+09 |
 | tool.kit_models | 94b3b68089a6 |
 | tool.magic | 8.3.629 |
 | tool.ngspice | 45 |
-| vdd | 0.925 |
+| vdd | 0.9 |
 
 The loop's sweep ([sizing report](../../reports/sizing_mcs_pc_inv_1.md)): worst-case energy per cycle and the optimum supply against clock frequency.
 
@@ -44,22 +44,22 @@ The loop's sweep ([sizing report](../../reports/sizing_mcs_pc_inv_1.md)): worst-
 
 DRC 0, abutment-array DRC 0, LVS match; overall PASS.
 
-Extracted netlist on the sign-off bench (5 fF, 50 ps edges): delays from the clock (or input) edge, energy per cycle incl. a CMOS clock and input driver.
+Extracted netlist on the sign-off bench (5 fF, clock and data edges 30 ps 20-80 %; the data at every phase of the clock, a flop also as a divide-by-2, docs/bench.md): a run passes only if every placement does; delays from the clock (or input) edge where the data sit farthest from the capturing edges, energy per cycle of the worst placement incl. a CMOS clock and input driver.
 
 | period | condition | pass | rise ps | fall ps | energy fJ |
 |---|---|---|---|---|---|
-| 1 ns | mos_tt_1.2V_25C | yes | 79.1 | 48.9 | 9.0 |
-| 1 ns | mos_tt_1.32V_25C | yes | 67.5 | 42.8 | 11.1 |
-| 1 ns | mos_tt_1.08V_25C | yes | 96.1 | 58.2 | 7.2 |
-| 1 ns | mos_ss_1.08V_125C | yes | 118.3 | 73.4 | 7.1 |
-| 1 ns | mos_ss_1.188V_125C | yes | 99.1 | 62.8 | 8.7 |
-| 1 ns | mos_ss_0.972V_125C | yes | 147.6 | 90.2 | 5.7 |
-| 100 ns | mos_tt_1.2V_25C | yes | 79.8 | 47.9 | 9.1 |
-| 100 ns | mos_tt_1.32V_25C | yes | 69.2 | 42.1 | 11.2 |
-| 100 ns | mos_tt_1.08V_25C | yes | 98.9 | 57.6 | 7.3 |
-| 100 ns | mos_ss_1.08V_125C | yes | 120.9 | 72.7 | 7.3 |
-| 100 ns | mos_ss_1.188V_125C | yes | 102.6 | 62.4 | 8.9 |
-| 100 ns | mos_ss_0.972V_125C | yes | 151.9 | 90.1 | 5.8 |
+| 1 ns | mos_tt_1.2V_25C | yes | 73.0 | 63.8 | 9.5 |
+| 1 ns | mos_tt_1.32V_25C | yes | 62.6 | 55.6 | 11.6 |
+| 1 ns | mos_tt_1.08V_25C | yes | 88.3 | 76.7 | 7.7 |
+| 1 ns | mos_ss_1.08V_125C | yes | 108.3 | 99.9 | 7.6 |
+| 1 ns | mos_ss_1.188V_125C | yes | 91.0 | 84.7 | 9.3 |
+| 1 ns | mos_ss_0.972V_125C | yes | 134.6 | 124.3 | 6.1 |
+| 100 ns | mos_tt_1.2V_25C | yes | 74.4 | 63.0 | 9.7 |
+| 100 ns | mos_tt_1.32V_25C | yes | 64.5 | 54.8 | 11.8 |
+| 100 ns | mos_tt_1.08V_25C | yes | 90.3 | 75.5 | 7.9 |
+| 100 ns | mos_ss_1.08V_125C | yes | 111.8 | 99.1 | 7.8 |
+| 100 ns | mos_ss_1.188V_125C | yes | 94.0 | 83.7 | 9.5 |
+| 100 ns | mos_ss_0.972V_125C | yes | 137.3 | 123.3 | 6.3 |
 
 ## Liberty numbers at slew 0.0966 ns, load 23.4 fF
 
@@ -67,22 +67,26 @@ Delays are the slowest transition of each kind in the 10-bit sequence, from the 
 
 | corner | arc | delay ps | transition ps |
 |---|---|---|---|
-| typ | CLK -> Y rise | 253.6 | 290.4 |
-| typ | CLK -> Y fall | 149.3 | 146.2 |
-| slow | CLK -> Y rise | 382.0 | 449.4 |
-| slow | CLK -> Y fall | 229.4 | 268.2 |
-| fast | CLK -> Y rise | 165.4 | 181.6 |
-| fast | CLK -> Y fall | 109.9 | 118.9 |
+| typ | CLK -> Y rise | 232.2 | 284.3 |
+| typ | CLK -> Y fall | 193.8 | 215.2 |
+| slow | CLK -> Y rise | 355.6 | 462.4 |
+| slow | CLK -> Y fall | 304.7 | 343.6 |
+| fast | CLK -> Y rise | 152.9 | 178.8 |
+| fast | CLK -> Y fall | 137.8 | 147.0 |
 
 CLK slew limit (20-80 %, the Liberty max_transition of CLK): typ 0.6408 ns, slow 0.6408 ns, fast 0.6408 ns; the tables stop there (a slower clock ramp fails the sequence or lies beyond the library's clock index).
 
 | corner | pin caps fF | leakage pW (inputs low / high) | internal energy fJ/cycle |
 |---|---|---|---|
-| typ | A 1.70, CLK 2.53 | 7.3 / 12.0 | 2.19 |
-| slow | A 1.63, CLK 2.40 | 2.1 / 88.2 | 1.78 |
-| fast | A 1.80, CLK 2.66 | 23.2 / 55.7 | 2.82 |
+| typ | A 1.83, CLK 2.41 | 8.0 / 7.3 | 2.13 |
+| slow | A 1.76, CLK 2.28 | 2.4 / 95.3 | 1.79 |
+| fast | A 1.94, CLK 2.54 | 25.6 / 31.2 | 2.62 |
 
 ## Lowest working clock at 125 C (not checked by STA)
 
-- mos_ss_1.08V_125C: 0.0661 MHz
-- mos_ff_1.32V_125C: 2.21 MHz
+Dynamic nodes must be refreshed: below this clock the sign-off bench fails on the extracted netlist (mcs.holdtime.lowest_clock: the sign-off bench (data at every phase of the clock, a flop also as a divide-by-2; 5 fF) on the extracted netlist, bisected on a grid of 20 periods a decade from 1e-08 s to 0.01 s; `python -m mcs.holdtime`, reports/low_clock.md). The Liberty files carry both figures as the cell attributes `mcs_lowest_clock_mhz_mos_ss_1p08v_125c`, `mcs_lowest_clock_mhz_mos_ff_1p32v_125c`.
+
+| condition | lowest clock | passes at period | fails at period | failing there |
+|---|---|---|---|---|
+| mos_ss_1.08V_125C | 0.07937 MHz | 1.26e-05 s | 1.41e-05 s | after_rise, before_fall, mid_high |
+| mos_ff_1.32V_125C | 2.513 MHz | 3.98e-07 s | 4.47e-07 s | after_rise, before_fall, mid_high |

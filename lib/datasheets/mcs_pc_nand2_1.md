@@ -23,18 +23,18 @@ Written by the sizing loop (`python -m mcs.sweep`) into the stick file:
 | key | value |
 |---|---|
 | area_um2 | 10.8864 |
-| bench | seq10 load=5fF edge=50ps |
+| bench | seq10-phases load=5fF slew2080=30ps |
 | delay_at | mos_ss:0.9:-40 |
-| delay_ps | 202.62 |
+| delay_ps | 240.226 |
 | energy_at | mos_ff:1.1:125 |
-| energy_fj | 11.6979 |
+| energy_fj | 12.2887 |
 | size.wn | 0.42 |
-| size.wp | 0.8 |
+| size.wp | 0.975 |
 | target_hz | 1e+09 |
 | tool.kit_models | 94b3b68089a6 |
 | tool.magic | 8.3.629 |
 | tool.ngspice | 45 |
-| vdd | 0.95 |
+| vdd | 0.9 |
 
 The loop's sweep ([sizing report](../../reports/sizing_mcs_pc_nand2_1.md)): worst-case energy per cycle and the optimum supply against clock frequency.
 
@@ -45,22 +45,22 @@ The loop's sweep ([sizing report](../../reports/sizing_mcs_pc_nand2_1.md)): wors
 
 DRC 0, abutment-array DRC 0, LVS match; overall PASS.
 
-Extracted netlist on the sign-off bench (5 fF, 50 ps edges): delays from the clock (or input) edge, energy per cycle incl. a CMOS clock and input driver.
+Extracted netlist on the sign-off bench (5 fF, clock and data edges 30 ps 20-80 %; the data at every phase of the clock, a flop also as a divide-by-2, docs/bench.md): a run passes only if every placement does; delays from the clock (or input) edge where the data sit farthest from the capturing edges, energy per cycle of the worst placement incl. a CMOS clock and input driver.
 
 | period | condition | pass | rise ps | fall ps | energy fJ |
 |---|---|---|---|---|---|
-| 1 ns | mos_tt_1.2V_25C | yes | 66.3 | 55.7 | 14.9 |
-| 1 ns | mos_tt_1.32V_25C | yes | 56.8 | 48.6 | 18.2 |
-| 1 ns | mos_tt_1.08V_25C | yes | 80.2 | 66.8 | 11.9 |
-| 1 ns | mos_ss_1.08V_125C | yes | 97.8 | 85.2 | 11.8 |
-| 1 ns | mos_ss_1.188V_125C | yes | 82.3 | 72.6 | 14.4 |
-| 1 ns | mos_ss_0.972V_125C | yes | 121.5 | 105.2 | 9.4 |
-| 100 ns | mos_tt_1.2V_25C | yes | 66.6 | 54.9 | 15.1 |
-| 100 ns | mos_tt_1.32V_25C | yes | 57.9 | 47.7 | 18.5 |
-| 100 ns | mos_tt_1.08V_25C | yes | 82.5 | 65.9 | 12.1 |
-| 100 ns | mos_ss_1.08V_125C | yes | 99.7 | 84.5 | 12.0 |
-| 100 ns | mos_ss_1.188V_125C | yes | 85.1 | 71.7 | 14.7 |
-| 100 ns | mos_ss_0.972V_125C | yes | 125.8 | 105.2 | 9.7 |
+| 1 ns | mos_tt_1.2V_25C | yes | 59.3 | 60.6 | 17.4 |
+| 1 ns | mos_tt_1.32V_25C | yes | 51.1 | 52.8 | 21.2 |
+| 1 ns | mos_tt_1.08V_25C | yes | 71.3 | 72.8 | 14.0 |
+| 1 ns | mos_ss_1.08V_125C | yes | 86.7 | 93.5 | 13.9 |
+| 1 ns | mos_ss_1.188V_125C | yes | 73.2 | 79.5 | 16.9 |
+| 1 ns | mos_ss_0.972V_125C | yes | 107.0 | 116.0 | 11.1 |
+| 100 ns | mos_tt_1.2V_25C | yes | 60.3 | 59.7 | 18.0 |
+| 100 ns | mos_tt_1.32V_25C | yes | 52.5 | 52.1 | 21.9 |
+| 100 ns | mos_tt_1.08V_25C | yes | 73.2 | 71.7 | 14.5 |
+| 100 ns | mos_ss_1.08V_125C | yes | 89.4 | 92.8 | 14.5 |
+| 100 ns | mos_ss_1.188V_125C | yes | 75.9 | 78.6 | 17.6 |
+| 100 ns | mos_ss_0.972V_125C | yes | 109.7 | 114.7 | 11.6 |
 
 ## Liberty numbers at slew 0.0966 ns, load 23.4 fF
 
@@ -68,22 +68,26 @@ Delays are the slowest transition of each kind in the 10-bit sequence, from the 
 
 | corner | arc | delay ps | transition ps |
 |---|---|---|---|
-| typ | CLK -> Y rise | 258.2 | 295.5 |
-| typ | CLK -> Y fall | 159.2 | 159.1 |
-| slow | CLK -> Y rise | 388.8 | 456.2 |
-| slow | CLK -> Y fall | 246.6 | 280.5 |
-| fast | CLK -> Y rise | 168.2 | 184.4 |
-| fast | CLK -> Y fall | 118.4 | 121.2 |
+| typ | CLK -> Y rise | 219.0 | 265.9 |
+| typ | CLK -> Y fall | 165.8 | 163.8 |
+| slow | CLK -> Y rise | 334.7 | 422.5 |
+| slow | CLK -> Y fall | 254.0 | 286.4 |
+| fast | CLK -> Y rise | 147.3 | 167.5 |
+| fast | CLK -> Y fall | 121.5 | 118.8 |
 
 CLK slew limit (20-80 %, the Liberty max_transition of CLK): typ 0.6408 ns, slow 0.6408 ns, fast 0.6408 ns; the tables stop there (a slower clock ramp fails the sequence or lies beyond the library's clock index).
 
 | corner | pin caps fF | leakage pW (inputs low / high) | internal energy fJ/cycle |
 |---|---|---|---|
-| typ | A 1.84, B 1.65, CLK 4.28 | 14.6 / 13.0 | 4.27 |
-| slow | A 1.77, B 1.58, CLK 4.07 | 4.3 / 174.5 | 3.60 |
-| fast | A 1.92, B 1.74, CLK 4.51 | 46.5 / 58.2 | 5.45 |
+| typ | A 2.15, B 1.96, CLK 4.81 | 18.2 / 13.4 | 4.96 |
+| slow | A 2.07, B 1.88, CLK 4.51 | 5.3 / 213.8 | 4.20 |
+| fast | A 2.27, B 2.08, CLK 5.08 | 58.1 / 59.4 | 6.16 |
 
 ## Lowest working clock at 125 C (not checked by STA)
 
-- mos_ss_1.08V_125C: 0.124 MHz
-- mos_ff_1.32V_125C: 4.14 MHz
+Dynamic nodes must be refreshed: below this clock the sign-off bench fails on the extracted netlist (mcs.holdtime.lowest_clock: the sign-off bench (data at every phase of the clock, a flop also as a divide-by-2; 5 fF) on the extracted netlist, bisected on a grid of 20 periods a decade from 1e-08 s to 0.01 s; `python -m mcs.holdtime`, reports/low_clock.md). The Liberty files carry both figures as the cell attributes `mcs_lowest_clock_mhz_mos_ss_1p08v_125c`, `mcs_lowest_clock_mhz_mos_ff_1p32v_125c`.
+
+| condition | lowest clock | passes at period | fails at period | failing there |
+|---|---|---|---|---|
+| mos_ss_1.08V_125C | 0.1585 MHz | 6.31e-06 s | 7.08e-06 s | after_rise, before_fall, mid_high |
+| mos_ff_1.32V_125C | 5 MHz | 2e-07 s | 2.24e-07 s | after_rise, before_fall, mid_high |

@@ -23,12 +23,12 @@ Written by the sizing loop (`python -m mcs.sweep`) into the stick file:
 | key | value |
 |---|---|
 | area_um2 | 9.072 |
-| bench | seq10 load=5fF edge=50ps |
+| bench | seq10-phases load=5fF slew2080=30ps |
 | delay_at | mos_ss:0.9:-40 |
-| delay_ps | 294.238 |
+| delay_ps | 285.302 |
 | energy_at | mos_ff:1.1:125 |
-| energy_fj | 8.32857 |
-| size.wn | 0.42 |
+| energy_fj | 8.3614 |
+| size.wn | 0.3 |
 | size.wp | 0.8 |
 | target_hz | 1e+09 |
 | tool.kit_models | 94b3b68089a6 |
@@ -45,22 +45,22 @@ The loop's sweep ([sizing report](../../reports/sizing_mcs_pc_nor2_1.md)): worst
 
 DRC 0, abutment-array DRC 0, LVS match; overall PASS.
 
-Extracted netlist on the sign-off bench (5 fF, 50 ps edges): delays from the clock (or input) edge, energy per cycle incl. a CMOS clock and input driver.
+Extracted netlist on the sign-off bench (5 fF, clock and data edges 30 ps 20-80 %; the data at every phase of the clock, a flop also as a divide-by-2, docs/bench.md): a run passes only if every placement does; delays from the clock (or input) edge where the data sit farthest from the capturing edges, energy per cycle of the worst placement incl. a CMOS clock and input driver.
 
 | period | condition | pass | rise ps | fall ps | energy fJ |
 |---|---|---|---|---|---|
-| 1 ns | mos_tt_1.2V_25C | yes | 119.9 | 53.1 | 9.0 |
-| 1 ns | mos_tt_1.32V_25C | yes | 101.9 | 46.5 | 11.1 |
-| 1 ns | mos_tt_1.08V_25C | yes | 146.6 | 63.1 | 7.2 |
-| 1 ns | mos_ss_1.08V_125C | yes | 181.8 | 78.6 | 7.0 |
-| 1 ns | mos_ss_1.188V_125C | yes | 151.7 | 68.3 | 8.7 |
-| 1 ns | mos_ss_0.972V_125C | yes | 228.1 | 91.9 | 5.5 |
-| 100 ns | mos_tt_1.2V_25C | yes | 123.7 | 51.9 | 9.2 |
-| 100 ns | mos_tt_1.32V_25C | yes | 106.3 | 45.5 | 11.2 |
-| 100 ns | mos_tt_1.08V_25C | yes | 153.0 | 62.7 | 7.3 |
-| 100 ns | mos_ss_1.08V_125C | yes | 190.6 | 79.3 | 7.3 |
-| 100 ns | mos_ss_1.188V_125C | yes | 159.2 | 68.0 | 8.9 |
-| 100 ns | mos_ss_0.972V_125C | yes | 239.1 | 99.4 | 5.8 |
+| 1 ns | mos_tt_1.2V_25C | yes | 116.5 | 67.8 | 9.1 |
+| 1 ns | mos_tt_1.32V_25C | yes | 99.3 | 59.1 | 11.1 |
+| 1 ns | mos_tt_1.08V_25C | yes | 142.2 | 81.2 | 7.3 |
+| 1 ns | mos_ss_1.08V_125C | yes | 175.9 | 104.5 | 7.2 |
+| 1 ns | mos_ss_1.188V_125C | yes | 147.0 | 90.0 | 8.8 |
+| 1 ns | mos_ss_0.972V_125C | yes | 220.0 | 123.8 | 5.6 |
+| 100 ns | mos_tt_1.2V_25C | yes | 120.9 | 67.0 | 9.4 |
+| 100 ns | mos_tt_1.32V_25C | yes | 103.9 | 58.5 | 11.4 |
+| 100 ns | mos_tt_1.08V_25C | yes | 148.6 | 80.4 | 7.5 |
+| 100 ns | mos_ss_1.08V_125C | yes | 185.7 | 106.2 | 7.5 |
+| 100 ns | mos_ss_1.188V_125C | yes | 154.8 | 90.0 | 9.2 |
+| 100 ns | mos_ss_0.972V_125C | yes | 232.7 | 131.9 | 6.1 |
 
 ## Liberty numbers at slew 0.0966 ns, load 23.4 fF
 
@@ -68,22 +68,26 @@ Delays are the slowest transition of each kind in the 10-bit sequence, from the 
 
 | corner | arc | delay ps | transition ps |
 |---|---|---|---|
-| typ | CLK -> Y rise | 371.4 | 430.2 |
-| typ | CLK -> Y fall | 154.5 | 156.1 |
-| slow | CLK -> Y rise | 568.7 | 672.8 |
-| slow | CLK -> Y fall | 236.9 | 276.4 |
-| fast | CLK -> Y rise | 244.9 | 281.7 |
-| fast | CLK -> Y fall | 114.4 | 121.0 |
+| typ | CLK -> Y rise | 369.3 | 451.0 |
+| typ | CLK -> Y fall | 199.4 | 223.0 |
+| slow | CLK -> Y rise | 575.1 | 702.4 |
+| slow | CLK -> Y fall | 314.4 | 370.4 |
+| fast | CLK -> Y rise | 232.1 | 281.1 |
+| fast | CLK -> Y fall | 141.7 | 151.1 |
 
 CLK slew limit (20-80 %, the Liberty max_transition of CLK): typ 0.6408 ns, slow 0.6408 ns, fast 0.6408 ns; the tables stop there (a slower clock ramp fails the sequence or lies beyond the library's clock index).
 
 | corner | pin caps fF | leakage pW (inputs low / high) | internal energy fJ/cycle |
 |---|---|---|---|
-| typ | A 1.35, B 1.33, CLK 2.55 | 7.3 / 12.0 | 2.54 |
-| slow | A 1.27, B 1.30, CLK 2.42 | 2.1 / 88.2 | 2.07 |
-| fast | A 1.47, B 1.37, CLK 2.68 | 23.2 / 55.7 | 3.22 |
+| typ | A 1.36, B 1.34, CLK 2.33 | 7.3 / 7.3 | 2.42 |
+| slow | A 1.29, B 1.31, CLK 2.21 | 2.1 / 87.4 | 2.02 |
+| fast | A 1.54, B 1.35, CLK 2.45 | 23.2 / 31.0 | 3.00 |
 
 ## Lowest working clock at 125 C (not checked by STA)
 
-- mos_ss_1.08V_125C: 0.0866 MHz
-- mos_ff_1.32V_125C: 2.11 MHz
+Dynamic nodes must be refreshed: below this clock the sign-off bench fails on the extracted netlist (mcs.holdtime.lowest_clock: the sign-off bench (data at every phase of the clock, a flop also as a divide-by-2; 5 fF) on the extracted netlist, bisected on a grid of 20 periods a decade from 1e-08 s to 0.01 s; `python -m mcs.holdtime`, reports/low_clock.md). The Liberty files carry both figures as the cell attributes `mcs_lowest_clock_mhz_mos_ss_1p08v_125c`, `mcs_lowest_clock_mhz_mos_ff_1p32v_125c`.
+
+| condition | lowest clock | passes at period | fails at period | failing there |
+|---|---|---|---|---|
+| mos_ss_1.08V_125C | 0.1122 MHz | 8.91e-06 s | 1e-05 s | before_fall |
+| mos_ff_1.32V_125C | 2.237 MHz | 4.47e-07 s | 5.01e-07 s | after_rise, before_fall, mid_high |
