@@ -12,10 +12,10 @@ gate-level simulation's VCD (zero-delay, so no glitch power). Wall times are one
 
 | lib | corner | cell area um2 | worst slack ns | fmax MHz | power uW | DRC | LVS | gate-level sim | flow / total s |
 |---|---|---|---|---|---|---|---|---|---|
-| kit | typ | 573.35 | 1.6709 | 3038.8 | 125.565 | 0 errors | match | PASS counts 600 edges | 74 / 141 |
-| kit | slow | 573.35 | 1.4779 | 1915.4 | 102.085 | 0 errors | match | PASS counts 600 edges | 74 / 141 |
-| ours | typ | 355.62 | 1.6447 | 2814.7 | 44.579 | 0 errors | match | PASS counts 600 edges | 53 / 114 |
-| ours | slow | 355.62 | 1.4245 | 1737.5 | 35.268 | 0 errors | match | PASS counts 600 edges | 53 / 114 |
+| kit | typ | 573.35 | 1.6709 | 3038.8 | 125.565 | 0 errors | match | PASS counts 600 edges | 110 / 227 |
+| kit | slow | 573.35 | 1.4779 | 1915.4 | 102.085 | 0 errors | match | PASS counts 600 edges | 110 / 227 |
+| ours | typ | 355.62 | 1.6447 | 2814.7 | 44.579 | 0 errors | match | PASS counts 600 edges | 105 / 200 |
+| ours | slow | 355.62 | 1.4245 | 1737.5 | 35.268 | 0 errors | match | PASS counts 600 edges | 105 / 200 |
 
 - kit: `python -m mcs.flow ripple8 --lib kit --corner typ --corner slow`; masters: sg13g2_buf_1, sg13g2_dfrbpq_1, sg13g2_fill_1, sg13g2_fill_2, sg13g2_inv_2
 - ours: `python -m mcs.flow ripple8 --lib ours --corner typ --corner slow`; masters: mcs_dfrtspc_1, sg13g2_buf_1, sg13g2_fill_1, sg13g2_fill_2, sg13g2_inv_2
@@ -33,20 +33,21 @@ um2 against the kit's 49.0 um2 `sg13g2_dfrbpq_1` (12.96 x 3.78 um), and its cloc
 small gates instead of a master-slave pair, so the eight flops and their clock
 power shrink; but stage 0's toggle loop (CLK->Q, the inverter, setup) is
 slower through the TSPC flop than through the kit's flop at typ and slow.
-What STA does not check: the TSPC flops are dynamic. Stage 7 runs at 1/128 of
-the input clock, and `mcs_dfrtspc_1` holds only above 2.02 MHz at mos_ff
-1.32 V 125 C (`lib/char/mcs_dfrtspc_1_fmin.json`): the ripple counter of ours
-needs an input clock of at least 128 x 2.02 = 259 MHz at that corner (at
-500 MHz, the stated clock, stage 7 runs at 3.9 MHz).
+What STA does not check: the TSPC flops are dynamic, and the later stages run
+at ever lower clocks (below).
+
+Lowest input clock: the slowest-clocked dynamic instance, a `mcs_dfrtspc_1`, runs at 1/128 of the input clock; its lowest working clock (`lib/char/mcs_dfrtspc_1_fmin.json`, the phase-covering sign-off bench) sets the input's:
+- mos_ss_1.08V_125C: 0.1779 MHz x 128 = 22.77 MHz; the stated 500 MHz clock meets it.
+- mos_ff_1.32V_125C: 7.937 MHz x 128 = 1016 MHz; the stated 500 MHz clock does NOT: stage clock 3.906 MHz.
 
 ## pdiv
 
 | lib | corner | cell area um2 | worst slack ns | fmax MHz | power uW | DRC | LVS | gate-level sim | flow / total s |
 |---|---|---|---|---|---|---|---|---|---|
-| kit | typ | 927.16 | 0.9506 | 952.9 | 386.739 | 0 errors | match | PASS divides by 64, 127, 101, 69 | 61 / 138 |
-| kit | slow | 927.16 | 0.3332 | 599.9 | 310.541 | 0 errors | match | PASS divides by 64, 127, 101, 69 | 61 / 138 |
-| ours | typ | 326.59 | 1.4832 | 1934.8 | 27.115 | 0 errors | match | PASS divides by 64, 127, 101, 69 | 51 / 110 |
-| ours | slow | 326.59 | 1.1692 | 1203.7 | 21.625 | 0 errors | match | PASS divides by 64, 127, 101, 69 | 51 / 110 |
+| kit | typ | 927.16 | 0.9506 | 952.9 | 386.739 | 0 errors | match | PASS divides by 64, 127, 101, 69 | 167 / 301 |
+| kit | slow | 927.16 | 0.3332 | 599.9 | 310.541 | 0 errors | match | PASS divides by 64, 127, 101, 69 | 167 / 301 |
+| ours | typ | 326.59 | 1.4791 | 1919.8 | 27.022 | 0 errors | match | PASS divides by 64, 127, 101, 69 | 103 / 199 |
+| ours | slow | 326.59 | 1.1561 | 1185.0 | 21.443 | 0 errors | match | PASS divides by 64, 127, 101, 69 | 103 / 199 |
 
 - kit: `python -m mcs.flow pdiv --lib kit --corner typ --corner slow`; masters: sg13g2_a21o_1, sg13g2_a21oi_1, sg13g2_a221oi_1, sg13g2_buf_1, sg13g2_buf_4, sg13g2_dfrbpq_1, sg13g2_fill_1, sg13g2_fill_2, sg13g2_inv_1, sg13g2_nand2_1, sg13g2_nand3_1, sg13g2_nor2b_1, sg13g2_nor3_1, sg13g2_nor4_2, sg13g2_o21ai_1, sg13g2_or2_1, sg13g2_or2_2, sg13g2_or4_1, sg13g2_tiehi, sg13g2_xnor2_1, sg13g2_xor2_1
 - ours: `python -m mcs.flow pdiv --lib ours --corner typ --corner slow`; masters: mcs_div23_1, sg13g2_buf_1, sg13g2_fill_1, sg13g2_fill_2, sg13g2_inv_2, sg13g2_tielo
@@ -70,18 +71,17 @@ about 2x at typ and slow. The loop sized `mcs_div23_1` for 1 GHz at all 45
 worst-case conditions (hand sizes at 1.05 V; its limit at 1.2 V is
 1778 MHz). An earlier record (316 MHz, then 1587 MHz for this chain) came
 from a bench artifact, not the cell: see docs/bench.md, start states.
-What STA does not check: the last cell of the chain is clocked by the fifth
-cell's FOUT, a period of 32 input cycles plus up to 31 more once per output
-period (each earlier cell swallows at most one extra cycle), so its longest
-clock period is about 63 input periods; `mcs_div23_1` holds only above
-4.96 MHz at mos_ff 1.32 V 125 C (`lib/char/mcs_div23_1_fmin.json`), so the
-chain needs an input clock of at least about 63 x 4.96 = 312 MHz at that
-corner (0.113 MHz at ss: about 7 MHz). The stated 500 MHz clock meets both.
+What STA does not check: the 2/3 cells are dynamic, and the chain's later
+cells run at ever lower and varying clocks (below).
+
+Lowest input clock (div23): the slowest-clocked dynamic instance, a `mcs_div23_1`, runs at 1/63 of the input clock; its lowest working clock (`lib/char/mcs_div23_1_fmin.json`, the phase-covering sign-off bench) sets the input's:
+- mos_ss_1.08V_125C: 0.1259 MHz x 63 = 7.932 MHz; the stated 500 MHz clock meets it.
+- mos_ff_1.32V_125C: 5 MHz x 63 = 315 MHz; the stated 500 MHz clock meets it.
 
 ## everycell
 
 | lib | corner | cell area um2 | worst slack ns | fmax MHz | power uW | DRC | LVS | gate-level sim | flow / total s |
 |---|---|---|---|---|---|---|---|---|---|
-| ours | typ | 557.02 | 0.3152 | 593.6 | 296.204 | 0 errors | match | PASS routed = RTL on 200 cycles | 58 / 111 |
+| ours | typ | 582.42 | 0.3436 | 603.7 | 323.712 | 0 errors | match | PASS routed = RTL on 200 cycles | 118 / 198 |
 
-- ours: `python -m mcs.flow everycell --lib ours --corner typ`; masters: mcs_clkbuf_1, mcs_clkbuf_2, mcs_dfftspc_1, mcs_dfftspc_2, mcs_dfftspck_1, mcs_dfrtspc_1, mcs_dfrtspc_2, mcs_div23_1, mcs_div2tspc_1, mcs_div45_1, mcs_fill_1, mcs_fill_2, mcs_fill_4, mcs_nc2_inv_1, mcs_nc2_nand2_1, mcs_nc2_nor2_1, mcs_nc_inv_1, mcs_nc_nand2_1, mcs_nc_nor2_1, mcs_pc2_inv_1, mcs_pc2_nand2_1, mcs_pc2_nor2_1, mcs_pc_inv_1, mcs_pc_nand2_1, mcs_pc_nor2_1, mcs_tap, sg13g2_buf_1, sg13g2_dlygate4sd3_1, sg13g2_inv_1, sg13g2_inv_4, sg13g2_xor2_1
+- ours: `python -m mcs.flow everycell --lib ours --corner typ`; masters: mcs_clkbuf_1, mcs_clkbuf_2, mcs_dfftspc_1, mcs_dfftspc_2, mcs_dfftspck_1, mcs_dfrtspc_1, mcs_dfrtspc_2, mcs_div23_1, mcs_div2tspc_1, mcs_div45_1, mcs_fill_1, mcs_fill_2, mcs_fill_4, mcs_nc2_inv_1, mcs_nc2_nand2_1, mcs_nc2_nor2_1, mcs_nc_inv_1, mcs_nc_nand2_1, mcs_nc_nor2_1, mcs_pc2_inv_1, mcs_pc2_nand2_1, mcs_pc2_nor2_1, mcs_pc_inv_1, mcs_pc_nand2_1, mcs_pc_nor2_1, mcs_tap, sg13g2_buf_1, sg13g2_dlygate4sd3_1, sg13g2_inv_2, sg13g2_inv_8, sg13g2_xor2_1

@@ -2,10 +2,32 @@
 
 Written by `python -m mcs.unmet --write` from spec.toml and the committed results; `.ci/run` prints it at the end of every run. No release is tagged while it holds a row.
 
-98 of 367 rows not yet met.
+119 of 411 rows not yet met.
 
 | row | what | now | command |
 |---|---|---|---|
+| sizing:mcs_dfftspc_1 | mcs_dfftspc_1 swept on the sign-off bench at every clock of spec.toml sizing.freqs_hz, sizes refined at the target | reports/sizing_mcs_dfftspc_1.md: swept at 1000 MHz, refine none; not at 10 31.6 100 316 2000 MHz | `python -m mcs.sweep mcs_dfftspc_1 --refine target --report` |
+| sizing:mcs_dfrtspc_1 | mcs_dfrtspc_1 swept on the sign-off bench at every clock of spec.toml sizing.freqs_hz, sizes refined at the target | reports/sizing_mcs_dfrtspc_1.md: swept at 1000 MHz, refine none; not at 10 31.6 100 316 2000 MHz | `python -m mcs.sweep mcs_dfrtspc_1 --refine target --report` |
+| sizing:mcs_dfftspc_2 | mcs_dfftspc_2 swept on the sign-off bench at every clock of spec.toml sizing.freqs_hz, sizes refined at the target | reports/sizing_mcs_dfftspc_2.md: swept at 1000 MHz, refine none; not at 10 31.6 100 316 2000 MHz | `python -m mcs.sweep mcs_dfftspc_2 --refine target --report` |
+| sizing:mcs_dfrtspc_2 | mcs_dfrtspc_2 swept on the sign-off bench at every clock of spec.toml sizing.freqs_hz, sizes refined at the target | reports/sizing_mcs_dfrtspc_2.md: swept at 1000 MHz, refine none; not at 10 31.6 100 316 2000 MHz | `python -m mcs.sweep mcs_dfrtspc_2 --refine target --report` |
+| sizing:mcs_dfftspck_1 | mcs_dfftspck_1 swept on the sign-off bench at every clock of spec.toml sizing.freqs_hz, sizes refined at the target | reports/sizing_mcs_dfftspck_1.md: swept at 1000 MHz, refine none; not at 10 31.6 100 316 2000 MHz | `python -m mcs.sweep mcs_dfftspck_1 --refine target --report` |
+| sizing:mcs_div2tspc_1 | mcs_div2tspc_1 swept on the sign-off bench at every clock of spec.toml sizing.freqs_hz, sizes refined at the target | reports/sizing_mcs_div2tspc_1.md: swept at 1000 MHz, refine none; not at 10 31.6 100 316 2000 MHz | `python -m mcs.sweep mcs_div2tspc_1 --refine target --report` |
+| sizing:mcs_div23_1 | mcs_div23_1 swept on the sign-off bench at every clock of spec.toml sizing.freqs_hz, sizes refined at the target | reports/sizing_mcs_div23_1.md: swept at 1000 MHz, refine none; not at 10 31.6 100 316 2000 MHz | `python -m mcs.sweep mcs_div23_1 --refine target --report` |
+| sizing:mcs_div45_1 | mcs_div45_1 swept on the sign-off bench at every clock of spec.toml sizing.freqs_hz, sizes refined at the target | reports/sizing_mcs_div45_1.md: swept at 1000 MHz, refine none; not at 10 31.6 100 316 2000 MHz; not on `bench seq10-phases load=5fF slew2080=30ps` | `python -m mcs.sweep mcs_div45_1 --refine target --report` |
+| sizing:mcs_clkbuf_1 | mcs_clkbuf_1 swept on the sign-off bench at every clock of spec.toml sizing.freqs_hz, sizes refined at the target | reports/sizing_mcs_clkbuf_1.md: swept at 10 100 1000 MHz, refine target; not at 31.6 316 2000 MHz | `python -m mcs.sweep mcs_clkbuf_1 --refine target --report` |
+| sizing:mcs_clkbuf_2 | mcs_clkbuf_2 swept on the sign-off bench at every clock of spec.toml sizing.freqs_hz, sizes refined at the target | reports/sizing_mcs_clkbuf_2.md: swept at 10 100 1000 MHz, refine target; not at 31.6 316 2000 MHz | `python -m mcs.sweep mcs_clkbuf_2 --refine target --report` |
+| sizing:mcs_nc_inv_1 | mcs_nc_inv_1 swept on the sign-off bench at every clock of spec.toml sizing.freqs_hz, sizes refined at the target | reports/sizing_mcs_nc_inv_1.md: swept at 10 100 1000 MHz, refine target; not at 31.6 316 2000 MHz; not on `bench seq10-phases load=5fF slew2080=30ps` | `python -m mcs.sweep mcs_nc_inv_1 --refine target --report` |
+| sizing:mcs_nc_nand2_1 | mcs_nc_nand2_1 swept on the sign-off bench at every clock of spec.toml sizing.freqs_hz, sizes refined at the target | reports/sizing_mcs_nc_nand2_1.md: swept at 10 100 1000 MHz, refine target; not at 31.6 316 2000 MHz | `python -m mcs.sweep mcs_nc_nand2_1 --refine target --report` |
+| sizing:mcs_nc_nor2_1 | mcs_nc_nor2_1 swept on the sign-off bench at every clock of spec.toml sizing.freqs_hz, sizes refined at the target | reports/sizing_mcs_nc_nor2_1.md: swept at 1000 MHz, refine target; not at 10 31.6 100 316 2000 MHz | `python -m mcs.sweep mcs_nc_nor2_1 --refine target --report` |
+| sizing:mcs_nc2_inv_1 | mcs_nc2_inv_1 swept on the sign-off bench at every clock of spec.toml sizing.freqs_hz, sizes refined at the target | reports/sizing_mcs_nc2_inv_1.md: swept at 10 100 1000 MHz, refine target; not at 31.6 316 2000 MHz; not on `bench seq10-phases load=5fF slew2080=30ps` | `python -m mcs.sweep mcs_nc2_inv_1 --refine target --report` |
+| sizing:mcs_nc2_nand2_1 | mcs_nc2_nand2_1 swept on the sign-off bench at every clock of spec.toml sizing.freqs_hz, sizes refined at the target | reports/sizing_mcs_nc2_nand2_1.md: swept at 10 100 1000 MHz, refine both; not at 31.6 316 2000 MHz; not on `bench seq10-phases load=5fF slew2080=30ps` | `python -m mcs.sweep mcs_nc2_nand2_1 --refine target --report` |
+| sizing:mcs_nc2_nor2_1 | mcs_nc2_nor2_1 swept on the sign-off bench at every clock of spec.toml sizing.freqs_hz, sizes refined at the target | reports/sizing_mcs_nc2_nor2_1.md: swept at 1000 MHz, refine target; not at 10 31.6 100 316 2000 MHz | `python -m mcs.sweep mcs_nc2_nor2_1 --refine target --report` |
+| sizing:mcs_pc_inv_1 | mcs_pc_inv_1 swept on the sign-off bench at every clock of spec.toml sizing.freqs_hz, sizes refined at the target | reports/sizing_mcs_pc_inv_1.md: swept at 10 100 1000 MHz, refine target; not at 31.6 316 2000 MHz; not on `bench seq10-phases load=5fF slew2080=30ps` | `python -m mcs.sweep mcs_pc_inv_1 --refine target --report` |
+| sizing:mcs_pc_nand2_1 | mcs_pc_nand2_1 swept on the sign-off bench at every clock of spec.toml sizing.freqs_hz, sizes refined at the target | reports/sizing_mcs_pc_nand2_1.md: swept at 1000 MHz, refine target; not at 10 31.6 100 316 2000 MHz | `python -m mcs.sweep mcs_pc_nand2_1 --refine target --report` |
+| sizing:mcs_pc_nor2_1 | mcs_pc_nor2_1 swept on the sign-off bench at every clock of spec.toml sizing.freqs_hz, sizes refined at the target | reports/sizing_mcs_pc_nor2_1.md: swept at 1000 MHz, refine target; not at 10 31.6 100 316 2000 MHz | `python -m mcs.sweep mcs_pc_nor2_1 --refine target --report` |
+| sizing:mcs_pc2_inv_1 | mcs_pc2_inv_1 swept on the sign-off bench at every clock of spec.toml sizing.freqs_hz, sizes refined at the target | reports/sizing_mcs_pc2_inv_1.md: swept at 10 100 1000 MHz, refine target; not at 31.6 316 2000 MHz; not on `bench seq10-phases load=5fF slew2080=30ps` | `python -m mcs.sweep mcs_pc2_inv_1 --refine target --report` |
+| sizing:mcs_pc2_nand2_1 | mcs_pc2_nand2_1 swept on the sign-off bench at every clock of spec.toml sizing.freqs_hz, sizes refined at the target | reports/sizing_mcs_pc2_nand2_1.md: swept at 1000 MHz, refine target; not at 10 31.6 100 316 2000 MHz | `python -m mcs.sweep mcs_pc2_nand2_1 --refine target --report` |
+| sizing:mcs_pc2_nor2_1 | mcs_pc2_nor2_1 swept on the sign-off bench at every clock of spec.toml sizing.freqs_hz, sizes refined at the target | reports/sizing_mcs_pc2_nor2_1.md: swept at 1000 MHz, refine target; not at 10 31.6 100 316 2000 MHz | `python -m mcs.sweep mcs_pc2_nor2_1 --refine target --report` |
 | damage:spacing_cut:mcs_dfftspc_1 | a spacing cut below the rule (kit DRC) on mcs_dfftspc_1 | no test tries it | `python -m mcs.unmet --show damage:spacing_cut:mcs_dfftspc_1` |
 | damage:spacing_cut:mcs_dfrtspc_1 | a spacing cut below the rule (kit DRC) on mcs_dfrtspc_1 | no test tries it | `python -m mcs.unmet --show damage:spacing_cut:mcs_dfrtspc_1` |
 | damage:spacing_cut:mcs_dfftspc_2 | a spacing cut below the rule (kit DRC) on mcs_dfftspc_2 | no test tries it | `python -m mcs.unmet --show damage:spacing_cut:mcs_dfftspc_2` |
@@ -98,9 +120,8 @@ Written by `python -m mcs.unmet --write` from spec.toml and the committed result
 | target:ripple8_fmax_vs_kit | ripple8 block fmax ours / kit, typ and slow, each: >= 1.5 | 0.907 (typ: ours 2814.7 / kit 3038.8 = 0.93; slow: ours 1737.5 / kit 1915.4 = 0.91) | `python -m mcs.unmet --show target:ripple8_fmax_vs_kit` |
 | target:ripple8_area_vs_kit | ripple8 block cell area ours / kit: <= 0.5 | 0.62 (typ: ours 355.62 / kit 573.35 = 0.62) | `python -m mcs.unmet --show target:ripple8_area_vs_kit` |
 | target:dff1_area | drive-1 D flop area, um2 (smallest drive-1 D flop of ours): <= 14.7 | 18.1 (mcs_dfftspc_1 18.14 um2 (lib/mcs_sg13g2_stdcell.lef)) | `python -m mcs.unmet --show target:dff1_area` |
-| target:dff_clkq_vs_kit | a D flop's CLK->Q / sg13g2_dfrbp_1 at tt 1.2 V 25 C, 50 ps 20-80 % clock, 5 fF (the better of our D flops, the worse of rise and fall): <= 0.6 | 1.04 (mcs_dfftspc_1: rise 149.8 / 208.4 ps, fall 192.7 / 186.1 ps (sg13g2_dfrbp_1): the worse 1.04) | `python -m mcs.unmet --show target:dff_clkq_vs_kit` |
-| target:low_clock_all_phases | lowest working clock at 125 C of every dynamic cell, measured with D changing at every phase of the clock, stated for every cell and corner: == 1 | not measured with D changing at every phase (reports/low_clock.json has no such result) | `python -m mcs.unmet --show target:low_clock_all_phases` |
-| target:holding_cells_10ms | holding cells hold a stopped clock for low_clock.hold_period_s at both low_clock conditions, D changing at every phase: == 1 | not measured with D changing at every phase (reports/low_clock.json has no such result) | `python -m mcs.unmet --show target:holding_cells_10ms` |
+| target:dff_clkq_vs_kit | a D flop's CLK->Q / sg13g2_dfrbp_1 at tt 1.2 V 25 C, 50 ps 20-80 % clock, 5 fF (the better of our D flops, the worse of rise and fall): <= 0.6 | 1.06 (mcs_dfrtspc_2: rise 176.3 / 208.4 ps, fall 197.4 / 186.1 ps (sg13g2_dfrbp_1): the worse 1.06) | `python -m mcs.unmet --show target:dff_clkq_vs_kit` |
+| target:holding_cells_10ms | holding cells hold a stopped clock for low_clock.hold_period_s at both low_clock conditions, D changing at every phase: == 1 | 0 (reports/low_clock.json: holding_cells_hold_all_phases = False) | `python -m mcs.unmet --show target:holding_cells_10ms` |
 | target:blocks_every_corner | every block works at every corner at its stated clock (the lowest clock of every dynamic instance checked): == 1 | the flow does not check the lowest clock of dynamic instances (reports/blocks.json) | `python -m mcs.unmet --show target:blocks_every_corner` |
 | target:kit_flop_hold | the characteriser on sg13g2_dfrbpq_1: hold points within 10 % (or 10 ps) of the kit's Liberty, fraction: >= 1 | 0.75 (24/32 hold points within 10 % or 10 ps (lib/char/sg13g2_dfrbpq_1_typ.json against the kit's Liberty)) | `python -m mcs.unmet --show target:kit_flop_hold` |
 | target:kit_flop_transition | the characteriser on sg13g2_dfrbpq_1: transition points within 10 % of the kit's Liberty, fraction: >= 1 | 0.857 (84/98 transition points within 10 % (lib/char/sg13g2_dfrbpq_1_typ.json against the kit's Liberty)) | `python -m mcs.unmet --show target:kit_flop_transition` |
