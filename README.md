@@ -65,7 +65,7 @@ Library prefix: `mcs_` (the kit's is `sg13g2_`).
 | cell | what |
 |---|---|
 | `mcs_dfftspc_1` | positive-edge TSPC D flip-flop, drive 1, static output inverter |
-| `mcs_dfftspck_1` | the same with keepers on Y and QB; with D at every phase of the clock it holds no better than the plain flop (its lowest clock: [reports/low_clock.md](reports/low_clock.md)); its 10 ms hold is a row of the unmet list |
+| `mcs_dfftspck_1` | the same with keepers on Y and QB; with D at every phase of the clock it works down to 1.26 MHz at mos_ff 1.32 V 125 C and 28.2 kHz at mos_ss 1.08 V 125 C (the plain flop: 3.98 MHz, 79.4 kHz; [reports/low_clock.md](reports/low_clock.md), `make low-clock`), not the 10 ms it was drawn for: that hold is a row of the unmet list |
 | `mcs_dfrtspc_1` | TSPC D flip-flop, drive 1, asynchronous active-low reset `RESET_B` |
 | `mcs_dfftspc_2`, `mcs_dfrtspc_2` | the same flops at drive 2: output inverter in two fingers |
 | `mcs_div2tspc_1` | TSPC divide-by-2: the D flop with its first stage fed from its own QB |

@@ -13,7 +13,7 @@ Written by `python -m mcs.unmet --write` from spec.toml and the committed result
 | sizing:mcs_dfftspck_1 | mcs_dfftspck_1 swept on the sign-off bench at every clock of spec.toml sizing.freqs_hz, sizes refined at the target | reports/sizing_mcs_dfftspck_1.md: swept at 1000 MHz, refine none; not at 10 31.6 100 316 2000 MHz | `python -m mcs.sweep mcs_dfftspck_1 --refine target --report` |
 | sizing:mcs_div2tspc_1 | mcs_div2tspc_1 swept on the sign-off bench at every clock of spec.toml sizing.freqs_hz, sizes refined at the target | reports/sizing_mcs_div2tspc_1.md: swept at 1000 MHz, refine none; not at 10 31.6 100 316 2000 MHz | `python -m mcs.sweep mcs_div2tspc_1 --refine target --report` |
 | sizing:mcs_div23_1 | mcs_div23_1 swept on the sign-off bench at every clock of spec.toml sizing.freqs_hz, sizes refined at the target | reports/sizing_mcs_div23_1.md: swept at 1000 MHz, refine none; not at 10 31.6 100 316 2000 MHz | `python -m mcs.sweep mcs_div23_1 --refine target --report` |
-| sizing:mcs_div45_1 | mcs_div45_1 swept on the sign-off bench at every clock of spec.toml sizing.freqs_hz, sizes refined at the target | reports/sizing_mcs_div45_1.md: swept at 1000 MHz, refine none; not at 10 31.6 100 316 2000 MHz; not on `bench seq10-phases load=5fF slew2080=30ps` | `python -m mcs.sweep mcs_div45_1 --refine target --report` |
+| sizing:mcs_div45_1 | mcs_div45_1 swept on the sign-off bench at every clock of spec.toml sizing.freqs_hz, sizes refined at the target | reports/sizing_mcs_div45_1.md: swept at 1000 MHz, refine none; not at 10 31.6 100 316 2000 MHz | `python -m mcs.sweep mcs_div45_1 --refine target --report` |
 | sizing:mcs_clkbuf_1 | mcs_clkbuf_1 swept on the sign-off bench at every clock of spec.toml sizing.freqs_hz, sizes refined at the target | reports/sizing_mcs_clkbuf_1.md: swept at 10 100 1000 MHz, refine target; not at 31.6 316 2000 MHz | `python -m mcs.sweep mcs_clkbuf_1 --refine target --report` |
 | sizing:mcs_clkbuf_2 | mcs_clkbuf_2 swept on the sign-off bench at every clock of spec.toml sizing.freqs_hz, sizes refined at the target | reports/sizing_mcs_clkbuf_2.md: swept at 10 100 1000 MHz, refine target; not at 31.6 316 2000 MHz | `python -m mcs.sweep mcs_clkbuf_2 --refine target --report` |
 | sizing:mcs_nc_inv_1 | mcs_nc_inv_1 swept on the sign-off bench at every clock of spec.toml sizing.freqs_hz, sizes refined at the target | reports/sizing_mcs_nc_inv_1.md: swept at 10 100 1000 MHz, refine target; not at 31.6 316 2000 MHz; not on `bench seq10-phases load=5fF slew2080=30ps` | `python -m mcs.sweep mcs_nc_inv_1 --refine target --report` |
