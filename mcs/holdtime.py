@@ -20,6 +20,7 @@ import argparse
 import hashlib
 import json
 import math
+import re
 import sys
 import tempfile
 from concurrent.futures import ThreadPoolExecutor
@@ -69,7 +70,9 @@ def run(cell, cond, period, net, work=None):
         r = simulate.run_signoff(gear, cell, simulate.subckt_ports(net, cell), cond, bench, period, work,
                                  ramp_ps=max(simulate.RAMP_PS, period * 2e-6 * 1e12))
     except simulate.SimulationError as e:
-        return False, [f"simulation failed: {str(e)[-200:]}"]
+        # the deck named without its run folder (a temporary name): reports stay the same run to run
+        msg = re.sub(r"\S*/bench[.]cir", "bench.cir", str(e))
+        return False, [f"simulation failed: {msg[-200:]}"]
     chk = simulate.check_signoff(r, goldens)
     return chk.ok, sorted({m[0] for m in chk.mismatches})
 

@@ -14,7 +14,7 @@ variants failing at the next grid point are named.
 |---|---|---|---|---|---|
 | mcs_dfftspc_1 | mos_ss_1.08V_125C | 79.4 kHz | 1.26e-05 s | 1.41e-05 s | after_rise, divide_by_2 |
 | mcs_dfftspc_1 | mos_ff_1.32V_125C | 3.98 MHz | 2.51e-07 s | 2.82e-07 s | after_rise, divide_by_2 |
-| mcs_dfrtspc_1 | mos_ss_1.08V_125C | 178 kHz | 5.62e-06 s | 6.31e-06 s | simulation failed: _1.08V_125C/6.310e-06-0fno4ano/bench.cir: ngspice rc=1: doAnalyses: TRAN:  Timestep too small; time = 4.41166e-05, timestep = 7.8875e-20: trouble with node "out5_q"; Error: incomplete or empty netlist |
+| mcs_dfrtspc_1 | mos_ss_1.08V_125C | 178 kHz | 5.62e-06 s | 6.31e-06 s | simulation failed: bench.cir: ngspice rc=1: doAnalyses: TRAN:  Timestep too small; time = 4.41166e-05, timestep = 7.8875e-20: trouble with node "out5_q"; Error: incomplete or empty netlist |
 | mcs_dfrtspc_1 | mos_ff_1.32V_125C | 7.94 MHz | 1.26e-07 s | 1.41e-07 s | after_rise, divide_by_2 |
 | mcs_dfftspc_2 | mos_ss_1.08V_125C | 79.4 kHz | 1.26e-05 s | 1.41e-05 s | after_rise, divide_by_2 |
 | mcs_dfftspc_2 | mos_ff_1.32V_125C | 3.98 MHz | 2.51e-07 s | 2.82e-07 s | after_rise, divide_by_2 |
@@ -62,7 +62,7 @@ a dynamic node; the loop keeps a length only where it lowers the worst-case ener
 
 | condition | lowest clock | passes at | fails at | failing there |
 |---|---|---|---|---|
-| mos_ss_1.08V_125C | 70.9 kHz | 1.41e-05 s | 1.58e-05 s | simulation failed: 5C/1.580e-05/1.580e-05-0nwf1kvc/bench.cir: ngspice rc=1: doAnalyses: TRAN:  Timestep too small; time = 1.56296e-05, timestep = 1.975e-19: trouble with node "out5_q"; Error: incomplete or empty netlist |
+| mos_ss_1.08V_125C | 70.9 kHz | 1.41e-05 s | 1.58e-05 s | simulation failed: bench.cir: ngspice rc=1: doAnalyses: TRAN:  Timestep too small; time = 1.56296e-05, timestep = 1.975e-19: trouble with node "out5_q"; Error: incomplete or empty netlist |
 | mos_ff_1.32V_125C | 794 kHz | 1.26e-06 s | 1.41e-06 s | after_rise, divide_by_2 |
 
 ## Off current against gate length, mos_ff_1.32V_125C

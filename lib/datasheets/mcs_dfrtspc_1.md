@@ -107,7 +107,7 @@ Dynamic nodes must be refreshed: below this clock the sign-off bench fails on th
 
 | condition | lowest clock | passes at period | fails at period | failing there |
 |---|---|---|---|---|
-| mos_ss_1.08V_125C | 0.1779 MHz | 5.62e-06 s | 6.31e-06 s | simulation failed: _1.08V_125C/6.310e-06-0fno4ano/bench.cir: ngspice rc=1: doAnalyses: TRAN:  Timestep too small; time = 4.41166e-05, timestep = 7.8875e-20: trouble with node "out5_q"; Error: incomplete or empty netlist |
+| mos_ss_1.08V_125C | 0.1779 MHz | 5.62e-06 s | 6.31e-06 s | simulation failed: bench.cir: ngspice rc=1: doAnalyses: TRAN:  Timestep too small; time = 4.41166e-05, timestep = 7.8875e-20: trouble with node "out5_q"; Error: incomplete or empty netlist |
 | mos_ff_1.32V_125C | 7.937 MHz | 1.26e-07 s | 1.41e-07 s | after_rise, divide_by_2 |
 
 ## Side by side with sg13g2_dfrbpq_1
