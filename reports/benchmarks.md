@@ -71,6 +71,11 @@ sign-off and the test suite again and adds two rows to the table.
 | test suite on 2 cores, clean clone of main (2571520, 411 tests), empty HOME, venv, cell builds, unmet list printed | `taskset -c 0,1 .ci/run` (pytest -n 2) | 13 min 21 s (tests 12 min 42 s) | 2026-12-17 02:44-02:57, only this job |
 | the README's first command on a clean clone of main (570dbf5), empty HOME | `taskset -c 2,3 make` | 7 min 48 s; `git status` clean after it | 2026-12-17 03:00-03:08, a clean-clone `.ci/run` on cores 0-1 beside |
 | test suite on 2 cores, clean clone of main (570dbf5, 414 tests), empty HOME, venv, cell builds, unmet list printed; then `make` in the same clone | `taskset -c 0,1 .ci/run; taskset -c 0,1 make` | 13 min 15 s (tests 12 min 32 s); `make` after it 8.7 s, `git status` clean | 02:59-03:13, the clone above beside |
+| sizing sweeps on the phase-covering bench, 17 cells (a sim is 5-7x the old bench's: an instance per data placement) | `python -m mcs.sweep CELL --freqs ... --refine ... --jobs 2 --report` (the command in each sizing report) | flops and dividers at 1 GHz + limit, not refined: 864-3215 s wall, 167-547 sims; stages at 1 GHz + limit, refined: 157-560 s; stages and buffers at 10/100/1000 MHz + limit, refined: 1701-2159 s, 1160-1322 sims | 2026-12-17 04:36-06:31, four or five sweeps beside each other on 8 cores |
+| characterisation of a reset flop at three corners after its new record, and its lowest clock | `views.char_all([cell], jobs=2)`, `holdtime.data(cell)` (what `make views` runs) | 80-89 min (mcs_dfrtspc_1, mcs_dfrtspc_2) | 05:43-07:17, three other characterisations and two sweeps beside |
+| test suite, 465 tests, 8 workers, after the records | `pytest -q -n 8 tests` | 14 min 4 s (69 min CPU) | 07:49-08:03, only this job |
+| the README's first command on a clean clone of main, empty HOME | `taskset -c 2,3 make` | 21 min 13 s; `git status` then showed reports/low_clock.md rewritten (a failed run's temporary folder in its text): fixed, rerun below | 08:03-08:24, a clean-clone `.ci/run` on cores 0-1 beside |
+| test suite on 2 cores, clean clone of main (the records on the phase-covering bench, 465 tests), empty HOME, venv, cell builds, unmet list printed | `taskset -c 0,1 .ci/run` (pytest -n 2) | 36 min 52 s (tests 35 min 40 s), all passed | 2026-12-17 08:03-08:40, a clean-clone `make` on cores 2-3 beside |
 
 The rows before 2026-12-16 08:10 were measured with ngspice's default
 OpenMP threads: with one ngspice per core, each run then took 5 to 27 times
