@@ -76,6 +76,7 @@ sign-off and the test suite again and adds two rows to the table.
 | test suite, 465 tests, 8 workers, after the records | `pytest -q -n 8 tests` | 14 min 4 s (69 min CPU) | 07:49-08:03, only this job |
 | the README's first command on a clean clone of main, empty HOME | `taskset -c 2,3 make` | 21 min 13 s; `git status` then showed reports/low_clock.md rewritten (a failed run's temporary folder in its text): fixed, rerun below | 08:03-08:24, a clean-clone `.ci/run` on cores 0-1 beside |
 | test suite on 2 cores, clean clone of main (the records on the phase-covering bench, 465 tests), empty HOME, venv, cell builds, unmet list printed | `taskset -c 0,1 .ci/run` (pytest -n 2) | 36 min 52 s (tests 35 min 40 s), all passed | 2026-12-17 08:03-08:40, a clean-clone `make` on cores 2-3 beside |
+| the README's first command on a clean clone of main (after the low_clock.md fix), empty HOME | `taskset -c 2,3 make` | 21 min 36 s; `git status` clean after it: no committed file rewritten | 2026-12-17 08:35-08:57, only this job after 08:40 |
 
 The rows before 2026-12-16 08:10 were measured with ngspice's default
 OpenMP threads: with one ngspice per core, each run then took 5 to 27 times
