@@ -172,23 +172,17 @@ def test_every_held_state_leaks_like_a_cell_not_a_crowbar():
 
 
 def test_a_declared_clock_slew_limit_is_where_the_cell_fails(tmp_path):
-    """A cell's CLK_MAX_SLEW is measured, not chosen: within one step of the
-    library's index above it (at the step's geometric middle or at the next
-    index) the cell's sequence fails at that corner.  (mcs_div23_1 at fast
-    fails at 0.4334 ns, passes at the next index, 0.6408, and fails again.)"""
+    """A cell's CLK_MAX_SLEW is measured, not chosen: the next clock slew any
+    of the library's tables uses (delay or constraint index) fails the cell's
+    sequence at that corner; at the limit itself the tables were measured.
+    (mcs_div23_1 at fast fails at 0.4334 ns though it passes again at the
+    delay index 0.6408.)"""
     declared = [(c, k, lim) for c in BENCH_CELLS for k, lim in arcs.Cell(c).clk_max_slew.items()]
     assert declared, "no cell declares a CLK slew limit"
-
-    def fails(cell, corner, s):
-        try:
-            arcs.delay_point(arcs.Cell(cell), CORNERS[corner][0], s, LOADS[0], tmp_path / f"{cell}_{corner}_{s:g}")
-        except simulate.SimulationError as e:
-            return "sequence fails" in str(e)
-        return False
-
     for cell, corner, lim in declared:
-        nxt = min(s for s in characterise.CLK_SLEWS if s > lim)
-        assert fails(cell, corner, round((lim * nxt) ** 0.5, 4)) or fails(cell, corner, nxt), (cell, corner, lim)
+        nxt = min(s for s in characterise.CLK_SLEWS + characterise.CLK_CSLEWS if s > lim)
+        with pytest.raises(simulate.SimulationError, match="sequence fails"):
+            arcs.delay_point(arcs.Cell(cell), CORNERS[corner][0], nxt, LOADS[0], tmp_path / f"{cell}_{corner}")
 
 
 def test_delay_batch_resimulates_to_committed_values(tmp_path):

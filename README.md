@@ -230,8 +230,8 @@ with every ramp stated 20-80 % (its 0-100 % ramp 1.67x longer), fails from
 0.174 ns at mos_ff 1.32 V -40 C, from 0.3294 ns at mos_ss 1.08 V 125 C and
 from 0.6408 ns at mos_tt 1.2 V 25 C, so its Liberty stops one index below
 at each (tables overriding the template's index, max_transition the
-limit; `tests/test_views.py` checks that a slew within one index step
-above it fails). The 2/3 cell's fast Liberty stops at 0.3294 ns: at
+limit; `tests/test_views.py` checks that the next clock slew any of the
+library's delay or constraint tables uses fails). The 2/3 cell's fast Liberty stops at 0.3294 ns: at
 mos_ff 1.32 V -40 C it fails at 0.4334 and 0.5 ns, passes at 0.6408 and
 fails again at 0.9519 ns. Setup and hold per data input are the smallest separation from
 the clock edge at which the sequence still passes, and the minimum clock
