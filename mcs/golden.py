@@ -171,25 +171,65 @@ endmodule
 """
 
 
-def _run(model_v, cell, bench, start):
+def _icarus(model_v, cell, testbench, rows, width, specify=True):
+    """The samples a testbench of the model prints: `rows` lines of `width`
+    0/1/x/z values (ToolError otherwise).  specify False: logic only, the
+    model's specify delays and timing checks left out."""
     if not shutil.which("iverilog") or not shutil.which("vvp"):
         raise ToolError(f"{model_v}: iverilog/vvp not found on PATH")
     BUILD.joinpath(cell).mkdir(parents=True, exist_ok=True)
     work = Path(tempfile.mkdtemp(prefix="golden_", dir=BUILD / cell))
     tb = work / "tb.v"
-    tb.write_text(_testbench(cell, bench, start))
-    comp = subprocess.run(["iverilog", "-gspecify", "-o", str(work / "tb.vvp"), str(model_v), str(tb)],
+    tb.write_text(testbench)
+    comp = subprocess.run(["iverilog"] + ["-gspecify"] * specify + ["-o", str(work / "tb.vvp"), str(model_v), str(tb)],
                           capture_output=True, text=True)
     if comp.returncode:
         raise ToolError(f"{model_v}: iverilog failed:\n{comp.stderr.strip()}")
     run = subprocess.run(["vvp", "-n", str(work / "tb.vvp")], capture_output=True, text=True, cwd=work)
-    rows = [ln.split() for ln in run.stdout.splitlines()
-            if ln.split() and all(s in ("0", "1", "x", "z") for s in ln.split())]
-    if run.returncode or len(rows) != bench.cycles or any(len(r) != len(bench.outputs) for r in rows):
-        raise ToolError(f"{model_v}: vvp run in {work} failed or gave {len(rows)} samples "
-                        f"for {bench.cycles} cycles:\n{run.stdout}{run.stderr}")
+    got = [ln.split() for ln in run.stdout.splitlines()
+           if ln.split() and all(s in ("0", "1", "x", "z") for s in ln.split())]
+    if run.returncode or len(got) != rows or any(len(r) != width for r in got):
+        raise ToolError(f"{model_v}: vvp run in {work} failed or gave {len(got)} samples "
+                        f"for {rows}:\n{run.stdout}{run.stderr}")
     shutil.rmtree(work)
-    return {p: [int(r[j]) if r[j] in "01" else None for r in rows] for j, p in enumerate(bench.outputs)}
+    return [[int(s) if s in "01" else None for s in r] for r in got]
+
+
+def _run(model_v, cell, bench, start):
+    rows = _icarus(model_v, cell, _testbench(cell, bench, start), bench.cycles, len(bench.outputs))
+    return {p: [r[j] for r in rows] for j, p in enumerate(bench.outputs)}
+
+
+STEPS = ("held", "async", "edge")
+
+
+def state_steps(model_v, cell, clock, regs, outputs, cases):
+    """The model from forced states, logic only (no specify delays or timing
+    checks).  Per case (state {reg: 0/1}, inputs before, inputs after),
+    {step: {reg or output: 0/1, None for X/Z}} at three steps: "held", the
+    clock low, the inputs `before` and the state forced in; "async", the
+    inputs changed to `after`, no clock edge; "edge", after a rising edge of
+    `clock` with the inputs `after`."""
+    ins = sorted({p for _, before, after in cases for p in (*before, *after)})
+    wire = {**{p: f"in_{i}" for i, p in enumerate(ins)}, **{p: f"out_{i}" for i, p in enumerate(outputs)}}
+    show = (f'    $display("{" ".join(["%b"] * (len(regs) + len(outputs)))}", '
+            + ", ".join([f"dut.{r}" for r in regs] + [wire[p] for p in outputs]) + ");\n")
+
+    def drive(values, name):
+        return "".join(f"{name(p)} = 1'b{v}; " for p, v in values.items())
+    body = ""
+    for state, before, after in cases:
+        body += f"    clk = 0; {drive(before, wire.get)}#10;\n    {drive(state, 'dut.{}'.format)}#10;\n{show}"
+        body += f"    {drive(after, wire.get)}#10;\n{show}    clk = 1; #10;\n{show}"
+    decl = "".join(f"  {kind} {', '.join(w)};\n" for kind, w in
+                   (("reg", [wire[p] for p in ins]), ("wire", [wire[p] for p in outputs])) if w)
+    conns = ", ".join([f".{clock}(clk)"] + [f".{p}({w})" for p, w in wire.items()])
+    tb = (f"`timescale 1ps/1ps\nmodule tb;\n  reg clk = 0;\n{decl}  {cell} dut({conns});\n"
+          f"  initial begin\n{body}    $finish;\n  end\nendmodule\n")
+    rows = _icarus(Path(model_v).resolve(), cell, tb, len(STEPS) * len(cases), len(regs) + len(outputs), specify=False)
+    keys = list(regs) + list(outputs)
+    return [{step: dict(zip(keys, rows[len(STEPS) * k + i])) for i, step in enumerate(STEPS)}
+            for k in range(len(cases))]
 
 
 def expected(model_v, cell, bench):

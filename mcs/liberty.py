@@ -1,6 +1,7 @@
 """Liberty text from characterisation data (mcs.characterise's dicts), with
 the kit's units, thresholds and table templates.  Pure formatting: the same
 data always gives the same bytes."""
+import re
 from pathlib import Path
 
 from .arcs import CLK_GRID, CSLEWS_USED, GRID, LOADS_USED
@@ -163,6 +164,51 @@ def physical_cell(cell, area, footprint, comment):
 """
 
 
+NAME = re.compile(r"[A-Za-z_]\w*")    # a pin or state variable in a Liberty expression
+# what a cell's spec row may give per register (spec.toml: [cells.<cell>] ff); clocked_on is its clock
+FF_ATTRS = ("next_state", "clear", "preset")
+
+
+def ff_group(q, qn, attrs):
+    """One ff group: state variable q, its complement qn, attributes in name order."""
+    return f"    ff ({q},{qn}) {{\n" + "".join(f'      {k} : "{v}";\n' for k, v in sorted(attrs.items())) + "    }\n"
+
+
+def ff_groups(cell, clock, regs, outputs, pins):
+    """The ff groups of a cell's registers, `regs` {state variable (a reg of
+    model.v): {next_state, clear, preset}}, clocked on `clock`; `outputs`
+    {pin: function} shows them on the cell's pins.  OpenSTA resolves a name
+    in an ff group only against the pins and the groups up to it (a later
+    group's variable is an unknown port: its next_state is dropped and
+    report_power crashes), so a register read by a group before its own is
+    named by the output equal to it, and a register no output shows comes
+    before the groups that read it."""
+    for r, attrs in regs.items():
+        if set(attrs) - set(FF_ATTRS) or "next_state" not in attrs:
+            raise spec.SpecError(f"{spec.PATH}: {cell}: ff.{r} has {sorted(attrs)}: next_state and "
+                                 "optionally clear, preset (Liberty expressions)")
+    for what, expr in [(f"ff.{r}.{k}", v) for r, a in regs.items() for k, v in a.items()] + list(outputs.items()):
+        unknown = set(NAME.findall(expr)) - set(pins) - set(regs)
+        if unknown:
+            raise spec.SpecError(f"{spec.PATH}: {cell}: {what} reads {sorted(unknown)}: neither a pin nor a register")
+    shown = {f: p for p, f in outputs.items() if f in regs}
+    reads = {r: {n for v in a.values() for n in NAME.findall(v)} & set(regs) for r, a in regs.items()}
+    order, left = [], list(regs)
+    while left:
+        ready = [r for r in left if all(n in order or n == r or n in shown for n in reads[r])]
+        if not ready:
+            raise spec.SpecError(f"{spec.PATH}: {cell}: registers {left} read each other and no output shows "
+                                 "them: no order of ff groups that OpenSTA reads")
+        order.append(ready[0])
+        left.remove(ready[0])
+    s = ""
+    for i, r in enumerate(order):
+        later = {n: shown[n] for n in order[i + 1:] if n in shown}
+        attrs = {k: NAME.sub(lambda m: later.get(m.group(), m.group()), v) for k, v in regs[r].items()}
+        s += ff_group(r, f"{r}_n", {**attrs, "clocked_on": clock})
+    return s
+
+
 def flop_cell(cell, area, data, footprint, fmin=None):
     """A positive-edge D flop without reset: ff group, CLK->Q tables, setup,
     hold and pulse-width constraints, pin caps, internal power, leakage."""
@@ -172,8 +218,7 @@ def flop_cell(cell, area, data, footprint, fmin=None):
     for when, v in leak.items():
         s += f"    leakage_power () {{\n      value : {v:.5g};\n      when : \"{when}\";\n    }}\n"
     rst = data.get("reset")
-    clear = f"      clear : \"!{rst}\";\n" if rst else ""
-    s += "    ff (IQ,IQN) {\n" + clear + "      clocked_on : \"CLK\";\n      next_state : \"D\";\n    }\n"
+    s += ff_group("IQ", "IQN", {"clocked_on": "CLK", "next_state": "D", **({"clear": f"!{rst}"} if rst else {})})
     # output pin
     s += ("    pin (Q) {\n      direction : \"output\";\n      function : \"IQ\";\n"
           + OUT_CAPS +
@@ -261,35 +306,39 @@ def _block(kind, template, rows, indent, index_1=None):
     return f"{pad}{kind} ({template}) {{\n{idx}{pad}  values ( \\\n{_vals(rows)} \\\n{pad}  );\n{pad}}}\n"
 
 
-# what Liberty says of each cell measured by mcs.arcs: the ff group (if it is
-# one register), each output's function (None: a state machine of several
-# registers, timing only), the clock arcs' timing_type.  A TSPC stage's output
-# moves on both clock edges (precharge and evaluate): its CLK arcs are
-# combinational, its data inputs are not timed, and synthesis must not use it.
+# what Liberty says of each form of cell measured by mcs.arcs: registers (its
+# cells state their registers and outputs in spec.toml, ff and outputs: ff
+# groups, each output a function of them), an output's function the form
+# fixes, the clock arcs' timing_type.  A TSPC stage's output moves on both
+# clock edges (precharge and evaluate): its CLK arcs are combinational, its
+# data inputs are not timed, and synthesis must not use it.
 BENCH_CELLS = {
-    "div2": {"ff": ("CLK", "IQN"), "functions": {"Q": "IQ"}, "clock_arc": "rising_edge"},
-    "buffer": {"ff": None, "functions": {"X": "A"}},
-    "prescaler": {"ff": None, "functions": {}, "clock_arc": "rising_edge"},
-    "stage": {"ff": None, "functions": {}, "clock_arc": "combinational", "dont_use": True},
+    "div2": {"registers": True, "clock_arc": "rising_edge"},
+    "buffer": {"functions": {"X": "A"}},
+    "prescaler": {"registers": True, "clock_arc": "rising_edge"},
+    "stage": {"clock_arc": "combinational", "dont_use": True},
 }
 
 
 def bench_cell(cell, area, data, footprint, form, fmin=None):
     """A cell characterised on its sequence bench (mcs.arcs): delay and
     transition tables per output, setup/hold per data input, caps, energy."""
-    spec, clk = BENCH_CELLS[form], data["clock"]
+    form_spec, row, clk = BENCH_CELLS[form], spec.cell(cell), data["clock"]
+    if form_spec.get("registers") and not row.get("ff"):
+        raise spec.SpecError(f"{spec.PATH}: {cell}: a {form} cell states its registers (ff, outputs)")
+    functions = {**form_spec.get("functions", {}), **row.get("outputs", {})}
     leak = data["leakage"]
     s = f"  cell ({cell}) {{\n{_fmin_comment(fmin)}    area : {area:.4f};\n"
     s += f"    cell_footprint : \"{FOOTPRINT_PREFIX}{footprint}\";\n"
     s += f"    cell_leakage_power : {sum(leak.values()) / len(leak):.5g};\n"
-    if spec.get("dont_use"):
+    if form_spec.get("dont_use"):
         s += "    dont_touch : true;\n    dont_use : true;\n"
     ins = ([clk] if clk else []) + data["inputs"]
     for name, v in leak.items():
         when = "&".join(("" if name == "high" else "!") + p for p in ins)
         s += f"    leakage_power () {{\n      value : {v:.5g};\n      when : \"{when}\";\n    }}\n"
-    if spec["ff"]:
-        s += f"    ff (IQ,IQN) {{\n      clocked_on : \"{spec['ff'][0]}\";\n      next_state : \"{spec['ff'][1]}\";\n    }}\n"
+    if row.get("ff"):
+        s += ff_groups(cell, clk, row["ff"], row.get("outputs", {}), ins + data["outputs"])
     delay_t = CLK_DELAY if clk else DELAY
     # a cell with a CLK slew limit at this corner: its own (shorter) clock indices
     short = clk and len(data["slews"]) < len(CLK_GRID)
@@ -298,14 +347,14 @@ def bench_cell(cell, area, data, footprint, form, fmin=None):
     events = data["events_per_cycle"]
     for out in sorted(data["outputs"]):
         s += "    pin (" + out + ") {\n      direction : \"output\";\n"
-        if out in spec["functions"]:
-            s += f"      function : \"{spec['functions'][out]}\";\n"
+        if out in functions:
+            s += f"      function : \"{functions[out]}\";\n"
         s += OUT_CAPS
         rel = [clk] if clk else data["inputs"]
         for r in rel:
             sense = "non_unate" if clk else "positive_unate"
             s += f"      timing () {{\n        related_pin : \"{r}\";\n        timing_sense : {sense};\n"
-            s += f"        timing_type : {spec['clock_arc'] if clk else 'combinational'};\n"
+            s += f"        timing_type : {form_spec['clock_arc'] if clk else 'combinational'};\n"
             for key in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
                 s += _block(key, delay_t, data["tables"][f"{out}:{key}"], 8, idx)
             s += "      }\n"
@@ -351,7 +400,6 @@ def library(corner, cells):
 
 def cell_leakage(path, cell):
     """cell_leakage_power (pW, the kit's unit) of one cell of a Liberty file."""
-    import re
     text = Path(path).read_text()
     return float(re.search(r"cell_leakage_power : ([\d.eE+-]+);", text[text.index(f"cell ({cell})"):]).group(1))
 
@@ -359,8 +407,6 @@ def cell_leakage(path, cell):
 def read_tables(path, cell):
     """{(pin, related_pin, timing_type, table): array} of one cell of a Liberty
     file (the subset this library writes: timing groups with values)."""
-    import re
-
     import numpy as np
     text = Path(path).read_text()
     start = text.index(f"cell ({cell})")
@@ -378,3 +424,66 @@ def read_tables(path, cell):
                 rows = [[float(x) for x in r.split(",")] for r in re.findall(r'"([^"]*)"', km.group(2))]
                 out[(pm.group(1), rel, typ, km.group(1))] = np.array(rows)
     return out
+
+
+def read_states(text, cell):
+    """One cell of Liberty text as its registers: ({state variable: {ff
+    attribute: value}} in file order, {complement variable: state variable},
+    {output pin: function, "" if none}, [input pins])."""
+    start = text.index(f"cell ({cell})")
+    end = text.find("\n  cell (", start + 1)
+    body = text[start:end if end > 0 else None]
+    groups = re.findall(r"\bff \((\w+),\s*(\w+)\) \{(.*?)\}", body, re.S)
+    pins = re.findall(r'\bpin \((\w+)\) \{(?:\s*clock : true;)?\s*direction : "(\w+)";(?:\s*function : "([^"]*)";)?',
+                      body)
+    return ({q: dict(re.findall(r'(\w+) : "([^"]*)";', a)) for q, _, a in groups}, {qn: q for q, qn, _ in groups},
+            {p: f for p, d, f in pins if d == "output"}, [p for p, d, _ in pins if d == "input"])
+
+
+def evaluate(expr, values):
+    """0 or 1: a Liberty Boolean expression with `values` {name: 0/1}.  As
+    Liberty binds them: ! and ' (invert) first, then ^, then & and *, then |
+    and +; ValueError for anything else."""
+    toks = re.findall(r"\w+|\S", expr)
+    pos = 0
+
+    def take():
+        nonlocal pos
+        if pos == len(toks):
+            raise ValueError(f"{expr!r}: ends early")
+        pos += 1
+        return toks[pos - 1]
+
+    def binary(ops, operand, op):
+        v = operand()
+        while pos < len(toks) and toks[pos] in ops:
+            take()
+            v = op(v, operand())
+        return v
+
+    def unary():
+        t = take()
+        if t == "!":
+            v = 1 - unary()
+        elif t == "(":
+            v = either()
+            if take() != ")":
+                raise ValueError(f"{expr!r}: unbalanced (")
+        elif t in ("0", "1"):
+            v = int(t)
+        elif NAME.fullmatch(t) and t in values:
+            v = values[t]
+        else:
+            raise ValueError(f"{expr!r}: unexpected {t!r}")
+        while pos < len(toks) and toks[pos] == "'":
+            take()
+            v = 1 - v
+        return v
+
+    def either():
+        return binary(("|", "+"), lambda: binary(("&", "*"), lambda: binary(("^",), unary, int.__xor__),
+                                                 int.__and__), int.__or__)
+    v = either()
+    if pos != len(toks):
+        raise ValueError(f"{expr!r}: unexpected {toks[pos]!r}")
+    return v

@@ -237,9 +237,14 @@ fails again at 0.9519 ns. Setup and hold per data input are the smallest separat
 the clock edge at which the sequence still passes, and the minimum clock
 pulse width, high and low, the narrowest pulse at which it still passes
 (bisection to 9 ps and 4 ps, at CLK slews 0.0186 and 0.4334 ns); then pin
-caps, energy per cycle and leakage. The divide-by-2 is an `ff` with
-`next_state : "IQN"`; the prescalers, several registers each, carry timing
-only. The stages are `dont_use`/`dont_touch` and timing-only: their CLK
+caps, energy per cycle and leakage. The divide-by-2 and the prescalers
+are sequential: an `ff` group per register of model.v, named as its reg,
+and each output a function of them, written from their rows of spec.toml
+(`ff`, `outputs`; an asynchronous `clear` or `preset` where a cell has one),
+so OpenSTA (report_power's Sequential group), OpenROAD (`report_cell_usage`)
+and Yosys (`stat -liberty`) count them as registers, and
+`tests/test_sequential.py` checks every state and input against model.v.
+The stages are `dont_use`/`dont_touch` and timing-only: their CLK
 arcs are combinational (Y moves on both edges: precharge and evaluate),
 their data inputs untimed. The LEF obstructs
 Metal1 outside the pins and the cells' own Via1/Metal2 jumpers (without
