@@ -12,7 +12,9 @@ with the kit's and our CDL as masters; Icarus on the routed netlist with the
 kit's and our Verilog models (the block must count/divide correctly; its VCD
 gives the activity); OpenROAD's STA on the routed database with the flow's
 extracted parasitics (SPEF) per corner: cell area, worst slack -> fmax,
-power at the stated clock with the VCD's activity.  Results in result.json.
+power at the stated clock with the VCD's activity, and the lowest-clock
+check of dynamic instances (flow/lowest_clock.tcl), which fails the run on
+any violation.  Results in result.json (failed.json on a failure).
 """
 import argparse
 import json
@@ -25,7 +27,7 @@ import time
 from pathlib import Path
 
 
-from . import drc, lvs, sdc, spec
+from . import drc, liberty, lvs, sdc, spec
 from .errors import ToolError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -33,6 +35,7 @@ FLOW = ROOT / "flow"
 LIB = ROOT / "lib"
 LIBNAME = spec.LIBRARY["name"]
 CORNER_SUFFIX = {k: c["liberty"] for k, c in spec.CORNERS.items()}
+LOWEST_CLOCK_TCL = FLOW / "lowest_clock.tcl"
 
 # Per block: RTL per library, whether flops are mapped onto ours (DFF_LIB_FILE),
 # flow settings beyond the common ones.  Same die and settings for kit and ours.
@@ -299,7 +302,7 @@ def sta_script(block, lib, corner, work, res, vcd, corners=None, rc=None):
     """The final STA of one corner: that corner's Liberty files, the SPEF of
     the RC corner the spec pairs with it (`corners`, `rc`: the spec's
     unless given), the spec's SDC with its generated clocks (written beside
-    it as sta.sdc)."""
+    it as sta.sdc) and the lowest-clock check of dynamic instances."""
     corners, rc = corners or spec.CORNERS, rc or spec.RC
     sdc_file = work / "sta.sdc"
     sdc_file.write_text(sdc.text(block, sta=True, variant=variant(block, lib).get("sdc_variant")))
@@ -308,6 +311,8 @@ def sta_script(block, lib, corner, work, res, vcd, corners=None, rc=None):
 read_spef {spef}
 source {sdc_file}
 set_propagated_clock [all_clocks]
+source {LOWEST_CLOCK_TCL}
+{lowest_clock_cmd(block, lib, corner)}
 # cell area without physical-only cells (fill, tap), which only fill the rows
 set logic 0.0
 set phys 0.0
@@ -329,8 +334,71 @@ puts "RESULT total_power [lindex [sta::design_power [sta::cmd_scene]] 3]"
 """
 
 
+def low_clock_condition(corner):
+    """The low-clock condition whose lowest clocks the check applies at
+    `corner` (spec: low_clock.corner_process): its name and the suffix of
+    its Liberty attribute, as mcs.liberty names them."""
+    name = liberty.LOW_CLOCK_CONDITIONS[spec.low_clock_condition(corner)]
+    return name, liberty.lowest_clock_attr(name).removeprefix(liberty.lowest_clock_attr(""))
+
+
+def lowest_clock_cmd(block, lib, corner):
+    """The check of one corner: the limits from our Liberty of that corner (a
+    kit run has no instance of our cells and checks none), the corner's
+    condition, the longest factors of the block's variable-period clocks."""
+    b = sdc.values(block, variant(block, lib).get("sdc_variant"))
+    longest = " ".join(f"{gc['name']} {gc['longest']:g}" for gc in b["generated_clocks"] if "longest" in gc)
+    return (f"mcs_check_lowest_clock -liberty {our_views()[0][corner]} -condition {low_clock_condition(corner)[1]}"
+            + (f" -longest {{{longest}}}" if longest else ""))
+
+
+CHECKED = re.compile(r"^MCS_LOWEST_CLOCK (\S+) (\S+) clock (\S+) longest_ns (\S+) mhz \S+ limit_mhz (\S+)$", re.M)
+
+
+def lowest_clock(log, period_ns, condition):
+    """The lowest-clock check's result from its output in `log`: instances
+    checked, its violation lines, and the lowest input clock (MHz) at which
+    every checked instance still works: the highest over them of the cell's
+    lowest clock times the instance's longest clock period in input periods
+    (`period_ns`; the blocks' clocks all derive from their input clock)."""
+    summary = re.findall(r"^MCS_LOWEST_CLOCK violations (\d+) checked (\d+)$", log, re.M)
+    if len(summary) != 1:
+        raise ToolError(f"the lowest-clock check printed {len(summary)} summary lines, expected one")
+    violations, checked = map(int, summary[0])
+    out = {"condition": condition, "checked": checked, "violations": violations,
+           "violation_lines": re.findall(r"^MCS_LOWEST_CLOCK VIOLATION (.*)$", log, re.M)}
+    need = [(float(limit) * float(ns) / period_ns, inst, cell, clock, float(ns) / period_ns, float(limit))
+            for inst, cell, clock, ns, limit in CHECKED.findall(log)]
+    if need:
+        mhz, inst, cell, clock, n, limit = max(need)
+        out["lowest_input_mhz"] = float(f"{mhz:.6g}")
+        out["set_by"] = {"instance": inst, "cell": cell, "clock": clock, "input_periods": float(f"{n:.6g}"),
+                         "limit_mhz": limit}
+    return out
+
+
+class LowestClockError(ToolError):
+    """A dynamic instance clocked slower than its cell's lowest clock, or by
+    no clock; carries every corner's check for failed.json."""
+
+    def __init__(self, msg, lowest_clock):
+        super().__init__(msg)
+        self.lowest_clock = lowest_clock
+
+
+def lowest_clock_verdict(block, lib, corners, work):
+    """LowestClockError naming every violation at every corner (`corners`:
+    sta()'s results per corner)."""
+    bad = {c: m["lowest_clock"] for c, m in corners.items() if m["lowest_clock"]["violations"]}
+    if bad:
+        raise LowestClockError(
+            f"{block} --lib {lib}: lowest clock violated at "
+            + "; ".join(f"{c} ({r['condition']}): " + "; ".join(r["violation_lines"]) for c, r in bad.items())
+            + f"; see {work}/sta_<corner>.log", {c: m["lowest_clock"] for c, m in corners.items()})
+
+
 def sta(block, lib, work, res, corner, vcd):
-    missing = [l for l in sta_libs(lib, corner) if not l.exists()]
+    missing = [l for l in dict.fromkeys([*sta_libs(lib, corner), our_views()[0][corner]]) if not l.exists()]
     if missing:
         raise ToolError(f"{corner} Liberty missing: {', '.join(map(str, missing))} (python -m mcs.views)")
     tcl = work / f"sta_{corner}.tcl"
@@ -346,7 +414,8 @@ def sta(block, lib, work, res, corner, vcd):
     return {"cell_area_um2": round(r["cell_area"], 2), "physical_area_um2": round(r["physical_area"], 2),
             "worst_slack_ns": round(slack_ns, 4), "worst_pulse_width_slack_ns": min(mpw, default=None),
             "fmax_mhz": round(1e3 / min_period, 1),
-            "power_uw": round(r["total_power"] * 1e6, 3)}
+            "power_uw": round(r["total_power"] * 1e6, 3),
+            "lowest_clock": lowest_clock(log, period, low_clock_condition(corner)[0])}
 
 
 def run(block, lib, corners):
@@ -364,6 +433,7 @@ def run(block, lib, corners):
     sim = simulate(block, lib, work, res)
     result["sim"] = sim["sim"]
     result["corners"] = {c: sta(block, lib, work, res, c, sim["vcd"]) for c in corners}
+    lowest_clock_verdict(block, lib, result["corners"], work)
     result["total_s"] = round(time.time() - t0)
     (work / "result.json").write_text(json.dumps(result, indent=1) + "\n")
     return result
@@ -376,34 +446,23 @@ def masters(def_file):
     return set(re.findall(r"^\s*- \S+ (\S+)", comps, re.M))
 
 
-def low_clock_lines(block):
-    """What STA does not check, from the committed lowest clocks (mcs.holdtime,
-    lib/char/<cell>_fmin.json): the lowest input clock at which the block's
-    slowest-clocked dynamic instance (spec: slowest_dynamic_clock) still
-    works, per low-clock condition, against the block's stated clock."""
+def lowest_clock_lines(block, checks):
+    """The lowest-clock check of a block's runs (`checks`: {lib: {corner:
+    lowest_clock()}}): per corner the instances checked, the violations and
+    the lowest input clock, against the block's stated clock."""
+    f_in = 1e3 / spec.block(block)["period_ns"]
     out = []
-    for variant, b in [(None, spec.block(block))] + [(k, v) for k, v in spec.block(block).items()
-                                                      if isinstance(v, dict) and "slowest_dynamic_clock" in v]:
-        slow = b.get("slowest_dynamic_clock")
-        if not slow:
-            continue
-        path = ROOT / "lib" / "char" / f"{slow['cell']}_fmin.json"
-        if not path.exists():
-            out += [f"Lowest input clock: {path.relative_to(ROOT)} missing (python -m mcs.holdtime).", ""]
-            continue
-        mhz = json.loads(path.read_text())["mhz"]
-        f_in = 1e3 / spec.block(block)["period_ns"]
-        n = slow["input_periods"]
-        out.append(f"Lowest input clock{f' ({variant})' if variant else ''}: the slowest-clocked dynamic instance, "
-                   f"a `{slow['cell']}`, runs at 1/{n} of the input clock; its lowest working clock "
-                   f"(`{path.relative_to(ROOT)}`, the phase-covering sign-off bench) sets the input's:")
-        for cond, m in mhz.items():
-            if m is None:
-                out.append(f"- {cond}: the cell holds at the longest period tried: no lower bound.")
-            else:
-                need = n * m
-                out.append(f"- {cond}: {m:g} MHz x {n} = {need:.4g} MHz; the stated {f_in:g} MHz clock "
-                           + ("meets it." if f_in >= need else f"does NOT: stage clock {f_in / n:.4g} MHz."))
+    for lib, corners in checks.items():
+        out.append(f"Lowest-clock check (`flow/lowest_clock.tcl`), --lib {lib}:")
+        for c, r in corners.items():
+            s = f"- {c} ({r['condition']}): {r['checked']} dynamic instances checked, {r['violations']} violations"
+            if "lowest_input_mhz" in r:
+                by = r["set_by"]
+                s += (f"; lowest input clock {r['lowest_input_mhz']:.4g} MHz = {by['limit_mhz']:g} MHz x "
+                      f"{by['input_periods']:g}, the lowest clock of `{by['cell']}` times the longest period of "
+                      f"clock {by['clock']} at `{by['instance']}` in input periods; the stated {f_in:g} MHz clock "
+                      + ("meets it" if f_in >= r["lowest_input_mhz"] else "does NOT meet it"))
+            out.append(s + ".")
         out.append("")
     return out
 
@@ -438,19 +497,23 @@ def write_report():
                 lines += [f"Not run with --lib ours: our library views are missing ({', '.join(our_views()[1])}).", ""]
             else:
                 lines += [f"Not run with --lib {l} yet.", ""]
-        if not runs:
-            continue
-        lines += ["| lib | corner | cell area um2 | worst slack ns | fmax MHz | power uW | "
-                  "DRC | LVS | gate-level sim | flow / total s |", "|---|---|---|---|---|---|---|---|---|---|"]
-        for r in runs:
-            for c, m in r["corners"].items():
-                lines.append(f"| {r['lib']} | {c} | {m['cell_area_um2']} | {m['worst_slack_ns']} | {m['fmax_mhz']} | "
-                             f"{m['power_uw']} | {r['drc_errors']} errors | {'match' if r['lvs_match'] else 'MISMATCH'} | "
-                             f"{r['sim']} | {r['flow_s']} / {r['total_s']} |")
-        lines += [""] + [f"- {r['lib']}: `{r['command']}`; masters: {', '.join(r['masters'])}" for r in runs]
-        notes = FLOW / block / "notes.md"
-        lines += ([""] + notes.read_text().splitlines() if notes.exists() else []) + [""]
-        lines += low_clock_lines(block)
+        if runs:
+            lines += ["| lib | corner | cell area um2 | worst slack ns | fmax MHz | power uW | "
+                      "DRC | LVS | gate-level sim | flow / total s |", "|---|---|---|---|---|---|---|---|---|---|"]
+            for r in runs:
+                for c, m in r["corners"].items():
+                    lines.append(
+                        f"| {r['lib']} | {c} | {m['cell_area_um2']} | {m['worst_slack_ns']} | {m['fmax_mhz']} | "
+                        f"{m['power_uw']} | {r['drc_errors']} errors | {'match' if r['lvs_match'] else 'MISMATCH'} | "
+                        f"{r['sim']} | {r['flow_s']} / {r['total_s']} |")
+            lines += [""] + [f"- {r['lib']}: `{r['command']}`; masters: {', '.join(r['masters'])}" for r in runs]
+            notes = FLOW / block / "notes.md"
+            lines += ([""] + notes.read_text().splitlines() if notes.exists() else []) + [""]
+        # a run the check failed keeps the check's results in failed.json
+        checks = {l: ({c: m["lowest_clock"] for c, m in results[(block, l)]["corners"].items() if "lowest_clock" in m}
+                      if (block, l) in results else failed.get((block, l), {}).get("lowest_clock"))
+                  for l in BLOCKS[block]["rtl"]}
+        lines += lowest_clock_lines(block, {l: c for l, c in checks.items() if c})
     out = ROOT / "reports/blocks.md"
     out.parent.mkdir(exist_ok=True)
     out.write_text("\n".join(lines))
@@ -458,8 +521,14 @@ def write_report():
     keep = ("command", "period_ns", "drc_errors", "lvs_match", "sim", "masters", "corners")
     data = {"command": "python -m mcs.flow report",
             "runs": {f"{b}_{l}": {k: r[k] for k in keep} for (b, l), r in sorted(results.items())},
-            "failed": {f"{b}_{l}": {"command": r["command"], "error": r["error"].replace(str(ROOT) + "/", "")}
-                       for (b, l), r in sorted(failed.items()) if (b, l) not in results}}
+            "failed": {f"{b}_{l}": {**{k: v for k, v in r.items() if k in ("command", "lowest_clock")},
+                                    "error": r["error"].replace(str(ROOT) + "/", "")}
+                       for (b, l), r in sorted(failed.items()) if (b, l) not in results},
+            # every run of every block passed at each of its corners with the lowest-clock check
+            "every_block_every_corner_lowest_clock": all(
+                (b, l) in results and all(results[(b, l)]["corners"].get(c, {}).get("lowest_clock", {})
+                                          .get("violations") == 0 for c in spec.block(b)["corners"])
+                for b in BLOCKS for l in BLOCKS[b]["rtl"])}
     (ROOT / "reports/blocks.json").write_text(json.dumps(data, indent=1, sort_keys=True) + "\n")
     return out
 
@@ -482,6 +551,8 @@ def main(argv=None):
         # kept for the report: a run we lose by failing is still a result
         fail = {"block": a.block, "lib": a.lib, "error": str(e),
                 "command": f"python -m mcs.flow {a.block} --lib {a.lib} " + " ".join(f"--corner {c}" for c in corners)}
+        if isinstance(e, LowestClockError):
+            fail["lowest_clock"] = e.lowest_clock
         run_dir(a.block, a.lib).mkdir(parents=True, exist_ok=True)
         (run_dir(a.block, a.lib) / "failed.json").write_text(json.dumps(fail, indent=1) + "\n")
         print(f"error: {e}", file=sys.stderr)

@@ -90,6 +90,17 @@ def clk_max_slew(cell):
     return dict(LIMITS.get("clk_max_slew", {}).get(cell, {}))
 
 
+def low_clock_condition(corner):
+    """The index in [low_clock] conditions of the condition whose lowest
+    clocks the flow's check applies at Liberty corner `corner` (the row of
+    the process low_clock.corner_process names)."""
+    process = need("low_clock", "corner_process", corner)
+    rows = [i for i, r in enumerate(LOW_CLOCK["conditions"]) if r[0] == process]
+    if len(rows) != 1:
+        raise SpecError(f"{PATH}: [low_clock] conditions hold {len(rows)} {process} rows, expected one")
+    return rows[0]
+
+
 def block(name):
     """A block's SDC values with the flow's defaults filled in."""
     b = dict(need("blocks", name))

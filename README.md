@@ -102,6 +102,7 @@ mcs/unmet.py                the list of what is not yet met;  mcs/damage.py  dam
 mcs/xor.py                  no cell equal to a kit cell;  mcs/dc.py  DC test of tap and fills
 mcs/speed.py                toggle limits and CLK->Q beside the kit's flops (reports/speed.json)
 mcs/slots.py                one tool run per core across all processes of a checkout
+flow/<block>/               a block's RTL, testbench, notes;  flow/lowest_clock.tcl  the lowest-clock check
 tests/cases/                test inputs the project wrote (bad stick files, spec cases)
 ```
 
@@ -272,6 +273,78 @@ corner's Liberty files and the SPEF of the RC corner the spec pairs with it:
 the platform ships one set of OpenRCX rules (rcx_patterns.rules, one
 density model), so typ, slow and fast all pair with it. The report's numbers
 are also in [reports/blocks.json](reports/blocks.json).
+
+## Lowest clock of dynamic cells: the flow check
+
+A dynamic (TSPC) cell clocked slower than its lowest working clock loses
+its state as its nodes leak, and STA checks nothing of it. Our Liberty
+files state that clock for every dynamic cell as the cell attributes
+`mcs_lowest_clock_mhz_mos_ss_1p08v_125c` and
+`mcs_lowest_clock_mhz_mos_ff_1p32v_125c` (MHz, measured at 125 C, `make
+low-clock`). [flow/lowest_clock.tcl](flow/lowest_clock.tcl) checks them in
+OpenSTA or OpenROAD: for every instance of such a cell it takes the clocks
+STA brings to its CLK pin (a generated clock with the period STA derives
+from its master and `-divide_by` or `-edges`) and reports the instance if
+its slowest clock is below the cell's lowest clock, or if no clock reaches
+it (it cannot be checked). Source it after the Liberty files, the netlist
+or database and the SDC, and give it our Liberty of the same corner and the
+condition: `mos_ss_1p08v_125c` at slow, `mos_ff_1p32v_125c` at typ and fast
+(spec.toml `[low_clock] corner_process`: a typical die may run hot too,
+and the fast die's figure bounds it). In an ORFS flow, for example, as the
+hook ORFS runs after its final report (`export POST_FINAL_REPORT_TCL =
+.../lowest_clock_hook.tcl` in config.mk):
+
+```tcl
+# lowest_clock_hook.tcl: the design, its Liberty and SDC are loaded here
+source /path/to/multicorner-sizer/flow/lowest_clock.tcl
+if {[mcs_check_lowest_clock -liberty $::env(ADDITIONAL_TYP_LIBS) -condition mos_ff_1p32v_125c \
+        -longest {f0 1.5 f1 1.75}] > 0} {
+    error "dynamic cells clocked below their lowest clock"
+}
+```
+
+It prints a line per checked instance (its slowest clock, that clock's
+longest period and frequency, the cell's lowest clock), a `VIOLATION` line
+per failing instance and `MCS_LOWEST_CLOCK violations N checked M`, and
+returns N. A condition no cell states, or a `-longest` clock the SDC does
+not define, is an error, not a pass.
+
+The SDC it needs: a clock reaching every dynamic cell's CLK. A cell clocked
+by another cell's output (a ripple counter's next stage, a divider chain's
+next cell) needs a generated clock on that output; without one STA (and
+ORFS) leaves everything it clocks untimed, warns of unclocked pins, and
+this check reports the cell unclocked. Give the master, its pin as the
+source, and `-divide_by` or the `-edges` of the master at which the output
+rises, falls and rises again (`mcs.flow` adds them in its final STA only:
+in the flow's SDC, CTS buffered every ripple stage, see `mcs/sdc.py`):
+
+```tcl
+create_clock -name clk -period 2 [get_ports clk]
+# a ripple counter: stage 0's Q rises at clk edges 1, 5, 9 ... and falls at 3, 7 ...
+create_generated_clock -name q0 -master_clock clk -source [get_ports clk] -edges {1 3 5} [get_pins st0/Q]
+# a 2/3 chain: cell i's FOUT clocks cell i+1; declared at its shortest period (divide-by-2)
+create_generated_clock -name f0 -master_clock clk -source [get_ports clk] -divide_by 2 [get_pins d0/FOUT]
+create_generated_clock -name f1 -master_clock f0 -source [get_pins d0/FOUT] -divide_by 2 [get_pins d1/FOUT]
+```
+
+A clock whose period varies is declared at its shortest period, which
+timing needs; the check needs its longest, so give it the factor by which
+that exceeds the declared one: `-longest {clock factor ...}`. In a chain of
+2/3 cells, cell i's FOUT spans 2^(i+1) to 2^(i+2)-1 input periods: factors
+1.5, 1.75, 1.875 ... (spec.toml `[blocks.pdiv.div23]`, recomputed from the
+cell's model by `tests/test_lowest_clock.py`).
+
+`python -m mcs.flow` runs the check in the final STA of every block at
+every corner it runs, with our Liberty of that corner and the spec's
+factors (a kit-only block has no dynamic instance: 0 checked), and fails the
+block on any violation (its failed.json keeps the check's results).
+[reports/blocks.md](reports/blocks.md) states per corner the instances
+checked, the violations and the block's lowest input clock: the highest,
+over its dynamic instances, of the cell's lowest clock times the
+instance's longest clock period in input periods. ripple8 with our flops
+fails it at typ (and fast): its last two stages run at 1/64 and 1/128 of
+the 500 MHz clock, below `mcs_dfrtspc_1`'s lowest clock at mos_ff 1.32 V
+125 C.
 
 ## What sign-off means here
 

@@ -17,5 +17,6 @@ about 2x at typ and slow. The loop sized `mcs_div23_1` for 1 GHz at all 45
 worst-case conditions (hand sizes at 1.05 V; its limit at 1.2 V is
 1778 MHz). An earlier record (316 MHz, then 1587 MHz for this chain) came
 from a bench artifact, not the cell: see docs/bench.md, start states.
-What STA does not check: the 2/3 cells are dynamic, and the chain's later
-cells run at ever lower and varying clocks (below).
+What STA does not check, the flow's lowest-clock check does (below): the 2/3
+cells are dynamic, and the chain's later cells run at ever lower and varying
+clocks.

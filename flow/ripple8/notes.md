@@ -11,5 +11,5 @@ um2 against the kit's 49.0 um2 `sg13g2_dfrbpq_1` (12.96 x 3.78 um), and its cloc
 small gates instead of a master-slave pair, so the eight flops and their clock
 power shrink; but stage 0's toggle loop (CLK->Q, the inverter, setup) is
 slower through the TSPC flop than through the kit's flop at typ and slow.
-What STA does not check: the TSPC flops are dynamic, and the later stages run
-at ever lower clocks (below).
+What STA does not check, the flow's lowest-clock check does (below): the TSPC
+flops are dynamic, and the later stages run at ever lower clocks.
