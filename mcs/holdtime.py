@@ -7,14 +7,14 @@ gate length is a sizing variable (mcs.sweep).
 
     python -m mcs.holdtime [CELL ...]
 
-Two numerical guards for millisecond periods, where the bench's maximum step
-is period / 200 (both seen to flip a keeper flop at 10 ms, ff 125 C, a failure
-of the solver, not the cell):
-- ramps are the bench's or period * 2e-6, whichever is longer: ngspice merges
-  breakpoints closer than 5e-5 of the maximum step, so a 50 ps edge became a
-  step discontinuity;
-- the netlist is wrapped with `.options method=gear`: trapezoidal integration
-  stepped across a clock edge in one go and landed in the other stable state.
+The netlist is wrapped with `.options method=gear`: at millisecond periods
+trapezoidal integration stepped across a clock edge in one go and landed in
+the other stable state (seen to flip a keeper flop at 10 ms, ff 125 C, a
+failure of the solver, not the cell).  The edges are the bench's at every
+period: stretching them, as this module once did, put a data edge the hold
+guard after the clock's 50 % point but inside its microsecond ramp, a hold
+violation of the bench, not of the cell (what had looked like ngspice
+merging the edges was the deck's 7-digit times: simulate.TIME_FORMAT).
 """
 import argparse
 import hashlib
@@ -67,8 +67,7 @@ def run(cell, cond, period, net, work=None):
     net = Path(net).resolve()
     gear.write_text(f".options method=gear\n.include {net}\n")
     try:
-        r = simulate.run_signoff(gear, cell, simulate.subckt_ports(net, cell), cond, bench, period, work,
-                                 ramp_ps=max(simulate.RAMP_PS, period * 2e-6 * 1e12))
+        r = simulate.run_signoff(gear, cell, simulate.subckt_ports(net, cell), cond, bench, period, work)
     except simulate.SimulationError as e:
         # the deck named without its run folder (a temporary name): reports stay the same run to run
         msg = re.sub(r"\S*/bench[.]cir", "bench.cir", str(e))
@@ -156,7 +155,7 @@ def _hz(f):
 METHOD = ("mcs.holdtime.lowest_clock: the sign-off bench (data at every phase of the clock, a flop also "
           "as a divide-by-2; 5 fF) on the extracted netlist, bisected on a grid of {n} periods a decade "
           "from {lo:g} s to {hi:g} s")
-VERSION = "fmin-v4"
+VERSION = "fmin-v5"
 
 
 def fingerprint(cell):
@@ -219,8 +218,7 @@ def report(cells=None, jobs=None):
              "capacitance) on the sign-off bench (docs/bench.md): the 10-bit sequence with the data edges at",
              "every phase of the clock (a flop also as a divide-by-2 through the kit's sg13g2_inv_1), each",
              "placement its own instance and the worst deciding; 5 fF on each output; clock and data edges",
-             f"{spec.SIGNOFF['slew_20_80_ps']:g} ps 20-80 % (held to 2e-6 of the period at long periods, see",
-             f"mcs/holdtime.py). The period is bisected on a grid of {GRID_N} points a decade from {LO:g} s to",
+             f"{spec.SIGNOFF['slew_20_80_ps']:g} ps 20-80 % at every period (see mcs/holdtime.py). The period is bisected on a grid of {GRID_N} points a decade from {LO:g} s to",
              f"{HI:g} s (12 % steps); the lowest clock is 1 / the longest period that passed, and the",
              "variants failing at the next grid point are named.", "",
              "| cell | condition | lowest clock | passes at | fails at | failing there |", "|---|---|---|---|---|---|"]

@@ -161,9 +161,8 @@ def report(cell, res):
              "A candidate is kept only if it also passes the library's sign-off at 1.2 V (mcs.verify: "
              "mos_tt 25 C and mos_ss 125 C at 1.2/1.08 V nominal +-10 %, 1 GHz and 10 MHz): a cell sized "
              "for a lower supply must still work at the supplies its Liberty states."
-             + (f" The spec asks this cell to hold its state with a {hold:g} s clock period; with the data at "
-                "every phase it does not (reports/low_clock.md), no size set changes that, so the loop does not "
-                "demand it: the unmet list carries it." if (hold := load(cell).hold_period) else ""), "",
+             + (f" A holding cell must also hold its state with a {hold:g} s clock period at both low-clock "
+                "conditions (mcs.holdtime, the same bench)." if (hold := load(cell).hold_period) else ""), "",
              *_previous_lines(res),
              *_limit_lines(res),
              *[f"Candidate `{n}` fails sign-off at {why}: not kept." for n, why in res.get("signoff", {}).items() if why],

@@ -186,12 +186,30 @@ def _nodes(ports, bench, k):
     return [role.get(p.upper(), f"nc{k}_{p}") for p in ports]
 
 
+# times in decks: 13 digits, so a 30 ps edge or a 100 ps guard keeps its place at
+# a 10 ms period (7 digits put a data edge on the clock edge there: a bench fault)
+TIME_FORMAT = ".12e"
+
+
 def _pwl(bits, period, t0, edge, vdd):
     pts = [(0.0, bits[0])]
     for k in range(1, len(bits)):
         if bits[k] != bits[k - 1]:
             pts += [(t0 + k * period, bits[k - 1]), (t0 + k * period + edge, bits[k])]
-    return " ".join(f"{t:.6e} {b * vdd:g}" for t, b in pts)
+    return " ".join(f"{t:{TIME_FORMAT}} {b * vdd:g}" for t, b in pts)
+
+
+def _clock_pwl(period, high, edge, tstop, vdd):
+    """The clock as PWL points up to tstop: rising edges at period / 2 + k
+    period.  Not a PULSE: ngspice places a PULSE's breakpoints by modular
+    arithmetic, and at a 10 ms period two of them landed 1e-16 s apart
+    (timestep too small at the last edge, or a wrong state there)."""
+    pts, k = [(0.0, 0)], 0
+    while period / 2 + k * period < tstop:
+        t = period / 2 + k * period
+        pts += [(t, 0), (t + edge, 1), (t + high, 1), (t + high + edge, 0)]
+        k += 1
+    return " ".join(f"{t:{TIME_FORMAT}} {b * vdd:g}" for t, b in pts)
 
 
 def _vectors(k, bench):
@@ -221,8 +239,7 @@ def write_deck(path, netlist, subckt, ports, cond, insts, period, load_ff, edge,
         b = v.bench
         t0 = LAUNCHES[b.launch] * period / 2
         lines += [f"* instance {k}: {v.label}", f"Vvdd{k} vdd{k} 0 {cond.vdd}",
-                  f"Vclk{k} clk{k} 0 PULSE(0 {cond.vdd} {period / 2:.6e} {edge:.6e} {edge:.6e} "
-                  f"{high - edge:.6e} {period:.6e})"]
+                  f"Vclk{k} clk{k} 0 PWL({_clock_pwl(period, high, edge, tstop, cond.vdd)})"]
         lines += [f"Vin{k}_{_node(p)} in{k}_{_node(p)} 0 PWL({_pwl(bits, period, t0 + v.shift.get(p, 0.0), edge, cond.vdd)})"
                   for p, bits in b.inputs.items()]
         lines += [f"Cout{k}_{_node(p)} out{k}_{_node(p)} 0 {load_ff}f" for p in b.outputs]

@@ -44,7 +44,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import layout, rules, simulate, spec, stick
+from . import holdtime, layout, rules, simulate, spec, stick
 from .build import build, write_atomic
 from .drc import run_drc
 from .lvs import run_lvs
@@ -589,14 +589,18 @@ def sweep(cell, freqs=FREQS, jobs=None, use_cache=True, log=print, progress=None
 def signoff_failure(ev, dut):
     """The first failure of the library's sign-off (mcs.verify's six
     conditions at 1.2 V, each of its periods, on the phase-covering bench),
-    or None.  A holding cell's hold period (spec: `hold`) is not part of it:
-    mcs_dfftspck_1 does not hold it with data at every phase (reports/
-    low_clock.md), no size set can change that, and the unmet list carries it
-    until a holding topology does."""
+    or None.  A holding cell (spec: `hold`) must also hold its state at the
+    spec's hold period at both low-clock conditions (mcs.holdtime)."""
     for per in PERIODS:
         _, bad = ev.run(dut, VTOP, per, SIGNOFF, sets=BENCH)
         if bad:
             return f"{bad.name} at {per * 1e9:g} ns"
+    hold = load(dut.cell).hold_period
+    if hold:
+        held = list(ev.pool.map(lambda c: (c, holdtime.run(dut.cell, c, hold, dut.netlist)), holdtime.CONDITIONS))
+        for c, (ok, bad) in held:
+            if not ok:
+                return f"does not hold at {c.name}, {hold:g} s period ({', '.join(bad)})"
     return None
 
 

@@ -11,7 +11,7 @@ from mcs import spec
 from mcs.errors import InputError
 from mcs.golden import SEQ10, Bench, expected, make_bench
 from mcs.simulate import (Condition, SeqResult, cell_bench, check_bench, check_signoff, run_bench,
-                          run_sequence, run_signoff, signoff_goldens, variants)
+                          run_sequence, run_signoff, signoff_goldens, variants, write_deck)
 
 CELLS = Path(__file__).resolve().parents[1] / "cells"
 FLOP = "mcs_dfftspc_1"
@@ -139,6 +139,37 @@ def test_a_flops_placements_cover_the_cycle_between_capturing_edges():
     # at a short period the guards stop at a quarter period
     short = [x.shift["D"] for x in variants(Bench(), 4e-10)[:5]]
     assert short[0] == pytest.approx(-1e-10) and short[-1] == pytest.approx(1e-10)
+
+
+def _pwl_points(deck, source):
+    line = next(l for l in deck.splitlines() if l.startswith(source + " "))
+    nums = [float(x) for x in line[line.index("PWL(") + 4:line.rindex(")")].split()]
+    return list(zip(nums[0::2], nums[1::2]))
+
+
+@pytest.mark.parametrize("period", [1e-9, 1e-2])
+def test_deck_edges_keep_their_place_at_any_period(period, tmp_path):
+    """At a 10 ms period the after-rise data edge still starts the hold guard
+    after the clock's 50 % point, and every clock edge is the bench's ramp
+    (7-digit times put them 1 ns off there, onto the clock edge; a PULSE
+    clock's own breakpoints stalled ngspice at its last edge)."""
+    insts = variants(Bench(), period)
+    edge = 50e-12
+    write_deck(tmp_path / "d.cir", tmp_path / "n.spice", FLOP, ["CLK", "D", "Q", "VDD", "VSS"], TT,
+               insts, period, 5, edge)
+    deck = (tmp_path / "d.cir").read_text()
+    assert "PULSE" not in deck
+    clk = _pwl_points(deck, "Vclk0")
+    rises = [(t0, t1) for (t0, v0), (t1, v1) in zip(clk, clk[1:]) if v0 == 0 and v1 > 0]
+    assert len(rises) == Bench().cycles + 1
+    for k, (t0, t1) in enumerate(rises):
+        assert t0 == pytest.approx(period / 2 + k * period, rel=1e-13)
+        assert t1 - t0 == pytest.approx(edge, rel=1e-6)
+    d = _pwl_points(deck, "Vin0_d")[1:]
+    g_h = spec.SIGNOFF["hold_guard_ps"] * 1e-12
+    t_clk50 = rises[0][0] + edge / 2
+    t_d50 = d[0][0] + edge / 2
+    assert t_d50 - t_clk50 == pytest.approx(g_h, rel=1e-6)
 
 
 def test_a_stage_is_placed_within_its_launch_half_and_a_buffer_on_its_edges():
