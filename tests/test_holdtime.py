@@ -91,22 +91,26 @@ def test_data_only_while_clk_is_low_hides_the_failure(tmp_path):
 INV = re.compile(r"^\.subckt sg13g2_inv_1\b.*?^\.ends", re.S | re.M | re.I)
 
 
-def _divide_by_2_deck(path, pex, period, cycles=12):
-    """A plain deck: the flop's Q through the kit's inverter to D, a PULSE
-    clock with 50 ps ramps, Gear integration; v(q) written out."""
+def _divide_by_2_deck(path, pex, period, cycles=12, cell=FLOP, cond=COND):
+    """A plain deck: the flop's Q through the kit's inverter to D (a reset
+    held inactive), a clock with 50 ps ramps written point by point here,
+    Gear integration; v(q) written out."""
     kit = simulate.pdk_paths()["stdcells"].read_text()
-    vdd = COND.vdd
-    nets = {"CLK": "ck", "D": "d", "Q": "q", "VDD": "vdd", "VSS": "0"}
-    ports = " ".join(nets[p] for p in simulate.subckt_ports(pex, FLOP))
-    path.write_text(f"""* {FLOP} as a divide-by-2, {COND.name}, period {period:g}
+    vdd = cond.vdd
+    nets = {"CLK": "ck", "D": "d", "Q": "q", "RESET_B": "vdd", "VDD": "vdd", "VSS": "0"}
+    ports = " ".join(nets[p] for p in simulate.subckt_ports(pex, cell))
+    clock = " ".join(f"{t!r} {v}" for k in range(cycles) for t, v in (
+        ((k + 0.5) * period, 0), ((k + 0.5) * period + 50e-12, vdd), ((k + 1) * period, vdd),
+        ((k + 1) * period + 50e-12, 0)))
+    path.write_text(f"""* {cell} as a divide-by-2, {cond.name}, period {period:g}
 .options method=gear
 .include {pex}
-.lib cornerMOSlv.lib {COND.corner}
-.temp {COND.temp}
+.lib cornerMOSlv.lib {cond.corner}
+.temp {cond.temp}
 {INV.search(kit).group(0)}
 Vdd vdd 0 {vdd}
-Vck ck 0 PULSE(0 {vdd} {period / 2} 50p 50p {period / 2 - 50e-12} {period})
-Xff {ports} {FLOP}
+Vck ck 0 PWL(0 0 {clock})
+Xff {ports} {cell}
 Xinv d q vdd 0 sg13g2_inv_1
 Cq q 0 5f
 .tran 5p {cycles * period} 0 {period / 200}
@@ -119,13 +123,13 @@ wrdata out.txt v(q)
 """)
 
 
-def _divides(tmp_path, pex, period):
+def _divides(tmp_path, pex, period, cell=FLOP, cond=COND):
     """True if Q alternates, at a logic level, just before each rising edge from the third on."""
-    work = tmp_path / f"{period:.3e}"
+    work = tmp_path / f"{cell}_{cond.name}_{period:.3e}"
     work.mkdir()
-    _divide_by_2_deck(work / "div2.cir", pex, period)
+    _divide_by_2_deck(work / "div2.cir", pex, period, cell=cell, cond=cond)
     t, q = simulate.run_ngspice(work / "div2.cir", 12 * period)
-    qs = np.interp([(k + 0.5) * period - 60e-12 for k in range(2, 12)], t, q) / COND.vdd
+    qs = np.interp([(k + 0.5) * period - 60e-12 for k in range(2, 12)], t, q) / cond.vdd
     bits = [1 if x > 0.75 else 0 if x < 0.25 else None for x in qs]
     return None not in bits and all(a != b for a, b in zip(bits, bits[1:]))
 
@@ -142,3 +146,19 @@ def test_committed_lowest_clock_agrees_with_a_plain_divide_by_2_deck(tmp_path):
     pex = cell_pex(FLOP, ROOT)
     assert _divides(tmp_path, pex, g[g.index(lo) - 1])
     assert not _divides(tmp_path, pex, g[g.index(hi) + 1])
+
+
+@pytest.mark.parametrize("cell", [c for c, i in spec.CELLS.items() if i.get("hold") and i["kind"] == "dff"])
+def test_holding_flops_divide_at_the_hold_period_in_a_plain_deck(cell, tmp_path):
+    """The holding flops' claim, re-measured by the plain deck: as a
+    divide-by-2 (D changes one CLK->Q after each rising edge, the case the
+    keepers of X are for) they divide with a clock period of
+    low_clock.hold_period_s at both low-clock conditions, where the fast flop
+    of the same family does not; and the committed data say they hold."""
+    hold = spec.LOW_CLOCK["hold_period_s"]
+    assert all(m is None for m in _committed(cell)["mhz"].values())
+    pex = cell_pex(cell, ROOT)
+    for cond in holdtime.CONDITIONS:
+        assert _divides(tmp_path, pex, hold, cell=cell, cond=cond), cond.name
+    fast = cell.replace("tspck", "tspc")
+    assert not _divides(tmp_path, cell_pex(fast, ROOT), hold, cell=fast)

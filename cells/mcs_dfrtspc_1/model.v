@@ -21,6 +21,10 @@ module mcs_dfrtspc_1 (CLK, D, RESET_B, Q
         else q_r <= D;
 `ifndef YOSYS  // a second driver of q_r; synthesis needs only the flop
     always @(notifier) q_r <= 1'bx;
+    // the reset is a level: held low from time 0 it clears the flop without
+    // a clock edge, also where the block above starts after RESET_B's first
+    // value is set (a cell clocked by another cell's X output)
+    always wait (RESET_B === 1'b0) begin q_r <= 1'b0; @(RESET_B); end
 `endif
     buf (Q, q_r);
 
