@@ -123,6 +123,7 @@ def build(st, net, gds_path):
         return (r.N_Y0, r.N_Y0 + w) if row == "n" else (r.P_Y1 - w, r.P_Y1)
 
     gate_at = {(g.col, g.row): devs[g.device] for g in st.gates}
+    activ = []      # each gate's diffusion: gate contacts keep Cnt.e from it
     for g in st.gates:
         dv = devs[g.device]
         lo, hi = span(g.row, dv.w)
@@ -143,6 +144,7 @@ def build(st, net, gds_path):
                 edge = abs(X(g.col + 2 * sgn) - xc) - nb.l / 2      # the neighbour's near poly edge
                 reach.append(edge - r.R["Gat_d"] if nb.w < dv.w - 1e-9 else edge)
         d.box(r.Activ, xc - reach[0], lo, xc + reach[1], hi)
+        activ.append(db.DBox(xc - reach[0], lo, xc + reach[1], hi))
 
     # contacts sit where both neighbouring gates' diffusion is; supply slots
     # pack them against the rail side, so the channel stays free for tracks
@@ -173,8 +175,6 @@ def build(st, net, gds_path):
         drawn.append((s.line, db.DBox(X(s.col) - hw, m0, X(s.col) + hw, m1)))
 
     track_y = {k: v[0] for k, v in st.tracks.items()}
-    n_top = max((r.N_Y0 + devs[g.device].w for g in st.gates if g.row == "n"), default=r.N_Y0)
-    p_bot = min((r.P_Y1 - devs[g.device].w for g in st.gates if g.row == "p"), default=r.P_Y1)
 
     # poly: each gate from endcap to endcap, joined to its contacts
     pads_by_col = {}
@@ -182,12 +182,16 @@ def build(st, net, gds_path):
         pads_by_col.setdefault(pad.col, []).append(pad)
         y = track_y[pad.track]
         c = r.R["Cnt_a"] / 2
-        if y - c - r.R["Cnt_e"] < n_top - 1e-9 or y + c + r.R["Cnt_e"] > p_bot + 1e-9:
+        cx = X(pad.col) + pad.dx
+        # Cnt.e from the diffusion actually drawn around it: a wide device
+        # elsewhere in the row takes no track from this column
+        keep = db.DBox(cx - c, y - c, cx + c, y + c).enlarged(r.R["Cnt_e"] - 1e-9, r.R["Cnt_e"] - 1e-9)
+        near = [a for a in activ if a.overlaps(keep)]
+        if near:
             raise InputError(st.path, pad.line,
                              f"gate contact at track {pad.track} (y {y}) is closer than Cnt.e "
-                             f"{r.R['Cnt_e']} to the diffusion (n top {n_top:.3f}, p bottom {p_bot:.3f}): "
-                             "the widths do not fit this stick")
-        cx = X(pad.col) + pad.dx
+                             f"{r.R['Cnt_e']} to the diffusion at x {near[0].left:.3f}..{near[0].right:.3f}, "
+                             f"y {near[0].bottom:.3f}..{near[0].top:.3f}: the widths do not fit this stick")
         d.cont(cx, y)
         d.box(r.GatPoly, cx - r.PAD_HW, y - r.PAD_HW, cx + r.PAD_HW, y + r.PAD_HW)
         d.box(r.Metal1, cx - r.M1_HW, y - c - r.R["M1_c1"], cx + r.M1_HW, y + c + r.R["M1_c1"])

@@ -43,10 +43,17 @@ def test_bad_stick_names_file_and_line_and_keeps_build(built, case, line, msg):
     assert _digest(built) == before
 
 
-def test_sizes_that_do_not_fit_the_stick(built):
+def test_sizes_that_do_not_fit_the_stick(built, tmp_path):
+    """The CLK contact of column 7 (track T4, 1.43 um, moved 0.10 um left)
+    sits over MN2's diffusion: at wn2 0.73 um its bottom edge is Cnt.e
+    0.14 um from the diffusion's top and it builds; 0.005 um wider it is
+    refused, naming the gate statement, and nothing built is replaced.  The
+    check is against the diffusion drawn around the contact: wider devices
+    elsewhere in the row take no track from it."""
+    build.build(FLOP, params={"wn2": 0.73}, out=tmp_path)
     before = _digest(built)
-    with pytest.raises(InputError, match=r"mcs_dfftspc_1\.stick:\d+: gate contact .* closer than Cnt.e"):
-        build.build(FLOP, params={"wn2": 0.6}, out=built)
+    with pytest.raises(InputError, match=r"mcs_dfftspc_1\.stick:\d+: gate contact at track T4 .* closer than Cnt.e"):
+        build.build(FLOP, params={"wn2": 0.735}, out=built)
     assert _digest(built) == before
 
 
