@@ -41,20 +41,16 @@ LOWEST_CLOCK_TCL = FLOW / "lowest_clock.tcl"
 # flow settings beyond the common ones.  Same die and settings for kit and ours.
 # The constraints are the spec's (mcs.sdc); `sdc_variant` picks a sub-table.
 BLOCKS = {
-    # with our holding reset flop in lib/, ours keeps its fast flop in the first
-    # stages only and holds the slow ones (flow/ripple8/ripple8_hold.v)
-    "ripple8": {"rtl": {"kit": "ripple8/ripple8.v", "ours": "ripple8/ripple8.v"}, "map_flops": True,
-                "if_cell": {"mcs_dfrtspck_1": {"rtl": "ripple8/ripple8_hold.v", "map_flops": False}}},
+    # ours: our fast flop in the first stages, static flops in the slow ones
+    # (flow/ripple8/ripple8_hold.v), so the block works at every corner
+    "ripple8": {"rtl": {"kit": "ripple8/ripple8.v", "ours": "ripple8/ripple8_hold.v"}, "map_flops": False},
     # with our 2/3 cell in lib/, ours is the classic chain of it instead; with
-    # the 2/3 cell with reset, the chain of that, its late cells holding ones
-    # once those are in lib/ too (later entries win)
+    # the 2/3 cell with reset, the chain of that (later entries win)
     "pdiv": {"rtl": {"kit": "pdiv/pdiv.v", "ours": "pdiv/pdiv.v"}, "map_flops": True,
              "if_cell": {"mcs_div23_1": {"rtl": "pdiv/pdiv_div23.v", "define": "DIV23",
                                          "sdc_variant": "div23", "map_flops": False},
                          "mcs_div23r_1": {"rtl": "pdiv/pdiv_div23r.v", "sdc_variant": "div23",
-                                          "map_flops": False},
-                         "mcs_div23rk_1": {"rtl": "pdiv/pdiv_div23rk.v", "sdc_variant": "div23",
-                                           "map_flops": False}}},
+                                          "map_flops": False}}},
     # Our cells only, RTL generated from our LEF (everycell_rtl); taps and
     # fillers are placed by the flow.  Short settings
     # keep it inside CI's budget; it is still placed, routed and signed off.

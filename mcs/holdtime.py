@@ -14,7 +14,7 @@ failure of the solver, not the cell).  The edges are the bench's at every
 period: stretching them, as this module once did, put a data edge the hold
 guard after the clock's 50 % point but inside its microsecond ramp, a hold
 violation of the bench, not of the cell (what had looked like ngspice
-merging the edges was the deck's 7-digit times: simulate.TIME_FORMAT).
+merging the edges was the deck's 7-digit times: simulate.deck_time).
 """
 import argparse
 import hashlib
@@ -155,7 +155,7 @@ def _hz(f):
 METHOD = ("mcs.holdtime.lowest_clock: the sign-off bench (data at every phase of the clock, a flop also "
           "as a divide-by-2; 5 fF) on the extracted netlist, bisected on a grid of {n} periods a decade "
           "from {lo:g} s to {hi:g} s")
-VERSION = "fmin-v5"
+VERSION = "fmin-v6"
 
 
 def fingerprint(cell):

@@ -186,9 +186,11 @@ def _nodes(ports, bench, k):
     return [role.get(p.upper(), f"nc{k}_{p}") for p in ports]
 
 
-# times in decks: 13 digits, so a 30 ps edge or a 100 ps guard keeps its place at
-# a 10 ms period (7 digits put a data edge on the clock edge there: a bench fault)
-TIME_FORMAT = ".12e"
+def deck_time(t):
+    """A time in a deck, in whole femtoseconds: a 30 ps edge or a 100 ps guard
+    keeps its place at a 10 ms period (7 digits put a data edge on the clock
+    edge there: a bench fault), and every source's times are exact."""
+    return f"{round(t * 1e15)}e-15"
 
 
 def _pwl(bits, period, t0, edge, vdd):
@@ -196,7 +198,7 @@ def _pwl(bits, period, t0, edge, vdd):
     for k in range(1, len(bits)):
         if bits[k] != bits[k - 1]:
             pts += [(t0 + k * period, bits[k - 1]), (t0 + k * period + edge, bits[k])]
-    return " ".join(f"{t:{TIME_FORMAT}} {b * vdd:g}" for t, b in pts)
+    return " ".join(f"{deck_time(t)} {b * vdd:g}" for t, b in pts)
 
 
 def _clock_pwl(period, high, edge, tstop, vdd):
@@ -209,7 +211,7 @@ def _clock_pwl(period, high, edge, tstop, vdd):
         t = period / 2 + k * period
         pts += [(t, 0), (t + edge, 1), (t + high, 1), (t + high + edge, 0)]
         k += 1
-    return " ".join(f"{t:{TIME_FORMAT}} {b * vdd:g}" for t, b in pts)
+    return " ".join(f"{deck_time(t)} {b * vdd:g}" for t, b in pts)
 
 
 def _vectors(k, bench):

@@ -44,8 +44,8 @@ def ripple_deck(cells, period, tstop, t_release):
     kit = simulate.INVERTER
     lines = [f"Vvdd vdd 0 {COND.vdd}",
              f"Vclk clk 0 PWL({simulate._clock_pwl(period, period / 2, EDGE, tstop, COND.vdd)})",
-             f"Vrb rb 0 PWL(0 0 {t_release:{simulate.TIME_FORMAT}} 0 "
-             f"{t_release + EDGE:{simulate.TIME_FORMAT}} {COND.vdd})"]
+             f"Vrb rb 0 PWL(0 0 {simulate.deck_time(t_release)} 0 "
+             f"{simulate.deck_time(t_release + EDGE)} {COND.vdd})"]
     for i, cell in enumerate(cells):
         pex = cell_pex(cell, ROOT)
         node = {"CLK": "clk" if i == 0 else f"n{i - 1}", "D": f"n{i}", "RESET_B": "rb", "Q": f"q{i}",
