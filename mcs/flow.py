@@ -44,13 +44,10 @@ BLOCKS = {
     # ours: our fast flop in the first stages, static flops in the slow ones
     # (flow/ripple8/ripple8_hold.v), so the block works at every corner
     "ripple8": {"rtl": {"kit": "ripple8/ripple8.v", "ours": "ripple8/ripple8_hold.v"}, "map_flops": False},
-    # with our 2/3 cell in lib/, ours is the classic chain of it instead; with
-    # the 2/3 cell with reset, the chain of that (later entries win)
+    # with our 2/3 cell in lib/, ours is the classic chain of it instead
     "pdiv": {"rtl": {"kit": "pdiv/pdiv.v", "ours": "pdiv/pdiv.v"}, "map_flops": True,
              "if_cell": {"mcs_div23_1": {"rtl": "pdiv/pdiv_div23.v", "define": "DIV23",
-                                         "sdc_variant": "div23", "map_flops": False},
-                         "mcs_div23r_1": {"rtl": "pdiv/pdiv_div23r.v", "sdc_variant": "div23",
-                                          "map_flops": False}}},
+                                         "sdc_variant": "div23", "map_flops": False}}},
     # Our cells only, RTL generated from our LEF (everycell_rtl); taps and
     # fillers are placed by the flow.  Short settings
     # keep it inside CI's budget; it is still placed, routed and signed off.
@@ -147,15 +144,15 @@ def everycell_rtl(lef, module):
 
 
 def variant(block, lib):
-    """The block's settings for this library: with --lib ours, the last cell
-    of ours named in if_cell that is in our LEF switches to its own RTL."""
+    """The block's settings for this library: with --lib ours, a cell of ours
+    named in if_cell that is in our LEF switches to its own RTL."""
     var = {**BLOCKS[block], "rtl": BLOCKS[block]["rtl"][lib]}
     lef = our_views()[0]["lef"]
     if lib == "ours" and lef.exists():
         cells = set(lef_macros(lef))
-        alts = [alt for cell, alt in var.get("if_cell", {}).items() if cell in cells]
-        if alts:
-            var.update(alts[-1])
+        for cell, alt in var.get("if_cell", {}).items():
+            if cell in cells:
+                var.update(alt)
     return var
 
 
@@ -472,6 +469,23 @@ def lowest_clock_lines(block, checks):
     return out
 
 
+def slow_stage_lines(block):
+    """The transistor-level confirmation of the block's lowest input clock
+    (reports/slow_stages.json, written by mcs.slowstage), if it was run."""
+    path = ROOT / "reports" / "slow_stages.json"
+    r = json.loads(path.read_text()).get(block) if path.exists() else None
+    if not r:
+        return []
+    at, below = r["runs"]["at"], r["runs"]["below"]
+    what = (f"the stages {', '.join(r['stages'])}" if "stages" in r else
+            f"the chain of {r['cells']} `{r['cell']}` at word {r['word']}")
+    return [f"Transistor-level confirmation (`python -m mcs.slowstage`, the {r['corner']} figure): {what}, "
+            f"extracted, at {r['condition']}: at the lowest input clock, {at['input_mhz']:g} MHz, it "
+            + ("works" if at["pass"] else "FAILS")
+            + f"; one grid step below, {below['input_mhz']:g} MHz, it "
+            + ("still works (the check is conservative by up to that step)." if below["pass"] else "fails."), ""]
+
+
 def write_report():
     """reports/blocks.md: every finished run side by side, kit against ours,
     with the commands; each block's flow/<block>/notes.md says why we win or lose."""
@@ -519,6 +533,7 @@ def write_report():
                       if (block, l) in results else failed.get((block, l), {}).get("lowest_clock"))
                   for l in BLOCKS[block]["rtl"]}
         lines += lowest_clock_lines(block, {l: c for l, c in checks.items() if c})
+        lines += slow_stage_lines(block)
     out = ROOT / "reports/blocks.md"
     out.parent.mkdir(exist_ok=True)
     out.write_text("\n".join(lines))

@@ -1,6 +1,7 @@
 """A 3-cell programmable divider of extracted mcs_div23_1 cells divides by
 every ratio 8..15 at typ and slow; the same chain with the modulus-control
-input swapped for the program input does not.  The extracted mcs_div45_1
+input swapped for the program input does not.  The settling the report
+states for the chain without reset is its model's.  The extracted mcs_div45_1
 divides by 4 with MC = 0 and by 5 with MC = 1 at typ and slow; wired with MC
 and CLK swapped it does not."""
 from concurrent.futures import ThreadPoolExecutor
@@ -80,3 +81,19 @@ def test_div23_starts_from_any_state_at_mos_fs(pex, tmp_path):
     goldens = simulate.signoff_goldens(ROOT / "cells" / cell / "model.v", cell, bench)
     r = simulate.run_signoff(pex, cell, None, simulate.Condition("mos_fs", 1.08, -40), bench, 1e-8, tmp_path)
     assert simulate.check_signoff(r, goldens).ok, ({k: v.outs for k, v in r.runs.items()}, goldens)
+
+
+def test_settled_after_counts_the_wrong_periods():
+    assert chain.settled_after([0, 4, 8, 18, 28, 38], 10) == 2     # two short periods, then right
+    assert chain.settled_after([0, 10, 20, 30], 10) == 0
+    assert chain.settled_after([0, 10, 20, 24], 10) is None        # still wrong at the end
+
+
+def test_the_reports_settling_is_the_models():
+    """reports/div23_chain.json's worst settling of the chain without reset,
+    recomputed from the model for the short chains (the long ones take minutes)."""
+    import json
+    stated = json.loads((ROOT / "reports" / "div23_chain.json").read_text())["settling"]
+    for n in (2, 3, 4):
+        res = chain.settling(n)
+        assert stated[str(n)]["worst_wrong_periods"] == max(r[0] for r in res.values())

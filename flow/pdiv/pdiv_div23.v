@@ -2,8 +2,9 @@
 // mcs_div23_1 dual-modulus cells, N = 64 + p (p = 0..63), the same ratio
 // range and ports as pdiv.v. Cell i is clocked by cell i-1's FOUT; cell 0's
 // active-low MODOUT_B, inverted, is the output pulse. The cells have no
-// reset: rst is unused and the chain settles from any state within one
-// output period (tb.v forces a start state in simulation).
+// reset: rst is unused, and from its worst start state the chain divides
+// wrong for up to five output periods (reports/div23_chain.md; tb.v forces a
+// start state in simulation).
 module pdiv (input clk, input rst, input [5:0] p, output out);
     wire [5:0] f, mb;
     mcs_div23_1 d0 (.CLK(clk),  .P(p[0]), .MODIN_B(mb[1]), .FOUT(f[0]), .MODOUT_B(mb[0]));

@@ -4,7 +4,8 @@ synchronous RTL (`flow/pdiv/pdiv.v`: a 7-bit down-counter with reload, eight
 flops and the compare/decrement logic). `--lib ours` is the classic form, a chain
 of six of our 2/3 prescaler cells (`flow/pdiv/pdiv_div23.v`, the same ratio
 range and ports; the cells have no reset, so the testbench forces their start
-state during rst). In the kit run the critical path is the cnt == 0 compare and
+state during rst; from its worst start state a chain of six divides wrong for
+up to five output periods, reports/div23_chain.md). In the kit run the critical path is the cnt == 0 compare and
 reload (or4, nor4, o21ai, a21oi: 0.73 ns of 0.93 ns at typ, see
 build/flow/pdiv_kit/sta_typ.log): replacing the flops alone moves fmax only
 by the difference in CLK->Q and setup; the 2/3 chain removes that logic.
