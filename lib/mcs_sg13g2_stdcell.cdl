@@ -70,27 +70,6 @@ MN6a Q QB VSS VSS sg13_lv_nmos m=1 w=0.34u l=0.13u ng=1
 MN6b Q QB VSS VSS sg13_lv_nmos m=1 w=0.34u l=0.13u ng=1
 .ENDS
 
-.SUBCKT mcs_dfftspck_1 CLK D Q VDD VSS
-*.PININFO CLK:I D:I Q:O VDD:B VSS:B
-MP1 a D VDD VDD sg13_lv_pmos m=1 w=0.48u l=0.13u ng=1
-MP2 X CLK a VDD sg13_lv_pmos m=1 w=0.48u l=0.13u ng=1
-MN1 X D VSS VSS sg13_lv_nmos m=1 w=0.3u l=0.13u ng=1
-MP3 Y CLK VDD VDD sg13_lv_pmos m=1 w=0.4u l=0.13u ng=1
-MN2 Y X b VSS sg13_lv_nmos m=1 w=0.6u l=0.13u ng=1
-MN3 b CLK VSS VSS sg13_lv_nmos m=1 w=0.6u l=0.13u ng=1
-MP4 QB Y VDD VDD sg13_lv_pmos m=1 w=0.48u l=0.13u ng=1
-MN4 QB CLK c VSS sg13_lv_nmos m=1 w=0.34u l=0.13u ng=1
-MN5 c Y VSS VSS sg13_lv_nmos m=1 w=0.34u l=0.13u ng=1
-MP5 Q QB VDD VDD sg13_lv_pmos m=1 w=0.48u l=0.13u ng=1
-MN6 Q QB VSS VSS sg13_lv_nmos m=1 w=0.34u l=0.13u ng=1
-MPK1 Y QB k1 VDD sg13_lv_pmos m=1 w=0.3u l=0.13u ng=1
-MPK2 k1 QB VDD VDD sg13_lv_pmos m=1 w=0.3u l=0.13u ng=1
-MPK3 QB Q k2 VDD sg13_lv_pmos m=1 w=0.3u l=0.13u ng=1
-MPK4 k2 Q VDD VDD sg13_lv_pmos m=1 w=0.3u l=0.13u ng=1
-MNK1 QB Q k3 VSS sg13_lv_nmos m=1 w=0.3u l=0.13u ng=1
-MNK2 k3 Q c VSS sg13_lv_nmos m=1 w=0.3u l=0.13u ng=1
-.ENDS
-
 .SUBCKT mcs_tap VDD VSS
 *.PININFO VDD:B VSS:B
 .ENDS

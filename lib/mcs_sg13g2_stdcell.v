@@ -63,6 +63,10 @@ module mcs_dfrtspc_1 (CLK, D, RESET_B, Q
         else q_r <= D;
 `ifndef YOSYS  // a second driver of q_r; synthesis needs only the flop
     always @(notifier) q_r <= 1'bx;
+    // the reset is a level: held low from time 0 it clears the flop without
+    // a clock edge, also where the block above starts after RESET_B's first
+    // value is set (a cell clocked by another cell's X output)
+    always wait (RESET_B === 1'b0) begin q_r <= 1'b0; @(RESET_B); end
 `endif
     buf (Q, q_r);
 
@@ -152,6 +156,10 @@ module mcs_dfrtspc_2 (CLK, D, RESET_B, Q
         else q_r <= D;
 `ifndef YOSYS  // a second driver of q_r; synthesis needs only the flop
     always @(notifier) q_r <= 1'bx;
+    // the reset is a level: held low from time 0 it clears the flop without
+    // a clock edge, also where the block above starts after RESET_B's first
+    // value is set (a cell clocked by another cell's X output)
+    always wait (RESET_B === 1'b0) begin q_r <= 1'b0; @(RESET_B); end
 `endif
     buf (Q, q_r);
 
@@ -173,46 +181,6 @@ module mcs_dfrtspc_2 (CLK, D, RESET_B, Q
         $width(posedge CLK, 200, 0, notifier);
         $width(negedge CLK, 200, 0, notifier);
         $width(negedge RESET_B, 200, 0, notifier);
-`endif
-    endspecify
-endmodule
-`endcelldefine
-
-// mcs_dfftspck_1: positive-edge D flip-flop (TSPC) with keepers, drive 1, no reset.
-// Q is X until the first rising clock edge; a timing-check violation sets Q to X.
-`timescale 1ps/1ps
-`celldefine
-module mcs_dfftspck_1 (CLK, D, Q
-`ifdef USE_POWER_PINS
-    , VDD, VSS
-`endif
-);
-    input CLK, D;
-    output Q;
-`ifdef USE_POWER_PINS
-    inout VDD, VSS;
-`endif
-    reg q_r;
-    reg notifier;
-
-    always @(posedge CLK) q_r <= D;
-`ifndef YOSYS  // a second driver of q_r; synthesis needs only the flop
-    always @(notifier) q_r <= 1'bx;
-`endif
-    buf (Q, q_r);
-
-    // Placeholder values in ps (integers: Yosys turns real specify values into
-    // strings); the Liberty file carries the characterised timing.
-    specify
-        (posedge CLK => (Q +: D)) = (100, 100);
-`ifdef YOSYS  // Yosys's specify parser takes no notifier argument and no $width
-        $setup(D, posedge CLK, 50);
-        $hold(posedge CLK, D, 50);
-`else
-        $setup(D, posedge CLK, 50, notifier);
-        $hold(posedge CLK, D, 50, notifier);
-        $width(posedge CLK, 200, 0, notifier);
-        $width(negedge CLK, 200, 0, notifier);
 `endif
     endspecify
 endmodule

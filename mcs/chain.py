@@ -56,11 +56,11 @@ def _swapped(ports, swap):
     return ports
 
 
-def _ratios(netlist, cond, title, lines, outs, ratio_max, period, workdir, edge_ps):
+def _ratios(netlist, cond, title, lines, outs, ratio_max, period, workdir, edge_ps, settle=SETTLE):
     """One deck of `lines` driven by the input clock; per output node, the
-    input clocks between consecutive falling edges after SETTLE output periods."""
+    input clocks between consecutive falling edges after `settle` output periods."""
     edge = edge_ps * 1e-12
-    tstop = (SETTLE + 3) * ratio_max * period
+    tstop = (settle + 3) * ratio_max * period
     body = [f"Vvdd vdd 0 {cond.vdd}",
             f"Vclk clk 0 PULSE(0 {cond.vdd} {period / 2:.6e} {edge:.6e} {edge:.6e} "
             f"{period / 2 - edge:.6e} {period:.6e})"] + lines
@@ -72,21 +72,24 @@ def _ratios(netlist, cond, title, lines, outs, ratio_max, period, workdir, edge_
     res = []
     for v in vs:
         falls = [tc for tc, d in simulate._crossings(t, v, cond.vdd / 2, 0, tstop) if d < 0]
-        res.append([int(round(g)) for g in np.diff(falls)[SETTLE:] / period])
+        res.append([int(round(g)) for g in np.diff(falls)[settle:] / period])
     return res
 
 
 def run_chain(netlist, cond, words, n, period, workdir, *, subckt=CELL, ports=None,
               edge_ps=50.0, load_ff=5.0, swap=None):
     """Input clocks between consecutive falling edges of the output, per
-    program word, after SETTLE output periods.  `swap` (a pair of ports) wires
+    program word, after SETTLE output periods (n - 1 for a longer chain).  `swap` (a pair of ports) wires
     the cells with those two ports exchanged: a damaged chain for tests."""
     ports = _swapped(ports or simulate.subckt_ports(netlist, subckt), swap)
     lines = []
     for k, w in enumerate(words):
         lines += _chain(k, w, n, ports, subckt, load_ff)
+    # from its worst start state a chain of n cells divides wrong for n - 1
+    # output periods (reports/div23_chain.md)
     got = _ratios(netlist, cond, f"{n}-cell {subckt} chain", lines,
-                  [f"m{k}_0" for k in range(len(words))], 2 ** (n + 1) - 1, period, workdir, edge_ps)
+                  [f"m{k}_0" for k in range(len(words))], 2 ** (n + 1) - 1, period, workdir, edge_ps,
+                  max(SETTLE, n - 1))
     return dict(zip(words, got))
 
 

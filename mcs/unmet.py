@@ -22,7 +22,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import damage, spec
+from . import damage, slowstage, spec
 
 ROOT = spec.ROOT
 LIB = ROOT / "lib"
@@ -268,8 +268,19 @@ def holding_cells():
 
 
 def blocks_every_corner():
-    return _flag("reports/blocks.json", "every_block_every_corner_lowest_clock",
-                 "the flow does not check the lowest clock of dynamic instances (reports/blocks.json)")
+    """Every block passes the flow's lowest-clock check at every corner, and
+    the transistor-level simulation of each block of ours (mcs.slowstage)
+    works at the lowest input clock the check states."""
+    value, evidence = _flag("reports/blocks.json", "every_block_every_corner_lowest_clock",
+                            "the flow does not check the lowest clock of dynamic instances (reports/blocks.json)")
+    slow = _json("reports/slow_stages.json") or {}
+    runs = {b: r["runs"]["at"] for b, r in slow.items() if isinstance(r, dict) and "runs" in r}
+    missing = [b for b in slowstage.CONFIRM if b not in runs]
+    failing = [f"{b} at {r['input_mhz']:g} MHz" for b, r in runs.items() if not r["pass"]]
+    if value is None or missing:
+        return None, evidence if value is None else f"reports/slow_stages.json lacks {', '.join(missing)}"
+    confirm = ("transistor level fails: " + ", ".join(failing)) if failing else "transistor level confirms every block"
+    return float(value and not failing), f"{evidence}; {confirm} (reports/slow_stages.json)"
 
 
 def _kit_fraction(ours, theirs, within, what):

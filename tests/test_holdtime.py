@@ -146,19 +146,3 @@ def test_committed_lowest_clock_agrees_with_a_plain_divide_by_2_deck(tmp_path):
     pex = cell_pex(FLOP, ROOT)
     assert _divides(tmp_path, pex, g[g.index(lo) - 1])
     assert not _divides(tmp_path, pex, g[g.index(hi) + 1])
-
-
-@pytest.mark.parametrize("cell", [c for c, i in spec.CELLS.items() if i.get("hold") and i["kind"] == "dff"])
-def test_holding_flops_divide_at_the_hold_period_in_a_plain_deck(cell, tmp_path):
-    """The holding flops' claim, re-measured by the plain deck: as a
-    divide-by-2 (D changes one CLK->Q after each rising edge, the case the
-    keepers of X are for) they divide with a clock period of
-    low_clock.hold_period_s at both low-clock conditions, where the fast flop
-    of the same family does not; and the committed data say they hold."""
-    hold = spec.LOW_CLOCK["hold_period_s"]
-    assert all(m is None for m in _committed(cell)["mhz"].values())
-    pex = cell_pex(cell, ROOT)
-    for cond in holdtime.CONDITIONS:
-        assert _divides(tmp_path, pex, hold, cell=cell, cond=cond), cond.name
-    fast = cell.replace("tspck", "tspc")
-    assert not _divides(tmp_path, cell_pex(fast, ROOT), hold, cell=fast)

@@ -1,8 +1,7 @@
 """A ripple counter of our extracted flops at mos_ff 1.32 V 125 C (the deck
 mcs.slowstage confirms ripple8's lowest input clock with): it counts while
-every dynamic stage's clock is above its cell's lowest clock, miscounts once
-the last stage's clock falls below it, and counts again at that input clock
-when that stage is the holding flop."""
+every dynamic stage's clock is above its cell's lowest clock and miscounts
+once the last stage's clock falls below it."""
 import json
 
 import pytest
@@ -10,7 +9,7 @@ import pytest
 from mcs import slowstage
 from mcs.simulate import ROOT
 
-FAST, HOLD = "mcs_dfrtspc_1", "mcs_dfrtspck_1"
+FAST = "mcs_dfrtspc_1"
 
 
 def _limit_mhz(cell):
@@ -20,7 +19,6 @@ def _limit_mhz(cell):
 @pytest.mark.parametrize("cells, factor, counts", [
     ([FAST] * 3, 1.5, True),          # stage 2 at 1.5 x its lowest clock
     ([FAST] * 3, 1 / 1.5, False),     # stage 2 at 1 / 1.5 of it
-    ([FAST, FAST, HOLD], 1 / 1.5, True),
 ])
 def test_ripple_counts_while_each_dynamic_stage_is_fast_enough(cells, factor, counts, tmp_path):
     f_in = 4 * _limit_mhz(FAST) * factor       # stage 2 runs at a quarter of the input

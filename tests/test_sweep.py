@@ -302,28 +302,3 @@ def test_sweep_refines_where_it_is_told(monkeypatch, refine_at, refined):
     res = sweep.sweep(CELL, freqs=[1e8, 1e9], jobs=1, progress=sweep.Progress(quiet=True), refine_at=refine_at)
     assert [r["freq"] for r in res["refine"]] == refined and res["refine_mode"] == refine_at
     assert all(r["steps"] and all(not s.get("kept") for s in r["steps"]) for r in res["refine"])
-
-
-def test_the_loop_signs_off_on_the_phase_covering_bench(cache, tmp_path):
-    """The keeper flop with its evaluate stack at 0.34 um (its hand size
-    before the phase-covering bench) passes every sign-off condition at
-    1 GHz with D changing on the falling edge alone (one instance, the old
-    bench), and the loop's sign-off refuses it all the same: Y does not fall
-    against its keeper within the 250 ps after the rising edge at which the
-    phase-covering bench changes D."""
-    from mcs import simulate
-    cell = "mcs_dfftspck_1"
-    dut = sweep.layout_dut(cell, {**load(cell).params, "wn2": 0.34})
-    for cond in simulate.SIX_CONDITIONS:
-        r = simulate.run_bench(dut.netlist, cell, None, cond, dut.bench, 1e-9, tmp_path / cond.name)
-        assert simulate.check_bench(r, dut.golden["at_fall"]).ok, cond.name
-    ev = sweep.Evaluator(4, sweep.Progress(quiet=True))
-    why = sweep.signoff_failure(ev, dut)
-    ev.pool.shutdown()
-    assert why and why.endswith("at 1 ns"), why
-    assert any("after_rise" in r["error"] for r in _cached(cache) if not r["ok"])
-
-
-def _cached(cache):
-    import json
-    return [json.loads(p.read_text()) for p in (cache / "sim").rglob("*.json")]

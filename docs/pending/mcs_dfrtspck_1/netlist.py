@@ -2,8 +2,9 @@
 active-low reset RESET_B, with a keeper on every dynamic node (a slow stage
 of a ripple counter: holds its state with the clock stopped).
 
-mcs_dfrtspc_1 (reset on X and QB: MPRX, MNRX, MPRQ, MNRQ) with the keepers of
-mcs_dfftspck_1 (see its netlist for why each is gated as it is).  X's keeper
+mcs_dfrtspc_1 (reset on X and QB: MPRX, MNRX, MPRQ, MNRQ) with a keeper on
+X, Y and QB, each gated so that it acts only while its node floats
+(docs/holding_cells.md says why each is gated as it is).  X's keeper
 also passes MNKR (gate RESET_B): reset must raise X through MPRX even with
 CLK stopped high, which a keeper to VSS would fight; QB's n keeper goes to c,
 above MNRQ, so reset cuts it too.  wn2 0.70: with Y's keeper restoring Y once

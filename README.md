@@ -13,7 +13,7 @@ make test     # the test suite (sets up and builds what it needs first), as CI r
 ```
 
 `make` uses every core by default (`JOBS=N` or `make -jN` to change it) and
-prints a line per cell as it is signed off (`[k/26 signed off] cell: PASS`);
+prints a line per cell as it is signed off (`[k/25 signed off] cell: PASS`);
 on a clean clone it rewrites no committed file (the views and reports it
 writes come out byte for byte as committed). Times on a clean clone with 2
 cores are in [reports/benchmarks.md](reports/benchmarks.md) (rows "README's
@@ -65,7 +65,6 @@ Library prefix: `mcs_` (the kit's is `sg13g2_`).
 | cell | what |
 |---|---|
 | `mcs_dfftspc_1` | positive-edge TSPC D flip-flop, drive 1, static output inverter |
-| `mcs_dfftspck_1` | the same with keepers on Y and QB; with D at every phase of the clock it works down to 1.26 MHz at mos_ff 1.32 V 125 C and 28.2 kHz at mos_ss 1.08 V 125 C (the plain flop: 3.98 MHz, 79.4 kHz; [reports/low_clock.md](reports/low_clock.md), `make low-clock`), not the 10 ms it was drawn for: that hold is a row of the unmet list |
 | `mcs_dfrtspc_1` | TSPC D flip-flop, drive 1, asynchronous active-low reset `RESET_B` |
 | `mcs_dfftspc_2`, `mcs_dfrtspc_2` | the same flops at drive 2: output inverter in two fingers |
 | `mcs_div2tspc_1` | TSPC divide-by-2: the D flop with its first stage fed from its own QB |
@@ -261,9 +260,10 @@ ORFS on ihp-sg13g2 (`$FLOW_HOME`), then the kit's DRC (`run_drc.py
 -include_fillers`, Icarus on the routed netlist, and OpenSTA with the flow's
 SPEF; any failure fails the command. `python -m mcs.flow report` writes
 [reports/blocks.md](reports/blocks.md): an 8-bit ripple counter
-(`flow/ripple8`) and a programmable divider by 64..127 (`flow/pdiv`: the kit
-run is the synchronous RTL, ours a chain of six `mcs_div23_1`), kit alone
-against kit plus ours, at typ and slow. The every-cell block
+(`flow/ripple8`: ours with our fast flop in its first two stages and the
+kit's static flop in the slow ones) and a programmable divider by 64..127 (`flow/pdiv`:
+the kit run is the synchronous RTL, ours a chain of six `mcs_div23_1`), kit
+alone against kit plus ours, at typ, slow and fast. The every-cell block
 (`flow/everycell`, RTL generated from our LEF, our taps and fillers) places
 and routes every cell of ours once and runs in the test suite
 (`tests/test_flow.py`, about 2 minutes here). Every run's constraints come
@@ -341,10 +341,17 @@ block on any violation (its failed.json keeps the check's results).
 [reports/blocks.md](reports/blocks.md) states per corner the instances
 checked, the violations and the block's lowest input clock: the highest,
 over its dynamic instances, of the cell's lowest clock times the
-instance's longest clock period in input periods. ripple8 with our flops
-fails it at typ (and fast): its last two stages run at 1/64 and 1/128 of
-the 500 MHz clock, below `mcs_dfrtspc_1`'s lowest clock at mos_ff 1.32 V
-125 C.
+instance's longest clock period in input periods. With our dynamic flop in
+all eight stages ripple8 failed it at typ and fast (its last stages ran at
+1/64 and 1/128 of the 500 MHz clock, below `mcs_dfrtspc_1`'s lowest clock
+at mos_ff 1.32 V 125 C); it now takes our fast flop in the first two stages
+only and the kit's static flop in the others (`flow/ripple8/ripple8_hold.v`;
+our holding flops are drawn but not yet in the library: docs/pending), and
+passes at every corner. `python -m mcs.slowstage` then simulates the
+slowest dynamic stages of each block of ours at transistor level (extracted
+cells, mos_ff 1.32 V 125 C) at the lowest input clock the check states,
+and one grid step below (reports/slow_stages.json, quoted in
+reports/blocks.md).
 
 ## What sign-off means here
 

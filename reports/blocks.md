@@ -12,13 +12,15 @@ gate-level simulation's VCD (zero-delay, so no glitch power). Wall times are one
 
 | lib | corner | cell area um2 | worst slack ns | fmax MHz | power uW | DRC | LVS | gate-level sim | flow / total s |
 |---|---|---|---|---|---|---|---|---|---|
-| kit | typ | 573.35 | 1.6709 | 3038.8 | 125.565 | 0 errors | match | PASS counts 600 edges | 110 / 227 |
-| kit | slow | 573.35 | 1.4779 | 1915.4 | 102.085 | 0 errors | match | PASS counts 600 edges | 110 / 227 |
-| ours | typ | 355.62 | 1.6447 | 2814.7 | 44.579 | 0 errors | match | PASS counts 600 edges | 105 / 200 |
-| ours | slow | 355.62 | 1.4245 | 1737.5 | 35.268 | 0 errors | match | PASS counts 600 edges | 105 / 200 |
+| kit | typ | 573.35 | 1.6709 | 3038.8 | 125.565 | 0 errors | match | PASS counts 600 edges | 65 / 138 |
+| kit | slow | 573.35 | 1.4779 | 1915.4 | 102.085 | 0 errors | match | PASS counts 600 edges | 65 / 138 |
+| kit | fast | 573.35 | 1.7837 | 4622.2 | 154.937 | 0 errors | match | PASS counts 600 edges | 65 / 138 |
+| ours | typ | 518.92 | 1.6534 | 2885.2 | 66.048 | 0 errors | match | PASS counts 600 edges | 98 / 203 |
+| ours | slow | 518.92 | 1.4387 | 1781.7 | 52.752 | 0 errors | match | PASS counts 600 edges | 98 / 203 |
+| ours | fast | 518.92 | 1.7746 | 4436.2 | 82.808 | 0 errors | match | PASS counts 600 edges | 98 / 203 |
 
-- kit: `python -m mcs.flow ripple8 --lib kit --corner typ --corner slow`; masters: sg13g2_buf_1, sg13g2_dfrbpq_1, sg13g2_fill_1, sg13g2_fill_2, sg13g2_inv_2
-- ours: `python -m mcs.flow ripple8 --lib ours --corner typ --corner slow`; masters: mcs_dfrtspc_1, sg13g2_buf_1, sg13g2_fill_1, sg13g2_fill_2, sg13g2_inv_2
+- kit: `python -m mcs.flow ripple8 --lib kit --corner typ --corner slow --corner fast`; masters: sg13g2_buf_1, sg13g2_dfrbpq_1, sg13g2_fill_1, sg13g2_fill_2, sg13g2_inv_2
+- ours: `python -m mcs.flow ripple8 --lib ours --corner typ --corner slow --corner fast`; masters: mcs_dfrtspc_1, sg13g2_buf_1, sg13g2_dfrbpq_1, sg13g2_fill_1, sg13g2_fill_2, sg13g2_inv_2
 
 What the rows compare: the same RTL (`flow/ripple8/ripple8.v`, eight toggle
 stages, stage i clocked by ~q[i-1], asynchronous active-low reset); with
@@ -33,24 +35,34 @@ um2 against the kit's 49.0 um2 `sg13g2_dfrbpq_1` (12.96 x 3.78 um), and its cloc
 small gates instead of a master-slave pair, so the eight flops and their clock
 power shrink; but stage 0's toggle loop (CLK->Q, the inverter, setup) is
 slower through the TSPC flop than through the kit's flop at typ and slow.
-What STA does not check: the TSPC flops are dynamic, and the later stages run
-at ever lower clocks (below).
+What STA does not check, the flow's lowest-clock check does (below): the TSPC
+flops are dynamic, and the later stages run at ever lower clocks.
 
-Lowest input clock: the slowest-clocked dynamic instance, a `mcs_dfrtspc_1`, runs at 1/128 of the input clock; its lowest working clock (`lib/char/mcs_dfrtspc_1_fmin.json`, the phase-covering sign-off bench) sets the input's:
-- mos_ss_1.08V_125C: 0.1779 MHz x 128 = 22.77 MHz; the stated 500 MHz clock meets it.
-- mos_ff_1.32V_125C: 7.937 MHz x 128 = 1016 MHz; the stated 500 MHz clock does NOT: stage clock 3.906 MHz.
+Lowest-clock check (`flow/lowest_clock.tcl`), --lib kit:
+- typ (mos_ff_1.32V_125C): 0 dynamic instances checked, 0 violations.
+- slow (mos_ss_1.08V_125C): 0 dynamic instances checked, 0 violations.
+- fast (mos_ff_1.32V_125C): 0 dynamic instances checked, 0 violations.
+
+Lowest-clock check (`flow/lowest_clock.tcl`), --lib ours:
+- typ (mos_ff_1.32V_125C): 2 dynamic instances checked, 0 violations; lowest input clock 15.87 MHz = 7.937 MHz x 2, the lowest clock of `mcs_dfrtspc_1` times the longest period of clock q0 at `st[1].fast.ff` in input periods; the stated 500 MHz clock meets it.
+- slow (mos_ss_1.08V_125C): 2 dynamic instances checked, 0 violations; lowest input clock 0.3558 MHz = 0.1779 MHz x 2, the lowest clock of `mcs_dfrtspc_1` times the longest period of clock q0 at `st[1].fast.ff` in input periods; the stated 500 MHz clock meets it.
+- fast (mos_ff_1.32V_125C): 2 dynamic instances checked, 0 violations; lowest input clock 15.87 MHz = 7.937 MHz x 2, the lowest clock of `mcs_dfrtspc_1` times the longest period of clock q0 at `st[1].fast.ff` in input periods; the stated 500 MHz clock meets it.
+
+Transistor-level confirmation (`python -m mcs.slowstage`, the fast figure): the stages mcs_dfrtspc_1, mcs_dfrtspc_1, extracted, at mos_ff_1.32V_125C: at the lowest input clock, 15.874 MHz, it works; one grid step below, 14.1477 MHz, it fails.
 
 ## pdiv
 
 | lib | corner | cell area um2 | worst slack ns | fmax MHz | power uW | DRC | LVS | gate-level sim | flow / total s |
 |---|---|---|---|---|---|---|---|---|---|
-| kit | typ | 927.16 | 0.9506 | 952.9 | 386.739 | 0 errors | match | PASS divides by 64, 127, 101, 69 | 167 / 301 |
-| kit | slow | 927.16 | 0.3332 | 599.9 | 310.541 | 0 errors | match | PASS divides by 64, 127, 101, 69 | 167 / 301 |
-| ours | typ | 326.59 | 1.4791 | 1919.8 | 27.022 | 0 errors | match | PASS divides by 64, 127, 101, 69 | 103 / 199 |
-| ours | slow | 326.59 | 1.1561 | 1185.0 | 21.443 | 0 errors | match | PASS divides by 64, 127, 101, 69 | 103 / 199 |
+| kit | typ | 927.16 | 0.9506 | 952.9 | 386.739 | 0 errors | match | PASS divides by 64, 127, 101, 69 | 81 / 180 |
+| kit | slow | 927.16 | 0.3332 | 599.9 | 310.541 | 0 errors | match | PASS divides by 64, 127, 101, 69 | 81 / 180 |
+| kit | fast | 927.16 | 1.312 | 1453.5 | 479.154 | 0 errors | match | PASS divides by 64, 127, 101, 69 | 81 / 180 |
+| ours | typ | 326.59 | 1.4791 | 1919.8 | 27.134 | 0 errors | match | PASS divides by 64, 127, 101, 69 | 108 / 202 |
+| ours | slow | 326.59 | 1.1561 | 1185.0 | 21.531 | 0 errors | match | PASS divides by 64, 127, 101, 69 | 108 / 202 |
+| ours | fast | 326.59 | 1.6689 | 3020.1 | 33.284 | 0 errors | match | PASS divides by 64, 127, 101, 69 | 108 / 202 |
 
-- kit: `python -m mcs.flow pdiv --lib kit --corner typ --corner slow`; masters: sg13g2_a21o_1, sg13g2_a21oi_1, sg13g2_a221oi_1, sg13g2_buf_1, sg13g2_buf_4, sg13g2_dfrbpq_1, sg13g2_fill_1, sg13g2_fill_2, sg13g2_inv_1, sg13g2_nand2_1, sg13g2_nand3_1, sg13g2_nor2b_1, sg13g2_nor3_1, sg13g2_nor4_2, sg13g2_o21ai_1, sg13g2_or2_1, sg13g2_or2_2, sg13g2_or4_1, sg13g2_tiehi, sg13g2_xnor2_1, sg13g2_xor2_1
-- ours: `python -m mcs.flow pdiv --lib ours --corner typ --corner slow`; masters: mcs_div23_1, sg13g2_buf_1, sg13g2_fill_1, sg13g2_fill_2, sg13g2_inv_2, sg13g2_tielo
+- kit: `python -m mcs.flow pdiv --lib kit --corner typ --corner slow --corner fast`; masters: sg13g2_a21o_1, sg13g2_a21oi_1, sg13g2_a221oi_1, sg13g2_buf_1, sg13g2_buf_4, sg13g2_dfrbpq_1, sg13g2_fill_1, sg13g2_fill_2, sg13g2_inv_1, sg13g2_nand2_1, sg13g2_nand3_1, sg13g2_nor2b_1, sg13g2_nor3_1, sg13g2_nor4_2, sg13g2_o21ai_1, sg13g2_or2_1, sg13g2_or2_2, sg13g2_or4_1, sg13g2_tiehi, sg13g2_xnor2_1, sg13g2_xor2_1
+- ours: `python -m mcs.flow pdiv --lib ours --corner typ --corner slow --corner fast`; masters: mcs_div23_1, sg13g2_buf_1, sg13g2_fill_1, sg13g2_fill_2, sg13g2_inv_2, sg13g2_tielo
 
 What the rows compare: a divider by N = 64 + p (p = 0..63, six input bits),
 one out pulse per N clk cycles, synchronous reset. `--lib kit` is the natural
@@ -58,7 +70,8 @@ synchronous RTL (`flow/pdiv/pdiv.v`: a 7-bit down-counter with reload, eight
 flops and the compare/decrement logic). `--lib ours` is the classic form, a chain
 of six of our 2/3 prescaler cells (`flow/pdiv/pdiv_div23.v`, the same ratio
 range and ports; the cells have no reset, so the testbench forces their start
-state during rst). In the kit run the critical path is the cnt == 0 compare and
+state during rst; from its worst start state a chain of six divides wrong for
+up to five output periods, reports/div23_chain.md). In the kit run the critical path is the cnt == 0 compare and
 reload (or4, nor4, o21ai, a21oi: 0.73 ns of 0.93 ns at typ, see
 build/flow/pdiv_kit/sta_typ.log): replacing the flops alone moves fmax only
 by the difference in CLK->Q and setup; the 2/3 chain removes that logic.
@@ -71,17 +84,29 @@ about 2x at typ and slow. The loop sized `mcs_div23_1` for 1 GHz at all 45
 worst-case conditions (hand sizes at 1.05 V; its limit at 1.2 V is
 1778 MHz). An earlier record (316 MHz, then 1587 MHz for this chain) came
 from a bench artifact, not the cell: see docs/bench.md, start states.
-What STA does not check: the 2/3 cells are dynamic, and the chain's later
-cells run at ever lower and varying clocks (below).
+What STA does not check, the flow's lowest-clock check does (below): the 2/3
+cells are dynamic, and the chain's later cells run at ever lower and varying
+clocks.
 
-Lowest input clock (div23): the slowest-clocked dynamic instance, a `mcs_div23_1`, runs at 1/63 of the input clock; its lowest working clock (`lib/char/mcs_div23_1_fmin.json`, the phase-covering sign-off bench) sets the input's:
-- mos_ss_1.08V_125C: 0.1259 MHz x 63 = 7.932 MHz; the stated 500 MHz clock meets it.
-- mos_ff_1.32V_125C: 5 MHz x 63 = 315 MHz; the stated 500 MHz clock meets it.
+Lowest-clock check (`flow/lowest_clock.tcl`), --lib kit:
+- typ (mos_ff_1.32V_125C): 0 dynamic instances checked, 0 violations.
+- slow (mos_ss_1.08V_125C): 0 dynamic instances checked, 0 violations.
+- fast (mos_ff_1.32V_125C): 0 dynamic instances checked, 0 violations.
+
+Lowest-clock check (`flow/lowest_clock.tcl`), --lib ours:
+- typ (mos_ff_1.32V_125C): 6 dynamic instances checked, 0 violations; lowest input clock 315 MHz = 5 MHz x 63, the lowest clock of `mcs_div23_1` times the longest period of clock f4 at `d5` in input periods; the stated 500 MHz clock meets it.
+- slow (mos_ss_1.08V_125C): 6 dynamic instances checked, 0 violations; lowest input clock 7.932 MHz = 0.1259 MHz x 63, the lowest clock of `mcs_div23_1` times the longest period of clock f4 at `d5` in input periods; the stated 500 MHz clock meets it.
+- fast (mos_ff_1.32V_125C): 6 dynamic instances checked, 0 violations; lowest input clock 315 MHz = 5 MHz x 63, the lowest clock of `mcs_div23_1` times the longest period of clock f4 at `d5` in input periods; the stated 500 MHz clock meets it.
+
+Transistor-level confirmation (`python -m mcs.slowstage`, the fast figure): the chain of 6 `mcs_div23_1` at word 63, extracted, at mos_ff_1.32V_125C: at the lowest input clock, 315 MHz, it works; one grid step below, 280.744 MHz, it still works (the check is conservative by up to that step).
 
 ## everycell
 
 | lib | corner | cell area um2 | worst slack ns | fmax MHz | power uW | DRC | LVS | gate-level sim | flow / total s |
 |---|---|---|---|---|---|---|---|---|---|
-| ours | typ | 582.42 | 0.3436 | 603.7 | 323.712 | 0 errors | match | PASS routed = RTL on 200 cycles | 118 / 198 |
+| ours | typ | 540.69 | 0.3349 | 600.5 | 303.404 | 0 errors | match | PASS routed = RTL on 200 cycles | 69 / 138 |
 
-- ours: `python -m mcs.flow everycell --lib ours --corner typ`; masters: mcs_clkbuf_1, mcs_clkbuf_2, mcs_dfftspc_1, mcs_dfftspc_2, mcs_dfftspck_1, mcs_dfrtspc_1, mcs_dfrtspc_2, mcs_div23_1, mcs_div2tspc_1, mcs_div45_1, mcs_fill_1, mcs_fill_2, mcs_fill_4, mcs_nc2_inv_1, mcs_nc2_nand2_1, mcs_nc2_nor2_1, mcs_nc_inv_1, mcs_nc_nand2_1, mcs_nc_nor2_1, mcs_pc2_inv_1, mcs_pc2_nand2_1, mcs_pc2_nor2_1, mcs_pc_inv_1, mcs_pc_nand2_1, mcs_pc_nor2_1, mcs_tap, sg13g2_buf_1, sg13g2_dlygate4sd3_1, sg13g2_inv_2, sg13g2_inv_8, sg13g2_xor2_1
+- ours: `python -m mcs.flow everycell --lib ours --corner typ`; masters: mcs_clkbuf_1, mcs_clkbuf_2, mcs_dfftspc_1, mcs_dfftspc_2, mcs_dfrtspc_1, mcs_dfrtspc_2, mcs_div23_1, mcs_div2tspc_1, mcs_div45_1, mcs_fill_1, mcs_fill_2, mcs_fill_4, mcs_nc2_inv_1, mcs_nc2_nand2_1, mcs_nc2_nor2_1, mcs_nc_inv_1, mcs_nc_nand2_1, mcs_nc_nor2_1, mcs_pc2_inv_1, mcs_pc2_nand2_1, mcs_pc2_nor2_1, mcs_pc_inv_1, mcs_pc_nand2_1, mcs_pc_nor2_1, mcs_tap, sg13g2_buf_1, sg13g2_dlygate4sd3_1, sg13g2_inv_4, sg13g2_xor2_1
+
+Lowest-clock check (`flow/lowest_clock.tcl`), --lib ours:
+- typ (mos_ff_1.32V_125C): 19 dynamic instances checked, 0 violations; lowest input clock 7.937 MHz = 7.937 MHz x 1, the lowest clock of `mcs_dfrtspc_2` times the longest period of clock clk at `u3` in input periods; the stated 500 MHz clock meets it.

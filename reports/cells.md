@@ -21,7 +21,6 @@ Made by `python -m mcs.report` (`make report`) from each cell's `python -m mcs.v
 | mcs_clkbuf_2 | 14.52 | 0 | 0 | match | 12/12 |
 | mcs_dfftspc_1 | 18.14 | 0 | 0 | match | 12/12 |
 | mcs_dfftspc_2 | 19.96 | 0 | 0 | match | 12/12 |
-| mcs_dfftspck_1 | 21.77 | 0 | 0 | match | 12/12 |
 | mcs_dfrtspc_1 | 21.77 | 0 | 0 | match | 12/12 |
 | mcs_dfrtspc_2 | 23.59 | 0 | 0 | match | 12/12 |
 | mcs_div23_1 | 43.55 | 0 | 0 | match | 12/12 |
@@ -72,12 +71,6 @@ Made by `python -m mcs.report` (`make report`) from each cell's `python -m mcs.v
 | mcs_dfftspc_2 | mos_ss_1.08V_125C | pass | pass | 215.9 / 314.1 | 13.33 |
 | mcs_dfftspc_2 | mos_ss_1.188V_125C | pass | pass | 175.7 / 255.5 | 16.20 |
 | mcs_dfftspc_2 | mos_ss_0.972V_125C | pass | pass | 280.7 / 408.0 | 10.68 |
-| mcs_dfftspck_1 | mos_tt_1.2V_25C | pass | pass | 219.8 / 231.3 | 24.65 |
-| mcs_dfftspck_1 | mos_tt_1.32V_25C | pass | pass | 179.4 / 194.1 | 29.88 |
-| mcs_dfftspck_1 | mos_tt_1.08V_25C | pass | pass | 285.5 / 289.2 | 19.93 |
-| mcs_dfftspck_1 | mos_ss_1.08V_125C | pass | pass | 364.5 / 363.9 | 19.61 |
-| mcs_dfftspck_1 | mos_ss_1.188V_125C | pass | pass | 288.5 / 298.9 | 23.85 |
-| mcs_dfftspck_1 | mos_ss_0.972V_125C | pass | pass | 497.5 / 467.1 | 15.73 |
 | mcs_dfrtspc_1 | mos_tt_1.2V_25C | pass | pass | 178.0 / 205.4 | 16.28 |
 | mcs_dfrtspc_1 | mos_tt_1.32V_25C | pass | pass | 146.8 / 171.3 | 19.78 |
 | mcs_dfrtspc_1 | mos_tt_1.08V_25C | pass | pass | 227.4 / 258.4 | 13.13 |
@@ -193,8 +186,6 @@ Made by `python -m mcs.report` (`make report`) from each cell's `python -m mcs.v
 | mcs_dfftspc_1 (extracted layout) | 18.14 | mos_ss_1.08V_125C | 224.8 / 304.2 | 7.65 | 12.36 | pass |
 | mcs_dfftspc_2 (extracted layout) | 19.96 | mos_tt_1.2V_25C | 135.0 / 195.2 | 10.69 | 16.70 | pass |
 | mcs_dfftspc_2 (extracted layout) | 19.96 | mos_ss_1.08V_125C | 215.9 / 314.1 | 8.63 | 13.33 | pass |
-| mcs_dfftspck_1 (extracted layout) | 21.77 | mos_tt_1.2V_25C | 219.8 / 231.3 | 17.22 | 24.65 | pass |
-| mcs_dfftspck_1 (extracted layout) | 21.77 | mos_ss_1.08V_125C | 364.5 / 363.9 | 13.81 | 19.61 | pass |
 | mcs_dfrtspc_1 (extracted layout) | 21.77 | mos_tt_1.2V_25C | 178.0 / 205.4 | 9.99 | 16.28 | pass |
 | mcs_dfrtspc_1 (extracted layout) | 21.77 | mos_ss_1.08V_125C | 292.1 / 332.8 | 8.04 | 12.98 | pass |
 | mcs_dfrtspc_2 (extracted layout) | 23.59 | mos_tt_1.2V_25C | 168.3 / 187.2 | 12.40 | 19.14 | pass |

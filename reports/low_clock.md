@@ -5,8 +5,7 @@ Liberty files and datasheets read. Every dynamic cell's extracted netlist (Magic
 capacitance) on the sign-off bench (docs/bench.md): the 10-bit sequence with the data edges at
 every phase of the clock (a flop also as a divide-by-2 through the kit's sg13g2_inv_1), each
 placement its own instance and the worst deciding; 5 fF on each output; clock and data edges
-30 ps 20-80 % (held to 2e-6 of the period at long periods, see
-mcs/holdtime.py). The period is bisected on a grid of 20 points a decade from 1e-08 s to
+30 ps 20-80 % at every period (see mcs/holdtime.py). The period is bisected on a grid of 20 points a decade from 1e-08 s to
 0.01 s (12 % steps); the lowest clock is 1 / the longest period that passed, and the
 variants failing at the next grid point are named.
 
@@ -14,14 +13,12 @@ variants failing at the next grid point are named.
 |---|---|---|---|---|---|
 | mcs_dfftspc_1 | mos_ss_1.08V_125C | 79.4 kHz | 1.26e-05 s | 1.41e-05 s | after_rise, divide_by_2 |
 | mcs_dfftspc_1 | mos_ff_1.32V_125C | 3.98 MHz | 2.51e-07 s | 2.82e-07 s | after_rise, divide_by_2 |
-| mcs_dfrtspc_1 | mos_ss_1.08V_125C | 178 kHz | 5.62e-06 s | 6.31e-06 s | simulation failed: bench.cir: ngspice rc=1: doAnalyses: TRAN:  Timestep too small; time = 4.41166e-05, timestep = 7.8875e-20: trouble with node "out5_q"; Error: incomplete or empty netlist |
+| mcs_dfrtspc_1 | mos_ss_1.08V_125C | 178 kHz | 5.62e-06 s | 6.31e-06 s | simulation failed: bench.cir: ngspice rc=1: doAnalyses: TRAN:  Timestep too small; time = 6.22903e-06, timestep = 7.8875e-20: trouble with node "out5_q"; Error: incomplete or empty netlist |
 | mcs_dfrtspc_1 | mos_ff_1.32V_125C | 7.94 MHz | 1.26e-07 s | 1.41e-07 s | after_rise, divide_by_2 |
 | mcs_dfftspc_2 | mos_ss_1.08V_125C | 79.4 kHz | 1.26e-05 s | 1.41e-05 s | after_rise, divide_by_2 |
 | mcs_dfftspc_2 | mos_ff_1.32V_125C | 3.98 MHz | 2.51e-07 s | 2.82e-07 s | after_rise, divide_by_2 |
 | mcs_dfrtspc_2 | mos_ss_1.08V_125C | 178 kHz | 5.62e-06 s | 6.31e-06 s | divide_by_2 |
 | mcs_dfrtspc_2 | mos_ff_1.32V_125C | 7.94 MHz | 1.26e-07 s | 1.41e-07 s | divide_by_2 |
-| mcs_dfftspck_1 | mos_ss_1.08V_125C | 28.2 kHz | 3.55e-05 s | 3.98e-05 s | after_rise, divide_by_2 |
-| mcs_dfftspck_1 | mos_ff_1.32V_125C | 1.26 MHz | 7.94e-07 s | 8.91e-07 s | after_rise, divide_by_2 |
 | mcs_div2tspc_1 | mos_ss_1.08V_125C | 15.8 kHz | 6.31e-05 s | 7.08e-05 s | sequence |
 | mcs_div2tspc_1 | mos_ff_1.32V_125C | 794 kHz | 1.26e-06 s | 1.41e-06 s | sequence |
 | mcs_div23_1 | mos_ss_1.08V_125C | 126 kHz | 7.94e-06 s | 8.91e-06 s | at_fall, before_rise, mid_low |
@@ -32,7 +29,7 @@ variants failing at the next grid point are named.
 | mcs_nc_inv_1 | mos_ff_1.32V_125C | 100 Hz or lower | 0.01 s | - | - |
 | mcs_nc_nand2_1 | mos_ss_1.08V_125C | 12.6 kHz | 7.94e-05 s | 8.91e-05 s | after_fall, before_rise, mid_low |
 | mcs_nc_nand2_1 | mos_ff_1.32V_125C | 251 kHz | 3.98e-06 s | 4.47e-06 s | after_fall, before_rise, mid_low |
-| mcs_nc_nor2_1 | mos_ss_1.08V_125C | 10 kHz | 0.0001 s | 0.000112 s | after_fall |
+| mcs_nc_nor2_1 | mos_ss_1.08V_125C | 7.09 kHz | 0.000141 s | 0.000158 s | after_fall, before_rise, mid_low |
 | mcs_nc_nor2_1 | mos_ff_1.32V_125C | 316 kHz | 3.16e-06 s | 3.55e-06 s | after_fall, before_rise, mid_low |
 | mcs_nc2_inv_1 | mos_ss_1.08V_125C | 100 Hz or lower | 0.01 s | - | - |
 | mcs_nc2_inv_1 | mos_ff_1.32V_125C | 100 Hz or lower | 0.01 s | - | - |

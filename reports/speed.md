@@ -1,6 +1,6 @@
 # Toggle limit and CLK->Q
 
-Made by `python -m mcs.speed` (234 s wall with --jobs 4); every number in reports/speed.json. Ours: extracted netlists (Magic, with coupling capacitance); the kit's: its schematic netlist (no parasitics). Clock edges 50 ps 20-80 % (linear, 83.3 ps 0-100 %), 5 fF on Q, maximum time step 1 ps.
+Made by `python -m mcs.speed` (501 s wall with --jobs 2); every number in reports/speed.json. Ours: extracted netlists (Magic, with coupling capacitance); the kit's: its schematic netlist (no parasitics). Clock edges 50 ps 20-80 % (linear, 83.3 ps 0-100 %), 5 fF on Q, maximum time step 1 ps.
 
 ## Toggle limit as a divide-by-2
 
@@ -25,6 +25,5 @@ Passes: after 6 settling periods, each of 20 consecutive clock periods holds exa
 | mcs_dfrtspc_1 | extracted | 185.8 | 215.3 | 0.892 | 1.157 |
 | mcs_dfftspc_2 | extracted | 144.3 | 204.9 | 0.692 | 1.101 |
 | mcs_dfrtspc_2 | extracted | 176.3 | 197.4 | 0.846 | 1.061 |
-| mcs_dfftspck_1 | extracted | 230.8 | 243.5 | 1.107 | 1.309 |
 | sg13g2_dfrbp_1 | schematic | 208.4 | 186.1 | 1.000 | 1.000 |
 | sg13g2_dfrbpq_1 | schematic | 173.3 | 167.0 | 0.831 | 0.897 |

@@ -2,7 +2,7 @@
 
 Written by `python -m mcs.unmet --write` from spec.toml and the committed results; `.ci/run` prints it at the end of every run. No release is tagged while it holds a row.
 
-119 of 411 rows not yet met.
+119 of 404 rows not yet met.
 
 | row | what | now | command |
 |---|---|---|---|
@@ -10,7 +10,6 @@ Written by `python -m mcs.unmet --write` from spec.toml and the committed result
 | sizing:mcs_dfrtspc_1 | mcs_dfrtspc_1 swept on the sign-off bench at every clock of spec.toml sizing.freqs_hz, sizes refined at the target | reports/sizing_mcs_dfrtspc_1.md: swept at 1000 MHz, refine none; not at 10 31.6 100 316 2000 MHz | `python -m mcs.sweep mcs_dfrtspc_1 --refine target --report` |
 | sizing:mcs_dfftspc_2 | mcs_dfftspc_2 swept on the sign-off bench at every clock of spec.toml sizing.freqs_hz, sizes refined at the target | reports/sizing_mcs_dfftspc_2.md: swept at 1000 MHz, refine none; not at 10 31.6 100 316 2000 MHz | `python -m mcs.sweep mcs_dfftspc_2 --refine target --report` |
 | sizing:mcs_dfrtspc_2 | mcs_dfrtspc_2 swept on the sign-off bench at every clock of spec.toml sizing.freqs_hz, sizes refined at the target | reports/sizing_mcs_dfrtspc_2.md: swept at 1000 MHz, refine none; not at 10 31.6 100 316 2000 MHz | `python -m mcs.sweep mcs_dfrtspc_2 --refine target --report` |
-| sizing:mcs_dfftspck_1 | mcs_dfftspck_1 swept on the sign-off bench at every clock of spec.toml sizing.freqs_hz, sizes refined at the target | reports/sizing_mcs_dfftspck_1.md: swept at 1000 MHz, refine none; not at 10 31.6 100 316 2000 MHz | `python -m mcs.sweep mcs_dfftspck_1 --refine target --report` |
 | sizing:mcs_div2tspc_1 | mcs_div2tspc_1 swept on the sign-off bench at every clock of spec.toml sizing.freqs_hz, sizes refined at the target | reports/sizing_mcs_div2tspc_1.md: swept at 1000 MHz, refine none; not at 10 31.6 100 316 2000 MHz | `python -m mcs.sweep mcs_div2tspc_1 --refine target --report` |
 | sizing:mcs_div23_1 | mcs_div23_1 swept on the sign-off bench at every clock of spec.toml sizing.freqs_hz, sizes refined at the target | reports/sizing_mcs_div23_1.md: swept at 1000 MHz, refine none; not at 10 31.6 100 316 2000 MHz | `python -m mcs.sweep mcs_div23_1 --refine target --report` |
 | sizing:mcs_div45_1 | mcs_div45_1 swept on the sign-off bench at every clock of spec.toml sizing.freqs_hz, sizes refined at the target | reports/sizing_mcs_div45_1.md: swept at 1000 MHz, refine none; not at 10 31.6 100 316 2000 MHz | `python -m mcs.sweep mcs_div45_1 --refine target --report` |
@@ -32,7 +31,6 @@ Written by `python -m mcs.unmet --write` from spec.toml and the committed result
 | damage:spacing_cut:mcs_dfrtspc_1 | a spacing cut below the rule (kit DRC) on mcs_dfrtspc_1 | no test tries it | `python -m mcs.unmet --show damage:spacing_cut:mcs_dfrtspc_1` |
 | damage:spacing_cut:mcs_dfftspc_2 | a spacing cut below the rule (kit DRC) on mcs_dfftspc_2 | no test tries it | `python -m mcs.unmet --show damage:spacing_cut:mcs_dfftspc_2` |
 | damage:spacing_cut:mcs_dfrtspc_2 | a spacing cut below the rule (kit DRC) on mcs_dfrtspc_2 | no test tries it | `python -m mcs.unmet --show damage:spacing_cut:mcs_dfrtspc_2` |
-| damage:spacing_cut:mcs_dfftspck_1 | a spacing cut below the rule (kit DRC) on mcs_dfftspck_1 | no test tries it | `python -m mcs.unmet --show damage:spacing_cut:mcs_dfftspck_1` |
 | damage:spacing_cut:mcs_tap | a spacing cut below the rule (kit DRC) on mcs_tap | no test tries it | `python -m mcs.unmet --show damage:spacing_cut:mcs_tap` |
 | damage:spacing_cut:mcs_fill_1 | a spacing cut below the rule (kit DRC) on mcs_fill_1 | no test tries it | `python -m mcs.unmet --show damage:spacing_cut:mcs_fill_1` |
 | damage:spacing_cut:mcs_fill_2 | a spacing cut below the rule (kit DRC) on mcs_fill_2 | no test tries it | `python -m mcs.unmet --show damage:spacing_cut:mcs_fill_2` |
@@ -57,7 +55,6 @@ Written by `python -m mcs.unmet --write` from spec.toml and the committed result
 | damage:contact_removed:mcs_dfrtspc_1 | the only contact of a node removed (LVS) on mcs_dfrtspc_1 | no test tries it | `python -m mcs.unmet --show damage:contact_removed:mcs_dfrtspc_1` |
 | damage:contact_removed:mcs_dfftspc_2 | the only contact of a node removed (LVS) on mcs_dfftspc_2 | no test tries it | `python -m mcs.unmet --show damage:contact_removed:mcs_dfftspc_2` |
 | damage:contact_removed:mcs_dfrtspc_2 | the only contact of a node removed (LVS) on mcs_dfrtspc_2 | no test tries it | `python -m mcs.unmet --show damage:contact_removed:mcs_dfrtspc_2` |
-| damage:contact_removed:mcs_dfftspck_1 | the only contact of a node removed (LVS) on mcs_dfftspck_1 | no test tries it | `python -m mcs.unmet --show damage:contact_removed:mcs_dfftspck_1` |
 | damage:contact_removed:mcs_div2tspc_1 | the only contact of a node removed (LVS) on mcs_div2tspc_1 | no test tries it | `python -m mcs.unmet --show damage:contact_removed:mcs_div2tspc_1` |
 | damage:contact_removed:mcs_div23_1 | the only contact of a node removed (LVS) on mcs_div23_1 | no test tries it | `python -m mcs.unmet --show damage:contact_removed:mcs_div23_1` |
 | damage:contact_removed:mcs_div45_1 | the only contact of a node removed (LVS) on mcs_div45_1 | no test tries it | `python -m mcs.unmet --show damage:contact_removed:mcs_div45_1` |
@@ -91,7 +88,6 @@ Written by `python -m mcs.unmet --write` from spec.toml and the committed result
 | damage:inner_node_cut:mcs_dfrtspc_1 | an inner node cut (LVS and sequence) on mcs_dfrtspc_1 | no test tries it | `python -m mcs.unmet --show damage:inner_node_cut:mcs_dfrtspc_1` |
 | damage:inner_node_cut:mcs_dfftspc_2 | an inner node cut (LVS and sequence) on mcs_dfftspc_2 | no test tries it | `python -m mcs.unmet --show damage:inner_node_cut:mcs_dfftspc_2` |
 | damage:inner_node_cut:mcs_dfrtspc_2 | an inner node cut (LVS and sequence) on mcs_dfrtspc_2 | no test tries it | `python -m mcs.unmet --show damage:inner_node_cut:mcs_dfrtspc_2` |
-| damage:inner_node_cut:mcs_dfftspck_1 | an inner node cut (LVS and sequence) on mcs_dfftspck_1 | no test tries it | `python -m mcs.unmet --show damage:inner_node_cut:mcs_dfftspck_1` |
 | damage:inner_node_cut:mcs_div2tspc_1 | an inner node cut (LVS and sequence) on mcs_div2tspc_1 | no test tries it | `python -m mcs.unmet --show damage:inner_node_cut:mcs_div2tspc_1` |
 | damage:inner_node_cut:mcs_div23_1 | an inner node cut (LVS and sequence) on mcs_div23_1 | no test tries it | `python -m mcs.unmet --show damage:inner_node_cut:mcs_div23_1` |
 | damage:inner_node_cut:mcs_div45_1 | an inner node cut (LVS and sequence) on mcs_div45_1 | no test tries it | `python -m mcs.unmet --show damage:inner_node_cut:mcs_div45_1` |
@@ -116,12 +112,16 @@ Written by `python -m mcs.unmet --write` from spec.toml and the committed result
 | brief:adiabatic_gates | the 2N-2N2P release: its gates, built and signed off | not built | `python -m mcs.unmet --show brief:adiabatic_gates` |
 | brief:adiabatic_clocks | the four sine power clocks of 2N-2N2P | not built | `python -m mcs.unmet --show brief:adiabatic_clocks` |
 | brief:adiabatic_vs_tspc | 2N-2N2P compared with TSPC at matched frequency | not built | `python -m mcs.unmet --show brief:adiabatic_vs_tspc` |
+| brief:holding_dff | a holding D flop without reset (keepers on every dynamic node, docs/holding_cells.md) in the library with every view, routed in a block: drawn, signed off and sized in docs/pending/mcs_dfftspck_1, not yet characterised; the previous keeper flop did not hold with D at every phase and failed the phase-covering sign-off at mos_ss 0.972 V 125 C, and left the library | not built | `python -m mcs.unmet --show brief:holding_dff` |
+| brief:holding_reset_dff | a holding reset flop in the library, routed in a block (ripple8's slow stages): mcs_dfrtspck_1 is drawn, signed off, sized and characterised (docs/pending/mcs_dfrtspck_1) but the router finds no access point on its D pin (DRT-0073 in ripple8 and everycell), so ripple8's slow stages are the kit's static flop | not built | `python -m mcs.unmet --show brief:holding_reset_dff` |
+| brief:holding_div2 | a holding divide-by-2 in the library with every view, routed in a block: mcs_div2tspck_1 is drawn, signed off and sized (docs/pending/mcs_div2tspck_1), not yet characterised nor routed | not built | `python -m mcs.unmet --show brief:holding_div2` |
+| brief:div23_reset | a 2/3 cell with reset (RESET_B: FOUT = 0, MODOUT_B = 1) whose chain divides right from its first output period after release, over its whole ratio range, post-layout at typ and slow | from_reset_pass = False | `python -m mcs.unmet --show brief:div23_reset` |
+| brief:holding_div23 | a holding 2/3 cell with reset (keepers on every dynamic node) for a divider chain's last cells, through the full path | not built | `python -m mcs.unmet --show brief:holding_div23` |
 | target:div2_toggle_vs_kit | fastest divide-by-2 toggle limit / the kit's sg13g2_dfrbp_1 (QN to D), same bench (50 ps 20-80 % clock, 5 fF), tt 1.2 V 25 C and ss 1.08 V 125 C, each: >= 1.5 | 0.986 (typ: mcs_dfftspc_2+inv 3.57 GHz / sg13g2_dfrbp_1+qn 3.62 GHz = 0.99; slow: mcs_dfftspc_2+inv 2.25 GHz / sg13g2_dfrbp_1+qn 2.25 GHz = 1.00) | `python -m mcs.unmet --show target:div2_toggle_vs_kit` |
-| target:ripple8_fmax_vs_kit | ripple8 block fmax ours / kit, typ and slow, each: >= 1.5 | 0.907 (typ: ours 2814.7 / kit 3038.8 = 0.93; slow: ours 1737.5 / kit 1915.4 = 0.91) | `python -m mcs.unmet --show target:ripple8_fmax_vs_kit` |
-| target:ripple8_area_vs_kit | ripple8 block cell area ours / kit: <= 0.5 | 0.62 (typ: ours 355.62 / kit 573.35 = 0.62) | `python -m mcs.unmet --show target:ripple8_area_vs_kit` |
+| target:ripple8_fmax_vs_kit | ripple8 block fmax ours / kit, typ and slow, each: >= 1.5 | 0.93 (typ: ours 2885.2 / kit 3038.8 = 0.95; slow: ours 1781.7 / kit 1915.4 = 0.93) | `python -m mcs.unmet --show target:ripple8_fmax_vs_kit` |
+| target:ripple8_area_vs_kit | ripple8 block cell area ours / kit: <= 0.5 | 0.905 (typ: ours 518.92 / kit 573.35 = 0.91) | `python -m mcs.unmet --show target:ripple8_area_vs_kit` |
 | target:dff1_area | drive-1 D flop area, um2 (smallest drive-1 D flop of ours): <= 14.7 | 18.1 (mcs_dfftspc_1 18.14 um2 (lib/mcs_sg13g2_stdcell.lef)) | `python -m mcs.unmet --show target:dff1_area` |
 | target:dff_clkq_vs_kit | a D flop's CLK->Q / sg13g2_dfrbp_1 at tt 1.2 V 25 C, 50 ps 20-80 % clock, 5 fF (the better of our D flops, the worse of rise and fall): <= 0.6 | 1.06 (mcs_dfrtspc_2: rise 176.3 / 208.4 ps, fall 197.4 / 186.1 ps (sg13g2_dfrbp_1): the worse 1.06) | `python -m mcs.unmet --show target:dff_clkq_vs_kit` |
 | target:holding_cells_10ms | holding cells hold a stopped clock for low_clock.hold_period_s at both low_clock conditions, D changing at every phase: == 1 | 0 (reports/low_clock.json: holding_cells_hold_all_phases = False) | `python -m mcs.unmet --show target:holding_cells_10ms` |
-| target:blocks_every_corner | every block works at every corner at its stated clock (the lowest clock of every dynamic instance checked): == 1 | the flow does not check the lowest clock of dynamic instances (reports/blocks.json) | `python -m mcs.unmet --show target:blocks_every_corner` |
 | target:kit_flop_hold | the characteriser on sg13g2_dfrbpq_1: hold points within 10 % (or 10 ps) of the kit's Liberty, fraction: >= 1 | 0.75 (24/32 hold points within 10 % or 10 ps (lib/char/sg13g2_dfrbpq_1_typ.json against the kit's Liberty)) | `python -m mcs.unmet --show target:kit_flop_hold` |
 | target:kit_flop_transition | the characteriser on sg13g2_dfrbpq_1: transition points within 10 % of the kit's Liberty, fraction: >= 1 | 0.857 (84/98 transition points within 10 % (lib/char/sg13g2_dfrbpq_1_typ.json against the kit's Liberty)) | `python -m mcs.unmet --show target:kit_flop_transition` |

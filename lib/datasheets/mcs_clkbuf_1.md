@@ -59,7 +59,7 @@ Extracted netlist on the sign-off bench (5 fF, clock and data edges 30 ps 20-80 
 | 100 ns | mos_tt_1.32V_25C | yes | 89.2 | 106.8 | 9.9 |
 | 100 ns | mos_tt_1.08V_25C | yes | 128.4 | 165.8 | 6.6 |
 | 100 ns | mos_ss_1.08V_125C | yes | 172.5 | 203.7 | 6.6 |
-| 100 ns | mos_ss_1.188V_125C | yes | 137.0 | 169.0 | 8.0 |
+| 100 ns | mos_ss_1.188V_125C | yes | 137.0 | 169.0 | 7.9 |
 | 100 ns | mos_ss_0.972V_125C | yes | 212.5 | 268.1 | 5.3 |
 
 ## Liberty numbers at slew 0.0966 ns, load 23.4 fF

@@ -56,10 +56,10 @@ Extracted netlist on the sign-off bench (5 fF, clock and data edges 30 ps 20-80 
 | 1 ns | mos_ss_1.188V_125C | yes | 115.2 | 122.8 | 14.2 |
 | 1 ns | mos_ss_0.972V_125C | yes | 177.4 | 188.3 | 9.5 |
 | 100 ns | mos_tt_1.2V_25C | yes | 92.0 | 99.6 | 14.6 |
-| 100 ns | mos_tt_1.32V_25C | yes | 76.1 | 83.7 | 17.8 |
+| 100 ns | mos_tt_1.32V_25C | yes | 76.1 | 83.7 | 17.9 |
 | 100 ns | mos_tt_1.08V_25C | yes | 111.3 | 120.7 | 11.8 |
-| 100 ns | mos_ss_1.08V_125C | yes | 140.1 | 153.4 | 11.9 |
-| 100 ns | mos_ss_1.188V_125C | yes | 116.5 | 123.8 | 14.2 |
+| 100 ns | mos_ss_1.08V_125C | yes | 140.1 | 153.4 | 11.8 |
+| 100 ns | mos_ss_1.188V_125C | yes | 116.5 | 123.8 | 14.3 |
 | 100 ns | mos_ss_0.972V_125C | yes | 181.6 | 190.0 | 9.5 |
 
 ## Liberty numbers at slew 0.0966 ns, load 23.4 fF

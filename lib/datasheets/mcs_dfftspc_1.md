@@ -83,11 +83,11 @@ Extracted netlist on the sign-off bench (5 fF, clock and data edges 30 ps 20-80 
 | 1 ns | mos_ss_1.188V_125C | yes | 183.5 | 248.8 | 15.0 |
 | 1 ns | mos_ss_0.972V_125C | yes | 291.1 | 393.1 | 9.9 |
 | 100 ns | mos_tt_1.2V_25C | yes | 140.3 | 193.0 | 15.6 |
-| 100 ns | mos_tt_1.32V_25C | yes | 117.7 | 161.2 | 18.9 |
+| 100 ns | mos_tt_1.32V_25C | yes | 117.6 | 161.2 | 18.9 |
 | 100 ns | mos_tt_1.08V_25C | yes | 176.9 | 248.3 | 12.6 |
-| 100 ns | mos_ss_1.08V_125C | yes | 224.3 | 314.8 | 12.5 |
-| 100 ns | mos_ss_1.188V_125C | yes | 182.9 | 262.4 | 15.2 |
-| 100 ns | mos_ss_0.972V_125C | yes | 293.1 | 419.2 | 10.2 |
+| 100 ns | mos_ss_1.08V_125C | yes | 224.2 | 314.8 | 12.5 |
+| 100 ns | mos_ss_1.188V_125C | yes | 182.8 | 262.4 | 15.2 |
+| 100 ns | mos_ss_0.972V_125C | yes | 293.9 | 419.2 | 10.3 |
 
 ## Lowest working clock at 125 C (not checked by STA)
 

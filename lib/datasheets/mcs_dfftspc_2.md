@@ -82,12 +82,12 @@ Extracted netlist on the sign-off bench (5 fF, clock and data edges 30 ps 20-80 
 | 1 ns | mos_ss_1.08V_125C | yes | 215.9 | 314.1 | 13.3 |
 | 1 ns | mos_ss_1.188V_125C | yes | 175.7 | 255.5 | 16.2 |
 | 1 ns | mos_ss_0.972V_125C | yes | 280.7 | 408.0 | 10.7 |
-| 100 ns | mos_tt_1.2V_25C | yes | 135.7 | 200.5 | 16.9 |
-| 100 ns | mos_tt_1.32V_25C | yes | 114.3 | 164.8 | 20.4 |
-| 100 ns | mos_tt_1.08V_25C | yes | 174.3 | 251.9 | 13.6 |
-| 100 ns | mos_ss_1.08V_125C | yes | 218.8 | 322.6 | 13.5 |
-| 100 ns | mos_ss_1.188V_125C | yes | 179.6 | 263.6 | 16.4 |
-| 100 ns | mos_ss_0.972V_125C | yes | 287.0 | 420.3 | 11.0 |
+| 100 ns | mos_tt_1.2V_25C | yes | 135.6 | 200.5 | 16.9 |
+| 100 ns | mos_tt_1.32V_25C | yes | 113.7 | 164.8 | 20.5 |
+| 100 ns | mos_tt_1.08V_25C | yes | 174.2 | 251.9 | 13.6 |
+| 100 ns | mos_ss_1.08V_125C | yes | 216.8 | 322.6 | 13.5 |
+| 100 ns | mos_ss_1.188V_125C | yes | 179.2 | 263.6 | 16.4 |
+| 100 ns | mos_ss_0.972V_125C | yes | 290.3 | 420.3 | 11.1 |
 
 ## Lowest working clock at 125 C (not checked by STA)
 

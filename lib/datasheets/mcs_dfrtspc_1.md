@@ -94,12 +94,12 @@ Extracted netlist on the sign-off bench (5 fF, clock and data edges 30 ps 20-80 
 | 1 ns | mos_ss_1.08V_125C | yes | 292.1 | 332.8 | 13.0 |
 | 1 ns | mos_ss_1.188V_125C | yes | 233.7 | 270.9 | 15.8 |
 | 1 ns | mos_ss_0.972V_125C | yes | 387.2 | 431.6 | 10.4 |
-| 100 ns | mos_tt_1.2V_25C | yes | 178.7 | 214.6 | 16.5 |
-| 100 ns | mos_tt_1.32V_25C | yes | 146.5 | 174.2 | 20.0 |
-| 100 ns | mos_tt_1.08V_25C | yes | 230.3 | 270.9 | 13.3 |
-| 100 ns | mos_ss_1.08V_125C | yes | 293.6 | 346.9 | 13.2 |
-| 100 ns | mos_ss_1.188V_125C | yes | 234.1 | 283.5 | 16.0 |
-| 100 ns | mos_ss_0.972V_125C | yes | 392.5 | 461.9 | 10.6 |
+| 100 ns | mos_tt_1.2V_25C | yes | 179.8 | 214.6 | 16.5 |
+| 100 ns | mos_tt_1.32V_25C | yes | 146.6 | 174.2 | 20.0 |
+| 100 ns | mos_tt_1.08V_25C | yes | 228.4 | 270.9 | 13.3 |
+| 100 ns | mos_ss_1.08V_125C | yes | 295.7 | 346.9 | 13.2 |
+| 100 ns | mos_ss_1.188V_125C | yes | 231.9 | 283.5 | 16.0 |
+| 100 ns | mos_ss_0.972V_125C | yes | 390.8 | 461.9 | 10.7 |
 
 ## Lowest working clock at 125 C (not checked by STA)
 
@@ -107,7 +107,7 @@ Dynamic nodes must be refreshed: below this clock the sign-off bench fails on th
 
 | condition | lowest clock | passes at period | fails at period | failing there |
 |---|---|---|---|---|
-| mos_ss_1.08V_125C | 0.1779 MHz | 5.62e-06 s | 6.31e-06 s | simulation failed: bench.cir: ngspice rc=1: doAnalyses: TRAN:  Timestep too small; time = 4.41166e-05, timestep = 7.8875e-20: trouble with node "out5_q"; Error: incomplete or empty netlist |
+| mos_ss_1.08V_125C | 0.1779 MHz | 5.62e-06 s | 6.31e-06 s | simulation failed: bench.cir: ngspice rc=1: doAnalyses: TRAN:  Timestep too small; time = 6.22903e-06, timestep = 7.8875e-20: trouble with node "out5_q"; Error: incomplete or empty netlist |
 | mos_ff_1.32V_125C | 7.937 MHz | 1.26e-07 s | 1.41e-07 s | after_rise, divide_by_2 |
 
 ## Side by side with sg13g2_dfrbpq_1

@@ -94,12 +94,12 @@ Extracted netlist on the sign-off bench (5 fF, clock and data edges 30 ps 20-80 
 | 1 ns | mos_ss_1.08V_125C | yes | 274.6 | 297.1 | 15.2 |
 | 1 ns | mos_ss_1.188V_125C | yes | 218.1 | 242.2 | 18.5 |
 | 1 ns | mos_ss_0.972V_125C | yes | 367.7 | 383.3 | 12.2 |
-| 100 ns | mos_tt_1.2V_25C | yes | 168.6 | 197.1 | 19.5 |
-| 100 ns | mos_tt_1.32V_25C | yes | 137.5 | 159.7 | 23.6 |
-| 100 ns | mos_tt_1.08V_25C | yes | 217.2 | 243.0 | 15.6 |
-| 100 ns | mos_ss_1.08V_125C | yes | 273.9 | 307.5 | 15.5 |
-| 100 ns | mos_ss_1.188V_125C | yes | 216.1 | 251.4 | 18.8 |
-| 100 ns | mos_ss_0.972V_125C | yes | 368.9 | 401.8 | 12.5 |
+| 100 ns | mos_tt_1.2V_25C | yes | 169.7 | 197.1 | 19.5 |
+| 100 ns | mos_tt_1.32V_25C | yes | 137.6 | 159.7 | 23.6 |
+| 100 ns | mos_tt_1.08V_25C | yes | 215.4 | 243.0 | 15.6 |
+| 100 ns | mos_ss_1.08V_125C | yes | 276.9 | 307.5 | 15.5 |
+| 100 ns | mos_ss_1.188V_125C | yes | 214.4 | 251.4 | 18.8 |
+| 100 ns | mos_ss_0.972V_125C | yes | 366.3 | 401.8 | 12.5 |
 
 ## Lowest working clock at 125 C (not checked by STA)
 

@@ -65,12 +65,12 @@ Extracted netlist on the sign-off bench (5 fF, clock and data edges 30 ps 20-80 
 | 1 ns | mos_ss_1.08V_125C | yes | 303.0 | 350.8 | 32.2 |
 | 1 ns | mos_ss_1.188V_125C | yes | 247.0 | 287.5 | 39.1 |
 | 1 ns | mos_ss_0.972V_125C | yes | 387.6 | 451.1 | 25.7 |
-| 100 ns | mos_tt_1.2V_25C | yes | 189.8 | 223.9 | 40.6 |
-| 100 ns | mos_tt_1.32V_25C | yes | 157.4 | 186.3 | 49.1 |
-| 100 ns | mos_tt_1.08V_25C | yes | 240.0 | 284.0 | 32.8 |
-| 100 ns | mos_ss_1.08V_125C | yes | 307.9 | 361.4 | 32.6 |
+| 100 ns | mos_tt_1.2V_25C | yes | 189.8 | 223.9 | 40.7 |
+| 100 ns | mos_tt_1.32V_25C | yes | 157.4 | 186.3 | 49.2 |
+| 100 ns | mos_tt_1.08V_25C | yes | 240.0 | 283.9 | 32.9 |
+| 100 ns | mos_ss_1.08V_125C | yes | 307.9 | 361.3 | 32.6 |
 | 100 ns | mos_ss_1.188V_125C | yes | 248.9 | 296.6 | 39.5 |
-| 100 ns | mos_ss_0.972V_125C | yes | 404.4 | 475.1 | 26.3 |
+| 100 ns | mos_ss_0.972V_125C | yes | 404.4 | 474.9 | 26.3 |
 
 ## Liberty numbers at slew 0.0966 ns, load 23.4 fF
 

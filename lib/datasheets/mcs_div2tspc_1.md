@@ -59,12 +59,12 @@ Extracted netlist on the sign-off bench (5 fF, clock and data edges 30 ps 20-80 
 | 1 ns | mos_ss_1.08V_125C | yes | 302.4 | 369.2 | 15.4 |
 | 1 ns | mos_ss_1.188V_125C | yes | 245.1 | 300.0 | 18.6 |
 | 1 ns | mos_ss_0.972V_125C | yes | 387.4 | 478.8 | 12.3 |
-| 100 ns | mos_tt_1.2V_25C | yes | 194.9 | 231.4 | 19.0 |
-| 100 ns | mos_tt_1.32V_25C | yes | 161.5 | 184.5 | 22.9 |
-| 100 ns | mos_tt_1.08V_25C | yes | 239.8 | 286.9 | 15.2 |
-| 100 ns | mos_ss_1.08V_125C | yes | 316.2 | 386.0 | 15.2 |
-| 100 ns | mos_ss_1.188V_125C | yes | 250.5 | 299.9 | 18.3 |
-| 100 ns | mos_ss_0.972V_125C | yes | 405.7 | 501.4 | 12.3 |
+| 100 ns | mos_tt_1.2V_25C | yes | 194.5 | 239.3 | 19.2 |
+| 100 ns | mos_tt_1.32V_25C | yes | 160.9 | 192.1 | 23.1 |
+| 100 ns | mos_tt_1.08V_25C | yes | 238.4 | 298.1 | 15.3 |
+| 100 ns | mos_ss_1.08V_125C | yes | 318.4 | 388.5 | 15.5 |
+| 100 ns | mos_ss_1.188V_125C | yes | 249.4 | 308.9 | 18.5 |
+| 100 ns | mos_ss_0.972V_125C | yes | 405.1 | 509.6 | 12.4 |
 
 ## Liberty numbers at slew 0.0966 ns, load 23.4 fF
 

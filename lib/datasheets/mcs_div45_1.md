@@ -62,11 +62,11 @@ Extracted netlist on the sign-off bench (5 fF, clock and data edges 30 ps 20-80 
 | 1 ns | mos_ss_1.188V_125C | yes | 317.1 | 329.6 | 48.6 |
 | 1 ns | mos_ss_0.972V_125C | yes | 541.3 | 495.9 | 32.1 |
 | 100 ns | mos_tt_1.2V_25C | yes | 243.8 | 262.3 | 50.9 |
-| 100 ns | mos_tt_1.32V_25C | yes | 203.2 | 215.0 | 61.9 |
-| 100 ns | mos_tt_1.08V_25C | yes | 313.4 | 324.0 | 40.9 |
+| 100 ns | mos_tt_1.32V_25C | yes | 203.1 | 215.0 | 61.9 |
+| 100 ns | mos_tt_1.08V_25C | yes | 313.4 | 324.0 | 41.0 |
 | 100 ns | mos_ss_1.08V_125C | yes | 405.1 | 423.4 | 40.7 |
-| 100 ns | mos_ss_1.188V_125C | yes | 325.1 | 338.0 | 49.5 |
-| 100 ns | mos_ss_0.972V_125C | yes | 531.2 | 546.2 | 32.7 |
+| 100 ns | mos_ss_1.188V_125C | yes | 323.7 | 338.0 | 49.5 |
+| 100 ns | mos_ss_0.972V_125C | yes | 531.3 | 546.2 | 32.8 |
 
 ## Liberty numbers at slew 0.0966 ns, load 23.4 fF
 

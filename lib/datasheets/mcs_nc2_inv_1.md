@@ -54,12 +54,12 @@ Extracted netlist on the sign-off bench (5 fF, clock and data edges 30 ps 20-80 
 | 1 ns | mos_ss_1.08V_125C | yes | 388.8 | 78.2 | 5.3 |
 | 1 ns | mos_ss_1.188V_125C | yes | 364.9 | 64.9 | 6.5 |
 | 1 ns | mos_ss_0.972V_125C | yes | 426.5 | 99.7 | 4.3 |
-| 100 ns | mos_tt_1.2V_25C | yes | 25090.1 | 50.4 | 6.7 |
-| 100 ns | mos_tt_1.32V_25C | yes | 25076.4 | 43.1 | 8.1 |
-| 100 ns | mos_tt_1.08V_25C | yes | 25111.5 | 62.7 | 5.4 |
-| 100 ns | mos_ss_1.08V_125C | yes | 25138.5 | 77.4 | 5.4 |
-| 100 ns | mos_ss_1.188V_125C | yes | 25116.2 | 64.3 | 6.6 |
-| 100 ns | mos_ss_0.972V_125C | yes | 25180.0 | 99.9 | 4.4 |
+| 100 ns | mos_tt_1.2V_25C | yes | 25090.1 | 50.7 | 6.7 |
+| 100 ns | mos_tt_1.32V_25C | yes | 25076.4 | 43.4 | 8.2 |
+| 100 ns | mos_tt_1.08V_25C | yes | 25111.5 | 63.3 | 5.5 |
+| 100 ns | mos_ss_1.08V_125C | yes | 25138.5 | 77.5 | 5.4 |
+| 100 ns | mos_ss_1.188V_125C | yes | 25116.2 | 64.8 | 6.6 |
+| 100 ns | mos_ss_0.972V_125C | yes | 25180.0 | 100.8 | 4.4 |
 
 ## Liberty numbers at slew 0.0966 ns, load 23.4 fF
 

@@ -60,7 +60,7 @@ Extracted netlist on the sign-off bench (5 fF, clock and data edges 30 ps 20-80 
 | 100 ns | mos_tt_1.08V_25C | yes | 25096.5 | 79.7 | 4.8 |
 | 100 ns | mos_ss_1.08V_125C | yes | 25120.2 | 100.7 | 4.7 |
 | 100 ns | mos_ss_1.188V_125C | yes | 25100.3 | 80.1 | 5.8 |
-| 100 ns | mos_ss_0.972V_125C | yes | 25155.0 | 129.3 | 3.8 |
+| 100 ns | mos_ss_0.972V_125C | yes | 25155.0 | 129.6 | 3.8 |
 
 ## Liberty numbers at slew 0.0966 ns, load 23.4 fF
 

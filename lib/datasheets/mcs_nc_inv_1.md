@@ -54,12 +54,12 @@ Extracted netlist on the sign-off bench (5 fF, clock and data edges 30 ps 20-80 
 | 1 ns | mos_ss_1.08V_125C | yes | 132.8 | 138.7 | 6.7 |
 | 1 ns | mos_ss_1.188V_125C | yes | 110.7 | 113.5 | 8.1 |
 | 1 ns | mos_ss_0.972V_125C | yes | 165.8 | 179.6 | 5.3 |
-| 100 ns | mos_tt_1.2V_25C | yes | 86.0 | 86.4 | 8.4 |
-| 100 ns | mos_tt_1.32V_25C | yes | 73.8 | 72.9 | 10.2 |
-| 100 ns | mos_tt_1.08V_25C | yes | 105.5 | 109.3 | 6.8 |
-| 100 ns | mos_ss_1.08V_125C | yes | 132.0 | 140.1 | 6.8 |
-| 100 ns | mos_ss_1.188V_125C | yes | 110.4 | 115.5 | 8.2 |
-| 100 ns | mos_ss_0.972V_125C | yes | 168.2 | 185.0 | 5.4 |
+| 100 ns | mos_tt_1.2V_25C | yes | 86.0 | 86.6 | 8.4 |
+| 100 ns | mos_tt_1.32V_25C | yes | 73.8 | 73.1 | 10.2 |
+| 100 ns | mos_tt_1.08V_25C | yes | 105.5 | 109.6 | 6.8 |
+| 100 ns | mos_ss_1.08V_125C | yes | 132.0 | 139.9 | 6.8 |
+| 100 ns | mos_ss_1.188V_125C | yes | 110.4 | 115.6 | 8.2 |
+| 100 ns | mos_ss_0.972V_125C | yes | 168.2 | 186.0 | 5.5 |
 
 ## Liberty numbers at slew 0.0966 ns, load 23.4 fF
 

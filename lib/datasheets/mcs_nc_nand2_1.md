@@ -55,12 +55,12 @@ Extracted netlist on the sign-off bench (5 fF, clock and data edges 30 ps 20-80 
 | 1 ns | mos_ss_1.08V_125C | yes | 170.0 | 118.0 | 6.8 |
 | 1 ns | mos_ss_1.188V_125C | yes | 141.8 | 97.0 | 8.3 |
 | 1 ns | mos_ss_0.972V_125C | yes | 213.9 | 150.0 | 5.4 |
-| 100 ns | mos_tt_1.2V_25C | yes | 110.0 | 78.2 | 8.9 |
-| 100 ns | mos_tt_1.32V_25C | yes | 94.5 | 65.9 | 10.8 |
-| 100 ns | mos_tt_1.08V_25C | yes | 133.2 | 98.2 | 7.1 |
-| 100 ns | mos_ss_1.08V_125C | yes | 170.6 | 122.3 | 7.0 |
-| 100 ns | mos_ss_1.188V_125C | yes | 140.7 | 100.3 | 8.6 |
-| 100 ns | mos_ss_0.972V_125C | yes | 214.0 | 159.2 | 5.6 |
+| 100 ns | mos_tt_1.2V_25C | yes | 110.0 | 78.4 | 8.9 |
+| 100 ns | mos_tt_1.32V_25C | yes | 94.5 | 66.5 | 10.8 |
+| 100 ns | mos_tt_1.08V_25C | yes | 133.2 | 98.7 | 7.1 |
+| 100 ns | mos_ss_1.08V_125C | yes | 170.6 | 122.4 | 7.1 |
+| 100 ns | mos_ss_1.188V_125C | yes | 140.7 | 100.8 | 8.6 |
+| 100 ns | mos_ss_0.972V_125C | yes | 214.0 | 159.6 | 5.6 |
 
 ## Liberty numbers at slew 0.0966 ns, load 23.4 fF
 

@@ -55,12 +55,12 @@ Extracted netlist on the sign-off bench (5 fF, clock and data edges 30 ps 20-80 
 | 1 ns | mos_ss_1.08V_125C | yes | 147.9 | 110.8 | 9.2 |
 | 1 ns | mos_ss_1.188V_125C | yes | 123.0 | 91.2 | 11.2 |
 | 1 ns | mos_ss_0.972V_125C | yes | 185.9 | 141.2 | 7.3 |
-| 100 ns | mos_tt_1.2V_25C | yes | 95.8 | 70.7 | 11.7 |
-| 100 ns | mos_tt_1.32V_25C | yes | 81.5 | 59.4 | 14.1 |
-| 100 ns | mos_tt_1.08V_25C | yes | 116.7 | 88.2 | 9.4 |
-| 100 ns | mos_ss_1.08V_125C | yes | 147.1 | 112.0 | 9.4 |
+| 100 ns | mos_tt_1.2V_25C | yes | 95.8 | 71.0 | 11.7 |
+| 100 ns | mos_tt_1.32V_25C | yes | 81.5 | 59.6 | 14.1 |
+| 100 ns | mos_tt_1.08V_25C | yes | 116.7 | 88.3 | 9.4 |
+| 100 ns | mos_ss_1.08V_125C | yes | 147.1 | 112.1 | 9.4 |
 | 100 ns | mos_ss_1.188V_125C | yes | 122.2 | 92.7 | 11.4 |
-| 100 ns | mos_ss_0.972V_125C | yes | 187.2 | 147.5 | 7.5 |
+| 100 ns | mos_ss_0.972V_125C | yes | 187.2 | 147.6 | 7.6 |
 
 ## Liberty numbers at slew 0.0966 ns, load 23.4 fF
 
@@ -89,5 +89,5 @@ Dynamic nodes must be refreshed: below this clock the sign-off bench fails on th
 
 | condition | lowest clock | passes at period | fails at period | failing there |
 |---|---|---|---|---|
-| mos_ss_1.08V_125C | 0.01 MHz | 0.0001 s | 0.000112 s | after_fall |
+| mos_ss_1.08V_125C | 0.007092 MHz | 0.000141 s | 0.000158 s | after_fall, before_rise, mid_low |
 | mos_ff_1.32V_125C | 0.3165 MHz | 3.16e-06 s | 3.55e-06 s | after_fall, before_rise, mid_low |

@@ -54,12 +54,12 @@ Extracted netlist on the sign-off bench (5 fF, clock and data edges 30 ps 20-80 
 | 1 ns | mos_ss_1.08V_125C | yes | 104.8 | 341.0 | 4.9 |
 | 1 ns | mos_ss_1.188V_125C | yes | 87.7 | 327.1 | 6.0 |
 | 1 ns | mos_ss_0.972V_125C | yes | 131.3 | 363.5 | 4.0 |
-| 100 ns | mos_tt_1.2V_25C | yes | 70.3 | 25058.0 | 6.2 |
-| 100 ns | mos_tt_1.32V_25C | yes | 60.5 | 25049.9 | 7.5 |
-| 100 ns | mos_tt_1.08V_25C | yes | 84.3 | 25069.9 | 5.0 |
-| 100 ns | mos_ss_1.08V_125C | yes | 106.3 | 25090.3 | 5.0 |
-| 100 ns | mos_ss_1.188V_125C | yes | 87.2 | 25075.9 | 6.0 |
-| 100 ns | mos_ss_0.972V_125C | yes | 131.3 | 25113.5 | 4.0 |
+| 100 ns | mos_tt_1.2V_25C | yes | 70.3 | 25058.1 | 6.2 |
+| 100 ns | mos_tt_1.32V_25C | yes | 60.5 | 25050.0 | 7.5 |
+| 100 ns | mos_tt_1.08V_25C | yes | 84.3 | 25070.0 | 5.0 |
+| 100 ns | mos_ss_1.08V_125C | yes | 106.3 | 25090.4 | 5.0 |
+| 100 ns | mos_ss_1.188V_125C | yes | 87.2 | 25076.0 | 6.0 |
+| 100 ns | mos_ss_0.972V_125C | yes | 131.3 | 25113.6 | 4.0 |
 
 ## Liberty numbers at slew 0.0966 ns, load 23.4 fF
 

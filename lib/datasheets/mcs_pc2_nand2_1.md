@@ -55,12 +55,12 @@ Extracted netlist on the sign-off bench (5 fF, clock and data edges 30 ps 20-80 
 | 1 ns | mos_ss_1.08V_125C | yes | 116.3 | 407.2 | 3.6 |
 | 1 ns | mos_ss_1.188V_125C | yes | 97.1 | 378.3 | 4.3 |
 | 1 ns | mos_ss_0.972V_125C | yes | 146.0 | 454.9 | 2.8 |
-| 100 ns | mos_tt_1.2V_25C | yes | 77.3 | 25098.6 | 4.6 |
-| 100 ns | mos_tt_1.32V_25C | yes | 66.6 | 25081.3 | 5.5 |
-| 100 ns | mos_tt_1.08V_25C | yes | 94.8 | 25122.3 | 3.7 |
-| 100 ns | mos_ss_1.08V_125C | yes | 117.4 | 25158.8 | 3.6 |
-| 100 ns | mos_ss_1.188V_125C | yes | 97.7 | 25128.6 | 4.4 |
-| 100 ns | mos_ss_0.972V_125C | yes | 147.8 | 25208.2 | 2.9 |
+| 100 ns | mos_tt_1.2V_25C | yes | 77.3 | 25098.8 | 4.6 |
+| 100 ns | mos_tt_1.32V_25C | yes | 66.6 | 25081.4 | 5.5 |
+| 100 ns | mos_tt_1.08V_25C | yes | 94.8 | 25122.4 | 3.7 |
+| 100 ns | mos_ss_1.08V_125C | yes | 117.4 | 25159.0 | 3.6 |
+| 100 ns | mos_ss_1.188V_125C | yes | 97.7 | 25128.7 | 4.4 |
+| 100 ns | mos_ss_0.972V_125C | yes | 147.8 | 25208.4 | 2.9 |
 
 ## Liberty numbers at slew 0.0966 ns, load 23.4 fF
 

@@ -55,7 +55,7 @@ Extracted netlist on the sign-off bench (5 fF, clock and data edges 30 ps 20-80 
 | 1 ns | mos_ss_1.08V_125C | yes | 167.5 | 328.3 | 5.0 |
 | 1 ns | mos_ss_1.188V_125C | yes | 138.2 | 316.8 | 6.1 |
 | 1 ns | mos_ss_0.972V_125C | yes | 213.1 | 345.9 | 4.0 |
-| 100 ns | mos_tt_1.2V_25C | yes | 111.0 | 25050.8 | 6.3 |
+| 100 ns | mos_tt_1.2V_25C | yes | 111.0 | 25050.8 | 6.4 |
 | 100 ns | mos_tt_1.32V_25C | yes | 93.2 | 25043.9 | 7.7 |
 | 100 ns | mos_tt_1.08V_25C | yes | 134.6 | 25060.7 | 5.1 |
 | 100 ns | mos_ss_1.08V_125C | yes | 171.2 | 25078.3 | 5.1 |

@@ -54,12 +54,12 @@ Extracted netlist on the sign-off bench (5 fF, clock and data edges 30 ps 20-80 
 | 1 ns | mos_ss_1.08V_125C | yes | 108.3 | 99.9 | 7.6 |
 | 1 ns | mos_ss_1.188V_125C | yes | 91.0 | 84.7 | 9.3 |
 | 1 ns | mos_ss_0.972V_125C | yes | 134.6 | 124.3 | 6.1 |
-| 100 ns | mos_tt_1.2V_25C | yes | 74.4 | 63.0 | 9.7 |
-| 100 ns | mos_tt_1.32V_25C | yes | 64.5 | 54.8 | 11.8 |
-| 100 ns | mos_tt_1.08V_25C | yes | 90.3 | 75.5 | 7.9 |
-| 100 ns | mos_ss_1.08V_125C | yes | 111.8 | 99.1 | 7.8 |
+| 100 ns | mos_tt_1.2V_25C | yes | 74.4 | 63.0 | 9.8 |
+| 100 ns | mos_tt_1.32V_25C | yes | 64.5 | 54.8 | 11.9 |
+| 100 ns | mos_tt_1.08V_25C | yes | 90.3 | 75.6 | 7.9 |
+| 100 ns | mos_ss_1.08V_125C | yes | 111.8 | 99.1 | 7.9 |
 | 100 ns | mos_ss_1.188V_125C | yes | 94.0 | 83.7 | 9.5 |
-| 100 ns | mos_ss_0.972V_125C | yes | 137.3 | 123.3 | 6.3 |
+| 100 ns | mos_ss_0.972V_125C | yes | 137.3 | 123.4 | 6.3 |
 
 ## Liberty numbers at slew 0.0966 ns, load 23.4 fF
 

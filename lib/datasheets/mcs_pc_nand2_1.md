@@ -55,12 +55,12 @@ Extracted netlist on the sign-off bench (5 fF, clock and data edges 30 ps 20-80 
 | 1 ns | mos_ss_1.08V_125C | yes | 86.7 | 93.5 | 13.9 |
 | 1 ns | mos_ss_1.188V_125C | yes | 73.2 | 79.5 | 16.9 |
 | 1 ns | mos_ss_0.972V_125C | yes | 107.0 | 116.0 | 11.1 |
-| 100 ns | mos_tt_1.2V_25C | yes | 60.3 | 59.7 | 18.0 |
+| 100 ns | mos_tt_1.2V_25C | yes | 60.3 | 59.8 | 18.0 |
 | 100 ns | mos_tt_1.32V_25C | yes | 52.5 | 52.1 | 21.9 |
 | 100 ns | mos_tt_1.08V_25C | yes | 73.2 | 71.7 | 14.5 |
 | 100 ns | mos_ss_1.08V_125C | yes | 89.4 | 92.8 | 14.5 |
 | 100 ns | mos_ss_1.188V_125C | yes | 75.9 | 78.6 | 17.6 |
-| 100 ns | mos_ss_0.972V_125C | yes | 109.7 | 114.7 | 11.6 |
+| 100 ns | mos_ss_0.972V_125C | yes | 109.7 | 114.8 | 11.7 |
 
 ## Liberty numbers at slew 0.0966 ns, load 23.4 fF
 
