@@ -77,6 +77,10 @@ sign-off and the test suite again and adds two rows to the table.
 | the README's first command on a clean clone of main, empty HOME | `taskset -c 2,3 make` | 21 min 13 s; `git status` then showed reports/low_clock.md rewritten (a failed run's temporary folder in its text): fixed, rerun below | 08:03-08:24, a clean-clone `.ci/run` on cores 0-1 beside |
 | test suite on 2 cores, clean clone of main (the records on the phase-covering bench, 465 tests), empty HOME, venv, cell builds, unmet list printed | `taskset -c 0,1 .ci/run` (pytest -n 2) | 36 min 52 s (tests 35 min 40 s), all passed | 2026-12-17 08:03-08:40, a clean-clone `make` on cores 2-3 beside |
 | the README's first command on a clean clone of main (after the low_clock.md fix), empty HOME | `taskset -c 2,3 make` | 21 min 36 s; `git status` clean after it: no committed file rewritten | 2026-12-17 08:35-08:57, only this job after 08:40 |
+| characterisation of a holding reset flop (mcs_dfrtspck_1, 27 devices) at three corners, beside two sweeps and a flow | `make -j8` (mcs.views --jobs 8) | views written in 2185 s | 2026-12-17 12:36-13:12 |
+| every cell re-verified after a spec change (25 cells) | `make -j8` | about 6 min | 2026-12-17 13:30-13:36, beside a flow and mcs.speed |
+| ripple8 --lib ours (fast and static stages) and everycell, ORFS, DRC, LVS, gate-level sim, STA and the lowest-clock check at three corners | `python -m mcs.flow ripple8 --lib ours`, `python -m mcs.flow everycell --lib ours` | 203 s and 138 s | 2026-12-17 13:30-13:40 |
+| the test suite, 508 tests, on this checkout | `taskset -c 2-7 pytest -q -n 6 tests` | 14 min 38 s, all passed | 2026-12-17 13:40-13:55, beside the clean-clone .ci/run on cores 0-1 |
 
 The rows before 2026-12-16 08:10 were measured with ngspice's default
 OpenMP threads: with one ngspice per core, each run then took 5 to 27 times
