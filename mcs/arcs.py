@@ -32,11 +32,13 @@ import argparse
 import hashlib
 import json
 import os
+import re
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from . import simulate, spec
-from .characterise import CLK_CSLEWS, CLK_SLEWS, CORNERS, FULL, LOADS, SLEWS, cached, held_leakage
+from .characterise import (CLK_CSLEWS, CLK_SLEWS, CORNERS, FULL, LEAK_CLOCK, LEAK_SETTLE, LOADS, SEARCH_STEP, SLEWS,
+                           TIMING_STEP, cached, held_leakage)
 from .extract import cell_pex, layout_digest
 from .netlist import cell_dir, load
 from .simulate import SimulationError, check_bench, expected, run_bench
@@ -95,25 +97,37 @@ class Cell:
         lim = self.clk_max_slew.get(corner, CLK_SLEWS[-1])
         return tuple(j for j in CSLEW_IDX if CLK_CSLEWS[j] <= lim)
 
-    def fingerprint(self):
-        h = hashlib.sha256(layout_digest(self.gds, self.name).encode())
+    def kind_settings(self):
+        """{task kind: the settings its points depend on} (characterise.kind_settings)."""
         full = CLK_SLEWS if self.bench.clock else SLEWS
-        h.update(json.dumps([repr(self.bench), full, LOADS, CLK_CSLEWS, GRID, CLK_GRID, VERSION, BISECT, MPW_SPAN]
-                            + ([self.clk_max_slew] if self.clk_max_slew else [])).encode())
+        search = [CLK_CSLEWS, CSLEW_IDX, BISECT, SEARCH_STEP] + ([self.clk_max_slew] if self.clk_max_slew else [])
+        return {"delay": [full, LOADS, GRID, CLK_GRID, TIMING_STEP] + ([self.clk_max_slew] if self.clk_max_slew else []),
+                "setup": search, "hold": search, "mpw": search + [MPW_SPAN],
+                "leakage": [LEAK_CLOCK, LEAK_SETTLE, SEARCH_STEP], "phases": [spec.SIGNOFF]}
+
+    def fingerprint(self, task=None):
+        """Of the cell's whole characterisation, or with `task` of that point
+        alone (its kind's settings: the cache key)."""
+        h = hashlib.sha256(layout_digest(self.gds, self.name).encode())
+        ks = self.kind_settings()
+        kind = re.match(r"[a-z]+", task).group(0) if task else None
+        h.update(json.dumps([repr(self.bench), VERSION, ks if task is None else [kind, ks[kind]]]).encode())
         if not self.constraints:
             h.update(b"no constraints")
         return h.hexdigest()[:16]
 
-    def run(self, cond, slew, load, work, bench=None, shift=None, period=None, high=None):
+    def run(self, cond, slew, load, work, bench=None, shift=None, period=None, high=None, step=SEARCH_STEP):
+        """The bench at one point; `step` is the largest transient step (ns):
+        TIMING_STEP where output edges are timed."""
         return run_bench(self.pex, self.name, self.ports, cond, bench or self.bench,
                          (period or period_ns(cond)) * 1e-9, work, load_ff=load * 1e3,
-                         ramp_ps=slew * FULL * 1e3, shift=shift, high=high)
+                         ramp_ps=slew * FULL * 1e3, shift=shift, high=high, max_step=step * 1e-9)
 
 
 def delay_point(cell, cond, slew, load, work):
     """The bench at one table point: slowest delay and transition per output
     and direction (ns), supply energy per cycle net of the loads (pJ), caps (pF)."""
-    r = cell.run(cond, slew, load, work)
+    r = cell.run(cond, slew, load, work, step=TIMING_STEP)
     chk = check_bench(r, cell.goldens)
     if not chk.ok:
         raise SimulationError(f"{r.deck}: sequence fails at slew {slew} ns, load {load} pF: {chk.mismatches[:3]}")
@@ -243,8 +257,8 @@ def phase_check(cell, cond, work):
 
 
 def characterise(cells, corners, jobs=None, unconstrained=()):
-    """{(cell, corner): data}; every point cached under build/arcs by the
-    cell's fingerprint, all cells and corners in one pool.  Cells in
+    """{(cell, corner): data}; every point cached under build/arcs by its own
+    fingerprint (Cell.fingerprint(point)), all cells and corners in one pool.  Cells in
     `unconstrained` get no setup/hold search."""
     flat = []
     for name in cells:
@@ -253,7 +267,8 @@ def characterise(cells, corners, jobs=None, unconstrained=()):
         for corner in corners:
             for key, fn in tasks(cell, corner, ROOT / "build" / "arcs" / name).items():
                 path = ROOT / "build" / "arcs" / name / corner / key.replace(":", "_") / "result.json"
-                flat.append((cell, corner, key, fp, lambda fn=fn, path=path, fp=fp: cached(fn, path, fp)))
+                flat.append((cell, corner, key, fp,
+                             lambda fn=fn, path=path, tfp=cell.fingerprint(key): cached(fn, path, tfp)))
     # corner by corner (typ first: a cut-short run leaves whole corners), long searches first
     flat.sort(key=lambda x: (corners.index(x[1]), 0 if x[2].startswith(("setup", "hold", "mpw")) else 1))
     def one(x):

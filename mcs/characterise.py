@@ -54,6 +54,10 @@ D_EDGE = 0.05           # ns, data ramp in the delay runs
 LO, MID, HI = spec.THRESHOLDS   # 0.2, 0.5, 0.8 of VDD
 FULL = 1 / round(HI - LO, 6)   # rail-to-rail ramp per 20-80 % slew (rounded: 0.8 - 0.2 is not 0.6 in floats)
 VERSION = 4             # bump when a measurement changes meaning (3: held-state leakage; 4: sign-off bench check)
+# largest transient steps, ns (spec [characterisation]): runs that time output
+# edges, and the capture searches and state drive-ins
+TIMING_STEP = spec.CHARACTERISATION["timing_step_ps"] * 1e-3
+SEARCH_STEP = spec.CHARACTERISATION["search_step_ps"] * 1e-3
 
 
 @dataclass(frozen=True)
@@ -96,13 +100,34 @@ def kit_flop(cell):
                 clk_slews=tuple(SLEWS), clk_cslews=tuple(CSLEWS))
 
 
-def fingerprint(flop):
-    """Changes when the netlist or the characteriser's settings change (bump
-    VERSION when a measurement changes meaning)."""
+def task_kind(name):
+    """The kind of a batch from its name: delay3 -> delay, cons0_1 -> cons."""
+    return re.match(r"[a-z]+", name).group(0)
+
+
+def kind_settings(flop):
+    """{kind: the settings its batches depend on}: a batch is re-run when its
+    own kind's settings change, not another's."""
+    search = [PUSHOUT, SWEEP, RESOLUTION, FINE_PASSES, CONSTRAINT_LOAD, D_EDGE, SEARCH_STEP]
+    return {"delay": [list(flop.clk_slews), LOADS, D_EDGE, TIMING_STEP],
+            "clear": [SLEWS, LOADS, D_EDGE, TIMING_STEP],
+            "cons": [CSLEWS, list(flop.clk_cslews)] + search, "rec": [CSLEWS, list(flop.clk_cslews)] + search,
+            "mpw": [list(flop.clk_cslews)] + search, "rpw": [CSLEWS] + search,
+            "leakage": [LEAK_CLOCK, LEAK_SETTLE, SEARCH_STEP], "phases": [spec.SIGNOFF]}
+
+
+def _digest(flop, settings):
     h = hashlib.sha256(layout_digest(flop.gds, flop.cell).encode() if flop.gds else Path(flop.netlist).read_bytes())
-    h.update(json.dumps([flop.ports, flop.ties, flop.reset, VERSION, list(flop.clk_slews), LOADS, CSLEWS,
-                         list(flop.clk_cslews), PUSHOUT, SWEEP, RESOLUTION, FINE_PASSES, CONSTRAINT_LOAD, D_EDGE]).encode())
+    h.update(json.dumps([flop.ports, flop.ties, flop.reset, VERSION, settings]).encode())
     return h.hexdigest()[:16]
+
+
+def fingerprint(flop, task=None):
+    """Changes when the netlist or the characteriser's settings change (bump
+    VERSION when a measurement changes meaning); with `task`, only that
+    batch's kind's settings count (the batch cache key)."""
+    ks = kind_settings(flop)
+    return _digest(flop, ks if task is None else [task_kind(task), ks[task_kind(task)]])
 
 
 # ---------------------------------------------------------------- waveforms
@@ -150,12 +175,13 @@ def energy(t, p, t0, t1):
     return float(np.trapezoid(p[m], t[m]) * 1e3)
 
 
-def run(flop, cond, body, tstop, vectors, work, tmax=0.02):
-    """One batch: returns (t ns, {vector: array})."""
+def run(flop, cond, body, tstop, vectors, work, tmax=SEARCH_STEP):
+    """One batch: returns (t ns, {vector: array}); `tmax` is the largest step
+    (ns): TIMING_STEP where output edges are timed."""
     return run_deck(flop.cell, flop.netlist, cond, body, tstop, vectors, work, tmax)
 
 
-def run_deck(title, netlist, cond, body, tstop, vectors, work, tmax=0.02):
+def run_deck(title, netlist, cond, body, tstop, vectors, work, tmax=SEARCH_STEP):
     work.mkdir(parents=True, exist_ok=True)
     deck = multi_deck(work / "bench.cir", title, [netlist], cond, body,
                       tmax * 1e-10, tstop * 1e-9, tmax * 1e-9, vectors)
@@ -179,7 +205,7 @@ def delay_batch(flop, cond, slew, work):
                   flop.inst(f"d{j}", {"clk": "clk", "d": "d", "q": f"q{j}", "vdd": f"vdd{j}"})]
     vec = ["v(clk)", "i(vclk)", "i(vd)"] + [f"v(q{j})" for j in range(7)] + [f"i(vdd{j})" for j in range(7)]
     tstop = 8 * h
-    t, w = run(flop, cond, "\n".join(lines), tstop, vec, work)
+    t, w = run(flop, cond, "\n".join(lines), tstop, vec, work, TIMING_STEP)
     e1, e2, e3 = (h * (2 * k + 1) + r / 2 for k in (1, 2, 3))   # clock 50 % points
     res = {k: [] for k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition",
                            "rise_power", "fall_power")}
@@ -438,7 +464,7 @@ def clear_batch(flop, cond, slew, work):
     lines = [f"Vclk clk 0 {pwl(clk)}", f"Vd d 0 {v}", f"Vr rst 0 {pwl(ramps(1, [(e, r)], v))}", f"Vdd vdd 0 {v}"]
     for j, c in enumerate(LOADS):
         lines += [f"Cl{j} q{j} 0 {c}p", flop.inst(f"r{j}", {"clk": "clk", "d": "d", "q": f"q{j}", "rst": "rst"})]
-    t, w = run(flop, cond, "\n".join(lines), 4 * h, [f"v(q{j})" for j in range(7)] + ["i(vr)"], work)
+    t, w = run(flop, cond, "\n".join(lines), 4 * h, [f"v(q{j})" for j in range(7)] + ["i(vr)"], work, TIMING_STEP)
     m = (t >= e - r) & (t <= e + r)
     res = {"clear_fall": [], "clear_fall_transition": [],   # input cap: charge the source takes back, per copy
            "cap": abs(float(np.trapezoid(w["i(vr)"][m], t[m]))) * 1e3 / v / 7}
@@ -570,9 +596,9 @@ def assemble_cached(jobs_list, work):
     already cached with the current fingerprint (nothing is simulated)."""
     out = {}
     for flop, corner in jobs_list:
-        fp, done = fingerprint(flop), {}
+        done = {}
         for name in tasks(flop, corner, Path(work) / flop.cell):
-            r = cached_result(Path(work) / flop.cell / corner / name / "result.json", fp)
+            r = cached_result(Path(work) / flop.cell / corner / name / "result.json", fingerprint(flop, name))
             if r is None:
                 break
             done[name] = r
@@ -585,14 +611,14 @@ def characterise_many(jobs_list, work, jobs=None, subset=None, reverse=False):
     """Several (flop, corner) characterisations in one pool of `jobs` threads
     (each runs one ngspice at a time): corners and cells run in parallel.
     Every batch result is cached under work/<cell>/<corner>/<batch>/result.json
-    by the fingerprint; `reverse` walks the batches from the other end, so
+    by its own fingerprint (fingerprint(flop, batch)); `reverse` walks the batches from the other end, so
     a second process shares the work."""
     flat = []
     for flop, corner in jobs_list:
-        fp = fingerprint(flop)
         for name, fn in tasks(flop, corner, Path(work) / flop.cell).items():
             if subset is None or name in subset:
                 path = Path(work) / flop.cell / corner / name / "result.json"
+                fp = fingerprint(flop, name)
                 flat.append(((flop.cell, corner), name, lambda fn=fn, path=path, fp=fp: cached(fn, path, fp)))
     # in the order given (cell, corner), long sweeps first within each
     rank = {(f.cell, c): k for k, (f, c) in enumerate(jobs_list)}

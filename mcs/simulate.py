@@ -221,18 +221,24 @@ def _vectors(k, bench):
             [f"i(vvdd{k})", f"i(vclk{k})"] + [f"i(vin{k}_{_node(p)})" for p in bench.inputs])
 
 
-STEPS_PER_PERIOD = 100   # the largest step is period / this: 200 moved energies 0.02-0.07 %, delays <= 0.2 % (flops, 1 GHz)
+# The sign-off bench's largest step is period / this (10 ps at 1 GHz: 200
+# moved energies 0.02-0.07 %, delays <= 0.2 %, flops at 1 GHz).  It judges
+# function at every period; a run that times edges at a longer period passes
+# its own max_step (mcs.arcs: spec [characterisation]).
+STEPS_PER_PERIOD = 100
 INVERTER = "sg13g2_inv_1"   # the kit's, in a divide-by-2 bench's feedback
 
 
-def write_deck(path, netlist, subckt, ports, cond, insts, period, load_ff, edge, high=None):
+def write_deck(path, netlist, subckt, ports, cond, insts, period, load_ff, edge, high=None, max_step=None):
     """A deck of the Variants `insts`, each instance with its own supply,
     clock and input sources (so each one's energy is its own) and its
     loads; a fed-back input is driven by the kit's inverter from its output
     (supplied apart, not counted).  `high` is the clock's high time between
     its 50 % points (default half the period; the pulse-width searches of
-    mcs.arcs).  The rising edges stay where they are."""
+    mcs.arcs).  The rising edges stay where they are.  `max_step` (s) bounds
+    the transient step (default period / STEPS_PER_PERIOD)."""
     high = period / 2 if high is None else high
+    max_step = period / STEPS_PER_PERIOD if max_step is None else max_step
     cycles = {v.bench.cycles for v in insts}
     tstop = (max(cycles) + 0.5) * period
     kit = pdk_paths()["stdcells"]
@@ -258,7 +264,7 @@ def write_deck(path, netlist, subckt, ports, cond, insts, period, load_ff, edge,
 .lib cornerMOSlv.lib {cond.corner}
 .temp {cond.temp}
 {chr(10).join(lines)}
-.tran {edge / 10:.6e} {tstop:.6e} 0 {period / STEPS_PER_PERIOD:.6e}
+.tran {edge / 10:.6e} {tstop:.6e} 0 {max_step:.6e}
 .control
 set wr_singlescale
 set wr_vecnames
@@ -365,10 +371,10 @@ def bench_line(load_ff, ramp_ps=RAMP_PS):
 
 
 def run_variants(netlist, subckt, ports, cond, insts, period, workdir, *,
-                 load_ff=spec.SIGNOFF["load_ff"], ramp_ps=RAMP_PS, high=None):
+                 load_ff=spec.SIGNOFF["load_ff"], ramp_ps=RAMP_PS, high=None, max_step=None):
     """Every Variant of `insts` in one ngspice run: {label: SeqResult};
     SimulationError unless ngspice ran cleanly.  `ramp_ps` is the clock's and
-    the data's linear 0-100 % ramp."""
+    the data's linear 0-100 % ramp; `max_step` (s) as write_deck."""
     pdk_paths()
     netlist = Path(netlist)
     if not netlist.exists():
@@ -378,7 +384,7 @@ def run_variants(netlist, subckt, ports, cond, insts, period, workdir, *,
     workdir.mkdir(parents=True, exist_ok=True)
     deck = workdir / "bench.cir"
     edge = ramp_ps * 1e-12
-    tstop = write_deck(deck, netlist, subckt, ports, cond, insts, period, load_ff, edge, high)
+    tstop = write_deck(deck, netlist, subckt, ports, cond, insts, period, load_ff, edge, high, max_step)
     cols = run_ngspice(deck, tstop)
     out, at = {}, 1
     for v in insts:

@@ -53,6 +53,7 @@ LIMITS = need("limits")
 LIBERTY = need("liberty")
 # measurement thresholds as fractions of VDD: (slew lower, delay, slew upper)
 THRESHOLDS = tuple(LIBERTY[k] / 100 for k in ("slew_lower_pct", "delay_pct", "slew_upper_pct"))
+CHARACTERISATION = need("characterisation")   # transient steps, ps
 FLOW = need("flow")
 BLOCKS = need("blocks")
 DAMAGE = need("damage")
