@@ -100,18 +100,20 @@ class Cell:
     def kind_settings(self):
         """{task kind: the settings its points depend on} (characterise.kind_settings)."""
         full = CLK_SLEWS if self.bench.clock else SLEWS
-        search = [CLK_CSLEWS, CSLEW_IDX, BISECT, SEARCH_STEP] + ([self.clk_max_slew] if self.clk_max_slew else [])
-        return {"delay": [full, LOADS, GRID, CLK_GRID, TIMING_STEP] + ([self.clk_max_slew] if self.clk_max_slew else []),
+        search = [CLK_CSLEWS, CSLEW_IDX, BISECT, SEARCH_STEP]
+        return {"delay": [full, LOADS, GRID, CLK_GRID, TIMING_STEP],
                 "setup": search, "hold": search, "mpw": search + [MPW_SPAN],
                 "leakage": [LEAK_CLOCK, LEAK_SETTLE, SEARCH_STEP], "phases": [spec.SIGNOFF]}
 
     def fingerprint(self, task=None):
-        """Of the cell's whole characterisation, or with `task` of that point
-        alone (its kind's settings: the cache key)."""
+        """Of the cell's whole characterisation (its tables' extent, the CLK
+        slew limits, included), or with `task` of that point alone (its
+        kind's settings: the cache key)."""
         h = hashlib.sha256(layout_digest(self.gds, self.name).encode())
         ks = self.kind_settings()
         kind = re.match(r"[a-z]+", task).group(0) if task else None
-        h.update(json.dumps([repr(self.bench), VERSION, ks if task is None else [kind, ks[kind]]]).encode())
+        h.update(json.dumps([repr(self.bench), VERSION, ks if task is None else [kind, ks[kind]]]
+                            + ([self.clk_max_slew] if task is None and self.clk_max_slew else [])).encode())
         if not self.constraints:
             h.update(b"no constraints")
         return h.hexdigest()[:16]
@@ -146,6 +148,23 @@ def delay_point(cell, cond, slew, load, work):
     out["events"] = sum(len(a) for a in r.arcs.values()) / (n - 1)   # output transitions per cycle
     out["cap"] = {p: c * 1e12 for p, c in r.c_in.items()}
     return out
+
+
+def judge_point(cell, cond, slew, load, out):
+    """`out` of delay_point (fresh or cached), or SimulationError: a delay
+    over a quarter period follows no edge of the bench, the output crossed
+    50 % before its own edge did (a negative delay: a slow clock ramp opens
+    both networks at once) and was timed from the edge before."""
+    for k, d in out.items():
+        if ":cell_" in k and d > period_ns(cond) / 4:
+            raise SimulationError(f"{cell.name} {cond.name}: {k} {d:.3f} ns at slew {slew} ns, load {load} pF: "
+                                  "the output crossed 50 % before its own clock edge (a negative delay)")
+    return out
+
+
+def timed_point(cell, cond, slew, load, work):
+    """delay_point, judged."""
+    return judge_point(cell, cond, slew, load, delay_point(cell, cond, slew, load, work))
 
 
 def constraint(cell, cond, port, kind, slew, work):
@@ -272,8 +291,14 @@ def characterise(cells, corners, jobs=None, unconstrained=()):
     # corner by corner (typ first: a cut-short run leaves whole corners), long searches first
     flat.sort(key=lambda x: (corners.index(x[1]), 0 if x[2].startswith(("setup", "hold", "mpw")) else 1))
     def one(x):
+        cell, corner, key = x[:3]
         try:
-            return x[4]()
+            r = x[4]()
+            if key.startswith("delay"):   # judged whether fresh or cached
+                i, j = map(int, key[5:].split("_"))
+                judge_point(cell, CORNERS[corner][0], dict(zip(cell.grid(corner), cell.slews(corner)))[i],
+                            LOADS_USED[j], r)
+            return r
         except SimulationError as e:   # the cell fails at this point: no table for this corner
             return SimulationError(str(e))
 

@@ -3,7 +3,10 @@
 Each point is a plain deck of its own: the cell's extracted netlist, a
 free-running clock (or input square wave) of the table's slew, the static
 pins at levels that make the output toggle, a load capacitor, and ngspice's
-own .meas for the output's 20, 50 and 80 % crossings; none of mcs.simulate's
+own .meas for the output's 20, 50 and 80 % crossings, in each way of
+making the output toggle that the cell's sequence holds (each input
+toggling, each input state that lets the clock switch the output), the
+slowest of each kind kept as the Liberty keeps it; none of mcs.simulate's
 bench, mcs.arcs or mcs.characterise measures anything here.  The value
 compared is read from the Liberty text itself.  The output's first two
 rises and falls after a settling period must agree (a steady state), and
@@ -22,8 +25,8 @@ from pathlib import Path
 import numpy as np
 
 from . import slots, spec
-from .errors import HANG_S, HangError
 from .arcs import period_ns   # the tables' clock period: a dynamic node's leak is part of the delay
+from .errors import HANG_S, HangError
 from .simulate import PDK, SimulationError, corner_condition, deck_time, subckt_ports, write_spiceinit
 
 COARSE_PS = 4.0         # the first largest step; halved until converged
@@ -43,7 +46,7 @@ class Stimulus:
     related: str
     out: str
     statics: dict = field(default_factory=dict)
-    toggled: tuple = ()          # (pin, "rise" | "fall")
+    toggled: tuple = ()          # ((pin, ...), "rise" | "fall"): pins toggled together
     rise_after: str = "rise"     # related-pin edge an output rise follows
     fall_after: str = "rise"
     out_period: int = 1          # related-pin periods per output period
@@ -51,33 +54,45 @@ class Stimulus:
 
 # The stages (docs/stages.md): Y rises after a falling CLK edge and falls
 # after a rising one in all four types.  A precharged stage (PC, NC) toggles
-# with the clock when its network would switch Y (PC: f = 1, NC: f = 0); a
-# C2MOS latch (PC2, NC2) needs A toggling on its launch edge (PC2: rising,
-# NC2: falling), the other input at its non-controlling level.  Where f is
-# set by one input of two parallel branches (PC NAND2, NC NOR2), only one
-# conducts: the slow case the table's worst transition holds.
-_F1 = {"inv": {"A": 0}, "nand2": {"A": 0, "B": 1}, "nor2": {"A": 0, "B": 0}}   # f = 1
-_F0 = {"inv": {"A": 1}, "nand2": {"A": 1, "B": 1}, "nor2": {"A": 1, "B": 0}}   # f = 0
-_OTHER = {"inv": {}, "nand2": {"B": 1}, "nor2": {"B": 0}}
+# with the clock in each input state where its network would switch Y
+# (PC: f = 1, NC: f = 0); a C2MOS latch (PC2, NC2) with one input toggling
+# on its launch edge (PC2: rising, NC2: falling), the other at its
+# non-controlling level.  Which input switches, and whether one or both of
+# two parallel branches conduct, sets how fast Y moves.
+_STATES = {"inv": {1: [{"A": 0}], 0: [{"A": 1}]},   # input states with f = 1 and f = 0
+           "nand2": {1: [{"A": 0, "B": 1}, {"A": 1, "B": 0}, {"A": 0, "B": 0}], 0: [{"A": 1, "B": 1}]},
+           "nor2": {1: [{"A": 0, "B": 0}], 0: [{"A": 1, "B": 0}, {"A": 0, "B": 1}, {"A": 1, "B": 1}]}}
+_INPUTS = {"inv": ("A",), "nand2": ("A", "B"), "nor2": ("A", "B")}
 
 
 def _stage(t, g):
     if t in ("pc", "nc"):
-        return Stimulus("CLK", "Y", _F1[g] if t == "pc" else _F0[g], rise_after="fall", fall_after="rise")
-    return Stimulus("CLK", "Y", _OTHER[g], ("A", "rise" if t == "pc2" else "fall"), rise_after="fall",
-                    fall_after="rise", out_period=2)
+        return tuple(Stimulus("CLK", "Y", st, rise_after="fall", fall_after="rise")
+                     for st in _STATES[g][1 if t == "pc" else 0])
+    quiet = 1 if g == "nand2" else 0    # an input's non-controlling level
+    ins = _INPUTS[g]
+    return tuple(Stimulus("CLK", "Y", {q: quiet for q in ins if q not in moving},
+                          (moving, "rise" if t == "pc2" else "fall"), rise_after="fall", fall_after="rise", out_period=2)
+                 for moving in [(p,) for p in ins] + ([ins] if len(ins) > 1 else []))
 
 
-STIMULI = {"mcs_div2tspc_1": Stimulus("CLK", "Q", out_period=2),
-           "mcs_div23_1": Stimulus("CLK", "FOUT", {"P": 0, "MODIN_B": 1}, out_period=2),   # divides by 2
-           "mcs_div45_1": Stimulus("CLK", "FOUT", {"MC": 0}, out_period=4),                 # divides by 4
-           "mcs_clkbuf_1": Stimulus("A", "X", rise_after="rise", fall_after="fall"),
-           "mcs_clkbuf_2": Stimulus("A", "X", rise_after="rise", fall_after="fall"),
+STIMULI = {"mcs_div2tspc_1": (Stimulus("CLK", "Q", out_period=2),),
+           "mcs_div23_1": (Stimulus("CLK", "FOUT", {"P": 0, "MODIN_B": 1}, out_period=2),    # divides by 2
+                           Stimulus("CLK", "FOUT", {"P": 1, "MODIN_B": 0}, out_period=3)),   # by 3
+           "mcs_div45_1": (Stimulus("CLK", "FOUT", {"MC": 0}, out_period=4),                 # by 4
+                           Stimulus("CLK", "FOUT", {"MC": 1}, out_period=5)),                # by 5
+           "mcs_clkbuf_1": (Stimulus("A", "X", rise_after="rise", fall_after="fall"),),
+           "mcs_clkbuf_2": (Stimulus("A", "X", rise_after="rise", fall_after="fall"),),
            **{f"mcs_{t}_{g}_1": _stage(t, g) for t in ("pc", "nc", "pc2", "nc2") for g in ("inv", "nand2", "nor2")},
            # D flops: D toggles on the falling edge, so Q toggles on every rising one
-           **{f"mcs_{k}_{d}": Stimulus("CLK", "Q", {"RESET_B": 1} if k.startswith("dfr") else {}, ("D", "fall"),
-                                       out_period=2)
+           **{f"mcs_{k}_{d}": (Stimulus("CLK", "Q", {"RESET_B": 1} if k.startswith("dfr") else {}, (("D",), "fall"),
+                                        out_period=2),)
               for k in ("dfftspc", "dfrtspc") for d in (1, 2)}}
+
+
+def pins(cell):
+    """(related pin, output) of the arc crosscheck measures on `cell`."""
+    return STIMULI[cell][0].related, STIMULI[cell][0].out
 
 
 def _wave(edges, v, start):
@@ -107,21 +122,25 @@ def deck(cell, stim, cond, netlist, slew, load, step_ps):
     nodes = {"VDD": "vdd", "VSS": "0", stim.related: "rel", stim.out: "out"}
     nodes.update({p: ("vdd" if b else "0") for p, b in stim.statics.items()})
     if stim.toggled:
-        pin, on = stim.toggled
+        moving, on = stim.toggled
         at = starts if on == "rise" else [t + per / 2 for t in starts]
         lines.append(f"Btog tog 0 {_wave([(t, ramp) for t in at], v, 0)}")
-        nodes[pin] = "tog"
+        nodes.update({p: "tog" for p in moving})
     ports = subckt_ports(netlist, cell)
     lines.append(f"X1 {' '.join(nodes.get(p, f'nc_{p}') for p in ports)} {cell}")
-    # output crossings (7 digits: 0.01 ps at 100 ns) and 20-80 % times (TRIG/TARG)
+    # each output edge's 50 % crossing (7 digits: 0.01 ps at 100 ns), then the
+    # nearest 20 and 80 % crossings of its direction around it (a glitch that
+    # crosses one of them but not 50 % is no edge)
     meas = []
     for up, tag in ((True, "r"), (False, "f")):
         edge = "RISE" if up else "FALL"
         a, b = (LO, HI) if up else (HI, LO)
         for k in (1, 2):
-            cross = lambda frac: f"v(out) VAL={frac * v:.6g} {edge}={k} TD={t0:.6g}n"
-            meas += [f"meas tran t{tag}50_{k} WHEN v(out)={MID * v:.6g} {edge}={k} TD={t0:.6g}n",
-                     f"meas tran t{tag}tr_{k} TRIG {cross(a)} TARG {cross(b)}"]
+            t50 = f"t{tag}50_{k}"
+            meas += [f"meas tran {t50} WHEN v(out)={MID * v:.6g} {edge}={k} TD={t0:.6g}n",
+                     f"let w{tag}_{k} = {t50} - {per / 2:.6g}e-9",
+                     f"meas tran t{tag}a_{k} WHEN v(out)={a * v:.6g} {edge}=LAST FROM=$&w{tag}_{k} TO=$&{t50}",
+                     f"meas tran t{tag}b_{k} WHEN v(out)={b * v:.6g} {edge}=1 TD=$&{t50}"]
     text = (f"* independent arc {cell} {cond.name} slew {slew} ns load {load} pF step {step_ps} ps\n"
             f".include {Path(netlist).resolve()}\n.lib cornerMOSlv.lib {cond.corner}\n.temp {cond.temp}\n"
             + "\n".join(lines) + f"\n.tran {step_ps / 10:g}p {n * per:g}n 0 {step_ps:g}p\n"
@@ -141,8 +160,8 @@ def _run(text, work):
         raise HangError(f"{work / 'arc.cir'}: ngspice still running after the hang guard") from None
     out = r.stdout + r.stderr
     (work / "ngspice.log").write_text(out)
-    got = {k: float(x) * 1e9 for k, x in re.findall(r"^(t[rf](?:50|tr)_\d)\s*=\s*([-\d.e+]+)", out, re.M)}
-    if r.returncode or re.search(r"timestep too small|^error", out, re.I | re.M) or len(got) != 8:
+    got = {k: float(x) * 1e9 for k, x in re.findall(r"^(t[rf](?:50|a|b)_\d)\s*=\s*([-\d.e+]+)", out, re.M)}
+    if r.returncode or re.search(r"timestep too small|^error", out, re.I | re.M) or len(got) != 12:
         raise SimulationError(f"{work / 'arc.cir'}: ngspice rc={r.returncode}, measured {sorted(got)}: "
                               + "; ".join(out.strip().splitlines()[-3:]))
     return got
@@ -150,13 +169,19 @@ def _run(text, work):
 
 def measure(cell, corner, slew, load, work, step_ps, netlist=None):
     """{cell_rise, cell_fall, rise_transition, fall_transition} in ns at one
-    table point, each output edge timed from the last related-pin edge of
-    its kind before it: the second rise and fall of the measured window,
-    which must agree with the first within STEADY."""
+    table point: the slowest of each kind over the cell's stimuli."""
     from .extract import cell_pex
-    cond = corner_condition(corner)
-    stim = STIMULI[cell]
     netlist = netlist or cell_pex(cell, spec.ROOT)
+    each = [measure_one(cell, stim, corner, slew, load, Path(work) / str(k), step_ps, netlist)
+            for k, stim in enumerate(STIMULI[cell])]
+    return {key: max(m[key] for m in each) for key in KINDS}
+
+
+def measure_one(cell, stim, corner, slew, load, work, step_ps, netlist):
+    """measure() of one stimulus, each output edge timed from the last
+    related-pin edge of its kind before it: the second rise and fall of the
+    measured window, which must agree with the first within STEADY."""
+    cond = corner_condition(corner)
     text, edges = deck(cell, stim, cond, netlist, slew, load, step_ps)
     got = _run(text, Path(work))
     out = []
@@ -168,7 +193,7 @@ def measure(cell, corner, slew, load, work, step_ps, netlist=None):
             if not before:
                 raise SimulationError(f"{work}: {cell} {stim.out} {key} at {t50:.4f} ns follows no {after} edge")
             one[f"cell_{key}"] = t50 - before[-1]
-            one[f"{key}_transition"] = got[f"t{tag}tr_{k}"]
+            one[f"{key}_transition"] = got[f"t{tag}b_{k}"] - got[f"t{tag}a_{k}"]
         out.append(one)
     moved = {key: abs(out[1][key] / out[0][key] - 1) for key in KINDS}
     if max(moved.values()) >= STEADY:
@@ -258,15 +283,15 @@ def main(argv=None):
     a = ap.parse_args(argv)
     lib = Path(a.lib or spec.ROOT / "lib" / f"{liberty.LIBNAME}_{spec.CORNERS[a.corner]['liberty']}.lib")
     text = lib.read_text()
-    stim = STIMULI[a.cell]
+    related, out = pins(a.cell)
     ref, step, moves = converged(a.cell, a.corner, a.slew, a.load,
                            spec.ROOT / "build" / "crosscheck" / f"{a.cell}_{a.corner}_{a.slew}_{a.load}")
     bad = 0
     for k in KINDS:
-        lib_v = liberty_value(text, a.cell, stim.out, stim.related, k, a.slew, a.load)
+        lib_v = liberty_value(text, a.cell, out, related, k, a.slew, a.load)
         ok = within(lib_v, ref[k])
         bad += not ok
-        print(f"{a.cell} {a.corner} {stim.related}->{stim.out} {k} slew {a.slew} load {a.load}: Liberty {lib_v:.5g} ns, "
+        print(f"{a.cell} {a.corner} {related}->{out} {k} slew {a.slew} load {a.load}: Liberty {lib_v:.5g} ns, "
               f"independent {ref[k]:.4f} ns ({step:g} ps step, halving moved it {moves[k] * 100:.2f} %): "
               f"{'ok' if ok else 'OFF'}")
     return 1 if bad else 0

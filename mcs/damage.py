@@ -24,7 +24,7 @@ def applies(kind):
 
 # the tests below run over every cell of these kinds (tests/test_unmet.py checks it)
 FLOPS_DC = [c for c, i in CELLS.items() if i["kind"] == "dff"]
-INDEPENDENT_ARCS = [c for c, i in CELLS.items() if i["kind"] == "bench"]
+INDEPENDENT_ARCS = [c for c, i in CELLS.items() if i["kind"] in ("dff", "bench")]
 
 # kind -> {cell: "file::test"}: the test is parametrized over the cell (or names it)
 COVERED = {
@@ -34,10 +34,8 @@ COVERED = {
                        "mcs_div45_1": "tests/test_prescaler.py::test_div45_swapped_modulus_input_fails"},
     "lef_pin_moved": {c: "tests/test_views.py::test_lef_file_with_a_pin_moved_off_its_metal_fails"
                       for c in CELLS if CELLS[c]["kind"] not in ("tap", "fill")},
-    "liberty_delay_halved": {**{c: "tests/test_views.py::test_independent_bench_agrees_and_halved_delay_fails"
-                                for c in FLOPS_DC},
-                             **{c: "tests/test_views.py::test_bench_cell_arc_agrees_with_independent_deck"
-                                for c in INDEPENDENT_ARCS}},
+    "liberty_delay_halved": {c: "tests/test_crosscheck.py::test_liberty_arc_agrees_with_converged_reference"
+                             for c in INDEPENDENT_ARCS},
 }
 
 

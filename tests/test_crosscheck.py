@@ -54,13 +54,13 @@ def _points():
 
 @pytest.mark.parametrize("cell,corner,si,li", _points())
 def test_liberty_arc_agrees_with_converged_reference(cell, corner, si, li, tmp_path):
-    stim = crosscheck.STIMULI[cell]
+    related, out = crosscheck.pins(cell)
     text = _text(corner)
-    i1, i2, _ = crosscheck.liberty_table(text, cell, stim.out, stim.related, "cell_rise")
+    i1, i2, _ = crosscheck.liberty_table(text, cell, out, related, "cell_rise")
     slew, load = i1[si], i2[li]
     ref, step, _ = crosscheck.converged(cell, corner, slew, load, tmp_path)
     for k in KINDS:
-        lib = crosscheck.liberty_value(text, cell, stim.out, stim.related, k, slew, load)
+        lib = crosscheck.liberty_value(text, cell, out, related, k, slew, load)
         assert crosscheck.within(lib, ref[k]), (k, slew, load, lib, ref[k], f"{step} ps")
         # the check would see the entry halved or doubled
         assert not crosscheck.within(lib / 2, ref[k]) and not crosscheck.within(lib * 2, ref[k]), (k, lib)
@@ -101,17 +101,21 @@ def test_steady_gate_at_and_past_its_limit(monkeypatch, tmp_path):
         def run(text, work, f=factor):
             d = 1 + crosscheck.STEADY * f
             rises, falls = (0.1, 0.1 * d), (0.2, 0.2 * d)
-            edges = crosscheck.deck(cell, crosscheck.STIMULI[cell], characterise.CORNERS["typ"][0],
+            edges = crosscheck.deck(cell, crosscheck.STIMULI[cell][0], characterise.CORNERS["typ"][0],
                                     arcs.Cell(cell).pex, 0.0186, 0.001, 2)[1]
-            return {**{f"tr50_{k + 1}": edges["rise"][k + 2] + rises[k] for k in (0, 1)},
-                    **{f"tf50_{k + 1}": edges["fall"][k + 2] + falls[k] for k in (0, 1)},
-                    **{f"trtr_{k + 1}": rises[k] for k in (0, 1)}, **{f"tftr_{k + 1}": falls[k] for k in (0, 1)}}
+            out = {}
+            for tag, key, xs in (("r", "rise", rises), ("f", "fall", falls)):
+                for k in (0, 1):
+                    t50 = edges[key][k + 2] + xs[k]
+                    out.update({f"t{tag}50_{k + 1}": t50, f"t{tag}a_{k + 1}": t50 - xs[k] / 2,
+                                f"t{tag}b_{k + 1}": t50 + xs[k] / 2})
+            return out
         monkeypatch.setattr(crosscheck, "_run", run)
         if ok:
-            crosscheck.measure(cell, "typ", 0.0186, 0.001, tmp_path, 2)
+            crosscheck.measure(cell, "typ", 0.0186, 0.001, tmp_path, 2, netlist=arcs.Cell(cell).pex)
         else:
             with pytest.raises(SimulationError, match="no steady state"):
-                crosscheck.measure(cell, "typ", 0.0186, 0.001, tmp_path, 2)
+                crosscheck.measure(cell, "typ", 0.0186, 0.001, tmp_path, 2, netlist=arcs.Cell(cell).pex)
 
 
 # ---------------------------------------------------------------- the characterisers' own step

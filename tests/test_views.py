@@ -1,6 +1,7 @@
 """Library views: LEF pins on their metal, Liberty read by OpenSTA and mapped
-by Yosys, regeneration equals the committed files, one arc re-measured by an
-independent bench (mcs.simulate's sequence bench, not the characteriser)."""
+by Yosys, regeneration equals the committed files, one flop arc re-measured
+by mcs.simulate's sequence bench (every cell's timing against independent,
+converged decks: tests/test_crosscheck.py)."""
 import json
 import os
 import re
@@ -172,17 +173,18 @@ def test_every_held_state_leaks_like_a_cell_not_a_crowbar():
 
 
 def test_a_declared_clock_slew_limit_is_where_the_cell_fails(tmp_path):
-    """A cell's CLK_MAX_SLEW is measured, not chosen: the next clock slew any
-    of the library's tables uses (delay or constraint index) fails the cell's
-    sequence at that corner; at the limit itself the tables were measured.
-    (mcs_div23_1 at fast fails at 0.4334 ns though it passes again at the
-    delay index 0.6408.)"""
+    """A cell's CLK_MAX_SLEW is measured, not chosen: the next clock slew of
+    the cell's own tables (its delay index, and its constraint index if it
+    has constraint tables) fails the cell at that corner, its sequence or a
+    negative delay; at the limit itself the tables were measured."""
     declared = [(c, k, lim) for c in BENCH_CELLS for k, lim in arcs.Cell(c).clk_max_slew.items()]
     assert declared, "no cell declares a CLK slew limit"
     for cell, corner, lim in declared:
-        nxt = min(s for s in characterise.CLK_SLEWS + characterise.CLK_CSLEWS if s > lim)
-        with pytest.raises(simulate.SimulationError, match="sequence fails"):
-            arcs.delay_point(arcs.Cell(cell), CORNERS[corner][0], nxt, LOADS[0], tmp_path / f"{cell}_{corner}")
+        c = views.bench_cell(cell)
+        own = characterise.CLK_SLEWS + (characterise.CLK_CSLEWS if c.constraints and c.bench.clock else [])
+        nxt = min(s for s in own if s > lim)
+        with pytest.raises(simulate.SimulationError, match="sequence fails|negative delay"):
+            arcs.timed_point(c, CORNERS[corner][0], nxt, LOADS[0], tmp_path / f"{cell}_{corner}")
 
 
 def test_delay_batch_resimulates_to_committed_values(tmp_path):
@@ -321,102 +323,6 @@ def test_lowest_clock_in_every_liberty_and_datasheet(cell):
             assert got == pytest.approx(mhz if mhz is not None else liberty.HOLD_MHZ, rel=1e-3), (corner, cond)
     for cond, mhz in d["mhz"].items():
         assert re.search(rf"\| {re.escape(cond)} \| {'none found' if mhz is None else f'{mhz:g} MHz'}", sheet), cond
-
-
-# One arc per bench cell, re-measured by ngspice's own .meas on a plain deck
-# (a free-running clock or input pulse, not mcs.simulate's bench): the
-# related pin, the output, the static pins' levels, and the cycle whose edge is
-# timed (after the cell has settled into its steady division).
-INDEPENDENT = {"mcs_div2tspc_1": ("CLK", "Q", {}),
-               "mcs_div23_1": ("CLK", "FOUT", {"P": 0, "MODIN_B": 1}),   # divides by 2: FOUT toggles
-               "mcs_div45_1": ("CLK", "FOUT", {"MC": 0}),
-               "mcs_clkbuf_1": ("A", "X", {}), "mcs_clkbuf_2": ("A", "X", {})}
-# The stages (docs/stages.md): Y rises after a falling CLK edge and falls
-# after a rising one in all four types.  A precharged stage (PC, NC) toggles
-# with the clock when its network would switch Y (PC: f = 1, NC: f = 0); a
-# C2MOS latch (PC2, NC2) needs A toggling on its launch edge (PC2: rising,
-# NC2: falling), the other input at its non-controlling level.
-# Where f is set by one input of two parallel branches (PC NAND2, NC NOR2),
-# only one conducts: the slow case the table's worst transition holds.
-_F1 = {"inv": {"A": 0}, "nand2": {"A": 0, "B": 1}, "nor2": {"A": 0, "B": 0}}   # f = 1
-_F0 = {"inv": {"A": 1}, "nand2": {"A": 1, "B": 1}, "nor2": {"A": 1, "B": 0}}   # f = 0
-_OTHER = {"inv": {}, "nand2": {"B": 1}, "nor2": {"B": 0}}
-STAGES = {f"mcs_{t}_{g}_1": (("CLK", "Y", _F1[g] if t == "pc" else _F0[g]) if t in ("pc", "nc") else
-                             ("CLK", "Y", _OTHER[g], "rise" if t == "pc2" else "fall"))
-          for t in ("pc", "nc", "pc2", "nc2") for g in ("inv", "nand2", "nor2")}
-
-
-def _square(per, ramp, v, n, first):
-    """PWL: low, then a ramp up at `first` and every period after, down half a period later."""
-    ns = lambda t: f"{t * 1e9:.4f}n"
-    return "PWL(0 0 " + " ".join(f"{ns(k * per + first)} 0 {ns(k * per + first + ramp)} {v} "
-                                 f"{ns(k * per + first + per / 2)} {v} {ns(k * per + first + per / 2 + ramp)} 0"
-                                 for k in range(n)) + ")"
-
-
-def _meas_arc(cell, tmp_path, slew_i=1, load_i=1):
-    """(rise, fall) delay in ns at table point (slew_i, load_i), typ."""
-    spec = {**INDEPENDENT, **STAGES}[cell]
-    rel, out, statics = spec[:3]
-    cond = CORNERS["typ"][0]
-    d = _chars()[cell]["typ"]
-    slew, load, v, per = d["slews"][slew_i], d["loads"][load_i], cond.vdd, 8e-9
-    ramp = slew / 0.6 * 1e-9
-    ns = lambda t: f"{t * 1e9:.4f}n"
-    # a PWL square wave: ngspice's PULSE stalled ("timestep too small") at its 17th period
-    clock = _square(per, ramp, v, 25, per / 2)
-    nodes = {"VDD": "vdd", "VSS": "0", rel: "rel", out: "out"}
-    nodes.update({p: ("vdd" if b else "0") for p, b in statics.items()})
-    extra = ""
-    if len(spec) > 3:   # A toggles on every rising (or falling) clock edge, with the clock's ramp
-        nodes["A"] = "a"
-        extra = f"Va a 0 {_square(2 * per, ramp, v, 13, per / 2 if spec[3] == 'rise' else per)}\n"
-    ports = simulate.subckt_ports(views.pex(cell), cell)
-    inst = " ".join(nodes.get(p, f"nc_{p}") for p in ports)
-    head = (f"* independent arc {cell}\n.include {views.pex(cell)}\n.lib cornerMOSlv.lib {cond.corner}\n"
-            f".temp {cond.temp}\nVdd vdd 0 {v}\nVrel rel 0 {clock}\n{extra}Cl out 0 {load}p\nX1 {inst} {cell}\n")
-    if cell in STAGES:     # rise after the 8th falling edge, fall after the 9th rising one
-        meas = (f".tran 2p {ns(12 * per)} 0 20p\n"
-                f".meas tran trise TRIG v(rel) VAL={v / 2} FALL=8 TARG v(out) VAL={v / 2} RISE=1 TD={ns(8 * per)}\n"
-                f".meas tran tfall TRIG v(rel) VAL={v / 2} RISE=9 TARG v(out) VAL={v / 2} FALL=1 TD={ns(8.5 * per)}\n")
-    elif rel == "CLK":
-        meas = (f".tran 2p {ns(12 * per)} 0 20p\n"
-                f".meas tran trise TRIG v(rel) VAL={v / 2} RISE=8 TARG v(out) VAL={v / 2} RISE=1 TD={ns(7.5 * per)}\n"
-                f".meas tran tfall TRIG v(rel) VAL={v / 2} RISE=8 TARG v(out) VAL={v / 2} FALL=1 TD={ns(7.5 * per)}\n")
-    else:
-        meas = (f".tran 2p {ns(4 * per)} 0 20p\n"
-                f".meas tran trise TRIG v(rel) VAL={v / 2} RISE=2 TARG v(out) VAL={v / 2} RISE=2\n"
-                f".meas tran tfall TRIG v(rel) VAL={v / 2} FALL=2 TARG v(out) VAL={v / 2} FALL=2\n")
-    deck = tmp_path / "arc.cir"
-    deck.write_text(head + meas + ".end\n")
-    simulate.write_spiceinit(tmp_path)
-    r = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True,
-                       env=dict(os.environ, PDK=simulate.PDK))
-    got = dict(re.findall(r"^(trise|tfall)\s*=\s*([-\d.e+]+)", r.stdout, re.M))
-    assert set(got) == {"trise", "tfall"}, r.stdout[-2000:] + r.stderr[-2000:]
-    if rel == "CLK":   # the output edge follows the timed clock edge, or a later one: keep the part past it
-        return tuple((float(got[k]) % per) * 1e9 for k in ("trise", "tfall"))
-    return tuple(float(got[k]) * 1e9 for k in ("trise", "tfall"))
-
-
-@pytest.mark.parametrize("cell", list(INDEPENDENT) + list(STAGES))
-def test_bench_cell_arc_agrees_with_independent_deck(cell, tmp_path):
-    rise, fall = _meas_arc(cell, tmp_path)
-    text = LIBS["typ"].read_text()
-    out = {**INDEPENDENT, **STAGES}[cell][1]
-
-    def value(text, kind):
-        body = text[text.index(f"cell ({cell})"):]
-        body = body[body.index(f"pin ({out})"):]
-        table = re.search(kind + r" \([^)]*\) \{\s*(?:index_1[^;]*;\s*)?values \(([^;]*)\);", body).group(1)
-        return float(re.findall(r'"([^"]*)"', table)[1].split(",")[1])
-    for kind, m in (("cell_rise", rise), ("cell_fall", fall)):
-        val = value(text, kind)
-        assert abs(val / m - 1) < 0.10, (kind, val, m)
-        # a copy with that entry halved fails the same check
-        bad = _halved(text, cell, kind, pin=out)
-        assert value(bad, kind) == pytest.approx(val / 2, rel=1e-4)
-        assert abs(value(bad, kind) / m - 1) >= 0.10, (kind, value(bad, kind), m)
 
 
 def _guards_ps(cell):

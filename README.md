@@ -99,6 +99,7 @@ mcs/holdtime.py             lowest working clock at 125 C;  mcs/chain.py  presca
 spec.toml, mcs/spec.py      the spec and its reader;  mcs/sdc.py  block constraints from it
 mcs/unmet.py                the list of what is not yet met;  mcs/damage.py  damage kinds against their tests
 mcs/xor.py                  no cell equal to a kit cell;  mcs/dc.py  DC test of tap and fills
+mcs/crosscheck.py           Liberty timing entries re-measured on independent, converged decks
 mcs/speed.py                toggle limits and CLK->Q beside the kit's flops (reports/speed.json)
 mcs/slots.py                one tool run per core across all processes of a checkout
 flow/<block>/               a block's RTL, testbench, notes;  flow/lowest_clock.tcl  the lowest-clock check
@@ -222,18 +223,32 @@ and the clock buffers and the twelve TSPC stages are measured by `mcs.arcs`
 on each cell's own 10-bit sign-off bench (one bench generator for every
 cell): delay and transition tables per output on the kit's 7x7 indices
 (the slowest transition of each kind in the sequence; the sequence must
-pass at every table point). Their CLK index stops at 0.6408 ns (5x7 tables,
-max_transition of their CLK pins): at mos_ff 1.32 V -40 C the 2/3 cell
-fails its sequence with a 1.263 ns clock ramp. A cell that fails earlier
-at some corner has its own limit in spec.toml (`limits.clk_max_slew`): the 4/5 cell,
-with every ramp stated 20-80 % (its 0-100 % ramp 1.67x longer), fails from
-0.174 ns at mos_ff 1.32 V -40 C, from 0.3294 ns at mos_ss 1.08 V 125 C and
-from 0.6408 ns at mos_tt 1.2 V 25 C, so its Liberty stops one index below
-at each (tables overriding the template's index, max_transition the
-limit; `tests/test_views.py` checks that the next clock slew any of the
-library's delay or constraint tables uses fails). The 2/3 cell's fast Liberty stops at 0.3294 ns: at
-mos_ff 1.32 V -40 C it fails at 0.4334 and 0.5 ns, passes at 0.6408 and
-fails again at 0.9519 ns. Setup and hold per data input are the smallest separation from
+pass at every table point). Every characterisation run that times an
+output edge, flops and bench cells alike, steps at most 2.5 ps whatever its
+clock period, and the capture searches at most 20 ps (spec.toml
+`[characterisation]`): a step tied to the period (240 to 400 ps at the
+24 to 40 ns of the bench cells' tables) once stepped over the edges it
+timed, and their delays were off by up to 2.5x and transitions by 6.7x.
+`tests/test_crosscheck.py` holds the tables to `mcs.crosscheck`, which
+re-measures a point on a plain deck of its own (the extracted netlist, a
+square wave of the table's slew, a load capacitor, ngspice's `.meas`), its
+step halved from 4 ps until halving it moves no value by 0.5 %: one point
+of every cell (corner, slew end and load turning from cell to cell) and
+the points of case c-libstep (`tests/fixtures/`), all four delay and
+transition entries within 10 % or 2 ps; both characterisers' own step
+halved moves no entry by 1 %; and no delay or transition row of any table
+falls as the load grows. Their CLK index stops at 0.6408 ns (5x7 tables,
+max_transition of their CLK pins): at mos_ff 1.32 V -40 C the 4/5 cell
+fails its sequence from a 0.8482 ns clock ramp and the 2/3 cell at
+1.263 ns. A cell that fails earlier at some corner has its own limit in
+spec.toml (`limits.clk_max_slew`, tables overriding the template's index,
+max_transition the limit): six stages at mos_ff 1.32 V -40 C stop at
+0.3294 ns, since with a 0.6408 ns ramp their Y crosses 50 % before CLK
+does (a negative delay, which the characteriser refuses rather than
+timing the crossing from the edge before); `tests/test_views.py` checks
+that each declared limit's next index slew fails. (The 4/5 and 2/3 cells
+once declared limits from 0.174 ns; those failures came from the 240 ps
+step and are gone at 2.5 ps.) Setup and hold per data input are the smallest separation from
 the clock edge at which the sequence still passes, and the minimum clock
 pulse width, high and low, the narrowest pulse at which it still passes
 (bisection to 9 ps and 4 ps, at CLK slews 0.0186 and 0.4334 ns); then pin
