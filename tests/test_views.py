@@ -173,18 +173,23 @@ def test_every_held_state_leaks_like_a_cell_not_a_crowbar():
 
 
 def test_a_declared_clock_slew_limit_is_where_the_cell_fails(tmp_path):
-    """A cell's CLK_MAX_SLEW is measured, not chosen: the next clock slew of
-    the cell's own tables (its delay index, and its constraint index if it
-    has constraint tables) fails the cell at that corner, its sequence or a
-    negative delay; at the limit itself the tables were measured."""
+    """A cell's CLK_MAX_SLEW is measured, not chosen: at the next slew of the
+    delay index the cell fails at that corner at some load of the index (its
+    sequence, or a negative delay); at the limit itself every point was
+    measured (the characterisation)."""
     declared = [(c, k, lim) for c in BENCH_CELLS for k, lim in arcs.Cell(c).clk_max_slew.items()]
     assert declared, "no cell declares a CLK slew limit"
     for cell, corner, lim in declared:
         c = views.bench_cell(cell)
-        own = characterise.CLK_SLEWS + (characterise.CLK_CSLEWS if c.constraints and c.bench.clock else [])
-        nxt = min(s for s in own if s > lim)
-        with pytest.raises(simulate.SimulationError, match="sequence fails|negative delay"):
-            arcs.timed_point(c, CORNERS[corner][0], nxt, LOADS[0], tmp_path / f"{cell}_{corner}")
+        nxt = min(s for s in characterise.CLK_SLEWS if s > lim)
+        why = None
+        for load in LOADS:
+            try:
+                arcs.timed_point(c, CORNERS[corner][0], nxt, load, tmp_path / f"{cell}_{corner}_{load}")
+            except simulate.SimulationError as e:
+                why = str(e)
+                break
+        assert why and re.search("sequence fails|negative delay", why), (cell, corner, nxt, why)
 
 
 def test_delay_batch_resimulates_to_committed_values(tmp_path):

@@ -242,11 +242,13 @@ max_transition of their CLK pins): at mos_ff 1.32 V -40 C the 4/5 cell
 fails its sequence from a 0.8482 ns clock ramp and the 2/3 cell at
 1.263 ns. A cell that fails earlier at some corner has its own limit in
 spec.toml (`limits.clk_max_slew`, tables overriding the template's index,
-max_transition the limit): six stages at mos_ff 1.32 V -40 C stop at
+max_transition the limit): at mos_ff 1.32 V -40 C six stages stop at
 0.3294 ns, since with a 0.6408 ns ramp their Y crosses 50 % before CLK
 does (a negative delay, which the characteriser refuses rather than
-timing the crossing from the edge before); `tests/test_views.py` checks
-that each declared limit's next index slew fails. (The 4/5 and 2/3 cells
+timing the crossing from the edge before), and so does the 4/5 cell,
+whose FOUT is still mid-rail at its first sample with that ramp and
+0.108 pF or more; `tests/test_views.py` checks that at each declared
+limit's next delay-index slew the cell fails at some load. (The 4/5 and 2/3 cells
 once declared limits from 0.174 ns; those failures came from the 240 ps
 step and are gone at 2.5 ps.) Setup and hold per data input are the smallest separation from
 the clock edge at which the sequence still passes, and the minimum clock

@@ -68,15 +68,15 @@ Delays are the slowest transition of each kind in the 10-bit sequence, from the 
 
 | corner | arc | delay ps | transition ps |
 |---|---|---|---|
-| typ | A -> X rise | 193.1 | 134.9 |
-| typ | A -> X fall | 199.7 | 93.9 |
-| slow | A -> X rise | 296.5 | 210.6 |
-| slow | A -> X fall | 307.4 | 157.6 |
-| fast | A -> X rise | 132.8 | 84.1 |
-| fast | A -> X fall | 137.2 | 64.6 |
+| typ | A -> X rise | 196.3 | 127.8 |
+| typ | A -> X fall | 201.1 | 84.9 |
+| slow | A -> X rise | 297.2 | 205.4 |
+| slow | A -> X fall | 304.9 | 141.0 |
+| fast | A -> X rise | 136.8 | 80.7 |
+| fast | A -> X fall | 139.9 | 56.1 |
 
 | corner | pin caps fF | leakage pW (inputs low / high) | internal energy fJ/cycle |
 |---|---|---|---|
-| typ | A 2.12 | 49.3 / 28.6 | 4.79 |
-| slow | A 2.04 | 319.1 / 109.3 | 3.94 |
-| fast | A 2.18 | 47.4 / 62.3 | 5.99 |
+| typ | A 2.11 | 49.3 / 28.6 | 4.88 |
+| slow | A 2.05 | 319.1 / 109.3 | 3.96 |
+| fast | A 2.18 | 47.4 / 62.3 | 5.97 |

@@ -68,15 +68,15 @@ Delays are the slowest transition of each kind in the 10-bit sequence, from the 
 
 | corner | arc | delay ps | transition ps |
 |---|---|---|---|
-| typ | A -> X rise | 138.0 | 56.0 |
-| typ | A -> X fall | 151.9 | 64.2 |
-| slow | A -> X rise | 202.4 | 87.3 |
-| slow | A -> X fall | 221.1 | 100.3 |
-| fast | A -> X rise | 99.8 | 41.2 |
-| fast | A -> X fall | 106.3 | 45.2 |
+| typ | A -> X rise | 141.1 | 48.6 |
+| typ | A -> X fall | 153.2 | 57.8 |
+| slow | A -> X rise | 203.6 | 76.0 |
+| slow | A -> X fall | 222.4 | 95.1 |
+| fast | A -> X rise | 105.3 | 33.0 |
+| fast | A -> X fall | 110.0 | 38.6 |
 
 | corner | pin caps fF | leakage pW (inputs low / high) | internal energy fJ/cycle |
 |---|---|---|---|
-| typ | A 3.85 | 195.2 / 97.7 | 10.96 |
-| slow | A 3.69 | 1470.1 / 437.4 | 8.64 |
-| fast | A 4.03 | 143.7 / 206.5 | 13.13 |
+| typ | A 3.84 | 195.2 / 97.7 | 10.68 |
+| slow | A 3.68 | 1470.1 / 437.4 | 8.65 |
+| fast | A 4.01 | 143.7 / 206.5 | 13.21 |

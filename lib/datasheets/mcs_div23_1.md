@@ -78,20 +78,20 @@ Delays are the slowest transition of each kind in the 10-bit sequence, from the 
 
 | corner | arc | delay ps | transition ps |
 |---|---|---|---|
-| typ | CLK -> FOUT rise | 346.6 | 294.8 |
-| typ | CLK -> FOUT fall | 357.4 | 216.3 |
-| typ | CLK -> MODOUT_B rise | 320.4 | 245.4 |
-| typ | CLK -> MODOUT_B fall | 323.9 | 174.5 |
-| slow | CLK -> FOUT rise | 542.1 | 448.5 |
-| slow | CLK -> FOUT fall | 569.9 | 367.9 |
-| slow | CLK -> MODOUT_B rise | 499.7 | 384.5 |
-| slow | CLK -> MODOUT_B fall | 518.5 | 306.4 |
-| fast | CLK -> FOUT rise | 233.0 | 188.1 |
-| fast | CLK -> FOUT fall | 239.3 | 143.6 |
-| fast | CLK -> MODOUT_B rise | 218.0 | 154.9 |
-| fast | CLK -> MODOUT_B fall | 217.3 | 118.3 |
+| typ | CLK -> FOUT rise | 348.5 | 278.8 |
+| typ | CLK -> FOUT fall | 351.2 | 204.1 |
+| typ | CLK -> MODOUT_B rise | 319.8 | 234.2 |
+| typ | CLK -> MODOUT_B fall | 321.5 | 172.8 |
+| slow | CLK -> FOUT rise | 541.9 | 435.5 |
+| slow | CLK -> FOUT fall | 562.2 | 343.4 |
+| slow | CLK -> MODOUT_B rise | 494.0 | 366.5 |
+| slow | CLK -> MODOUT_B fall | 511.2 | 291.3 |
+| fast | CLK -> FOUT rise | 236.2 | 178.7 |
+| fast | CLK -> FOUT fall | 235.4 | 137.4 |
+| fast | CLK -> MODOUT_B rise | 218.0 | 149.9 |
+| fast | CLK -> MODOUT_B fall | 216.8 | 116.0 |
 
-CLK slew limit (20-80 %, the Liberty max_transition of CLK): typ 0.6408 ns, slow 0.6408 ns, fast 0.3294 ns; the tables stop there (a slower clock ramp fails the sequence or lies beyond the library's clock index).
+CLK slew limit (20-80 %, the Liberty max_transition of CLK): typ 0.6408 ns, slow 0.6408 ns, fast 0.6408 ns; the tables stop there (a slower clock ramp fails the sequence or lies beyond the library's clock index).
 
 Setup and hold: the smallest separation from the rising clock edge, and minimum clock pulse width (mpw): the narrowest pulse, at which the sequence still passes (clock slew 0.0186 ns).
 
@@ -99,7 +99,7 @@ Setup and hold: the smallest separation from the rising clock edge, and minimum 
 |---|---|---|
 | typ | hold MODIN_B | 33.2 |
 | typ | hold P | -80.5 |
-| typ | mpw high | 113.0 |
+| typ | mpw high | 109.1 |
 | typ | mpw low | 70.1 |
 | typ | setup MODIN_B | -26.2 |
 | typ | setup P | -6.4 |
@@ -108,19 +108,19 @@ Setup and hold: the smallest separation from the rising clock edge, and minimum 
 | slow | mpw high | 179.4 |
 | slow | mpw low | 109.1 |
 | slow | setup MODIN_B | -45.9 |
-| slow | setup P | -16.3 |
+| slow | setup P | -11.3 |
 | fast | hold MODIN_B | 23.3 |
 | fast | hold P | -50.9 |
-| fast | mpw high | 77.9 |
-| fast | mpw low | 50.5 |
+| fast | mpw high | 74.0 |
+| fast | mpw low | 46.6 |
 | fast | setup MODIN_B | -16.3 |
 | fast | setup P | -6.4 |
 
 | corner | pin caps fF | leakage pW (inputs low / high) | internal energy fJ/cycle |
 |---|---|---|---|
-| typ | CLK 9.06, MODIN_B 1.89, P 1.86 | 76.0 / 211.8 | 18.73 |
-| slow | CLK 8.35, MODIN_B 1.80, P 1.77 | 3773.7 / 855.3 | 15.30 |
-| fast | CLK 9.28, MODIN_B 1.96, P 1.95 | 107.6 / 427.4 | 22.72 |
+| typ | CLK 9.15, MODIN_B 1.92, P 1.89 | 76.0 / 211.8 | 18.73 |
+| slow | CLK 8.86, MODIN_B 1.83, P 1.82 | 3773.7 / 855.3 | 15.30 |
+| fast | CLK 9.40, MODIN_B 2.02, P 1.98 | 107.6 / 427.4 | 22.68 |
 
 ## Lowest working clock at 125 C (not checked by STA)
 

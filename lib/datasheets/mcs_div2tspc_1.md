@@ -72,12 +72,12 @@ Delays are the slowest transition of each kind in the 10-bit sequence, from the 
 
 | corner | arc | delay ps | transition ps |
 |---|---|---|---|
-| typ | CLK -> Q rise | 406.0 | 379.9 |
-| typ | CLK -> Q fall | 373.7 | 207.0 |
-| slow | CLK -> Q rise | 641.8 | 612.2 |
-| slow | CLK -> Q fall | 612.8 | 352.7 |
-| fast | CLK -> Q rise | 266.3 | 235.4 |
-| fast | CLK -> Q fall | 248.8 | 138.6 |
+| typ | CLK -> Q rise | 405.3 | 350.9 |
+| typ | CLK -> Q fall | 364.2 | 190.8 |
+| slow | CLK -> Q rise | 643.0 | 562.5 |
+| slow | CLK -> Q fall | 588.1 | 322.7 |
+| fast | CLK -> Q rise | 267.8 | 220.2 |
+| fast | CLK -> Q fall | 241.6 | 127.7 |
 
 CLK slew limit (20-80 %, the Liberty max_transition of CLK): typ 0.6408 ns, slow 0.6408 ns, fast 0.6408 ns; the tables stop there (a slower clock ramp fails the sequence or lies beyond the library's clock index).
 
@@ -87,16 +87,16 @@ Setup and hold: the smallest separation from the rising clock edge, and minimum 
 |---|---|---|
 | typ | mpw high | 116.9 |
 | typ | mpw low | 42.7 |
-| slow | mpw high | 191.2 |
+| slow | mpw high | 195.1 |
 | slow | mpw low | 58.3 |
-| fast | mpw high | 77.9 |
+| fast | mpw high | 81.8 |
 | fast | mpw low | 31.0 |
 
 | corner | pin caps fF | leakage pW (inputs low / high) | internal energy fJ/cycle |
 |---|---|---|---|
-| typ | CLK 3.68 | 29.9 / 1678.8 | 10.20 |
-| slow | CLK 3.48 | 1500.2 / 1985.2 | 8.42 |
-| fast | CLK 3.68 | 30.1 / 6450.2 | 12.28 |
+| typ | CLK 3.71 | 29.9 / 1678.8 | 10.16 |
+| slow | CLK 3.63 | 1500.2 / 1985.2 | 8.37 |
+| fast | CLK 3.78 | 30.1 / 6450.2 | 12.21 |
 
 ## Lowest working clock at 125 C (not checked by STA)
 

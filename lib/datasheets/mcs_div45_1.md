@@ -74,14 +74,14 @@ Delays are the slowest transition of each kind in the 10-bit sequence, from the 
 
 | corner | arc | delay ps | transition ps |
 |---|---|---|---|
-| typ | CLK -> FOUT rise | 392.3 | 305.0 |
-| typ | CLK -> FOUT fall | 382.4 | 219.6 |
-| slow | CLK -> FOUT rise | 626.5 | 481.3 |
-| slow | CLK -> FOUT fall | 620.5 | 378.0 |
-| fast | CLK -> FOUT rise | 264.1 | 196.8 |
-| fast | CLK -> FOUT fall | 252.6 | 148.4 |
+| typ | CLK -> FOUT rise | 391.0 | 287.5 |
+| typ | CLK -> FOUT fall | 376.6 | 211.9 |
+| slow | CLK -> FOUT rise | 613.2 | 448.6 |
+| slow | CLK -> FOUT fall | 604.3 | 356.3 |
+| fast | CLK -> FOUT rise | 264.2 | 184.9 |
+| fast | CLK -> FOUT fall | 250.8 | 142.7 |
 
-CLK slew limit (20-80 %, the Liberty max_transition of CLK): typ 0.3294 ns, slow 0.174 ns, fast 0.0966 ns; the tables stop there (a slower clock ramp fails the sequence or lies beyond the library's clock index).
+CLK slew limit (20-80 %, the Liberty max_transition of CLK): typ 0.6408 ns, slow 0.6408 ns, fast 0.3294 ns; the tables stop there (a slower clock ramp fails the sequence or lies beyond the library's clock index).
 
 Setup and hold: the smallest separation from the rising clock edge, and minimum clock pulse width (mpw): the narrowest pulse, at which the sequence still passes (clock slew 0.0186 ns).
 
@@ -102,9 +102,9 @@ Setup and hold: the smallest separation from the rising clock edge, and minimum 
 
 | corner | pin caps fF | leakage pW (inputs low / high) | internal energy fJ/cycle |
 |---|---|---|---|
-| typ | CLK 13.70, MC 2.18 | 2786.0 / 224.5 | 26.64 |
-| slow | CLK 12.92, MC 1.95 | 5819.5 / 3073.6 | 21.92 |
-| fast | CLK 13.79, MC 2.13 | 131.0 / 5674.9 | 33.03 |
+| typ | CLK 14.14, MC 2.23 | 2786.0 / 224.5 | 26.92 |
+| slow | CLK 13.75, MC 2.15 | 5819.5 / 3073.6 | 21.98 |
+| fast | CLK 14.51, MC 2.31 | 131.0 / 5674.9 | 33.16 |
 
 ## Lowest working clock at 125 C (not checked by STA)
 

@@ -67,20 +67,20 @@ Delays are the slowest transition of each kind in the 10-bit sequence, from the 
 
 | corner | arc | delay ps | transition ps |
 |---|---|---|---|
-| typ | CLK -> Y rise | 311.0 | 373.7 |
-| typ | CLK -> Y fall | 164.5 | 187.5 |
-| slow | CLK -> Y rise | 473.0 | 596.8 |
-| slow | CLK -> Y fall | 252.5 | 306.9 |
-| fast | CLK -> Y rise | 202.6 | 232.8 |
-| fast | CLK -> Y fall | 121.7 | 140.0 |
+| typ | CLK -> Y rise | 309.8 | 350.8 |
+| typ | CLK -> Y fall | 168.4 | 169.5 |
+| slow | CLK -> Y rise | 477.1 | 562.0 |
+| slow | CLK -> Y fall | 256.0 | 281.1 |
+| fast | CLK -> Y rise | 205.4 | 219.7 |
+| fast | CLK -> Y fall | 124.5 | 119.0 |
 
-CLK slew limit (20-80 %, the Liberty max_transition of CLK): typ 0.6408 ns, slow 0.6408 ns, fast 0.6408 ns; the tables stop there (a slower clock ramp fails the sequence or lies beyond the library's clock index).
+CLK slew limit (20-80 %, the Liberty max_transition of CLK): typ 0.6408 ns, slow 0.6408 ns, fast 0.3294 ns; the tables stop there (a slower clock ramp fails the sequence or lies beyond the library's clock index).
 
 | corner | pin caps fF | leakage pW (inputs low / high) | internal energy fJ/cycle |
 |---|---|---|---|
-| typ | A 2.40, CLK 1.39 | 2.1 / 52.9 | 1.16 |
-| slow | A 2.29, CLK 1.35 | 0.6 / 112.6 | 0.97 |
-| fast | A 2.55, CLK 1.43 | 6.4 / 198.0 | 1.39 |
+| typ | A 2.43, CLK 1.41 | 2.1 / 52.9 | 1.16 |
+| slow | A 2.33, CLK 1.37 | 0.6 / 112.6 | 0.97 |
+| fast | A 2.55, CLK 1.45 | 6.4 / 198.0 | 1.40 |
 
 ## Lowest working clock at 125 C (not checked by STA)
 

@@ -68,20 +68,20 @@ Delays are the slowest transition of each kind in the 10-bit sequence, from the 
 
 | corner | arc | delay ps | transition ps |
 |---|---|---|---|
-| typ | CLK -> Y rise | 322.4 | 387.1 |
-| typ | CLK -> Y fall | 194.1 | 227.9 |
-| slow | CLK -> Y rise | 492.4 | 605.7 |
-| slow | CLK -> Y fall | 302.2 | 357.9 |
-| fast | CLK -> Y rise | 209.0 | 236.6 |
-| fast | CLK -> Y fall | 141.0 | 155.9 |
+| typ | CLK -> Y rise | 319.9 | 360.1 |
+| typ | CLK -> Y fall | 195.8 | 205.1 |
+| slow | CLK -> Y rise | 493.7 | 577.2 |
+| slow | CLK -> Y fall | 302.3 | 337.6 |
+| fast | CLK -> Y rise | 211.8 | 225.4 |
+| fast | CLK -> Y fall | 143.6 | 145.1 |
 
-CLK slew limit (20-80 %, the Liberty max_transition of CLK): typ 0.6408 ns, slow 0.6408 ns, fast 0.6408 ns; the tables stop there (a slower clock ramp fails the sequence or lies beyond the library's clock index).
+CLK slew limit (20-80 %, the Liberty max_transition of CLK): typ 0.6408 ns, slow 0.6408 ns, fast 0.3294 ns; the tables stop there (a slower clock ramp fails the sequence or lies beyond the library's clock index).
 
 | corner | pin caps fF | leakage pW (inputs low / high) | internal energy fJ/cycle |
 |---|---|---|---|
-| typ | A 2.14, B 2.56, CLK 1.29 | 4.2 / 103.6 | 1.06 |
-| slow | A 2.07, B 2.45, CLK 1.25 | 1.3 / 224.8 | 0.89 |
-| fast | A 2.23, B 2.72, CLK 1.32 | 12.9 / 388.9 | 1.27 |
+| typ | A 2.17, B 2.60, CLK 1.30 | 4.2 / 103.6 | 1.06 |
+| slow | A 2.10, B 2.49, CLK 1.27 | 1.3 / 224.8 | 0.88 |
+| fast | A 2.25, B 2.72, CLK 1.33 | 12.9 / 388.9 | 1.27 |
 
 ## Lowest working clock at 125 C (not checked by STA)
 

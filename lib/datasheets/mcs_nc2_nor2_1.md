@@ -68,20 +68,20 @@ Delays are the slowest transition of each kind in the 10-bit sequence, from the 
 
 | corner | arc | delay ps | transition ps |
 |---|---|---|---|
-| typ | CLK -> Y rise | 595.9 | 709.2 |
-| typ | CLK -> Y fall | 301.6 | 364.7 |
-| slow | CLK -> Y rise | 946.9 | 1153.1 |
-| slow | CLK -> Y fall | 491.2 | 624.5 |
-| fast | CLK -> Y rise | 381.5 | 459.1 |
-| fast | CLK -> Y fall | 209.4 | 268.4 |
+| typ | CLK -> Y rise | 595.4 | 697.0 |
+| typ | CLK -> Y fall | 302.2 | 346.9 |
+| slow | CLK -> Y rise | 946.0 | 1123.4 |
+| slow | CLK -> Y fall | 493.5 | 591.9 |
+| fast | CLK -> Y rise | 378.7 | 433.1 |
+| fast | CLK -> Y fall | 210.8 | 236.2 |
 
 CLK slew limit (20-80 %, the Liberty max_transition of CLK): typ 0.6408 ns, slow 0.6408 ns, fast 0.6408 ns; the tables stop there (a slower clock ramp fails the sequence or lies beyond the library's clock index).
 
 | corner | pin caps fF | leakage pW (inputs low / high) | internal energy fJ/cycle |
 |---|---|---|---|
-| typ | A 1.74, B 1.62, CLK 0.91 | 2.1 / 19.2 | 0.83 |
-| slow | A 1.67, B 1.56, CLK 0.89 | 0.6 / 33.6 | 0.68 |
-| fast | A 1.82, B 1.67, CLK 0.93 | 6.4 / 86.5 | 1.01 |
+| typ | A 1.76, B 1.63, CLK 0.92 | 2.1 / 19.2 | 0.83 |
+| slow | A 1.70, B 1.58, CLK 0.90 | 0.6 / 33.6 | 0.68 |
+| fast | A 1.84, B 1.70, CLK 0.94 | 6.4 / 86.5 | 1.01 |
 
 ## Lowest working clock at 125 C (not checked by STA)
 

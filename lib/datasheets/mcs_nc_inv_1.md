@@ -67,20 +67,20 @@ Delays are the slowest transition of each kind in the 10-bit sequence, from the 
 
 | corner | arc | delay ps | transition ps |
 |---|---|---|---|
-| typ | CLK -> Y rise | 302.1 | 371.2 |
-| typ | CLK -> Y fall | 303.9 | 371.6 |
-| slow | CLK -> Y rise | 460.4 | 602.0 |
-| slow | CLK -> Y fall | 497.4 | 609.9 |
-| fast | CLK -> Y rise | 197.9 | 234.1 |
-| fast | CLK -> Y fall | 209.4 | 261.7 |
+| typ | CLK -> Y rise | 302.2 | 352.4 |
+| typ | CLK -> Y fall | 302.3 | 337.9 |
+| slow | CLK -> Y rise | 464.0 | 563.1 |
+| slow | CLK -> Y fall | 496.1 | 577.1 |
+| fast | CLK -> Y rise | 201.0 | 221.3 |
+| fast | CLK -> Y fall | 208.6 | 229.7 |
 
 CLK slew limit (20-80 %, the Liberty max_transition of CLK): typ 0.6408 ns, slow 0.6408 ns, fast 0.6408 ns; the tables stop there (a slower clock ramp fails the sequence or lies beyond the library's clock index).
 
 | corner | pin caps fF | leakage pW (inputs low / high) | internal energy fJ/cycle |
 |---|---|---|---|
-| typ | A 0.91, CLK 1.64 | 2.1 / 28.6 | 1.49 |
-| slow | A 0.91, CLK 1.57 | 1255.8 / 108.5 | 1.23 |
-| fast | A 0.91, CLK 1.72 | 6.4 / 71.5 | 1.83 |
+| typ | A 0.95, CLK 1.65 | 2.1 / 28.6 | 1.50 |
+| slow | A 0.95, CLK 1.59 | 1255.8 / 108.5 | 1.23 |
+| fast | A 0.95, CLK 1.72 | 6.4 / 71.5 | 1.88 |
 
 ## Lowest working clock at 125 C (not checked by STA)
 

@@ -68,20 +68,20 @@ Delays are the slowest transition of each kind in the 10-bit sequence, from the 
 
 | corner | arc | delay ps | transition ps |
 |---|---|---|---|
-| typ | CLK -> Y rise | 328.5 | 403.1 |
-| typ | CLK -> Y fall | 239.2 | 274.3 |
-| slow | CLK -> Y rise | 503.5 | 625.2 |
-| slow | CLK -> Y fall | 382.2 | 460.8 |
-| fast | CLK -> Y rise | 213.7 | 249.2 |
-| fast | CLK -> Y fall | 174.8 | 198.5 |
+| typ | CLK -> Y rise | 327.6 | 374.4 |
+| typ | CLK -> Y fall | 238.6 | 248.6 |
+| slow | CLK -> Y rise | 504.0 | 596.6 |
+| slow | CLK -> Y fall | 379.4 | 411.8 |
+| fast | CLK -> Y rise | 217.2 | 236.4 |
+| fast | CLK -> Y fall | 168.8 | 174.7 |
 
 CLK slew limit (20-80 %, the Liberty max_transition of CLK): typ 0.6408 ns, slow 0.6408 ns, fast 0.6408 ns; the tables stop there (a slower clock ramp fails the sequence or lies beyond the library's clock index).
 
 | corner | pin caps fF | leakage pW (inputs low / high) | internal energy fJ/cycle |
 |---|---|---|---|
-| typ | A 0.97, B 1.26, CLK 2.11 | 2.1 / 71.3 | 1.85 |
-| slow | A 0.98, B 1.24, CLK 2.02 | 0.6 / 115.8 | 1.54 |
-| fast | A 0.99, B 1.31, CLK 2.21 | 6.4 / 289.8 | 2.29 |
+| typ | A 1.02, B 1.29, CLK 2.13 | 2.1 / 71.3 | 1.86 |
+| slow | A 1.02, B 1.26, CLK 2.04 | 0.6 / 115.8 | 1.53 |
+| fast | A 1.04, B 1.33, CLK 2.23 | 6.4 / 289.8 | 2.34 |
 
 ## Lowest working clock at 125 C (not checked by STA)
 

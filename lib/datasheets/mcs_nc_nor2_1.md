@@ -68,20 +68,20 @@ Delays are the slowest transition of each kind in the 10-bit sequence, from the 
 
 | corner | arc | delay ps | transition ps |
 |---|---|---|---|
-| typ | CLK -> Y rise | 316.8 | 388.8 |
-| typ | CLK -> Y fall | 308.3 | 362.0 |
-| slow | CLK -> Y rise | 481.7 | 615.0 |
-| slow | CLK -> Y fall | 505.6 | 634.0 |
-| fast | CLK -> Y rise | 206.6 | 242.8 |
-| fast | CLK -> Y fall | 211.1 | 265.1 |
+| typ | CLK -> Y rise | 316.0 | 363.1 |
+| typ | CLK -> Y fall | 306.4 | 342.5 |
+| slow | CLK -> Y rise | 486.2 | 579.4 |
+| slow | CLK -> Y fall | 503.0 | 584.8 |
+| fast | CLK -> Y rise | 209.7 | 228.5 |
+| fast | CLK -> Y fall | 211.3 | 232.8 |
 
 CLK slew limit (20-80 %, the Liberty max_transition of CLK): typ 0.6408 ns, slow 0.6408 ns, fast 0.6408 ns; the tables stop there (a slower clock ramp fails the sequence or lies beyond the library's clock index).
 
 | corner | pin caps fF | leakage pW (inputs low / high) | internal energy fJ/cycle |
 |---|---|---|---|
-| typ | A 0.93, B 1.09, CLK 2.70 | 2107.0 / 41.2 | 2.39 |
-| slow | A 0.93, B 1.09, CLK 2.60 | 1255.8 / 110.8 | 1.97 |
-| fast | A 0.93, B 1.07, CLK 2.82 | 6.4 / 128.6 | 2.93 |
+| typ | A 0.98, B 1.14, CLK 2.72 | 2107.0 / 41.2 | 2.40 |
+| slow | A 0.98, B 1.14, CLK 2.63 | 1255.8 / 110.8 | 1.97 |
+| fast | A 0.98, B 1.13, CLK 2.83 | 6.4 / 128.6 | 2.97 |
 
 ## Lowest working clock at 125 C (not checked by STA)
 

@@ -67,20 +67,20 @@ Delays are the slowest transition of each kind in the 10-bit sequence, from the 
 
 | corner | arc | delay ps | transition ps |
 |---|---|---|---|
-| typ | CLK -> Y rise | 220.7 | 263.4 |
-| typ | CLK -> Y fall | 191.4 | 207.1 |
-| slow | CLK -> Y rise | 335.9 | 456.9 |
-| slow | CLK -> Y fall | 300.3 | 326.2 |
-| fast | CLK -> Y rise | 149.7 | 177.4 |
-| fast | CLK -> Y fall | 136.1 | 139.7 |
+| typ | CLK -> Y rise | 224.1 | 257.1 |
+| typ | CLK -> Y fall | 193.7 | 187.6 |
+| slow | CLK -> Y rise | 333.6 | 399.3 |
+| slow | CLK -> Y fall | 301.3 | 319.0 |
+| fast | CLK -> Y rise | 151.4 | 163.7 |
+| fast | CLK -> Y fall | 138.8 | 125.8 |
 
-CLK slew limit (20-80 %, the Liberty max_transition of CLK): typ 0.6408 ns, slow 0.6408 ns, fast 0.6408 ns; the tables stop there (a slower clock ramp fails the sequence or lies beyond the library's clock index).
+CLK slew limit (20-80 %, the Liberty max_transition of CLK): typ 0.6408 ns, slow 0.6408 ns, fast 0.3294 ns; the tables stop there (a slower clock ramp fails the sequence or lies beyond the library's clock index).
 
 | corner | pin caps fF | leakage pW (inputs low / high) | internal energy fJ/cycle |
 |---|---|---|---|
-| typ | A 2.20, CLK 1.48 | 8.0 / 28.7 | -2.60 |
-| slow | A 2.11, CLK 1.44 | 2.4 / 327.1 | -2.07 |
-| fast | A 2.35, CLK 1.51 | 25.6 / 41.9 | -3.17 |
+| typ | A 2.21, CLK 1.49 | 8.0 / 28.7 | -2.60 |
+| slow | A 2.10, CLK 1.45 | 2.4 / 327.1 | -2.07 |
+| fast | A 2.32, CLK 1.53 | 25.6 / 41.9 | -3.15 |
 
 ## Lowest working clock at 125 C (not checked by STA)
 

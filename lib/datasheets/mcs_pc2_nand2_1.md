@@ -68,20 +68,20 @@ Delays are the slowest transition of each kind in the 10-bit sequence, from the 
 
 | corner | arc | delay ps | transition ps |
 |---|---|---|---|
-| typ | CLK -> Y rise | 290.3 | 376.7 |
-| typ | CLK -> Y fall | 326.1 | 367.6 |
-| slow | CLK -> Y rise | 435.6 | 588.7 |
-| slow | CLK -> Y fall | 530.7 | 610.0 |
-| fast | CLK -> Y rise | 189.1 | 225.0 |
-| fast | CLK -> Y fall | 226.8 | 265.8 |
+| typ | CLK -> Y rise | 288.9 | 345.9 |
+| typ | CLK -> Y fall | 325.3 | 341.9 |
+| slow | CLK -> Y rise | 436.9 | 539.4 |
+| slow | CLK -> Y fall | 527.5 | 584.4 |
+| fast | CLK -> Y rise | 191.7 | 219.5 |
+| fast | CLK -> Y fall | 228.7 | 232.2 |
 
-CLK slew limit (20-80 %, the Liberty max_transition of CLK): typ 0.6408 ns, slow 0.6408 ns, fast 0.6408 ns; the tables stop there (a slower clock ramp fails the sequence or lies beyond the library's clock index).
+CLK slew limit (20-80 %, the Liberty max_transition of CLK): typ 0.6408 ns, slow 0.6408 ns, fast 0.3294 ns; the tables stop there (a slower clock ramp fails the sequence or lies beyond the library's clock index).
 
 | corner | pin caps fF | leakage pW (inputs low / high) | internal energy fJ/cycle |
 |---|---|---|---|
-| typ | A 1.74, B 2.09, CLK 1.22 | 11.2 / 51.1 | -2.38 |
-| slow | A 1.67, B 1.99, CLK 1.17 | 3.3 / 418.0 | -1.89 |
-| fast | A 1.82, B 2.19, CLK 1.25 | 35.5 / 80.7 | -2.90 |
+| typ | A 1.75, B 2.10, CLK 1.22 | 11.2 / 51.1 | -2.39 |
+| slow | A 1.68, B 2.02, CLK 1.18 | 3.3 / 418.0 | -1.91 |
+| fast | A 1.82, B 2.20, CLK 1.26 | 35.5 / 80.7 | -2.90 |
 
 ## Lowest working clock at 125 C (not checked by STA)
 

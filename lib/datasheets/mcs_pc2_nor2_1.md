@@ -68,20 +68,20 @@ Delays are the slowest transition of each kind in the 10-bit sequence, from the 
 
 | corner | arc | delay ps | transition ps |
 |---|---|---|---|
-| typ | CLK -> Y rise | 330.0 | 425.8 |
-| typ | CLK -> Y fall | 194.9 | 213.7 |
-| slow | CLK -> Y rise | 502.1 | 644.3 |
-| slow | CLK -> Y fall | 306.3 | 340.0 |
-| fast | CLK -> Y rise | 214.9 | 279.6 |
-| fast | CLK -> Y fall | 138.5 | 141.3 |
+| typ | CLK -> Y rise | 328.6 | 397.5 |
+| typ | CLK -> Y fall | 197.0 | 191.6 |
+| slow | CLK -> Y rise | 500.8 | 617.6 |
+| slow | CLK -> Y fall | 306.7 | 325.9 |
+| fast | CLK -> Y rise | 214.9 | 252.8 |
+| fast | CLK -> Y fall | 141.2 | 128.4 |
 
-CLK slew limit (20-80 %, the Liberty max_transition of CLK): typ 0.6408 ns, slow 0.6408 ns, fast 0.6408 ns; the tables stop there (a slower clock ramp fails the sequence or lies beyond the library's clock index).
+CLK slew limit (20-80 %, the Liberty max_transition of CLK): typ 0.6408 ns, slow 0.6408 ns, fast 0.3294 ns; the tables stop there (a slower clock ramp fails the sequence or lies beyond the library's clock index).
 
 | corner | pin caps fF | leakage pW (inputs low / high) | internal energy fJ/cycle |
 |---|---|---|---|
-| typ | A 2.33, B 1.69, CLK 1.46 | 8.0 / 13.9 | 1.43 |
-| slow | A 2.22, B 1.65, CLK 1.42 | 2.4 / 160.4 | 1.18 |
-| fast | A 2.45, B 1.76, CLK 1.49 | 25.6 / 60.4 | 1.74 |
+| typ | A 2.34, B 1.70, CLK 1.47 | 8.0 / 13.9 | 1.42 |
+| slow | A 2.23, B 1.65, CLK 1.44 | 2.4 / 160.4 | 1.16 |
+| fast | A 2.46, B 1.75, CLK 1.50 | 25.6 / 60.4 | 1.74 |
 
 ## Lowest working clock at 125 C (not checked by STA)
 

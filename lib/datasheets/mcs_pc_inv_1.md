@@ -67,20 +67,20 @@ Delays are the slowest transition of each kind in the 10-bit sequence, from the 
 
 | corner | arc | delay ps | transition ps |
 |---|---|---|---|
-| typ | CLK -> Y rise | 232.2 | 284.3 |
-| typ | CLK -> Y fall | 193.8 | 215.2 |
-| slow | CLK -> Y rise | 355.6 | 462.4 |
-| slow | CLK -> Y fall | 304.7 | 343.6 |
-| fast | CLK -> Y rise | 152.9 | 178.8 |
-| fast | CLK -> Y fall | 137.8 | 147.0 |
+| typ | CLK -> Y rise | 232.3 | 256.8 |
+| typ | CLK -> Y fall | 196.5 | 195.1 |
+| slow | CLK -> Y rise | 350.6 | 398.9 |
+| slow | CLK -> Y fall | 306.0 | 330.7 |
+| fast | CLK -> Y rise | 153.8 | 163.5 |
+| fast | CLK -> Y fall | 140.9 | 131.3 |
 
 CLK slew limit (20-80 %, the Liberty max_transition of CLK): typ 0.6408 ns, slow 0.6408 ns, fast 0.6408 ns; the tables stop there (a slower clock ramp fails the sequence or lies beyond the library's clock index).
 
 | corner | pin caps fF | leakage pW (inputs low / high) | internal energy fJ/cycle |
 |---|---|---|---|
-| typ | A 1.83, CLK 2.41 | 8.0 / 7.3 | 2.13 |
-| slow | A 1.76, CLK 2.28 | 2.4 / 95.3 | 1.79 |
-| fast | A 1.94, CLK 2.54 | 25.6 / 31.2 | 2.62 |
+| typ | A 1.82, CLK 2.42 | 8.0 / 7.3 | 2.11 |
+| slow | A 1.74, CLK 2.31 | 2.4 / 95.3 | 1.75 |
+| fast | A 1.91, CLK 2.55 | 25.6 / 31.2 | 2.67 |
 
 ## Lowest working clock at 125 C (not checked by STA)
 

@@ -68,20 +68,20 @@ Delays are the slowest transition of each kind in the 10-bit sequence, from the 
 
 | corner | arc | delay ps | transition ps |
 |---|---|---|---|
-| typ | CLK -> Y rise | 219.0 | 265.9 |
-| typ | CLK -> Y fall | 165.8 | 163.8 |
-| slow | CLK -> Y rise | 334.7 | 422.5 |
-| slow | CLK -> Y fall | 254.0 | 286.4 |
-| fast | CLK -> Y rise | 147.3 | 167.5 |
-| fast | CLK -> Y fall | 121.5 | 118.8 |
+| typ | CLK -> Y rise | 218.8 | 237.4 |
+| typ | CLK -> Y fall | 170.1 | 152.2 |
+| slow | CLK -> Y rise | 329.5 | 368.5 |
+| slow | CLK -> Y fall | 258.4 | 254.8 |
+| fast | CLK -> Y rise | 145.3 | 151.3 |
+| fast | CLK -> Y fall | 124.8 | 104.3 |
 
-CLK slew limit (20-80 %, the Liberty max_transition of CLK): typ 0.6408 ns, slow 0.6408 ns, fast 0.6408 ns; the tables stop there (a slower clock ramp fails the sequence or lies beyond the library's clock index).
+CLK slew limit (20-80 %, the Liberty max_transition of CLK): typ 0.6408 ns, slow 0.6408 ns, fast 0.3294 ns; the tables stop there (a slower clock ramp fails the sequence or lies beyond the library's clock index).
 
 | corner | pin caps fF | leakage pW (inputs low / high) | internal energy fJ/cycle |
 |---|---|---|---|
-| typ | A 2.15, B 1.96, CLK 4.81 | 18.2 / 13.4 | 4.96 |
-| slow | A 2.07, B 1.88, CLK 4.51 | 5.3 / 213.8 | 4.20 |
-| fast | A 2.27, B 2.08, CLK 5.08 | 58.1 / 59.4 | 6.16 |
+| typ | A 2.14, B 1.95, CLK 4.80 | 18.2 / 13.4 | 4.86 |
+| slow | A 2.05, B 1.87, CLK 4.57 | 5.3 / 213.8 | 4.06 |
+| fast | A 2.23, B 2.05, CLK 5.05 | 58.1 / 59.4 | 6.04 |
 
 ## Lowest working clock at 125 C (not checked by STA)
 

@@ -68,20 +68,20 @@ Delays are the slowest transition of each kind in the 10-bit sequence, from the 
 
 | corner | arc | delay ps | transition ps |
 |---|---|---|---|
-| typ | CLK -> Y rise | 369.3 | 451.0 |
-| typ | CLK -> Y fall | 199.4 | 223.0 |
-| slow | CLK -> Y rise | 575.1 | 702.4 |
-| slow | CLK -> Y fall | 314.4 | 370.4 |
-| fast | CLK -> Y rise | 232.1 | 281.1 |
-| fast | CLK -> Y fall | 141.7 | 151.1 |
+| typ | CLK -> Y rise | 364.5 | 421.9 |
+| typ | CLK -> Y fall | 202.2 | 201.6 |
+| slow | CLK -> Y rise | 562.4 | 655.8 |
+| slow | CLK -> Y fall | 315.5 | 341.1 |
+| fast | CLK -> Y rise | 233.9 | 268.2 |
+| fast | CLK -> Y fall | 144.8 | 136.2 |
 
 CLK slew limit (20-80 %, the Liberty max_transition of CLK): typ 0.6408 ns, slow 0.6408 ns, fast 0.6408 ns; the tables stop there (a slower clock ramp fails the sequence or lies beyond the library's clock index).
 
 | corner | pin caps fF | leakage pW (inputs low / high) | internal energy fJ/cycle |
 |---|---|---|---|
-| typ | A 1.36, B 1.34, CLK 2.33 | 7.3 / 7.3 | 2.42 |
-| slow | A 1.29, B 1.31, CLK 2.21 | 2.1 / 87.4 | 2.02 |
-| fast | A 1.54, B 1.35, CLK 2.45 | 23.2 / 31.0 | 3.00 |
+| typ | A 1.34, B 1.34, CLK 2.35 | 7.3 / 7.3 | 2.37 |
+| slow | A 1.27, B 1.32, CLK 2.24 | 2.1 / 87.4 | 1.95 |
+| fast | A 1.43, B 1.37, CLK 2.47 | 23.2 / 31.0 | 2.99 |
 
 ## Lowest working clock at 125 C (not checked by STA)
 
