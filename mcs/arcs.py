@@ -37,8 +37,8 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from . import simulate, spec
-from .characterise import (CLK_CSLEWS, CLK_SLEWS, CORNERS, FULL, LEAK_CLOCK, LEAK_SETTLE, LOADS, SEARCH_STEP, SLEWS,
-                           TIMING_STEP, cached, held_leakage)
+from .characterise import (CLK_CSLEWS, CLK_SLEWS, CORNERS, FULL, HISTORIES, LEAK_EDGE, LEAK_PERIOD, LEAK_STEP,
+                           LEAK_WINDOW, LOADS, SEARCH_STEP, SLEWS, TIMING_STEP, cached, held_leakage, leak_read_ns)
 from .extract import cell_pex, layout_digest
 from .netlist import cell_dir, load
 from .simulate import SimulationError, check_bench, expected, run_bench
@@ -103,7 +103,9 @@ class Cell:
         search = [CLK_CSLEWS, CSLEW_IDX, BISECT, SEARCH_STEP]
         return {"delay": [full, LOADS, GRID, CLK_GRID, TIMING_STEP],
                 "setup": search, "hold": search, "mpw": search + [MPW_SPAN],
-                "leakage": [LEAK_CLOCK, LEAK_SETTLE, SEARCH_STEP], "phases": [spec.SIGNOFF]}
+                "leakage": [LEAK_PERIOD, LEAK_EDGE, LEAK_STEP, LEAK_WINDOW, HISTORIES,
+                            {k: leak_read_ns(self.name, c) for k, (c, _) in CORNERS.items()}],
+                "phases": [spec.SIGNOFF]}
 
     def fingerprint(self, task=None):
         """Of the cell's whole characterisation (its tables' extent, the CLK
@@ -151,12 +153,15 @@ def delay_point(cell, cond, slew, load, work):
 
 
 def judge_point(cell, cond, slew, load, out):
-    """`out` of delay_point (fresh or cached), or SimulationError: a delay
-    over a quarter period follows no edge of the bench, the output crossed
-    50 % before its own edge did (a negative delay: a slow clock ramp opens
-    both networks at once) and was timed from the edge before."""
+    """`out` of delay_point (fresh or cached), or SimulationError if an
+    output crossed 50 % inside the clock ramp before an edge: there it
+    crossed before that edge did (a negative delay: a slow clock ramp opens
+    both networks at once), and was timed from the edge before.  Edges lie
+    half a period apart or more; a real delay, however long (a stage's
+    weak pull-up into 0.3 pF: over 6 ns), ends before the next ramp."""
+    half, ramp = period_ns(cond) / 2, slew * FULL
     for k, d in out.items():
-        if ":cell_" in k and d > period_ns(cond) / 4:
+        if ":cell_" in k and d % half > half - ramp:
             raise SimulationError(f"{cell.name} {cond.name}: {k} {d:.3f} ns at slew {slew} ns, load {load} pF: "
                                   "the output crossed 50 % before its own clock edge (a negative delay)")
     return out
@@ -227,16 +232,19 @@ def pulse_width(cell, cond, level, slew, work):
 
 
 def leakage(cell, cond, work):
-    """pW from VDD with every input (and the clock) held low, and every one
-    held high, each state driven in (characterise.held_leakage)."""
+    """{when: pW} of the held states with every input (and the clock) low,
+    and every one high, each with each output state it reaches
+    (characterise.held_leakage)."""
     ins = ([cell.bench.clock] if cell.bench.clock else []) + list(cell.bench.inputs)
-    states = {k: {p: lvl for p in ins} for k, lvl in (("low", 0), ("high", 1))}
+    states = [{p: lvl for p in ins} for lvl in (0, 1)]
 
     def place(n, nets, vdd):
-        nodes = {"VDD": vdd, "VSS": "0", **nets,
-                 **{p: (vdd if b else "0") for p, b in cell.bench.ties.items()}}
-        return f"X{n} {' '.join(nodes.get(p, f'n{n}_{p}') for p in cell.ports)} {cell.name}"
-    return held_leakage(f"{cell.name} leakage", cell.pex, cell.name, cond, states, cell.bench.clock, place, work)
+        nodes = {"VDD": vdd, "VSS": "0", **nets, **{p: (vdd if b else "0") for p, b in cell.bench.ties.items()},
+                 **{p: f"n{n}_{p}" for p in cell.bench.outputs}}
+        return (f"X{n} {' '.join(nodes.get(p, f'n{n}_{p}') for p in cell.ports)} {cell.name}",
+                {p: f"n{n}_{p}" for p in cell.bench.outputs})
+    return held_leakage(f"{cell.name} leakage", cell.pex, cond, states, cell.bench.clock, place, work,
+                        leak_read_ns(cell.name, cond))
 
 
 def tasks(cell, corner, work):

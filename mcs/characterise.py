@@ -22,10 +22,10 @@ from pathlib import Path
 
 import numpy as np
 
-from . import simulate, spec
+from . import holdtime, simulate, spec
 from .build import write_atomic
 from .extract import cell_pex, layout_digest
-from .simulate import Condition, SimulationError, multi_deck, run_ngspice, run_op, subckt_ports
+from .simulate import Condition, SimulationError, multi_deck, run_meas, run_ngspice, subckt_ports
 
 ROOT = simulate.ROOT
 # The kit's table indices (sg13g2_stdcell, TIMING_DELAY_7x7ds1 and CONSTRAINT_4x4), ns and pF.
@@ -113,7 +113,9 @@ def kind_settings(flop):
             "clear": [SLEWS, LOADS, D_EDGE, TIMING_STEP],
             "cons": [CSLEWS, list(flop.clk_cslews)] + search, "rec": [CSLEWS, list(flop.clk_cslews)] + search,
             "mpw": [list(flop.clk_cslews)] + search, "rpw": [CSLEWS] + search,
-            "leakage": [LEAK_CLOCK, LEAK_SETTLE, SEARCH_STEP], "phases": [spec.SIGNOFF]}
+            "leakage": [LEAK_PERIOD, LEAK_EDGE, LEAK_WINDOW, LEAK_STEP, HISTORIES,
+                        {k: leak_read_ns(flop.cell, c) for k, (c, _) in CORNERS.items()}],
+            "phases": [spec.SIGNOFF]}
 
 
 def _digest(flop, settings):
@@ -235,101 +237,112 @@ def delay_batch(flop, cond, slew, work):
     return res, {"clk_rise_power": clk_rise, "clk_fall_power": clk_fall, "cap_clk": c_clk, "cap_d": c_d}
 
 
-# Leakage of a held state.  A DC operating point alone cannot give it: the
-# operating point of a bistable (the kit flops' latches) often lands at the
-# metastable mid-rail solution, and a TSPC cell's dynamic nodes have no DC
-# value but their leaked-out one, which the running cell never reaches (it
-# is clocked above its hold limit).  So the state is driven in by a short
-# transient, then every net of the cell is held at the value it reached
-# (within the rails) and the operating point of that frozen state gives the
-# current each device draws from VDD.
-LEAK_CLOCK = (4.0, 6.0, 8.0, 10.0)   # ns: clock edges that load the held inputs
-LEAK_SETTLE = 30.0                   # ns: the state is read here, long after the last edge
+# Leakage of a held state (spec [characterisation]).  Each input state is
+# driven in in four histories (three or four clock cycles; the data inputs
+# at their level throughout, or at the other one until a period after the
+# clock is parked), so every output state those inputs allow is reached,
+# and the transient runs on: the leakage is the mean power a copy draws
+# from VDD and from the inputs held high (their gate leakage, as a Liberty
+# counts it) over the LEAK_WINDOW before the read time.  A state is its
+# inputs and its outputs (`when` names both, as the kit's Liberty does for
+# its flops: a divide-by-2 with CLK high draws 15x more with one Q than
+# with the other); histories that end in the same pin state but differ
+# inside keep the largest.  A TSPC cell's dynamic nodes drift for
+# microseconds after the last edge and draw current while they do; an
+# operating point of the state frozen 20 ns after its last edge (the method
+# before) held a node at 0.88 V where it was still settling, and read its
+# crowbar current: 22 to 42x the state's.  Every output must hold the level
+# it took after the drive-in.
+LEAK_PERIOD = spec.CHARACTERISATION["leakage_clock_ns"]          # ns
+LEAK_EDGE = spec.CHARACTERISATION["leakage_edge_ps"] * 1e-3      # ns
+LEAK_READ = spec.CHARACTERISATION["leakage_read_us"] * 1e3      # ns
+LEAK_WINDOW = spec.CHARACTERISATION["leakage_window_us"] * 1e3  # ns
+LEAK_STEP = spec.CHARACTERISATION["leakage_step_ns"]             # ns
+HISTORIES = [(cycles, flip) for cycles in (3, 4) for flip in (0, 1)]
 
 
-def open_subckt(netlist, cell):
-    """(text, nets): `cell`'s subckt from `netlist` renamed <cell>_open with
-    every internal net added to its ports, so a bench can reach them."""
-    text = Path(netlist).read_text().replace("\n+", " ")
-    m = re.search(rf"^\.subckt\s+{re.escape(cell)}\s+(.*?)$(.*?)^\.ends", text, re.M | re.S | re.I)
-    if not m:
-        raise SimulationError(f"{netlist}: no subckt {cell}")
-    ports, body = m.group(1).split(), m.group(2)
-    nets = []
-    for line in body.splitlines():
-        tok = line.split()
-        if not tok or tok[0][0] in "*.":
-            continue
-        kind = tok[0][0].upper()
-        if kind == "X":
-            n = next((k for k, t in enumerate(tok) if "=" in t), len(tok)) - 1
-            found = tok[1:n]
-        elif kind == "M":
-            found = tok[1:5]
-        elif kind in "CRD":
-            found = tok[1:3]
-        else:
-            raise SimulationError(f"{netlist}: {cell}: element {tok[0]} not understood")
-        nets += [x for x in found if x not in ports and x != "0" and x not in nets]
-    head = f".subckt {cell}_open {' '.join(ports + nets)}"
-    return f"{head}{body}.ends\n", nets
+def leak_read_ns(cell, cond):
+    """When a state is read (ns): LEAK_READ, or half the period of the
+    cell's lowest clock at `cond` where one was measured there and that is
+    sooner (in use its dynamic nodes are refreshed by then)."""
+    if not spec.CELLS.get(cell, {}).get("dynamic"):
+        return LEAK_READ
+    mhz = holdtime.data(cell)["mhz"].get(cond.name)
+    return LEAK_READ if mhz is None else min(LEAK_READ, float(f"{0.5e3 / mhz:.6g}"))
 
 
-def held_leakage(title, netlist, cell, cond, states, clock, place, work):
-    """Static power (pW) from VDD per held state, one copy on its own supply
-    each.  `states`: {key: {pin: 0/1}}; every pin starts low and steps to
-    its level at 1 ns (so an active-low reset is pulsed once), the clock
-    toggles at LEAK_CLOCK and steps to its held level.  At LEAK_SETTLE every
-    net but the driven ones is read, clipped to the rails and held by a
-    source; the leakage is the power the operating point draws from VDD
-    and from the inputs held high (their gate leakage), as a Liberty counts
-    it.  `place(n, {pin: net}, vdd)` returns copy n's instance line."""
-    v, r = cond.vdd, 0.1
+def when(levels):
+    """A Liberty `when` of {pin: 0/1}, in the given order."""
+    return "&".join(("" if b else "!") + p for p, b in levels.items())
+
+
+def held_leakage(title, netlist, cond, states, clock, place, work, read_ns):
+    """{when: pW} of every held state reached from the input states
+    `states` ({pin: 0/1} each), one copy per input state and history on its
+    own supply, read as above `read_ns` after the data settle.
+    `place(n, {pin: net}, vdd)` returns copy n's instance line and {output
+    pin: net}.  SimulationError if an output does not hold or a state draws
+    no power."""
+    v, per = cond.vdd, LEAK_PERIOD
     work.mkdir(parents=True, exist_ok=True)
-    sub, internal = open_subckt(netlist, cell)
-    (work / "open.spice").write_text(sub)
-    lines, held, high = [], {}, {}
-    for n, (key, st) in enumerate(states.items()):
-        nets = {}
-        for pin, b in st.items():
-            edges = [(1.0, r)] if b else []
-            if pin == clock:
-                edges = [(t, r) for t in LEAK_CLOCK] + ([(LEAK_CLOCK[-1] + 2.0, r)] if b else [])
-            nets[pin] = f"{pin.lower()}{n}"
-            lines.append(f"V{nets[pin]} {nets[pin]} 0 {pwl(ramps(0, edges, v))}")
-        tok = place(n, nets, f"vdd{n}").split()
-        inner = [f"i{n}_{k}" for k in range(len(internal))]
-        lines += [f"Vdd{n} vdd{n} 0 {v}", " ".join(tok[:-1] + inner + [f"{cell}_open"])]
-        high[n] = [f"vdd{n}"] + [f"v{nets[p]}" for p, b in st.items() if b]   # sources
-        held[n] = [x for x in tok[1:-1] if x not in nets.values() and x not in (f"vdd{n}", "0")] + inner
-    probes = [f"v({x})" for n in held for x in held[n]]
-    t, w = run_deck(title, work / "open.spice", cond, "\n".join(lines), LEAK_SETTLE, probes, work / "state")
-    pins = [f"Vh{x} {x} 0 {min(max(float(w[f'v({x})'][-1]), 0.0), v):.6g}" for n in held for x in held[n]]
-    # the inputs at their held (final) levels
-    body = [ln.split(" PWL")[0] + " " + ln.rstrip(")").split()[-1] if " PWL(" in ln else ln for ln in lines]
-    deck = work / "op.cir"
-    deck.write_text(f"* {title}, frozen state, {cond.name}\n.include {(work / 'open.spice').resolve()}\n"
-                    f".lib cornerMOSlv.lib {cond.corner}\n.temp {cond.temp}\n" + "\n".join(body + pins) +
-                    "\n.options abstol=1e-16 gmin=1e-15\n.control\nset wr_singlescale\nop\nwrdata out.txt " +
-                    " ".join(f"i({x})" for n in high for x in high[n]) + "\n.endc\n.end\n")
-    cur = iter(run_op(deck))
-    res = {key: -sum(float(next(cur)) for _ in high[n]) * v * 1e12 for n, key in enumerate(states)}
+    lines, meas, copies = [], [], []
+    for st in states:
+        for cycles, flip in HISTORIES:
+            n = len(copies)
+            park = (cycles + 0.5) * per          # the clock's last edge
+            settled = park + per                 # the data take their level
+            nets = {}
+            for pin, b in st.items():
+                if pin == clock:
+                    edges = [(t, LEAK_EDGE) for k in range(cycles) for t in ((k + 0.5) * per, (k + 1) * per)]
+                    edges += [(park, LEAK_EDGE)] if b else []
+                    wave = pwl(ramps(0, edges, v))
+                else:
+                    wave = pwl(ramps(b ^ flip, [(settled, LEAK_EDGE)] if flip else [], v))
+                nets[pin] = f"{pin.lower()}{n}"
+                lines.append(f"V{nets[pin]} {nets[pin]} 0 {wave}")
+            inst, outs = place(n, nets, f"vdd{n}")
+            lines += [f"Vdd{n} vdd{n} 0 {v}", inst]
+            sources = [f"vdd{n}"] + [f"v{nets[p]}" for p, b in st.items() if b]
+            t_read = settled + read_ns
+            meas += [f"meas tran p{n}_{k} avg i({src}) from={t_read - LEAK_WINDOW:g}n to={t_read:g}n"
+                     for k, src in enumerate(sources)]
+            meas += [f"meas tran o{n}_{k}_{at} find v({net}) at={t:g}n"
+                     for k, net in enumerate(outs.values()) for at, t in (("set", settled + per), ("read", t_read))]
+            copies.append((st, len(sources), list(outs), t_read))
+    tstop = max(c[-1] for c in copies) + LEAK_STEP
+    deck = work / "leak.cir"
+    deck.write_text(f"* {title}, held states, {cond.name}\n.include {Path(netlist).resolve()}\n"
+                    f".lib cornerMOSlv.lib {cond.corner}\n.temp {cond.temp}\n" + "\n".join(lines) +
+                    f"\n.tran {LEAK_STEP / 100:g}n {tstop:g}n 0 {LEAK_STEP:g}n\n.control\nrun\n"
+                    + "\n".join(meas) + "\n.endc\n.end\n")
+    got = run_meas(deck, [m.split()[2] for m in meas])
+    level = lambda x: 1 if x > (0.5 + simulate.LOGIC_MARGIN) * v else 0 if x < (0.5 - simulate.LOGIC_MARGIN) * v else None
+    res = {}
+    for n, (st, k_src, outs, t_read) in enumerate(copies):
+        held = {}
+        for k, pin in enumerate(outs):
+            a, b = got[f"o{n}_{k}_set"], got[f"o{n}_{k}_read"]
+            if level(a) is None or level(a) != level(b):
+                raise SimulationError(f"{deck}: {when(st)} (copy {n}): {pin} went from {a:.3g} V after the drive-in "
+                                      f"to {b:.3g} V at {t_read:g} ns: the state does not hold")
+            held[pin] = level(a)
+        key = when({**st, **held})
+        res[key] = max(res.get(key, 0.0), -sum(got[f"p{n}_{k}"] for k in range(k_src)) * v * 1e12)
     if any(x <= 0 for x in res.values()):
-        raise SimulationError(f"{deck}: supply leakage not positive: {res}")
-    return res
+        raise SimulationError(f"{deck}: a held state draws no power: {res}")
+    return dict(sorted(res.items()))
 
 
 def leakage_batch(flop, cond, work):
-    """held_leakage per input state of the flop; `when` names the inputs."""
+    """held_leakage of every input state of the flop."""
     pins = [flop.clk, flop.d] + ([flop.reset] if flop.reset else [])
     role = {flop.clk: "clk", flop.d: "d", flop.reset: "rst"}
-    states = {}
-    for k in range(2 ** len(pins)):
-        st = tuple((k >> i) & 1 for i in reversed(range(len(pins))))
-        states["&".join(("" if b else "!") + p for b, p in zip(st, pins))] = dict(zip(pins, st))
-    place = lambda n, nets, vdd: flop.inst(f"l{n}", {**{role[p]: x for p, x in nets.items()},
-                                                      "q": f"q{n}", "vdd": vdd})
-    return held_leakage(f"{flop.cell} leakage", flop.netlist, flop.cell, cond, states, flop.clk, place, work)
+    states = [dict(zip(pins, ((k >> i) & 1 for i in reversed(range(len(pins)))))) for k in range(2 ** len(pins))]
+    place = lambda n, nets, vdd: (flop.inst(f"l{n}", {**{role[p]: x for p, x in nets.items()}, "q": f"q{n}", "vdd": vdd}),
+                                  {flop.q: f"q{n}"})
+    return held_leakage(f"{flop.cell} leakage", flop.netlist, cond, states, flop.clk, place, work,
+                        leak_read_ns(flop.cell, cond))
 
 
 # ---------------------------------------------------------------- setup, hold, pulse width
@@ -573,11 +586,14 @@ def tasks(flop, corner, work):
 
 def cached(fn, path, fp):
     """fn() with its result kept in `path` (JSON) under the fingerprint `fp`:
-    an interrupted or parallel run picks up what another already finished."""
+    an interrupted or parallel run picks up what another already finished
+    (a failure, raised or {"ok": False}, is not kept)."""
     hit = cached_result(path, fp)
     if hit is not None:
         return hit
     res = fn()
+    if isinstance(res, dict) and res.get("ok") is False:
+        return res     # a failed check is never cached: it is run again
     write_atomic(path, json.dumps({"fingerprint": fp, "result": res}))
     return json.loads(path.read_text())["result"]   # the same (JSON) form whether cached or not
 

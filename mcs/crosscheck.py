@@ -16,18 +16,15 @@ CONVERGED or more (relative): a reference never shown converged fails.
     python -m mcs.crosscheck CELL CORNER SLEW_NS LOAD_PF [--lib FILE]
 """
 import argparse
-import os
 import re
-import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
 
-from . import slots, spec
+from . import spec
 from .arcs import period_ns   # the tables' clock period: a dynamic node's leak is part of the delay
-from .errors import HANG_S, HangError
-from .simulate import PDK, SimulationError, corner_condition, deck_time, subckt_ports, write_spiceinit
+from .simulate import SimulationError, corner_condition, deck_time, run_meas, subckt_ports
 
 COARSE_PS = 4.0         # the first largest step; halved until converged
 FINEST_PS = 0.5         # no step below this: not converged by then is an error
@@ -149,22 +146,11 @@ def deck(cell, stim, cond, netlist, slew, load, step_ps):
 
 
 def _run(text, work):
+    """Every crossing time of the deck, ns."""
     work.mkdir(parents=True, exist_ok=True)
     (work / "arc.cir").write_text(text)
-    write_spiceinit(work)
-    try:
-        with slots.slot():
-            r = subprocess.run(["ngspice", "-b", "arc.cir"], cwd=work, capture_output=True, text=True,
-                               env=dict(os.environ, PDK=PDK), timeout=HANG_S["ngspice"])
-    except subprocess.TimeoutExpired:
-        raise HangError(f"{work / 'arc.cir'}: ngspice still running after the hang guard") from None
-    out = r.stdout + r.stderr
-    (work / "ngspice.log").write_text(out)
-    got = {k: float(x) * 1e9 for k, x in re.findall(r"^(t[rf](?:50|a|b)_\d)\s*=\s*([-\d.e+]+)", out, re.M)}
-    if r.returncode or re.search(r"timestep too small|^error", out, re.I | re.M) or len(got) != 12:
-        raise SimulationError(f"{work / 'arc.cir'}: ngspice rc={r.returncode}, measured {sorted(got)}: "
-                              + "; ".join(out.strip().splitlines()[-3:]))
-    return got
+    names = [f"t{tag}{x}_{k}" for tag in "rf" for x in ("50", "a", "b") for k in (1, 2)]
+    return {k: v * 1e9 for k, v in run_meas(work / "arc.cir", names).items()}
 
 
 def measure(cell, corner, slew, load, work, step_ps, netlist=None):
@@ -214,6 +200,107 @@ def converged(cell, corner, slew, load, work):
             return b, step / 2, moves
         a, step = b, step / 2
     raise SimulationError(f"{work}: {cell} {corner} slew {slew} load {load}: not converged at {step:g} ps: {moves}")
+
+
+# ---------------------------------------------------------------- leakage
+# the drive-in the Liberty's leakage is defined by (spec [characterisation])
+LEAK_PERIOD_NS = spec.CHARACTERISATION["leakage_clock_ns"]
+LEAK_EDGE_NS = spec.CHARACTERISATION["leakage_edge_ps"] * 1e-3
+LEAK_TOL = 1.5           # a Liberty leakage within this factor of the reference (catches a factor of 2)
+
+
+def state_of(when):
+    """{pin: 0/1} of a Liberty `when` that is a conjunction of pins and !pins."""
+    out = {}
+    for lit in when.split("&"):
+        lit = lit.strip()
+        if not re.fullmatch(r"!?\w+", lit):
+            raise ValueError(f"when {when!r}: not a conjunction of pins")
+        out[lit.lstrip("!")] = 0 if lit.startswith("!") else 1
+    return out
+
+
+def leakage(cell, corner, inputs, outputs, work, step_ns, netlist=None, clock="CLK"):
+    """{when: pW} of the held states reached from each input state of
+    `inputs` ([{pin: 0/1}]): one copy per input state and history (three or
+    four cycles of LEAK_PERIOD_NS on the clock, then parked at its level;
+    the other inputs at their level throughout, or at the other level until
+    a period after the clock is parked), each labelled by the levels of
+    `outputs` at the read time, the largest kept per label.  The power is the mean from VDD
+    and from the inputs held high over the last microsecond before the read
+    time after the last edge (the characteriser's read time at that
+    condition: mcs.characterise.leak_read_ns)."""
+    from .characterise import LEAK_WINDOW, leak_read_ns
+    from .extract import cell_pex
+    cond = corner_condition(corner)
+    netlist = netlist or cell_pex(cell, spec.ROOT)
+    ports = subckt_ports(netlist, cell)
+    v, per, e = cond.vdd, LEAK_PERIOD_NS, LEAK_EDGE_NS
+    read = leak_read_ns(cell, cond)
+    lines, meas, copies = [], [], []
+    for st in inputs:
+        for cycles in (3, 4):
+            for flip in (0, 1):
+                n = len(copies)
+                nodes = {"VDD": f"vdd{n}", "VSS": "0"}
+                lines.append(f"Vdd{n} vdd{n} 0 {v}")
+                park = (cycles + 0.5) * per
+                for pin, b in st.items():
+                    if pin == clock:
+                        pts = [(0.0, 0)] + [(t, x) for k in range(cycles) for t, x in
+                                            (((2 * k + 1) * per / 2, 0), ((2 * k + 1) * per / 2 + e, 1),
+                                             ((2 * k + 2) * per / 2, 1), ((2 * k + 2) * per / 2 + e, 0))]
+                        pts += [(park, 0), (park + e, 1)] if b else []
+                    else:
+                        pts = [(0.0, b ^ flip), (park + per, b ^ flip), (park + per + e, b)]
+                    nodes[pin] = f"s{n}_{pin.lower()}"
+                    wave = "PWL(" + " ".join(f"{deck_time(t * 1e-9)} {x * v:g}" for t, x in pts) + ")"
+                    lines.append(f"V{nodes[pin]} {nodes[pin]} 0 {wave}")
+                lines.append(f"X{n} {' '.join(nodes.get(p, f'o{n}_{p.lower()}') for p in ports)} {cell}")
+                t1 = park + per + read
+                srcs = [f"vdd{n}"] + [f"v{nodes[p]}" for p, b in st.items() if b]
+                meas += [f"meas tran p{n}_{k} avg i({src}) from={t1 - LEAK_WINDOW:g}n to={t1:g}n"
+                         for k, src in enumerate(srcs)]
+                meas += [f"meas tran q{n}_{k} find v(o{n}_{p.lower()}) at={t1:g}n" for k, p in enumerate(outputs)]
+                copies.append((st, len(srcs), t1))
+    tstop = max(t for *_, t in copies) + step_ns
+    text = (f"* independent held-state leakage {cell} {cond.name}\n.include {Path(netlist).resolve()}\n"
+            f".lib cornerMOSlv.lib {cond.corner}\n.temp {cond.temp}\n" + "\n".join(lines) +
+            f"\n.tran {step_ns / 100:g}n {tstop:g}n 0 {step_ns:g}n\n.control\nrun\n" + "\n".join(meas) + "\n.endc\n.end\n")
+    work = Path(work)
+    work.mkdir(parents=True, exist_ok=True)
+    (work / "leak.cir").write_text(text)
+    got = run_meas(work / "leak.cir", [m.split()[2] for m in meas])
+    out = {}
+    for n, (st, k_src, _) in enumerate(copies):
+        lv = {p: got[f"q{n}_{k}"] for k, p in enumerate(outputs)}
+        if any(abs(x / v - 0.5) < 0.25 for x in lv.values()):
+            continue   # an output between the levels: no held state to compare
+        key = "&".join(("" if b else "!") + p for p, b in {**st, **{p: int(x > v / 2) for p, x in lv.items()}}.items())
+        out[key] = max(out.get(key, 0.0), -sum(got[f"p{n}_{k}"] for k in range(k_src)) * v * 1e12)
+    return out
+
+
+def leakage_converged(cell, corner, inputs, outputs, work, step_ns=1.0):
+    """leakage() at step_ns and at half of it: (values at the half step,
+    their largest relative move); SimulationError if a state is reached at
+    one step and not the other, or one moved by CONVERGED x 2 or more (a
+    mean over a microsecond moves less with the step than an edge time)."""
+    a = leakage(cell, corner, inputs, outputs, Path(work) / "step", step_ns)
+    b = leakage(cell, corner, inputs, outputs, Path(work) / "half", step_ns / 2)
+    if set(a) != set(b):
+        raise SimulationError(f"{work}: {cell} {corner}: the states reached differ with the step: {sorted(a)} {sorted(b)}")
+    move = max(abs(a[w] / b[w] - 1) for w in a)
+    if move >= 2 * CONVERGED:
+        raise SimulationError(f"{work}: {cell} {corner} leakage not converged at {step_ns} ns: {a} {b}")
+    return b, move
+
+
+def liberty_leakage(text, cell):
+    """{when: pW} of a cell's leakage_power groups in Liberty text (the
+    library's leakage unit is 1 pW)."""
+    body = _cell_body(text, cell)
+    return {w: float(x) for x, w in re.findall(r'leakage_power \(\) \{\s*value : ([-\d.eE+]+);\s*when : "([^"]*)";', body)}
 
 
 # ---------------------------------------------------------------- Liberty

@@ -209,10 +209,12 @@ def bench_sheet(cell, info, chars, fmin, area, img):
                  f"sequence still passes (clock slew {d['clk_cslews'][0]:g} ns).\n\n| corner | check | ps |\n|---|---|---|\n")
         for corner, dc in chars.items():
             s += [f"| {corner} | {k.replace(':', ' ')} | {_ps(v[0])} |\n" for k, v in dc["constraints"].items()]
-    s.append("\n| corner | pin caps fF | leakage pW (inputs low / high) | internal energy fJ/cycle |\n|---|---|---|---|\n")
+    s.append("\n| corner | pin caps fF | leakage pW: mean (least, most) over held states | internal energy fJ/cycle |\n"
+             "|---|---|---|---|\n")
     for corner, dc in chars.items():
         caps = ", ".join(f"{p} {c * 1e3:.2f}" for p, c in sorted(dc["cap"].items()))
-        s.append(f"| {corner} | {caps} | {dc['leakage']['low']:.1f} / {dc['leakage']['high']:.1f} | "
+        lk = dc["leakage"].values()
+        s.append(f"| {corner} | {caps} | {sum(lk) / len(lk):.1f} ({min(lk):.1f}, {max(lk):.1f}) | "
                  f"{dc['internal_energy'][mid_s][mid_l] * 1e3:.2f} |\n")
     s.append(low_clock_section(fmin))
     return text + "".join(s)

@@ -334,8 +334,7 @@ def bench_cell(cell, area, data, footprint, form, fmin=None):
     if form_spec.get("dont_use"):
         s += "    dont_touch : true;\n    dont_use : true;\n"
     ins = ([clk] if clk else []) + data["inputs"]
-    for name, v in leak.items():
-        when = "&".join(("" if name == "high" else "!") + p for p in ins)
+    for when, v in leak.items():
         s += f"    leakage_power () {{\n      value : {v:.5g};\n      when : \"{when}\";\n    }}\n"
     if row.get("ff"):
         s += ff_groups(cell, clk, row["ff"], row.get("outputs", {}), ins + data["outputs"])

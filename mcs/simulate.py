@@ -284,11 +284,12 @@ def write_spiceinit(folder):
     Path(folder, ".spiceinit").write_text("set num_threads=1\n" + pdk_paths()["spiceinit"].read_text())
 
 
-def _ngspice(deck):
-    """Run `deck` (its .control writes out.txt with wrdata) in its folder,
-    holding a CPU slot; the path of out.txt.  SimulationError on any ngspice
-    error or non-convergence; a stale out.txt never passes for this run's.
-    A run past the hang guard is a HangError, never a failed simulation."""
+def _ngspice(deck, writes=True):
+    """Run `deck` in its folder, holding a CPU slot; its log.  With `writes`
+    (its .control writes out.txt with wrdata) the path of out.txt instead.
+    SimulationError on any ngspice error or non-convergence; a stale out.txt
+    never passes for this run's.  A run past the hang guard is a HangError,
+    never a failed simulation."""
     deck = Path(deck)
     out = deck.parent / "out.txt"
     out.unlink(missing_ok=True)
@@ -303,10 +304,23 @@ def _ngspice(deck):
     (deck.parent / "ngspice.log").write_text(log)
     bad = [ln for ln in log.splitlines()
            if re.match(r"\s*error", ln, re.I) or "timestep too small" in ln.lower()]
-    if run.returncode or bad or not out.exists():
+    if run.returncode or bad or (writes and not out.exists()):
         raise SimulationError(f"{deck}: ngspice rc={run.returncode}: " +
                               "; ".join(bad[:5] or log.splitlines()[-5:]))
-    return out
+    return out if writes else log
+
+
+def run_meas(deck, names):
+    """A deck whose .control runs `meas` commands: {name: value} of each
+    of `names` (lower case, as ngspice prints them); SimulationError if one
+    is missing (a measurement that found nothing is no value)."""
+    if any(n != n.lower() for n in names):
+        raise ValueError(f"meas names must be lower case: {names}")
+    log = _ngspice(deck, writes=False)
+    got = {k: float(x) for k, x in re.findall(r"^(\w+)\s*=\s*([-+\d.eE]+)", log, re.M) if k in names}
+    if set(got) != set(names):
+        raise SimulationError(f"{deck}: no value for {sorted(set(names) - set(got))}")
+    return got
 
 
 def run_ngspice(deck, tstop):

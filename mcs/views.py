@@ -59,7 +59,7 @@ def char_all(cells, force=False, jobs=None, simulate_missing=True):
             path = LIB / "char" / f"{cell}_{corner}.json"
             if path.exists() and not force:
                 data = json.loads(path.read_text())
-                if data["fingerprint"] == characterise.fingerprint(flop):
+                if data["fingerprint"] == characterise.fingerprint(flop) and "failed" not in data:
                     out.setdefault(cell, {})[corner] = data
                     continue
             todo.append((flop, corner))
@@ -95,8 +95,9 @@ def arcs_all(cells, force=False, jobs=None, simulate_missing=True):
         fp = bench_cell(cell).fingerprint()
         for corner in characterise.CORNERS:
             path = LIB / "char" / f"{cell}_{corner}.json"
-            if path.exists() and not force and json.loads(path.read_text())["fingerprint"] == fp:
-                out.setdefault(cell, {})[corner] = json.loads(path.read_text())
+            data = json.loads(path.read_text()) if path.exists() and not force else {}
+            if data.get("fingerprint") == fp and "failed" not in data:   # a failure is always run again
+                out.setdefault(cell, {})[corner] = data
             elif cell not in todo:
                 todo.append(cell)
     if todo and simulate_missing:
@@ -236,9 +237,9 @@ def kit_report(kit="sg13g2_dfrbpq_1", corner="typ", force=False, jobs=None):
                  "there; at the fastest slew, where the ramp does not limit, the two agree.\n")
     ours, theirs = data["leakage"], liberty.cell_leakage(kitlib, kit)
     lines.append(f"\nLeakage (pW, mean over states): ours {sum(ours.values()) / len(ours):.1f} "
-                 f"(per CLK, D state: {', '.join(f'{k} {v:.1f}' for k, v in ours.items())}), the kit's "
+                 f"(per state: {', '.join(f'{k} {v:.1f}' for k, v in ours.items())}), the kit's "
                  f"cell_leakage_power {theirs:.1f}: ours / kit = {sum(ours.values()) / len(ours) / theirs:.2f}. "
-                 "Ours is the power from VDD and the inputs held high with the state driven in and frozen "
+                 "Ours is the mean power from VDD and the inputs held high 10 us after the state is driven in "
                  "(mcs.characterise.held_leakage).\n")
     out = ROOT / "reports" / "kit_flop_characterisation.md"
     write(out, "".join(lines + detail))

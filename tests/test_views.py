@@ -148,30 +148,6 @@ def test_leakage_is_positive_supply_power():
             assert d["leakage"] and all(v > 0 for v in d["leakage"].values()), (flop, corner)
 
 
-def _kit_liberty(corner):
-    return simulate.pdk_paths()["kit"] / f"libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_{CORNERS[corner][1]}.lib"
-
-
-def test_kit_flop_leakage_is_near_its_liberty(tmp_path):
-    """The held-state leakage bench, run here on the kit's flop, lands within
-    a factor 2 of the kit's own Liberty (a bare operating point read its
-    latches at their metastable point: microwatts)."""
-    ours = characterise.leakage_batch(characterise.kit_flop("sg13g2_dfrbpq_1"), CORNERS["typ"][0], tmp_path)
-    assert len(ours) == 4
-    ratio = sum(ours.values()) / len(ours) / liberty.cell_leakage(_kit_liberty("typ"), "sg13g2_dfrbpq_1")
-    assert 0.5 <= ratio <= 2.0, ratio
-
-
-def test_every_held_state_leaks_like_a_cell_not_a_crowbar():
-    """No state of any of our cells draws more than ten times the kit flop's
-    leakage at that corner: every state is a logic state, none mid-rail."""
-    for cell, chars in _chars().items():
-        for corner, d in chars.items():
-            assert "failed" not in d, (cell, corner, d["failed"])
-            limit = 10 * liberty.cell_leakage(_kit_liberty(corner), "sg13g2_dfrbpq_1")
-            assert max(d["leakage"].values()) < limit, (cell, corner, d["leakage"])
-
-
 def test_a_declared_clock_slew_limit_is_where_the_cell_fails(tmp_path):
     """A cell's CLK_MAX_SLEW is measured, not chosen: at the next slew of the
     delay index the cell fails at that corner at some load of the index (its

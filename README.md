@@ -210,14 +210,28 @@ cached in build/char by a hash of netlist and settings, results in
 `lib/char/<cell>_<corner>.json` under the same hash (a stale one is re-run).
 The CLK tables stop at a 1.263 ns CLK slew (max_transition on CLK): with a
 slower clock ramp both TSPC stages conduct at once, and at mos_ff -40 C
-CLK->Q turns negative ([reports/clock_slew_limit.md](reports/clock_slew_limit.md)). Leakage is the power a held state draws from VDD and from the
-inputs held high: a short transient drives the state in (a reset pulse,
-two clock cycles, then the inputs and the clock at their held levels),
-every net of the cell is frozen at its value about 20 ns after the last edge and
-an operating point gives the current. A bare operating point cannot give
-it: for a latch it often lands at the metastable mid-rail point, and a
-TSPC cell's dynamic nodes have no DC value but their leaked-out one, which
-a cell clocked above its hold limit never reaches (both drew microwatts
+CLK->Q turns negative ([reports/clock_slew_limit.md](reports/clock_slew_limit.md)). Leakage is per held state, and a state is its inputs and the outputs
+they hold (`when : "!CLK&D&RESET_B&Q"`, as the kit's Liberty names its
+flops' states; a divide-by-2 with CLK high draws 15x more with one Q than
+with the other): each input state is driven in by three or four cycles of
+a 2 ns clock, the data at their level throughout or at the other one until
+a period after the clock is parked, and the transient runs on; the value
+is the mean power from VDD and from the inputs held high over the
+microsecond before 10 us after the data settle (spec.toml
+`[characterisation]`). A dynamic cell at mos_ss 1.08 V 125 C, where its
+lowest clock was measured, is read by half that clock's period instead
+when that is sooner: in use its nodes are refreshed by then. Every output
+must still hold its level when read (three times later, the flop's Q with
+CLK high at that condition has leaked away: `tests/test_leakage.py`).
+Near the end of a hold some dynamic nodes have drifted into the next
+gate's crowbar current, and the Liberty says so: `mcs_div2tspc_1` with CLK
+and Q high draws 1.5 uW at slow (10 us), 0.65 nW at typ. The method
+before froze every net 20 ns after the last edge and took an operating
+point: a node still settling at 0.88 V drew the next gate's crowbar
+current, 22 to 42x what the state draws (case c-leakage). A bare
+operating point cannot give it either: for a latch it often lands at the
+metastable mid-rail point, and a TSPC cell's dynamic nodes have no DC
+value but their leaked-out one (both drew microwatts
 before). The divide-by-2, the 2/3 and 4/5 prescalers
 and the clock buffers and the twelve TSPC stages are measured by `mcs.arcs`
 on each cell's own 10-bit sign-off bench (one bench generator for every

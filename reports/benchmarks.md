@@ -85,6 +85,8 @@ sign-off and the test suite again and adds two rows to the table.
 | the 4/5 and 2/3 cells again after their slew limits went (their cache keys changed), six stages re-assembled from cached points | `python -m mcs.views --jobs 8` | 1304 s | 17:58-18:20, only this job |
 | one converged independent reference point (step halved from 4 ps until halving moves no value by 0.5 %) | `python -m mcs.crosscheck CELL CORNER SLEW LOAD` | 15-50 s; the 4/5 cell (its /4 and /5 stimuli) up to 2 min | 17:00-18:20 |
 | test suite, 523 tests, 8 workers | `pytest -q -n 8 tests` | 563 s | 18:25, only this job |
+| leakage of every cell and corner recharacterised (transient to 10 us, four histories per input state; every other batch cached) | `python -m mcs.views --jobs 6` | 4 min 5 s (flops 138 s, bench cells 106 s) | 2026-12-17 19:45, cores 2-7 |
+| leakage tests: the case, every cell's states against a re-simulation, the gates | `pytest -q tests/test_leakage.py -n 6` | 4 min 46 s (12 min CPU) | 19:55, cores 2-7 |
 
 The rows before 2026-12-16 08:10 were measured with ngspice's default
 OpenMP threads: with one ngspice per core, each run then took 5 to 27 times

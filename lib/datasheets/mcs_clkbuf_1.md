@@ -75,8 +75,8 @@ Delays are the slowest transition of each kind in the 10-bit sequence, from the 
 | fast | A -> X rise | 136.8 | 80.7 |
 | fast | A -> X fall | 139.9 | 56.1 |
 
-| corner | pin caps fF | leakage pW (inputs low / high) | internal energy fJ/cycle |
+| corner | pin caps fF | leakage pW: mean (least, most) over held states | internal energy fJ/cycle |
 |---|---|---|---|
-| typ | A 2.11 | 49.3 / 28.6 | 4.88 |
-| slow | A 2.05 | 319.1 / 109.3 | 3.96 |
-| fast | A 2.18 | 47.4 / 62.3 | 5.97 |
+| typ | A 2.11 | 65.4 (53.4, 77.4) | 4.88 |
+| slow | A 2.05 | 291.7 (222.8, 360.7) | 3.96 |
+| fast | A 2.18 | 117.8 (90.7, 144.8) | 5.97 |

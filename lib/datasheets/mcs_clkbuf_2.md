@@ -75,8 +75,8 @@ Delays are the slowest transition of each kind in the 10-bit sequence, from the 
 | fast | A -> X rise | 105.3 | 33.0 |
 | fast | A -> X fall | 110.0 | 38.6 |
 
-| corner | pin caps fF | leakage pW (inputs low / high) | internal energy fJ/cycle |
+| corner | pin caps fF | leakage pW: mean (least, most) over held states | internal energy fJ/cycle |
 |---|---|---|---|
-| typ | A 3.84 | 195.2 / 97.7 | 10.68 |
-| slow | A 3.68 | 1470.1 / 437.4 | 8.65 |
-| fast | A 4.01 | 143.7 / 206.5 | 13.21 |
+| typ | A 3.84 | 206.1 (159.8, 252.4) | 10.68 |
+| slow | A 3.68 | 1096.4 (632.6, 1560.1) | 8.65 |
+| fast | A 4.01 | 326.4 (321.1, 331.6) | 13.21 |

@@ -68,9 +68,9 @@ Constraints at D and CLK slew 0.0186 ns, ps; energy per CLK->Q event at 1 fF, fJ
 
 | corner | setup r/f | hold r/f | min pulse high/low | E rise/fall | leakage |
 |---|---|---|---|---|---|
-| typ | 15.0 / 84.6 | 50.7 / -52.6 | 105.5 / 82.4 | 1.15 / 4.45 | 578.6 |
-| slow | 33.8 / 131.6 | 86.5 / -78.9 | 169.6 / 131.0 | 0.96 / 3.69 | 1830.4 |
-| fast | 7.5 / 54.5 | 31.9 / -33.8 | 73.2 / 54.7 | 1.34 / 5.30 | 540.3 |
+| typ | 15.0 / 84.6 | 50.7 / -52.6 | 105.5 / 82.4 | 1.15 / 4.45 | 79.4 |
+| slow | 33.8 / 131.6 | 86.5 / -78.9 | 169.6 / 131.0 | 0.96 / 3.69 | 341.9 |
+| fast | 7.5 / 54.5 | 31.9 / -33.8 | 73.2 / 54.7 | 1.34 / 5.30 | 179.7 |
 
 RESET_B arcs at RESET_B and CLK slew 0.0186 ns, ps: clear (RESET_B falling -> Q falling, 1 fF), recovery and removal (release against the rising CLK), minimum low pulse:
 

@@ -68,9 +68,9 @@ Constraints at D and CLK slew 0.0186 ns, ps; energy per CLK->Q event at 1 fF, fJ
 
 | corner | setup r/f | hold r/f | min pulse high/low | E rise/fall | leakage |
 |---|---|---|---|---|---|
-| typ | 13.2 / 88.3 | 52.6 / -52.6 | 124.0 / 77.8 | 3.90 / 7.41 | 487.2 |
-| slow | 30.1 / 135.3 | 90.2 / -82.7 | 208.2 / 111.7 | 3.12 / 6.03 | 2161.9 |
-| fast | 5.6 / 56.4 | 35.7 / -35.7 | 87.0 / 50.0 | 4.99 / 9.05 | 143.3 |
+| typ | 13.2 / 88.3 | 52.6 / -52.6 | 124.0 / 77.8 | 3.90 / 7.41 | 134.8 |
+| slow | 30.1 / 135.3 | 90.2 / -82.7 | 208.2 / 111.7 | 3.12 / 6.03 | 632.2 |
+| fast | 5.6 / 56.4 | 35.7 / -35.7 | 87.0 / 50.0 | 4.99 / 9.05 | 299.5 |
 
 RESET_B arcs at RESET_B and CLK slew 0.0186 ns, ps: clear (RESET_B falling -> Q falling, 1 fF), recovery and removal (release against the rising CLK), minimum low pulse:
 

@@ -116,11 +116,11 @@ Setup and hold: the smallest separation from the rising clock edge, and minimum 
 | fast | setup MODIN_B | -16.3 |
 | fast | setup P | -6.4 |
 
-| corner | pin caps fF | leakage pW (inputs low / high) | internal energy fJ/cycle |
+| corner | pin caps fF | leakage pW: mean (least, most) over held states | internal energy fJ/cycle |
 |---|---|---|---|
-| typ | CLK 9.15, MODIN_B 1.92, P 1.89 | 76.0 / 211.8 | 18.73 |
-| slow | CLK 8.86, MODIN_B 1.83, P 1.82 | 3773.7 / 855.3 | 15.30 |
-| fast | CLK 9.40, MODIN_B 2.02, P 1.98 | 107.6 / 427.4 | 22.68 |
+| typ | CLK 9.15, MODIN_B 1.92, P 1.89 | 200.4 (142.6, 278.1) | 18.73 |
+| slow | CLK 8.86, MODIN_B 1.83, P 1.82 | 8044.8 (790.5, 43322.0) | 15.30 |
+| fast | CLK 9.40, MODIN_B 2.02, P 1.98 | 559.5 (307.1, 911.7) | 22.68 |
 
 ## Lowest working clock at 125 C (not checked by STA)
 

@@ -92,11 +92,11 @@ Setup and hold: the smallest separation from the rising clock edge, and minimum 
 | fast | mpw high | 81.8 |
 | fast | mpw low | 31.0 |
 
-| corner | pin caps fF | leakage pW (inputs low / high) | internal energy fJ/cycle |
+| corner | pin caps fF | leakage pW: mean (least, most) over held states | internal energy fJ/cycle |
 |---|---|---|---|
-| typ | CLK 3.71 | 29.9 / 1678.8 | 10.16 |
-| slow | CLK 3.63 | 1500.2 / 1985.2 | 8.37 |
-| fast | CLK 3.78 | 30.1 / 6450.2 | 12.21 |
+| typ | CLK 3.71 | 198.7 (35.3, 648.8) | 10.16 |
+| slow | CLK 3.63 | 377835.6 (397.6, 1501300.0) | 8.37 |
+| fast | CLK 3.78 | 1007.0 (76.7, 3689.4) | 12.21 |
 
 ## Lowest working clock at 125 C (not checked by STA)
 

@@ -100,11 +100,11 @@ Setup and hold: the smallest separation from the rising clock edge, and minimum 
 | fast | mpw low | 38.8 |
 | fast | setup MC | -11.3 |
 
-| corner | pin caps fF | leakage pW (inputs low / high) | internal energy fJ/cycle |
+| corner | pin caps fF | leakage pW: mean (least, most) over held states | internal energy fJ/cycle |
 |---|---|---|---|
-| typ | CLK 14.14, MC 2.23 | 2786.0 / 224.5 | 26.92 |
-| slow | CLK 13.75, MC 2.15 | 5819.5 / 3073.6 | 21.98 |
-| fast | CLK 14.51, MC 2.31 | 131.0 / 5674.9 | 33.16 |
+| typ | CLK 14.14, MC 2.23 | 244.9 (188.3, 303.4) | 26.92 |
+| slow | CLK 13.75, MC 2.15 | 3558.0 (698.0, 8793.8) | 21.98 |
+| fast | CLK 14.51, MC 2.31 | 600.4 (455.7, 745.6) | 33.16 |
 
 ## Lowest working clock at 125 C (not checked by STA)
 

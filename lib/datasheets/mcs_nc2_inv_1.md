@@ -76,11 +76,11 @@ Delays are the slowest transition of each kind in the 10-bit sequence, from the 
 
 CLK slew limit (20-80 %, the Liberty max_transition of CLK): typ 0.6408 ns, slow 0.6408 ns, fast 0.3294 ns; the tables stop there (a slower clock ramp fails the sequence or lies beyond the library's clock index).
 
-| corner | pin caps fF | leakage pW (inputs low / high) | internal energy fJ/cycle |
+| corner | pin caps fF | leakage pW: mean (least, most) over held states | internal energy fJ/cycle |
 |---|---|---|---|
-| typ | A 2.43, CLK 1.41 | 2.1 / 52.9 | 1.16 |
-| slow | A 2.33, CLK 1.37 | 0.6 / 112.6 | 0.97 |
-| fast | A 2.55, CLK 1.45 | 6.4 / 198.0 | 1.40 |
+| typ | A 2.43, CLK 1.41 | 31.4 (9.9, 52.9) | 1.16 |
+| slow | A 2.33, CLK 1.37 | 69.1 (25.5, 112.6) | 0.97 |
+| fast | A 2.55, CLK 1.45 | 108.4 (18.8, 198.0) | 1.40 |
 
 ## Lowest working clock at 125 C (not checked by STA)
 

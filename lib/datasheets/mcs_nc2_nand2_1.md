@@ -77,11 +77,11 @@ Delays are the slowest transition of each kind in the 10-bit sequence, from the 
 
 CLK slew limit (20-80 %, the Liberty max_transition of CLK): typ 0.6408 ns, slow 0.6408 ns, fast 0.3294 ns; the tables stop there (a slower clock ramp fails the sequence or lies beyond the library's clock index).
 
-| corner | pin caps fF | leakage pW (inputs low / high) | internal energy fJ/cycle |
+| corner | pin caps fF | leakage pW: mean (least, most) over held states | internal energy fJ/cycle |
 |---|---|---|---|
-| typ | A 2.17, B 2.60, CLK 1.30 | 4.2 / 103.6 | 1.06 |
-| slow | A 2.10, B 2.49, CLK 1.27 | 1.3 / 224.8 | 0.88 |
-| fast | A 2.25, B 2.72, CLK 1.33 | 12.9 / 388.9 | 1.27 |
+| typ | A 2.17, B 2.60, CLK 1.30 | 60.2 (16.7, 103.6) | 1.06 |
+| slow | A 2.10, B 2.49, CLK 1.27 | 123.1 (21.4, 224.8) | 0.88 |
+| fast | A 2.25, B 2.72, CLK 1.33 | 212.0 (35.1, 388.9) | 1.27 |
 
 ## Lowest working clock at 125 C (not checked by STA)
 

@@ -77,11 +77,11 @@ Delays are the slowest transition of each kind in the 10-bit sequence, from the 
 
 CLK slew limit (20-80 %, the Liberty max_transition of CLK): typ 0.6408 ns, slow 0.6408 ns, fast 0.6408 ns; the tables stop there (a slower clock ramp fails the sequence or lies beyond the library's clock index).
 
-| corner | pin caps fF | leakage pW (inputs low / high) | internal energy fJ/cycle |
+| corner | pin caps fF | leakage pW: mean (least, most) over held states | internal energy fJ/cycle |
 |---|---|---|---|
-| typ | A 1.76, B 1.63, CLK 0.92 | 2.1 / 19.2 | 0.83 |
-| slow | A 1.70, B 1.58, CLK 0.90 | 0.6 / 33.6 | 0.68 |
-| fast | A 1.84, B 1.70, CLK 0.94 | 6.4 / 86.5 | 1.01 |
+| typ | A 1.76, B 1.63, CLK 0.92 | 18.4 (13.0, 23.8) | 0.83 |
+| slow | A 1.70, B 1.58, CLK 0.90 | 40.0 (19.1, 61.0) | 0.68 |
+| fast | A 1.84, B 1.70, CLK 0.94 | 60.1 (30.1, 90.0) | 1.01 |
 
 ## Lowest working clock at 125 C (not checked by STA)
 

@@ -76,11 +76,11 @@ Delays are the slowest transition of each kind in the 10-bit sequence, from the 
 
 CLK slew limit (20-80 %, the Liberty max_transition of CLK): typ 0.6408 ns, slow 0.6408 ns, fast 0.6408 ns; the tables stop there (a slower clock ramp fails the sequence or lies beyond the library's clock index).
 
-| corner | pin caps fF | leakage pW (inputs low / high) | internal energy fJ/cycle |
+| corner | pin caps fF | leakage pW: mean (least, most) over held states | internal energy fJ/cycle |
 |---|---|---|---|
-| typ | A 0.95, CLK 1.65 | 2.1 / 28.6 | 1.50 |
-| slow | A 0.95, CLK 1.59 | 1255.8 / 108.5 | 1.23 |
-| fast | A 0.95, CLK 1.72 | 6.4 / 71.5 | 1.88 |
+| typ | A 0.95, CLK 1.65 | 17.8 (7.0, 28.6) | 1.50 |
+| slow | A 0.95, CLK 1.59 | 60.2 (12.0, 108.5) | 1.23 |
+| fast | A 0.95, CLK 1.72 | 43.7 (15.8, 71.5) | 1.88 |
 
 ## Lowest working clock at 125 C (not checked by STA)
 

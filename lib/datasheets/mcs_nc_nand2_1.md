@@ -77,11 +77,11 @@ Delays are the slowest transition of each kind in the 10-bit sequence, from the 
 
 CLK slew limit (20-80 %, the Liberty max_transition of CLK): typ 0.6408 ns, slow 0.6408 ns, fast 0.6408 ns; the tables stop there (a slower clock ramp fails the sequence or lies beyond the library's clock index).
 
-| corner | pin caps fF | leakage pW (inputs low / high) | internal energy fJ/cycle |
+| corner | pin caps fF | leakage pW: mean (least, most) over held states | internal energy fJ/cycle |
 |---|---|---|---|
-| typ | A 1.02, B 1.29, CLK 2.13 | 2.1 / 71.3 | 1.86 |
-| slow | A 1.02, B 1.26, CLK 2.04 | 0.6 / 115.8 | 1.53 |
-| fast | A 1.04, B 1.33, CLK 2.23 | 6.4 / 289.8 | 2.34 |
+| typ | A 1.02, B 1.29, CLK 2.13 | 41.1 (10.8, 71.3) | 1.86 |
+| slow | A 1.02, B 1.26, CLK 2.04 | 66.0 (16.2, 115.8) | 1.53 |
+| fast | A 1.04, B 1.33, CLK 2.23 | 154.9 (20.1, 289.8) | 2.34 |
 
 ## Lowest working clock at 125 C (not checked by STA)
 

@@ -77,11 +77,11 @@ Delays are the slowest transition of each kind in the 10-bit sequence, from the 
 
 CLK slew limit (20-80 %, the Liberty max_transition of CLK): typ 0.6408 ns, slow 0.6408 ns, fast 0.6408 ns; the tables stop there (a slower clock ramp fails the sequence or lies beyond the library's clock index).
 
-| corner | pin caps fF | leakage pW (inputs low / high) | internal energy fJ/cycle |
+| corner | pin caps fF | leakage pW: mean (least, most) over held states | internal energy fJ/cycle |
 |---|---|---|---|
-| typ | A 0.98, B 1.14, CLK 2.72 | 2107.0 / 41.2 | 2.40 |
-| slow | A 0.98, B 1.14, CLK 2.63 | 1255.8 / 110.8 | 1.97 |
-| fast | A 0.98, B 1.13, CLK 2.83 | 6.4 / 128.6 | 2.97 |
+| typ | A 0.98, B 1.14, CLK 2.72 | 25.5 (9.7, 41.2) | 2.40 |
+| slow | A 0.98, B 1.14, CLK 2.63 | 66.6 (22.5, 110.8) | 1.97 |
+| fast | A 0.98, B 1.13, CLK 2.83 | 73.7 (18.8, 128.6) | 2.97 |
 
 ## Lowest working clock at 125 C (not checked by STA)
 

@@ -76,11 +76,11 @@ Delays are the slowest transition of each kind in the 10-bit sequence, from the 
 
 CLK slew limit (20-80 %, the Liberty max_transition of CLK): typ 0.6408 ns, slow 0.6408 ns, fast 0.3294 ns; the tables stop there (a slower clock ramp fails the sequence or lies beyond the library's clock index).
 
-| corner | pin caps fF | leakage pW (inputs low / high) | internal energy fJ/cycle |
+| corner | pin caps fF | leakage pW: mean (least, most) over held states | internal energy fJ/cycle |
 |---|---|---|---|
-| typ | A 2.21, CLK 1.49 | 8.0 / 28.7 | -2.60 |
-| slow | A 2.10, CLK 1.45 | 2.4 / 327.1 | -2.07 |
-| fast | A 2.32, CLK 1.53 | 25.6 / 41.9 | -3.15 |
+| typ | A 2.21, CLK 1.49 | 28.8 (19.3, 38.2) | -2.60 |
+| slow | A 2.10, CLK 1.45 | 117.6 (46.7, 188.5) | -2.07 |
+| fast | A 2.32, CLK 1.53 | 71.8 (38.3, 105.3) | -3.15 |
 
 ## Lowest working clock at 125 C (not checked by STA)
 

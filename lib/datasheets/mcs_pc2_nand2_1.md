@@ -77,11 +77,11 @@ Delays are the slowest transition of each kind in the 10-bit sequence, from the 
 
 CLK slew limit (20-80 %, the Liberty max_transition of CLK): typ 0.6408 ns, slow 0.6408 ns, fast 0.3294 ns; the tables stop there (a slower clock ramp fails the sequence or lies beyond the library's clock index).
 
-| corner | pin caps fF | leakage pW (inputs low / high) | internal energy fJ/cycle |
+| corner | pin caps fF | leakage pW: mean (least, most) over held states | internal energy fJ/cycle |
 |---|---|---|---|
-| typ | A 1.75, B 2.10, CLK 1.22 | 11.2 / 51.1 | -2.39 |
-| slow | A 1.68, B 2.02, CLK 1.18 | 3.3 / 418.0 | -1.91 |
-| fast | A 1.82, B 2.20, CLK 1.26 | 35.5 / 80.7 | -2.90 |
+| typ | A 1.75, B 2.10, CLK 1.22 | 32.2 (28.2, 36.3) | -2.39 |
+| slow | A 1.68, B 2.02, CLK 1.18 | 95.1 (20.6, 169.7) | -1.91 |
+| fast | A 1.82, B 2.20, CLK 1.26 | 88.9 (68.5, 109.4) | -2.90 |
 
 ## Lowest working clock at 125 C (not checked by STA)
 

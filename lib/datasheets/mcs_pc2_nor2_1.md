@@ -77,11 +77,11 @@ Delays are the slowest transition of each kind in the 10-bit sequence, from the 
 
 CLK slew limit (20-80 %, the Liberty max_transition of CLK): typ 0.6408 ns, slow 0.6408 ns, fast 0.3294 ns; the tables stop there (a slower clock ramp fails the sequence or lies beyond the library's clock index).
 
-| corner | pin caps fF | leakage pW (inputs low / high) | internal energy fJ/cycle |
+| corner | pin caps fF | leakage pW: mean (least, most) over held states | internal energy fJ/cycle |
 |---|---|---|---|
-| typ | A 2.34, B 1.70, CLK 1.47 | 8.0 / 13.9 | 1.42 |
-| slow | A 2.23, B 1.65, CLK 1.44 | 2.4 / 160.4 | 1.16 |
-| fast | A 2.46, B 1.75, CLK 1.50 | 25.6 / 60.4 | 1.74 |
+| typ | A 2.34, B 1.70, CLK 1.47 | 41.8 (23.2, 60.4) | 1.42 |
+| slow | A 2.23, B 1.65, CLK 1.44 | 124.5 (88.6, 160.4) | 1.16 |
+| fast | A 2.46, B 1.75, CLK 1.50 | 113.4 (67.3, 159.5) | 1.74 |
 
 ## Lowest working clock at 125 C (not checked by STA)
 

@@ -76,11 +76,11 @@ Delays are the slowest transition of each kind in the 10-bit sequence, from the 
 
 CLK slew limit (20-80 %, the Liberty max_transition of CLK): typ 0.6408 ns, slow 0.6408 ns, fast 0.6408 ns; the tables stop there (a slower clock ramp fails the sequence or lies beyond the library's clock index).
 
-| corner | pin caps fF | leakage pW (inputs low / high) | internal energy fJ/cycle |
+| corner | pin caps fF | leakage pW: mean (least, most) over held states | internal energy fJ/cycle |
 |---|---|---|---|
-| typ | A 1.82, CLK 2.42 | 8.0 / 7.3 | 2.11 |
-| slow | A 1.74, CLK 2.31 | 2.4 / 95.3 | 1.75 |
-| fast | A 1.91, CLK 2.55 | 25.6 / 31.2 | 2.67 |
+| typ | A 1.82, CLK 2.42 | 28.8 (19.3, 38.2) | 2.11 |
+| slow | A 1.74, CLK 2.31 | 117.6 (46.7, 188.5) | 1.75 |
+| fast | A 1.91, CLK 2.55 | 71.8 (38.3, 105.3) | 2.67 |
 
 ## Lowest working clock at 125 C (not checked by STA)
 

@@ -77,11 +77,11 @@ Delays are the slowest transition of each kind in the 10-bit sequence, from the 
 
 CLK slew limit (20-80 %, the Liberty max_transition of CLK): typ 0.6408 ns, slow 0.6408 ns, fast 0.3294 ns; the tables stop there (a slower clock ramp fails the sequence or lies beyond the library's clock index).
 
-| corner | pin caps fF | leakage pW (inputs low / high) | internal energy fJ/cycle |
+| corner | pin caps fF | leakage pW: mean (least, most) over held states | internal energy fJ/cycle |
 |---|---|---|---|
-| typ | A 2.14, B 1.95, CLK 4.80 | 18.2 / 13.4 | 4.86 |
-| slow | A 2.05, B 1.87, CLK 4.57 | 5.3 / 213.8 | 4.06 |
-| fast | A 2.23, B 2.05, CLK 5.05 | 58.1 / 59.4 | 6.04 |
+| typ | A 2.14, B 1.95, CLK 4.80 | 60.9 (39.6, 82.2) | 4.86 |
+| slow | A 2.05, B 1.87, CLK 4.57 | 250.8 (79.6, 422.0) | 4.06 |
+| fast | A 2.23, B 2.05, CLK 5.05 | 155.7 (74.6, 236.8) | 6.04 |
 
 ## Lowest working clock at 125 C (not checked by STA)
 

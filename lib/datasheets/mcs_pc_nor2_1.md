@@ -77,11 +77,11 @@ Delays are the slowest transition of each kind in the 10-bit sequence, from the 
 
 CLK slew limit (20-80 %, the Liberty max_transition of CLK): typ 0.6408 ns, slow 0.6408 ns, fast 0.6408 ns; the tables stop there (a slower clock ramp fails the sequence or lies beyond the library's clock index).
 
-| corner | pin caps fF | leakage pW (inputs low / high) | internal energy fJ/cycle |
+| corner | pin caps fF | leakage pW: mean (least, most) over held states | internal energy fJ/cycle |
 |---|---|---|---|
-| typ | A 1.34, B 1.34, CLK 2.35 | 7.3 / 7.3 | 2.37 |
-| slow | A 1.27, B 1.32, CLK 2.24 | 2.1 / 87.4 | 1.95 |
-| fast | A 1.43, B 1.37, CLK 2.47 | 23.2 / 31.0 | 2.99 |
+| typ | A 1.34, B 1.34, CLK 2.35 | 33.0 (16.1, 49.9) | 2.37 |
+| slow | A 1.27, B 1.32, CLK 2.24 | 98.4 (50.1, 146.6) | 1.95 |
+| fast | A 1.43, B 1.37, CLK 2.47 | 90.3 (38.0, 142.5) | 2.99 |
 
 ## Lowest working clock at 125 C (not checked by STA)
 
