@@ -49,6 +49,9 @@ PUSHOUT = 0.10          # constraint criterion: CLK->Q at most 10 % above its re
 SWEEP = 8               # copies per sweep family and pass (coarse, then fine)
 RESOLUTION = 0.01       # ns: the fine passes stop when every bracket is this narrow (midpoint within 5 ps)
 FINE_PASSES = 3         # at most: a coarse step of 0.57 ns (a 4 ns window) narrows to 2 ps in 3
+# 2: a fine pass where every point passes puts the boundary at its low end (1 kept the
+# coarse bracket: mcs_dfftspc_1's hold_fall read 0 ps, the midpoint of -46..46 ps, for -45 ps)
+SWEEP_METHOD = 2
 CONSTRAINT_LOAD = 0.005  # pF on Q while measuring constraints
 D_EDGE = 0.05           # ns, data ramp in the delay runs
 LO, MID, HI = spec.THRESHOLDS   # 0.2, 0.5, 0.8 of VDD
@@ -108,8 +111,8 @@ def task_kind(name):
 def kind_settings(flop):
     """{kind: the settings its batches depend on}: a batch is re-run when its
     own kind's settings change, not another's."""
-    search = [PUSHOUT, SWEEP, RESOLUTION, FINE_PASSES, CONSTRAINT_LOAD, D_EDGE, SEARCH_STEP]
-    return {"delay": [list(flop.clk_slews), LOADS, D_EDGE, TIMING_STEP],
+    search = [PUSHOUT, SWEEP, RESOLUTION, FINE_PASSES, CONSTRAINT_LOAD, D_EDGE, SEARCH_STEP, SWEEP_METHOD]
+    return {"delay": [list(flop.clk_slews), LOADS, D_EDGE, TIMING_STEP, DELAY_PHASES, DELAY_PAIRS, STEADY],
             "clear": [SLEWS, LOADS, D_EDGE, TIMING_STEP],
             "cons": [CSLEWS, list(flop.clk_cslews)] + search, "rec": [CSLEWS, list(flop.clk_cslews)] + search,
             "mpw": [list(flop.clk_cslews)] + search, "rpw": [CSLEWS] + search,
@@ -194,44 +197,74 @@ def run_deck(title, netlist, cond, body, tstop, vectors, work, tmax=SEARCH_STEP)
 
 
 # ---------------------------------------------------------------- delay, power, caps, leakage
+# D in the delay runs: cycle 0 loads 0, then Q toggles in pairs of cycles
+# (a rise, a fall), D moving a quarter of the clock period after the rising
+# edge (in the high phase) for DELAY_PAIRS pairs, then three quarters (in
+# the low phase).  Where D moved sets the delay at slow clock edges
+# (mcs_dfftspc_1 fast, 1.263 ns: Q rises 34 ps after CLK, 60 with D moved
+# at the falling edge, 76), so each kind's table is its slowest; the last
+# two pairs of a phase must agree within STEADY (the first is its
+# drive-in).  A last cycle holds 0 (passive clock power).
+DELAY_PHASES = (0.25, 0.75)
+DELAY_PAIRS = 2
+STEADY = 0.01
+
+
 def delay_batch(flop, cond, slew, work):
-    """Seven loads at one clock slew.  Edges: 0 loads 0, 1 raises Q (D=1),
-    2 lowers Q (D=0), 3 keeps Q=0 (passive clock power)."""
+    """Seven loads at one clock slew, D as above: per kind the slowest of
+    the phases; energies and input caps from the last phase's last pair."""
     v, r = cond.vdd, slew * FULL
     h = r + (12.0 if cond.corner != "mos_ss" else 20.0)   # half period, ns: 0.3 pF settles
-    clk = ramps(0, [(h * m + r / 2, r) for m in range(1, 8)], v)
-    d_up, d_dn = 2.5 * h, 4.5 * h
-    lines = [f"Vclk clk 0 {pwl(clk)}", f"Vd d 0 {pwl(ramps(0, [(d_up, D_EDGE), (d_dn, D_EDGE)], v))}"]
+    moves = [(f, b) for f in DELAY_PHASES for _ in range(DELAY_PAIRS) for b in (1, 0)]
+    n = len(moves) + 2
+    edge = [(2 * c + 1) * h + r / 2 for c in range(n)]    # rising CLK 50 % points
+    d = [0] + [b for _, b in moves] + [0]
+    clk = ramps(0, [(h * m + r / 2, r) for m in range(1, 2 * n)], v)
+    d_at = [(edge[c] + f * 2 * h, D_EDGE) for c, (f, _) in enumerate(moves)]   # before edge c + 1
+    lines = [f"Vclk clk 0 {pwl(clk)}", f"Vd d 0 {pwl(ramps(0, d_at, v))}"]
     for j, c in enumerate(LOADS):
         lines += [f"Vdd{j} vdd{j} 0 {v}", f"Cl{j} q{j} 0 {c}p",
                   flop.inst(f"d{j}", {"clk": "clk", "d": "d", "q": f"q{j}", "vdd": f"vdd{j}"})]
     vec = ["v(clk)", "i(vclk)", "i(vd)"] + [f"v(q{j})" for j in range(7)] + [f"i(vdd{j})" for j in range(7)]
-    tstop = 8 * h
+    tstop = 2 * n * h
     t, w = run(flop, cond, "\n".join(lines), tstop, vec, work, TIMING_STEP)
-    e1, e2, e3 = (h * (2 * k + 1) + r / 2 for k in (1, 2, 3))   # clock 50 % points
     res = {k: [] for k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition",
                            "rise_power", "fall_power")}
     for j, c in enumerate(LOADS):
         q, p = w[f"v(q{j})"], -w[f"i(vdd{j})"] * v
-        for key, e, up in (("rise", e1, True), ("fall", e2, False)):
-            t50 = cross(t, q, MID * v, e - r / 2, up)
-            t20, t80 = cross(t, q, LO * v, e - r / 2, up), cross(t, q, HI * v, e - r / 2, up)
-            if None in (t50, t20, t80) or t50 > e + h:
-                raise SimulationError(f"{work}: no Q {key} after clock edge at {e:.3f} ns, load {c} pF")
-            res[f"cell_{key}"].append(t50 - e)
-            res[f"{key}_transition"].append(abs(t80 - t20))
-        q_end = [float(np.interp(x, t, q)) for x in (e1 - 0.5, e2 + h - 0.5, tstop - 0.1)]
-        if not (q_end[0] < 0.1 * v and q_end[1] < 0.1 * v and q_end[2] < 0.1 * v):
-            raise SimulationError(f"{work}: Q not held low where expected ({q_end})")
-        # event energies; leakage (pW, nanowatts at most) is left in: < 0.1 % of them
-        res["rise_power"].append(energy(t, p, e1 - r / 2, 4 * h - 0.2) - c * v * v)
-        res["fall_power"].append(energy(t, p, e2 - r / 2, 6 * h - 0.2))
+        for k, e in enumerate(edge):     # Q holds D's value by the falling edge
+            if abs(float(np.interp(e + h - r / 2 - 0.5, t, q)) - d[k] * v) > 0.1 * v:
+                raise SimulationError(f"{work}: Q is not {d[k]} after the clock edge at {e:.3f} ns, load {c} pF")
+        for key, up in (("rise", 1), ("fall", 0)):
+            worst = (0.0, 0.0)
+            for f in DELAY_PHASES:
+                got = []
+                for x in [1 + i for i, m in enumerate(moves) if m == (f, up)][-2:]:
+                    e = edge[x]
+                    t50 = cross(t, q, MID * v, e - r / 2, bool(up))
+                    t20, t80 = cross(t, q, LO * v, e - r / 2, bool(up)), cross(t, q, HI * v, e - r / 2, bool(up))
+                    if None in (t50, t20, t80) or t50 > e + h:
+                        raise SimulationError(f"{work}: no Q {key} after clock edge at {e:.3f} ns, load {c} pF")
+                    got.append((t50 - e, abs(t80 - t20)))
+                (d0, s0), (d1, s1) = got
+                if abs(d1 / d0 - 1) >= STEADY or abs(s1 / s0 - 1) >= STEADY:
+                    raise SimulationError(f"{work}: Q {key} not steady (D at {f} of the period), load {c} pF: "
+                                          f"delay {d0:.4f} then {d1:.4f} ns, transition {s0:.4f} then {s1:.4f} ns")
+                worst = (max(worst[0], d1), max(worst[1], s1))
+            res[f"cell_{key}"].append(worst[0])
+            res[f"{key}_transition"].append(worst[1])
+        # event energies, each from its clock edge to the falling one; leakage
+        # (pW, nanowatts at most) is left in: < 0.1 % of them
+        e1, e2, e3 = edge[n - 3], edge[n - 2], edge[n - 1]
+        res["rise_power"].append(energy(t, p, e1 - r / 2, e1 - r / 2 + h - 0.2) - c * v * v)
+        res["fall_power"].append(energy(t, p, e2 - r / 2, e2 - r / 2 + h - 0.2))
         if j == 0:
             clk_rise = energy(t, p, e3 - r / 2, tstop - 0.1)
-            clk_fall = energy(t, p, 6 * h, e3 - r / 2 - 0.2)
+            clk_fall = energy(t, p, e3 - r / 2 - h, e3 - r / 2 - 0.2)
     # input capacitance: charge from the source on its rising ramp, per copy
     iclk, idd = -w["i(vclk)"], -w["i(vd)"]
     c_clk = float(np.trapezoid(iclk[(t >= e1 - r) & (t <= e1 + r)], t[(t >= e1 - r) & (t <= e1 + r)])) * 1e3 / v / 7
+    d_up = d_at[n - 4][0]
     md = (t >= d_up - D_EDGE) & (t <= d_up + D_EDGE)
     c_d = float(np.trapezoid(idd[md], t[md])) * 1e3 / v / 7
     return res, {"clk_rise_power": clk_rise, "clk_fall_power": clk_fall, "cap_clk": c_clk, "cap_d": c_d}
@@ -459,9 +492,11 @@ def sweep(batch, families, lo, hi, work, floor=None):
             if res[f][-1][1] is None:
                 raise SimulationError(f"{work}: no capture at the most relaxed point (fine pass {k})")
             b = boundary(res[f], res[f][-1][1])
+            if b is None:    # every point passes: the boundary is just above the low end, which failed before
+                b = (fine[f][0], fine[f][1])
             # a bracket outside the last one (a point at its edge that passed
             # there fails here, by timestep noise) is noise: keep the last one
-            if b is not None and br[f][0] <= b[0] and b[1] <= br[f][1]:
+            if br[f][0] <= b[0] and b[1] <= br[f][1]:
                 br[f] = b
     return {f: (a + b) / 2 for f, (a, b) in br.items()}
 

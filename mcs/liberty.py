@@ -403,6 +403,49 @@ def cell_leakage(path, cell):
     return float(re.search(r"cell_leakage_power : ([\d.eE+-]+);", text[text.index(f"cell ({cell})"):]).group(1))
 
 
+def template_indices(text):
+    """{template: (index_1, index_2 or None)} of a Liberty text."""
+    out = {}
+    for m in re.finditer(r"lu_table_template \((\w+)\) \{(.*?)\}", text, re.S):
+        idx = [[float(x) for x in i.split(",")] for i in re.findall(r'index_\d \("([^"]*)"\)', m.group(2))]
+        out[m.group(1)] = (idx[0], idx[1] if len(idx) > 1 else None)
+    return out
+
+
+def cell_body(text, cell):
+    start = text.index(f"cell ({cell})")
+    end = text.find("\n  cell (", start + 1)
+    return text[start:end if end > 0 else None]
+
+
+def timing_table(text, cell, pin, related, kind, timing_type=None):
+    """(index_1, index_2, values) of table `kind` in the timing group of
+    `pin` related to `related` (and of `timing_type`, if given; the group's
+    own index_1/2 if it gives them)."""
+    import numpy as np
+    templates = template_indices(text)
+    body = cell_body(text, cell)
+    pm = re.search(rf"\n    pin \({pin}\) \{{", body)
+    if not pm:
+        raise KeyError(f"{cell}: no pin {pin}")
+    pin_body = body[pm.end():]
+    nxt = re.search(r"\n    pin \(", pin_body)
+    pin_body = pin_body[:nxt.start()] if nxt else pin_body
+    for tm in re.finditer(r"timing \(\) \{(.*?)\n      \}", pin_body, re.S):
+        g = tm.group(1)
+        if re.search(rf'related_pin : "{related}"', g) and (
+                timing_type is None or re.search(rf"timing_type : {timing_type};", g)):
+            km = re.search(rf"{kind} \((\w+)\) \{{\s*((?:index_\d[^;]*;\s*)*)values \(([^;]*)\);", g)
+            if km:
+                i1, i2 = templates[km.group(1)]
+                own = dict(re.findall(r'(index_\d) \("([^"]*)"\)', km.group(2)))
+                i1 = [float(x) for x in own["index_1"].split(",")] if "index_1" in own else i1
+                i2 = [float(x) for x in own["index_2"].split(",")] if "index_2" in own else i2
+                rows = np.array([[float(x) for x in r.split(",")] for r in re.findall(r'"([^"]*)"', km.group(3))])
+                return i1, i2, rows
+    raise KeyError(f"{cell}: no {kind} on {pin} related to {related}")
+
+
 def read_tables(path, cell):
     """{(pin, related_pin, timing_type, table): array} of one cell of a Liberty
     file (the subset this library writes: timing groups with values)."""

@@ -82,9 +82,22 @@ def sizes(rec):
     return {k[5:]: float(v) for k, v in rec.items() if k.startswith("size.")}
 
 
+def off_grid(cell, rec):
+    """Recorded sizes the loop never gives (sweep.loop_values: a size's
+    minimum, hand and maximum, its value in the `max` set): a hand edit
+    whose energy and delay stay within TOLERANCE is still caught."""
+    allowed = sweep.loop_values(cell)
+    return [f"size.{k}: recorded {v:g} um, which the loop never tries (its values: "
+            f"{', '.join(f'{x:g}' for x in allowed[k])})"
+            for k, v in sizes(rec).items() if k in allowed and not any(abs(v - x) < 1e-9 for x in allowed[k])]
+
+
 def check(cell, path=None, jobs=2, log=print):
     """Regenerate the recorded point; returns the list of discrepancies (empty: reproduced)."""
     rec = read(cell, path)
+    off = off_grid(cell, rec)
+    if off:     # not a point the loop could have made: nothing to re-simulate
+        return off
     vdd, period = float(rec["vdd"]), 1 / float(rec["target_hz"])
     dut = sweep.layout_dut(cell, sizes(rec), use_cache=False, stick_path=path)
     m_e, m_d = sweep.Margin.parse(rec["energy_at"]), sweep.Margin.parse(rec["delay_at"])
@@ -105,6 +118,7 @@ def check(cell, path=None, jobs=2, log=print):
         bad.append(f"bench: recorded on {rec.get('bench')!r}, the sign-off bench is now {bench_line(dut.sets)!r}")
     if set(sizes(rec)) != set(load(cell).params):
         bad.append(f"recorded sizes {sorted(sizes(rec))} are not the netlist's {sorted(load(cell).params)}")
+    bad += off_grid(cell, rec)
     pairs = [("energy_fj", res[m_e].get("e_total"), 1e15), ("delay_ps", res[m_d].get("delay"), 1e12)]
     for key, got, scale in pairs:
         want = float(rec[key])

@@ -390,19 +390,14 @@ def size_bounds(cell):
     return bounds
 
 
-def candidates(cell):
-    """Named size sets: the hand sizes, every size at its minimum, every width
-    at its maximum (gate lengths at their hand values: a longer gate is never
-    faster).  Where the stick holds each maximum alone but not all together,
-    `max` is the largest common step from the hand sizes towards them that it
-    holds (w = hand + t (max - hand), t bisected on 1/64).  A cell with a loop
-    record also tries the recorded sizes (`record`): the last optimum, made on
-    an earlier bench or clock, is where a refinement most likely starts near
-    the new one."""
+def max_set(cell):
+    """Every width at its maximum (gate lengths at their hand values: a
+    longer gate is never faster).  Where the stick holds each maximum alone
+    but not all together, the largest common step from the hand sizes
+    towards them that it holds (w = hand + t (max - hand), t bisected on 1/64)."""
     net = load(cell)
     hand = net.params
     b = size_bounds(cell)
-    lo = {k: b[k][0] for k in hand}
     toward = lambda t: {k: hand[k] if k in net.lengths else
                         round(round((hand[k] + t * (b[k][1] - hand[k])) / W_GRID) * W_GRID, 3) for k in hand}
     a, z = 0, 64            # steps of t: a held (the hand sizes), z not yet known to
@@ -412,7 +407,24 @@ def candidates(cell):
             a, z = (mid, z) if feasible(cell, toward(mid / 64)) else (a, mid)
     else:
         a = z
-    sets = {"hand": hand, "min": lo, "max": toward(a / 64)}
+    return toward(a / 64)
+
+
+def loop_values(cell):
+    """{size: every value the loop gives it}: its minimum, hand and maximum
+    (refine's moves) and its value in the `max` set."""
+    hand, b, top = load(cell).params, size_bounds(cell), max_set(cell)
+    return {k: sorted({b[k][0], hand[k], b[k][1], top[k]}) for k in hand}
+
+
+def candidates(cell):
+    """Named size sets: the hand sizes, every size at its minimum, the `max`
+    set (max_set).  A cell with a loop record also tries the recorded sizes
+    (`record`): the last optimum, made on an earlier bench or clock, is where
+    a refinement most likely starts near the new one."""
+    hand = load(cell).params
+    b = size_bounds(cell)
+    sets = {"hand": hand, "min": {k: b[k][0] for k in hand}, "max": max_set(cell)}
     rec = stick.parse(cell_dir(cell) / f"{cell}.stick").record
     if rec:
         sets["record"] = {k: float(rec.get(f"size.{k}", hand[k])) for k in hand}

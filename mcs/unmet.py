@@ -159,6 +159,20 @@ def damage_rows():
     return rows
 
 
+def libcheck_rows():
+    """Each timed cell's Liberty against the checks of mcs.crosscheck
+    (reports/libcheck.json, what `python -m mcs.crosscheck library` found)."""
+    found = (_json("reports/libcheck.json") or {}).get("cells", {})
+    rows = []
+    for cell in sorted(c for c, i in spec.CELLS.items() if i["kind"] in ("dff", "bench")):
+        bad = found.get(cell)
+        rows.append(Row(f"libcheck:{cell}", "libcheck", f"{cell}'s Liberty entries agree with independent "
+                        "re-simulations (arc at its most asymmetric point, setup and hold) and physical order",
+                        bad == [], "not checked" if bad is None else "; ".join(bad) or "every check passes",
+                        "python -m mcs.crosscheck library"))
+    return rows
+
+
 def block_rows():
     runs = (_json("reports/blocks.json") or {}).get("runs", {})
     rows = []
@@ -345,7 +359,8 @@ def target_rows():
 
 
 def rows():
-    return cell_rows() + record_rows() + sizing_rows() + view_rows() + damage_rows() + block_rows() + brief_rows() + target_rows()
+    return (cell_rows() + record_rows() + sizing_rows() + view_rows() + damage_rows() + libcheck_rows() + block_rows()
+            + brief_rows() + target_rows())
 
 
 def table(rs):

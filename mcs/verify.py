@@ -83,7 +83,7 @@ def verify(cell, jobs=None):
     res["drc"] = {"count": d.count, "by_rule": dict(d.by_rule)}
     a = check_array(cell, work / "array")
     res["drc_array"] = {"count": a.count, "by_rule": dict(a.by_rule), "pattern": array_pattern(cell)}
-    v = lvs.run_lvs(gds, cdl, cell, work / "lvs")
+    v = lvs.cell_lvs(gds, cdl, cell, work / "lvs")
     res["lvs"] = {"match": v.match, "summary": v.summary}
     if spec.cell(cell)["kind"] not in ("tap", "fill"):   # a logic cell: model.v is its golden reference
         if not (cell_dir(cell) / "model.v").exists():

@@ -19,7 +19,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from . import arcs, characterise, holdtime, lef, liberty, simulate, spec
+from . import arcs, characterise, holdtime, lef, liberty, simulate, spec, specify
 from .build import write_atomic
 from .extract import cell_pex, layout_digest
 from .netlist import cell_dir, load
@@ -111,10 +111,11 @@ def arcs_all(cells, force=False, jobs=None, simulate_missing=True):
     return {c: {k: out[c][k] for k in characterise.CORNERS if k in out.get(c, {})} for c in cells}
 
 
-def verilog_model(cell):
+def verilog_model(cell, lib_text):
+    """The cell's model.v, its specify numbers from `lib_text` (mcs.specify)."""
     model = cell_dir(cell) / "model.v"
     if model.exists():
-        return model.read_text()
+        return specify.fill(model.read_text(), cell, lib_text, model)
     if CELLS[cell]["kind"] not in ("tap", "fill"):
         raise Incomplete(f"{model}: a logic cell needs its Verilog model")
     return (f"// {cell}: {CELLS[cell]['function']}, no logic\n`celldefine\nmodule {cell} (\n`ifdef USE_POWER_PINS\n"
@@ -171,7 +172,10 @@ def generate(force=False, datasheets=True, jobs=None, simulate_missing=True):
         fmins = dict(zip(dyn, pool.map(lambda c: holdtime.data(c, force, per), dyn)))
     # every text first: a cell that cannot be described stops the command before any view is replaced
     libs = [liberty_text(corner, chars, fmins) for corner in characterise.CORNERS]
-    verilog = f"// {NAME}: behavioural models with specify blocks\n\n" + "\n".join(verilog_model(c) for c in CELLS)
+    name, typ = libs[list(characterise.CORNERS).index(specify.POINT["corner"])]
+    verilog = (f"// {NAME}: behavioural models; specify numbers in ps from {name}.lib at "
+               f"{specify.POINT['slew_ns']} ns input slew and {specify.POINT['load_pf']} pF output load\n\n"
+               + "\n".join(verilog_model(c, typ) for c in CELLS))
     out.append(write(LIB / f"{NAME}.cdl", "".join(build_file(c, "cdl").read_text() + "\n" for c in CELLS)))
     out.append(write(LIB / f"{NAME}.v", verilog))
     out.append(write(LIB / f"{NAME}.lef", lef_text()))

@@ -41,31 +41,6 @@ def test_case_libstep_point(p, tmp_path):
     assert not bad, f"{p['cell']} {p['corner']} (reference at {step} ps): " + "; ".join(bad)
 
 
-def _points():
-    """One table point of every cell crosscheck can drive, the corner, the
-    slew (fastest or slowest of the cell's index) and the load (1, 39 or
-    180 fF) turning from cell to cell, so every corner and both ends of the
-    tables are tried."""
-    out = []
-    for i, cell in enumerate(sorted(crosscheck.STIMULI)):
-        out.append((cell, list(CORNERS)[i % 3], (0, -1)[i % 2], (0, 2, 5)[(i // 3) % 3]))
-    return out
-
-
-@pytest.mark.parametrize("cell,corner,si,li", _points())
-def test_liberty_arc_agrees_with_converged_reference(cell, corner, si, li, tmp_path):
-    related, out = crosscheck.pins(cell)
-    text = _text(corner)
-    i1, i2, _ = crosscheck.liberty_table(text, cell, out, related, "cell_rise")
-    slew, load = i1[si], i2[li]
-    ref, step, _ = crosscheck.converged(cell, corner, slew, load, tmp_path)
-    for k in KINDS:
-        lib = crosscheck.liberty_value(text, cell, out, related, k, slew, load)
-        assert crosscheck.within(lib, ref[k]), (k, slew, load, lib, ref[k], f"{step} ps")
-        # the check would see the entry halved or doubled
-        assert not crosscheck.within(lib / 2, ref[k]) and not crosscheck.within(lib * 2, ref[k]), (k, lib)
-
-
 # ---------------------------------------------------------------- the tolerance and convergence gates
 @pytest.mark.parametrize("ref", [0.5, 0.010])   # relative (10 % > 2 ps) and absolute (2 ps > 10 %) regimes
 def test_within_gate_at_and_past_its_limit(ref):

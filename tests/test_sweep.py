@@ -2,6 +2,7 @@
 points, the loop record and regenerate-and-compare.  Real builds, Magic and
 ngspice; the record checks re-run 3 simulations each (~5 s)."""
 import shutil
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -181,6 +182,36 @@ def test_hand_edited_record_fails(stick_copy, tmp_path, key, edit):
     record.write(CELL, {**rec, key: edit(rec[key])}, path)
     bad = record.check(CELL, path, log=lambda s: None)
     assert any(b.startswith(("energy_fj", "delay_ps")) for b in bad), bad
+
+
+EDITS = tomllib.loads((Path(__file__).parent / "cases" / "record_edits.toml").read_text())["edit"]
+
+
+@pytest.mark.parametrize("edit", EDITS, ids=lambda e: f"{e['key']}={e['value']}")
+def test_a_size_edited_by_hand_fails(stick_copy, tmp_path, edit):
+    """Issue 28: sizes edited by hand whose energy and delay stayed within
+    1 % once passed; a size the loop never gives fails, each one grid step
+    (5 nm, 10 nm for a length) past a loop value too, while every loop value
+    is one the check accepts (the committed records: test above)."""
+    path = tmp_path / stick_copy.name
+    shutil.copy(stick_copy, path)
+    rec = record.read(CELL, path)
+    record.write(CELL, {**rec, edit["key"]: edit["value"]}, path)
+    bad = record.check(CELL, path, log=lambda s: None)
+    assert any(b.startswith(edit["key"] + ":") for b in bad), bad
+
+
+def test_one_grid_step_off_a_loop_value_is_off_the_loop():
+    values = sweep.loop_values(CELL)
+    net = load(CELL)
+    for k, xs in values.items():
+        step = sweep.L_GRID if k in net.lengths else sweep.W_GRID
+        for x in xs:
+            rec = {f"size.{j}": f"{v:g}" for j, v in net.params.items()}
+            assert record.off_grid(CELL, {**rec, f"size.{k}": f"{x:g}"}) == []
+            for d in (step, -step):
+                if not any(abs(x + d - y) < 1e-9 for y in xs):
+                    assert record.off_grid(CELL, {**rec, f"size.{k}": f"{x + d:g}"}), (k, x, d)
 
 
 def test_raised_supply_with_matching_energy_fails(stick_copy, tmp_path, cache):

@@ -13,8 +13,8 @@ module mcs_clkbuf_1 (A, X
 `endif
     buf (X, A);
 
-    // Placeholder values in ps (integers, for Yosys); the Liberty file
-    // carries the characterised timing.
+    // Numbers in ps for the golden runs; the library's Verilog (mcs.views)
+    // carries the typ Liberty's at the spec's point instead (mcs.specify).
     specify
         (A => X) = (50, 50);
     endspecify

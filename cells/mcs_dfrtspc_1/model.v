@@ -28,8 +28,8 @@ module mcs_dfrtspc_1 (CLK, D, RESET_B, Q
 `endif
     buf (Q, q_r);
 
-    // Placeholder values in ps (integers: Yosys turns real specify values into
-    // strings); the Liberty file carries the characterised timing.
+    // Numbers in ps for the golden runs; the library's Verilog (mcs.views)
+    // carries the typ Liberty's at the spec's point instead (mcs.specify).
     specify
         (posedge CLK => (Q +: D)) = (100, 100);
         (negedge RESET_B => (Q : 1'b0)) = (100, 100);

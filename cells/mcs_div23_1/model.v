@@ -23,7 +23,8 @@ module mcs_div23_1 (CLK, P, MODIN_B, FOUT, MODOUT_B
     buf (FOUT, fout_r);
     buf (MODOUT_B, modout_b_r);
 
-    // Placeholder values in ps (integers, for Yosys); Liberty carries timing.
+    // Numbers in ps for the golden runs; the library's Verilog (mcs.views)
+    // carries the typ Liberty's at the spec's point instead (mcs.specify).
     specify
         (posedge CLK => (FOUT +: 1'b0)) = (100, 100);
         (posedge CLK => (MODOUT_B +: 1'b0)) = (100, 100);
@@ -32,6 +33,8 @@ module mcs_div23_1 (CLK, P, MODIN_B, FOUT, MODOUT_B
         $setup(MODIN_B, posedge CLK, 50);
         $hold(posedge CLK, P, 50);
         $hold(posedge CLK, MODIN_B, 50);
+        $width(posedge CLK, 200);
+        $width(negedge CLK, 200);
 `endif
     endspecify
 endmodule

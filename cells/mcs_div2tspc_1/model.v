@@ -21,8 +21,8 @@ module mcs_div2tspc_1 (CLK, Q
 `endif
     buf (Q, q_r);
 
-    // Placeholder values in ps (integers: Yosys turns real specify values into
-    // strings); the Liberty file carries the characterised timing.
+    // Numbers in ps for the golden runs; the library's Verilog (mcs.views)
+    // carries the typ Liberty's at the spec's point instead (mcs.specify).
     specify
         (posedge CLK => (Q +: !Q)) = (100, 100);
 `ifndef YOSYS  // Yosys's specify parser takes no $width

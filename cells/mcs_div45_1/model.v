@@ -22,12 +22,15 @@ module mcs_div45_1 (CLK, MC, FOUT
     end
     buf (FOUT, q2_r);
 
-    // Placeholder values in ps (integers, for Yosys); Liberty carries timing.
+    // Numbers in ps for the golden runs; the library's Verilog (mcs.views)
+    // carries the typ Liberty's at the spec's point instead (mcs.specify).
     specify
         (posedge CLK => (FOUT +: 1'b0)) = (100, 100);
 `ifndef YOSYS
         $setup(MC, posedge CLK, 50);
         $hold(posedge CLK, MC, 50);
+        $width(posedge CLK, 200);
+        $width(negedge CLK, 200);
 `endif
     endspecify
 endmodule

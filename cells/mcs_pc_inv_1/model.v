@@ -21,10 +21,10 @@ module mcs_pc_inv_1 (CLK, A, Y
         else if (f) y = 1'b1;  // evaluate; holds when the network is off
     buf (Y, y);
 
-    // Placeholder values in ps; the Liberty file carries the characterised timing.
+    // Numbers in ps for the golden runs; the library's Verilog (mcs.views)
+    // carries the typ Liberty's at the spec's point instead (mcs.specify).
     specify
         (CLK => Y) = (50, 50);
-        (A => Y) = (50, 50);
     endspecify
 endmodule
 `endcelldefine

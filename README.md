@@ -84,7 +84,7 @@ pass per condition, CLK->Q and energy beside the kit's `sg13g2_dfrbpq_1` and
 ```
 cells/<cell>/netlist.py     topology and size parameters (um); one per cell
 cells/<cell>/<cell>.stick   stick diagram (docs/stick-format.md)
-cells/<cell>/model.v        Verilog model with specify block (clocked cells)
+cells/<cell>/model.v        Verilog model with specify block (numbers filled from Liberty in lib/)
 mcs/netlist.py              Hdl21 module per cell, SPICE/CDL; plain writer as fallback
 mcs/stick.py                stick parser and netlist/connectivity check
 mcs/layout.py               klayout.db generator;  mcs/rules.py  rule values (deck names)
@@ -190,7 +190,17 @@ and nominal conditions) and fails beyond 1 %, or if the supply one 25 mV
 step below the record passes all 45 conditions (the record must be the
 loop's minimum, not merely a supply that works): runs repeat bit for bit on
 one machine, 1 % covers another machine's rounding, and one 25 mV supply
-step moves the energy by about 5 %. See [reports/sizing_mcs_dfftspc_1.md](reports/sizing_mcs_dfftspc_1.md).
+step moves the energy by about 5 %. First it asks whether the recorded
+sizes are the loop's at all: each must be one of the values the loop gives
+that size (its minimum, hand size and maximum as the generator finds them,
+and its value in the `max` set: `mcs.sweep.loop_values`), so a width moved
+by 5 nm or a length by 10 nm fails even where energy and delay stay within
+1 % (issue 28: `size.wn1` 0.3 -> 0.305, `size.wpo` 0.3 -> 0.35,
+`size.lp1` 0.13 -> 0.14 once passed; tests/cases/record_edits.toml). A
+size moved to another of the loop's own values is caught only by what it
+does to energy, delay, area or the lowest supply: the check does not
+re-run the loop's neighbours to show the record beats them (20 drawn,
+extracted and bisected moves for a flop, too long for CI). See [reports/sizing_mcs_dfftspc_1.md](reports/sizing_mcs_dfftspc_1.md).
 
 `make -j` rebuilds only what changed: a cell's GDS depends on its netlist,
 stick and the package; its sign-off on its GDS and model.
@@ -237,21 +247,46 @@ and the clock buffers and the twelve TSPC stages are measured by `mcs.arcs`
 on each cell's own 10-bit sign-off bench (one bench generator for every
 cell): delay and transition tables per output on the kit's 7x7 indices
 (the slowest transition of each kind in the sequence; the sequence must
-pass at every table point). Every characterisation run that times an
+pass at every table point). A two-input stage is timed on a sequence that steps
+from each input vector to each other one (de Bruijn order,
+`golden.every_way`) instead of its sign-off sequence, which missed some
+ways: `mcs_pc2_nand2_1`'s Y rises 12 % later after B alone falls than
+after A (slow, 0.174 ns, 1 fF; found by `tests/test_libcheck.py`). The
+flops' delay runs move D a quarter and three quarters of a period
+after the clock edge, two rise-fall pairs each (the second must repeat the
+first within 1 %), and each table is the slowest: at slow clock edges
+where D moved sets Q's delay (`mcs_dfftspc_1` at fast, 1.263 ns, 1 fF:
+Q rises 34 ps after CLK with D moved in the high phase, 76 in the low;
+the tables had only the low phase's, and Q's rise transition there, 61
+ps, is 69 ps with D moved in the high phase). So a table is a maximum
+delay: a hold check on it is optimistic by as much. Every characterisation run that times an
 output edge, flops and bench cells alike, steps at most 2.5 ps whatever its
 clock period, and the capture searches at most 20 ps (spec.toml
 `[characterisation]`): a step tied to the period (240 to 400 ps at the
 24 to 40 ns of the bench cells' tables) once stepped over the edges it
 timed, and their delays were off by up to 2.5x and transitions by 6.7x.
-`tests/test_crosscheck.py` holds the tables to `mcs.crosscheck`, which
-re-measures a point on a plain deck of its own (the extracted netlist, a
-square wave of the table's slew, a load capacitor, ngspice's `.meas`), its
-step halved from 4 ps until halving it moves no value by 0.5 %: one point
-of every cell (corner, slew end and load turning from cell to cell) and
-the points of case c-libstep (`tests/fixtures/`), all four delay and
-transition entries within 10 % or 2 ps; both characterisers' own step
-halved moves no entry by 1 %; and no delay or transition row of any table
-falls as the load grows. Their CLK index stops at 0.6408 ns (5x7 tables,
+`mcs.crosscheck` re-measures a point on a plain deck of its own (the
+extracted netlist, a square wave of the table's slew, a load capacitor,
+ngspice's `.meas`), its step halved from 4 ps until halving it moves no
+value by 0.5 %; `tests/test_crosscheck.py` holds the points of case
+c-libstep (`tests/fixtures/`) to it, all four delay and transition entries
+within 10 % or 2 ps, both characterisers' own step halved moves no entry
+by 1 %, and no delay or transition row of any table falls as the load
+grows. `tests/test_libcheck.py` checks the library as a whole and
+damaged copies of it (the damaged lib/char data written out by the
+project's own Liberty writer, case c-libdamage and the brief's kinds): every
+timed cell at the point where its rise and fall differ most, at a corner
+turning from cell to cell (so an exchange of rise and fall shows); every
+delay slower at slow than at typ than at fast at every point, and every
+transition from the second load up (a corner's tables in another's place,
+or one scaled by 2, breaks it); where rise and fall differ at every corner,
+the same one the slower at each (an exchange at one corner breaks it); and
+each flop's setup and hold at the first table point against a re-simulation
+of the same criterion (capture with CLK->Q at most 10 % above relaxed),
+within 10 ps + 10 %. Which Liberty entry types no independent check covers
+yet is in the unmet list (damage rows `liberty_pulse_width_halved`,
+`liberty_reset_halved`, `liberty_power_halved`, `liberty_cap_halved`, and
+the dividers' setup and hold). Their CLK index stops at 0.6408 ns (5x7 tables,
 max_transition of their CLK pins): at mos_ff 1.32 V -40 C the 4/5 cell
 fails its sequence from a 0.8482 ns clock ramp and the 2/3 cell at
 1.263 ns. A cell that fails earlier at some corner has its own limit in
@@ -277,7 +312,15 @@ and Yosys (`stat -liberty`) count them as registers, and
 `tests/test_sequential.py` checks every state and input against model.v.
 The stages are `dont_use`/`dont_touch` and timing-only: their CLK
 arcs are combinational (Y moves on both edges: precharge and evaluate),
-their data inputs untimed. The LEF obstructs
+their data inputs untimed. The Verilog's specify numbers are the typ Liberty's
+at a 0.0186 ns input slew and a 5 fF output load (spec.toml `[views]`,
+`mcs.specify`), in ps: path delays to the nearest, setup, hold,
+recovery, removal and pulse widths rounded up, a negative setup or hold
+written as 0 (Verilog's checks take none); a stage's data inputs have no
+path, as its Liberty has none. `tests/test_specify.py` reads each number
+back against the Liberty and runs the flops' models in Icarus, which keeps
+the path delays but ignores timing checks (Icarus 13 warns "Timing checks
+are not supported"). The LEF obstructs
 Metal1 outside the pins and the cells' own Via1/Metal2 jumpers (without
 them a router crossed the jumpers: M2.b errors in a routed block). `python -m mcs.views --kit-report` checks the
 characteriser on the kit's `sg13g2_dfrbpq_1`
@@ -394,6 +437,16 @@ reports/blocks.md).
   (not from the layout); `run_lvs.py` exits 0 on mismatch, so the lvsdb and
   its log are read. The deck extracts nothing from a cell without devices,
   so tap and fill are compared net by net (VDD and VSS, labelled, not shorted).
+  The deck matches a cell's pins by name, so a .SUBCKT line with two ports
+  exchanged matched (a SPICE netlist instantiating the cell by position
+  would connect CLK to D): `mcs.lvs.cell_lvs` also places the cell in a
+  wrapper whose schematic instantiates it by position in its Verilog
+  model's port order (cells/<cell>/model.v, written by hand, not from the
+  CDL), and the deck fails that wrapper when the orders differ; tap and
+  fill compare their port order directly. The deck compares MOS W and L
+  exactly: `tests/test_lvsdamage.py` widens and narrows one device of every
+  logic cell by one 5 nm grid step and exchanges two signal ports of each,
+  and every one fails (case c-lvsdamage, tests/fixtures/).
 - Post-layout: Magic extraction with coupling capacitance (its cards sorted
   and each capacitor's two nodes ordered: Magic's own order followed the
   length of the folder's path, and a clean clone once simulated a different

@@ -83,7 +83,7 @@ sign-off and the test suite again and adds two rows to the table.
 | the test suite, 508 tests, on this checkout | `taskset -c 2-7 pytest -q -n 6 tests` | 14 min 38 s, all passed | 2026-12-17 13:40-13:55, beside the clean-clone .ci/run on cores 0-1 |
 | full recharacterisation at the 2.5 ps timing step (every cache empty): 5 flops x 3 corners, then 17 bench cells x 3 corners, views | `python -m mcs.views --jobs 8` | 3026 s flops + about 2970 s bench cells (100 min in all; 761 min CPU) | 2026-12-17 16:11-17:51, crosscheck runs beside for 7 min |
 | the 4/5 and 2/3 cells again after their slew limits went (their cache keys changed), six stages re-assembled from cached points | `python -m mcs.views --jobs 8` | 1304 s | 17:58-18:20, only this job |
-| one converged independent reference point (step halved from 4 ps until halving moves no value by 0.5 %) | `python -m mcs.crosscheck CELL CORNER SLEW LOAD` | 15-50 s; the 4/5 cell (its /4 and /5 stimuli) up to 2 min | 17:00-18:20 |
+| one converged independent reference point (step halved from 4 ps until halving moves no value by 0.5 %) | `python -m mcs.crosscheck point CELL CORNER SLEW LOAD` | 15-50 s; the 4/5 cell (its /4 and /5 stimuli) up to 2 min | 17:00-18:20 |
 | test suite, 523 tests, 8 workers | `pytest -q -n 8 tests` | 563 s | 18:25, only this job |
 | leakage of every cell and corner recharacterised (transient to 10 us, four histories per input state; every other batch cached) | `python -m mcs.views --jobs 6` | 4 min 5 s (flops 138 s, bench cells 106 s) | 2026-12-17 19:45, cores 2-7 |
 | leakage tests: the case, every cell's states against a re-simulation, the gates | `pytest -q tests/test_leakage.py -n 6` | 4 min 46 s (12 min CPU) | 19:55, cores 2-7 |
