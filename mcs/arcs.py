@@ -7,7 +7,9 @@ on the extracted netlist, so one bench generator serves every cell.
   (input slew, load) of the kit's 7x7 indices (the clock index cut at
   CLK_GRID, below); the value is the slowest transition of
   that kind in the sequence (clock edge -> output for clocked cells, input
-  change -> output for the buffer).  The sequence must pass at every point:
+  change -> output for the buffer).  A C2MOS latch stage, whose output
+  follows f while transparent, is timed on a sequence through every change
+  of f (golden.switching_ways) where its own misses one.  The sequence must pass at every point:
   a point where it does not is an error, never a table entry.
 - Setup and hold per data input, per clock slew: the smallest separation
   between the input's changes (every change of it in the sequence moved
@@ -40,6 +42,7 @@ from . import simulate, spec
 from .characterise import (CLK_CSLEWS, CLK_SLEWS, CORNERS, FULL, HISTORIES, LEAK_EDGE, LEAK_PERIOD, LEAK_STEP,
                            LEAK_WINDOW, LOADS, SEARCH_STEP, SLEWS, TIMING_STEP, cached, held_leakage, leak_read_ns)
 from .extract import cell_pex, layout_digest
+from .golden import switching_ways
 from .netlist import cell_dir, load
 from .simulate import SimulationError, check_bench, expected, run_bench
 
@@ -79,6 +82,11 @@ class Cell:
         self.bench = simulate.cell_bench(name)
         self.ports = simulate.subckt_ports(self.pex, name)
         self.goldens = expected(cell_dir(name) / "model.v", name, self.bench)
+        # the delay and energy bench: a latch stage's on every way its output switches
+        self.ways = (switching_ways(cell_dir(name) / "model.v", name, self.bench)
+                     if spec.CELLS[name].get("latch") else self.bench)
+        self.ways_goldens = (self.goldens if self.ways is self.bench
+                             else expected(cell_dir(name) / "model.v", name, self.ways))
         self.clk_max_slew = load(name).clk_max_slew
 
     def grid(self, corner):
@@ -101,7 +109,7 @@ class Cell:
         """{task kind: the settings its points depend on} (characterise.kind_settings)."""
         full = CLK_SLEWS if self.bench.clock else SLEWS
         search = [CLK_CSLEWS, CSLEW_IDX, BISECT, SEARCH_STEP]
-        return {"delay": [full, LOADS, GRID, CLK_GRID, TIMING_STEP],
+        return {"delay": [full, LOADS, GRID, CLK_GRID, TIMING_STEP] + ([repr(self.ways)] if self.ways is not self.bench else []),
                 "setup": search, "hold": search, "mpw": search + [MPW_SPAN],
                 "leakage": [LEAK_PERIOD, LEAK_EDGE, LEAK_STEP, LEAK_WINDOW, HISTORIES,
                             {k: leak_read_ns(self.name, c) for k, (c, _) in CORNERS.items()}],
@@ -128,24 +136,37 @@ class Cell:
                          ramp_ps=slew * FULL * 1e3, shift=shift, high=high, max_step=step * 1e-9)
 
 
+def slowest(arcs, where):
+    """{port:cell_rise, port:rise_transition, ...} in ns: the slowest delay
+    and the slowest transition of each direction of each output among its
+    timed edges (arcs: {port: [(delay s, transition s, +1 | -1)]})."""
+    out = {}
+    for port, edges in arcs.items():
+        for up, key in ((1, "rise"), (-1, "fall")):
+            got = [(d, t) for d, t, u in edges if u == up]
+            if not got or any(t is None for _, t in got):
+                raise SimulationError(f"{where}: {port} has no complete {key} transition")
+            out[f"{port}:cell_{key}"] = max(d for d, _ in got) * 1e9
+            out[f"{port}:{key}_transition"] = max(t for _, t in got) * 1e9
+    return out
+
+
+def largest_caps(caps):
+    """{pin: the largest of its capacitances} over table points' {pin: pF}."""
+    return {p: max(c[p] for c in caps) for p in caps[0]}
+
+
 def delay_point(cell, cond, slew, load, work):
     """The bench at one table point: slowest delay and transition per output
     and direction (ns), supply energy per cycle net of the loads (pJ), caps (pF)."""
-    r = cell.run(cond, slew, load, work, step=TIMING_STEP)
-    chk = check_bench(r, cell.goldens)
+    r = cell.run(cond, slew, load, work, bench=cell.ways, step=TIMING_STEP)
+    chk = check_bench(r, cell.ways_goldens)
     if not chk.ok:
         raise SimulationError(f"{r.deck}: sequence fails at slew {slew} ns, load {load} pF: {chk.mismatches[:3]}")
-    out, e_load = {}, 0.0
-    n = cell.bench.cycles
-    for port, arcs in r.arcs.items():
-        for up, key in ((1, "rise"), (-1, "fall")):
-            got = [(d, t) for d, t, u in arcs if u == up]
-            if not got or any(t is None for _, t in got):
-                raise SimulationError(f"{r.deck}: {port} has no complete {key} transition")
-            out[f"{port}:cell_{key}"] = max(d for d, _ in got) * 1e9
-            out[f"{port}:{key}_transition"] = max(t for _, t in got) * 1e9
-        # the rises after the first sample lie in the energy window (cycles 1..n-1)
-        e_load += sum(1 for _, _, u in arcs if u > 0) * load * 1e-12 * cond.vdd ** 2
+    out = slowest(r.arcs, r.deck)
+    n = cell.ways.cycles
+    # the rises after the first sample lie in the energy window (cycles 1..n-1)
+    e_load = sum(1 for a in r.arcs.values() for _, _, u in a if u > 0) * load * 1e-12 * cond.vdd ** 2
     out["internal_energy"] = (r.e_vdd - e_load / (n - 1)) * 1e12
     out["events"] = sum(len(a) for a in r.arcs.values()) / (n - 1)   # output transitions per cycle
     out["cap"] = {p: c * 1e12 for p, c in r.c_in.items()}
@@ -336,7 +357,7 @@ def assemble(cell, corner, fp, r):
     data["internal_energy"] = [[rnd(r[f"delay{i}_{j}"]["internal_energy"]) for j in GRID] for i in cell.grid(corner)]
     data["events_per_cycle"] = rnd(r["delay0_0"]["events"])
     caps = [r[f"delay{i}_0"]["cap"] for i in cell.grid(corner)]
-    data["cap"] = {p: rnd(max(c[p] for c in caps)) for p in caps[0]}
+    data["cap"] = {p: rnd(c) for p, c in largest_caps(caps).items()}
     for key, v in r.items():
         if key.startswith(("setup", "hold", "mpw")):
             kind, port, j = key.split(":")

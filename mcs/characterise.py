@@ -210,6 +210,12 @@ DELAY_PAIRS = 2
 STEADY = 0.01
 
 
+def slowest_pair(pairs):
+    """(the slowest delay, the slowest transition) of (delay, transition)
+    pairs, each kind on its own (as a Liberty table takes them)."""
+    return max(d for d, _ in pairs), max(t for _, t in pairs)
+
+
 def delay_batch(flop, cond, slew, work):
     """Seven loads at one clock slew, D as above: per kind the slowest of
     the phases; energies and input caps from the last phase's last pair."""
@@ -236,7 +242,7 @@ def delay_batch(flop, cond, slew, work):
             if abs(float(np.interp(e + h - r / 2 - 0.5, t, q)) - d[k] * v) > 0.1 * v:
                 raise SimulationError(f"{work}: Q is not {d[k]} after the clock edge at {e:.3f} ns, load {c} pF")
         for key, up in (("rise", 1), ("fall", 0)):
-            worst = (0.0, 0.0)
+            per_phase = []
             for f in DELAY_PHASES:
                 got = []
                 for x in [1 + i for i, m in enumerate(moves) if m == (f, up)][-2:]:
@@ -250,9 +256,10 @@ def delay_batch(flop, cond, slew, work):
                 if abs(d1 / d0 - 1) >= STEADY or abs(s1 / s0 - 1) >= STEADY:
                     raise SimulationError(f"{work}: Q {key} not steady (D at {f} of the period), load {c} pF: "
                                           f"delay {d0:.4f} then {d1:.4f} ns, transition {s0:.4f} then {s1:.4f} ns")
-                worst = (max(worst[0], d1), max(worst[1], s1))
-            res[f"cell_{key}"].append(worst[0])
-            res[f"{key}_transition"].append(worst[1])
+                per_phase.append((d1, s1))
+            d, s_ = slowest_pair(per_phase)
+            res[f"cell_{key}"].append(d)
+            res[f"{key}_transition"].append(s_)
         # event energies, each from its clock edge to the falling one; leakage
         # (pW, nanowatts at most) is left in: < 0.1 % of them
         e1, e2, e3 = edge[n - 3], edge[n - 2], edge[n - 1]
@@ -360,11 +367,17 @@ def held_leakage(title, netlist, cond, states, clock, place, work, read_ns):
                 raise SimulationError(f"{deck}: {when(st)} (copy {n}): {pin} went from {a:.3g} V after the drive-in "
                                       f"to {b:.3g} V at {t_read:g} ns: the state does not hold")
             held[pin] = level(a)
-        key = when({**st, **held})
-        res[key] = max(res.get(key, 0.0), -sum(got[f"p{n}_{k}"] for k in range(k_src)) * v * 1e12)
+        res.setdefault(when({**st, **held}), []).append(-sum(got[f"p{n}_{k}"] for k in range(k_src)) * v * 1e12)
+    res = greatest(res)
     if any(x <= 0 for x in res.values()):
         raise SimulationError(f"{deck}: a held state draws no power: {res}")
     return dict(sorted(res.items()))
+
+
+def greatest(per_state):
+    """{state: the greatest of its values}: a state reached by several
+    histories leaks the most any of them leaves it drawing."""
+    return {k: max(v) for k, v in per_state.items()}
 
 
 def leakage_batch(flop, cond, work):

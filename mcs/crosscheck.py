@@ -192,6 +192,11 @@ def measure(cell, corner, slew, load, work, step_ps, netlist=None):
     netlist = netlist or cell_pex(cell, spec.ROOT)
     each = [measure_one(cell, stim, corner, slew, load, Path(work) / str(k), step_ps, netlist)
             for k, stim in enumerate(STIMULI[cell])]
+    return slowest_of(each)
+
+
+def slowest_of(each):
+    """{kind: its slowest value} over the stimuli's measurements."""
     return {key: max(m[key] for m in each) for key in KINDS}
 
 

@@ -109,6 +109,43 @@ def make_bench(spec=None, where="BENCH"):
     return b
 
 
+def _with_inputs(bench, vecs):
+    """`bench` driven by the input vectors `vecs`, one per cycle (and its
+    pre-roll, make_bench's, where it has one)."""
+    ins = list(bench.inputs)
+    bits = {p: [v[i] for v in vecs] for i, p in enumerate(ins)}
+    return replace(bench, inputs={p: (b[:1] + b if bench.init else b) for p, b in bits.items()})
+
+
+def switching_ways(model_v, cell, bench):
+    """A stage bench whose inputs step between every two input vectors on
+    which the model's output differs, both ways (u v u v' ... over the
+    smaller side, an Euler circuit of those steps), so each way the output
+    can switch is timed; the bench itself where its sequence already holds
+    every such step.  The output of each vector is the model's, sampled on
+    a bench through all of them."""
+    ins = list(bench.inputs)
+    vecs = list(itertools.product((0, 1), repeat=len(ins)))
+    probe = _with_inputs(bench, vecs + vecs[:1])
+    got = expected(model_v, cell, probe)[0]
+    out = next(iter(got.values()))[-len(vecs) - 1:-1]
+    f = dict(zip(vecs, out))
+    if None in out or len(set(out)) != 2:
+        raise InputError(model_v, 0, f"{cell}: the model gives no 0/1 output per input vector on {probe.inputs}")
+    one, zero = [v for v in vecs if f[v]], [v for v in vecs if not f[v]]
+    steps = {(u, v) for u in one for v in zero} | {(v, u) for u in one for v in zero}
+    n = len(next(iter(bench.inputs.values()))) - bool(bench.init)
+    own = [tuple(bench.inputs[p][-n:][k] for p in ins) for k in range(n)]
+    if steps <= set(zip(own, own[1:])):
+        return bench
+    outer, inner = sorted((one, zero), key=len)
+    seq = []
+    for u in outer:
+        for w in inner:
+            seq += [u, w]
+    return _with_inputs(bench, seq + [outer[-1]])
+
+
 def divide_bench(bench):
     """The divide-by-2 use of a cell with `divide`: no driven data, each
     divide input fed from its output through an inverter, both start states

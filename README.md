@@ -218,6 +218,17 @@ by `mcs.characterise` with ngspice on the extracted netlists: many copies per
 ngspice run, every batch of every cell and corner in one pool, each batch
 cached in build/char by a hash of netlist and settings, results in
 `lib/char/<cell>_<corner>.json` under the same hash (a stale one is re-run).
+The hash covers the netlist and the settings, not the measuring code: a
+change of that code shows in CI instead, through `tests/test_worst.py`
+(every worst, least or greatest value written to the Liberty, the slowest
+edge of each kind, the slowest data phase, the largest pin capacitance,
+the greatest leakage over histories, the capture boundary, on unequal
+inputs in both orders; a copy of `mcs/arcs.py` taking the fastest edge, a
+deliberate test bug, is rejected) and through re-runs of the committed
+data: one table point of every bench cell at typ
+(`test_bench_cell_point_reproduces_committed_data`) and `mcs_dfftspc_1`'s
+fastest-slew delay batch (`tests/test_views.py`) must reproduce it to the
+written digits.
 The CLK tables stop at a 1.263 ns CLK slew (max_transition on CLK): with a
 slower clock ramp both TSPC stages conduct at once, and at mos_ff -40 C
 CLK->Q turns negative ([reports/clock_slew_limit.md](reports/clock_slew_limit.md)). Leakage is per held state, and a state is its inputs and the outputs
@@ -247,11 +258,15 @@ and the clock buffers and the twelve TSPC stages are measured by `mcs.arcs`
 on each cell's own 10-bit sign-off bench (one bench generator for every
 cell): delay and transition tables per output on the kit's 7x7 indices
 (the slowest transition of each kind in the sequence; the sequence must
-pass at every table point). A two-input stage is timed on a sequence that steps
-from each input vector to each other one (de Bruijn order,
-`golden.every_way`) instead of its sign-off sequence, which missed some
-ways: `mcs_pc2_nand2_1`'s Y rises 12 % later after B alone falls than
-after A (slow, 0.174 ns, 1 fF; found by `tests/test_libcheck.py`). The
+pass at every table point). A C2MOS latch stage
+(PC2, NC2), whose Y follows f while transparent, is timed on a sequence
+stepping between every two input vectors on which f differs, both ways
+(`golden.switching_ways`; 7 cycles for a two-input gate), where its
+sign-off sequence misses one: `mcs_pc2_nand2_1`'s Y rose 12 % later after
+B alone fell than after A at slow (0.174 ns, 1 fF), a step its sequence
+lacks, and its table had the faster value (found by `tests/test_libcheck.py`).
+A precharged stage (PC, NC) resets Y every cycle; its sequence holds every
+input vector. The
 flops' delay runs move D a quarter and three quarters of a period
 after the clock edge, two rise-fall pairs each (the second must repeat the
 first within 1 %), and each table is the slowest: at slow clock edges
@@ -283,7 +298,10 @@ or one scaled by 2, breaks it); where rise and fall differ at every corner,
 the same one the slower at each (an exchange at one corner breaks it); and
 each flop's setup and hold at the first table point against a re-simulation
 of the same criterion (capture with CLK->Q at most 10 % above relaxed),
-within 10 ps + 10 %. Which Liberty entry types no independent check covers
+within 10 ps + 10 %. What these checks find on the committed library is
+reports/libcheck.json (`python -m mcs.crosscheck library --write`), a cell
+with a finding a row of the unmet list (`libcheck:<cell>`), and the test
+holds the file to the checks both ways. Which Liberty entry types no independent check covers
 yet is in the unmet list (damage rows `liberty_pulse_width_halved`,
 `liberty_reset_halved`, `liberty_power_halved`, `liberty_cap_halved`, and
 the dividers' setup and hold). Their CLK index stops at 0.6408 ns (5x7 tables,
