@@ -159,6 +159,24 @@ def damage_rows():
     return rows
 
 
+def datasheet_rows():
+    """The brief: each flop's and divider's datasheet compares it with the
+    nearest shipped cell; met where the committed sheet shows that table."""
+    rows = []
+    for cell, info in spec.CELLS.items():
+        if info["kind"] != "dff" and info.get("form") not in ("div2", "prescaler"):
+            continue
+        text = _text(f"lib/datasheets/{cell}.md")
+        m = re.search(r"\n## Side by side with (\S+)[^\n]*\n+(.*?)(\n## |\Z)", text, re.S)
+        ok = bool(m and m.group(2).lstrip().startswith("|"))
+        now = (f"compared with {m.group(1)}" if ok else
+               (m.group(2).strip().split("\n")[0] if m else "no comparison section"))
+        rows.append(Row(f"datasheet:{cell}:comparison", "view", f"{cell}'s datasheet compares it with the nearest "
+                        "shipped cell (area, CLK->Q, setup/hold, energy per cycle; a divider's toggle limit)",
+                        ok, now, "python -m mcs.views --kit-report; python -m mcs.views"))
+    return rows
+
+
 def libcheck_rows():
     """Each timed cell's Liberty against the checks of mcs.crosscheck
     (reports/libcheck.json, what `python -m mcs.crosscheck library` found)."""
@@ -304,9 +322,13 @@ def _kit_fraction(ours, theirs, within, what):
     from . import liberty
     from .characterise import table
     from .simulate import pdk_paths
+    from .characterise import fingerprint, kit_flop
     data = _json(f"lib/char/{KIT_CHAR}_typ.json")
     if not data:
         return None, f"lib/char/{KIT_CHAR}_typ.json missing (python -m mcs.views --kit-report)"
+    if data["fingerprint"] != fingerprint(kit_flop(KIT_CHAR)):   # an older characteriser's data judges nothing
+        return None, (f"lib/char/{KIT_CHAR}_typ.json was made by another characteriser version or settings "
+                      f"(version {data.get('version')}; python -m mcs.views --kit-report)")
     kitlib = pdk_paths()["kit"] / f"libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_{spec.CORNERS['typ']['liberty']}.lib"
     ref = liberty.read_tables(kitlib, KIT_CHAR)
     ok = n = 0
@@ -359,8 +381,8 @@ def target_rows():
 
 
 def rows():
-    return (cell_rows() + record_rows() + sizing_rows() + view_rows() + damage_rows() + libcheck_rows() + block_rows()
-            + brief_rows() + target_rows())
+    return (cell_rows() + record_rows() + sizing_rows() + view_rows() + datasheet_rows() + damage_rows()
+            + libcheck_rows() + block_rows() + brief_rows() + target_rows())
 
 
 def table(rs):
