@@ -257,9 +257,9 @@ def delay_batch(flop, cond, slew, work):
                     raise SimulationError(f"{work}: Q {key} not steady (D at {f} of the period), load {c} pF: "
                                           f"delay {d0:.4f} then {d1:.4f} ns, transition {s0:.4f} then {s1:.4f} ns")
                 per_phase.append((d1, s1))
-            d, s_ = slowest_pair(per_phase)
-            res[f"cell_{key}"].append(d)
-            res[f"{key}_transition"].append(s_)
+            slow_d, slow_s = slowest_pair(per_phase)
+            res[f"cell_{key}"].append(slow_d)
+            res[f"{key}_transition"].append(slow_s)
         # event energies, each from its clock edge to the falling one; leakage
         # (pW, nanowatts at most) is left in: < 0.1 % of them
         e1, e2, e3 = edge[n - 3], edge[n - 2], edge[n - 1]

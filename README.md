@@ -213,7 +213,13 @@ writes lib/: `mcs_sg13g2_stdcell.{cdl,v,lef}` for every cell, Liberty files
 (the five D flops with `ff` groups, so Yosys's `dfflibmap -liberty` maps onto
 them; the divider, prescalers and clock buffers from their own benches; tap
 and fill as physical cells) and
-`lib/datasheets/<cell>.md` with a layout picture. The flops are characterised
+`lib/datasheets/<cell>.md` with a layout picture (a flop's sheet sets it
+beside the kit's `sg13g2_dfrbpq_1` measured by the same characteriser and
+bench, shown only from data the current characteriser made; the divider
+and prescaler sheets have no comparison with a shipped cell yet, rows
+`datasheet:<cell>:comparison` of the unmet list, and a kit
+characterisation made by another characteriser version judges no
+target). The flops are characterised
 by `mcs.characterise` with ngspice on the extracted netlists: many copies per
 ngspice run, every batch of every cell and corner in one pool, each batch
 cached in build/char by a hash of netlist and settings, results in
