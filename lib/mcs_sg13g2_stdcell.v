@@ -1,4 +1,4 @@
-// mcs_sg13g2_stdcell: behavioural models with specify blocks
+// mcs_sg13g2_stdcell: behavioural models; specify numbers in ps from mcs_sg13g2_stdcell_typ_1p20V_25C.lib at 0.0186 ns input slew and 0.005 pF output load
 
 // mcs_dfftspc_1: positive-edge D flip-flop (TSPC), drive 1, no reset.
 // Q is X until the first rising clock edge; a timing-check violation sets Q to X.
@@ -23,18 +23,18 @@ module mcs_dfftspc_1 (CLK, D, Q
 `endif
     buf (Q, q_r);
 
-    // Placeholder values in ps (integers: Yosys turns real specify values into
-    // strings); the Liberty file carries the characterised timing.
+    // Numbers in ps for the golden runs; the library's Verilog (mcs.views)
+    // carries the typ Liberty's at the spec's point instead (mcs.specify).
     specify
-        (posedge CLK => (Q +: D)) = (100, 100);
+        (posedge CLK => (Q +: D)) = (132, 180);
 `ifdef YOSYS  // Yosys's specify parser takes no notifier argument and no $width
-        $setup(D, posedge CLK, 50);
-        $hold(posedge CLK, D, 50);
+        $setup(D, posedge CLK, 91);
+        $hold(posedge CLK, D, 53);
 `else
-        $setup(D, posedge CLK, 50, notifier);
-        $hold(posedge CLK, D, 50, notifier);
-        $width(posedge CLK, 200, 0, notifier);
-        $width(negedge CLK, 200, 0, notifier);
+        $setup(D, posedge CLK, 91, notifier);
+        $hold(posedge CLK, D, 53, notifier);
+        $width(posedge CLK, 69, 0, notifier);
+        $width(negedge CLK, 83, 0, notifier);
 `endif
     endspecify
 endmodule
@@ -70,24 +70,24 @@ module mcs_dfrtspc_1 (CLK, D, RESET_B, Q
 `endif
     buf (Q, q_r);
 
-    // Placeholder values in ps (integers: Yosys turns real specify values into
-    // strings); the Liberty file carries the characterised timing.
+    // Numbers in ps for the golden runs; the library's Verilog (mcs.views)
+    // carries the typ Liberty's at the spec's point instead (mcs.specify).
     specify
-        (posedge CLK => (Q +: D)) = (100, 100);
-        (negedge RESET_B => (Q : 1'b0)) = (100, 100);
+        (posedge CLK => (Q +: D)) = (167, 196);
+        (negedge RESET_B => (Q : 1'b0)) = (103, 103);
 `ifdef YOSYS  // Yosys's specify parser takes no notifier argument and no $width
-        $setup(D, posedge CLK &&& RESET_B, 50);
-        $hold(posedge CLK, D &&& RESET_B, 50);
-        $recovery(posedge RESET_B, posedge CLK, 50);
-        $removal(posedge RESET_B, posedge CLK, 50);
+        $setup(D, posedge CLK &&& RESET_B, 85);
+        $hold(posedge CLK, D &&& RESET_B, 51);
+        $recovery(posedge RESET_B, posedge CLK, 14);
+        $removal(posedge RESET_B, posedge CLK, 12);
 `else
-        $setup(D, posedge CLK &&& RESET_B, 50, notifier);
-        $hold(posedge CLK, D &&& RESET_B, 50, notifier);
-        $recovery(posedge RESET_B, posedge CLK, 50, notifier);
-        $removal(posedge RESET_B, posedge CLK, 50, notifier);
-        $width(posedge CLK, 200, 0, notifier);
-        $width(negedge CLK, 200, 0, notifier);
-        $width(negedge RESET_B, 200, 0, notifier);
+        $setup(D, posedge CLK &&& RESET_B, 85, notifier);
+        $hold(posedge CLK, D &&& RESET_B, 51, notifier);
+        $recovery(posedge RESET_B, posedge CLK, 14, notifier);
+        $removal(posedge RESET_B, posedge CLK, 12, notifier);
+        $width(posedge CLK, 106, 0, notifier);
+        $width(negedge CLK, 83, 0, notifier);
+        $width(negedge RESET_B, 55, 0, notifier);
 `endif
     endspecify
 endmodule
@@ -116,18 +116,18 @@ module mcs_dfftspc_2 (CLK, D, Q
 `endif
     buf (Q, q_r);
 
-    // Placeholder values in ps (integers: Yosys turns real specify values into
-    // strings); the Liberty file carries the characterised timing.
+    // Numbers in ps for the golden runs; the library's Verilog (mcs.views)
+    // carries the typ Liberty's at the spec's point instead (mcs.specify).
     specify
-        (posedge CLK => (Q +: D)) = (100, 100);
+        (posedge CLK => (Q +: D)) = (126, 185);
 `ifdef YOSYS  // Yosys's specify parser takes no notifier argument and no $width
-        $setup(D, posedge CLK, 50);
-        $hold(posedge CLK, D, 50);
+        $setup(D, posedge CLK, 91);
+        $hold(posedge CLK, D, 57);
 `else
-        $setup(D, posedge CLK, 50, notifier);
-        $hold(posedge CLK, D, 50, notifier);
-        $width(posedge CLK, 200, 0, notifier);
-        $width(negedge CLK, 200, 0, notifier);
+        $setup(D, posedge CLK, 91, notifier);
+        $hold(posedge CLK, D, 57, notifier);
+        $width(posedge CLK, 88, 0, notifier);
+        $width(negedge CLK, 88, 0, notifier);
 `endif
     endspecify
 endmodule
@@ -163,24 +163,24 @@ module mcs_dfrtspc_2 (CLK, D, RESET_B, Q
 `endif
     buf (Q, q_r);
 
-    // Placeholder values in ps (integers: Yosys turns real specify values into
-    // strings); the Liberty file carries the characterised timing.
+    // Numbers in ps for the golden runs; the library's Verilog (mcs.views)
+    // carries the typ Liberty's at the spec's point instead (mcs.specify).
     specify
-        (posedge CLK => (Q +: D)) = (100, 100);
-        (negedge RESET_B => (Q : 1'b0)) = (100, 100);
+        (posedge CLK => (Q +: D)) = (158, 178);
+        (negedge RESET_B => (Q : 1'b0)) = (120, 120);
 `ifdef YOSYS  // Yosys's specify parser takes no notifier argument and no $width
-        $setup(D, posedge CLK &&& RESET_B, 50);
-        $hold(posedge CLK, D &&& RESET_B, 50);
-        $recovery(posedge RESET_B, posedge CLK, 50);
-        $removal(posedge RESET_B, posedge CLK, 50);
+        $setup(D, posedge CLK &&& RESET_B, 89);
+        $hold(posedge CLK, D &&& RESET_B, 53);
+        $recovery(posedge RESET_B, posedge CLK, 14);
+        $removal(posedge RESET_B, posedge CLK, 14);
 `else
-        $setup(D, posedge CLK &&& RESET_B, 50, notifier);
-        $hold(posedge CLK, D &&& RESET_B, 50, notifier);
-        $recovery(posedge RESET_B, posedge CLK, 50, notifier);
-        $removal(posedge RESET_B, posedge CLK, 50, notifier);
-        $width(posedge CLK, 200, 0, notifier);
-        $width(negedge CLK, 200, 0, notifier);
-        $width(negedge RESET_B, 200, 0, notifier);
+        $setup(D, posedge CLK &&& RESET_B, 89, notifier);
+        $hold(posedge CLK, D &&& RESET_B, 53, notifier);
+        $recovery(posedge RESET_B, posedge CLK, 14, notifier);
+        $removal(posedge RESET_B, posedge CLK, 14, notifier);
+        $width(posedge CLK, 125, 0, notifier);
+        $width(negedge CLK, 78, 0, notifier);
+        $width(negedge RESET_B, 97, 0, notifier);
 `endif
     endspecify
 endmodule
@@ -261,13 +261,13 @@ module mcs_div2tspc_1 (CLK, Q
 `endif
     buf (Q, q_r);
 
-    // Placeholder values in ps (integers: Yosys turns real specify values into
-    // strings); the Liberty file carries the characterised timing.
+    // Numbers in ps for the golden runs; the library's Verilog (mcs.views)
+    // carries the typ Liberty's at the spec's point instead (mcs.specify).
     specify
-        (posedge CLK => (Q +: !Q)) = (100, 100);
+        (posedge CLK => (Q +: !Q)) = (175, 216);
 `ifndef YOSYS  // Yosys's specify parser takes no $width
-        $width(posedge CLK, 200, 0, notifier);
-        $width(negedge CLK, 200, 0, notifier);
+        $width(posedge CLK, 117, 0, notifier);
+        $width(negedge CLK, 43, 0, notifier);
 `endif
     endspecify
 endmodule
@@ -298,15 +298,18 @@ module mcs_div23_1 (CLK, P, MODIN_B, FOUT, MODOUT_B
     buf (FOUT, fout_r);
     buf (MODOUT_B, modout_b_r);
 
-    // Placeholder values in ps (integers, for Yosys); Liberty carries timing.
+    // Numbers in ps for the golden runs; the library's Verilog (mcs.views)
+    // carries the typ Liberty's at the spec's point instead (mcs.specify).
     specify
-        (posedge CLK => (FOUT +: 1'b0)) = (100, 100);
-        (posedge CLK => (MODOUT_B +: 1'b0)) = (100, 100);
+        (posedge CLK => (FOUT +: 1'b0)) = (195, 221);
+        (posedge CLK => (MODOUT_B +: 1'b0)) = (160, 189);
 `ifndef YOSYS
-        $setup(P, posedge CLK, 50);
-        $setup(MODIN_B, posedge CLK, 50);
-        $hold(posedge CLK, P, 50);
-        $hold(posedge CLK, MODIN_B, 50);
+        $setup(P, posedge CLK, 0);
+        $setup(MODIN_B, posedge CLK, 0);
+        $hold(posedge CLK, P, 0);
+        $hold(posedge CLK, MODIN_B, 34);
+        $width(posedge CLK, 110);
+        $width(negedge CLK, 71);
 `endif
     endspecify
 endmodule
@@ -336,12 +339,15 @@ module mcs_div45_1 (CLK, MC, FOUT
     end
     buf (FOUT, q2_r);
 
-    // Placeholder values in ps (integers, for Yosys); Liberty carries timing.
+    // Numbers in ps for the golden runs; the library's Verilog (mcs.views)
+    // carries the typ Liberty's at the spec's point instead (mcs.specify).
     specify
-        (posedge CLK => (FOUT +: 1'b0)) = (100, 100);
+        (posedge CLK => (FOUT +: 1'b0)) = (233, 248);
 `ifndef YOSYS
-        $setup(MC, posedge CLK, 50);
-        $hold(posedge CLK, MC, 50);
+        $setup(MC, posedge CLK, 0);
+        $hold(posedge CLK, MC, 19);
+        $width(posedge CLK, 129);
+        $width(negedge CLK, 55);
 `endif
     endspecify
 endmodule
@@ -362,10 +368,10 @@ module mcs_clkbuf_1 (A, X
 `endif
     buf (X, A);
 
-    // Placeholder values in ps (integers, for Yosys); the Liberty file
-    // carries the characterised timing.
+    // Numbers in ps for the golden runs; the library's Verilog (mcs.views)
+    // carries the typ Liberty's at the spec's point instead (mcs.specify).
     specify
-        (A => X) = (50, 50);
+        (A => X) = (95, 119);
     endspecify
 endmodule
 `endcelldefine
@@ -385,10 +391,10 @@ module mcs_clkbuf_2 (A, X
 `endif
     buf (X, A);
 
-    // Placeholder values in ps (integers, for Yosys); the Liberty file
-    // carries the characterised timing.
+    // Numbers in ps for the golden runs; the library's Verilog (mcs.views)
+    // carries the typ Liberty's at the spec's point instead (mcs.specify).
     specify
-        (A => X) = (50, 50);
+        (A => X) = (83, 91);
     endspecify
 endmodule
 `endcelldefine
@@ -416,10 +422,10 @@ module mcs_nc_inv_1 (CLK, A, Y
         else if (!f) y = 1'b0;  // evaluate; holds when the network is off
     buf (Y, y);
 
-    // Placeholder values in ps; the Liberty file carries the characterised timing.
+    // Numbers in ps for the golden runs; the library's Verilog (mcs.views)
+    // carries the typ Liberty's at the spec's point instead (mcs.specify).
     specify
-        (CLK => Y) = (50, 50);
-        (A => Y) = (50, 50);
+        (CLK => Y) = (81, 82);
     endspecify
 endmodule
 `endcelldefine
@@ -447,11 +453,10 @@ module mcs_nc_nand2_1 (CLK, A, B, Y
         else if (!f) y = 1'b0;  // evaluate; holds when the network is off
     buf (Y, y);
 
-    // Placeholder values in ps; the Liberty file carries the characterised timing.
+    // Numbers in ps for the golden runs; the library's Verilog (mcs.views)
+    // carries the typ Liberty's at the spec's point instead (mcs.specify).
     specify
-        (CLK => Y) = (50, 50);
-        (A => Y) = (50, 50);
-        (B => Y) = (50, 50);
+        (CLK => Y) = (104, 73);
     endspecify
 endmodule
 `endcelldefine
@@ -479,11 +484,10 @@ module mcs_nc_nor2_1 (CLK, A, B, Y
         else if (!f) y = 1'b0;  // evaluate; holds when the network is off
     buf (Y, y);
 
-    // Placeholder values in ps; the Liberty file carries the characterised timing.
+    // Numbers in ps for the golden runs; the library's Verilog (mcs.views)
+    // carries the typ Liberty's at the spec's point instead (mcs.specify).
     specify
-        (CLK => Y) = (50, 50);
-        (A => Y) = (50, 50);
-        (B => Y) = (50, 50);
+        (CLK => Y) = (95, 86);
     endspecify
 endmodule
 `endcelldefine
@@ -511,10 +515,10 @@ module mcs_nc2_inv_1 (CLK, A, Y
         else if (f) y = 1'b1;  // only the p network acts while CLK is low
     buf (Y, y);
 
-    // Placeholder values in ps; the Liberty file carries the characterised timing.
+    // Numbers in ps for the golden runs; the library's Verilog (mcs.views)
+    // carries the typ Liberty's at the spec's point instead (mcs.specify).
     specify
-        (CLK => Y) = (50, 50);
-        (A => Y) = (50, 50);
+        (CLK => Y) = (87, 43);
     endspecify
 endmodule
 `endcelldefine
@@ -542,11 +546,10 @@ module mcs_nc2_nand2_1 (CLK, A, B, Y
         else if (f) y = 1'b1;  // only the p network acts while CLK is low
     buf (Y, y);
 
-    // Placeholder values in ps; the Liberty file carries the characterised timing.
+    // Numbers in ps for the golden runs; the library's Verilog (mcs.views)
+    // carries the typ Liberty's at the spec's point instead (mcs.specify).
     specify
-        (CLK => Y) = (50, 50);
-        (A => Y) = (50, 50);
-        (B => Y) = (50, 50);
+        (CLK => Y) = (97, 56);
     endspecify
 endmodule
 `endcelldefine
@@ -574,11 +577,10 @@ module mcs_nc2_nor2_1 (CLK, A, B, Y
         else if (f) y = 1'b1;  // only the p network acts while CLK is low
     buf (Y, y);
 
-    // Placeholder values in ps; the Liberty file carries the characterised timing.
+    // Numbers in ps for the golden runs; the library's Verilog (mcs.views)
+    // carries the typ Liberty's at the spec's point instead (mcs.specify).
     specify
-        (CLK => Y) = (50, 50);
-        (A => Y) = (50, 50);
-        (B => Y) = (50, 50);
+        (CLK => Y) = (176, 81);
     endspecify
 endmodule
 `endcelldefine
@@ -606,10 +608,10 @@ module mcs_pc_inv_1 (CLK, A, Y
         else if (f) y = 1'b1;  // evaluate; holds when the network is off
     buf (Y, y);
 
-    // Placeholder values in ps; the Liberty file carries the characterised timing.
+    // Numbers in ps for the golden runs; the library's Verilog (mcs.views)
+    // carries the typ Liberty's at the spec's point instead (mcs.specify).
     specify
-        (CLK => Y) = (50, 50);
-        (A => Y) = (50, 50);
+        (CLK => Y) = (69, 58);
     endspecify
 endmodule
 `endcelldefine
@@ -637,11 +639,10 @@ module mcs_pc_nand2_1 (CLK, A, B, Y
         else if (f) y = 1'b1;  // evaluate; holds when the network is off
     buf (Y, y);
 
-    // Placeholder values in ps; the Liberty file carries the characterised timing.
+    // Numbers in ps for the golden runs; the library's Verilog (mcs.views)
+    // carries the typ Liberty's at the spec's point instead (mcs.specify).
     specify
-        (CLK => Y) = (50, 50);
-        (A => Y) = (50, 50);
-        (B => Y) = (50, 50);
+        (CLK => Y) = (70, 59);
     endspecify
 endmodule
 `endcelldefine
@@ -669,11 +670,10 @@ module mcs_pc_nor2_1 (CLK, A, B, Y
         else if (f) y = 1'b1;  // evaluate; holds when the network is off
     buf (Y, y);
 
-    // Placeholder values in ps; the Liberty file carries the characterised timing.
+    // Numbers in ps for the golden runs; the library's Verilog (mcs.views)
+    // carries the typ Liberty's at the spec's point instead (mcs.specify).
     specify
-        (CLK => Y) = (50, 50);
-        (A => Y) = (50, 50);
-        (B => Y) = (50, 50);
+        (CLK => Y) = (115, 62);
     endspecify
 endmodule
 `endcelldefine
@@ -701,10 +701,10 @@ module mcs_pc2_inv_1 (CLK, A, Y
         else if (!f) y = 1'b0;  // only the n network acts while CLK is high
     buf (Y, y);
 
-    // Placeholder values in ps; the Liberty file carries the characterised timing.
+    // Numbers in ps for the golden runs; the library's Verilog (mcs.views)
+    // carries the typ Liberty's at the spec's point instead (mcs.specify).
     specify
-        (CLK => Y) = (50, 50);
-        (A => Y) = (50, 50);
+        (CLK => Y) = (60, 55);
     endspecify
 endmodule
 `endcelldefine
@@ -732,11 +732,10 @@ module mcs_pc2_nand2_1 (CLK, A, B, Y
         else if (!f) y = 1'b0;  // only the n network acts while CLK is high
     buf (Y, y);
 
-    // Placeholder values in ps; the Liberty file carries the characterised timing.
+    // Numbers in ps for the golden runs; the library's Verilog (mcs.views)
+    // carries the typ Liberty's at the spec's point instead (mcs.specify).
     specify
-        (CLK => Y) = (50, 50);
-        (A => Y) = (50, 50);
-        (B => Y) = (50, 50);
+        (CLK => Y) = (81, 94);
     endspecify
 endmodule
 `endcelldefine
@@ -764,11 +763,10 @@ module mcs_pc2_nor2_1 (CLK, A, B, Y
         else if (!f) y = 1'b0;  // only the n network acts while CLK is high
     buf (Y, y);
 
-    // Placeholder values in ps; the Liberty file carries the characterised timing.
+    // Numbers in ps for the golden runs; the library's Verilog (mcs.views)
+    // carries the typ Liberty's at the spec's point instead (mcs.specify).
     specify
-        (CLK => Y) = (50, 50);
-        (A => Y) = (50, 50);
-        (B => Y) = (50, 50);
+        (CLK => Y) = (98, 61);
     endspecify
 endmodule
 `endcelldefine

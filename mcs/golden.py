@@ -118,11 +118,11 @@ def _with_inputs(bench, vecs):
 
 
 def switching_ways(model_v, cell, bench):
-    """A stage bench whose inputs step between every two input vectors on
-    which the model's output differs, both ways (u v u v' ... over the
-    smaller side, an Euler circuit of those steps), so each way the output
-    can switch is timed; the bench itself where its sequence already holds
-    every such step.  The output of each vector is the model's, sampled on
+    """A stage bench whose inputs run its own sequence and then step between
+    every two input vectors on which the model's output differs, both ways
+    (u v u v' ... over the smaller side, an Euler circuit of those steps),
+    so each way the output can switch is timed; the bench itself where its
+    sequence already holds every such step.  The output of each vector is the model's, sampled on
     a bench through all of them."""
     ins = list(bench.inputs)
     vecs = list(itertools.product((0, 1), repeat=len(ins)))
@@ -143,7 +143,7 @@ def switching_ways(model_v, cell, bench):
     for u in outer:
         for w in inner:
             seq += [u, w]
-    return _with_inputs(bench, seq + [outer[-1]])
+    return _with_inputs(bench, own + seq + [outer[-1]])   # its own ways too: none is lost
 
 
 def divide_bench(bench):

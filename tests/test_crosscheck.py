@@ -73,7 +73,7 @@ def test_steady_gate_at_and_past_its_limit(monkeypatch, tmp_path):
     """Two successive output edges must agree within STEADY."""
     cell = "mcs_clkbuf_1"
     for factor, ok in ((0.99, True), (1.01, False)):
-        def run(text, work, f=factor):
+        def run(text, work, netlist, f=factor):
             d = 1 + crosscheck.STEADY * f
             rises, falls = (0.1, 0.1 * d), (0.2, 0.2 * d)
             edges = crosscheck.deck(cell, crosscheck.STIMULI[cell][0], characterise.CORNERS["typ"][0],

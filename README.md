@@ -267,7 +267,7 @@ cell): delay and transition tables per output on the kit's 7x7 indices
 pass at every table point). A C2MOS latch stage
 (PC2, NC2), whose Y follows f while transparent, is timed on a sequence
 stepping between every two input vectors on which f differs, both ways
-(`golden.switching_ways`; 7 cycles for a two-input gate), where its
+(`golden.switching_ways`: its own sequence, then 7 cycles for a two-input gate), where its
 sign-off sequence misses one: `mcs_pc2_nand2_1`'s Y rose 12 % later after
 B alone fell than after A at slow (0.174 ns, 1 fF), a step its sequence
 lacks, and its table had the faster value (found by `tests/test_libcheck.py`).

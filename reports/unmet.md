@@ -2,7 +2,7 @@
 
 Written by `python -m mcs.unmet --write` from spec.toml and the committed results; `.ci/run` prints it at the end of every run. No release is tagged while it holds a row.
 
-119 of 404 rows not yet met.
+177 of 601 rows not yet met.
 
 | row | what | now | command |
 |---|---|---|---|
@@ -27,6 +27,9 @@ Written by `python -m mcs.unmet --write` from spec.toml and the committed result
 | sizing:mcs_pc2_inv_1 | mcs_pc2_inv_1 swept on the sign-off bench at every clock of spec.toml sizing.freqs_hz, sizes refined at the target | reports/sizing_mcs_pc2_inv_1.md: swept at 10 100 1000 MHz, refine target; not at 31.6 316 2000 MHz; not on `bench seq10-phases load=5fF slew2080=30ps` | `python -m mcs.sweep mcs_pc2_inv_1 --refine target --report` |
 | sizing:mcs_pc2_nand2_1 | mcs_pc2_nand2_1 swept on the sign-off bench at every clock of spec.toml sizing.freqs_hz, sizes refined at the target | reports/sizing_mcs_pc2_nand2_1.md: swept at 1000 MHz, refine target; not at 10 31.6 100 316 2000 MHz | `python -m mcs.sweep mcs_pc2_nand2_1 --refine target --report` |
 | sizing:mcs_pc2_nor2_1 | mcs_pc2_nor2_1 swept on the sign-off bench at every clock of spec.toml sizing.freqs_hz, sizes refined at the target | reports/sizing_mcs_pc2_nor2_1.md: swept at 1000 MHz, refine target; not at 10 31.6 100 316 2000 MHz | `python -m mcs.sweep mcs_pc2_nor2_1 --refine target --report` |
+| datasheet:mcs_div2tspc_1:comparison | mcs_div2tspc_1's datasheet compares it with the nearest shipped cell (area, CLK->Q, setup/hold, energy per cycle; a divider's toggle limit) | no comparison section | `python -m mcs.views --kit-report; python -m mcs.views` |
+| datasheet:mcs_div23_1:comparison | mcs_div23_1's datasheet compares it with the nearest shipped cell (area, CLK->Q, setup/hold, energy per cycle; a divider's toggle limit) | no comparison section | `python -m mcs.views --kit-report; python -m mcs.views` |
+| datasheet:mcs_div45_1:comparison | mcs_div45_1's datasheet compares it with the nearest shipped cell (area, CLK->Q, setup/hold, energy per cycle; a divider's toggle limit) | no comparison section | `python -m mcs.views --kit-report; python -m mcs.views` |
 | damage:spacing_cut:mcs_dfftspc_1 | a spacing cut below the rule (kit DRC) on mcs_dfftspc_1 | no test tries it | `python -m mcs.unmet --show damage:spacing_cut:mcs_dfftspc_1` |
 | damage:spacing_cut:mcs_dfrtspc_1 | a spacing cut below the rule (kit DRC) on mcs_dfrtspc_1 | no test tries it | `python -m mcs.unmet --show damage:spacing_cut:mcs_dfrtspc_1` |
 | damage:spacing_cut:mcs_dfftspc_2 | a spacing cut below the rule (kit DRC) on mcs_dfftspc_2 | no test tries it | `python -m mcs.unmet --show damage:spacing_cut:mcs_dfftspc_2` |
@@ -105,6 +108,61 @@ Written by `python -m mcs.unmet --write` from spec.toml and the committed result
 | damage:inner_node_cut:mcs_pc2_inv_1 | an inner node cut (LVS and sequence) on mcs_pc2_inv_1 | no test tries it | `python -m mcs.unmet --show damage:inner_node_cut:mcs_pc2_inv_1` |
 | damage:inner_node_cut:mcs_pc2_nand2_1 | an inner node cut (LVS and sequence) on mcs_pc2_nand2_1 | no test tries it | `python -m mcs.unmet --show damage:inner_node_cut:mcs_pc2_nand2_1` |
 | damage:inner_node_cut:mcs_pc2_nor2_1 | an inner node cut (LVS and sequence) on mcs_pc2_nor2_1 | no test tries it | `python -m mcs.unmet --show damage:inner_node_cut:mcs_pc2_nor2_1` |
+| damage:liberty_constraint_halved:mcs_div23_1 | a setup or hold table halved (independent re-measurement) on mcs_div23_1 | no test tries it | `python -m mcs.unmet --show damage:liberty_constraint_halved:mcs_div23_1` |
+| damage:liberty_constraint_halved:mcs_div45_1 | a setup or hold table halved (independent re-measurement) on mcs_div45_1 | no test tries it | `python -m mcs.unmet --show damage:liberty_constraint_halved:mcs_div45_1` |
+| damage:liberty_sense_swapped:mcs_div23_1 | setup and hold tables exchanged (independent re-measurement) on mcs_div23_1 | no test tries it | `python -m mcs.unmet --show damage:liberty_sense_swapped:mcs_div23_1` |
+| damage:liberty_sense_swapped:mcs_div45_1 | setup and hold tables exchanged (independent re-measurement) on mcs_div45_1 | no test tries it | `python -m mcs.unmet --show damage:liberty_sense_swapped:mcs_div45_1` |
+| damage:liberty_pulse_width_halved:mcs_dfftspc_1 | a minimum pulse width halved (independent re-measurement) on mcs_dfftspc_1 | no test tries it | `python -m mcs.unmet --show damage:liberty_pulse_width_halved:mcs_dfftspc_1` |
+| damage:liberty_pulse_width_halved:mcs_dfrtspc_1 | a minimum pulse width halved (independent re-measurement) on mcs_dfrtspc_1 | no test tries it | `python -m mcs.unmet --show damage:liberty_pulse_width_halved:mcs_dfrtspc_1` |
+| damage:liberty_pulse_width_halved:mcs_dfftspc_2 | a minimum pulse width halved (independent re-measurement) on mcs_dfftspc_2 | no test tries it | `python -m mcs.unmet --show damage:liberty_pulse_width_halved:mcs_dfftspc_2` |
+| damage:liberty_pulse_width_halved:mcs_dfrtspc_2 | a minimum pulse width halved (independent re-measurement) on mcs_dfrtspc_2 | no test tries it | `python -m mcs.unmet --show damage:liberty_pulse_width_halved:mcs_dfrtspc_2` |
+| damage:liberty_pulse_width_halved:mcs_div2tspc_1 | a minimum pulse width halved (independent re-measurement) on mcs_div2tspc_1 | no test tries it | `python -m mcs.unmet --show damage:liberty_pulse_width_halved:mcs_div2tspc_1` |
+| damage:liberty_pulse_width_halved:mcs_div23_1 | a minimum pulse width halved (independent re-measurement) on mcs_div23_1 | no test tries it | `python -m mcs.unmet --show damage:liberty_pulse_width_halved:mcs_div23_1` |
+| damage:liberty_pulse_width_halved:mcs_div45_1 | a minimum pulse width halved (independent re-measurement) on mcs_div45_1 | no test tries it | `python -m mcs.unmet --show damage:liberty_pulse_width_halved:mcs_div45_1` |
+| damage:liberty_reset_halved:mcs_dfrtspc_1 | a recovery, removal or clear table halved (independent re-measurement) on mcs_dfrtspc_1 | no test tries it | `python -m mcs.unmet --show damage:liberty_reset_halved:mcs_dfrtspc_1` |
+| damage:liberty_reset_halved:mcs_dfrtspc_2 | a recovery, removal or clear table halved (independent re-measurement) on mcs_dfrtspc_2 | no test tries it | `python -m mcs.unmet --show damage:liberty_reset_halved:mcs_dfrtspc_2` |
+| damage:liberty_power_halved:mcs_dfftspc_1 | an internal power table halved (independent re-measurement) on mcs_dfftspc_1 | no test tries it | `python -m mcs.unmet --show damage:liberty_power_halved:mcs_dfftspc_1` |
+| damage:liberty_power_halved:mcs_dfrtspc_1 | an internal power table halved (independent re-measurement) on mcs_dfrtspc_1 | no test tries it | `python -m mcs.unmet --show damage:liberty_power_halved:mcs_dfrtspc_1` |
+| damage:liberty_power_halved:mcs_dfftspc_2 | an internal power table halved (independent re-measurement) on mcs_dfftspc_2 | no test tries it | `python -m mcs.unmet --show damage:liberty_power_halved:mcs_dfftspc_2` |
+| damage:liberty_power_halved:mcs_dfrtspc_2 | an internal power table halved (independent re-measurement) on mcs_dfrtspc_2 | no test tries it | `python -m mcs.unmet --show damage:liberty_power_halved:mcs_dfrtspc_2` |
+| damage:liberty_power_halved:mcs_div2tspc_1 | an internal power table halved (independent re-measurement) on mcs_div2tspc_1 | no test tries it | `python -m mcs.unmet --show damage:liberty_power_halved:mcs_div2tspc_1` |
+| damage:liberty_power_halved:mcs_div23_1 | an internal power table halved (independent re-measurement) on mcs_div23_1 | no test tries it | `python -m mcs.unmet --show damage:liberty_power_halved:mcs_div23_1` |
+| damage:liberty_power_halved:mcs_div45_1 | an internal power table halved (independent re-measurement) on mcs_div45_1 | no test tries it | `python -m mcs.unmet --show damage:liberty_power_halved:mcs_div45_1` |
+| damage:liberty_power_halved:mcs_clkbuf_1 | an internal power table halved (independent re-measurement) on mcs_clkbuf_1 | no test tries it | `python -m mcs.unmet --show damage:liberty_power_halved:mcs_clkbuf_1` |
+| damage:liberty_power_halved:mcs_clkbuf_2 | an internal power table halved (independent re-measurement) on mcs_clkbuf_2 | no test tries it | `python -m mcs.unmet --show damage:liberty_power_halved:mcs_clkbuf_2` |
+| damage:liberty_power_halved:mcs_nc_inv_1 | an internal power table halved (independent re-measurement) on mcs_nc_inv_1 | no test tries it | `python -m mcs.unmet --show damage:liberty_power_halved:mcs_nc_inv_1` |
+| damage:liberty_power_halved:mcs_nc_nand2_1 | an internal power table halved (independent re-measurement) on mcs_nc_nand2_1 | no test tries it | `python -m mcs.unmet --show damage:liberty_power_halved:mcs_nc_nand2_1` |
+| damage:liberty_power_halved:mcs_nc_nor2_1 | an internal power table halved (independent re-measurement) on mcs_nc_nor2_1 | no test tries it | `python -m mcs.unmet --show damage:liberty_power_halved:mcs_nc_nor2_1` |
+| damage:liberty_power_halved:mcs_nc2_inv_1 | an internal power table halved (independent re-measurement) on mcs_nc2_inv_1 | no test tries it | `python -m mcs.unmet --show damage:liberty_power_halved:mcs_nc2_inv_1` |
+| damage:liberty_power_halved:mcs_nc2_nand2_1 | an internal power table halved (independent re-measurement) on mcs_nc2_nand2_1 | no test tries it | `python -m mcs.unmet --show damage:liberty_power_halved:mcs_nc2_nand2_1` |
+| damage:liberty_power_halved:mcs_nc2_nor2_1 | an internal power table halved (independent re-measurement) on mcs_nc2_nor2_1 | no test tries it | `python -m mcs.unmet --show damage:liberty_power_halved:mcs_nc2_nor2_1` |
+| damage:liberty_power_halved:mcs_pc_inv_1 | an internal power table halved (independent re-measurement) on mcs_pc_inv_1 | no test tries it | `python -m mcs.unmet --show damage:liberty_power_halved:mcs_pc_inv_1` |
+| damage:liberty_power_halved:mcs_pc_nand2_1 | an internal power table halved (independent re-measurement) on mcs_pc_nand2_1 | no test tries it | `python -m mcs.unmet --show damage:liberty_power_halved:mcs_pc_nand2_1` |
+| damage:liberty_power_halved:mcs_pc_nor2_1 | an internal power table halved (independent re-measurement) on mcs_pc_nor2_1 | no test tries it | `python -m mcs.unmet --show damage:liberty_power_halved:mcs_pc_nor2_1` |
+| damage:liberty_power_halved:mcs_pc2_inv_1 | an internal power table halved (independent re-measurement) on mcs_pc2_inv_1 | no test tries it | `python -m mcs.unmet --show damage:liberty_power_halved:mcs_pc2_inv_1` |
+| damage:liberty_power_halved:mcs_pc2_nand2_1 | an internal power table halved (independent re-measurement) on mcs_pc2_nand2_1 | no test tries it | `python -m mcs.unmet --show damage:liberty_power_halved:mcs_pc2_nand2_1` |
+| damage:liberty_power_halved:mcs_pc2_nor2_1 | an internal power table halved (independent re-measurement) on mcs_pc2_nor2_1 | no test tries it | `python -m mcs.unmet --show damage:liberty_power_halved:mcs_pc2_nor2_1` |
+| damage:liberty_cap_halved:mcs_dfftspc_1 | a pin capacitance halved (independent re-measurement) on mcs_dfftspc_1 | no test tries it | `python -m mcs.unmet --show damage:liberty_cap_halved:mcs_dfftspc_1` |
+| damage:liberty_cap_halved:mcs_dfrtspc_1 | a pin capacitance halved (independent re-measurement) on mcs_dfrtspc_1 | no test tries it | `python -m mcs.unmet --show damage:liberty_cap_halved:mcs_dfrtspc_1` |
+| damage:liberty_cap_halved:mcs_dfftspc_2 | a pin capacitance halved (independent re-measurement) on mcs_dfftspc_2 | no test tries it | `python -m mcs.unmet --show damage:liberty_cap_halved:mcs_dfftspc_2` |
+| damage:liberty_cap_halved:mcs_dfrtspc_2 | a pin capacitance halved (independent re-measurement) on mcs_dfrtspc_2 | no test tries it | `python -m mcs.unmet --show damage:liberty_cap_halved:mcs_dfrtspc_2` |
+| damage:liberty_cap_halved:mcs_div2tspc_1 | a pin capacitance halved (independent re-measurement) on mcs_div2tspc_1 | no test tries it | `python -m mcs.unmet --show damage:liberty_cap_halved:mcs_div2tspc_1` |
+| damage:liberty_cap_halved:mcs_div23_1 | a pin capacitance halved (independent re-measurement) on mcs_div23_1 | no test tries it | `python -m mcs.unmet --show damage:liberty_cap_halved:mcs_div23_1` |
+| damage:liberty_cap_halved:mcs_div45_1 | a pin capacitance halved (independent re-measurement) on mcs_div45_1 | no test tries it | `python -m mcs.unmet --show damage:liberty_cap_halved:mcs_div45_1` |
+| damage:liberty_cap_halved:mcs_clkbuf_1 | a pin capacitance halved (independent re-measurement) on mcs_clkbuf_1 | no test tries it | `python -m mcs.unmet --show damage:liberty_cap_halved:mcs_clkbuf_1` |
+| damage:liberty_cap_halved:mcs_clkbuf_2 | a pin capacitance halved (independent re-measurement) on mcs_clkbuf_2 | no test tries it | `python -m mcs.unmet --show damage:liberty_cap_halved:mcs_clkbuf_2` |
+| damage:liberty_cap_halved:mcs_nc_inv_1 | a pin capacitance halved (independent re-measurement) on mcs_nc_inv_1 | no test tries it | `python -m mcs.unmet --show damage:liberty_cap_halved:mcs_nc_inv_1` |
+| damage:liberty_cap_halved:mcs_nc_nand2_1 | a pin capacitance halved (independent re-measurement) on mcs_nc_nand2_1 | no test tries it | `python -m mcs.unmet --show damage:liberty_cap_halved:mcs_nc_nand2_1` |
+| damage:liberty_cap_halved:mcs_nc_nor2_1 | a pin capacitance halved (independent re-measurement) on mcs_nc_nor2_1 | no test tries it | `python -m mcs.unmet --show damage:liberty_cap_halved:mcs_nc_nor2_1` |
+| damage:liberty_cap_halved:mcs_nc2_inv_1 | a pin capacitance halved (independent re-measurement) on mcs_nc2_inv_1 | no test tries it | `python -m mcs.unmet --show damage:liberty_cap_halved:mcs_nc2_inv_1` |
+| damage:liberty_cap_halved:mcs_nc2_nand2_1 | a pin capacitance halved (independent re-measurement) on mcs_nc2_nand2_1 | no test tries it | `python -m mcs.unmet --show damage:liberty_cap_halved:mcs_nc2_nand2_1` |
+| damage:liberty_cap_halved:mcs_nc2_nor2_1 | a pin capacitance halved (independent re-measurement) on mcs_nc2_nor2_1 | no test tries it | `python -m mcs.unmet --show damage:liberty_cap_halved:mcs_nc2_nor2_1` |
+| damage:liberty_cap_halved:mcs_pc_inv_1 | a pin capacitance halved (independent re-measurement) on mcs_pc_inv_1 | no test tries it | `python -m mcs.unmet --show damage:liberty_cap_halved:mcs_pc_inv_1` |
+| damage:liberty_cap_halved:mcs_pc_nand2_1 | a pin capacitance halved (independent re-measurement) on mcs_pc_nand2_1 | no test tries it | `python -m mcs.unmet --show damage:liberty_cap_halved:mcs_pc_nand2_1` |
+| damage:liberty_cap_halved:mcs_pc_nor2_1 | a pin capacitance halved (independent re-measurement) on mcs_pc_nor2_1 | no test tries it | `python -m mcs.unmet --show damage:liberty_cap_halved:mcs_pc_nor2_1` |
+| damage:liberty_cap_halved:mcs_pc2_inv_1 | a pin capacitance halved (independent re-measurement) on mcs_pc2_inv_1 | no test tries it | `python -m mcs.unmet --show damage:liberty_cap_halved:mcs_pc2_inv_1` |
+| damage:liberty_cap_halved:mcs_pc2_nand2_1 | a pin capacitance halved (independent re-measurement) on mcs_pc2_nand2_1 | no test tries it | `python -m mcs.unmet --show damage:liberty_cap_halved:mcs_pc2_nand2_1` |
+| damage:liberty_cap_halved:mcs_pc2_nor2_1 | a pin capacitance halved (independent re-measurement) on mcs_pc2_nor2_1 | no test tries it | `python -m mcs.unmet --show damage:liberty_cap_halved:mcs_pc2_nor2_1` |
 | brief:cla_stage_cells | the carry-lookahead bit slice's own stage cells (the gates of the reference's Fig. 4 in PC2, PC, NC2 and NC form) | not built | `python -m mcs.unmet --show brief:cla_stage_cells` |
 | brief:cla_slice | the reference's carry-lookahead bit slice in a PC2-PC-NC2-NC pipeline, built and signed off post-layout | not built | `python -m mcs.unmet --show brief:cla_slice` |
 | brief:cla_sweep | the bit slice swept as the cells are (smallest worst-case energy per clock, 45 conditions) | not built | `python -m mcs.unmet --show brief:cla_sweep` |
@@ -112,6 +170,7 @@ Written by `python -m mcs.unmet --write` from spec.toml and the committed result
 | brief:adiabatic_gates | the 2N-2N2P release: its gates, built and signed off | not built | `python -m mcs.unmet --show brief:adiabatic_gates` |
 | brief:adiabatic_clocks | the four sine power clocks of 2N-2N2P | not built | `python -m mcs.unmet --show brief:adiabatic_clocks` |
 | brief:adiabatic_vs_tspc | 2N-2N2P compared with TSPC at matched frequency | not built | `python -m mcs.unmet --show brief:adiabatic_vs_tspc` |
+| brief:record_neighbours | mcs.record check shows each record's sizes beat every single move the loop makes from them (a size moved to another of the loop's own values is caught today only through the energy, delay, area or lowest supply it changes) | not built | `python -m mcs.unmet --show brief:record_neighbours` |
 | brief:holding_dff | a holding D flop without reset (keepers on every dynamic node, docs/holding_cells.md) in the library with every view, routed in a block: drawn, signed off and sized in docs/pending/mcs_dfftspck_1, not yet characterised; the previous keeper flop did not hold with D at every phase and failed the phase-covering sign-off at mos_ss 0.972 V 125 C, and left the library | not built | `python -m mcs.unmet --show brief:holding_dff` |
 | brief:holding_reset_dff | a holding reset flop in the library, routed in a block (ripple8's slow stages): mcs_dfrtspck_1 is drawn, signed off, sized and characterised (docs/pending/mcs_dfrtspck_1) but the router finds no access point on its D pin (DRT-0073 in ripple8 and everycell), so ripple8's slow stages are the kit's static flop | not built | `python -m mcs.unmet --show brief:holding_reset_dff` |
 | brief:holding_div2 | a holding divide-by-2 in the library with every view, routed in a block: mcs_div2tspck_1 is drawn, signed off and sized (docs/pending/mcs_div2tspck_1), not yet characterised nor routed | not built | `python -m mcs.unmet --show brief:holding_div2` |
@@ -124,4 +183,3 @@ Written by `python -m mcs.unmet --write` from spec.toml and the committed result
 | target:dff_clkq_vs_kit | a D flop's CLK->Q / sg13g2_dfrbp_1 at tt 1.2 V 25 C, 50 ps 20-80 % clock, 5 fF (the better of our D flops, the worse of rise and fall): <= 0.6 | 1.06 (mcs_dfrtspc_2: rise 176.3 / 208.4 ps, fall 197.4 / 186.1 ps (sg13g2_dfrbp_1): the worse 1.06) | `python -m mcs.unmet --show target:dff_clkq_vs_kit` |
 | target:holding_cells_10ms | holding cells hold a stopped clock for low_clock.hold_period_s at both low_clock conditions, D changing at every phase: == 1 | 0 (reports/low_clock.json: holding_cells_hold_all_phases = False) | `python -m mcs.unmet --show target:holding_cells_10ms` |
 | target:kit_flop_hold | the characteriser on sg13g2_dfrbpq_1: hold points within 10 % (or 10 ps) of the kit's Liberty, fraction: >= 1 | 0.75 (24/32 hold points within 10 % or 10 ps (lib/char/sg13g2_dfrbpq_1_typ.json against the kit's Liberty)) | `python -m mcs.unmet --show target:kit_flop_hold` |
-| target:kit_flop_transition | the characteriser on sg13g2_dfrbpq_1: transition points within 10 % of the kit's Liberty, fraction: >= 1 | 0.857 (84/98 transition points within 10 % (lib/char/sg13g2_dfrbpq_1_typ.json against the kit's Liberty)) | `python -m mcs.unmet --show target:kit_flop_transition` |

@@ -56,17 +56,17 @@ CLK->Q at CLK slew 0.0186 ns, ps (rise / fall):
 
 | corner | 1 fF | 23.4 fF | 39 fF | 64.8 fF | 108 fF | 180 fF | 300 fF |
 |---|---|---|---|---|---|---|---|
-| typ | 91.1 / 156.1 | 321.6 / 287.6 | 477.8 / 373.6 | 735.8 / 515.5 | 1167.6 / 752.8 | 1887.1 / 1148.3 | 3086.2 / 1807.3 |
-| slow | 145.9 / 254.2 | 518.5 / 476.5 | 771.4 / 623.2 | 1189.1 / 865.5 | 1888.3 / 1270.8 | 3053.4 / 1945.9 | 4995.2 / 3070.9 |
-| fast | 61.6 / 103.6 | 205.3 / 190.0 | 302.1 / 246.3 | 462.0 / 339.3 | 729.5 / 495.0 | 1175.3 / 754.2 | 1918.2 / 1186.2 |
+| typ | 91.3 / 156.3 | 321.8 / 287.7 | 478.1 / 373.7 | 736.1 / 515.6 | 1167.9 / 753.0 | 1887.4 / 1148.4 | 3086.5 / 1807.4 |
+| slow | 146.2 / 254.6 | 518.7 / 476.8 | 771.6 / 623.6 | 1189.4 / 865.8 | 1888.6 / 1271.1 | 3053.7 / 1946.2 | 4995.5 / 3071.2 |
+| fast | 61.8 / 103.7 | 205.4 / 190.0 | 302.3 / 246.4 | 462.1 / 339.4 | 729.6 / 495.0 | 1175.4 / 754.3 | 1918.3 / 1186.3 |
 
 Constraints at D and CLK slew 0.0186 ns, ps; energy per CLK->Q event at 1 fF, fJ; leakage mean, pW:
 
 | corner | setup r/f | hold r/f | min pulse high/low | E rise/fall | leakage |
 |---|---|---|---|---|---|
-| typ | -2.4 / 90.2 | 53.7 / 0.0 | 68.5 / 82.4 | 1.70 / 4.68 | 49.2 |
+| typ | -1.9 / 90.2 | 52.6 / -45.1 | 68.5 / 82.4 | 1.69 / 4.68 | 49.2 |
 | slow | 0.0 / 142.8 | 90.2 / -75.2 | 111.7 / 131.0 | 1.42 / 3.88 | 10981.3 |
-| fast | -3.8 / 58.3 | 35.7 / -30.1 | 50.0 / 54.7 | 1.95 / 5.54 | 114.6 |
+| fast | -3.8 / 58.3 | 35.7 / -30.1 | 50.0 / 54.7 | 1.94 / 5.54 | 114.6 |
 
 ## Sign-off (`python -m mcs.verify mcs_dfftspc_1`)
 
@@ -98,6 +98,16 @@ Dynamic nodes must be refreshed: below this clock the sign-off bench fails on th
 | mos_ss_1.08V_125C | 0.07937 MHz | 1.26e-05 s | 1.41e-05 s | after_rise, divide_by_2 |
 | mos_ff_1.32V_125C | 3.984 MHz | 2.51e-07 s | 2.82e-07 s | after_rise, divide_by_2 |
 
-## Side by side with sg13g2_dfrbpq_1
+## Side by side with sg13g2_dfrbpq_1 (typ, same characteriser and bench)
 
-Not shown: lib/char/sg13g2_dfrbpq_1_typ.json is missing or was made by another characteriser version (`python -m mcs.views --kit-report` renews it).
+| quantity | mcs_dfftspc_1 | sg13g2_dfrbpq_1 | unit |
+|---|---|---|---|
+| area | 18.144 | 48.989 | um2 |
+| CLK->Q rise (0.0186 ns, 1 fF) | 91.3 | 146.4 | ps |
+| CLK->Q fall (0.0186 ns, 1 fF) | 156.3 | 141.4 | ps |
+| setup rise (0.0186 ns) | -1.9 | 120.3 | ps |
+| setup fall (0.0186 ns) | 90.2 | 116.5 | ps |
+| hold rise (0.0186 ns) | 52.6 | -48.9 | ps |
+| hold fall (0.0186 ns) | -45.1 | -22.6 | ps |
+| energy per cycle (SEQ10 bench, 1 GHz, 5 fF) | 15.30 | 44.21 | fJ |
+| leakage (mean over states) | 49.2 | 501.9 | pW |

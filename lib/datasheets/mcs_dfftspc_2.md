@@ -56,17 +56,17 @@ CLK->Q at CLK slew 0.0186 ns, ps (rise / fall):
 
 | corner | 1 fF | 23.4 fF | 39 fF | 64.8 fF | 108 fF | 180 fF | 300 fF |
 |---|---|---|---|---|---|---|---|
-| typ | 103.0 / 171.2 | 226.9 / 249.3 | 305.8 / 293.4 | 435.4 / 364.9 | 651.6 / 483.9 | 1011.6 / 681.9 | 1611.3 / 1011.5 |
-| slow | 166.5 / 278.4 | 366.7 / 408.1 | 494.4 / 482.9 | 704.1 / 604.8 | 1054.2 / 808.0 | 1637.1 / 1145.9 | 2608.2 / 1708.6 |
-| fast | 70.3 / 112.9 | 148.9 / 164.2 | 197.9 / 193.1 | 278.2 / 240.0 | 412.3 / 318.0 | 635.3 / 447.7 | 1006.9 / 663.8 |
+| typ | 103.5 / 171.4 | 227.4 / 249.5 | 306.4 / 293.5 | 435.9 / 365.0 | 652.2 / 484.1 | 1012.2 / 682.0 | 1611.9 / 1011.7 |
+| slow | 167.2 / 278.7 | 367.4 / 408.4 | 495.1 / 483.2 | 704.8 / 605.1 | 1055.0 / 808.3 | 1637.9 / 1146.2 | 2609.0 / 1709.0 |
+| fast | 70.6 / 113.0 | 149.2 / 164.3 | 198.3 / 193.2 | 278.7 / 240.0 | 412.7 / 318.0 | 635.7 / 447.8 | 1007.3 / 663.9 |
 
 Constraints at D and CLK slew 0.0186 ns, ps; energy per CLK->Q event at 1 fF, fJ; leakage mean, pW:
 
 | corner | setup r/f | hold r/f | min pulse high/low | E rise/fall | leakage |
 |---|---|---|---|---|---|
-| typ | 0.5 / 89.9 | 56.7 / 0.0 | 87.0 / 87.0 | 3.38 / 6.50 | 60.6 |
+| typ | 0.0 / 90.2 | 56.4 / -45.1 | 87.0 / 87.0 | 3.37 / 6.51 | 60.6 |
 | slow | 3.8 / 142.8 | 97.7 / -75.2 | 140.7 / 131.0 | 2.75 / 5.31 | 10989.7 |
-| fast | 0.0 / 58.3 | 39.5 / -30.1 | 63.9 / 54.7 | 4.09 / 7.88 | 144.1 |
+| fast | 0.0 / 58.3 | 39.5 / -30.1 | 63.9 / 54.7 | 4.08 / 7.88 | 144.1 |
 
 ## Sign-off (`python -m mcs.verify mcs_dfftspc_2`)
 
@@ -98,6 +98,16 @@ Dynamic nodes must be refreshed: below this clock the sign-off bench fails on th
 | mos_ss_1.08V_125C | 0.07937 MHz | 1.26e-05 s | 1.41e-05 s | after_rise, divide_by_2 |
 | mos_ff_1.32V_125C | 3.984 MHz | 2.51e-07 s | 2.82e-07 s | after_rise, divide_by_2 |
 
-## Side by side with sg13g2_dfrbpq_1
+## Side by side with sg13g2_dfrbpq_1 (typ, same characteriser and bench)
 
-Not shown: lib/char/sg13g2_dfrbpq_1_typ.json is missing or was made by another characteriser version (`python -m mcs.views --kit-report` renews it).
+| quantity | mcs_dfftspc_2 | sg13g2_dfrbpq_1 | unit |
+|---|---|---|---|
+| area | 19.958 | 48.989 | um2 |
+| CLK->Q rise (0.0186 ns, 1 fF) | 103.5 | 146.4 | ps |
+| CLK->Q fall (0.0186 ns, 1 fF) | 171.4 | 141.4 | ps |
+| setup rise (0.0186 ns) | 0.0 | 120.3 | ps |
+| setup fall (0.0186 ns) | 90.2 | 116.5 | ps |
+| hold rise (0.0186 ns) | 56.4 | -48.9 | ps |
+| hold fall (0.0186 ns) | -45.1 | -22.6 | ps |
+| energy per cycle (SEQ10 bench, 1 GHz, 5 fF) | 16.54 | 44.21 | fJ |
+| leakage (mean over states) | 60.6 | 501.9 | pW |

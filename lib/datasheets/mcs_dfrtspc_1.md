@@ -14,7 +14,7 @@ CLK slew limit: 1.263 ns (20-80 %), the Liberty max_transition of CLK at every c
 ## Pins
 | pin | direction | capacitance (typ) pF |
 |---|---|---|
-| CLK | I | 0.0032834 |
+| CLK | I | 0.0032835 |
 | D | I | 0.0020553 |
 | RESET_B | I | 0.0036886 |
 | Q | O |  |
@@ -60,17 +60,17 @@ CLK->Q at CLK slew 0.0186 ns, ps (rise / fall):
 
 | corner | 1 fF | 23.4 fF | 39 fF | 64.8 fF | 108 fF | 180 fF | 300 fF |
 |---|---|---|---|---|---|---|---|
-| typ | 124.8 / 171.5 | 361.1 / 305.2 | 517.6 / 391.5 | 775.8 / 533.5 | 1207.7 / 771.1 | 1927.3 / 1166.7 | 3126.5 / 1825.8 |
-| slow | 205.7 / 280.6 | 588.0 / 506.2 | 841.4 / 653.3 | 1259.4 / 895.9 | 1958.9 / 1301.5 | 3124.1 / 1976.9 | 5066.0 / 3102.1 |
-| fast | 82.6 / 112.9 | 230.8 / 200.8 | 327.9 / 257.4 | 487.9 / 350.5 | 755.5 / 506.2 | 1201.3 / 765.6 | 1944.2 / 1197.6 |
+| typ | 125.2 / 171.7 | 361.5 / 305.4 | 518.0 / 391.6 | 776.3 / 533.7 | 1208.2 / 771.2 | 1927.8 / 1166.8 | 3127.0 / 1825.9 |
+| slow | 206.1 / 281.0 | 588.5 / 506.6 | 841.9 / 653.7 | 1259.9 / 896.3 | 1959.4 / 1301.8 | 3124.6 / 1977.2 | 5066.5 / 3102.5 |
+| fast | 82.7 / 113.0 | 231.1 / 200.9 | 328.1 / 257.5 | 488.1 / 350.6 | 755.7 / 506.3 | 1201.5 / 765.6 | 1944.4 / 1197.7 |
 
 Constraints at D and CLK slew 0.0186 ns, ps; energy per CLK->Q event at 1 fF, fJ; leakage mean, pW:
 
 | corner | setup r/f | hold r/f | min pulse high/low | E rise/fall | leakage |
 |---|---|---|---|---|---|
-| typ | 15.0 / 84.6 | 50.7 / -52.6 | 105.5 / 82.4 | 1.15 / 4.45 | 79.4 |
+| typ | 15.0 / 84.6 | 50.7 / -52.6 | 105.5 / 82.4 | 1.14 / 4.46 | 79.4 |
 | slow | 33.8 / 131.6 | 86.5 / -78.9 | 169.6 / 131.0 | 0.96 / 3.69 | 341.9 |
-| fast | 7.5 / 54.5 | 31.9 / -33.8 | 73.2 / 54.7 | 1.34 / 5.30 | 179.7 |
+| fast | 7.5 / 54.5 | 31.9 / -33.8 | 73.2 / 54.7 | 1.33 / 5.32 | 179.7 |
 
 RESET_B arcs at RESET_B and CLK slew 0.0186 ns, ps: clear (RESET_B falling -> Q falling, 1 fF), recovery and removal (release against the rising CLK), minimum low pulse:
 
@@ -110,6 +110,16 @@ Dynamic nodes must be refreshed: below this clock the sign-off bench fails on th
 | mos_ss_1.08V_125C | 0.1779 MHz | 5.62e-06 s | 6.31e-06 s | simulation failed: bench.cir: ngspice rc=1: doAnalyses: TRAN:  Timestep too small; time = 6.22903e-06, timestep = 7.8875e-20: trouble with node "out5_q"; Error: incomplete or empty netlist |
 | mos_ff_1.32V_125C | 7.937 MHz | 1.26e-07 s | 1.41e-07 s | after_rise, divide_by_2 |
 
-## Side by side with sg13g2_dfrbpq_1
+## Side by side with sg13g2_dfrbpq_1 (typ, same characteriser and bench)
 
-Not shown: lib/char/sg13g2_dfrbpq_1_typ.json is missing or was made by another characteriser version (`python -m mcs.views --kit-report` renews it).
+| quantity | mcs_dfrtspc_1 | sg13g2_dfrbpq_1 | unit |
+|---|---|---|---|
+| area | 21.773 | 48.989 | um2 |
+| CLK->Q rise (0.0186 ns, 1 fF) | 125.2 | 146.4 | ps |
+| CLK->Q fall (0.0186 ns, 1 fF) | 171.7 | 141.4 | ps |
+| setup rise (0.0186 ns) | 15.0 | 120.3 | ps |
+| setup fall (0.0186 ns) | 84.6 | 116.5 | ps |
+| hold rise (0.0186 ns) | 50.7 | -48.9 | ps |
+| hold fall (0.0186 ns) | -52.6 | -22.6 | ps |
+| energy per cycle (SEQ10 bench, 1 GHz, 5 fF) | 16.06 | 44.21 | fJ |
+| leakage (mean over states) | 79.4 | 501.9 | pW |

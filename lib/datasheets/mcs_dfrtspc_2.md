@@ -60,17 +60,17 @@ CLK->Q at CLK slew 0.0186 ns, ps (rise / fall):
 
 | corner | 1 fF | 23.4 fF | 39 fF | 64.8 fF | 108 fF | 180 fF | 300 fF |
 |---|---|---|---|---|---|---|---|
-| typ | 139.6 / 165.6 | 236.2 / 234.7 | 288.7 / 274.2 | 372.4 / 338.2 | 510.6 / 444.7 | 739.9 / 621.5 | 1121.5 / 915.9 |
-| slow | 229.1 / 266.1 | 383.4 / 380.2 | 466.4 / 447.0 | 598.6 / 555.7 | 816.9 / 736.8 | 1179.2 / 1037.7 | 1781.9 / 1538.7 |
-| fast | 94.4 / 110.7 | 157.8 / 156.3 | 191.5 / 182.3 | 244.6 / 224.4 | 331.9 / 294.3 | 476.4 / 410.5 | 716.7 / 603.8 |
+| typ | 140.3 / 165.8 | 237.0 / 234.9 | 289.5 / 274.4 | 373.2 / 338.4 | 511.4 / 444.9 | 740.8 / 621.7 | 1122.4 / 916.1 |
+| slow | 230.1 / 266.5 | 384.4 / 380.6 | 467.4 / 447.4 | 599.6 / 556.2 | 818.0 / 737.2 | 1180.2 / 1038.2 | 1782.9 / 1539.2 |
+| fast | 94.9 / 110.8 | 158.4 / 156.4 | 192.1 / 182.4 | 245.2 / 224.5 | 332.4 / 294.4 | 476.9 / 410.6 | 717.2 / 603.9 |
 
 Constraints at D and CLK slew 0.0186 ns, ps; energy per CLK->Q event at 1 fF, fJ; leakage mean, pW:
 
 | corner | setup r/f | hold r/f | min pulse high/low | E rise/fall | leakage |
 |---|---|---|---|---|---|
-| typ | 13.2 / 88.3 | 52.6 / -52.6 | 124.0 / 77.8 | 3.90 / 7.41 | 134.8 |
+| typ | 13.2 / 88.3 | 52.6 / -52.6 | 124.0 / 77.8 | 3.89 / 7.43 | 134.8 |
 | slow | 30.1 / 135.3 | 90.2 / -82.7 | 208.2 / 111.7 | 3.12 / 6.03 | 632.2 |
-| fast | 5.6 / 56.4 | 35.7 / -35.7 | 87.0 / 50.0 | 4.99 / 9.05 | 299.5 |
+| fast | 5.6 / 56.4 | 35.7 / -35.7 | 87.0 / 50.0 | 4.98 / 9.07 | 299.5 |
 
 RESET_B arcs at RESET_B and CLK slew 0.0186 ns, ps: clear (RESET_B falling -> Q falling, 1 fF), recovery and removal (release against the rising CLK), minimum low pulse:
 
@@ -110,6 +110,16 @@ Dynamic nodes must be refreshed: below this clock the sign-off bench fails on th
 | mos_ss_1.08V_125C | 0.1779 MHz | 5.62e-06 s | 6.31e-06 s | divide_by_2 |
 | mos_ff_1.32V_125C | 7.937 MHz | 1.26e-07 s | 1.41e-07 s | divide_by_2 |
 
-## Side by side with sg13g2_dfrbpq_1
+## Side by side with sg13g2_dfrbpq_1 (typ, same characteriser and bench)
 
-Not shown: lib/char/sg13g2_dfrbpq_1_typ.json is missing or was made by another characteriser version (`python -m mcs.views --kit-report` renews it).
+| quantity | mcs_dfrtspc_2 | sg13g2_dfrbpq_1 | unit |
+|---|---|---|---|
+| area | 23.587 | 48.989 | um2 |
+| CLK->Q rise (0.0186 ns, 1 fF) | 140.3 | 146.4 | ps |
+| CLK->Q fall (0.0186 ns, 1 fF) | 165.8 | 141.4 | ps |
+| setup rise (0.0186 ns) | 13.2 | 120.3 | ps |
+| setup fall (0.0186 ns) | 88.3 | 116.5 | ps |
+| hold rise (0.0186 ns) | 52.6 | -48.9 | ps |
+| hold fall (0.0186 ns) | -52.6 | -22.6 | ps |
+| energy per cycle (SEQ10 bench, 1 GHz, 5 fF) | 18.90 | 44.21 | fJ |
+| leakage (mean over states) | 134.8 | 501.9 | pW |

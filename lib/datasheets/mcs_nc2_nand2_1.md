@@ -79,9 +79,9 @@ CLK slew limit (20-80 %, the Liberty max_transition of CLK): typ 0.6408 ns, slow
 
 | corner | pin caps fF | leakage pW: mean (least, most) over held states | internal energy fJ/cycle |
 |---|---|---|---|
-| typ | A 2.17, B 2.60, CLK 1.30 | 60.2 (16.7, 103.6) | 1.06 |
-| slow | A 2.10, B 2.49, CLK 1.27 | 123.1 (21.4, 224.8) | 0.88 |
-| fast | A 2.25, B 2.72, CLK 1.33 | 212.0 (35.1, 388.9) | 1.27 |
+| typ | A 2.43, B 2.52, CLK 1.40 | 60.2 (16.7, 103.6) | 1.63 |
+| slow | A 2.34, B 2.42, CLK 1.37 | 123.1 (21.4, 224.8) | 1.36 |
+| fast | A 2.54, B 2.65, CLK 1.44 | 212.0 (35.1, 388.9) | 1.96 |
 
 ## Lowest working clock at 125 C (not checked by STA)
 

@@ -69,9 +69,9 @@ Delays are the slowest transition of each kind in the 10-bit sequence, from the 
 | corner | arc | delay ps | transition ps |
 |---|---|---|---|
 | typ | CLK -> Y rise | 595.4 | 697.0 |
-| typ | CLK -> Y fall | 302.2 | 346.9 |
+| typ | CLK -> Y fall | 302.3 | 346.9 |
 | slow | CLK -> Y rise | 946.0 | 1123.4 |
-| slow | CLK -> Y fall | 493.5 | 591.9 |
+| slow | CLK -> Y fall | 493.6 | 591.9 |
 | fast | CLK -> Y rise | 378.7 | 433.1 |
 | fast | CLK -> Y fall | 210.8 | 236.2 |
 
@@ -79,9 +79,9 @@ CLK slew limit (20-80 %, the Liberty max_transition of CLK): typ 0.6408 ns, slow
 
 | corner | pin caps fF | leakage pW: mean (least, most) over held states | internal energy fJ/cycle |
 |---|---|---|---|
-| typ | A 1.76, B 1.63, CLK 0.92 | 18.4 (13.0, 23.8) | 0.83 |
-| slow | A 1.70, B 1.58, CLK 0.90 | 40.0 (19.1, 61.0) | 0.68 |
-| fast | A 1.84, B 1.70, CLK 0.94 | 60.1 (30.1, 90.0) | 1.01 |
+| typ | A 1.75, B 1.67, CLK 0.91 | 18.4 (13.0, 23.8) | 1.37 |
+| slow | A 1.69, B 1.61, CLK 0.89 | 40.0 (19.1, 61.0) | 1.12 |
+| fast | A 1.84, B 1.76, CLK 0.93 | 60.1 (30.1, 90.0) | 1.66 |
 
 ## Lowest working clock at 125 C (not checked by STA)
 

@@ -68,20 +68,20 @@ Delays are the slowest transition of each kind in the 10-bit sequence, from the 
 
 | corner | arc | delay ps | transition ps |
 |---|---|---|---|
-| typ | CLK -> Y rise | 288.9 | 345.9 |
+| typ | CLK -> Y rise | 294.9 | 351.9 |
 | typ | CLK -> Y fall | 325.3 | 341.9 |
-| slow | CLK -> Y rise | 436.9 | 539.4 |
+| slow | CLK -> Y rise | 446.1 | 548.0 |
 | slow | CLK -> Y fall | 527.5 | 584.4 |
-| fast | CLK -> Y rise | 191.7 | 219.5 |
+| fast | CLK -> Y rise | 195.5 | 223.8 |
 | fast | CLK -> Y fall | 228.7 | 232.2 |
 
 CLK slew limit (20-80 %, the Liberty max_transition of CLK): typ 0.6408 ns, slow 0.6408 ns, fast 0.3294 ns; the tables stop there (a slower clock ramp fails the sequence or lies beyond the library's clock index).
 
 | corner | pin caps fF | leakage pW: mean (least, most) over held states | internal energy fJ/cycle |
 |---|---|---|---|
-| typ | A 1.75, B 2.10, CLK 1.22 | 32.2 (28.2, 36.3) | -2.39 |
-| slow | A 1.68, B 2.02, CLK 1.18 | 95.1 (20.6, 169.7) | -1.91 |
-| fast | A 1.82, B 2.20, CLK 1.26 | 88.9 (68.5, 109.4) | -2.90 |
+| typ | A 1.90, B 2.04, CLK 1.23 | 32.2 (28.2, 36.3) | 1.27 |
+| slow | A 1.83, B 1.95, CLK 1.19 | 95.1 (20.6, 169.7) | 1.05 |
+| fast | A 1.99, B 2.14, CLK 1.27 | 88.9 (68.5, 109.4) | 1.52 |
 
 ## Lowest working clock at 125 C (not checked by STA)
 

@@ -69,19 +69,19 @@ Delays are the slowest transition of each kind in the 10-bit sequence, from the 
 | corner | arc | delay ps | transition ps |
 |---|---|---|---|
 | typ | CLK -> Y rise | 328.6 | 397.5 |
-| typ | CLK -> Y fall | 197.0 | 191.6 |
-| slow | CLK -> Y rise | 500.8 | 617.6 |
-| slow | CLK -> Y fall | 306.7 | 325.9 |
-| fast | CLK -> Y rise | 214.9 | 252.8 |
-| fast | CLK -> Y fall | 141.2 | 128.4 |
+| typ | CLK -> Y fall | 199.4 | 191.9 |
+| slow | CLK -> Y rise | 500.9 | 617.6 |
+| slow | CLK -> Y fall | 310.8 | 326.5 |
+| fast | CLK -> Y rise | 215.0 | 252.8 |
+| fast | CLK -> Y fall | 142.7 | 128.6 |
 
 CLK slew limit (20-80 %, the Liberty max_transition of CLK): typ 0.6408 ns, slow 0.6408 ns, fast 0.3294 ns; the tables stop there (a slower clock ramp fails the sequence or lies beyond the library's clock index).
 
 | corner | pin caps fF | leakage pW: mean (least, most) over held states | internal energy fJ/cycle |
 |---|---|---|---|
-| typ | A 2.34, B 1.70, CLK 1.47 | 41.8 (23.2, 60.4) | 1.42 |
-| slow | A 2.23, B 1.65, CLK 1.44 | 124.5 (88.6, 160.4) | 1.16 |
-| fast | A 2.46, B 1.75, CLK 1.50 | 113.4 (67.3, 159.5) | 1.74 |
+| typ | A 2.34, B 1.91, CLK 1.53 | 41.8 (23.2, 60.4) | 0.12 |
+| slow | A 2.23, B 1.84, CLK 1.49 | 124.5 (88.6, 160.4) | 0.11 |
+| fast | A 2.46, B 1.99, CLK 1.57 | 113.4 (67.3, 159.5) | 0.17 |
 
 ## Lowest working clock at 125 C (not checked by STA)
 
