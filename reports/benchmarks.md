@@ -87,6 +87,11 @@ sign-off and the test suite again and adds two rows to the table.
 | test suite, 523 tests, 8 workers | `pytest -q -n 8 tests` | 563 s | 18:25, only this job |
 | leakage of every cell and corner recharacterised (transient to 10 us, four histories per input state; every other batch cached) | `python -m mcs.views --jobs 6` | 4 min 5 s (flops 138 s, bench cells 106 s) | 2026-12-17 19:45, cores 2-7 |
 | leakage tests: the case, every cell's states against a re-simulation, the gates | `pytest -q tests/test_leakage.py -n 6` | 4 min 46 s (12 min CPU) | 19:55, cores 2-7 |
+| flop delay batches recharacterised with D moved in both clock phases (84 batches, 20 half periods each, every other batch cached) | `python -m mcs.views --jobs 4` beside a second process walking the batches from the other end on 3 cores | 2045 s | 2026-12-17 21:58-22:34, cores 1-7 |
+| the kit's sg13g2_dfrbpq_1 characterised anew (characteriser version 4, typ, all 28 batches) | `python -m mcs.views --kit-report --jobs 3` | 617 s | 2026-12-17 23:03-23:13, cores 5-7 |
+| the four two-input C2MOS latch stages recharacterised on their own sequence plus every change of f (19 cycles per point, 3 corners) | `python -m mcs.views --jobs 4` with two of the cells on 3 more cores | 957 s | 2026-12-17 23:14-23:30, cores 1-7 |
+| LVS damages (every logic cell's W one grid step either way, two ports exchanged, the case) and the unmet-list tests | `pytest -q tests/test_lvsdamage.py tests/test_unmet.py` | 1319 s on one core beside 7 ngspice runs (about 90 KLayout LVS runs of 5-7 s) | 2026-12-17 22:22-22:44, core 0 |
+| every check of the library (arc at each timed cell's most asymmetric point, flop setup and hold, corner order, edge sense) from the crosscheck cache | `python -m mcs.crosscheck library --write` | 0.5 s cached; a flop's references alone 2-4 min | 2026-12-17 23:30 |
 
 The rows before 2026-12-16 08:10 were measured with ngspice's default
 OpenMP threads: with one ngspice per core, each run then took 5 to 27 times
