@@ -15,9 +15,9 @@ gate-level simulation's VCD (zero-delay, so no glitch power). Wall times are one
 | kit | typ | 573.35 | 1.6709 | 3038.8 | 125.565 | 0 errors | match | PASS counts 600 edges | 48 / 103 |
 | kit | slow | 573.35 | 1.4779 | 1915.4 | 102.085 | 0 errors | match | PASS counts 600 edges | 48 / 103 |
 | kit | fast | 573.35 | 1.7837 | 4622.2 | 154.937 | 0 errors | match | PASS counts 600 edges | 48 / 103 |
-| ours | typ | 518.92 | 1.6526 | 2878.6 | 66.164 | 0 errors | match | PASS counts 600 edges | 52 / 123 |
-| ours | slow | 518.92 | 1.4377 | 1778.4 | 52.8 | 0 errors | match | PASS counts 600 edges | 52 / 123 |
-| ours | fast | 518.92 | 1.7744 | 4433.6 | 82.964 | 0 errors | match | PASS counts 600 edges | 52 / 123 |
+| ours | typ | 518.92 | 1.6522 | 2875.4 | 66.172 | 0 errors | match | PASS counts 600 edges | 38 / 76 |
+| ours | slow | 518.92 | 1.4373 | 1777.0 | 52.8 | 0 errors | match | PASS counts 600 edges | 38 / 76 |
+| ours | fast | 518.92 | 1.7743 | 4430.2 | 82.973 | 0 errors | match | PASS counts 600 edges | 38 / 76 |
 
 - kit: `python -m mcs.flow ripple8 --lib kit --corner typ --corner slow --corner fast`; masters: sg13g2_buf_1, sg13g2_dfrbpq_1, sg13g2_fill_1, sg13g2_fill_2, sg13g2_inv_2
 - ours: `python -m mcs.flow ripple8 --lib ours --corner typ --corner slow --corner fast`; masters: mcs_dfrtspc_1, sg13g2_buf_1, sg13g2_dfrbpq_1, sg13g2_fill_1, sg13g2_fill_2, sg13g2_inv_2
@@ -57,9 +57,9 @@ Transistor-level confirmation (`python -m mcs.slowstage`, the fast figure): the 
 | kit | typ | 927.16 | 0.9506 | 952.9 | 386.739 | 0 errors | match | PASS divides by 64, 127, 101, 69 | 59 / 126 |
 | kit | slow | 927.16 | 0.3332 | 599.9 | 310.541 | 0 errors | match | PASS divides by 64, 127, 101, 69 | 59 / 126 |
 | kit | fast | 927.16 | 1.312 | 1453.5 | 479.154 | 0 errors | match | PASS divides by 64, 127, 101, 69 | 59 / 126 |
-| ours | typ | 326.59 | 1.4999 | 1999.5 | 27.068 | 0 errors | match | PASS divides by 64, 127, 101, 69 | 55 / 120 |
-| ours | slow | 326.59 | 1.1852 | 1227.3 | 21.808 | 0 errors | match | PASS divides by 64, 127, 101, 69 | 55 / 120 |
-| ours | fast | 326.59 | 1.676 | 3086.6 | 33.229 | 0 errors | match | PASS divides by 64, 127, 101, 69 | 55 / 120 |
+| ours | typ | 326.59 | 1.4999 | 1999.5 | 27.068 | 0 errors | match | PASS divides by 64, 127, 101, 69 | 40 / 78 |
+| ours | slow | 326.59 | 1.1852 | 1227.3 | 21.808 | 0 errors | match | PASS divides by 64, 127, 101, 69 | 40 / 78 |
+| ours | fast | 326.59 | 1.676 | 3086.6 | 33.229 | 0 errors | match | PASS divides by 64, 127, 101, 69 | 40 / 78 |
 
 - kit: `python -m mcs.flow pdiv --lib kit --corner typ --corner slow --corner fast`; masters: sg13g2_a21o_1, sg13g2_a21oi_1, sg13g2_a221oi_1, sg13g2_buf_1, sg13g2_buf_4, sg13g2_dfrbpq_1, sg13g2_fill_1, sg13g2_fill_2, sg13g2_inv_1, sg13g2_nand2_1, sg13g2_nand3_1, sg13g2_nor2b_1, sg13g2_nor3_1, sg13g2_nor4_2, sg13g2_o21ai_1, sg13g2_or2_1, sg13g2_or2_2, sg13g2_or4_1, sg13g2_tiehi, sg13g2_xnor2_1, sg13g2_xor2_1
 - ours: `python -m mcs.flow pdiv --lib ours --corner typ --corner slow --corner fast`; masters: mcs_div23_1, sg13g2_buf_1, sg13g2_fill_1, sg13g2_fill_2, sg13g2_inv_2, sg13g2_tielo
@@ -104,7 +104,7 @@ Transistor-level confirmation (`python -m mcs.slowstage`, the fast figure): the 
 
 | lib | corner | cell area um2 | worst slack ns | fmax MHz | power uW | DRC | LVS | gate-level sim | flow / total s |
 |---|---|---|---|---|---|---|---|---|---|
-| ours | typ | 540.69 | 0.3812 | 617.7 | 303.799 | 0 errors | match | PASS routed = RTL on 200 cycles | 60 / 123 |
+| ours | typ | 540.69 | 0.3808 | 617.6 | 305.297 | 0 errors | match | PASS routed = RTL on 200 cycles | 41 / 75 |
 
 - ours: `python -m mcs.flow everycell --lib ours --corner typ`; masters: mcs_clkbuf_1, mcs_clkbuf_2, mcs_dfftspc_1, mcs_dfftspc_2, mcs_dfrtspc_1, mcs_dfrtspc_2, mcs_div23_1, mcs_div2tspc_1, mcs_div45_1, mcs_fill_1, mcs_fill_2, mcs_fill_4, mcs_nc2_inv_1, mcs_nc2_nand2_1, mcs_nc2_nor2_1, mcs_nc_inv_1, mcs_nc_nand2_1, mcs_nc_nor2_1, mcs_pc2_inv_1, mcs_pc2_nand2_1, mcs_pc2_nor2_1, mcs_pc_inv_1, mcs_pc_nand2_1, mcs_pc_nor2_1, mcs_tap, sg13g2_buf_1, sg13g2_dlygate4sd3_1, sg13g2_inv_4, sg13g2_xor2_1
 

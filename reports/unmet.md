@@ -177,7 +177,7 @@ Written by `python -m mcs.unmet --write` from spec.toml and the committed result
 | brief:div23_reset | a 2/3 cell with reset (RESET_B: FOUT = 0, MODOUT_B = 1) whose chain divides right from its first output period after release, over its whole ratio range, post-layout at typ and slow | from_reset_pass = False | `python -m mcs.unmet --show brief:div23_reset` |
 | brief:holding_div23 | a holding 2/3 cell with reset (keepers on every dynamic node) for a divider chain's last cells, through the full path | not built | `python -m mcs.unmet --show brief:holding_div23` |
 | target:div2_toggle_vs_kit | fastest divide-by-2 toggle limit / the kit's sg13g2_dfrbp_1 (QN to D), same bench (50 ps 20-80 % clock, 5 fF), tt 1.2 V 25 C and ss 1.08 V 125 C, each: >= 1.5 | 0.986 (typ: mcs_dfftspc_2+inv 3.57 GHz / sg13g2_dfrbp_1+qn 3.62 GHz = 0.99; slow: mcs_dfftspc_2+inv 2.25 GHz / sg13g2_dfrbp_1+qn 2.25 GHz = 1.00) | `python -m mcs.unmet --show target:div2_toggle_vs_kit` |
-| target:ripple8_fmax_vs_kit | ripple8 block fmax ours / kit, typ and slow, each: >= 1.5 | 0.928 (typ: ours 2878.6 / kit 3038.8 = 0.95; slow: ours 1778.4 / kit 1915.4 = 0.93) | `python -m mcs.unmet --show target:ripple8_fmax_vs_kit` |
+| target:ripple8_fmax_vs_kit | ripple8 block fmax ours / kit, typ and slow, each: >= 1.5 | 0.928 (typ: ours 2875.4 / kit 3038.8 = 0.95; slow: ours 1777.0 / kit 1915.4 = 0.93) | `python -m mcs.unmet --show target:ripple8_fmax_vs_kit` |
 | target:ripple8_area_vs_kit | ripple8 block cell area ours / kit: <= 0.5 | 0.905 (typ: ours 518.92 / kit 573.35 = 0.91) | `python -m mcs.unmet --show target:ripple8_area_vs_kit` |
 | target:dff1_area | drive-1 D flop area, um2 (smallest drive-1 D flop of ours): <= 14.7 | 18.1 (mcs_dfftspc_1 18.14 um2 (lib/mcs_sg13g2_stdcell.lef)) | `python -m mcs.unmet --show target:dff1_area` |
 | target:dff_clkq_vs_kit | a D flop's CLK->Q / sg13g2_dfrbp_1 at tt 1.2 V 25 C, 50 ps 20-80 % clock, 5 fF (the better of our D flops, the worse of rise and fall): <= 0.6 | 1.06 (mcs_dfrtspc_2: rise 176.3 / 208.4 ps, fall 197.4 / 186.1 ps (sg13g2_dfrbp_1): the worse 1.06) | `python -m mcs.unmet --show target:dff_clkq_vs_kit` |
