@@ -99,11 +99,13 @@ mcs/holdtime.py             lowest working clock at 125 C;  mcs/chain.py  presca
 spec.toml, mcs/spec.py      the spec and its reader;  mcs/sdc.py  block constraints from it
 mcs/unmet.py                the list of what is not yet met;  mcs/damage.py  damage kinds against their tests
 mcs/xor.py                  no cell equal to a kit cell;  mcs/dc.py  DC test of tap and fills
-mcs/crosscheck.py           Liberty timing entries re-measured on independent, converged decks
+mcs/crosscheck.py           Liberty entries re-measured on independent, converged decks; checks of a library
+mcs/specify.py              the Verilog's specify numbers from the Liberty
 mcs/speed.py                toggle limits and CLK->Q beside the kit's flops (reports/speed.json)
 mcs/slots.py                one tool run per core across all processes of a checkout
 flow/<block>/               a block's RTL, testbench, notes;  flow/lowest_clock.tcl  the lowest-clock check
-tests/cases/                test inputs the project wrote (bad stick files, spec cases)
+tests/cases/                test inputs the project wrote (bad stick files, spec cases, record edits)
+tests/fixtures/             cases taken from elsewhere (c-libstep, c-leakage, c-libdamage, c-lvsdamage)
 ```
 
 Everything under `build/` (GDS, extracted netlists, simulation decks, run
