@@ -22,6 +22,7 @@ cells with findings are rows of the unmet list (tests/test_libcheck.py
 holds the file to what the checks find, both ways).
 """
 import argparse
+import fcntl
 import hashlib
 import json
 import re
@@ -169,14 +170,17 @@ def meas(text, names, work, netlist, name="ref.cir"):
     measured every name is kept."""
     key = hashlib.sha256((text + Path(netlist).read_text()).encode()).hexdigest()[:20]
     path = CACHE / f"{key}.json"
-    if path.exists():
-        return json.loads(path.read_text())
-    work = Path(work)
-    work.mkdir(parents=True, exist_ok=True)
-    (work / name).write_text(text)
-    got = run_meas(work / name, names)
-    write_atomic(path, json.dumps(got))
-    return got
+    CACHE.mkdir(parents=True, exist_ok=True)
+    with open(CACHE / f"{key}.lock", "a") as lock:    # a second caller (another test worker) waits for the first
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if path.exists():
+            return json.loads(path.read_text())
+        work = Path(work)
+        work.mkdir(parents=True, exist_ok=True)
+        (work / name).write_text(text)
+        got = run_meas(work / name, names)
+        write_atomic(path, json.dumps(got))
+        return got
 
 
 def _run(text, work, netlist):

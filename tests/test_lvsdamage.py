@@ -67,13 +67,14 @@ def test_a_width_one_grid_step_off_fails_lvs(cell, sign, tmp_path):
 @pytest.mark.parametrize("cell", LOGIC)
 def test_two_signal_ports_exchanged_fail_lvs(cell, tmp_path):
     """The first two signal ports of the .SUBCKT line exchanged: the deck on
-    the cell alone matches (pins by name); placed by position it fails."""
+    the cell alone matches (pins by name: the case's test shows it through
+    cell_lvs); placed by position it fails."""
     head = lvs.subckt_text(CDL, cell).splitlines()[0]
     ports = head.split()[2:]
     sig = [p for p in ports if p not in lvs.SUPPLIES]
     swapped = [sig[1] if p == sig[0] else sig[0] if p == sig[1] else p for p in ports]
     bad = damaged(tmp_path, cell, head + "\n", " ".join(head.split()[:2] + swapped) + "\n")
-    r = lvs.cell_lvs(gds(cell), bad, cell, tmp_path / "lvs")
+    r = lvs.positional_lvs(gds(cell), bad, cell, lvs.model_ports(cell), tmp_path / "lvs")   # cell_lvs's part that sees it
     assert not r.match, r.summary
 
 
