@@ -210,6 +210,11 @@ DELAY_PAIRS = 2
 STEADY = 0.01
 
 
+def steady(first, second):
+    """Two successive (delay, transition) of one kind agree within STEADY."""
+    return all(abs(b / a - 1) < STEADY for a, b in zip(first, second))
+
+
 def slowest_pair(pairs):
     """(the slowest delay, the slowest transition) of (delay, transition)
     pairs, each kind on its own (as a Liberty table takes them)."""
@@ -253,7 +258,7 @@ def delay_batch(flop, cond, slew, work):
                         raise SimulationError(f"{work}: no Q {key} after clock edge at {e:.3f} ns, load {c} pF")
                     got.append((t50 - e, abs(t80 - t20)))
                 (d0, s0), (d1, s1) = got
-                if abs(d1 / d0 - 1) >= STEADY or abs(s1 / s0 - 1) >= STEADY:
+                if not steady((d0, s0), (d1, s1)):
                     raise SimulationError(f"{work}: Q {key} not steady (D at {f} of the period), load {c} pF: "
                                           f"delay {d0:.4f} then {d1:.4f} ns, transition {s0:.4f} then {s1:.4f} ns")
                 per_phase.append((d1, s1))

@@ -70,7 +70,7 @@ def cells(spec=None):
     st = need("stages", spec=spec)
     for t in st["types"]:
         for g in st["gates"]:
-            out[f"mcs_{t}_{g}_1"] = {"kind": "bench", "form": "stage", "stage": t, "footprint": f"{t}_{g}_1",
+            out[f"mcs_{t}_{g}_1"] = {"kind": "bench", "form": "stage", "footprint": f"{t}_{g}_1",
                                      "dynamic": True, "latch": t in st["latches"],
                                      "function": f"TSPC {t.upper()} stage, {g} (hand-built pipelines only)"}
     return out

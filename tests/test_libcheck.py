@@ -32,14 +32,6 @@ def _texts(chars):
     return {k: views.liberty_text(k, chars, fmins)[1] for k in CORNERS}
 
 
-def _committed():
-    return {k: (LIB / f"{views.NAME}_{views.CORNERS_SUFFIX[k]}.lib").read_text() for k in CORNERS}
-
-
-def _findings(texts, cell, work):
-    return crosscheck.cell_findings(texts, cell, work)
-
-
 def _listed():
     """{cell: findings} of reports/libcheck.json (rows of the unmet list)."""
     return json.loads(crosscheck.RESULT.read_text())["cells"]
@@ -108,8 +100,8 @@ def test_case_libdamage_is_caught(d, tmp_path):
     kind = d["kind"]
     entry = "setup" if "constraint" in kind else "delay"
     bad = damage(chars, d["cell"], "factor of 2" if kind.startswith("factor") else kind, tuple(d["corners"]), entry)
-    assert _texts(bad) != _committed()
-    new = set(_findings(_texts(bad), d["cell"], tmp_path)) - set(_listed()[d["cell"]])
+    assert _texts(bad) != crosscheck.committed_texts()
+    new = set(crosscheck.cell_findings(_texts(bad), d["cell"], tmp_path)) - set(_listed()[d["cell"]])
     assert new, f"{d['what']} of {d['cell']} passes every check"
 
 
@@ -127,7 +119,7 @@ def test_each_kind_of_damage_at_one_corner_is_caught(cell, kind, entry, tmp_path
     corner = crosscheck.corner_of(cell)
     at = ("fast",) if kind == "min for max" else (corner,)
     bad = damage(_chars(), cell, kind, at, entry)
-    assert set(_findings(_texts(bad), cell, tmp_path)) - set(_listed()[cell]), (cell, kind, entry, at)
+    assert set(crosscheck.cell_findings(_texts(bad), cell, tmp_path)) - set(_listed()[cell]), (cell, kind, entry, at)
     if kind == "swapped edge":    # and where the simulated check does not look, edge_sense does
         others = tuple(c for c in CORNERS if c != corner)[:1]
         assert crosscheck.edge_sense(_texts(damage(_chars(), cell, kind, others, entry)), [cell]), others
@@ -139,7 +131,7 @@ def test_the_library_finds_what_reports_libcheck_lists(cell, tmp_path):
     """Every check of the committed library finds, for each timed cell,
     exactly what reports/libcheck.json lists (unmet rows libcheck:<cell>):
     a listed miss is still there, an unlisted one fails."""
-    assert _findings(_committed(), cell, tmp_path) == _listed()[cell]
+    assert crosscheck.cell_findings(crosscheck.committed_texts(), cell, tmp_path) == _listed()[cell]
 
 
 @pytest.mark.parametrize("cell", TIMED)
@@ -148,7 +140,7 @@ def test_arc_at_the_point_where_rise_and_fall_differ_most(cell, tmp_path):
     differ by more than the tolerance: an exchange of them shows (the
     entries' own agreement is the test above)."""
     corner = crosscheck.corner_of(cell)
-    text = _committed()[corner]
+    text = crosscheck.committed_texts()[corner]
     related, out = crosscheck.pins(cell)
     slew, load = crosscheck.arc_point(text, cell)
     ref, _, _ = crosscheck.converged(cell, corner, slew, load, tmp_path)    # cached: the check's own runs
@@ -165,7 +157,7 @@ def test_corner_order_and_edge_sense(cell):
     in the fast one's place, or halved at one corner, break the order; its
     rise and fall exchanged at one corner break the sense where they differ
     at every corner."""
-    texts = _committed()
+    texts = crosscheck.committed_texts()
     assert not crosscheck.corner_order(texts, [cell])
     assert not crosscheck.edge_sense(texts, [cell])
     chars = _chars()
@@ -185,7 +177,7 @@ def test_flop_setup_and_hold_agree_with_a_re_simulation(flop, tmp_path):
     at that corner are caught (the re-simulations are the check's own,
     cached)."""
     corner = crosscheck.corner_of(flop)
-    good = crosscheck.check_constraints(_committed()[corner], flop, corner, tmp_path)
+    good = crosscheck.check_constraints(crosscheck.committed_texts()[corner], flop, corner, tmp_path)
     assert set(good) <= set(_listed()[flop])
     for kind in ("factor of 2", "swapped sense"):
         bad = _texts(damage(_chars(), flop, kind, (corner,), "setup"))[corner]

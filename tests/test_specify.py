@@ -1,7 +1,8 @@
 """The library Verilog's specify numbers against the Liberty they come from
 (issue 27): every path delay and timing check of every logic cell equals
-the spec's corner's Liberty at the spec's slew and load, read here with a
-parser and interpolation of this test's own; a number one ps off is caught;
+the spec's corner's Liberty at the spec's slew and load, read with the
+library's Liberty readers and interpolated and mapped here, apart from
+mcs.specify; a number one ps off is caught;
 and in Icarus the flops' models delay Q as the Liberty says."""
 import math
 import re
@@ -29,20 +30,15 @@ def _modules(text):
 
 
 def _groups(lib, cell):
-    """[(pin, related, timing_type, {table: (index_1, index_2, rows)})] of a
-    cell, read from the Liberty text here (not with mcs.liberty)."""
-    templates = {m.group(1): [[float(x) for x in i.split(",")] for i in re.findall(r'index_\d \("([^"]*)"\)', m.group(2))]
-                 for m in re.finditer(r"lu_table_template \((\w+)\) \{(.*?)\}", lib, re.S)}
-    start = lib.index(f"cell ({cell})")
-    body = lib[start:lib.find("\n  cell (", start + 1)]
-    out = []
-    for pm in re.finditer(r"\n    pin \((\w+)\) \{(.*?)\n    \}", body, re.S):
-        for g in re.findall(r"timing \(\) \{(.*?)\n      \}", pm.group(2), re.S):
-            tables = {k: (templates[t], [[float(x) for x in r.split(",")] for r in re.findall(r'"([^"]*)"', v)])
-                      for k, t, v in re.findall(r"(\w+) \((\w+)\) \{\s*values \(([^;]*)\);", g)}
-            out.append((pm.group(1), re.search(r'related_pin : "(\w+)"', g).group(1),
-                        re.search(r"timing_type : (\w+)", g).group(1), tables))
-    return out
+    """[(pin, related, timing_type, {table: (indices, rows)})] of a cell,
+    through the library's Liberty readers (read_tables lists the groups,
+    timing_table gives each table's indices)."""
+    path = LIB / f"{views.NAME}_{views.CORNERS_SUFFIX[CORNER]}.lib"
+    out = {}
+    for pin, rel, typ, kind in liberty.read_tables(path, cell):
+        i1, i2, rows = liberty.timing_table(lib, cell, pin, rel, kind, typ)
+        out.setdefault((pin, rel, typ), {})[kind] = ([i1] + ([i2] if i2 else []), np.atleast_2d(rows).tolist())
+    return [(*k, t) for k, t in out.items()]
 
 
 def _entry(idx_rows, second):

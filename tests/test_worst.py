@@ -95,3 +95,15 @@ def test_bench_cell_point_reproduces_committed_data(cell, tmp_path):
     for k, rows in data["tables"].items():
         assert rnd(out[k]) == rows[0][0], (k, out[k], rows[0][0])
     assert rnd(out["internal_energy"]) == data["internal_energy"][0][0]
+
+
+def test_flop_steadiness_gate_at_and_past_its_limit():
+    """The delay runs' two pairs of a phase must agree within STEADY, delay
+    and transition each, either way."""
+    lim = characterise.STEADY
+    for k in range(2):
+        for sign in (1, -1):
+            near, past = [1.0, 1.0], [1.0, 1.0]
+            near[k], past[k] = 1 + sign * lim * 0.99, 1 + sign * lim * 1.01
+            assert characterise.steady((1.0, 1.0), tuple(near))
+            assert not characterise.steady((1.0, 1.0), tuple(past))
